@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, tests, benches and plots of kitspan
+# ----------------------------------------------------------------------------
+BUILD   := build/cmake
+CONFIG  := signoff/kitspan.toml
+CORNER  ?= tt
+JOBS    ?= $(shell nproc)
+KIT     := $(PDK_ROOT)/asap7
+CELLS   := pfd pump bias ring d2s div startup
+KITCELLS = $(sort $(shell grep -ho '[A-Za-z0-9]*_ASAP7_75t_R' design/*.sp))
+
+.PHONY: all build unit signoff test loop vco plots hand clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Build and tests
+# ----------------------------------------------------------------------------
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+unit: build
+	cd $(BUILD) && ctest --output-on-failure
+
+signoff: build
+	signoff run $(CONFIG) -j $(JOBS)
+
+test: unit signoff
+
+# ----------------------------------------------------------------------------
+# Benches at one corner, as signoff runs them
+# ----------------------------------------------------------------------------
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+vco: build
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Plots for the datasheet (tuning curves and lock transient at tt)
+# ----------------------------------------------------------------------------
+SIMDIR := build/signoff/kitspan/spec
+
+plots: build
+	KITSPAN_TUNING_POINTS=7 signoff sim $(CONFIG) vco --corner tt
+	signoff sim $(CONFIG) loop --corner tt
+	gnuplot -e "data='$(SIMDIR)/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
+	gnuplot -e "data='$(SIMDIR)/loop/tt/lock.csv'" doc/plots/lock.gp > doc/plots/lock.png
+
+# ----------------------------------------------------------------------------
+# Header and cells for running a committed deck by hand (ngspice -b bench/X.sp)
+# ----------------------------------------------------------------------------
+hand: build/hand/header.spice build/hand/cells.spice build/hand/.spiceinit
+
+build/hand/header.spice: FORCE
+	@mkdir -p $(@D)
+	@case $(CORNER) in \
+	  tt) m=TT v=0.700 t=25  c=1.0 ;; \
+	  ss) m=SS v=0.665 t=100 c=1.2 ;; \
+	  ff) m=FF v=0.735 t=-20 c=0.8 ;; \
+	  *) echo "unknown corner $(CORNER)"; exit 1 ;; \
+	esac; \
+	printf '* %s, written by make hand\n.include "%s"\n.temp %s\n.param vdd=%s\n.param cap_scale=%s\n.param wire_scale=1.0\n' \
+	  $(CORNER) $(KIT)/models/ngspice/7nm_$$m.pm $$t $$v $$c > $@
+
+# Kit cells get the device prefix and sizes that the simulator's OSDI
+# model wants, as signoff gives them to its own runs.
+build/hand/cells.spice: $(foreach c,$(CELLS),design/kitspan_$(c).sp) FORCE
+	@mkdir -p $(@D)
+	@cat $(foreach c,$(CELLS),design/kitspan_$(c).sp) > $@
+	@for cell in $(KITCELLS); do \
+	  awk -v cell=$$cell 'tolower($$1) == ".subckt" && index($$2, cell) { keep = 1 } \
+	    keep { if ($$1 ~ /^M/) { $$1 = "N" $$1; gsub(/ W=[^ ]*/, "") } print } \
+	    tolower($$1) == ".ends" { keep = 0 }' $(KIT)/netlist/asap7sc7p5t_28_R.sp >> $@; \
+	done
+
+build/hand/.spiceinit:
+	@mkdir -p $(@D)
+	@printf 'set num_threads=1\nosdi %s/models/osdi/bsimcmg.osdi\n' $(KIT) > $@
+
+FORCE:
+
+clean:
+	rm -rf build

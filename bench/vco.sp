@@ -1,0 +1,48 @@
+* kitspan oscillator bench: bias, ring and both buffers at one band and vctrl
+* ----------------------------------------------------------------------------
+* vco.sp    one point of a band's tuning curve
+* ----------------------------------------------------------------------------
+.include ../build/hand/header.spice
+.include ../build/hand/cells.spice
+
+.param b0        = 0
+.param b1        = 0
+.param b2        = 0
+.param vctrl_set = 0.35
+.param vbp_shift = 0
+.param tstep     = 2p
+.param tstop     = 4n
+
+* supplies and controls
+vsup  vdd    0  {vdd}
+vctl  vctrl  0  {vctrl_set}
+vb0   band0  0  {b0*vdd}
+vb1   band1  0  {b1*vdd}
+vb2   band2  0  {b2*vdd}
+
+* oscillator as placed in the analog top, pumps held off
+xbias  vctrl vbn vbp vdd 0 kitspan_bias
+xpump  0 vdd 0 vdd 0 band0 band1 band2 vbn vctrl vbp vdd 0 kitspan_pump
+* vbp_shift moves the ring's load gates alone, for the gain from vbp
+vshift vbpring vbp {vbp_shift}
+xring  vbn vbpring band0 band1 band2 outp outn tapp tapn vdd 0 kitspan_ring
+xout   outp outn clk_out vdd 0 kitspan_d2s
+xtap   tapp tapn clk_div vdd 0 kitspan_d2s
+
+* loads: the IP's output pin and the divider's clock input
+cout   clk_out 0  20f
+cdiv   clk_div 0  1f
+
+* A balanced ring has a metastable operating point, so one stage starts tipped.
+.ic v(outp)={vdd} v(outn)={vctrl_set}
+
+.options method=trap
+.tran {tstep} {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(clk_out) v(outp) v(outn) i(vsup)
+.endc
+.end

@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# lock.gp    phase error per reference cycle from the loop bench
+# ----------------------------------------------------------------------------
+set terminal pngcairo size 640,360 font ",9"
+set datafile separator ","
+set key off
+set xlabel "reference cycle after enable"
+set ylabel "phase error, fb minus ref (ps)"
+set grid
+set title "Lock transient at tt, N = 16 (schematic, loop bench, make plots)"
+plot data every ::1 using 1:2 with linespoints pointtype 7 pointsize 0.5

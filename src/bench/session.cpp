@@ -1,0 +1,173 @@
+// ----------------------------------------------------------------------------
+// session.cpp    corner, run folders and ngspice runs of one bench
+// ----------------------------------------------------------------------------
+#include "session.h"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace kitspan::bench {
+
+namespace {
+
+std::string environment(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw Failure(std::string("the environment has no ") + name + "; run under signoff or through make");
+    return value;
+}
+
+double environment_number(const char* name) {
+    std::string text = environment(name);
+    try {
+        size_t used = 0;
+        double value = std::stod(text, &used);
+        if (used != text.size()) throw std::invalid_argument(text);
+        return value;
+    } catch (const std::exception&) {
+        throw Failure(std::string(name) + " is not a number: '" + text + "'");
+    }
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Failure("cannot read " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+double child_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// ngspice exits 0 after many failures, so its log is read for them
+void check_log(const fs::path& log) {
+    static const std::regex fatal(
+        R"((^|\n)\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector|)"
+        R"(Unable to open|is not a valid|Undefined parameter|Too (few|many) parameters|singular matrix|doAnalyses)");
+    std::string text = read_text(log);
+    std::smatch found;
+    if (std::regex_search(text, found, fatal)) {
+        size_t start = text.rfind('\n', found.position(0) + 1);
+        size_t end = text.find('\n', found.position(0) + 1);
+        start = start == std::string::npos ? 0 : start + 1;
+        throw Failure("ngspice failed (" + log.string() + "): " + text.substr(start, end - start));
+    }
+}
+
+}  // namespace
+
+Session::Session() {
+    root_ = fs::current_path();
+    dir_ = environment("SIGNOFF_DIR");
+    header_ = environment("SIGNOFF_HEADER");
+    netlist_ = environment("SIGNOFF_NETLIST");
+    corner_.name = environment("SIGNOFF_CORNER");
+    corner_.vdd = environment_number("SIGNOFF_VDD");
+    corner_.temp = environment_number("SIGNOFF_TEMP");
+    corner_.cap_scale = environment_number("SIGNOFF_CAP_SCALE");
+    corner_.wire_scale = environment_number("SIGNOFF_WIRE_SCALE");
+    if (!fs::exists(header_)) throw Failure("no header at " + header_.string());
+    if (!fs::exists(netlist_)) throw Failure("no netlist at " + netlist_.string());
+}
+
+// The committed decks name the hand-run header and cells and the analog top by
+// relative paths; those lines are pointed at this run's files, and each
+// parameter that is set replaces the value on its own .param line.
+std::string Session::fill(const std::string& deck, const Params& params) const {
+    std::istringstream in(read_text(root_ / deck));
+    std::ostringstream out;
+    std::set<std::string> placed;
+    static const std::regex include(R"re(^\s*\.include\s+"?([^"\s]+)"?\s*$)re", std::regex::icase);
+    static const std::regex param(R"(^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$)", std::regex::icase);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::smatch found;
+        if (std::regex_match(line, found, include)) {
+            std::string path = found[1];
+            if (path.find("build/hand/header.spice") != std::string::npos)
+                line = ".include \"" + header_.string() + "\"";
+            else if (path.find("build/hand/cells.spice") != std::string::npos)
+                line = ".include \"" + netlist_.string() + "\"";
+            else if (path.rfind("../", 0) == 0)
+                line = ".include \"" + (root_ / path.substr(3)).string() + "\"";
+        } else if (std::regex_match(line, found, param)) {
+            auto value = params.find(found[1]);
+            if (value != params.end()) {
+                char text[64];
+                std::snprintf(text, sizeof text, "%.12g", value->second);
+                line = ".param " + value->first + " = " + text;
+                placed.insert(value->first);
+            }
+        }
+        out << line << '\n';
+    }
+    for (const auto& [name, value] : params)
+        if (!placed.count(name)) throw Failure(deck + " has no .param line for " + name);
+    return out.str();
+}
+
+Run Session::run(const std::string& name, const std::string& deck, const Params& params, double stop_time) {
+    fs::path folder = dir_ / name;
+    fs::create_directories(folder);
+    fs::remove(folder / "out.txt");
+    {
+        std::ofstream out(folder / "deck.sp");
+        out << fill(deck, params);
+        if (!out) throw Failure("cannot write " + (folder / "deck.sp").string());
+    }
+
+    double before = child_cpu_seconds();
+    pid_t child = fork();
+    if (child < 0) throw Failure("cannot start ngspice");
+    if (child == 0) {
+        if (chdir(folder.c_str()) != 0) _exit(127);
+        FILE* log = std::freopen("ngspice.log", "w", stdout);
+        if (!log || !std::freopen("ngspice.log", "a", stderr)) _exit(127);
+        execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    waitpid(child, &status, 0);
+    Run result;
+    result.name = name;
+    result.cpu_seconds = child_cpu_seconds() - before;
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw Failure("ngspice exited with status " + std::to_string(WEXITSTATUS(status)) + " in " + folder.string());
+    check_log(folder / "ngspice.log");
+
+    try {
+        result.data = meas::read_wrdata((folder / "out.txt").string());
+    } catch (const meas::Error& error) {
+        throw Failure(name + ": " + error.what());
+    }
+    if (stop_time > 0) {
+        const auto& time = result.data.columns.at(0);
+        if (time.empty() || time.back() < stop_time * (1 - 1e-6))
+            throw Failure(name + ": the transient stopped at " + std::to_string(time.empty() ? 0.0 : time.back()) +
+                          " s, short of " + std::to_string(stop_time) + " s");
+    }
+    std::cerr << "run " << name << ": " << result.cpu_seconds << " s of CPU\n";
+    return result;
+}
+
+void print_figure(const std::string& name, double value) {
+    if (!std::isfinite(value)) throw Failure("figure " + name + " is not a finite number");
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+}  // namespace kitspan::bench

@@ -1,0 +1,64 @@
+// ----------------------------------------------------------------------------
+// session.h    corner, run folders and ngspice runs of one bench
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "meas.h"
+
+namespace kitspan::bench {
+
+namespace fs = std::filesystem;
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Corner {
+    std::string name;
+    double vdd = 0.7;
+    double temp = 25;
+    double cap_scale = 1.0;
+    double wire_scale = 1.0;
+};
+
+using Params = std::map<std::string, double>;
+
+struct Run {
+    std::string name;
+    meas::Table data;
+    double cpu_seconds = 0;
+};
+
+class Session {
+public:
+    Session();
+
+    const Corner& corner() const { return corner_; }
+    const fs::path& root() const { return root_; }
+
+    // Fills a committed deck with the header, the cells and the given
+    // parameters, runs ngspice on it in a folder of its own and reads the
+    // wrdata file that the deck writes (out.txt). stop_time is the transient's
+    // end, or 0 for a deck with no transient.
+    Run run(const std::string& name, const std::string& deck, const Params& params, double stop_time);
+
+private:
+    std::string fill(const std::string& deck, const Params& params) const;
+
+    fs::path root_;
+    fs::path dir_;
+    fs::path header_;
+    fs::path netlist_;
+    Corner corner_;
+};
+
+// figures, printed as signoff reads them
+void print_figure(const std::string& name, double value);
+
+}  // namespace kitspan::bench

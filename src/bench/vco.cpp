@@ -1,0 +1,100 @@
+// ----------------------------------------------------------------------------
+// vco.cpp    oscillator bench: window, tuning curves, range and overlap
+// ----------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <string>
+
+#include "benches.h"
+#include "oscillator.h"
+
+namespace kitspan::bench {
+
+namespace {
+
+struct Range {
+    double low = 0;
+    double high = 0;
+    double width() const { return high - low; }
+};
+
+// points per tuning curve: the window edges and vdd/2 always, more for plots
+int curve_points() {
+    const char* text = std::getenv("KITSPAN_TUNING_POINTS");
+    int points = text ? std::atoi(text) : 3;
+    if (points < 3 || points % 2 == 0) throw Failure("KITSPAN_TUNING_POINTS must be odd and at least 3");
+    return points;
+}
+
+}  // namespace
+
+int run_vco(Session& session) {
+    const double vdd = session.corner().vdd;
+    Window window = control_window(session, 0.10);
+    print_figure("window_low_v", window.low);
+    print_figure("window_high_v", window.high);
+
+    const int points = curve_points();
+    std::vector<double> levels;
+    for (int k = 0; k < points / 2; ++k) levels.push_back(window.low + (vdd / 2 - window.low) * k / (points / 2));
+    levels.push_back(vdd / 2);
+    for (int k = points / 2 - 1; k >= 0; --k) levels.push_back(window.high - (window.high - vdd / 2) * k / (points / 2));
+
+    std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/tuning.csv");
+    table << "band,vctrl_v,frequency_ghz,swing_v\n";
+
+    std::vector<Range> ranges(bands);
+    std::vector<double> middles(bands);
+    double least_swing = 1e9;
+    for (int band = 0; band < bands; ++band) {
+        std::vector<TuningPoint> curve;
+        for (double level : levels) {
+            char label[48];
+            std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * level);
+            curve.push_back(tune(session, band, level, label));
+            const TuningPoint& point = curve.back();
+            table << band << ',' << point.vctrl << ',' << point.frequency / 1e9 << ',' << point.swing << '\n';
+            least_swing = std::min(least_swing, point.swing / (vdd - point.vctrl));
+        }
+        auto [slowest, fastest] = std::minmax_element(curve.begin(), curve.end(),
+            [](const TuningPoint& a, const TuningPoint& b) { return a.frequency < b.frequency; });
+        ranges[band] = {slowest->frequency, fastest->frequency};
+
+        const TuningPoint& middle = curve[points / 2];
+        middles[band] = middle.frequency;
+        const double gain = (curve.front().frequency - curve.back().frequency) / (window.high - window.low);
+        print_figure("band" + std::to_string(band) + "_mid_ghz", middle.frequency / 1e9);
+        print_figure("band" + std::to_string(band) + "_kvco_ghz_per_v", gain / 1e9);
+        print_figure("band" + std::to_string(band) + "_down_pct", 100 * (1 - ranges[band].low / middle.frequency));
+        print_figure("band" + std::to_string(band) + "_up_pct", 100 * (ranges[band].high / middle.frequency - 1));
+    }
+
+    double overlap = 1e9;
+    for (int band = 0; band + 1 < bands; ++band) {
+        const Range& a = ranges[band];
+        const Range& b = ranges[band + 1];
+        double shared = std::min(a.high, b.high) - std::max(a.low, b.low);
+        overlap = std::min(overlap, 100 * shared / std::min(a.width(), b.width()));
+    }
+
+    // the count that the search would end on for each ratio, worst of all
+    double worst_count = 64;
+    for (int ratio = 10; ratio <= 16; ++ratio) {
+        const double target = ratio * 250e6;
+        int band = search_band([&](int b) { return middles[b]; }, target);
+        double count = 64 * middles[band] / target;
+        if (std::fabs(count - 64) > std::fabs(worst_count - 64)) worst_count = count;
+    }
+    print_figure("search_count_worst", worst_count);
+
+    print_figure("swing_least_pct", 100 * least_swing);
+    print_figure("fmin_ghz", ranges.front().low / 1e9);
+    print_figure("fmax_ghz", ranges.back().high / 1e9);
+    print_figure("overlap_pct", overlap);
+    return 0;
+}
+
+}  // namespace kitspan::bench
