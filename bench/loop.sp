@@ -18,7 +18,7 @@
 .param tref   = 1n
 .param tsync  = 1
 .param ten    = 1
-.param tstep  = 4p
+.param tstep  = 3p
 .param tstop  = 24n
 
 * supplies and static controls
@@ -50,7 +50,8 @@ cout  clk_out 0  20f
 * preset control voltage; one ring stage starts tipped
 .ic v(xcore.vctrl)={vctrl0} v(xcore.outp)={vdd} v(xcore.outn)={vctrl0}
 
-.options method=trap
+* trap stalls at the replica's tail node within 2 ns, so gear integrates
+.options method=gear
 .tran {tstep} {tstop}
 
 .control

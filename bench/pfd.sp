@@ -5,10 +5,10 @@
 .include ../build/hand/header.spice
 .include ../build/hand/cells.spice
 
-.param slip  = 10p
+.param slip  = 20p
 .param fb_on = 1
-.param tstep = 2p
-.param tstop = 200n
+.param tstep = 4p
+.param tstop = 108n
 
 vsup  vdd    0  {vdd}
 

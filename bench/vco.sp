@@ -10,7 +10,7 @@
 .param b2        = 0
 .param vctrl_set = 0.35
 .param vbp_shift = 0
-.param tstep     = 2p
+.param tstep     = 3p
 .param tstop     = 4n
 
 * supplies and controls
@@ -36,7 +36,8 @@ cdiv   clk_div 0  1f
 * A balanced ring has a metastable operating point, so one stage starts tipped.
 .ic v(outp)={vdd} v(outn)={vctrl_set}
 
-.options method=trap
+* trap stalls at the replica's tail node within 2 ns, so gear integrates
+.options method=gear
 .tran {tstep} {tstop}
 
 .control

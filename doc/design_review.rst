@@ -103,3 +103,60 @@ part will.
        settling residual.
      - Budget restated as 47 ps against 60 ps.
      - ``loop`` bench, row phase_error at every corner.
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave four more cases. Each
+was run on the shortest simulation that shows it, and the table gives the
+outcome. The rows named in the last column are the project's own rows in the
+signoff configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - At ss with N = 16 the top band runs fast when hold falls, and with up
+       held on the ring can outrun the buffer and divider. Dropped edges make
+       fb look slow, so up stays on and start-up ends in cal_fail.
+     - The buffer and divider must count correctly with the top band and
+       vctrl where up held on leaves it, at every corner.
+     - Row runaway_count (``loop`` bench, run ``runaway``: ring periods per
+       fb period with band 7 and vctrl at 0.1 V, below the bias generator's
+       range). The figure at each corner is in the results table.
+   * - S2
+     - serious
+     - If narrow simply follows the window, the flops see it set in all but
+       one cycle per slip and a loop stuck 1% slow shows lock; if it is a
+       short pulse, lock never rises.
+     - The detector latches one verdict per comparison and holds it through
+       the next rising reference edge; it falls as soon as a pulse outlasts
+       the window, so an absent fb clears it.
+     - Row narrow_verdicts (``loop`` bench, runs ``pfd_late``, ``pfd_early``
+       and ``pfd_absent``): verdicts sampled at rising reference edges with fb
+       slipping late, slipping early and absent.
+   * - S3
+     - serious
+     - A span set only at the window edges can leave no band near the
+       target at vdd/2, so the search fails for some N at some corner.
+     - The span is judged at vdd/2: for every N from 10 to 16 the band that
+       the search picks must end with a count of 58 to 70.
+     - Row search_count (``vco`` bench) at every corner. lock_time from cold
+       start at all seven ratios needs the model (pending).
+   * - S4
+     - major
+     - The model's gain comes from vctrl, which moves vbn and vbp together,
+       while pump 2 moves vbp alone. A 1.7 times error in that gain hides in
+       a 20% step-response bar.
+     - Measure the ring's gain from vbp with vctrl held and use it for pump
+       2; compare fitted bandwidth and damping as well as the step.
+     - The ``loop`` bench prints kvbp_ghz_per_v beside kvco_ghz_per_v for
+       the N = 16 band. Its use in the model and the fitted comparison wait
+       for the model (pending).

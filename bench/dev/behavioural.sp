@@ -41,10 +41,15 @@ bfreq  phase vss i = -1n*{beh_f0}*pwr({beh_step}, (v(band0)+2*v(band1)+4*v(band2
 +        * (1 - {beh_gain}*(v(vbp) - v(vdd)/2)) * (time > 0 ? 1 : 0)
 cphase phase vss 1n
 rphase phase vss 1e12
-bp     outp vss v = v(vdd)*0.75 + v(vdd)*0.25*tanh(20*sin(2*pi*v(phase)))
-bn     outn vss v = v(vdd)*0.75 - v(vdd)*0.25*tanh(20*sin(2*pi*v(phase)))
-btp    tapp vss v = v(vdd)*0.75 + v(vdd)*0.25*tanh(20*sin(2*pi*v(phase) - 2))
-btn    tapn vss v = v(vdd)*0.75 - v(vdd)*0.25*tanh(20*sin(2*pi*v(phase) - 2))
+* series resistors let a bench's .ic on the outputs settle against the sources
+bp     op vss v = v(vdd)*0.75 + v(vdd)*0.25*tanh(20*sin(2*pi*v(phase)))
+bn     on vss v = v(vdd)*0.75 - v(vdd)*0.25*tanh(20*sin(2*pi*v(phase)))
+btp    tp vss v = v(vdd)*0.75 + v(vdd)*0.25*tanh(20*sin(2*pi*v(phase) - 2))
+btn    tn vss v = v(vdd)*0.75 - v(vdd)*0.25*tanh(20*sin(2*pi*v(phase) - 2))
+rp     op outp 100
+rn     on outn 100
+rtp    tp tapp 100
+rtn    tn tapn 100
 .ends kitspan_ring
 
 * ---------------------------------------------------------------------------
@@ -91,10 +96,3 @@ bnarrow narrow vss v = v(vdd)
 * ---------------------------------------------------------------------------
 .subckt kitspan_startup hold vctrl vdd vss
 .ends kitspan_startup
-
-* ---------------------------------------------------------------------------
-* reference input inverter
-* ---------------------------------------------------------------------------
-.subckt INVx2_ASAP7_75t_R VSS VDD A Y
-bout   Y VSS v = v(VDD)*0.5*(1 - tanh(40*(v(A) - v(VDD)/2)/v(VDD)))
-.ends INVx2_ASAP7_75t_R

@@ -81,11 +81,13 @@ Verdicts judge(const std::vector<double>& time, const std::vector<double>& narro
 }
 
 Pfd measure_pfd(Session& session) {
-    const double stop = 200e-9, vdd = session.corner().vdd;
+    const double vdd = session.corner().vdd;
     Pfd pfd;
     for (const char* name : {"pfd_late", "pfd_early", "pfd_absent"}) {
+        // 27 cycles slip the pulse from 0 to 520 ps; 8 cycles show an absent fb
         const std::string which = name;
-        Params params = {{"tstop", stop}, {"slip", which == "pfd_early" ? -10e-12 : 10e-12},
+        const double stop = which == "pfd_absent" ? 32e-9 : 108e-9;
+        Params params = {{"tstop", stop}, {"slip", which == "pfd_early" ? -20e-12 : 20e-12},
                          {"fb_on", which == "pfd_absent" ? 0.0 : 1.0}};
         Run run = session.run(which, "bench/pfd.sp", params, stop);
         const auto& time = run.data.columns.at(0);
@@ -173,18 +175,19 @@ int run_loop(Session& session) {
     std::map<int, double> measured;
     const double middle = vdd / 2;
     const int band = search_band([&](int b) {
-        if (!measured.count(b)) measured[b] = tune(session, b, middle, "search_band" + std::to_string(b)).frequency;
+        if (!measured.count(b)) measured[b] = tune_running(session, b, middle, "search_band" + std::to_string(b)).frequency;
         return measured[b];
     }, target);
     const double step = 0.03;
-    const double slower = tune(session, band, vdd / 2 + step, "gain_band" + std::to_string(band)).frequency;
+    const double slower = tune_running(session, band, vdd / 2 + step, "gain_band" + std::to_string(band)).frequency;
     const double gain = (measured[band] - slower) / step;   // Hz/V, falls as vctrl rises
     print_figure("band", band);
     print_figure("band_mid_ghz", measured[band] / 1e9);
     print_figure("kvco_ghz_per_v", gain / 1e9);
 
     // block figures at this corner
-    Window window = control_window(session, 0.10);
+    std::map<std::pair<int, double>, TuningPoint> edge_runs;
+    Window window = control_window(session, edge_runs);
     Poles poles = measure_poles(session, window, band);
     print_figure("vbp_pole_mhz", poles.vbp / 1e6);
     print_figure("replica_bw_mhz", poles.replica / 1e6);
@@ -196,7 +199,7 @@ int run_loop(Session& session) {
 
     // gain from the load gates alone, for the proportional path
     const double shift = 0.02;
-    const double shifted = tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band), shift).frequency;
+    const double shifted = tune_running(session, band, vdd / 2, "kvbp_band" + std::to_string(band), shift).frequency;
     print_figure("kvbp_ghz_per_v", (measured[band] - shifted) / shift / 1e9);
 
     // runaway: top band with vctrl where up held on leaves it; the buffer and
@@ -234,7 +237,7 @@ int run_loop(Session& session) {
             if (std::fabs(last.vctrl - before.vctrl) > 1e-6) slope = (last.error - before.error) / (last.vctrl - before.vctrl);
         }
         if (!(slope < 0)) slope = -gain / target;
-        vctrl = std::clamp(last.vctrl - last.error / slope, 0.0, vdd);
+        vctrl = std::clamp(last.vctrl - last.error / slope, window.low, window.high);
         trims.push_back(trim_run(session, band, vctrl, int(trims.size())));
     }
     const Trim& trim = trims.back();

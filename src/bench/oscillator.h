@@ -5,6 +5,8 @@
 
 #include <array>
 #include <functional>
+#include <map>
+#include <utility>
 #include <vector>
 
 #include "session.h"
@@ -21,8 +23,9 @@ struct Window {
 
 struct TuningPoint {
     double vctrl = 0;       // V
-    double frequency = 0;   // Hz at the clk_out buffer
+    double frequency = 0;   // Hz at the clk_out buffer, 0 when it does not run
     double swing = 0;       // V, peak-to-peak of one ring output
+    bool full_swing = false;
 };
 
 // band bits as deck parameters
@@ -30,11 +33,18 @@ Params band_params(int band);
 
 // Window of vctrl around vdd/2 in which both pumps' up and down currents
 // match within the given share
-Window control_window(Session& session, double tolerance);
+Window pump_window(Session& session, double tolerance);
 
 // One point of a band's tuning curve, from its own transient. vbp_shift
 // moves the ring's load gates alone, away from the bias generator's vbp.
 TuningPoint tune(Session& session, int band, double vctrl, const std::string& label, double vbp_shift = 0);
+
+// The same, failing unless the ring runs with full swing
+TuningPoint tune_running(Session& session, int band, double vctrl, const std::string& label, double vbp_shift = 0);
+
+// The control window: the pumps' match window, narrowed until bands 0 and 7
+// run with full swing at both edges. The edge runs are returned for reuse.
+Window control_window(Session& session, std::map<std::pair<int, double>, TuningPoint>& runs);
 
 // Band search as the sequencer does it: from the top bit, keep a bit while
 // the band runs slow at vdd/2, then compare the pick with its upper neighbour.

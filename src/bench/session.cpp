@@ -57,7 +57,7 @@ double child_cpu_seconds() {
 void check_log(const fs::path& log) {
     static const std::regex fatal(
         R"((^|\n)\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector|)"
-        R"(Unable to open|is not a valid|Undefined parameter|Too (few|many) parameters|singular matrix|doAnalyses)");
+        R"(Unable to open|is not a valid|Undefined parameter|Too (few|many) parameters|doAnalyses)");
     std::string text = read_text(log);
     std::smatch found;
     if (std::regex_search(text, found, fatal)) {

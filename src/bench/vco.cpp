@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <string>
 
 #include "benches.h"
@@ -33,7 +34,8 @@ int curve_points() {
 
 int run_vco(Session& session) {
     const double vdd = session.corner().vdd;
-    Window window = control_window(session, 0.10);
+    std::map<std::pair<int, double>, TuningPoint> runs;
+    Window window = control_window(session, runs);
     print_figure("window_low_v", window.low);
     print_figure("window_high_v", window.high);
 
@@ -52,10 +54,17 @@ int run_vco(Session& session) {
     for (int band = 0; band < bands; ++band) {
         std::vector<TuningPoint> curve;
         for (double level : levels) {
+            auto cached = runs.find({band, level});
             char label[48];
             std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * level);
-            curve.push_back(tune(session, band, level, label));
+            curve.push_back(cached != runs.end() ? cached->second : tune(session, band, level, label));
             const TuningPoint& point = curve.back();
+            if (!point.full_swing) {
+                char text[128];
+                std::snprintf(text, sizeof text, "band %d does not run with full swing at vctrl %.3f V inside the window",
+                              band, level);
+                throw Failure(text);
+            }
             table << band << ',' << point.vctrl << ',' << point.frequency / 1e9 << ',' << point.swing << '\n';
             least_swing = std::min(least_swing, point.swing / (vdd - point.vctrl));
         }

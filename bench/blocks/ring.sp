@@ -1,0 +1,125 @@
+* kitspan ring and bias, frequency against vctrl for each band
+* ----------------------------------------------------------------------------
+* ring.sp    oscillator bench, frequency against vctrl and vbp
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Corner
+* ----------------------------------------------------------------------------
+* Typical as written. For another corner change the model file, the .temp line
+* and the .param line together (ss: 0.665 V, 100 C, cap_scale 1.2; ff: 0.735 V,
+* -20 C, cap_scale 0.8).
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include /work/main/design/kitspan_bias.sp
+.include /work/main/design/kitspan_ring.sp
+.param vdd=0.7 cap_scale=1 wire_scale=1
+.temp 25
+
+.param code=0 offset=0 dvbp=0
+.param vc={vdd/2+offset}
+
+* The decoder's stacked inner nodes have no gmin in the compiled models, so the
+* operating point fails at -20 C without a shunt on every node.
+.options method=trap rshunt=1e10
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+Vdd          vdd         0           {vdd}
+Vctrl        vctrl       0           {vc}
+Vband0       band0       0           {vdd*(code-2*floor(code/2))}
+Vband1       band1       0           {vdd*(floor(code/2)-2*floor(code/4))}
+Vband2       band2       0           {vdd*floor(code/4)}
+
+* Offsets vbp at the ring from the bias output while vbn stays put
+Vlink        vbp_ring    vbp         {dvbp}
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xbias        vctrl vbn vbp vdd 0 kitspan_bias
+Xring        vbn vbp_ring band0 band1 band2 outp outn tapp tapn vdd 0 kitspan_ring
+
+* Stand-in d2s inputs on the two stages that drive the analog top
+Nload_outpn  0   outp 0   0   nmos_rvt  l=20n nfin=18
+Nload_outpp  vdd outp vdd vdd pmos_rvt  l=20n nfin=18
+Nload_outnn  0   outn 0   0   nmos_rvt  l=20n nfin=18
+Nload_outnp  vdd outn vdd vdd pmos_rvt  l=20n nfin=18
+Nload_tappn  0   tapp 0   0   nmos_rvt  l=20n nfin=18
+Nload_tappp  vdd tapp vdd vdd pmos_rvt  l=20n nfin=18
+Nload_tapnn  0   tapn 0   0   nmos_rvt  l=20n nfin=18
+Nload_tapnp  vdd tapn vdd vdd pmos_rvt  l=20n nfin=18
+
+* Kick
+.ic v(outp)={vdd} v(outn)={vc}
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+set noaskquit
+
+* Lower speed at slow corners so that the first run is long enough (about
+* 0.85 at ss, 0.65 at ss and -20 C). A run that is too short is repeated.
+set speed = 1
+set codes = ( 0 1 2 3 4 5 6 7 )
+set offsets = ( -0.08 -0.01 0 0.01 0.08 0 0 )
+set vbpsteps = ( 0 0 0 0 0 -0.01 0.01 )
+echo "code offset dvbp f_ghz supply_ua vlow vhigh vbn vbp tail_ua status" > ring.txt
+
+foreach code $codes
+  foreach run 1 2 3 4 5 6 7
+    set offset = $offsets[$run]
+    set dvbp = $vbpsteps[$run]
+    alterparam code = $code
+    alterparam offset = $offset
+    alterparam dvbp = $dvbp
+    reset
+    save all @n.xring.ntail1[ids]
+
+    * first guess from band 7 near 5.2 GHz at vdd/2 and 1.18 a band
+    let guess = $speed * 5.2e9 * 1.18^($code - 7) * (1 - 6.5 * $offset)
+    let stop = 14 / guess
+    set tstop = "$&stop"
+    foreach try 1 2 3
+      let step = $tstop / 1400
+      tran $&step $tstop 0
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(outp)=v(outn) rise=4
+      meas tran t2 when v(outp)=v(outn) rise=9
+      if t2 > 0
+        break
+      end
+      let stop = $tstop * 2
+      set tstop = "$&stop"
+    end
+
+    * status 0 marks a run that stopped short or never oscillated
+    let tend = time[length(time) - 1]
+    let status = 1
+    if tend < $tstop * 0.999
+      let status = 0
+    end
+    if t2 <= 0
+      let status = 0
+      let t1 = 0
+      let t2 = tend
+    end
+    let f = 5 / (t2 - t1) / 1e9
+    meas tran supply avg i(vdd) from=t1 to=t2
+    meas tran vlow min v(outp) from=t1 to=t2
+    meas tran vhigh max v(outp) from=t1 to=t2
+    meas tran vbnavg avg v(vbn) from=t1 to=t2
+    meas tran vbpavg avg v(vbp_ring) from=t1 to=t2
+    meas tran tail avg @n.xring.ntail1[ids] from=t1 to=t2
+    let supply_ua = -supply * 1e6
+    let tail_ua = tail * 1e6
+    echo "$code $offset $dvbp $&f $&supply_ua $&vlow $&vhigh $&vbnavg $&vbpavg $&tail_ua $&status" >> ring.txt
+  end
+end
+quit
+.endc
+
+.end

@@ -1,0 +1,56 @@
+* ----------------------------------------------------------------------------
+* kitspan_bias.sp    replica bias generator for vbn and vbp
+* ----------------------------------------------------------------------------
+.subckt kitspan_bias vctrl vbn vbp vdd vss
+
+* ----------------------------------------------------------------------------
+* Replica half-buffer
+* ----------------------------------------------------------------------------
+* Its bias load is gated by vctrl rather than vbp, so that pump 2 moves vbp
+* without reaching vbn through the amplifier.
+Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
+Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=60    $ ring input device, fully on
+Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=10    $ equal to a ring load
+Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=10    $ equal to a ring load
+
+* ----------------------------------------------------------------------------
+* Amplifier
+* ----------------------------------------------------------------------------
+Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=3     $ 3 of 20 fins, tracks the ring current
+Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=6     $ slvt, inputs sit as low as 0.25 V
+Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=6     $ slvt, inputs sit as low as 0.25 V
+Namp_mirror  amp_mirror  amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=3     $ slvt, vbn reaches 0.6 V at ss
+Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=3     $ slvt, vbn reaches 0.6 V at ss
+
+* ----------------------------------------------------------------------------
+* vbp buffer
+* ----------------------------------------------------------------------------
+Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
+Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=60    $ ring input device, fully on
+Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ both ring loads as one diode
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* Pulls vbn up while vbp sits near vdd, which happens only with the tails off.
+* In operation vbp is below vbn plus a threshold, so it stays off.
+Nstart       vdd         vbp         vbn         vss         nmos_rvt   l=40n nfin=1     $ weak, rvt for low leakage
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
+Cdecap_vbn   vbn         vss         {100f*cap_scale}              $ replica loop above 120 MHz at every corner
+Cdecap_vbp   vbp         vdd         {150f*cap_scale}              $ to vdd so that the loads follow supply
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Crep_tail    rep_tail    vss         {0.15f*wire_scale*cap_scale}
+Crep         rep         vss         {0.15f*wire_scale*cap_scale}
+Camp_tail    amp_tail    vss         {0.15f*wire_scale*cap_scale}
+Camp_mirror  amp_mirror  vss         {0.15f*wire_scale*cap_scale}
+Cbuf_tail    buf_tail    vss         {0.15f*wire_scale*cap_scale}
+Cvbn         vbn         vss         {0.15f*wire_scale*cap_scale}
+Cvbp         vbp         vss         {0.15f*wire_scale*cap_scale}
+
+.ends kitspan_bias

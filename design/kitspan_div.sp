@@ -1,0 +1,243 @@
+* ----------------------------------------------------------------------------
+* kitspan_div.sp    TSPC 2/3 prescaler, program and swallow counters
+* ----------------------------------------------------------------------------
+
+.subckt kitspan_div clk ratio0 ratio1 ratio2 ratio3 ratio4 fb vdd vss
+
+* ----------------------------------------------------------------------------
+* Prescaler
+* ----------------------------------------------------------------------------
+
+* Every flop keeps clk at the foot of its second stage, and the q1 stack keeps
+* swallow above q2. With the other order a stack node shares charge onto a
+* held node, which then leaks away within a 500 ps clock phase (1 GHz).
+
+* q1 flop, q1 <= not(q1 or (q2 and swallow))
+Nq1p1  q1_p1     q1        vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: three in series, toggle loop sets fmax
+Nq1p2  q1_p2     q2        q1_p1   vdd  pmos_rvt l=20n  nfin=2
+Nq1p3  q1_p2     swallow   q1_p1   vdd  pmos_rvt l=20n  nfin=2
+Nq1p4  q1_a      clk       q1_p2   vdd  pmos_rvt l=20n  nfin=2
+Nq1n1  q1_a      q1        vss     vss  nmos_rvt l=20n  nfin=1     $ 1 fin: pull-down has the whole high phase
+Nq1n2  q1_a      swallow   q1_n1   vss  nmos_rvt l=20n  nfin=1
+Nq1n3  q1_n1     q2        vss     vss  nmos_rvt l=20n  nfin=1
+Nq1p5  q1_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: precharge has the whole low phase
+Nq1n4  q1_b      q1_a      q1_n2   vss  nmos_rvt l=20n  nfin=2     $ 2 fins: evaluate early in the high phase
+Nq1n5  q1_n2     clk       vss     vss  nmos_rvt l=20n  nfin=2
+Nq1p6  q1        q1_b      vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: q1 feeds its own stage 1 and q1b
+Nq1n6  q1        clk       q1_n3   vss  nmos_rvt l=20n  nfin=2
+Nq1n7  q1_n3     q1_b      vss     vss  nmos_rvt l=20n  nfin=2
+
+* q1 inverted and buffered as counter clock
+Nq1bp  q1b       q1        vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: light load, keeps q1 fast
+Nq1bn  q1b       q1        vss     vss  nmos_rvt l=20n  nfin=1
+Npckp  pclk      q1b       vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: clocks four counter flops
+Npckn  pclk      q1b       vss     vss  nmos_rvt l=20n  nfin=2
+
+* q2 flop, q2 <= q1
+Nq2p1  q2_p1     q1b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: plain flop, short path, margin to spare
+Nq2p2  q2_a      clk       q2_p1   vdd  pmos_rvt l=20n  nfin=1
+Nq2n1  q2_a      q1b       vss     vss  nmos_rvt l=20n  nfin=1
+Nq2p3  q2_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nq2n2  q2_b      q2_a      q2_n1   vss  nmos_rvt l=20n  nfin=1
+Nq2n3  q2_n1     clk       vss     vss  nmos_rvt l=20n  nfin=1
+Nq2p4  q2        q2_b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nq2n4  q2        clk       q2_n2   vss  nmos_rvt l=20n  nfin=1
+Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=1
+
+* ----------------------------------------------------------------------------
+* Program counter, counts down to 1 and loads ratio3..1
+* ----------------------------------------------------------------------------
+
+* bit 0
+Nc0p1  c0b_p1    c0b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: counter runs at clk/2 or slower
+Nc0p2  c0b_p2    c2b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc0p3  c0b_p2    c1b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc0p4  c0b_p2    ratio1    c0b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc0p5  c0b_a     pclk      c0b_p2  vdd  pmos_rvt l=20n  nfin=1
+Nc0n1  c0b_a     c0b       vss     vss  nmos_rvt l=20n  nfin=1
+Nc0n2  c0b_a     c2b       c0b_n1  vss  nmos_rvt l=20n  nfin=1
+Nc0n3  c0b_n1    c1b       c0b_n2  vss  nmos_rvt l=20n  nfin=1
+Nc0n4  c0b_n2    ratio1    vss     vss  nmos_rvt l=20n  nfin=1
+Nc0p6  c0b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc0n5  c0b_b     c0b_a     c0b_n3  vss  nmos_rvt l=20n  nfin=1
+Nc0n6  c0b_n3    pclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nc0p7  c0b       c0b_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc0n7  c0b       pclk      c0b_n4  vss  nmos_rvt l=20n  nfin=1
+Nc0n8  c0b_n4    c0b_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nc0ip  c0        c0b       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc0in  c0        c0b       vss     vss  nmos_rvt l=20n  nfin=1
+
+* bit 1, sized as bit 0
+Nc1p1  c1b_p1    c1        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc1p2  c1b_p1    c0        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc1p3  c1b_p2    c1b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc1p4  c1b_p3    c0b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc1p5  c1b_p2    c2b       c1b_p3  vdd  pmos_rvt l=20n  nfin=1
+Nc1p6  c1b_p2    ratio2    c1b_p3  vdd  pmos_rvt l=20n  nfin=1
+Nc1p7  c1b_a     pclk      c1b_p2  vdd  pmos_rvt l=20n  nfin=1
+Nc1n1  c1b_a     c1        c1b_n1  vss  nmos_rvt l=20n  nfin=1
+Nc1n2  c1b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1
+Nc1n3  c1b_a     c1b       c1b_n2  vss  nmos_rvt l=20n  nfin=1
+Nc1n4  c1b_n2    c0b       vss     vss  nmos_rvt l=20n  nfin=1
+Nc1n5  c1b_n2    c2b       c1b_n3  vss  nmos_rvt l=20n  nfin=1
+Nc1n6  c1b_n3    ratio2    vss     vss  nmos_rvt l=20n  nfin=1
+Nc1p8  c1b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc1n7  c1b_b     c1b_a     c1b_n4  vss  nmos_rvt l=20n  nfin=1
+Nc1n8  c1b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nc1p9  c1b       c1b_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc1n9  c1b       pclk      c1b_n5  vss  nmos_rvt l=20n  nfin=1
+Nc1n10 c1b_n5    c1b_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nc1ip  c1        c1b       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc1in  c1        c1b       vss     vss  nmos_rvt l=20n  nfin=1
+
+* bit 2, sized as bit 0
+Nc2p1  c2b_p1    c2        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc2p2  c2b_p3    c1        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc2p3  c2b_p1    c0        c2b_p3  vdd  pmos_rvt l=20n  nfin=1
+Nc2p4  c2b_p2    c2b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc2p5  c2b_p2    c1b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc2p6  c2b_p4    c0b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc2p7  c2b_p2    ratio3    c2b_p4  vdd  pmos_rvt l=20n  nfin=1
+Nc2p8  c2b_a     pclk      c2b_p2  vdd  pmos_rvt l=20n  nfin=1
+Nc2n1  c2b_a     c2        c2b_n1  vss  nmos_rvt l=20n  nfin=1
+Nc2n2  c2b_n1    c1        vss     vss  nmos_rvt l=20n  nfin=1
+Nc2n3  c2b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1
+Nc2n4  c2b_a     c2b       c2b_n2  vss  nmos_rvt l=20n  nfin=1
+Nc2n5  c2b_n2    c1b       c2b_n3  vss  nmos_rvt l=20n  nfin=1
+Nc2n6  c2b_n3    c0b       vss     vss  nmos_rvt l=20n  nfin=1
+Nc2n7  c2b_n3    ratio3    vss     vss  nmos_rvt l=20n  nfin=1
+Nc2p9  c2b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc2n8  c2b_b     c2b_a     c2b_n4  vss  nmos_rvt l=20n  nfin=1
+Nc2n9  c2b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nc2p10 c2b       c2b_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc2n10 c2b       pclk      c2b_n5  vss  nmos_rvt l=20n  nfin=1
+Nc2n11 c2b_n5    c2b_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nc2ip  c2        c2b       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nc2in  c2        c2b       vss     vss  nmos_rvt l=20n  nfin=1
+
+* ----------------------------------------------------------------------------
+* Swallow register, high for the first cycle after a load with ratio0 set
+* ----------------------------------------------------------------------------
+
+Nswp1  sw_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: two clk periods to reach the prescaler
+Nswp2  sw_p1     c1b       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswp3  sw_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswp4  sw_p1     ratio0    vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswp5  sw_a      pclk      sw_p1   vdd  pmos_rvt l=20n  nfin=1
+Nswn1  sw_a      c0        sw_n1   vss  nmos_rvt l=20n  nfin=1
+Nswn2  sw_n1     c1b       sw_n2   vss  nmos_rvt l=20n  nfin=1
+Nswn3  sw_n2     c2b       sw_n3   vss  nmos_rvt l=20n  nfin=1
+Nswn4  sw_n3     ratio0    vss     vss  nmos_rvt l=20n  nfin=1
+Nswp6  sw_b      pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswn5  sw_b      sw_a      sw_n4   vss  nmos_rvt l=20n  nfin=1
+Nswn6  sw_n4     pclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nswp7  swallow_b sw_b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswn7  swallow_b pclk      sw_n5   vss  nmos_rvt l=20n  nfin=1
+Nswn8  sw_n5     sw_b      vss     vss  nmos_rvt l=20n  nfin=1
+Nswip  swallow   swallow_b vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswin  swallow   swallow_b vss     vss  nmos_rvt l=20n  nfin=1
+
+* ----------------------------------------------------------------------------
+* Output flop on clk, fires in count 3 while q2 is high
+* ----------------------------------------------------------------------------
+
+Nfbp1  fb_p1     q2        vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: count settles a cycle ahead, q2 is early
+Nfbp2  fb_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nfbp3  fb_p1     c1        vdd     vdd  pmos_rvt l=20n  nfin=1
+Nfbp4  fb_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nfbp5  fb_a      clk       fb_p1   vdd  pmos_rvt l=20n  nfin=1
+Nfbn1  fb_a      q2        fb_n1   vss  nmos_rvt l=20n  nfin=1
+Nfbn2  fb_n1     c0        fb_n2   vss  nmos_rvt l=20n  nfin=1
+Nfbn3  fb_n2     c1        fb_n3   vss  nmos_rvt l=20n  nfin=1
+Nfbn4  fb_n3     c2b       vss     vss  nmos_rvt l=20n  nfin=1
+Nfbp6  fb_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1
+Nfbn5  fb_b      fb_a      fb_n4   vss  nmos_rvt l=20n  nfin=1
+Nfbn6  fb_n4     clk       vss     vss  nmos_rvt l=20n  nfin=1
+Nfbp7  fbn       fb_b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nfbn7  fbn       clk       fb_n5   vss  nmos_rvt l=20n  nfin=1
+Nfbn8  fb_n5     fb_b      vss     vss  nmos_rvt l=20n  nfin=1
+Nfbip  fb        fbn       vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: drives the PFD input
+Nfbin  fb        fbn       vss     vss  nmos_rvt l=20n  nfin=2
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cq1a   q1_a      vss  {0.15f*wire_scale*cap_scale}
+Cq1b   q1_b      vss  {0.15f*wire_scale*cap_scale}
+Cq1    q1        vss  {0.15f*wire_scale*cap_scale}
+Cq1p1  q1_p1     vss  {0.15f*wire_scale*cap_scale}
+Cq1p2  q1_p2     vss  {0.15f*wire_scale*cap_scale}
+Cq1n1  q1_n1     vss  {0.15f*wire_scale*cap_scale}
+Cq1n2  q1_n2     vss  {0.15f*wire_scale*cap_scale}
+Cq1n3  q1_n3     vss  {0.15f*wire_scale*cap_scale}
+Cq1bb  q1b       vss  {0.15f*wire_scale*cap_scale}
+Cpclk  pclk      vss  {0.15f*wire_scale*cap_scale}
+Cq2a   q2_a      vss  {0.15f*wire_scale*cap_scale}
+Cq2b   q2_b      vss  {0.15f*wire_scale*cap_scale}
+Cq2    q2        vss  {0.15f*wire_scale*cap_scale}
+Cq2p1  q2_p1     vss  {0.15f*wire_scale*cap_scale}
+Cq2n1  q2_n1     vss  {0.15f*wire_scale*cap_scale}
+Cq2n2  q2_n2     vss  {0.15f*wire_scale*cap_scale}
+
+Cc0a   c0b_a     vss  {0.15f*wire_scale*cap_scale}
+Cc0b   c0b_b     vss  {0.15f*wire_scale*cap_scale}
+Cc0bb  c0b       vss  {0.15f*wire_scale*cap_scale}
+Cc0    c0        vss  {0.15f*wire_scale*cap_scale}
+Cc0p1  c0b_p1    vss  {0.15f*wire_scale*cap_scale}
+Cc0p2  c0b_p2    vss  {0.15f*wire_scale*cap_scale}
+Cc0n1  c0b_n1    vss  {0.15f*wire_scale*cap_scale}
+Cc0n2  c0b_n2    vss  {0.15f*wire_scale*cap_scale}
+Cc0n3  c0b_n3    vss  {0.15f*wire_scale*cap_scale}
+Cc0n4  c0b_n4    vss  {0.15f*wire_scale*cap_scale}
+
+Cc1a   c1b_a     vss  {0.15f*wire_scale*cap_scale}
+Cc1b   c1b_b     vss  {0.15f*wire_scale*cap_scale}
+Cc1bb  c1b       vss  {0.15f*wire_scale*cap_scale}
+Cc1    c1        vss  {0.15f*wire_scale*cap_scale}
+Cc1p1  c1b_p1    vss  {0.15f*wire_scale*cap_scale}
+Cc1p2  c1b_p2    vss  {0.15f*wire_scale*cap_scale}
+Cc1p3  c1b_p3    vss  {0.15f*wire_scale*cap_scale}
+Cc1n1  c1b_n1    vss  {0.15f*wire_scale*cap_scale}
+Cc1n2  c1b_n2    vss  {0.15f*wire_scale*cap_scale}
+Cc1n3  c1b_n3    vss  {0.15f*wire_scale*cap_scale}
+Cc1n4  c1b_n4    vss  {0.15f*wire_scale*cap_scale}
+Cc1n5  c1b_n5    vss  {0.15f*wire_scale*cap_scale}
+
+Cc2a   c2b_a     vss  {0.15f*wire_scale*cap_scale}
+Cc2b   c2b_b     vss  {0.15f*wire_scale*cap_scale}
+Cc2bb  c2b       vss  {0.15f*wire_scale*cap_scale}
+Cc2    c2        vss  {0.15f*wire_scale*cap_scale}
+Cc2p1  c2b_p1    vss  {0.15f*wire_scale*cap_scale}
+Cc2p2  c2b_p2    vss  {0.15f*wire_scale*cap_scale}
+Cc2p3  c2b_p3    vss  {0.15f*wire_scale*cap_scale}
+Cc2p4  c2b_p4    vss  {0.15f*wire_scale*cap_scale}
+Cc2n1  c2b_n1    vss  {0.15f*wire_scale*cap_scale}
+Cc2n2  c2b_n2    vss  {0.15f*wire_scale*cap_scale}
+Cc2n3  c2b_n3    vss  {0.15f*wire_scale*cap_scale}
+Cc2n4  c2b_n4    vss  {0.15f*wire_scale*cap_scale}
+Cc2n5  c2b_n5    vss  {0.15f*wire_scale*cap_scale}
+
+Cswa   sw_a      vss  {0.15f*wire_scale*cap_scale}
+Cswb   sw_b      vss  {0.15f*wire_scale*cap_scale}
+Cswbb  swallow_b vss  {0.15f*wire_scale*cap_scale}
+Csw    swallow   vss  {0.15f*wire_scale*cap_scale}
+Cswp1  sw_p1     vss  {0.15f*wire_scale*cap_scale}
+Cswn1  sw_n1     vss  {0.15f*wire_scale*cap_scale}
+Cswn2  sw_n2     vss  {0.15f*wire_scale*cap_scale}
+Cswn3  sw_n3     vss  {0.15f*wire_scale*cap_scale}
+Cswn4  sw_n4     vss  {0.15f*wire_scale*cap_scale}
+Cswn5  sw_n5     vss  {0.15f*wire_scale*cap_scale}
+
+Cfba   fb_a      vss  {0.15f*wire_scale*cap_scale}
+Cfbb   fb_b      vss  {0.15f*wire_scale*cap_scale}
+Cfbn   fbn       vss  {0.15f*wire_scale*cap_scale}
+Cfb    fb        vss  {0.15f*wire_scale*cap_scale}
+Cfbp1  fb_p1     vss  {0.15f*wire_scale*cap_scale}
+Cfbn1  fb_n1     vss  {0.15f*wire_scale*cap_scale}
+Cfbn2  fb_n2     vss  {0.15f*wire_scale*cap_scale}
+Cfbn3  fb_n3     vss  {0.15f*wire_scale*cap_scale}
+Cfbn4  fb_n4     vss  {0.15f*wire_scale*cap_scale}
+Cfbn5  fb_n5     vss  {0.15f*wire_scale*cap_scale}
+
+.ends kitspan_div

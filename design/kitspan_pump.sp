@@ -1,0 +1,166 @@
+* ----------------------------------------------------------------------------
+* kitspan_pump.sp    replica-fed charge pumps and band-switched C1
+* ----------------------------------------------------------------------------
+
+.subckt kitspan_pump up upb dn dnb en band0 band1 band2 vbn vctrl vbp vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias and enable
+* ----------------------------------------------------------------------------
+*         drain    gate     source   bulk  device     l      fins
+Cpbias    pbias    vdd      {500f*cap_scale}                     $ dominant pole of the replica loop
+
+Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1   $ static
+
+* complement loads, equal to the switch gates on up and dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=20n  nfin=30  $ 6 + 24 fins on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=30  $ 6 + 24 fins on dnb
+
+* ----------------------------------------------------------------------------
+* Replica amplifier
+* ----------------------------------------------------------------------------
+* pbias rises with the replica node, which holds the replica at vctrl.
+Ntail     tail     vbn      vss      vss   nmos_rvt   l=40n  nfin=1   $ one ring tail fin, 10 to 25 uA
+Nin_rep   mirror   replica  tail     vss   nmos_slvt  l=40n  nfin=4   $ weak inversion, works down to 0.15 V
+Nin_ctl   pbias    vctrl    tail     vss   nmos_slvt  l=40n  nfin=4   $ weak inversion, works down to 0.15 V
+Nmirror   mirror   mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ low Vsg keeps the pair saturated to 0.55 V
+Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as the diode
+
+* ----------------------------------------------------------------------------
+* Replica and pumps
+* ----------------------------------------------------------------------------
+* Switches sit on the rail side of the current sources, so vctrl and vbp see
+* only quiet drains. en gates a device in series with each switch, and the
+* replica keeps running while en is low, so the pumps match at once on
+* release. Every branch has sink, source, switch and enable in the ratio
+* 1 : 10 : 3 : 3, and the replica uses one device of half fins for each
+* switch and enable pair.
+*         drain    gate     source   bulk  device     l      fins
+Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=12  $ drop of switch and enable in series
+Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=80  $ keeps pbias above the amplifier floor
+Nrep_snk  replica  vbn      rep_n    vss   nmos_rvt   l=40n  nfin=8   $ pump 2 size, halves its mismatch share
+Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=12  $ drop of switch and enable in series
+
+* pump 1 into C1
+* The NMOS switch and enable use l = 40n, which brings their threshold up to
+* that of the PMOS switch, so up and dn pulses of equal width deliver equal
+* charge.
+Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=6   $ 30 mV at I1
+Nsw1_p    p1_src   dnb      p1_en    vdd   pmos_lvt   l=20n  nfin=6   $ 30 mV at I1
+Nsrc1     vctrl    pbias    p1_src   vdd   pmos_lvt   l=40n  nfin=20  $ matched to the sink by the replica
+Nsnk1     vctrl    vbn      n1_src   vss   nmos_rvt   l=40n  nfin=2   $ I1, 25 uA at 19 uA per tail fin
+Nsw1_n    n1_src   up       n1_en    vss   nmos_lvt   l=40n  nfin=6   $ 30 mV at I1
+Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=6   $ 30 mV at I1
+
+* pump 2 into vbp
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=24  $ pump 1 times 4
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=24  $ pump 1 times 4
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=80  $ pump 1 times 4
+Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=8   $ I2 = 4 I1
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=24  $ pump 1 times 4
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=24  $ pump 1 times 4
+
+* ----------------------------------------------------------------------------
+* C1
+* ----------------------------------------------------------------------------
+* C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
+* Segment k is connected while the band code is below k, and C1 steps by
+* 1.18 per code. The plate switches scale with their segments.
+*         top      bottom
+C1fixed   vctrl    vdd      {9.000p*cap_scale}
+Cseg1     vctrl    plate1   {4.373p*cap_scale}
+Cseg2     vctrl    plate2   {3.706p*cap_scale}
+Cseg3     vctrl    plate3   {3.141p*cap_scale}
+Cseg4     vctrl    plate4   {2.662p*cap_scale}
+Cseg5     vctrl    plate5   {2.256p*cap_scale}
+Cseg6     vctrl    plate6   {1.912p*cap_scale}
+Cseg7     vctrl    plate7   {1.620p*cap_scale}
+
+* band decode
+* Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
+* driven at every code. Stack nodes left floating between two off devices
+* stopped the operating point at ss and -20 C.
+*         drain    gate     source   bulk  device     l      fins
+Nb2_p     band2_n  band2    vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Nb2_n     band2_n  band2    vss      vss   nmos_rvt   l=20n  nfin=1   $ static
+Nb1_p     band1_n  band1    vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Nb1_n     band1_n  band1    vss      vss   nmos_rvt   l=20n  nfin=1   $ static
+
+* or10 = band1 ? 1 : band0
+Nor_h     or10     band1_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Nor_n     or10     band1_n  band0    vss   nmos_rvt   l=20n  nfin=1   $ static
+Nor_p     or10     band1    band0    vdd   pmos_rvt   l=20n  nfin=1   $ static
+
+* and10 = band1 ? band0 : 0
+Nand_l    and10    band1_n  vss      vss   nmos_rvt   l=20n  nfin=1   $ static
+Nand_n    and10    band1    band0    vss   nmos_rvt   l=20n  nfin=1   $ static
+Nand_p    and10    band1_n  band0    vdd   pmos_rvt   l=20n  nfin=1   $ static
+
+* seg1_off = band2 ? 1 : or10
+Noff1_h   seg1_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Noff1_n   seg1_off band2_n  or10     vss   nmos_rvt   l=20n  nfin=1   $ static
+Noff1_p   seg1_off band2    or10     vdd   pmos_rvt   l=20n  nfin=1   $ static
+
+* seg2_off = band2 ? 1 : band1
+Noff2_h   seg2_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Noff2_n   seg2_off band2_n  band1    vss   nmos_rvt   l=20n  nfin=1   $ static
+Noff2_p   seg2_off band2    band1    vdd   pmos_rvt   l=20n  nfin=1   $ static
+
+* seg3_off = band2 ? 1 : and10
+Noff3_h   seg3_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
+Noff3_n   seg3_off band2_n  and10    vss   nmos_rvt   l=20n  nfin=1   $ static
+Noff3_p   seg3_off band2    and10    vdd   pmos_rvt   l=20n  nfin=1   $ static
+
+* plate switches, 0.2 ns with the segment at 8 kOhm fin (tt)
+* Each plate has one pull-up or a parallel set with no series stack. An off
+* plate floats near vdd and draws no dc current from vctrl.
+*         drain    gate     source   bulk  device     l      fins
+Nplate1   plate1   seg1_off vdd      vdd   pmos_rvt   l=20n  nfin=176 $ 4.37 pF
+Nplate2   plate2   seg2_off vdd      vdd   pmos_rvt   l=20n  nfin=148 $ 3.71 pF
+Nplate3   plate3   seg3_off vdd      vdd   pmos_rvt   l=20n  nfin=126 $ 3.14 pF
+Nplate4   plate4   band2    vdd      vdd   pmos_rvt   l=20n  nfin=106 $ 2.66 pF
+Nplate5a  plate5   band2    vdd      vdd   pmos_rvt   l=20n  nfin=90  $ 2.26 pF, each alone
+Nplate5b  plate5   or10     vdd      vdd   pmos_rvt   l=20n  nfin=90  $ 2.26 pF, each alone
+Nplate6a  plate6   band2    vdd      vdd   pmos_rvt   l=20n  nfin=76  $ 1.91 pF, each alone
+Nplate6b  plate6   band1    vdd      vdd   pmos_rvt   l=20n  nfin=76  $ 1.91 pF, each alone
+Nplate7a  plate7   band2    vdd      vdd   pmos_rvt   l=20n  nfin=64  $ 1.62 pF, each alone
+Nplate7b  plate7   band1    vdd      vdd   pmos_rvt   l=20n  nfin=64  $ 1.62 pF, each alone
+Nplate7c  plate7   band0    vdd      vdd   pmos_rvt   l=20n  nfin=64  $ 1.62 pF, each alone
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw_vctrl  vctrl    vss      {0.15f*wire_scale*cap_scale}
+Cw_vbp    vbp      vss      {0.15f*wire_scale*cap_scale}
+Cw_pbias  pbias    vss      {0.15f*wire_scale*cap_scale}
+Cw_en_n   en_n     vss      {0.15f*wire_scale*cap_scale}
+Cw_tail   tail     vss      {0.15f*wire_scale*cap_scale}
+Cw_mirror mirror   vss      {0.15f*wire_scale*cap_scale}
+Cw_rep    replica  vss      {0.15f*wire_scale*cap_scale}
+Cw_rep_p  rep_p    vss      {0.15f*wire_scale*cap_scale}
+Cw_rep_n  rep_n    vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_en  p1_en    vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_src p1_src   vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_src n1_src   vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_en  n1_en    vss      {0.15f*wire_scale*cap_scale}
+Cw_p2_en  p2_en    vss      {0.15f*wire_scale*cap_scale}
+Cw_p2_src p2_src   vss      {0.15f*wire_scale*cap_scale}
+Cw_n2_src n2_src   vss      {0.15f*wire_scale*cap_scale}
+Cw_n2_en  n2_en    vss      {0.15f*wire_scale*cap_scale}
+Cw_b2_n   band2_n  vss      {0.15f*wire_scale*cap_scale}
+Cw_b1_n   band1_n  vss      {0.15f*wire_scale*cap_scale}
+Cw_or10   or10     vss      {0.15f*wire_scale*cap_scale}
+Cw_and10  and10    vss      {0.15f*wire_scale*cap_scale}
+Cw_off1   seg1_off vss      {0.15f*wire_scale*cap_scale}
+Cw_off2   seg2_off vss      {0.15f*wire_scale*cap_scale}
+Cw_off3   seg3_off vss      {0.15f*wire_scale*cap_scale}
+Cw_plate1 plate1   vss      {0.15f*wire_scale*cap_scale}
+Cw_plate2 plate2   vss      {0.15f*wire_scale*cap_scale}
+Cw_plate3 plate3   vss      {0.15f*wire_scale*cap_scale}
+Cw_plate4 plate4   vss      {0.15f*wire_scale*cap_scale}
+Cw_plate5 plate5   vss      {0.15f*wire_scale*cap_scale}
+Cw_plate6 plate6   vss      {0.15f*wire_scale*cap_scale}
+Cw_plate7 plate7   vss      {0.15f*wire_scale*cap_scale}
+
+.ends kitspan_pump

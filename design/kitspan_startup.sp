@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* kitspan_startup.sp    switched mid-supply pull for vctrl
+* ----------------------------------------------------------------------------
+
+.subckt kitspan_startup hold vctrl vdd vss
+
+* ----------------------------------------------------------------------------
+* Hold buffer
+* ----------------------------------------------------------------------------
+
+Nhbn     holdb    hold     vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: static control
+Nhbp     holdb    hold     vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: static control
+Nhtn     topgate  holdb    vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: static control
+Nhtp     topgate  holdb    vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: no DC load, topgate reaches vdd
+
+* ----------------------------------------------------------------------------
+* Divider
+* ----------------------------------------------------------------------------
+* The two identical devices are diode connected only while hold is high, the
+* upper one through topgate at vdd and the lower one through the gate switch,
+* so vctrl settles at vdd/2 by symmetry and no current flows otherwise.
+* No switch is placed in series with the divider current, because a
+* transmission gate has its lowest conductance at mid supply.
+
+Ntop     vdd      topgate  vctrl    vss  nmos_rvt l=20n nfin=24   $ 24 fins: 36 pF settles in 194 ns, ss at -20 C
+Nbot     vctrl    botgate  vss      vss  nmos_rvt l=20n nfin=24   $ 24 fins: identical to Ntop
+
+* ----------------------------------------------------------------------------
+* Gate switch
+* ----------------------------------------------------------------------------
+
+Ngsn     vctrl    hold     botgate  vss  nmos_rvt l=20n nfin=1    $ 1 fin: gate load only
+Ngsp     vctrl    holdb    botgate  vdd  pmos_rvt l=20n nfin=1    $ 1 fin: gate load only
+Ngoff    botgate  holdb    vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: holds Nbot off
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cw01     holdb    vss  {0.15f*wire_scale*cap_scale}
+Cw02     topgate  vss  {0.15f*wire_scale*cap_scale}
+Cw03     botgate  vss  {0.15f*wire_scale*cap_scale}
+Cw04     vctrl    vss  {0.15f*wire_scale*cap_scale}
+
+.ends kitspan_startup

@@ -1,0 +1,120 @@
+.. ----------------------------------------------------------------------------
+.. notes.rst    design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+===================
+kitspan design notes
+===================
+
+Each entry is a failure met while the design was built, with its cause and its
+fix. Figures name the run that made them and whether they come from the
+schematic or a behavioural stand-in.
+
+1. Closing the loop
+===================
+
+The loop was first closed in the loop bench (``bench/loop.sp``) with every
+block replaced by the behavioural stand-ins of ``bench/dev/behavioural.sp``
+(``make dev-loop STANDINS="pfd pump bias ring d2s div startup"``), then the
+stand-ins were swapped for transistor blocks one at a time.
+
+1.1 Detector out of step with the reference
+-------------------------------------------
+
+The first closed run started 615 ps late instead of 100 ps and slipped a
+cycle. The divider's first edge after power-up reached the detector before any
+reference edge and left dn set, so from then on every fb edge was taken as
+leading the next reference by 3.9 ns, and dn was on when the pumps were
+enabled. The loop deck now adds one extra reference edge a cycle and a quarter
+before the aligned edge, between an fb edge and the next reference edge. From
+either state the detector then leaves that cycle in step with the reference.
+With all blocks behavioural the run then started at 100.3 ps and settled to
+4.3 ps peak-to-peak over the last 20 cycles.
+
+1.2 Repeated time points
+------------------------
+
+The waveform reader refused the behavioural runs because ngspice's event-driven
+gates repeat a time point while they settle. A repeated time now keeps its last
+row, and only time going backwards is refused.
+
+1.3 Integration on transistors
+------------------------------
+
+The first whole transistor runs stopped with "timestep too small" at the bias
+generator's replica tail node (``xbias.rep_tail``) one to three nanoseconds
+into the run. The node is a 0.15 fF wire load between two large devices, and
+the failure moved with the step limit rather than with any option tried
+(rshunt, gmin, tolerances). Gear integration with a 3 ps step limit runs
+every band, so the oscillator and loop decks use it. The phase detector deck
+keeps trap.
+
+The operating point of a deck with the ring or the pump fails at -20 C, and
+that of the whole loop at every corner, because the compiled device models add
+no gmin and the decoders' stacked inner nodes float between off devices. A
+shunt of 1e10 Ohm on every node cured the blocks, but the whole loop at ss
+with the top band and vctrl at 0.1 V still had no operating point (neither
+more gmin or source steps nor more iterations helped). Every run therefore
+carries ``rshunt=1e9`` (the ``[spice]`` options of the signoff configuration,
+and the header that ``make hand`` writes). The shunt puts 0.35 nA on vctrl at
+vdd/2, about 0.1 ps of static phase error against pump 1's 10 uA, and droops
+a dynamic node of 1 fF by under 1.5 mV in the longest hold of the detector.
+
+With pump 1 and the ring in the bias bench, the replica loop (vctrl to vbp)
+showed a doublet near 20 MHz that took its -3 dB point below 50 MHz. The cause
+was the pump's filter on its copy of vbn (a PMOS pass device into 500 fF),
+which hung its capacitor on vbn below a few tens of megahertz. The pump's
+current sources now take vbn directly.
+
+The pump's match window reaches vctrl = 0.15 V, where the ring still runs but
+the bias generator has run out of range (vbn at the rail, vbp no longer
+following vctrl, replica gain 0.09). A point now counts as full swing only
+when the ring's low level is within 25 mV of vctrl as well as its swing being
+80% of vdd - vctrl, and the oscillator bench bisects each window edge between
+the pump's limit and vdd/2 on bands 0 and 7.
+
+2. Blocks
+=========
+
+2.1 Ring and bias generator
+---------------------------
+
+Segments sized as a plain geometric series gave band steps from 1.154 at the
+top to 1.193 at the bottom, because the stage's own delay adds a fixed part to
+the period. The segments were trimmed from a measured period-against-load
+curve to steps of 1.180 to 1.181 at tt.
+
+A fixed 2.25 fF capacitor on each stage output, scaled with cap_scale, moved
+band 7 by 0.77 times at ss and 1.39 times at ff. It was removed and the input
+pair enlarged to 60 fins, giving 0.86 and 1.25 times.
+
+Without a start-up device, vbn rose on leakage alone (0.29 V after 20 ns at
+tt). A weak device gated by vbp now pulls vbn up until the buffer runs.
+
+The dummy loads on stages 1, 2 and 4 were first a stand-in (18-fin nmos and
+pmos gates). They are now one 36-fin nmos gate each, the two 18-fin input
+gates that a d2s input pin drives.
+
+2.2 Pumps
+---------
+
+The pump amplifier's nmos pair left saturation above vctrl = 0.45 V because
+its rvt diode load sat at 0.28 V. slvt loads lifted that node to 0.45 V and the
+match window top with it.
+
+Gating the pumps' shared bias nodes to the rails made the replica loop settle
+again for over 20 ns after every enable. The enable now switches a series
+device in each branch and the replica keeps running.
+
+Simultaneous 60 ps up and dn pulses first left a net charge worth -3.4 ps at
+tt, because the 20 nm nmos switch turned on at a lower gate voltage than the
+pmos switch. The nmos switch and enable devices moved to 40 nm, giving -0.7 ps.
+
+The band decoder built of NAND and NOR stacks had no operating point at ss and
+-20 C, since inner stack nodes floated between off devices. A pass-gate
+multiplexer decoder, with every node driven, converges at all eight codes.
+
+Open: a switched-off C1 segment's bottom plate floats and leaks back towards
+vdd at hot corners (time constant about 2.3 us at ss). There is no DC leakage
+into vctrl, but acquisition gets a slow tail (a linear estimate gives about
+13 ps at 1 us for a 1% frequency step). The loop model must carry it.
