@@ -14,8 +14,8 @@ Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
 Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1   $ static
 
 * complement loads, equal to the switch gates on up and dnb
-Nload_up  vss      upb      vss      vss   nmos_lvt   l=20n  nfin=30  $ 6 + 24 fins on up
-Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=30  $ 6 + 24 fins on dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=20n  nfin=75  $ 3 + 72 fins on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=75  $ 3 + 72 fins on dnb
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
@@ -37,29 +37,29 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as 
 * 1 : 10 : 3 : 3, and the replica uses one device of half fins for each
 * switch and enable pair.
 *         drain    gate     source   bulk  device     l      fins
-Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=12  $ drop of switch and enable in series
-Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=80  $ keeps pbias above the amplifier floor
-Nrep_snk  replica  vbn      rep_n    vss   nmos_rvt   l=40n  nfin=8   $ pump 2 size, halves its mismatch share
-Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=12  $ drop of switch and enable in series
+Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=36  $ drop of switch and enable in series
+Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 $ keeps pbias above the amplifier floor
+Nrep_snk  replica  vbn      rep_n    vss   nmos_rvt   l=40n  nfin=24  $ pump 2 size, halves its mismatch share
+Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=36  $ drop of switch and enable in series
 
 * pump 1 into C1
 * The NMOS switch and enable use l = 40n, which brings their threshold up to
 * that of the PMOS switch, so up and dn pulses of equal width deliver equal
 * charge.
-Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=6   $ 30 mV at I1
-Nsw1_p    p1_src   dnb      p1_en    vdd   pmos_lvt   l=20n  nfin=6   $ 30 mV at I1
-Nsrc1     vctrl    pbias    p1_src   vdd   pmos_lvt   l=40n  nfin=20  $ matched to the sink by the replica
-Nsnk1     vctrl    vbn      n1_src   vss   nmos_rvt   l=40n  nfin=2   $ I1, 25 uA at 19 uA per tail fin
-Nsw1_n    n1_src   up       n1_en    vss   nmos_lvt   l=40n  nfin=6   $ 30 mV at I1
-Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=6   $ 30 mV at I1
+Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=3   $ 30 mV at I1
+Nsw1_p    p1_src   dnb      p1_en    vdd   pmos_lvt   l=20n  nfin=3   $ 30 mV at I1
+Nsrc1     vctrl    pbias    p1_src   vdd   pmos_lvt   l=40n  nfin=10  $ matched to the sink by the replica
+Nsnk1     vctrl    vbn      n1_src   vss   nmos_rvt   l=40n  nfin=1   $ I1, one ring tail fin, 5 uA at tt
+Nsw1_n    n1_src   up       n1_en    vss   nmos_lvt   l=40n  nfin=3   $ 30 mV at I1
+Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=3   $ 30 mV at I1
 
 * pump 2 into vbp
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=24  $ pump 1 times 4
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=24  $ pump 1 times 4
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=80  $ pump 1 times 4
-Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=8   $ I2 = 4 I1
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=24  $ pump 1 times 4
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=24  $ pump 1 times 4
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=72  $ pump 1 times 24
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=72  $ pump 1 times 24
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=240 $ pump 1 times 24
+Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=24  $ I2 = 24 I1, damping near 1
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=72  $ pump 1 times 24
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=72  $ pump 1 times 24
 
 * ----------------------------------------------------------------------------
 * C1
