@@ -73,6 +73,25 @@ when the ring's low level is within 25 mV of vctrl as well as its swing being
 80% of vdd - vctrl, and the oscillator bench bisects each window edge between
 the pump's limit and vdd/2 on bands 0 and 7.
 
+1.4 Underdamped first lock
+--------------------------
+
+The first closed transistor run at tt (pump 1 of 2 fins, pump 2 of 8 fins,
+I2/I1 = 4) started at 100.5 ps, overshot to -47 ps and rang at about 5.7 MHz,
+so the last 20 cycles still moved by 20.8 ps, over the 20 ps row. The damping
+was about 0.24. The cause is the proportional path: pump 2 moves vbp alone,
+and the ring's gain from vbp with vbn held is only 0.32 of its gain from vctrl
+(9.3 against 28.8 GHz/V in the N = 16 band), so the effective resistor is a
+third of (I2/I1)/gm. Equation 3 of "A Low Jitter PLL in a 90nm CMOS Digital
+Process" with that gain gives 0.28, close to what was seen. Damping times
+natural frequency goes with I2 alone, and the natural frequency with the
+square root of I1/C1, so pump 1 was halved to one tail fin (about 4.2 uA at
+tt) and pump 2 made three times stronger (24 fins, about 100 uA), for a
+damping near 1 at a natural frequency near 4.6 MHz. The pump's replica and the
+complement loads followed pump 2. The pumps still match within 10% from
+vdd/2 - 80 mV upwards at every corner (pump bench, 0.25 V at ss and 0.27 V at
+ff).
+
 2. Blocks
 =========
 

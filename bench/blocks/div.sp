@@ -12,6 +12,7 @@ kitspan_div bench: count, top frequency, delay and power
 .temp 25
 
 .include /work/main/design/kitspan_div.sp
+
 * Trap is damped a little (xmu 0.3): with plain trap the ff corner stalls on
 * the clk node a few periods in, with a time step too small. A run that still
 * stalls is repeated at a 2 ps step.

@@ -12,6 +12,7 @@ kitspan_div bench: ratio change mid-run and start-up without reset
 .temp 25
 
 .include /work/main/design/kitspan_div.sp
+
 * Trap is damped a little (xmu 0.3): with plain trap the ff corner stalls on
 * the clk node a few periods in, with a time step too small.
 .options method=trap xmu=0.3

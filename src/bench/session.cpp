@@ -12,6 +12,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <cctype>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -68,6 +69,27 @@ void check_log(const fs::path& log) {
     }
 }
 
+struct Stalled : Failure {
+    using Failure::Failure;
+};
+
+// the default step limit on the deck's own .param tstep line
+double deck_step(const fs::path& deck) {
+    static const std::regex line(R"(^\s*\.param\s+tstep\s*=\s*([0-9.eE+-]+)([a-zA-Z]?)\s*$)", std::regex::icase);
+    std::istringstream in(read_text(deck));
+    std::string text;
+    while (std::getline(in, text)) {
+        std::smatch found;
+        if (!std::regex_match(text, found, line)) continue;
+        static const std::map<char, double> scale = {{'f', 1e-15}, {'p', 1e-12}, {'n', 1e-9}, {'u', 1e-6}};
+        std::string suffix = found[2];
+        double factor = suffix.empty() ? 1 : scale.count(std::tolower(suffix[0])) ? scale.at(std::tolower(suffix[0])) : 0;
+        if (factor == 0) break;
+        return std::stod(found[1]) * factor;
+    }
+    throw Failure(deck.string() + " has no plain .param tstep line to refine");
+}
+
 }  // namespace
 
 Session::Session() {
@@ -120,7 +142,21 @@ std::string Session::fill(const std::string& deck, const Params& params) const {
     return out.str();
 }
 
+// A transient that stalls with "timestep too small" is run once more with
+// two thirds of its step limit. The stall comes and goes with the step
+// limit, at the bias generator's replica tail node.
 Run Session::run(const std::string& name, const std::string& deck, const Params& params, double stop_time) {
+    try {
+        return run_once(name, deck, params, stop_time);
+    } catch (const Stalled& stall) {
+        Params finer = params;
+        finer["tstep"] = (params.count("tstep") ? params.at("tstep") : deck_step(root_ / deck)) * 2 / 3;
+        std::cerr << "run " << name << ": " << stall.what() << "; again with a step limit of " << finer["tstep"] << " s\n";
+        return run_once(name, deck, finer, stop_time);
+    }
+}
+
+Run Session::run_once(const std::string& name, const std::string& deck, const Params& params, double stop_time) {
     fs::path folder = dir_ / name;
     fs::create_directories(folder);
     fs::remove(folder / "out.txt");
@@ -145,6 +181,8 @@ Run Session::run(const std::string& name, const std::string& deck, const Params&
     Run result;
     result.name = name;
     result.cpu_seconds = child_cpu_seconds() - before;
+    if (stop_time > 0 && read_text(folder / "ngspice.log").find("Timestep too small") != std::string::npos)
+        throw Stalled("the transient stalled (timestep too small)");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Failure("ngspice exited with status " + std::to_string(WEXITSTATUS(status)) + " in " + folder.string());
     check_log(folder / "ngspice.log");

@@ -49,6 +49,7 @@ public:
     Run run(const std::string& name, const std::string& deck, const Params& params, double stop_time);
 
 private:
+    Run run_once(const std::string& name, const std::string& deck, const Params& params, double stop_time);
     std::string fill(const std::string& deck, const Params& params) const;
 
     fs::path root_;
