@@ -92,6 +92,18 @@ complement loads followed pump 2. The pumps still match within 10% from
 vdd/2 - 80 mV upwards at every corner (pump bench, 0.25 V at ss and 0.27 V at
 ff).
 
+1.5 Stalled transients
+----------------------
+
+The first sign-off run on a clean clone stopped at ff in the oscillator bench:
+band 0 at vctrl = 0.27 V stalled 34 ps into the run at the replica tail node,
+with the 3 ps step limit that had served at tt. The same deck ran with 2 ps.
+The bench program now runs a stalled transient once more with two thirds of
+its step limit, and says so on its error output. The same run showed that the
+loop bench's netlist lacked the kit inverter, because signoff only brings kit
+cells that a listed cell places; the inverter is now a listed cell with the
+kit's own netlist.
+
 2. Blocks
 =========
 
@@ -137,3 +149,18 @@ Open: a switched-off C1 segment's bottom plate floats and leaks back towards
 vdd at hot corners (time constant about 2.3 us at ss). There is no DC leakage
 into vctrl, but acquisition gets a slow tail (a linear estimate gives about
 13 ps at 1 us for a 1% frequency step). The loop model must carry it.
+
+2.3 Divider
+-----------
+
+The first cut counted correctly at 4 GHz but not at 1 GHz at tt. With the clock
+at the top of each TSPC flop's second stage, and q2 above swallow in the q1
+stack, stack nodes shared charge onto held nodes (q1_a rose to 0.28 V), which
+then leaked through the 500 ps clock phase and flipped q1. The clock moved to
+the foot of every second stage and swallow above q2; held nodes now stay above
+0.667 V and below 0.04 V at 1 GHz. Keepers were tried first and removed: a
+1-fin keeper fought the 1-fin series stack and stopped counter bit 1.
+
+ngspice stalled with "timestep too small" at the divider's clock node with
+steps of 10 to 20 ps at 1 GHz, and at ff with plain trap. The divider benches
+cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
