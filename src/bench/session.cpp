@@ -181,7 +181,7 @@ Run Session::run_once(const std::string& name, const std::string& deck, const Pa
     Run result;
     result.name = name;
     result.cpu_seconds = child_cpu_seconds() - before;
-    if (stop_time > 0 && read_text(folder / "ngspice.log").find("step too small") != std::string::npos)
+    if (stop_time > 0 && read_text(folder / "ngspice.log").find("too small") != std::string::npos)
         throw Stalled("the transient stalled (timestep too small)");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Failure("ngspice exited with status " + std::to_string(WEXITSTATUS(status)) + " in " + folder.string());
