@@ -104,6 +104,25 @@ loop bench's netlist lacked the kit inverter, because signoff only brings kit
 cells that a listed cell places; the inverter is now a listed cell with the
 kit's own netlist.
 
+1.6 Run time of the loop bench
+------------------------------
+
+In the sign-off run on a clean clone, the transistor runs of the loop bench
+took 1664 s of one core at tt (closed run 1203 s) and 1602 s at ss (closed run
+1142 s), inside the 30 minutes that a corner may take. At ff the closed run
+stalled at the replica tail node with the 3 ps step limit and ran again with
+2 ps, FF_TIME
+
+1.7 Open against the plan
+-------------------------
+
+These figures miss a budget of the plan, though no locked row: the detector's
+window is 130 ps at ff against the plan's minimum of 150 ps (170 ps at tt); the
+control window reaches only vdd/2 + 53 mV at ss against the plan's 60 mV, at
+its upper edge where the ring loses full swing; and at ss and -20 C (a
+crossing, run once on the ring's development bench) band 7 runs at 3.47 GHz at
+vdd/2, so the search would end on a count of 55.5 for N = 16, outside 58 to 70.
+
 2. Blocks
 =========
 

@@ -7,5 +7,5 @@ set key off
 set xlabel "reference cycle after enable"
 set ylabel "phase error, fb minus ref (ps)"
 set grid
-set title "Lock transient at tt, N = 16 (schematic, loop bench, make plots)"
+set title "Lock transient at tt, N = 16 (schematic, loop bench run closed at tt)"
 plot data every ::1 using 1:2 with linespoints pointtype 7 pointsize 0.5

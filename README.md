@@ -25,7 +25,33 @@ based on self-biased techniques".
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no layout exists), measured by the
+benches named in the last column in one `signoff run` on a clean clone. The
+loop model, the buffer's mismatch bench, the jitter bench, the logic and its
+flow are not built yet, so their rows are open (see `signoff/pending`).
+
+| Row | Limit | tt | ss | ff | Bench (run) |
+|---|---|---|---|---|---|
+| range_low, lowest frequency in the window | at most 2.5 GHz | 0.887 | 0.830 | 0.867 | vco |
+| range_high, highest frequency in the window | at least 4.0 GHz | 8.29 | 6.27 | 10.85 | vco |
+| band_overlap | at least 10% | 91.5 | 80.5 | 96.4 | vco |
+| search_count, worst count of N = 10 to 16 at vdd/2 | 58 to 70 | 59.9 | 68.9 | 59.8 | vco |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles | at most 20 ps | 0.21 | 0.02 | FF_PP | loop (closed) |
+| phase_error, static | at most 60 ps | 5.7 | 10.8 | FF_PE | loop (closed) |
+| ref_spur at 4.0 GHz | at most -32 dBc | -46.1 | -50.0 | FF_SP | loop (closed) |
+| power at 4.0 GHz | at most 20 mW (stretch 12) | 0.81 | | | loop (closed) |
+| runaway_count, ring periods per fb period | 15.95 to 16.05 | 16 (11.4 GHz) | 16 (8.7 GHz) | 16 (14.7 GHz) | loop (runaway) |
+| narrow_verdicts, wrong samples | 0 | 0 | 0 | 0 | loop (pfd_late, pfd_early, pfd_absent) |
+| step_response | at most 20% | open | open | open | needs the model |
+
+The control window (pump match within 10%, ring at full swing) was 0.255 to
+0.416 V at tt, 0.250 to 0.386 V at ss and 0.270 to 0.459 V at ff. The loop
+bench also prints the block figures that the plan budgets: at tt the reset
+pulse is 60 ps and the window 170 ps (89 and 210 ps at ss, 42 and 130 ps at
+ff), the vbp pole 668 MHz and the replica loop 251 MHz at the worse window
+edge (422 and 168 MHz at ss), and the preset trim left -0.003% after two runs.
+The plots in `doc/plots/` show the tuning curves of every band at tt (vco
+bench) and the lock transient at tt (closed run of the loop bench).
 
 ## Use
 
