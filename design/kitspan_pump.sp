@@ -49,7 +49,7 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=36  $ drop of 
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=3   $ 30 mV at I1
 Nsw1_p    p1_src   dnb      p1_en    vdd   pmos_lvt   l=20n  nfin=3   $ 30 mV at I1
 Nsrc1     vctrl    pbias    p1_src   vdd   pmos_lvt   l=40n  nfin=10  $ matched to the sink by the replica
-Nsnk1     vctrl    vbn      n1_src   vss   nmos_rvt   l=40n  nfin=1   $ I1, one ring tail fin, 5 uA at tt
+Nsnk1     vctrl    vbn      n1_src   vss   nmos_rvt   l=40n  nfin=1   $ I1, one ring tail fin, 4.2 uA at tt
 Nsw1_n    n1_src   up       n1_en    vss   nmos_lvt   l=40n  nfin=3   $ 30 mV at I1
 Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=3   $ 30 mV at I1
 

@@ -111,7 +111,13 @@ In the sign-off run on a clean clone, the transistor runs of the loop bench
 took 1664 s of one core at tt (closed run 1203 s) and 1602 s at ss (closed run
 1142 s), inside the 30 minutes that a corner may take. At ff the closed run
 stalled at the replica tail node with the 3 ps step limit and ran again with
-2 ps, FF_TIME
+2 ps, as did both trim runs. Its finished runs took 2229 s of one core
+(closed run 1580 s), and the stalled attempts more, so the ff corner is over
+the 30 minutes. The two-run fallback (behavioural settling run and ten cycles
+on transistors) is not built; the item stands in ``signoff/pending``. The ff
+figures in the README come from ``signoff sim`` of the vco and loop benches
+at ff with the finer-step retry, since the clean-clone run before it stopped
+at ff on the stall.
 
 1.7 Open against the plan
 -------------------------

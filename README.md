@@ -36,10 +36,10 @@ flow are not built yet, so their rows are open (see `signoff/pending`).
 | range_high, highest frequency in the window | at least 4.0 GHz | 8.29 | 6.27 | 10.85 | vco |
 | band_overlap | at least 10% | 91.5 | 80.5 | 96.4 | vco |
 | search_count, worst count of N = 10 to 16 at vdd/2 | 58 to 70 | 59.9 | 68.9 | 59.8 | vco |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles | at most 20 ps | 0.21 | 0.02 | FF_PP | loop (closed) |
-| phase_error, static | at most 60 ps | 5.7 | 10.8 | FF_PE | loop (closed) |
-| ref_spur at 4.0 GHz | at most -32 dBc | -46.1 | -50.0 | FF_SP | loop (closed) |
-| power at 4.0 GHz | at most 20 mW (stretch 12) | 0.81 | | | loop (closed) |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles | at most 20 ps | 0.21 | 0.02 | 0.55 | loop (closed) |
+| phase_error, static | at most 60 ps | 5.7 | 10.8 | 3.3 | loop (closed) |
+| ref_spur at 4.0 GHz | at most -32 dBc | -46.1 | -50.0 | -47.9 | loop (closed) |
+| power at 4.0 GHz | at most 20 mW (stretch 12) | 0.81 | 0.57 | 1.21 | loop (closed) |
 | runaway_count, ring periods per fb period | 15.95 to 16.05 | 16 (11.4 GHz) | 16 (8.7 GHz) | 16 (14.7 GHz) | loop (runaway) |
 | narrow_verdicts, wrong samples | 0 | 0 | 0 | 0 | loop (pfd_late, pfd_early, pfd_absent) |
 | step_response | at most 20% | open | open | open | needs the model |
