@@ -129,6 +129,20 @@ its upper edge where the ring loses full swing; and at ss and -20 C (a
 crossing, run once on the ring's development bench) band 7 runs at 3.47 GHz at
 vdd/2, so the search would end on a count of 55.5 for N = 16, outside 58 to 70.
 
+1.8 A planted fault that its row could not see
+-----------------------------------------------
+
+The first planted fault (band segment switches written with the p-type model)
+was meant to fail range_low, and the sign-off run on a clean clone showed that
+it did not: with every segment floating the ring runs close to the top band,
+the control window's upper edge moves from 0.42 to 0.50 V at tt, and band 0
+still falls to 1.09 GHz (tt), 1.41 GHz (ss) and 1.00 GHz (ff) there, from the
+faults run of ``signoff run --only faults`` on the schematic. Each band tunes
+about fivefold over the window, so no slip in the band segments moves the
+range or overlap rows. The same run gave search counts of 124 (tt), 108 (ss)
+and 153 (ff), against 58 to 70, so the fault now names the search_count row,
+which sees a band plan that no ratio can start from.
+
 2. Blocks
 =========
 
