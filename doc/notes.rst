@@ -104,6 +104,19 @@ loop bench's netlist lacked the kit inverter, because signoff only brings kit
 cells that a listed cell places; the inverter is now a listed cell with the
 kit's own netlist.
 
+The stall was looked into on one deck, the oscillator point of band 4 at
+vdd/2 at ff with a 3 ps limit (development runs, not committed). It stops at
+111.84 ps, and every variant stopped at a whole number of 3 ps steps plus
+0.84 ps, so the failing step is a full 3 ps one. Ten times the wire load on
+the replica tail node, a stricter or looser relative or truncation
+tolerance, first-order gear, trap, and the ff models at 25 C all stalled as
+well; with the bias generator replaced by fixed vbn and vbp the trouble node
+became the ring's first tail node. Removing both d2s made the run finish,
+and removing either one only moved the stall, so the d2s edges take part. A
+charge tolerance of 1e-18 C also finished, at four times the run time of a
+2 ps limit. The root cause in the compiled device model is not found, and
+the bench keeps the retry at two thirds of the step.
+
 1.6 Run time of the loop bench
 ------------------------------
 
@@ -114,10 +127,20 @@ stalled at the replica tail node with the 3 ps step limit and ran again with
 2 ps, as did both trim runs. Its finished runs took 2229 s of one core
 (closed run 1580 s), and the stalled attempts more, so the ff corner is over
 the 30 minutes. The two-run fallback (behavioural settling run and ten cycles
-on transistors) is not built; the item stands in ``signoff/pending``. The ff
-figures in the README come from ``signoff sim`` of the vco and loop benches
-at ff with the finer-step retry, since the clean-clone run before it stopped
-at ff on the stall.
+on transistors) is not built; the item stands in ``signoff/pending``.
+
+The next whole ``.ci/run`` on a clean clone, with the finer-step retry, met
+every row at every corner and gave the README's figures at tt, ss and ff; it
+took 2986 s on this machine, over the 45-minute ceiling, because the ff loop
+bench ran its 25 transistor runs one after another (about 2500 s of wall
+time, closed run 1447 s of one core). The bench program now runs what does
+not wait on each other side by side, each ngspice on one thread: the control
+window and the detector's runs beside the band search, and the vbp poles,
+the gain from vbp and the runaway run beside the trim and the closed run.
+The decks and figures are unchanged. The loop bench alone at ff (``signoff
+sim``, same figures to the last digit printed) then took 1894 s of wall time;
+its finished runs still took 2105 s of one core (closed run 1441 s) and the
+stalled attempts more, so loop_time_ff stays open.
 
 1.7 Open against the plan
 -------------------------

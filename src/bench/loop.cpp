@@ -5,9 +5,13 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <fstream>
+#include <future>
 #include <map>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "benches.h"
 #include "oscillator.h"
@@ -166,67 +170,57 @@ Trim trim_run(Session& session, int band, double vctrl, int index) {
     return trim;
 }
 
-}  // namespace
+// figures of one part of the bench, printed in a fixed order at the end
+using Figures = std::vector<std::pair<std::string, double>>;
 
-int run_loop(Session& session) {
+// The gain from the load gates alone, and the runaway case: the top band
+// with vctrl where up held on leaves it, where the buffer and divider must
+// still give one fb period for every N periods of the ring.
+Figures measure_blocks(Session& session, const Window& window, int band, double at_middle) {
     const double vdd = session.corner().vdd;
-
-    // band for N = 16 and its gain at vdd/2
-    std::map<int, double> measured;
-    const double middle = vdd / 2;
-    const int band = search_band([&](int b) {
-        if (!measured.count(b)) measured[b] = tune_running(session, b, middle, "search_band" + std::to_string(b)).frequency;
-        return measured[b];
-    }, target);
-    const double step = 0.03;
-    const double slower = tune_running(session, band, vdd / 2 + step, "gain_band" + std::to_string(band)).frequency;
-    const double gain = (measured[band] - slower) / step;   // Hz/V, falls as vctrl rises
-    print_figure("band", band);
-    print_figure("band_mid_ghz", measured[band] / 1e9);
-    print_figure("kvco_ghz_per_v", gain / 1e9);
-
-    // block figures at this corner
-    std::map<std::pair<int, double>, TuningPoint> edge_runs;
-    Window window = control_window(session, edge_runs);
+    Figures figures;
     Poles poles = measure_poles(session, window, band);
-    print_figure("vbp_pole_mhz", poles.vbp / 1e6);
-    print_figure("replica_bw_mhz", poles.replica / 1e6);
-    Pfd pfd = measure_pfd(session);
-    print_figure("reset_pulse_ps", pfd.reset_pulse * 1e12);
-    print_figure("window_ps", pfd.window_late * 1e12);
-    print_figure("window_early_ps", pfd.window_early * 1e12);
-    print_figure("narrow_wrong", pfd.wrong);
+    figures.emplace_back("vbp_pole_mhz", poles.vbp / 1e6);
+    figures.emplace_back("replica_bw_mhz", poles.replica / 1e6);
 
-    // gain from the load gates alone, for the proportional path
     const double shift = 0.02;
     const double shifted = tune_running(session, band, vdd / 2, "kvbp_band" + std::to_string(band), shift).frequency;
-    print_figure("kvbp_ghz_per_v", (measured[band] - shifted) / shift / 1e9);
+    figures.emplace_back("kvbp_ghz_per_v", (at_middle - shifted) / shift / 1e9);
 
-    // runaway: top band with vctrl where up held on leaves it; the buffer and
-    // divider must still give one fb period for every N periods of the ring
-    {
-        const double stop = start_up + 8e-9;
-        Params params = loop_params(bands - 1);
-        params["vctrl0"] = window.floor;
-        params["tstop"] = stop;
-        Run run = session.run("runaway", "bench/loop.sp", params, stop);
-        const auto& time = run.data.columns.at(0);
-        auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
-        std::vector<double> tap = run.data.column("v(xcore.tapp)");
-        const auto& tapn = run.data.column("v(xcore.tapn)");
-        for (size_t k = 0; k < tap.size(); ++k) tap[k] -= tapn[k];
-        auto clock = meas::crossings(time, tap, 0.0, meas::Edge::rising, start_up);
-        if (fb.size() < 3 || clock.size() < 3) throw Failure("runaway: the divider or its buffer stopped");
-        auto first = std::lower_bound(clock.begin(), clock.end(), fb.front());
-        auto last = std::lower_bound(clock.begin(), clock.end(), fb.back());
-        print_figure("runaway_vctrl_v", window.floor);
-        print_figure("runaway_ghz", meas::mean_frequency(clock) / 1e9);
-        print_figure("runaway_ratio", double(last - first) / (fb.size() - 1));
-    }
+    const double stop = start_up + 8e-9;
+    Params params = loop_params(bands - 1);
+    params["vctrl0"] = window.floor;
+    params["tstop"] = stop;
+    Run run = session.run("runaway", "bench/loop.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+    auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
+    std::vector<double> tap = run.data.column("v(xcore.tapp)");
+    const auto& tapn = run.data.column("v(xcore.tapn)");
+    for (size_t k = 0; k < tap.size(); ++k) tap[k] -= tapn[k];
+    auto clock = meas::crossings(time, tap, 0.0, meas::Edge::rising, start_up);
+    if (fb.size() < 3 || clock.size() < 3) throw Failure("runaway: the divider or its buffer stopped");
+    auto first = std::lower_bound(clock.begin(), clock.end(), fb.front());
+    auto last = std::lower_bound(clock.begin(), clock.end(), fb.back());
+    figures.emplace_back("runaway_vctrl_v", window.floor);
+    figures.emplace_back("runaway_ghz", meas::mean_frequency(clock) / 1e9);
+    figures.emplace_back("runaway_ratio", double(last - first) / (fb.size() - 1));
+    return figures;
+}
 
-    // preset trim, open loop, secant on vctrl
+Figures pfd_figures(const Pfd& pfd) {
+    return {{"reset_pulse_ps", pfd.reset_pulse * 1e12},
+            {"window_ps", pfd.window_late * 1e12},
+            {"window_early_ps", pfd.window_early * 1e12},
+            {"narrow_wrong", double(pfd.wrong)}};
+}
+
+// Preset trim (open loop, secant on vctrl), then the closed run from the
+// trimmed vctrl with the reference 100 ps ahead of a settled fb edge. The
+// figures are added as they are measured, so a later failure keeps them.
+void trim_and_close(Session& session, const Window& window, int band, double at_middle, double gain, Figures& figures) {
+    const double vdd = session.corner().vdd;
     std::vector<Trim> trims;
-    double vctrl = std::clamp(vdd / 2 + (measured[band] - target) / gain, window.low, window.high);
+    double vctrl = std::clamp(vdd / 2 + (at_middle - target) / gain, window.low, window.high);
     trims.push_back(trim_run(session, band, vctrl, 0));
     while (std::fabs(trims.back().error) > trim_tolerance) {
         if (int(trims.size()) >= most_trim_runs) break;
@@ -241,9 +235,9 @@ int run_loop(Session& session) {
         trims.push_back(trim_run(session, band, vctrl, int(trims.size())));
     }
     const Trim& trim = trims.back();
-    print_figure("trim_runs", trims.size());
-    print_figure("trim_vctrl_v", trim.vctrl);
-    print_figure("trim_residual_pct", 100 * trim.error);
+    figures.emplace_back("trim_runs", trims.size());
+    figures.emplace_back("trim_vctrl_v", trim.vctrl);
+    figures.emplace_back("trim_residual_pct", 100 * trim.error);
 
     // reference aligned 100 ps ahead of a settled fb edge of the trim run
     const auto& trim_time = trim.run.data.columns.at(0);
@@ -268,7 +262,7 @@ int run_loop(Session& session) {
     params["tsync"] = sync - input_delay - 15e-12;
     params["tstop"] = stop;
     Run closed = session.run("closed", "bench/loop.sp", params, stop);
-    print_figure("closed_cpu_s", closed.cpu_seconds);
+    figures.emplace_back("closed_cpu_s", closed.cpu_seconds);
 
     // phase error per reference cycle at the detector's inputs
     const auto& time = closed.data.columns.at(0);
@@ -285,16 +279,79 @@ int run_loop(Session& session) {
     }
     std::vector<double> last(errors.end() - judged_cycles, errors.end());
     meas::Stats settled = meas::stats(last);
-    print_figure("initial_error_ps", errors.front() * 1e12);
-    print_figure("lock_pp_ps", settled.peak_to_peak * 1e12);
-    print_figure("phase_error_ps", std::fabs(settled.mean) * 1e12);
+    figures.emplace_back("initial_error_ps", errors.front() * 1e12);
+    figures.emplace_back("lock_pp_ps", settled.peak_to_peak * 1e12);
+    figures.emplace_back("phase_error_ps", std::fabs(settled.mean) * 1e12);
 
     // spur and power over the judged cycles
     const double from = ref[closed_cycles - judged_cycles], to = from + judged_cycles * period;
-    print_figure("spur_dbc", meas::spur_dbc(time, closed.data.column("v(clk_out)"), from, to, target, reference));
+    figures.emplace_back("spur_dbc", meas::spur_dbc(time, closed.data.column("v(clk_out)"), from, to, target, reference));
     std::vector<double> supply(time.size(), vdd), drawn = closed.data.column("i(vsup)");
     for (double& current : drawn) current = -current;
-    print_figure("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
+    figures.emplace_back("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
+}
+
+}  // namespace
+
+// Runs that do not wait on each other go side by side, each one ngspice on
+// one thread: the control window and the detector's runs beside the band
+// search, then the block figures beside the trim and the closed run. Every
+// part is waited for, and what was measured is printed before a failure is
+// reported.
+int run_loop(Session& session) {
+    const double vdd = session.corner().vdd;
+    std::exception_ptr failure;
+    auto keep = [&](auto&& part) {
+        try {
+            part();
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    };
+
+    auto window_part = std::async(std::launch::async, [&session] {
+        std::map<std::pair<int, double>, TuningPoint> edge_runs;
+        return control_window(session, edge_runs);
+    });
+    auto pfd_part = std::async(std::launch::async, [&session] { return measure_pfd(session); });
+
+    // band for N = 16 and its gain at vdd/2
+    Figures band_figures, block_figures, detector_figures, closed_figures;
+    int band = -1;
+    double at_middle = 0, gain = 0;
+    keep([&] {
+        std::map<int, double> measured;
+        const double middle = vdd / 2;
+        band = search_band([&](int b) {
+            if (!measured.count(b)) measured[b] = tune_running(session, b, middle, "search_band" + std::to_string(b)).frequency;
+            return measured[b];
+        }, target);
+        at_middle = measured[band];
+        const double step = 0.03;
+        const double slower = tune_running(session, band, vdd / 2 + step, "gain_band" + std::to_string(band)).frequency;
+        gain = (at_middle - slower) / step;   // Hz/V, falls as vctrl rises
+        band_figures = {{"band", band}, {"band_mid_ghz", at_middle / 1e9}, {"kvco_ghz_per_v", gain / 1e9}};
+    });
+
+    Window window;
+    bool have_window = false;
+    keep([&] {
+        window = window_part.get();
+        have_window = true;
+    });
+
+    if (band >= 0 && have_window) {
+        auto block_part = std::async(std::launch::async, [&session, window, band, at_middle] {
+            return measure_blocks(session, window, band, at_middle);
+        });
+        keep([&] { trim_and_close(session, window, band, at_middle, gain, closed_figures); });
+        keep([&] { block_figures = block_part.get(); });
+    }
+    keep([&] { detector_figures = pfd_figures(pfd_part.get()); });
+
+    for (const Figures* part : {&band_figures, &block_figures, &detector_figures, &closed_figures})
+        for (const auto& [name, value] : *part) print_figure(name, value);
+    if (failure) std::rethrow_exception(failure);
     return 0;
 }
 

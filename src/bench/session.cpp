@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "session.h"
 
+#include <fcntl.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -13,6 +14,7 @@
 #include <fstream>
 #include <iostream>
 #include <cctype>
+#include <mutex>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -48,10 +50,30 @@ std::string read_text(const fs::path& path) {
     return text.str();
 }
 
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
+double cpu_seconds(const rusage& usage) {
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// ngspice's full path, found before any fork so that the child only execs
+std::string ngspice_path() {
+    std::string search = environment("PATH");
+    for (size_t start = 0; start <= search.size();) {
+        size_t end = search.find(':', start);
+        if (end == std::string::npos) end = search.size();
+        fs::path candidate = fs::path(search.substr(start, end - start)) / "ngspice";
+        if (end > start && access(candidate.c_str(), X_OK) == 0) return candidate.string();
+        start = end + 1;
+    }
+    throw Failure("ngspice is not on the PATH");
+}
+
+// Runs of one bench may go on side by side, so each progress line is
+// written whole.
+std::mutex log_lock;
+
+void log_line(const std::string& text) {
+    std::lock_guard<std::mutex> hold(log_lock);
+    std::cerr << text << '\n' << std::flush;
 }
 
 // ngspice exits 0 after many failures, so its log is read for them
@@ -151,7 +173,9 @@ Run Session::run(const std::string& name, const std::string& deck, const Params&
     } catch (const Stalled& stall) {
         Params finer = params;
         finer["tstep"] = (params.count("tstep") ? params.at("tstep") : deck_step(root_ / deck)) * 2 / 3;
-        std::cerr << "run " << name << ": " << stall.what() << "; again with a step limit of " << finer["tstep"] << " s\n";
+        std::ostringstream text;
+        text << "run " << name << ": " << stall.what() << "; again with a step limit of " << finer["tstep"] << " s";
+        log_line(text.str());
         return run_once(name, deck, finer, stop_time);
     }
 }
@@ -166,21 +190,26 @@ Run Session::run_once(const std::string& name, const std::string& deck, const Pa
         if (!out) throw Failure("cannot write " + (folder / "deck.sp").string());
     }
 
-    double before = child_cpu_seconds();
+    // The child does no more than async-signal-safe calls before exec, since
+    // other threads of the bench may hold locks at the fork.
+    static const std::string program = ngspice_path();
+    const std::string log = (folder / "ngspice.log").string();
+    const char* argv[] = {"ngspice", "-b", "deck.sp", nullptr};
     pid_t child = fork();
     if (child < 0) throw Failure("cannot start ngspice");
     if (child == 0) {
         if (chdir(folder.c_str()) != 0) _exit(127);
-        FILE* log = std::freopen("ngspice.log", "w", stdout);
-        if (!log || !std::freopen("ngspice.log", "a", stderr)) _exit(127);
-        execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+        int out = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0 || dup2(out, 1) < 0 || dup2(out, 2) < 0) _exit(127);
+        execv(program.c_str(), const_cast<char* const*>(argv));
         _exit(127);
     }
     int status = 0;
-    waitpid(child, &status, 0);
+    rusage usage{};
+    if (wait4(child, &status, 0, &usage) != child) throw Failure("lost the ngspice run in " + folder.string());
     Run result;
     result.name = name;
-    result.cpu_seconds = child_cpu_seconds() - before;
+    result.cpu_seconds = cpu_seconds(usage);
     if (stop_time > 0 && read_text(folder / "ngspice.log").find("too small") != std::string::npos)
         throw Stalled("the transient stalled (timestep too small)");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
@@ -198,7 +227,9 @@ Run Session::run_once(const std::string& name, const std::string& deck, const Pa
             throw Failure(name + ": the transient stopped at " + std::to_string(time.empty() ? 0.0 : time.back()) +
                           " s, short of " + std::to_string(stop_time) + " s");
     }
-    std::cerr << "run " << name << ": " << result.cpu_seconds << " s of CPU\n";
+    std::ostringstream text;
+    text << "run " << name << ": " << result.cpu_seconds << " s of CPU";
+    log_line(text.str());
     return result;
 }
 

@@ -26,9 +26,10 @@ based on self-biased techniques".
 ## Results
 
 The figures below come from the schematic (no layout exists), measured by the
-benches named in the last column in one `signoff run` on a clean clone. The
-loop model, the buffer's mismatch bench, the jitter bench, the logic and its
-flow are not built yet, so their rows are open (see `signoff/pending`).
+benches named in the last column in one `signoff run` on a clean clone (the
+`make test` of `.ci/run`). The loop model, the buffer's mismatch bench, the
+jitter bench, the logic and its flow are not built yet, so their rows are open
+(see `signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Bench (run) |
 |---|---|---|---|---|---|
