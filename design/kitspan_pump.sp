@@ -21,7 +21,7 @@ Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=75  $ 3 + 72 f
 * Replica amplifier
 * ----------------------------------------------------------------------------
 * pbias rises with the replica node, which holds the replica at vctrl.
-Ntail     tail     vbn      vss      vss   nmos_rvt   l=40n  nfin=1   $ one ring tail fin, 10 to 25 uA
+Ntail     tail     vbn      vss      vss   nmos_rvt   l=40n  nfin=1   $ one ring tail fin, 2 to 16 uA over window and corners
 Nin_rep   mirror   replica  tail     vss   nmos_slvt  l=40n  nfin=4   $ weak inversion, works down to 0.15 V
 Nin_ctl   pbias    vctrl    tail     vss   nmos_slvt  l=40n  nfin=4   $ weak inversion, works down to 0.15 V
 Nmirror   mirror   mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ low Vsg keeps the pair saturated to 0.55 V

@@ -166,6 +166,34 @@ range or overlap rows. The same run gave search counts of 124 (tt), 108 (ss)
 and 153 (ff), against 58 to 70, so the fault now names the search_count row,
 which sees a band plan that no ratio can start from.
 
+1.9 Read-through of the netlists and waveforms
+----------------------------------------------
+
+Device comments were read against measured figures, and levels at the slow
+corner were taken from the oscillator deck run by hand at ss (bands 0 and 7
+at both window edges, 5 ns, 3 ps limit) and from single-device sweeps of the
+ss, tt and ff headers (development runs, not committed).
+
+- The replica amplifier's tail in the pump claimed 10 to 25 uA for one ring
+  tail fin. vbn spans 0.37 to 0.55 V over the window and corners, where one
+  fin carries 2 to 16 uA at 0.2 V drain; the comment now says so. No size
+  changed.
+- At ss and the window's lower edge (vctrl 0.25 V, vbn 0.51 V) the ring's
+  tail node falls to 0.21 V over each cycle, where a 20-fin tail gives 131
+  uA against 147 uA at 0.35 V: the tails sit at the knee, so the ring's
+  supply and common-mode rejection are lowest there. The buffer and jitter
+  benches, not built yet, must cover that edge. Outputs swing from within
+  10 mV of vctrl to within 40 mV of vdd at both edges, and both d2s outputs reach the rails.
+- The lock transient at tt settles from 103 ps to 4.5 ps in ten cycles with
+  no overshoot (least 4.49 ps at cycle 11), and then drifts up, by 0.03 ps
+  a cycle at first and 0.008 ps a cycle at the end, to 5.8 ps at cycle 59.
+  lock_pp_ps (0.21 ps) is therefore the drift of a static error that has
+  not finished settling, not ripple, and phase_error_ps is its mean over
+  the last 20 cycles. The model must carry this slow tail.
+- The committed tuning plot had come from the sign-off run's three points a
+  curve, which drew each band as two straight lines. It is now drawn from
+  seven points a curve, as ``make plots`` runs the bench.
+
 2. Blocks
 =========
 

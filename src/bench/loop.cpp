@@ -170,22 +170,19 @@ Trim trim_run(Session& session, int band, double vctrl, int index) {
     return trim;
 }
 
-// figures of one part of the bench, printed in a fixed order at the end
-using Figures = std::vector<std::pair<std::string, double>>;
-
-// The gain from the load gates alone, and the runaway case: the top band
-// with vctrl where up held on leaves it, where the buffer and divider must
-// still give one fb period for every N periods of the ring.
-Figures measure_blocks(Session& session, const Window& window, int band, double at_middle) {
+// The vbp pole and replica bandwidth at the window's edges, the gain from the
+// load gates alone, and the runaway case: the top band with vctrl where up
+// held on leaves it, where the buffer and divider must still give one fb
+// period for every N periods of the ring.
+void measure_blocks(Session& session, const Window& window, int band, double at_middle) {
     const double vdd = session.corner().vdd;
-    Figures figures;
     Poles poles = measure_poles(session, window, band);
-    figures.emplace_back("vbp_pole_mhz", poles.vbp / 1e6);
-    figures.emplace_back("replica_bw_mhz", poles.replica / 1e6);
+    print_figure("vbp_pole_mhz", poles.vbp / 1e6);
+    print_figure("replica_bw_mhz", poles.replica / 1e6);
 
     const double shift = 0.02;
     const double shifted = tune_running(session, band, vdd / 2, "kvbp_band" + std::to_string(band), shift).frequency;
-    figures.emplace_back("kvbp_ghz_per_v", (at_middle - shifted) / shift / 1e9);
+    print_figure("kvbp_ghz_per_v", (at_middle - shifted) / shift / 1e9);
 
     const double stop = start_up + 8e-9;
     Params params = loop_params(bands - 1);
@@ -201,23 +198,22 @@ Figures measure_blocks(Session& session, const Window& window, int band, double 
     if (fb.size() < 3 || clock.size() < 3) throw Failure("runaway: the divider or its buffer stopped");
     auto first = std::lower_bound(clock.begin(), clock.end(), fb.front());
     auto last = std::lower_bound(clock.begin(), clock.end(), fb.back());
-    figures.emplace_back("runaway_vctrl_v", window.floor);
-    figures.emplace_back("runaway_ghz", meas::mean_frequency(clock) / 1e9);
-    figures.emplace_back("runaway_ratio", double(last - first) / (fb.size() - 1));
-    return figures;
+    print_figure("runaway_vctrl_v", window.floor);
+    print_figure("runaway_ghz", meas::mean_frequency(clock) / 1e9);
+    print_figure("runaway_ratio", double(last - first) / (fb.size() - 1));
 }
 
-Figures pfd_figures(const Pfd& pfd) {
-    return {{"reset_pulse_ps", pfd.reset_pulse * 1e12},
-            {"window_ps", pfd.window_late * 1e12},
-            {"window_early_ps", pfd.window_early * 1e12},
-            {"narrow_wrong", double(pfd.wrong)}};
+void print_pfd(Session& session) {
+    Pfd pfd = measure_pfd(session);
+    print_figure("reset_pulse_ps", pfd.reset_pulse * 1e12);
+    print_figure("window_ps", pfd.window_late * 1e12);
+    print_figure("window_early_ps", pfd.window_early * 1e12);
+    print_figure("narrow_wrong", pfd.wrong);
 }
 
 // Preset trim (open loop, secant on vctrl), then the closed run from the
-// trimmed vctrl with the reference 100 ps ahead of a settled fb edge. The
-// figures are added as they are measured, so a later failure keeps them.
-void trim_and_close(Session& session, const Window& window, int band, double at_middle, double gain, Figures& figures) {
+// trimmed vctrl with the reference 100 ps ahead of a settled fb edge
+void trim_and_close(Session& session, const Window& window, int band, double at_middle, double gain) {
     const double vdd = session.corner().vdd;
     std::vector<Trim> trims;
     double vctrl = std::clamp(vdd / 2 + (at_middle - target) / gain, window.low, window.high);
@@ -235,9 +231,9 @@ void trim_and_close(Session& session, const Window& window, int band, double at_
         trims.push_back(trim_run(session, band, vctrl, int(trims.size())));
     }
     const Trim& trim = trims.back();
-    figures.emplace_back("trim_runs", trims.size());
-    figures.emplace_back("trim_vctrl_v", trim.vctrl);
-    figures.emplace_back("trim_residual_pct", 100 * trim.error);
+    print_figure("trim_runs", trims.size());
+    print_figure("trim_vctrl_v", trim.vctrl);
+    print_figure("trim_residual_pct", 100 * trim.error);
 
     // reference aligned 100 ps ahead of a settled fb edge of the trim run
     const auto& trim_time = trim.run.data.columns.at(0);
@@ -262,7 +258,7 @@ void trim_and_close(Session& session, const Window& window, int band, double at_
     params["tsync"] = sync - input_delay - 15e-12;
     params["tstop"] = stop;
     Run closed = session.run("closed", "bench/loop.sp", params, stop);
-    figures.emplace_back("closed_cpu_s", closed.cpu_seconds);
+    print_figure("closed_cpu_s", closed.cpu_seconds);
 
     // phase error per reference cycle at the detector's inputs
     const auto& time = closed.data.columns.at(0);
@@ -279,25 +275,25 @@ void trim_and_close(Session& session, const Window& window, int band, double at_
     }
     std::vector<double> last(errors.end() - judged_cycles, errors.end());
     meas::Stats settled = meas::stats(last);
-    figures.emplace_back("initial_error_ps", errors.front() * 1e12);
-    figures.emplace_back("lock_pp_ps", settled.peak_to_peak * 1e12);
-    figures.emplace_back("phase_error_ps", std::fabs(settled.mean) * 1e12);
+    print_figure("initial_error_ps", errors.front() * 1e12);
+    print_figure("lock_pp_ps", settled.peak_to_peak * 1e12);
+    print_figure("phase_error_ps", std::fabs(settled.mean) * 1e12);
 
     // spur and power over the judged cycles
     const double from = ref[closed_cycles - judged_cycles], to = from + judged_cycles * period;
-    figures.emplace_back("spur_dbc", meas::spur_dbc(time, closed.data.column("v(clk_out)"), from, to, target, reference));
+    print_figure("spur_dbc", meas::spur_dbc(time, closed.data.column("v(clk_out)"), from, to, target, reference));
     std::vector<double> supply(time.size(), vdd), drawn = closed.data.column("i(vsup)");
     for (double& current : drawn) current = -current;
-    figures.emplace_back("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
+    print_figure("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
 }
 
 }  // namespace
 
 // Runs that do not wait on each other go side by side, each one ngspice on
 // one thread: the control window and the detector's runs beside the band
-// search, then the block figures beside the trim and the closed run. Every
-// part is waited for, and what was measured is printed before a failure is
-// reported.
+// search, then the block figures beside the trim and the closed run. Figures
+// are printed as they are measured; every part is waited for before the
+// first failure is reported.
 int run_loop(Session& session) {
     const double vdd = session.corner().vdd;
     std::exception_ptr failure;
@@ -313,10 +309,9 @@ int run_loop(Session& session) {
         std::map<std::pair<int, double>, TuningPoint> edge_runs;
         return control_window(session, edge_runs);
     });
-    auto pfd_part = std::async(std::launch::async, [&session] { return measure_pfd(session); });
+    auto pfd_part = std::async(std::launch::async, [&session] { print_pfd(session); });
 
     // band for N = 16 and its gain at vdd/2
-    Figures band_figures, block_figures, detector_figures, closed_figures;
     int band = -1;
     double at_middle = 0, gain = 0;
     keep([&] {
@@ -330,7 +325,9 @@ int run_loop(Session& session) {
         const double step = 0.03;
         const double slower = tune_running(session, band, vdd / 2 + step, "gain_band" + std::to_string(band)).frequency;
         gain = (at_middle - slower) / step;   // Hz/V, falls as vctrl rises
-        band_figures = {{"band", band}, {"band_mid_ghz", at_middle / 1e9}, {"kvco_ghz_per_v", gain / 1e9}};
+        print_figure("band", band);
+        print_figure("band_mid_ghz", at_middle / 1e9);
+        print_figure("kvco_ghz_per_v", gain / 1e9);
     });
 
     Window window;
@@ -342,15 +339,13 @@ int run_loop(Session& session) {
 
     if (band >= 0 && have_window) {
         auto block_part = std::async(std::launch::async, [&session, window, band, at_middle] {
-            return measure_blocks(session, window, band, at_middle);
+            measure_blocks(session, window, band, at_middle);
         });
-        keep([&] { trim_and_close(session, window, band, at_middle, gain, closed_figures); });
-        keep([&] { block_figures = block_part.get(); });
+        keep([&] { trim_and_close(session, window, band, at_middle, gain); });
+        keep([&] { block_part.get(); });
     }
-    keep([&] { detector_figures = pfd_figures(pfd_part.get()); });
+    keep([&] { pfd_part.get(); });
 
-    for (const Figures* part : {&band_figures, &block_figures, &detector_figures, &closed_figures})
-        for (const auto& [name, value] : *part) print_figure(name, value);
     if (failure) std::rethrow_exception(failure);
     return 0;
 }

@@ -56,7 +56,9 @@ double cpu_seconds(const rusage& usage) {
 
 // ngspice's full path, found before any fork so that the child only execs
 std::string ngspice_path() {
-    std::string search = environment("PATH");
+    const char* path = std::getenv("PATH");
+    if (!path) throw Failure("the environment has no PATH, so ngspice cannot be found");
+    std::string search = path;
     for (size_t start = 0; start <= search.size();) {
         size_t end = search.find(':', start);
         if (end == std::string::npos) end = search.size();
@@ -67,8 +69,8 @@ std::string ngspice_path() {
     throw Failure("ngspice is not on the PATH");
 }
 
-// Runs of one bench may go on side by side, so each progress line is
-// written whole.
+// Runs of one bench may go on side by side, so each progress line and each
+// figure is written whole.
 std::mutex log_lock;
 
 void log_line(const std::string& text) {
@@ -235,6 +237,7 @@ Run Session::run_once(const std::string& name, const std::string& deck, const Pa
 
 void print_figure(const std::string& name, double value) {
     if (!std::isfinite(value)) throw Failure("figure " + name + " is not a finite number");
+    std::lock_guard<std::mutex> hold(log_lock);
     std::printf("%s = %.6g\n", name.c_str(), value);
     std::fflush(stdout);
 }
