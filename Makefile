@@ -65,8 +65,8 @@ build/hand/header.spice: FORCE
 	@mkdir -p $(@D)
 	@case $(CORNER) in \
 	  tt) m=TT v=0.700 t=25  c=1.0 ;; \
-	  ss) m=SS v=0.665 t=100 c=1.2 ;; \
-	  ff) m=FF v=0.735 t=-20 c=0.8 ;; \
+	  ss) m=SS v=0.665 t=-20 c=1.2 ;; \
+	  ff) m=FF v=0.735 t=100 c=0.8 ;; \
 	  *) echo "unknown corner $(CORNER)"; exit 1 ;; \
 	esac; \
 	printf '* %s, written by make hand\n.include "%s"\n.option rshunt=1e9\n.temp %s\n.param vdd=%s\n.param cap_scale=%s\n.param wire_scale=1.0\n' \
@@ -107,8 +107,8 @@ VDD_tt := 0.700
 VDD_ss := 0.665
 VDD_ff := 0.735
 TEMP_tt := 25
-TEMP_ss := 100
-TEMP_ff := -20
+TEMP_ss := -20
+TEMP_ff := 100
 CAP_tt := 1.0
 CAP_ss := 1.2
 CAP_ff := 0.8

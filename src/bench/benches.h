@@ -9,5 +9,9 @@ namespace kitspan::bench {
 
 int run_vco(Session& session);
 int run_loop(Session& session);
+int run_search(Session& session);
+int run_detector(Session& session);
+int run_divider(Session& session);
+int run_model(Session& session);
 
 }  // namespace kitspan::bench

@@ -4,18 +4,25 @@
 #include <cstdio>
 #include <cstring>
 #include <exception>
+#include <map>
+#include <string>
 
 #include "benches.h"
 
 int main(int argc, char** argv) {
     using namespace kitspan::bench;
-    if (argc != 2 || (std::strcmp(argv[1], "vco") && std::strcmp(argv[1], "loop"))) {
-        std::fprintf(stderr, "usage: kitspan-bench vco|loop\n");
+    static const std::map<std::string, int (*)(Session&)> modes = {
+        {"vco", run_vco},           {"loop", run_loop},   {"search", run_search},
+        {"detector", run_detector}, {"divider", run_divider}, {"model", run_model},
+    };
+    auto mode = argc == 2 ? modes.find(argv[1]) : modes.end();
+    if (mode == modes.end()) {
+        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model\n");
         return 2;
     }
     try {
         Session session;
-        return std::strcmp(argv[1], "vco") == 0 ? run_vco(session) : run_loop(session);
+        return mode->second(session);
     } catch (const std::exception& failure) {
         std::fprintf(stderr, "kitspan-bench %s: %s\n", argv[1], failure.what());
         return 1;
