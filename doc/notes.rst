@@ -254,3 +254,24 @@ the foot of every second stage and swallow above q2; held nodes now stay above
 ngspice stalled with "timestep too small" at the divider's clock node with
 steps of 10 to 20 ps at 1 GHz, and at ff with plain trap. The divider benches
 cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
+
+3. Corners and the band plan
+============================
+
+4. Detector and pumps
+=====================
+
+5. Divider and start-up pull
+============================
+
+6. Control logic
+================
+
+7. Loop model
+=============
+
+8. Model bench
+==============
+
+9. Loop bench and step response
+===============================
