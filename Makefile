@@ -39,8 +39,15 @@ test: unit signoff
 # ----------------------------------------------------------------------------
 # Benches at one corner, as signoff runs them
 # ----------------------------------------------------------------------------
+# signoff keeps a command bench's output in its own log, so that log is
+# followed on the terminal while the bench runs
+SIMDIR := build/signoff/kitspan.sim
+
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@log=$(SIMDIR).loop/spec/loop/$(CORNER)/command.log; rm -f $$log; \
+	signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
+	tail --pid=$$sim -n +1 -F $$log 2> /dev/null & \
+	wait $$sim; status=$$?; wait; exit $$status
 
 vco: build
 	signoff sim $(CONFIG) vco --corner $(CORNER)
@@ -48,13 +55,11 @@ vco: build
 # ----------------------------------------------------------------------------
 # Plots for the datasheet (tuning curves and lock transient at tt)
 # ----------------------------------------------------------------------------
-SIMDIR := build/signoff/kitspan/spec
-
 plots: build
 	KITSPAN_TUNING_POINTS=7 signoff sim $(CONFIG) vco --corner tt
-	signoff sim $(CONFIG) loop --corner tt
-	gnuplot -e "data='$(SIMDIR)/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
-	gnuplot -e "data='$(SIMDIR)/loop/tt/lock.csv'" doc/plots/lock.gp > doc/plots/lock.png
+	$(MAKE) loop CORNER=tt
+	gnuplot -e "data='$(SIMDIR).vco/spec/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
+	gnuplot -e "data='$(SIMDIR).loop/spec/loop/tt/lock.csv'" doc/plots/lock.gp > doc/plots/lock.png
 
 # ----------------------------------------------------------------------------
 # Header and cells for running a committed deck by hand (ngspice -b bench/X.sp)

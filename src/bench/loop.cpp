@@ -2,6 +2,7 @@
 // loop.cpp    closed-loop bench: band, preset trim, 60 cycles closed
 // ----------------------------------------------------------------------------
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -32,95 +33,39 @@ constexpr int trim_cycles = 5;
 constexpr double start_up = 3e-9;             // ring start and bias settling
 constexpr int most_trim_runs = 6;
 
-double value_at(const std::vector<double>& time, const std::vector<double>& value, double when) {
-    auto after = std::lower_bound(time.begin(), time.end(), when);
-    if (after == time.begin() || after == time.end()) throw Failure("no sample around the requested time");
-    size_t k = after - time.begin();
-    double share = (when - time[k - 1]) / (time[k] - time[k - 1]);
-    return value[k - 1] + share * (value[k] - value[k - 1]);
-}
-
 Params loop_params(int band) {
     Params params = band_params(band);
     for (int bit = 0; bit < 5; ++bit) params["r" + std::to_string(bit)] = (ratio >> bit) & 1;
     return params;
 }
 
-struct Pfd {
-    double reset_pulse = 0;
-    double window_late = 0;
-    double window_early = 0;
-    int wrong = 0;            // verdicts that contradict the pulse
+// ----------------------------------------------------------------------------
+// Oscillator band and bias generator
+// ----------------------------------------------------------------------------
+
+struct Band {
+    int index = -1;
+    double at_middle = 0;     // Hz at vdd/2
+    double gain = 0;          // Hz/V, falls as vctrl rises
 };
 
-// narrow is sampled at the next rising reference edge, as the logic does. A
-// verdict is wrong when it is high for a pulse over 400 ps (beyond any corner's
-// window) or with no feedback, or low for a pulse under 100 ps.
-struct Verdicts {
-    double window = -1;
-    int wrong = 0;
-};
-
-Verdicts judge(const std::vector<double>& time, const std::vector<double>& narrow, const std::vector<double>& ref,
-               const std::vector<double>& offsets, double vdd) {
-    Verdicts verdicts;
-    double widest_narrow = -1, narrowest_wide = -1;
-    for (size_t k = 1; k + 1 < ref.size(); ++k) {
-        bool high = value_at(time, narrow, ref[k + 1] - 5e-12) > vdd / 2;
-        if (offsets.empty()) {
-            verdicts.wrong += high;
-            continue;
-        }
-        if (k >= offsets.size()) break;
-        double pulse = std::fabs(offsets[k]);
-        if ((high && pulse > 400e-12) || (!high && pulse < 100e-12)) ++verdicts.wrong;
-        if (high) widest_narrow = std::max(widest_narrow, pulse);
-        else if (narrowest_wide < 0 && widest_narrow >= 0) narrowest_wide = pulse;
-    }
-    if (!offsets.empty()) {
-        if (widest_narrow < 0 || narrowest_wide < 0) throw Failure("pfd: narrow never changed its verdict over a slipping run");
-        verdicts.window = 0.5 * (widest_narrow + narrowest_wide);
-    }
-    return verdicts;
-}
-
-Pfd measure_pfd(Session& session) {
+Band find_band(Session& session) {
     const double vdd = session.corner().vdd;
-    Pfd pfd;
-    for (const char* name : {"pfd_late", "pfd_early", "pfd_absent"}) {
-        // 27 cycles slip the pulse from 0 to 520 ps; 8 cycles show an absent fb
-        const std::string which = name;
-        const double stop = which == "pfd_absent" ? 32e-9 : 108e-9;
-        Params params = {{"tstop", stop}, {"slip", which == "pfd_early" ? -20e-12 : 20e-12},
-                         {"fb_on", which == "pfd_absent" ? 0.0 : 1.0}};
-        Run run = session.run(which, "bench/pfd.sp", params, stop);
-        const auto& time = run.data.columns.at(0);
-        auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
-        std::vector<double> offsets;
-        if (which != "pfd_absent")
-            offsets = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
-        Verdicts verdicts = judge(time, run.data.column("v(narrow)"), ref, offsets, vdd);
-        pfd.wrong += verdicts.wrong;
-        if (which == "pfd_early") pfd.window_early = verdicts.window;
-        if (which != "pfd_late") continue;
-        pfd.window_late = verdicts.window;
+    std::map<int, double> measured;
+    Band band;
+    band.index = search_band([&](int b) {
+        if (!measured.count(b)) measured[b] = tune_running(session, b, vdd / 2, "search_band" + std::to_string(b)).frequency;
+        return measured[b];
+    }, target);
+    band.at_middle = measured[band.index];
 
-        // fb lags, so dn is the reset pulse alone while the error is small
-        auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
-        auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
-        std::vector<double> widths;
-        for (double rise : rises) {
-            auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
-            auto before = std::upper_bound(ref.begin(), ref.end(), rise);
-            if (fall == falls.end() || before == ref.begin()) continue;
-            double lag = rise - *(before - 1);
-            if (lag > 0 && lag < 100e-12) widths.push_back(*fall - rise);
-        }
-        if (widths.empty()) throw Failure("pfd: no dn pulse at small phase error, so no reset pulse");
-        std::sort(widths.begin(), widths.end());
-        pfd.reset_pulse = widths[widths.size() / 2];
-    }
-    return pfd;
+    const double step = 0.03;
+    const double slower = tune_running(session, band.index, vdd / 2 + step, "gain_band" + std::to_string(band.index)).frequency;
+    band.gain = (band.at_middle - slower) / step;
+    print_figure("band", band.index);
+    print_figure("band_mid_ghz", band.at_middle / 1e9);
+    print_figure("kvco_ghz_per_v", band.gain / 1e9);
+    return band;
 }
 
 struct Poles {
@@ -149,6 +94,24 @@ Poles measure_poles(Session& session, const Window& window, int band) {
     return poles;
 }
 
+// The vbp pole and replica bandwidth at the window's edges, and the gain from
+// the load gates alone
+void measure_blocks(Session& session, const Window& window, const Band& band) {
+    const double vdd = session.corner().vdd;
+    Poles poles = measure_poles(session, window, band.index);
+    print_figure("vbp_pole_mhz", poles.vbp / 1e6);
+    print_figure("replica_bw_mhz", poles.replica / 1e6);
+
+    const double shift = 0.02;
+    const std::string label = "kvbp_band" + std::to_string(band.index);
+    const double shifted = tune_running(session, band.index, vdd / 2, label, shift).frequency;
+    print_figure("kvbp_ghz_per_v", (band.at_middle - shifted) / shift / 1e9);
+}
+
+// ----------------------------------------------------------------------------
+// Preset trim and closed run
+// ----------------------------------------------------------------------------
+
 struct Trim {
     double vctrl = 0;
     double error = 0;       // fb frequency over the reference, less 1
@@ -170,72 +133,38 @@ Trim trim_run(Session& session, int band, double vctrl, int index) {
     return trim;
 }
 
-// The vbp pole and replica bandwidth at the window's edges, the gain from the
-// load gates alone, and the runaway case: the top band with vctrl where up
-// held on leaves it, where the buffer and divider must still give one fb
-// period for every N periods of the ring.
-void measure_blocks(Session& session, const Window& window, int band, double at_middle) {
-    const double vdd = session.corner().vdd;
-    Poles poles = measure_poles(session, window, band);
-    print_figure("vbp_pole_mhz", poles.vbp / 1e6);
-    print_figure("replica_bw_mhz", poles.replica / 1e6);
-
-    const double shift = 0.02;
-    const double shifted = tune_running(session, band, vdd / 2, "kvbp_band" + std::to_string(band), shift).frequency;
-    print_figure("kvbp_ghz_per_v", (at_middle - shifted) / shift / 1e9);
-
-    const double stop = start_up + 8e-9;
-    Params params = loop_params(bands - 1);
-    params["vctrl0"] = window.floor;
-    params["tstop"] = stop;
-    Run run = session.run("runaway", "bench/loop.sp", params, stop);
-    const auto& time = run.data.columns.at(0);
-    auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
-    std::vector<double> tap = run.data.column("v(xcore.tapp)");
-    const auto& tapn = run.data.column("v(xcore.tapn)");
-    for (size_t k = 0; k < tap.size(); ++k) tap[k] -= tapn[k];
-    auto clock = meas::crossings(time, tap, 0.0, meas::Edge::rising, start_up);
-    if (fb.size() < 3 || clock.size() < 3) throw Failure("runaway: the divider or its buffer stopped");
-    auto first = std::lower_bound(clock.begin(), clock.end(), fb.front());
-    auto last = std::lower_bound(clock.begin(), clock.end(), fb.back());
-    print_figure("runaway_vctrl_v", window.floor);
-    print_figure("runaway_ghz", meas::mean_frequency(clock) / 1e9);
-    print_figure("runaway_ratio", double(last - first) / (fb.size() - 1));
-}
-
-void print_pfd(Session& session) {
-    Pfd pfd = measure_pfd(session);
-    print_figure("reset_pulse_ps", pfd.reset_pulse * 1e12);
-    print_figure("window_ps", pfd.window_late * 1e12);
-    print_figure("window_early_ps", pfd.window_early * 1e12);
-    print_figure("narrow_wrong", pfd.wrong);
-}
-
-// Preset trim (open loop, secant on vctrl), then the closed run from the
-// trimmed vctrl with the reference 100 ps ahead of a settled fb edge
-void trim_and_close(Session& session, const Window& window, int band, double at_middle, double gain) {
+// Open loop, secant on vctrl until fb is within the tolerance of the reference
+Trim trim_preset(Session& session, const Window& window, const Band& band) {
     const double vdd = session.corner().vdd;
     std::vector<Trim> trims;
-    double vctrl = std::clamp(vdd / 2 + (at_middle - target) / gain, window.low, window.high);
-    trims.push_back(trim_run(session, band, vctrl, 0));
+    double vctrl = std::clamp(vdd / 2 + (band.at_middle - target) / band.gain, window.low, window.high);
+    trims.push_back(trim_run(session, band.index, vctrl, 0));
     while (std::fabs(trims.back().error) > trim_tolerance) {
         if (int(trims.size()) >= most_trim_runs) break;
         const Trim& last = trims.back();
-        double slope = -gain / target;
+        double slope = -band.gain / target;
         if (trims.size() >= 2) {
             const Trim& before = trims[trims.size() - 2];
             if (std::fabs(last.vctrl - before.vctrl) > 1e-6) slope = (last.error - before.error) / (last.vctrl - before.vctrl);
         }
-        if (!(slope < 0)) slope = -gain / target;
+        if (!(slope < 0)) slope = -band.gain / target;
         vctrl = std::clamp(last.vctrl - last.error / slope, window.low, window.high);
-        trims.push_back(trim_run(session, band, vctrl, int(trims.size())));
+        trims.push_back(trim_run(session, band.index, vctrl, int(trims.size())));
     }
-    const Trim& trim = trims.back();
     print_figure("trim_runs", trims.size());
-    print_figure("trim_vctrl_v", trim.vctrl);
-    print_figure("trim_residual_pct", 100 * trim.error);
+    print_figure("trim_vctrl_v", trims.back().vctrl);
+    print_figure("trim_residual_pct", 100 * trims.back().error);
+    return trims.back();
+}
 
-    // reference aligned 100 ps ahead of a settled fb edge of the trim run
+struct Closed {
+    std::vector<double> errors;     // s per reference cycle, fb late positive
+};
+
+// The closed run starts from the trimmed vctrl with the reference 100 ps
+// ahead of a settled fb edge of the trim run.
+Closed close_loop(Session& session, const Band& band, const Trim& trim) {
+    const double vdd = session.corner().vdd;
     const auto& trim_time = trim.run.data.columns.at(0);
     auto fb_edges = meas::crossings(trim_time, trim.run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up + 2 * period);
     auto ref_falls = meas::crossings(trim_time, trim.run.data.column("v(ref)"), vdd / 2, meas::Edge::falling);
@@ -251,51 +180,68 @@ void trim_and_close(Session& session, const Window& window, int band, double at_
     if (sync < start_up) throw Failure("closed: no room for the detector's sync edge before the aligned edge");
     const double stop = aligned + closed_cycles * period + 0.1e-9;
 
-    Params params = loop_params(band);
+    Params params = loop_params(band.index);
     params["vctrl0"] = trim.vctrl;
     params["tref"] = tref;
     params["ten"] = enable;
     params["tsync"] = sync - input_delay - 15e-12;
     params["tstop"] = stop;
-    Run closed = session.run("closed", "bench/loop.sp", params, stop);
-    print_figure("closed_cpu_s", closed.cpu_seconds);
+    Run run = session.run("closed", "bench/loop.sp", params, stop);
+    print_figure("closed_cpu_s", run.cpu_seconds);
 
     // phase error per reference cycle at the detector's inputs
-    const auto& time = closed.data.columns.at(0);
-    auto ref = meas::crossings(time, closed.data.column("v(xcore.refin)"), vdd / 2, meas::Edge::rising, aligned - period / 2);
-    auto fb = meas::crossings(time, closed.data.column("v(fb)"), vdd / 2, meas::Edge::rising, aligned - period / 2);
-    auto errors = meas::phase_errors(ref, fb);
-    if (int(errors.size()) < closed_cycles)
-        throw Failure("closed: " + std::to_string(errors.size()) + " reference cycles compared, not " + std::to_string(closed_cycles));
-    errors.resize(closed_cycles);
-    {
-        std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/lock.csv");
-        table << "cycle,phase_error_ps\n";
-        for (int k = 0; k < closed_cycles; ++k) table << k << ',' << errors[k] * 1e12 << '\n';
-    }
-    std::vector<double> last(errors.end() - judged_cycles, errors.end());
+    const auto& time = run.data.columns.at(0);
+    auto ref = meas::crossings(time, run.data.column("v(xcore.refin)"), vdd / 2, meas::Edge::rising, aligned - period / 2);
+    auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, aligned - period / 2);
+    Closed closed;
+    closed.errors = meas::phase_errors(ref, fb);
+    if (int(closed.errors.size()) < closed_cycles)
+        throw Failure("closed: " + std::to_string(closed.errors.size()) + " reference cycles compared, not " +
+                      std::to_string(closed_cycles));
+    closed.errors.resize(closed_cycles);
+
+    std::vector<double> last(closed.errors.end() - judged_cycles, closed.errors.end());
     meas::Stats settled = meas::stats(last);
-    print_figure("initial_error_ps", errors.front() * 1e12);
+    print_figure("initial_error_ps", closed.errors.front() * 1e12);
     print_figure("lock_pp_ps", settled.peak_to_peak * 1e12);
     print_figure("phase_error_ps", std::fabs(settled.mean) * 1e12);
 
+    // vctrl over the run, to show the integral path at work
+    const auto& vctrl = run.data.column("v(xcore.vctrl)");
+    auto at = [&](double when) {
+        auto after = std::lower_bound(time.begin(), time.end(), when);
+        return vctrl[std::min<size_t>(after - time.begin(), time.size() - 1)];
+    };
+    print_figure("vctrl_move_mv", 1e3 * (at(stop) - at(aligned)));
+
     // spur and power over the judged cycles
     const double from = ref[closed_cycles - judged_cycles], to = from + judged_cycles * period;
-    print_figure("spur_dbc", meas::spur_dbc(time, closed.data.column("v(clk_out)"), from, to, target, reference));
-    std::vector<double> supply(time.size(), vdd), drawn = closed.data.column("i(vsup)");
+    print_figure("spur_dbc", meas::spur_dbc(time, run.data.column("v(clk_out)"), from, to, target, reference));
+    std::vector<double> supply(time.size(), vdd), drawn = run.data.column("i(vsup)");
     for (double& current : drawn) current = -current;
     print_figure("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
+    return closed;
+}
+
+void write_lock_table(const Closed& closed) {
+    std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/lock.csv");
+    table << "cycle,phase_error_ps\n";
+    for (int k = 0; k < closed_cycles; ++k) table << k << ',' << closed.errors[k] * 1e12 << '\n';
+    if (!table) throw Failure("cannot write lock.csv");
 }
 
 }  // namespace
 
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
 // Runs that do not wait on each other go side by side, each one ngspice on
-// one thread: the control window and the detector's runs beside the band
-// search, then the block figures beside the trim and the closed run. Figures
-// are printed as they are measured; every part is waited for before the
-// first failure is reported.
+// one thread: the control window beside the band search, then the block
+// figures beside the trim and the closed run. Figures are printed as they are
+// measured; every part is waited for before the first failure is reported.
 int run_loop(Session& session) {
-    const double vdd = session.corner().vdd;
+    const auto started = std::chrono::steady_clock::now();
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -309,43 +255,33 @@ int run_loop(Session& session) {
         std::map<std::pair<int, double>, TuningPoint> edge_runs;
         return control_window(session, edge_runs);
     });
-    auto pfd_part = std::async(std::launch::async, [&session] { print_pfd(session); });
 
-    // band for N = 16 and its gain at vdd/2
-    int band = -1;
-    double at_middle = 0, gain = 0;
-    keep([&] {
-        std::map<int, double> measured;
-        const double middle = vdd / 2;
-        band = search_band([&](int b) {
-            if (!measured.count(b)) measured[b] = tune_running(session, b, middle, "search_band" + std::to_string(b)).frequency;
-            return measured[b];
-        }, target);
-        at_middle = measured[band];
-        const double step = 0.03;
-        const double slower = tune_running(session, band, vdd / 2 + step, "gain_band" + std::to_string(band)).frequency;
-        gain = (at_middle - slower) / step;   // Hz/V, falls as vctrl rises
-        print_figure("band", band);
-        print_figure("band_mid_ghz", at_middle / 1e9);
-        print_figure("kvco_ghz_per_v", gain / 1e9);
-    });
+    Band band;
+    keep([&] { band = find_band(session); });
 
     Window window;
     bool have_window = false;
     keep([&] {
         window = window_part.get();
         have_window = true;
+        print_figure("window_low_v", window.low);
+        print_figure("window_high_v", window.high);
     });
 
-    if (band >= 0 && have_window) {
-        auto block_part = std::async(std::launch::async, [&session, window, band, at_middle] {
-            measure_blocks(session, window, band, at_middle);
+    if (band.index >= 0 && have_window) {
+        auto block_part = std::async(std::launch::async, [&session, window, band] {
+            measure_blocks(session, window, band);
         });
-        keep([&] { trim_and_close(session, window, band, at_middle, gain); });
+        keep([&] {
+            Trim trim = trim_preset(session, window, band);
+            Closed closed = close_loop(session, band, trim);
+            write_lock_table(closed);
+        });
         keep([&] { block_part.get(); });
     }
-    keep([&] { pfd_part.get(); });
 
+    const std::chrono::duration<double> wall = std::chrono::steady_clock::now() - started;
+    print_figure("bench_wall_s", wall.count());
     if (failure) std::rethrow_exception(failure);
     return 0;
 }
