@@ -270,6 +270,117 @@ cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
 7. Loop model
 =============
 
+The loop model (``src/model``) is event driven. Its events are the
+reference edges, the fb edges, the divider's terminal counts and the end of
+each reset pulse. Between two events every drive is constant, and C1's
+voltage, the replica loop, the vbp node and the ring's phase are advanced in
+closed form. It takes every figure from one parameter file of the model
+bench, and it asks the control logic for hold, enable, band and ratio at
+every reference and fb edge. The same figures give the linear analysis, so
+the two agree on gain by construction.
+
+The symbols are e = t_fb - t_ref (fb late positive), T the reference
+period, N the ratio, and for the band in use F(v) its tuning curve, kvbp its
+gain from vbp alone and C1 its capacitance.
+
+7.1 Blocks
+----------
+
+Each block is one equation, listed below with its parameters.
+
+======================  ===========================================================================
+Block                   Equation
+======================  ===========================================================================
+Detector and pumps      The pumps run from the first edge of a pair until t_rst after the second.
+                        The pair delivers s1(vr) Q1(e) into C1 and s2(vr) Q2(e) into the vbp node,
+                        with Q1 and Q2 the measured charge per cycle (charge_c1, charge_vbp).
+Pump bias               s(v) = I(v) / I(vdd/2), I the mean of the up and dn DC currents of that
+                        pump (pump1_up and so on), held at the ends of the sweep.
+C1                      C1 dvc/dt = i1 + I_leak, plus C1 (V_su - vc) / tau while hold is high.
+Start-up pull           tau = t_su / ln(max(V_su, vdd - V_su) / 2 mV) times C1 over the largest C1.
+Replica loop            dvr/dt = 2 pi f_rep (vc - vr).
+vbp node                Cb dx/dt = i2 - x / R, with Cb = 1 / (2 pi f_vbp R).
+Ring                    dtheta/dt = F(vr) - kvbp x, in cycles. F is a natural cubic spline through
+                        the band's samples, linearised at the start of each interval.
+Divider                 An fb edge t_div after theta passes each multiple of N. N is read at each
+                        terminal count, as the divider takes a new ratio.
+Window                  narrow is set when ``|e| < t_win`` and is sampled at the next reference edge.
+======================  ===========================================================================
+
+Both pump currents depend on vr because the pumps are mirrored from vbn, so
+the charge measured at vdd/2 is scaled to the present bias. This carries the
+self-biased scaling of the gain with band and ratio (equations 4 to 9 of "A
+Low Jitter PLL in a 90nm CMOS Digital Process", section 2). The vbp node's
+1/gm is taken at the single bias where the model bench measures it.
+
+The error of a pair is known only at its second edge. When fb is late the
+model therefore runs the ring ahead to its next count with the pair's own
+current (three passes), drives the pumps from the first edge with the charge
+for that predicted error, and delivers the rest of the charge for the actual
+error during the reset pulse. The charge of every pair is exact, and the
+proportional path moves the ring during the pulse, before the fb edge that
+ends it, as it does in the circuit. In the linear test loop with no vbp pole,
+a 100 ps step with fb late is first seen as 86.5 ps for that reason.
+
+7.2 Linear analysis
+-------------------
+
+The loop locks at the error e0 where s1 Q1(e0) + I_leak T = 0 and at the
+vctrl v0 where F(v0) = N fref + kvbp R s2 Q2(e0) fref. The charge slopes Q1'
+and Q2' are chords from e0 - 10 ps to e0 + 10 ps, scaled to v0. Then
+
+* K = -kvbp R Q2' / N (1/s), the proportional gain,
+* Ki = F'(v0) Q1' / (N C1) (1/s^2), the integral gain,
+* wn = sqrt(Ki) and zeta = K / (2 wn),
+* G(s) = [Ki / s^2 * wr / (s + wr) + K / s * wb / (s + wb)] exp(-s (T/2 + t_div)),
+  with wr = 2 pi f_rep and wb = 2 pi f_vbp,
+* H(s) = G / (1 + G), from reference phase to fb phase.
+
+The bandwidth is the lowest frequency where ``|H|`` falls to -3 dB, and the
+peaking is the largest ``|H|``. Written with the pump current I1 = -Q1' and
+Kvco = 2 pi ``|F'|``, wn and zeta are equations 2 and 3 of that paper with an
+effective resistor R (Q2' / Q1') (kvbp / ``|F'|``); the last factor is the ratio
+of the ring's gains K2/K1 in its equation 11.
+
+The delay of T/2 stands for the detector's sampling. It was checked against
+the event model in the linear test loop (tests/cases/model_linear.params,
+damping 1.5, fn 3.5 MHz at N = 16): after a 2 ps step either way the event
+model's fitted bandwidth was 13.44 and 13.55 MHz against 13.54 MHz from H,
+and the plain second-order loop gives 11.66 MHz. A large step with fb late is
+answered faster than H predicts, because the pulse acts on its own edge
+(11.70 MHz fitted after 100 ps late, 13.55 MHz after 100 ps early). These are
+development runs of the model, not of the schematic.
+
+7.3 Step fit
+------------
+
+The step fit takes a per-cycle phase-error list whose first entry is the
+cycle of the step and fits e_k = A h(kT) + c by least squares, where
+h(t) = (r1 exp(r1 t) - r2 exp(r2 t)) / (r1 - r2) is the error left by a unit
+phase step in the loop s^2 + 2 zeta wn s + wn^2, r1 and r2 its roots. A and c
+are solved exactly for every (wn, zeta), and (wn, zeta) by a grid and a
+simplex on their logarithms. The bandwidth is then
+fn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
+
+7.4 Limits of the model
+-----------------------
+
+* vctrl is held inside the band's sampled curve widened by a quarter of its
+  span on each side (and inside the rails), and every reference edge at which
+  it met that limit is counted (``saturated_edges``). The pumps' loss of
+  headroom beyond it is not modelled.
+* The leakage of switched-off C1 segments is the constant net current that
+  the model bench measures at vdd/2. The slow tail of section 2.2, where a
+  floating bottom plate drifts with a time constant of about 2.3 us, is not
+  carried as a time course.
+* A band change keeps vctrl and changes C1, with no charge sharing from the
+  segments switched in.
+* A pair whose first edge came with the pumps disabled delivers no charge,
+  and pumps disabled during a pair drop the rest of its charge.
+* An edge that arrives during the reset pulse is lost, as in the detector.
+* The charge curves are extended past the sweep with their end slopes, the
+  pumps' full current.
+
 8. Model bench
 ==============
 

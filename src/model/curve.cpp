@@ -34,6 +34,11 @@ double chord_slope(const Curve& curve, double from, double to) {
     return (interpolate(curve, to) - interpolate(curve, from)) / (to - from);
 }
 
+double pump_current(const Curve& up, const Curve& dn, double vctrl) {
+    const double at = std::clamp(vctrl, up.x.front(), up.x.back());
+    return 0.5 * (std::fabs(interpolate(up, at)) + std::fabs(interpolate(dn, at)));
+}
+
 // ----------------------------------------------------------------------------
 // Natural cubic spline
 // ----------------------------------------------------------------------------

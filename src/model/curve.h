@@ -13,6 +13,10 @@ namespace kitspan::model {
 double interpolate(const Curve& curve, double x);
 double chord_slope(const Curve& curve, double from, double to);
 
+// Mean of the up and dn currents' magnitudes at vctrl, held at the end
+// values outside the sweep
+double pump_current(const Curve& up, const Curve& dn, double vctrl);
+
 // Natural cubic spline for the tuning curves, which carry only a few points
 // and whose slope sets the loop gain. Straight samples give a straight line.
 class Spline {

@@ -48,6 +48,24 @@ double vctrl_for(const Parameters& parameters, int band, double frequency) {
     }
 }
 
+namespace {
+
+double pump_scale(const Parameters& p, const Curve& up, const Curve& dn, double vctrl) {
+    const double at_bench = pump_current(up, dn, p.vdd / 2);
+    if (!(at_bench > 0)) throw std::domain_error("loop: a pump gives no current at vdd/2");
+    return pump_current(up, dn, vctrl) / at_bench;
+}
+
+}  // namespace
+
+double charge_c1(const Parameters& p, double error, double vctrl) {
+    return interpolate(p.charge_c1, error) * pump_scale(p, p.pump1_up, p.pump1_dn, vctrl);
+}
+
+double charge_vbp(const Parameters& p, double error, double vctrl) {
+    return interpolate(p.charge_vbp, error) * pump_scale(p, p.pump2_up, p.pump2_dn, vctrl);
+}
+
 // ----------------------------------------------------------------------------
 // Start
 // ----------------------------------------------------------------------------
@@ -326,8 +344,8 @@ void Loop::open_pair(double predicted_error) {
     current_c1_ = current_vbp_ = 0;
     const double width = std::fabs(predicted_error) + parameters_.reset_pulse;
     if (!pair_enabled_ || width <= 0) return;
-    current_c1_ = interpolate(parameters_.charge_c1, predicted_error) / width;
-    current_vbp_ = interpolate(parameters_.charge_vbp, predicted_error) / width;
+    current_c1_ = charge_c1(parameters_, predicted_error, state_.replica) / width;
+    current_vbp_ = charge_vbp(parameters_, predicted_error, state_.replica) / width;
 }
 
 void Loop::close_pair(double error) {
@@ -337,8 +355,8 @@ void Loop::close_pair(double error) {
     const double on_time = now_ - pair_start_;
     double rest_c1 = 0, rest_vbp = 0;
     if (pair_enabled_) {
-        rest_c1 = interpolate(parameters_.charge_c1, error) - current_c1_ * on_time;
-        rest_vbp = interpolate(parameters_.charge_vbp, error) - current_vbp_ * on_time;
+        rest_c1 = charge_c1(parameters_, error, state_.replica) - current_c1_ * on_time;
+        rest_vbp = charge_vbp(parameters_, error, state_.replica) - current_vbp_ * on_time;
     }
 
     if (parameters_.reset_pulse > 0) {
@@ -364,8 +382,8 @@ double Loop::predict_late_error() const {
         Drive trial{parameters_.c1_leak, 0, controls_.hold};
         const double width = std::fabs(error) + parameters_.reset_pulse;
         if (pair_enabled_ && width > 0) {
-            trial.c1 += interpolate(parameters_.charge_c1, error) / width;
-            trial.vbp = interpolate(parameters_.charge_vbp, error) / width;
+            trial.c1 += charge_c1(parameters_, error, state_.replica) / width;
+            trial.vbp = charge_vbp(parameters_, error, state_.replica) / width;
         }
         error = crossing(trial, never) + parameters_.divider_delay;
     }

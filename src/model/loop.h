@@ -38,6 +38,13 @@ struct Start {
 // vctrl at which the band runs at frequency with the vbp node at rest
 double vctrl_for(const Parameters& parameters, int band, double frequency);
 
+// Charge per reference cycle against phase error, as the detector bench
+// measured it with vctrl at vdd/2, scaled to vctrl by the pump's own DC
+// current. The pumps are slaved to the ring's bias, so this carries the
+// self-biased scaling of the gain with band and ratio.
+double charge_c1(const Parameters& parameters, double error, double vctrl);
+double charge_vbp(const Parameters& parameters, double error, double vctrl);
+
 class Loop {
 public:
     // Cold start: the controller's controls from time zero, C1 at vctrl

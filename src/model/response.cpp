@@ -22,9 +22,9 @@ const double half_power = 1 / std::sqrt(2.0);
 
 // Phase error at which C1's charge per cycle cancels the leakage, the one
 // nearest zero
-double lock_error(const Parameters& p) {
+double lock_error(const Parameters& p, double vctrl) {
     const double period = 1 / reference_frequency;
-    auto net = [&](double e) { return interpolate(p.charge_c1, e) + p.c1_leak * period; };
+    auto net = [&](double e) { return charge_c1(p, e, vctrl) + p.c1_leak * period; };
     const int points = 4000;
     const double reach = period / 4;
     double best = std::numeric_limits<double>::infinity();
@@ -58,14 +58,19 @@ Gains loop_gains(const Parameters& p, int band, int ratio) {
     Gains g;
     g.band = band;
     g.ratio = ratio;
-    g.lock_error = lock_error(p);
-    g.charge_slope_c1 = chord_slope(p.charge_c1, g.lock_error - charge_chord, g.lock_error + charge_chord);
-    g.charge_slope_vbp = chord_slope(p.charge_vbp, g.lock_error - charge_chord, g.lock_error + charge_chord);
-
-    // the vbp node's mean deviation at lock moves the vctrl that gives N fref
-    const double vbp_mean = p.vbp_resistance * interpolate(p.charge_vbp, g.lock_error) * reference_frequency;
     g.kvbp = p.band[band].kvbp;
-    g.vctrl = vctrl_for(p, band, ratio * reference_frequency + g.kvbp * vbp_mean);
+
+    // the lock error sets the vbp node's mean deviation, which moves the
+    // vctrl that gives N fref, which scales the pumps
+    g.vctrl = vctrl_for(p, band, ratio * reference_frequency);
+    for (int pass = 0; pass < 4; ++pass) {
+        g.lock_error = lock_error(p, g.vctrl);
+        const double vbp_mean = p.vbp_resistance * charge_vbp(p, g.lock_error, g.vctrl) * reference_frequency;
+        g.vctrl = vctrl_for(p, band, ratio * reference_frequency + g.kvbp * vbp_mean);
+    }
+    const double before = g.lock_error - charge_chord, after = g.lock_error + charge_chord;
+    g.charge_slope_c1 = (charge_c1(p, after, g.vctrl) - charge_c1(p, before, g.vctrl)) / (after - before);
+    g.charge_slope_vbp = (charge_vbp(p, after, g.vctrl) - charge_vbp(p, before, g.vctrl)) / (after - before);
     g.tuning_slope = Spline(p.band[band].frequency).derivative(g.vctrl);
     g.c1 = p.band[band].c1;
 

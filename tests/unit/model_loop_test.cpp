@@ -29,11 +29,11 @@ Parameters scaled(Parameters p, double proportional, double integral) {
     return p;
 }
 
-std::vector<double> step_response(const Parameters& p, double step, int cycles) {
+std::vector<double> step_response(const Parameters& p, double step, int cycles, int divide = ratio) {
     Start start;
     start.band = band;
-    start.ratio = ratio;
-    start.vctrl = vctrl_for(p, band, ratio * reference_frequency);
+    start.ratio = divide;
+    start.vctrl = vctrl_for(p, band, divide * reference_frequency);
     start.phase_error = step;
     Loop loop(p, start);
     loop.run(cycles);
@@ -111,6 +111,22 @@ TEST(ModelLoop, SmallStepAgreesWithTheTransfer)
         const StepFit fit = fit_step(step_response(p, step, 60), period);
         EXPECT_NEAR(fit.bandwidth / response.bandwidth, 1.0, 0.03) << "step " << step;
     }
+}
+
+// The same at N = 12 with pumps whose currents move with vctrl, so the gains
+// at the lock point differ from those at vdd/2.
+TEST(ModelLoop, SmallStepWithBiasedPumps)
+{
+    Parameters p = linear_loop();
+    const double i1 = p.pump1_up.y[1], i2 = p.pump2_up.y[1];
+    p.pump1_up.y = p.pump1_dn.y = {0.5 * i1, i1, 1.5 * i1};
+    p.pump2_up.y = p.pump2_dn.y = {2 * i2, i2, 0.1 * i2};
+    const Response biased = closed_loop(p, band, 12);
+    const Response flat = closed_loop(linear_loop(), band, 12);
+    ASSERT_LT(biased.bandwidth, 0.9 * flat.bandwidth);
+
+    const StepFit fit = fit_step(step_response(p, -2e-12, 60, 12), period);
+    EXPECT_NEAR(fit.bandwidth / biased.bandwidth, 1.0, 0.03);
 }
 
 // fb late: the pumps run before the fb edge, so the proportional path speeds

@@ -52,6 +52,27 @@ TEST(ModelResponse, GainsFromTheMeasuredFigures)
     EXPECT_GT(at_ten.vctrl, 0.35 + 0.05);
 }
 
+// Pump 1 made to rise 2 /V about vdd/2 and pump 2 to fall as fast: at N = 12
+// the loop locks at vctrl = 0.35 + 1 GHz / 28.8 GHz/V and each path's gain
+// moves by its pump's current there.
+TEST(ModelResponse, PumpsScaleWithTheirBias)
+{
+    Parameters p = linear_loop();
+    const Gains flat = loop_gains(p, 4, 12);
+    const double i1 = p.pump1_up.y[1], i2 = p.pump2_up.y[1];
+    p.pump1_up.y = p.pump1_dn.y = {0.5 * i1, i1, 1.5 * i1};
+    p.pump2_up.y = {-1.5 * i2, -i2, -0.5 * i2};
+    p.pump2_dn.y = {1.5 * i2, i2, 0.5 * i2};
+    const Gains g = loop_gains(p, 4, 12);
+
+    const double vctrl = 0.35 + 1e9 / 28.8e9;
+    EXPECT_NEAR(g.vctrl, vctrl, 1e-9);
+    EXPECT_NEAR(g.integral / flat.integral, 1 + 2 * (vctrl - 0.35), 1e-6);
+    EXPECT_NEAR(g.proportional / flat.proportional, 1 - 2 * (vctrl - 0.35), 1e-6);
+    EXPECT_NEAR(charge_c1(p, -50e-12, 0.6), 1.5 * interpolate(p.charge_c1, -50e-12), 1e-24);
+    EXPECT_NEAR(charge_vbp(p, 50e-12, 0.0), 1.5 * interpolate(p.charge_vbp, 50e-12), 1e-24);
+}
+
 // ----------------------------------------------------------------------------
 // Transfer against the plain second-order loop
 // ----------------------------------------------------------------------------
