@@ -50,10 +50,11 @@ double vctrl_for(const Parameters& parameters, int band, double frequency) {
 
 namespace {
 
+// A pump with no DC current at vdd/2 (a plant with its pumps removed) leaves
+// the charge curve unscaled.
 double pump_scale(const Parameters& p, const Curve& up, const Curve& dn, double vctrl) {
     const double at_bench = pump_current(up, dn, p.vdd / 2);
-    if (!(at_bench > 0)) throw std::domain_error("loop: a pump gives no current at vdd/2");
-    return pump_current(up, dn, vctrl) / at_bench;
+    return at_bench > 0 ? pump_current(up, dn, vctrl) / at_bench : 1.0;
 }
 
 }  // namespace
