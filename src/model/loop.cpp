@@ -34,6 +34,13 @@ double decay_integral(double rate, double t) {
     return rate == 0 ? t : -std::expm1(-rate * t) / rate;
 }
 
+// A pump with no DC current at vdd/2 (a plant with its pumps removed) leaves
+// the charge curve unscaled.
+double pump_scale(const Parameters& p, const Curve& up, const Curve& dn, double vctrl) {
+    const double at_bench = pump_current(up, dn, p.vdd / 2);
+    return at_bench > 0 ? pump_current(up, dn, vctrl) / at_bench : 1.0;
+}
+
 }  // namespace
 
 double vctrl_for(const Parameters& parameters, int band, double frequency) {
@@ -47,17 +54,6 @@ double vctrl_for(const Parameters& parameters, int band, double frequency) {
                                 std::to_string(frequency / 1e9) + " GHz inside its tuning curve");
     }
 }
-
-namespace {
-
-// A pump with no DC current at vdd/2 (a plant with its pumps removed) leaves
-// the charge curve unscaled.
-double pump_scale(const Parameters& p, const Curve& up, const Curve& dn, double vctrl) {
-    const double at_bench = pump_current(up, dn, p.vdd / 2);
-    return at_bench > 0 ? pump_current(up, dn, vctrl) / at_bench : 1.0;
-}
-
-}  // namespace
 
 double charge_c1(const Parameters& p, double error, double vctrl) {
     return interpolate(p.charge_c1, error) * pump_scale(p, p.pump1_up, p.pump1_dn, vctrl);
