@@ -327,7 +327,8 @@ a 100 ps step with fb late is first seen as 86.5 ps for that reason.
 
 The loop locks at the error e0 where s1 Q1(e0) + I_leak T = 0 and at the
 vctrl v0 where F(v0) = N fref + kvbp R s2 Q2(e0) fref. The charge slopes Q1'
-and Q2' are chords from e0 - 10 ps to e0 + 10 ps, scaled to v0. Then
+and Q2' are least-squares lines through the samples within 10 ps of e0 (a
+chord when fewer than three lie there), scaled to v0. Then
 
 * K = -kvbp R Q2' / N (1/s), the proportional gain,
 * Ki = F'(v0) Q1' / (N C1) (1/s^2), the integral gain,

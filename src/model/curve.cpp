@@ -34,6 +34,16 @@ double chord_slope(const Curve& curve, double from, double to) {
     return (interpolate(curve, to) - interpolate(curve, from)) / (to - from);
 }
 
+double fitted_slope(const Curve& curve, double from, double to) {
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < curve.x.size(); ++k) {
+        if (curve.x[k] < from || curve.x[k] > to) continue;
+        n += 1, sx += curve.x[k], sy += curve.y[k], sxx += curve.x[k] * curve.x[k], sxy += curve.x[k] * curve.y[k];
+    }
+    if (n < 3) return chord_slope(curve, from, to);
+    return (n * sxy - sx * sy) / (n * sxx - sx * sx);
+}
+
 double pump_current(const Curve& up, const Curve& dn, double vctrl) {
     const double at = std::clamp(vctrl, up.x.front(), up.x.back());
     return 0.5 * (std::fabs(interpolate(up, at)) + std::fabs(interpolate(dn, at)));

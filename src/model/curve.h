@@ -13,6 +13,10 @@ namespace kitspan::model {
 double interpolate(const Curve& curve, double x);
 double chord_slope(const Curve& curve, double from, double to);
 
+// Least-squares slope of the samples inside [from, to], or the chord when
+// fewer than three lie there
+double fitted_slope(const Curve& curve, double from, double to);
+
 // Mean of the up and dn currents' magnitudes at vctrl, held at the end
 // values outside the sweep
 double pump_current(const Curve& up, const Curve& dn, double vctrl);

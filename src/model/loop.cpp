@@ -55,12 +55,20 @@ double vctrl_for(const Parameters& parameters, int band, double frequency) {
     }
 }
 
+double pump1_scale(const Parameters& p, double vctrl) {
+    return pump_scale(p, p.pump1_up, p.pump1_dn, vctrl);
+}
+
+double pump2_scale(const Parameters& p, double vctrl) {
+    return pump_scale(p, p.pump2_up, p.pump2_dn, vctrl);
+}
+
 double charge_c1(const Parameters& p, double error, double vctrl) {
-    return interpolate(p.charge_c1, error) * pump_scale(p, p.pump1_up, p.pump1_dn, vctrl);
+    return interpolate(p.charge_c1, error) * pump1_scale(p, vctrl);
 }
 
 double charge_vbp(const Parameters& p, double error, double vctrl) {
-    return interpolate(p.charge_vbp, error) * pump_scale(p, p.pump2_up, p.pump2_dn, vctrl);
+    return interpolate(p.charge_vbp, error) * pump2_scale(p, vctrl);
 }
 
 // ----------------------------------------------------------------------------

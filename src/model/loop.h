@@ -44,6 +44,8 @@ double vctrl_for(const Parameters& parameters, int band, double frequency);
 // self-biased scaling of the gain with band and ratio.
 double charge_c1(const Parameters& parameters, double error, double vctrl);
 double charge_vbp(const Parameters& parameters, double error, double vctrl);
+double pump1_scale(const Parameters& parameters, double vctrl);
+double pump2_scale(const Parameters& parameters, double vctrl);
 
 class Loop {
 public:

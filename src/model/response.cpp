@@ -68,9 +68,9 @@ Gains loop_gains(const Parameters& p, int band, int ratio) {
         const double vbp_mean = p.vbp_resistance * charge_vbp(p, g.lock_error, g.vctrl) * reference_frequency;
         g.vctrl = vctrl_for(p, band, ratio * reference_frequency + g.kvbp * vbp_mean);
     }
-    const double before = g.lock_error - charge_chord, after = g.lock_error + charge_chord;
-    g.charge_slope_c1 = (charge_c1(p, after, g.vctrl) - charge_c1(p, before, g.vctrl)) / (after - before);
-    g.charge_slope_vbp = (charge_vbp(p, after, g.vctrl) - charge_vbp(p, before, g.vctrl)) / (after - before);
+    const double before = g.lock_error - charge_span, after = g.lock_error + charge_span;
+    g.charge_slope_c1 = fitted_slope(p.charge_c1, before, after) * pump1_scale(p, g.vctrl);
+    g.charge_slope_vbp = fitted_slope(p.charge_vbp, before, after) * pump2_scale(p, g.vctrl);
     g.tuning_slope = Spline(p.band[band].frequency).derivative(g.vctrl);
     g.c1 = p.band[band].c1;
 

@@ -27,8 +27,9 @@ struct Gains {
     double damping = 0;             // K / (2 sqrt(Ki))
 };
 
-// Charge slopes are taken as chords this far either side of the lock error.
-constexpr double charge_chord = 10e-12;
+// Charge slopes are least-squares lines through the samples this far either
+// side of the lock error.
+constexpr double charge_span = 10e-12;
 
 Gains loop_gains(const Parameters& parameters, int band, int ratio);
 
