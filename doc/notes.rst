@@ -297,7 +297,8 @@ Detector and pumps      The pumps run from the first edge of a pair until t_rst 
 Pump bias               s(v) = I(v) / I(vdd/2), I the mean of the up and dn DC currents of that
                         pump (pump1_up and so on), held at the ends of the sweep.
 C1                      C1 dvc/dt = i1 + I_leak, plus C1 (V_su - vc) / tau while hold is high.
-Start-up pull           tau = t_su / ln(max(V_su, vdd - V_su) / 2 mV) times C1 over the largest C1.
+Start-up pull           tau = t_su / ln(max(V_su, vdd - V_su) / 2 mV) times C1 over the largest C1,
+                        with t_su taken from the farther rail to within 2 mV of V_su.
 Replica loop            dvr/dt = 2 pi f_rep (vc - vr).
 vbp node                Cb dx/dt = i2 - x / R, with Cb = 1 / (2 pi f_vbp R).
 Ring                    dtheta/dt = F(vr) - kvbp x, in cycles. F is a natural cubic spline through
@@ -305,6 +306,9 @@ Ring                    dtheta/dt = F(vr) - kvbp x, in cycles. F is a natural cu
 Divider                 An fb edge t_div after theta passes each multiple of N. N is read at each
                         terminal count, as the divider takes a new ratio.
 Window                  narrow is set when ``|e| < t_win`` and is sampled at the next reference edge.
+                        t_win is the phase error at which the verdict changes, as the detector bench
+                        measures it. A reference edge that finds no fb edge since the last one sees
+                        narrow low.
 ======================  ===========================================================================
 
 Both pump currents depend on vr because the pumps are mirrored from vbn, so
@@ -319,7 +323,7 @@ current (three passes), drives the pumps from the first edge with the charge
 for that predicted error, and delivers the rest of the charge for the actual
 error during the reset pulse. The charge of every pair is exact, and the
 proportional path moves the ring during the pulse, before the fb edge that
-ends it, as it does in the circuit. In the linear test loop with no vbp pole,
+ends it. In the linear test loop with no vbp pole,
 a 100 ps step with fb late is first seen as 86.5 ps for that reason.
 
 7.2 Linear analysis
@@ -378,7 +382,7 @@ fn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
   segments switched in.
 * A pair whose first edge came with the pumps disabled delivers no charge,
   and pumps disabled during a pair drop the rest of its charge.
-* An edge that arrives during the reset pulse is lost, as in the detector.
+* An edge that arrives during the reset pulse is ignored.
 * The charge curves are extended past the sweep with their end slopes, the
   pumps' full current.
 
