@@ -1,12 +1,198 @@
 // ----------------------------------------------------------------------------
-// divider.cpp    divider bench
+// divider.cpp    divider on the top band, delay and start-up pull
 // ----------------------------------------------------------------------------
+#include "divider.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <future>
+#include <map>
+
 #include "benches.h"
+#include "oscillator.h"
 
 namespace kitspan::bench {
 
-int run_divider(Session&) {
-    throw Failure("the divider bench is not built yet");
+namespace {
+
+constexpr double reference = 250e6;
+constexpr int ratio = 16;
+constexpr double start_up = 3e-9;            // ring start and bias settling
+constexpr double count_time = 16e-9;         // four fb periods of a 4 GHz ring
+constexpr double count_step = 1e-12;
+constexpr double delay_time = 10e-9;
+constexpr double delay_step = 2e-12;
+constexpr double least_steps = 50;
+constexpr int least_periods = 4;
+
+constexpr double hold_rise = 1e-9;
+constexpr double pull_time = 600e-9;
+constexpr double pull_step = 100e-12;
+constexpr double pull_tolerance = 2e-3;
+constexpr double still = 0.1e-3;             // V, largest drift over the last fifth of a pull run
+
+Params divider_params(int band, double vctrl, double step, double stop) {
+    Params params = band_params(band);
+    for (int bit = 0; bit < 5; ++bit) params["r" + std::to_string(bit)] = (ratio >> bit) & 1;
+    params["pull"] = 0;
+    params["vctrl0"] = vctrl;
+    params["tstep"] = step;
+    params["tstop"] = stop;
+    return params;
+}
+
+std::vector<double> ring_edges(const Run& run) {
+    const auto& time = run.data.columns.at(0);
+    std::vector<double> tap = run.data.column("v(xcore.tapp)");
+    const auto& tapn = run.data.column("v(xcore.tapn)");
+    for (size_t k = 0; k < tap.size(); ++k) tap[k] -= tapn[k];
+    return meas::crossings(time, tap, 0.0, meas::Edge::rising, start_up);
+}
+
+double pull_from(Session& session, double start, double& level) {
+    const double vdd = session.corner().vdd;
+    Params params = band_params(largest_c1_band);
+    params["pull"] = 1;
+    params["vctrl0"] = start;
+    params["tstep"] = pull_step;
+    params["tstop"] = pull_time;
+    char label[32];
+    std::snprintf(label, sizeof label, "pull_from_%03.0fmV", 1000 * start);
+    Run run = session.run(label, "bench/divider.sp", params, pull_time);
+
+    const auto& time = run.data.columns.at(0);
+    const auto& vctrl = run.data.column("v(vctrl)");
+    auto rises = meas::crossings(time, run.data.column("v(hold)"), vdd / 2, meas::Edge::rising);
+    if (rises.size() != 1) throw Failure(std::string(label) + ": hold did not rise exactly once");
+
+    // vctrl must have come to rest before its level is taken
+    auto later = std::lower_bound(time.begin(), time.end(), 0.8 * pull_time) - time.begin();
+    double lowest = *std::min_element(vctrl.begin() + later, vctrl.end());
+    double highest = *std::max_element(vctrl.begin() + later, vctrl.end());
+    if (highest - lowest > still) {
+        char text[160];
+        std::snprintf(text, sizeof text, "%s: vctrl still moves by %.2f mV over the last fifth of the run", label,
+                      1e3 * (highest - lowest));
+        throw Failure(text);
+    }
+    level = vctrl.back();
+    if (std::fabs(level - vdd / 2) > pull_tolerance) {
+        char text[160];
+        std::snprintf(text, sizeof text, "%s: hold leaves vctrl at %.4f V, outside vdd/2 +/- 2 mV", label, level);
+        throw Failure(text);
+    }
+    return settle_time(time, vctrl, vdd / 2, pull_tolerance, rises.front());
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+
+DividerCount divider_count(Session& session, int band, double vctrl, const std::string& label) {
+    const double vdd = session.corner().vdd;
+    const double stop = start_up + count_time;
+    double step = count_step;
+    for (int attempt = 0;; ++attempt) {
+        Run run = session.run(label, "bench/divider.sp", divider_params(band, vctrl, step, stop), stop);
+        const auto& time = run.data.columns.at(0);
+        auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
+        auto clock = ring_edges(run);
+        if (int(fb.size()) < least_periods + 1 || clock.size() < 3)
+            throw Failure(label + ": " + std::to_string(fb.size()) + " fb edges after start-up, the divider or its buffer stopped");
+
+        DividerCount count;
+        count.ratio = worst_count(clock, fb, ratio);
+        std::vector<double> counted(std::lower_bound(clock.begin(), clock.end(), fb.front()),
+                                    std::lower_bound(clock.begin(), clock.end(), fb.back()));
+        if (counted.size() < 2) throw Failure(label + ": the ring stopped");
+        count.ring = meas::mean_frequency(counted);
+        count.vctrl = meas::time_average(time, run.data.column("v(xcore.vctrl)"), start_up, stop);
+        auto points = std::lower_bound(time.begin(), time.end(), counted.back()) -
+                      std::lower_bound(time.begin(), time.end(), counted.front());
+        count.steps_per_cycle = double(points) / (counted.size() - 1);
+        if (count.steps_per_cycle >= least_steps) return count;
+        if (attempt > 0) throw Failure(label + ": fewer than 50 time points a ring period at a finer step");
+        step *= count.steps_per_cycle / (1.1 * least_steps);
+    }
+}
+
+double divider_delay(Session& session, int band) {
+    const double vdd = session.corner().vdd;
+    const double stop = start_up + delay_time;
+    Run run = session.run("delay", "bench/divider.sp", divider_params(band, vdd / 2, delay_step, stop), stop);
+    const auto& time = run.data.columns.at(0);
+    auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
+    auto clock = meas::crossings(time, run.data.column("v(xcore.clk_div)"), vdd / 2, meas::Edge::rising, start_up);
+    if (fb.size() < 2) throw Failure("delay: fewer than two fb edges after start-up");
+    if (worst_count(clock, fb, ratio) != ratio) throw Failure("delay: the divider does not count 16 at vdd/2");
+    return launch_delay(clock, fb);
+}
+
+StartupPull startup_pull(Session& session) {
+    const double vdd = session.corner().vdd;
+    StartupPull pull;
+    double from_low = 0, from_high = 0;
+    pull.settle_from_low = pull_from(session, 0, from_low);
+    pull.settle_from_high = pull_from(session, vdd, from_high);
+    pull.level = std::fabs(from_low - vdd / 2) > std::fabs(from_high - vdd / 2) ? from_low : from_high;
+    pull.settle = std::max(pull.settle_from_low, pull.settle_from_high);
+    return pull;
+}
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
+// The runaway count goes beside the start-up pull and the delay, each one
+// ngspice on one thread. Every part is waited for before the first failure
+// is reported.
+int run_divider(Session& session) {
+    const double vdd = session.corner().vdd;
+    std::exception_ptr failure;
+    auto keep = [&](auto&& part) {
+        try {
+            part();
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    };
+
+    // top band with vctrl where up held on leaves it
+    auto runaway_part = std::async(std::launch::async, [&session] {
+        Window window = pump_window(session, 0.10);
+        DividerCount count = divider_count(session, bands - 1, window.floor, "runaway");
+        print_figure("runaway_ratio", count.ratio);
+        print_figure("runaway_ghz", count.ring / 1e9);
+        print_figure("runaway_vctrl_v", count.vctrl);
+        print_figure("runaway_steps_per_cycle", count.steps_per_cycle);
+    });
+
+    keep([&] {
+        StartupPull pull = startup_pull(session);
+        print_figure("startup_level_v", pull.level);
+        print_figure("startup_settle_ns", pull.settle * 1e9);
+        print_figure("startup_from_low_ns", pull.settle_from_low * 1e9);
+        print_figure("startup_from_high_ns", pull.settle_from_high * 1e9);
+    });
+
+    // band for N = 16 at vdd/2, as the search picks it
+    keep([&] {
+        std::map<int, double> measured;
+        int band = search_band([&](int b) {
+            if (!measured.count(b)) measured[b] = tune_running(session, b, vdd / 2, "search_band" + std::to_string(b)).frequency;
+            return measured[b];
+        }, ratio * reference);
+        print_figure("delay_band", band);
+        print_figure("divider_delay_ps", divider_delay(session, band) * 1e12);
+    });
+
+    keep([&] { runaway_part.get(); });
+    if (failure) std::rethrow_exception(failure);
+    return 0;
 }
 
 }  // namespace kitspan::bench
