@@ -20,8 +20,8 @@ Nrefpd   upbint   refarm   vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: reset
 Nrefkp1  refkp    ref      vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: keeper, off while ref is high
 Nrefkp2  upbint   upint    refkp    vdd  pmos_rvt l=20n nfin=1    $ 1 fin: keeper
 Nrefkn   upbint   upint    refs     vss  nmos_rvt l=20n nfin=1    $ 1 fin: keeper, off while disarmed
-Nrefin   upint    upbint   vss      vss  nmos_rvt l=20n nfin=2    $ 2 fins: drives upb stage, reset and window
-Nrefip   upint    upbint   vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: as above
+Nrefin   upint    upbint   vss      vss  nmos_rvt l=20n nfin=3    $ 3 fins: drives upb stage, reset and window
+Nrefip   upint    upbint   vdd      vdd  pmos_rvt l=20n nfin=3    $ 3 fins: as above
 
 * ----------------------------------------------------------------------------
 * Edge-triggered state, fb side
@@ -36,8 +36,8 @@ Nfbpd    dnbint   fbarm    vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: copy 
 Nfbkp1   fbkp     fb       vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: copy of ref side
 Nfbkp2   dnbint   dnint    fbkp     vdd  pmos_rvt l=20n nfin=1    $ 1 fin: copy of ref side
 Nfbkn    dnbint   dnint    fbs      vss  nmos_rvt l=20n nfin=1    $ 1 fin: copy of ref side
-Nfbin    dnint    dnbint   vss      vss  nmos_rvt l=20n nfin=2    $ 2 fins: copy of ref side
-Nfbip    dnint    dnbint   vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: copy of ref side
+Nfbin    dnint    dnbint   vss      vss  nmos_rvt l=20n nfin=3    $ 3 fins: copy of ref side
+Nfbip    dnint    dnbint   vdd      vdd  pmos_rvt l=20n nfin=3    $ 3 fins: copy of ref side
 
 * ----------------------------------------------------------------------------
 * Complementary outputs
@@ -45,19 +45,19 @@ Nfbip    dnint    dnbint   vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: copy
 * The true outputs pass an always-on transmission gate and one inverter and
 * the complements two inverters, so up and upb cross within 1.5 ps.
 
-Nuptgn   uppass   vdd      upbint   vss  nmos_rvt l=20n nfin=1    $ 1 fin: delay matches the upint inverter
-Nuptgp   uppass   vss      upbint   vdd  pmos_rvt l=20n nfin=1    $ 1 fin: as above
-Nupn     up       uppass   vss      vss  nmos_rvt l=20n nfin=2    $ 2 fins: 1 fF pump switch gate
-Nupp     up       uppass   vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: as above
-Nupbn    upb      upint    vss      vss  nmos_rvt l=20n nfin=2    $ 2 fins: same load as up
-Nupbp    upb      upint    vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: as above
+Nuptgn   uppass   vdd      upbint   vss  nmos_rvt l=20n nfin=2    $ 2 fins: delay matches the upint inverter
+Nuptgp   uppass   vss      upbint   vdd  pmos_rvt l=20n nfin=2    $ 2 fins: as above
+Nupn     up       uppass   vss      vss  nmos_rvt l=20n nfin=8    $ 8 fins: 3 fF of pump switch gates
+Nupp     up       uppass   vdd      vdd  pmos_rvt l=20n nfin=8    $ 8 fins: as above
+Nupbn    upb      upint    vss      vss  nmos_rvt l=20n nfin=8    $ 8 fins: pump's complement load, as up
+Nupbp    upb      upint    vdd      vdd  pmos_rvt l=20n nfin=8    $ 8 fins: as above
 
-Ndntgn   dnpass   vdd      dnbint   vss  nmos_rvt l=20n nfin=1    $ 1 fin: copy of up side
-Ndntgp   dnpass   vss      dnbint   vdd  pmos_rvt l=20n nfin=1    $ 1 fin: copy of up side
-Ndnn     dn       dnpass   vss      vss  nmos_rvt l=20n nfin=2    $ 2 fins: copy of up side
-Ndnp     dn       dnpass   vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: copy of up side
-Ndnbn    dnb      dnint    vss      vss  nmos_rvt l=20n nfin=2    $ 2 fins: copy of up side
-Ndnbp    dnb      dnint    vdd      vdd  pmos_rvt l=20n nfin=2    $ 2 fins: copy of up side
+Ndntgn   dnpass   vdd      dnbint   vss  nmos_rvt l=20n nfin=2    $ 2 fins: copy of up side
+Ndntgp   dnpass   vss      dnbint   vdd  pmos_rvt l=20n nfin=2    $ 2 fins: copy of up side
+Ndnn     dn       dnpass   vss      vss  nmos_rvt l=20n nfin=8    $ 8 fins: copy of up side
+Ndnp     dn       dnpass   vdd      vdd  pmos_rvt l=20n nfin=8    $ 8 fins: copy of up side
+Ndnbn    dnb      dnint    vss      vss  nmos_rvt l=20n nfin=8    $ 8 fins: copy of up side
+Ndnbp    dnb      dnint    vdd      vdd  pmos_rvt l=20n nfin=8    $ 8 fins: copy of up side
 
 * ----------------------------------------------------------------------------
 * Reset

@@ -13,9 +13,9 @@ Cpbias    pbias    vdd      {500f*cap_scale}                     $ dominant pole
 Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
 Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1   $ static
 
-* complement loads, equal to the switch gates on up and dnb
-Nload_up  vss      upb      vss      vss   nmos_lvt   l=20n  nfin=75  $ 3 + 72 fins on up
-Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=75  $ 3 + 72 fins on dnb
+* complement loads, the same devices as the switch gates on up and dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=50  $ 2 + 48 fins at 40 nm, as on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=50  $ 2 + 48 fins at 20 nm, as on dnb
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
@@ -33,33 +33,41 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as 
 * Switches sit on the rail side of the current sources, so vctrl and vbp see
 * only quiet drains. en gates a device in series with each switch, and the
 * replica keeps running while en is low, so the pumps match at once on
-* release. Every branch has sink, source, switch and enable in the ratio
-* 1 : 10 : 3 : 3, and the replica uses one device of half fins for each
-* switch and enable pair.
+* release. The replica copies pump 2, with one device of half fins for each
+* switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
+* switches and enables of a 24th.
 *         drain    gate     source   bulk  device     l      fins
-Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=36  $ drop of switch and enable in series
+Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=24  $ drop of switch and enable in series
 Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 $ keeps pbias above the amplifier floor
 Nrep_snk  replica  vbn      rep_n    vss   nmos_rvt   l=40n  nfin=24  $ pump 2 size, halves its mismatch share
-Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=36  $ drop of switch and enable in series
+Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24  $ drop of switch and enable in series
 
 * pump 1 into C1
 * The NMOS switch and enable use l = 40n, which brings their threshold up to
 * that of the PMOS switch, so up and dn pulses of equal width deliver equal
-* charge.
-Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=3   $ 30 mV at I1
-Nsw1_p    p1_src   dnb      p1_en    vdd   pmos_lvt   l=20n  nfin=3   $ 30 mV at I1
-Nsrc1     vctrl    pbias    p1_src   vdd   pmos_lvt   l=40n  nfin=10  $ matched to the sink by the replica
-Nsnk1     vctrl    vbn      n1_src   vss   nmos_rvt   l=40n  nfin=1   $ I1, one ring tail fin, 4.2 uA at tt
-Nsw1_n    n1_src   up       n1_en    vss   nmos_lvt   l=40n  nfin=3   $ 30 mV at I1
-Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=3   $ 30 mV at I1
+* charge. Sink and source are stacks, so that I1 stays at one tail fin's
+* current while each side has enough fins for 5 mV of threshold sigma. Each
+* switch sits below the first device of its stack, so that only one inner
+* node on each side draws charge from vctrl while the pump is off.
+*         drain    gate     source   bulk  device     l      fins
+Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
+Nsrc1b    p1_sw    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=20  $ 2 x 20 fins: 10 fins of current, 3.2 mV sigma
+Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
+Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=20  $ as Nsrc1b
+Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=4   $ 4 x 4 fins: one fin of current, 5 mV sigma
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
+Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1a
+Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1a
+Nsnk1d    n1_s3    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1a
+Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
 
 * pump 2 into vbp
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=72  $ pump 1 times 24
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=72  $ pump 1 times 24
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=240 $ pump 1 times 24
-Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=24  $ I2 = 24 I1, damping near 1
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=72  $ pump 1 times 24
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=72  $ pump 1 times 24
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 25 mV at I2, vdd/2 and tt
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=240 $ the replica's source
+Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=24  $ I2 = 24 I1, sets the loop resistor with vbp's 1/gm
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48  $ 2.9 fF with pump 1's on up
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 25 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
@@ -141,8 +149,12 @@ Cw_rep    replica  vss      {0.15f*wire_scale*cap_scale}
 Cw_rep_p  rep_p    vss      {0.15f*wire_scale*cap_scale}
 Cw_rep_n  rep_n    vss      {0.15f*wire_scale*cap_scale}
 Cw_p1_en  p1_en    vss      {0.15f*wire_scale*cap_scale}
-Cw_p1_src p1_src   vss      {0.15f*wire_scale*cap_scale}
-Cw_n1_src n1_src   vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_sw  p1_sw    vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_top p1_top   vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_top n1_top   vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_sw  n1_sw    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s2  n1_s2    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s3  n1_s3    vss      {0.15f*wire_scale*cap_scale}
 Cw_n1_en  n1_en    vss      {0.15f*wire_scale*cap_scale}
 Cw_p2_en  p2_en    vss      {0.15f*wire_scale*cap_scale}
 Cw_p2_src p2_src   vss      {0.15f*wire_scale*cap_scale}

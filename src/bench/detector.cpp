@@ -1,12 +1,184 @@
 // ----------------------------------------------------------------------------
-// detector.cpp    detector bench
+// detector.cpp    detector bench: verdicts, gate swing, charge per cycle
 // ----------------------------------------------------------------------------
+#include "detector.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <exception>
+#include <fstream>
+#include <future>
+#include <string>
+
 #include "benches.h"
 
 namespace kitspan::bench {
 
-int run_detector(Session&) {
-    throw Failure("the detector bench is not built yet");
+using namespace detector;
+
+namespace {
+
+constexpr double period        = 4e-9;
+constexpr double charge_slip   = 4e-12;
+constexpr double charge_start  = -60e-12;
+constexpr int    charge_cycles = 30;
+constexpr int    settle_cycles = 2;        // first comparisons, while the replica settles
+constexpr double fit_span      = 12e-12;
+constexpr double zero_span     = 5e-12;    // cycles taken as zero error for the gate swing
+
+// ----------------------------------------------------------------------------
+// Slipping runs
+// ----------------------------------------------------------------------------
+
+struct Slipping {
+    int wrong = 0;
+    double window = -1;
+    double reset_pulse = -1;
+};
+
+// fb_late and fb_early slip the pulse from 0 to 520 ps in 27 cycles, and
+// fb_absent holds fb for 8 cycles.
+Slipping slipping_run(Session& session, const std::string& which) {
+    const double vdd = session.corner().vdd;
+    const bool absent = which == "fb_absent";
+    const double stop = absent ? 32e-9 : 108e-9;
+    Params params = {{"offset", 0.0}, {"slip", which == "fb_early" ? -20e-12 : 20e-12},
+                     {"fb_on", absent ? 0.0 : 1.0}, {"tstop", stop}};
+    Run run = session.run(which, "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    std::vector<double> offsets;
+    if (!absent) offsets = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
+    Verdicts verdicts = judge(time, run.data.column("v(narrow)"), ref, offsets, vdd);
+    Slipping result;
+    result.wrong = verdicts.wrong;
+    result.window = verdicts.window;
+    if (which != "fb_late") return result;
+
+    // fb lags, so dn is the reset pulse alone while the error is small
+    auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
+    auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
+    std::vector<double> widths;
+    for (double rise : rises) {
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+        auto before = std::upper_bound(ref.begin(), ref.end(), rise);
+        if (fall == falls.end() || before == ref.begin()) continue;
+        double lag = rise - *(before - 1);
+        if (lag > 0 && lag < 100e-12) widths.push_back(*fall - rise);
+    }
+    if (widths.empty()) throw Failure("detector: no dn pulse at small phase error, so no reset pulse");
+    std::sort(widths.begin(), widths.end());
+    result.reset_pulse = widths[widths.size() / 2];
+    return result;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Charge per cycle
+// ----------------------------------------------------------------------------
+
+Charge measure_charge(Session& session) {
+    const double vdd = session.corner().vdd;
+    const double stop = 1e-9 + charge_cycles * period + 1e-9;
+    Params params = {{"offset", charge_start}, {"slip", charge_slip}, {"fb_on", 1.0}, {"tstop", stop}};
+    Run run = session.run("charge", "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+
+    // compared edges, dropping the settling cycles and any window past the end
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto fb = meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
+    auto errors = meas::phase_errors(ref, fb);
+    std::vector<double> edges;
+    Charge charge;
+    for (size_t k = settle_cycles; k < errors.size(); ++k) {
+        if (ref[k] + period / 2 > time.back()) break;
+        edges.push_back(ref[k]);
+        charge.phase_error.push_back(errors[k]);
+    }
+    if (int(edges.size()) < charge_cycles - settle_cycles - 2)
+        throw Failure("charge: " + std::to_string(edges.size()) + " cycles compared, not " +
+                      std::to_string(charge_cycles - settle_cycles));
+    charge.c1 = cycle_charges(time, run.data.column("i_c1"), edges, period);
+    charge.vbp = cycle_charges(time, run.data.column("i_vbp"), edges, period);
+
+    Line c1 = fit_line(charge.phase_error, charge.c1, fit_span);
+    Line vbp = fit_line(charge.phase_error, charge.vbp, fit_span);
+    charge.gain_c1 = c1.slope;
+    charge.gain_vbp = vbp.slope;
+    charge.zero_c1 = c1.at_zero;
+    charge.zero_vbp = vbp.at_zero;
+
+    // pulse heights at every switch gate in the cycles around zero error
+    charge.gate_swing = 1e30;
+    for (size_t k = 0; k < edges.size(); ++k) {
+        if (std::fabs(charge.phase_error[k]) > zero_span) continue;
+        const double from = edges[k] - period / 4, to = edges[k] + period / 4;
+        for (const char* gate : {"v(up)", "v(dn)"})
+            charge.gate_swing = std::min(charge.gate_swing, pulse_height(time, run.data.column(gate), from, to, true, vdd));
+        for (const char* gate : {"v(upb)", "v(dnb)"})
+            charge.gate_swing = std::min(charge.gate_swing, pulse_height(time, run.data.column(gate), from, to, false, vdd));
+    }
+    if (charge.gate_swing > 1e29) throw Failure("charge: no cycle within 5 ps of zero phase error");
+    return charge;
+}
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
+// Two runs go side by side at a time, each one ngspice on one thread. Every
+// part is waited for before the first failure is reported.
+int run_detector(Session& session) {
+    std::exception_ptr failure;
+    auto keep = [&](auto&& part) {
+        try {
+            part();
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    };
+
+    auto charge_part = std::async(std::launch::async, [&session] {
+        Charge charge = measure_charge(session);
+        Slipping absent = slipping_run(session, "fb_absent");
+        return std::make_pair(charge, absent);
+    });
+    Slipping late, early;
+    bool slipped = false;
+    keep([&] {
+        late = slipping_run(session, "fb_late");
+        early = slipping_run(session, "fb_early");
+        slipped = true;
+    });
+
+    keep([&] {
+        auto [charge, absent] = charge_part.get();
+        if (!slipped) return;
+        print_figure("reset_pulse_ps", late.reset_pulse * 1e12);
+        print_figure("window_ps", late.window * 1e12);
+        print_figure("window_early_ps", early.window * 1e12);
+        print_figure("narrow_wrong", late.wrong + early.wrong + absent.wrong);
+
+        print_figure("gate_swing_pct", 100 * charge.gate_swing);
+        print_figure("charge_gain_c1_fc_per_ps", charge.gain_c1 * 1e3);
+        print_figure("charge_gain_vbp_fc_per_ps", charge.gain_vbp * 1e3);
+        print_figure("charge_zero_c1_fc", charge.zero_c1 * 1e15);
+        print_figure("charge_zero_vbp_fc", charge.zero_vbp * 1e15);
+        print_figure("charge_null_c1_ps", -charge.zero_c1 / charge.gain_c1 * 1e12);
+
+        const char* folder = std::getenv("SIGNOFF_DIR");
+        if (!folder) throw Failure("the environment has no SIGNOFF_DIR");
+        std::ofstream table(std::string(folder) + "/charge.csv");
+        table << "phase_error_ps,c1_fc,vbp_fc\n";
+        for (size_t k = 0; k < charge.phase_error.size(); ++k)
+            table << charge.phase_error[k] * 1e12 << ',' << charge.c1[k] * 1e15 << ',' << charge.vbp[k] * 1e15 << '\n';
+        if (!table) throw Failure("cannot write charge.csv");
+    });
+
+    if (failure) std::rethrow_exception(failure);
+    return 0;
 }
 
 }  // namespace kitspan::bench
