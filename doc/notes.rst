@@ -267,6 +267,132 @@ cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
 6. Control logic
 ================
 
+kitspan_ctrl (``rtl/kitspan_ctrl.sv``) runs on the reference. Its clock port
+is ``ref_clk`` because ``ref`` is a SystemVerilog keyword. rst_n clears every
+flop at once and is released through two flops in each clock domain, so the
+register port takes its first write on the third reference edge after rst_n
+rises. The feedback counter is a 10-bit Gray count clocked by fb. It crosses
+into the reference domain through two flops and is decoded there, and narrow
+crosses through two flops as well. A count is the difference of two decoded
+samples taken 64 reference edges apart, so it is exact to one fb edge and
+the counter may wrap. reg_rdata is registered and shows the register that
+reg_addr selected at the previous reference edge.
+
+6.1 Registers
+-------------
+
+The registers are listed below. A refused write leaves the register as it
+was and sets write_error.
+
+====  ======  =====================================================  =====================
+Addr  Name    Bits                                                   Reset
+====  ======  =====================================================  =====================
+0     CTRL    [0] enable, [1] band_force, [4:2] band_value,          0
+              [5] relock
+1     RATIO   [4:0] N, 10 to 16; any other byte is refused           16
+2     STATUS  [0] lock, [1] search_done, [2] cal_fail, [5:3] band    0
+              (read only); [6] lost, [7] write_error (write 1 to
+              clear, and an event in the same cycle wins)
+3     CFG     [7:0] lock_count, 32 to 255; a smaller value is        64
+              refused
+====  ======  =====================================================  =====================
+
+6.2 Sequence
+------------
+
+Setting enable starts the sequence on the next edge. hold stays high and
+the pumps stay off for 64 cycles. The search then tries bands 4, then 2 or
+6, then the odd band between, each after 8 cycles of settling with a count
+over 64 cycles, and keeps a bit when the count is below 64. The upper
+neighbour of the result is always the last trial that was refused, so its
+count is kept, and the fourth count measures the chosen band itself. The
+band whose count lies nearer 64 is kept (the lower one on a tie). A final
+count outside 58 to 70, or an empty count at any step, ends the search with
+cal_fail. Otherwise hold falls and the pumps are enabled, and lock rises
+when narrow has been seen for lock_count consecutive cycles. The times below
+count reference edges from the edge that writes enable.
+
+===========================================  ===============================
+Event                                        Edge
+===========================================  ===============================
+Sequence starts, hold counted                w + 1
+First trial (band 4) applied                 w + 65
+Release (hold low, en high)                  w + 353
+Release with band_force                      w + 65
+lock rises                                   2 after the lock_count-th
+                                             consecutive narrow sample
+Acquisition time-out (cal_fail, hold high)   release + 512
+lock falls                                   2 after the 4th consecutive
+                                             sample without narrow
+Release after a restart at hold              restart + 352
+===========================================  ===============================
+
+The two edges of delay in lock and loss are the narrow synchroniser. The
+time-out applies only to the acquisition that follows a release.
+
+6.3 Special cases
+-----------------
+
+With band_force set when the hold step ends, band_value is applied and the
+loop is released without a search, so search_done stays low. A failed search
+or acquisition sets cal_fail, keeps hold high and lock low, and waits for
+enable to be cleared. cal_fail is cleared when the next sequence starts. A
+RATIO write that changes N while the sequence runs or the loop is locked
+restarts at hold on the edge of the write, and a write of the same N changes
+nothing. A loss of lock sets lost. With relock set the sequence restarts at
+hold on the same edge, otherwise the loop stays released and lock rises
+again after lock_count narrow cycles, with no time-out. Clearing enable
+raises hold and drops en and lock on the next edge.
+
+6.4 Checks
+----------
+
+Verilator 5.046 (``--lint-only -Wall``) reports nothing. Yosys 0.69
+(``read_slang``, ``synth``, ``check -assert``) maps 132 flops and no latch.
+Its two messages are expected: ABC's remark that a network is combinational
+refers to the logic cones it is handed, and the note on a constant
+asynchronous load is the reset value of write_error being mapped to a reset
+flop.
+
+The Icarus reset test (``tests/logic/reset_test.sv``) holds rst_n low for
+four reference cycles with fb running, releases it, reads every register and
+counts the output bits that are ever x or z (reset_unknowns). The bench
+program ``kitspan-logic`` runs the compiled test from beside itself, so both
+always come from the same RTL. Removing the reset of band gave 6 unknown
+bits, so the test sees a missing reset.
+
+The logic bench wraps the Verilated RTL as the loop model's controller and
+runs each case on the tt parameter file of the model bench. Plants that
+can't serve are made in the bench from that file: every band slowed so
+that band 7 counts 52 at N = 16, every band sped up so that band 0 counts 73
+at N = 10, pumps off with the chosen band 5% slow, fb cut off, and the
+detector's narrow output held low for 8 cycles to break lock. The band the
+search may pick is worked out from the tuning curves at the start-up level,
+allowing each count to round either way, and each lock and loss edge is
+worked out from the narrow samples that the logic was handed. Every check
+is exact to the edge.
+
+6.5 Failures met
+----------------
+
+The first register writes that the model handed in were lost, since the
+reset synchronisers still held the logic for two edges after rst_n rose.
+The Verilated wrapper now gives both clocks those two edges before the model
+starts.
+
+The expected band first allowed 1.5 counts of error on every comparison,
+which made N = 15 on the linear test plant look as if it could fail (band 3
+counts 57.9 and band 4 68.3). Rounding each count to the integers on either
+side and following the logic's own comparisons removed the false verdict.
+
+Twenty-six slips of the RTL were each built and run on the linear test plant
+of the loop model, and the bench failed on 22 of them. Two need a count
+that lands exactly on a threshold (a bit kept at a count of 64, and the
+upper neighbour kept on a tie), which no plant gives reliably. A clear of
+write_error cannot meet a refused write in the same cycle, since both need
+the one write port. A time-out in the tracking state is a behaviour the
+design does not define.
+
 7. Loop model
 =============
 
