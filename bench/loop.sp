@@ -58,6 +58,6 @@ cout  clk_out 0  20f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(ref) v(xcore.refin) v(fb) v(xcore.clk_div) v(xcore.tapp) v(xcore.tapn) v(clk_out) i(vsup) v(xcore.vctrl) v(xcore.vbp) v(narrow) v(xcore.up) v(xcore.dn)
+wrdata out.txt v(ref) v(xcore.refin) v(fb) v(xcore.clk_div) v(xcore.tapp) v(xcore.tapn) v(clk_out) i(vsup) v(xcore.vctrl) v(xcore.vbn) v(xcore.vbp) v(narrow) v(xcore.up) v(xcore.dn)
 .endc
 .end

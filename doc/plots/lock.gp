@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 set terminal pngcairo size 640,360 font ",9"
 set datafile separator ","
-set key off
+set datafile missing ""
+set key top right
 set xlabel "reference cycle after enable"
 set ylabel "phase error, fb minus ref (ps)"
 set grid
-set title "Lock transient at tt, N = 16 (schematic, loop bench run closed at tt)"
-plot data every ::1 using 1:2 with linespoints pointtype 7 pointsize 0.5
+set title "Lock transient at tt, N = 16 (loop bench run closed at tt)"
+plot data every ::1 using 1:2 with linespoints pointtype 7 pointsize 0.5 title "schematic (run closed)", \
+     data every ::1 using 1:3 with lines dashtype 2 linewidth 1.5 title "model, from the same start"

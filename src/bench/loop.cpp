@@ -10,11 +10,20 @@
 #include <fstream>
 #include <future>
 #include <map>
+#include <memory>
+#include <regex>
+#include <set>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
 
 #include "benches.h"
+#include "detector.h"
+#include "divider.h"
+#include "model/loop.h"
+#include "model/parameters.h"
+#include "model/response.h"
 #include "oscillator.h"
 
 namespace kitspan::bench {
@@ -43,9 +52,12 @@ Params loop_params(int band) {
 // Oscillator band and bias generator
 // ----------------------------------------------------------------------------
 
+constexpr double gain_step = 0.03;           // V above and below vdd/2
+
 struct Band {
     int index = -1;
     double at_middle = 0;     // Hz at vdd/2
+    double above = 0;         // Hz at vdd/2 + gain_step
     double gain = 0;          // Hz/V, falls as vctrl rises
 };
 
@@ -59,19 +71,14 @@ Band find_band(Session& session) {
     }, target);
     band.at_middle = measured[band.index];
 
-    const double step = 0.03;
-    const double slower = tune_running(session, band.index, vdd / 2 + step, "gain_band" + std::to_string(band.index)).frequency;
-    band.gain = (band.at_middle - slower) / step;
+    const std::string label = "gain_band" + std::to_string(band.index);
+    band.above = tune_running(session, band.index, vdd / 2 + gain_step, label).frequency;
+    band.gain = (band.at_middle - band.above) / gain_step;
     print_figure("band", band.index);
     print_figure("band_mid_ghz", band.at_middle / 1e9);
     print_figure("kvco_ghz_per_v", band.gain / 1e9);
     return band;
 }
-
-struct Poles {
-    double vbp = 1e30;        // Hz, -3 dB of the vbp impedance
-    double replica = 1e30;    // Hz, -3 dB of vctrl to vbp
-};
 
 double corner_frequency(const std::vector<double>& frequency, const std::vector<double>& magnitude) {
     for (size_t k = 1; k < frequency.size(); ++k)
@@ -79,33 +86,70 @@ double corner_frequency(const std::vector<double>& frequency, const std::vector<
     throw Failure("bias: no -3 dB point inside the ac sweep");
 }
 
-Poles measure_poles(Session& session, const Window& window, int band) {
-    Poles poles;
-    for (double level : {window.low, window.high}) {
-        Params params = band_params(band);
-        params["vctrl_set"] = level;
-        char label[32];
-        std::snprintf(label, sizeof label, "bias_%03.0fmV", 1000 * level);
-        Run run = session.run(label, "bench/bias.sp", params, 0);
-        const auto& frequency = run.data.columns.at(0);
-        poles.replica = std::min(poles.replica, corner_frequency(frequency, run.data.column("replica")));
-        poles.vbp = std::min(poles.vbp, corner_frequency(frequency, run.data.column("impedance")));
-    }
-    return poles;
-}
+// ----------------------------------------------------------------------------
+// Figures of the N = 16 band for the loop model
+// ----------------------------------------------------------------------------
 
-// The vbp pole and replica bandwidth at the window's edges, and the gain from
-// the load gates alone
-void measure_blocks(Session& session, const Window& window, const Band& band) {
-    const double vdd = session.corner().vdd;
-    Poles poles = measure_poles(session, window, band.index);
-    print_figure("vbp_pole_mhz", poles.vbp / 1e6);
-    print_figure("replica_bw_mhz", poles.replica / 1e6);
+// Only the band that the closed run uses is filled in, since the model
+// started in a fixed band reads no other. The reset pulse comes from the
+// closed run itself, and the narrow window is left out because the model's
+// controls stay fixed.
+model::Parameters measure_model(Session& session, const Band& band) {
+    const Corner& corner = session.corner();
+    const double vdd = corner.vdd;
+    const std::string index = std::to_string(band.index);
+    model::Parameters parameters;
+    parameters.corner = corner.name;
+    parameters.cap_scale = corner.cap_scale;
+    parameters.vdd = vdd;
+    model::Band& plant = parameters.band[band.index];
 
+    // tuning curve and the gain from the load gates alone
+    const double below = tune_running(session, band.index, vdd / 2 - gain_step, "below_band" + index).frequency;
+    plant.frequency.x = {vdd / 2 - gain_step, vdd / 2, vdd / 2 + gain_step};
+    plant.frequency.y = {below, band.at_middle, band.above};
     const double shift = 0.02;
-    const std::string label = "kvbp_band" + std::to_string(band.index);
-    const double shifted = tune_running(session, band.index, vdd / 2, label, shift).frequency;
-    print_figure("kvbp_ghz_per_v", (band.at_middle - shifted) / shift / 1e9);
+    const double shifted = tune_running(session, band.index, vdd / 2, "kvbp_band" + index, shift).frequency;
+    plant.kvbp = (band.at_middle - shifted) / shift;
+    print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
+
+    // C1 and the leakage of its switched-off segments
+    Run c1 = session.run("c1", "bench/c1.sp", {{"vctrl_set", vdd / 2}}, 0);
+    plant.c1 = c1.data.column("c1_" + index).at(0);
+    parameters.c1_leak = c1.data.column("leak" + index).at(0);
+    if (!(plant.c1 > 1e-12 && plant.c1 < 1e-9)) throw Failure("c1: no plausible capacitance in band " + index);
+    print_figure("c1_pf", plant.c1 * 1e12);
+    print_figure("c1_leak_na", parameters.c1_leak * 1e9);
+
+    // vbp node and replica loop with the ring as load
+    Params params = band_params(band.index);
+    params["vctrl_set"] = vdd / 2;
+    Run bias = session.run("bias", "bench/bias.sp", params, 0);
+    const auto& frequency = bias.data.columns.at(0);
+    const auto& impedance = bias.data.column("impedance");
+    parameters.vbp_resistance = impedance.front();
+    parameters.vbp_pole = corner_frequency(frequency, impedance);
+    parameters.replica_bw = corner_frequency(frequency, bias.data.column("replica"));
+    print_figure("vbp_ohm", parameters.vbp_resistance);
+    print_figure("vbp_pole_mhz", parameters.vbp_pole / 1e6);
+    print_figure("replica_bw_mhz", parameters.replica_bw / 1e6);
+
+    // detector into the real pumps, and the pumps' DC currents
+    Charge charge = measure_charge(session);
+    parameters.charge_c1 = {charge.phase_error, charge.c1};
+    parameters.charge_vbp = {charge.phase_error, charge.vbp};
+    print_figure("charge_gain_c1_fc_per_ps", charge.gain_c1 * 1e3);
+    print_figure("charge_gain_vbp_fc_per_ps", charge.gain_vbp * 1e3);
+    Run pumps = session.run("pumps", "bench/pump.sp", {{"vctrl_from", 0.1}, {"vctrl_to", vdd - 0.05}}, 0);
+    const auto& vctrl = pumps.data.columns.at(0);
+    parameters.pump1_up = {vctrl, pumps.data.column("up1")};
+    parameters.pump1_dn = {vctrl, pumps.data.column("dn1")};
+    parameters.pump2_up = {vctrl, pumps.data.column("up2")};
+    parameters.pump2_dn = {vctrl, pumps.data.column("dn2")};
+
+    parameters.divider_delay = divider_delay(session, band.index);
+    print_figure("divider_delay_ps", parameters.divider_delay * 1e12);
+    return parameters;
 }
 
 // ----------------------------------------------------------------------------
@@ -115,30 +159,36 @@ void measure_blocks(Session& session, const Window& window, const Band& band) {
 struct Trim {
     double vctrl = 0;
     double error = 0;       // fb frequency over the reference, less 1
+    double vbn = 0;         // V, mean over the counted fb periods
+    double vbp = 0;         // V, the same
     Run run;
 };
 
-Trim trim_run(Session& session, int band, double vctrl, int index) {
+Trim trim_run(Session& session, int band, double vctrl, const std::string& name) {
+    const double vdd = session.corner().vdd;
     const double stop = start_up + trim_cycles * period;
     Params params = loop_params(band);
     params["vctrl0"] = vctrl;
     params["tstop"] = stop;
     Trim trim;
     trim.vctrl = vctrl;
-    trim.run = session.run("trim" + std::to_string(index), "bench/loop.sp", params, stop);
+    trim.run = session.run(name, "bench/loop.sp", params, stop);
     const auto& time = trim.run.data.columns.at(0);
-    auto fb = meas::crossings(time, trim.run.data.column("v(fb)"), session.corner().vdd / 2, meas::Edge::rising, start_up);
+    auto fb = meas::crossings(time, trim.run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
     if (fb.size() < 3) throw Failure("trim: fewer than three fb edges in " + trim.run.name);
     trim.error = meas::mean_frequency(fb) / reference - 1;
+    trim.vbn = meas::time_average(time, trim.run.data.column("v(xcore.vbn)"), fb.front(), fb.back());
+    trim.vbp = meas::time_average(time, trim.run.data.column("v(xcore.vbp)"), fb.front(), fb.back());
     return trim;
 }
 
-// Open loop, secant on vctrl until fb is within the tolerance of the reference
-Trim trim_preset(Session& session, const Window& window, const Band& band) {
+// Open loop, secant on vctrl until fb is within the tolerance of the
+// reference. Every run is returned, the last one trimmed.
+std::vector<Trim> trim_preset(Session& session, const Window& window, const Band& band) {
     const double vdd = session.corner().vdd;
     std::vector<Trim> trims;
     double vctrl = std::clamp(vdd / 2 + (band.at_middle - target) / band.gain, window.low, window.high);
-    trims.push_back(trim_run(session, band.index, vctrl, 0));
+    trims.push_back(trim_run(session, band.index, vctrl, "trim0"));
     while (std::fabs(trims.back().error) > trim_tolerance) {
         if (int(trims.size()) >= most_trim_runs) break;
         const Trim& last = trims.back();
@@ -149,85 +199,358 @@ Trim trim_preset(Session& session, const Window& window, const Band& band) {
         }
         if (!(slope < 0)) slope = -band.gain / target;
         vctrl = std::clamp(last.vctrl - last.error / slope, window.low, window.high);
-        trims.push_back(trim_run(session, band.index, vctrl, int(trims.size())));
+        trims.push_back(trim_run(session, band.index, vctrl, "trim" + std::to_string(trims.size())));
     }
     print_figure("trim_runs", trims.size());
     print_figure("trim_vctrl_v", trims.back().vctrl);
     print_figure("trim_residual_pct", 100 * trims.back().error);
-    return trims.back();
+    return trims;
 }
 
 struct Closed {
+    Run run;
+    double aligned = 0;             // s, compared reference edge at the start
+    double stop = 0;
+    std::vector<double> ref;        // rising reference edges at the detector from the start
     std::vector<double> errors;     // s per reference cycle, fb late positive
 };
 
-// The closed run starts from the trimmed vctrl with the reference 100 ps
-// ahead of a settled fb edge of the trim run.
-Closed close_loop(Session& session, const Band& band, const Trim& trim) {
+// A closed run from the trimmed vctrl with the reference `error` ahead of
+// the first settled fb edge of an open run with the same preset and netlist
+Closed close_loop(Session& session, const std::string& name, const Band& band, const Trim& open, double error,
+                  int cycles) {
     const double vdd = session.corner().vdd;
-    const auto& trim_time = trim.run.data.columns.at(0);
-    auto fb_edges = meas::crossings(trim_time, trim.run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up + 2 * period);
-    auto ref_falls = meas::crossings(trim_time, trim.run.data.column("v(ref)"), vdd / 2, meas::Edge::falling);
-    auto ref_rises = meas::crossings(trim_time, trim.run.data.column("v(xcore.refin)"), vdd / 2, meas::Edge::rising);
-    if (fb_edges.empty() || ref_falls.empty() || ref_rises.empty()) throw Failure("trim: missing edges for alignment");
+    const auto& open_time = open.run.data.columns.at(0);
+    auto fb_edges = meas::crossings(open_time, open.run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up + 2 * period);
+    auto ref_falls = meas::crossings(open_time, open.run.data.column("v(ref)"), vdd / 2, meas::Edge::falling);
+    auto ref_rises = meas::crossings(open_time, open.run.data.column("v(xcore.refin)"), vdd / 2, meas::Edge::rising);
+    if (fb_edges.empty() || ref_falls.empty() || ref_rises.empty()) throw Failure(open.run.name + ": missing edges for alignment");
     const double input_delay = *std::lower_bound(ref_rises.begin(), ref_rises.end(), ref_falls.front()) - ref_falls.front();
-    const double aligned = fb_edges.front() - initial_error;            // compared reference edge
-    const double source_edge = aligned - input_delay;                   // source fall, mid-edge
+    Closed closed;
+    closed.aligned = fb_edges.front() - error;
+    const double source_edge = closed.aligned - input_delay;            // source fall, mid-edge
     double tref = source_edge - 15e-12;
     while (tref > period) tref -= period;
-    const double enable = aligned - period / 2;
-    const double sync = aligned - period - period / 4;
-    if (sync < start_up) throw Failure("closed: no room for the detector's sync edge before the aligned edge");
-    const double stop = aligned + closed_cycles * period + 0.1e-9;
+    const double enable = closed.aligned - period / 2;
+    const double sync = closed.aligned - period - period / 4;
+    if (sync < start_up) throw Failure(name + ": no room for the detector's sync edge before the aligned edge");
+    closed.stop = closed.aligned + cycles * period + 0.1e-9;
 
     Params params = loop_params(band.index);
-    params["vctrl0"] = trim.vctrl;
+    params["vctrl0"] = open.vctrl;
     params["tref"] = tref;
     params["ten"] = enable;
     params["tsync"] = sync - input_delay - 15e-12;
-    params["tstop"] = stop;
-    Run run = session.run("closed", "bench/loop.sp", params, stop);
-    print_figure("closed_cpu_s", run.cpu_seconds);
+    params["tstop"] = closed.stop;
+    closed.run = session.run(name, "bench/loop.sp", params, closed.stop);
 
     // phase error per reference cycle at the detector's inputs
-    const auto& time = run.data.columns.at(0);
-    auto ref = meas::crossings(time, run.data.column("v(xcore.refin)"), vdd / 2, meas::Edge::rising, aligned - period / 2);
-    auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, aligned - period / 2);
-    Closed closed;
-    closed.errors = meas::phase_errors(ref, fb);
-    if (int(closed.errors.size()) < closed_cycles)
-        throw Failure("closed: " + std::to_string(closed.errors.size()) + " reference cycles compared, not " +
-                      std::to_string(closed_cycles));
-    closed.errors.resize(closed_cycles);
+    const auto& time = closed.run.data.columns.at(0);
+    const double from = closed.aligned - period / 2;
+    closed.ref = meas::crossings(time, closed.run.data.column("v(xcore.refin)"), vdd / 2, meas::Edge::rising, from);
+    auto fb = meas::crossings(time, closed.run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, from);
+    closed.errors = meas::phase_errors(closed.ref, fb);
+    if (int(closed.errors.size()) < cycles)
+        throw Failure(name + ": " + std::to_string(closed.errors.size()) + " reference cycles compared, not " +
+                      std::to_string(cycles));
+    closed.errors.resize(cycles);
+    return closed;
+}
 
+// vctrl at the end of the run less vctrl at the start, in V
+double vctrl_move(const Closed& closed) {
+    const auto& time = closed.run.data.columns.at(0);
+    const auto& vctrl = closed.run.data.column("v(xcore.vctrl)");
+    auto at = [&](double when) {
+        auto after = std::lower_bound(time.begin(), time.end(), when);
+        return vctrl[std::min<size_t>(after - time.begin(), time.size() - 1)];
+    };
+    return at(closed.stop) - at(closed.aligned);
+}
+
+// Settling figures over the last 20 cycles of a 60-cycle run
+void print_settling(const Closed& closed) {
     std::vector<double> last(closed.errors.end() - judged_cycles, closed.errors.end());
     meas::Stats settled = meas::stats(last);
     print_figure("initial_error_ps", closed.errors.front() * 1e12);
     print_figure("lock_pp_ps", settled.peak_to_peak * 1e12);
     print_figure("phase_error_ps", std::fabs(settled.mean) * 1e12);
-
-    // vctrl over the run, to show the integral path at work
-    const auto& vctrl = run.data.column("v(xcore.vctrl)");
-    auto at = [&](double when) {
-        auto after = std::lower_bound(time.begin(), time.end(), when);
-        return vctrl[std::min<size_t>(after - time.begin(), time.size() - 1)];
-    };
-    print_figure("vctrl_move_mv", 1e3 * (at(stop) - at(aligned)));
-
-    // spur and power over the judged cycles
-    const double from = ref[closed_cycles - judged_cycles], to = from + judged_cycles * period;
-    print_figure("spur_dbc", meas::spur_dbc(time, run.data.column("v(clk_out)"), from, to, target, reference));
-    std::vector<double> supply(time.size(), vdd), drawn = run.data.column("i(vsup)");
-    for (double& current : drawn) current = -current;
-    print_figure("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
-    return closed;
+    print_figure("vctrl_move_mv", 1e3 * vctrl_move(closed));
 }
 
-void write_lock_table(const Closed& closed) {
+// Spur and power over whole reference cycles at the end of the run
+void print_spur(const Closed& closed, int cycles) {
+    const auto& time = closed.run.data.columns.at(0);
+    const double from = closed.ref.at(closed.errors.size() - cycles), to = from + cycles * period;
+    print_figure("spur_dbc", meas::spur_dbc(time, closed.run.data.column("v(clk_out)"), from, to, target, reference));
+}
+
+void print_power(const Session& session, const Closed& closed, int cycles) {
+    const auto& time = closed.run.data.columns.at(0);
+    const double from = closed.ref.at(closed.errors.size() - cycles), to = from + cycles * period;
+    std::vector<double> supply(time.size(), session.corner().vdd), drawn = closed.run.data.column("i(vsup)");
+    for (double& current : drawn) current = -current;
+    print_figure("power_mw", 1e3 * meas::mean_power(time, supply, drawn, from, to));
+}
+
+// ----------------------------------------------------------------------------
+// Step comparison
+// ----------------------------------------------------------------------------
+
+// Width of the later of up and dn in each compared cycle of the last half of
+// the run, median over those cycles
+double reset_pulse(const Closed& closed, double vdd) {
+    const auto& time = closed.run.data.columns.at(0);
+    auto width_near = [&](const std::string& name, double edge) {
+        const auto& level = closed.run.data.column(name);
+        auto rises = meas::crossings(time, level, vdd / 2, meas::Edge::rising, edge - period / 2);
+        if (rises.empty() || rises.front() > edge + period / 2) return -1.0;
+        auto falls = meas::crossings(time, level, vdd / 2, meas::Edge::falling, rises.front());
+        if (falls.empty() || falls.front() > edge + period / 2) return -1.0;
+        return falls.front() - rises.front();
+    };
+    std::vector<double> widths;
+    for (size_t k = closed.errors.size() / 2; k < closed.errors.size(); ++k) {
+        const double up = width_near("v(xcore.up)", closed.ref[k]), down = width_near("v(xcore.dn)", closed.ref[k]);
+        if (up > 0 && down > 0) widths.push_back(std::min(up, down));
+    }
+    if (widths.empty()) throw Failure(closed.run.name + ": no cycle with both up and dn pulses, so no reset pulse");
+    std::sort(widths.begin(), widths.end());
+    return widths[widths.size() / 2];
+}
+
+// The model starts in the closed run's band with the same first phase error,
+// and at the vctrl where its curve gives the trim's residual frequency error.
+std::vector<double> compare_step(model::Parameters parameters, const Band& band, const Trim& trim,
+                                 const Closed& closed) {
+    const int cycles = int(closed.errors.size());
+    parameters.reset_pulse = reset_pulse(closed, parameters.vdd);
+    print_figure("reset_pulse_ps", parameters.reset_pulse * 1e12);
+    model::Start start;
+    start.band = band.index;
+    start.ratio = ratio;
+    start.vctrl = model::vctrl_for(parameters, band.index, target * (1 + trim.error));
+    start.phase_error = closed.errors.front();
+    model::Loop loop(parameters, start);
+    loop.run(cycles);
+    const auto& history = loop.cycles();
+    if (int(history.size()) < cycles) throw Failure("model: fewer reference cycles than run " + closed.run.name);
+
+    std::vector<double> predicted(cycles);
+    double largest = 0;
+    for (int k = 0; k < cycles; ++k) {
+        predicted[k] = history[k].phase_error;
+        if (!std::isfinite(predicted[k])) throw Failure("model: no phase error at cycle " + std::to_string(k));
+        largest = std::max(largest, std::fabs(predicted[k] - closed.errors[k]));
+    }
+    print_figure("model_vctrl_v", start.vctrl);
+    print_figure("step_error_pct", 100 * largest / std::fabs(closed.errors.front()));
+
+    model::StepFit by_model = model::fit_step(predicted, period);
+    model::StepFit by_transistors = model::fit_step(closed.errors, period);
+    print_figure("model_bw_mhz", by_model.bandwidth / 1e6);
+    print_figure("model_damping", by_model.damping);
+    print_figure("transistor_bw_mhz", by_transistors.bandwidth / 1e6);
+    print_figure("transistor_damping", by_transistors.damping);
+    return predicted;
+}
+
+void write_lock_table(const Closed& closed, const std::vector<double>& predicted) {
     std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/lock.csv");
-    table << "cycle,phase_error_ps\n";
-    for (int k = 0; k < closed_cycles; ++k) table << k << ',' << closed.errors[k] * 1e12 << '\n';
+    table << "cycle,phase_error_ps,model_ps\n";
+    for (int k = 0; k < int(closed.errors.size()); ++k) {
+        table << k << ',' << closed.errors[k] * 1e12 << ',';
+        if (k < int(predicted.size())) table << predicted[k] * 1e12;
+        table << '\n';
+    }
     if (!table) throw Failure("cannot write lock.csv");
+}
+
+// ----------------------------------------------------------------------------
+// Two-run fallback
+// ----------------------------------------------------------------------------
+
+constexpr int lock_cycles = 10;
+constexpr double lock_error = 30e-12;         // fb late, started in lock
+
+bool takes_fallback(const Corner& corner) {
+    const char* text = std::getenv("KITSPAN_LOOP_FALLBACK");
+    if (!text || !*text) return false;
+    std::istringstream in(text);
+    for (std::string name; std::getline(in, name, ',');) {
+        if (name.empty()) throw Failure("KITSPAN_LOOP_FALLBACK has an empty corner name: '" + std::string(text) + "'");
+        if (name == corner.name) return true;
+    }
+    return false;
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Failure("cannot read " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Subcircuits of a netlist by name, each from its .subckt line to its .ends
+std::map<std::string, std::string> subcircuits(const std::string& netlist, std::string* rest) {
+    std::map<std::string, std::string> found;
+    std::istringstream in(netlist);
+    std::string line, name, body;
+    static const std::regex opening(R"(^\s*\.subckt\s+(\S+).*)", std::regex::icase);
+    static const std::regex closing(R"(^\s*\.ends\b.*)", std::regex::icase);
+    while (std::getline(in, line)) {
+        std::smatch match;
+        if (name.empty() && std::regex_match(line, match, opening)) {
+            name = match[1];
+            for (char& c : name) c = char(std::tolower(static_cast<unsigned char>(c)));
+        }
+        if (name.empty()) {
+            if (rest) *rest += line + '\n';
+            continue;
+        }
+        body += line + '\n';
+        if (std::regex_match(line, closing)) {
+            found[name] += body;
+            name.clear();
+            body.clear();
+        }
+    }
+    if (!name.empty()) throw Failure("netlist: subcircuit " + name + " has no .ends");
+    return found;
+}
+
+struct Fit {
+    std::map<std::string, double> values;
+};
+
+// Ring frequency against vbn along the static curve, vbp against vbn, from
+// two open transistor runs; the gain from vbp alone and the divider delay
+// from their own runs at this corner
+Fit fit_stand_ins(const Band& band, const Trim& first, const Trim& second, double kvbp, double divider_delay) {
+    const double spread = second.vbn - first.vbn;
+    if (!(std::fabs(spread) > 1e-4)) throw Failure("fit: the two open runs give the same vbn, so no tuning slope");
+    const double f_first = target * (1 + first.error), f_second = target * (1 + second.error);
+    Fit fit;
+    fit.values["beh_ring_band"] = band.index;
+    fit.values["beh_ring_f0"] = f_first;
+    fit.values["beh_ring_vbn0"] = first.vbn;
+    fit.values["beh_ring_vbp0"] = first.vbp;
+    fit.values["beh_ring_kvbn"] = (f_second - f_first) / spread;
+    fit.values["beh_ring_gvbp"] = (second.vbp - first.vbp) / spread;
+    fit.values["beh_ring_kvbp"] = kvbp;
+    fit.values["beh_div_delay"] = divider_delay;
+    return fit;
+}
+
+// The corner's netlist with the ring, both buffers and the divider taken from
+// the behavioural stand-ins, and every fitted value written in. A stand-in
+// value that the fit does not set is refused.
+fs::path fitted_netlist(const Session& session, const Fit& fit) {
+    std::string rest;
+    auto cells = subcircuits(read_text(std::getenv("SIGNOFF_NETLIST")), &rest);
+    std::string unused;
+    auto stand_ins = subcircuits(read_text(session.root() / "bench/dev/behavioural.sp"), &unused);
+    std::ostringstream out;
+    out << rest;
+    for (const auto& [name, body] : cells)
+        if (name != "kitspan_ring" && name != "kitspan_d2s" && name != "kitspan_div") out << body;
+    for (const char* name : {"kitspan_ring", "kitspan_d2s", "kitspan_div"}) {
+        if (!cells.count(name) || !stand_ins.count(name)) throw Failure(std::string("fit: no ") + name + " to replace");
+        out << stand_ins.at(name);
+    }
+
+    static const std::regex line(R"(^\s*\.param\s+(beh_\w+)\s*=\s*(\S+)\s*$)", std::regex::icase);
+    std::istringstream in(unused);
+    std::set<std::string> written;
+    for (std::string text; std::getline(in, text);) {
+        std::smatch match;
+        if (!std::regex_match(text, match, line)) continue;
+        const std::string name = match[1];
+        auto fitted = fit.values.find(name);
+        if (fitted == fit.values.end()) {
+            if (name.rfind("beh_ring_", 0) == 0 || name.rfind("beh_div_", 0) == 0)
+                throw Failure("fit: stand-in value " + name + " is not fitted");
+            out << text << '\n';
+            continue;
+        }
+        char value[64];
+        std::snprintf(value, sizeof value, "%.9g", fitted->second);
+        out << ".param " << name << " = " << value << '\n';
+        written.insert(name);
+    }
+    for (const auto& [name, value] : fit.values)
+        if (!written.count(name)) throw Failure("fit: the stand-ins have no value " + name);
+
+    const fs::path path = fs::path(std::getenv("SIGNOFF_DIR")) / "fitted_cells.spice";
+    std::ofstream file(path);
+    file << out.str();
+    if (!file) throw Failure("cannot write " + path.string());
+    return path;
+}
+
+// A session that runs the decks on the fitted netlist, in the same folder
+std::unique_ptr<Session> fitted_session(const fs::path& netlist) {
+    const std::string saved = std::getenv("SIGNOFF_NETLIST");
+    setenv("SIGNOFF_NETLIST", netlist.c_str(), 1);
+    auto session = std::make_unique<Session>();
+    setenv("SIGNOFF_NETLIST", saved.c_str(), 1);
+    return session;
+}
+
+// Ring periods in the fb period farthest from N, from the divider's clock
+double worst_ring_count(const Closed& closed, double vdd) {
+    const auto& time = closed.run.data.columns.at(0);
+    std::vector<double> tap = closed.run.data.column("v(xcore.tapp)");
+    const auto& tapn = closed.run.data.column("v(xcore.tapn)");
+    for (size_t k = 0; k < tap.size(); ++k) tap[k] -= tapn[k];
+    auto clock = meas::crossings(time, tap, 0.0, meas::Edge::rising, closed.aligned - period);
+    auto fb = meas::crossings(time, closed.run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, closed.aligned - period);
+    if (fb.size() < lock_cycles) throw Failure(closed.run.name + ": fewer fb edges than reference cycles");
+    return worst_count(clock, fb, ratio);
+}
+
+// The settling run on the fitted stand-ins and ten cycles on transistors
+// started in lock go side by side. Each figure names its run on the error
+// output.
+void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, const model::Parameters& parameters) {
+    const double vdd = session.corner().vdd;
+    print_figure("two_run_fallback", 1);
+    const Trim trimmed = trims.back();
+    if (trims.size() < 2) trims.push_back(trim_run(session, band.index, trimmed.vctrl + 0.01, "trim_fit"));
+    Fit fit = fit_stand_ins(band, trims.front(), trims.back(), parameters.band[band.index].kvbp, parameters.divider_delay);
+    print_figure("fit_kvbn_ghz_per_v", fit.values.at("beh_ring_kvbn") / 1e9);
+    print_figure("fit_gvbp", fit.values.at("beh_ring_gvbp"));
+    std::unique_ptr<Session> fitted = fitted_session(fitted_netlist(session, fit));
+
+    auto settle_part = std::async(std::launch::async, [&fitted, &band, &trimmed] {
+        Trim open = trim_run(*fitted, band.index, trimmed.vctrl, "settle_open");
+        print_figure("settle_open_residual_pct", 100 * open.error);
+        Closed settle = close_loop(*fitted, "settle", band, open, initial_error, closed_cycles);
+        print_figure("settle_cpu_s", settle.run.cpu_seconds);
+        print_settling(settle);
+        print_spur(settle, judged_cycles);
+        std::fprintf(stderr, "initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv and spur_dbc: run settle, "
+                             "behavioural ring, buffers and divider fitted at this corner\n");
+        write_lock_table(settle, {});
+    });
+
+    std::exception_ptr failure;
+    try {
+        Closed lock = close_loop(session, "lock10", band, trimmed, lock_error, lock_cycles);
+        print_figure("lock10_cpu_s", lock.run.cpu_seconds);
+        print_figure("lock10_count_worst", worst_ring_count(lock, vdd));
+        print_figure("lock10_correction_pct", 100 * (lock.errors.front() - lock.errors.back()) / lock.errors.front());
+        print_figure("lock10_vctrl_move_mv", 1e3 * vctrl_move(lock));
+        print_power(session, lock, lock_cycles / 2);
+        compare_step(parameters, band, trimmed, lock);
+        std::fprintf(stderr, "lock10_*, power_mw, step_error_pct and the fits: run lock10, transistors, "
+                             "%d cycles from %.0f ps\n", lock_cycles, lock_error * 1e12);
+    } catch (...) {
+        failure = std::current_exception();
+    }
+    settle_part.get();
+    if (failure) std::rethrow_exception(failure);
 }
 
 }  // namespace
@@ -242,6 +565,7 @@ void write_lock_table(const Closed& closed) {
 // measured; every part is waited for before the first failure is reported.
 int run_loop(Session& session) {
     const auto started = std::chrono::steady_clock::now();
+    const bool fallback = takes_fallback(session.corner());
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -269,15 +593,34 @@ int run_loop(Session& session) {
     });
 
     if (band.index >= 0 && have_window) {
-        auto block_part = std::async(std::launch::async, [&session, window, band] {
-            measure_blocks(session, window, band);
-        });
+        auto model_part = std::async(std::launch::async, [&session, band] { return measure_model(session, band); });
+        std::vector<Trim> trims;
+        Closed closed;
+        bool have_closed = false;
         keep([&] {
-            Trim trim = trim_preset(session, window, band);
-            Closed closed = close_loop(session, band, trim);
-            write_lock_table(closed);
+            trims = trim_preset(session, window, band);
+            if (fallback) return;
+            closed = close_loop(session, "closed", band, trims.back(), initial_error, closed_cycles);
+            print_figure("closed_cpu_s", closed.run.cpu_seconds);
+            print_settling(closed);
+            print_spur(closed, judged_cycles);
+            print_power(session, closed, judged_cycles);
+            have_closed = true;
         });
-        keep([&] { block_part.get(); });
+
+        model::Parameters parameters;
+        bool have_model = false;
+        keep([&] {
+            parameters = model_part.get();
+            have_model = true;
+        });
+        if (!fallback) {
+            std::vector<double> predicted;
+            if (have_closed && have_model) keep([&] { predicted = compare_step(parameters, band, trims.back(), closed); });
+            if (have_closed) keep([&] { write_lock_table(closed, predicted); });
+        } else if (!trims.empty() && have_model) {
+            keep([&] { run_fallback(session, band, trims, parameters); });
+        }
     }
 
     const std::chrono::duration<double> wall = std::chrono::steady_clock::now() - started;
