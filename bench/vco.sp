@@ -10,6 +10,11 @@
 .param b2        = 0
 .param vctrl_set = 0.35
 .param vbp_shift = 0
+.param r0        = 0
+.param r1        = 0
+.param r2        = 0
+.param r3        = 0
+.param r4        = 1
 .param tstep     = 3p
 .param tstop     = 4n
 
@@ -19,6 +24,11 @@ vctl  vctrl  0  {vctrl_set}
 vb0   band0  0  {b0*vdd}
 vb1   band1  0  {b1*vdd}
 vb2   band2  0  {b2*vdd}
+vr0   ratio0 0  {r0*vdd}
+vr1   ratio1 0  {r1*vdd}
+vr2   ratio2 0  {r2*vdd}
+vr3   ratio3 0  {r3*vdd}
+vr4   ratio4 0  {r4*vdd}
 
 * oscillator as placed in the analog top, pumps held off
 xbias  vctrl vbn vbp vdd 0 kitspan_bias
@@ -28,10 +38,10 @@ vshift vbpring vbp {vbp_shift}
 xring  vbn vbpring band0 band1 band2 outp outn tapp tapn vdd 0 kitspan_ring
 xout   outp outn clk_out vdd 0 kitspan_d2s
 xtap   tapp tapn clk_div vdd 0 kitspan_d2s
+xdiv   clk_div ratio0 ratio1 ratio2 ratio3 ratio4 fb vdd 0 kitspan_div
 
-* loads: the IP's output pin and the divider's clock input
+* IP output pin
 cout   clk_out 0  20f
-cdiv   clk_div 0  1f
 
 * A balanced ring has a metastable operating point, so one stage starts tipped.
 .ic v(outp)={vdd} v(outn)={vctrl_set}

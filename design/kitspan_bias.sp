@@ -9,7 +9,7 @@
 * Its bias load is gated by vctrl rather than vbp, so that pump 2 moves vbp
 * without reaching vbn through the amplifier.
 Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
-Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=60    $ ring input device, fully on
+Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=32    $ ring input device, fully on
 Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=10    $ equal to a ring load
 Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=10    $ equal to a ring load
 
@@ -26,7 +26,7 @@ Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nf
 * vbp buffer
 * ----------------------------------------------------------------------------
 Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
-Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=60    $ ring input device, fully on
+Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32    $ ring input device, fully on
 Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ both ring loads as one diode
 
 * ----------------------------------------------------------------------------

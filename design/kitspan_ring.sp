@@ -8,8 +8,8 @@
 * ----------------------------------------------------------------------------
 * stage 1
 Ntail1       tail1       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin1p        n1          outn        tail1       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
-Nin1n        p1          outp        tail1       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
+Nin1p        n1          outn        tail1       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
+Nin1n        p1          outp        tail1       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
 Ndiode1p     p1          p1          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
 Nbias1p      p1          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
 Ndiode1n     n1          n1          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
@@ -17,8 +17,8 @@ Nbias1n      n1          vbp         vdd         vdd         pmos_slvt  l=40n nf
 
 * stage 2
 Ntail2       tail2       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin2p        n2          p1          tail2       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
-Nin2n        p2          n1          tail2       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
+Nin2p        n2          p1          tail2       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
+Nin2n        p2          n1          tail2       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
 Ndiode2p     p2          p2          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
 Nbias2p      p2          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
 Ndiode2n     n2          n2          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
@@ -26,8 +26,8 @@ Nbias2n      n2          vbp         vdd         vdd         pmos_slvt  l=40n nf
 
 * stage 3
 Ntail3       tail3       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin3p        tapn        p2          tail3       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
-Nin3n        tapp        n2          tail3       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
+Nin3p        tapn        p2          tail3       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
+Nin3n        tapp        n2          tail3       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
 Ndiode3p     tapp        tapp        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
 Nbias3p      tapp        vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
 Ndiode3n     tapn        tapn        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
@@ -35,8 +35,8 @@ Nbias3n      tapn        vbp         vdd         vdd         pmos_slvt  l=40n nf
 
 * stage 4
 Ntail4       tail4       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin4p        n4          tapp        tail4       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
-Nin4n        p4          tapn        tail4       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
+Nin4p        n4          tapp        tail4       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
+Nin4n        p4          tapn        tail4       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
 Ndiode4p     p4          p4          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
 Nbias4p      p4          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
 Ndiode4n     n4          n4          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
@@ -44,8 +44,8 @@ Nbias4n      n4          vbp         vdd         vdd         pmos_slvt  l=40n nf
 
 * stage 5
 Ntail5       tail5       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin5p        outn        p4          tail5       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
-Nin5n        outp        n4          tail5       vss         nmos_slvt  l=40n nfin=60    $ slvt for tail headroom, size sets band 7
+Nin5p        outn        p4          tail5       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
+Nin5n        outp        n4          tail5       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
 Ndiode5p     outp        outp        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
 Nbias5p      outp        vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
 Ndiode5n     outn        outn        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
@@ -54,8 +54,6 @@ Nbias5n      outn        vbp         vdd         vdd         pmos_slvt  l=40n nf
 * ----------------------------------------------------------------------------
 * Dummy d2s inputs
 * ----------------------------------------------------------------------------
-* Stages 1, 2 and 4 carry the load that the analog top puts on the tap and
-* output stages: each d2s input pin drives two 18-fin nmos_rvt gates.
 Ndummy_p1    vss         p1          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
 Ndummy_n1    vss         n1          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
 Ndummy_p2    vss         p2          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
@@ -66,158 +64,163 @@ Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nf
 * ----------------------------------------------------------------------------
 * Band segments
 * ----------------------------------------------------------------------------
-* Segment k is connected while the code is below k. Sizes give 1.18 steps at
-* vdd/2, trimmed on the oscillator bench for the stages' own delay.
+* Segment k is connected while the code is below k. Each segment is the gate
+* of an slvt device whose channel the switch ties to ground. Its capacitance
+* moves with the kit's gate capacitance, as the stages' own load does, and not
+* with the spread of the ideal capacitors, which kept the ring's speed at
+* vdd/2 from fitting the band search at every corner. The gate sits at vctrl
+* or above, well clear of threshold. Sizes give steps of 1.18 at vdd/2 at tt,
+* trimmed on the oscillator bench for the stages' own delay.
 * p1
-Nsw1_p1      p1_s1       s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_p1     p1          p1_s1       {3.85f*cap_scale}
-Nsw2_p1      p1_s2       s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_p1     p1          p1_s2       {3.28f*cap_scale}
-Nsw3_p1      p1_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_p1     p1          p1_s3       {2.80f*cap_scale}
-Nsw4_p1      p1_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_p1     p1          p1_s4       {2.39f*cap_scale}
-Nsw5_p1      p1_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_p1     p1          p1_s5       {2.04f*cap_scale}
-Nsw6_p1      p1_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_p1     p1          p1_s6       {1.75f*cap_scale}
-Nsw7_p1      p1_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_p1     p1          p1_s7       {1.50f*cap_scale}
+Nsw1_p1      p1_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_p1     p1_s1       p1          p1_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_p1      p1_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_p1     p1_s2       p1          p1_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_p1      p1_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_p1     p1_s3       p1          p1_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_p1      p1_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_p1     p1_s4       p1          p1_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_p1      p1_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_p1     p1_s5       p1          p1_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_p1      p1_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_p1     p1_s6       p1          p1_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_p1      p1_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_p1     p1_s7       p1          p1_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * n1
-Nsw1_n1      n1_s1       s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_n1     n1          n1_s1       {3.85f*cap_scale}
-Nsw2_n1      n1_s2       s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_n1     n1          n1_s2       {3.28f*cap_scale}
-Nsw3_n1      n1_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_n1     n1          n1_s3       {2.80f*cap_scale}
-Nsw4_n1      n1_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_n1     n1          n1_s4       {2.39f*cap_scale}
-Nsw5_n1      n1_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_n1     n1          n1_s5       {2.04f*cap_scale}
-Nsw6_n1      n1_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_n1     n1          n1_s6       {1.75f*cap_scale}
-Nsw7_n1      n1_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_n1     n1          n1_s7       {1.50f*cap_scale}
+Nsw1_n1      n1_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_n1     n1_s1       n1          n1_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_n1      n1_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_n1     n1_s2       n1          n1_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_n1      n1_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_n1     n1_s3       n1          n1_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_n1      n1_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_n1     n1_s4       n1          n1_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_n1      n1_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_n1     n1_s5       n1          n1_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_n1      n1_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_n1     n1_s6       n1          n1_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_n1      n1_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_n1     n1_s7       n1          n1_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * p2
-Nsw1_p2      p2_s1       s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_p2     p2          p2_s1       {3.85f*cap_scale}
-Nsw2_p2      p2_s2       s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_p2     p2          p2_s2       {3.28f*cap_scale}
-Nsw3_p2      p2_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_p2     p2          p2_s3       {2.80f*cap_scale}
-Nsw4_p2      p2_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_p2     p2          p2_s4       {2.39f*cap_scale}
-Nsw5_p2      p2_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_p2     p2          p2_s5       {2.04f*cap_scale}
-Nsw6_p2      p2_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_p2     p2          p2_s6       {1.75f*cap_scale}
-Nsw7_p2      p2_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_p2     p2          p2_s7       {1.50f*cap_scale}
+Nsw1_p2      p2_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_p2     p2_s1       p2          p2_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_p2      p2_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_p2     p2_s2       p2          p2_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_p2      p2_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_p2     p2_s3       p2          p2_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_p2      p2_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_p2     p2_s4       p2          p2_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_p2      p2_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_p2     p2_s5       p2          p2_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_p2      p2_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_p2     p2_s6       p2          p2_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_p2      p2_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_p2     p2_s7       p2          p2_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * n2
-Nsw1_n2      n2_s1       s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_n2     n2          n2_s1       {3.85f*cap_scale}
-Nsw2_n2      n2_s2       s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_n2     n2          n2_s2       {3.28f*cap_scale}
-Nsw3_n2      n2_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_n2     n2          n2_s3       {2.80f*cap_scale}
-Nsw4_n2      n2_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_n2     n2          n2_s4       {2.39f*cap_scale}
-Nsw5_n2      n2_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_n2     n2          n2_s5       {2.04f*cap_scale}
-Nsw6_n2      n2_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_n2     n2          n2_s6       {1.75f*cap_scale}
-Nsw7_n2      n2_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_n2     n2          n2_s7       {1.50f*cap_scale}
+Nsw1_n2      n2_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_n2     n2_s1       n2          n2_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_n2      n2_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_n2     n2_s2       n2          n2_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_n2      n2_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_n2     n2_s3       n2          n2_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_n2      n2_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_n2     n2_s4       n2          n2_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_n2      n2_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_n2     n2_s5       n2          n2_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_n2      n2_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_n2     n2_s6       n2          n2_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_n2      n2_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_n2     n2_s7       n2          n2_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * tapp
-Nsw1_tapp    tapp_s1     s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_tapp   tapp        tapp_s1     {3.85f*cap_scale}
-Nsw2_tapp    tapp_s2     s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_tapp   tapp        tapp_s2     {3.28f*cap_scale}
-Nsw3_tapp    tapp_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_tapp   tapp        tapp_s3     {2.80f*cap_scale}
-Nsw4_tapp    tapp_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_tapp   tapp        tapp_s4     {2.39f*cap_scale}
-Nsw5_tapp    tapp_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_tapp   tapp        tapp_s5     {2.04f*cap_scale}
-Nsw6_tapp    tapp_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_tapp   tapp        tapp_s6     {1.75f*cap_scale}
-Nsw7_tapp    tapp_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_tapp   tapp        tapp_s7     {1.50f*cap_scale}
+Nsw1_tapp    tapp_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_tapp   tapp_s1     tapp        tapp_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_tapp    tapp_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_tapp   tapp_s2     tapp        tapp_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_tapp    tapp_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_tapp   tapp_s3     tapp        tapp_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_tapp    tapp_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_tapp   tapp_s4     tapp        tapp_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_tapp    tapp_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_tapp   tapp_s5     tapp        tapp_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_tapp    tapp_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_tapp   tapp_s6     tapp        tapp_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_tapp    tapp_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_tapp   tapp_s7     tapp        tapp_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * tapn
-Nsw1_tapn    tapn_s1     s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_tapn   tapn        tapn_s1     {3.85f*cap_scale}
-Nsw2_tapn    tapn_s2     s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_tapn   tapn        tapn_s2     {3.28f*cap_scale}
-Nsw3_tapn    tapn_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_tapn   tapn        tapn_s3     {2.80f*cap_scale}
-Nsw4_tapn    tapn_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_tapn   tapn        tapn_s4     {2.39f*cap_scale}
-Nsw5_tapn    tapn_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_tapn   tapn        tapn_s5     {2.04f*cap_scale}
-Nsw6_tapn    tapn_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_tapn   tapn        tapn_s6     {1.75f*cap_scale}
-Nsw7_tapn    tapn_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_tapn   tapn        tapn_s7     {1.50f*cap_scale}
+Nsw1_tapn    tapn_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_tapn   tapn_s1     tapn        tapn_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_tapn    tapn_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_tapn   tapn_s2     tapn        tapn_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_tapn    tapn_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_tapn   tapn_s3     tapn        tapn_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_tapn    tapn_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_tapn   tapn_s4     tapn        tapn_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_tapn    tapn_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_tapn   tapn_s5     tapn        tapn_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_tapn    tapn_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_tapn   tapn_s6     tapn        tapn_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_tapn    tapn_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_tapn   tapn_s7     tapn        tapn_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * p4
-Nsw1_p4      p4_s1       s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_p4     p4          p4_s1       {3.85f*cap_scale}
-Nsw2_p4      p4_s2       s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_p4     p4          p4_s2       {3.28f*cap_scale}
-Nsw3_p4      p4_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_p4     p4          p4_s3       {2.80f*cap_scale}
-Nsw4_p4      p4_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_p4     p4          p4_s4       {2.39f*cap_scale}
-Nsw5_p4      p4_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_p4     p4          p4_s5       {2.04f*cap_scale}
-Nsw6_p4      p4_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_p4     p4          p4_s6       {1.75f*cap_scale}
-Nsw7_p4      p4_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_p4     p4          p4_s7       {1.50f*cap_scale}
+Nsw1_p4      p4_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_p4     p4_s1       p4          p4_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_p4      p4_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_p4     p4_s2       p4          p4_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_p4      p4_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_p4     p4_s3       p4          p4_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_p4      p4_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_p4     p4_s4       p4          p4_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_p4      p4_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_p4     p4_s5       p4          p4_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_p4      p4_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_p4     p4_s6       p4          p4_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_p4      p4_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_p4     p4_s7       p4          p4_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * n4
-Nsw1_n4      n4_s1       s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_n4     n4          n4_s1       {3.85f*cap_scale}
-Nsw2_n4      n4_s2       s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_n4     n4          n4_s2       {3.28f*cap_scale}
-Nsw3_n4      n4_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_n4     n4          n4_s3       {2.80f*cap_scale}
-Nsw4_n4      n4_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_n4     n4          n4_s4       {2.39f*cap_scale}
-Nsw5_n4      n4_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_n4     n4          n4_s5       {2.04f*cap_scale}
-Nsw6_n4      n4_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_n4     n4          n4_s6       {1.75f*cap_scale}
-Nsw7_n4      n4_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_n4     n4          n4_s7       {1.50f*cap_scale}
+Nsw1_n4      n4_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_n4     n4_s1       n4          n4_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_n4      n4_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_n4     n4_s2       n4          n4_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_n4      n4_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_n4     n4_s3       n4          n4_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_n4      n4_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_n4     n4_s4       n4          n4_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_n4      n4_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_n4     n4_s5       n4          n4_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_n4      n4_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_n4     n4_s6       n4          n4_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_n4      n4_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_n4     n4_s7       n4          n4_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * outp
-Nsw1_outp    outp_s1     s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_outp   outp        outp_s1     {3.85f*cap_scale}
-Nsw2_outp    outp_s2     s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_outp   outp        outp_s2     {3.28f*cap_scale}
-Nsw3_outp    outp_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_outp   outp        outp_s3     {2.80f*cap_scale}
-Nsw4_outp    outp_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_outp   outp        outp_s4     {2.39f*cap_scale}
-Nsw5_outp    outp_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_outp   outp        outp_s5     {2.04f*cap_scale}
-Nsw6_outp    outp_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_outp   outp        outp_s6     {1.75f*cap_scale}
-Nsw7_outp    outp_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_outp   outp        outp_s7     {1.50f*cap_scale}
+Nsw1_outp    outp_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_outp   outp_s1     outp        outp_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_outp    outp_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_outp   outp_s2     outp        outp_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_outp    outp_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_outp   outp_s3     outp        outp_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_outp    outp_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_outp   outp_s4     outp        outp_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_outp    outp_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_outp   outp_s5     outp        outp_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_outp    outp_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_outp   outp_s6     outp        outp_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_outp    outp_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_outp   outp_s7     outp        outp_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 * outn
-Nsw1_outn    outn_s1     s1          vss         vss         nmos_lvt   l=20n nfin=12    $ R*C near 1.8 ps
-Cseg1_outn   outn        outn_s1     {3.85f*cap_scale}
-Nsw2_outn    outn_s2     s2          vss         vss         nmos_lvt   l=20n nfin=10    $ R*C near 1.8 ps
-Cseg2_outn   outn        outn_s2     {3.28f*cap_scale}
-Nsw3_outn    outn_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ R*C near 1.8 ps
-Cseg3_outn   outn        outn_s3     {2.80f*cap_scale}
-Nsw4_outn    outn_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ R*C near 1.8 ps
-Cseg4_outn   outn        outn_s4     {2.39f*cap_scale}
-Nsw5_outn    outn_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ R*C near 1.8 ps
-Cseg5_outn   outn        outn_s5     {2.04f*cap_scale}
-Nsw6_outn    outn_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ R*C near 1.8 ps
-Cseg6_outn   outn        outn_s6     {1.75f*cap_scale}
-Nsw7_outn    outn_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ R*C near 1.8 ps
-Cseg7_outn   outn        outn_s7     {1.50f*cap_scale}
+Nsw1_outn    outn_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
+Ncap1_outn   outn_s1     outn        outn_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
+Nsw2_outn    outn_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncap2_outn   outn_s2     outn        outn_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
+Nsw3_outn    outn_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
+Ncap3_outn   outn_s3     outn        outn_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
+Nsw4_outn    outn_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
+Ncap4_outn   outn_s4     outn        outn_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
+Nsw5_outn    outn_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
+Ncap5_outn   outn_s5     outn        outn_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
+Nsw6_outn    outn_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncap6_outn   outn_s6     outn        outn_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
+Nsw7_outn    outn_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncap7_outn   outn_s7     outn        outn_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
 
 * ----------------------------------------------------------------------------
 * Band decoder

@@ -4,11 +4,56 @@
 #include "oscillator.h"
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <exception>
 #include <map>
+#include <mutex>
+#include <thread>
 
 namespace kitspan::bench {
+
+namespace {
+
+constexpr int least_steps = 50;   // time points a ring cycle
+
+struct Clocked {
+    Run run;
+    std::vector<double> edges;   // rising edges of clk_out after the settling time
+    double frequency = 0;
+};
+
+// A run with fewer than 50 time points a ring cycle is run again with a step
+// limit of a sixtieth of the period it showed, since gear's own step choice
+// can leave a fast band short of points.
+Clocked run_clocked(Session& session, const std::string& label, const std::string& deck, Params params,
+                    double stop, double settle) {
+    const double vdd = session.corner().vdd;
+    for (int attempt = 0;; ++attempt) {
+        Clocked result;
+        result.run = session.run(label, deck, params, stop);
+        const auto& time = result.run.data.columns.at(0);
+        result.edges = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
+        if (result.edges.size() < 3) return result;
+        result.frequency = meas::mean_frequency(result.edges);
+
+        const auto first = std::lower_bound(time.begin(), time.end(), result.edges.front());
+        const double cycles = (time.back() - result.edges.front()) * result.frequency;
+        const double steps = double(time.end() - first) / cycles;
+        if (steps >= least_steps) return result;
+        if (attempt > 0) {
+            char text[160];
+            std::snprintf(text, sizeof text, "%s: %.0f time points a ring cycle at %.3g GHz, fewer than %d",
+                          label.c_str(), steps, result.frequency / 1e9, least_steps);
+            throw Failure(text);
+        }
+        params["tstep"] = 1 / (60 * result.frequency);
+    }
+}
+
+}  // namespace
 
 Params band_params(int band) {
     return {{"b0", double(band & 1)}, {"b1", double((band >> 1) & 1)}, {"b2", double((band >> 2) & 1)}};
@@ -59,11 +104,10 @@ TuningPoint tune(Session& session, int band, double vctrl, const std::string& la
     params["vctrl_set"] = vctrl;
     params["tstop"] = stop;
     params["vbp_shift"] = vbp_shift;
-    Run run = session.run(label, "bench/vco.sp", params, stop);
+    Clocked clocked = run_clocked(session, label, "bench/vco.sp", params, stop, settle);
 
-    const auto& time = run.data.columns.at(0);
-    const auto& clock = run.data.column("v(clk_out)");
-    const auto& outp = run.data.column("v(outp)");
+    const auto& time = clocked.run.data.columns.at(0);
+    const auto& outp = clocked.run.data.column("v(outp)");
     const double vdd = session.corner().vdd;
     TuningPoint point;
     point.vctrl = vctrl;
@@ -77,12 +121,12 @@ TuningPoint tune(Session& session, int band, double vctrl, const std::string& la
 
     // Full swing: the outputs reach most of the way from vdd to vctrl, and the
     // low level still follows vctrl, so the bias generator is in regulation.
-    auto edges = meas::crossings(time, clock, vdd / 2, meas::Edge::rising, settle);
-    if (edges.size() >= 3) point.frequency = meas::mean_frequency(edges);
-    point.full_swing = edges.size() >= 3 && point.swing >= 0.8 * (vdd - vctrl) && std::fabs(lowest - vctrl) <= 0.025;
+    const bool running = clocked.edges.size() >= 3;
+    point.frequency = clocked.frequency;
+    point.full_swing = running && point.swing >= 0.8 * (vdd - vctrl) && std::fabs(lowest - vctrl) <= 0.025;
 
     // with the load gates moved alone the low level leaves vctrl by design
-    if (vbp_shift != 0) point.full_swing = edges.size() >= 3;
+    if (vbp_shift != 0) point.full_swing = running;
     return point;
 }
 
@@ -101,15 +145,20 @@ Window control_window(Session& session, std::map<std::pair<int, double>, TuningP
     const double vdd = session.corner().vdd;
     const double resolution = 0.01;
     Window window = pump_window(session, 0.10);
+    std::mutex lock;
     auto runs_at = [&](int band, double level) {
         level = std::round(level * 1e4) / 1e4;
         auto key = std::make_pair(band, level);
-        if (!runs.count(key)) {
-            char label[48];
-            std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * level);
-            runs[key] = tune(session, band, level, label);
+        {
+            std::lock_guard<std::mutex> hold(lock);
+            if (runs.count(key)) return runs[key].full_swing;
         }
-        return runs[key].full_swing;
+        char label[48];
+        std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * level);
+        TuningPoint point = tune(session, band, level, label);
+        std::lock_guard<std::mutex> hold(lock);
+        runs[key] = point;
+        return point.full_swing;
     };
 
     // bisect each edge between vdd/2 and the pump's limit, keeping the side
@@ -124,12 +173,18 @@ Window control_window(Session& session, std::map<std::pair<int, double>, TuningP
         }
         return inside;
     };
-    for (int band : {0, bands - 1}) {
-        window.low = bisect(band, window.low);
-        window.high = bisect(band, window.high);
+
+    // bands 0 and 7 at both edges side by side; the window is what all four keep
+    std::vector<double> lows(2), highs(2);
+    std::vector<std::function<void()>> jobs;
+    for (int side = 0; side < 2; ++side) {
+        const int band = side == 0 ? 0 : bands - 1;
+        jobs.push_back([&, band, side] { lows[side] = bisect(band, window.low); });
+        jobs.push_back([&, band, side] { highs[side] = bisect(band, window.high); });
     }
-    window.low = std::round(window.low * 1e4) / 1e4;
-    window.high = std::round(window.high * 1e4) / 1e4;
+    side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
+    window.low = std::round(std::max(lows[0], lows[1]) * 1e4) / 1e4;
+    window.high = std::round(std::min(highs[0], highs[1]) * 1e4) / 1e4;
     return window;
 }
 
@@ -139,6 +194,72 @@ int search_band(const std::function<double(int)>& frequency, double target) {
         if (frequency(band | (1 << bit)) < target) band |= 1 << bit;
     if (band < bands - 1 && std::fabs(frequency(band + 1) - target) < std::fabs(frequency(band) - target)) ++band;
     return band;
+}
+
+SearchCount search_count(const std::function<double(int)>& frequency, int ratio) {
+    const double target = ratio * reference_hz;
+    SearchCount result;
+    result.ratio = ratio;
+    result.band = search_band(frequency, target);
+    result.count = count_cycles * frequency(result.band) / target;
+    return result;
+}
+
+const SearchCount& worst_count(const std::vector<SearchCount>& counts) {
+    if (counts.empty()) throw Failure("no search counts to judge");
+    const SearchCount* worst = &counts.front();
+    for (const SearchCount& count : counts) {
+        if (!std::isfinite(count.count)) throw Failure("search count of N = " + std::to_string(count.ratio) + " is not a number");
+        if (std::fabs(count.count - count_cycles) > std::fabs(worst->count - count_cycles)) worst = &count;
+    }
+    return *worst;
+}
+
+HoldPoint hold_point(Session& session, int band, const std::string& label) {
+    const double stop = 4e-9;
+    const double settle = 1e-9;
+    Params params = band_params(band);
+    params["tstop"] = stop;
+    Clocked clocked = run_clocked(session, label, "bench/search.sp", params, stop, settle);
+
+    HoldPoint point;
+    point.frequency = clocked.frequency;
+    point.cpu_seconds = clocked.run.cpu_seconds;
+    const auto& time = clocked.run.data.columns.at(0);
+    const auto& vctrl = clocked.run.data.column("v(vctrl)");
+    const double from = clocked.edges.empty() ? settle : clocked.edges.front();
+    const double to = clocked.edges.size() < 3 ? stop : clocked.edges.back();
+    point.vctrl = meas::time_average(time, vctrl, from, to);
+    return point;
+}
+
+void side_by_side(const std::vector<std::function<void()>>& jobs, int width) {
+    std::atomic<size_t> next{0};
+    std::mutex lock;
+    std::exception_ptr first_failure;
+    auto worker = [&] {
+        for (size_t k = next++; k < jobs.size(); k = next++) {
+            try {
+                jobs[k]();
+            } catch (...) {
+                std::lock_guard<std::mutex> hold(lock);
+                if (!first_failure) first_failure = std::current_exception();
+            }
+        }
+    };
+    std::vector<std::thread> workers;
+    for (int k = 0; k < std::max(1, width); ++k) workers.emplace_back(worker);
+    for (auto& thread : workers) thread.join();
+    if (first_failure) std::rethrow_exception(first_failure);
+}
+
+int bench_width(const char* variable, int fallback) {
+    const char* text = std::getenv(variable);
+    if (!text || !*text) return fallback;
+    char* end = nullptr;
+    long width = std::strtol(text, &end, 10);
+    if (*end != '\0' || width < 1 || width > 64) throw Failure(std::string(variable) + " must be a count of runs from 1 to 64");
+    return int(width);
 }
 
 }  // namespace kitspan::bench

@@ -50,4 +50,45 @@ Window control_window(Session& session, std::map<std::pair<int, double>, TuningP
 // the band runs slow at vdd/2, then compare the pick with its upper neighbour.
 int search_band(const std::function<double(int)>& frequency, double target);
 
+// ----------------------------------------------------------------------------
+// Band search counts
+// ----------------------------------------------------------------------------
+
+constexpr double reference_hz = 250e6;
+constexpr int count_cycles = 64;
+constexpr int lowest_ratio = 10;
+constexpr int highest_ratio = 16;
+
+struct SearchCount {
+    int ratio = 0;
+    int band = -1;
+    double count = 0;   // fb edges over 64 reference cycles
+};
+
+// The band that the search picks for one ratio and the count it ends on
+SearchCount search_count(const std::function<double(int)>& frequency, int ratio);
+
+// The count farthest from 64, the first of equals
+const SearchCount& worst_count(const std::vector<SearchCount>& counts);
+
+// One band with hold high: vctrl is left to the start-up pull and C1
+struct HoldPoint {
+    double frequency = 0;   // Hz at clk_out
+    double vctrl = 0;       // V, mean over the measured cycles
+    double cpu_seconds = 0;
+};
+
+HoldPoint hold_point(Session& session, int band, const std::string& label);
+
+// ----------------------------------------------------------------------------
+// Runs side by side
+// ----------------------------------------------------------------------------
+
+// Runs every job, at most width at a time, and rethrows the first failure
+// once all of them have ended.
+void side_by_side(const std::vector<std::function<void()>>& jobs, int width);
+
+// Runs at a time for a bench, from the given variable or the default
+int bench_width(const char* variable, int fallback);
+
 }  // namespace kitspan::bench

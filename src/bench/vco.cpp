@@ -2,10 +2,12 @@
 // vco.cpp    oscillator bench: window, tuning curves, range and overlap
 // ----------------------------------------------------------------------------
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <string>
 
@@ -34,6 +36,7 @@ int curve_points() {
 
 int run_vco(Session& session) {
     const double vdd = session.corner().vdd;
+    const auto start = std::chrono::steady_clock::now();
     std::map<std::pair<int, double>, TuningPoint> runs;
     Window window = control_window(session, runs);
     print_figure("window_low_v", window.low);
@@ -48,21 +51,34 @@ int run_vco(Session& session) {
     std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/tuning.csv");
     table << "band,vctrl_v,frequency_ghz,swing_v\n";
 
+    // every point of every curve, side by side
+    std::vector<std::vector<TuningPoint>> curves(bands, std::vector<TuningPoint>(levels.size()));
+    std::vector<std::function<void()>> jobs;
+    for (int band = 0; band < bands; ++band)
+        for (size_t k = 0; k < levels.size(); ++k) {
+            auto cached = runs.find({band, std::round(levels[k] * 1e4) / 1e4});
+            if (cached != runs.end()) {
+                curves[band][k] = cached->second;
+                continue;
+            }
+            jobs.push_back([&session, &curves, &levels, band, k] {
+                char label[48];
+                std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * levels[k]);
+                curves[band][k] = tune(session, band, levels[k], label);
+            });
+        }
+    side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
+
     std::vector<Range> ranges(bands);
     std::vector<double> middles(bands);
     double least_swing = 1e9;
     for (int band = 0; band < bands; ++band) {
-        std::vector<TuningPoint> curve;
-        for (double level : levels) {
-            auto cached = runs.find({band, level});
-            char label[48];
-            std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * level);
-            curve.push_back(cached != runs.end() ? cached->second : tune(session, band, level, label));
-            const TuningPoint& point = curve.back();
+        const std::vector<TuningPoint>& curve = curves[band];
+        for (const TuningPoint& point : curve) {
             if (!point.full_swing) {
                 char text[128];
                 std::snprintf(text, sizeof text, "band %d does not run with full swing at vctrl %.3f V inside the window",
-                              band, level);
+                              band, point.vctrl);
                 throw Failure(text);
             }
             table << band << ',' << point.vctrl << ',' << point.frequency / 1e9 << ',' << point.swing << '\n';
@@ -89,20 +105,17 @@ int run_vco(Session& session) {
         overlap = std::min(overlap, 100 * shared / std::min(a.width(), b.width()));
     }
 
-    // the count that the search would end on for each ratio, worst of all
-    double worst_count = 64;
-    for (int ratio = 10; ratio <= 16; ++ratio) {
-        const double target = ratio * 250e6;
-        int band = search_band([&](int b) { return middles[b]; }, target);
-        double count = 64 * middles[band] / target;
-        if (std::fabs(count - 64) > std::fabs(worst_count - 64)) worst_count = count;
-    }
-    print_figure("search_count_worst", worst_count);
+    // the count that the search would end on with vctrl held at vdd/2 by a source
+    std::vector<SearchCount> counts;
+    for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio)
+        counts.push_back(search_count([&middles](int band) { return middles.at(band); }, ratio));
+    print_figure("search_count_worst", worst_count(counts).count);
 
     print_figure("swing_least_pct", 100 * least_swing);
     print_figure("fmin_ghz", ranges.front().low / 1e9);
     print_figure("fmax_ghz", ranges.back().high / 1e9);
     print_figure("overlap_pct", overlap);
+    print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }
 
