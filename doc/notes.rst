@@ -482,6 +482,14 @@ answered faster than H predicts, because the pulse acts on its own edge
 (11.70 MHz fitted after 100 ps late, 13.55 MHz after 100 ps early). These are
 development runs of the model, not of the schematic.
 
+The same check was made on the parameter set that a development run of the
+model bench measured on the schematic at tt with cap_scale 0.8. At N = 16 in
+band 5, the event model settled at the lock error that the linear analysis
+gives (-5.49 ps, set by 3.7 nA of C1 leakage), and a 2 ps reference step
+then gave a fitted bandwidth of 11.74 MHz against 12.01 MHz from H, with
+damping 0.92 against 0.93. Steps of 100 ps either way gave 10.7 MHz, since
+the charge per cycle is not straight over that range.
+
 7.3 Step fit
 ------------
 

@@ -290,6 +290,13 @@ void Loop::run(int count) {
     }
 }
 
+void Loop::step_reference(double shift) {
+    const double next = first_reference_ + double(next_reference_) * period_;
+    if (!(std::fabs(shift) < next - now_))
+        throw std::invalid_argument("loop: a reference step must be smaller than the time to the next edge");
+    first_reference_ += shift;
+}
+
 // narrow is sampled as the last pair left it; a reference edge that finds
 // the previous one still waiting for fb sees it low.
 void Loop::reference_edge() {

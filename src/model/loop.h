@@ -60,6 +60,11 @@ public:
     // a period so that the last edge's pair can finish.
     void run(int count);
 
+    // Moves every later reference edge by shift (s), a phase step at the
+    // input; positive delays the reference. Between runs only, under half a
+    // period.
+    void step_reference(double shift);
+
     const std::vector<Cycle>& cycles() const { return cycles_; }
     double time() const { return now_; }
     double vctrl() const { return state_.vctrl; }

@@ -129,6 +129,30 @@ TEST(ModelLoop, SmallStepWithBiasedPumps)
     EXPECT_NEAR(fit.bandwidth / biased.bandwidth, 1.0, 0.03);
 }
 
+// A reference step on a settled loop gives the same response as a start
+// with that phase error.
+TEST(ModelLoop, ReferenceStepMatchesAStartedStep)
+{
+    const Parameters p = scaled(linear_loop(), 0.05, 0.0025);
+    Start start;
+    start.band = band;
+    start.ratio = ratio;
+    start.vctrl = vctrl_for(p, band, ratio * reference_frequency);
+    Loop loop(p, start);
+    loop.run(10);
+    EXPECT_THROW(loop.step_reference(period), std::invalid_argument);
+    loop.step_reference(-100e-12);
+    loop.run(3000);
+
+    const auto started = step_response(p, 100e-12, 3000);
+    const auto& cycles = loop.cycles();
+    double worst = 0;
+    for (std::size_t k = 0; k < started.size(); ++k)
+        worst = std::max(worst, std::fabs(cycles[k + 10].phase_error - started[k]));
+    EXPECT_LT(worst, 0.02e-12);
+    EXPECT_NEAR(cycles[9].phase_error, 0, 1e-17);
+}
+
 // fb late: the pumps run before the fb edge, so the proportional path speeds
 // the ring during the pulse and that edge arrives early by f / (f + df).
 TEST(ModelLoop, LatePulseActsOnItsOwnEdge)
