@@ -246,6 +246,14 @@ void Loop::limit() {
     }
 }
 
+// The ring's curve is linearised once an interval, so intervals are cut to a
+// sixteenth of a period while hold or the replica loop moves vctrl fast.
+double Loop::slew_step() const {
+    const bool pulling = controls_.hold && std::fabs(state_.vctrl - parameters_.startup_level) > 5e-3;
+    const bool lagging = std::fabs(state_.replica - state_.vctrl) > 5e-3;
+    return pulling || lagging ? period_ / 16 : never;
+}
+
 void Loop::step_to(double when) {
     if (when > now_) state_ = advance(state_, when - now_, drive());
     now_ = std::max(now_, when);
@@ -263,7 +271,7 @@ void Loop::run(int count) {
         const double reference = first_reference_ + double(next_reference_) * period_;
         const double feedback = feedback_pending_.empty() ? never : feedback_pending_.front();
         const double pulse = detector_ == Detector::reset ? pulse_end_ : never;
-        const double next = std::min({reference, feedback, pulse, stop});
+        const double next = std::min({reference, feedback, pulse, stop, now_ + slew_step()});
 
         // divider's terminal count
         const double count_at = crossing(drive(), next - now_);
@@ -284,7 +292,7 @@ void Loop::run(int count) {
         } else if (next == feedback) {
             feedback_pending_.pop_front();
             feedback_edge();
-        } else {
+        } else if (next == stop) {
             break;
         }
     }

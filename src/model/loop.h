@@ -97,6 +97,7 @@ private:
     Drive drive() const;
     State advance(const State& from, double span, const Drive& drive) const;
     double crossing(const Drive& drive, double within) const;
+    double slew_step() const;
     void step_to(double when);
     void limit();
 
