@@ -27,28 +27,39 @@ struct Clocked {
 
 // A run with fewer than 50 time points a ring cycle is run again with a step
 // limit of a sixtieth of the period it showed, since gear's own step choice
-// can leave a fast band short of points.
+// can leave a fast band short of points. A ring that crossed vdd/2 but gave
+// fewer than three edges is slower than the run is long (band 0 near the
+// window's upper edge when cold), so it is run again for two and a half times
+// as long rather than taken as stopped.
 Clocked run_clocked(Session& session, const std::string& label, const std::string& deck, Params params,
                     double stop, double settle) {
     const double vdd = session.corner().vdd;
-    for (int attempt = 0;; ++attempt) {
+    bool refined = false, extended = false;
+    for (;;) {
         Clocked result;
+        params["tstop"] = stop;
         result.run = session.run(label, deck, params, stop);
         const auto& time = result.run.data.columns.at(0);
         result.edges = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
-        if (result.edges.size() < 3) return result;
+        if (result.edges.size() < 3) {
+            if (result.edges.empty() || extended) return result;
+            extended = true;
+            stop = settle + 2.5 * (stop - settle);
+            continue;
+        }
         result.frequency = meas::mean_frequency(result.edges);
 
         const auto first = std::lower_bound(time.begin(), time.end(), result.edges.front());
         const double cycles = (time.back() - result.edges.front()) * result.frequency;
         const double steps = double(time.end() - first) / cycles;
         if (steps >= least_steps) return result;
-        if (attempt > 0) {
+        if (refined) {
             char text[160];
             std::snprintf(text, sizeof text, "%s: %.0f time points a ring cycle at %.3g GHz, fewer than %d",
                           label.c_str(), steps, result.frequency / 1e9, least_steps);
             throw Failure(text);
         }
+        refined = true;
         params["tstep"] = 1 / (60 * result.frequency);
     }
 }
@@ -102,7 +113,6 @@ TuningPoint tune(Session& session, int band, double vctrl, const std::string& la
     const double settle = 1.5e-9;
     Params params = band_params(band);
     params["vctrl_set"] = vctrl;
-    params["tstop"] = stop;
     params["vbp_shift"] = vbp_shift;
     Clocked clocked = run_clocked(session, label, "bench/vco.sp", params, stop, settle);
 
@@ -218,9 +228,7 @@ const SearchCount& worst_count(const std::vector<SearchCount>& counts) {
 HoldPoint hold_point(Session& session, int band, const std::string& label) {
     const double stop = 4e-9;
     const double settle = 1e-9;
-    Params params = band_params(band);
-    params["tstop"] = stop;
-    Clocked clocked = run_clocked(session, label, "bench/search.sp", params, stop, settle);
+    Clocked clocked = run_clocked(session, label, "bench/search.sp", band_params(band), stop, settle);
 
     HoldPoint point;
     point.frequency = clocked.frequency;
@@ -228,7 +236,7 @@ HoldPoint hold_point(Session& session, int band, const std::string& label) {
     const auto& time = clocked.run.data.columns.at(0);
     const auto& vctrl = clocked.run.data.column("v(vctrl)");
     const double from = clocked.edges.empty() ? settle : clocked.edges.front();
-    const double to = clocked.edges.size() < 3 ? stop : clocked.edges.back();
+    const double to = clocked.edges.size() < 3 ? time.back() : clocked.edges.back();
     point.vctrl = meas::time_average(time, vctrl, from, to);
     return point;
 }
