@@ -62,28 +62,30 @@ Nsnk1d    n1_s3    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1
 Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
 
 * pump 2 into vbp
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 25 mV at I2, vdd/2 and tt
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
 Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=240 $ the replica's source
 Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=24  $ I2 = 24 I1, sets the loop resistor with vbp's 1/gm
 Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48  $ 2.9 fF with pump 1's on up
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 25 mV at I2, vdd/2 and tt
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
 * ----------------------------------------------------------------------------
 * C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
-* Segment k is connected while the band code is below k, and C1 steps by
-* 1.18 per code. The plate switches scale with their segments.
+* Segment k is connected while the band code is below k. Every part is
+* 1.82 pF for each fF of a ring stage's load (its own 8.70 fF and the band
+* segments), for a damping of 1.40 at N = 16 and tt. The plate switches
+* scale with their segments.
 *         top      bottom
-C1fixed   vctrl    vdd      {9.000p*cap_scale}
-Cseg1     vctrl    plate1   {4.373p*cap_scale}
-Cseg2     vctrl    plate2   {3.706p*cap_scale}
-Cseg3     vctrl    plate3   {3.141p*cap_scale}
-Cseg4     vctrl    plate4   {2.662p*cap_scale}
-Cseg5     vctrl    plate5   {2.256p*cap_scale}
-Cseg6     vctrl    plate6   {1.912p*cap_scale}
-Cseg7     vctrl    plate7   {1.620p*cap_scale}
+C1fixed   vctrl    vdd      {15.83p*cap_scale}
+Cseg1     vctrl    plate1   {7.007p*cap_scale}
+Cseg2     vctrl    plate2   {5.970p*cap_scale}
+Cseg3     vctrl    plate3   {5.096p*cap_scale}
+Cseg4     vctrl    plate4   {4.350p*cap_scale}
+Cseg5     vctrl    plate5   {3.713p*cap_scale}
+Cseg6     vctrl    plate6   {3.185p*cap_scale}
+Cseg7     vctrl    plate7   {2.730p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
@@ -124,17 +126,17 @@ Noff3_p   seg3_off band2    and10    vdd   pmos_rvt   l=20n  nfin=1   $ static
 * Each plate has one pull-up or a parallel set with no series stack. An off
 * plate floats near vdd and draws no dc current from vctrl.
 *         drain    gate     source   bulk  device     l      fins
-Nplate1   plate1   seg1_off vdd      vdd   pmos_rvt   l=20n  nfin=176 $ 4.37 pF
-Nplate2   plate2   seg2_off vdd      vdd   pmos_rvt   l=20n  nfin=148 $ 3.71 pF
-Nplate3   plate3   seg3_off vdd      vdd   pmos_rvt   l=20n  nfin=126 $ 3.14 pF
-Nplate4   plate4   band2    vdd      vdd   pmos_rvt   l=20n  nfin=106 $ 2.66 pF
-Nplate5a  plate5   band2    vdd      vdd   pmos_rvt   l=20n  nfin=90  $ 2.26 pF, each alone
-Nplate5b  plate5   or10     vdd      vdd   pmos_rvt   l=20n  nfin=90  $ 2.26 pF, each alone
-Nplate6a  plate6   band2    vdd      vdd   pmos_rvt   l=20n  nfin=76  $ 1.91 pF, each alone
-Nplate6b  plate6   band1    vdd      vdd   pmos_rvt   l=20n  nfin=76  $ 1.91 pF, each alone
-Nplate7a  plate7   band2    vdd      vdd   pmos_rvt   l=20n  nfin=64  $ 1.62 pF, each alone
-Nplate7b  plate7   band1    vdd      vdd   pmos_rvt   l=20n  nfin=64  $ 1.62 pF, each alone
-Nplate7c  plate7   band0    vdd      vdd   pmos_rvt   l=20n  nfin=64  $ 1.62 pF, each alone
+Nplate1   plate1   seg1_off vdd      vdd   pmos_rvt   l=20n  nfin=282 $ 7.01 pF
+Nplate2   plate2   seg2_off vdd      vdd   pmos_rvt   l=20n  nfin=240 $ 5.97 pF
+Nplate3   plate3   seg3_off vdd      vdd   pmos_rvt   l=20n  nfin=205 $ 5.10 pF
+Nplate4   plate4   band2    vdd      vdd   pmos_rvt   l=20n  nfin=175 $ 4.35 pF
+Nplate5a  plate5   band2    vdd      vdd   pmos_rvt   l=20n  nfin=149 $ 3.71 pF, each alone
+Nplate5b  plate5   or10     vdd      vdd   pmos_rvt   l=20n  nfin=149 $ 3.71 pF, each alone
+Nplate6a  plate6   band2    vdd      vdd   pmos_rvt   l=20n  nfin=128 $ 3.19 pF, each alone
+Nplate6b  plate6   band1    vdd      vdd   pmos_rvt   l=20n  nfin=128 $ 3.19 pF, each alone
+Nplate7a  plate7   band2    vdd      vdd   pmos_rvt   l=20n  nfin=110 $ 2.73 pF, each alone
+Nplate7b  plate7   band1    vdd      vdd   pmos_rvt   l=20n  nfin=110 $ 2.73 pF, each alone
+Nplate7c  plate7   band0    vdd      vdd   pmos_rvt   l=20n  nfin=110 $ 2.73 pF, each alone
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -261,6 +261,269 @@ cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
 4. Detector and pumps
 =====================
 
+The detector's outputs drive the pump switch gates directly. Each output
+stage is an 8-fin inverter, and the complements carry loads made of the same
+devices as the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
+50 fins of pmos_lvt at 20 nm on dn). Pump 2's switches and enables are 48
+fins, the replica's switch devices 24 fins, and pump 1's switches and enables
+2 fins, a 24th of pump 2. Pump 1's sink is a stack of four 4-fin devices and
+its source a stack of two 20-fin devices, with each switch placed below the
+first device of its stack. C1 is 1.82 pF for each fF of a ring stage's load.
+
+4.1 Detector bench
+------------------
+
+The detector bench (``bench/detector.sp``, bench ``detector``) feeds the
+reference and fb through 200 Ohm and the kit inverter, and loads the detector
+with both pumps and the bias generator, enabled. vctrl is held at vdd/2 and
+pump 2's output where the bias generator puts vbp at that vctrl, and the
+charge per reference cycle is the integral of the holding sources' current
+over one period centred on each compared reference edge. It includes the
+shunt's leak on those nodes. fb starts 60 ps early and slips 4 ps a cycle. The
+gain is the least-squares slope over errors within 12 ps of zero, and the
+gate swing is the lowest pulse peak at up, dn, upb and dnb in the cycles
+within 5 ps of zero error. The narrow verdicts are judged on three slipping
+runs as the loop bench judged them before. The curve goes to
+``charge.csv`` in the run folder, and the model bench reads it through
+``measure_charge``.
+
+The results below come from ``signoff sim`` of the detector bench at each
+corner and both temperature ends, on the schematic (the run at tt and 25 C
+was made before C1 was resized, which this bench cannot see because vctrl is
+held). Phase error is positive for fb late, and both pumps then draw charge
+from their nodes, so the gains are negative. A swing over 100% is the gate's
+overshoot through the switches' own capacitance. Between pulses the pumps
+leak a few nA into vctrl (5.2 nA at ss and 100 C), and that leak is part of
+pump 1's charge per cycle and of its null.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Reset pulse (ps)
+     - Window (ps)
+     - Wrong verdicts
+     - Gate swing (%)
+     - Pump 1 gain (fC/ps)
+     - Pump 2 gain (fC/ps)
+     - Pump 1 null (ps)
+     - Pump 2 charge at zero (fC)
+   * - tt
+     - -20
+     - 59.6
+     - 150
+     - 0
+     - 100.5
+     - -0.00426
+     - -0.0991
+     - -2.30
+     - -0.144
+   * - tt
+     - 25
+     - 63.6
+     - 150
+     - 0
+     - 100.4
+     - -0.00456
+     - -0.1058
+     - -2.03
+     - -0.124
+   * - tt
+     - 100
+     - 68.8
+     - 170
+     - 0
+     - 100.2
+     - -0.00504
+     - -0.1156
+     - +0.56
+     - +0.151
+   * - ss
+     - -20
+     - 84.5
+     - 170
+     - 0
+     - 100.8
+     - -0.00264
+     - -0.0621
+     - -2.42
+     - -0.061
+   * - ss
+     - 100
+     - 96.5
+     - 210
+     - 0
+     - 100.6
+     - -0.00336
+     - -0.0773
+     - +1.36
+     - +0.173
+   * - ff
+     - -20
+     - 43.3
+     - 130
+     - 0
+     - 99.5
+     - -0.00656
+     - -0.1521
+     - -2.41
+     - -0.307
+   * - ff
+     - 100
+     - 50.2
+     - 150
+     - 0
+     - 99.1
+     - -0.00763
+     - -0.1747
+     - -0.26
+     - +0.060
+
+The window at ff and -20 C stays under the plan's 150 ps, as it was before
+the change (section 1.7).
+
+4.2 Pulses short of the switch gates
+------------------------------------
+
+With 72-fin switches and enables in pump 2 (4.4 fF on up) and 2-fin detector
+outputs sized for 1 fF, the pumps conducted only partly on the reset pulses.
+Cutting pump 2's switches to 48 fins was not enough: the first run of the
+detector bench with the real pumps (by hand, 2-fin outputs) gave up a peak of
+74% of vdd at zero phase error at ff and -20 C and 85% at ss and 100 C. The
+output inverters went to 8 fins, the transmission gates to 2 fins and the
+inverters on upint and dnint to 3 fins, and every switch gate now reaches
+vdd (table above).
+
+Pump 2's switches were first cut to 24 fins. Their drop of 39 mV at tt (up
+held on, vctrl at vdd/2) degenerated the 24-fin sink, and I2 fell from 94 to
+69 uA in the pump bench at tt. 48 fins drop 12 mV each at the same point and
+cost 8% of I2. The replica's switch devices keep half of pump 2's fins, so up
+and down still match.
+
+4.3 Pump 1 mismatch and its charge null
+---------------------------------------
+
+With I1 from one sink fin, 20 mV of offset on it moved I1 by 21 to 23%. The sink is now a
+4 x 4-fin stack (16 fins, 5 mV sigma) and the source a 2 x 20-fin stack (40
+fins, 3.2 mV sigma). Single-device sweeps at ss and ff at both temperature
+ends gave the sink stack 0.91 to 1.08 times one fin's current over vbn of
+0.38 to 0.60 V, and the source stack 0.94 to 0.97 times ten fins, so I1 stays
+near one tail fin's current. The 20-seed run of the pumps is not part of this
+work.
+
+With the switches at the rail ends of the stacks, pump 1's charge null moved
+to -8.9 ps at ff and -20 C (detector bench) and -12 ps at ss and 100 C (by
+hand), against -1.9 ps with the single-fin sink in a development run of the
+same deck. While the pump was off, the stack's inner nodes charged from vctrl
+and gave that charge to the rail at the next pulse. Each switch now sits
+below the first device of its stack, so one inner node on each side moves,
+and the null came back to -2.4 ps at ff and -20 C and +1.4 ps at ss and
+100 C (table above).
+
+The pump bench (``bench/pump.sp``, by hand) gives the match window and
+pump 1's DC mismatch at vdd/2 below. The window's lower edge is within 5 mV
+of the earlier design at tt, ss and -20 C, and ff and 100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Match window (V)
+     - Pump 1 sink at vdd/2 (uA)
+     - Pump 1 source at vdd/2 (uA)
+     - Pump 1 mismatch (%)
+   * - tt
+     - -20
+     - 0.245 to 0.475
+     - 3.48
+     - 3.64
+     - -4.4
+   * - tt
+     - 25
+     - 0.255 to 0.490
+     - 3.73
+     - 3.87
+     - -3.5
+   * - tt
+     - 100
+     - 0.265 to 0.510
+     - 4.16
+     - 4.25
+     - -2.3
+   * - ss
+     - -20
+     - 0.230 to 0.465
+     - 2.32
+     - 2.42
+     - -4.4
+   * - ss
+     - 100
+     - 0.250 to 0.500
+     - 2.90
+     - 2.97
+     - -2.4
+   * - ff
+     - -20
+     - 0.265 to 0.500
+     - 5.45
+     - 5.68
+     - -4.2
+   * - ff
+     - 100
+     - 0.280 to 0.530
+     - 6.17
+     - 6.30
+     - -2.1
+
+4.4 Loop gains
+--------------
+
+The figures are for tt, 25 C, N = 16 in band 6 with nominal capacitors. The
+charge gains come from the detector bench at that temperature
+(``signoff sim ... detector --corner tt --at temp=25``). The oscillator gains
+come from ``bench/vco.sp`` by hand on the committed ring (the ring file as of
+commit 96a21af), band 6, 4.5 ns with a 2 ps step: 4.165 GHz at vdd/2, 29.0
+GHz/V from vctrl (vdd/2 and +30 mV) and 9.39 GHz/V from vbp alone (vbp_shift
+of 20 mV). The loop bench's own run at tt gave 28.8 and 9.33 GHz/V. The vbp
+node's 1/gm is the impedance of ``bench/bias.sp`` at 100 kHz, by hand, band 6,
+vctrl at vdd/2: 951 Ohm.
+
+The proportional gain is pump 2's charge gain into the vbp node, through the
+gain from vbp::
+
+    K = G2 R Kvbp / N = 105.8 uA x 951 Ohm x 9.39 GHz/V / 16 = 5.90e7 rad/s
+
+which is the plan's I1 Reff of 32.5 mV (G2 R Kvbp / Kvco), inside the 43 mV
+bound. The integral path gives wn^2 = G1 Kvco / (N C1) with G1 = 4.56 uA. With
+the earlier C1 of 10.62 pF in band 6, wn is 2.79e7 rad/s and damping
+K / (2 wn) is 1.06, near the 1.04 computed in the review of the first
+transistor loop. Damping of 1.40 needs wn =
+2.11e7 rad/s and C1 = 18.6 pF, and the -3 dB bandwidth is then 3.15 wn =
+6.65e7 rad/s, 10.6 MHz or fref/23.6. Since K does not depend on C1, the
+bandwidth moves only with damping.
+
+C1 follows the ring's band load. A fit of the eight band frequencies at
+vdd/2 (same runs) to f = A / (Cd0 + segments connected) gives Cd0 = 8.70 fF
+with 0.28% spread. At 1.82 pF per fF, C1 is 15.83 pF fixed and 7.007 to
+2.730 pF in its segments, 18.56 pF in band 6 (damping 1.40) and 48.2 pF in
+band 0. At the capacitor extremes damping becomes 1.25 (C1 at 0.8) and 1.53
+(at 1.2), and the bandwidth 10.9 and 10.4 MHz, from these equations with the
+oscillator gain held. The other ratios and corners are left to the model
+bench, which reads the measured charge curves. C1 must be fitted again
+whenever the ring's band loads or its own stage load change.
+
+4.5 Corrected records
+---------------------
+
+The detector's output comment gave the pump switch gate as 1 fF, and the
+complement load on upb was a 20 nm device standing for 40 nm switches. Both
+netlists now state the real loads. Section 1.3's shunt figure was computed
+against a 10 uA pump 1. The shunt puts 0.35 nA on vctrl at vdd/2, which
+against pump 1's charge gain of 4.56 uA at tt is 0.31 ps of static phase
+error (0.50 ps at ss and -20 C, where pump 1 gives 2.64 uA), not 0.1 ps.
+
 5. Divider and start-up pull
 ============================
 
