@@ -43,7 +43,8 @@ Nfbip    dnint    dnbint   vdd      vdd  pmos_rvt l=20n nfin=3    $ 3 fins: copy
 * Complementary outputs
 * ----------------------------------------------------------------------------
 * The true outputs pass an always-on transmission gate and one inverter and
-* the complements two inverters, so up and upb cross within 1.5 ps.
+* the complements two inverters. The pumps switch on up and dnb, and with
+* their load the complements cross their true outputs up to 11 ps apart.
 
 Nuptgn   uppass   vdd      upbint   vss  nmos_rvt l=20n nfin=2    $ 2 fins: delay matches the upint inverter
 Nuptgp   uppass   vss      upbint   vdd  pmos_rvt l=20n nfin=2    $ 2 fins: as above
