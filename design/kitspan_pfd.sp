@@ -64,7 +64,7 @@ Ndnbp    dnb      dnint    vdd      vdd  pmos_rvt l=20n nfin=8    $ 8 fins: copy
 * Reset
 * ----------------------------------------------------------------------------
 * Both series orders are used in each NOR so that up and dn see the same
-* load. The two long inverters set the reset pulse (43 ps at ff).
+* load. The two long inverters set the reset pulse (43 ps at ff, -20 C).
 
 Nrsp1    rsts1    upbint   vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: half of a symmetric NOR
 Nrsp2    rstnor   dnbint   rsts1    vdd  pmos_rvt l=20n nfin=1    $ 1 fin: as above
@@ -95,7 +95,7 @@ Nwn2     idle     dnint    vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: as ab
 
 Nwd1n    busyd    idle     vss      vss  nmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
 Nwd1p    busyd    idle     vdd      vdd  pmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
-Nwd1cn   vss      busyd    vss      vss  nmos_rvt l=40n nfin=33   $ 33 fins: gate load, window 175 ps at ff
+Nwd1cn   vss      busyd    vss      vss  nmos_rvt l=40n nfin=33   $ 33 fins: gate load, window 130 ps at ff, -20 C
 Nwd1cp   vdd      busyd    vdd      vdd  pmos_rvt l=40n nfin=33   $ 33 fins: flat load over the swing
 Nwd2n    idled    busyd    vss      vss  nmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
 Nwd2p    idled    busyd    vdd      vdd  pmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage

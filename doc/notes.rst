@@ -519,7 +519,11 @@ whenever the ring's band loads or its own stage load change.
 
 The detector's output comment gave the pump switch gate as 1 fF, and the
 complement load on upb was a 20 nm device standing for 40 nm switches. Both
-netlists now state the real loads. Section 1.3's shunt figure was computed
+netlists now state the real loads. The detector's comments also gave its
+window as 175 ps at ff and its outputs as crossing within 1.5 ps, and now
+give the bench's 130 ps (ff, -20 C) and up to 11 ps (read from the charge
+runs at tt and 100 C, ss at both ends and ff and -20 C). Only up and dnb
+reach switches, so the complements' lag loads nothing but their dummies. Section 1.3's shunt figure was computed
 against a 10 uA pump 1. The shunt puts 0.35 nA on vctrl at vdd/2, which
 against pump 1's charge gain of 4.56 uA at tt is 0.31 ps of static phase
 error (0.50 ps at ss and -20 C, where pump 1 gives 2.64 uA), not 0.1 ps.
