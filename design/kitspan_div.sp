@@ -45,19 +45,88 @@ Nq2n4  q2        clk       q2_n2   vss  nmos_rvt l=20n  nfin=1
 Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=1
 
 * ----------------------------------------------------------------------------
-* Program counter, counts down to 1 and loads ratio3..1
+* Ratio register
+* ----------------------------------------------------------------------------
+
+* The ratio bits come from the reference domain at any time. They are
+* sampled here on every counter clock, and the counter and swallow register
+* load only these copies at the terminal count, a whole counter period after
+* they were sampled. A write that lands on a load edge is taken at the next
+* terminal count, and a sample that goes metastable has that period to
+* resolve. Each flop inverts, and the inverter after it restores the bit.
+
+* own clock buffer, so that pclk carries one more gate pair, not four flops
+Nrc1p  rclkb     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: light load on pclk
+Nrc1n  rclkb     pclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nrc2p  rclk      rclkb     vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: clocks four flops, as pclk
+Nrc2n  rclk      rclkb     vss     vss  nmos_rvt l=20n  nfin=2
+
+* bit 0, sized as the q2 flop
+Nl0p1  ld0_p1    ratio0    vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: samples a static input
+Nl0p2  ld0_a     rclk      ld0_p1  vdd  pmos_rvt l=20n  nfin=1
+Nl0n1  ld0_a     ratio0    vss     vss  nmos_rvt l=20n  nfin=1
+Nl0p3  ld0_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl0n2  ld0_b     ld0_a     ld0_n1  vss  nmos_rvt l=20n  nfin=1
+Nl0n3  ld0_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nl0p4  ld0b      ld0_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl0n4  ld0b      rclk      ld0_n2  vss  nmos_rvt l=20n  nfin=1
+Nl0n5  ld0_n2    ld0_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nl0ip  ld0       ld0b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl0in  ld0       ld0b      vss     vss  nmos_rvt l=20n  nfin=1
+
+* bit 1
+Nl1p1  ld1_p1    ratio1    vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl1p2  ld1_a     rclk      ld1_p1  vdd  pmos_rvt l=20n  nfin=1
+Nl1n1  ld1_a     ratio1    vss     vss  nmos_rvt l=20n  nfin=1
+Nl1p3  ld1_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl1n2  ld1_b     ld1_a     ld1_n1  vss  nmos_rvt l=20n  nfin=1
+Nl1n3  ld1_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nl1p4  ld1b      ld1_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl1n4  ld1b      rclk      ld1_n2  vss  nmos_rvt l=20n  nfin=1
+Nl1n5  ld1_n2    ld1_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nl1ip  ld1       ld1b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl1in  ld1       ld1b      vss     vss  nmos_rvt l=20n  nfin=1
+
+* bit 2
+Nl2p1  ld2_p1    ratio2    vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl2p2  ld2_a     rclk      ld2_p1  vdd  pmos_rvt l=20n  nfin=1
+Nl2n1  ld2_a     ratio2    vss     vss  nmos_rvt l=20n  nfin=1
+Nl2p3  ld2_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl2n2  ld2_b     ld2_a     ld2_n1  vss  nmos_rvt l=20n  nfin=1
+Nl2n3  ld2_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nl2p4  ld2b      ld2_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl2n4  ld2b      rclk      ld2_n2  vss  nmos_rvt l=20n  nfin=1
+Nl2n5  ld2_n2    ld2_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nl2ip  ld2       ld2b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl2in  ld2       ld2b      vss     vss  nmos_rvt l=20n  nfin=1
+
+* bit 3
+Nl3p1  ld3_p1    ratio3    vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl3p2  ld3_a     rclk      ld3_p1  vdd  pmos_rvt l=20n  nfin=1
+Nl3n1  ld3_a     ratio3    vss     vss  nmos_rvt l=20n  nfin=1
+Nl3p3  ld3_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl3n2  ld3_b     ld3_a     ld3_n1  vss  nmos_rvt l=20n  nfin=1
+Nl3n3  ld3_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
+Nl3p4  ld3b      ld3_b     vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl3n4  ld3b      rclk      ld3_n2  vss  nmos_rvt l=20n  nfin=1
+Nl3n5  ld3_n2    ld3_b     vss     vss  nmos_rvt l=20n  nfin=1
+Nl3ip  ld3       ld3b      vdd     vdd  pmos_rvt l=20n  nfin=1
+Nl3in  ld3       ld3b      vss     vss  nmos_rvt l=20n  nfin=1
+
+* ----------------------------------------------------------------------------
+* Program counter, counts down to 1 and loads ld3..1
 * ----------------------------------------------------------------------------
 
 * bit 0
 Nc0p1  c0b_p1    c0b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: counter runs at clk/2 or slower
 Nc0p2  c0b_p2    c2b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
 Nc0p3  c0b_p2    c1b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc0p4  c0b_p2    ratio1    c0b_p1  vdd  pmos_rvt l=20n  nfin=1
+Nc0p4  c0b_p2    ld1       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
 Nc0p5  c0b_a     pclk      c0b_p2  vdd  pmos_rvt l=20n  nfin=1
 Nc0n1  c0b_a     c0b       vss     vss  nmos_rvt l=20n  nfin=1
 Nc0n2  c0b_a     c2b       c0b_n1  vss  nmos_rvt l=20n  nfin=1
 Nc0n3  c0b_n1    c1b       c0b_n2  vss  nmos_rvt l=20n  nfin=1
-Nc0n4  c0b_n2    ratio1    vss     vss  nmos_rvt l=20n  nfin=1
+Nc0n4  c0b_n2    ld1       vss     vss  nmos_rvt l=20n  nfin=1
 Nc0p6  c0b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
 Nc0n5  c0b_b     c0b_a     c0b_n3  vss  nmos_rvt l=20n  nfin=1
 Nc0n6  c0b_n3    pclk      vss     vss  nmos_rvt l=20n  nfin=1
@@ -73,14 +142,14 @@ Nc1p2  c1b_p1    c0        vdd     vdd  pmos_rvt l=20n  nfin=1
 Nc1p3  c1b_p2    c1b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1
 Nc1p4  c1b_p3    c0b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1
 Nc1p5  c1b_p2    c2b       c1b_p3  vdd  pmos_rvt l=20n  nfin=1
-Nc1p6  c1b_p2    ratio2    c1b_p3  vdd  pmos_rvt l=20n  nfin=1
+Nc1p6  c1b_p2    ld2       c1b_p3  vdd  pmos_rvt l=20n  nfin=1
 Nc1p7  c1b_a     pclk      c1b_p2  vdd  pmos_rvt l=20n  nfin=1
 Nc1n1  c1b_a     c1        c1b_n1  vss  nmos_rvt l=20n  nfin=1
 Nc1n2  c1b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1
 Nc1n3  c1b_a     c1b       c1b_n2  vss  nmos_rvt l=20n  nfin=1
 Nc1n4  c1b_n2    c0b       vss     vss  nmos_rvt l=20n  nfin=1
 Nc1n5  c1b_n2    c2b       c1b_n3  vss  nmos_rvt l=20n  nfin=1
-Nc1n6  c1b_n3    ratio2    vss     vss  nmos_rvt l=20n  nfin=1
+Nc1n6  c1b_n3    ld2       vss     vss  nmos_rvt l=20n  nfin=1
 Nc1p8  c1b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
 Nc1n7  c1b_b     c1b_a     c1b_n4  vss  nmos_rvt l=20n  nfin=1
 Nc1n8  c1b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1
@@ -97,7 +166,7 @@ Nc2p3  c2b_p1    c0        c2b_p3  vdd  pmos_rvt l=20n  nfin=1
 Nc2p4  c2b_p2    c2b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
 Nc2p5  c2b_p2    c1b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
 Nc2p6  c2b_p4    c0b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc2p7  c2b_p2    ratio3    c2b_p4  vdd  pmos_rvt l=20n  nfin=1
+Nc2p7  c2b_p2    ld3       c2b_p4  vdd  pmos_rvt l=20n  nfin=1
 Nc2p8  c2b_a     pclk      c2b_p2  vdd  pmos_rvt l=20n  nfin=1
 Nc2n1  c2b_a     c2        c2b_n1  vss  nmos_rvt l=20n  nfin=1
 Nc2n2  c2b_n1    c1        vss     vss  nmos_rvt l=20n  nfin=1
@@ -105,7 +174,7 @@ Nc2n3  c2b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1
 Nc2n4  c2b_a     c2b       c2b_n2  vss  nmos_rvt l=20n  nfin=1
 Nc2n5  c2b_n2    c1b       c2b_n3  vss  nmos_rvt l=20n  nfin=1
 Nc2n6  c2b_n3    c0b       vss     vss  nmos_rvt l=20n  nfin=1
-Nc2n7  c2b_n3    ratio3    vss     vss  nmos_rvt l=20n  nfin=1
+Nc2n7  c2b_n3    ld3       vss     vss  nmos_rvt l=20n  nfin=1
 Nc2p9  c2b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
 Nc2n8  c2b_b     c2b_a     c2b_n4  vss  nmos_rvt l=20n  nfin=1
 Nc2n9  c2b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1
@@ -116,18 +185,18 @@ Nc2ip  c2        c2b       vdd     vdd  pmos_rvt l=20n  nfin=1
 Nc2in  c2        c2b       vss     vss  nmos_rvt l=20n  nfin=1
 
 * ----------------------------------------------------------------------------
-* Swallow register, high for the first cycle after a load with ratio0 set
+* Swallow register, high for the first cycle after a load with ld0 set
 * ----------------------------------------------------------------------------
 
 Nswp1  sw_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: two clk periods to reach the prescaler
 Nswp2  sw_p1     c1b       vdd     vdd  pmos_rvt l=20n  nfin=1
 Nswp3  sw_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswp4  sw_p1     ratio0    vdd     vdd  pmos_rvt l=20n  nfin=1
+Nswp4  sw_p1     ld0       vdd     vdd  pmos_rvt l=20n  nfin=1
 Nswp5  sw_a      pclk      sw_p1   vdd  pmos_rvt l=20n  nfin=1
 Nswn1  sw_a      c0        sw_n1   vss  nmos_rvt l=20n  nfin=1
 Nswn2  sw_n1     c1b       sw_n2   vss  nmos_rvt l=20n  nfin=1
 Nswn3  sw_n2     c2b       sw_n3   vss  nmos_rvt l=20n  nfin=1
-Nswn4  sw_n3     ratio0    vss     vss  nmos_rvt l=20n  nfin=1
+Nswn4  sw_n3     ld0       vss     vss  nmos_rvt l=20n  nfin=1
 Nswp6  sw_b      pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
 Nswn5  sw_b      sw_a      sw_n4   vss  nmos_rvt l=20n  nfin=1
 Nswn6  sw_n4     pclk      vss     vss  nmos_rvt l=20n  nfin=1
@@ -179,6 +248,37 @@ Cq2    q2        vss  {0.15f*wire_scale*cap_scale}
 Cq2p1  q2_p1     vss  {0.15f*wire_scale*cap_scale}
 Cq2n1  q2_n1     vss  {0.15f*wire_scale*cap_scale}
 Cq2n2  q2_n2     vss  {0.15f*wire_scale*cap_scale}
+
+Crclkb rclkb     vss  {0.15f*wire_scale*cap_scale}
+Crclk  rclk      vss  {0.15f*wire_scale*cap_scale}
+Cld0_a  ld0_a     vss  {0.15f*wire_scale*cap_scale}
+Cld0_b  ld0_b     vss  {0.15f*wire_scale*cap_scale}
+Cld0_p1 ld0_p1    vss  {0.15f*wire_scale*cap_scale}
+Cld0_n1 ld0_n1    vss  {0.15f*wire_scale*cap_scale}
+Cld0_n2 ld0_n2    vss  {0.15f*wire_scale*cap_scale}
+Cld0b   ld0b      vss  {0.15f*wire_scale*cap_scale}
+Cld0    ld0       vss  {0.15f*wire_scale*cap_scale}
+Cld1_a  ld1_a     vss  {0.15f*wire_scale*cap_scale}
+Cld1_b  ld1_b     vss  {0.15f*wire_scale*cap_scale}
+Cld1_p1 ld1_p1    vss  {0.15f*wire_scale*cap_scale}
+Cld1_n1 ld1_n1    vss  {0.15f*wire_scale*cap_scale}
+Cld1_n2 ld1_n2    vss  {0.15f*wire_scale*cap_scale}
+Cld1b   ld1b      vss  {0.15f*wire_scale*cap_scale}
+Cld1    ld1       vss  {0.15f*wire_scale*cap_scale}
+Cld2_a  ld2_a     vss  {0.15f*wire_scale*cap_scale}
+Cld2_b  ld2_b     vss  {0.15f*wire_scale*cap_scale}
+Cld2_p1 ld2_p1    vss  {0.15f*wire_scale*cap_scale}
+Cld2_n1 ld2_n1    vss  {0.15f*wire_scale*cap_scale}
+Cld2_n2 ld2_n2    vss  {0.15f*wire_scale*cap_scale}
+Cld2b   ld2b      vss  {0.15f*wire_scale*cap_scale}
+Cld2    ld2       vss  {0.15f*wire_scale*cap_scale}
+Cld3_a  ld3_a     vss  {0.15f*wire_scale*cap_scale}
+Cld3_b  ld3_b     vss  {0.15f*wire_scale*cap_scale}
+Cld3_p1 ld3_p1    vss  {0.15f*wire_scale*cap_scale}
+Cld3_n1 ld3_n1    vss  {0.15f*wire_scale*cap_scale}
+Cld3_n2 ld3_n2    vss  {0.15f*wire_scale*cap_scale}
+Cld3b   ld3b      vss  {0.15f*wire_scale*cap_scale}
+Cld3    ld3       vss  {0.15f*wire_scale*cap_scale}
 
 Cc0a   c0b_a     vss  {0.15f*wire_scale*cap_scale}
 Cc0b   c0b_b     vss  {0.15f*wire_scale*cap_scale}

@@ -14,7 +14,8 @@ kitspan_div bench: ratio change mid-run and start-up without reset
 .include /work/main/design/kitspan_div.sp
 
 * Trap is damped a little (xmu 0.3): with plain trap the ff corner stalls on
-* the clk node a few periods in, with a time step too small.
+* the clk node a few periods in, with a time step too small. A run that still
+* stalls is repeated at a 2 ps step.
 .options method=trap xmu=0.3
 
 * ----------------------------------------------------------------------------
@@ -136,6 +137,11 @@ foreach pair 1610 1016 1116 1613
     let tskip = oldv*tclk
     let tmax = 5e-12
     tran $&tmax $&tstop uic
+    let tend = time[length(time)-1]
+    if tend < 0.999*tstop
+      echo "stall ratio $pair phase $&ph at $&tend, repeated at 2 ps"
+      tran 2e-12 $&tstop uic
+    end
     let vh = mean(v(vdd_div))/2
     let tbit = -1
     meas tran tbit when v(ratio4)=$&vh cross=1 td=$&tskip
@@ -206,6 +212,11 @@ foreach pattern 0 65535 21845 43690 13107 52428 40503 9142
     let tstop = 6.2*nv*tclk
     let tmax = 5e-12
     tran $&tmax $&tstop uic
+    let tend = time[length(time)-1]
+    if tend < 0.999*tstop
+      echo "stall pattern $pattern N $&nv at $&tend, repeated at 2 ps"
+      tran 2e-12 $&tstop uic
+    end
     let vh = mean(v(vdd_div))/2
     let edges = vector(6)
     let k = 1
