@@ -1,12 +1,714 @@
 // ----------------------------------------------------------------------------
-// model.cpp    model bench
+// model.cpp    model bench: block parameters and loop figures
 // ----------------------------------------------------------------------------
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <condition_variable>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <fstream>
+#include <functional>
+#include <future>
+#include <memory>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
 #include "benches.h"
+#include "blocks.h"
+#include "detector.h"
+#include "divider.h"
+#include "model/loop.h"
+#include "model/parameters.h"
+#include "model/response.h"
+#include "oscillator.h"
+
+// The Verilated logic comes in where the build links kitspan_logic and
+// defines KITSPAN_BENCH_LOGIC. Without it every cold start fails.
+#ifdef KITSPAN_BENCH_LOGIC
+#include "ctrl/verilated_controller.h"
+#endif
 
 namespace kitspan::bench {
 
-int run_model(Session&) {
-    throw Failure("the model bench is not built yet");
+namespace {
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+constexpr double reference      = 250e6;
+constexpr double tuning_offset  = 0.05;      // V either side of vdd/2
+constexpr double vbp_step       = 0.02;      // V on the ring's load gates alone
+constexpr double bias_offset    = 0.06;      // V either side of vdd/2
+constexpr int    first_ratio    = 10;
+constexpr int    last_ratio     = 16;
+constexpr int    lock_limit     = 2500;      // reference cycles of a cold start, 10 us
+
+// Area estimate. A fin takes one gate pitch (54 nm) by a sixth of the 270 nm
+// cell row, as the kit's INVx2 and INVx4 layouts differ by 12 fins in two
+// pitches. The capacitor density is an assumption, since the kit has no
+// capacitor device.
+constexpr double fin_um2        = 0.054 * 0.270 / 6;
+constexpr double farad_per_um2  = 10e-15;
+
+int setting(const char* name, int fallback) {
+    const char* text = std::getenv(name);
+    if (!text || !*text) return fallback;
+    char* end = nullptr;
+    long value = std::strtol(text, &end, 10);
+    if (*end || value < 1 || value > 64) throw Failure(std::string(name) + " must be a count from 1 to 64");
+    return int(value);
+}
+
+// the corner's own capacitor extreme and the other one, both ends at tt
+std::vector<double> cap_scales(const Corner& corner) {
+    if (const char* text = std::getenv("KITSPAN_MODEL_CAP_SCALES"); text && *text) {
+        std::vector<double> scales;
+        std::istringstream in(text);
+        for (std::string item; std::getline(in, item, ',');) {
+            try {
+                scales.push_back(blocks::spice_number(item));
+            } catch (const blocks::Error&) {
+                throw Failure("KITSPAN_MODEL_CAP_SCALES is not a list of numbers: " + std::string(text));
+            }
+            if (!(scales.back() > 0.5 && scales.back() < 1.5)) throw Failure("cap_scale out of range in KITSPAN_MODEL_CAP_SCALES");
+        }
+        if (scales.empty()) throw Failure("KITSPAN_MODEL_CAP_SCALES is empty");
+        return scales;
+    }
+    if (corner.cap_scale > 1.0 + 1e-9) return {corner.cap_scale, 0.8};
+    return {0.8, 1.2};
+}
+
+std::string scale_text(double cap_scale) {
+    char text[16];
+    std::snprintf(text, sizeof text, "%.2g", cap_scale);
+    return text;
+}
+
+// ----------------------------------------------------------------------------
+// Runs side by side
+// ----------------------------------------------------------------------------
+// Every part takes a slot before it starts ngspice, so no more than the
+// setting's count run at once.
+class Slots {
+public:
+    explicit Slots(int count) : free_(count) {}
+
+    template <typename Work>
+    auto launch(Work work) {
+        return std::async(std::launch::async, [this, work] {
+            {
+                std::unique_lock<std::mutex> hold(lock_);
+                ready_.wait(hold, [this] { return free_ > 0; });
+                --free_;
+            }
+            struct Release {
+                Slots* slots;
+                ~Release() {
+                    std::lock_guard<std::mutex> hold(slots->lock_);
+                    ++slots->free_;
+                    slots->ready_.notify_one();
+                }
+            } release{this};
+            return work();
+        });
+    }
+
+private:
+    std::mutex lock_;
+    std::condition_variable ready_;
+    int free_;
+};
+
+// ----------------------------------------------------------------------------
+// One session for each capacitor extreme
+// ----------------------------------------------------------------------------
+// The header's cap_scale line is rewritten for the other extreme, so every
+// ideal capacitor and wire load of every deck scales with it.
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Failure("cannot read " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::unique_ptr<Session> session_at(const Session& own, double cap_scale) {
+    const fs::path base = std::getenv("SIGNOFF_DIR");
+    const fs::path folder = base / ("cap" + scale_text(cap_scale));
+    fs::create_directories(folder);
+
+    const std::string header = read_text(std::getenv("SIGNOFF_HEADER"));
+    static const std::regex line(R"((^|\n)\.param\s+cap_scale\s*=\s*[^\n]*)", std::regex::icase);
+    std::smatch found;
+    if (!std::regex_search(header, found, line)) throw Failure("the corner's header has no .param cap_scale line");
+    const std::string rest = found.suffix();
+    if (std::regex_search(rest, line)) throw Failure("the corner's header sets cap_scale twice");
+    const fs::path written = folder / "header.spice";
+    {
+        std::ofstream out(written);
+        out << found.prefix() << found[1] << ".param cap_scale=" << scale_text(cap_scale) << rest;
+        if (!out) throw Failure("cannot write " + written.string());
+    }
+
+    const std::string saved_header = std::getenv("SIGNOFF_HEADER");
+    const std::string saved_dir = base.string();
+    const std::string saved_scale = std::getenv("SIGNOFF_CAP_SCALE");
+    setenv("SIGNOFF_HEADER", written.c_str(), 1);
+    setenv("SIGNOFF_DIR", folder.c_str(), 1);
+    setenv("SIGNOFF_CAP_SCALE", scale_text(cap_scale).c_str(), 1);
+    auto session = std::make_unique<Session>();
+    setenv("SIGNOFF_HEADER", saved_header.c_str(), 1);
+    setenv("SIGNOFF_DIR", saved_dir.c_str(), 1);
+    setenv("SIGNOFF_CAP_SCALE", saved_scale.c_str(), 1);
+    if (std::fabs(session->corner().cap_scale - cap_scale) > 1e-9 || own.corner().name != session->corner().name)
+        throw Failure("the session at cap_scale " + scale_text(cap_scale) + " did not take its settings");
+    return session;
+}
+
+// ----------------------------------------------------------------------------
+// Block measurements
+// ----------------------------------------------------------------------------
+
+// A curve sorted by x, failing on a repeated point or a length mismatch
+model::Curve rising_curve(const std::vector<double>& x, const std::vector<double>& y, const std::string& what) {
+    if (x.size() != y.size() || x.size() < 3) throw Failure(what + ": fewer than three points");
+    std::vector<size_t> order(x.size());
+    for (size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::sort(order.begin(), order.end(), [&](size_t a, size_t b) { return x[a] < x[b]; });
+    model::Curve curve;
+    for (size_t k : order) {
+        if (!std::isfinite(x[k]) || !std::isfinite(y[k])) throw Failure(what + ": a point is not a number");
+        if (!curve.x.empty() && !(x[k] > curve.x.back())) throw Failure(what + ": two points at one phase error");
+        curve.x.push_back(x[k]);
+        curve.y.push_back(y[k]);
+    }
+    return curve;
+}
+
+// Reset pulse and narrow window from the detector deck with fb slipping
+// later by 20 ps a cycle, as the detector bench runs it. The reset pulse is
+// dn's width while fb lags by under 100 ps.
+struct Timing {
+    double reset_pulse = 0;
+    double window = 0;
+};
+
+Timing measure_timing(Session& session) {
+    const double vdd = session.corner().vdd;
+    const double stop = 108e-9;
+    Params params = {{"offset", 0.0}, {"slip", 20e-12}, {"fb_on", 1.0}, {"tstop", stop}};
+    Run run = session.run("fb_late", "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto offsets = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
+    Timing timing;
+    timing.window = detector::judge(time, run.data.column("v(narrow)"), ref, offsets, vdd).window;
+
+    auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
+    auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
+    std::vector<double> widths;
+    for (double rise : rises) {
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+        auto before = std::upper_bound(ref.begin(), ref.end(), rise);
+        if (fall == falls.end() || before == ref.begin()) continue;
+        double lag = rise - *(before - 1);
+        if (lag > 0 && lag < 100e-12) widths.push_back(*fall - rise);
+    }
+    if (widths.empty()) throw Failure("detector: no dn pulse at small phase error, so no reset pulse");
+    std::sort(widths.begin(), widths.end());
+    timing.reset_pulse = widths[widths.size() / 2];
+    if (!(timing.window > 0)) throw Failure("detector: no narrow window");
+    return timing;
+}
+
+struct Pumps {
+    model::Curve up1, dn1, up2, dn2;
+};
+
+Pumps measure_pumps(Session& session) {
+    const double vdd = session.corner().vdd;
+    Run run = session.run("pumps", "bench/pump.sp", {{"vctrl_from", 0.1}, {"vctrl_to", vdd - 0.05}}, 0);
+    const auto& vctrl = run.data.columns.at(0);
+    if (vctrl.size() < 10) throw Failure("pumps: the sweep has fewer than 10 points");
+    for (size_t k = 1; k < vctrl.size(); ++k)
+        if (!(vctrl[k] > vctrl[k - 1])) throw Failure("pumps: the sweep does not rise in vctrl");
+    Pumps pumps;
+    pumps.up1 = {vctrl, run.data.column("up1")};
+    pumps.dn1 = {vctrl, run.data.column("dn1")};
+    pumps.up2 = {vctrl, run.data.column("up2")};
+    pumps.dn2 = {vctrl, run.data.column("dn2")};
+    return pumps;
+}
+
+struct Filter {
+    std::array<double, model::bands> c1{};
+    std::array<double, model::bands> leak{};
+};
+
+Filter measure_c1(Session& session) {
+    Run run = session.run("c1", "bench/c1.sp", {{"vctrl_set", session.corner().vdd / 2}}, 0);
+    if (run.data.rows() != 1) throw Failure("c1: expected one row of admittance");
+    Filter filter;
+    for (int band = 0; band < model::bands; ++band) {
+        filter.c1[band] = run.data.column("c1_" + std::to_string(band)).at(0);
+        filter.leak[band] = run.data.column("leak" + std::to_string(band)).at(0);
+        if (!(filter.c1[band] > 1e-12 && filter.c1[band] < 1e-9) || !std::isfinite(filter.leak[band]))
+            throw Failure("c1: band " + std::to_string(band) + " gave no plausible capacitance");
+    }
+    return filter;
+}
+
+struct Bias {
+    double resistance = 0;
+    double vbp_pole = 1e30;
+    double replica_bw = 1e30;
+};
+
+// vbp's 1/gm at vdd/2, and each pole at its lowest over the three levels
+Bias measure_bias(Session& session, Slots& slots) {
+    const double vdd = session.corner().vdd;
+    const std::array<double, 3> levels = {vdd / 2 - bias_offset, vdd / 2, vdd / 2 + bias_offset};
+    std::vector<std::future<Run>> runs;
+    for (double level : levels) {
+        char label[32];
+        std::snprintf(label, sizeof label, "bias_%03.0fmV", 1000 * level);
+        Params params = band_params(0);
+        params["vctrl_set"] = level;
+        runs.push_back(slots.launch([&session, label = std::string(label), params] {
+            return session.run(label, "bench/bias.sp", params, 0);
+        }));
+    }
+    Bias bias;
+    for (size_t k = 0; k < runs.size(); ++k) {
+        Run run = runs[k].get();
+        const auto& frequency = run.data.columns.at(0);
+        const auto& impedance = run.data.column("impedance");
+        try {
+            bias.vbp_pole = std::min(bias.vbp_pole, blocks::corner_frequency(frequency, impedance));
+            bias.replica_bw = std::min(bias.replica_bw, blocks::corner_frequency(frequency, run.data.column("replica")));
+        } catch (const blocks::Error& error) {
+            throw Failure(run.name + ": " + error.what());
+        }
+        if (k == 1) bias.resistance = impedance.front();
+    }
+    if (!(bias.resistance > 10 && bias.resistance < 1e6)) throw Failure("bias: vbp's 1/gm is not plausible");
+    return bias;
+}
+
+struct Tuning {
+    std::array<model::Band, model::bands> band;
+    bool full_swing = true;
+};
+
+// Three points of every band's curve and the gain from vbp alone at vdd/2.
+// The points at vdd/2 go first and are handed on as soon as they are in,
+// because the divider's delay waits on the band that they pick.
+Tuning measure_tuning(Session& session, Slots& slots,
+                      const std::function<void(const std::array<double, model::bands>&)>& middles_known) {
+    const double vdd = session.corner().vdd;
+    const std::array<double, 3> levels = {vdd / 2 - tuning_offset, vdd / 2, vdd / 2 + tuning_offset};
+    std::vector<std::vector<std::future<TuningPoint>>> points(model::bands);
+    std::vector<std::future<TuningPoint>> shifted;
+    auto launch = [&](int band, double level) {
+        char label[32];
+        std::snprintf(label, sizeof label, "tune_band%d_%03.0fmV", band, 1000 * level);
+        return slots.launch([&session, band, level, label = std::string(label)] {
+            return tune(session, band, level, label);
+        });
+    };
+    for (int band = 0; band < model::bands; ++band) points[band].push_back(launch(band, levels[1]));
+
+    std::array<double, model::bands> middles{};
+    for (int band = 0; band < model::bands; ++band) {
+        TuningPoint point = points[band][0].get();
+        middles[band] = point.frequency;
+        points[band][0] = std::async(std::launch::deferred, [point] { return point; });
+    }
+    middles_known(middles);
+
+    for (int band = 0; band < model::bands; ++band) {
+        points[band].insert(points[band].begin(), launch(band, levels[0]));
+        points[band].push_back(launch(band, levels[2]));
+        shifted.push_back(slots.launch([&session, band, vdd] {
+            return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band), vbp_step);
+        }));
+    }
+
+    Tuning tuning;
+    for (int band = 0; band < model::bands; ++band) {
+        model::Curve& curve = tuning.band[band].frequency;
+        for (auto& future : points[band]) {
+            TuningPoint point = future.get();
+            if (!(point.frequency > 0)) {
+                char text[96];
+                std::snprintf(text, sizeof text, "band %d does not oscillate at vctrl %.3f V", band, point.vctrl);
+                throw Failure(text);
+            }
+            tuning.full_swing = tuning.full_swing && point.full_swing;
+            curve.x.push_back(point.vctrl);
+            curve.y.push_back(point.frequency);
+        }
+        TuningPoint moved = shifted[band].get();
+        if (!(moved.frequency > 0)) throw Failure("band " + std::to_string(band) + " stops with vbp moved");
+        tuning.band[band].kvbp = (curve.y[1] - moved.frequency) / vbp_step;
+    }
+    return tuning;
+}
+
+// ----------------------------------------------------------------------------
+// One capacitor extreme
+// ----------------------------------------------------------------------------
+
+struct Extreme {
+    double cap_scale = 0;
+    model::Parameters parameters;
+    bool full_swing = true;
+};
+
+Extreme measure_extreme(Session& session, Slots& slots) {
+    const Corner& corner = session.corner();
+    auto pumps = slots.launch([&session] { return measure_pumps(session); });
+    auto filter = slots.launch([&session] { return measure_c1(session); });
+    auto bias = std::async(std::launch::async, [&session, &slots] { return measure_bias(session, slots); });
+    // the divider's delay in the band that N = 16 takes at vdd/2, started
+    // once the tuning points at vdd/2 are in
+    std::future<double> delay;
+    bool delay_started = false;
+    auto start_delay = [&session, &slots, &delay, &delay_started](const std::array<double, model::bands>& middles) {
+        delay = slots.launch([&session, middles] {
+            const int band = search_band([&](int b) { return middles[b]; }, last_ratio * reference);
+            return divider_delay(session, band);
+        });
+        delay_started = true;
+    };
+    auto tuning = std::async(std::launch::async, [&session, &slots, start_delay] {
+        return measure_tuning(session, slots, start_delay);
+    });
+    auto charge = slots.launch([&session] { return measure_charge(session); });
+    auto pull = slots.launch([&session] { return startup_pull(session); });
+    auto timing = slots.launch([&session] { return measure_timing(session); });
+
+    Extreme extreme;
+    extreme.cap_scale = corner.cap_scale;
+    model::Parameters& p = extreme.parameters;
+    p.corner = corner.name;
+    p.cap_scale = corner.cap_scale;
+    p.vdd = corner.vdd;
+
+    std::exception_ptr failure;
+    auto keep = [&](auto&& part) {
+        try {
+            part();
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    };
+    keep([&] {
+        Pumps measured = pumps.get();
+        p.pump1_up = measured.up1;
+        p.pump1_dn = measured.dn1;
+        p.pump2_up = measured.up2;
+        p.pump2_dn = measured.dn2;
+    });
+    keep([&] {
+        Filter measured = filter.get();
+        double leak = 0;
+        for (int band = 0; band < model::bands; ++band) {
+            p.band[band].c1 = measured.c1[band];
+            if (std::fabs(measured.leak[band]) > std::fabs(leak)) leak = measured.leak[band];
+        }
+        p.c1_leak = leak;
+    });
+    keep([&] {
+        Bias measured = bias.get();
+        p.vbp_resistance = measured.resistance;
+        p.vbp_pole = measured.vbp_pole;
+        p.replica_bw = measured.replica_bw;
+    });
+    keep([&] {
+        Tuning measured = tuning.get();
+        for (int band = 0; band < model::bands; ++band) {
+            p.band[band].frequency = measured.band[band].frequency;
+            p.band[band].kvbp = measured.band[band].kvbp;
+        }
+        extreme.full_swing = measured.full_swing;
+    });
+    keep([&] {
+        Charge measured = charge.get();
+        p.charge_c1 = rising_curve(measured.phase_error, measured.c1, "charge into C1");
+        p.charge_vbp = rising_curve(measured.phase_error, measured.vbp, "charge into vbp");
+    });
+    keep([&] {
+        Timing measured = timing.get();
+        p.reset_pulse = measured.reset_pulse;
+        p.narrow_window = measured.window;
+    });
+    keep([&] {
+        StartupPull measured = pull.get();
+        p.startup_level = measured.level;
+        p.startup_time = measured.settle;
+    });
+
+    keep([&] {
+        if (delay_started) p.divider_delay = delay.get();
+    });
+    if (failure) std::rethrow_exception(failure);
+    return extreme;
+}
+
+// chord over the two samples either side of zero error
+double slope_at_zero(const model::Curve& curve) {
+    auto after = std::lower_bound(curve.x.begin(), curve.x.end(), 0.0);
+    if (after == curve.x.begin() || after == curve.x.end()) throw Failure("charge: the sweep does not cross zero error");
+    size_t k = after - curve.x.begin();
+    return (curve.y[k] - curve.y[k - 1]) / (curve.x[k] - curve.x[k - 1]);
+}
+
+void print_extreme(const Extreme& extreme) {
+    const model::Parameters& p = extreme.parameters;
+    const std::string tag = "_cap" + scale_text(extreme.cap_scale);
+    for (int band = 0; band < model::bands; ++band) {
+        const std::string name = "band" + std::to_string(band);
+        const model::Curve& curve = p.band[band].frequency;
+        print_figure(name + "_c1_pf" + tag, p.band[band].c1 * 1e12);
+        print_figure(name + "_mid_ghz" + tag, curve.y[1] / 1e9);
+        print_figure(name + "_kvco_ghz_per_v" + tag, (curve.y.front() - curve.y.back()) / (curve.x.back() - curve.x.front()) / 1e9);
+        print_figure(name + "_kvbp_ghz_per_v" + tag, p.band[band].kvbp / 1e9);
+    }
+    print_figure("c1_leak_na" + tag, p.c1_leak * 1e9);
+    print_figure("reset_pulse_ps" + tag, p.reset_pulse * 1e12);
+    print_figure("window_ps" + tag, p.narrow_window * 1e12);
+    print_figure("divider_delay_ps" + tag, p.divider_delay * 1e12);
+    print_figure("startup_level_v" + tag, p.startup_level);
+    print_figure("startup_settle_ns" + tag, p.startup_time * 1e9);
+    print_figure("charge_gain_c1_fc_per_ps" + tag, slope_at_zero(p.charge_c1) * 1e3);
+    print_figure("charge_gain_vbp_fc_per_ps" + tag, slope_at_zero(p.charge_vbp) * 1e3);
+    print_figure("vbp_resistance_ohm" + tag, p.vbp_resistance);
+    print_figure("vbp_pole_mhz" + tag, p.vbp_pole / 1e6);
+    print_figure("replica_bw_mhz" + tag, p.replica_bw / 1e6);
+}
+
+// ----------------------------------------------------------------------------
+// Loop model at every ratio
+// ----------------------------------------------------------------------------
+
+struct ColdStart {
+    bool locked = false;
+    bool cal_fail = false;
+    int band = -1;
+    double time = 0;          // s from the edge that sets CTRL.enable to the edge where lock rises
+};
+
+#ifdef KITSPAN_BENCH_LOGIC
+ColdStart cold_start(const model::Parameters& parameters, int ratio) {
+    ctrl::VerilatedController logic;
+    logic.write(ctrl::address::ratio, ratio);
+    logic.write(ctrl::address::ctrl, ctrl::ctrl_bit::enable);
+    // C1 starts discharged, as at power-up, so the hold must also pull it in
+    model::Loop loop(parameters, logic, 0.0);
+    ColdStart start;
+    double release = -1;
+    for (int cycle = 0; cycle < lock_limit; ++cycle) {
+        loop.run(1);
+        const model::Cycle& edge = loop.cycles().back();
+        if (release < 0 && logic.pending() == 0) release = edge.time;
+        if (release >= 0 && edge.controls.lock) {
+            start.locked = true;
+            start.band = edge.controls.band;
+            start.time = edge.time - release;
+            return start;
+        }
+        if (logic.status_valid() && (logic.status() & ctrl::status_bit::cal_fail)) {
+            start.cal_fail = true;
+            start.band = edge.controls.band;
+            return start;
+        }
+    }
+    return start;
+}
+#else
+ColdStart cold_start(const model::Parameters&, int) {
+    throw Failure("the bench program is built without the Verilated kitspan_ctrl, so no cold start can run");
+}
+#endif
+
+struct Outcome {
+    int ratio = 0;
+    double cap_scale = 0;
+    int band = -1;
+    ColdStart start;
+    model::Response response;
+};
+
+// The linear figures are taken in the band that the logic settled on, or in
+// the band that the search would pick from the curves at vdd/2 when it failed.
+Outcome evaluate(const model::Parameters& parameters, int ratio) {
+    Outcome outcome;
+    outcome.ratio = ratio;
+    outcome.cap_scale = parameters.cap_scale;
+    const std::string where = "ratio " + std::to_string(ratio) + " at cap_scale " + scale_text(parameters.cap_scale);
+    try {
+        outcome.start = cold_start(parameters, ratio);
+        outcome.band = outcome.start.locked ? outcome.start.band : search_band([&](int band) {
+            return parameters.band[band].frequency.y.at(1);
+        }, ratio * reference);
+        outcome.response = model::closed_loop(parameters, outcome.band, ratio);
+    } catch (const Failure& failure) {
+        throw Failure(where + ": " + failure.what());
+    } catch (const std::exception& failure) {
+        throw Failure(where + ": the loop model failed: " + failure.what());
+    }
+    return outcome;
+}
+
+void print_outcomes(const std::vector<Outcome>& outcomes) {
+    std::vector<blocks::Case> bandwidth, peaking, lock;
+    bool failed = false;
+    std::fprintf(stderr, "model:  N  cap_scale  band  fref/bw  peaking_dB  fn_MHz  damping  lock_us\n");
+    for (const Outcome& each : outcomes) {
+        const model::Response& r = each.response;
+        std::fprintf(stderr, "model: %2d  %9s  %4d  %7.2f  %10.3f  %6.2f  %7.3f  %s\n", each.ratio,
+                     scale_text(each.cap_scale).c_str(), each.band, r.ref_over_bw, r.peaking_db,
+                     r.gains.natural_frequency / 1e6, r.gains.damping,
+                     each.start.locked ? std::to_string(each.start.time * 1e6).c_str()
+                                       : each.start.cal_fail ? "cal_fail" : "no lock");
+        bandwidth.push_back({each.ratio, each.cap_scale, r.ref_over_bw});
+        peaking.push_back({each.ratio, each.cap_scale, r.peaking_db});
+        if (!each.start.locked) {
+            failed = true;
+            std::fprintf(stderr, "model: FAIL at ratio %d, cap_scale %s: %s\n", each.ratio,
+                         scale_text(each.cap_scale).c_str(),
+                         each.start.cal_fail ? "the sequencer set cal_fail" : "no lock within the cold-start run");
+        }
+        lock.push_back({each.ratio, each.cap_scale, each.start.locked ? each.start.time : lock_limit / reference});
+    }
+
+    blocks::Spread spread = blocks::window_spread(bandwidth);
+    auto where = [](const std::string& name, const blocks::Case& at) {
+        print_figure(name + "_ratio", at.ratio);
+        print_figure(name + "_cap_scale", at.cap_scale);
+    };
+    print_figure("ref_over_bw", spread.worst.value);
+    where("ref_over_bw", spread.worst);
+    print_figure("ref_over_bw_least", spread.least.value);
+    where("ref_over_bw_least", spread.least);
+    print_figure("ref_over_bw_greatest", spread.greatest.value);
+    where("ref_over_bw_greatest", spread.greatest);
+
+    blocks::Case worst_peaking = blocks::greatest(peaking);
+    print_figure("peaking_db", worst_peaking.value);
+    where("peaking", worst_peaking);
+
+    // a failed cold start prints the whole run's length, past the limit
+    blocks::Case slowest = blocks::greatest(lock);
+    print_figure("lock_time_us", slowest.value * 1e6);
+    where("lock_time", slowest);
+    print_figure("lock_failures", failed ? 1 : 0);
+}
+
+// ----------------------------------------------------------------------------
+// Area estimate
+// ----------------------------------------------------------------------------
+
+blocks::Area estimate_area(const Session& session) {
+    const std::string netlist = read_text(std::getenv("SIGNOFF_NETLIST"));
+    const std::string top = read_text(session.root() / "design/kitspan_core.sp");
+    try {
+        return blocks::estimate_area(blocks::read_cells(netlist + "\n" + top), "kitspan_core", fin_um2, farad_per_um2);
+    } catch (const blocks::Error& error) {
+        throw Failure(std::string("area: ") + error.what());
+    }
+}
+
+double children_cpu() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+int run_model(Session& session) {
+    const auto start = std::chrono::steady_clock::now();
+    const Corner& corner = session.corner();
+    Slots slots(setting("KITSPAN_MODEL_JOBS", 8));
+
+    // sessions are made before any thread starts, since they read the environment
+    std::vector<std::unique_ptr<Session>> sessions;
+    for (double cap_scale : cap_scales(corner)) {
+        sessions.push_back(session_at(session, cap_scale));
+        std::fprintf(stderr, "model: runs at cap_scale %s set .param cap_scale=%s in the header of every deck\n",
+                     scale_text(cap_scale).c_str(), scale_text(cap_scale).c_str());
+    }
+
+    std::vector<std::future<Extreme>> parts;
+    for (auto& each : sessions) {
+        Session* at = each.get();
+        parts.push_back(std::async(std::launch::async, [at, &slots] { return measure_extreme(*at, slots); }));
+    }
+    std::vector<Extreme> extremes;
+    std::exception_ptr failure;
+    for (auto& part : parts) {
+        try {
+            extremes.push_back(part.get());
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    }
+    if (failure) std::rethrow_exception(failure);
+
+    const fs::path folder = std::getenv("SIGNOFF_DIR");
+    for (const Extreme& extreme : extremes) {
+        print_extreme(extreme);
+        if (!extreme.full_swing)
+            std::fprintf(stderr, "model: at cap_scale %s a tuning point lies outside full swing\n",
+                         scale_text(extreme.cap_scale).c_str());
+        const fs::path file = folder / ("model_" + corner.name + "_cap" + scale_text(extreme.cap_scale) + ".params");
+        model::write_parameters(extreme.parameters, file.string());
+        std::fprintf(stderr, "model: parameters at cap_scale %s in %s\n", scale_text(extreme.cap_scale).c_str(),
+                     file.c_str());
+    }
+
+    // area, an estimate from fins and drawn capacitors
+    blocks::Area area = estimate_area(session);
+    std::fprintf(stderr, "model: analog_area_um2 is an estimate: %.0f fin pitches at %.5f um2 and %.1f pF at an "
+                 "assumed %.0f fF/um2\n", area.fin_pitches, fin_um2, area.capacitance * 1e12, farad_per_um2 * 1e15);
+    print_figure("area_devices_um2", area.devices_um2);
+    print_figure("area_capacitors_um2", area.capacitors_um2);
+    print_figure("analog_area_um2", area.total_um2());
+
+    // loop model at every ratio and extreme
+    std::vector<std::future<Outcome>> cases;
+    for (const Extreme& extreme : extremes)
+        for (int ratio = first_ratio; ratio <= last_ratio; ++ratio)
+            cases.push_back(std::async(std::launch::async, [&extreme, ratio] {
+                return evaluate(extreme.parameters, ratio);
+            }));
+    std::vector<Outcome> outcomes;
+    for (auto& each : cases) {
+        try {
+            outcomes.push_back(each.get());
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    }
+    if (failure) std::rethrow_exception(failure);
+    print_outcomes(outcomes);
+
+    print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+    print_figure("bench_cpu_s", children_cpu());
+    return 0;
 }
 
 }  // namespace kitspan::bench

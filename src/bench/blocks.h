@@ -1,0 +1,222 @@
+// ----------------------------------------------------------------------------
+// blocks.h    block figures and worst cases for the model bench
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace kitspan::bench::blocks {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// ----------------------------------------------------------------------------
+// Small-signal figures
+// ----------------------------------------------------------------------------
+
+// First frequency at which the magnitude falls below the first point's over
+// sqrt(2), interpolated on a log scale between the two samples around it
+inline double corner_frequency(const std::vector<double>& frequency, const std::vector<double>& magnitude) {
+    if (frequency.size() < 2 || frequency.size() != magnitude.size()) throw Error("corner frequency: no sweep to read");
+    const double reference = magnitude.front();
+    if (!(reference > 0) || !std::isfinite(reference)) throw Error("corner frequency: the sweep starts at no level");
+    const double level = reference / std::sqrt(2.0);
+    for (size_t k = 1; k < frequency.size(); ++k) {
+        if (!std::isfinite(magnitude[k]) || !(frequency[k] > frequency[k - 1]))
+            throw Error("corner frequency: garbled sweep");
+        if (magnitude[k] >= level) continue;
+        double share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k]);
+        return std::exp(std::log(frequency[k - 1]) + share * (std::log(frequency[k]) - std::log(frequency[k - 1])));
+    }
+    throw Error("corner frequency: no -3 dB point inside the sweep");
+}
+
+// ----------------------------------------------------------------------------
+// Worst case over ratios and capacitor extremes
+// ----------------------------------------------------------------------------
+
+struct Case {
+    int ratio = 0;
+    double cap_scale = 0;
+    double value = 0;
+};
+
+// Distance of fref over bandwidth inside the specification's window, as a
+// log ratio so that both edges weigh alike; negative outside the window
+inline double window_margin(double ratio_to_bandwidth, double low = 15, double high = 40) {
+    if (!(ratio_to_bandwidth > 0) || !std::isfinite(ratio_to_bandwidth)) return -1e300;
+    return std::min(std::log(ratio_to_bandwidth / low), std::log(high / ratio_to_bandwidth));
+}
+
+struct Spread {
+    Case worst;
+    Case least;
+    Case greatest;
+};
+
+// For the bandwidth window: worst is the case farthest outside the window or
+// closest to its edge
+inline Spread window_spread(const std::vector<Case>& cases, double low = 15, double high = 40) {
+    if (cases.empty()) throw Error("no case to judge");
+    Spread spread{cases.front(), cases.front(), cases.front()};
+    for (const Case& each : cases) {
+        if (!std::isfinite(each.value)) throw Error("a case gave no finite figure");
+        if (window_margin(each.value, low, high) < window_margin(spread.worst.value, low, high)) spread.worst = each;
+        if (each.value < spread.least.value) spread.least = each;
+        if (each.value > spread.greatest.value) spread.greatest = each;
+    }
+    return spread;
+}
+
+// For a row with a maximum: worst is the greatest
+inline Case greatest(const std::vector<Case>& cases) {
+    if (cases.empty()) throw Error("no case to judge");
+    Case worst = cases.front();
+    for (const Case& each : cases) {
+        if (!std::isfinite(each.value)) throw Error("a case gave no finite figure");
+        if (each.value > worst.value) worst = each;
+    }
+    return worst;
+}
+
+// ----------------------------------------------------------------------------
+// Area estimate from the netlists
+// ----------------------------------------------------------------------------
+
+// SPICE number with an optional scale suffix (2e-08, 40n, 9.000p, 1meg)
+inline double spice_number(const std::string& text) {
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw Error("not a number: '" + text + "'");
+    }
+    std::string suffix;
+    for (char c : text.substr(used)) suffix += char(std::tolower(static_cast<unsigned char>(c)));
+    static const std::map<std::string, double> scales = {{"t", 1e12}, {"g", 1e9},  {"meg", 1e6}, {"k", 1e3},
+                                                         {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9},  {"p", 1e-12},
+                                                         {"f", 1e-15}};
+    if (suffix.empty()) return value;
+    for (const auto& [name, scale] : scales)
+        if (suffix.rfind(name, 0) == 0 && (name != "m" || suffix.rfind("meg", 0) != 0)) {
+            bool unit_only = true;
+            for (char c : suffix.substr(name.size())) unit_only = unit_only && std::isalpha(static_cast<unsigned char>(c));
+            if (unit_only) return value * scale;
+        }
+    throw Error("not a number: '" + text + "'");
+}
+
+struct Area {
+    double fin_pitches = 0;      // fins, each weighted by its gate length over 20 nm
+    double capacitance = 0;      // F of drawn capacitors, at cap_scale 1
+    double devices_um2 = 0;
+    double capacitors_um2 = 0;
+    double total_um2() const { return devices_um2 + capacitors_um2; }
+};
+
+struct Cell {
+    double fin_pitches = 0;
+    double capacitance = 0;
+    std::vector<std::string> instances;   // subcircuit names, one entry per instance
+};
+
+// Subcircuits of a netlist with their fins, drawn capacitors and instances.
+// Wire loads (values that carry wire_scale) and kit parasitics (plain values)
+// are not drawn capacitors; a drawn one is a value in braces times cap_scale.
+inline std::map<std::string, Cell> read_cells(const std::string& netlist) {
+    std::map<std::string, Cell> cells;
+    std::istringstream in(netlist);
+    std::string line, joined, current;
+    std::vector<std::string> lines;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line[0] == '+') {
+            joined += ' ' + line.substr(1);
+            continue;
+        }
+        if (!joined.empty()) lines.push_back(joined);
+        joined = line;
+    }
+    if (!joined.empty()) lines.push_back(joined);
+
+    auto lower = [](std::string text) {
+        for (char& c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
+        return text;
+    };
+    for (std::string text : lines) {
+        size_t comment = text.find('$');
+        if (comment != std::string::npos) text.resize(comment);
+        std::istringstream words(text);
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;) tokens.push_back(word);
+        if (tokens.empty() || tokens[0][0] == '*') continue;
+        const std::string first = lower(tokens[0]);
+        if (first == ".subckt") {
+            if (tokens.size() < 2) throw Error("a .subckt line without a name");
+            current = tokens[1];
+            cells[current];
+            continue;
+        }
+        if (first == ".ends") {
+            current.clear();
+            continue;
+        }
+        if (current.empty()) continue;
+        Cell& cell = cells[current];
+        const char kind = first[0];
+        if (kind == 'n' || kind == 'm') {
+            double fins = -1, length = -1;
+            for (const std::string& token : tokens) {
+                std::string key = lower(token);
+                if (key.rfind("nfin=", 0) == 0) fins = spice_number(token.substr(5));
+                if (key.rfind("l=", 0) == 0) length = spice_number(token.substr(2));
+            }
+            if (fins <= 0 || length <= 0) throw Error("device without nfin or l in " + current + ": " + tokens[0]);
+            cell.fin_pitches += fins * std::max(1.0, std::round(length / 20e-9));
+        } else if (kind == 'c') {
+            if (tokens.size() < 4) throw Error("capacitor without a value in " + current + ": " + tokens[0]);
+            const std::string value = tokens[3];
+            if (value.find("wire_scale") != std::string::npos || value.front() != '{') continue;
+            size_t times = value.find("*cap_scale");
+            if (times == std::string::npos || value.back() != '}')
+                throw Error("capacitor " + tokens[0] + " in " + current + " does not scale with cap_scale: " + value);
+            cell.capacitance += spice_number(value.substr(1, times - 1));
+        } else if (kind == 'x') {
+            cell.instances.push_back(tokens.back());
+        }
+    }
+    return cells;
+}
+
+// Every device and drawn capacitor below the top cell. Kit parasitic
+// subcircuits carry no devices, so their instances add nothing.
+inline Area estimate_area(const std::map<std::string, Cell>& cells, const std::string& top, double fin_um2,
+                          double farad_per_um2) {
+    Area area;
+    std::set<std::string> open;
+    auto add = [&](auto&& self, const std::string& name, int depth) -> void {
+        auto found = cells.find(name);
+        if (found == cells.end()) throw Error("no subcircuit " + name + " for the area estimate");
+        if (depth > 20 || open.count(name)) throw Error("subcircuit " + name + " instantiates itself");
+        open.insert(name);
+        area.fin_pitches += found->second.fin_pitches;
+        area.capacitance += found->second.capacitance;
+        for (const std::string& child : found->second.instances) self(self, child, depth + 1);
+        open.erase(name);
+    };
+    add(add, top, 0);
+    area.devices_um2 = area.fin_pitches * fin_um2;
+    area.capacitors_um2 = area.capacitance / farad_per_um2;
+    return area;
+}
+
+}  // namespace kitspan::bench::blocks
