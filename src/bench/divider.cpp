@@ -24,6 +24,8 @@ constexpr double count_time = 16e-9;         // four fb periods of a 4 GHz ring
 constexpr double count_step = 1e-12;
 constexpr double delay_time = 10e-9;
 constexpr double delay_step = 2e-12;
+constexpr double search_time = 4.5e-9;
+constexpr double search_settle = 1.5e-9;
 constexpr double least_steps = 50;
 constexpr int least_periods = 4;
 
@@ -43,12 +45,24 @@ Params divider_params(int band, double vctrl, double step, double stop) {
     return params;
 }
 
-std::vector<double> ring_edges(const Run& run) {
+std::vector<double> ring_edges(const Run& run, double from = start_up) {
     const auto& time = run.data.columns.at(0);
     std::vector<double> tap = run.data.column("v(xcore.tapp)");
     const auto& tapn = run.data.column("v(xcore.tapn)");
     for (size_t k = 0; k < tap.size(); ++k) tap[k] -= tapn[k];
-    return meas::crossings(time, tap, 0.0, meas::Edge::rising, start_up);
+    return meas::crossings(time, tap, 0.0, meas::Edge::rising, from);
+}
+
+// The band for N = 16 is searched on this deck rather than the oscillator
+// bench's, so that the divider's figures do not hang on another deck's
+// operating point.
+double ring_at_middle(Session& session, int band) {
+    const double vdd = session.corner().vdd;
+    Run run = session.run("search_band" + std::to_string(band), "bench/divider.sp",
+                          divider_params(band, vdd / 2, delay_step, search_time), search_time);
+    auto edges = ring_edges(run, search_settle);
+    if (edges.size() < 3) throw Failure("search: band " + std::to_string(band) + " does not run at vdd/2");
+    return meas::mean_frequency(edges);
 }
 
 double pull_from(Session& session, double start, double& level) {
@@ -151,7 +165,6 @@ StartupPull startup_pull(Session& session) {
 // ngspice on one thread. Every part is waited for before the first failure
 // is reported.
 int run_divider(Session& session) {
-    const double vdd = session.corner().vdd;
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -183,7 +196,7 @@ int run_divider(Session& session) {
     keep([&] {
         std::map<int, double> measured;
         int band = search_band([&](int b) {
-            if (!measured.count(b)) measured[b] = tune_running(session, b, vdd / 2, "search_band" + std::to_string(b)).frequency;
+            if (!measured.count(b)) measured[b] = ring_at_middle(session, b);
             return measured[b];
         }, ratio * reference);
         print_figure("delay_band", band);
