@@ -10,7 +10,7 @@
 
 Nhbn     holdb    hold     vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: static control
 Nhbp     holdb    hold     vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: static control
-Nhtn     topgate  holdb    vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: static control
+Nhtn     topgate  holdb    vctrl    vss  nmos_rvt l=20n nfin=1    $ 1 fin: parks topgate at vctrl, no DC load
 Nhtp     topgate  holdb    vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: no DC load, topgate reaches vdd
 
 * ----------------------------------------------------------------------------
@@ -19,11 +19,15 @@ Nhtp     topgate  holdb    vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: no DC
 * The two identical devices are diode connected only while hold is high, the
 * upper one through topgate at vdd and the lower one through the gate switch,
 * so vctrl settles at vdd/2 by symmetry and no current flows otherwise.
+* While hold is low both gates sit at their own sources (topgate at vctrl,
+* botgate at vss), so the two off devices leak alike and cancel near vdd/2.
+* With topgate at vss instead, the pair sank 11.6 nA from vctrl at ff and
+* 100 C.
 * No switch is placed in series with the divider current, because a
 * transmission gate has its lowest conductance at mid supply.
 
-Ntop     vdd      topgate  vctrl    vss  nmos_rvt l=20n nfin=24   $ 24 fins: 36 pF settles in 194 ns, ss at -20 C
-Nbot     vctrl    botgate  vss      vss  nmos_rvt l=20n nfin=24   $ 24 fins: identical to Ntop
+Ntop     vdd      topgate  vctrl    vss  nmos_rvt l=20n nfin=40   $ 40 fins: band 0 C1 at ss settles in 64 cycles
+Nbot     vctrl    botgate  vss      vss  nmos_rvt l=20n nfin=40   $ 40 fins: identical to Ntop
 
 * ----------------------------------------------------------------------------
 * Gate switch
