@@ -45,6 +45,24 @@ Params divider_params(int band, double vctrl, double step, double stop) {
     return params;
 }
 
+// At -20 C the whole top's operating point fails now and then at one
+// preset vctrl and converges 3 mV either side of it, so a failed run is
+// repeated there before it counts as a failure.
+Run run_nudged(Session& session, const std::string& label, Params params, double stop) {
+    const double preset = params.at("vctrl0");
+    for (double nudge : {0.0, 3e-3, -3e-3}) {
+        params["vctrl0"] = preset + nudge;
+        try {
+            return session.run(label, "bench/divider.sp", params, stop);
+        } catch (const Failure& failure) {
+            if (nudge < 0) throw;
+            std::fprintf(stderr, "run %s: %s; again with vctrl %+.0f mV off its preset\n", label.c_str(), failure.what(),
+                         1e3 * (nudge == 0 ? 3e-3 : -3e-3));
+        }
+    }
+    throw Failure(label + ": no run");
+}
+
 std::vector<double> ring_edges(const Run& run, double from = start_up) {
     const auto& time = run.data.columns.at(0);
     std::vector<double> tap = run.data.column("v(xcore.tapp)");
@@ -58,8 +76,8 @@ std::vector<double> ring_edges(const Run& run, double from = start_up) {
 // operating point.
 double ring_at_middle(Session& session, int band) {
     const double vdd = session.corner().vdd;
-    Run run = session.run("search_band" + std::to_string(band), "bench/divider.sp",
-                          divider_params(band, vdd / 2, delay_step, search_time), search_time);
+    Run run = run_nudged(session, "search_band" + std::to_string(band), divider_params(band, vdd / 2, delay_step, search_time),
+                         search_time);
     auto edges = ring_edges(run, search_settle);
     if (edges.size() < 3) throw Failure("search: band " + std::to_string(band) + " does not run at vdd/2");
     return meas::mean_frequency(edges);
@@ -111,7 +129,7 @@ DividerCount divider_count(Session& session, int band, double vctrl, const std::
     const double stop = start_up + count_time;
     double step = count_step;
     for (int attempt = 0;; ++attempt) {
-        Run run = session.run(label, "bench/divider.sp", divider_params(band, vctrl, step, stop), stop);
+        Run run = run_nudged(session, label, divider_params(band, vctrl, step, stop), stop);
         const auto& time = run.data.columns.at(0);
         auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
         auto clock = ring_edges(run);
@@ -137,7 +155,7 @@ DividerCount divider_count(Session& session, int band, double vctrl, const std::
 double divider_delay(Session& session, int band) {
     const double vdd = session.corner().vdd;
     const double stop = start_up + delay_time;
-    Run run = session.run("delay", "bench/divider.sp", divider_params(band, vdd / 2, delay_step, stop), stop);
+    Run run = run_nudged(session, "delay", divider_params(band, vdd / 2, delay_step, stop), stop);
     const auto& time = run.data.columns.at(0);
     auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
     auto clock = meas::crossings(time, run.data.column("v(xcore.clk_div)"), vdd / 2, meas::Edge::rising, start_up);
