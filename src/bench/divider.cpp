@@ -29,7 +29,6 @@ constexpr double search_settle = 1.5e-9;
 constexpr double least_steps = 50;
 constexpr int least_periods = 4;
 
-constexpr double hold_rise = 1e-9;
 constexpr double pull_time = 600e-9;
 constexpr double pull_step = 100e-12;
 constexpr double pull_tolerance = 2e-3;
