@@ -19,7 +19,7 @@ kitspan_startup development testbench
 * is where vctrl begins.
 
 .param vstart=0  tedge=30p
-.param c1={30p*cap_scale}
+.param c1={47.9p*cap_scale}
 
 Vvdd   vdd    0  {vdd}
 Vpull  vddp   0  {vdd}
