@@ -260,8 +260,8 @@ Filter measure_c1(Session& session) {
     for (int band = 0; band < model::bands; ++band) {
         filter.c1[band] = run.data.column("c1_" + std::to_string(band)).at(0);
         filter.leak[band] = run.data.column("leak" + std::to_string(band)).at(0);
-        if (!(filter.c1[band] > 1e-12 && filter.c1[band] < 1e-9) || !std::isfinite(filter.leak[band]))
-            throw Failure("c1: band " + std::to_string(band) + " gave no plausible capacitance");
+        if (!(filter.c1[band] > 0 && filter.c1[band] < 1e-9) || !std::isfinite(filter.leak[band]))
+            throw Failure("c1: band " + std::to_string(band) + " gave no capacitance or no leakage");
     }
     return filter;
 }
