@@ -51,10 +51,10 @@ cout   clk_out 0  20f
 * ring's metastable point.
 .ic v(outp)={vdd} v(outn)={vdd/2}
 
-* Without a first guess on vctrl the operating point fails at the pump's
-* replica amplifier (xpump.pbias) for some bands at ff and -20 C and at tt
-* and 100 C.
-.nodeset v(vctrl)={vdd/2}
+* Without a first guess on vctrl and the bias lines the operating point fails
+* at the pump's replica amplifier (xpump.pbias) for some bands at ff and -20 C
+* and at tt and 100 C.
+.nodeset v(vctrl)={vdd/2} v(vbn)={0.63*vdd} v(vbp)={vdd/2}
 
 .options method=gear
 .tran {tstep} {tstop}
