@@ -104,10 +104,25 @@ model::Parameters measure_model(Session& session, const Band& band) {
     parameters.vdd = vdd;
     model::Band& plant = parameters.band[band.index];
 
-    // tuning curve and the gain from the load gates alone
-    const double below = tune_running(session, band.index, vdd / 2 - gain_step, "below_band" + index).frequency;
-    plant.frequency.x = {vdd / 2 - gain_step, vdd / 2, vdd / 2 + gain_step};
-    plant.frequency.y = {below, band.at_middle, band.above};
+    // Tuning curve and the gain from the load gates alone. The oscillator deck
+    // can lose its operating point at one vctrl (a singular matrix at a load
+    // device of the ring), so the third point moves to the next level then.
+    plant.frequency.x = {vdd / 2, vdd / 2 + gain_step};
+    plant.frequency.y = {band.at_middle, band.above};
+    for (double level : {vdd / 2 - gain_step, vdd / 2 - gain_step / 2, vdd / 2 + 2 * gain_step}) {
+        try {
+            char label[48];
+            std::snprintf(label, sizeof label, "third_band%d_%03.0fmV", band.index, 1000 * level);
+            const double frequency = tune_running(session, band.index, level, label).frequency;
+            auto place = std::upper_bound(plant.frequency.x.begin(), plant.frequency.x.end(), level) - plant.frequency.x.begin();
+            plant.frequency.x.insert(plant.frequency.x.begin() + place, level);
+            plant.frequency.y.insert(plant.frequency.y.begin() + place, frequency);
+            break;
+        } catch (const Failure& failure) {
+            std::fprintf(stderr, "model: %s; the tuning curve takes its third point elsewhere\n", failure.what());
+        }
+    }
+    if (plant.frequency.x.size() < 3) throw Failure("model: no third point of the band's tuning curve");
     const double shift = 0.02;
     const double shifted = tune_running(session, band.index, vdd / 2, "kvbp_band" + index, shift).frequency;
     plant.kvbp = (band.at_middle - shifted) / shift;
@@ -321,11 +336,13 @@ double reset_pulse(const Closed& closed, double vdd) {
 
 // The model starts in the closed run's band with the same first phase error,
 // and at the vctrl where its curve gives the trim's residual frequency error.
+// Figures of a run other than the closed one carry its name as a prefix.
 std::vector<double> compare_step(model::Parameters parameters, const Band& band, const Trim& trim,
-                                 const Closed& closed) {
+                                 const Closed& closed, const std::string& prefix = "",
+                                 const std::string& run_label = "transistor") {
     const int cycles = int(closed.errors.size());
     parameters.reset_pulse = reset_pulse(closed, parameters.vdd);
-    print_figure("reset_pulse_ps", parameters.reset_pulse * 1e12);
+    print_figure(prefix + "reset_pulse_ps", parameters.reset_pulse * 1e12);
     model::Start start;
     start.band = band.index;
     start.ratio = ratio;
@@ -343,15 +360,17 @@ std::vector<double> compare_step(model::Parameters parameters, const Band& band,
         if (!std::isfinite(predicted[k])) throw Failure("model: no phase error at cycle " + std::to_string(k));
         largest = std::max(largest, std::fabs(predicted[k] - closed.errors[k]));
     }
-    print_figure("model_vctrl_v", start.vctrl);
-    print_figure("step_error_pct", 100 * largest / std::fabs(closed.errors.front()));
+    print_figure(prefix + "model_vctrl_v", start.vctrl);
+    print_figure(prefix + "step_error_pct", 100 * largest / std::fabs(closed.errors.front()));
 
+    // ten cycles do not resolve the slow root, so only a full run is fitted
+    if (cycles < closed_cycles) return predicted;
     model::StepFit by_model = model::fit_step(predicted, period);
-    model::StepFit by_transistors = model::fit_step(closed.errors, period);
-    print_figure("model_bw_mhz", by_model.bandwidth / 1e6);
-    print_figure("model_damping", by_model.damping);
-    print_figure("transistor_bw_mhz", by_transistors.bandwidth / 1e6);
-    print_figure("transistor_damping", by_transistors.damping);
+    model::StepFit by_run = model::fit_step(closed.errors, period);
+    print_figure(prefix + "model_bw_mhz", by_model.bandwidth / 1e6);
+    print_figure(prefix + "model_damping", by_model.damping);
+    print_figure(run_label + "_bw_mhz", by_run.bandwidth / 1e6);
+    print_figure(run_label + "_damping", by_run.damping);
     return predicted;
 }
 
@@ -523,16 +542,17 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
     print_figure("fit_gvbp", fit.values.at("beh_ring_gvbp"));
     std::unique_ptr<Session> fitted = fitted_session(fitted_netlist(session, fit));
 
-    auto settle_part = std::async(std::launch::async, [&fitted, &band, &trimmed] {
+    auto settle_part = std::async(std::launch::async, [&fitted, &band, &trimmed, &parameters] {
         Trim open = trim_run(*fitted, band.index, trimmed.vctrl, "settle_open");
         print_figure("settle_open_residual_pct", 100 * open.error);
         Closed settle = close_loop(*fitted, "settle", band, open, initial_error, closed_cycles);
         print_figure("settle_cpu_s", settle.run.cpu_seconds);
         print_settling(settle);
         print_spur(settle, judged_cycles);
-        std::fprintf(stderr, "initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv and spur_dbc: run settle, "
-                             "behavioural ring, buffers and divider fitted at this corner\n");
-        write_lock_table(settle, {});
+        std::vector<double> predicted = compare_step(parameters, band, open, settle, "settle_", "settle");
+        std::fprintf(stderr, "initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv, spur_dbc and settle_*: "
+                             "run settle, behavioural ring, buffers and divider fitted at this corner\n");
+        write_lock_table(settle, predicted);
     });
 
     std::exception_ptr failure;
@@ -544,7 +564,7 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
         print_figure("lock10_vctrl_move_mv", 1e3 * vctrl_move(lock));
         print_power(session, lock, lock_cycles / 2);
         compare_step(parameters, band, trimmed, lock);
-        std::fprintf(stderr, "lock10_*, power_mw, step_error_pct and the fits: run lock10, transistors, "
+        std::fprintf(stderr, "lock10_*, power_mw, reset_pulse_ps, model_vctrl_v and step_error_pct: run lock10, transistors, "
                              "%d cycles from %.0f ps\n", lock_cycles, lock_error * 1e12);
     } catch (...) {
         failure = std::current_exception();
@@ -560,9 +580,11 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
 // ----------------------------------------------------------------------------
 
 // Runs that do not wait on each other go side by side, each one ngspice on
-// one thread: the control window beside the band search, then the block
-// figures beside the trim and the closed run. Figures are printed as they are
-// measured; every part is waited for before the first failure is reported.
+// one thread: the control window beside the band search, then the model's
+// figures beside the trim and the closed run. A corner named in
+// KITSPAN_LOOP_FALLBACK takes the two-run fallback in place of the closed
+// run. Figures are printed as they are measured; every part is waited for
+// before the first failure is reported.
 int run_loop(Session& session) {
     const auto started = std::chrono::steady_clock::now();
     const bool fallback = takes_fallback(session.corner());
