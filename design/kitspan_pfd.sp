@@ -95,12 +95,12 @@ Nwn2     idle     dnint    vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: as ab
 
 Nwd1n    busyd    idle     vss      vss  nmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
 Nwd1p    busyd    idle     vdd      vdd  pmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
-Nwd1cn   vss      busyd    vss      vss  nmos_rvt l=40n nfin=33   $ 33 fins: gate load, window 130 ps at ff, -20 C
-Nwd1cp   vdd      busyd    vdd      vdd  pmos_rvt l=40n nfin=33   $ 33 fins: flat load over the swing
+Nwd1cn   vss      busyd    vss      vss  nmos_rvt l=40n nfin=44   $ 44 fins: gate load, window 170 ps at ff, -20 C
+Nwd1cp   vdd      busyd    vdd      vdd  pmos_rvt l=40n nfin=44   $ 44 fins: flat load over the swing
 Nwd2n    idled    busyd    vss      vss  nmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
 Nwd2p    idled    busyd    vdd      vdd  pmos_rvt l=40n nfin=1    $ 40 nm, 1 fin: slow stage
-Nwd2cn   vss      idled    vss      vss  nmos_rvt l=40n nfin=16   $ 16 fins: gate load, second half of window
-Nwd2cp   vdd      idled    vdd      vdd  pmos_rvt l=40n nfin=16   $ 16 fins: flat load over the swing
+Nwd2cn   vss      idled    vss      vss  nmos_rvt l=40n nfin=22   $ 22 fins: gate load, second half of window
+Nwd2cp   vdd      idled    vdd      vdd  pmos_rvt l=40n nfin=22   $ 22 fins: flat load over the swing
 
 * ----------------------------------------------------------------------------
 * Narrow latch

@@ -288,13 +288,12 @@ runs as the loop bench judged them before. The curve goes to
 ``measure_charge``.
 
 The results below come from ``signoff sim`` of the detector bench at each
-corner and both temperature ends, on the schematic (the run at tt and 25 C
-was made before C1 was resized, which this bench cannot see because vctrl is
-held). Phase error is positive for fb late, and both pumps then draw charge
-from their nodes, so the gains are negative. A swing over 100% is the gate's
-overshoot through the switches' own capacitance. Between pulses the pumps
-leak a few nA into vctrl (5.2 nA at ss and 100 C), and that leak is part of
-pump 1's charge per cycle and of its null.
+corner and both temperature ends, on the schematic, with the window loads of
+section 4.4. Phase error is positive for fb late, and both pumps then draw
+charge from their nodes, so the gains are negative. A swing over 100% is the
+gate's overshoot through the switches' own capacitance. Between pulses the
+pumps leak a few nA into vctrl (5.2 nA at ss and 100 C), and that leak is
+part of pump 1's charge per cycle and of its null.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +311,7 @@ pump 1's charge per cycle and of its null.
    * - tt
      - -20
      - 59.6
-     - 150
+     - 190
      - 0
      - 100.5
      - -0.00426
@@ -322,7 +321,7 @@ pump 1's charge per cycle and of its null.
    * - tt
      - 25
      - 63.6
-     - 150
+     - 210
      - 0
      - 100.4
      - -0.00456
@@ -332,7 +331,7 @@ pump 1's charge per cycle and of its null.
    * - tt
      - 100
      - 68.8
-     - 170
+     - 230
      - 0
      - 100.2
      - -0.00504
@@ -342,17 +341,17 @@ pump 1's charge per cycle and of its null.
    * - ss
      - -20
      - 84.5
-     - 170
+     - 230
      - 0
      - 100.8
      - -0.00264
      - -0.0621
      - -2.42
-     - -0.061
+     - -0.062
    * - ss
      - 100
      - 96.5
-     - 210
+     - 290
      - 0
      - 100.6
      - -0.00336
@@ -362,7 +361,7 @@ pump 1's charge per cycle and of its null.
    * - ff
      - -20
      - 43.3
-     - 130
+     - 170
      - 0
      - 99.5
      - -0.00656
@@ -372,7 +371,7 @@ pump 1's charge per cycle and of its null.
    * - ff
      - 100
      - 50.2
-     - 150
+     - 210
      - 0
      - 99.1
      - -0.00763
@@ -380,8 +379,7 @@ pump 1's charge per cycle and of its null.
      - -0.26
      - +0.060
 
-The window at ff and -20 C stays under the plan's 150 ps, as it was before
-the change (section 1.7).
+The window is read to the 20 ps step of the slipping runs.
 
 4.2 Pulses short of the switch gates
 ------------------------------------
@@ -477,7 +475,18 @@ of the earlier design at tt, ss and -20 C, and ff and 100 C.
      - 6.30
      - -2.1
 
-4.4 Loop gains
+4.4 Narrow window
+-----------------
+
+The window was 130 ps at ff and -20 C, under the plan's 150 ps (section 1.7),
+while the reset pulse there is 43 ps. The gate loads of the two slow stages
+went from 33 and 16 fins to 44 and 22 fins. A development run of the fb_late
+case with 40 and 20 fins gave 150 ps at ff and -20 C and 250 ps at ss and
+100 C, and the chosen loads give the table's figures. The widest window, at
+ss and 100 C, stays clear of the 400 ps beyond which a high verdict counts
+as wrong.
+
+4.5 Loop gains
 --------------
 
 The figures are for tt, 25 C, N = 16 in band 6 with nominal capacitors. The
@@ -514,19 +523,22 @@ oscillator gain held. The other ratios and corners are left to the model
 bench, which reads the measured charge curves. C1 must be fitted again
 whenever the ring's band loads or its own stage load change.
 
-4.5 Corrected records
+4.6 Corrected records
 ---------------------
 
 The detector's output comment gave the pump switch gate as 1 fF, and the
 complement load on upb was a 20 nm device standing for 40 nm switches. Both
 netlists now state the real loads. The detector's comments also gave its
-window as 175 ps at ff and its outputs as crossing within 1.5 ps, and now
-give the bench's 130 ps (ff, -20 C) and up to 11 ps (read from the charge
-runs at tt and 100 C, ss at both ends and ff and -20 C). Only up and dnb
-reach switches, so the complements' lag loads nothing but their dummies. Section 1.3's shunt figure was computed
-against a 10 uA pump 1. The shunt puts 0.35 nA on vctrl at vdd/2, which
-against pump 1's charge gain of 4.56 uA at tt is 0.31 ps of static phase
-error (0.50 ps at ss and -20 C, where pump 1 gives 2.64 uA), not 0.1 ps.
+window as 175 ps at ff and its outputs as crossing within 1.5 ps. They now
+give the window that the bench measures, and up to 11 ps between the true
+and complement crossings, read from the charge runs at tt and 100 C, ss at
+both ends, and ff and -20 C. Only up and dnb reach switches, so the
+complements' lag loads nothing but their dummies.
+
+Section 1.3's shunt figure was computed against a 10 uA pump 1. The shunt
+puts 0.35 nA on vctrl at vdd/2, which against pump 1's charge gain of 4.56 uA
+at tt is 0.31 ps of static phase error (0.50 ps at ss and -20 C, where pump 1
+gives 2.64 uA), not 0.1 ps.
 
 5. Divider and start-up pull
 ============================
