@@ -651,6 +651,10 @@ allowing each count to round either way, and each lock and loss edge is
 worked out from the narrow samples that the logic was handed. Every check
 is exact to the edge.
 
+Run on the loop model's linear test plant (``kitspan-logic
+tests/cases/model_linear.params``, a model run with no measured figure), the
+bench ran 17 cases with no failure and the reset test found no unknown bit.
+
 6.5 Failures met
 ----------------
 
