@@ -320,8 +320,17 @@ Tuning measure_tuning(Session& session, Slots& slots,
     auto launch = [&](int band, double level) {
         char label[32];
         std::snprintf(label, sizeof label, "tune_band%d_%03.0fmV", band, 1000 * level);
-        return slots.launch([&session, band, level, label = std::string(label)] {
-            return tune(session, band, level, label);
+        return slots.launch([&session, band, level, vdd, label = std::string(label)] {
+            // A transient that stalls at an outer point is taken once more at
+            // half the offset, which still spans the curve that lock uses.
+            try {
+                return tune(session, band, level, label);
+            } catch (const Failure& stall) {
+                if (level == vdd / 2) throw;
+                const double nearer = vdd / 2 + 0.5 * (level - vdd / 2);
+                std::fprintf(stderr, "model: %s: %s; taken at %.3f V instead\n", label.c_str(), stall.what(), nearer);
+                return tune(session, band, nearer, label + "_nearer");
+            }
         });
     };
     for (int band = 0; band < model::bands; ++band) points[band].push_back(launch(band, levels[1]));
