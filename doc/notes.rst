@@ -258,6 +258,268 @@ cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
 3. Corners and the band plan
 ============================
 
+3.1 Ring speed at vdd/2 over the corners
+----------------------------------------
+
+The sign-off corners are the ring's own extremes, ss at 0.665 V and -20 C with
+cap_scale 1.2 and ff at 0.735 V and 100 C with cap_scale 0.8. The first ring
+could not start at either. On a development deck (bias generator, ring and
+both d2s, vctrl from a source at vdd/2, schematic, not committed) band 7 ran
+at 3.20 GHz at ss, so the search would end on 51.2 for N = 16, and band 0 ran
+at 2.98 GHz at ff, so N = 10 would end on 76.3. Band 0 spread 3.46 times
+between the two ends (0.862 to 2.98 GHz) and band 7 2.24 times. The band
+segments were ideal capacitors, which carry cap_scale, 1.2 at the slow end and
+0.8 at the fast one. Band 0, whose load is mostly segments, therefore spread
+1.5 times more than the stages' own load, and the band steps followed the
+same share (1.21 on average at ss against 1.13 at ff).
+
+3.2 Band loads of gate capacitance
+----------------------------------
+
+Each segment is now the gate of an nmos_slvt device (l = 40 nm) whose source
+and drain the band switch ties to ground. The gate sits at vctrl or above, in
+inversion, where its capacitance changes by under 20% over the swing. The
+kit's gate capacitance is largest at ff and hot, as the table below shows
+(single-device ac runs at 1 GHz with the gate at 0.5 V, schematic), so the
+band load is heaviest where the stage is strongest and the spread partly
+cancels instead of adding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Gate capacitance, nmos_slvt, l = 40 nm (fF a fin)
+   * - ss, -20 C
+     - 0.086
+   * - tt, 25 C
+     - 0.103
+   * - ff, 100 C
+     - 0.129
+
+With the 60-fin input pair, band 0 then spread 1.91 times, but band 7 still ran
+at only 3.23 GHz at ss and -20 C. The input pair, whose gates were most of the
+stage's own load, was cut to 32 fins, and the replica and vbp buffer of the
+bias generator follow it. Band 7 then runs at 3.97 GHz there. The ring's
+current is set by its loads and did not change. The segments were sized from
+a measured line of period against segment fins at tt and trimmed once, to 33,
+28, 24, 20, 17, 15 and 13 fins, each with a switch of a third of its fins.
+
+3.3 Band search with the start-up pull
+--------------------------------------
+
+The search bench (``bench/search.sp``) runs the pumps disabled, the start-up
+pull with hold high, the bias generator, the ring, both d2s and the divider on
+the tap buffer, as the analog top places them. vctrl has no source. Each band
+runs from the operating point with hold high, which is the settled hold level,
+and ends after 4 ns with at least 50 time points a ring cycle. The counts
+come from ``search_band``, the search as the sequencer runs it. The band
+frequencies at vdd/2 and the worst count are listed below (search bench,
+schematic, ``signoff sim`` at each corner, row search_count at both
+temperature ends).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Band 0 (GHz)
+     - Band 7 (GHz)
+     - Largest step
+     - Worst count (N)
+   * - ss
+     - -20
+     - 1.344
+     - 3.968
+     - 1.177
+     - 68.59 (11)
+   * - ss
+     - 100
+     - 1.852
+     - 5.136
+     - 1.171
+     - 68.61 (11)
+   * - tt
+     - -20
+     - 1.675
+     - 5.465
+     - 1.186
+     - 59.55 (12)
+   * - tt
+     - 100
+     - 2.185
+     - 6.676
+     - 1.180
+     - 59.79 (13)
+   * - ff
+     - -20
+     - 1.976
+     - 7.262
+     - 1.220
+     - 69.56 (15)
+   * - ff
+     - 100
+     - 2.464
+     - 8.465
+     - 1.197
+     - 68.78 (13)
+
+Band 0 spreads 1.83 times between ss at -20 C and ff at 100 C and band 7
+2.13 times. The bound of band 0's spread is P/1.37 = 2.16, with P = 2.95 the
+product of the steps at ss and -20 C. At ff and -20 C the two top steps are
+1.214 and 1.220, over the 1.207 that a count between two bands needs, but
+they lie between 4.90 and 7.26 GHz, above the highest target (4.0 GHz). The
+count nearest a limit is 69.56, for N = 15 at ff and -20 C, where band 4
+runs 1.200 times faster than band 3. The start-up pull leaves vctrl within
+0.01 mV of vdd/2 in every run.
+
+3.4 Oscillator rows at the new corners
+--------------------------------------
+
+The oscillator bench now loads the tap buffer with the divider, and a run
+with fewer than 50 time points a cycle runs again with a step of a sixtieth
+of its period. A run whose ring gave fewer than three edges also runs again
+for longer. Without that, band 0 at ss and -20 C near the window's upper edge
+(0.73 GHz at vctrl = 0.382 V) was taken as stopped, and the control window
+came out at 0.230 to 0.374 V instead of 0.230 to 0.432 V. The rows are listed
+below (vco bench, schematic, ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - control window (V)
+     - 0.255 to 0.429
+     - 0.230 to 0.432
+     - not measured
+   * - range_low, at most 2.5 GHz
+     - 0.871
+     - 0.304
+     - not measured
+   * - range_high, at least 4.0 GHz
+     - 10.22
+     - 8.42
+     - not measured
+   * - band_overlap, at least 10%
+     - 92.5
+     - 97.8
+     - not measured
+   * - range_low_wire2 (GHz)
+     - 0.866
+     - 0.301
+     - not measured
+   * - range_high_wire2 (GHz)
+     - 8.98
+     - 7.20
+     - not measured
+   * - band_overlap_wire2 (%)
+     - 93.9
+     - 98.1
+     - not measured
+
+The tt column comes from a run made before the longer runs of slow rings, so
+its control window's upper edge is held low by the effect described above. At ff the bench stopped,
+because the operating point of band 2 and band 3 at the window's upper edge
+(vctrl = 0.525 V) failed at the bias generator's replica tail node
+(xbias.rep_tail), which no finer step cures.
+
+With doubled wire loads band 7 runs at 3.37 GHz at vdd/2 at ss and -20 C, so
+the search would end on a count of 53.9 for N = 16. No row holds the search
+at wire_scale 2, but an extracted ring will need the band plan moved up.
+
+3.5 Crossings
+-------------
+
+The search bench was run once, outside sign-off, at the crossings that the
+three corners leave out. The results are listed below (schematic, ``signoff
+sim`` with ``--at``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst count (N)
+     - Result
+   * - tt, -20 C
+     - 59.55 (12)
+     - met
+   * - tt, 100 C
+     - 59.79 (13)
+     - met
+   * - ff, 0.665 V, 100 C
+     - not run
+     -
+   * - ss, cap_scale 0.8
+     - not run
+     -
+   * - ff, cap_scale 1.2
+     - not run
+     -
+
+cap_scale now reaches the ring only through its 0.15 fF wire loads, and the
+bias generator's decoupling and C1 only through settling, which the search
+bench does not see.
+
+3.6 Band capacitance
+--------------------
+
+C1 in the pump is switched in proportion to the ring's band capacitance. The
+gate capacitance connected on each ring stage output in every band is listed
+below, counted in fins and converted at the tt figure of section 3.2 (0.103 fF
+a fin). At tt it is 0.88 of the old ideal segments in every band, so the
+ratio of C1's graded parts to the ring's band load holds to within 2%. The
+ring's band load no longer follows cap_scale, while C1 does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Segment fins on a node
+     - Band capacitance at tt (fF)
+     - Old ideal segments (fF times cap_scale)
+   * - 0
+     - 150
+     - 15.5
+     - 17.61
+   * - 1
+     - 117
+     - 12.1
+     - 13.76
+   * - 2
+     - 89
+     - 9.2
+     - 10.48
+   * - 3
+     - 65
+     - 6.7
+     - 7.68
+   * - 4
+     - 45
+     - 4.6
+     - 5.29
+   * - 5
+     - 28
+     - 2.9
+     - 3.25
+   * - 6
+     - 13
+     - 1.3
+     - 1.50
+   * - 7
+     - 0
+     - 0
+     - 0
+
+3.7 Corrected records
+---------------------
+
+Section 1.7 gives band 7 at 3.47 GHz at vdd/2 at ss and -20 C, and a count of
+55.5 for N = 16. The first ring ran at 3.19 GHz there in the review of the
+first transistor loop and at 3.20 GHz on the development deck of section 3.1,
+so the count was 51.1 to 51.2.
+
 4. Detector and pumps
 =====================
 
