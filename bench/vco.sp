@@ -46,6 +46,10 @@ cout   clk_out 0  20f
 * A balanced ring has a metastable operating point, so one stage starts tipped.
 .ic v(outp)={vdd} v(outn)={vctrl_set}
 
+* Near the window's upper edge the operating point fails at the replica's
+* tail node (xbias.rep_tail) without a first guess on the bias lines.
+.nodeset v(vbn)={0.63*vdd} v(vbp)={vctrl_set}
+
 * trap stalls at the replica's tail node within 2 ns, so gear integrates
 .options method=gear
 .tran {tstep} {tstop}
