@@ -1,0 +1,1077 @@
+.. ----------------------------------------------------------------------------
+.. notes.rst    design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+===================
+kitspan design notes
+===================
+
+Each entry is a failure met while the design was built, with its cause and its
+fix. Figures name the run that made them and whether they come from the
+schematic or a behavioural stand-in.
+
+1. Closing the loop
+===================
+
+The loop was first closed in the loop bench (``bench/loop.sp``) with every
+block replaced by the behavioural stand-ins of ``bench/dev/behavioural.sp``
+(``make dev-loop STANDINS="pfd pump bias ring d2s div startup"``), then the
+stand-ins were swapped for transistor blocks one at a time.
+
+1.1 Detector out of step with the reference
+-------------------------------------------
+
+The first closed run started 615 ps late instead of 100 ps and slipped a
+cycle. The divider's first edge after power-up reached the detector before any
+reference edge and left dn set, so from then on every fb edge was taken as
+leading the next reference by 3.9 ns, and dn was on when the pumps were
+enabled. The loop deck now adds one extra reference edge a cycle and a quarter
+before the aligned edge, between an fb edge and the next reference edge. From
+either state the detector then leaves that cycle in step with the reference.
+With all blocks behavioural the run then started at 100.3 ps and settled to
+4.3 ps peak-to-peak over the last 20 cycles.
+
+1.2 Repeated time points
+------------------------
+
+The waveform reader refused the behavioural runs because ngspice's event-driven
+gates repeat a time point while they settle. A repeated time now keeps its last
+row, and only time going backwards is refused.
+
+1.3 Integration on transistors
+------------------------------
+
+The first whole transistor runs stopped with "timestep too small" at the bias
+generator's replica tail node (``xbias.rep_tail``) one to three nanoseconds
+into the run. The node is a 0.15 fF wire load between two large devices, and
+the failure moved with the step limit rather than with any option tried
+(rshunt, gmin, tolerances). Gear integration with a 3 ps step limit runs
+every band, so the oscillator and loop decks use it. The phase detector deck
+keeps trap.
+
+The operating point of a deck with the ring or the pump fails at -20 C, and
+that of the whole loop at every corner, because the compiled device models add
+no gmin and the decoders' stacked inner nodes float between off devices. A
+shunt of 1e10 Ohm on every node cured the blocks, but the whole loop at ss
+with the top band and vctrl at 0.1 V still had no operating point (neither
+more gmin or source steps nor more iterations helped). Every run therefore
+carries ``rshunt=1e9`` (the ``[spice]`` options of the signoff configuration,
+and the header that ``make hand`` writes). The shunt puts 0.35 nA on vctrl at
+vdd/2, about 0.1 ps of static phase error against pump 1's 10 uA, and droops
+a dynamic node of 1 fF by under 1.5 mV in the longest hold of the detector.
+
+With pump 1 and the ring in the bias bench, the replica loop (vctrl to vbp)
+showed a doublet near 20 MHz that took its -3 dB point below 50 MHz. The cause
+was the pump's filter on its copy of vbn (a PMOS pass device into 500 fF),
+which hung its capacitor on vbn below a few tens of megahertz. The pump's
+current sources now take vbn directly.
+
+The pump's match window reaches vctrl = 0.15 V, where the ring still runs but
+the bias generator has run out of range (vbn at the rail, vbp no longer
+following vctrl, replica gain 0.09). A point now counts as full swing only
+when the ring's low level is within 25 mV of vctrl as well as its swing being
+80% of vdd - vctrl, and the oscillator bench bisects each window edge between
+the pump's limit and vdd/2 on bands 0 and 7.
+
+1.4 Underdamped first lock
+--------------------------
+
+The first closed transistor run at tt (pump 1 of 2 fins, pump 2 of 8 fins,
+I2/I1 = 4) started at 100.5 ps, overshot to -47 ps and rang at about 5.7 MHz,
+so the last 20 cycles still moved by 20.8 ps, over the 20 ps row. The damping
+was about 0.24. The cause is the proportional path: pump 2 moves vbp alone,
+and the ring's gain from vbp with vbn held is only 0.32 of its gain from vctrl
+(9.3 against 28.8 GHz/V in the N = 16 band), so the effective resistor is a
+third of (I2/I1)/gm. Equation 3 of "A Low Jitter PLL in a 90nm CMOS Digital
+Process" with that gain gives 0.28, close to what was seen. Damping times
+natural frequency goes with I2 alone, and the natural frequency with the
+square root of I1/C1, so pump 1 was halved to one tail fin (about 4.2 uA at
+tt) and pump 2 made three times stronger (24 fins, about 100 uA), for a
+damping near 1 at a natural frequency near 4.6 MHz. The pump's replica and the
+complement loads followed pump 2. The pumps still match within 10% from
+vdd/2 - 80 mV upwards at every corner (pump bench, 0.25 V at ss and 0.27 V at
+ff).
+
+1.5 Stalled transients
+----------------------
+
+The first sign-off run on a clean clone stopped at ff in the oscillator bench:
+band 0 at vctrl = 0.27 V stalled 34 ps into the run at the replica tail node,
+with the 3 ps step limit that had served at tt. The same deck ran with 2 ps.
+The bench program now runs a stalled transient once more with two thirds of
+its step limit, and says so on its error output. The same run showed that the
+loop bench's netlist lacked the kit inverter, because signoff only brings kit
+cells that a listed cell places; the inverter is now a listed cell with the
+kit's own netlist.
+
+The stall was looked into on one deck, the oscillator point of band 4 at
+vdd/2 at ff with a 3 ps limit (development runs, not committed). It stops at
+111.84 ps, and every variant stopped at a whole number of 3 ps steps plus
+0.84 ps, so the failing step is a full 3 ps one. Ten times the wire load on
+the replica tail node, a stricter or looser relative or truncation
+tolerance, first-order gear, trap, and the ff models at 25 C all stalled as
+well; with the bias generator replaced by fixed vbn and vbp the trouble node
+became the ring's first tail node. Removing both d2s made the run finish,
+and removing either one only moved the stall, so the d2s edges take part. A
+charge tolerance of 1e-18 C also finished, at four times the run time of a
+2 ps limit. The root cause in the compiled device model is not found, and
+the bench keeps the retry at two thirds of the step.
+
+1.6 Run time of the loop bench
+------------------------------
+
+In the sign-off run on a clean clone, the transistor runs of the loop bench
+took 1664 s of one core at tt (closed run 1203 s) and 1602 s at ss (closed run
+1142 s), inside the 30 minutes that a corner may take. At ff the closed run
+stalled at the replica tail node with the 3 ps step limit and ran again with
+2 ps, as did both trim runs. Its finished runs took 2229 s of one core
+(closed run 1580 s), and the stalled attempts more, so the ff corner is over
+the 30 minutes. The two-run fallback (behavioural settling run and ten cycles
+on transistors) is not built; the item stands in ``signoff/pending``.
+
+The next whole ``.ci/run`` on a clean clone, with the finer-step retry, met
+every row at every corner and gave the README's figures at tt, ss and ff; it
+took 2986 s on this machine, over the 45-minute ceiling, because the ff loop
+bench ran its 25 transistor runs one after another (about 2500 s of wall
+time, closed run 1447 s of one core). The bench program now runs what does
+not wait on each other side by side, each ngspice on one thread: the control
+window and the detector's runs beside the band search, and the vbp poles,
+the gain from vbp and the runaway run beside the trim and the closed run.
+The decks and figures are unchanged. The loop bench alone at ff (``signoff
+sim``, same figures to the last digit printed) then took 1894 s of wall time;
+its finished runs still took 2105 s of one core (closed run 1441 s) and the
+stalled attempts more, so loop_time_ff stays open.
+
+1.7 Open against the plan
+-------------------------
+
+These figures miss a budget of the plan, though no locked row: the detector's
+window is 130 ps at ff against the plan's minimum of 150 ps (170 ps at tt); the
+control window reaches only vdd/2 + 53 mV at ss against the plan's 60 mV, at
+its upper edge where the ring loses full swing; and at ss and -20 C (a
+crossing, run once on the ring's development bench) band 7 runs at 3.47 GHz at
+vdd/2, so the search would end on a count of 55.5 for N = 16, outside 58 to 70.
+
+1.8 A planted fault that its row could not see
+-----------------------------------------------
+
+The first planted fault (band segment switches written with the p-type model)
+was meant to fail range_low, and the sign-off run on a clean clone showed that
+it did not: with every segment floating the ring runs close to the top band,
+the control window's upper edge moves from 0.42 to 0.50 V at tt, and band 0
+still falls to 1.09 GHz (tt), 1.41 GHz (ss) and 1.00 GHz (ff) there, from the
+faults run of ``signoff run --only faults`` on the schematic. Each band tunes
+about fivefold over the window, so no slip in the band segments moves the
+range or overlap rows. The same run gave search counts of 124 (tt), 108 (ss)
+and 153 (ff), against 58 to 70, so the fault now names the search_count row,
+which sees a band plan that no ratio can start from.
+
+1.9 Read-through of the netlists and waveforms
+----------------------------------------------
+
+Device comments were read against measured figures, and levels at the slow
+corner were taken from the oscillator deck run by hand at ss (bands 0 and 7
+at both window edges, 5 ns, 3 ps limit) and from single-device sweeps of the
+ss, tt and ff headers (development runs, not committed).
+
+- The replica amplifier's tail in the pump claimed 10 to 25 uA for one ring
+  tail fin. vbn spans 0.37 to 0.55 V over the window and corners, where one
+  fin carries 2 to 16 uA at 0.2 V drain; the comment now says so. No size
+  changed.
+- At ss and the window's lower edge (vctrl 0.25 V, vbn 0.51 V) the ring's
+  tail node falls to 0.21 V over each cycle, where a 20-fin tail gives 131
+  uA against 147 uA at 0.35 V: the tails sit at the knee, so the ring's
+  supply and common-mode rejection are lowest there. The buffer and jitter
+  benches, not built yet, must cover that edge. Outputs swing from within
+  10 mV of vctrl to within 40 mV of vdd at both edges, and both d2s outputs reach the rails.
+- The lock transient at tt settles from 103 ps to 4.5 ps in ten cycles with
+  no overshoot (least 4.49 ps at cycle 11), and then drifts up, by 0.03 ps
+  a cycle at first and 0.008 ps a cycle at the end, to 5.8 ps at cycle 59.
+  lock_pp_ps (0.21 ps) is therefore the drift of a static error that has
+  not finished settling, not ripple, and phase_error_ps is its mean over
+  the last 20 cycles. The model must carry this slow tail.
+- The committed tuning plot had come from the sign-off run's three points a
+  curve, which drew each band as two straight lines. It is now drawn from
+  seven points a curve, as ``make plots`` runs the bench.
+
+2. Blocks
+=========
+
+2.1 Ring and bias generator
+---------------------------
+
+Segments sized as a plain geometric series gave band steps from 1.154 at the
+top to 1.193 at the bottom, because the stage's own delay adds a fixed part to
+the period. The segments were trimmed from a measured period-against-load
+curve to steps of 1.180 to 1.181 at tt.
+
+A fixed 2.25 fF capacitor on each stage output, scaled with cap_scale, moved
+band 7 by 0.77 times at ss and 1.39 times at ff. It was removed and the input
+pair enlarged to 60 fins, giving 0.86 and 1.25 times.
+
+Without a start-up device, vbn rose on leakage alone (0.29 V after 20 ns at
+tt). A weak device gated by vbp now pulls vbn up until the buffer runs.
+
+The dummy loads on stages 1, 2 and 4 were first a stand-in (18-fin nmos and
+pmos gates). They are now one 36-fin nmos gate each, the two 18-fin input
+gates that a d2s input pin drives.
+
+2.2 Pumps
+---------
+
+The pump amplifier's nmos pair left saturation above vctrl = 0.45 V because
+its rvt diode load sat at 0.28 V. slvt loads lifted that node to 0.45 V and the
+match window top with it.
+
+Gating the pumps' shared bias nodes to the rails made the replica loop settle
+again for over 20 ns after every enable. The enable now switches a series
+device in each branch and the replica keeps running.
+
+Simultaneous 60 ps up and dn pulses first left a net charge worth -3.4 ps at
+tt, because the 20 nm nmos switch turned on at a lower gate voltage than the
+pmos switch. The nmos switch and enable devices moved to 40 nm, giving -0.7 ps.
+
+The band decoder built of NAND and NOR stacks had no operating point at ss and
+-20 C, since inner stack nodes floated between off devices. A pass-gate
+multiplexer decoder, with every node driven, converges at all eight codes.
+
+Open: a switched-off C1 segment's bottom plate floats and leaks back towards
+vdd at hot corners (time constant about 2.3 us at ss). There is no DC leakage
+into vctrl, but acquisition gets a slow tail (a linear estimate gives about
+13 ps at 1 us for a 1% frequency step). The loop model must carry it.
+
+2.3 Divider
+-----------
+
+The first cut counted correctly at 4 GHz but not at 1 GHz at tt. With the clock
+at the top of each TSPC flop's second stage, and q2 above swallow in the q1
+stack, stack nodes shared charge onto held nodes (q1_a rose to 0.28 V), which
+then leaked through the 500 ps clock phase and flipped q1. The clock moved to
+the foot of every second stage and swallow above q2; held nodes now stay above
+0.667 V and below 0.04 V at 1 GHz. Keepers were tried first and removed: a
+1-fin keeper fought the 1-fin series stack and stopped counter bit 1.
+
+ngspice stalled with "timestep too small" at the divider's clock node with
+steps of 10 to 20 ps at 1 GHz, and at ff with plain trap. The divider benches
+cap the step at 5 ps, use ``xmu=0.3`` and give the clock net its wire load.
+
+3. Corners and the band plan
+============================
+
+3.1 Ring speed at vdd/2 over the corners
+----------------------------------------
+
+The sign-off corners are the ring's own extremes, ss at 0.665 V and -20 C with
+cap_scale 1.2 and ff at 0.735 V and 100 C with cap_scale 0.8. The first ring
+could not start at either. On a development deck (bias generator, ring and
+both d2s, vctrl from a source at vdd/2, schematic, not committed) band 7 ran
+at 3.20 GHz at ss, so the search would end on 51.2 for N = 16, and band 0 ran
+at 2.98 GHz at ff, so N = 10 would end on 76.3. Band 0 spread 3.46 times
+between the two ends (0.862 to 2.98 GHz) and band 7 2.24 times. The band
+segments were ideal capacitors, which carry cap_scale, 1.2 at the slow end and
+0.8 at the fast one. Band 0, whose load is mostly segments, therefore spread
+1.5 times more than the stages' own load, and the band steps followed the
+same share (1.21 on average at ss against 1.13 at ff).
+
+3.2 Band loads of gate capacitance
+----------------------------------
+
+Each segment is now the gate of an nmos_slvt device (l = 40 nm) whose source
+and drain the band switch ties to ground. The gate sits at vctrl or above, in
+inversion, where its capacitance changes by under 20% over the swing. The
+kit's gate capacitance is largest at ff and hot, as the table below shows
+(single-device ac runs at 1 GHz with the gate at 0.5 V, schematic), so the
+band load is heaviest where the stage is strongest and the spread partly
+cancels instead of adding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Gate capacitance, nmos_slvt, l = 40 nm (fF a fin)
+   * - ss, -20 C
+     - 0.086
+   * - tt, 25 C
+     - 0.103
+   * - ff, 100 C
+     - 0.129
+
+With the 60-fin input pair, band 0 then spread 1.91 times, but band 7 still ran
+at only 3.23 GHz at ss and -20 C. The input pair, whose gates were most of the
+stage's own load, was cut to 32 fins, and the replica and vbp buffer of the
+bias generator follow it. Band 7 then runs at 3.97 GHz there. The ring's
+current is set by its loads and did not change. The segments were sized from
+a measured line of period against segment fins at tt and trimmed once, to 33,
+28, 24, 20, 17, 15 and 13 fins, each with a switch of a third of its fins.
+
+3.3 Band search with the start-up pull
+--------------------------------------
+
+The search bench (``bench/search.sp``) runs the pumps disabled, the start-up
+pull with hold high, the bias generator, the ring, both d2s and the divider on
+the tap buffer, as the analog top places them. vctrl has no source. Each band
+runs from the operating point with hold high, which is the settled hold level,
+and ends after 4 ns with at least 50 time points a ring cycle. The counts
+come from ``search_band``, the search as the sequencer runs it. The band
+frequencies at vdd/2 and the worst count are listed below (search bench,
+schematic, ``signoff sim`` at each corner, row search_count at both
+temperature ends).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Band 0 (GHz)
+     - Band 7 (GHz)
+     - Largest step
+     - Worst count (N)
+   * - ss
+     - -20
+     - 1.344
+     - 3.968
+     - 1.177
+     - 68.59 (11)
+   * - ss
+     - 100
+     - 1.852
+     - 5.136
+     - 1.171
+     - 68.61 (11)
+   * - tt
+     - -20
+     - 1.675
+     - 5.465
+     - 1.186
+     - 59.55 (12)
+   * - tt
+     - 100
+     - 2.185
+     - 6.676
+     - 1.180
+     - 59.79 (13)
+   * - ff
+     - -20
+     - 1.976
+     - 7.262
+     - 1.220
+     - 69.56 (15)
+   * - ff
+     - 100
+     - 2.464
+     - 8.465
+     - 1.197
+     - 68.78 (13)
+
+Band 0 spreads 1.83 times between ss at -20 C and ff at 100 C and band 7
+2.13 times. The bound of band 0's spread is P/1.37 = 2.16, with P = 2.95 the
+product of the steps at ss and -20 C. At ff and -20 C the two top steps are
+1.214 and 1.220, over the 1.207 that a count between two bands needs, but
+they lie between 4.90 and 7.26 GHz, above the highest target (4.0 GHz). The
+count nearest a limit is 69.56, for N = 15 at ff and -20 C, where band 4
+runs 1.200 times faster than band 3. The start-up pull leaves vctrl within
+0.01 mV of vdd/2 in every run.
+
+3.4 Oscillator rows at the new corners
+--------------------------------------
+
+The oscillator bench now loads the tap buffer with the divider, and a run
+with fewer than 50 time points a cycle runs again with a step of a sixtieth
+of its period. A run whose ring gave fewer than three edges also runs again
+for longer. Without that, band 0 at ss and -20 C near the window's upper edge
+(0.73 GHz at vctrl = 0.382 V) was taken as stopped, and the control window
+came out at 0.230 to 0.374 V instead of 0.230 to 0.432 V. The rows are listed
+below (vco bench, schematic, ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - control window (V)
+     - 0.255 to 0.429
+     - 0.230 to 0.432
+     - not measured
+   * - range_low, at most 2.5 GHz
+     - 0.871
+     - 0.304
+     - not measured
+   * - range_high, at least 4.0 GHz
+     - 10.22
+     - 8.42
+     - not measured
+   * - band_overlap, at least 10%
+     - 92.5
+     - 97.8
+     - not measured
+   * - range_low_wire2 (GHz)
+     - 0.866
+     - 0.301
+     - not measured
+   * - range_high_wire2 (GHz)
+     - 8.98
+     - 7.20
+     - not measured
+   * - band_overlap_wire2 (%)
+     - 93.9
+     - 98.1
+     - not measured
+
+The tt column comes from a run made before the longer runs of slow rings, so
+its control window's upper edge is held low by the effect described above. At ff the bench stopped,
+because the operating point of band 2 and band 3 at the window's upper edge
+(vctrl = 0.525 V) failed at the bias generator's replica tail node
+(xbias.rep_tail), which no finer step cures. A run at tt with seven points a
+curve stopped the same way (band 0 at 0.443 V, band 3 at 0.490 V) after it had
+found the window at 0.255 to 0.490 V. The oscillator deck now gives the
+operating point a first guess on vbn and vbp, with which the failing decks of
+ff (band 2) and tt (band 0) start and run (0.2 ns runs, not committed). The
+whole bench has not been run again since.
+
+With doubled wire loads band 7 runs at 3.37 GHz at vdd/2 at ss and -20 C, so
+the search would end on a count of 53.9 for N = 16. No row holds the search
+at wire_scale 2, but an extracted ring will need the band plan moved up.
+
+3.5 Crossings
+-------------
+
+The search bench was run once, outside sign-off, at the crossings that the
+three corners leave out. The results are listed below (schematic, ``signoff
+sim`` with ``--at``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst count (N)
+     - Result
+   * - tt, -20 C
+     - 59.55 (12)
+     - met
+   * - tt, 100 C
+     - 59.79 (13)
+     - met
+   * - ff, 0.665 V, 100 C
+     - not run
+     -
+   * - ss, cap_scale 0.8
+     - not run
+     -
+   * - ff, cap_scale 1.2
+     - not run
+     -
+
+cap_scale now reaches the ring only through its 0.15 fF wire loads, and the
+bias generator's decoupling and C1 only through settling, which the search
+bench does not see.
+
+3.6 Band capacitance
+--------------------
+
+C1 in the pump is switched in proportion to the ring's band capacitance. The
+gate capacitance connected on each ring stage output in every band is listed
+below, counted in fins and converted at the tt figure of section 3.2 (0.103 fF
+a fin). At tt it is 0.88 of the old ideal segments in every band, so the
+ratio of C1's graded parts to the ring's band load holds to within 2%. The
+ring's band load no longer follows cap_scale, while C1 does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Segment fins on a node
+     - Band capacitance at tt (fF)
+     - Old ideal segments (fF times cap_scale)
+   * - 0
+     - 150
+     - 15.5
+     - 17.61
+   * - 1
+     - 117
+     - 12.1
+     - 13.76
+   * - 2
+     - 89
+     - 9.2
+     - 10.48
+   * - 3
+     - 65
+     - 6.7
+     - 7.68
+   * - 4
+     - 45
+     - 4.6
+     - 5.29
+   * - 5
+     - 28
+     - 2.9
+     - 3.25
+   * - 6
+     - 13
+     - 1.3
+     - 1.50
+   * - 7
+     - 0
+     - 0
+     - 0
+
+3.7 Corrected records
+---------------------
+
+Section 1.7 gives band 7 at 3.47 GHz at vdd/2 at ss and -20 C, and a count of
+55.5 for N = 16. The first ring ran at 3.19 GHz there in the review of the
+first transistor loop and at 3.20 GHz on the development deck of section 3.1,
+so the count was 51.1 to 51.2.
+
+4. Detector and pumps
+=====================
+
+The detector's outputs drive the pump switch gates directly. Each output
+stage is an 8-fin inverter, and the complements carry loads made of the same
+devices as the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
+50 fins of pmos_lvt at 20 nm on dn). Pump 2's switches and enables are 48
+fins, the replica's switch devices 24 fins, and pump 1's switches and enables
+2 fins, a 24th of pump 2. Pump 1's sink is a stack of four 4-fin devices and
+its source a stack of two 20-fin devices, with each switch placed below the
+first device of its stack. C1 is 1.82 pF for each fF of a ring stage's load.
+
+4.1 Detector bench
+------------------
+
+The detector bench (``bench/detector.sp``, bench ``detector``) feeds the
+reference and fb through 200 Ohm and the kit inverter, and loads the detector
+with both pumps and the bias generator, enabled. vctrl is held at vdd/2 and
+pump 2's output where the bias generator puts vbp at that vctrl, and the
+charge per reference cycle is the integral of the holding sources' current
+over one period centred on each compared reference edge. It includes the
+shunt's leak on those nodes. fb starts 60 ps early and slips 4 ps a cycle. The
+gain is the least-squares slope over errors within 12 ps of zero, and the
+gate swing is the lowest pulse peak at up, dn, upb and dnb in the cycles
+within 5 ps of zero error. The narrow verdicts are judged on three slipping
+runs as the loop bench judged them before. The curve goes to
+``charge.csv`` in the run folder, and the model bench reads it through
+``measure_charge``.
+
+The results below come from ``signoff sim`` of the detector bench at each
+corner and both temperature ends, on the schematic, with the window loads of
+section 4.4. Phase error is positive for fb late, and both pumps then draw
+charge from their nodes, so the gains are negative. A swing over 100% is the
+gate's overshoot through the switches' own capacitance. Between pulses the
+pumps leak a few nA into vctrl (5.2 nA at ss and 100 C), and that leak is
+part of pump 1's charge per cycle and of its null.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Reset pulse (ps)
+     - Window (ps)
+     - Wrong verdicts
+     - Gate swing (%)
+     - Pump 1 gain (fC/ps)
+     - Pump 2 gain (fC/ps)
+     - Pump 1 null (ps)
+     - Pump 2 charge at zero (fC)
+   * - tt
+     - -20
+     - 59.6
+     - 190
+     - 0
+     - 100.5
+     - -0.00426
+     - -0.0991
+     - -2.30
+     - -0.144
+   * - tt
+     - 25
+     - 63.6
+     - 210
+     - 0
+     - 100.4
+     - -0.00456
+     - -0.1058
+     - -2.03
+     - -0.124
+   * - tt
+     - 100
+     - 68.8
+     - 230
+     - 0
+     - 100.2
+     - -0.00504
+     - -0.1156
+     - +0.56
+     - +0.151
+   * - ss
+     - -20
+     - 84.5
+     - 230
+     - 0
+     - 100.8
+     - -0.00264
+     - -0.0621
+     - -2.42
+     - -0.062
+   * - ss
+     - 100
+     - 96.5
+     - 290
+     - 0
+     - 100.6
+     - -0.00336
+     - -0.0773
+     - +1.36
+     - +0.173
+   * - ff
+     - -20
+     - 43.3
+     - 170
+     - 0
+     - 99.5
+     - -0.00656
+     - -0.1521
+     - -2.41
+     - -0.307
+   * - ff
+     - 100
+     - 50.2
+     - 210
+     - 0
+     - 99.1
+     - -0.00763
+     - -0.1747
+     - -0.26
+     - +0.060
+
+The window is read to the 20 ps step of the slipping runs.
+
+4.2 Pulses short of the switch gates
+------------------------------------
+
+With 72-fin switches and enables in pump 2 (4.4 fF on up) and 2-fin detector
+outputs sized for 1 fF, the pumps conducted only partly on the reset pulses.
+Cutting pump 2's switches to 48 fins was not enough: the first run of the
+detector bench with the real pumps (by hand, 2-fin outputs) gave up a peak of
+74% of vdd at zero phase error at ff and -20 C and 85% at ss and 100 C. The
+output inverters went to 8 fins, the transmission gates to 2 fins and the
+inverters on upint and dnint to 3 fins, and every switch gate now reaches
+vdd (table above).
+
+Pump 2's switches were first cut to 24 fins. Their drop of 39 mV at tt (up
+held on, vctrl at vdd/2) degenerated the 24-fin sink, and I2 fell from 94 to
+69 uA in the pump bench at tt. 48 fins drop 12 mV each at the same point and
+cost 8% of I2. The replica's switch devices keep half of pump 2's fins, so up
+and down still match.
+
+4.3 Pump 1 mismatch and its charge null
+---------------------------------------
+
+With I1 from one sink fin, 20 mV of offset on it moved I1 by 21 to 23%. The sink is now a
+4 x 4-fin stack (16 fins, 5 mV sigma) and the source a 2 x 20-fin stack (40
+fins, 3.2 mV sigma). Single-device sweeps at ss and ff at both temperature
+ends gave the sink stack 0.91 to 1.08 times one fin's current over vbn of
+0.38 to 0.60 V, and the source stack 0.94 to 0.97 times ten fins, so I1 stays
+near one tail fin's current. The 20-seed run of the pumps is not part of this
+work.
+
+With the switches at the rail ends of the stacks, pump 1's charge null moved
+to -8.9 ps at ff and -20 C (detector bench) and -12 ps at ss and 100 C (by
+hand), against -1.9 ps with the single-fin sink in a development run of the
+same deck. While the pump was off, the stack's inner nodes charged from vctrl
+and gave that charge to the rail at the next pulse. Each switch now sits
+below the first device of its stack, so one inner node on each side moves,
+and the null came back to -2.4 ps at ff and -20 C and +1.4 ps at ss and
+100 C (table above).
+
+The pump bench (``bench/pump.sp``, by hand) gives the match window and
+pump 1's DC mismatch at vdd/2 below. The window's lower edge is within 5 mV
+of the earlier design at tt, ss and -20 C, and ff and 100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Match window (V)
+     - Pump 1 sink at vdd/2 (uA)
+     - Pump 1 source at vdd/2 (uA)
+     - Pump 1 mismatch (%)
+   * - tt
+     - -20
+     - 0.245 to 0.475
+     - 3.48
+     - 3.64
+     - -4.4
+   * - tt
+     - 25
+     - 0.255 to 0.490
+     - 3.73
+     - 3.87
+     - -3.5
+   * - tt
+     - 100
+     - 0.265 to 0.510
+     - 4.16
+     - 4.25
+     - -2.3
+   * - ss
+     - -20
+     - 0.230 to 0.465
+     - 2.32
+     - 2.42
+     - -4.4
+   * - ss
+     - 100
+     - 0.250 to 0.500
+     - 2.90
+     - 2.97
+     - -2.4
+   * - ff
+     - -20
+     - 0.265 to 0.500
+     - 5.45
+     - 5.68
+     - -4.2
+   * - ff
+     - 100
+     - 0.280 to 0.530
+     - 6.17
+     - 6.30
+     - -2.1
+
+4.4 Narrow window
+-----------------
+
+The window was 130 ps at ff and -20 C, under the plan's 150 ps (section 1.7),
+while the reset pulse there is 43 ps. The gate loads of the two slow stages
+went from 33 and 16 fins to 44 and 22 fins. A development run of the fb_late
+case with 40 and 20 fins gave 150 ps at ff and -20 C and 250 ps at ss and
+100 C, and the chosen loads give the table's figures. The widest window, at
+ss and 100 C, stays clear of the 400 ps beyond which a high verdict counts
+as wrong.
+
+4.5 Loop gains
+--------------
+
+The figures are for tt, 25 C, N = 16 in band 6 with nominal capacitors. The
+charge gains come from the detector bench at that temperature
+(``signoff sim ... detector --corner tt --at temp=25``). The oscillator gains
+come from ``bench/vco.sp`` by hand on the committed ring (the ring file as of
+commit 96a21af), band 6, 4.5 ns with a 2 ps step: 4.165 GHz at vdd/2, 29.0
+GHz/V from vctrl (vdd/2 and +30 mV) and 9.39 GHz/V from vbp alone (vbp_shift
+of 20 mV). The loop bench's own run at tt gave 28.8 and 9.33 GHz/V. The vbp
+node's 1/gm is the impedance of ``bench/bias.sp`` at 100 kHz, by hand, band 6,
+vctrl at vdd/2: 951 Ohm.
+
+The proportional gain is pump 2's charge gain into the vbp node, through the
+gain from vbp::
+
+    K = G2 R Kvbp / N = 105.8 uA x 951 Ohm x 9.39 GHz/V / 16 = 5.90e7 rad/s
+
+which is the plan's I1 Reff of 32.5 mV (G2 R Kvbp / Kvco), inside the 43 mV
+bound. The integral path gives wn^2 = G1 Kvco / (N C1) with G1 = 4.56 uA. With
+the earlier C1 of 10.62 pF in band 6, wn is 2.79e7 rad/s and damping
+K / (2 wn) is 1.06, near the 1.04 computed in the review of the first
+transistor loop. Damping of 1.40 needs wn =
+2.11e7 rad/s and C1 = 18.6 pF, and the -3 dB bandwidth is then 3.15 wn =
+6.65e7 rad/s, 10.6 MHz or fref/23.6. Since K does not depend on C1, the
+bandwidth moves only with damping.
+
+C1 follows the ring's band load. A fit of the eight band frequencies at
+vdd/2 (same runs) to f = A / (Cd0 + segments connected) gives Cd0 = 8.70 fF
+with 0.28% spread. At 1.82 pF per fF, C1 is 15.83 pF fixed and 7.007 to
+2.730 pF in its segments, 18.56 pF in band 6 (damping 1.40) and 48.2 pF in
+band 0. At the capacitor extremes damping becomes 1.25 (C1 at 0.8) and 1.53
+(at 1.2), and the bandwidth 10.9 and 10.4 MHz, from these equations with the
+oscillator gain held. The other ratios and corners are left to the model
+bench, which reads the measured charge curves. C1 must be fitted again
+whenever the ring's band loads or its own stage load change.
+
+4.6 Corrected records
+---------------------
+
+The detector's output comment gave the pump switch gate as 1 fF, and the
+complement load on upb was a 20 nm device standing for 40 nm switches. Both
+netlists now state the real loads. The detector's comments also gave its
+window as 175 ps at ff and its outputs as crossing within 1.5 ps. They now
+give the window that the bench measures, and up to 11 ps between the true
+and complement crossings, read from the charge runs at tt and 100 C, ss at
+both ends, and ff and -20 C. Only up and dnb reach switches, so the
+complements' lag loads nothing but their dummies.
+
+Section 1.3's shunt figure was computed against a 10 uA pump 1. The shunt
+puts 0.35 nA on vctrl at vdd/2, which against pump 1's charge gain of 4.56 uA
+at tt is 0.31 ps of static phase error (0.50 ps at ss and -20 C, where pump 1
+gives 2.64 uA), not 0.1 ps.
+
+5. Divider and start-up pull
+============================
+
+6. Control logic
+================
+
+kitspan_ctrl (``rtl/kitspan_ctrl.sv``) runs on the reference. Its clock port
+is ``ref_clk`` because ``ref`` is a SystemVerilog keyword. rst_n clears every
+flop at once and is released through two flops in each clock domain, so the
+register port takes its first write on the third reference edge after rst_n
+rises. The feedback counter is a 10-bit Gray count clocked by fb. It crosses
+into the reference domain through two flops and is decoded there, and narrow
+crosses through two flops as well. A count is the difference of two decoded
+samples taken 64 reference edges apart, so it is exact to one fb edge and
+the counter may wrap. reg_rdata is registered and shows the register that
+reg_addr selected at the previous reference edge.
+
+6.1 Registers
+-------------
+
+The registers are listed below. A refused write leaves the register as it
+was and sets write_error.
+
+====  ======  =====================================================  =====================
+Addr  Name    Bits                                                   Reset
+====  ======  =====================================================  =====================
+0     CTRL    [0] enable, [1] band_force, [4:2] band_value,          0
+              [5] relock
+1     RATIO   [4:0] N, 10 to 16; any other byte is refused           16
+2     STATUS  [0] lock, [1] search_done, [2] cal_fail, [5:3] band    0
+              (read only); [6] lost, [7] write_error (write 1 to
+              clear, and an event in the same cycle wins)
+3     CFG     [7:0] lock_count, 32 to 255; a smaller value is        64
+              refused
+====  ======  =====================================================  =====================
+
+6.2 Sequence
+------------
+
+Setting enable starts the sequence on the next edge. hold stays high and
+the pumps stay off for 64 cycles. The search then tries bands 4, then 2 or
+6, then the odd band between, each after 8 cycles of settling with a count
+over 64 cycles, and keeps a bit when the count is below 64. The upper
+neighbour of the result is always the last trial that was refused, so its
+count is kept, and the fourth count measures the chosen band itself. The
+band whose count lies nearer 64 is kept (the lower one on a tie). A final
+count outside 58 to 70, or an empty count at any step, ends the search with
+cal_fail. Otherwise hold falls and the pumps are enabled, and lock rises
+when narrow has been seen for lock_count consecutive cycles. The times below
+count reference edges from the edge that writes enable.
+
+===========================================  ===============================
+Event                                        Edge
+===========================================  ===============================
+Sequence starts, hold counted                w + 1
+First trial (band 4) applied                 w + 65
+Release (hold low, en high)                  w + 353
+Release with band_force                      w + 65
+lock rises                                   2 after the lock_count-th
+                                             consecutive narrow sample
+Acquisition time-out (cal_fail, hold high)   release + 512
+lock falls                                   2 after the 4th consecutive
+                                             sample without narrow
+Release after a restart at hold              restart + 352
+===========================================  ===============================
+
+The two edges of delay in lock and loss are the narrow synchroniser. The
+time-out applies only to the acquisition that follows a release.
+
+6.3 Special cases
+-----------------
+
+With band_force set when the hold step ends, band_value is applied and the
+loop is released without a search, so search_done stays low. A failed search
+or acquisition sets cal_fail, keeps hold high and lock low, and waits for
+enable to be cleared. cal_fail is cleared when the next sequence starts. A
+RATIO write that changes N while the sequence runs or the loop is locked
+restarts at hold on the edge of the write, and a write of the same N changes
+nothing. A loss of lock sets lost. With relock set the sequence restarts at
+hold on the same edge, otherwise the loop stays released and lock rises
+again after lock_count narrow cycles, with no time-out. Clearing enable
+raises hold and drops en and lock on the next edge.
+
+6.4 Checks
+----------
+
+Verilator 5.046 (``--lint-only -Wall``) reports nothing. Yosys 0.69
+(``read_slang``, ``synth``, ``check -assert``) maps 132 flops and no latch.
+Its two messages are expected: ABC's remark that a network is combinational
+refers to the logic cones it is handed, and the note on a constant
+asynchronous load is the reset value of write_error being mapped to a reset
+flop.
+
+The Icarus reset test (``tests/logic/reset_test.sv``) holds rst_n low for
+four reference cycles with fb running, releases it, reads every register and
+counts the output bits that are ever x or z (reset_unknowns). The bench
+program ``kitspan-logic`` runs the compiled test from beside itself, so both
+always come from the same RTL. Removing the reset of band gave 6 unknown
+bits, so the test sees a missing reset.
+
+The logic bench wraps the Verilated RTL as the loop model's controller and
+runs each case on the tt parameter file of the model bench. Plants that
+can't serve are made in the bench from that file: every band slowed so
+that band 7 counts 52 at N = 16, every band sped up so that band 0 counts 73
+at N = 10, pumps off with the chosen band 5% slow, fb cut off, and the
+detector's narrow output held low for 8 cycles to break lock. The band the
+search may pick is worked out from the tuning curves at the start-up level,
+allowing each count to round either way, and each lock and loss edge is
+worked out from the narrow samples that the logic was handed. Every check
+is exact to the edge.
+
+Run on the loop model's linear test plant (``kitspan-logic
+tests/cases/model_linear.params``, a model run with no measured figure), the
+bench ran 17 cases with no failure and the reset test found no unknown bit.
+
+6.5 Failures met
+----------------
+
+The first register writes that the model handed in were lost, since the
+reset synchronisers still held the logic for two edges after rst_n rose.
+The Verilated wrapper now gives both clocks those two edges before the model
+starts.
+
+The expected band first allowed 1.5 counts of error on every comparison,
+which made N = 15 on the linear test plant look as if it could fail (band 3
+counts 57.9 and band 4 68.3). Rounding each count to the integers on either
+side and following the logic's own comparisons removed the false verdict.
+
+Twenty-six slips of the RTL were each built and run on the linear test plant
+of the loop model, and the bench failed on 22 of them. Two need a count
+that lands exactly on a threshold (a bit kept at a count of 64, and the
+upper neighbour kept on a tie), which no plant gives reliably. A clear of
+write_error cannot meet a refused write in the same cycle, since both need
+the one write port. A time-out in the tracking state is a behaviour the
+design does not define.
+
+7. Loop model
+=============
+
+The loop model (``src/model``) is event driven. Its events are the
+reference edges, the fb edges, the divider's terminal counts and the end of
+each reset pulse. Between two events every drive is constant, and C1's
+voltage, the replica loop, the vbp node and the ring's phase are advanced in
+closed form. It takes every figure from one parameter file of the model
+bench, and it asks the control logic for hold, enable, band and ratio at
+every reference and fb edge. The same figures give the linear analysis, so
+the two agree on gain by construction.
+
+The symbols are e = t_fb - t_ref (fb late positive), T the reference
+period, N the ratio, and for the band in use F(v) its tuning curve, kvbp its
+gain from vbp alone and C1 its capacitance.
+
+7.1 Blocks
+----------
+
+Each block is one equation, listed below with its parameters.
+
+======================  ===========================================================================
+Block                   Equation
+======================  ===========================================================================
+Detector and pumps      The pumps run from the first edge of a pair until t_rst after the second.
+                        The pair delivers s1(vr) Q1(e) into C1 and s2(vr) Q2(e) into the vbp node,
+                        with Q1 and Q2 the measured charge per cycle (charge_c1, charge_vbp).
+Pump bias               s(v) = I(v) / I(vdd/2), I the mean of the up and dn DC currents of that
+                        pump (pump1_up and so on), held at the ends of the sweep.
+C1                      C1 dvc/dt = i1 + I_leak, plus C1 (V_su - vc) / tau while hold is high.
+Start-up pull           tau = t_su / ln(max(V_su, vdd - V_su) / 2 mV) times C1 over the largest C1,
+                        with t_su taken from the farther rail to within 2 mV of V_su.
+Replica loop            dvr/dt = 2 pi f_rep (vc - vr).
+vbp node                Cb dx/dt = i2 - x / R, with Cb = 1 / (2 pi f_vbp R).
+Ring                    dtheta/dt = F(vr) - kvbp x, in cycles. F is a natural cubic spline through
+                        the band's samples, linearised at the start of each interval.
+Divider                 An fb edge t_div after theta passes each multiple of N. N is read at each
+                        terminal count, as the divider takes a new ratio.
+Window                  narrow is set when ``|e| < t_win`` and is sampled at the next reference edge.
+                        t_win is the phase error at which the verdict changes, as the detector bench
+                        measures it. A reference edge that finds no fb edge since the last one sees
+                        narrow low.
+======================  ===========================================================================
+
+Both pump currents depend on vr because the pumps are mirrored from vbn, so
+the charge measured at vdd/2 is scaled to the present bias. This carries the
+self-biased scaling of the gain with band and ratio (equations 4 to 9 of "A
+Low Jitter PLL in a 90nm CMOS Digital Process", section 2). The vbp node's
+1/gm is taken at the single bias where the model bench measures it.
+
+The error of a pair is known only at its second edge. When fb is late the
+model therefore runs the ring ahead to its next count with the pair's own
+current (three passes), drives the pumps from the first edge with the charge
+for that predicted error, and delivers the rest of the charge for the actual
+error during the reset pulse. The charge of every pair is exact, and the
+proportional path moves the ring during the pulse, before the fb edge that
+ends it. In the linear test loop with no vbp pole,
+a 100 ps step with fb late is first seen as 86.5 ps for that reason.
+
+7.2 Linear analysis
+-------------------
+
+The loop locks at the error e0 where s1 Q1(e0) + I_leak T = 0 and at the
+vctrl v0 where F(v0) = N fref + kvbp R s2 Q2(e0) fref. The charge slopes Q1'
+and Q2' are least-squares lines through the samples within 10 ps of e0 (a
+chord when fewer than three lie there), scaled to v0. Then
+
+* K = -kvbp R Q2' / N (1/s), the proportional gain,
+* Ki = F'(v0) Q1' / (N C1) (1/s^2), the integral gain,
+* wn = sqrt(Ki) and zeta = K / (2 wn),
+* G(s) = [Ki / s^2 * wr / (s + wr) + K / s * wb / (s + wb)] exp(-s (T/2 + t_div)),
+  with wr = 2 pi f_rep and wb = 2 pi f_vbp,
+* H(s) = G / (1 + G), from reference phase to fb phase.
+
+The bandwidth is the lowest frequency where ``|H|`` falls to -3 dB, and the
+peaking is the largest ``|H|``. Written with the pump current I1 = -Q1' and
+Kvco = 2 pi ``|F'|``, wn and zeta are equations 2 and 3 of that paper with an
+effective resistor R (Q2' / Q1') (kvbp / ``|F'|``); the last factor is the ratio
+of the ring's gains K2/K1 in its equation 11.
+
+The delay of T/2 stands for the detector's sampling. It was checked against
+the event model in the linear test loop (tests/cases/model_linear.params,
+damping 1.5, fn 3.5 MHz at N = 16): after a 2 ps step either way the event
+model's fitted bandwidth was 13.44 and 13.55 MHz against 13.54 MHz from H,
+and the plain second-order loop gives 11.66 MHz. A large step with fb late is
+answered faster than H predicts, because the pulse acts on its own edge
+(11.70 MHz fitted after 100 ps late, 13.55 MHz after 100 ps early). These are
+development runs of the model, not of the schematic.
+
+The same check was made on the parameter set that a development run of the
+model bench measured on the schematic at tt with cap_scale 0.8. At N = 16 in
+band 5, the event model settled at the lock error that the linear analysis
+gives (-5.49 ps, set by 3.7 nA of C1 leakage), and a 2 ps reference step
+then gave a fitted bandwidth of 11.74 MHz against 12.01 MHz from H, with
+damping 0.92 against 0.93. Steps of 100 ps either way gave 10.7 MHz, since
+the charge per cycle is not straight over that range.
+
+7.3 Step fit
+------------
+
+The step fit takes a per-cycle phase-error list whose first entry is the
+cycle of the step and fits e_k = A h(kT) + c by least squares, where
+h(t) = (r1 exp(r1 t) - r2 exp(r2 t)) / (r1 - r2) is the error left by a unit
+phase step in the loop s^2 + 2 zeta wn s + wn^2, r1 and r2 its roots. A and c
+are solved exactly for every (wn, zeta), and (wn, zeta) by a grid and a
+simplex on their logarithms. The bandwidth is then
+fn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
+
+7.4 Limits of the model
+-----------------------
+
+* vctrl is held inside the band's sampled curve widened by a quarter of its
+  span on each side (and inside the rails), and every reference edge at which
+  it met that limit is counted (``saturated_edges``). The pumps' loss of
+  headroom beyond it is not modelled.
+* The leakage of switched-off C1 segments is the constant net current that
+  the model bench measures at vdd/2. The slow tail of section 2.2, where a
+  floating bottom plate drifts with a time constant of about 2.3 us, is not
+  carried as a time course.
+* A band change keeps vctrl and changes C1, with no charge sharing from the
+  segments switched in.
+* A pair whose first edge came with the pumps disabled delivers no charge,
+  and pumps disabled during a pair drop the rest of its charge.
+* An edge that arrives during the reset pulse is ignored.
+* The charge curves are extended past the sweep with their end slopes, the
+  pumps' full current.
+
+8. Model bench
+==============
+
+9. Loop bench and step response
+===============================
