@@ -810,6 +810,152 @@ gives 2.64 uA), not 0.1 ps.
 5. Divider and start-up pull
 ============================
 
+The divider bench (``bench/divider.sp``, mode ``divider`` of the bench
+program) places the analog top with the pumps off and hold low, presets
+vctrl, and counts ring periods between fb edges at N = 16. The tap buffer
+clocks the divider and fb drives the detector, as in the IP. The runaway
+case is band 7 with vctrl at the floor of the pump window, where pump 1's up
+current has fallen to a tenth of its value at vdd/2, and the count reported
+is the fb period farthest from 16. A runaway run with fewer than 50 time
+points a ring period is repeated with a finer step. The divider's delay is
+taken from a rising edge of the divider's clock to the fb edge that it
+launches, at N = 16 with vctrl at vdd/2, in the band that the search picks
+for N = 16 on the same deck. In its second mode the deck holds the start-up
+pull on vctrl, with the pump and C1 of band 0 (every C1 segment connected)
+and the bias generator as the loads.
+
+5.1 Ratio register
+------------------
+
+The first cut loaded ratio[3:0] into the program counter and the swallow
+register straight from the ports, so a write from the reference domain could
+land on a load edge and mix old and new bits in one count. The divider now
+samples ratio[3:0] on every counter clock into four TSPC flops, clocked
+through a buffer of their own so that pclk carries one more gate pair, and
+the counter and swallow register load only these copies at the terminal
+count. A sample that goes metastable has a whole counter period to resolve
+before it is loaded. ratio4 is not used, because P = ratio[4:1] is 5 to 8
+for N = 10 to 16 and a 3-bit count of 0 is 8.
+
+The ratio development bench (``bench/blocks/div_ratio.sp``) was run once at
+tt, 25 C, with this divider and a 4 GHz clock. The bits change together at
+eight phases of an output period for each of the changes 16 to 10, 10 to
+16, 11 to 16 and 16 to 13. In all 32 runs every output period was the old N
+or the new N, old before new. A change that lands within about two clock
+periods after an fb edge is taken in that output period, and a later one in
+the next. The 16 power-up states of the same bench (N = 16 and 11) all
+counted exactly N from the third output period.
+
+5.2 Runaway count and delay
+---------------------------
+
+The figures below come from ``signoff sim`` of the divider bench on the
+schematic, at both temperature ends of every corner. vctrl sits at 0.10 V in
+every run, the bottom of the pump bench's sweep, because pump 1's up current
+stays above a tenth down to there. The ring and divider were those of the
+current tree in every run. The ss and ff runs came before the changes to C1
+and the start-up pull of 5.6, which do not enter these figures, since the
+pumps are off and vctrl is preset.
+
+======  ========  ==========  =====  ===============  ==========  ==========
+Corner  Temp (C)  Ring (GHz)  Count  Points a period  Delay band  Delay (ps)
+======  ========  ==========  =====  ===============  ==========  ==========
+tt      -20       14.01       16     71.6             5           14.7
+tt      100       12.65       16     79.3             4           15.8
+ss      -20       11.12       16     90.2             7           20.2
+ss      100       10.13       16     99.0             5           21.6
+ff      -20       16.95       16     59.2             4           11.1
+ff      100       15.24       16     65.8             3           12.2
+======  ========  ==========  =====  ===============  ==========  ==========
+
+At ss and 100 C the plan expected band 7 near 5.9 GHz at the window edge. At
+the bias generator's limit the ring runs at 10.1 GHz there, and the divider
+counts 16 at every corner up to 16.95 GHz (ff, -20 C). The divider's clock
+reaches both rails in every ring period of these runs. Its lowest high level
+is 0.70 V (ss, 100 C) and its highest low level -0.03 V.
+
+5.3 Divider speed
+-----------------
+
+The divider's development bench (``bench/blocks/div.sp``) was run at tt and
+25 C from 8 GHz upwards, in its coarse steps of 1.2 and then steps of 4%,
+without its 1 GHz and 4 GHz checks. The retimed divider counted every N from
+10 to 16 at every step up to 23.9 GHz and failed at 28.7 GHz (N = 10) and
+at 24.8 GHz (N = 16), so its figure at tt is 23.9 GHz. The bench takes 30 time points a clock period and drives the clock
+through a 3-fin inverter from a source with 10 ps edges at these rates, so
+these figures bound the counter logic rather than the clock path. The same
+sweep at ss and -20 C counted every N up to 17.25 GHz and failed at
+17.94 GHz (N = 16). The divider bench's runs at ss counted 16 on
+the top band at 11.1 GHz (-20 C) and 10.1 GHz (100 C), the fastest that the
+ring reaches there.
+
+5.4 Start-up pull
+-----------------
+
+The settling time runs from the rise of hold to the last entry of vctrl into
+vdd/2 +/- 2 mV, and the slower of the two starts (vctrl at 0 and at vdd) is
+reported against 64 reference cycles (256 ns). The level is vctrl at the end
+of a 600 ns run, which must move by less than 0.1 mV over its last fifth.
+The slowest case is ss at -20 C with 186.5 ns, and every level lies within
+0.01 mV of vdd/2.
+
+The start-up figures below come from the pull mode of the same deck run by
+hand with the start-up pull of 40 fins (5.6) and the current C1.
+
+======  ========  ==========  ===========  ===========
+Corner  Temp (C)  Level (V)   From 0 (ns)  From vdd (ns)
+======  ========  ==========  ===========  ===========
+ss      -20       0.33251     186.0        186.5
+ss      100       0.33250     131.2        131.2
+tt      -20       0.35000     78.4         78.4
+tt      100       0.35000     68.1         68.0
+ff      -20       0.36750     37.5         37.4
+ff      100       0.36750     37.0         36.9
+======  ========  ==========  ===========  ===========
+
+5.5 Crossings
+-------------
+
+The crossing at ff, 100 C and 0.665 V was run once with ``signoff sim``
+(``--at vdd=0.665``) outside the configuration's rows. The ring ran at
+13.87 GHz on the top band with 72 time points a period and the divider
+counted 16 in every fb period. The delay was 13.8 ps in band 4. The start-up
+pull, run by hand there with 40 fins, settled in 48.7 ns to 0.33250 V. The
+tt crossings at -20 C and 100 C are the tt rows of the tables above. The
+capacitor extremes against the other process extreme were not run.
+
+5.6 Failures met
+----------------
+
+The first run of the ratio bench on the first-cut divider reported missing
+fb edges after a change from 16 to 10 at the fourth phase. The transient had
+stopped with a time step too small, and the bench read the missing edges as
+a stopped divider. The bench now repeats a stalled run at a 2 ps step, as
+the count bench does, and no run of the retimed divider stalled.
+
+The pump's C1 grew to 47.9 pF in band 0 (57.5 pF at ss), and the start-up
+pull of 24 fins then settled in 310 ns at ss and -20 C, over the 256 ns of
+64 reference cycles (hand run of the pull mode). Both pull devices went to 40
+fins, which settle in 186.5 ns there. With topgate driven to vss while hold
+was low, the larger pair sank 11.6 nA from vctrl at ff and 100 C (operating
+point of the block alone, vctrl at vdd/2), because the lower device sits at
+a gate-source voltage of zero and the upper one far below. topgate is now
+parked at vctrl while hold is low, so both off devices sit at zero and leak
+alike. The net leakage at ff and 100 C is then 0.24 nA at vdd/2, 4.4 nA
+into vctrl at 0.15 V and 3.2 nA out of it at 0.55 V, and under 0.25 nA at
+every vctrl at ss and -20 C, tt and 25 C, and ff and -20 C.
+
+The operating point of the whole analog top failed at -20 C for some bands
+with vctrl preset at vdd/2: bands 5 and 6 at tt (trouble at node ref and in
+the reference inverter) and band 4 at ss, also at a two-thirds step. The
+oscillator deck failed the same way for band 4 at tt and -20 C (node
+xbias.rep_tail). A deck that failed converged with vctrl 3 mV to either side
+of its preset, and an ngspice optran with 10 ps or 1 ns steps did not help.
+The bench therefore searches the band on its own deck and repeats a failed
+run 3 mV either side before it fails. uic was tried and dropped: with C1
+returned to vdd, vctrl follows the supply's step at the first time point and
+starts near 1.05 V.
+
 6. Control logic
 ================
 
