@@ -1221,3 +1221,172 @@ fn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
 
 9. Loop bench and step response
 ===============================
+
+The loop bench (``bench/loop.sp``) runs the whole transistor loop at N = 16.
+It picks the N = 16 band with the sequencer's search at vdd/2, finds the
+control window beside it, trims the preset vctrl open loop to within 0.05%
+of 250 MHz, and then closes the loop from that vctrl with fb 100 ps late for
+60 reference cycles. Beside the trim it measures, in the same band and at
+the same corner, every figure that the loop model reads when it starts in a
+fixed band: three points of the band's tuning curve, the gain from vbp alone,
+C1 and its leakage, the vbp node's 1/gm and pole, the replica loop's
+bandwidth, the detector's charge per cycle into both pumps, the pumps' DC
+currents and the divider's delay. The reset pulse is read off the closed run
+itself. The model then starts in the same band with the closed run's first
+phase error, at the vctrl where its own tuning curve gives the trim's
+residual frequency error, and runs the same 60 cycles.
+
+9.1 Step comparison
+-------------------
+
+step_error_pct is the largest difference between the per-cycle phase error
+of the model and of the closed run, as a share of the run's first error.
+Both responses are also fitted with a second-order step plus an offset,
+which gives model_bw_mhz, model_damping, transistor_bw_mhz and
+transistor_damping. The fit has two roots to find in a record that the
+static error dominates after about 15 cycles, so its damping is loose.
+
+The runs below are loop bench runs at tt (schematic, ``signoff sim`` of the
+loop bench, development runs). Run A had C1 of 10.6 pF in the N = 16 band,
+before C1 was resized for damping. Run B is the design of commit f6c513b,
+with C1 resized (21.8 pF in band 5, which the search now picks).
+
+=========================  ===========  ===========
+Figure                     Run A        Run B
+=========================  ===========  ===========
+band                       6            5
+c1_pf                      10.63        21.76
+c1_leak_na                 -6.09        -3.73
+trim_residual_pct          0.0014       0.0049
+closed_cpu_s               1683         2022
+initial_error_ps           103.1        107.2
+lock_pp_ps                 0.39         0.45
+phase_error_ps             13.93        3.72
+spur_dbc                   -35.4        -49.3
+power_mw                   0.808        0.787
+step_error_pct             14.6         12.0
+model_bw_mhz               9.17         9.11
+model_damping              1.23         1.35
+transistor_bw_mhz          12.3         12.4
+transistor_damping         2.52         2.25
+=========================  ===========  ===========
+
+In run A the model follows the first cycles within a few picoseconds but
+undershoots to -26 ps where the transistors reach -15 ps, and it settles
+towards -19 ps against -13.8 ps. The largest difference lies in that
+undershoot. The offset of about 5 ps in the final error matches the C1
+leakage counted twice: the detector deck integrates pump 1's current over
+whole cycles, so its charge per cycle already holds the pumps' leakage
+between pulses, and the C1 deck's leakage (6.1 nA in run A, worth 5.8 ps)
+holds it again. The bench passes both figures to the model as measured.
+
+9.2 Settling of the closed run
+------------------------------
+
+After the fast part of the step the error does not stop at its final value.
+In a loop with an integrating path the charge that pump 1 puts on C1 while
+the step is corrected must be taken back, so the error passes its final
+value and returns at the loop's slow root, wn (zeta - sqrt(zeta^2 - 1)). The
+drift at the end of the run is that return. With the resized C1 (damping
+1.40, wn 2.11e7 rad/s, section 4) the slow root is 8.9e6 rad/s, a time
+constant of 28 reference cycles, against about 17 cycles before. The final
+value is the error at which pump 1's charge per cycle, with its offset at
+zero error, cancels the leakage into vctrl. The C1 deck gives 3.7 nA of
+leakage at tt, worth about 3 ps against pump 1's 4.6 fC per ns of error.
+In run B the
+error undershoots to -4.98 ps at cycle 22 and returns to -3.55 ps at cycle
+59, moving 0.011 ps a cycle at the end, so the last 20 cycles span 0.45 ps
+and the run ends settled to well within its figures. The model's return is
+larger and slower (-13.6 ps at cycle 24, -8.4 ps at cycle 59), which is where
+run B's step_error_pct of 12.0% comes from.
+
+9.3 Half step and preset off
+----------------------------
+
+Two closed runs were made once at tt from the deck of run B, outside the
+bench (ngspice by hand on the bench's own header and cells). The first
+halves the step limit to 1.5 ps and runs the first 30 cycles, since the whole
+60 cycles at half the step do not fit in one session. The second presets
+vctrl 15 mV above the trimmed level (the ring about 11% slow), so the
+integral path must move vctrl back.
+
+The run at half the step did not reproduce the full-step start. Its first
+error was 54.8 ps against 107.2 ps, and it then fell to -56.6 ps at cycle 14
+and was still returning (-40.3 ps at cycle 30, vctrl 0.18 mV up). The fb
+edge that the alignment expects 11 ns into the run arrived 45 ps early, so
+the ring runs about 0.4% faster with a 1.5 ps step than with the 3 ps step
+at which the preset was trimmed, and the loop had to take out a 0.4%
+frequency error, which moves a phase step by far more than the 20% of the
+step response row. The frequency that the oscillator and loop decks give at a
+3 ps step with gear is therefore not converged to 0.1%, and a half-step check
+of the closed run needs its own trim at that step.
+
+With vctrl preset 15 mV high the first compared fb edge came 1478 ps late,
+and the loop pulled vctrl down by 8.88 mV over the 60 cycles, about
+0.15 mV a cycle, with the error falling steadily to 655 ps (10 ps a cycle at
+the end) and never slipping a cycle. The integral path moves vctrl the right
+way at about the rate that pump 1 on C1 gives for pulses near 1.2 ns, but 60
+cycles hold about 60% of the move, so this run ends far from lock. It takes
+at least 40 more cycles to bring vctrl back at that rate, which falls as the error does.
+
+The two runs are summarised below.
+
+==========================  ================  ================
+Figure                      Half step         Preset +15 mV
+==========================  ================  ================
+cycles run                  30                60
+first error (ps)            54.8              1478
+last error (ps)             -40.3             655
+vctrl move (mV)             +0.18             -8.88
+==========================  ================  ================
+
+9.4 Run time and the two-run fallback
+-------------------------------------
+
+The bench prints its own wall time (bench_wall_s) and the CPU time of the
+closed run (closed_cpu_s). On a machine shared with six other benches the
+transistor runs took 2642 s of one core in run A (closed run 1683 s) and
+3338 s in run B (closed run 2022 s), so at tt the closed run alone now
+passes 30 minutes of one core there. The ff corner at 100 C was not run in
+this session.
+
+A corner named in ``KITSPAN_LOOP_FALLBACK`` (a list of corner names in the
+loop bench's command) takes the two-run fallback instead of the closed run.
+The ring, both d2s and the divider are replaced by the stand-ins of
+``bench/dev/behavioural.sp``, fitted at that corner: the ring's frequency
+against vbn and vbp from two open trim runs of the transistor deck, the gain
+from vbp alone from its own oscillator run, and the divider's delay from the
+divider bench's measurement. The settling run closes this loop for 60
+cycles from the same preset and phase error (run settle), and gives
+initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv and spur_dbc.
+A second run on transistors alone starts in lock with fb 30 ps late and runs
+ten cycles (run lock10). It gives the worst ring count per fb period
+(lock10_count_worst), the share of the error corrected
+(lock10_correction_pct), the move of vctrl (lock10_vctrl_move_mv), power_mw,
+and step_error_pct against the model over those ten cycles. Each figure's
+run is named on the bench's error output.
+
+The fallback was run once at tt with the resized C1 (run F, development run,
+schematic). Its figures are listed below.
+
+==========================  ==========  ================================
+Figure                      Value       Run
+==========================  ==========  ================================
+settle_open_residual_pct    0.0030      settle_open, stand-ins
+trim_residual_pct           0.0049      trim1, transistors
+lock_pp_ps                  3.36        settle, stand-ins
+phase_error_ps              9.19        settle, stand-ins
+spur_dbc                    -43.6       settle, stand-ins
+lock10_count_worst          16          lock10, transistors
+lock10_correction_pct       96.3        lock10, transistors
+lock10_vctrl_move_mv        -0.036      lock10, transistors
+power_mw                    0.792       lock10, transistors
+step_error_pct              8.8         lock10 against the model
+==========================  ==========  ================================
+
+The stand-ins reproduce the trimmed frequency within 0.002%, and fb late
+moved vctrl down, which speeds the ring. The settling run took 618 s of one
+core and its open run 69 s, against 2022 s for the closed run of run B on the
+same design, but lock10 took 492 s, because the ring's start from its preset
+dominates so short a run. The fallback therefore saves about 840 s, or 40%
+of the closed run, at tt.
