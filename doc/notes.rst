@@ -1219,6 +1219,190 @@ fn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
 8. Model bench
 ==============
 
+The model bench (``kitspan-bench model``) measures every figure that the
+loop model takes, at the corner in hand and at both capacitor extremes,
+writes one parameter file for each extreme, and then runs the loop model
+with the Verilated kitspan_ctrl on each file. Each figure comes from a short
+deck of its own with the blocks as they are placed in the analog top, and
+runs that do not wait on each other go side by side.
+
+8.1 Parameters and their decks
+------------------------------
+
+The parameters and the runs that give them are listed below. Every level is
+taken from the corner's own vdd.
+
+==================================  ================  ===========================================================
+Parameter                           Deck              Run
+==================================  ================  ===========================================================
+charge_c1, charge_vbp               detector.sp       charge per reference cycle into C1 and into the vbp node,
+                                                      fb slipping from 60 ps early to 56 ps late in 4 ps steps
+pump1_up, pump1_dn, pump2_up,       pump.sp           DC current with up or dn held on, vctrl from 0.1 V to
+pump2_dn                                              vdd - 50 mV in 5 mV steps
+bandK_c1_f                          c1.sp             capacitance at vctrl at 1 MHz, pumps enabled with both
+                                                      switches off, start-up pull released
+c1_leak_a                           c1.sp             current into vctrl at the operating point at vdd/2, the
+                                                      largest of the eight bands (positive charges vctrl)
+vbp_resistance_ohm                  bias.sp           magnitude of the vbp node's impedance at 100 kHz, vctrl at
+                                                      vdd/2
+vbp_pole_hz, replica_bw_hz          bias.sp           -3 dB points, the lowest of vdd/2 and vdd/2 +/- 60 mV
+bandK_vctrl_v, bandK_frequency_hz   vco.sp            clk_out frequency at vdd/2 and vdd/2 +/- 50 mV
+bandK_kvbp_hz_per_v                 vco.sp            change of that frequency at vdd/2 with the ring's load
+                                                      gates alone moved 20 mV above vbp
+reset_pulse_s, narrow_window_s      detector.sp       dn's width while fb lags by under 100 ps, and the pulse
+                                                      at which narrow changes its verdict, fb slipping later by
+                                                      20 ps a cycle
+divider_delay_s                     divider.sp        divider clock edge to fb edge at N = 16, in the band that
+                                                      the search picks for N = 16 at vdd/2
+startup_level_v, startup_time_s     startup pull      level where hold leaves vctrl, and the time to within
+                                                      2 mV of it from the farther rail, with the largest C1
+==================================  ================  ===========================================================
+
+The C1 deck holds eight copies of the vctrl node, one for each band, each
+with its own bias generator, pump and start-up pull, and reads the
+admittance that the source on vctrl sees. C1 is therefore the whole node,
+with the gate loads of the bias generator and the pump's amplifier. A
+switched-off segment reaches vdd only through its floating plate, so it
+shows as a conductance rather than a capacitance (42 nS in band 7 at tt
+against 57 uS of susceptance at 1 MHz).
+
+The other extreme's runs use a copy of the corner's header whose
+``.param cap_scale`` line is rewritten, so every ideal capacitor and wire
+load of every deck scales with it. The bench says so on its error output.
+The extremes are listed below. ``KITSPAN_MODEL_CAP_SCALES`` (a comma list)
+replaces them, which ``make model-params`` uses for the nominal set at tt.
+
+======  ==================  ===========
+Corner  Corner's cap_scale  Other
+======  ==================  ===========
+tt      0.8                 1.2
+ss      1.2                 0.8
+ff      0.8                 1.2
+======  ==================  ===========
+
+The files are written to ``$SIGNOFF_DIR/model_CORNER_capX.params``.
+``KITSPAN_MODEL_JOBS`` sets how many ngspice runs go at once (8 unless
+set). One extreme takes 42 runs.
+
+8.2 Loop figures
+----------------
+
+Each parameter file is run at every ratio from 10 to 16. A cold start
+resets the Verilated kitspan_ctrl, writes RATIO and then CTRL.enable, and
+starts the model with C1 discharged, so the hold must also pull vctrl in.
+The lock time runs from the reference edge at which the enable write lands
+to the edge at which lock rises. A cold start that ends in cal_fail, or
+without lock after 2500 reference cycles (10 us), is printed as 10 us, so
+the row fails, and is named with its ratio and extreme on the error output
+(``lock_failures`` = 1).
+
+Bandwidth and peaking come from the model's linear analysis in the band
+that the logic settled on (the band that the search would pick from the
+curves at vdd/2 when the cold start failed). ``ref_over_bw`` is the case
+closest to an edge of the window of 15 to 40, or farthest outside it,
+measured as the log of its ratio to the nearer edge so that both edges weigh
+alike. The least and the greatest are printed beside it, and every figure
+names its ratio and extreme (``ref_over_bw_ratio``, ``peaking_cap_scale``
+and so on). ``peaking_db`` is the greatest case.
+
+8.3 Area estimate
+-----------------
+
+``analog_area_um2`` is an estimate from the netlists of the analog top. A
+fin takes one gate pitch of 54 nm by a sixth of the 270 nm cell row
+(0.00243 um2), as the kit's INVx2 and INVx4 layouts differ by 12 fins in
+two pitches. A device of 40 nm takes two pitches a fin. Drawn capacitors
+(the ideal ones that scale with cap_scale) are taken at an assumed
+10 fF/um2, since the kit has no capacitor device. Wire loads and the kit
+cells' parasitics are left out. No layout exists, so routing and spacing are
+not counted.
+
+8.4 Results
+-----------
+
+The loop figures below come from the model bench on the schematic at tt,
+run on two cores with the design of the commit named. The ratio and
+extreme of each worst case are given in parentheses.
+
+==========================================  =========  ====================  ============  ================
+Design                                      cap_scale  fref/bw               Peaking (dB)  Lock time (us)
+==========================================  =========  ====================  ============  ================
+before bd34a99, C1 not yet resized          0.8, 1.2   20.8 (16, 0.8) to     1.55          2.00
+                                                       24.5 (10, 1.2)        (16, 0.8)     (10, 1.2)
+f6c513b with pump 2's sink at 2 fins        0.8        29.5 (16) to          1.61 (16)     2.15 (11)
+                                                       32.8 (10)
+eca9286 with C1's fixed part unconnected    0.8        18.9 (16) to          2.09 (15)     1.90 (10)
+                                                       23.4 (10)
+==========================================  =========  ====================  ============  ================
+
+The first row misses the peaking limit with a damping of 0.93 at N = 16
+and cap_scale 0.8 (1.12 at 1.2), which the resize of C1 in the next commit
+addresses. The run of eca9286 without a fault stopped when the oscillator
+deck stalled at band 7 and vctrl = 0.30 V at both extremes, so the design
+with the resized C1 has no clean figures from this bench yet. Outer tuning
+points that stall are now taken once more at half the offset.
+
+The block figures at tt and cap_scale 0.8 are listed below, from the run of
+f6c513b (the sink fault touches none of them).
+
+==============================  ===========================================
+Figure                          Value
+==============================  ===========================================
+C1, band 0 to band 7            38.3, 32.7, 27.9, 23.9, 20.4, 17.4, 14.9,
+                                12.7 pF
+Gain from vctrl at vdd/2        14.4 (band 0) to 42.7 (band 7) GHz/V
+Gain from vbp alone             3.80 (band 0) to 13.0 (band 7) GHz/V
+vbp node's 1/gm                 951 Ohm
+vbp pole, replica loop          832 MHz, 356 MHz
+Leakage into vctrl              -3.7 nA
+Reset pulse, narrow window      59 ps, 150 ps
+Divider delay                   14 ps
+Start-up level and settling     0.350 V, 98 ns
+Charge slope into C1 at zero    -4.7 aC/ps
+==============================  ===========================================
+
+The estimated area of the analog top is 4890 um2 with the resized C1 (48.6
+pF of drawn capacitors and 9726 fin pitches), against 2960 um2 before it.
+
+8.5 Planted fault
+-----------------
+
+The planted fault (``tests/faults/c1_fixed_unconnected.patch``) writes C1's
+fixed part on a node of its own, so every band loses 15.8 pF of C1 at
+cap_scale 1 (band 4 keeps 7.7 pF of 20.4 pF at 0.8). It was run at tt on a
+patched copy of eca9286 with the set at cap_scale 0.8 alone (third row of
+the table above), where the damping fell to 0.77 to 0.78 at N = 14 to 16
+and the peaking row failed at 2.09 dB. It was not run at ss or ff. The
+clean design of eca9286 has no run of its own here (see above); the
+damping of the first row scaled by the square root of the C1 resize gives
+about 1.26 at N = 16 and cap_scale 0.8 (computed).
+
+A first candidate, pump 2's sink at 2 fins in place of 24, cut the
+proportional charge for fb late only. The least-squares slope around lock
+fell by less than half, and the run at tt gave 1.61 dB, too close to the
+limit to count on at every corner, so it was not kept.
+
+8.6 Failures met
+----------------
+
+The first runs on two cores of a loaded machine stopped at the bench's
+20-minute time-out with 64 of 84 runs done. A tuning run that takes 10 s of
+one core alone took 25 to 35 s there, and one extreme costs about 1150 s of
+ngspice. The divider's delay, which waits for the band that N = 16 picks,
+then ran last and alone for over two minutes. The points at vdd/2 now go
+first and the delay starts as soon as they are in. The time-out is 30
+minutes, because a planted fault reruns the bench on two cores.
+
+The detector bench keeps its slipping run to itself, so the model bench
+runs the same deck (``bench/detector.sp``, fb later by 20 ps a cycle) and
+reads the window with the detector's own verdict code. The reset pulse is
+read the same way as there.
+
+The bench program does not link the Verilated logic yet. The cold starts
+are built only where the build defines ``KITSPAN_BENCH_LOGIC`` and links
+``kitspan_logic``; without both every cold start fails, so the lock_time
+row fails rather than passing unseen.
+
 9. Loop bench and step response
 ===============================
 
