@@ -29,11 +29,7 @@
 #include "model/response.h"
 #include "oscillator.h"
 
-// The Verilated logic comes in where the build links kitspan_logic and
-// defines KITSPAN_BENCH_LOGIC. Without it every cold start fails.
-#ifdef KITSPAN_BENCH_LOGIC
 #include "ctrl/verilated_controller.h"
-#endif
 
 namespace kitspan::bench {
 
@@ -516,7 +512,6 @@ struct ColdStart {
     double time = 0;          // s from the edge that sets CTRL.enable to the edge where lock rises
 };
 
-#ifdef KITSPAN_BENCH_LOGIC
 ColdStart cold_start(const model::Parameters& parameters, int ratio) {
     ctrl::VerilatedController logic;
     logic.write(ctrl::address::ratio, ratio);
@@ -543,11 +538,6 @@ ColdStart cold_start(const model::Parameters& parameters, int ratio) {
     }
     return start;
 }
-#else
-ColdStart cold_start(const model::Parameters&, int) {
-    throw Failure("the bench program is built without the Verilated kitspan_ctrl, so no cold start can run");
-}
-#endif
 
 struct Outcome {
     int ratio = 0;
