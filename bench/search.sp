@@ -13,6 +13,7 @@
 .param r2    = 0
 .param r3    = 0
 .param r4    = 1
+.param vbn_guess = 0.63
 .param tstep = 2p
 .param tstop = 3.5n
 
@@ -54,7 +55,7 @@ cout   clk_out 0  20f
 * Without a first guess on vctrl and the bias lines the operating point fails
 * at the pump's replica amplifier (xpump.pbias) for some bands at ff and -20 C
 * and at tt and 100 C.
-.nodeset v(vctrl)={vdd/2} v(vbn)={0.63*vdd} v(vbp)={vdd/2}
+.nodeset v(vctrl)={vdd/2} v(vbn)={vbn_guess*vdd} v(vbp)={vdd/2}
 
 .options method=gear
 .tran {tstep} {tstop}

@@ -15,6 +15,7 @@
 .param r2        = 0
 .param r3        = 0
 .param r4        = 1
+.param vbn_guess = 0.63
 .param tstep     = 3p
 .param tstop     = 4n
 
@@ -48,7 +49,7 @@ cout   clk_out 0  20f
 
 * Near the window's upper edge the operating point fails at the replica's
 * tail node (xbias.rep_tail) without a first guess on the bias lines.
-.nodeset v(vbn)={0.63*vdd} v(vbp)={vctrl_set}
+.nodeset v(vbn)={vbn_guess*vdd} v(vbp)={vctrl_set}
 
 * trap stalls at the replica's tail node within 2 ns, so gear integrates
 .options method=gear

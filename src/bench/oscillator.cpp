@@ -4,6 +4,7 @@
 #include "oscillator.h"
 
 #include <algorithm>
+#include <iterator>
 #include <atomic>
 #include <cmath>
 #include <cstdio>
@@ -31,6 +32,26 @@ struct Clocked {
 // fewer than three edges is slower than the run is long (band 0 near the
 // window's upper edge when cold), so it is run again for two and a half times
 // as long rather than taken as stopped.
+// The operating point of the oscillator decks fails now and then at one bias
+// level for a given first guess on vbn (band 7 at vdd/2 at ff and 100 C with
+// 0.63 vdd), and converges from a guess a few tens of millivolts away, so a
+// failed run is tried again from two other guesses.
+Run run_guessed(Session& session, const std::string& label, const std::string& deck, Params params, double stop) {
+    const double guesses[] = {0.63, 0.55, 0.70};
+    for (size_t k = 0;; ++k) {
+        params["vbn_guess"] = guesses[k];
+        try {
+            return session.run(label, deck, params, stop);
+        } catch (const Failure& failure) {
+            if (k + 1 == std::size(guesses)) throw;
+            char text[200];
+            std::snprintf(text, sizeof text, "run %s: %s; again with vbn guessed at %.2f vdd", label.c_str(),
+                          failure.what(), guesses[k + 1]);
+            std::fprintf(stderr, "%s\n", text);
+        }
+    }
+}
+
 Clocked run_clocked(Session& session, const std::string& label, const std::string& deck, Params params,
                     double stop, double settle) {
     const double vdd = session.corner().vdd;
@@ -38,7 +59,7 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
     for (;;) {
         Clocked result;
         params["tstop"] = stop;
-        result.run = session.run(label, deck, params, stop);
+        result.run = run_guessed(session, label, deck, params, stop);
         const auto& time = result.run.data.columns.at(0);
         result.edges = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
         if (result.edges.size() < 3) {
