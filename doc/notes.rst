@@ -525,6 +525,79 @@ Section 1.7 gives band 7 at 3.47 GHz at vdd/2 at ss and -20 C, and a count of
 first transistor loop and at 3.20 GHz on the development deck of section 3.1,
 so the count was 51.1 to 51.2.
 
+3.8 Crossings
+-------------
+
+The crossings that section 3.5 lists as not run were each run once with the
+search bench, outside sign-off, on the schematic. Each run is ``signoff sim``
+of the search bench at the corner named, with ``--at`` setting the
+temperature and the overridden vdd or cap_scale. Every transient reached its
+4 ns stop, and the start-up pull held vctrl within 0.012 mV of vdd/2. The
+waveforms read (bands 0 and 7, and the retried bands below with their
+neighbours) show clk_out at both rails and the ring swinging from vctrl to
+near vdd. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temp (C)
+     - Band 0 (GHz)
+     - Band 7 (GHz)
+     - Largest step
+     - Worst count (N)
+     - Result
+   * - ff, vdd 0.665 V, cap_scale 0.8
+     - 100
+     - 2.069
+     - 7.203
+     - 1.203
+     - 69.13 (13)
+     - met
+   * - ss, vdd 0.665 V, cap_scale 0.8
+     - -20
+     - 1.347
+     - 4.246
+     - 1.182
+     - 67.93 (16)
+     - met
+   * - ss, vdd 0.665 V, cap_scale 0.8
+     - 100
+     - 1.858
+     - 5.480
+     - 1.176
+     - 59.17 (13)
+     - met
+   * - ff, vdd 0.735 V, cap_scale 1.2
+     - -20
+     - 1.973
+     - 6.873
+     - 1.202
+     - 68.20 (15)
+     - met
+   * - ff, vdd 0.735 V, cap_scale 1.2
+     - 100
+     - 2.459
+     - 8.024
+     - 1.188
+     - 59.09 (15)
+     - met
+
+The count nearest a limit is 69.13, for N = 13 at ff, 0.665 V and 100 C,
+where band 3 (3.51 GHz) is picked against a target of 3.25 GHz. The lowest
+is 59.09, for N = 15 at ff with cap_scale 1.2 and 100 C. Against the
+sign-off rows of section 3.3 at the same corner and temperature, the other
+cap_scale moves band 7 by 5.5 to 7.0% and band 0 by under 0.4%, because band
+7 carries no segments and its wire loads are a larger share of its load.
+
+The first runs of both ff crossings at cap_scale 1.2 stopped, because the
+operating point failed at the pump's replica amplifier (xpump.pbias) with vbn
+guessed at 0.63 vdd, for band 4 at -20 C and band 2 at 100 C, also with two
+thirds of the step. The figures above come from the runs made after the bench
+gained its retry from other guesses on vbn, in which both bands converged
+from 0.55 vdd and lie a step of 1.19 from either neighbour. The other three
+crossings ran before that change and needed no retry.
+
 4. Detector and pumps
 =====================
 
