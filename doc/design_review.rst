@@ -47,8 +47,9 @@ part will.
        releases a loop that can never lock.
      - Final count accepted only from 58 to 70, acquisition time-out of
        512 cycles, both set cal_fail.
-     - Not built yet: the logic bench (pending). The transistor side is
-       held by the project row search_count (``vco`` bench).
+     - ``logic`` bench cases for a band plan that no band can serve and for
+       an acquisition time-out. The transistor side is held by the row
+       search_count (``search`` bench).
    * - R4
      - serious
      - Faults rerun after all benches push CI past its ceiling.
@@ -62,41 +63,44 @@ part will.
        a large residual in a 60-cycle run.
      - The loop bench trims the preset open loop on the same transistor
        deck with a secant step to 0.05%.
-     - ``loop`` bench prints trim_runs and trim_residual_pct. The model
-       side (step_response) is not built yet (pending).
+     - ``loop`` bench prints trim_runs and trim_residual_pct, and starts the
+       model from the measured residual for row step_response.
    * - R6
      - major
      - The replica loop of the bias generator sits in the integral path
        with no budget and adds peaking.
      - The vbp pole and the replica loop each at least 5 times the loop
        bandwidth at every corner and both window edges.
-     - ``loop`` bench prints vbp_pole_mhz and replica_bw_mhz (lower of the
-       two window edges). The peaking row needs the model (pending).
+     - ``model`` bench measures both poles and hands them to the model,
+       row peaking at every ratio and capacitor extreme.
    * - R7
      - major
      - Gate delay spreads 1.96 times from ff to ss, so fixed upper limits on
        the reset pulse and the window fail at ss.
      - Reset pulse and window stated as minima at ff, their ss values
        carried into the budgets.
-     - ``loop`` bench prints reset_pulse_ps and window_ps at every corner.
+     - ``detector`` bench prints reset_pulse_ps and window_ps at both
+       temperature ends of every corner.
    * - R8
      - major
      - A ratio write while locked needs a frequency beyond the band, and
        asynchronous ratio bits can corrupt one fb period.
      - A ratio write restarts the sequence. The divider takes a new ratio
        only at its terminal count, retimed in its own clock.
-     - The divider's development bench (ratio change mid-run). The logic
-       case is not built yet (pending).
+     - The divider's development bench (32 ratio changes mid-run at tt,
+       outside CI) and the ``logic`` bench case for a ratio write while
+       locked.
    * - R9
      - major
      - STATUS.lost cleared on read is missed by a slow host.
      - lost and write_error are write-1-to-clear.
-     - Not built yet: logic bench (pending).
+     - ``logic`` bench case for a loss of lock read by a host that polls
+       every 32 cycles.
    * - R10
      - minor
      - A lock_count of 8 or less gives false lock and relock loops.
      - lock_count below 32 is refused.
-     - Not built yet: logic bench (pending).
+     - ``logic`` bench register case.
    * - R11
      - minor
      - The static phase error budget left out the ss reset pulse and the
@@ -128,9 +132,9 @@ signoff configuration.
        fb look slow, so up stays on and start-up ends in cal_fail.
      - The buffer and divider must count correctly with the top band and
        vctrl where up held on leaves it, at every corner.
-     - Row runaway_count (``loop`` bench, run ``runaway``: ring periods per
-       fb period with band 7 and vctrl at 0.1 V, below the bias generator's
-       range). The figure at each corner is in the results table.
+     - Row runaway_count (``divider`` bench: ring periods per fb period
+       with band 7 and vctrl at the bottom of the pump sweep, below the
+       bias generator's range) at both temperature ends of every corner.
    * - S2
      - serious
      - If narrow simply follows the window, the flops see it set in all but
@@ -139,17 +143,18 @@ signoff configuration.
      - The detector latches one verdict per comparison and holds it through
        the next rising reference edge; it falls as soon as a pulse outlasts
        the window, so an absent fb clears it.
-     - Row narrow_verdicts (``loop`` bench, runs ``pfd_late``, ``pfd_early``
-       and ``pfd_absent``): verdicts sampled at rising reference edges with fb
-       slipping late, slipping early and absent.
+     - Row narrow_verdicts (``detector`` bench, fb slipping late, slipping
+       early and absent, with the real pumps as load) at both temperature
+       ends of every corner.
    * - S3
      - serious
      - A span set only at the window edges can leave no band near the
        target at vdd/2, so the search fails for some N at some corner.
      - The span is judged at vdd/2: for every N from 10 to 16 the band that
        the search picks must end with a count of 58 to 70.
-     - Row search_count (``vco`` bench) at every corner. lock_time from cold
-       start at all seven ratios needs the model (pending).
+     - Row search_count (``search`` bench) at both temperature ends of
+       every corner, and lock_time from cold start at all seven ratios
+       (``model`` bench).
    * - S4
      - major
      - The model's gain comes from vctrl, which moves vbn and vbp together,
@@ -157,6 +162,173 @@ signoff configuration.
        a 20% step-response bar.
      - Measure the ring's gain from vbp with vctrl held and use it for pump
        2; compare fitted bandwidth and damping as well as the step.
-     - The ``loop`` bench prints kvbp_ghz_per_v beside kvco_ghz_per_v for
-       the N = 16 band. Its use in the model and the fitted comparison wait
-       for the model (pending).
+     - The model drives the ring from the vbp node through the gain from
+       vbp measured in every band (``model`` bench) and in the N = 16 band
+       (``loop`` bench), and the loop bench prints the bandwidth and
+       damping fitted to both step responses.
+
+3. Review of the first transistor loop
+======================================
+
+The first transistor loop was reviewed once it had landed: its netlists and
+benches were read against their comments and budgets, its closed run at tt
+was repeated, and single-block runs were made at the temperature ends. The
+findings, their fixes and the runs that now cover them are listed below.
+The rows named are signoff rows; those that are not met yet stand in
+``signoff/pending`` with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - Pump 2's 72-fin switches loaded the 2-fin detector outputs, whose
+       pulses reached only 0.46 V at the switch gates, so the detector gain
+       changed 3.5 times across lock. The detector bench drove 1 fF.
+     - Pump 2's switches and enables at 48 fins, detector outputs at 8
+       fins, complement loads of the switches' own devices. The detector is
+       benched with the real pumps as its load.
+     - ``detector`` bench: row gate_swing (at least 90% of vdd at zero
+       phase error) at both temperature ends of every corner, and the
+       charge per cycle against phase error that the model bench and the
+       loop bench hand to the model.
+   * - T2
+     - serious
+     - I1 from one sink fin gave about 24% sigma of up and down mismatch
+       and a 3-sigma static error near 60 ps at ss.
+     - Pump 1's sink a stack of four 4-fin devices and its source two
+       20-fin devices, about 5 mV and 3.2 mV sigma.
+     - Sizing only. The 20-seed pumps bench with rows for the worst seed's
+       static phase error and spur is not built yet (pending).
+   * - T3
+     - serious
+     - The ring is slowest cold and fastest hot, so band 7 ran 3.19 GHz at
+       ss and -20 C and band 0 2.98 GHz at ff and 100 C, and the search
+       failed at both ends.
+     - Sign-off corners moved to ss at -20 C and ff at 100 C. Band
+       segments are gate capacitance, which is largest where the ring is
+       fastest, and the input pair was cut to 32 fins, so band 0 spreads
+       1.83 times against the bound of 2.16.
+     - ``search`` bench: row search_count at both temperature ends of
+       every corner, with the start-up pull holding vctrl. lock_time at
+       every ratio from the ``model`` bench.
+   * - T4
+     - serious
+     - Damping near 1.04 at N = 16 and peaking up to 1.75 dB at ff with C1
+       at 0.8, computed from the measured gains.
+     - C1 raised for damping 1.40 at N = 16 with nominal capacitors (1.82
+       pF for each fF of a ring stage's load), the proportional path left
+       as it was (I1 Reff 32.5 mV).
+     - ``model`` bench: rows bandwidth and peaking at every ratio and
+       capacitor extreme.
+   * - T5
+     - major
+     - The ring's 0.35 mW gives 2.1 to 5.3 ps rms of random jitter,
+       computed, against 4 ps.
+     - The jitter estimate at the loop's measured bandwidth, with the ring's
+       current raised if it misses or leaves under 25% margin.
+     - Not built yet: ``jitter`` bench, row random_jitter (pending).
+   * - T6
+     - major
+     - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
+     - Mirror devices sized for mismatch, the buffer bench carrying the
+       ring's own mismatch.
+     - Not built yet: ``buffer`` bench, row duty_cycle (pending).
+   * - T7
+     - major
+     - Benches hid loads (1 fF on the detector, ideal switch drive, one
+       temperature a corner) and ran 23 steps a cycle.
+     - Every new bench uses its block's real neighbours, the oscillator
+       decks rerun any ring with fewer than 50 time points a cycle, and
+       the short benches run at both temperature ends.
+     - ``search``, ``detector`` and ``divider`` benches, rows with an at
+       key on temperature. The 1 fF phase detector deck was removed.
+   * - T8
+     - minor
+     - Stale records of the shunt's static error, the ss and -20 C band 7
+       frequency, the divider's speed and the detector's load.
+     - Corrected with the blocks (design notes sections 3 to 5).
+     - Reading.
+   * - T9
+     - serious
+     - The closed run was overdamped with a fast pole near fref/14.5 and a
+       70 ns tail still moving at cycle 59, and up and dn reached only
+       0.49 and 0.44 V.
+     - Full-swing pulses (T1) and the gains reset from the measured charge
+       per cycle (T4). The closed run at tt now ends settled.
+     - ``loop`` bench: row step_response and the fitted bandwidth and
+       damping of model and transistors. The half-step and preset-off runs
+       were made once outside CI (design notes section 9.3).
+   * - T10
+     - minor
+     - ``make loop`` showed no progress and ended in an error, and
+       ``make plots`` read a folder that no run writes.
+     - The loop target shows the bench's log and ends with the verdict on
+       the loop rows, and the plot target reads the folder of
+       ``signoff sim``.
+     - ``make loop`` and ``make plots``.
+
+4. Review of the changed plan
+=============================
+
+The plan's changes after T1 to T10 were reviewed once more. The findings
+and the runs that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - With steps of 1.18 the search bound holds only if band 0 spreads
+       under P/1.37, and the 2 mV left by the hold costs 1.4% at each end.
+     - Band 0's spread brought to 1.83 against P/1.37 = 2.16, and the
+       count measured with the start-up pull holding vctrl.
+     - ``search`` bench, row search_count at both temperature ends.
+   * - P2
+     - serious
+     - Damping raised through I2/I1 or the vbp node's 1/gm widens the
+       bandwidth with it.
+     - Damping set with C1 alone, I1 Reff kept at 32.5 mV.
+     - ``model`` bench, rows bandwidth and peaking.
+   * - P3
+     - major
+     - The ring's jitter at the final bandwidth is 1.26 times the figure
+       computed at fref/14.5.
+     - The estimate is made at the measured bandwidth.
+     - Not built yet: ``jitter`` bench (pending).
+   * - P4
+     - major
+     - At ss and 100 C the divider must count the top band where gates are
+       slowest.
+     - The divider counts band 7 with vctrl at the bias generator's limit
+       at both temperature ends. It also takes a new ratio only at its
+       terminal count, from a register clocked by its own counter.
+     - ``divider`` bench, row runaway_count at both temperature ends.
+   * - P5
+     - major
+     - The detector's shortest and longest pulses lie off the sign-off
+       corners.
+     - The detector-into-pumps sweep runs at both temperature ends.
+     - ``detector`` bench, rows gate_swing and narrow_verdicts at both
+       temperature ends. The pumps' mismatch run is not built yet
+       (pending).
+   * - P6
+     - major
+     - A 27 to 40 minute loop bench leaves little of the 45-minute CI
+       ceiling for the faulted benches.
+     - Every bench prints its own time, and a corner named in the loop
+       bench's fallback setting takes the two-run fallback.
+     - ``.ci/run`` prints its time; the loop bench prints bench_wall_s and
+       closed_cpu_s.
