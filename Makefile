@@ -17,7 +17,7 @@ KITCELLS_OUT = for cell in $(KITCELLS); do \
 	    tolower($$1) == ".ends" { keep = 0 }' $(KIT)/netlist/asap7sc7p5t_28_R.sp; \
 	done
 
-.PHONY: all build unit signoff test loop vco plots hand dev-loop clean
+.PHONY: all build unit signoff test loop vco search detector divider model logic plots hand dev-loop clean
 
 all: build
 
@@ -31,8 +31,10 @@ build:
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 
+# In a whole run the benches share the cores, so each keeps to one or two
+# ngspice at a time and the long closed-loop runs keep most of a core.
 signoff: build
-	signoff run $(CONFIG) -j $(JOBS)
+	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=1 KITSPAN_MODEL_JOBS=2 signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
 
@@ -49,8 +51,11 @@ loop: build
 	tail --pid=$$sim -n +1 -F $$log 2> /dev/null & \
 	wait $$sim; status=$$?; wait; exit $$status
 
-vco: build
-	signoff sim $(CONFIG) vco --corner $(CORNER)
+vco search detector divider model: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: build
+	signoff sim $(CONFIG) logic --corner tt
 
 # ----------------------------------------------------------------------------
 # Plots for the datasheet (tuning curves and lock transient at tt)

@@ -2,9 +2,9 @@
 .. notes.rst    design failures met, with cause and fix
 .. ----------------------------------------------------------------------------
 
-===================
+====================
 kitspan design notes
-===================
+====================
 
 Each entry is a failure met while the design was built, with its cause and its
 fix. Figures name the run that made them and whether they come from the
@@ -57,7 +57,8 @@ with the top band and vctrl at 0.1 V still had no operating point (neither
 more gmin or source steps nor more iterations helped). Every run therefore
 carries ``rshunt=1e9`` (the ``[spice]`` options of the signoff configuration,
 and the header that ``make hand`` writes). The shunt puts 0.35 nA on vctrl at
-vdd/2, about 0.1 ps of static phase error against pump 1's 10 uA, and droops
+vdd/2, about 0.31 ps of static phase error against pump 1's charge gain of
+4.56 uA at tt (0.50 ps at ss and -20 C, section 4.5), and droops
 a dynamic node of 1 fF by under 1.5 mV in the longest hold of the detector.
 
 With pump 1 and the ring in the bias bench, the replica loop (vctrl to vbp)
@@ -149,8 +150,11 @@ These figures miss a budget of the plan, though no locked row: the detector's
 window is 130 ps at ff against the plan's minimum of 150 ps (170 ps at tt); the
 control window reaches only vdd/2 + 53 mV at ss against the plan's 60 mV, at
 its upper edge where the ring loses full swing; and at ss and -20 C (a
-crossing, run once on the ring's development bench) band 7 runs at 3.47 GHz at
-vdd/2, so the search would end on a count of 55.5 for N = 16, outside 58 to 70.
+crossing, run once on the ring's development bench) band 7 runs at 3.19 to
+3.20 GHz at vdd/2, so the search would end on a count of 51.1 for N = 16,
+outside 58 to 70 (corrected in section 3.7; the earlier 3.47 GHz and 55.5
+were wrong). The detector's window and the ss band 7 frequency are mended in
+sections 3 and 4.
 
 1.8 A planted fault that its row could not see
 -----------------------------------------------
@@ -454,14 +458,20 @@ sim`` with ``--at``).
      - 59.79 (13)
      - met
    * - ff, 0.665 V, 100 C
-     - not run
-     -
-   * - ss, cap_scale 0.8
-     - not run
-     -
-   * - ff, cap_scale 1.2
-     - not run
-     -
+     - 69.13 (13)
+     - met (section 3.8)
+   * - ss, cap_scale 0.8, -20 C
+     - 67.93 (16)
+     - met (section 3.8)
+   * - ss, cap_scale 0.8, 100 C
+     - 59.17 (13)
+     - met (section 3.8)
+   * - ff, cap_scale 1.2, -20 C
+     - 68.20 (15)
+     - met (section 3.8)
+   * - ff, cap_scale 1.2, 100 C
+     - 59.09 (15)
+     - met (section 3.8)
 
 cap_scale now reaches the ring only through its 0.15 fF wire loads, and the
 bias generator's decoupling and C1 only through settling, which the search
