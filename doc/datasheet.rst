@@ -226,7 +226,79 @@ The loop's parameters at each corner are listed below, measured by the
 linear figures of the loop model at N = 16 in the band that the search
 picks.
 
-LOOP_PARAMETER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - N = 16 band (search at vdd/2)
+     - 5
+     - 7
+     - 3
+   * - band frequency at vdd/2 (GHz)
+     - 4.247
+     - 3.957
+     - 4.159
+   * - gain from vctrl (GHz/V)
+     - 30.1
+     - 36.3
+     - 21.6
+   * - gain from vbp alone (GHz/V)
+     - 9.04
+     - 10.6
+     - 6.28
+   * - pump 1 charge gain, I1 (uA)
+     - 4.56
+     - 2.64
+     - 7.63
+   * - pump 2 charge gain, I2 (uA)
+     - 105.8
+     - 62.1
+     - 174.7
+   * - C1 in the N = 16 band (pF)
+     - 21.8
+     - 19.0
+     - 24.0
+   * - C1 from band 7 to band 0 (pF, at the corner's cap_scale)
+     - 15.8 to 48.2
+     - 19.0 to 57.8
+     - 12.7 to 38.6
+   * - vbp node's 1/gm (Ohm)
+     - 951
+     - 1277
+     - 734
+   * - vbp pole (MHz)
+     - 1059
+     - 668
+     - 1585
+   * - replica loop bandwidth (MHz)
+     - 422
+     - 266
+     - 596
+   * - natural frequency at N = 16 (MHz)
+     - 2.98
+     - 2.87
+     - 3.23
+   * - damping at N = 16
+     - 1.34
+     - 1.42
+     - 1.18
+   * - fref over bandwidth at N = 16
+     - 24.4
+     - 23.8
+     - 24.9
+
+The band, gains, C1, 1/gm and poles come from the loop bench's measurement
+runs in the N = 16 band (clean-clone sign-off run of commit 84232f7, stopped
+after 36 minutes, and ``signoff sim`` of the loop bench for ss and ff). The
+charge gains are the detector bench's slopes around zero error at tt (25 C),
+ss (-20 C) and ff (100 C). The natural frequency, damping and bandwidth are
+the loop model's linear figures from the model bench at the corner's own
+cap_scale (tt from ``make model-params``, ss from the same clean-clone run,
+ff from ``signoff sim``).
+
 
 8. Loop model
 =============

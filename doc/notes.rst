@@ -1657,3 +1657,41 @@ core and its open run 69 s, against 2022 s for the closed run of run B on the
 same design, but lock10 took 492 s, because the ring's start from its preset
 dominates so short a run. The fallback therefore saves about 840 s, or 40%
 of the closed run, at tt.
+
+10. Sign-off runs
+=================
+
+10.1 Operating point of the oscillator deck at ff
+-------------------------------------------------
+
+The vco bench at ff stopped on band 7 at vctrl = vdd/2: the transient's
+operating point failed at the replica's tail node (``xbias.rep_tail``), and
+a finer step did not help, since the failure is in the operating point and
+not in the transient. The same deck converged from a first guess on vbn of
+0.55, 0.60 or 0.70 of vdd, but not from the deck's 0.63 (0.3 ns runs of the
+committed deck by hand at ff). The oscillator and search decks now take
+vbn_guess as a parameter, and a run that fails is tried again from 0.55 and
+then 0.70 of vdd. The vco bench at ff then met every row (range_low 0.927
+GHz, range_high 12.30 GHz, band_overlap 91.1%, window 0.280 to 0.525 V,
+``signoff sim``), and the ring crossings at ff with cap_scale 1.2 converged
+from 0.55 of vdd (section 3.8).
+
+10.2 Run time of a whole sign-off run
+-------------------------------------
+
+A whole sign-off run on a clean clone of commit 84232f7 was stopped after 36
+minutes, because it could not end within the time of this work. Its benches
+had then used these amounts of ngspice CPU: the model bench 3785 s at tt and
+3408 s at ss (both extremes), the vco bench about 1650 s a run at each
+wire_scale, and the loop bench about 3300 s at tt. With every bench running
+beside the others and each bench running four to eight ngspice, the machine's
+load reached 35, so the loop's closed runs, which need 2000 s of one core,
+would have taken about two hours of wall time. The whole run therefore keeps
+each bench to one ngspice (two for the model bench), which leaves the
+closed runs most of a core, and the estimated total is about 100 minutes of
+8 cores, over the 45-minute ceiling. The planted fault of the model bench,
+which reruns it at every corner, was taken out of the configuration for that
+reason and stands on the open list. The model bench and the vco bench are
+the first to make shorter: the model bench measures every band's tuning
+curve at both capacitor extremes, although cap_scale now reaches the ring
+only through its 0.15 fF wire loads.
