@@ -48,11 +48,11 @@ at -20 C and 100 C of that corner. What is not met or not built stands in
 | bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 22.39 | 22.61 | 28.19 | model (d), loop model |
 | peaking, worst of N and capacitor extreme | at most 1.5 dB | 0.94 | 1.04 | 1.03 | model (d), loop model |
 | lock_time, cold start, worst of N = 10 to 16 | at most 4 us | 2.08 | 2.12 | 2.15 | model (d), loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles | at most 20 ps | 0.45 | SS_PP | 4.68 | loop (e) |
-| phase_error, static | at most 60 ps | 3.72 | SS_PE | 8.31 | loop (e) |
-| ref_spur at 4.0 GHz | at most -32 dBc | -49.3 | SS_SP | -49.6 | loop (e) |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles | at most 20 ps | 0.45 | not run | 4.68 | loop (e) |
+| phase_error, static | at most 60 ps | 3.72 | not run | 8.31 | loop (e) |
+| ref_spur at 4.0 GHz | at most -32 dBc | -49.3 | not run | -49.6 | loop (e) |
 | power at 4.0 GHz | at most 20 mW (stretch 12) | 0.787 | | | loop (e), schematic |
-| step_response, model against transistors | at most 20% | 12.0 | SS_ST | 9.56 | loop (e) |
+| step_response, model against transistors | at most 20% | 12.0 | not run | 9.56 | loop (e) |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 | | | logic, RTL with the loop model at tt |
 | random_jitter, duty_cycle | 4 ps, 47 to 53% | open | open | open | jitter and buffer benches not built |
 
@@ -65,9 +65,11 @@ pull deck by hand. (d) The model bench in a clean-clone sign-off run of
 commit 84232f7, stopped after 36 minutes with tt and ss finished (cap_scale
 0.8 and 1.2), and `signoff sim` of the model bench at ff. (e) The loop bench:
 tt from a development run on the design of commit f6c513b (design notes,
-section 9.1), ss (closed run) and ff (two-run fallback, figures from its
-behavioural settling run and, for step_response, its ten transistor cycles)
-from `signoff sim`. A whole sign-off run of the final commit was not
+section 9.1), ff from `signoff sim` of the two-run fallback (lock_pp,
+phase_error and spur from its behavioural settling run, step_response from
+its ten transistor cycles). ss now takes the same fallback, because its
+closed run passed 26 minutes of one core still running, and its loop rows
+were not run on the final design. A whole sign-off run of the final commit was not
 finished in this work: it is estimated at about 100 minutes on 8 cores.
 
 ## Use
