@@ -27,15 +27,11 @@ constexpr int    settle_cycles = 2;        // first comparisons, while the repli
 constexpr double fit_span      = 12e-12;
 constexpr double zero_span     = 5e-12;    // cycles taken as zero error for the gate swing
 
+}  // namespace
+
 // ----------------------------------------------------------------------------
 // Slipping runs
 // ----------------------------------------------------------------------------
-
-struct Slipping {
-    int wrong = 0;
-    double window = -1;
-    double reset_pulse = -1;
-};
 
 // fb_late and fb_early slip the pulse from 0 to 520 ps in 27 cycles, and
 // fb_absent holds fb for 8 cycles.
@@ -72,8 +68,6 @@ Slipping slipping_run(Session& session, const std::string& which) {
     result.reset_pulse = widths[widths.size() / 2];
     return result;
 }
-
-}  // namespace
 
 // ----------------------------------------------------------------------------
 // Charge per cycle

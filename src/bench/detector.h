@@ -29,6 +29,17 @@ struct Charge {
 // where the bias generator puts it for that vctrl.
 Charge measure_charge(Session& session);
 
+struct Slipping {
+    int wrong = 0;
+    double window = -1;
+    double reset_pulse = -1;
+};
+
+// One slipping run of bench/detector.sp: fb_late and fb_early slip the pulse
+// from 0 to 520 ps in 27 cycles, fb_absent holds fb for 8 cycles. Only
+// fb_late gives the reset pulse.
+Slipping slipping_run(Session& session, const std::string& which);
+
 // ----------------------------------------------------------------------------
 // Pieces of the measurement
 // ----------------------------------------------------------------------------

@@ -403,14 +403,6 @@ bool takes_fallback(const Corner& corner) {
     return false;
 }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Failure("cannot read " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // Subcircuits of a netlist by name, each from its .subckt line to its .ends
 std::map<std::string, std::string> subcircuits(const std::string& netlist, std::string* rest) {
     std::map<std::string, std::string> found;

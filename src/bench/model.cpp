@@ -128,14 +128,6 @@ private:
 // ----------------------------------------------------------------------------
 // The header's cap_scale line is rewritten for the other extreme, so every
 // ideal capacitor and wire load of every deck scales with it.
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Failure("cannot read " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 std::unique_ptr<Session> session_at(const Session& own, double cap_scale) {
     const fs::path base = std::getenv("SIGNOFF_DIR");
     const fs::path folder = base / ("cap" + scale_text(cap_scale));
@@ -198,31 +190,9 @@ struct Timing {
 };
 
 Timing measure_timing(Session& session) {
-    const double vdd = session.corner().vdd;
-    const double stop = 108e-9;
-    Params params = {{"offset", 0.0}, {"slip", 20e-12}, {"fb_on", 1.0}, {"tstop", stop}};
-    Run run = session.run("fb_late", "bench/detector.sp", params, stop);
-    const auto& time = run.data.columns.at(0);
-    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
-    auto offsets = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
-    Timing timing;
-    timing.window = detector::judge(time, run.data.column("v(narrow)"), ref, offsets, vdd).window;
-
-    auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
-    auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
-    std::vector<double> widths;
-    for (double rise : rises) {
-        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
-        auto before = std::upper_bound(ref.begin(), ref.end(), rise);
-        if (fall == falls.end() || before == ref.begin()) continue;
-        double lag = rise - *(before - 1);
-        if (lag > 0 && lag < 100e-12) widths.push_back(*fall - rise);
-    }
-    if (widths.empty()) throw Failure("detector: no dn pulse at small phase error, so no reset pulse");
-    std::sort(widths.begin(), widths.end());
-    timing.reset_pulse = widths[widths.size() / 2];
-    if (!(timing.window > 0)) throw Failure("detector: no narrow window");
-    return timing;
+    Slipping late = slipping_run(session, "fb_late");
+    if (!(late.window > 0)) throw Failure("detector: no narrow window");
+    return {late.reset_pulse, late.window};
 }
 
 struct Pumps {

@@ -42,14 +42,6 @@ double environment_number(const char* name) {
     }
 }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Failure("cannot read " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 double cpu_seconds(const rusage& usage) {
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
@@ -115,6 +107,14 @@ double deck_step(const fs::path& deck) {
 }
 
 }  // namespace
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Failure("cannot read " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
 
 Session::Session() {
     root_ = fs::current_path();

@@ -59,6 +59,9 @@ private:
     Corner corner_;
 };
 
+// whole text of a file, failing when it cannot be read
+std::string read_text(const fs::path& path);
+
 // figures, printed as signoff reads them
 void print_figure(const std::string& name, double value);
 
