@@ -73,19 +73,22 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at
 * C1
 * ----------------------------------------------------------------------------
 * C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
-* Segment k is connected while the band code is below k. Every part is
-* 1.82 pF for each fF of a ring stage's load (its own 8.70 fF and the band
-* segments), for a damping of 1.40 at N = 16 and tt. The plate switches
-* scale with their segments.
+* Segment k is connected while the band code is below k. The parts follow
+* the ring's stage load and band segments in proportion, 1.91 pF for each fF
+* of the earlier ring's load (its own 8.70 fF and ideal segments). The
+* present ring's gate-capacitance segments are 0.88 of those in every band,
+* so the proportion holds, and the 5% over the first fit brings the damping
+* at N = 16 and tt from 1.335 to about 1.37. The plate switches scale with
+* their segments.
 *         top      bottom
-C1fixed   vctrl    vdd      {15.83p*cap_scale}
-Cseg1     vctrl    plate1   {7.007p*cap_scale}
-Cseg2     vctrl    plate2   {5.970p*cap_scale}
-Cseg3     vctrl    plate3   {5.096p*cap_scale}
-Cseg4     vctrl    plate4   {4.350p*cap_scale}
-Cseg5     vctrl    plate5   {3.713p*cap_scale}
-Cseg6     vctrl    plate6   {3.185p*cap_scale}
-Cseg7     vctrl    plate7   {2.730p*cap_scale}
+C1fixed   vctrl    vdd      {16.62p*cap_scale}
+Cseg1     vctrl    plate1   {7.357p*cap_scale}
+Cseg2     vctrl    plate2   {6.269p*cap_scale}
+Cseg3     vctrl    plate3   {5.351p*cap_scale}
+Cseg4     vctrl    plate4   {4.568p*cap_scale}
+Cseg5     vctrl    plate5   {3.899p*cap_scale}
+Cseg6     vctrl    plate6   {3.344p*cap_scale}
+Cseg7     vctrl    plate7   {2.867p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is

@@ -197,8 +197,8 @@ benches on the schematic. The sign-off figures are in the README.
      - 59
      - I1 about 3.7 to 3.9 uA at vdd/2 from a stacked 16-fin sink (5 mV
        sigma), I2 24 times I1; match window 0.255 to 0.490 V at tt
-       (pump.sp); C1 1.82 pF for each fF of a ring stage's load, 15.8 pF
-       fixed and 7.0 to 2.7 pF segments
+       (pump.sp); C1 in proportion to the ring's band load, 16.6 pF
+       fixed and 7.4 to 2.9 pF segments
    * - kitspan_pfd
      - 68
      - reset pulse 43 to 97 ps and window 170 to 290 ps over the corners and

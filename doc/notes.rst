@@ -1695,3 +1695,33 @@ reason and stands on the open list. The model bench and the vco bench are
 the first to make shorter: the model bench measures every band's tuning
 curve at both capacitor extremes, although cap_scale now reaches the ring
 only through its 0.15 fF wire loads.
+
+10.3 Read-through of the netlists and waveforms
+-----------------------------------------------
+
+C1 had been fitted to the ring before its band loads became gate
+capacitance (1.82 pF for each fF of a stage's load of 8.70 fF and ideal
+segments), and its comment still gave that ring's figures. The model bench at
+tt (``make model-params``, cap_scale 1.0) then gave a damping of 1.335 at
+N = 16, under the 1.35 that the loop is set for. The present segments are
+0.88 of the earlier ones in every band, so the proportion still holds, and
+every part of C1 was raised by 5%, which moves the damping with the square
+root of C1 to about 1.37 and leaves the proportional gain and the bandwidth
+alone. The figures of the README and the datasheet that depend on C1 (the
+model rows, C1, the loop bench at tt) were measured before this change.
+
+At ss and -20 C with vctrl at the control window's lower edge (0.23 V, the
+oscillator deck by hand, bands 0 and 7, schematic), the ring's tail node
+swings between 0.155 and 0.236 V with vbn at 0.535 V, lower than the 0.21 V
+of the ring with 60-fin input pairs, because the smaller pair needs more gate
+drive. The tails leave saturation over part of each cycle there, so the
+ring's supply and common-mode rejection are lowest at that edge. The outputs
+swing from 0.225 V to within 19 mV of vdd and clk_out reaches both rails.
+The buffer and jitter benches must cover that edge.
+
+The lock transient at tt (``doc/plots/lock.png``, run B of section 9.1)
+starts at 107 ps, settles by cycle 12 and spans 0.45 ps over its last 20
+cycles around -3.7 ps, as the bench printed (lock_pp_ps 0.45, phase_error_ps
+3.72). The tuning plot's band 0 at the window's upper edge (0.49 V) and band 7
+at its lower edge (0.255 V) are the vco bench's range_low (0.409 GHz) and
+range_high (10.22 GHz) at tt.
