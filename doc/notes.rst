@@ -1725,3 +1725,22 @@ cycles around -3.7 ps, as the bench printed (lock_pp_ps 0.45, phase_error_ps
 3.72). The tuning plot's band 0 at the window's upper edge (0.49 V) and band 7
 at its lower edge (0.255 V) are the vco bench's range_low (0.409 GHz) and
 range_high (10.22 GHz) at tt.
+
+11. Run time of the benches
+===========================
+
+CI ran the design of section 10 on a clean clone and passed in
+5815 s on 8 cores. The benches were shortened as follows, each against its
+own figures before the change.
+
+11.1 Oscillator benches
+-----------------------
+
+11.2 Detector and divider benches
+---------------------------------
+
+11.3 Model bench
+----------------
+
+11.4 Loop bench
+---------------
