@@ -3,7 +3,10 @@
 // ----------------------------------------------------------------------------
 #include "detector.h"
 
+#include <sys/resource.h>
+
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <exception>
@@ -27,20 +30,41 @@ constexpr int    settle_cycles = 2;        // first comparisons, while the repli
 constexpr double fit_span      = 12e-12;
 constexpr double zero_span     = 5e-12;    // cycles taken as zero error for the gate swing
 
+constexpr double slipping_slip    = 20e-12;
+constexpr int    slipping_fine    = 19;     // pulses 0 to 360 ps, past every corner's window
+constexpr double slipping_coarse  = 80e-12; // then 440 and 520 ps
+constexpr int    slipping_cycles  = 21;
+constexpr int    absent_cycles    = 5;
+
+// every ngspice run of the bench, stalled ones included, and the bench's own work
+double bench_cpu_seconds() {
+    double total = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return total;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
 // Slipping runs
 // ----------------------------------------------------------------------------
 
-// fb_late and fb_early slip the pulse from 0 to 520 ps in 27 cycles, and
-// fb_absent holds fb for 8 cycles.
+// fb_late and fb_early slip the pulse by 20 ps a cycle from 0 to 360 ps, past
+// the widest window of any corner, and then to 440 and 520 ps, where every
+// verdict must be wide. fb_absent holds fb for five cycles. Each cycle is
+// judged at the next reference edge, so a run ends one cycle after its last
+// pulse.
 Slipping slipping_run(Session& session, const std::string& which) {
     const double vdd = session.corner().vdd;
     const bool absent = which == "fb_absent";
-    const double stop = absent ? 32e-9 : 108e-9;
-    Params params = {{"offset", 0.0}, {"slip", which == "fb_early" ? -20e-12 : 20e-12},
-                     {"fb_on", absent ? 0.0 : 1.0}, {"tstop", stop}};
+    const double stop = (absent ? absent_cycles : slipping_cycles + 1) * period;
+    const double sign = which == "fb_early" ? -1 : 1;
+    Params params = {{"offset", 0.0}, {"slip", sign * slipping_slip}, {"turn", slipping_fine},
+                     {"slip2", sign * slipping_coarse}, {"fb_on", absent ? 0.0 : 1.0}, {"tstop", stop}};
     Run run = session.run(which, "bench/detector.sp", params, stop);
     const auto& time = run.data.columns.at(0);
     auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
@@ -125,6 +149,7 @@ Charge measure_charge(Session& session) {
 // Two runs go side by side at a time, each one ngspice on one thread. Every
 // part is waited for before the first failure is reported.
 int run_detector(Session& session) {
+    const auto start = std::chrono::steady_clock::now();
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -172,6 +197,8 @@ int run_detector(Session& session) {
     });
 
     if (failure) std::rethrow_exception(failure);
+    print_figure("bench_cpu_s", bench_cpu_seconds());
+    print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }
 

@@ -36,8 +36,8 @@ struct Slipping {
 };
 
 // One slipping run of bench/detector.sp: fb_late and fb_early slip the pulse
-// from 0 to 520 ps in 27 cycles, fb_absent holds fb for 8 cycles. Only
-// fb_late gives the reset pulse.
+// from 0 to 360 ps in 20 ps steps and then to 440 and 520 ps, fb_absent holds
+// fb for five cycles. Only fb_late gives the reset pulse.
 Slipping slipping_run(Session& session, const std::string& which);
 
 // ----------------------------------------------------------------------------
