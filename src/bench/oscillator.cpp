@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "oscillator.h"
 
+#include <sys/resource.h>
+
 #include <algorithm>
 #include <iterator>
 #include <atomic>
@@ -18,20 +20,37 @@ namespace kitspan::bench {
 
 namespace {
 
-constexpr int least_steps = 50;   // time points a ring cycle
+constexpr int least_steps = 50;      // time points a ring cycle
+constexpr int planned_steps = 60;
+constexpr double settled_drift = 2e-3;   // first against last measured period
+constexpr int resettles = 2;
 
 struct Clocked {
     Run run;
     std::vector<double> edges;   // rising edges of clk_out after the settling time
     double frequency = 0;
+    double settle = 0;           // s, settling time of the run that was kept
 };
 
-// A run with fewer than 50 time points a ring cycle is run again with a step
-// limit of a sixtieth of the period it showed, since gear's own step choice
-// can leave a fast band short of points. A ring that crossed vdd/2 but gave
-// fewer than three edges is slower than the run is long (band 0 near the
-// window's upper edge when cold), so it is run again for two and a half times
-// as long rather than taken as stopped.
+// Points already measured, by session and deck, so that every later run of
+// the same deck takes its step and length from its neighbours
+std::mutex known_lock;
+std::map<std::pair<const Session*, std::string>, std::vector<KnownPoint>> known_points;
+
+Estimate lookup(const Session& session, const std::string& deck, int band, double vctrl) {
+    std::lock_guard<std::mutex> hold(known_lock);
+    return estimate_frequency(known_points[{&session, deck}], band, vctrl, session.corner().vdd);
+}
+
+void remember(const Session& session, const std::string& deck, int band, double vctrl, double frequency) {
+    std::lock_guard<std::mutex> hold(known_lock);
+    known_points[{&session, deck}].push_back({band, vctrl, frequency});
+}
+
+void log_again(const std::string& label, const std::string& reason) {
+    std::fprintf(stderr, "run %s: %s\n", label.c_str(), reason.c_str());
+}
+
 // The operating point of the oscillator decks fails now and then at one bias
 // level for a given first guess on vbn (band 7 at vdd/2 at ff and 100 C with
 // 0.63 vdd), and converges from a guess a few tens of millivolts away, so a
@@ -52,20 +71,46 @@ Run run_guessed(Session& session, const std::string& label, const std::string& d
     }
 }
 
+// Step and length come from the estimate, so the normal case is one run. The
+// checks behind it stay: a run with fewer than 50 time points a ring cycle is
+// run again at a sixtieth of the period it showed; a ring that crossed vdd/2
+// but gave fewer than three edges is slower than the run is long (band 0 near
+// the window's upper edge when cold), so it is run again long enough for the
+// edges that its period calls for, or for two and a half times as long when it
+// gave a single edge, rather than taken as stopped; and a ring whose last period
+// still differs from its first by more than 0.2% is run again with a longer
+// settling time. The step never exceeds the deck's own limit, since larger
+// steps stall at the bias generator's replica tail node.
 Clocked run_clocked(Session& session, const std::string& label, const std::string& deck, Params params,
-                    double stop, double settle) {
+                    double settle, double step_limit, int band, double vctrl, bool remembered = true) {
     const double vdd = session.corner().vdd;
+    RunPlan plan = plan_run(lookup(session, deck, band, vctrl), settle, step_limit);
     bool refined = false, extended = false;
+    int resettled = 0;
+    char text[200];
     for (;;) {
         Clocked result;
-        params["tstop"] = stop;
-        result.run = run_guessed(session, label, deck, params, stop);
+        result.settle = settle;
+        params["tstep"] = plan.step;
+        params["tstop"] = plan.stop;
+        result.run = run_guessed(session, label, deck, params, plan.stop);
         const auto& time = result.run.data.columns.at(0);
         result.edges = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
         if (result.edges.size() < 3) {
             if (result.edges.empty() || extended) return result;
             extended = true;
-            stop = settle + 2.5 * (stop - settle);
+
+            // The same deck and step give the same waveform again, so two
+            // edges of this run place the third; one edge alone does not.
+            const auto all = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising);
+            const double period = all.size() >= 2 ? all.back() - all[all.size() - 2] : 0;
+            if (period > 0)
+                plan.stop = all.back() + (3 - double(result.edges.size())) * 1.1 * period;
+            else
+                plan.stop = settle + 2.5 * (plan.stop - settle);
+            std::snprintf(text, sizeof text, "%zu edges after the settling time; again to %.3g ns",
+                          result.edges.size(), plan.stop * 1e9);
+            log_again(label, text);
             continue;
         }
         result.frequency = meas::mean_frequency(result.edges);
@@ -73,15 +118,36 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
         const auto first = std::lower_bound(time.begin(), time.end(), result.edges.front());
         const double cycles = (time.back() - result.edges.front()) * result.frequency;
         const double steps = double(time.end() - first) / cycles;
-        if (steps >= least_steps) return result;
-        if (refined) {
-            char text[160];
-            std::snprintf(text, sizeof text, "%s: %.0f time points a ring cycle at %.3g GHz, fewer than %d",
-                          label.c_str(), steps, result.frequency / 1e9, least_steps);
-            throw Failure(text);
+        if (steps < least_steps) {
+            if (refined) {
+                std::snprintf(text, sizeof text, "%s: %.0f time points a ring cycle at %.3g GHz, fewer than %d",
+                              label.c_str(), steps, result.frequency / 1e9, least_steps);
+                throw Failure(text);
+            }
+            refined = true;
+            plan.step = std::min(plan.step, 1 / (planned_steps * result.frequency));
+            std::snprintf(text, sizeof text, "%.0f time points a ring cycle; again with a step limit of %.3g ps",
+                          steps, plan.step * 1e12);
+            log_again(label, text);
+            continue;
         }
-        refined = true;
-        params["tstep"] = 1 / (60 * result.frequency);
+
+        const double drift = period_drift(result.edges);
+        if (drift > settled_drift) {
+            if (resettled == resettles) {
+                std::snprintf(text, sizeof text, "%s: the ring period still drifts %.2f%% after %.3g ns", label.c_str(),
+                              100 * drift, settle * 1e9);
+                throw Failure(text);
+            }
+            ++resettled;
+            settle += 1.5e-9;
+            plan.stop += 1.5e-9;
+            std::snprintf(text, sizeof text, "period drifts %.2f%%; again settling %.3g ns", 100 * drift, settle * 1e9);
+            log_again(label, text);
+            continue;
+        }
+        if (remembered) remember(session, deck, band, vctrl, result.frequency);
+        return result;
     }
 }
 
@@ -89,6 +155,87 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
 
 Params band_params(int band) {
     return {{"b0", double(band & 1)}, {"b1", double((band >> 1) & 1)}, {"b2", double((band >> 2) & 1)}};
+}
+
+Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, double vctrl, double vdd) {
+    const double band_ratio = 1.18;   // the band plan's step
+    const double log_slope = -9;      // per volt, band 0 at tt over the window
+    const double same = 1e-4;         // V
+
+    std::vector<KnownPoint> points;
+    for (const KnownPoint& point : known)
+        if (point.frequency > 0 && std::isfinite(point.frequency)) points.push_back(point);
+    if (points.empty()) return {2.0e9 * std::pow(band_ratio, band) * std::exp(log_slope * (vctrl - vdd / 2)), 1.0};
+
+    // the same level: the point itself, or the nearest bands on either side
+    const KnownPoint* below = nullptr;
+    const KnownPoint* above = nullptr;
+    for (const KnownPoint& point : points) {
+        if (std::fabs(point.vctrl - vctrl) > same) continue;
+        if (point.band == band) return {point.frequency, 0.05};
+        if (point.band < band && (!below || point.band > below->band)) below = &point;
+        if (point.band > band && (!above || point.band < above->band)) above = &point;
+    }
+    if (below && above) {
+        const double share = double(band - below->band) / (above->band - below->band);
+        return {below->frequency * std::pow(above->frequency / below->frequency, share), 0.08};
+    }
+
+    // the band's own curve through its two nearest levels
+    std::vector<KnownPoint> own;
+    for (const KnownPoint& point : points)
+        if (point.band == band) own.push_back(point);
+    std::sort(own.begin(), own.end(), [vctrl](const KnownPoint& a, const KnownPoint& b) {
+        return std::fabs(a.vctrl - vctrl) < std::fabs(b.vctrl - vctrl);
+    });
+    for (size_t k = 1; k < own.size(); ++k) {
+        if (std::fabs(own[k].vctrl - own[0].vctrl) <= same) continue;
+        const double slope = std::log(own[k].frequency / own[0].frequency) / (own[k].vctrl - own[0].vctrl);
+        const bool inside = (vctrl - own[0].vctrl) * (vctrl - own[k].vctrl) < 0;
+        return {own[0].frequency * std::exp(slope * (vctrl - own[0].vctrl)), inside ? 0.1 : 0.25};
+    }
+
+    // one side of the same level, a band step at a time
+    if (below || above) {
+        const KnownPoint& near = below ? *below : *above;
+        return {near.frequency * std::pow(band_ratio, band - near.band), 0.25};
+    }
+    if (!own.empty()) return {own[0].frequency * std::exp(log_slope * (vctrl - own[0].vctrl)), 0.5};
+
+    // the nearest level of any band
+    const KnownPoint* near = &points.front();
+    for (const KnownPoint& point : points)
+        if (std::fabs(point.vctrl - vctrl) < std::fabs(near->vctrl - vctrl)) near = &point;
+    return {near->frequency * std::pow(band_ratio, band - near->band) * std::exp(log_slope * (vctrl - near->vctrl)), 0.6};
+}
+
+RunPlan plan_run(const Estimate& estimate, double settle, double step_limit) {
+    if (!(estimate.frequency > 0) || !std::isfinite(estimate.frequency) || !(estimate.spread >= 0))
+        throw Failure("no usable frequency estimate to plan a run");
+    const double period = 1 / estimate.frequency;
+    const double least_measure = 0.3e-9;   // s, a few cycles of the fastest rings
+    const double slowest = period * (1 + estimate.spread);
+    const double fastest = period / (1 + estimate.spread);
+    // The deck's own limit while it gives 50 time points a cycle, as a run
+    // checked afterwards would keep it; a finer step moves a ring's frequency
+    // up by several tenths of a percent at 60 points a cycle.
+    RunPlan plan;
+    plan.step = period / step_limit >= least_steps ? step_limit : period / planned_steps;
+    plan.stop = settle + std::max(3 * slowest, least_measure);
+
+    // The ring starts tipped, and clk_out rises first 0.62 to 0.68 of a period
+    // in for rings slower than 1 GHz, so a ring whose first edge comes after
+    // the settling time gives three edges within 2.75 periods.
+    if (0.6 * fastest >= settle) plan.stop = 2.75 * slowest;
+    return plan;
+}
+
+double period_drift(const std::vector<double>& edges) {
+    if (edges.size() < 3) throw Failure("fewer than three edges to judge settling");
+    const double first = edges[1] - edges[0];
+    const double last = edges.back() - edges[edges.size() - 2];
+    const double mean = (edges.back() - edges.front()) / double(edges.size() - 1);
+    return std::fabs(last - first) / mean;
 }
 
 Window pump_window(Session& session, double tolerance) {
@@ -130,12 +277,12 @@ Window pump_window(Session& session, double tolerance) {
 }
 
 TuningPoint tune(Session& session, int band, double vctrl, const std::string& label, double vbp_shift) {
-    const double stop = 4.5e-9;
-    const double settle = 1.5e-9;
+    const double step_limit = 3e-12;   // the deck's own tstep
     Params params = band_params(band);
     params["vctrl_set"] = vctrl;
     params["vbp_shift"] = vbp_shift;
-    Clocked clocked = run_clocked(session, label, "bench/vco.sp", params, stop, settle);
+    Clocked clocked = run_clocked(session, label, "bench/vco.sp", params, 1e-9, step_limit, band, vctrl, vbp_shift == 0);
+    const double settle = clocked.settle;
 
     const auto& time = clocked.run.data.columns.at(0);
     const auto& outp = clocked.run.data.column("v(outp)");
@@ -205,12 +352,17 @@ Window control_window(Session& session, std::map<std::pair<int, double>, TuningP
         return inside;
     };
 
-    // bands 0 and 7 at both edges side by side; the window is what all four keep
+    // Bands 0 and 7 at both edges side by side, and the window is what all
+    // four keep. Both lower edges go first, so that each later run has a
+    // neighbour to take its step and length from.
     std::vector<double> lows(2), highs(2);
     std::vector<std::function<void()>> jobs;
     for (int side = 0; side < 2; ++side) {
         const int band = side == 0 ? 0 : bands - 1;
         jobs.push_back([&, band, side] { lows[side] = bisect(band, window.low); });
+    }
+    for (int side = 0; side < 2; ++side) {
+        const int band = side == 0 ? 0 : bands - 1;
         jobs.push_back([&, band, side] { highs[side] = bisect(band, window.high); });
     }
     side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
@@ -247,9 +399,10 @@ const SearchCount& worst_count(const std::vector<SearchCount>& counts) {
 }
 
 HoldPoint hold_point(Session& session, int band, const std::string& label) {
-    const double stop = 4e-9;
-    const double settle = 1e-9;
-    Clocked clocked = run_clocked(session, label, "bench/search.sp", band_params(band), stop, settle);
+    const double step_limit = 2e-12;   // the deck's own tstep
+    Clocked clocked = run_clocked(session, label, "bench/search.sp", band_params(band), 1e-9, step_limit, band,
+                                  session.corner().vdd / 2);
+    const double settle = clocked.settle;
 
     HoldPoint point;
     point.frequency = clocked.frequency;
@@ -289,6 +442,12 @@ int bench_width(const char* variable, int fallback) {
     long width = std::strtol(text, &end, 10);
     if (*end != '\0' || width < 1 || width > 64) throw Failure(std::string(variable) + " must be a count of runs from 1 to 64");
     return int(width);
+}
+
+double ngspice_cpu_seconds() {
+    rusage usage{};
+    if (getrusage(RUSAGE_CHILDREN, &usage) != 0) throw Failure("cannot read the CPU time of the ngspice runs");
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 }  // namespace kitspan::bench

@@ -51,6 +51,40 @@ Window control_window(Session& session, std::map<std::pair<int, double>, TuningP
 int search_band(const std::function<double(int)>& frequency, double target);
 
 // ----------------------------------------------------------------------------
+// Step and length of a clocked run
+// ----------------------------------------------------------------------------
+
+struct KnownPoint {
+    int band = 0;
+    double vctrl = 0;       // V
+    double frequency = 0;   // Hz at clk_out
+};
+
+struct Estimate {
+    double frequency = 0;   // Hz
+    double spread = 0;      // share by which the ring may run faster or slower
+};
+
+// A band's frequency at vctrl from the points already measured on the same
+// deck: the same level of the neighbouring bands, the band's own other
+// levels, or a wide first guess when nothing is known.
+Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, double vctrl, double vdd);
+
+struct RunPlan {
+    double step = 0;   // s, step limit
+    double stop = 0;   // s
+};
+
+// Step limit for 60 time points a cycle and a stop time that leaves three
+// rising edges after the settling time, both for the fastest and slowest ring
+// that the estimate allows
+RunPlan plan_run(const Estimate& estimate, double settle, double step_limit);
+
+// Change between the first and the last period of the measured edges, as a
+// share of the mean period
+double period_drift(const std::vector<double>& edges);
+
+// ----------------------------------------------------------------------------
 // Band search counts
 // ----------------------------------------------------------------------------
 
@@ -90,5 +124,9 @@ void side_by_side(const std::vector<std::function<void()>>& jobs, int width);
 
 // Runs at a time for a bench, from the given variable or the default
 int bench_width(const char* variable, int fallback);
+
+// CPU of every ngspice run of this process that has ended, stalled and
+// repeated runs included
+double ngspice_cpu_seconds();
 
 }  // namespace kitspan::bench

@@ -17,11 +17,16 @@ namespace kitspan::bench {
 int run_search(Session& session) {
     const double vdd = session.corner().vdd;
     const auto start = std::chrono::steady_clock::now();
+    const double cpu_start = ngspice_cpu_seconds();
 
-    // every band at the hold level
+    // Every band at the hold level. Band 7 goes first, since its first guess
+    // costs the least, then band 0 from it, so that the bands between take
+    // their step and length from both.
     std::vector<HoldPoint> points(bands);
     std::vector<std::function<void()>> jobs;
-    for (int band = 0; band < bands; ++band)
+    std::vector<int> order = {bands - 1, 0};
+    for (int band = 1; band < bands - 1; ++band) order.push_back(band);
+    for (int band : order)
         jobs.push_back([&session, &points, band] { points[band] = hold_point(session, band, "hold_band" + std::to_string(band)); });
     side_by_side(jobs, bench_width("KITSPAN_SEARCH_JOBS", 4));
 
@@ -47,9 +52,7 @@ int run_search(Session& session) {
     }
     print_figure("search_count_worst", worst_count(counts).count);
 
-    double cpu = 0;
-    for (const HoldPoint& point : points) cpu += point.cpu_seconds;
-    print_figure("bench_cpu_s", cpu);
+    print_figure("bench_cpu_s", ngspice_cpu_seconds() - cpu_start);
     print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }

@@ -37,6 +37,7 @@ int curve_points() {
 int run_vco(Session& session) {
     const double vdd = session.corner().vdd;
     const auto start = std::chrono::steady_clock::now();
+    const double cpu_start = ngspice_cpu_seconds();
     std::map<std::pair<int, double>, TuningPoint> runs;
     Window window = control_window(session, runs);
     print_figure("window_low_v", window.low);
@@ -51,10 +52,13 @@ int run_vco(Session& session) {
     std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/tuning.csv");
     table << "band,vctrl_v,frequency_ghz,swing_v\n";
 
-    // every point of every curve, side by side
+    // Every point of every curve, side by side. Bands 0 and 7 go first, so
+    // that the bands between them take their step and length from both.
     std::vector<std::vector<TuningPoint>> curves(bands, std::vector<TuningPoint>(levels.size()));
     std::vector<std::function<void()>> jobs;
-    for (int band = 0; band < bands; ++band)
+    std::vector<int> order = {0, bands - 1};
+    for (int band = 1; band < bands - 1; ++band) order.push_back(band);
+    for (int band : order)
         for (size_t k = 0; k < levels.size(); ++k) {
             auto cached = runs.find({band, std::round(levels[k] * 1e4) / 1e4});
             if (cached != runs.end()) {
@@ -115,6 +119,7 @@ int run_vco(Session& session) {
     print_figure("fmin_ghz", ranges.front().low / 1e9);
     print_figure("fmax_ghz", ranges.back().high / 1e9);
     print_figure("overlap_pct", overlap);
+    print_figure("bench_cpu_s", ngspice_cpu_seconds() - cpu_start);
     print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }

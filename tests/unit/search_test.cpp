@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// search_test.cpp    band search, search counts and run widths
+// search_test.cpp    band search, counts, run widths and run plans
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -175,6 +175,103 @@ TEST_F(BenchWidth, GarbledOrOutOfRangeThrows) {
         setenv(width_variable, text, 1);
         expect_failure([] { bench_width(width_variable, 4); }, width_variable);
     }
+}
+
+// ----------------------------------------------------------------------------
+// Frequency estimate, run plan and settling
+// ----------------------------------------------------------------------------
+
+constexpr double vdd = 0.7;
+
+TEST(EstimateFrequency, NothingKnownGivesWideFirstGuess) {
+    const Estimate first = estimate_frequency({}, 0, vdd / 2, vdd);
+    EXPECT_DOUBLE_EQ(first.frequency, 2.0e9);
+    EXPECT_DOUBLE_EQ(first.spread, 1.0);
+    EXPECT_NEAR(estimate_frequency({}, 1, vdd / 2, vdd).frequency, 2.36e9, 1e3);
+}
+
+TEST(EstimateFrequency, StoppedRingsAreNotNeighbours) {
+    const std::vector<KnownPoint> known = {{0, vdd / 2, 0.0}, {7, vdd / 2, std::numeric_limits<double>::quiet_NaN()}};
+    EXPECT_DOUBLE_EQ(estimate_frequency(known, 3, vdd / 2, vdd).spread, 1.0);
+}
+
+TEST(EstimateFrequency, SamePointIsTakenAsIs) {
+    const Estimate again = estimate_frequency({{4, 0.3, 3.5e9}, {3, 0.3, 3.0e9}}, 4, 0.3, vdd);
+    EXPECT_DOUBLE_EQ(again.frequency, 3.5e9);
+    EXPECT_DOUBLE_EQ(again.spread, 0.05);
+}
+
+// Bands 0 and 4 a factor of 16 apart at one level: each band between them is
+// a factor of 2 on, so an arithmetic mean or a swapped share would miss.
+TEST(EstimateFrequency, BandsBetweenTwoKnownAreGeometric) {
+    const std::vector<KnownPoint> known = {{4, 0.3, 16e9}, {0, 0.3, 1e9}, {2, 0.4, 1e6}};
+    EXPECT_NEAR(estimate_frequency(known, 1, 0.3, vdd).frequency, 2e9, 1);
+    EXPECT_NEAR(estimate_frequency(known, 3, 0.3, vdd).frequency, 8e9, 1);
+    EXPECT_DOUBLE_EQ(estimate_frequency(known, 3, 0.3, vdd).spread, 0.08);
+}
+
+// Band 2 at 4 GHz at 0.30 V and 1 GHz at 0.40 V: the curve is log-linear
+// between and beyond, and falls as vctrl rises.
+TEST(EstimateFrequency, OwnCurveInterpolatedAndExtended) {
+    const std::vector<KnownPoint> known = {{2, 0.40, 1e9}, {2, 0.30, 4e9}};
+    const Estimate inside = estimate_frequency(known, 2, 0.35, vdd);
+    EXPECT_NEAR(inside.frequency, 2e9, 1);
+    EXPECT_DOUBLE_EQ(inside.spread, 0.1);
+    const Estimate beyond = estimate_frequency(known, 2, 0.45, vdd);
+    EXPECT_NEAR(beyond.frequency, 0.5e9, 1);
+    EXPECT_DOUBLE_EQ(beyond.spread, 0.25);
+    EXPECT_NEAR(estimate_frequency(known, 2, 0.25, vdd).frequency, 8e9, 1);
+}
+
+TEST(EstimateFrequency, OneSideStepsByTheBandRatio) {
+    EXPECT_NEAR(estimate_frequency({{0, 0.35, 2e9}}, 2, 0.35, vdd).frequency, 2.7848e9, 1e3);
+    EXPECT_NEAR(estimate_frequency({{7, 0.35, stepped(7)}}, 5, 0.35, vdd).frequency, stepped(5), 1e3);
+    EXPECT_DOUBLE_EQ(estimate_frequency({{0, 0.35, 2e9}}, 2, 0.35, vdd).spread, 0.25);
+}
+
+TEST(PlanRun, FastRingGetsSixtyPointsACycle) {
+    const RunPlan plan = plan_run({10e9, 0}, 1e-9, 3e-12);
+    EXPECT_NEAR(plan.step, 100e-12 / 60, 1e-18);
+    EXPECT_NEAR(plan.stop, 1.3e-9, 1e-15);
+}
+
+TEST(PlanRun, SlowRingKeepsTheDeckLimitAndThreeEdges) {
+    const RunPlan slow = plan_run({0.7e9, 0}, 1e-9, 3e-12);
+    EXPECT_DOUBLE_EQ(slow.step, 3e-12);
+    EXPECT_NEAR(slow.stop, 1e-9 + 3 / 0.7e9, 1e-15);
+    const RunPlan spread = plan_run({1e9, 0.5}, 1e-9, 3e-12);
+    EXPECT_NEAR(spread.stop, 5.5e-9, 1e-15);
+    EXPECT_NEAR(plan_run({20e9, 0.5}, 1e-9, 3e-12).step, 50e-12 / 60, 1e-18);
+    EXPECT_DOUBLE_EQ(plan_run({1 / 150e-12, 0.5}, 1e-9, 3e-12).step, 3e-12);
+    EXPECT_NEAR(plan_run({1 / 149e-12, 0.5}, 1e-9, 3e-12).step, 149e-12 / 60, 1e-18);
+}
+
+// first edge at 0.62 to 0.68 of a period, after the settling time
+TEST(PlanRun, SlowestRingsEndAfterThreeEdgesFromTheStart) {
+    EXPECT_NEAR(plan_run({0.4e9, 0}, 1e-9, 3e-12).stop, 6.875e-9, 1e-15);
+    EXPECT_NEAR(plan_run({0.4e9, 0.2}, 1e-9, 3e-12).stop, 8.25e-9, 1e-15);
+    EXPECT_NEAR(plan_run({0.4e9, 0.6}, 1e-9, 3e-12).stop, 1e-9 + 12e-9, 1e-15);
+}
+
+TEST(PlanRun, UnusableEstimateThrows) {
+    expect_failure([] { plan_run({0, 0.1}, 1e-9, 3e-12); }, "estimate");
+    expect_failure([] { plan_run({std::numeric_limits<double>::quiet_NaN(), 0.1}, 1e-9, 3e-12); }, "estimate");
+    expect_failure([] { plan_run({1e9, -0.1}, 1e-9, 3e-12); }, "estimate");
+}
+
+TEST(PeriodDrift, EvenEdgesDoNotDrift) {
+    EXPECT_NEAR(period_drift({1e-9, 1.1e-9, 1.2e-9, 1.3e-9}), 0, 1e-9);
+}
+
+// periods of 100.0, 100.1 and 100.2 ps in either order
+TEST(PeriodDrift, FirstAgainstLastPeriod) {
+    const double expected = 0.2 / 100.1;
+    EXPECT_NEAR(period_drift({0, 100.0e-12, 200.1e-12, 300.3e-12}), expected, 1e-9);
+    EXPECT_NEAR(period_drift({0, 100.2e-12, 200.3e-12, 300.3e-12}), expected, 1e-9);
+}
+
+TEST(PeriodDrift, FewerThanThreeEdgesThrows) {
+    expect_failure([] { period_drift({1e-9, 2e-9}); }, "three edges");
 }
 
 }  // namespace
