@@ -3,7 +3,10 @@
 // ----------------------------------------------------------------------------
 #include "divider.h"
 
+#include <sys/resource.h>
+
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -17,22 +20,32 @@ namespace kitspan::bench {
 
 namespace {
 
+using namespace divider;
+
 constexpr double reference = 250e6;
-constexpr int ratio = 16;
-constexpr double start_up = 3e-9;            // ring start and bias settling
-constexpr double count_time = 16e-9;         // four fb periods of a 4 GHz ring
-constexpr double count_step = 1e-12;
-constexpr double delay_time = 10e-9;
+constexpr double pilot_time = 1.5e-9;
+constexpr double pilot_settle = 0.75e-9;
+constexpr double pilot_step = 2e-12;
 constexpr double delay_step = 2e-12;
-constexpr double search_time = 4.5e-9;
-constexpr double search_settle = 1.5e-9;
-constexpr double least_steps = 50;
-constexpr int least_periods = 4;
+constexpr double slowest_delay_band = 0.8 * divider::ratio * reference;
+constexpr double search_time = 3e-9;
+constexpr double search_settle = 1e-9;
 
 constexpr double pull_time = 600e-9;
 constexpr double pull_step = 100e-12;
 constexpr double pull_tolerance = 2e-3;
 constexpr double still = 0.1e-3;             // V, largest drift over the last fifth of a pull run
+
+// every ngspice run of the bench, stalled ones included, and the bench's own work
+double bench_cpu_seconds() {
+    double total = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return total;
+}
 
 Params divider_params(int band, double vctrl, double step, double stop) {
     Params params = band_params(band);
@@ -125,10 +138,16 @@ double pull_from(Session& session, double start, double& level) {
 
 DividerCount divider_count(Session& session, int band, double vctrl, const std::string& label) {
     const double vdd = session.corner().vdd;
-    const double stop = start_up + count_time;
-    double step = count_step;
+
+    // ring period from a short run at a coarse step
+    Run pilot = run_nudged(session, label + "_pilot", divider_params(band, vctrl, pilot_step, pilot_time), pilot_time);
+    auto pilot_edges = ring_edges(pilot, pilot_settle);
+    if (pilot_edges.size() < 3) throw Failure(label + ": the ring does not run in the pilot run");
+    const CountPlan plan = count_plan(1 / meas::mean_frequency(pilot_edges));
+
+    double step = plan.step;
     for (int attempt = 0;; ++attempt) {
-        Run run = run_nudged(session, label, divider_params(band, vctrl, step, stop), stop);
+        Run run = run_nudged(session, label, divider_params(band, vctrl, step, plan.stop), plan.stop);
         const auto& time = run.data.columns.at(0);
         auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
         auto clock = ring_edges(run);
@@ -141,7 +160,7 @@ DividerCount divider_count(Session& session, int band, double vctrl, const std::
                                     std::lower_bound(clock.begin(), clock.end(), fb.back()));
         if (counted.size() < 2) throw Failure(label + ": the ring stopped");
         count.ring = meas::mean_frequency(counted);
-        count.vctrl = meas::time_average(time, run.data.column("v(xcore.vctrl)"), start_up, stop);
+        count.vctrl = meas::time_average(time, run.data.column("v(xcore.vctrl)"), start_up, plan.stop);
         auto points = std::lower_bound(time.begin(), time.end(), counted.back()) -
                       std::lower_bound(time.begin(), time.end(), counted.front());
         count.steps_per_cycle = double(points) / (counted.size() - 1);
@@ -151,16 +170,27 @@ DividerCount divider_count(Session& session, int band, double vctrl, const std::
     }
 }
 
-double divider_delay(Session& session, int band) {
+double divider_delay(Session& session, int band, double ring_hz) {
     const double vdd = session.corner().vdd;
-    const double stop = start_up + delay_time;
-    Run run = run_nudged(session, "delay", divider_params(band, vdd / 2, delay_step, stop), stop);
-    const auto& time = run.data.columns.at(0);
-    auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
-    auto clock = meas::crossings(time, run.data.column("v(xcore.clk_div)"), vdd / 2, meas::Edge::rising, start_up);
-    if (fb.size() < 2) throw Failure("delay: fewer than two fb edges after start-up");
-    if (worst_count(clock, fb, ratio) != ratio) throw Failure("delay: the divider does not count 16 at vdd/2");
-    return launch_delay(clock, fb);
+    for (bool longer : {false, true}) {
+        const double stop = delay_stop(ring_hz, longer);
+        Run run = run_nudged(session, longer ? "delay_longer" : "delay", divider_params(band, vdd / 2, delay_step, stop), stop);
+        const auto& time = run.data.columns.at(0);
+        auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
+        auto clock = meas::crossings(time, run.data.column("v(xcore.clk_div)"), vdd / 2, meas::Edge::rising, start_up);
+        if (fb.size() < 2) {
+            if (longer) throw Failure("delay: fewer than two fb edges after start-up");
+            std::fprintf(stderr, "run delay: fewer than two fb edges after start-up; again for two fb periods\n");
+            continue;
+        }
+        if (worst_count(clock, fb, ratio) != ratio) throw Failure("delay: the divider does not count 16 at vdd/2");
+        return launch_delay(clock, fb);
+    }
+    throw Failure("delay: no run");
+}
+
+double divider_delay(Session& session, int band) {
+    return divider_delay(session, band, slowest_delay_band);
 }
 
 StartupPull startup_pull(Session& session) {
@@ -182,6 +212,7 @@ StartupPull startup_pull(Session& session) {
 // ngspice on one thread. Every part is waited for before the first failure
 // is reported.
 int run_divider(Session& session) {
+    const auto start = std::chrono::steady_clock::now();
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -217,11 +248,13 @@ int run_divider(Session& session) {
             return measured[b];
         }, ratio * reference);
         print_figure("delay_band", band);
-        print_figure("divider_delay_ps", divider_delay(session, band) * 1e12);
+        print_figure("divider_delay_ps", divider_delay(session, band, measured.at(band)) * 1e12);
     });
 
     keep([&] { runaway_part.get(); });
     if (failure) std::rethrow_exception(failure);
+    print_figure("bench_cpu_s", bench_cpu_seconds());
+    print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }
 

@@ -32,16 +32,62 @@ struct StartupPull {
 };
 
 // ----------------------------------------------------------------------------
+// Run plans
+// ----------------------------------------------------------------------------
+
+namespace divider {
+
+constexpr int    ratio          = 16;
+constexpr double start_up       = 1e-9;     // ring start and bias settling
+constexpr int    least_periods  = 4;        // fb periods counted at least
+constexpr double least_steps    = 50;       // time points a ring period at least
+constexpr double planned_steps  = 72;
+
+struct CountPlan {
+    double step = 0;   // s
+    double stop = 0;   // s
+};
+
+// Step and length of a count run from an estimate of the ring period. The
+// step gives about 72 points a period, because gear slows the ring by about
+// 0.2% from 72 to 60 points. The run holds least_periods + 1 fb edges after
+// start-up from any phase of the divider, with 10% to spare on the estimate.
+inline CountPlan count_plan(double ring_period) {
+    if (!(ring_period > 0) || !std::isfinite(ring_period)) throw Failure("count plan: no ring period to plan from");
+    CountPlan plan;
+    plan.step = ring_period / planned_steps;
+    plan.stop = start_up + 1.1 * (least_periods + 1) * ratio * ring_period;
+    return plan;
+}
+
+// Length of a delay run at vdd/2: the divider leaves its operating point
+// with a short count, so the first fb edge comes within one fb period and
+// the second within 1.6. A run that holds fewer than two fb edges after
+// start-up is repeated to two fb periods.
+inline double delay_stop(double ring_hz, bool longer) {
+    if (!(ring_hz > 0) || !std::isfinite(ring_hz)) throw Failure("delay plan: no ring frequency to plan from");
+    return start_up + (longer ? 2.2 : 1.6) * ratio / ring_hz;
+}
+
+}  // namespace divider
+
+// ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
 
 // The analog top with the pumps off, vctrl preset, and the divider at
-// N = 16, counting the ring through its own buffer. A run with fewer than
-// 50 time points a ring period is repeated with a finer step.
+// N = 16, counting the ring through its own buffer. A short run at a coarse
+// step gives the ring period, from which the count run's step and length are
+// planned. A count run with fewer than 50 time points a ring period is
+// repeated with a finer step.
 DividerCount divider_count(Session& session, int band, double vctrl, const std::string& label);
 
 // Delay from a rising edge of the divider's clock (the second d2s output) to
-// the rising fb edge that it launches, at N = 16 with vctrl at vdd/2, in s
+// the rising fb edge that it launches, at N = 16 with vctrl at vdd/2, in s.
+// ring_hz is the band's frequency at vdd/2 where it is known, and sets the
+// run's length; without it the run is planned for the slowest band that the
+// search can pick for N = 16, taken as a fifth under 4 GHz.
+double divider_delay(Session& session, int band, double ring_hz);
 double divider_delay(Session& session, int band);
 
 // hold high from 1 ns, vctrl from 0 and from vdd, with the pump's largest C1

@@ -98,6 +98,55 @@ TEST(LaunchDelay, AmbiguousOrMissingEdgesFail) {
 }
 
 // ----------------------------------------------------------------------------
+// Run plans
+// ----------------------------------------------------------------------------
+
+// fb edges after start-up in a count run planned from an estimate, with the
+// ring running slower than estimated and the divider at any phase
+int edges_after_start_up(double estimate, double actual, int phase) {
+    const divider::CountPlan plan = divider::count_plan(estimate);
+    std::vector<double> clock;
+    for (double edge = actual * (phase + 1); edge < plan.stop; edge += actual) clock.push_back(edge);
+    int edges = 0;
+    for (double edge : divided(clock, 16, -1, 0))
+        if (edge > divider::start_up && edge < plan.stop) ++edges;
+    return edges;
+}
+
+TEST(CountPlan, StepGivesSeventyTwoPointsAPeriod) {
+    const double period = 71.4e-12;
+    EXPECT_NEAR(period / divider::count_plan(period).step, 72, 1e-9);
+    EXPECT_NEAR(divider::count_plan(2 * period).step, 2 * divider::count_plan(period).step, 1e-18);
+}
+
+TEST(CountPlan, HoldsFiveFbEdgesAtEveryPhase) {
+    for (double period : {59e-12, 99e-12})
+        for (int phase = 0; phase < 16; ++phase) {
+            EXPECT_GE(edges_after_start_up(period, period, phase), divider::least_periods + 1) << period << " " << phase;
+            EXPECT_GE(edges_after_start_up(period, 1.08 * period, phase), divider::least_periods + 1) << period << " " << phase;
+        }
+    int short_of = 0;
+    for (int phase = 0; phase < 16; ++phase) short_of += edges_after_start_up(59e-12, 2 * 59e-12, phase) < divider::least_periods + 1;
+    EXPECT_EQ(short_of, 16);
+}
+
+TEST(CountPlan, MissingPeriodFails) {
+    EXPECT_THROW(divider::count_plan(0), Failure);
+    EXPECT_THROW(divider::count_plan(-70e-12), Failure);
+    EXPECT_THROW(divider::count_plan(std::nan("")), Failure);
+    EXPECT_THROW(divider::count_plan(INFINITY), Failure);
+}
+
+TEST(DelayPlan, LengthFollowsTheFbPeriod) {
+    const double fb_period = 16 / 4e9;
+    EXPECT_NEAR(divider::delay_stop(4e9, false) - divider::start_up, 1.6 * fb_period, 1e-15);
+    EXPECT_NEAR(divider::delay_stop(4e9, true) - divider::start_up, 2.2 * fb_period, 1e-15);
+    EXPECT_NEAR(divider::delay_stop(2e9, false) - divider::start_up, 3.2 * fb_period, 1e-15);
+    EXPECT_THROW(divider::delay_stop(0, false), Failure);
+    EXPECT_THROW(divider::delay_stop(std::nan(""), true), Failure);
+}
+
+// ----------------------------------------------------------------------------
 // Settling
 // ----------------------------------------------------------------------------
 
