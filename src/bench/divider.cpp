@@ -160,7 +160,7 @@ DividerCount divider_count(Session& session, int band, double vctrl, const std::
                                     std::lower_bound(clock.begin(), clock.end(), fb.back()));
         if (counted.size() < 2) throw Failure(label + ": the ring stopped");
         count.ring = meas::mean_frequency(counted);
-        count.vctrl = meas::time_average(time, run.data.column("v(xcore.vctrl)"), start_up, plan.stop);
+        count.vctrl = meas::time_average(time, run.data.column("v(xcore.vctrl)"), start_up, time.back());
         auto points = std::lower_bound(time.begin(), time.end(), counted.back()) -
                       std::lower_bound(time.begin(), time.end(), counted.front());
         count.steps_per_cycle = double(points) / (counted.size() - 1);

@@ -43,6 +43,12 @@ constexpr int    least_periods  = 4;        // fb periods counted at least
 constexpr double least_steps    = 50;       // time points a ring period at least
 constexpr double planned_steps  = 72;
 
+// Stop times are rounded up to a whole picosecond, so that the deck's
+// printed value and the end of the record agree.
+inline double whole_picoseconds(double time) {
+    return std::ceil(time * 1e12 - 1e-6) * 1e-12;
+}
+
 struct CountPlan {
     double step = 0;   // s
     double stop = 0;   // s
@@ -56,7 +62,7 @@ inline CountPlan count_plan(double ring_period) {
     if (!(ring_period > 0) || !std::isfinite(ring_period)) throw Failure("count plan: no ring period to plan from");
     CountPlan plan;
     plan.step = ring_period / planned_steps;
-    plan.stop = start_up + 1.1 * (least_periods + 1) * ratio * ring_period;
+    plan.stop = whole_picoseconds(start_up + 1.1 * (least_periods + 1) * ratio * ring_period);
     return plan;
 }
 
@@ -66,7 +72,7 @@ inline CountPlan count_plan(double ring_period) {
 // start-up is repeated to two fb periods.
 inline double delay_stop(double ring_hz, bool longer) {
     if (!(ring_hz > 0) || !std::isfinite(ring_hz)) throw Failure("delay plan: no ring frequency to plan from");
-    return start_up + (longer ? 2.2 : 1.6) * ratio / ring_hz;
+    return whole_picoseconds(start_up + (longer ? 2.2 : 1.6) * ratio / ring_hz);
 }
 
 }  // namespace divider

@@ -130,6 +130,12 @@ TEST(CountPlan, HoldsFiveFbEdgesAtEveryPhase) {
     EXPECT_EQ(short_of, 16);
 }
 
+TEST(CountPlan, StopIsWholePicoseconds) {
+    const double stop = divider::count_plan(99.0123e-12).stop;
+    EXPECT_NEAR(stop, 9.714e-9, 1e-18);
+    EXPECT_NEAR(divider::count_plan(71.4e-12).stop, 7.284e-9, 1e-18);
+}
+
 TEST(CountPlan, MissingPeriodFails) {
     EXPECT_THROW(divider::count_plan(0), Failure);
     EXPECT_THROW(divider::count_plan(-70e-12), Failure);
@@ -142,6 +148,7 @@ TEST(DelayPlan, LengthFollowsTheFbPeriod) {
     EXPECT_NEAR(divider::delay_stop(4e9, false) - divider::start_up, 1.6 * fb_period, 1e-15);
     EXPECT_NEAR(divider::delay_stop(4e9, true) - divider::start_up, 2.2 * fb_period, 1e-15);
     EXPECT_NEAR(divider::delay_stop(2e9, false) - divider::start_up, 3.2 * fb_period, 1e-15);
+    EXPECT_NEAR(divider::delay_stop(3.9e9, false), 7.565e-9, 1e-18);
     EXPECT_THROW(divider::delay_stop(0, false), Failure);
     EXPECT_THROW(divider::delay_stop(std::nan(""), true), Failure);
 }
