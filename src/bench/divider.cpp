@@ -59,13 +59,16 @@ Params divider_params(int band, double vctrl, double step, double stop) {
 
 // At -20 C the whole top's operating point fails now and then at one
 // preset vctrl and converges 3 mV either side of it, so a failed run is
-// repeated there before it counts as a failure.
-Run run_nudged(Session& session, const std::string& label, Params params, double stop) {
+// repeated there before it counts as a failure. used, when given, receives
+// the preset that ran.
+Run run_nudged(Session& session, const std::string& label, Params params, double stop, double* used = nullptr) {
     const double preset = params.at("vctrl0");
     for (double nudge : {0.0, 3e-3, -3e-3}) {
         params["vctrl0"] = preset + nudge;
         try {
-            return session.run(label, "bench/divider.sp", params, stop);
+            Run run = session.run(label, "bench/divider.sp", params, stop);
+            if (used) *used = preset + nudge;
+            return run;
         } catch (const Failure& failure) {
             if (nudge < 0) throw;
             std::fprintf(stderr, "run %s: %s; again with vctrl %+.0f mV off its preset\n", label.c_str(), failure.what(),
@@ -139,15 +142,18 @@ double pull_from(Session& session, double start, double& level) {
 DividerCount divider_count(Session& session, int band, double vctrl, const std::string& label) {
     const double vdd = session.corner().vdd;
 
-    // ring period from a short run at a coarse step
-    Run pilot = run_nudged(session, label + "_pilot", divider_params(band, vctrl, pilot_step, pilot_time), pilot_time);
+    // ring period from a short run at a coarse step. The count run starts from
+    // the preset that the short run took, because a preset whose operating
+    // point fails does so at every step limit.
+    double preset = vctrl;
+    Run pilot = run_nudged(session, label + "_pilot", divider_params(band, vctrl, pilot_step, pilot_time), pilot_time, &preset);
     auto pilot_edges = ring_edges(pilot, pilot_settle);
     if (pilot_edges.size() < 3) throw Failure(label + ": the ring does not run in the pilot run");
     const CountPlan plan = count_plan(1 / meas::mean_frequency(pilot_edges));
 
     double step = plan.step;
     for (int attempt = 0;; ++attempt) {
-        Run run = run_nudged(session, label, divider_params(band, vctrl, step, plan.stop), plan.stop);
+        Run run = run_nudged(session, label, divider_params(band, preset, step, plan.stop), plan.stop);
         const auto& time = run.data.columns.at(0);
         auto fb = meas::crossings(time, run.data.column("v(fb)"), vdd / 2, meas::Edge::rising, start_up);
         auto clock = ring_edges(run);
