@@ -89,6 +89,30 @@ inline Case greatest(const std::vector<Case>& cases) {
 }
 
 // ----------------------------------------------------------------------------
+// Tuning at the other capacitor extreme
+// ----------------------------------------------------------------------------
+
+// Ratio of a band's frequency at vdd/2 at the other extreme to the one at the
+// measured extreme. A ratio far from 1 means the two runs are not the same band.
+inline double middle_ratio(double measured, double other) {
+    if (!(measured > 0) || !(other > 0) || !std::isfinite(measured) || !std::isfinite(other))
+        throw Error("middle ratio: a point at vdd/2 is not a frequency");
+    const double ratio = other / measured;
+    if (ratio < 0.8 || ratio > 1.25) throw Error("middle ratio: the points at vdd/2 differ by more than a quarter");
+    return ratio;
+}
+
+inline std::vector<double> scaled(const std::vector<double>& values, double ratio) {
+    if (values.empty()) throw Error("scaled: no points");
+    std::vector<double> result;
+    for (double value : values) {
+        if (!std::isfinite(value)) throw Error("scaled: a point is not a number");
+        result.push_back(value * ratio);
+    }
+    return result;
+}
+
+// ----------------------------------------------------------------------------
 // Area estimate from the netlists
 // ----------------------------------------------------------------------------
 

@@ -16,6 +16,7 @@
 #include <memory>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -92,25 +93,38 @@ std::string scale_text(double cap_scale) {
 // Runs side by side
 // ----------------------------------------------------------------------------
 // Every part takes a slot before it starts ngspice, so no more than the
-// setting's count run at once.
+// setting's count run at once. A free slot goes to the waiting part of the
+// lowest rank, and among equals to the one launched first.
+enum Rank { waited_on = 0, long_run = 1, tuning_point = 2, short_run = 3 };
+
 class Slots {
 public:
     explicit Slots(int count) : free_(count) {}
 
     template <typename Work>
-    auto launch(Work work) {
-        return std::async(std::launch::async, [this, work] {
+    auto launch(Rank rank, Work work) {
+        std::pair<int, long> ticket;
+        {
+            std::lock_guard<std::mutex> hold(lock_);
+            ticket = {int(rank), next_++};
+            waiting_.insert(ticket);
+        }
+        return std::async(std::launch::async, [this, work, ticket] {
             {
                 std::unique_lock<std::mutex> hold(lock_);
-                ready_.wait(hold, [this] { return free_ > 0; });
+                ready_.wait(hold, [this, ticket] { return free_ > 0 && *waiting_.begin() == ticket; });
+                waiting_.erase(ticket);
                 --free_;
             }
+            ready_.notify_all();
             struct Release {
                 Slots* slots;
                 ~Release() {
-                    std::lock_guard<std::mutex> hold(slots->lock_);
-                    ++slots->free_;
-                    slots->ready_.notify_one();
+                    {
+                        std::lock_guard<std::mutex> hold(slots->lock_);
+                        ++slots->free_;
+                    }
+                    slots->ready_.notify_all();
                 }
             } release{this};
             return work();
@@ -120,6 +134,8 @@ public:
 private:
     std::mutex lock_;
     std::condition_variable ready_;
+    std::set<std::pair<int, long>> waiting_;
+    long next_ = 0;
     int free_;
 };
 
@@ -217,6 +233,7 @@ Pumps measure_pumps(Session& session) {
 struct Filter {
     std::array<double, model::bands> c1{};
     std::array<double, model::bands> leak{};
+    double counted = 0;    // A, the leakage that the charge per cycle already holds
 };
 
 Filter measure_c1(Session& session) {
@@ -248,7 +265,7 @@ Bias measure_bias(Session& session, Slots& slots) {
         std::snprintf(label, sizeof label, "bias_%03.0fmV", 1000 * level);
         Params params = band_params(0);
         params["vctrl_set"] = level;
-        runs.push_back(slots.launch([&session, label = std::string(label), params] {
+        runs.push_back(slots.launch(short_run, [&session, label = std::string(label), params] {
             return session.run(label, "bench/bias.sp", params, 0);
         }));
     }
@@ -271,22 +288,24 @@ Bias measure_bias(Session& session, Slots& slots) {
 
 struct Tuning {
     std::array<model::Band, model::bands> band;
+    std::array<double, model::bands> middle{};
     bool full_swing = true;
 };
 
-// Three points of every band's curve and the gain from vbp alone at vdd/2.
-// The points at vdd/2 go first and are handed on as soon as they are in,
-// because the divider's delay waits on the band that they pick.
-Tuning measure_tuning(Session& session, Slots& slots,
+// Every band's point at vdd/2 goes first, and the points are handed on as
+// soon as all are in, because the divider's delay waits on the band that
+// they pick. The whole set adds the points 50 mV either side and the gain
+// from vbp alone at vdd/2.
+Tuning measure_tuning(Session& session, Slots& slots, bool whole, Rank middle_rank,
                       const std::function<void(const std::array<double, model::bands>&)>& middles_known) {
     const double vdd = session.corner().vdd;
     const std::array<double, 3> levels = {vdd / 2 - tuning_offset, vdd / 2, vdd / 2 + tuning_offset};
     std::vector<std::vector<std::future<TuningPoint>>> points(model::bands);
     std::vector<std::future<TuningPoint>> shifted;
-    auto launch = [&](int band, double level) {
+    auto launch = [&](int band, double level, Rank rank) {
         char label[32];
         std::snprintf(label, sizeof label, "tune_band%d_%03.0fmV", band, 1000 * level);
-        return slots.launch([&session, band, level, vdd, label = std::string(label)] {
+        return slots.launch(rank, [&session, band, level, vdd, label = std::string(label)] {
             // A transient that stalls at an outer point is taken once more at
             // half the offset, which still spans the curve that lock uses.
             try {
@@ -299,25 +318,27 @@ Tuning measure_tuning(Session& session, Slots& slots,
             }
         });
     };
-    for (int band = 0; band < model::bands; ++band) points[band].push_back(launch(band, levels[1]));
+    for (int band = 0; band < model::bands; ++band) points[band].push_back(launch(band, levels[1], middle_rank));
 
-    std::array<double, model::bands> middles{};
+    Tuning tuning;
     for (int band = 0; band < model::bands; ++band) {
         TuningPoint point = points[band][0].get();
-        middles[band] = point.frequency;
+        if (!(point.frequency > 0)) throw Failure("band " + std::to_string(band) + " does not oscillate at vdd/2");
+        tuning.middle[band] = point.frequency;
+        tuning.full_swing = tuning.full_swing && point.full_swing;
         points[band][0] = std::async(std::launch::deferred, [point] { return point; });
     }
-    middles_known(middles);
+    middles_known(tuning.middle);
+    if (!whole) return tuning;
 
     for (int band = 0; band < model::bands; ++band) {
-        points[band].insert(points[band].begin(), launch(band, levels[0]));
-        points[band].push_back(launch(band, levels[2]));
-        shifted.push_back(slots.launch([&session, band, vdd] {
+        points[band].insert(points[band].begin(), launch(band, levels[0], tuning_point));
+        points[band].push_back(launch(band, levels[2], tuning_point));
+        shifted.push_back(slots.launch(tuning_point, [&session, band, vdd] {
             return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band), vbp_step);
         }));
     }
 
-    Tuning tuning;
     for (int band = 0; band < model::bands; ++band) {
         model::Curve& curve = tuning.band[band].frequency;
         for (auto& future : points[band]) {
@@ -341,38 +362,48 @@ Tuning measure_tuning(Session& session, Slots& slots,
 // ----------------------------------------------------------------------------
 // One capacitor extreme
 // ----------------------------------------------------------------------------
+// The first extreme is measured whole. The second measures what cap_scale
+// moves beyond its tolerance and takes the rest from the first: the pumps'
+// DC sweep, which holds no capacitor, and the tuning curve and gain from vbp
+// scaled by the ratio of each band's points at vdd/2 (design notes, section
+// 11.3).
 
 struct Extreme {
     double cap_scale = 0;
+    bool whole = true;
     model::Parameters parameters;
+    std::array<double, model::bands> middle{};
+    double leak_counted = 0;
     bool full_swing = true;
 };
 
-Extreme measure_extreme(Session& session, Slots& slots) {
+Extreme measure_extreme(Session& session, Slots& slots, bool whole) {
     const Corner& corner = session.corner();
-    auto pumps = slots.launch([&session] { return measure_pumps(session); });
-    auto filter = slots.launch([&session] { return measure_c1(session); });
+    std::future<Pumps> pumps;
+    if (whole) pumps = slots.launch(short_run, [&session] { return measure_pumps(session); });
+    auto filter = slots.launch(short_run, [&session] { return measure_c1(session); });
     auto bias = std::async(std::launch::async, [&session, &slots] { return measure_bias(session, slots); });
     // the divider's delay in the band that N = 16 takes at vdd/2, started
     // once the tuning points at vdd/2 are in
     std::future<double> delay;
     bool delay_started = false;
     auto start_delay = [&session, &slots, &delay, &delay_started](const std::array<double, model::bands>& middles) {
-        delay = slots.launch([&session, middles] {
+        delay = slots.launch(long_run, [&session, middles] {
             const int band = search_band([&](int b) { return middles[b]; }, last_ratio * reference);
-            return divider_delay(session, band);
+            return divider_delay(session, band, middles[band]);
         });
         delay_started = true;
     };
-    auto tuning = std::async(std::launch::async, [&session, &slots, start_delay] {
-        return measure_tuning(session, slots, start_delay);
+    auto tuning = std::async(std::launch::async, [&session, &slots, whole, start_delay] {
+        return measure_tuning(session, slots, whole, waited_on, start_delay);
     });
-    auto charge = slots.launch([&session] { return measure_charge(session); });
-    auto pull = slots.launch([&session] { return startup_pull(session); });
-    auto timing = slots.launch([&session] { return measure_timing(session); });
+    auto charge = slots.launch(long_run, [&session] { return measure_charge(session); });
+    auto pull = slots.launch(short_run, [&session] { return startup_pull(session); });
+    auto timing = slots.launch(long_run, [&session] { return measure_timing(session); });
 
     Extreme extreme;
     extreme.cap_scale = corner.cap_scale;
+    extreme.whole = whole;
     model::Parameters& p = extreme.parameters;
     p.corner = corner.name;
     p.cap_scale = corner.cap_scale;
@@ -386,13 +417,14 @@ Extreme measure_extreme(Session& session, Slots& slots) {
             if (!failure) failure = std::current_exception();
         }
     };
-    keep([&] {
-        Pumps measured = pumps.get();
-        p.pump1_up = measured.up1;
-        p.pump1_dn = measured.dn1;
-        p.pump2_up = measured.up2;
-        p.pump2_dn = measured.dn2;
-    });
+    if (whole)
+        keep([&] {
+            Pumps measured = pumps.get();
+            p.pump1_up = measured.up1;
+            p.pump1_dn = measured.dn1;
+            p.pump2_up = measured.up2;
+            p.pump2_dn = measured.dn2;
+        });
     keep([&] {
         Filter measured = filter.get();
         double leak = 0;
@@ -410,6 +442,7 @@ Extreme measure_extreme(Session& session, Slots& slots) {
     });
     keep([&] {
         Tuning measured = tuning.get();
+        extreme.middle = measured.middle;
         for (int band = 0; band < model::bands; ++band) {
             p.band[band].frequency = measured.band[band].frequency;
             p.band[band].kvbp = measured.band[band].kvbp;
@@ -437,6 +470,27 @@ Extreme measure_extreme(Session& session, Slots& slots) {
     });
     if (failure) std::rethrow_exception(failure);
     return extreme;
+}
+
+// The second extreme's pumps and tuning from the first
+void complete(Extreme& other, const Extreme& whole) {
+    model::Parameters& p = other.parameters;
+    const model::Parameters& from = whole.parameters;
+    p.pump1_up = from.pump1_up;
+    p.pump1_dn = from.pump1_dn;
+    p.pump2_up = from.pump2_up;
+    p.pump2_dn = from.pump2_dn;
+    for (int band = 0; band < model::bands; ++band) {
+        try {
+            const double ratio = blocks::middle_ratio(whole.middle[band], other.middle[band]);
+            p.band[band].frequency.x = from.band[band].frequency.x;
+            p.band[band].frequency.y = blocks::scaled(from.band[band].frequency.y, ratio);
+            p.band[band].kvbp = from.band[band].kvbp * ratio;
+        } catch (const blocks::Error& error) {
+            throw Failure("band " + std::to_string(band) + " at cap_scale " + scale_text(other.cap_scale) + ": " +
+                          error.what());
+        }
+    }
 }
 
 // chord over the two samples either side of zero error
@@ -622,9 +676,10 @@ int run_model(Session& session) {
     }
 
     std::vector<std::future<Extreme>> parts;
-    for (auto& each : sessions) {
-        Session* at = each.get();
-        parts.push_back(std::async(std::launch::async, [at, &slots] { return measure_extreme(*at, slots); }));
+    for (size_t k = 0; k < sessions.size(); ++k) {
+        Session* at = sessions[k].get();
+        const bool whole = k == 0;
+        parts.push_back(std::async(std::launch::async, [at, &slots, whole] { return measure_extreme(*at, slots, whole); }));
     }
     std::vector<Extreme> extremes;
     std::exception_ptr failure;
@@ -636,6 +691,12 @@ int run_model(Session& session) {
         }
     }
     if (failure) std::rethrow_exception(failure);
+    for (size_t k = 1; k < extremes.size(); ++k) {
+        complete(extremes[k], extremes.front());
+        std::fprintf(stderr, "model: at cap_scale %s the pumps' DC sweep and every band's curve and gain from vbp are "
+                     "those of cap_scale %s, the curves scaled by the ratio of the points at vdd/2\n",
+                     scale_text(extremes[k].cap_scale).c_str(), scale_text(extremes.front().cap_scale).c_str());
+    }
 
     const fs::path folder = std::getenv("SIGNOFF_DIR");
     for (const Extreme& extreme : extremes) {

@@ -109,6 +109,33 @@ TEST(Greatest, InBothOrders) {
 }
 
 // ----------------------------------------------------------------------------
+// Tuning at the other extreme
+// ----------------------------------------------------------------------------
+
+TEST(MiddleRatio, BothOrders) {
+    EXPECT_NEAR(middle_ratio(6.07e9, 5.716e9), 0.94168, 1e-5);
+    EXPECT_NEAR(middle_ratio(5.716e9, 6.07e9), 1.06193, 1e-5);
+}
+
+TEST(MiddleRatio, GarbledOrFarApartFails) {
+    EXPECT_THROW(middle_ratio(0, 5e9), Error);
+    EXPECT_THROW(middle_ratio(5e9, -1), Error);
+    EXPECT_THROW(middle_ratio(std::nan(""), 5e9), Error);
+    EXPECT_THROW(middle_ratio(5e9, 2.5e9), Error);
+    EXPECT_THROW(middle_ratio(2.5e9, 5e9), Error);
+}
+
+TEST(Scaled, EveryPoint) {
+    std::vector<double> curve = scaled({2.6e9, 1.9e9, 1.2e9}, 0.9);
+    ASSERT_EQ(curve.size(), 3u);
+    EXPECT_DOUBLE_EQ(curve[0], 2.34e9);
+    EXPECT_DOUBLE_EQ(curve[1], 1.71e9);
+    EXPECT_DOUBLE_EQ(curve[2], 1.08e9);
+    EXPECT_THROW(scaled({}, 0.9), Error);
+    EXPECT_THROW(scaled({1e9, std::nan("")}, 0.9), Error);
+}
+
+// ----------------------------------------------------------------------------
 // Area estimate
 // ----------------------------------------------------------------------------
 
