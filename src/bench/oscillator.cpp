@@ -72,8 +72,9 @@ Run run_guessed(Session& session, const std::string& label, const std::string& d
 }
 
 // Step and length come from the estimate, so the normal case is one run. The
-// checks behind it stay: a run with fewer than 50 time points a ring cycle is
-// run again at a sixtieth of the period it showed; a ring that crossed vdd/2
+// checks behind it stay: a run with fewer than 50 time points a ring cycle, or
+// with a step below the deck's limit that is not a sixtieth of the period it
+// showed, is run again at a sixtieth of that period; a ring that crossed vdd/2
 // but gave fewer than three edges is slower than the run is long (band 0 near
 // the window's upper edge when cold), so it is run again long enough for the
 // edges that its period calls for, or for two and a half times as long when it
@@ -118,14 +119,17 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
         const auto first = std::lower_bound(time.begin(), time.end(), result.edges.front());
         const double cycles = (time.back() - result.edges.front()) * result.frequency;
         const double steps = double(time.end() - first) / cycles;
-        if (steps < least_steps) {
+        // Below the deck's limit the step must be a sixtieth of the period the
+        // ring showed, within 5%, since the frequency moves with the step there.
+        const bool off_step = plan.step < step_limit && std::fabs(plan.step * planned_steps * result.frequency - 1) > 0.05;
+        if (steps < least_steps || (off_step && !refined)) {
             if (refined) {
                 std::snprintf(text, sizeof text, "%s: %.0f time points a ring cycle at %.3g GHz, fewer than %d",
                               label.c_str(), steps, result.frequency / 1e9, least_steps);
                 throw Failure(text);
             }
             refined = true;
-            plan.step = std::min(plan.step, 1 / (planned_steps * result.frequency));
+            plan.step = std::min(step_limit, 1 / (planned_steps * result.frequency));
             std::snprintf(text, sizeof text, "%.0f time points a ring cycle; again with a step limit of %.3g ps",
                           steps, plan.step * 1e12);
             log_again(label, text);
