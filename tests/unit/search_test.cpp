@@ -274,5 +274,14 @@ TEST(PeriodDrift, FewerThanThreeEdgesThrows) {
     expect_failure([] { period_drift({1e-9, 2e-9}); }, "three edges");
 }
 
+// A child that spins for a while counts, and the count never falls.
+TEST(NgspiceCpu, EndedChildrenCount) {
+    const double before = ngspice_cpu_seconds();
+    ASSERT_EQ(std::system("i=0; while [ $i -lt 100000 ]; do i=$((i+1)); done"), 0);
+    const double after = ngspice_cpu_seconds();
+    EXPECT_GT(after - before, 0.05);
+    EXPECT_LT(after - before, 60);
+}
+
 }  // namespace
 }  // namespace kitspan::bench
