@@ -50,8 +50,10 @@ cout  clk_out 0  20f
 * preset control voltage; one ring stage starts tipped
 .ic v(xcore.vctrl)={vctrl0} v(xcore.outp)={vdd} v(xcore.outn)={vctrl0}
 
-* trap stalls at the replica's tail node within 2 ns, so gear integrates
-.options method=gear
+* Trap stalls at the replica's tail node within 2 ns, so gear integrates.
+* KLU takes the same time points as the default Sparse solver and less CPU,
+* most of it in the operating point.
+.options method=gear klu
 .tran {tstep} {tstop}
 
 .control

@@ -18,6 +18,8 @@
 #include <utility>
 #include <vector>
 
+#include <sys/resource.h>
+
 #include "benches.h"
 #include "detector.h"
 #include "divider.h"
@@ -199,11 +201,24 @@ Trim trim_run(Session& session, int band, double vctrl, const std::string& name)
 
 // Open loop, secant on vctrl until fb is within the tolerance of the
 // reference. Every run is returned, the last one trimmed.
-std::vector<Trim> trim_preset(Session& session, const Window& window, const Band& band) {
+//
+// The first run starts as soon as the band is known, because the control
+// window can take several minutes longer than the band search. It is kept
+// when its vctrl lies inside the window and run again at the window's edge
+// when it does not, so the sequence of runs is the one that waiting for the
+// window gives.
+std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>& window_part, const Band& band) {
     const double vdd = session.corner().vdd;
     std::vector<Trim> trims;
-    double vctrl = std::clamp(vdd / 2 + (band.at_middle - target) / band.gain, window.low, window.high);
-    trims.push_back(trim_run(session, band.index, vctrl, "trim0"));
+    const double guess = vdd / 2 + (band.at_middle - target) / band.gain;
+    std::unique_ptr<Trim> early;
+    if (guess > 0 && guess < vdd) early = std::make_unique<Trim>(trim_run(session, band.index, guess, "trim0"));
+    const Window& window = window_part.get();
+    double vctrl = std::clamp(guess, window.low, window.high);
+    if (early && early->vctrl == vctrl)
+        trims.push_back(std::move(*early));
+    else
+        trims.push_back(trim_run(session, band.index, vctrl, "trim0"));
     while (std::fabs(trims.back().error) > trim_tolerance) {
         if (int(trims.size()) >= most_trim_runs) break;
         const Trim& last = trims.back();
@@ -565,6 +580,14 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
     if (failure) std::rethrow_exception(failure);
 }
 
+// CPU of every ngspice run of the bench that has ended, stalled attempts included
+double children_cpu() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    auto seconds = [](const timeval& time) { return double(time.tv_sec) + 1e-6 * double(time.tv_usec); };
+    return seconds(usage.ru_utime) + seconds(usage.ru_stime);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -572,11 +595,12 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
 // ----------------------------------------------------------------------------
 
 // Runs that do not wait on each other go side by side, each one ngspice on
-// one thread: the control window beside the band search, then the model's
-// figures beside the trim and the closed run. A corner named in
-// KITSPAN_LOOP_FALLBACK takes the two-run fallback in place of the closed
-// run. Figures are printed as they are measured; every part is waited for
-// before the first failure is reported.
+// one thread. One thread runs the band search, the trim and the closed run,
+// which wait on each other, and the other runs the control window and then
+// the model's figures. A corner named in KITSPAN_LOOP_FALLBACK takes the
+// two-run fallback in place of the closed run. Figures are printed as they
+// are measured; every part is waited for before the first failure is
+// reported.
 int run_loop(Session& session) {
     const auto started = std::chrono::steady_clock::now();
     const bool fallback = takes_fallback(session.corner());
@@ -589,30 +613,28 @@ int run_loop(Session& session) {
         }
     };
 
-    auto window_part = std::async(std::launch::async, [&session] {
+    std::shared_future<Window> window_part = std::async(std::launch::async, [&session] {
         std::map<std::pair<int, double>, TuningPoint> edge_runs;
-        return control_window(session, edge_runs);
-    });
+        Window window = control_window(session, edge_runs);
+        print_figure("window_low_v", window.low);
+        print_figure("window_high_v", window.high);
+        return window;
+    }).share();
 
     Band band;
     keep([&] { band = find_band(session); });
 
-    Window window;
-    bool have_window = false;
-    keep([&] {
-        window = window_part.get();
-        have_window = true;
-        print_figure("window_low_v", window.low);
-        print_figure("window_high_v", window.high);
-    });
+    if (band.index >= 0) {
+        std::shared_future<model::Parameters> model_part = std::async(std::launch::async, [&session, band, window_part] {
+            window_part.get();
+            return measure_model(session, band);
+        }).share();
 
-    if (band.index >= 0 && have_window) {
-        auto model_part = std::async(std::launch::async, [&session, band] { return measure_model(session, band); });
         std::vector<Trim> trims;
         Closed closed;
         bool have_closed = false;
         keep([&] {
-            trims = trim_preset(session, window, band);
+            trims = trim_preset(session, window_part, band);
             if (fallback) return;
             closed = close_loop(session, "closed", band, trims.back(), initial_error, closed_cycles);
             print_figure("closed_cpu_s", closed.run.cpu_seconds);
@@ -622,22 +644,25 @@ int run_loop(Session& session) {
             have_closed = true;
         });
 
-        model::Parameters parameters;
-        bool have_model = false;
-        keep([&] {
-            parameters = model_part.get();
-            have_model = true;
-        });
         if (!fallback) {
+            model::Parameters parameters;
+            bool have_model = false;
+            keep([&] {
+                parameters = model_part.get();
+                have_model = true;
+            });
             std::vector<double> predicted;
             if (have_closed && have_model) keep([&] { predicted = compare_step(parameters, band, trims.back(), closed); });
             if (have_closed) keep([&] { write_lock_table(closed, predicted); });
-        } else if (!trims.empty() && have_model) {
-            keep([&] { run_fallback(session, band, trims, parameters); });
+        } else if (!trims.empty()) {
+            keep([&] { run_fallback(session, band, trims, model_part.get()); });
         }
+        keep([&] { model_part.get(); });
     }
+    keep([&] { window_part.get(); });
 
     const std::chrono::duration<double> wall = std::chrono::steady_clock::now() - started;
+    print_figure("bench_cpu_s", children_cpu());
     print_figure("bench_wall_s", wall.count());
     if (failure) std::rethrow_exception(failure);
     return 0;
