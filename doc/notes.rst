@@ -1744,3 +1744,190 @@ own figures before the change.
 
 11.4 Loop bench
 ---------------
+
+The loop bench's decks now run with ngspice's KLU solver (``.options klu``
+in ``bench/loop.sp``) in place of the default Sparse solver. Neither the
+integration method nor a tolerance changed. The bench also runs its first
+trim as soon as the band search ends, without waiting for the control
+window, and prints bench_cpu_s, the CPU of every ngspice run that it made,
+stalled attempts included. The first trim is kept when its vctrl lies inside
+the window and is run again at the window's edge when it does not, so the
+trims are the runs that waiting for the window gave. At tt the window ends
+before the band search, so this saves nothing there. At ss it ended 6.4
+minutes after the band search in run S below, and the first trim waited for
+it.
+
+The runs below were made for this section, all on the design of commit
+c4a128b (schematic, ``signoff sim`` of the loop bench unless said
+otherwise).
+
+* Run S, ss, the two-run fallback with the bench of commit c4a128b. Its
+  first trim ran with Sparse. The deck was changed to KLU while the run was
+  under way, and its trim_fit, settle_open, settle and lock10 runs read the
+  changed deck, so they ran with KLU.
+* Run T, tt, the closed run with the bench of this section (KLU).
+* Run T0, the closed deck of run T run again by hand with Sparse, with the
+  same preset, alignment and step, beside run T on the same loaded machine.
+
+The closed run is compared below. Both solvers took the same 85539 time
+points. The per-cycle phase error differs by at most 0.0004 ps, and the
+largest difference of any saved node voltage over the whole run is 82 uV, at
+the divider's clock edges. Run T0's figures were computed from its waveforms
+with the bench's definitions (its spur, reset pulse and step error were not
+recomputed, since clk_out, up and dn differ by at most 21 uV).
+
+======================  ==============  ==============
+Figure                  Run T0, Sparse  Run T, KLU
+======================  ==============  ==============
+closed run CPU (s)      2261            2103
+initial_error_ps        107.222         107.221
+lock_pp_ps              0.22256         0.22263
+phase_error_ps          4.3792          4.3791
+vctrl_move_mv           -0.07623        -0.07622
+power_mw                0.79173         0.79173
+======================  ==============  ==============
+
+KLU therefore takes 7% less CPU on the closed run. On the first 5 ns of the
+closed deck of run B (section 9.1), operating point included, it took 51 s
+against 87 s with the same time points, so most of its gain lies in the
+operating point, and the share saved is larger on the short runs (trims and
+lock10), which were not compared on their own.
+
+The figures of run T are listed below beside run B of section 9.1, which ran
+with Sparse on the design before C1 was raised by 5% (section 10.3). The
+figures that do not depend on C1 agree to at least four digits. The rows
+that C1 moves (lock_pp_ps, phase_error_ps, spur_dbc and the model's damping)
+changed with the design, not with the bench, as the comparison with run T0
+shows. The trim's residual error moves by 0.00014%, which the larger
+leakage of the new C1 can account for, since it lowers vctrl by about 1 uV
+more over the open run. Every loop row is met at tt.
+
+===========================  ===========  ===========
+Figure                       Run B        Run T
+===========================  ===========  ===========
+band                         5            5
+band_mid_ghz                 4.247        4.247
+kvco_ghz_per_v               30.071       30.071
+window_low_v, window_high_v  0.255, 0.49  0.255, 0.49
+kvbp_ghz_per_v               9.0407       9.0408
+c1_pf                        21.761       22.848
+c1_leak_na                   -3.731       -4.930
+vbp_ohm                      950.85       950.85
+vbp_pole_mhz                 1059.2       1059.2
+replica_bw_mhz               421.7        421.7
+charge_gain_c1_fc_per_ps     -0.004557    -0.004557
+charge_gain_vbp_fc_per_ps    -0.10579     -0.10579
+divider_delay_ps             15.215       15.215
+trim_runs                    2            2
+trim_vctrl_v                 0.357939     0.357939
+trim_residual_pct            0.00492      0.00506
+closed_cpu_s                 2022         2103
+initial_error_ps             107.22       107.22
+lock_pp_ps                   0.453        0.223
+phase_error_ps               3.720        4.379
+vctrl_move_mv                -0.070       -0.076
+spur_dbc                     -49.28       -47.69
+power_mw                     0.7875       0.7917
+reset_pulse_ps               70.04        70.55
+model_vctrl_v                0.35803      0.35803
+step_error_pct               11.97        11.95
+model_bw_mhz                 9.108        8.956
+model_damping                1.355        1.421
+transistor_bw_mhz            12.45        12.19
+transistor_damping           2.25         2.56
+bench_cpu_s                  not printed  3258
+bench_wall_s                 3833         2627
+===========================  ===========  ===========
+
+Run T's CPU went as follows, on a machine running about eight ngspice at
+once. The control window took 255 s, the band search 137 s, the model's
+figures 441 s, the two trims 162 s and 160 s, and the closed run 2103 s. Its
+wall time was the band search (158 s), the trims (320 s) and the closed run
+(2145 s), because the window and the model's runs went beside them. The
+closed run therefore stays over the 30 minutes of one core that a corner's
+closed run may take in CI, and over the 1200 s aimed at. Earlier closed runs
+at tt took 1203 s (section 1.6, an earlier design, lightly loaded) to 2022 s
+(run B) with Sparse, so even 7% less leaves tt without margin under 1800 s
+on a loaded machine.
+
+A step limit of 4 ps, which would still give 59 points a ring cycle, was
+tried once on the first 30 ns of run T's closed deck. It stalled at 9.57 ns
+with "timestep too small" at the reference input, where the bench would run
+it again at 2.7 ps, so the 3 ps limit stays. A shorter first trim, or a trim
+from fewer cycles, would save at most one trim (about 160 s) at tt and was
+not tried, because it changes the trimmed vctrl and with it the figures that
+the closed run gives.
+
+The figures of run S at ss are listed below. The settling run's figures come
+from the behavioural ring, buffers and divider fitted at ss, the lock10
+figures from transistors. Every loop row is met. power was not judged by
+signoff in run S, because 0.506 mW is a fortieth of the 20 mW limit and
+signoff took it for a figure in the wrong unit. The supply current of lock10
+over its last five cycles is 761 uA, which gives 0.506 mW at 0.665 V, and the
+loop bench's entry in the configuration now lists power_mw as printed.
+
+==============================  ============  ============================
+Figure                          Run S         Run
+==============================  ============  ============================
+band                            7             band search, transistors
+band_mid_ghz                    3.957         oscillator deck
+kvco_ghz_per_v                  36.31         oscillator deck
+window_low_v                    0.23          control window
+window_high_v                   0.4319        control window
+kvbp_ghz_per_v                  10.63         oscillator deck
+c1_pf                           19.97         C1 deck
+c1_leak_na                      -4.458        C1 deck
+vbp_ohm                         1277          bias deck
+vbp_pole_mhz                    668.3         bias deck
+replica_bw_mhz                  266.1         bias deck
+charge_gain_c1_fc_per_ps        -0.0026445    detector deck
+charge_gain_vbp_fc_per_ps       -0.062125     detector deck
+divider_delay_ps                20.18         divider deck
+trim_runs                       1             trim0, transistors
+trim_vctrl_v                    0.33131       trim0, transistors
+trim_residual_pct               0.0164        trim0, transistors
+fit_kvbn_ghz_per_v              44.86         trim0 and trim_fit
+fit_gvbp                        -1.166        trim0 and trim_fit
+settle_open_residual_pct        0.0010        settle_open, stand-ins
+initial_error_ps                108.40        settle, stand-ins
+lock_pp_ps                      3.98          settle, stand-ins
+phase_error_ps                  12.61         settle, stand-ins
+vctrl_move_mv                   -0.048        settle, stand-ins
+spur_dbc                        -41.31        settle, stand-ins
+settle_step_error_pct           3.27          settle against the model
+settle_bw_mhz                   8.84          settle
+settle_damping                  1.62          settle
+lock10_count_worst              16            lock10, transistors
+lock10_correction_pct           102.8         lock10, transistors
+lock10_vctrl_move_mv            -0.030        lock10, transistors
+power_mw                        0.506         lock10, transistors
+reset_pulse_ps                  88.18         lock10, transistors
+step_error_pct                  11.02         lock10 against the model
+bench_wall_s                    2138
+==============================  ============  ============================
+
+The waveforms of run S were read. In lock10 up and dn peak at 0.671 and 0.672 V
+over the last five cycles, clk_out swings from -8 mV to 0.674 V, and vctrl
+moves from 0.33131 to 0.33127 V. In the settling run vctrl ends at 0.33126 V.
+The settling run's error falls from 108.4 ps to 5.8 ps by cycle 9, undershoots
+to about -15 ps by cycle 30 and returns slowly, ending near -12.5 ps against
+the model's -11.0 ps. Over its last 20 cycles it scatters by about 1.5 ps from
+one cycle to the next, and its last cycle jumps from -12.9 to -10.1 ps, which
+sets most of lock_pp_ps. The stand-in divider takes the ring's output through
+an XSPICE adc_bridge, which sees a crossing only at an accepted time point, so
+each fb edge can carry up to one 3 ps step of delay that the transistor loop
+does not have. The lock table of the ff fallback shows this as values repeated
+to the last digit. lock_pp_ps of the fallback can therefore hold up to one step
+that is not the loop's, and it still meets the 20 ps limit.
+
+Run S's CPU went as follows. The control window took 814 s (seven of its points
+were run twice), the band search 169 s, the model's figures 542 s, trim0 240 s
+with Sparse, trim_fit 229 s, settle_open 69 s, settle 682 s and lock10 521 s,
+all four with KLU, which is 3264 s in all. Its 2138 s of wall time were the
+window (9.7 minutes), trim0, a wait of 5.2 minutes for the model's figures,
+trim_fit and the two runs side by side. Starting the first trim after the band
+search does not shorten the fallback, because its runs wait for the model's
+figures, which follow the window. An order in which lock10 went beside the
+model's runs was written and withdrawn before it was run, because the settling
+run's session is made by changing the process environment while the other
+thread may be starting ngspice.
