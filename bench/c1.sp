@@ -58,6 +58,18 @@ xp7   0 vdd 0 vdd vdd vdd vdd vdd vbn7 vctrl7 vbp7 vdd 0 kitspan_pump
 xs7   0 vctrl7 vdd 0 kitspan_startup
 
 * ----------------------------------------------------------------------------
+* The pump as the detector bench holds it
+* ----------------------------------------------------------------------------
+* Top band, pumps enabled with both switches off and no start-up pull, as the
+* detector bench holds it. Its leakage is already inside the charge per cycle
+* that the detector bench integrates over whole cycles, so the model takes
+* each band's leakage less this one.
+
+vcq   vctrlq 0  dc {vctrl_set}
+xbq   vctrlq vbnq vbpq vdd 0 kitspan_bias
+xpq   0 vdd 0 vdd vdd vdd vdd vdd vbnq vctrlq vbpq vdd 0 kitspan_pump
+
+* ----------------------------------------------------------------------------
 * Leakage at the operating point, admittance at 1 MHz
 * ----------------------------------------------------------------------------
 * A source's current is positive into its positive node, so leakage that
@@ -75,6 +87,7 @@ let leak4 = i(vc4)
 let leak5 = i(vc5)
 let leak6 = i(vc6)
 let leak7 = i(vc7)
+let counted = i(vcq)
 ac lin 1 1meg 1meg
 let c1_0 = -imag(i(vc0))/(2*pi*real(frequency))
 let c1_1 = -imag(i(vc1))/(2*pi*real(frequency))
@@ -100,6 +113,7 @@ let leak4 = op1.leak4
 let leak5 = op1.leak5
 let leak6 = op1.leak6
 let leak7 = op1.leak7
-wrdata out.txt c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 g0 g1 g2 g3 g4 g5 g6 g7 leak0 leak1 leak2 leak3 leak4 leak5 leak6 leak7
+let counted = op1.counted
+wrdata out.txt c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 g0 g1 g2 g3 g4 g5 g6 g7 leak0 leak1 leak2 leak3 leak4 leak5 leak6 leak7 counted
 .endc
 .end

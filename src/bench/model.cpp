@@ -240,9 +240,11 @@ Filter measure_c1(Session& session) {
     Run run = session.run("c1", "bench/c1.sp", {{"vctrl_set", session.corner().vdd / 2}}, 0);
     if (run.data.rows() != 1) throw Failure("c1: expected one row of admittance");
     Filter filter;
+    filter.counted = run.data.column("counted").at(0);
+    if (!std::isfinite(filter.counted)) throw Failure("c1: the pump as the detector bench holds it gave no leakage");
     for (int band = 0; band < model::bands; ++band) {
         filter.c1[band] = run.data.column("c1_" + std::to_string(band)).at(0);
-        filter.leak[band] = run.data.column("leak" + std::to_string(band)).at(0);
+        filter.leak[band] = run.data.column("leak" + std::to_string(band)).at(0) - filter.counted;
         if (!(filter.c1[band] > 0 && filter.c1[band] < 1e-9) || !std::isfinite(filter.leak[band]))
             throw Failure("c1: band " + std::to_string(band) + " gave no capacitance or no leakage");
     }
@@ -433,6 +435,7 @@ Extreme measure_extreme(Session& session, Slots& slots, bool whole) {
             if (std::fabs(measured.leak[band]) > std::fabs(leak)) leak = measured.leak[band];
         }
         p.c1_leak = leak;
+        extreme.leak_counted = measured.counted;
     });
     keep([&] {
         Bias measured = bias.get();
@@ -513,6 +516,7 @@ void print_extreme(const Extreme& extreme) {
         print_figure(name + "_kvbp_ghz_per_v" + tag, p.band[band].kvbp / 1e9);
     }
     print_figure("c1_leak_na" + tag, p.c1_leak * 1e9);
+    print_figure("c1_leak_counted_na" + tag, extreme.leak_counted * 1e9);
     print_figure("reset_pulse_ps" + tag, p.reset_pulse * 1e12);
     print_figure("window_ps" + tag, p.narrow_window * 1e12);
     print_figure("divider_delay_ps" + tag, p.divider_delay * 1e12);
