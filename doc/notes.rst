@@ -1736,6 +1736,189 @@ own figures before the change.
 11.1 Oscillator benches
 -----------------------
 
+Each clocked run of the oscillator and search decks now sets its step limit
+and stop time before it starts, from an estimate of the ring's frequency. The
+estimate comes from the points that the same bench has already measured on
+the same deck, in this order: the same level in the nearest bands on either
+side (geometric interpolation), the band's own two nearest levels
+(log-linear), the nearest band at the same level stepped by 1.18 a band, and
+for the first run 2.0 GHz times 1.18 a band at vdd/2. Each estimate carries a
+spread, from 5% for a repeated point to a factor of 2 for the first guess. The
+step is the deck's own limit (3 ps for the oscillator deck, 2 ps for the
+search deck) while that gives 50 time points a cycle of the estimated ring,
+and a sixtieth of the estimated period otherwise. The run ends 1 ns of
+settling plus three periods of the slowest ring that the spread allows. A ring
+slower than about 0.6 GHz gives its first rising edge at clk_out 0.62 to 0.68
+of a period after the start, which is after the settling time, so its run ends
+2.75 periods from the start. The vco bench runs bands 0 and 7 first at every
+level and the search bench runs band 7 and then band 0, so that the bands
+between them are interpolated.
+
+A finished run is checked as follows, and runs again when a check fails:
+
+* A run with fewer than 50 time points a cycle, or with a step below the
+  deck's limit that lies more than 5% from a sixtieth of the period it showed,
+  runs again at a sixtieth of that period.
+* A ring with one or two edges after the settling time runs again long enough
+  for its third edge, placed from the period of its first run.
+* A ring whose last measured period differs from its first by more than 0.2%
+  runs again with 1.5 ns more settling, at most twice, and the bench fails
+  after that.
+
+Both benches print bench_cpu_s, the CPU of every ngspice run that the bench
+started, stalled and repeated runs included. The CPU of one job before and
+after the change is listed below (``signoff sim`` with KITSPAN_VCO_JOBS=1 and
+KITSPAN_SEARCH_JOBS=1, schematic). The earlier figures sum the runs that the
+bench logged, which leaves out stalled runs. CPU times of the same run vary by
+about 15% with the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before (s)
+     - After (s)
+   * - vco
+     - tt, wire_scale 1
+     - 1324
+     - 786
+   * - vco
+     - tt, wire_scale 2
+     - 1337
+     - 663
+   * - vco
+     - ss, wire_scale 1
+     - 1450
+     - 951
+   * - vco
+     - ss, wire_scale 2
+     - 1757
+     - 900
+   * - search
+     - tt, -20 C
+     - 425
+     - 204
+   * - search
+     - tt, 100 C
+     - 404
+     - 177
+   * - search
+     - ff, -20 C
+     - 400
+     - 235
+   * - search
+     - ff, 100 C
+     - 381
+     - 166
+
+The earlier vco runs at tt and ss and the earlier search runs at ff are those
+behind the README's results, and
+the earlier search runs at tt were made with the committed bench for this
+comparison. Two runs of the search bench at ff stalled at 2 ps and at 1.33 ps
+(band 4 at -20 C, band 2 at 100 C) and finished from the other guess on vbn,
+which the search runs behind section 3.3 had not needed. Their CPU is in the
+figures above.
+
+The figures of the rows moved as listed below (same runs). Every other figure
+that the benches print stayed within its tolerance (frequencies 0.3%, counts
+0.2, percentages 0.5 points, gains 2%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - range_low (GHz)
+     - tt
+     - 0.4094
+     - 0.4094
+   * - range_high (GHz)
+     - tt
+     - 10.220
+     - 10.226
+   * - band_overlap (%)
+     - tt
+     - 96.73
+     - 96.78
+   * - range_low, range_high, band_overlap at wire_scale 2
+     - tt
+     - 0.4071, 8.976, 97.46
+     - 0.4071, 8.979, 97.46
+   * - range_low, range_high, band_overlap
+     - ss
+     - 0.304, 8.42, 97.8
+     - 0.148, 8.43, 99.0
+   * - range_low, range_high, band_overlap at wire_scale 2
+     - ss
+     - 0.301, 7.20, 98.1
+     - 0.147, 7.20, 99.1
+   * - search_count_worst, -20 / 100 C
+     - tt
+     - 59.548 / 59.794
+     - 59.563 / 59.812
+   * - search_count_worst, -20 / 100 C
+     - ff
+     - 69.564 / 68.775
+     - 69.597 / 68.799
+
+At ss the control window's upper edge moved from 0.432 V to 0.465 V, the
+pumps' own edge, and with it range_low, band_overlap and every band's
+down_pct (about 89% instead of 77%) and gain. Band 0 at 0.465 V runs at
+0.148 GHz there (6.77 ns a period) with full swing: outp swings from 0.460 V
+to vdd and clk_out reaches both rails (the run's waveform, read from 1 ns to
+18.4 ns). The earlier bench, whose longest run was 9 ns, saw fewer than three
+edges and took the ring as stopped, the effect that section 3.4 describes at
+0.382 V, so its window edge was set by the run length and not by the ring.
+The figures at vdd/2 and the window's lower edge at ss stayed within their
+tolerances. Band 2 at 0.23 V stalled at 3 ps and 2 ps at ss and finished
+from the other guess on vbn, as in section 10.1.
+
+The largest moves at tt are the fast bands at vdd/2 (up to 0.12% faster, in
+both benches), the least swing (0.24 points lower, read over fewer cycles) and
+band 6's up_pct (0.21 points lower). The count nearest a limit, 69.60 for
+N = 15 at ff and -20 C, is 0.03 above the earlier one and 0.40 under the
+window's upper edge.
+
+Frequencies read in these decks depend on the step. Band 7 at vctrl = 0.255 V
+at tt ran at 10.222 GHz with a 1.66 ps step (60 points a cycle), 10.267 GHz
+with 1.22 ps and 10.308 GHz with 0.6 ps (the oscillator deck by hand, 1 ns
+settling). Extended to a zero step that is about 10.32 GHz, so a figure taken
+at 60 points a cycle reads about 1% low at 10 GHz, and less for slower rings. A first version that shortened the step by
+the estimate's spread (about 80 points a cycle) moved range_high by 0.46% and
+band 7's up_pct by 0.6 points at tt, beyond their tolerances. The step rule of
+the earlier bench was therefore kept and made exact, and the search deck keeps
+its 2 ps limit, since 3 ps would give its fastest bands 40 to 60 points a
+cycle. Band 4 at ff and -20 C, which sets the count nearest a limit, runs with
+123 points a cycle. If its error falls with the square of the step from the
+1% at 60 points a cycle, it reads about 0.2% low, and the count would be about
+69.75 (an estimate, not a run).
+
+The step limit itself cannot grow. Runs of the tt decks with limits of 4, 5,
+6, 10 and 40 ps stalled (timestep too small at ``xbias.rep_tail`` or
+``xpump.pbias``) between 0.07 and 1.03 ns, as in section 1.5. Slow rings
+therefore take most of the CPU: band 0 at the window's upper edge (0.41 GHz at
+tt, 0.30 GHz at ss) needs 2000 to 4000 time points of 3 ps for three edges.
+The operating point of each run takes about 5 s (640 Newton iterations of
+gmin stepping, with singular-matrix warnings at the internal nodes of the
+band capacitors), which is about 160 s of a vco job.
+
+Rings near the window's upper edge settle slowly. Band 7 at 0.49 V at tt ran
+periods from 684 ps to 697 ps over 6 ns, so the earlier bench, which measured
+from 1.5 ns, read it 0.5% fast (1.442 GHz against 1.435 GHz after 4 ns of
+settling). The drift check now runs such points again, which costs two to
+five more runs a vco job at tt. At vdd/2 band 7 reads about 0.1% faster after 1 ns
+of settling than after 1.5 ns.
+
+The vco bench therefore stays above the 500 s a job that was set for it, at
+663 to 786 s at tt and 900 to 951 s at ss, and the search bench is at 166 to 235 s.
+Three further cuts were left out. A larger step stalls, as above. Fewer than
+three edges for the slow rings would loosen the check that a ring runs. A
+staircase of vctrl levels in one transient would save only the operating point
+of each level (about 5 s), since every level needs its own settling.
+
 11.2 Detector and divider benches
 ---------------------------------
 
