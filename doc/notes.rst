@@ -1896,9 +1896,10 @@ cycle. Band 4 at ff and -20 C, which sets the count nearest a limit, runs with
 1% at 60 points a cycle, it reads about 0.2% low, and the count would be about
 69.75 (an estimate, not a run).
 
-The step limit itself cannot grow. Runs of the tt decks with limits of 4, 5,
-6, 10 and 40 ps stalled (timestep too small at ``xbias.rep_tail`` or
-``xpump.pbias``) between 0.07 and 1.03 ns, as in section 1.5. Slow rings
+The step limit itself cannot grow. Runs of the oscillator deck at tt with
+limits of 4, 5, 6, 10 and 40 ps stalled at ``xbias.rep_tail`` (timestep too
+small) between 0.07 and 1.03 ns, and the search deck with 7.6 ps at
+``xpump.pbias`` at 0.21 ns, as in section 1.5. Slow rings
 therefore take most of the CPU: band 0 at the window's upper edge (0.41 GHz at
 tt, 0.30 GHz at ss) needs 2000 to 4000 time points of 3 ps for three edges.
 The operating point of each run takes about 5 s (640 Newton iterations of
