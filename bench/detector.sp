@@ -22,19 +22,23 @@ vsup  vdd     0  {vdd}
 * ----------------------------------------------------------------------------
 * Both inputs pass the same source resistance and kit inverter. The compared
 * rising edges follow the source falls, so fb starts offset behind ref and
-* slips by slip each cycle for turn cycles, then by slip2 for turn2 cycles,
-* then by slip3. The three sources in series take turns. fb_on = 0 holds fb,
-* for the case of no feedback.
+* slips by slip each cycle. With turn set, it slips by slip for turn cycles,
+* then by slip2 for turn2 cycles, then by slip3, from three sources in series
+* that take turns. fb_on = 0 holds fb, for the case of no feedback.
 
 vref  refsrc  0  pulse({vdd} 0 1n 30p 30p 1.97n 4n)
 rref  refsrc  ref 200
 xrin  0 vdd ref refin INVx2_ASAP7_75t_R
 
+.if (turn > 999)
+vfb   fbsrc   0       pulse({vdd} {vdd*(1-fb_on)} {1n+offset} 30p 30p {1.97n+slip/2} {4n+slip})
+.else
 .param fall2 = {1n+offset+(turn-1)*(4n+slip)+4n+slip2}
 .param fall3 = {fall2+(turn2-1)*(4n+slip2)+4n+slip3}
 vfb   fbsrc   fbturn  pulse({vdd} {vdd*(1-fb_on)} {1n+offset} 30p 30p {1.97n+slip/2} {4n+slip} {turn})
 vfb2  fbturn  fbturn2 pulse(0 {-vdd*fb_on} {fall2} 30p 30p {1.97n+slip2/2} {4n+slip2} {turn2})
 vfb3  fbturn2 0       pulse(0 {-vdd*fb_on} {fall3} 30p 30p {1.97n+slip3/2} {4n+slip3})
+.endif
 rfb   fbsrc   fb 200
 xfin  0 vdd fb fbin INVx2_ASAP7_75t_R
 

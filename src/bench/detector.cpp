@@ -24,18 +24,9 @@ namespace {
 
 constexpr double period        = 4e-9;
 constexpr int    settle_cycles = 2;        // first comparisons, while the replica settles
-
-// The charge is linear in phase error beyond 16 ps either side of zero
-// (within 0.5% of its 4 ps samples at tt and -20 C), so the curve is sampled
-// every 10 ps there and every 4 ps between: -60 and -50 ps to settle, -40 to
-// -20 ps, -16 to 16 ps and 26 to 56 ps. The run starts at -60 ps because a
-// start at -70 ps stalled at 1 ns at ss and 100 C, at every step limit.
+constexpr double charge_slip   = 4e-12;
 constexpr double charge_start  = -60e-12;
-constexpr double charge_coarse = 10e-12;
-constexpr double charge_fine   = 4e-12;
-constexpr int    coarse_before = 5;
-constexpr int    fine_cycles   = 9;
-constexpr int    charge_cycles = 18;
+constexpr int    charge_cycles = 30;
 constexpr double fit_span      = 12e-12;
 constexpr double zero_span     = 5e-12;    // cycles taken as zero error for the gate swing
 
@@ -109,8 +100,7 @@ Slipping slipping_run(Session& session, const std::string& which) {
 Charge measure_charge(Session& session) {
     const double vdd = session.corner().vdd;
     const double stop = 1e-9 + charge_cycles * period + 1e-9;
-    Params params = {{"offset", charge_start}, {"slip", charge_coarse}, {"turn", coarse_before}, {"slip2", charge_fine},
-                     {"turn2", fine_cycles}, {"slip3", charge_coarse}, {"fb_on", 1.0}, {"tstop", stop}};
+    Params params = {{"offset", charge_start}, {"slip", charge_slip}, {"fb_on", 1.0}, {"tstop", stop}};
     Run run = session.run("charge", "bench/detector.sp", params, stop);
     const auto& time = run.data.columns.at(0);
 

@@ -24,10 +24,9 @@ struct Charge {
     double gate_swing = 0;             // share of vdd, lowest pulse peak at zero error
 };
 
-// One run of bench/detector.sp at the session's corner: fb slips from 40 ps
-// early to 56 ps late, in 4 ps steps within 16 ps of zero and 10 ps steps
-// outside, the pumps hold vctrl at vdd/2 and vbp where the bias generator
-// puts it for that vctrl.
+// One run of bench/detector.sp at the session's corner: fb slips from 60 ps
+// early to 56 ps late in 4 ps steps, the pumps hold vctrl at vdd/2 and vbp
+// where the bias generator puts it for that vctrl.
 Charge measure_charge(Session& session);
 
 struct Slipping {
