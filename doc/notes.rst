@@ -1795,6 +1795,14 @@ about 15% with the load of the machine.
      - ss, wire_scale 2
      - 1757
      - 900
+   * - vco
+     - ff, wire_scale 1
+     - 1665
+     - 1187
+   * - vco
+     - ff, wire_scale 2
+     - 1637
+     - 1147
    * - search
      - tt, -20 C
      - 425
@@ -1872,8 +1880,8 @@ to vdd and clk_out reaches both rails (the run's waveform, read from 1 ns to
 18.4 ns). The earlier bench, whose longest run was 9 ns, saw fewer than three
 edges and took the ring as stopped, the effect that section 3.4 describes at
 0.382 V, so its window edge was set by the run length and not by the ring.
-The figures at vdd/2 and the window's lower edge at ss stayed within their
-tolerances. Band 2 at 0.23 V stalled at 3 ps and 2 ps at ss and finished
+The figures at vdd/2 and the window's lower edge at ss, and every figure at ff
+(control window 0.280 to 0.525 V as before), stayed within their tolerances. Band 2 at 0.23 V stalled at 3 ps and 2 ps at ss and finished
 from the other guess on vbn, as in section 10.1.
 
 The largest moves at tt are the fast bands at vdd/2 (up to 0.12% faster, in
@@ -1914,7 +1922,9 @@ five more runs a vco job at tt. At vdd/2 band 7 reads about 0.1% faster after 1 
 of settling than after 1.5 ns.
 
 The vco bench therefore stays above the 500 s a job that was set for it, at
-663 to 786 s at tt and 900 to 951 s at ss, and the search bench is at 166 to 235 s.
+663 to 786 s at tt, 900 to 951 s at ss and 1147 to 1187 s at ff, where a job
+repeated four to eight stalled runs and found the window's upper edge by
+bisection on band 7. The search bench is at 166 to 235 s.
 Three further cuts were left out. A larger step stalls, as above. Fewer than
 three edges for the slow rings would loosen the check that a ring runs. A
 staircase of vctrl levels in one transient would save only the operating point
