@@ -1931,7 +1931,202 @@ staircase of vctrl levels in one transient would save only the operating point
 of each level (about 5 s), since every level needs its own settling.
 
 11.2 Detector and divider benches
+
 ---------------------------------
+
+Both benches keep their circuits, loads, integration methods and step
+limits. The detector still drives both pumps and the bias generator from
+the kit inverters through 200 Ohm, with trap and a 2 ps step limit, and the
+divider is still clocked by the ring and the tap buffer of the whole analog
+top, with gear. What changed is how many reference and ring cycles each run
+carries and how long each run lasts.
+
+The detector deck's fb source can now be three pulse sources in series,
+each giving a set number of pulses, so that one transient slips fb by
+different amounts in different ranges. The fb late and fb early runs step
+20 ps a cycle up to 360 ps, past the widest window of any corner (290 ps at
+ss and 100 C), and then take 440 and 520 ps, so a verdict on a pulse over
+400 ps is still judged. They run 88 ns instead of 108 ns. Every cycle that
+the reset pulse, the window or a verdict under 360 ps is read from carries
+the same pulse as before and follows the same cycle. The run without
+feedback lasts five reference cycles instead of eight. The charge run keeps
+the committed single source, 4 ps steps and 30 cycles (section 11.2's list
+of failures gives why).
+
+The divider's runaway run is planned from a 1.5 ns run at a 2 ps step that
+estimates the ring's period. The count run then takes a step of a 72nd of
+that period and lasts 1 ns plus 5.5 fb periods, which holds five fb edges
+after the start-up from any phase of the divider. Before, it ran 19 ns at a
+1 ps step. The start-up before counting went from 3 ns to 1 ns, because in
+the committed runaway run at tt and -20 C the ring was within 0.1% of its
+final frequency after 0.75 ns, the first fb edge came at 0.63 ns after 9
+ring periods, and every later fb period counted 16. The count run starts
+from the preset vctrl that the short run took (section 5.6). The delay run
+lasts 1 ns plus 1.6 fb periods at the band's measured frequency instead of
+13 ns. The divider leaves its operating point with a count of 9, so its
+second fb edge comes about 1.56 fb periods after the start. A run with fewer
+than two fb edges after the start-up is repeated to 2.2 fb periods. The
+model and loop benches call the delay without the band's frequency and get
+a run planned for a band a fifth under 4 GHz (9 ns). The band probes run
+3 ns and measure from 1 ns instead of 4.5 ns from 1.5 ns. The start-up pull
+runs are unchanged.
+
+The figures below come from ``signoff sim`` of the committed benches
+(commit c4a128b, "before") and of the shortened ones ("after"), on the
+schematic. Every figure stays within its tolerance (times and charges 2%,
+frequencies 0.3%). runaway_steps_per_cycle is the run's own count of time
+points a ring period, which the planned step sets near 72 and which must
+stay at 50 or more. The divider's runs after the change at tt were made
+before the count run took the short run's preset, and at -20 C also before
+the stop times were rounded to a whole picosecond. Neither acts on a figure
+at those corners.
+
+The detector bench gave these figures at tt.
+
+=========================  ============  ===========  ============  ===========
+Figure                     -20 C before  -20 C after  100 C before  100 C after
+=========================  ============  ===========  ============  ===========
+reset_pulse_ps             59.6401       59.6401      68.8172       68.8172
+window_ps                  190           190          230           230
+window_early_ps            190           190          230           230
+narrow_wrong               0             0            0             0
+gate_swing_pct             100.497       100.497      100.188       100.188
+charge_gain_c1_fc_per_ps   -0.00425602   -0.00425602  -0.00503835   -0.00503835
+charge_gain_vbp_fc_per_ps  -0.0990707    -0.0990707   -0.115613     -0.115613
+charge_zero_c1_fc          -0.0098023    -0.0098023   0.00279771    0.00279708
+charge_zero_vbp_fc         -0.14424      -0.14424     0.151295      0.151295
+charge_null_c1_ps          -2.30316      -2.30316     0.555282      0.555158
+=========================  ============  ===========  ============  ===========
+
+The divider bench gave these figures at tt.
+
+=======================  ============  ===========  ============  ===========
+Figure                   -20 C before  -20 C after  100 C before  100 C after
+=======================  ============  ===========  ============  ===========
+startup_level_v          0.350004      0.350004     0.349999      0.349999
+startup_settle_ns        82.4225       82.4225      71.4933       71.4933
+startup_from_low_ns      82.4103       82.4103      71.4933       71.4933
+startup_from_high_ns     82.4225       82.4225      71.4543       71.4543
+delay_band               5             5            4             4
+divider_delay_ps         14.6831       14.6571      15.8132       15.7979
+runaway_ratio            16            16           16            16
+runaway_ghz              14.0104       14.0146      12.6446       12.6411
+runaway_vctrl_v          0.0999957     0.099997     0.103002      0.103
+runaway_steps_per_cycle  71.5797       71.0794      79.3037       71.4762
+=======================  ============  ===========  ============  ===========
+
+After the change, the detector gave these figures at its shortest pulse
+(ff, -20 C) and its longest (ss, 100 C). Section 4.1 holds the same corners
+before.
+
+=========================  ===========  ===========
+Figure                     ff, -20 C    ss, 100 C
+=========================  ===========  ===========
+reset_pulse_ps             43.2868      96.5193
+window_ps                  170          290
+window_early_ps            170          290
+narrow_wrong               0            0
+gate_swing_pct             99.507       100.592
+charge_gain_c1_fc_per_ps   -0.00655586  -0.00336069
+charge_gain_vbp_fc_per_ps  -0.152076    -0.0772628
+charge_zero_c1_fc          -0.015814    0.00455541
+charge_zero_vbp_fc         -0.3073      0.173294
+charge_null_c1_ps          -2.4122      1.3555
+=========================  ===========  ===========
+
+The divider gave these at its slowest start-up (ss, -20 C) and its slowest
+top band (ss, 100 C). Section 5.2 holds the top band before, and section 5.4
+the start-up before C1 was raised.
+
+=======================  =========  =========
+Figure                   ss, -20 C  ss, 100 C
+=======================  =========  =========
+startup_level_v          0.332512   0.332501
+startup_settle_ns        195.841    137.775
+startup_from_low_ns      195.42     137.775
+startup_from_high_ns     195.841    137.748
+delay_band               7          5
+divider_delay_ps         20.2412    21.5678
+runaway_ratio            16         16
+runaway_ghz              11.1004    10.1081
+runaway_vctrl_v          0.099998   0.0999987
+runaway_steps_per_cycle  71.7302    72.0635
+=======================  =========  =========
+
+The CPU time below is the sum over every ngspice run of a job, stalled runs
+included, and the wall time is the job's own. The committed benches print
+no such figures, so their CPU is the user and system time of ``signoff
+sim`` (at tt and -20 C of the detector, the sum of its ngspice runs) and
+their wall time the command's. The machine was shared with other benches
+throughout, which moves these times by about a third. The same charge run
+of the detector at tt and -20 C took 236 s of CPU in one run and 174 s and
+212 s in two others. Counted in time points, which the load does not move,
+a detector job went from 370 ns to 318 ns of transient at the 2 ps limit
+(14% less), and the divider's runaway, delay and probe runs at tt and -20 C
+from about 32,000 to about 16,500 time points.
+
+The times of each job are given below in seconds.
+
+========  =========  ==========  ===========  =========  ==========
+Bench     Corner     CPU before  Wall before  CPU after  Wall after
+========  =========  ==========  ===========  =========  ==========
+detector  tt, -20 C  738         452          554        304
+detector  tt, 100 C  477         290          445        243
+detector  ff, -20 C  not run     not run      588        324
+detector  ss, 100 C  not run     not run      530        301
+divider   tt, -20 C  983         574          486        277
+divider   tt, 100 C  806         460          668        379
+divider   ss, -20 C  not run     not run      436        245
+divider   ss, 100 C  not run     not run      421        239
+========  =========  ==========  ===========  =========  ==========
+
+At tt and 100 C the divider's short run, count run and band 2 probe each
+stalled at their preset vctrl, at both step limits, and ran 3 mV above it,
+as the committed count run did. Those stalled attempts took 133 s of the
+run's 668 s of CPU. The count run now starts from the preset that its short
+run took, which saves two of them. That change came after the runs at tt and
+was not run at tt and 100 C. The runs at ss include it.
+
+Neither bench meets its CPU target of 200 s (detector) and 250 s (divider)
+a job. The detector's runs take the 2 ps step limit at every time point, and
+its charge run alone is about a third of the bench. The divider's count run
+needs its 72 time points a ring period, and its delay run and band probes
+their 2 ps steps at vdd/2.
+
+The following were tried and dropped.
+
+* The detector's charge run with a larger step limit, by hand at tt and
+  -20 C: trap at 10 ps and 20 ps and gear at 10 ps stalled at node ref
+  (timestep too small) within 9.1 ns, and trap at 5 ps stalled at 69 ns.
+  Gear at 4 ps and 3 ps ran in 127 s and 149 s of CPU against 236 s, but
+  moved pump 1's gain by -6.8% and -1.9%, pump 2's gain by -7.0% and -1.2%,
+  and pump 1's charge at zero error by -12% and -7%. The fb late run with
+  trap at 5 ps ran in 93 s against 214 s and moved the reset pulse by 1.6%.
+* KLU as the linear solver ran 8% faster on a 20 ns charge run, but its
+  record differed from the default solver's at the same time points by up
+  to 0.69 V on the switch gates, so an edge moved.
+* 60 time points a ring period in the runaway run moved runaway_ghz from
+  14.0104 to 13.9787 GHz (-0.23%) at tt and -20 C, because gear slows the
+  ring as its step grows. 72 points gave 14.0146 GHz.
+* The charge run was sampled every 10 ps beyond 16 ps of zero error and
+  every 4 ps within, from three sources in series, which gave 16 points from
+  -40 to 56 ps in 18 cycles and ran in 97 s at tt and 100 C with the same
+  gains, null and gate swing to four digits. The charge was linear there
+  within 0.5% of the 4 ps samples. At ss and 100 C it stalled (timestep too
+  small, trouble at the vctrl holding source) at the 2 ps step limit and
+  again at 1.33 ps, at 1 ns when it started 70 ps early and at 17 ns when it
+  started 60 ps early. The single-source charge run ran at ss and 100 C
+  without a stall after the change, so the charge run keeps it.
+* The first planned count run stopped at a time printed to twelve digits,
+  its record ended a fraction of a femtosecond short of the planned stop,
+  and the mean of vctrl failed at ss and 100 C. Stop times are now whole
+  picoseconds and the mean runs to the end of the record.
+
+The model and loop benches call measure_charge, slipping_run for fb late,
+startup_pull and divider_delay with unchanged signatures. Their fb late runs
+and delay runs are shorter in the same way, and a second form,
+divider_delay(session, band, ring_hz), plans the delay run from the band's
+measured frequency at vdd/2.
 
 11.3 Model bench
 ----------------
