@@ -2320,3 +2320,47 @@ figures, which follow the window. An order in which lock10 went beside the
 model's runs was written and withdrawn before it was run, because the settling
 run's session is made by changing the process environment while the other
 thread may be starting ngspice.
+
+The ss fallback was run once more with the bench of this section (run S2,
+every run with KLU, first trim started after the band search). Its figures
+are listed below beside run S. The lock10 figures agree to four digits. The
+first trim's residual moved from 0.0164345% to 0.0164332%, and with it the
+fit, by about one part in 10^8. The settling run's open run then gave a
+residual of 0.0296% against 0.0010%, and its figures moved by up to 5%,
+because the stand-in divider's edges sit on 3 ps time points (above), so a
+small change of the fit can move an fb edge by a whole step. The settling
+run's figures are therefore repeatable only to a few percent (lock_pp_ps
+moved by 5% and settle_step_error_pct by 1.3 points), more than the
+tolerances of a before-and-after comparison. Every loop row is met in both
+runs.
+
+==========================  ==========  ==========
+Figure                      Run S       Run S2
+==========================  ==========  ==========
+trim0 CPU (s)               240.4       204.8
+trim_residual_pct           0.0164345   0.0164332
+settle_open_residual_pct    0.0010      0.0296
+initial_error_ps            108.40      108.24
+lock_pp_ps                  3.98        4.18
+phase_error_ps              12.61       12.68
+vctrl_move_mv               -0.0482     -0.0482
+spur_dbc                    -41.31      -41.25
+settle_step_error_pct       3.27        4.58
+settle_model_bw_mhz         8.89        9.42
+settle_model_damping        1.70        1.48
+settle_bw_mhz               8.84        8.93
+settle_damping              1.62        1.64
+settle CPU (s)              681.7       597.3
+lock10_count_worst          16          16
+lock10_correction_pct       102.84      102.84
+lock10_vctrl_move_mv        -0.0296     -0.0296
+power_mw                    0.50599     0.50599
+reset_pulse_ps              88.18       88.18
+step_error_pct              11.02       11.02
+lock10 CPU (s)              520.5       471.4
+bench_cpu_s                 3264        2776
+bench_wall_s                2138        1943
+==========================  ==========  ==========
+
+Run S's bench_cpu_s is the sum of its runs' CPU from its log, since that
+bench did not print it.
