@@ -2131,6 +2131,132 @@ measured frequency at vdd/2.
 11.3 Model bench
 ----------------
 
+The model bench measures the first capacitor extreme of its list whole (the
+corner's own extreme at ss and ff, 0.8 at tt). At the second extreme it runs
+again every deck whose figures cap_scale moves beyond their tolerance, and
+takes the rest from the first extreme. The parts of the second extreme are
+listed below.
+
+=========================================  ====================================================
+Figures at the second extreme              Source
+=========================================  ====================================================
+C1 and its leakage, vbp node, replica      own runs, as at the first extreme
+loop, charge per cycle, reset pulse and
+window, divider delay, start-up pull
+Every band's frequency at vdd/2            own runs, eight transients
+Points at vdd/2 +/- 50 mV, gain from vbp   the first extreme's, scaled by the ratio of the
+                                           band's two frequencies at vdd/2
+Pumps' DC currents against vctrl           the first extreme's sweep, which holds no capacitor
+=========================================  ====================================================
+
+cap_scale reaches the ring only through its 0.15 fF wire loads, which load
+every stage alike at every vctrl, so a band's curve keeps its shape and
+moves by one factor. In the model bench run at tt before the change, with
+both extremes measured whole, band 7 ran 5.8% slower at cap_scale 1.2 than
+at 0.8 and band 0 0.23% slower. The 0.8 curves scaled by the ratio of the
+points at vdd/2 gave every point of the 1.2 curves within 0.24% of its own
+run, the gain from vctrl within 0.24% and the gain from vbp within 0.71%
+(band 7 in each case). The decks that still run at both extremes moved
+beyond tolerance between them in the same run: the reset pulse by +15%, the
+divider delay by +15%, the charge slope into C1 by -3.4%, the vbp pole by
+-30%, the replica loop by -31% and the start-up settling by +50%.
+
+A free ngspice slot goes first to the points at vdd/2, because the divider
+delay waits on the band that they pick, then to the long single runs
+(charge per cycle, the slipping run and the divider delay), then to the
+other tuning points and last to the short runs. The divider delay's run is
+planned from the band's own frequency at vdd/2. The bench also takes the
+oscillator and divider benches' run plans (step and length from an estimate
+of the ring period) and the detector bench's shorter slipping run.
+
+The CPU of the bench's ngspice runs at tt, before and after, is listed
+below (``signoff sim`` of the model bench on the schematic,
+KITSPAN_MODEL_JOBS=2, bench_cpu_s and bench_wall_s as printed, the groups
+summed from the CPU that each run logs).
+
+=======================================  =================  =================
+Runs                                     Before (s, runs)   After (s, runs)
+=======================================  =================  =================
+tuning at vdd/2                          648, 16            309, 16
+tuning at vdd/2 +/- 50 mV                1504, 36           366, 16
+gain from vbp                            602, 16            154, 8
+charge per cycle                         475, 2             376, 2
+slipping run (reset pulse, window)       402, 2             271, 2
+divider delay                            380, 2             203, 2
+pumps, C1, bias and start-up pull        88, 14             54, 13
+bench_cpu_s                              4301               1774
+bench_wall_s                             2219               910
+=======================================  =================  =================
+
+A first run after the change, on the earlier oscillator runs, was stopped
+once the oscillator and divider benches' run plans were committed, and the
+figures here come from a run that takes them. The before run repeated band 6 at vdd/2 - 50 mV after the transient stalled
+(timestep too small) at both extremes, first at a 2 ps step and then from
+another first guess on vbn, which is why it holds 36 outer points. The CPU
+target of 1000 s a corner is not met. Of the 1774 s, 850 s are the
+detector's and the divider's single runs at both extremes, which cap_scale
+moves too far to share, and 829 s are 40 oscillator transients, the fewest
+that three points a band at one extreme, the gain from vbp and the band
+pick at the other need while each point is its own transient.
+
+The loop figures at tt before and after are listed below (both runs
+``signoff sim`` on the schematic, loop model). The worst case names the
+same ratio and extreme in both.
+
+==========================  ====================  ====================
+Figure                      Before                After
+==========================  ====================  ====================
+ref_over_bw (worst)         26.636 (10, 1.2)      26.604 (10, 1.2)
+ref_over_bw_least           23.293 (13, 0.8)      23.289 (13, 0.8)
+peaking_db                  0.9727 (16, 0.8)      0.9654 (16, 0.8)
+lock_time_us                2.108 (11, 1.2)       2.120 (11, 1.2)
+lock_failures               0                     0
+analog_area_um2             5126.6                5126.6
+==========================  ====================  ====================
+
+Of the block figures, C1, the leakage, the vbp node, the replica loop, the
+charge slopes, the reset pulse, the window and the start-up pull are
+unchanged to 0.001%. Band frequencies at vdd/2 moved by at most 0.13%, the
+gain from vctrl by at most 0.24%, the gain from vbp by at most 0.60% and the
+divider delay by 1.0%. In the parameter files two points moved by more than
+the 0.3% tolerance of a frequency, both at vdd/2 + 50 mV and cap_scale 1.2:
+band 7's by 0.47% and band 6's by 0.30%. The oscillator runs' new step plan
+moved the same points by 0.20% and 0.19% at 0.8, where both runs measure
+them, and the scaling adds 0.24% and 0.12%. The gains from vctrl of both
+bands are within 0.24%.
+
+The planted fault (C1's fixed part unconnected) reruns this bench at every
+corner, and now stands in the configuration with the peaking row. Each
+corner was run once on a patched copy of the design (``signoff sim`` of the
+model bench, KITSPAN_MODEL_JOBS=1), with the results below.
+
+======  ==================  ======================  ===============  ============
+Corner  peaking_db (worst)  ref_over_bw (worst)     lock_time_us     bench_cpu_s
+======  ==================  ======================  ===============  ============
+tt      2.03 (16, 1.2)      19.05 (16, 0.8)         1.96             1516
+ss      4.33 (15, 0.8)      2.84 (16, 0.8)          10, cal_fail     1552
+ff      not finished        not finished            not finished     not finished
+======  ==================  ======================  ===============  ============
+
+The clean design passed at tt (the run after the change above) and at ss
+(ref_over_bw 22.01 at N = 15 and cap_scale 0.8, peaking 0.988 dB at N = 16
+and 0.8, lock time 2.156 us, bench_cpu_s 1774, KITSPAN_MODEL_JOBS=1, with
+the leakage change below). The clean design at ff was not run after the
+change. Band 7 keeps no C1 with the fault (0.022 pF at ss), so at ss, where N = 15
+and 16 pick band 7, the sequencer ends in cal_fail and the bandwidth and
+lock time rows fail as well.
+
+The C1 deck also holds a ninth copy of the vctrl node with the pump as the
+detector bench holds it (top band, pumps enabled, both switches off, no
+start-up pull). The detector bench integrates pump 1's current over whole
+cycles, so its charge per cycle already holds that copy's leakage, and the
+model now takes each band's leakage less it. A switched-off segment draws
+no DC current through its ideal capacitor, so what remains is the start-up
+pull's leakage. At tt every band drew -4.93 nA, the copy -2.11 nA, and the
+model takes -2.82 nA (the C1 deck by hand on the bench's header at
+cap_scale 0.8, and the faulted tt run above, whose patch does not touch the
+DC path). The bench prints the part left out as c1_leak_counted_na.
+
 11.4 Loop bench
 ---------------
 
