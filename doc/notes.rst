@@ -2235,7 +2235,7 @@ Corner  peaking_db (worst)  ref_over_bw (worst)     lock_time_us     bench_cpu_s
 ======  ==================  ======================  ===============  ============
 tt      2.03 (16, 1.2)      19.05 (16, 0.8)         1.96             1516
 ss      4.33 (15, 0.8)      2.84 (16, 0.8)          10, cal_fail     1552
-ff      not finished        not finished            not finished     not finished
+ff      1.85 (16, 0.8)      27.28 (10, 1.2)         2.00             2046
 ======  ==================  ======================  ===============  ============
 
 The clean design passed at tt (the run after the change above) and at ss
