@@ -31,10 +31,11 @@ build:
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 
-# In a whole run the benches share the cores, so each keeps to one or two
-# ngspice at a time and the long closed-loop runs keep most of a core.
+# In a whole run the benches share the cores, so the vco and search benches
+# keep to one ngspice at a time. The model bench takes four, because its
+# planted fault reruns it at every corner after the other benches have ended.
 signoff: build
-	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=1 KITSPAN_MODEL_JOBS=2 signoff run $(CONFIG) -j $(JOBS)
+	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=1 KITSPAN_MODEL_JOBS=4 signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
 
@@ -45,9 +46,13 @@ test: unit signoff
 # followed on the terminal while the bench runs
 SIMDIR := build/signoff/kitspan.sim
 
+# The main job runs the closed loop, which a whole run replaces with the
+# two-run fallback. FALLBACK=tt runs the fallback here too.
+FALLBACK ?=
+
 loop: build
 	@log=$(SIMDIR).loop/spec/loop/$(CORNER)/command.log; rm -f $$log; \
-	signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D fallback=$(FALLBACK) & sim=$$!; \
 	tail --pid=$$sim -n +1 -F $$log 2> /dev/null & \
 	wait $$sim; status=$$?; wait; exit $$status
 

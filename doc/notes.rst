@@ -434,6 +434,12 @@ operating point a first guess on vbn and vbp, with which the failing decks of
 ff (band 2) and tt (band 0) start and run (0.2 ns runs, not committed). The
 whole bench has not been run again since.
 
+The ss column, too, is held low by the run length. The bench of section 11.1,
+which runs a slow ring until its third edge, puts the window's upper edge at
+ss at 0.465 V, the pumps' own edge, with band 0 running at 0.148 GHz there,
+so range_low at ss is 0.148 GHz (0.147 GHz at wire_scale 2) and
+band_overlap 99.0% (99.1%).
+
 With doubled wire loads band 7 runs at 3.37 GHz at vdd/2 at ss and -20 C, so
 the search would end on a count of 53.9 for N = 16. No row holds the search
 at wire_scale 2, but an extracted ring will need the band plan moved up.
@@ -632,8 +638,9 @@ over one period centred on each compared reference edge. It includes the
 shunt's leak on those nodes. fb starts 60 ps early and slips 4 ps a cycle. The
 gain is the least-squares slope over errors within 12 ps of zero, and the
 gate swing is the lowest pulse peak at up, dn, upb and dnb in the cycles
-within 5 ps of zero error. The narrow verdicts are judged on three slipping
-runs as the loop bench judged them before. The curve goes to
+within 5 ps of zero error. The narrow verdicts are judged on three runs. fb
+late and fb early slip 20 ps a cycle to 360 ps and then take 440 and 520 ps,
+and fb absent runs five cycles (section 11.2). The curve goes to
 ``charge.csv`` in the run folder, and the model bench reads it through
 ``measure_charge``.
 
@@ -996,6 +1003,10 @@ ff      -20       0.36750     37.5         37.4
 ff      100       0.36750     37.0         36.9
 ======  ========  ==========  ===========  ===========
 
+The table predates the 5% rise of C1 (section 10.3). The divider bench on the
+design with the raised C1 gave 82.4 ns at tt and -20 C, 71.5 ns at tt and
+100 C, 195.8 ns at ss and -20 C and 137.8 ns at ss and 100 C (section 11.2).
+
 5.5 Crossings
 -------------
 
@@ -1325,7 +1336,8 @@ pump2_dn                                              vdd - 50 mV in 5 mV steps
 bandK_c1_f                          c1.sp             capacitance at vctrl at 1 MHz, pumps enabled with both
                                                       switches off, start-up pull released
 c1_leak_a                           c1.sp             current into vctrl at the operating point at vdd/2, the
-                                                      largest of the eight bands (positive charges vctrl)
+                                                      largest of the eight bands (positive charges vctrl),
+                                                      less the pump's leakage that the charge per cycle holds
 vbp_resistance_ohm                  bias.sp           magnitude of the vbp node's impedance at 100 kHz, vctrl at
                                                       vdd/2
 vbp_pole_hz, replica_bw_hz          bias.sp           -3 dB points, the lowest of vdd/2 and vdd/2 +/- 60 mV
@@ -1365,7 +1377,7 @@ ff      0.8                 1.2
 
 The files are written to ``$SIGNOFF_DIR/model_CORNER_capX.params``.
 ``KITSPAN_MODEL_JOBS`` sets how many ngspice runs go at once (8 unless
-set). One extreme takes 42 runs.
+set). The first extreme takes 42 runs and the second 17 (section 11.3).
 
 8.2 Loop figures
 ----------------
@@ -1464,6 +1476,10 @@ A first candidate, pump 2's sink at 2 fins in place of 24, cut the
 proportional charge for fb late only. The least-squares slope around lock
 fell by less than half, and the run at tt gave 1.61 dB, too close to the
 limit to count on at every corner, so it was not kept.
+
+The fault is now in the configuration, aimed at the peaking row. On patched
+copies of the shortened bench (section 11.3) the peaking row failed at
+every corner: 2.03 dB at tt, 4.33 dB at ss and 1.85 dB at ff.
 
 8.6 Failures met
 ----------------
@@ -1929,6 +1945,11 @@ Three further cuts were left out. A larger step stalls, as above. Fewer than
 three edges for the slow rings would loosen the check that a ring runs. A
 staircase of vctrl levels in one transient would save only the operating point
 of each level (about 5 s), since every level needs its own settling.
+
+The KLU solver, which the loop deck takes (section 11.4), was tried once on
+the oscillator deck (vco bench at tt, wire_scale 1). Its first runs stalled
+(timestep too small) and the bench stopped, so the oscillator and search
+decks keep the default solver.
 
 11.2 Detector and divider benches
 
@@ -2490,3 +2511,9 @@ bench_wall_s                2138        1943
 
 Run S's bench_cpu_s is the sum of its runs' CPU from its log, since that
 bench did not print it.
+
+With tt's closed run at 2103 s of CPU on a loaded machine, tt now takes the
+two-run fallback in a whole run as ss and ff do (the fallback entry of the
+configuration's vars). The main job, ``make loop``, still runs the closed
+loop at tt. The loop bench runs its control window four edges wide in a
+whole run, because its trims and the model's figures wait for the window.

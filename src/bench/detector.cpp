@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 #include "detector.h"
 
-#include <sys/resource.h>
 
 #include <algorithm>
 #include <chrono>
@@ -35,17 +34,6 @@ constexpr int    slipping_fine    = 19;     // pulses 0 to 360 ps, past every co
 constexpr double slipping_coarse  = 80e-12; // then 440 and 520 ps
 constexpr int    slipping_cycles  = 21;
 constexpr int    absent_cycles    = 5;
-
-// every ngspice run of the bench, stalled ones included, and the bench's own work
-double bench_cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
 
 }  // namespace
 
@@ -197,7 +185,7 @@ int run_detector(Session& session) {
     });
 
     if (failure) std::rethrow_exception(failure);
-    print_figure("bench_cpu_s", bench_cpu_seconds());
+    print_figure("bench_cpu_s", ngspice_cpu_seconds());
     print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }

@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 #include "divider.h"
 
-#include <sys/resource.h>
 
 #include <algorithm>
 #include <chrono>
@@ -35,17 +34,6 @@ constexpr double pull_time = 600e-9;
 constexpr double pull_step = 100e-12;
 constexpr double pull_tolerance = 2e-3;
 constexpr double still = 0.1e-3;             // V, largest drift over the last fifth of a pull run
-
-// every ngspice run of the bench, stalled ones included, and the bench's own work
-double bench_cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
 
 Params divider_params(int band, double vctrl, double step, double stop) {
     Params params = band_params(band);
@@ -259,7 +247,7 @@ int run_divider(Session& session) {
 
     keep([&] { runaway_part.get(); });
     if (failure) std::rethrow_exception(failure);
-    print_figure("bench_cpu_s", bench_cpu_seconds());
+    print_figure("bench_cpu_s", ngspice_cpu_seconds());
     print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
     return 0;
 }

@@ -18,7 +18,6 @@
 #include <utility>
 #include <vector>
 
-#include <sys/resource.h>
 
 #include "benches.h"
 #include "detector.h"
@@ -130,10 +129,11 @@ model::Parameters measure_model(Session& session, const Band& band) {
     plant.kvbp = (band.at_middle - shifted) / shift;
     print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
 
-    // C1 and the leakage of its switched-off segments
+    // C1 and its leakage, less the pump's part that the charge per cycle holds
     Run c1 = session.run("c1", "bench/c1.sp", {{"vctrl_set", vdd / 2}}, 0);
     plant.c1 = c1.data.column("c1_" + index).at(0);
-    parameters.c1_leak = c1.data.column("leak" + index).at(0);
+    parameters.c1_leak = c1.data.column("leak" + index).at(0) - c1.data.column("counted").at(0);
+    if (!std::isfinite(parameters.c1_leak)) throw Failure("c1: no leakage in band " + index);
     if (!(plant.c1 > 1e-12 && plant.c1 < 1e-9)) throw Failure("c1: no plausible capacitance in band " + index);
     print_figure("c1_pf", plant.c1 * 1e12);
     print_figure("c1_leak_na", parameters.c1_leak * 1e9);
@@ -580,14 +580,6 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
     if (failure) std::rethrow_exception(failure);
 }
 
-// CPU of every ngspice run of the bench that has ended, stalled attempts included
-double children_cpu() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    auto seconds = [](const timeval& time) { return double(time.tv_sec) + 1e-6 * double(time.tv_usec); };
-    return seconds(usage.ru_utime) + seconds(usage.ru_stime);
-}
-
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -662,7 +654,7 @@ int run_loop(Session& session) {
     keep([&] { window_part.get(); });
 
     const std::chrono::duration<double> wall = std::chrono::steady_clock::now() - started;
-    print_figure("bench_cpu_s", children_cpu());
+    print_figure("bench_cpu_s", ngspice_cpu_seconds());
     print_figure("bench_wall_s", wall.count());
     if (failure) std::rethrow_exception(failure);
     return 0;

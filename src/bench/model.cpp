@@ -1,7 +1,6 @@
 // ----------------------------------------------------------------------------
 // model.cpp    model bench: block parameters and loop figures
 // ----------------------------------------------------------------------------
-#include <sys/resource.h>
 
 #include <algorithm>
 #include <chrono>
@@ -655,12 +654,6 @@ blocks::Area estimate_area(const Session& session) {
     }
 }
 
-double children_cpu() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -741,7 +734,7 @@ int run_model(Session& session) {
     print_outcomes(outcomes);
 
     print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
-    print_figure("bench_cpu_s", children_cpu());
+    print_figure("bench_cpu_s", ngspice_cpu_seconds());
     return 0;
 }
 

@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 #include "oscillator.h"
 
-#include <sys/resource.h>
 
 #include <algorithm>
 #include <iterator>
@@ -446,12 +445,6 @@ int bench_width(const char* variable, int fallback) {
     long width = std::strtol(text, &end, 10);
     if (*end != '\0' || width < 1 || width > 64) throw Failure(std::string(variable) + " must be a count of runs from 1 to 64");
     return int(width);
-}
-
-double ngspice_cpu_seconds() {
-    rusage usage{};
-    if (getrusage(RUSAGE_CHILDREN, &usage) != 0) throw Failure("cannot read the CPU time of the ngspice runs");
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 }  // namespace kitspan::bench

@@ -125,8 +125,5 @@ void side_by_side(const std::vector<std::function<void()>>& jobs, int width);
 // Runs at a time for a bench, from the given variable or the default
 int bench_width(const char* variable, int fallback);
 
-// CPU of every ngspice run of this process that has ended, stalled and
-// repeated runs included
-double ngspice_cpu_seconds();
 
 }  // namespace kitspan::bench

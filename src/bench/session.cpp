@@ -242,4 +242,10 @@ void print_figure(const std::string& name, double value) {
     std::fflush(stdout);
 }
 
+double ngspice_cpu_seconds() {
+    rusage usage{};
+    if (getrusage(RUSAGE_CHILDREN, &usage) != 0) throw Failure("cannot read the CPU time of the ngspice runs");
+    return cpu_seconds(usage);
+}
+
 }  // namespace kitspan::bench

@@ -65,4 +65,8 @@ std::string read_text(const fs::path& path);
 // figures, printed as signoff reads them
 void print_figure(const std::string& name, double value);
 
+// CPU of every ngspice run of this process that has ended, stalled and
+// repeated runs included
+double ngspice_cpu_seconds();
+
 }  // namespace kitspan::bench
