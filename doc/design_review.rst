@@ -55,8 +55,10 @@ part will.
      - Faults rerun after all benches push CI past its ceiling.
      - Separate model and jitter benches, circuit faults aimed at short
        benches, the loop bench measures only the N = 16 band.
-     - ``.ci/run`` prints its own run time. The one fault so far aims at
-       the ``vco`` bench.
+     - ``.ci/run`` prints its own run time. The circuit faults aim at the
+       ``search`` bench (band switch of the wrong type, row search_count)
+       and the ``model`` bench (C1's fixed part unconnected, row peaking),
+       and the logic fault at the ``logic`` bench.
    * - R5
      - serious
      - An overdamped loop with a slow tail turns a small preset error into
@@ -329,6 +331,11 @@ and the runs that cover them are listed below.
      - A 27 to 40 minute loop bench leaves little of the 45-minute CI
        ceiling for the faulted benches.
      - Every bench prints its own time, and a corner named in the loop
-       bench's fallback setting takes the two-run fallback.
-     - ``.ci/run`` prints its time; the loop bench prints bench_wall_s and
-       closed_cpu_s.
+       bench's fallback setting takes the two-run fallback. tt's closed
+       run took 2103 s of CPU on a loaded machine, so all three corners
+       take the fallback in a whole run, and the main job (``make loop``)
+       runs the closed loop at tt. The benches were shortened (design
+       notes, section 11).
+     - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
+       bench_wall_s, the loop bench closed_cpu_s or the fallback's
+       settle_cpu_s and lock10_cpu_s.

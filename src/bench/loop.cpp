@@ -40,6 +40,7 @@ constexpr int closed_cycles = 60;
 constexpr int judged_cycles = 20;
 constexpr double trim_tolerance = 5e-4;       // of the fb frequency
 constexpr int trim_cycles = 5;
+constexpr double fit_spread = 5e-3;           // V, least span of the fit's two open runs
 constexpr double start_up = 3e-9;             // ring start and bias settling
 constexpr int most_trim_runs = 6;
 
@@ -542,8 +543,12 @@ double worst_ring_count(const Closed& closed, double vdd) {
 void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, const model::Parameters& parameters) {
     const double vdd = session.corner().vdd;
     print_figure("two_run_fallback", 1);
+    // Two trims a fraction of a millivolt apart give no tuning slope (ss, whose
+    // first guess lands within 0.1% of the target), so the fit takes its own
+    // open run 10 mV away unless the trims already span 5 mV.
     const Trim trimmed = trims.back();
-    if (trims.size() < 2) trims.push_back(trim_run(session, band.index, trimmed.vctrl + 0.01, "trim_fit"));
+    if (std::fabs(trims.front().vctrl - trimmed.vctrl) < fit_spread)
+        trims.push_back(trim_run(session, band.index, trimmed.vctrl + 0.01, "trim_fit"));
     Fit fit = fit_stand_ins(band, trims.front(), trims.back(), parameters.band[band.index].kvbp, parameters.divider_delay);
     print_figure("fit_kvbn_ghz_per_v", fit.values.at("beh_ring_kvbn") / 1e9);
     print_figure("fit_gvbp", fit.values.at("beh_ring_gvbp"));
