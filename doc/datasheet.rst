@@ -215,7 +215,7 @@ benches on the schematic. The sign-off figures are in the README.
        only at its terminal count; about 11 uW at 4 GHz
    * - kitspan_startup
      - 9
-     - pulls vctrl within 2 mV of vdd/2 in 37 to 187 ns with band 0's C1
+     - pulls vctrl within 2 mV of vdd/2 in 39 to 196 ns with band 0's C1
        over the corners and both temperature ends (divider bench)
 
 7. Loop parameters
@@ -238,16 +238,16 @@ picks.
      - 7
      - 3
    * - band frequency at vdd/2 (GHz)
-     - 4.247
-     - 3.957
-     - 4.159
+     - 4.251
+     - 3.961
+     - 4.161
    * - gain from vctrl (GHz/V)
      - 30.1
      - 36.3
      - 21.6
    * - gain from vbp alone (GHz/V)
-     - 9.04
-     - 10.6
+     - 9.13
+     - 10.7
      - 6.28
    * - pump 1 charge gain, I1 (uA)
      - 4.56
@@ -258,13 +258,13 @@ picks.
      - 62.1
      - 174.7
    * - C1 in the N = 16 band (pF)
-     - 21.8
-     - 19.0
-     - 24.0
+     - 22.8
+     - 20.0
+     - 25.2
    * - C1 from band 7 to band 0 (pF, at the corner's cap_scale)
-     - 15.8 to 48.2
-     - 19.0 to 57.8
-     - 12.7 to 38.6
+     - 16.6 to 50.3
+     - 20.0 to 60.3
+     - 13.3 to 40.2
    * - vbp node's 1/gm (Ohm)
      - 951
      - 1277
@@ -278,26 +278,26 @@ picks.
      - 266
      - 596
    * - natural frequency at N = 16 (MHz)
-     - 2.98
-     - 2.87
-     - 3.23
+     - 2.95
+     - 2.80
+     - 3.15
    * - damping at N = 16
-     - 1.34
-     - 1.42
-     - 1.18
+     - 1.40
+     - 1.46
+     - 1.21
    * - fref over bandwidth at N = 16
-     - 24.4
+     - 23.7
      - 23.8
-     - 24.9
+     - 25.2
 
 The band, gains, C1, 1/gm and poles come from the loop bench's measurement
-runs in the N = 16 band (clean-clone sign-off run of commit 84232f7, stopped
-after 36 minutes, and ``signoff sim`` of the loop bench for ss and ff). The
-charge gains are the detector bench's slopes around zero error at tt (25 C),
-ss (-20 C) and ff (100 C). The natural frequency, damping and bandwidth are
-the loop model's linear figures from the model bench at the corner's own
-cap_scale (tt from ``make model-params``, ss from the same clean-clone run,
-ff from ``signoff sim``).
+runs in the N = 16 band, and the charge gains from its detector run, in the
+clean-clone sign-off run of commit f3dcca8 (schematic). The natural
+frequency, damping and bandwidth are the loop model's linear figures at the
+corner's own cap_scale, from the model bench in the same run for ss (1.2)
+and ff (0.8) and from ``make model-params`` for tt (1.0), whose plant has
+the same design. C1 from band 7 to band 0 is the tt set of
+``tests/cases/model_tt.params`` scaled by the corner's cap_scale.
 
 
 8. Loop model

@@ -335,7 +335,8 @@ and the runs that cover them are listed below.
        run took 2103 s of CPU on a loaded machine, so all three corners
        take the fallback in a whole run, and the main job (``make loop``)
        runs the closed loop at tt. The benches were shortened (design
-       notes, section 11).
+       notes, section 11), and a whole ``.ci/run`` took 4387 s, still over
+       the 45-minute ceiling (open).
      - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
        bench_wall_s, the loop bench closed_cpu_s or the fallback's
        settle_cpu_s and lock10_cpu_s.

@@ -1749,6 +1749,13 @@ CI ran the design of section 10 on a clean clone and passed in
 5815 s on 8 cores. The benches were shortened as follows, each against its
 own figures before the change.
 
+The shortened benches ran whole in ``.ci/run`` on a clean clone of commit
+f3dcca8, which took 4387 s on 8 cores and ended SIGNOFF OPEN. The spec check took 3465 s of it
+and the faults 860 s. With a load average of 10 to 19 on 8 cores in the
+first half, the loop bench's fallback took 2346 s (tt), 2551 s (ss) and 2715 s
+(ff) of wall time, the vco bench 1094 to 2090 s a job and the model bench
+768 to 1045 s a corner.
+
 11.1 Oscillator benches
 -----------------------
 
@@ -2517,3 +2524,10 @@ two-run fallback in a whole run as ss and ff do (the fallback entry of the
 configuration's vars). The main job, ``make loop``, still runs the closed
 loop at tt. The loop bench runs its control window four edges wide in a
 whole run, because its trims and the model's figures wait for the window.
+
+The first whole run with tt on the fallback stopped at ss with "the two
+open runs give the same vbn". With the control window's upper edge at
+0.4568 V, ss took two trims (0.331 V), a fraction of a millivolt apart, and
+the fallback fitted the stand-ins' tuning slope between them. The fit now
+takes its own open run 10 mV away whenever the trims span less than 5 mV, as
+it did when a single trim sufficed (run S).

@@ -27,50 +27,45 @@ loop, searches the band, flags lock and holds the registers.
 
 ## Results
 
-The figures below come from the schematic (no analog layout exists) or from
-the loop model where the last column says so, each from the run that the
-notes under the table name. ss runs at 0.665 V and -20 C and ff at 0.735 V
-and 100 C, the ring's own extremes. Rows with two figures in a cell were run
-at -20 C and 100 C of that corner. What is not met or not built stands in
-`signoff/pending`.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone
+of commit f3dcca8 (4387 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
+on the loop model where the last column says so. ss runs at 0.665 V and
+-20 C and ff at 0.735 V and 100 C, the ring's own extremes. Rows with two
+figures in a cell were run at -20 C and 100 C of that corner. What is not met
+or not built stands in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Bench, run and source |
+| Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency in the window | at most 2.5 GHz | 0.409 | 0.304 | 0.927 | vco (a), schematic |
-| range_high, highest frequency in the window | at least 4.0 GHz | 10.22 | 8.42 | 12.30 | vco (a), schematic |
-| band_overlap | at least 10% | 96.7 | 97.8 | 91.1 | vco (a), schematic |
-| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.407, 8.98, 97.5 | 0.301, 7.20, 98.1 | 0.923, 11.13, 92.6 | vco (a), schematic |
-| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 59.55 / 59.79 | 68.59 / 68.61 | 69.56 / 68.78 | search (b), schematic |
-| runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider (b), schematic |
-| startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C | at most 256 ns | 78.5 / 68.1 | 186.5 / 131.2 | 37.5 / 37.0 | divider (b, c), schematic |
-| narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector (b), schematic |
-| gate_swing, lowest pulse peak at the switch gates, -20 / 100 C | at least 90% | 100.5 / 100.2 | 100.8 / 100.6 | 99.5 / 99.1 | detector (b), schematic |
-| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 22.39 | 22.61 | 28.19 | model (d), loop model |
-| peaking, worst of N and capacitor extreme | at most 1.5 dB | 0.94 | 1.04 | 1.03 | model (d), loop model |
-| lock_time, cold start, worst of N = 10 to 16 | at most 4 us | 2.08 | 2.12 | 2.15 | model (d), loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles | at most 20 ps | 0.45 | not run | 4.68 | loop (e) |
-| phase_error, static | at most 60 ps | 3.72 | not run | 8.31 | loop (e) |
-| ref_spur at 4.0 GHz | at most -32 dBc | -49.3 | not run | -49.6 | loop (e) |
-| power at 4.0 GHz | at most 20 mW (stretch 12) | 0.787 | | | loop (e), schematic |
-| step_response, model against transistors | at most 20% | 12.0 | not run | 9.56 | loop (e) |
-| logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 | | | logic, RTL with the loop model at tt |
+| range_low, lowest frequency in the window (GHz) | at most 2.5 | 0.409 | 0.148 | 0.927 | vco, schematic |
+| range_high, highest frequency in the window (GHz) | at least 4.0 | 10.23 | 8.43 | 12.30 | vco, schematic |
+| band_overlap (%) | at least 10 | 96.8 | 99.0 | 91.2 | vco, schematic |
+| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.407, 8.98, 97.5 | 0.147, 7.20, 99.1 | 0.923, 11.14, 92.6 | vco, schematic |
+| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 59.56 / 59.81 | 68.62 / 68.64 | 69.60 / 68.80 | search, schematic |
+| runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider, schematic |
+| startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 82.4 / 71.5 | 195.8 / 137.8 | 39.3 / 38.8 | divider, schematic |
+| narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
+| gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 100.5 / 100.2 | 100.8 / 100.6 | 99.5 / 99.1 | detector, schematic |
+| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 22.80 | 22.01 | 28.30 | model, loop model |
+| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.93 | 0.99 | 1.00 | model, loop model |
+| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.12 | 2.16 | 2.16 | model, loop model with the Verilated logic |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 4.48 | 4.44 | 4.72 | loop, fallback settling run |
+| phase_error, static (ps) | at most 60 | 9.68 | 11.66 | 8.51 | loop, fallback settling run |
+| ref_spur at 4.0 GHz (dBc) | at most -32 | -44.3 | -41.8 | -47.8 | loop, fallback settling run |
+| power at 4.0 GHz (mW) | at most 20 (stretch 12) | 0.792 |  |  | loop, ten cycles on transistors |
+| step_response, model against transistors (%) | at most 20 | 8.48 | 11.20 | 9.51 | loop, ten cycles on transistors against the model |
+| logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
 | random_jitter, duty_cycle | 4 ps, 47 to 53% | open | open | open | jitter and buffer benches not built |
 
-Notes on the runs: (a) `signoff sim` of the vco bench on the committed
-ring; tt and ff with the final bench, ss before its retry from other first
-guesses on vbn (design notes, section 3.4). (b) `signoff sim`
-of each bench at both temperature ends of every corner (design notes,
-sections 3 to 5). (c) ss at 100 C and both ff figures come from runs of the
-pull deck by hand. (d) The model bench in a clean-clone sign-off run of
-commit 84232f7, stopped after 36 minutes with tt and ss finished (cap_scale
-0.8 and 1.2), and `signoff sim` of the model bench at ff. (e) The loop bench:
-tt from a development run on the design of commit f6c513b (design notes,
-section 9.1), ff from `signoff sim` of the two-run fallback (lock_pp,
-phase_error and spur from its behavioural settling run, step_response from
-its ten transistor cycles). ss now takes the same fallback, because its
-closed run passed 26 minutes of one core still running, and its loop rows
-were not run on the final design. A whole sign-off run of the final commit was not
-finished in this work: it is estimated at about 100 minutes on 8 cores.
+The loop bench's closed transistor run takes more than 30 minutes of one
+core at every corner (2103 s of CPU at tt on a loaded machine), so a whole
+run takes the two-run fallback at all three: lock_pp, phase_error and spur
+come from a settling run of 60 reference cycles with the ring, buffers and
+divider replaced by stand-ins fitted to their transistor runs at that
+corner, and power and step_response from ten reference cycles on
+transistors started in lock. `make loop` runs the closed transistor loop at
+tt; its last run, on the design before the leakage correction of the loop
+model, gave lock_pp 0.223 ps, phase_error 4.38 ps, spur -47.7 dBc, power
+0.792 mW and step_response 11.95% (design notes, section 11.4).
 
 ## Use
 
