@@ -2531,3 +2531,18 @@ open runs give the same vbn". With the control window's upper edge at
 the fallback fitted the stand-ins' tuning slope between them. The fit now
 takes its own open run 10 mV away whenever the trims span less than 5 mV, as
 it did when a single trim sufficed (run S).
+
+A read of the change since commit c4a128b (oscillator.cpp, divider.cpp and
+divider.h, loop.cpp, model.cpp and c1.sp) left two things for later. The
+loop bench and the model bench each read the C1 deck's leakage and take the
+counted part off it in their own code, which one reader in blocks.h could
+serve. The loop bench starts the model's figures only after the control
+window, so the fallback waits for them (about 5 minutes at ss, section
+11.4). Neither changes a figure, and neither was mended here, since each
+needs a run of the loop bench to show its figures unchanged.
+
+The waveforms of the lock10 run at ss and -20 C in the clean-clone run of
+f3dcca8 were read from 40 ns to the end: up and dn swing from -8 mV to 0.671
+and 0.672 V (vdd 0.665 V), the ring's tap from 0.324 V to 0.659 V, clk_out
+from -8 mV to 0.674 V, vctrl stays at 0.33129 V within 5 uV, 101 mV above the
+control window's lower edge, and vbp ripples by 2.5 mV.

@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 #include "divider.h"
 
-
 #include <algorithm>
 #include <chrono>
 #include <cmath>

@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 #include "oscillator.h"
 
-
 #include <algorithm>
 #include <iterator>
 #include <atomic>
