@@ -13,5 +13,6 @@ int run_search(Session& session);
 int run_detector(Session& session);
 int run_divider(Session& session);
 int run_model(Session& session);
+int run_c1(Session& session);
 
 }  // namespace kitspan::bench
