@@ -112,6 +112,97 @@ inline std::vector<double> scaled(const std::vector<double>& values, double rati
     return result;
 }
 
+// Every band's frequency at vdd/2 at the other extreme from the bands run
+// there. The change of period between the extremes is taken as a quadratic
+// in the band number through three run bands, which held every band within
+// 0.03% at tt. Bands that ran keep their own frequency.
+inline std::vector<double> other_middles(const std::vector<double>& measured, const std::map<int, double>& own) {
+    if (own.size() != 3) throw Error("other middles: three bands must run at the other extreme");
+    std::vector<double> band, change;
+    for (const auto& [index, frequency] : own) {
+        if (index < 0 || index >= int(measured.size())) throw Error("other middles: no such band");
+        middle_ratio(measured[index], frequency);
+        band.push_back(index);
+        change.push_back(1 / frequency - 1 / measured[index]);
+    }
+    std::vector<double> result;
+    for (size_t k = 0; k < measured.size(); ++k) {
+        if (!(measured[k] > 0) || !std::isfinite(measured[k])) throw Error("other middles: a point at vdd/2 is not a frequency");
+        if (auto found = own.find(int(k)); found != own.end()) {
+            result.push_back(found->second);
+            continue;
+        }
+        double period = 1 / measured[k];
+        for (size_t i = 0; i < 3; ++i) {
+            double weight = change[i];
+            for (size_t j = 0; j < 3; ++j)
+                if (j != i) weight *= (double(k) - band[j]) / (band[i] - band[j]);
+            period += weight;
+        }
+        if (!(period > 0)) throw Error("other middles: the fitted period is not positive");
+        result.push_back(middle_ratio(measured[k], 1 / period) * measured[k]);
+    }
+    return result;
+}
+
+// ----------------------------------------------------------------------------
+// Charge per cycle at the other capacitor extreme
+// ----------------------------------------------------------------------------
+
+// The other extreme's own points near zero error, and beyond them on each
+// side the measured extreme's curve shifted to meet the outermost own point.
+// Between the extremes the curve differs by a step of near-constant charge
+// either side of zero (an edge that moves with cap_scale), not by a factor.
+struct Spliced {
+    std::vector<double> x, y;
+    double shift_low = 0;    // added to the measured curve below the own points
+    double shift_high = 0;   // and above them
+};
+
+inline double linear_at(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    auto after = std::lower_bound(x.begin(), x.end(), at);
+    if (after == x.end()) return y.back();
+    if (after == x.begin()) return y.front();
+    size_t k = after - x.begin();
+    return y[k - 1] + (at - x[k - 1]) / (x[k] - x[k - 1]) * (y[k] - y[k - 1]);
+}
+
+inline Spliced spliced_charge(const std::vector<double>& whole_x, const std::vector<double>& whole_y,
+                              const std::vector<double>& own_x, const std::vector<double>& own_y) {
+    auto check = [](const std::vector<double>& x, const std::vector<double>& y, const char* what) {
+        if (x.size() != y.size() || x.size() < 3) throw Error(std::string("spliced charge: ") + what + " has fewer than three points");
+        for (size_t k = 0; k < x.size(); ++k) {
+            if (!std::isfinite(x[k]) || !std::isfinite(y[k])) throw Error(std::string("spliced charge: ") + what + " holds a point that is not a number");
+            if (k > 0 && !(x[k] > x[k - 1])) throw Error(std::string("spliced charge: ") + what + " does not rise in phase error");
+        }
+    };
+    check(whole_x, whole_y, "the measured curve");
+    check(own_x, own_y, "the own points");
+    if (!(own_x.front() < 0 && own_x.back() > 0)) throw Error("spliced charge: the own points do not span zero error");
+    if (own_x.front() < whole_x.front() || own_x.back() > whole_x.back())
+        throw Error("spliced charge: the own points reach past the measured curve");
+
+    // the measured curve's samples are kept only where they lie a clear
+    // quarter of the own points' spacing outside them
+    const double gap = 0.25 * (own_x.back() - own_x.front()) / double(own_x.size() - 1);
+    Spliced result;
+    result.shift_low = own_y.front() - linear_at(whole_x, whole_y, own_x.front());
+    result.shift_high = own_y.back() - linear_at(whole_x, whole_y, own_x.back());
+    for (size_t k = 0; k < whole_x.size(); ++k)
+        if (whole_x[k] < own_x.front() - gap) {
+            result.x.push_back(whole_x[k]);
+            result.y.push_back(whole_y[k] + result.shift_low);
+        }
+    result.x.insert(result.x.end(), own_x.begin(), own_x.end());
+    result.y.insert(result.y.end(), own_y.begin(), own_y.end());
+    for (size_t k = 0; k < whole_x.size(); ++k)
+        if (whole_x[k] > own_x.back() + gap) {
+            result.x.push_back(whole_x[k]);
+            result.y.push_back(whole_y[k] + result.shift_high);
+        }
+    return result;
+}
+
 // ----------------------------------------------------------------------------
 // Area estimate from the netlists
 // ----------------------------------------------------------------------------

@@ -135,6 +135,65 @@ TEST(Scaled, EveryPoint) {
     EXPECT_THROW(scaled({1e9, std::nan("")}, 0.9), Error);
 }
 
+// period change 1 ps + 1.2 ps a band + 0.01 ps a band squared
+TEST(OtherMiddles, QuadraticChangeOfPeriod) {
+    std::vector<double> measured, other;
+    for (int band = 0; band < 8; ++band) {
+        measured.push_back(1.86e9 * std::pow(1.18, band));
+        other.push_back(1 / (1 / measured.back() + (1.0 + 1.2 * band + 0.01 * band * band) * 1e-12));
+    }
+    std::vector<double> result = other_middles(measured, {{0, other[0]}, {4, other[4]}, {7, other[7]}});
+    ASSERT_EQ(result.size(), 8u);
+    for (int band = 0; band < 8; ++band) EXPECT_NEAR(result[band] / other[band], 1, 1e-12) << "band " << band;
+    EXPECT_DOUBLE_EQ(result[4], other[4]);
+}
+
+TEST(OtherMiddles, WrongCountOrGarbledFails) {
+    std::vector<double> measured = {2e9, 2.4e9, 2.8e9, 3.3e9, 3.9e9, 4.6e9, 5.4e9, 6.4e9};
+    EXPECT_THROW(other_middles(measured, {{0, 2e9}, {7, 6e9}}), Error);
+    EXPECT_THROW(other_middles(measured, {{0, 2e9}, {4, 3.8e9}, {9, 6e9}}), Error);
+    EXPECT_THROW(other_middles(measured, {{0, 2e9}, {4, 3.8e9}, {7, std::nan("")}}), Error);
+    EXPECT_THROW(other_middles(measured, {{0, 2e9}, {4, 3.8e9}, {7, 3e9}}), Error);
+    measured[2] = 0;
+    EXPECT_THROW(other_middles(measured, {{0, 2e9}, {4, 3.8e9}, {7, 6e9}}), Error);
+}
+
+// ----------------------------------------------------------------------------
+// Charge per cycle at the other extreme
+// ----------------------------------------------------------------------------
+
+TEST(SplicedCharge, OwnPointsInsideShiftedCurveOutside) {
+    std::vector<double> whole_x, whole_y, own_x, own_y;
+    for (int k = -13; k <= 14; ++k) {
+        whole_x.push_back(4e-12 * k);
+        whole_y.push_back(-3.8e-18 * 4 * k);
+    }
+    for (int k = -3; k <= 3; ++k) {
+        own_x.push_back(4e-12 * k + 1e-16);
+        own_y.push_back(-3.7e-18 * 4 * k - 0.1e-18);
+    }
+    Spliced curve = spliced_charge(whole_x, whole_y, own_x, own_y);
+    ASSERT_EQ(curve.x.size(), whole_x.size());
+    for (size_t k = 1; k < curve.x.size(); ++k) EXPECT_GT(curve.x[k], curve.x[k - 1]);
+    EXPECT_NEAR(curve.shift_low, own_y.front() - (-3.8e-18 * -12), 1e-21);
+    EXPECT_NEAR(curve.shift_high, own_y.back() - (-3.8e-18 * 12), 1e-21);
+    EXPECT_DOUBLE_EQ(curve.x[10], own_x[0]);
+    EXPECT_DOUBLE_EQ(curve.y[13], own_y[3]);
+    EXPECT_DOUBLE_EQ(curve.y[0], whole_y[0] + curve.shift_low);
+    EXPECT_DOUBLE_EQ(curve.y.back(), whole_y.back() + curve.shift_high);
+}
+
+TEST(SplicedCharge, GarbledOrOffsideFails) {
+    std::vector<double> whole_x = {-8e-12, -4e-12, 0, 4e-12, 8e-12}, whole_y = {3, 1.5, 0, -1.5, -3};
+    EXPECT_THROW(spliced_charge(whole_x, whole_y, {-4e-12, 0}, {1.5, 0}), Error);
+    EXPECT_THROW(spliced_charge(whole_x, whole_y, {0, 2e-12, 4e-12}, {0, -1, -1.5}), Error);
+    EXPECT_THROW(spliced_charge(whole_x, whole_y, {-12e-12, 0, 4e-12}, {4, 0, -1.5}), Error);
+    EXPECT_THROW(spliced_charge(whole_x, whole_y, {-4e-12, 4e-12, 0}, {1.5, -1.5, 0}), Error);
+    EXPECT_THROW(spliced_charge(whole_x, whole_y, {-4e-12, 0, 4e-12}, {1.5, std::nan(""), -1.5}), Error);
+    whole_y.pop_back();
+    EXPECT_THROW(spliced_charge(whole_x, whole_y, {-4e-12, 0, 4e-12}, {1.5, 0, -1.5}), Error);
+}
+
 // ----------------------------------------------------------------------------
 // Area estimate
 // ----------------------------------------------------------------------------
