@@ -18,6 +18,7 @@
 #include <set>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "benches.h"
@@ -45,6 +46,15 @@ constexpr double bias_offset    = 0.06;      // V either side of vdd/2
 constexpr int    first_ratio    = 10;
 constexpr int    last_ratio     = 16;
 constexpr int    lock_limit     = 2500;      // reference cycles of a cold start, 10 us
+
+// Detector runs at the other capacitor extreme
+constexpr double period         = 1 / reference;
+constexpr double charge_slip    = 4e-12;     // s a cycle, as the detector bench slips
+constexpr int    charge_settle  = 2;         // cycles dropped while the replica settles
+constexpr int    charge_near    = 3;         // own points either side of zero error
+constexpr double slip_step      = 20e-12;    // s a cycle in the fb late run
+constexpr double slip_fine_end  = 360e-12;   // last pulse before the coarse steps
+constexpr double window_margin  = 1.1;       // planned past the first extreme's window
 
 // Area estimate. A fin takes one gate pitch (54 nm) by a sixth of the 270 nm
 // cell row, as the kit's INVx2 and INVx4 layouts differ by 12 fins in two
@@ -210,6 +220,84 @@ Timing measure_timing(Session& session) {
     return {late.reset_pulse, late.window};
 }
 
+// The same fb late run at the other extreme, stopped one pulse after the
+// first pulse that lies a tenth past the first extreme's window. Every cycle
+// that it holds is the detector bench's own, so the reset pulse (lags under
+// 100 ps) and the window come out as from the whole run. A window that the
+// shorter run does not reach is taken from the whole run.
+Timing measure_timing_planned(Session& session, double first_window) {
+    const double last = slip_step * (std::ceil(window_margin * first_window / slip_step - 1e-9) + 1);
+    if (!(first_window > 0) || last >= slip_fine_end) return measure_timing(session);
+    const double vdd = session.corner().vdd;
+    const int pulses = int(std::lround(last / slip_step)) + 1;
+    const double stop = (pulses + 1) * period;
+    Params params = {{"offset", 0.0}, {"slip", slip_step}, {"turn", std::round(slip_fine_end / slip_step) + 1},
+                     {"slip2", 4 * slip_step}, {"fb_on", 1.0}, {"tstop", stop}};
+    Run run = session.run("fb_late_planned", "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto offsets = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
+
+    detector::Verdicts verdicts;
+    try {
+        verdicts = detector::judge(time, run.data.column("v(narrow)"), ref, offsets, vdd);
+    } catch (const Failure& short_of) {
+        std::fprintf(stderr, "model: fb_late_planned: %s up to %.0f ps; the whole run follows\n", short_of.what(), last * 1e12);
+        return measure_timing(session);
+    }
+    if (!(verdicts.window > 0)) throw Failure("detector: no narrow window");
+
+    // dn is the reset pulse alone while fb lags by under 100 ps
+    auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
+    auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
+    std::vector<double> widths;
+    for (double rise : rises) {
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+        auto before = std::upper_bound(ref.begin(), ref.end(), rise);
+        if (fall == falls.end() || before == ref.begin()) continue;
+        double lag = rise - *(before - 1);
+        if (lag > 0 && lag < 100e-12) widths.push_back(*fall - rise);
+    }
+    if (widths.empty()) throw Failure("detector: no dn pulse at small phase error, so no reset pulse");
+    std::sort(widths.begin(), widths.end());
+    return {widths[widths.size() / 2], verdicts.window};
+}
+
+// Charge per cycle from 12 ps early to 12 ps late, on the detector bench's
+// deck and slip, for the other extreme. Its curve beyond them is the first
+// extreme's, shifted to meet these points (blocks::spliced_charge).
+struct NearZero {
+    std::vector<double> phase_error;
+    std::vector<double> c1;
+    std::vector<double> vbp;
+};
+
+NearZero measure_charge_near_zero(Session& session) {
+    const double vdd = session.corner().vdd;
+    const int points = 2 * charge_near + 1;
+    const double stop = 1e-9 + (charge_settle + points) * period + 1e-9;
+    Params params = {{"offset", -(charge_settle + charge_near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
+                     {"tstop", stop}};
+    Run run = session.run("charge_near_zero", "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto fb = meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
+    auto errors = meas::phase_errors(ref, fb);
+    std::vector<double> edges;
+    NearZero near;
+    for (size_t k = charge_settle; k < errors.size(); ++k) {
+        if (ref[k] + period / 2 > time.back()) break;
+        edges.push_back(ref[k]);
+        near.phase_error.push_back(errors[k]);
+    }
+    if (int(edges.size()) != points)
+        throw Failure("charge near zero: " + std::to_string(edges.size()) + " cycles compared, not " + std::to_string(points));
+    near.c1 = detector::cycle_charges(time, run.data.column("i_c1"), edges, period);
+    near.vbp = detector::cycle_charges(time, run.data.column("i_vbp"), edges, period);
+    return near;
+}
+
 struct Pumps {
     model::Curve up1, dn1, up2, dn2;
 };
@@ -287,22 +375,30 @@ Bias measure_bias(Session& session, Slots& slots) {
     return bias;
 }
 
+using Middles = std::array<double, model::bands>;
+
 struct Tuning {
     std::array<model::Band, model::bands> band;
-    std::array<double, model::bands> middle{};
+    Middles middle{};
     bool full_swing = true;
 };
 
-// Every band's point at vdd/2 goes first, and the points are handed on as
-// soon as all are in, because the divider's delay waits on the band that
-// they pick. The whole set adds the points 50 mV either side and the gain
-// from vbp alone at vdd/2.
-Tuning measure_tuning(Session& session, Slots& slots, bool whole, Rank middle_rank,
-                      const std::function<void(const std::array<double, model::bands>&)>& middles_known) {
+// Band 7 runs first, alone in its extreme, and the other bands follow from
+// the outer bands inwards, so that their runs are planned from measured
+// neighbours and not from a first guess. The points at vdd/2 are handed on
+// as soon as all are in, because the divider's delay waits on the band that
+// they pick. The first extreme adds the points 50 mV either side and the
+// gain from vbp alone at vdd/2. The other extreme runs bands 0, 4 and 7 at
+// vdd/2 and takes the rest from the first extreme's (blocks::other_middles).
+constexpr std::array<int, model::bands> band_order = {7, 0, 6, 1, 5, 2, 4, 3};
+constexpr std::array<int, 3> other_bands = {7, 0, 4};
+
+Tuning measure_tuning(Session& session, Slots& slots, const std::shared_future<Middles>* first,
+                      const std::function<void(const Middles&)>& middles_known) {
     const double vdd = session.corner().vdd;
     const std::array<double, 3> levels = {vdd / 2 - tuning_offset, vdd / 2, vdd / 2 + tuning_offset};
     std::vector<std::vector<std::future<TuningPoint>>> points(model::bands);
-    std::vector<std::future<TuningPoint>> shifted;
+    std::vector<std::future<TuningPoint>> shifted(model::bands);
     auto launch = [&](int band, double level, Rank rank) {
         char label[32];
         std::snprintf(label, sizeof label, "tune_band%d_%03.0fmV", band, 1000 * level);
@@ -319,26 +415,48 @@ Tuning measure_tuning(Session& session, Slots& slots, bool whole, Rank middle_ra
             }
         });
     };
-    for (int band = 0; band < model::bands; ++band) points[band].push_back(launch(band, levels[1], middle_rank));
-
-    Tuning tuning;
-    for (int band = 0; band < model::bands; ++band) {
+    auto at_middle = [&](int band) {
         TuningPoint point = points[band][0].get();
         if (!(point.frequency > 0)) throw Failure("band " + std::to_string(band) + " does not oscillate at vdd/2");
-        tuning.middle[band] = point.frequency;
-        tuning.full_swing = tuning.full_swing && point.full_swing;
         points[band][0] = std::async(std::launch::deferred, [point] { return point; });
-    }
-    middles_known(tuning.middle);
-    if (!whole) return tuning;
+        return point;
+    };
 
-    for (int band = 0; band < model::bands; ++band) {
+    Tuning tuning;
+    std::vector<int> order(band_order.begin(), band_order.end());
+    if (first) order.assign(other_bands.begin(), other_bands.end());
+    points[order[0]].push_back(launch(order[0], levels[1], waited_on));
+    at_middle(order[0]);
+    for (size_t k = 1; k < order.size(); ++k) points[order[k]].push_back(launch(order[k], levels[1], waited_on));
+    std::map<int, double> own;
+    for (int band : order) {
+        TuningPoint point = at_middle(band);
+        own[band] = point.frequency;
+        tuning.full_swing = tuning.full_swing && point.full_swing;
+    }
+
+    if (first) {
+        const Middles& measured = first->get();
+        try {
+            std::vector<double> all = blocks::other_middles(std::vector<double>(measured.begin(), measured.end()), own);
+            std::copy(all.begin(), all.end(), tuning.middle.begin());
+        } catch (const blocks::Error& error) {
+            throw Failure("tuning at cap_scale " + scale_text(session.corner().cap_scale) + ": " + error.what());
+        }
+        middles_known(tuning.middle);
+        return tuning;
+    }
+    for (const auto& [band, frequency] : own) tuning.middle[band] = frequency;
+    middles_known(tuning.middle);
+
+    for (int band : band_order) {
         points[band].insert(points[band].begin(), launch(band, levels[0], tuning_point));
         points[band].push_back(launch(band, levels[2], tuning_point));
-        shifted.push_back(slots.launch(tuning_point, [&session, band, vdd] {
-            return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band), vbp_step);
-        }));
     }
+    for (int band : band_order)
+        shifted[band] = slots.launch(tuning_point, [&session, band, vdd] {
+            return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band), vbp_step);
+        });
 
     for (int band = 0; band < model::bands; ++band) {
         model::Curve& curve = tuning.band[band].frequency;
@@ -365,20 +483,36 @@ Tuning measure_tuning(Session& session, Slots& slots, bool whole, Rank middle_ra
 // ----------------------------------------------------------------------------
 // The first extreme is measured whole. The second measures what cap_scale
 // moves beyond its tolerance and takes the rest from the first: the pumps'
-// DC sweep, which holds no capacitor, and the tuning curve and gain from vbp
-// scaled by the ratio of each band's points at vdd/2 (design notes, section
-// 11.3).
+// DC sweep, which holds no capacitor, the tuning curve and gain from vbp
+// scaled by the ratio of each band's points at vdd/2, and the charge per
+// cycle beyond 12 ps of zero error (design notes, section 11.3).
 
 struct Extreme {
     double cap_scale = 0;
     bool whole = true;
     model::Parameters parameters;
-    std::array<double, model::bands> middle{};
+    Middles middle{};
     double leak_counted = 0;
     bool full_swing = true;
 };
 
-Extreme measure_extreme(Session& session, Slots& slots, bool whole) {
+// What the other extremes wait for from the first while it runs
+struct Handoff {
+    std::promise<Middles> middles;
+    std::promise<double> window;
+    std::shared_future<Middles> middles_known = middles.get_future().share();
+    std::shared_future<double> window_known = window.get_future().share();
+};
+
+template <typename Value>
+void pass_on_failure(std::promise<Value>& promise) {
+    try {
+        promise.set_exception(std::current_exception());
+    } catch (const std::future_error&) {
+    }
+}
+
+Extreme measure_extreme(Session& session, Slots& slots, Handoff& handoff, bool whole) {
     const Corner& corner = session.corner();
     std::future<Pumps> pumps;
     if (whole) pumps = slots.launch(short_run, [&session] { return measure_pumps(session); });
@@ -388,19 +522,46 @@ Extreme measure_extreme(Session& session, Slots& slots, bool whole) {
     // once the tuning points at vdd/2 are in
     std::future<double> delay;
     bool delay_started = false;
-    auto start_delay = [&session, &slots, &delay, &delay_started](const std::array<double, model::bands>& middles) {
+    auto start_delay = [&session, &slots, &delay, &delay_started, &handoff, whole](const Middles& middles) {
+        if (whole) handoff.middles.set_value(middles);
         delay = slots.launch(long_run, [&session, middles] {
             const int band = search_band([&](int b) { return middles[b]; }, last_ratio * reference);
             return divider_delay(session, band, middles[band]);
         });
         delay_started = true;
     };
-    auto tuning = std::async(std::launch::async, [&session, &slots, whole, start_delay] {
-        return measure_tuning(session, slots, whole, waited_on, start_delay);
+    auto tuning = std::async(std::launch::async, [&session, &slots, &handoff, whole, start_delay] {
+        try {
+            return measure_tuning(session, slots, whole ? nullptr : &handoff.middles_known, start_delay);
+        } catch (...) {
+            if (whole) pass_on_failure(handoff.middles);
+            throw;
+        }
     });
-    auto charge = slots.launch(long_run, [&session] { return measure_charge(session); });
+    std::future<Charge> charge;
+    std::future<NearZero> near_zero;
+    if (whole)
+        charge = slots.launch(long_run, [&session] { return measure_charge(session); });
+    else
+        near_zero = slots.launch(long_run, [&session] { return measure_charge_near_zero(session); });
     auto pull = slots.launch(short_run, [&session] { return startup_pull(session); });
-    auto timing = slots.launch(long_run, [&session] { return measure_timing(session); });
+    std::future<Timing> timing;
+    if (whole)
+        timing = slots.launch(long_run, [&session, &handoff] {
+            try {
+                Timing measured = measure_timing(session);
+                handoff.window.set_value(measured.window);
+                return measured;
+            } catch (...) {
+                pass_on_failure(handoff.window);
+                throw;
+            }
+        });
+    else
+        timing = std::async(std::launch::async, [&session, &slots, &handoff] {
+            const double first_window = handoff.window_known.get();
+            return slots.launch(long_run, [&session, first_window] { return measure_timing_planned(session, first_window); }).get();
+        });
 
     Extreme extreme;
     extreme.cap_scale = corner.cap_scale;
@@ -452,9 +613,15 @@ Extreme measure_extreme(Session& session, Slots& slots, bool whole) {
         extreme.full_swing = measured.full_swing;
     });
     keep([&] {
-        Charge measured = charge.get();
-        p.charge_c1 = rising_curve(measured.phase_error, measured.c1, "charge into C1");
-        p.charge_vbp = rising_curve(measured.phase_error, measured.vbp, "charge into vbp");
+        if (whole) {
+            Charge measured = charge.get();
+            p.charge_c1 = rising_curve(measured.phase_error, measured.c1, "charge into C1");
+            p.charge_vbp = rising_curve(measured.phase_error, measured.vbp, "charge into vbp");
+        } else {
+            NearZero measured = near_zero.get();
+            p.charge_c1 = rising_curve(measured.phase_error, measured.c1, "charge into C1 near zero error");
+            p.charge_vbp = rising_curve(measured.phase_error, measured.vbp, "charge into vbp near zero error");
+        }
     });
     keep([&] {
         Timing measured = timing.get();
@@ -478,6 +645,21 @@ Extreme measure_extreme(Session& session, Slots& slots, bool whole) {
 void complete(Extreme& other, const Extreme& whole) {
     model::Parameters& p = other.parameters;
     const model::Parameters& from = whole.parameters;
+    for (auto [curve, measured, name] : {std::tuple{&p.charge_c1, &from.charge_c1, "C1"},
+                                         std::tuple{&p.charge_vbp, &from.charge_vbp, "vbp"}}) {
+        try {
+            blocks::Spliced spliced = blocks::spliced_charge(measured->x, measured->y, curve->x, curve->y);
+            std::fprintf(stderr, "model: charge into %s at cap_scale %s beyond %.1f and %.1f ps is cap_scale %s's, "
+                         "shifted by %.4f and %.4f fC\n", name, scale_text(other.cap_scale).c_str(),
+                         curve->x.front() * 1e12, curve->x.back() * 1e12, scale_text(whole.cap_scale).c_str(),
+                         spliced.shift_low * 1e15, spliced.shift_high * 1e15);
+            curve->x = spliced.x;
+            curve->y = spliced.y;
+        } catch (const blocks::Error& error) {
+            throw Failure(std::string("charge into ") + name + " at cap_scale " + scale_text(other.cap_scale) + ": " +
+                          error.what());
+        }
+    }
     p.pump1_up = from.pump1_up;
     p.pump1_dn = from.pump1_dn;
     p.pump2_up = from.pump2_up;
@@ -672,11 +854,14 @@ int run_model(Session& session) {
                      scale_text(cap_scale).c_str(), scale_text(cap_scale).c_str());
     }
 
+    Handoff handoff;
     std::vector<std::future<Extreme>> parts;
     for (size_t k = 0; k < sessions.size(); ++k) {
         Session* at = sessions[k].get();
         const bool whole = k == 0;
-        parts.push_back(std::async(std::launch::async, [at, &slots, whole] { return measure_extreme(*at, slots, whole); }));
+        parts.push_back(std::async(std::launch::async, [at, &slots, &handoff, whole] {
+            return measure_extreme(*at, slots, handoff, whole);
+        }));
     }
     std::vector<Extreme> extremes;
     std::exception_ptr failure;
