@@ -25,6 +25,7 @@
 #include "blocks.h"
 #include "detector.h"
 #include "divider.h"
+#include "filter.h"
 #include "model/loop.h"
 #include "model/parameters.h"
 #include "model/response.h"
@@ -315,27 +316,6 @@ Pumps measure_pumps(Session& session) {
     pumps.up2 = {vctrl, run.data.column("up2")};
     pumps.dn2 = {vctrl, run.data.column("dn2")};
     return pumps;
-}
-
-struct Filter {
-    std::array<double, model::bands> c1{};
-    std::array<double, model::bands> leak{};
-    double counted = 0;    // A, the leakage that the charge per cycle already holds
-};
-
-Filter measure_c1(Session& session) {
-    Run run = session.run("c1", "bench/c1.sp", {{"vctrl_set", session.corner().vdd / 2}}, 0);
-    if (run.data.rows() != 1) throw Failure("c1: expected one row of admittance");
-    Filter filter;
-    filter.counted = run.data.column("counted").at(0);
-    if (!std::isfinite(filter.counted)) throw Failure("c1: the pump as the detector bench holds it gave no leakage");
-    for (int band = 0; band < model::bands; ++band) {
-        filter.c1[band] = run.data.column("c1_" + std::to_string(band)).at(0);
-        filter.leak[band] = run.data.column("leak" + std::to_string(band)).at(0) - filter.counted;
-        if (!(filter.c1[band] > 0 && filter.c1[band] < 1e-9) || !std::isfinite(filter.leak[band]))
-            throw Failure("c1: band " + std::to_string(band) + " gave no capacitance or no leakage");
-    }
-    return filter;
 }
 
 struct Bias {
