@@ -11,6 +11,7 @@
 #include <future>
 #include <map>
 #include <memory>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -41,6 +42,7 @@ constexpr int judged_cycles = 20;
 constexpr double trim_tolerance = 5e-4;       // of the fb frequency
 constexpr int trim_cycles = 5;
 constexpr double fit_spread = 5e-3;           // V, least span of the fit's two open runs
+constexpr double fit_step = 0.01;             // V, the fit's own open run above the trim
 constexpr double start_up = 3e-9;             // ring start and bias settling
 constexpr int most_trim_runs = 6;
 
@@ -95,40 +97,34 @@ double corner_frequency(const std::vector<double>& frequency, const std::vector<
 // Only the band that the closed run uses is filled in, since the model
 // started in a fixed band reads no other. The reset pulse comes from the
 // closed run itself, and the narrow window is left out because the model's
-// controls stay fixed.
-model::Parameters measure_model(Session& session, const Band& band) {
+// controls stay fixed. The figures need the band alone, except the tuning
+// curve's third point (below), so they start as soon as the band is known.
+// kvbp and the divider delay go first, because the fallback's fit needs them.
+model::Parameters measure_gains(Session& session, const Band& band) {
     const Corner& corner = session.corner();
     const double vdd = corner.vdd;
-    const std::string index = std::to_string(band.index);
     model::Parameters parameters;
     parameters.corner = corner.name;
     parameters.cap_scale = corner.cap_scale;
     parameters.vdd = vdd;
     model::Band& plant = parameters.band[band.index];
-
-    // Tuning curve and the gain from the load gates alone. The oscillator deck
-    // can lose its operating point at one vctrl (a singular matrix at a load
-    // device of the ring), so the third point moves to the next level then.
     plant.frequency.x = {vdd / 2, vdd / 2 + gain_step};
     plant.frequency.y = {band.at_middle, band.above};
-    for (double level : {vdd / 2 - gain_step, vdd / 2 - gain_step / 2, vdd / 2 + 2 * gain_step}) {
-        try {
-            char label[48];
-            std::snprintf(label, sizeof label, "third_band%d_%03.0fmV", band.index, 1000 * level);
-            const double frequency = tune_running(session, band.index, level, label).frequency;
-            auto place = std::upper_bound(plant.frequency.x.begin(), plant.frequency.x.end(), level) - plant.frequency.x.begin();
-            plant.frequency.x.insert(plant.frequency.x.begin() + place, level);
-            plant.frequency.y.insert(plant.frequency.y.begin() + place, frequency);
-            break;
-        } catch (const Failure& failure) {
-            std::fprintf(stderr, "model: %s; the tuning curve takes its third point elsewhere\n", failure.what());
-        }
-    }
-    if (plant.frequency.x.size() < 3) throw Failure("model: no third point of the band's tuning curve");
+
     const double shift = 0.02;
-    const double shifted = tune_running(session, band.index, vdd / 2, "kvbp_band" + index, shift).frequency;
+    const double shifted = tune_running(session, band.index, vdd / 2, "kvbp_band" + std::to_string(band.index), shift).frequency;
     plant.kvbp = (band.at_middle - shifted) / shift;
     print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
+
+    parameters.divider_delay = divider_delay(session, band.index);
+    print_figure("divider_delay_ps", parameters.divider_delay * 1e12);
+    return parameters;
+}
+
+void measure_plant(Session& session, const Band& band, model::Parameters& parameters) {
+    const double vdd = session.corner().vdd;
+    const std::string index = std::to_string(band.index);
+    model::Band& plant = parameters.band[band.index];
 
     // C1 and its leakage, less the pump's part that the charge per cycle holds
     Run c1 = session.run("c1", "bench/c1.sp", {{"vctrl_set", vdd / 2}}, 0);
@@ -164,10 +160,30 @@ model::Parameters measure_model(Session& session, const Band& band) {
     parameters.pump1_dn = {vctrl, pumps.data.column("dn1")};
     parameters.pump2_up = {vctrl, pumps.data.column("up2")};
     parameters.pump2_dn = {vctrl, pumps.data.column("dn2")};
+}
 
-    parameters.divider_delay = divider_delay(session, band.index);
-    print_figure("divider_delay_ps", parameters.divider_delay * 1e12);
-    return parameters;
+// Tuning curve's third point. Its run takes its length from the oscillator
+// deck's points measured so far, so it waits for the control window and
+// sees the same points as when the whole model waited for it. The deck can
+// lose its operating point at one vctrl (a singular matrix at a load device
+// of the ring), so the point moves to the next level then.
+void measure_third_point(Session& session, const Band& band, model::Parameters& parameters) {
+    const double vdd = session.corner().vdd;
+    model::Band& plant = parameters.band[band.index];
+    for (double level : {vdd / 2 - gain_step, vdd / 2 - gain_step / 2, vdd / 2 + 2 * gain_step}) {
+        try {
+            char label[48];
+            std::snprintf(label, sizeof label, "third_band%d_%03.0fmV", band.index, 1000 * level);
+            const double frequency = tune_running(session, band.index, level, label).frequency;
+            auto place = std::upper_bound(plant.frequency.x.begin(), plant.frequency.x.end(), level) - plant.frequency.x.begin();
+            plant.frequency.x.insert(plant.frequency.x.begin() + place, level);
+            plant.frequency.y.insert(plant.frequency.y.begin() + place, frequency);
+            break;
+        } catch (const Failure& failure) {
+            std::fprintf(stderr, "model: %s; the tuning curve takes its third point elsewhere\n", failure.what());
+        }
+    }
+    if (plant.frequency.x.size() < 3) throw Failure("model: no third point of the band's tuning curve");
 }
 
 // ----------------------------------------------------------------------------
@@ -200,28 +216,45 @@ Trim trim_run(Session& session, int band, double vctrl, const std::string& name)
     return trim;
 }
 
+// The fallback fit's own open run, 10 mV above the trim. It starts beside
+// the second trim when that lies within 5 mV of the first, since the second
+// trim is most often the last, and is run again when it is not.
+struct EarlyFit {
+    double vctrl = 0;
+    std::future<Trim> run;
+};
+
+void start_fit(Session& session, const Band& band, EarlyFit& fit, double trimmed) {
+    if (fit.run.valid()) {
+        if (fit.vctrl == trimmed + fit_step) return;
+        try {
+            fit.run.get();
+        } catch (...) {
+        }
+        std::fprintf(stderr, "run trim_fit: it went beside a trim that was not the last, so it runs again\n");
+    }
+    fit.vctrl = trimmed + fit_step;
+    fit.run = std::async(std::launch::async, [&session, &band, vctrl = fit.vctrl] {
+        return trim_run(session, band.index, vctrl, "trim_fit");
+    });
+}
+
 // Open loop, secant on vctrl until fb is within the tolerance of the
-// reference. Every run is returned, the last one trimmed.
+// reference, each run clamped to the control window. Every run is returned,
+// the last one trimmed.
 //
-// The first run starts as soon as the band is known, because the control
-// window can take several minutes longer than the band search. It is kept
-// when its vctrl lies inside the window and run again at the window's edge
-// when it does not, so the sequence of runs is the one that waiting for the
-// window gives.
-std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>& window_part, const Band& band) {
+// The runs start as soon as the band is known, because the control window can
+// take several minutes longer than the band search, and go unclamped while
+// the window is still running. Once it is known, runs are kept up to the
+// first whose vctrl lies outside it and the trim goes on from there, so the
+// sequence of runs is the one that waiting for the window gives.
+std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>& window_part, const Band& band,
+                              EarlyFit* fit = nullptr) {
     const double vdd = session.corner().vdd;
-    std::vector<Trim> trims;
     const double guess = vdd / 2 + (band.at_middle - target) / band.gain;
-    std::unique_ptr<Trim> early;
-    if (guess > 0 && guess < vdd) early = std::make_unique<Trim>(trim_run(session, band.index, guess, "trim0"));
-    const Window& window = window_part.get();
-    double vctrl = std::clamp(guess, window.low, window.high);
-    if (early && early->vctrl == vctrl)
-        trims.push_back(std::move(*early));
-    else
-        trims.push_back(trim_run(session, band.index, vctrl, "trim0"));
-    while (std::fabs(trims.back().error) > trim_tolerance) {
-        if (int(trims.size()) >= most_trim_runs) break;
+    std::vector<Trim> trims;
+    auto next = [&] {
+        if (trims.empty()) return guess;
         const Trim& last = trims.back();
         double slope = -band.gain / target;
         if (trims.size() >= 2) {
@@ -229,9 +262,48 @@ std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>
             if (std::fabs(last.vctrl - before.vctrl) > 1e-6) slope = (last.error - before.error) / (last.vctrl - before.vctrl);
         }
         if (!(slope < 0)) slope = -band.gain / target;
-        vctrl = std::clamp(last.vctrl - last.error / slope, window.low, window.high);
-        trims.push_back(trim_run(session, band.index, vctrl, "trim" + std::to_string(trims.size())));
+        return last.vctrl - last.error / slope;
+    };
+    auto finished = [&] {
+        return !trims.empty() && (std::fabs(trims.back().error) <= trim_tolerance || int(trims.size()) >= most_trim_runs);
+    };
+
+    std::optional<Window> window;
+    auto take_window = [&] {
+        window = window_part.get();
+        size_t kept = 0;
+        while (kept < trims.size() && trims[kept].vctrl >= window->low && trims[kept].vctrl <= window->high) ++kept;
+        if (kept == trims.size()) return;
+        std::fprintf(stderr, "run trim%zu: vctrl %.4f V lies outside the control window, so the trim goes on from there\n",
+                     kept, trims[kept].vctrl);
+        trims.resize(kept);
+    };
+
+    for (;;) {
+        if (!window && window_part.wait_for(std::chrono::seconds(0)) == std::future_status::ready) take_window();
+        if (finished()) {
+            if (window) break;
+            take_window();
+            continue;
+        }
+        double vctrl = next();
+        if (window) {
+            vctrl = std::clamp(vctrl, window->low, window->high);
+        } else if (!(vctrl > 0 && vctrl < vdd)) {
+            take_window();
+            continue;
+        }
+        if (fit && trims.size() == 1 && !fit->run.valid() && std::fabs(vctrl - trims.front().vctrl) < fit_spread)
+            start_fit(session, band, *fit, vctrl);
+        try {
+            trims.push_back(trim_run(session, band.index, vctrl, "trim" + std::to_string(trims.size())));
+        } catch (const Failure& failure) {
+            if (window) throw;
+            std::fprintf(stderr, "trim: %s; the trim waits for the control window\n", failure.what());
+            take_window();
+        }
     }
+    if (fit && std::fabs(trims.front().vctrl - trims.back().vctrl) < fit_spread) start_fit(session, band, *fit, trims.back().vctrl);
     print_figure("trim_runs", trims.size());
     print_figure("trim_vctrl_v", trims.back().vctrl);
     print_figure("trim_residual_pct", 100 * trims.back().error);
@@ -475,7 +547,7 @@ Fit fit_stand_ins(const Band& band, const Trim& first, const Trim& second, doubl
 // value that the fit does not set is refused.
 fs::path fitted_netlist(const Session& session, const Fit& fit) {
     std::string rest;
-    auto cells = subcircuits(read_text(std::getenv("SIGNOFF_NETLIST")), &rest);
+    auto cells = subcircuits(read_text(session.netlist()), &rest);
     std::string unused;
     auto stand_ins = subcircuits(read_text(session.root() / "bench/dev/behavioural.sp"), &unused);
     std::ostringstream out;
@@ -516,15 +588,6 @@ fs::path fitted_netlist(const Session& session, const Fit& fit) {
     return path;
 }
 
-// A session that runs the decks on the fitted netlist, in the same folder
-std::unique_ptr<Session> fitted_session(const fs::path& netlist) {
-    const std::string saved = std::getenv("SIGNOFF_NETLIST");
-    setenv("SIGNOFF_NETLIST", netlist.c_str(), 1);
-    auto session = std::make_unique<Session>();
-    setenv("SIGNOFF_NETLIST", saved.c_str(), 1);
-    return session;
-}
-
 // Ring periods in the fb period farthest from N, from the divider's clock
 double worst_ring_count(const Closed& closed, double vdd) {
     const auto& time = closed.run.data.columns.at(0);
@@ -537,51 +600,75 @@ double worst_ring_count(const Closed& closed, double vdd) {
     return worst_count(clock, fb, ratio);
 }
 
-// The settling run on the fitted stand-ins and ten cycles on transistors
-// started in lock go side by side. Each figure names its run on the error
-// output.
-void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, const model::Parameters& parameters) {
+// Ten cycles on transistors started in lock go beside the fit and the
+// settling run on the fitted stand-ins. Each figure names its run on the
+// error output.
+void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, EarlyFit early_fit,
+                  const std::shared_future<model::Parameters>& gains_part,
+                  const std::shared_future<model::Parameters>& model_part) {
     const double vdd = session.corner().vdd;
     print_figure("two_run_fallback", 1);
-    // Two trims a fraction of a millivolt apart give no tuning slope (ss, whose
-    // first guess lands within 0.1% of the target), so the fit takes its own
-    // open run 10 mV away unless the trims already span 5 mV.
     const Trim trimmed = trims.back();
-    if (std::fabs(trims.front().vctrl - trimmed.vctrl) < fit_spread)
-        trims.push_back(trim_run(session, band.index, trimmed.vctrl + 0.01, "trim_fit"));
-    Fit fit = fit_stand_ins(band, trims.front(), trims.back(), parameters.band[band.index].kvbp, parameters.divider_delay);
-    print_figure("fit_kvbn_ghz_per_v", fit.values.at("beh_ring_kvbn") / 1e9);
-    print_figure("fit_gvbp", fit.values.at("beh_ring_gvbp"));
-    std::unique_ptr<Session> fitted = fitted_session(fitted_netlist(session, fit));
 
-    auto settle_part = std::async(std::launch::async, [&fitted, &band, &trimmed, &parameters] {
-        Trim open = trim_run(*fitted, band.index, trimmed.vctrl, "settle_open");
-        print_figure("settle_open_residual_pct", 100 * open.error);
-        Closed settle = close_loop(*fitted, "settle", band, open, initial_error, closed_cycles);
-        print_figure("settle_cpu_s", settle.run.cpu_seconds);
-        print_settling(settle);
-        print_spur(settle, judged_cycles);
-        std::vector<double> predicted = compare_step(parameters, band, open, settle, "settle_", "settle");
-        std::fprintf(stderr, "initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv, spur_dbc and settle_*: "
-                             "run settle, behavioural ring, buffers and divider fitted at this corner\n");
-        write_lock_table(settle, predicted);
-    });
-
-    std::exception_ptr failure;
-    try {
+    auto lock_part = std::async(std::launch::async, [&session, &band, &trimmed, &model_part, vdd] {
         Closed lock = close_loop(session, "lock10", band, trimmed, lock_error, lock_cycles);
         print_figure("lock10_cpu_s", lock.run.cpu_seconds);
         print_figure("lock10_count_worst", worst_ring_count(lock, vdd));
         print_figure("lock10_correction_pct", 100 * (lock.errors.front() - lock.errors.back()) / lock.errors.front());
         print_figure("lock10_vctrl_move_mv", 1e3 * vctrl_move(lock));
         print_power(session, lock, lock_cycles / 2);
-        compare_step(parameters, band, trimmed, lock);
+        compare_step(model_part.get(), band, trimmed, lock);
         std::fprintf(stderr, "lock10_*, power_mw, reset_pulse_ps, model_vctrl_v and step_error_pct: run lock10, transistors, "
                              "%d cycles from %.0f ps\n", lock_cycles, lock_error * 1e12);
+    });
+
+    std::exception_ptr failure;
+    try {
+        // Two trims a fraction of a millivolt apart give no tuning slope (ss,
+        // whose first guess lands within 0.1% of the target), so the fit takes
+        // its own open run 10 mV away unless the trims already span 5 mV.
+        const bool own_run = std::fabs(trims.front().vctrl - trimmed.vctrl) < fit_spread;
+        const double fit_vctrl = trimmed.vctrl + fit_step;
+        std::unique_ptr<Trim> fit_run;
+        if (early_fit.run.valid()) {
+            if (own_run && early_fit.vctrl == fit_vctrl) {
+                fit_run = std::make_unique<Trim>(early_fit.run.get());
+            } else {
+                try {
+                    early_fit.run.get();
+                } catch (...) {
+                }
+                std::fprintf(stderr, "run trim_fit: the trims span %.1f mV, so the fit takes no run of its own\n",
+                             1e3 * std::fabs(trims.front().vctrl - trimmed.vctrl));
+            }
+        }
+        if (own_run && !fit_run) fit_run = std::make_unique<Trim>(trim_run(session, band.index, fit_vctrl, "trim_fit"));
+        if (fit_run) trims.push_back(std::move(*fit_run));
+
+        const model::Parameters& gains = gains_part.get();
+        Fit fit = fit_stand_ins(band, trims.front(), trims.back(), gains.band[band.index].kvbp, gains.divider_delay);
+        print_figure("fit_kvbn_ghz_per_v", fit.values.at("beh_ring_kvbn") / 1e9);
+        print_figure("fit_gvbp", fit.values.at("beh_ring_gvbp"));
+        Session fitted = session.with_netlist(fitted_netlist(session, fit));
+
+        Trim open = trim_run(fitted, band.index, trimmed.vctrl, "settle_open");
+        print_figure("settle_open_residual_pct", 100 * open.error);
+        Closed settle = close_loop(fitted, "settle", band, open, initial_error, closed_cycles);
+        print_figure("settle_cpu_s", settle.run.cpu_seconds);
+        print_settling(settle);
+        print_spur(settle, judged_cycles);
+        std::vector<double> predicted = compare_step(model_part.get(), band, open, settle, "settle_", "settle");
+        std::fprintf(stderr, "initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv, spur_dbc and settle_*: "
+                             "run settle, behavioural ring, buffers and divider fitted at this corner\n");
+        write_lock_table(settle, predicted);
     } catch (...) {
         failure = std::current_exception();
     }
-    settle_part.get();
+    try {
+        lock_part.get();
+    } catch (...) {
+        if (!failure) failure = std::current_exception();
+    }
     if (failure) std::rethrow_exception(failure);
 }
 
@@ -592,12 +679,12 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, c
 // ----------------------------------------------------------------------------
 
 // Runs that do not wait on each other go side by side, each one ngspice on
-// one thread. One thread runs the band search, the trim and the closed run,
-// which wait on each other, and the other runs the control window and then
-// the model's figures. A corner named in KITSPAN_LOOP_FALLBACK takes the
-// two-run fallback in place of the closed run. Figures are printed as they
-// are measured; every part is waited for before the first failure is
-// reported.
+// one thread. The control window runs from the start, and the band search,
+// the trims and the closed run wait on each other on the main thread. The
+// model's figures follow the band search on a thread of their own. A corner
+// named in KITSPAN_LOOP_FALLBACK takes the two-run fallback in place of the
+// closed run. Figures are printed as they are measured; every part is waited
+// for before the first failure is reported.
 int run_loop(Session& session) {
     const auto started = std::chrono::steady_clock::now();
     const bool fallback = takes_fallback(session.corner());
@@ -622,16 +709,31 @@ int run_loop(Session& session) {
     keep([&] { band = find_band(session); });
 
     if (band.index >= 0) {
-        std::shared_future<model::Parameters> model_part = std::async(std::launch::async, [&session, band, window_part] {
-            window_part.get();
-            return measure_model(session, band);
-        }).share();
+        std::promise<model::Parameters> gains_promise;
+        std::shared_future<model::Parameters> gains_part = gains_promise.get_future().share();
+        std::shared_future<model::Parameters> model_part =
+            std::async(std::launch::async, [&session, band, window_part, &gains_promise] {
+                model::Parameters parameters;
+                try {
+                    parameters = measure_gains(session, band);
+                } catch (...) {
+                    gains_promise.set_exception(std::current_exception());
+                    throw;
+                }
+                gains_promise.set_value(parameters);
+                measure_plant(session, band, parameters);
+                window_part.get();
+                measure_third_point(session, band, parameters);
+                return parameters;
+            }).share();
+
+        EarlyFit early_fit;
 
         std::vector<Trim> trims;
         Closed closed;
         bool have_closed = false;
         keep([&] {
-            trims = trim_preset(session, window_part, band);
+            trims = trim_preset(session, window_part, band, fallback ? &early_fit : nullptr);
             if (fallback) return;
             closed = close_loop(session, "closed", band, trims.back(), initial_error, closed_cycles);
             print_figure("closed_cpu_s", closed.run.cpu_seconds);
@@ -652,8 +754,9 @@ int run_loop(Session& session) {
             if (have_closed && have_model) keep([&] { predicted = compare_step(parameters, band, trims.back(), closed); });
             if (have_closed) keep([&] { write_lock_table(closed, predicted); });
         } else if (!trims.empty()) {
-            keep([&] { run_fallback(session, band, trims, model_part.get()); });
+            keep([&] { run_fallback(session, band, trims, std::move(early_fit), gains_part, model_part); });
         }
+        if (early_fit.run.valid()) keep([&] { early_fit.run.get(); });
         keep([&] { model_part.get(); });
     }
     keep([&] { window_part.get(); });

@@ -130,6 +130,13 @@ Session::Session() {
     if (!fs::exists(netlist_)) throw Failure("no netlist at " + netlist_.string());
 }
 
+Session Session::with_netlist(const fs::path& netlist) const {
+    if (!fs::exists(netlist)) throw Failure("no netlist at " + netlist.string());
+    Session session = *this;
+    session.netlist_ = netlist;
+    return session;
+}
+
 // The committed decks name the hand-run header and cells and the analog top by
 // relative paths; those lines are pointed at this run's files, and each
 // parameter that is set replaces the value on its own .param line.

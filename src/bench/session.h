@@ -41,6 +41,11 @@ public:
 
     const Corner& corner() const { return corner_; }
     const fs::path& root() const { return root_; }
+    const fs::path& netlist() const { return netlist_; }
+
+    // The same corner and folder with other cells. The environment is left
+    // alone, since other threads of the bench read it while starting ngspice.
+    Session with_netlist(const fs::path& netlist) const;
 
     // Fills a committed deck with the header, the cells and the given
     // parameters, runs ngspice on it in a folder of its own and reads the
