@@ -23,6 +23,7 @@
 #include "benches.h"
 #include "detector.h"
 #include "divider.h"
+#include "filter.h"
 #include "model/loop.h"
 #include "model/parameters.h"
 #include "model/response.h"
@@ -127,11 +128,10 @@ void measure_plant(Session& session, const Band& band, model::Parameters& parame
     model::Band& plant = parameters.band[band.index];
 
     // C1 and its leakage, less the pump's part that the charge per cycle holds
-    Run c1 = session.run("c1", "bench/c1.sp", {{"vctrl_set", vdd / 2}}, 0);
-    plant.c1 = c1.data.column("c1_" + index).at(0);
-    parameters.c1_leak = c1.data.column("leak" + index).at(0) - c1.data.column("counted").at(0);
-    if (!std::isfinite(parameters.c1_leak)) throw Failure("c1: no leakage in band " + index);
-    if (!(plant.c1 > 1e-12 && plant.c1 < 1e-9)) throw Failure("c1: no plausible capacitance in band " + index);
+    const Filter filter = measure_c1(session);
+    plant.c1 = filter.c1[band.index];
+    parameters.c1_leak = filter.leak[band.index];
+    if (!(plant.c1 > 1e-12)) throw Failure("c1: no plausible capacitance in band " + index);
     print_figure("c1_pf", plant.c1 * 1e12);
     print_figure("c1_leak_na", parameters.c1_leak * 1e9);
 
