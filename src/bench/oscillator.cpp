@@ -45,7 +45,7 @@ void remember(const Session& session, const std::string& deck, int band, double 
     known_points[{&session, deck}].push_back({band, vctrl, frequency});
 }
 
-void log_again(const std::string& label, const std::string& reason) {
+void log_run(const std::string& label, const std::string& reason) {
     std::fprintf(stderr, "run %s: %s\n", label.c_str(), reason.c_str());
 }
 
@@ -94,6 +94,8 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
         params["tstop"] = plan.stop;
         result.run = run_guessed(session, label, deck, params, plan.stop);
         const auto& time = result.run.data.columns.at(0);
+        std::snprintf(text, sizeof text, "%zu time points to %.3g ns", time.size(), plan.stop * 1e9);
+        log_run(label, text);
         result.edges = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
         if (result.edges.size() < 3) {
             if (result.edges.empty() || extended) return result;
@@ -109,7 +111,7 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
                 plan.stop = settle + 2.5 * (plan.stop - settle);
             std::snprintf(text, sizeof text, "%zu edges after the settling time; again to %.3g ns",
                           result.edges.size(), plan.stop * 1e9);
-            log_again(label, text);
+            log_run(label, text);
             continue;
         }
         result.frequency = meas::mean_frequency(result.edges);
@@ -130,7 +132,7 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
             plan.step = std::min(step_limit, 1 / (planned_steps * result.frequency));
             std::snprintf(text, sizeof text, "%.0f time points a ring cycle; again with a step limit of %.3g ps",
                           steps, plan.step * 1e12);
-            log_again(label, text);
+            log_run(label, text);
             continue;
         }
 
@@ -145,7 +147,7 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
             settle += 1.5e-9;
             plan.stop += 1.5e-9;
             std::snprintf(text, sizeof text, "period drifts %.2f%%; again settling %.3g ns", 100 * drift, settle * 1e9);
-            log_again(label, text);
+            log_run(label, text);
             continue;
         }
         if (remembered) remember(session, deck, band, vctrl, result.frequency);
