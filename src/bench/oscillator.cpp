@@ -35,9 +35,23 @@ struct Clocked {
 std::mutex known_lock;
 std::map<std::pair<const Session*, std::string>, std::vector<KnownPoint>> known_points;
 
+// pump 1's up current per volt of headroom against vctrl, from the pump sweep
+std::map<const Session*, std::vector<std::pair<double, double>>> ring_speeds;
+
 Estimate lookup(const Session& session, const std::string& deck, int band, double vctrl) {
     std::lock_guard<std::mutex> hold(known_lock);
-    return estimate_frequency(known_points[{&session, deck}], band, vctrl, session.corner().vdd);
+    RingSpeed speed;
+    auto sweep = ring_speeds.find(&session);
+    if (sweep != ring_speeds.end()) {
+        speed = [points = sweep->second](double level) {
+            auto above = std::lower_bound(points.begin(), points.end(), std::make_pair(level, -HUGE_VAL));
+            if (above == points.begin() || above == points.end()) return std::nan("");
+            auto below = above - 1;
+            const double share = (level - below->first) / (above->first - below->first);
+            return below->second + share * (above->second - below->second);
+        };
+    }
+    return estimate_frequency(known_points[{&session, deck}], band, vctrl, session.corner().vdd, speed);
 }
 
 void remember(const Session& session, const std::string& deck, int band, double vctrl, double frequency) {
@@ -77,25 +91,29 @@ Run run_guessed(Session& session, const std::string& label, const std::string& d
 // the window's upper edge when cold), so it is run again long enough for the
 // edges that its period calls for, or for two and a half times as long when it
 // gave a single edge, rather than taken as stopped; and a ring whose last period
-// still differs from its first by more than 0.2% is run again with a longer
-// settling time. The step never exceeds the deck's own limit, since larger
+// still differs from its first by more than 0.2% is measured again with a
+// longer settling time. The step never exceeds the deck's own limit, since larger
 // steps stall at the bias generator's replica tail node.
 Clocked run_clocked(Session& session, const std::string& label, const std::string& deck, Params params,
                     double settle, double step_limit, int band, double vctrl, bool remembered = true) {
     const double vdd = session.corner().vdd;
     RunPlan plan = plan_run(lookup(session, deck, band, vctrl), settle, step_limit);
-    bool refined = false, extended = false;
+    bool refined = false, extended = false, reread = false;
     int resettled = 0;
     char text[200];
+    Clocked result;
     for (;;) {
-        Clocked result;
         result.settle = settle;
-        params["tstep"] = plan.step;
-        params["tstop"] = plan.stop;
-        result.run = run_guessed(session, label, deck, params, plan.stop);
+        if (!reread) {
+            params["tstep"] = plan.step;
+            params["tstop"] = plan.stop;
+            result.run = run_guessed(session, label, deck, params, plan.stop);
+            std::snprintf(text, sizeof text, "%zu time points to %.3g ns", result.run.data.columns.at(0).size(),
+                          plan.stop * 1e9);
+            log_run(label, text);
+        }
+        reread = false;
         const auto& time = result.run.data.columns.at(0);
-        std::snprintf(text, sizeof text, "%zu time points to %.3g ns", time.size(), plan.stop * 1e9);
-        log_run(label, text);
         result.edges = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
         if (result.edges.size() < 3) {
             if (result.edges.empty() || extended) return result;
@@ -130,6 +148,10 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
             }
             refined = true;
             plan.step = std::min(step_limit, 1 / (planned_steps * result.frequency));
+
+            // A run planned for a faster ring can end short of the third edge
+            // at the period it showed, so the run is lengthened along with the step.
+            plan.stop = std::max(plan.stop, settle + 3.3 / result.frequency);
             std::snprintf(text, sizeof text, "%.0f time points a ring cycle; again with a step limit of %.3g ps",
                           steps, plan.step * 1e12);
             log_run(label, text);
@@ -145,7 +167,23 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
             }
             ++resettled;
             settle += 1.5e-9;
-            plan.stop += 1.5e-9;
+
+            // A run that already holds three edges after the longer settling
+            // time is read again from there. Otherwise the run is repeated
+            // long enough for three of them, which the same waveform places,
+            // since fewer would read a running ring as stopped (band 7 at
+            // 0.465 V at ss, 2.1 ns a period).
+            const auto later = meas::crossings(time, result.run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising, settle);
+            if (later.size() >= 3) {
+                reread = true;
+                std::snprintf(text, sizeof text, "period drifts %.2f%%; read again settling %.3g ns", 100 * drift,
+                              settle * 1e9);
+                log_run(label, text);
+                continue;
+            }
+            const double period = 1 / result.frequency;
+            const double first = later.empty() ? settle + period : later.front();
+            plan.stop = std::max(plan.stop + 1.5e-9, first + 2.2 * period);
             std::snprintf(text, sizeof text, "period drifts %.2f%%; again settling %.3g ns", 100 * drift, settle * 1e9);
             log_run(label, text);
             continue;
@@ -161,10 +199,22 @@ Params band_params(int band) {
     return {{"b0", double(band & 1)}, {"b1", double((band >> 1) & 1)}, {"b2", double((band >> 2) & 1)}};
 }
 
-Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, double vctrl, double vdd) {
+Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, double vctrl, double vdd,
+                            const RingSpeed& speed) {
     const double band_ratio = 1.18;   // the band plan's step
     const double log_slope = -9;      // per volt, band 0 at tt over the window
     const double same = 1e-4;         // V
+
+    // frequency at `to` over that at `from` for the same band
+    auto usable = [&](double level) {
+        if (!speed) return false;
+        const double value = speed(level);
+        return value > 0 && std::isfinite(value);
+    };
+    auto scale = [&](double from, double to) {
+        if (usable(from) && usable(to)) return speed(to) / speed(from);
+        return std::exp(log_slope * (to - from));
+    };
 
     std::vector<KnownPoint> points;
     for (const KnownPoint& point : known)
@@ -194,9 +244,18 @@ Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, doub
     });
     for (size_t k = 1; k < own.size(); ++k) {
         if (std::fabs(own[k].vctrl - own[0].vctrl) <= same) continue;
-        const double slope = std::log(own[k].frequency / own[0].frequency) / (own[k].vctrl - own[0].vctrl);
         const bool inside = (vctrl - own[0].vctrl) * (vctrl - own[k].vctrl) < 0;
-        return {own[0].frequency * std::exp(slope * (vctrl - own[0].vctrl)), inside ? 0.1 : 0.25};
+        const double spread = inside ? 0.1 : 0.25;
+
+        // the frequency over the ring's speed, log-linear
+        if (usable(own[0].vctrl) && usable(own[k].vctrl) && usable(vctrl)) {
+            const double first = own[0].frequency / speed(own[0].vctrl);
+            const double second = own[k].frequency / speed(own[k].vctrl);
+            const double slope = std::log(second / first) / (own[k].vctrl - own[0].vctrl);
+            return {speed(vctrl) * first * std::exp(slope * (vctrl - own[0].vctrl)), spread};
+        }
+        const double slope = std::log(own[k].frequency / own[0].frequency) / (own[k].vctrl - own[0].vctrl);
+        return {own[0].frequency * std::exp(slope * (vctrl - own[0].vctrl)), spread};
     }
 
     // one side of the same level, a band step at a time
@@ -204,13 +263,13 @@ Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, doub
         const KnownPoint& near = below ? *below : *above;
         return {near.frequency * std::pow(band_ratio, band - near.band), 0.25};
     }
-    if (!own.empty()) return {own[0].frequency * std::exp(log_slope * (vctrl - own[0].vctrl)), 0.5};
+    if (!own.empty()) return {own[0].frequency * scale(own[0].vctrl, vctrl), 0.5};
 
     // the nearest level of any band
     const KnownPoint* near = &points.front();
     for (const KnownPoint& point : points)
         if (std::fabs(point.vctrl - vctrl) < std::fabs(near->vctrl - vctrl)) near = &point;
-    return {near->frequency * std::pow(band_ratio, band - near->band) * std::exp(log_slope * (vctrl - near->vctrl)), 0.6};
+    return {near->frequency * std::pow(band_ratio, band - near->band) * scale(near->vctrl, vctrl), 0.6};
 }
 
 RunPlan plan_run(const Estimate& estimate, double settle, double step_limit) {
@@ -277,6 +336,14 @@ Window pump_window(Session& session, double tolerance) {
     // with up held on, vctrl falls until pump 1 runs out of headroom
     size_t floor = low;
     while (floor > 0 && (*pump[0])[floor - 1] > 0.1 * (*pump[0])[middle]) --floor;
+
+    std::vector<std::pair<double, double>> speed;
+    for (size_t k = 0; k < vctrl.size(); ++k)
+        if (vctrl[k] < vdd && (*pump[0])[k] > 0) speed.emplace_back(vctrl[k], (*pump[0])[k] / (vdd - vctrl[k]));
+    {
+        std::lock_guard<std::mutex> hold(known_lock);
+        ring_speeds[&session] = speed;
+    }
     return {vctrl[low], vctrl[high], vctrl[floor]};
 }
 
@@ -300,6 +367,7 @@ TuningPoint tune(Session& session, int band, double vctrl, const std::string& la
             highest = std::max(highest, outp[k]);
         }
     point.swing = highest - lowest;
+    point.lowest = lowest;
 
     // Full swing: the outputs reach most of the way from vdd to vctrl, and the
     // low level still follows vctrl, so the bias generator is in regulation.
@@ -323,55 +391,107 @@ TuningPoint tune_running(Session& session, int band, double vctrl, const std::st
     return point;
 }
 
+std::vector<double> bisection_levels(double inside, double outside, double resolution) {
+    std::vector<double> levels = {inside};
+    std::function<void(double, double)> split = [&](double from, double to) {
+        if (std::fabs(to - from) <= resolution) return;
+        const double middle = std::round(0.5 * (from + to) * 1e4) / 1e4;
+        split(from, middle);
+        levels.push_back(middle);
+        split(middle, to);
+    };
+    split(inside, outside);
+    levels.push_back(outside);
+    return levels;
+}
+
+double swing_margin(const TuningPoint& point, double vdd) {
+    if (!(point.frequency > 0)) return std::nan("");
+    return std::min(point.swing - 0.8 * (vdd - point.vctrl), 0.025 - std::fabs(point.lowest - point.vctrl));
+}
+
+size_t last_full_swing(const std::vector<double>& levels, size_t pass, size_t fail,
+                       const std::function<bool(size_t)>& full_swing) {
+    if (pass >= fail || fail >= levels.size()) throw Failure("edge search: no span of levels between a pass and a fail");
+    while (fail - pass > 1) {
+        const size_t middle = (pass + fail) / 2;
+        (full_swing(middle) ? pass : fail) = middle;
+    }
+    return pass;
+}
+
 Window control_window(Session& session, std::map<std::pair<int, double>, TuningPoint>& runs) {
     const double vdd = session.corner().vdd;
     const double resolution = 0.01;
+    const int width = bench_width("KITSPAN_VCO_JOBS", 4);
     Window window = pump_window(session, 0.10);
     std::mutex lock;
-    auto runs_at = [&](int band, double level) {
+    auto point_at = [&](int band, double level) {
         level = std::round(level * 1e4) / 1e4;
         auto key = std::make_pair(band, level);
         {
             std::lock_guard<std::mutex> hold(lock);
-            if (runs.count(key)) return runs[key].full_swing;
+            if (runs.count(key)) return runs[key];
         }
         char label[48];
         std::snprintf(label, sizeof label, "band%d_%03.0fmV", band, 1000 * level);
         TuningPoint point = tune(session, band, level, label);
         std::lock_guard<std::mutex> hold(lock);
         runs[key] = point;
-        return point.full_swing;
+        return point;
     };
+    auto margin_at = [&](int band, double level) { return swing_margin(point_at(band, level), vdd); };
+    const int sides[] = {0, bands - 1};
 
-    // bisect each edge between vdd/2 and the pump's limit, keeping the side
-    // where the ring still runs with full swing
-    auto bisect = [&](int band, double edge) {
-        if (runs_at(band, edge)) return edge;
-        double inside = vdd / 2, outside = edge;
-        if (!runs_at(band, inside)) throw Failure("band " + std::to_string(band) + " does not run with full swing at vdd/2");
-        while (std::fabs(outside - inside) > resolution) {
-            double middle = std::round(0.5 * (inside + outside) * 1e4) / 1e4;
-            (runs_at(band, middle) ? inside : outside) = middle;
-        }
-        return inside;
-    };
-
-    // Bands 0 and 7 at both edges side by side, and the window is what all
-    // four keep. Both lower edges go first, so that each later run has a
-    // neighbour to take its step and length from.
-    std::vector<double> lows(2), highs(2);
+    // Bands 0 and 7 at the pumps' own edges, both lower edges first so that
+    // each later run has a neighbour to take its step and length from
     std::vector<std::function<void()>> jobs;
-    for (int side = 0; side < 2; ++side) {
-        const int band = side == 0 ? 0 : bands - 1;
-        jobs.push_back([&, band, side] { lows[side] = bisect(band, window.low); });
+    for (double edge : {window.low, window.high})
+        for (int band : sides) jobs.push_back([&, band, edge] { point_at(band, edge); });
+    side_by_side(jobs, width);
+
+    // vdd/2 of each band that loses full swing at an edge, once
+    jobs.clear();
+    for (int band : sides) {
+        if (point_at(band, window.low).full_swing && point_at(band, window.high).full_swing) continue;
+        jobs.push_back([&, band] {
+            if (!point_at(band, vdd / 2).full_swing)
+                throw Failure("band " + std::to_string(band) + " does not run with full swing at vdd/2");
+        });
     }
-    for (int side = 0; side < 2; ++side) {
-        const int band = side == 0 ? 0 : bands - 1;
-        jobs.push_back([&, band, side] { highs[side] = bisect(band, window.high); });
-    }
-    side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
-    window.low = std::round(std::max(lows[0], lows[1]) * 1e4) / 1e4;
-    window.high = std::round(std::min(highs[0], highs[1]) * 1e4) / 1e4;
+    side_by_side(jobs, width);
+
+    // Each edge is searched over the levels that bisecting between vdd/2 and
+    // the pumps' edge at 10 mV would visit. The window keeps the edge nearer
+    // vdd/2, so the band that loses full swing nearer vdd/2 by the margins is
+    // searched first, and the other band is only asked whether it runs with
+    // full swing at that level.
+    auto search_edge = [&](double outside) {
+        const std::vector<double> levels = bisection_levels(vdd / 2, outside, resolution);
+        const size_t last = levels.size() - 1;
+        std::vector<int> failing;
+        for (int band : sides)
+            if (!point_at(band, outside).full_swing) failing.push_back(band);
+        if (failing.empty()) return outside;
+
+        auto guess = [&](int band) {
+            const double inner = margin_at(band, vdd / 2), outer = margin_at(band, outside);
+            return outer < 0 ? inner / (inner - outer) : 0.5;
+        };
+        if (failing.size() == 2 && guess(failing[1]) < guess(failing[0])) std::swap(failing[0], failing[1]);
+        size_t edge = last;
+        for (int band : failing)
+            if (edge > 0 && !point_at(band, levels[edge]).full_swing)
+                edge = last_full_swing(levels, 0, edge, [&, band](size_t k) { return point_at(band, levels[k]).full_swing; });
+        return levels[edge];
+    };
+    std::vector<double> edges = {window.low, window.high};
+    jobs.clear();
+    for (double& edge : edges) jobs.push_back([&] { edge = search_edge(edge); });
+    side_by_side(jobs, width);
+
+    window.low = std::round(edges[0] * 1e4) / 1e4;
+    window.high = std::round(edges[1] * 1e4) / 1e4;
     return window;
 }
 

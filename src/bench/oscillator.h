@@ -25,6 +25,7 @@ struct TuningPoint {
     double vctrl = 0;       // V
     double frequency = 0;   // Hz at the clk_out buffer, 0 when it does not run
     double swing = 0;       // V, peak-to-peak of one ring output
+    double lowest = 0;      // V, low level of the same output
     bool full_swing = false;
 };
 
@@ -46,6 +47,25 @@ TuningPoint tune_running(Session& session, int band, double vctrl, const std::st
 // run with full swing at both edges. The edge runs are returned for reuse.
 Window control_window(Session& session, std::map<std::pair<int, double>, TuningPoint>& runs);
 
+// ----------------------------------------------------------------------------
+// Edge search of the control window
+// ----------------------------------------------------------------------------
+
+// Levels that bisecting from inside towards outside at the given resolution
+// can reach, from inside out, both ends included
+std::vector<double> bisection_levels(double inside, double outside, double resolution);
+
+// Volts by which a point passes the full-swing test, negative when it fails
+// and NaN when the ring gave fewer than three edges
+double swing_margin(const TuningPoint& point, double vdd);
+
+// Index of the last level with full swing between a level that has it and
+// one further out that has not, by halving the span of indices. Where full
+// swing is lost once along the levels, this is the level that bisecting
+// between the two ends' levels ends on.
+size_t last_full_swing(const std::vector<double>& levels, size_t pass, size_t fail,
+                       const std::function<bool(size_t)>& full_swing);
+
 // Band search as the sequencer does it: from the top bit, keep a bit while
 // the band runs slow at vdd/2, then compare the pick with its upper neighbour.
 int search_band(const std::function<double(int)>& frequency, double target);
@@ -65,10 +85,16 @@ struct Estimate {
     double spread = 0;      // share by which the ring may run faster or slower
 };
 
+// Speed of the ring at vctrl up to a factor: pump 1's up current per volt of
+// headroom, since the pump's current follows the ring's bias current
+using RingSpeed = std::function<double(double)>;
+
 // A band's frequency at vctrl from the points already measured on the same
 // deck: the same level of the neighbouring bands, the band's own other
-// levels, or a wide first guess when nothing is known.
-Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, double vctrl, double vdd);
+// levels, or a wide first guess when nothing is known. Given the ring's
+// speed, levels are bridged by it instead of by a fixed slope.
+Estimate estimate_frequency(const std::vector<KnownPoint>& known, int band, double vctrl, double vdd,
+                            const RingSpeed& speed = {});
 
 struct RunPlan {
     double step = 0;   // s, step limit

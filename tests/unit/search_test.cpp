@@ -229,6 +229,28 @@ TEST(EstimateFrequency, OneSideStepsByTheBandRatio) {
     EXPECT_DOUBLE_EQ(estimate_frequency({{0, 0.35, 2e9}}, 2, 0.35, vdd).spread, 0.25);
 }
 
+// Ring speed 1/(0.7 - vctrl) at 4 GHz and 0.30 V: a lone level is scaled by
+// the speed, and two levels bridge the rest log-linearly over it.
+TEST(EstimateFrequency, RingSpeedBridgesLevels) {
+    const RingSpeed speed = [](double level) { return 1 / (vdd - level); };
+    const Estimate lone = estimate_frequency({{2, 0.30, 4e9}}, 2, 0.50, vdd, speed);
+    EXPECT_NEAR(lone.frequency, 8e9, 1);
+    EXPECT_DOUBLE_EQ(lone.spread, 0.5);
+    const std::vector<KnownPoint> known = {{2, 0.30, 4e9}, {2, 0.40, 2 * 4e9 * 0.4 / 0.3}};
+    const Estimate beyond = estimate_frequency(known, 2, 0.50, vdd, speed);
+    EXPECT_NEAR(beyond.frequency, 4e9 * 0.4 / 0.2 * 4, 1e3);
+    EXPECT_DOUBLE_EQ(beyond.spread, 0.25);
+    EXPECT_NEAR(estimate_frequency(known, 2, 0.35, vdd, speed).frequency, 4e9 * 0.4 / 0.35 * std::sqrt(2.0), 1e3);
+    EXPECT_NEAR(estimate_frequency({{0, 0.30, 4e9}}, 2, 0.40, vdd, speed).frequency, 4e9 * 1.18 * 1.18 * 0.4 / 0.3, 1e3);
+}
+
+// Where the speed is unknown the fixed slope stands in.
+TEST(EstimateFrequency, UnknownSpeedFallsBackToTheSlope) {
+    const RingSpeed speed = [](double level) { return level < 0.45 ? 1.0 : std::nan(""); };
+    EXPECT_NEAR(estimate_frequency({{2, 0.30, 4e9}}, 2, 0.50, vdd, speed).frequency, 4e9 * std::exp(-9 * 0.2), 1);
+    EXPECT_NEAR(estimate_frequency({{2, 0.30, 4e9}}, 2, 0.40, vdd, speed).frequency, 4e9, 1);
+}
+
 TEST(PlanRun, FastRingGetsSixtyPointsACycle) {
     const RunPlan plan = plan_run({10e9, 0}, 1e-9, 3e-12);
     EXPECT_NEAR(plan.step, 100e-12 / 60, 1e-18);
@@ -272,6 +294,90 @@ TEST(PeriodDrift, FirstAgainstLastPeriod) {
 
 TEST(PeriodDrift, FewerThanThreeEdgesThrows) {
     expect_failure([] { period_drift({1e-9, 2e-9}); }, "three edges");
+}
+
+// ----------------------------------------------------------------------------
+// Edge search of the control window
+// ----------------------------------------------------------------------------
+
+// the bisection that the window ran before, from vdd/2 out to the pumps' edge
+double bisected(double inside, double outside, const std::function<bool(double)>& full_swing) {
+    if (full_swing(outside)) return outside;
+    while (std::fabs(outside - inside) > 0.01) {
+        const double middle = std::round(0.5 * (inside + outside) * 1e4) / 1e4;
+        (full_swing(middle) ? inside : outside) = middle;
+    }
+    return inside;
+}
+
+TEST(BisectionLevels, EveryMiddleOnceFromInsideOut) {
+    const std::vector<double> levels = bisection_levels(0.35, 0.255, 0.01);
+    ASSERT_EQ(levels.size(), 17u);
+    EXPECT_DOUBLE_EQ(levels.front(), 0.35);
+    EXPECT_DOUBLE_EQ(levels.back(), 0.255);
+    EXPECT_DOUBLE_EQ(levels[8], 0.3025);
+    for (size_t k = 1; k < levels.size(); ++k) {
+        EXPECT_LT(levels[k], levels[k - 1]);
+        EXPECT_LE(levels[k - 1] - levels[k], 0.01);
+    }
+    EXPECT_EQ(bisection_levels(0.3325, 0.465, 0.01).size(), 17u);
+    EXPECT_EQ(bisection_levels(0.35, 0.355, 0.01).size(), 2u);
+}
+
+// Full swing lost at every edge along the span, on both sides of vdd/2: the
+// search ends where bisection does, and asks no more levels than it.
+TEST(LastFullSwing, EndsWhereBisectionEnds) {
+    for (double outside : {0.49, 0.255, 0.465, 0.23})
+        for (double edge = 0.35; std::fabs(edge - 0.35) < std::fabs(outside - 0.35); edge += (outside - 0.35) / 97) {
+            const std::vector<double> levels = bisection_levels(0.35, outside, 0.01);
+            auto inside_edge = [&](double level) { return std::fabs(level - 0.35) <= std::fabs(edge - 0.35); };
+            int asked = 0;
+            const size_t found = last_full_swing(levels, 0, levels.size() - 1, [&](size_t k) {
+                ++asked;
+                return inside_edge(levels[k]);
+            });
+            int bisected_asks = 0;
+            const double expected = bisected(0.35, outside, [&](double level) {
+                if (level != 0.35 && level != outside) ++bisected_asks;
+                return inside_edge(level);
+            });
+            EXPECT_DOUBLE_EQ(levels[found], expected) << "edge " << edge;
+            EXPECT_LE(asked, bisected_asks) << "edge " << edge;
+        }
+}
+
+// A search from a narrower span, as the second band's from the first band's
+// edge, ends on the same levels.
+TEST(LastFullSwing, NarrowerSpanKeepsTheLevels) {
+    const std::vector<double> levels = bisection_levels(0.35, 0.49, 0.01);
+    auto full_swing = [&](size_t k) { return levels[k] < 0.42; };
+    EXPECT_DOUBLE_EQ(levels[last_full_swing(levels, 0, levels.size() - 1, full_swing)], 0.4113);
+    EXPECT_DOUBLE_EQ(levels[last_full_swing(levels, 0, 11, full_swing)], 0.4113);
+    EXPECT_DOUBLE_EQ(levels[last_full_swing(levels, 3, 9, full_swing)], 0.4113);
+    EXPECT_EQ(last_full_swing(levels, 4, 5, full_swing), 4u);
+}
+
+TEST(LastFullSwing, NoSpanThrows) {
+    const std::vector<double> levels = bisection_levels(0.35, 0.49, 0.01);
+    auto full_swing = [](size_t) { return true; };
+    expect_failure([&] { last_full_swing(levels, 3, 3, full_swing); }, "no span");
+    expect_failure([&] { last_full_swing(levels, 0, levels.size(), full_swing); }, "no span");
+}
+
+TEST(SwingMargin, BothTestsAndStoppedRings) {
+    TuningPoint point;
+    point.vctrl = 0.35;
+    point.frequency = 1e9;
+    point.swing = 0.3;
+    point.lowest = 0.36;
+    EXPECT_NEAR(swing_margin(point, vdd), 0.015, 1e-12);
+    point.lowest = 0.39;
+    EXPECT_NEAR(swing_margin(point, vdd), -0.015, 1e-12);
+    point.swing = 0.2;
+    point.lowest = 0.35;
+    EXPECT_NEAR(swing_margin(point, vdd), -0.08, 1e-12);
+    point.frequency = 0;
+    EXPECT_TRUE(std::isnan(swing_margin(point, vdd)));
 }
 
 // A child that spins for a while counts, and the count never falls.
