@@ -198,7 +198,8 @@ benches on the schematic. The sign-off figures are in the README.
      - I1 about 3.7 to 3.9 uA at vdd/2 from a stacked 16-fin sink (5 mV
        sigma), I2 24 times I1; match window 0.255 to 0.490 V at tt
        (pump.sp); C1 in proportion to the ring's band load, 16.6 pF
-       fixed and 7.4 to 2.9 pF segments
+       fixed and 7.4 to 2.9 pF segments, band 0's C1 3.02 times band 7's
+       at tt and ss and 2.90 times at ff (c1 bench)
    * - kitspan_pfd
      - 68
      - reset pulse 43 to 97 ps and window 170 to 290 ps over the corners and
@@ -264,7 +265,7 @@ picks.
    * - C1 from band 7 to band 0 (pF, at the corner's cap_scale)
      - 16.6 to 50.3
      - 20.0 to 60.3
-     - 13.3 to 40.2
+     - 13.9 to 40.2
    * - vbp node's 1/gm (Ohm)
      - 951
      - 1277
@@ -288,16 +289,18 @@ picks.
    * - fref over bandwidth at N = 16
      - 23.7
      - 23.8
-     - 25.2
+     - 25.1
 
 The band, gains, C1, 1/gm and poles come from the loop bench's measurement
 runs in the N = 16 band, and the charge gains from its detector run, in the
-clean-clone sign-off run of commit f3dcca8 (schematic). The natural
+clean-clone sign-off run of commit 94e2141 (schematic). The natural
 frequency, damping and bandwidth are the loop model's linear figures at the
 corner's own cap_scale, from the model bench in the same run for ss (1.2)
 and ff (0.8) and from ``make model-params`` for tt (1.0), whose plant has
-the same design. C1 from band 7 to band 0 is the tt set of
-``tests/cases/model_tt.params`` scaled by the corner's cap_scale.
+the same design. C1 from band 7 to band 0 comes from the ``c1`` bench in
+the same run. At ff band 7's C1 is 4% above the tt set scaled by 0.8,
+because the gate loads on vctrl (0.57 pF at ff and 100 C) do not scale with
+cap_scale.
 
 
 8. Loop model

@@ -57,8 +57,9 @@ part will.
        benches, the loop bench measures only the N = 16 band.
      - ``.ci/run`` prints its own run time. The circuit faults aim at the
        ``search`` bench (band switch of the wrong type, row search_count)
-       and the ``model`` bench (C1's fixed part unconnected, row peaking),
-       and the logic fault at the ``logic`` bench.
+       and the ``c1`` bench (C1's fixed part unconnected, row c1_span,
+       a slip that also fails the peaking row at every corner, design
+       notes section 11.3), and the logic fault at the ``logic`` bench.
    * - R5
      - serious
      - An overdamped loop with a slow tail turns a small preset error into
@@ -335,8 +336,9 @@ and the runs that cover them are listed below.
        run took 2103 s of CPU on a loaded machine, so all three corners
        take the fallback in a whole run, and the main job (``make loop``)
        runs the closed loop at tt. The benches were shortened (design
-       notes, section 11), and a whole ``.ci/run`` took 4387 s, still over
-       the 45-minute ceiling (open).
+       notes, sections 11 and 12), and a whole ``.ci/run`` took 4333 s,
+       still over the 45-minute ceiling after the second recorded attempt
+       (open).
      - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
        bench_wall_s, the loop bench closed_cpu_s or the fallback's
        settle_cpu_s and lock10_cpu_s.

@@ -2546,3 +2546,962 @@ f3dcca8 were read from 40 ns to the end: up and dn swing from -8 mV to 0.671
 and 0.672 V (vdd 0.665 V), the ring's tap from 0.324 V to 0.659 V, clk_out
 from -8 mV to 0.674 V, vctrl stays at 0.33129 V within 5 uV, 101 mV above the
 control window's lower edge, and vbp ripples by 2.5 mV.
+
+
+12. Run time, second pass
+=========================
+
+The clean-clone run of section 11 (commit f3dcca8) took 4387 s on 8 cores,
+over the 45-minute ceiling, and the landing CI of the same work 3393 s. Its
+spec phase was bound by the machine's cores throughout, and its faults
+phase (860 s) by the planted C1 fault, which reran the whole model bench at
+every corner. This is the second attempt at the ceiling. It aims that fault
+at a short bench of its own, shortens the model bench's second capacitor
+extreme, overlaps the loop bench's fallback runs and cuts the control
+window's repeated and needless oscillator runs.
+
+12.1 C1 bench
+-------------
+
+The C1 bench (``kitspan-bench c1``) runs the C1 deck (``bench/c1.sp``) once
+at the corner's own cap_scale, an operating point and one ac point at 1 MHz
+with vctrl at vdd/2. The deck holds one copy of the vctrl node for each band,
+with its bias generator, its pump enabled and idle and the start-up pull
+released, and a ninth copy that holds the pump as the detector bench does.
+The bench reads the deck with ``measure_c1``, which now lives in
+``src/bench/filter.h`` and ``filter.cpp`` with its ``Filter`` result and its
+checks unchanged (one row of output, C1 between 0 and 1 nF in every band,
+finite leakage). ``read_c1`` holds the checks on the deck's table, and the
+unit test ``filter_test.cpp`` runs them on a made-up row. The figures are
+listed below.
+
+======================  ==========================================================
+Figure                  Meaning
+======================  ==========================================================
+bandK_c1_pf             C1 seen from vctrl in band K, the whole node
+bandK_leak_na           current into vctrl in band K at the operating point,
+                        positive when it charges vctrl
+c1_leak_counted_na      the same for the pump as the detector bench holds it
+c1_leak_na              the largest band's leakage less the counted part, as the
+                        loop model takes it
+c1_span                 C1 in band 0 over C1 in band 7, the figure of row c1_span
+bench_cpu_s             CPU of the bench's ngspice run
+bench_wall_s            wall time of the bench
+======================  ==========================================================
+
+Row c1_span
+~~~~~~~~~~~
+
+C1 has a fixed part and seven graded parts switched with the band in
+proportion to the ring's band load, so that damping, which goes as the square
+root of C1 over a stage's load, holds from band to band. The plan puts C1's
+span at about 3.6 to 1 and sets the damping at 1.35 at N = 16 with nominal
+capacitors, with 1.1 the least that its peaking budget counts on. Whichever
+end band is set at 1.35, the other stays at or above 1.1 while C1 against the
+ring's load differs between them by at most (1.35/1.1)^2 = 1.51. The row
+therefore holds the span between 3.6/1.51 = 2.39 and 3.6 x 1.51 = 5.42. Every
+part of C1 scales with cap_scale, so one span serves every corner.
+
+The span of the end bands was chosen over every band's C1 against the fixed
+part. The plan states the span, and the end bands carry all of it. The fixed
+part cannot be measured apart from the node's own gate loads, and a check of
+each band against the ring's load in that band would need the ring's band
+loads, which come from the oscillator runs and not from this deck.
+
+The measured span is 3.02, below the plan's 3.6, because C1 was fitted to the
+ring's measured load (section 4.5), whose own stage load of 8.70 fF is a
+larger share of band 0's load than the plan took. At ff the span falls to
+2.90, because the node's gate loads (bias generator and pump amplifier
+inputs), which do not scale with cap_scale, reach 0.57 pF at ff and 100 C
+against 0.023 pF at tt and 0.022 pF at ss (band 7 with the planted fault
+below). The least margin to the lower limit is therefore 21%, at ff.
+
+Clean runs
+~~~~~~~~~~
+
+The C1 bench was run at every corner on commit b8a15a4 (``signoff sim
+signoff/kitspan.toml c1 --corner C``, schematic). Every band at a corner drew
+the same leakage to within 0.001 nA, and the table gives band 0's. The CPU
+and wall time are those of the first runs, made on 33605e0 with the same
+bench program; the runs on b8a15a4 gave the same figures to every digit
+printed and took 14.2 s (tt), 12.3 s (ss) and 9.9 s (ff) of CPU on a busier
+machine.
+
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+band0_c1_pf                 50.277    60.332    40.223
+band1_c1_pf                 42.923    51.507    34.395
+band2_c1_pf                 36.657    43.987    29.428
+band3_c1_pf                 31.309    37.568    25.189
+band4_c1_pf                 26.743    32.088    21.570
+band5_c1_pf                 22.848    27.413    18.564
+band6_c1_pf                 19.507    23.403    15.985
+band7_c1_pf                 16.643    19.966    13.869
+bandK_leak_na (every band)  -4.929    -4.459    -1.457
+c1_leak_counted_na          -2.111    -1.786    1.249
+c1_leak_na                  -2.819    -2.673    -2.707
+c1_span                     3.021     3.022     2.900
+bench_cpu_s                 10.7      11.3      10.6
+bench_wall_s                10.8      11.4      10.6
+signoff sim wall (s)        12.4      13.0      12.3
+==========================  ========  ========  ========
+
+The figures agree with the model bench as follows.
+
+- tt: C1 in every band and c1_leak_a of ``tests/cases/model_tt.params``
+  (``make model-params``, model bench at tt and cap_scale 1.0) equal the
+  deck's output to all eleven digits written (band 0 5.0277197466e-11 F,
+  band 7 1.664344021e-11 F, leakage -2.8188651413e-09 A). The leakage of
+  every band (-4.93 nA), the counted part (-2.11 nA) and what the model takes
+  (-2.82 nA) are those of section 11.3, measured there at cap_scale 0.8.
+- ss: the datasheet's C1 from band 7 to band 0 (20.0 to 60.3 pF, the tt set
+  times 1.2) agrees to 0.2%. No model bench run at ss printed C1 here.
+- ff: the model bench at ff on b8a15a4 (``signoff sim``, KITSPAN_MODEL_JOBS=1,
+  schematic) printed, at cap_scale 0.8, every band's C1, c1_leak_na and
+  c1_leak_counted_na equal to the C1 bench's to all six digits printed. The
+  datasheet's 13.3 pF for band 7 at ff is the tt set times 0.8, and the
+  measured 13.87 pF is 4.3% above it because of the node's gate loads.
+
+The same model bench run gives the clean design's first figures at ff since
+the changes of section 11.3: ref_over_bw 28.30 (N = 11, cap_scale 1.2), least
+24.85 (15, 0.8), peaking 0.996 dB (16, 0.8, damping 1.21), lock time
+2.16 us (11, 1.2), no failed cold start, bench_cpu_s 2142, bench_wall_s 2159.
+Band 7 at vdd/2 stalled twice at each extreme (timestep too small) and ran on
+the first guess of vbn, and band 4's tuning point at vdd/2 - 50 mV and its
+gain from vbp each ran again at a 2 ps step.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The planted fault (C1's fixed part unconnected) is now aimed at row c1_span.
+It was applied with ``git apply`` to a second worktree of b8a15a4 under the
+worktree's build folder, and the C1 bench was run there at every corner
+(``signoff sim ... c1 --corner C -D bin=...``, the same bench program, since
+the patch changes only ``design/kitspan_pump.sp``). The netlist of every run
+holds C1fixed on vctl. The row failed at every corner, as listed below.
+
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+band0_c1_pf                 33.657    40.388    26.927
+band7_c1_pf                 0.0234    0.0222    0.573
+c1_leak_na                  -2.819    -2.673    -2.707
+c1_span                     1436      1823      47.0
+row c1_span                 missed    missed    missed
+bench_cpu_s                 9.3       10.6      11.0
+==========================  ========  ========  ========
+
+Every band lost 16.62 pF times cap_scale, and the leakage is unchanged,
+since the patch does not touch the DC path. The same slip fails the peaking
+row at every corner (section 11.3: 2.03 dB at tt, 4.33 dB at ss, 1.85 dB at
+ff), which caught it in the clean-clone sign-off run of commit f3dcca8.
+
+Run time
+~~~~~~~~
+
+Aimed at the peaking row, the fault reran the model bench at every corner,
+1516 s (tt), 1552 s (ss) and 2046 s (ff) of ngspice CPU on patched copies
+(section 11.3), and set the faults phase of the clean-clone run of f3dcca8
+(860 s). Aimed at row c1_span, it reruns the C1 bench, 9 to 11 s of CPU a
+corner. The clean C1 bench adds three jobs of about 11 s of CPU each to the
+spec phase. No whole run was made, so the faults phase's new wall time is not
+measured. It is now set by the other faults, among them the band-switch fault, whose
+row holds the search bench at both temperature ends of every corner.
+
+The C1 deck's operating point needs dynamic gmin stepping at tt and ss. The
+singular matrix is reported at a node of one copy's start-up pull (holdb of
+band 4's at tt, an inner node of band 7's lower device at ss), and at ff
+there is none. The stepping completes and the run is accepted, as in the
+model bench, which runs the same deck. The cause was not looked into.
+
+
+12.2 Model bench, second pass
+-----------------------------
+
+The model bench still measures its first capacitor extreme whole. At the
+second extreme three groups of runs are now shorter or fewer, and every
+figure that they give stays within its tolerance of the runs that they
+replace.
+
+* The charge per cycle runs from 12 ps early to 12 ps late (seven compared
+  cycles after the two settling cycles, 38 ns) instead of from -52 to 56 ps
+  (122 ns), on the same deck, source and 4 ps slip. Beyond these points the
+  curve is the first extreme's, shifted on each side to meet the outermost
+  point of the short run.
+* The fb late run stops one pulse after the first pulse that lies 10% past
+  the first extreme's window, so it waits for the first extreme's run. Its
+  cycles are those of the whole run with the same sources and step, so the
+  reset pulse and the window are read from the same waveform. A window that
+  the shorter run does not reach is taken from the whole run, and from a
+  first window of 300 ps the whole run is made at once.
+* Bands 0, 4 and 7 run at vdd/2. The other five bands take the first
+  extreme's period plus a change of period that is a quadratic in the band
+  number through the three bands that ran.
+
+The charge curve does not keep its shape between the extremes, so it is
+not scaled by one factor. At tt the second extreme's curve differs from the
+first's by a near-constant charge on each side of zero error (-0.0020 fC
+below and +0.0014 to +0.0021 fC above for C1, -0.054 and +0.023 to
++0.041 fC for vbp) and by a bump within 8 ps of zero. A factor fitted over
+the points within 12 ps left points 3.6% off their own runs, and a factor
+and an offset 2.6% to 2.8% (the before run at tt below), so the shift was
+taken instead.
+
+The points at vdd/2 of the first extreme now run in the order 7, 0, 6, 1,
+5, 2, 4, 3, with band 7 alone first, and those of the second extreme in the
+order 7, 0, 4. Band 0 and band 1 are so planned from a measured band and not
+from the first guess of 2.0 GHz with a spread of a factor of 2. The whole extreme's points 50 mV either side go in the same
+order, and the gains from vbp after them.
+
+12.2.1 Runs and time
+~~~~~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/kitspan.toml model`` with
+KITSPAN_MODEL_JOBS=2 on the schematic, on a machine that other benches
+loaded to 6 to 10 of its 8 cores. The before runs use the bench of commit
+9afc446 and the after runs the bench of commit 677ccda (built in a folder of
+its own and passed with ``-D bin``). CPU of one run varies by up to a
+quarter with that load (the divider delay took 162 s and 205 s for
+the same 7,080 time points), so the time points of each group are given as
+well. They are the accepted points of the last attempt of each run, read
+from its log, and leave out attempts that stalled.
+
+The runs at tt gave the following.
+
+=======================================  ======================  ======================
+Runs at tt                               Before (s, runs, pts)   After (s, runs, pts)
+=======================================  ======================  ======================
+tuning at vdd/2                          356, 16, 13135          235, 11, 8102
+tuning at vdd/2 +/- 50 mV                389, 16, 13315          372, 17, 12260
+gain from vbp                            153, 8, 5418            152, 8, 5418
+charge per cycle                         419, 2, 123456          292, 2, 80958
+slipping run (reset pulse, window)       309, 2, 89066           263, 2, 74892
+divider delay                            162, 2, 7080            205, 2, 7079
+pumps, C1, bias and start-up pull        89, 13, 24074           93, 13, 24074
+bench_cpu_s                              1918                    1652
+bench_wall_s                             966                     833
+=======================================  ======================  ======================
+
+The runs at ss (cap_scale 1.2 first, then 0.8) gave the following.
+
+=======================================  ======================  ======================
+Runs at ss                               Before (s, runs, pts)   After (s, runs, pts)
+=======================================  ======================  ======================
+tuning at vdd/2                          402, 16, 14593          185, 11, 9756
+tuning at vdd/2 +/- 50 mV                456, 16, 16554          435, 16, 15441
+gain from vbp                            195, 8, 6569            184, 8, 6569
+charge per cycle                         516, 2, 123456          216, 2, 80958
+slipping run (reset pulse, window)       376, 2, 89066           259, 2, 76916
+divider delay                            228, 2, 7318            148, 2, 7318
+pumps, C1, bias and start-up pull        92, 13, 24074           96, 13, 24074
+bench_cpu_s                              2265                    1522
+bench_wall_s                             1161                    800
+=======================================  ======================  ======================
+
+Counted in time points, the bench went from 275,544 to 212,783 at tt (23%
+fewer) and from 281,630 to 220,032 at ss (22% fewer). The ss runs were made
+on a more heavily loaded machine before than after, so their CPU falls by
+more than their time points. At tt the fb late run of the second extreme
+ran to 60 ns (pulses to 260 ps) and at ss to 64 ns (280 ps), against 88 ns,
+and neither fell back to the whole run, so that path has not run. A narrow
+verdict after a wide one past the planned end would be missed, and the
+whole runs of the before runs show none (at both extremes of tt and ss the
+verdicts go narrow to the window and wide from there to 520 ps). The
+shorter runs' verdicts were read at every reference edge (11 and 12 narrow,
+then 3 wide), and the gates of both
+runs and of the short charge runs swing rail to rail (16 mV below ground
+to 12 mV above vdd at most).
+
+Both tt runs repeated band 6 at vdd/2 - 50 mV, which stalled (timestep too
+small) at its planned step and at two thirds of it and ran from the other
+guess on vbn. The after run also ran band 7 at vdd/2 - 50 mV twice, because
+its first plan came from band 7's own point at vdd/2 and gave 69 time points
+a cycle, more than 5% from the 60 that a step below the deck's limit must
+give. That is the 17th run of the outer group. Neither ss run repeated a
+run.
+
+The CPU target of 1000 s a corner is still not met. At the first extreme 32
+oscillator transients take about 700 s at tt, the charge run and the fb late
+run about 390 s and the divider delay about 100 s, which is about 1200 s
+before the second extreme adds anything. From the same runs, an oscillator
+run costs about 4.6 s plus 23 ms a time point (least squares over the 24
+outer and vbp runs of the before run at tt), so the operating points of the
+35 oscillator runs that a corner now needs take about 160 s.
+
+12.2.2 Figures
+~~~~~~~~~~~~~~
+
+The figures of the runs at tt are compared below. The block figures are
+held to 0.3% for frequencies, 2% for gains, charges and times and 0.001%
+for the figures of decks whose runs did not change. The loop figures are
+held to 1% for ref_over_bw, 2% for peaking_db and 2% for lock_time_us, whose
+step is one reference cycle (0.19%).
+
+==========================  ====================  ====================  ===========
+Figure at tt                Before                After                 Difference
+==========================  ====================  ====================  ===========
+ref_over_bw (worst)         22.800 (15, 0.8)      22.745 (16, 0.8)      -0.24%
+ref_over_bw_least           22.800 (15, 0.8)      22.745 (16, 0.8)      -0.24%
+ref_over_bw_greatest        25.697 (10, 1.2)      25.697 (10, 1.2)      0.00%
+peaking_db                  0.9308 (16, 0.8)      0.9265 (16, 0.8)      -0.46%
+lock_time_us                2.120 (11, 1.2)       2.124 (11, 1.2)       +0.19%
+lock_failures               0                     0
+analog_area_um2             5126.6                5126.6                0
+==========================  ====================  ====================  ===========
+
+The same figures at ss are listed below.
+
+==========================  ====================  ====================  ===========
+Figure at ss                Before                After                 Difference
+==========================  ====================  ====================  ===========
+ref_over_bw (worst)         22.007 (15, 0.8)      22.006 (15, 0.8)      -0.003%
+ref_over_bw_greatest        25.649 (10, 1.2)      25.649 (10, 1.2)      +0.002%
+peaking_db                  0.9883 (16, 0.8)      0.9894 (16, 0.8)      +0.12%
+lock_time_us                2.156 (11, 1.2)       2.156 (11, 1.2)       0
+lock_failures               0                     0
+==========================  ====================  ====================  ===========
+
+At tt the worst ratio of ref_over_bw moved from N = 15 to N = 16, which
+both read 22.80 at cap_scale 0.8 in the before run. N = 16 now reads 0.24%
+lower.
+
+The block figures at both extremes moved as listed below, the first
+extreme of each corner first. The tuning curve points are those of the
+parameter files. Every figure not listed is unchanged to the six digits
+printed, among them C1 and its leakage, the vbp node, the replica loop,
+the reset pulse, the window, the divider delay and the start-up pull at
+both extremes.
+
+=======================================  ==============  ==============  ==============  ==============
+Figure (band)                            tt, 0.8         tt, 1.2         ss, 1.2         ss, 0.8
+=======================================  ==============  ==============  ==============  ==============
+band frequency at vdd/2, largest move    0.017% (6)      0.032% (6)      0.010% (3)      0.029% (5)
+gain from vctrl, largest move            0.017% (3)      0.025% (3)      0.054% (7)      0.054% (7)
+gain from vbp, largest move              0.40% (6)       0.42% (6)       0.19% (3)       0.19% (3)
+charge slopes at zero error              0               0               0               0.001%
+charge per cycle, largest point move     0               0.38%           0               0.59%
+tuning curve points, largest move        0.035%          0.050%          0.039%          0.039%
+=======================================  ==============  ==============  ==============  ==============
+
+At cap_scale 1.2 the bands that did not run (1, 2, 3, 5 and 6) read within
+0.032% of their own runs of the before run. On the before runs the same fit
+gave at most 0.02% at tt and 0.029% at ss, where the second extreme is 0.8.
+Through bands 3, 5 and 7 alone it gave 0.032% at tt and 0.065% at ss, and
+a change of period linear in the first extreme's period through bands 0
+and 7 gave 0.36% at tt, so bands 0, 4 and 7 were kept.
+
+The seven own charge points at cap_scale 1.2 equal the whole run's at the
+same errors to 1e-21 C, so the two settling cycles leave no memory of
+where the run started. The shifted curve beyond them lies within 0.38% of
+the whole run's points at tt (C1 and vbp alike) and within 0.59% at ss (the
+before runs, 0.8 from 1.2). Own points to 16 ps would bring this to 0.27%
+at two more cycles each side.
+
+The gains from vbp move because the bench's oscillator runs now have other
+plans. A band's frequency is the mean over the edges after the settling
+time, so a run that is planned longer averages more cycles of a ring that
+is still settling, and the point moves by up to about 0.03%. The gain from
+vbp is the difference of two points 20 mV of vbp apart, about 4% apart in
+frequency, so it moves about 25 times as far. The loop figures move with
+it, through the gain from vbp of band 5 (N = 16) and band 4 (N = 15).
+
+The committed tests/cases/model_tt.params was not regenerated. Its plant
+comes from the whole extreme alone, where only the run order changed. The
+bench was run as ``make model-params`` runs it (KITSPAN_MODEL_CAP_SCALES=1.0
+at tt, commit 677ccda) without the copy into tests/cases, and its
+parameter file was compared with the committed one. The band frequencies
+moved by at most 0.050% (band 6) and the gains from vbp by at most 0.95%
+(band 5), within the tolerances of 0.3% and 2%, and every other parameter
+is unchanged. That run took 1470 s of CPU (bench_cpu_s) on the loaded
+machine and repeated the same two runs as the after run at tt.
+
+12.2.3 Tried and dropped
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following were judged on the before runs at tt and ss and left out.
+
+* The charge curve at the second extreme as the first extreme's times a
+  factor (3.6% from the own runs at tt), or times a factor plus an offset
+  fitted on the points within 12, 16 or 20 ps (2.8%, 2.4% and 2.0% beyond
+  20 ps), at or past the 2% tolerance.
+* Own charge points to 8 ps only: 0.67% (C1) and 0.84% (vbp) at tt and
+  1.1% and 1.3% at ss, against 0.38% at tt and 0.59% at ss for 12 ps.
+* The second extreme's bands from two runs. A change of period linear in
+  the band number through bands 0 and 7 gave up to 0.08% at tt, four times
+  the error of three bands for one run less (about 20 s), and a change
+  linear in the first extreme's period gave 0.36% (bands 0 and 7) and
+  0.65% (bands 4 and 7).
+
+Not tried, because they lie outside the model bench's own code:
+
+* The operating point of the oscillator deck takes about 4.6 s of each of 35
+  runs. A node set of the ring's outputs and bias lines from the run of the
+  same band at vdd/2 would save most of it.
+* A cycle count for the detector bench's slipping_run and a range for its
+  measure_charge would let the model bench call them instead of holding its
+  own copies of the fb late run's reading and of the charge run's
+  cycle selection.
+
+
+12.3 Order of the loop bench's fallback
+---------------------------------------
+
+The loop bench's runs now wait only for the runs whose results they use.
+The model's figures start as soon as the band search ends, kvbp and the
+divider delay first, since the fallback's fit needs those two. Only the
+tuning curve's third point still waits for the control window, because its
+run takes its length from the oscillator deck's points measured so far, and
+after the window it sees the same points as before. The trims run ahead of
+the window without its clamp. Once the window is known, every trim up to the
+first whose vctrl lies outside it is kept and the trim goes on from there,
+clamped, so the sequence of trims is the one that waiting for the window
+gives. The fit's own open run (trim_fit, 10 mV above the trim) starts beside
+the second trim when that lies within 5 mV of the first, and is run again if
+the second trim is not the last. lock10 starts as soon as the trims are
+final, beside trim_fit, the fit and the settling run, and takes the model's
+figures only for its step comparison at the end.
+
+The settling run's session used to be made by pointing SIGNOFF_NETLIST at the
+fitted netlist with setenv and back again, which is unsafe while another
+thread may be reading the environment to start ngspice. It is now a copy of
+the bench's session with the fitted netlist (``Session::with_netlist``), and
+the environment is never changed. The fitted netlist is written from the
+session's own netlist path.
+
+No run was added, dropped or changed. Every deck is written with the same
+parameters as before, so the gain is in wall time alone. Two runs can now
+be thrown away in cases that did not arise in the runs below: a trim made
+ahead of the window at a vctrl that the window leaves out, and a trim_fit
+started beside a second trim that was not the last. The closed run of
+``make loop`` takes the same order up to its trims, and it was not run with
+this change.
+
+Runs
+~~~~
+
+The runs below were made for this section with ``signoff sim`` of the loop
+bench, on the schematic, with the two-run fallback. The configuration's
+loop command sets KITSPAN_VCO_JOBS=4 ahead of ``$bin``, which overrides the
+same variable in the caller's environment, so each run was given
+``-D bin="env KITSPAN_VCO_JOBS=2 build/.../kitspan-bench"`` to run the
+control window two edges wide, as in runs S and S2. The machine was shared
+with other work at a load of 6 to 8 on 8 cores throughout. They ran one at a
+time in the order S3, S4, T2, T1.
+
+* Run S3, ss, the bench of commit 9afc446 (before the change).
+* Run S4, ss, the bench of this section (commit 4dd2f78).
+* Run T1, tt, the bench of commit 9afc446.
+* Run T2, tt, the bench of this section.
+
+Figures at ss
+~~~~~~~~~~~~~
+
+Every one of the 27 ngspice runs of S4 wrote the same output file as in S3,
+byte for byte (the same time points and values), and so did the fitted
+netlist and the lock table. Every figure that S4 printed therefore equals
+S3's to the last printed digit, the settling run's included. The figures are
+listed below beside run S2 (section 11.4, design of commit c4a128b) and the
+clean-clone run of commit f3dcca8 (README results), whose design the runs of
+this section share. Where section 11.4 lists a figure for run S alone, the
+S2 column gives run S's. S2 differs where the design changed since (C1's
+leakage, the window's upper edge, a second trim), not through the bench.
+
+==========================  ==========  ==========  ==========  ===========
+Figure                      Run S2      Run S3      Run S4      Clean clone
+==========================  ==========  ==========  ==========  ===========
+band                        7           7           7
+band_mid_ghz                3.957       3.96083     3.96083
+kvco_ghz_per_v              36.31       36.3271     36.3271
+window_low_v                0.23        0.23        0.23
+window_high_v               0.4319      0.4568      0.4568
+kvbp_ghz_per_v              10.63       10.6731     10.6731
+c1_pf                       19.97       19.9662     19.9662
+c1_leak_na                  -4.458      -2.67299    -2.67299
+vbp_ohm                     1277        1277.34     1277.34
+charge_gain_c1_fc_per_ps    -0.0026445  -0.0026445  -0.0026445
+divider_delay_ps            20.18       20.2412     20.2412
+trim_runs                   1           2           2
+trim_vctrl_v                0.33131     0.331326    0.331326
+trim_residual_pct           0.0164332   0.00152607  0.00152607
+fit_kvbn_ghz_per_v          44.86       44.8867     44.8867
+fit_gvbp                    -1.166      -1.16633    -1.16633
+settle_open_residual_pct    0.0296      0.018624    0.018624
+initial_error_ps            108.24      107.38      107.38
+lock_pp_ps                  4.18        4.44114     4.44114     4.44
+phase_error_ps              12.68       11.6606     11.6606     11.66
+vctrl_move_mv               -0.0482     -0.0595493  -0.0595493
+spur_dbc                    -41.25      -41.7633    -41.7633    -41.8
+settle_step_error_pct       4.58        4.27193     4.27193
+settle_bw_mhz               8.93        8.62384     8.62384
+settle_damping              1.64        1.69547     1.69547
+lock10_count_worst          16          16          16
+lock10_correction_pct       102.84      97.0034     97.0034
+lock10_vctrl_move_mv        -0.0296     -0.0318821  -0.0318821
+power_mw                    0.50599     0.505961    0.505961
+reset_pulse_ps              88.18       87.1243     87.1243
+step_error_pct              11.02       11.2048     11.2048     11.20
+bench_cpu_s                 2776        3089        3159
+bench_wall_s                1943        1892        1392        2551
+==========================  ==========  ==========  ==========  ===========
+
+The clean-clone run's wall time was taken with every bench of the whole run
+beside it (section 11), so it is not a like-for-like comparison.
+
+The parts of the two ss runs took the CPU and the spans below, in seconds
+from the bench's start, read from each run's log and the times of its run
+folders' files.
+
+============  ========  ============  ========  ============
+Part          S3 CPU    S3 span       S4 CPU    S4 span
+============  ========  ============  ========  ============
+band search   79        0 to 81       91        0 to 91
+window        652       0 to 488      709       0 to 572
+model         357       488 to 845    440       91 to 623
+trim0         227       81 to 367     246       91 to 432
+trim1         198       488 to 686    231       432 to 664
+trim_fit      188       845 to 1033   221       432 to 655
+settle_open   74        1034 to 1108  68        664 to 732
+settle        772       1108 to 1891  659       732 to 1391
+lock10        543       1034 to 1585  496       664 to 1161
+all           3089      1892          3159      1392
+============  ========  ============  ========  ============
+
+Since S4 ran the very same time points as S3, the CPU of each run differs
+only with the machine's load, by up to 20% either way (charge 205 s against
+245 s, settle 772 s against 659 s). S4 ran up to five ngspice at once
+(the window's two, the model's, trim1 and trim_fit) against S3's three, so
+its earlier runs were slower and its later ones, which ran with fewer
+beside them, faster.
+
+In S3 the fallback waited 121 s for the window after trim0, then 159 s for
+the model's figures after trim1, and ran trim_fit, lock10 and the settling
+run one after the other. In S4 the path that sets the wall time is the band
+search, trim0, trim1, settle_open and the settling run (91 + 341 + 232 + 68
++ 659 s). trim_fit and the model's figures end beside trim1, and lock10 ends
+230 s before the settling run. The window ended 140 s after trim1 started and
+kept both trims. The fallback took 1392 s against 1892 s, 26% less.
+
+Control window at ss
+~~~~~~~~~~~~~~~~~~~~
+
+The control window is outside this change (it belongs to the oscillator
+benches), but its runs are part of the loop bench's CPU. In S3 and S4 alike
+its pump run and nine tuning points took 15 runs. Band 7 at 0.230 V was run
+again with a step limit of 1.96 ps (114 time points a ring cycle), band 0 at
+0.465 V was run again to 18.4 ns after two edges, band 7 at 0.465 V was run
+again after two edges and once more after a period drift of 0.23%, and band
+7 at 0.457 V was run again after a drift of 0.34%. The discarded first attempts
+took 249 s of S3's 652 s.
+
+Waveforms
+~~~~~~~~~
+
+The waveforms of S3 were read, and S4's are the same files. In lock10, over
+the last 20 ns, up peaks at 0.671 V and dn at 0.672 V (vdd 0.665 V), both
+from about -8 mV, clk_out swings from -8 mV to 0.674 V, and vctrl holds at
+0.33129 V within 6 uV, 101 mV above the window's lower edge, with 3.1 mV of
+ripple on vbp. In the settling run, over the same span, up and dn reach
+0.670 and 0.672 V, the stand-in clk_out and fb sit at the rails, and vctrl
+ends at 0.331262 V, steady within 1 uV.
+
+Figures at tt
+~~~~~~~~~~~~~
+
+At tt the 22 runs of T2 also wrote the same output files as T1's, byte for
+byte, with the same fitted netlist and lock table, so every figure agrees to
+the last printed digit. The loop rows are listed below with the clean-clone
+run's (README results).
+
+==========================  ==========  ==========  ===========
+Figure                      Run T1      Run T2      Clean clone
+==========================  ==========  ==========  ===========
+band                        5           5
+trim_runs                   2           2
+trim_vctrl_v                0.357935    0.357935
+trim_residual_pct           0.00742498  0.00742498
+fit_kvbn_ghz_per_v          36.1227     36.1227
+lock_pp_ps                  4.47553     4.47553     4.48
+phase_error_ps              9.68017     9.68017     9.68
+spur_dbc                    -44.3125    -44.3125    -44.3
+lock10_correction_pct       97.1101     97.1101
+power_mw                    0.791731    0.791731    0.792
+step_error_pct              8.47861     8.47861     8.48
+bench_cpu_s                 2474        2693
+bench_wall_s                1423        1405        2346
+==========================  ==========  ==========  ===========
+
+The parts of the two tt runs took the CPU and the spans below, in seconds
+from the bench's start.
+
+============  ========  ===========  ========  ===========
+Part          T1 CPU    T1 span      T2 CPU    T2 span
+============  ========  ===========  ========  ===========
+band search   94        0 to 104     66        0 to 66
+window        340       0 to 245     224       0 to 152
+model         403       245 to 654   353       66 to 432
+trim0         235       104 to 355   154       66 to 221
+trim1         207       355 to 566   234       222 to 475
+trim_fit      152       654 to 805   220       222 to 458
+settle_open   40        806 to 846   74        475 to 560
+settle        577       846 to 1423  808       560 to 1404
+lock10        426       806 to 1232  561       475 to 1065
+all           2474      1423         2693      1405
+============  ========  ===========  ========  ===========
+
+At tt the window ends during the first trim, so the trims never waited for
+it. In T1 trim_fit waited 88 s for the model's figures after trim1, and the
+settling run started at 846 s. In T2 it started at 560 s. T2's wall time
+was nonetheless the same as T1's, because the machine was busier while it
+ran: the same settling run took 808 s of CPU in T2 and 577 s in T1, and the
+whole bench 9% more CPU for the same time points. The saving at tt is
+therefore the 286 s by which the settling run starts earlier, and it did not
+show in T2's wall time on this machine.
+
+Dropped and not tried
+~~~~~~~~~~~~~~~~~~~~~
+
+A first version of this change started trim_fit only when the first trim
+met the tolerance. It was replaced before it was run, because the first trim
+at ss missed the tolerance in S3 (and in the clean-clone run), so it would
+have saved nothing there. A trim_fit started beside the first trim whatever
+its outcome, which would take one more trim off the path, was not tried,
+since that run is thrown away whenever the first trim misses the tolerance,
+as it did at ss and tt here. Starting lock10 ahead of the window was not tried either, since
+it does not lie on the path that sets the wall time. The settling run (659
+to 772 s) and the two trims before it now set the fallback's wall time.
+
+
+12.4 Control window and oscillator runs
+---------------------------------------
+
+The control window's edges are still the levels on which bisecting between
+vdd/2 and the pumps' own edge at 10 mV ends, for bands 0 and 7 at both
+edges, and the window keeps the inner of the two bands' levels at each edge.
+The search now runs bands 0 and 7 at the pumps' edges first, then vdd/2
+once for each band that loses full swing at an edge, and then each edge over
+the levels that bisection between vdd/2 and the pumps' edge can reach
+(``bisection_levels``), halving the span of those levels
+(``last_full_swing``). Where both bands lose full swing at an edge, the band
+that by its swing margins at vdd/2 and at the pumps' edge loses it nearer
+vdd/2 is searched first, and the other band is run only at the level found. It is searched further, over the same
+levels inside that one, only when it fails there. Where full swing is lost
+once along the levels, the window is exactly the one that the four separate
+bisections gave, and the unit tests compare both searches at every edge
+position on both sides of vdd/2. The level at which the second band is asked
+is the window's edge, which the vco bench's tuning curves run anyway. vdd/2
+is no longer run twice for a band whose two edges both bisect, as the four
+side-by-side jobs could do before.
+
+Three changes in the clocked runs remove repeated runs without moving a
+figure beyond its tolerance:
+
+* The estimate of a ring's frequency at another level of its own band is
+  bridged by the speed that the pump sweep gives, pump 1's up current per
+  volt of headroom (``RingSpeed``), instead of a fixed slope of -9 per volt.
+  At ss and wire_scale 2 the frequency over that speed stays within 17% over
+  the window (band 0 at 0.23, 0.3325 and 0.465 V) while the frequency
+  itself falls by a factor of 20. The step rule, the spreads and the
+  estimates from neighbouring bands at the same level are unchanged.
+* A run whose step is refined to a sixtieth of the period it showed is also
+  lengthened to 3.3 of those periods after the settling time, so that the
+  finer run is not repeated once more for its third edge.
+* A ring whose period drifts by more than 0.2% is read again from the same
+  run with 1.5 ns more settling when that run already holds three edges
+  after it, since a repeated run gives the same waveform. Otherwise it is run
+  again long enough for three edges after the longer settling time, placed
+  from the edges of the first run.
+
+The last change also corrects a reading. In the vco bench at ss and
+wire_scale 1 (KITSPAN_VCO_JOBS=2), band 7 at 0.465 V first gave two edges
+after the settling time and was run again longer, then drifted by 0.23% and
+was run again with 2.5 ns of settling and a stop only 1.5 ns later (7.29 ns).
+Its edges in that run lie at 1.37, 3.47 and 5.58 ns (2.11 ns a period), so
+only two fall after 2.5 ns, and because the run had already been lengthened
+once, ``run_clocked`` returned it as a stopped ring. The ring runs with full
+swing there (outp from 0.461 V to vdd, 0.205 V of swing against 0.16 V
+needed), but the window took 0.465 V as failing and bisected band 7 down to
+0.4568 V. The window's upper edge at ss therefore depended on the order and
+length of the earlier runs, not on the ring. The README's ss figures from the
+clean-clone run of commit f3dcca8 (KITSPAN_VCO_JOBS=1, range_low 0.148 GHz,
+band_overlap 99.0%) are those of a window that ends at 0.465 V, so that run
+did not meet the artefact (its log was not read). The loop bench's 0.4568 V
+at ss (section 11.4) is the same artefact, as its run this morning shows
+(below). The vco bench now gives 0.465 V at ss at both wire scales.
+
+Runs
+~~~~
+
+Every run below is ``signoff sim signoff/kitspan.toml vco --corner ss -j 1``
+with KITSPAN_VCO_JOBS=2 in the worktree of this change, on the schematic,
+on a machine that other benches loaded to a load average of 6 to 9 on 8 cores.
+The run before is commit 5ed6ba1 (the bench of commit 9afc446 with a log
+line for the time points of each run), the run after is commit 65ccf55.
+``-j 1`` runs the two wire scales one after the other, so that the bench
+keeps to two ngspice at a time. Transients are counted from the run logs:
+completed runs, and runs that stalled (timestep too small) and were started
+again. Time points are those of the completed transients, from the
+``time points`` log line, and do not depend on the load.
+
+The run counts and times are listed below.
+
+====================================  ===========  ===========  ===========  ===========
+Figure                                ss, before   ss, after    ss ws2,      ss ws2,
+                                                                before       after
+====================================  ===========  ===========  ===========  ===========
+completed transients                  37           25           28           25
+stalled transients                    2            2            2            2
+time points of completed transients   72513        46029        53931        48426
+CPU of completed runs (s)             1625         804          1112         1007
+bench_cpu_s                           1675.8       845.8        1164.0       1055.7
+bench_wall_s                          988.0        461.1        668.9        564.5
+====================================  ===========  ===========  ===========  ===========
+
+The time points fall by 37% at wire_scale 1 and by 10% at wire_scale 2. The
+CPU falls by more than that at wire_scale 1 (50%), because the machine was
+less loaded during the run after (17.5 ms a time point against 22.4 ms).
+
+The repeated runs of the run before, with their reasons from the log, are
+listed below.
+
+==============  ==========  ===========================================================
+Run             Wire scale  Reason
+==============  ==========  ===========================================================
+band7_230mV     1 and 2     first guess of 16 GHz, step 1.04 ps; the ring ran at 8.4 GHz
+                            (7.2 GHz at wire_scale 2), so again at a sixtieth of its
+                            period; at wire_scale 2 once more for its third edge
+band7_465mV     1 and 2     two edges after the settling time, again longer; at wire_scale 1
+                            then a drift of 0.23%, again with 2.5 ns of settling, which
+                            gave two edges and was read as stopped (above)
+band0_465mV     1 and 2     planned from band 0 at 0.23 V and a slope of -9 per volt, for
+                            a ring over twice as fast; two edges, again to 18.4 ns
+                            (0.147 GHz)
+band7_399mV     1           planned from 0.23 and 0.3325 V, since 0.465 V had been read as
+                            stopped; two edges, again longer
+band7_457mV     1           drift of 0.34%, again with 2.5 ns of settling
+band1_457mV     1           one edge after the settling time, again 2.5 times as long
+band6_457mV     1           drift of 0.21%, again with 2.5 ns of settling
+band2_230mV     1 and 2     stalled at 3 ps and at 2 ps, then finished from the other
+                            guess on vbn at 3 ps
+==============  ==========  ===========================================================
+
+Band 7 at 0.399, 0.432, 0.448 and 0.457 V and every band at 0.457 V at
+wire_scale 1 were run only because 0.465 V was read as failing. In the run
+after, the only repeated runs are band7_230mV (the first guess, refined at
+both wire scales, 715 and 641 time points), band2_230mV (the same two stalls
+at both wire scales) and one drift of band 7 at 0.465 V at wire_scale 1,
+which was read again from its own run (8.86 ns long, three edges after 2.5 ns).
+
+A run of the change without the re-reading of a drifting ring (ss,
+wire_scale 1 alone, the same figures) took 49499 time points and 1266.5 s
+of bench_cpu_s, since band 7 at 0.465 V was run again for its drift (3463
+time points).
+
+The figures at wire_scale 2 stayed within their tolerances (frequencies
+0.3%, counts 0.2, percentages 0.5 points, gains 2%). The largest moves are
+band 7 at vdd/2 (3.36878 to 3.36963 GHz, 0.025%) and with it band7_up_pct
+(113.705 to 113.651) and search_count_worst (53.9005 to 53.9141), which come
+from a different stop of the same point. Every other figure agrees to four
+digits. At wire_scale 1 the figures that do not depend on the window's upper
+edge stayed as close (window_low_v, every bandK_mid_ghz and bandK_up_pct,
+search_count_worst 68.5355, swing_least_pct 95.9281, fmax_ghz 8.42581). The
+figures that do depend on it moved with the edge, from 0.4568 V to 0.465 V,
+as listed below.
+
+======================  ===========  ===========  ===================
+Figure                  ss, before   ss, after    clean-clone f3dcca8
+======================  ===========  ===========  ===================
+window_high_v           0.4568       0.465
+fmin_ghz (range_low)    0.175316     0.147725     0.148
+overlap_pct             98.7642      98.9681      99.0
+band0_kvco_ghz_per_v    12.700       12.374
+band0_down_pct          86.95        89.00
+band7_kvco_ghz_per_v    34.681       33.839
+band7_down_pct          85.85        88.04
+======================  ===========  ===========  ===================
+
+The gains of every band fall by 2.4% to 2.6% and every band's down_pct
+rises by 2.1 to 2.6 points, the same move. The loop bench's control window
+at ss takes the same code, so it should now also give 0.465 V in place of
+0.4568 V (a whole run, section 11.4), which was not run here.
+
+At ff
+~~~~~
+
+The same runs at ff (``--corner ff``, KITSPAN_VCO_JOBS=2, ``-j 1``) used
+the bench of commit 5ed6ba1 before and of commit 65ccf55 after. At ff both
+bands lose full swing at the pumps' upper edge of 0.53 V (the low level of
+outp lies 27 to 28 mV above vctrl there, against 25 mV allowed). Before the
+change both were bisected through 0.449, 0.489, 0.510, 0.520 and 0.525 V.
+After it the band that by its margins loses full swing nearer vdd/2 was
+bisected through the same levels (band 7 at wire_scale 1, band 0 at
+wire_scale 2), and the other band was run at 0.525 V alone, a point of its
+tuning curve. The counts and times are listed below.
+
+====================================  ===========  ===========  ===========  ===========
+Figure                                ff, before   ff, after    ff ws2,      ff ws2,
+                                                                before       after
+====================================  ===========  ===========  ===========  ===========
+completed transients                  44           39           44           37
+stalled transients                    8            8            4            4
+time points of completed transients   47268        35308        46025        35027
+CPU of completed runs (s)             1253         839          1315         885
+bench_cpu_s                           1419.8       970.7        1425.4       975.5
+bench_wall_s                          899.3        653.7        936.7        682.4
+====================================  ===========  ===========  ===========  ===========
+
+At wire_scale 1 every figure that the bench prints is unchanged to six
+digits except band 7's, which moved by at most 0.004% (band7_mid_ghz 8.47732
+to 8.47744 GHz, band7_up_pct 45.1747 to 45.1727). At wire_scale 2 every figure is unchanged
+to six digits except band7_up_pct (45.7974 to 45.7970). The time points fall
+by 25% at wire_scale 1 and by 24% at wire_scale 2. Most of the
+remaining repeated runs at ff are drifts of the rings at 0.525 V (bands 3,
+5, 6 and 7, and band 7 at 0.489, 0.520 and 0.530 V), whose runs of 2 to 4 ns
+end before three edges fit after 2.5 ns of settling, so they cannot be read
+again, and stalls at 0.28 V and at vdd/2, which finish at two thirds of the
+step or from the other guess on vbn.
+
+The loop bench at ss
+~~~~~~~~~~~~~~~~~~~~
+
+Run S itself could not be repeated, since it ran an earlier commit. The loop
+bench's ss run S3 of section 12.3 (the window of commit 9afc446) repeated
+band7_230mV (step off a sixtieth), band7_465mV (two
+edges, then a drift of 0.23%, then read as stopped as above), band0_465mV
+(two edges) and band7_457mV (a drift of 0.34%), and then bisected band 7
+through 0.399, 0.432, 0.448 and 0.457 V, the same runs and causes as the vco
+bench's run before at ss and wire_scale 1. Those are the causes of the
+points that run S ran twice, read from its counterparts: one refined first
+guess, two runs too short for their third edge and drifts near the upper
+edge, and the upper edge itself found by bisection only because of the
+stopped reading. With this change the window at ss takes the four edge runs,
+one refinement of band 7 at 0.23 V and no bisection, as in the vco bench's
+run after.
+
+Tried and dropped
+~~~~~~~~~~~~~~~~~
+
+A false-position search over the same levels, each level placed from the
+swing margins at the two ends of the span, was written and tried on made-up
+margins (a scratch model of the search and a first version of the unit
+test) before any bench run. It ended on the bisection's
+level every time and asked 1.9 levels instead of 4 where the margin falls
+linearly, but 4.8 on average and up to 7 where the margin falls steeply near
+the edge (an exponential), and 4.9 where it is flat and then falls. At ff
+the margin of band 0 (its low level against vctrl) falls from 18.7 mV at
+vdd/2 to 1.4 mV at 0.525 V and -1.8 mV at 0.53 V, steepest near the edge,
+which is the shape on which false position asks more. Plain halving was
+kept, which never asks more levels than the bisection.
+
+Not done
+~~~~~~~~
+
+* Band 2 at 0.23 V stalls at 3 ps and at 2 ps at ss at both wire scales,
+  before and after, and finishes from the other guess on vbn. The two stalled
+  runs cost about 50 s of CPU a job (bench_cpu_s less the completed runs).
+  At ff the same happens to band 7 at vdd/2 at both wire scales. The stall
+  comes and goes with the step and with the guess (section 11.1), so a
+  guess taken from a neighbouring run's vbn may move it rather than remove
+  it, and it was not tried. The retry at two thirds of the step lies in the session's own run,
+  which this change does not touch.
+* The first run at 0.23 V in band 7 is planned from the first guess or from
+  band 0 by 1.18 a band, where ss has about 2.4, so it is refined once at
+  ss and at ff. The first run costs 25 to 37 s a job.
+* The vco bench at tt was not run before or after this change, and neither
+  were the loop and model benches, which call ``tune``, ``control_window``
+  and ``run_clocked`` with unchanged signatures.
+
+Interfaces
+~~~~~~~~~~
+
+``tune``, ``tune_running``, ``control_window``, ``pump_window`` and
+``run_clocked`` keep their signatures. ``TuningPoint`` gains ``lowest``, the
+low level of outp after the settling time. ``estimate_frequency`` takes an
+optional ``RingSpeed``, and ``pump_window`` keeps its sweep for the estimates
+of the same session, so the loop bench's oscillator runs also take it once
+the window's pump sweep has run. ``bisection_levels``, ``swing_margin`` and
+``last_full_swing`` are new, with unit tests in ``search_test.cpp``.
+
+12.5 Whole run
+--------------
+
+The design of this section ran whole in ``.ci/run`` on a clean clone of
+commit 94e2141 with HOME empty. It ended SIGNOFF OPEN with exit 0 in 4333 s
+on 8 cores, against 4387 s for commit f3dcca8. The spec check took 3493 s
+(21 of 26 items passed, the five open being pending rows of later work) and
+the faults 760 s (3 of 3 caught). Every row met before is still met. The
+CPU and wall time of each bench's jobs are listed below, as the benches
+printed them (bench_cpu_s) and as the run folders' times give them.
+
+==========  ====  ============================  ============================
+Bench       Jobs  CPU a job (s)                 Wall a job (s)
+==========  ====  ============================  ============================
+loop        3     2347 to 2710                  2074 to 2105
+model       3     1511 to 1779                  693 to 1152
+vco         6     558 to 963                    887 to 1982
+search      6     199 to 301                    206 to 379
+detector    6     562 to 639                    502 to 538
+divider     6     540 to 731                    381 to 541
+c1          3     10 to 14                      14 to 24
+==========  ====  ============================  ============================
+
+The benches' runs took about 26,000 s of CPU in all, so the spec check kept
+7.4 of the 8 cores busy on average. The loop bench's fallback fell from
+2346 to 2715 s of wall time to 2074 to 2105 s, and its CPU from about
+3000 s to 2347 to 2710 s a corner. The spec check did not shorten, because
+it is bound by the cores and every run's CPU rose with the load. The load
+average stood at 13 to 19 for the first 40 minutes, since the loop bench
+runs up to five ngspice at once and the model bench four, and under it the
+model bench took 1764 s at tt against 1652 s at a load of 6 to 10 (section
+12.2). The vco bench's job at tt took 770 s of CPU over 1703 s of wall time.
+
+The faults check is now set by the band-switch fault, which reruns the
+search bench at both temperature ends of every corner, two jobs at a time,
+each running its eight hold points one at a time (KITSPAN_SEARCH_JOBS=1 in
+the Makefile's signoff target). The C1 fault reran the c1 bench in 9 to
+14 s a corner. In a later run of the faults alone on the same clone
+(``signoff run --only faults`` with KITSPAN_SEARCH_JOBS=4), the band-switch
+fault's six search jobs ended 364 s after they started, against about
+760 s in the whole run. That run was stopped there, because ``--only
+faults`` also runs a clean spec check of its own, two jobs at a time, and
+its figures are not a whole run's.
+
+The figures of the whole run agree with those of commit f3dcca8 except the
+following. The model rows moved within their tolerances (bandwidth 22.75,
+21.93 and 28.31, peaking 0.93, 0.99 and 0.99 dB, lock time 2.124, 2.156 and
+2.160 us at tt, ss and ff), as section 12.2 lists for the change. The loop
+bench's control window at ss now ends at 0.465 V, as the vco bench's does
+(section 12.4). At tt the fallback's settling run gave lock_pp 3.45 ps
+(4.48 ps before), phase error 9.69 ps (9.68 ps) and spur -43.4 dBc
+(-44.3 dBc). The trim and the fit at tt moved by a few parts in 10^5
+through the oscillator runs' new plans, and the settling run's stand-in
+divider moves an fb edge by a whole 3 ps step for such a change (section
+11.4), so these three repeat only to a few picoseconds and tenths of a
+decibel. lock10 and step_response at every corner, and the settling run at
+ss and ff, agree to four digits.
+
+12.6 Open against the ceiling
+-----------------------------
+
+This is the second recorded attempt at the 45-minute ceiling (the first is
+section 11, from 5815 s to 4387 s), and it is not met: 4333 s. The spec
+check alone needs about 26,000 s of CPU at the load of a whole run, so
+meeting the ceiling with the faults check at about 400 s needs the benches'
+work cut by about a third, not a reordering. The measured levers left are
+the following.
+
+* KITSPAN_SEARCH_JOBS=4 in the whole run, which takes about 400 s off the
+  faults check (measured above).
+* The detector and divider benches, 7200 s of CPU at both temperature ends.
+  The divider's band probes and delay run give no figure that its rows
+  judge (the model and loop benches measure the delay at the corner
+  themselves), and the detector's charge run serves its rows only through
+  the gate swing at zero error.
+* The loop bench's fallback, 7400 s of CPU, of which the control window,
+  the model's figures and the trims repeat work of the vco and model
+  benches.
+* The operating point of the oscillator deck, about 4.6 s of each run
+  (section 12.2), which a node set from the same band's earlier run could
+  shorten.
+* Fewer ngspice at once in a whole run, since the load of 13 to 19 on 8
+  cores raised every run's CPU.

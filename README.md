@@ -28,7 +28,7 @@ loop, searches the band, flags lock and holds the registers.
 ## Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit f3dcca8 (4387 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
+of commit 94e2141 (4333 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
 on the loop model where the last column says so. ss runs at 0.665 V and
 -20 C and ff at 0.735 V and 100 C, the ring's own extremes. Rows with two
 figures in a cell were run at -20 C and 100 C of that corner. What is not met
@@ -45,12 +45,13 @@ or not built stands in `signoff/pending`.
 | startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 82.4 / 71.5 | 195.8 / 137.8 | 39.3 / 38.8 | divider, schematic |
 | narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
 | gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 100.5 / 100.2 | 100.8 / 100.6 | 99.5 / 99.1 | detector, schematic |
-| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 22.80 | 22.01 | 28.30 | model, loop model |
-| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.93 | 0.99 | 1.00 | model, loop model |
+| c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 3.02 | 3.02 | 2.90 | c1, schematic |
+| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 22.75 | 21.93 | 28.31 | model, loop model |
+| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.93 | 0.99 | 0.99 | model, loop model |
 | lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.12 | 2.16 | 2.16 | model, loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 4.48 | 4.44 | 4.72 | loop, fallback settling run |
-| phase_error, static (ps) | at most 60 | 9.68 | 11.66 | 8.51 | loop, fallback settling run |
-| ref_spur at 4.0 GHz (dBc) | at most -32 | -44.3 | -41.8 | -47.8 | loop, fallback settling run |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.45 | 4.44 | 4.72 | loop, fallback settling run |
+| phase_error, static (ps) | at most 60 | 9.69 | 11.66 | 8.51 | loop, fallback settling run |
+| ref_spur at 4.0 GHz (dBc) | at most -32 | -43.4 | -41.8 | -47.8 | loop, fallback settling run |
 | power at 4.0 GHz (mW) | at most 20 (stretch 12) | 0.792 |  |  | loop, ten cycles on transistors |
 | step_response, model against transistors (%) | at most 20 | 8.48 | 11.20 | 9.51 | loop, ten cycles on transistors against the model |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
@@ -78,8 +79,8 @@ The tests build everything, run the unit tests and run sign-off whole:
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (vco, search, detector, divider or
-model) at one corner, and `make logic` runs the logic bench. `make plots`
+`make BENCH CORNER=ss` runs one bench (vco, search, detector, divider, c1
+or model) at one corner, and `make logic` runs the logic bench. `make plots`
 runs the two benches at tt that the datasheet plots come from and draws them
 again from the folder that the runs write. `make model-params` regenerates
 `tests/cases/model_tt.params`, the plant of the logic bench, from the model
@@ -108,7 +109,7 @@ the image is missing.
 | `src/meas/` | measurement library (edges, periods, phase error, duty, power, spur by FFTW) |
 | `src/model/` | the event-driven loop model and its linear analysis |
 | `src/ctrl/` | the Verilated kitspan_ctrl as the loop model's controller |
-| `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, model and loop) |
+| `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, c1, model and loop) |
 | `tests/` | unit tests, the logic bench and reset test (`tests/logic/`), their input cases and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | datasheet, design notes, the review record and the plots |
