@@ -31,11 +31,13 @@ build:
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 
-# In a whole run the benches share the cores, so the vco and search benches
-# keep to one ngspice at a time. The model bench takes four, because its
-# planted fault reruns it at every corner after the other benches have ended.
+# In a whole run the benches share the cores, so the vco bench keeps to one
+# ngspice at a time. The search bench takes four, because the band-switch
+# fault reruns it at both temperature ends of every corner, two jobs at a
+# time, after the other benches have ended. The model bench takes four to
+# end early beside the loop bench.
 signoff: build
-	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=1 KITSPAN_MODEL_JOBS=4 signoff run $(CONFIG) -j $(JOBS)
+	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
 
