@@ -29,7 +29,7 @@ meas::Table deck_row() {
 
 void set(meas::Table& table, const std::string& name, double value) {
     for (size_t k = 0; k < table.names.size(); ++k)
-        if (table.names[k] == name) table.columns[k] = {value};
+        if (table.names[k] == name) table.columns[k].assign(1, value);
 }
 
 TEST(ReadC1, EveryBandAndLeakageLessCounted) {
