@@ -293,7 +293,7 @@ picks.
 
 The band, gains, C1, 1/gm and poles come from the loop bench's measurement
 runs in the N = 16 band, and the charge gains from its detector run, in the
-clean-clone sign-off run of commit 94e2141 (schematic). The natural
+clean-clone sign-off run of commit 94e2141 (schematic, the same figures in the run of 63a0f3e). The natural
 frequency, damping and bandwidth are the loop model's linear figures at the
 corner's own cap_scale, from the model bench in the same run for ss (1.2)
 and ff (0.8) and from ``make model-params`` for tt (1.0), whose plant has

@@ -336,7 +336,7 @@ and the runs that cover them are listed below.
        run took 2103 s of CPU on a loaded machine, so all three corners
        take the fallback in a whole run, and the main job (``make loop``)
        runs the closed loop at tt. The benches were shortened (design
-       notes, sections 11 and 12), and a whole ``.ci/run`` took 4333 s,
+       notes, sections 11 and 12), and a whole ``.ci/run`` took 3259 s,
        still over the 45-minute ceiling after the second recorded attempt
        (open).
      - ``.ci/run`` prints its time; every bench prints bench_cpu_s and

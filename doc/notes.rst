@@ -3480,24 +3480,34 @@ divider moves an fb edge by a whole 3 ps step for such a change (section
 decibel. lock10 and step_response at every corner, and the settling run at
 ss and ff, agree to four digits.
 
+The search bench then ran four wide in a whole run (commit 63a0f3e, the
+Makefile's signoff target). The whole ``.ci/run`` on a clean clone of that
+commit ended SIGNOFF OPEN with exit 0 in 3259 s: the spec check took 2911 s
+and the faults 250 s (3 of 3 caught). The benches' runs took 22,300 s of
+CPU in all (loop 6826 s, model 4547 s, vco 4520 s, detector 2809 s,
+divider 2301 s, search 1263 s, c1 25 s), less than the 26,000 s of the run
+of 94e2141 for the same runs, because the load stayed lower. The loop
+bench's fallback took 2007 to 2073 s of wall time. Every row gave the same
+figure as in the run of 94e2141 except the search counts at 100 C, which
+moved by at most 0.03% (68.80 to 68.78 at ff), since the search's oscillator
+runs now plan their step from other neighbours.
+
 12.6 Open against the ceiling
 -----------------------------
 
 This is the second recorded attempt at the 45-minute ceiling (the first is
-section 11, from 5815 s to 4387 s), and it is not met: 4333 s. The spec
-check alone needs about 26,000 s of CPU at the load of a whole run, so
-meeting the ceiling with the faults check at about 400 s needs the benches'
-work cut by about a third, not a reordering. The measured levers left are
-the following.
+section 11, from 5815 s to 4387 s), and it is not met: 3259 s. The spec
+check alone took 2911 s, bound by the cores, so meeting the ceiling with the
+faults check at 250 s and the build needs the benches' work cut by about a
+fifth more. The measured levers left are the following.
 
-* KITSPAN_SEARCH_JOBS=4 in the whole run, which takes about 400 s off the
-  faults check (measured above).
-* The detector and divider benches, 7200 s of CPU at both temperature ends.
+* The detector and divider benches, 7200 s of CPU at both temperature ends
+  in the run of 94e2141.
   The divider's band probes and delay run give no figure that its rows
   judge (the model and loop benches measure the delay at the corner
   themselves), and the detector's charge run serves its rows only through
   the gate swing at zero error.
-* The loop bench's fallback, 7400 s of CPU, of which the control window,
+* The loop bench's fallback, 7400 s of CPU in the run of 94e2141, of which the control window,
   the model's figures and the trims repeat work of the vco and model
   benches.
 * The operating point of the oscillator deck, about 4.6 s of each run

@@ -28,7 +28,7 @@ loop, searches the band, flags lock and holds the registers.
 ## Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit 94e2141 (4333 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
+of commit 63a0f3e (3259 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
 on the loop model where the last column says so. ss runs at 0.665 V and
 -20 C and ff at 0.735 V and 100 C, the ring's own extremes. Rows with two
 figures in a cell were run at -20 C and 100 C of that corner. What is not met
@@ -40,7 +40,7 @@ or not built stands in `signoff/pending`.
 | range_high, highest frequency in the window (GHz) | at least 4.0 | 10.23 | 8.43 | 12.30 | vco, schematic |
 | band_overlap (%) | at least 10 | 96.8 | 99.0 | 91.2 | vco, schematic |
 | range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.407, 8.98, 97.5 | 0.147, 7.20, 99.1 | 0.923, 11.14, 92.6 | vco, schematic |
-| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 59.56 / 59.81 | 68.62 / 68.64 | 69.60 / 68.80 | search, schematic |
+| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 59.56 / 59.80 | 68.62 / 68.64 | 69.60 / 68.78 | search, schematic |
 | runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider, schematic |
 | startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 82.4 / 71.5 | 195.8 / 137.8 | 39.3 / 38.8 | divider, schematic |
 | narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
