@@ -65,8 +65,14 @@ Slipping slipping_run(Session& session, const std::string& which) {
     if (which != "fb_late") return result;
 
     // fb lags, so dn is the reset pulse alone while the error is small
-    auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
-    auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
+    result.reset_pulse = reset_pulse(time, run.data.column("v(dn)"), ref, vdd);
+    return result;
+}
+
+double reset_pulse(const std::vector<double>& time, const std::vector<double>& dn, const std::vector<double>& ref,
+                   double vdd) {
+    auto rises = meas::crossings(time, dn, vdd / 2, meas::Edge::rising);
+    auto falls = meas::crossings(time, dn, vdd / 2, meas::Edge::falling);
     std::vector<double> widths;
     for (double rise : rises) {
         auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
@@ -77,8 +83,7 @@ Slipping slipping_run(Session& session, const std::string& which) {
     }
     if (widths.empty()) throw Failure("detector: no dn pulse at small phase error, so no reset pulse");
     std::sort(widths.begin(), widths.end());
-    result.reset_pulse = widths[widths.size() / 2];
-    return result;
+    return widths[widths.size() / 2];
 }
 
 // ----------------------------------------------------------------------------

@@ -40,6 +40,11 @@ struct Slipping {
 // fb for five cycles. Only fb_late gives the reset pulse.
 Slipping slipping_run(Session& session, const std::string& which);
 
+// Median width of the dn pulses that rise under 100 ps after a reference
+// edge, which with fb lagging are the reset pulse alone
+double reset_pulse(const std::vector<double>& time, const std::vector<double>& dn, const std::vector<double>& ref,
+                   double vdd);
+
 // ----------------------------------------------------------------------------
 // Pieces of the measurement
 // ----------------------------------------------------------------------------

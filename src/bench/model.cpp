@@ -248,20 +248,7 @@ Timing measure_timing_planned(Session& session, double first_window) {
     }
     if (!(verdicts.window > 0)) throw Failure("detector: no narrow window");
 
-    // dn is the reset pulse alone while fb lags by under 100 ps
-    auto rises = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::rising);
-    auto falls = meas::crossings(time, run.data.column("v(dn)"), vdd / 2, meas::Edge::falling);
-    std::vector<double> widths;
-    for (double rise : rises) {
-        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
-        auto before = std::upper_bound(ref.begin(), ref.end(), rise);
-        if (fall == falls.end() || before == ref.begin()) continue;
-        double lag = rise - *(before - 1);
-        if (lag > 0 && lag < 100e-12) widths.push_back(*fall - rise);
-    }
-    if (widths.empty()) throw Failure("detector: no dn pulse at small phase error, so no reset pulse");
-    std::sort(widths.begin(), widths.end());
-    return {widths[widths.size() / 2], verdicts.window};
+    return {reset_pulse(time, run.data.column("v(dn)"), ref, vdd), verdicts.window};
 }
 
 // Charge per cycle from 12 ps early to 12 ps late, on the detector bench's
