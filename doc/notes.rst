@@ -3515,3 +3515,22 @@ fifth more. The measured levers left are the following.
   shorten.
 * Fewer ngspice at once in a whole run, since the load of 13 to 19 on 8
   cores raised every run's CPU.
+
+A read of the change since commit 5ed6ba1 (c1.cpp, filter.h and filter.cpp,
+the model bench's planned fb late run and charge run near zero, the loop
+bench's overlapped fallback and the session copy it uses, and the control
+window's search and run re-reading in oscillator.cpp) found the model
+bench's planned fb late run reading the reset pulse from dn with a copy of
+the detector bench's code. One function, reset_pulse in the detector's
+code, now serves both. The same lines moved, so no figure changes.
+
+The netlist and one waveform were read against the figures of the
+clean-clone run of 63a0f3e. C1's fixed part (16.62 pF) and seven segments
+(7.357 to 2.867 pF, steps of 1.17 to 1.19 as the ring's bands) sum to
+50.275 pF, and the c1 bench gives 16.643 pF in band 7 and 50.277 pF in band
+0 at tt, the difference being the node's gate loads. The run of band 7 at
+the ss window's upper edge (0.465 V, -20 C, vco bench) swings the ring's
+output from 0.461 to 0.666 V (0.205 V against the 0.160 V that full swing
+needs, its low level 4 mV below vctrl), clk_out from -5 mV to 0.674 V, and
+its last two periods read 2.1106 and 2.1125 ns after 2.5 ns of settling,
+which gives the 0.4736 GHz of tuning.csv.
