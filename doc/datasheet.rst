@@ -171,7 +171,43 @@ writes enable (w), is given below.
 The two edges of delay on lock are the narrow synchroniser. Writes are taken
 from the third reference edge after rst_n rises.
 
-6. Blocks
+6. Control logic
+================
+
+kitspan_ctrl (``rtl/kitspan_ctrl.sv``) runs on the reference. rst_n clears
+every flop at once and is released through two flops in each clock domain.
+The feedback counter is a 10-bit Gray count clocked by fb, which crosses
+into the reference domain through two flops and is decoded there. A count is
+the difference of two decoded samples taken 64 reference edges apart, so it
+is exact to one fb edge and the counter may wrap. narrow also crosses through
+two flops.
+
+The checks of the logic are listed below, each run on the RTL as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Verilator 5.046, ``--lint-only -Wall``
+     - no message
+   * - Yosys 0.69, ``read_slang``, ``synth``, ``check -assert``
+     - 132 flops, no latch
+   * - reset test (``tests/logic/reset_test.sv``, Icarus), rst_n low for four
+       reference cycles with fb running
+     - no output bit x or z after release (6 with the reset of band removed)
+   * - logic bench on the loop model's linear test plant
+       (``tests/cases/model_linear.params``)
+     - 17 cases, no failure
+
+The logic bench wraps the Verilated RTL as the loop model's controller. Its
+plants for the cases that can't start are made from the parameter file:
+every band slowed until band 7 counts 52 at N = 16, every band sped up until
+band 0 counts 73 at N = 10, pumps off with the chosen band 5% slow, fb cut
+off, and narrow held low for 8 cycles. Every lock and loss edge is checked
+exactly, from the narrow samples that the logic was handed.
+
+7. Blocks
 =========
 
 The blocks and their device counts are listed below with figures from their
@@ -219,8 +255,376 @@ benches on the schematic. The sign-off figures are in the README.
      - pulls vctrl within 2 mV of vdd/2 in 39 to 196 ns with band 0's C1
        over the corners and both temperature ends (divider bench)
 
-7. Loop parameters
-==================
+8. Ring and band plan
+=====================
+
+Each ring stage loads its output with seven graded segments, the gates of
+nmos_slvt devices (l = 40 nm) of 33, 28, 24, 20, 17, 15 and 13 fins, whose
+source and drain the band switch (a third of the segment's fins) ties to
+ground. A segment's gate sits at vctrl or above, in inversion, where its
+capacitance changes by under 20% over the swing. The kit's gate capacitance
+is largest where the stage is strongest, 0.086 fF a fin at ss and -20 C,
+0.103 fF at tt and 0.129 fF at ff and 100 C (single-device ac runs at 1 GHz,
+gate at 0.5 V, schematic), so the band load partly cancels the ring's
+spread. cap_scale reaches the ring only through its 0.15 fF wire loads.
+
+The band load on each stage output is listed below, counted in fins and
+taken at the tt figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Segment fins on a node
+     - Band capacitance at tt (fF)
+   * - 0
+     - 150
+     - 15.5
+   * - 1
+     - 117
+     - 12.1
+   * - 2
+     - 89
+     - 9.2
+   * - 3
+     - 65
+     - 6.7
+   * - 4
+     - 45
+     - 4.6
+   * - 5
+     - 28
+     - 2.9
+   * - 6
+     - 13
+     - 1.3
+   * - 7
+     - 0
+     - 0
+
+The band frequencies at vdd/2 with the start-up pull holding vctrl and the
+worst search count are listed below (search bench, schematic, ``signoff
+sim`` at each corner, and with ``--at`` for the crossings, each run once).
+The sign-off counts of the README come from a later run and differ from
+these by at most 0.04.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Temp (C)
+     - Band 0 (GHz)
+     - Band 7 (GHz)
+     - Largest step
+     - Worst count (N)
+   * - ss
+     - -20
+     - 1.344
+     - 3.968
+     - 1.177
+     - 68.59 (11)
+   * - ss
+     - 100
+     - 1.852
+     - 5.136
+     - 1.171
+     - 68.61 (11)
+   * - tt
+     - -20
+     - 1.675
+     - 5.465
+     - 1.186
+     - 59.55 (12)
+   * - tt
+     - 100
+     - 2.185
+     - 6.676
+     - 1.180
+     - 59.79 (13)
+   * - ff
+     - -20
+     - 1.976
+     - 7.262
+     - 1.220
+     - 69.56 (15)
+   * - ff
+     - 100
+     - 2.464
+     - 8.465
+     - 1.197
+     - 68.78 (13)
+   * - ff, vdd 0.665 V, cap_scale 0.8
+     - 100
+     - 2.069
+     - 7.203
+     - 1.203
+     - 69.13 (13)
+   * - ss, vdd 0.665 V, cap_scale 0.8
+     - -20
+     - 1.347
+     - 4.246
+     - 1.182
+     - 67.93 (16)
+   * - ss, vdd 0.665 V, cap_scale 0.8
+     - 100
+     - 1.858
+     - 5.480
+     - 1.176
+     - 59.17 (13)
+   * - ff, vdd 0.735 V, cap_scale 1.2
+     - -20
+     - 1.973
+     - 6.873
+     - 1.202
+     - 68.20 (15)
+   * - ff, vdd 0.735 V, cap_scale 1.2
+     - 100
+     - 2.459
+     - 8.024
+     - 1.188
+     - 59.09 (15)
+
+Band 0 spreads 1.83 times between ss at -20 C and ff at 100 C, against the
+search bound of P/1.37 = 2.16, with P = 2.95 the product of the steps at ss
+and -20 C. At ff and -20 C the two top steps are 1.214 and 1.220, over the
+1.207 that a count between two bands needs, but they lie between 4.90 and
+7.26 GHz, above the highest target. The start-up pull leaves vctrl within
+0.012 mV of vdd/2 in every run. With wire_scale 2 band 7 runs at 3.37 GHz at
+vdd/2 at ss and -20 C, a count of 53.9 for N = 16, which no band plan row
+holds yet.
+
+The control window, where both pumps match and the ring keeps full swing on
+bands 0 and 7, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Control window (V)
+     - Run
+   * - tt
+     - 0.255 to 0.490
+     - loop bench at tt, commit c4a128b
+   * - ss
+     - 0.230 to 0.465
+     - vco bench at ss, commit 65ccf55
+   * - ff
+     - 0.280 to 0.525
+     - vco bench at ff
+
+At ss and the window's lower edge the ring's tail node swings between 0.155
+and 0.236 V with vbn at 0.535 V, so the tails leave saturation over part of
+each cycle (oscillator deck by hand). Frequencies are read with gear at 50
+to 60 time points a cycle, which reads about 1% low at 10 GHz (band 7 at
+0.255 V at tt, 10.222 GHz at 60 points a cycle, about 10.32 GHz extended to
+a zero step) and less for slower rings.
+
+9. Detector and pumps
+=====================
+
+The detector's outputs drive the pump switch gates directly. Each output
+stage is an 8-fin inverter, and the complements carry loads made of the
+devices of the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
+50 fins of pmos_lvt at 20 nm on dn). Pump 2's switches and enables are 48
+fins, the replica's switch devices 24 fins, and pump 1's switches and
+enables 2 fins. Pump 1's sink is a stack of four 4-fin devices and its
+source a stack of two 20-fin devices, each switch placed below the first
+device of its stack.
+
+The detector bench feeds the reference and fb through 200 Ohm and the kit
+inverter into the detector, loaded with both pumps and the bias generator,
+enabled. The charge per reference cycle is the integral of the holding
+sources' current over one period, fb slipping from 60 ps early by 4 ps a
+cycle. The gain is the least-squares slope within 12 ps of zero error. Phase
+error is positive for fb late, and both pumps then draw charge, so the gains
+are negative. The results are listed below (detector bench, schematic,
+``signoff sim`` at each corner and both temperature ends). The window is
+read to the 20 ps step of the slipping runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Reset pulse (ps)
+     - Window (ps)
+     - Pump 1 gain (fC/ps)
+     - Pump 2 gain (fC/ps)
+     - Pump 1 null (ps)
+     - Pump 2 charge at zero (fC)
+   * - tt
+     - -20
+     - 59.6
+     - 190
+     - -0.00426
+     - -0.0991
+     - -2.30
+     - -0.144
+   * - tt
+     - 25
+     - 63.6
+     - 210
+     - -0.00456
+     - -0.1058
+     - -2.03
+     - -0.124
+   * - tt
+     - 100
+     - 68.8
+     - 230
+     - -0.00504
+     - -0.1156
+     - +0.56
+     - +0.151
+   * - ss
+     - -20
+     - 84.5
+     - 230
+     - -0.00264
+     - -0.0621
+     - -2.42
+     - -0.062
+   * - ss
+     - 100
+     - 96.5
+     - 290
+     - -0.00336
+     - -0.0773
+     - +1.36
+     - +0.173
+   * - ff
+     - -20
+     - 43.3
+     - 170
+     - -0.00656
+     - -0.1521
+     - -2.41
+     - -0.307
+   * - ff
+     - 100
+     - 50.2
+     - 210
+     - -0.00763
+     - -0.1747
+     - -0.26
+     - +0.060
+
+Between pulses the pumps leak a few nA into vctrl (5.2 nA at ss and 100 C),
+and that leak is part of pump 1's charge per cycle and of its null.
+
+The match window and pump 1's DC currents at vdd/2 are listed below (pump
+bench ``bench/pump.sp``, by hand, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Match window (V)
+     - Pump 1 sink (uA)
+     - Pump 1 source (uA)
+     - Pump 1 mismatch (%)
+   * - tt
+     - -20
+     - 0.245 to 0.475
+     - 3.48
+     - 3.64
+     - -4.4
+   * - tt
+     - 25
+     - 0.255 to 0.490
+     - 3.73
+     - 3.87
+     - -3.5
+   * - tt
+     - 100
+     - 0.265 to 0.510
+     - 4.16
+     - 4.25
+     - -2.3
+   * - ss
+     - -20
+     - 0.230 to 0.465
+     - 2.32
+     - 2.42
+     - -4.4
+   * - ss
+     - 100
+     - 0.250 to 0.500
+     - 2.90
+     - 2.97
+     - -2.4
+   * - ff
+     - -20
+     - 0.265 to 0.500
+     - 5.45
+     - 5.68
+     - -4.2
+   * - ff
+     - 100
+     - 0.280 to 0.530
+     - 6.17
+     - 6.30
+     - -2.1
+
+The loop's gains were set at tt, 25 C, N = 16 in band 6 with nominal
+capacitors, from the detector bench and from ``bench/vco.sp`` and
+``bench/bias.sp`` by hand on the ring of commit 96a21af (29.0 GHz/V from
+vctrl, 9.39 GHz/V from vbp alone, vbp node 951 Ohm). The proportional gain
+is::
+
+    K = G2 R Kvbp / N = 105.8 uA x 951 Ohm x 9.39 GHz/V / 16 = 5.90e7 rad/s
+
+which is an I1 Reff of 32.5 mV, inside the plan's 43 mV. Damping is set by
+C1 alone. A fit of the eight band frequencies to f = A / (Cd0 + segments)
+gives a stage load Cd0 of 8.70 fF, and C1 is sized at 1.82 pF for each fF of
+a stage's load, for a damping of 1.40. Every part was raised by 5% once the
+model bench gave a damping of 1.335 at tt and N = 16 with the gate-load
+segments. C1 is 16.62 pF fixed and 7.357 to 2.867 pF in its segments (steps
+of 1.17 to 1.19, as the ring's bands).
+
+10. Divider and start-up pull
+=============================
+
+The divider bench places the analog top with the pumps off and hold low,
+and counts ring periods between fb edges at N = 16, clocked by the tap
+buffer. The runaway case is band 7 with vctrl at 0.10 V, below the bias
+generator's range, where pump 1's up current has fallen to a tenth. The
+delay runs from a rising edge of the divider's clock to the fb edge that it
+launches, with vctrl at vdd/2 in the band that the search picks for N = 16.
+The results are listed below (divider bench, schematic, ``signoff sim`` at
+both temperature ends of every corner).
+
+======  ========  ==========  ===============  ==========  ==========
+Corner  Temp (C)  Ring (GHz)  Points a period  Delay band  Delay (ps)
+======  ========  ==========  ===============  ==========  ==========
+tt      -20       14.01       71.6             5           14.7
+tt      100       12.65       79.3             4           15.8
+ss      -20       11.12       90.2             7           20.2
+ss      100       10.13       99.0             5           21.6
+ff      -20       16.95       59.2             4           11.1
+ff      100       15.24       65.8             3           12.2
+======  ========  ==========  ===============  ==========  ==========
+
+The divider's clock reaches both rails in every ring period of these runs,
+its lowest high level 0.70 V (ss, 100 C) and its highest low level
+-0.03 V. On its development bench (``bench/blocks/div.sp``, 30 points a
+clock period, 10 ps clock edges) the divider counted every N from 10 to 16
+up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
+power-up states of the ratio development bench (N = 16 and 11, tt) all
+counted exactly N from the third output period.
+
+The start-up pull's settling runs from the rise of hold to the last entry
+of vctrl into vdd/2 +/- 2 mV, from vctrl at 0 and at vdd with band 0's C1,
+and its level is vctrl at the end of a 600 ns run. The level lies within
+0.01 mV of vdd/2 at every corner, and the sign-off settling times are in the
+README. With hold low, the 40-fin pull leaks 0.24 nA at vdd/2 at ff and
+100 C, 4.4 nA into vctrl at 0.15 V and 3.2 nA out of it at 0.55 V, and under
+0.25 nA at every vctrl at ss and -20 C, tt and 25 C, and ff and -20 C
+(operating point of the block alone).
+
+11. Loop parameters
+===================
 
 The loop's parameters at each corner are listed below, measured by the
 ``model`` bench at the corner's own cap_scale on the schematic, with the
@@ -302,9 +706,36 @@ the same run. At ff band 7's C1 is 4% above the tt set scaled by 0.8,
 because the gate loads on vctrl (0.57 pF at ff and 100 C) do not scale with
 cap_scale.
 
+C1 seen from vctrl in every band is listed below (c1 bench, schematic,
+``signoff sim`` at each corner on commit b8a15a4, each corner at its own
+cap_scale). C1 there is the whole node, with the gate loads of the bias
+generator and the pump's amplifier, which reach 0.57 pF at ff and 100 C and
+do not scale with cap_scale. The leakage is the current into vctrl at vdd/2,
+equal in every band to within 0.001 nA. The loop model takes it less the
+part that the detector bench's charge per cycle already holds.
 
-8. Loop model
-=============
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+band0_c1_pf                 50.277    60.332    40.223
+band1_c1_pf                 42.923    51.507    34.395
+band2_c1_pf                 36.657    43.987    29.428
+band3_c1_pf                 31.309    37.568    25.189
+band4_c1_pf                 26.743    32.088    21.570
+band5_c1_pf                 22.848    27.413    18.564
+band6_c1_pf                 19.507    23.403    15.985
+band7_c1_pf                 16.643    19.966    13.869
+bandK_leak_na (every band)  -4.929    -4.459    -1.457
+c1_leak_counted_na          -2.111    -1.786    1.249
+c1_leak_na                  -2.819    -2.673    -2.707
+==========================  ========  ========  ========
+
+A switched-off segment reaches vdd only through its floating plate, so it
+shows as a conductance rather than a capacitance (42 nS in band 7 at tt
+against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt).
+
+12. Loop model
+==============
 
 The loop model (``src/model``) is event driven. Reference edges, fb edges,
 the divider's terminal counts and the ends of the reset pulses are its
@@ -355,8 +786,185 @@ capacitor extremes. Written with I1 = -Q1' and Kvco = 2 pi ``|F'|``, wn and
 zeta are equations 2 and 3 of "A Low Jitter PLL in a 90nm CMOS Digital
 Process" (section 2) with an effective resistor R (Q2'/Q1') (kvbp/``|F'|``).
 
-9. Plots
-========
+When fb is late the error of a pair is known only at its second edge, so
+the model runs the ring ahead to its next count with the pair's own current,
+drives the pumps from the first edge with the charge for that predicted
+error, and delivers the rest during the reset pulse. The charge of every
+pair is exact, and the proportional path moves the ring before the fb edge
+that ends the pulse.
+
+The delay of T/2 in G stands for the detector's sampling. In the linear test
+loop (``tests/cases/model_linear.params``, damping 1.5, fn 3.5 MHz at
+N = 16) the event model's fitted bandwidth after a 2 ps step either way was
+13.44 and 13.55 MHz against 13.54 MHz from H, where the plain second-order
+loop gives 11.66 MHz. On a parameter set that a development run of the model
+bench measured at tt with cap_scale 0.8, a 2 ps step gave 11.74 MHz against
+12.01 MHz from H, with damping 0.92 against 0.93. These are runs of the
+model alone.
+
+Step responses are fitted with e_k = A h(kT) + c, where h is the error left
+by a unit phase step in the loop s^2 + 2 zeta wn s + wn^2, and the bandwidth
+is then fn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
+
+The model leaves out the following.
+
+* The pumps' loss of headroom beyond the band's sampled curve widened by a
+  quarter of its span on each side. Every reference edge at which vctrl met
+  that limit is counted (``saturated_edges``).
+* The slow drift of a switched-off C1 segment's floating plate. The leakage
+  is the constant net current measured at vdd/2.
+* Charge sharing from C1 segments switched in at a band change.
+* Edges that arrive during the reset pulse.
+* The charge curves past the sweep, which are extended with their end
+  slopes.
+
+12.1 Model bench
+----------------
+
+The model bench (``kitspan-bench model``) measures every figure that the
+model takes at the corner in hand and at both capacitor extremes, each from
+a short deck with the blocks placed as in the analog top, writes one
+parameter file for each extreme, and runs the model with the Verilated
+kitspan_ctrl on each. Every level is taken from the corner's own vdd. The
+runs are listed below.
+
+==================================  ===========  ===================================================
+Parameter                           Deck         Run
+==================================  ===========  ===================================================
+charge_c1, charge_vbp               detector.sp  charge per reference cycle, fb slipping 4 ps a cycle
+pump1_up, pump1_dn, pump2_up,       pump.sp      DC current with up or dn held on, vctrl from 0.1 V
+pump2_dn                                         to vdd - 50 mV in 5 mV steps
+bandK_c1_f, c1_leak_a               c1.sp        C1 at 1 MHz and the leakage at vdd/2, less the
+                                                 counted part
+vbp_resistance_ohm                  bias.sp      the vbp node's impedance at 100 kHz, vctrl at vdd/2
+vbp_pole_hz, replica_bw_hz          bias.sp      -3 dB points, the lowest of vdd/2 and
+                                                 vdd/2 +/- 60 mV
+bandK_vctrl_v, bandK_frequency_hz   vco.sp       clk_out at vdd/2 and vdd/2 +/- 50 mV
+bandK_kvbp_hz_per_v                 vco.sp       the ring's load gates alone moved 20 mV above vbp
+reset_pulse_s, narrow_window_s      detector.sp  fb slipping later by 20 ps a cycle
+divider_delay_s                     divider.sp   at N = 16, in the band that the search picks
+startup_level_v, startup_time_s     divider.sp   from the farther rail to within 2 mV, largest C1
+==================================  ===========  ===================================================
+
+The capacitor extremes are 0.8 and 1.2. The first, measured whole, is the
+corner's own at ss (1.2) and ff (0.8), and 0.8 at tt. At the second only the decks that
+cap_scale moves beyond tolerance run again: C1, the vbp node, the replica
+loop, the charge per cycle from 12 ps early to 12 ps late, the fb late run
+up to 10% past the first extreme's window, the divider delay, the start-up
+pull, and bands 0, 4 and 7 at vdd/2. The other bands, the points at
+vdd/2 +/- 50 mV and the gains from vbp are the first extreme's scaled by each
+band's change at vdd/2, and the rest of the charge curve is the first
+extreme's shifted to meet the short run. Each stays within its tolerance of
+a whole run (frequencies 0.3%, gains, charges and times 2%).
+
+Each parameter file is run at every ratio from 10 to 16 from a cold start,
+with C1 discharged. The lock time runs from the edge at which the enable
+write lands to the edge at which lock rises, and a cold start that ends in
+cal_fail or without lock after 2500 reference cycles is printed as 10 us.
+Bandwidth and peaking come from the linear analysis in the band that the
+logic settled on. ``ref_over_bw`` is the case closest to an edge of 15 to 40
+(or farthest outside), measured as the log of its ratio to the nearer edge.
+
+``analog_area_um2`` (5126.6 um2 at tt, model bench on commits 9afc446 and
+677ccda) is an estimate from the netlists. A fin takes one gate pitch of
+54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm device two
+pitches a fin, and drawn capacitors an assumed 10 fF/um2, since the kit has
+no capacitor device. Wire loads, the kit cells' parasitics, routing and
+spacing are left out.
+
+13. Loop bench
+==============
+
+The loop bench (``bench/loop.sp``) runs the whole transistor loop at
+N = 16. It picks the band with the sequencer's search at vdd/2, finds the
+control window, trims the preset vctrl open loop to within 0.05% of
+250 MHz, and measures in the same band every figure that the loop model
+reads. The closed run then starts from the trimmed vctrl with fb 100 ps
+late and runs 60 reference cycles, and the model runs the same 60 cycles
+from the closed run's first error. step_error_pct is the largest difference
+of the two per-cycle errors as a share of the first error, and both
+responses are fitted for bandwidth and damping.
+
+A corner named in ``KITSPAN_LOOP_FALLBACK`` takes the two-run fallback
+instead, as every corner does in a whole run. The ring, both d2s and the
+divider are replaced by the stand-ins of ``bench/dev/behavioural.sp``,
+fitted at that corner from two open trim runs, the gain from vbp and the
+divider delay. The settling run closes this loop for 60 cycles and gives
+lock_pp_ps, phase_error_ps and spur_dbc. A second run on transistors alone
+(lock10) starts in lock with fb 30 ps late and runs ten cycles, and gives
+power_mw and step_error_pct against the model over those cycles.
+
+The figures of the closed run at tt (run T, commit c4a128b, ``signoff sim``
+of the loop bench, schematic) and of the fallback at ss (run S4, commit
+4dd2f78, ``signoff sim`` with the fallback, schematic) are listed below.
+The fallback's settling figures come from the stand-ins and its lock10
+figures from transistors.
+
+===========================  ===========  ===========
+Figure                       Run T, tt    Run S4, ss
+===========================  ===========  ===========
+band                         5            7
+band_mid_ghz                 4.247        3.96083
+kvco_ghz_per_v               30.071       36.3271
+kvbp_ghz_per_v               9.0408       10.6731
+c1_pf                        22.848       19.9662
+c1_leak_na                   -4.930       -2.67299
+vbp_ohm                      950.85       1277.34
+charge_gain_c1_fc_per_ps     -0.004557    -0.0026445
+divider_delay_ps             15.215       20.2412
+trim_runs                    2            2
+trim_vctrl_v                 0.357939     0.331326
+trim_residual_pct            0.00506      0.00152607
+initial_error_ps             107.22       107.38
+lock_pp_ps                   0.223        4.44114
+phase_error_ps               4.379        11.6606
+vctrl_move_mv                -0.076       -0.0595493
+spur_dbc                     -47.69       -41.7633
+power_mw                     0.7917       0.505961
+reset_pulse_ps               70.55        87.1243
+step_error_pct               11.95        11.2048
+model_bw_mhz                 8.956
+model_damping                1.421
+transistor_bw_mhz            12.19
+transistor_damping           2.56
+settle_bw_mhz                             8.62384
+settle_damping                            1.69547
+bench_cpu_s                  3258         3159
+bench_wall_s                 2627         1392
+===========================  ===========  ===========
+
+Run T's closed run took 2103 s of CPU on a loaded machine. In lock at ss and
+-20 C, up and dn peak at 0.671 and 0.672 V from about -8 mV (vdd 0.665 V),
+clk_out swings from -8 mV to 0.674 V, vctrl holds at 0.33129 V within 6 uV,
+101 mV above the window's lower edge, and vbp carries 3.1 mV of ripple (run
+S3, whose waveforms equal run S4's).
+
+14. Run time
+============
+
+The benches' CPU and wall time a job in the whole ``.ci/run`` on a clean
+clone of commit 94e2141 are listed below, as the benches printed them
+(bench_cpu_s) and as the run folders' times give them.
+
+==========  ====  ============================  ============================
+Bench       Jobs  CPU a job (s)                 Wall a job (s)
+==========  ====  ============================  ============================
+loop        3     2347 to 2710                  2074 to 2105
+model       3     1511 to 1779                  693 to 1152
+vco         6     558 to 963                    887 to 1982
+search      6     199 to 301                    206 to 379
+detector    6     562 to 639                    502 to 538
+divider     6     540 to 731                    381 to 541
+c1          3     10 to 14                      14 to 24
+==========  ====  ============================  ============================
+
+In the whole run of commit 63a0f3e (3259 s) the benches' runs took 22,300 s
+of CPU: loop 6826 s, model 4547 s, vco 4520 s, detector 2809 s, divider
+2301 s, search 1263 s and c1 25 s. CPU times of the same run vary by a
+quarter to a third with the machine's load.
+
+15. Plots
+=========
 
 The tuning curves of every band at tt come from the ``vco`` bench, and the
 lock transient from the closed run of the ``loop`` bench at tt, both on the
