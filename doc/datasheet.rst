@@ -610,7 +610,10 @@ The divider's clock reaches both rails in every ring period of these runs,
 its lowest high level 0.70 V (ss, 100 C) and its highest low level
 -0.03 V. On its development bench (``bench/blocks/div.sp``, 30 points a
 clock period, 10 ps clock edges) the divider counted every N from 10 to 16
-up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
+up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. At ff, 0.665 V and 100 C (``signoff sim`` with
+``--at vdd=0.665``, run once) the ring ran at 13.87 GHz on the top band, the
+divider counted 16 in every fb period and its delay was 13.8 ps in band 4.
+The 16
 power-up states of the ratio development bench (N = 16 and 11, tt) all
 counted exactly N from the third output period.
 
@@ -729,6 +732,15 @@ bandK_leak_na (every band)  -4.929    -4.459    -1.457
 c1_leak_counted_na          -2.111    -1.786    1.249
 c1_leak_na                  -2.819    -2.673    -2.707
 ==========================  ========  ========  ========
+
+Damping goes as the square root of C1 over a stage's load, so the span of C1
+between the end bands sets how far damping moves from band to band. With one
+end band at 1.35 the other stays at or above 1.1 while C1 against the ring's
+load differs between them by at most (1.35/1.1)^2 = 1.51, so row c1_span
+holds C1 in band 0 over C1 in band 7 between 3.6/1.51 = 2.39 and
+3.6 x 1.51 = 5.42. The measured span (3.02, 2.90 at ff) lies below the
+plan's 3.6, because the ring's own stage load is a larger share of band 0's
+load than the plan took.
 
 A switched-off segment reaches vdd only through its floating plate, so it
 shows as a conductance rather than a capacitance (42 nS in band 7 at tt

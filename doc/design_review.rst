@@ -33,7 +33,7 @@ part will.
        factors taken from the oscillator bench itself, the pump's match
        defines the window.
      - ``vco`` bench, rows range_low and range_high at tt, ss and ff. The
-       ss at -20 C crossing is run outside CI (section 3).
+       ss at -20 C crossing became the ss corner (design notes, section 2.4).
    * - R2
      - serious
      - A binary band bank steps from 1.09 to 1.21, so the top pair overlaps
@@ -59,7 +59,7 @@ part will.
        ``search`` bench (band switch of the wrong type, row search_count)
        and the ``c1`` bench (C1's fixed part unconnected, row c1_span,
        a slip that also fails the peaking row at every corner, design
-       notes section 11.3), and the logic fault at the ``logic`` bench.
+       notes, section 8.3), and the logic fault at the ``logic`` bench.
    * - R5
      - serious
      - An overdamped loop with a slow tail turns a small preset error into
@@ -256,7 +256,8 @@ The rows named are signoff rows; those that are not met yet stand in
      - minor
      - Stale records of the shunt's static error, the ss and -20 C band 7
        frequency, the divider's speed and the detector's load.
-     - Corrected with the blocks (design notes sections 3 to 5).
+     - Corrected with the blocks (design notes, sections 1.4, 2.4 and
+       3.10, and the datasheet, sections 7 and 10).
      - Reading.
    * - T9
      - serious
@@ -267,7 +268,7 @@ The rows named are signoff rows; those that are not met yet stand in
        per cycle (T4). The closed run at tt now ends settled.
      - ``loop`` bench: row step_response and the fitted bandwidth and
        damping of model and transistors. The half-step and preset-off runs
-       were made once outside CI (design notes section 9.3).
+       were made once outside CI (design notes, sections 7.2 and 7.3).
    * - T10
      - minor
      - ``make loop`` showed no progress and ended in an error, and
@@ -336,9 +337,166 @@ and the runs that cover them are listed below.
        run took 2103 s of CPU on a loaded machine, so all three corners
        take the fallback in a whole run, and the main job (``make loop``)
        runs the closed loop at tt. The benches were shortened (design
-       notes, sections 11 and 12), and a whole ``.ci/run`` took 3259 s,
+       notes, section 8.6), and a whole ``.ci/run`` took 3259 s,
        still over the 45-minute ceiling after the second recorded attempt
        (open).
      - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
        bench_wall_s, the loop bench closed_cpu_s or the fallback's
        settle_cpu_s and lock10_cpu_s.
+
+5. Review of the logic, the model and the true corners
+======================================================
+
+The landed design (control logic, loop model, model bench, band plan at the
+ring's own extremes, detector and pump repair) was reviewed once it had
+landed. Its netlists and benches were read, a whole ``.ci/run`` was repeated
+on a clean clone, and one ``.noise`` run of the bias generator was made at
+tt (schematic, development deck). Figures marked computed come from the
+linear loop equations with the measured block figures. The findings, their
+fixes and the runs that cover them are listed below. A run marked planned
+has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - serious
+     - The bias generator's own devices set the random jitter. Its
+       ``.noise`` at tt, referred to vctrl, is 109 uV rms from 10 kHz to
+       125 MHz, which gives about 4.7 ps rms at tt and 6.3 ps at ss from
+       the bias generator alone (computed), against 4 ps for the whole IP.
+     - The replica and the amplifier scaled in fins and current, sized from
+       a ``.noise`` run at ss and -20 C, until the bias generator's share is
+       about 1.5 ps. The vbp buffer grows by 2 at most (V3). Each device's
+       noise is taken at the gain of the node it moves (V4).
+     - ``jitter`` bench, row bias_jitter (the bias generator's share, an
+       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff, then row
+       random_jitter with each block's share once the jitter bench is
+       complete (planned).
+   * - U2
+     - serious
+     - The model and the transistors disagree on the proportional path. The
+       closed run at tt fits 12.19 MHz and damping 2.56 against the model's
+       8.96 MHz and 1.42 (design notes, section 7.1). step_response compares
+       ten cycles after a 30 ps step, where a proportional gain 1.36 times
+       the model's moves the error by 10.6% of the step, so the row passes
+       with the model 35 to 40% off.
+     - Both gains measured on transistors in short runs, the proportional
+       gain from the error's decay after the phase step and the integral
+       gain from a ten-cycle run with vctrl preset about 10 mV off, each
+       held within 20% of the model. step_error_pct is the worst of those
+       and the step comparison.
+     - ``loop`` bench, row step_response on the strengthened comparison at
+       every corner. Settled phase and frequency steps of a make target at
+       tt, ss and ff, recorded. ``model`` bench rows bandwidth and peaking
+       measured again (planned).
+   * - U3
+     - major
+     - The pump sources run in weak inversion, where 3.2 mV of sigma is 6 to
+       10% of I1, so the two pumps' difference is about 9 to 13% sigma and
+       the worst of 20 seeds at ss leaves no margin on the -32 dBc spur
+       row (computed).
+     - Pump sources and sinks sized out of weak inversion for about 5% sigma
+       of the two pumps' difference.
+     - Single-device runs of the pumps' sources and sinks, then the
+       ``pumps`` bench (20 seeds, both temperature ends) with rows for the
+       worst seed's spur and static phase error in the next stage of work
+       (planned).
+   * - U4
+     - major
+     - With wire_scale 2 band 7 runs 3.37 GHz at vdd/2 at ss and -20 C, so
+       the search ends on 53.9 for N = 16 and about 57.5 for N = 15, and
+       no row shows it.
+     - The band plan keeps the search window with wire loads doubled at
+       both temperature ends of every corner (a DC-only hold of the off
+       segments' channel nodes, fewer floating nodes, or a plan that
+       budgets band 7's drop, but no driven hold, V5).
+     - ``search`` bench at wire_scale 2 at both temperature ends of every
+       corner, recorded and listed while it fails, and rows search_count
+       and range_high (planned).
+   * - U5
+     - major
+     - The spec check took 22,300 s of CPU (3259 s on 8 cores), and the
+       buffer, pumps and jitter benches still to come add more, so CI passes
+       its 45-minute ceiling further.
+     - Every new bench comes with an equal cut elsewhere, and figures that
+       no row or report uses are not simulated in CI.
+     - The time that ``.ci/run`` prints and every bench's bench_cpu_s in
+       the next whole run (planned).
+   * - U6
+     - minor
+     - The design notes had grown to 3500 lines, most of them run-time
+       trials, so a failure and its fix could not be found.
+     - Each failure keeps a short note with its cause, fix and run, grouped
+       by block. Measured tables moved to the datasheet, and trials that
+       changed nothing were dropped.
+     - Reading of the rewritten design notes.
+
+6. Review of the repairs
+========================
+
+The fixes of U1 to U6 were reviewed once more by reading and arithmetic,
+against the netlists and the datasheet's figures. The fixes above already
+carry these findings, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - A settled step cannot run on transistors within a corner's 30
+       minutes (a frequency step needs 113 to 159 cycles at 19 to 35 s of
+       CPU a cycle), and the fallback's stand-ins are fitted to the same
+       figures as the model, so an error in kvbp cancels.
+     - Both gains from ten-cycle transistor runs (phase step, vctrl preset
+       off), each within 20% of the model, and the settled steps as a
+       recorded make target.
+     - As U2: ``loop`` bench row step_response, and the make target's
+       settled steps at tt, ss and ff (planned).
+   * - V2
+     - major
+     - Scaling the bias generator by 10 leaves it at 1.7 ps at tt and at
+       least 2.0 ps at ss, over its 1.5 ps share. ss needs about 18 times.
+     - Sized from a ``.noise`` run at ss and -20 C.
+     - ``jitter`` bench, row bias_jitter at tt, ss and ff (planned).
+   * - V3
+     - serious
+     - A vbp buffer ten times larger needs I2 ten times larger and pump 2's
+       switches near 480 fins (29 fF on up and dnb), which the detector's
+       8-fin outputs cannot drive in a 43 ps pulse.
+     - The buffer grows by 2 at most, and the replica and the amplifier
+       carry the scaling.
+     - ``detector`` bench, row gate_swing at both temperature ends of every
+       corner, and ``model`` bench rows bandwidth and peaking, on the
+       resized bias generator (planned).
+   * - V4
+     - major
+     - The vbp buffer's noise moves vbp alone, whose gain is 0.29 to 0.30 of
+       the gain from vctrl, so counting it at the full gain overcounts it 11
+       to 12 times.
+     - Each device's noise referred to the node it moves, at that node's
+       gain.
+     - ``jitter`` bench, row bias_jitter at tt, ss and ff, with the share
+       of each group of devices printed (planned).
+   * - V5
+     - serious
+     - Holding an off segment's channel node at a driven level puts 3.4 fF
+       of overlap on each ring node in band 7, which then falls from 3.96
+       to about 2.7 GHz at ss and -20 C, a count of 43 for N = 16.
+     - U4's driven hold struck. A DC-only hold, fewer floating nodes, or a
+       band plan that budgets band 7's drop.
+     - ``search`` bench at wire_scale 2 at both temperature ends of every
+       corner, recorded, and rows search_count and range_high at wire_scale
+       1 (planned).

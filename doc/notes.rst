@@ -659,7 +659,13 @@ These were tried and would have moved figures or stopped runs.
   ff.
 * No bench meets its CPU target: detector 200 s and divider 250 s a job,
   model 1000 s a corner, vco 500 s a job. The CI ceiling is not met
-  (section 8.6).
+  (section 8.6). The measured levers left are the detector and divider
+  benches (7200 s of CPU in the run of 94e2141, part of it for figures that
+  no row judges), the loop bench's fallback (7400 s there, whose control
+  window, model figures and trims repeat work of the vco and model benches),
+  the oscillator deck's operating point (about 4.6 s of each run, which a
+  node set from the same band's earlier run could shorten), and fewer
+  ngspice at once in a whole run.
 * The pumps bench (20 seeds), the buffer bench and the jitter bench are not
   built.
 * Not run: the divider's capacitor extremes against the other process
