@@ -182,7 +182,7 @@ the difference of two decoded samples taken 64 reference edges apart, so it
 is exact to one fb edge and the counter may wrap. narrow also crosses through
 two flops.
 
-The checks of the logic are listed below, each run on the RTL as committed.
+The checks made on the logic are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -610,12 +610,13 @@ The divider's clock reaches both rails in every ring period of these runs,
 its lowest high level 0.70 V (ss, 100 C) and its highest low level
 -0.03 V. On its development bench (``bench/blocks/div.sp``, 30 points a
 clock period, 10 ps clock edges) the divider counted every N from 10 to 16
-up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. At ff, 0.665 V and 100 C (``signoff sim`` with
-``--at vdd=0.665``, run once) the ring ran at 13.87 GHz on the top band, the
-divider counted 16 in every fb period and its delay was 13.8 ps in band 4.
-The 16
+up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
 power-up states of the ratio development bench (N = 16 and 11, tt) all
 counted exactly N from the third output period.
+
+At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once)
+the ring ran at 13.87 GHz on the top band, the divider counted 16 in every
+fb period and its delay was 13.8 ps in band 4.
 
 The start-up pull's settling runs from the rise of hold to the last entry
 of vctrl into vdd/2 +/- 2 mV, from vctrl at 0 and at vdd with band 0's C1,
@@ -859,13 +860,15 @@ startup_level_v, startup_time_s     divider.sp   from the farther rail to within
 ==================================  ===========  ===================================================
 
 The capacitor extremes are 0.8 and 1.2. The first, measured whole, is the
-corner's own at ss (1.2) and ff (0.8), and 0.8 at tt. At the second only the decks that
-cap_scale moves beyond tolerance run again: C1, the vbp node, the replica
-loop, the charge per cycle from 12 ps early to 12 ps late, the fb late run
-up to 10% past the first extreme's window, the divider delay, the start-up
-pull, and bands 0, 4 and 7 at vdd/2. The other bands, the points at
-vdd/2 +/- 50 mV and the gains from vbp are the first extreme's scaled by each
-band's change at vdd/2, and the rest of the charge curve is the first
+corner's own at ss (1.2) and ff (0.8), and 0.8 at tt. At the second only the
+decks that cap_scale moves beyond tolerance run again: C1, the vbp node, the
+replica loop, the charge per cycle from 12 ps early to 12 ps late, the fb
+late run up to 10% past the first extreme's window, the divider delay, the
+start-up pull, and bands 0, 4 and 7 at vdd/2. The other bands at vdd/2 take
+the first extreme's period plus a change that is quadratic in the band
+number through those three. The points at vdd/2 +/- 50 mV and the gains from
+vbp are the first extreme's, scaled by each band's change at vdd/2, the
+pumps' DC sweep is shared, and the rest of the charge curve is the first
 extreme's shifted to meet the short run. Each stays within its tolerance of
 a whole run (frequencies 0.3%, gains, charges and times 2%).
 

@@ -105,9 +105,9 @@ With the measured gains the loop at N = 16 had a damping near 1.04 and up to
 transistor loop, finding T4). Raising I2/I1 or the vbp node's 1/gm would have
 widened the bandwidth with the damping, so C1 alone was raised, to 1.82 pF
 for each fF of a ring stage's load (damping 1.40 at N = 16, tt, nominal
-capacitors). The model bench before that resize (before commit bd34a99,
-schematic, tt, both capacitor extremes) gave 1.55 dB of peaking with a damping of 0.93 at N = 16
-and cap_scale 0.8.
+capacitors). The model bench on the design before commit bd34a99
+(schematic, tt, both capacitor extremes) gave 1.55 dB of peaking with a
+damping of 0.93 at N = 16 and cap_scale 0.8.
 
 When the band loads became gate capacitance, C1 was not fitted again, and
 ``make model-params`` at tt gave a damping of 1.335 at N = 16. Every part of
@@ -230,8 +230,8 @@ with seven points a curve.
 -----------------------------------
 
 With wire_scale 2 band 7 runs at 3.37 GHz at vdd/2 at ss and -20 C (vco
-bench at ss and wire_scale 2, schematic), so the search would end on 53.9 for N = 16. Band 7's off
-segments leave floating channel nodes whose wire load sits in series with
+bench at ss and wire_scale 2, schematic), so the search would end on 53.9
+for N = 16. Band 7's off segments leave floating channel nodes whose wire load sits in series with
 the segment, so the top of the band plan falls while band 0 hardly moves
 (the review of the logic, the model and the true corners, finding U4). No
 row holds the search at wire_scale 2. Holding those nodes at a driven level
@@ -294,9 +294,9 @@ degenerated the 24-fin sink, and I2 fell from 94 to 69 uA (pump bench, tt).
 
 I1 came from one sink fin, and 20 mV of offset on it moved I1 by 21 to 23%,
 about 24% sigma of up against down. The sink became a 4 x 4-fin stack (5 mV
-sigma) and the source a 2 x 20-fin stack (3.2 mV sigma). Single-device sweeps
-at ss and ff put the sink stack at 0.91 to 1.08 times one fin's current. The pump
-sources still run in weak inversion, where 3.2 mV is 6 to 10% of I1
+sigma) and the source a 2 x 20-fin stack (3.2 mV sigma). Single-device
+sweeps at ss and ff put the sink stack at 0.91 to 1.08 times one fin's
+current. The pump sources still run in weak inversion, where 3.2 mV is 6 to 10% of I1
 (computed, the review of the logic, the model and the true corners, finding
 U3), and the 20-seed pumps bench is not built (section 9).
 
@@ -586,8 +586,9 @@ run is now set in the configuration.
 8.6 Whole run over the 45-minute ceiling
 ----------------------------------------
 
-Every whole ``.ci/run`` on a clean clone has passed the 45-minute ceiling.
-The runs are listed below.
+Every whole ``.ci/run`` on a clean clone has taken longer than the
+45-minute ceiling. The runs are listed below, with the planted faults caught
+where the run counted them.
 
 =========  ======  ============  =============  ============
 Commit     Time    Spec check    Faults         Result
@@ -657,8 +658,8 @@ These were tried and would have moved figures or stopped runs.
   because C1 was fitted to the ring's measured load, whose stage load is a
   larger share of band 0 than the plan took. Row c1_span keeps 21% margin at
   ff.
-* No bench meets its CPU target: detector 200 s and divider 250 s a job,
-  model 1000 s a corner, vco 500 s a job. The CI ceiling is not met
+* The detector, divider, model and vco benches miss their CPU targets
+  (200 s and 250 s a job, 1000 s a corner and 500 s a job). The CI ceiling is not met
   (section 8.6). The measured levers left are the detector and divider
   benches (7200 s of CPU in the run of 94e2141, part of it for figures that
   no row judges), the loop bench's fallback (7400 s there, whose control
