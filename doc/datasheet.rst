@@ -913,7 +913,9 @@ The figures of the closed run at tt (run T, commit c4a128b, ``signoff sim``
 of the loop bench, schematic) and of the fallback at ss (run S4, commit
 4dd2f78, ``signoff sim`` with the fallback, schematic) are listed below.
 The fallback's settling figures come from the stand-ins and its lock10
-figures from transistors.
+figures from transistors. Run T came before the model took the C1 deck's
+leakage less the part that the charge per cycle already holds, so its model
+figures count that part twice.
 
 ===========================  ===========  ===========
 Figure                       Run T, tt    Run S4, ss

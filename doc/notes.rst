@@ -441,7 +441,8 @@ current over whole cycles, so its charge per cycle already holds the pumps'
 leakage between pulses, and the C1 deck's leakage (6.1 nA, worth 5.8 ps)
 held it again. The C1 deck now holds a ninth copy of the vctrl node with the
 pump as the detector bench holds it, and the model takes each band's leakage
-less that copy's (at tt -4.93 nA less -2.11 nA, so -2.82 nA).
+less that copy's (at tt -4.93 nA less -2.11 nA, so -2.82 nA, commits 93bf018
+and 0d27e2c).
 
 6.2 Model bench time-out on a loaded machine
 --------------------------------------------
