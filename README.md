@@ -66,7 +66,7 @@ corner, and power and step_response from ten reference cycles on
 transistors started in lock. `make loop` runs the closed transistor loop at
 tt; its last run, on the design before the leakage correction of the loop
 model, gave lock_pp 0.223 ps, phase_error 4.38 ps, spur -47.7 dBc, power
-0.792 mW and step_response 11.95% (design notes, section 11.4).
+0.792 mW and step_response 11.95% (datasheet, section 13).
 
 ## Use
 
