@@ -14,6 +14,7 @@
 #include <string>
 
 #include "benches.h"
+#include "oscillator.h"
 
 namespace kitspan::bench {
 
@@ -28,6 +29,7 @@ constexpr double charge_start  = -60e-12;
 constexpr int    charge_cycles = 30;
 constexpr double fit_span      = 12e-12;
 constexpr double zero_span     = 5e-12;    // cycles taken as zero error for the gate swing
+constexpr int    swing_near    = 2;        // compared cycles either side of zero in the gate swing run
 
 constexpr double slipping_slip    = 20e-12;
 constexpr int    slipping_fine    = 19;     // pulses 0 to 360 ps, past every corner's window
@@ -135,14 +137,41 @@ Charge measure_charge(Session& session) {
     return charge;
 }
 
+double measure_gate_swing(Session& session) {
+    const double vdd = session.corner().vdd;
+    const int compared = 2 * swing_near + 1;
+    const double stop = 1e-9 + (settle_cycles + compared) * period + 1e-9;
+    Params params = {{"offset", -(settle_cycles + swing_near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
+                     {"tstop", stop}};
+    Run run = session.run("gate_swing", "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto errors = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
+    std::vector<double> edges, compared_errors;
+    for (size_t k = settle_cycles; k < errors.size(); ++k) {
+        if (ref[k] + period / 2 > time.back()) break;
+        edges.push_back(ref[k]);
+        compared_errors.push_back(errors[k]);
+    }
+    if (int(edges.size()) != compared)
+        throw Failure("gate swing: " + std::to_string(edges.size()) + " cycles compared, not " + std::to_string(compared));
+    Gates gates = {run.data.column("v(up)"), run.data.column("v(dn)"), run.data.column("v(upb)"), run.data.column("v(dnb)")};
+    return lowest_swing(time, gates, edges, compared_errors, period, zero_span, vdd);
+}
+
 // ----------------------------------------------------------------------------
 // Bench
 // ----------------------------------------------------------------------------
 
 // Two runs go side by side at a time, each one ngspice on one thread. Every
-// part is waited for before the first failure is reported.
+// part is waited for before the first failure is reported. The whole charge
+// run (gains, zero and charge.csv) is for design work alone and runs only
+// with KITSPAN_DETECTOR_CHARGE=1, since no row reads it beyond the gate
+// swing, which the short run gives.
 int run_detector(Session& session) {
     const auto start = std::chrono::steady_clock::now();
+    const bool whole_charge = design_runs("KITSPAN_DETECTOR_CHARGE");
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -152,28 +181,33 @@ int run_detector(Session& session) {
         }
     };
 
-    auto charge_part = std::async(std::launch::async, [&session] {
-        Charge charge = measure_charge(session);
+    auto early_part = std::async(std::launch::async, [&session] {
+        Slipping early = slipping_run(session, "fb_early");
         Slipping absent = slipping_run(session, "fb_absent");
-        return std::make_pair(charge, absent);
+        return std::make_pair(early, absent);
     });
-    Slipping late, early;
+    Slipping late;
+    double gate_swing = 0;
     bool slipped = false;
     keep([&] {
         late = slipping_run(session, "fb_late");
-        early = slipping_run(session, "fb_early");
+        gate_swing = measure_gate_swing(session);
         slipped = true;
     });
 
     keep([&] {
-        auto [charge, absent] = charge_part.get();
+        auto [early, absent] = early_part.get();
         if (!slipped) return;
         print_figure("reset_pulse_ps", late.reset_pulse * 1e12);
         print_figure("window_ps", late.window * 1e12);
         print_figure("window_early_ps", early.window * 1e12);
         print_figure("narrow_wrong", late.wrong + early.wrong + absent.wrong);
+        print_figure("gate_swing_pct", 100 * gate_swing);
+    });
 
-        print_figure("gate_swing_pct", 100 * charge.gate_swing);
+    if (whole_charge) keep([&] {
+        Charge charge = measure_charge(session);
+        print_figure("charge_gate_swing_pct", 100 * charge.gate_swing);
         print_figure("charge_gain_c1_fc_per_ps", charge.gain_c1 * 1e3);
         print_figure("charge_gain_vbp_fc_per_ps", charge.gain_vbp * 1e3);
         print_figure("charge_zero_c1_fc", charge.zero_c1 * 1e15);

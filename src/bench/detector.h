@@ -29,6 +29,12 @@ struct Charge {
 // where the bias generator puts it for that vctrl.
 Charge measure_charge(Session& session);
 
+// The charge run's cycles around zero error alone, on the same deck, slip
+// and step limit: fb starts 16 ps early, two cycles settle and five are
+// compared. Gives the lowest pulse peak at the switch gates as a share of
+// vdd, as measure_charge does.
+double measure_gate_swing(Session& session);
+
 struct Slipping {
     int wrong = 0;
     double window = -1;
@@ -155,6 +161,32 @@ inline double pulse_height(const std::vector<double>& time, const std::vector<do
     }
     if (highest < lowest) throw Failure("pulse: no sample inside the window");
     return high_going ? highest / vdd : (vdd - lowest) / vdd;
+}
+
+// Lowest pulse height at the switch gates, up and dn going high and upb and
+// dnb low, over the cycles whose phase error lies within span of zero, each
+// read a quarter period either side of its edge. No such cycle is a failure.
+struct Gates {
+    const std::vector<double>& up;
+    const std::vector<double>& dn;
+    const std::vector<double>& upb;
+    const std::vector<double>& dnb;
+};
+
+inline double lowest_swing(const std::vector<double>& time, const Gates& gates, const std::vector<double>& edges,
+                           const std::vector<double>& errors, double period, double span, double vdd) {
+    if (edges.size() != errors.size()) throw Failure("swing: edges and phase errors differ in count");
+    double lowest = 1e30;
+    for (size_t k = 0; k < edges.size(); ++k) {
+        if (std::fabs(errors[k]) > span) continue;
+        const double from = edges[k] - period / 4, to = edges[k] + period / 4;
+        for (const auto* high : {&gates.up, &gates.dn})
+            lowest = std::min(lowest, pulse_height(time, *high, from, to, true, vdd));
+        for (const auto* low : {&gates.upb, &gates.dnb})
+            lowest = std::min(lowest, pulse_height(time, *low, from, to, false, vdd));
+    }
+    if (lowest > 1e29) throw Failure("swing: no cycle near zero phase error");
+    return lowest;
 }
 
 }  // namespace detector

@@ -201,11 +201,14 @@ StartupPull startup_pull(Session& session) {
 // Bench
 // ----------------------------------------------------------------------------
 
-// The runaway count goes beside the start-up pull and the delay, each one
-// ngspice on one thread. Every part is waited for before the first failure
-// is reported.
+// The runaway count goes beside the start-up pull, each one ngspice on one
+// thread. Every part is waited for before the first failure is reported.
+// The band for N = 16 and the divider's delay in it are for design work
+// alone and run only with KITSPAN_DIVIDER_DELAY=1, since no row reads them
+// and the model and loop benches measure the delay at the corner themselves.
 int run_divider(Session& session) {
     const auto start = std::chrono::steady_clock::now();
+    const bool delay_runs = design_runs("KITSPAN_DIVIDER_DELAY");
     std::exception_ptr failure;
     auto keep = [&](auto&& part) {
         try {
@@ -234,7 +237,7 @@ int run_divider(Session& session) {
     });
 
     // band for N = 16 at vdd/2, as the search picks it
-    keep([&] {
+    if (delay_runs) keep([&] {
         std::map<int, double> measured;
         int band = search_band([&](int b) {
             if (!measured.count(b)) measured[b] = ring_at_middle(session, b);

@@ -568,4 +568,11 @@ int bench_width(const char* variable, int fallback) {
     return int(width);
 }
 
+bool design_runs(const char* variable) {
+    const char* text = std::getenv(variable);
+    if (!text || !*text || std::string(text) == "0") return false;
+    if (std::string(text) == "1") return true;
+    throw Failure(std::string(variable) + " must be 1 or 0, not '" + text + "'");
+}
+
 }  // namespace kitspan::bench

@@ -151,5 +151,9 @@ void side_by_side(const std::vector<std::function<void()>>& jobs, int width);
 // Runs at a time for a bench, from the given variable or the default
 int bench_width(const char* variable, int fallback);
 
+// Whether the given variable asks for a bench's design runs: 1 does, unset,
+// empty or 0 does not, anything else fails
+bool design_runs(const char* variable);
+
 
 }  // namespace kitspan::bench

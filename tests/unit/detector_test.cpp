@@ -102,6 +102,64 @@ TEST(PulseHeight, MissingPulseReadsNearZero) {
 }
 
 // ----------------------------------------------------------------------------
+// Gate swing near zero error
+// ----------------------------------------------------------------------------
+
+namespace {
+
+constexpr double vdd = 0.7;
+
+struct GateLevels {
+    std::vector<double> time, up, dn, upb, dnb;
+};
+
+// up and dn pulse high and upb and dnb low by the given heights, one pulse a cycle
+GateLevels gate_levels(const std::vector<double>& edges, const std::vector<double>& up, const std::vector<double>& dn,
+                       const std::vector<double>& upb, const std::vector<double>& dnb) {
+    GateLevels levels;
+    const double stop = edges.back() + period;
+    pulses(edges, up, 60e-12, stop, levels.time, levels.up);
+    pulses(edges, dn, 60e-12, stop, levels.time, levels.dn);
+    pulses(edges, upb, 60e-12, stop, levels.time, levels.upb);
+    pulses(edges, dnb, 60e-12, stop, levels.time, levels.dnb);
+    for (double& level : levels.upb) level = vdd - level;
+    for (double& level : levels.dnb) level = vdd - level;
+    return levels;
+}
+
+double swing_of(const GateLevels& levels, const std::vector<double>& edges, const std::vector<double>& errors) {
+    return lowest_swing(levels.time, {levels.up, levels.dn, levels.upb, levels.dnb}, edges, errors, period, 5e-12, vdd);
+}
+
+const std::vector<double> swing_edges = {4e-9, 8e-9, 12e-9, 16e-9};
+const std::vector<double> swing_errors = {-8e-12, -4e-12, 0.0, 8e-12};
+
+}  // namespace
+
+TEST(LowestSwing, CyclesAwayFromZeroAreLeftOut) {
+    const std::vector<double> full = {0.7, 0.7, 0.7, 0.7};
+    GateLevels levels = gate_levels(swing_edges, {0.2, 0.69, 0.66, 0.3}, full, full, full);
+    EXPECT_NEAR(swing_of(levels, swing_edges, swing_errors), 0.66 / vdd, 1e-12);
+}
+
+TEST(LowestSwing, LowestGateInEitherOrder) {
+    const std::vector<double> full = {0.7, 0.7, 0.7, 0.7};
+    GateLevels up_lower = gate_levels(swing_edges, {0.7, 0.63, 0.7, 0.7}, full, {0.7, 0.7, 0.665, 0.7}, full);
+    EXPECT_NEAR(swing_of(up_lower, swing_edges, swing_errors), 0.63 / vdd, 1e-12);
+    GateLevels dnb_lower = gate_levels(swing_edges, {0.7, 0.665, 0.7, 0.7}, full, full, {0.7, 0.7, 0.63, 0.7});
+    EXPECT_NEAR(swing_of(dnb_lower, swing_edges, swing_errors), 0.63 / vdd, 1e-12);
+    GateLevels dn_lower = gate_levels(swing_edges, full, {0.7, 0.7, 0.35, 0.7}, {0.7, 0.56, 0.7, 0.7}, full);
+    EXPECT_NEAR(swing_of(dn_lower, swing_edges, swing_errors), 0.5, 1e-12);
+}
+
+TEST(LowestSwing, NoCycleNearZeroOrUnevenListsFail) {
+    const std::vector<double> full = {0.7, 0.7, 0.7, 0.7};
+    GateLevels levels = gate_levels(swing_edges, full, full, full, full);
+    EXPECT_THROW(swing_of(levels, swing_edges, {-12e-12, -8e-12, 8e-12, 12e-12}), Failure);
+    EXPECT_THROW(swing_of(levels, swing_edges, {-4e-12, 0.0, 4e-12}), Failure);
+}
+
+// ----------------------------------------------------------------------------
 // Narrow verdicts
 // ----------------------------------------------------------------------------
 

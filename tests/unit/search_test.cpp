@@ -178,6 +178,38 @@ TEST_F(BenchWidth, GarbledOrOutOfRangeThrows) {
 }
 
 // ----------------------------------------------------------------------------
+// Design runs
+// ----------------------------------------------------------------------------
+
+constexpr const char* design_variable = "KITSPAN_SEARCH_TEST_DESIGN";
+
+class DesignRuns : public ::testing::Test {
+protected:
+    void TearDown() override { unsetenv(design_variable); }
+};
+
+TEST_F(DesignRuns, UnsetEmptyOrZeroLeavesThemOut) {
+    unsetenv(design_variable);
+    EXPECT_FALSE(design_runs(design_variable));
+    setenv(design_variable, "", 1);
+    EXPECT_FALSE(design_runs(design_variable));
+    setenv(design_variable, "0", 1);
+    EXPECT_FALSE(design_runs(design_variable));
+}
+
+TEST_F(DesignRuns, OneAsksForThem) {
+    setenv(design_variable, "1", 1);
+    EXPECT_TRUE(design_runs(design_variable));
+}
+
+TEST_F(DesignRuns, GarbledThrows) {
+    for (const char* text : {"yes", "2", "1 ", "true"}) {
+        setenv(design_variable, text, 1);
+        expect_failure([] { design_runs(design_variable); }, design_variable);
+    }
+}
+
+// ----------------------------------------------------------------------------
 // Frequency estimate, run plan and settling
 // ----------------------------------------------------------------------------
 
