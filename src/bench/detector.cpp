@@ -29,7 +29,7 @@ constexpr double charge_start  = -60e-12;
 constexpr int    charge_cycles = 30;
 constexpr double fit_span      = 12e-12;
 constexpr double zero_span     = 5e-12;    // cycles taken as zero error for the gate swing
-constexpr int    swing_near    = 2;        // compared cycles either side of zero in the gate swing run
+constexpr int    swing_near    = 1;        // compared cycles either side of zero in the gate swing run
 
 constexpr double slipping_slip    = 20e-12;
 constexpr int    slipping_fine    = 19;     // pulses 0 to 360 ps, past every corner's window

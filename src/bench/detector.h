@@ -30,9 +30,9 @@ struct Charge {
 Charge measure_charge(Session& session);
 
 // The charge run's cycles around zero error alone, on the same deck, slip
-// and step limit: fb starts 16 ps early, two cycles settle and five are
-// compared. Gives the lowest pulse peak at the switch gates as a share of
-// vdd, as measure_charge does.
+// and step limit: fb starts 12 ps early, two cycles settle and the three
+// within 5 ps of zero are compared. Gives the lowest pulse peak at the
+// switch gates as a share of vdd, as measure_charge does.
 double measure_gate_swing(Session& session);
 
 struct Slipping {
