@@ -14,5 +14,6 @@ int run_detector(Session& session);
 int run_divider(Session& session);
 int run_model(Session& session);
 int run_c1(Session& session);
+int run_jitter(Session& session);
 
 }  // namespace kitspan::bench

@@ -1,0 +1,179 @@
+// ----------------------------------------------------------------------------
+// jitter.cpp    jitter bench: the bias generator's noise share
+// ----------------------------------------------------------------------------
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <iterator>
+#include <map>
+#include <mutex>
+#include <string>
+#include <vector>
+
+#include "benches.h"
+#include "blocks.h"
+#include "model/parameters.h"
+#include "model/response.h"
+#include "noise.h"
+#include "oscillator.h"
+
+namespace kitspan::bench {
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+constexpr int    ratio          = 16;
+constexpr double carrier        = ratio * reference_hz;
+constexpr double first_step     = 0.03;     // V from vdd/2 towards the carrier
+constexpr double lock_tolerance = 2e-3;     // share of the carrier
+constexpr int    lock_passes    = 5;
+constexpr double slope_step     = 0.01;     // V either side of the lock point
+constexpr double vbp_step       = 0.02;     // V on the ring's load gates alone
+constexpr double band_low       = 10e3;     // Hz, the specification's jitter band
+constexpr double band_high      = 125e6;
+constexpr double white_at       = 10e6;     // Hz, where the density is read as white
+
+struct Oscillator {
+    int band = -1;
+    double vctrl = 0;     // V where the band runs at the carrier
+    double kvco = 0;      // Hz/V from vctrl, signed
+    double kvbp = 0;      // Hz/V from the ring's load gates alone, signed
+};
+
+// The band that the search picks for N = 16 from the bands at vdd/2, then
+// vctrl at the carrier by secant steps, then the gains about that point
+Oscillator measure_oscillator(Session& session) {
+    const double vdd = session.corner().vdd;
+    const int width = bench_width("KITSPAN_JITTER_JOBS", 2);
+
+    std::map<int, double> middle;
+    auto frequency_at_middle = [&](int band) {
+        if (!middle.count(band)) {
+            char label[32];
+            std::snprintf(label, sizeof label, "band%d_mid", band);
+            middle[band] = tune_running(session, band, vdd / 2, label).frequency;
+        }
+        return middle[band];
+    };
+    Oscillator result;
+    result.band = search_band(frequency_at_middle, carrier);
+
+    std::vector<std::pair<double, double>> points = {{vdd / 2, middle.at(result.band)}};
+    double level = vdd / 2 + (points.back().second > carrier ? first_step : -first_step);
+    for (int pass = 0; std::fabs(points.back().second - carrier) >= lock_tolerance * carrier; ++pass) {
+        if (pass == lock_passes) throw Failure("jitter: no vctrl within 0.2% of the carrier after the secant steps");
+        if (!(std::fabs(level - vdd / 2) < vdd / 2)) throw Failure("jitter: the secant step left the supply");
+        char label[40];
+        std::snprintf(label, sizeof label, "lock%d_%03.0fmV", pass, 1000 * level);
+        points.emplace_back(level, tune_running(session, result.band, level, label).frequency);
+        const auto& [v0, f0] = points[points.size() - 2];
+        const auto& [v1, f1] = points.back();
+        if (f1 == f0) throw Failure("jitter: two levels of the secant gave one frequency");
+        level = std::round((v1 + (carrier - f1) * (v1 - v0) / (f1 - f0)) * 1e4) / 1e4;
+    }
+    result.vctrl = points.back().first;
+
+    // both sides of the lock point and its load gates moved alone
+    const double locked = points.back().second;
+    double above = 0, below = 0, shifted = 0;
+    std::vector<std::function<void()>> jobs = {
+        [&] { above = tune_running(session, result.band, result.vctrl + slope_step, "gain_above").frequency; },
+        [&] { below = tune_running(session, result.band, result.vctrl - slope_step, "gain_below").frequency; },
+        [&] { shifted = tune_running(session, result.band, result.vctrl, "gain_vbp", vbp_step).frequency; },
+    };
+    side_by_side(jobs, width);
+    result.kvco = (above - below) / (2 * slope_step);
+    result.kvbp = (shifted - locked) / vbp_step;
+    if (!(result.kvco < 0) || !(result.kvbp < 0))
+        throw Failure("jitter: the ring does not slow as vctrl and vbp rise at the lock point");
+    return result;
+}
+
+// The operating point fails now and then for one guess on vbn, as in the
+// oscillator decks, so a failed run is tried from two other guesses.
+BiasNoise measure_noise(Session& session, const Oscillator& oscillator) {
+    Params params = band_params(oscillator.band);
+    params["vctrl_set"] = oscillator.vctrl;
+    params["vbp_share"] = oscillator.kvbp / oscillator.kvco;
+    const double guesses[] = {0.63, 0.55, 0.70};
+    for (size_t k = 0;; ++k) {
+        params["vbn_guess"] = guesses[k];
+        try {
+            return read_noise(session.run("noise", "bench/jitter.sp", params, 0).data);
+        } catch (const Failure& failure) {
+            if (k + 1 == std::size(guesses)) throw;
+            std::fprintf(stderr, "run noise: %s; again with vbn guessed at %.2f vdd\n", failure.what(), guesses[k + 1]);
+        }
+    }
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+int run_jitter(Session& session) {
+    const auto start = std::chrono::steady_clock::now();
+    const double cpu_start = ngspice_cpu_seconds();
+
+    const Oscillator oscillator = measure_oscillator(session);
+    const BiasNoise noise = measure_noise(session, oscillator);
+
+    // Loop figures, all from this bench's runs: the gains from vctrl and vbp
+    // from the oscillator runs about the lock point, C1, the pumps' DC
+    // currents, the vbp node's 1/gm and both poles from the noise deck. The
+    // detector is taken as ideal, charge per cycle equal to the current times
+    // the phase error, and the divider's delay is left out (about 100 ps
+    // against the half period of sampling delay).
+    model::Parameters loop;
+    model::Gains gains;
+    try {
+        loop.replica_bw = blocks::corner_frequency(noise.frequency, noise.loop_gain);
+        loop.vbp_pole = blocks::corner_frequency(noise.frequency, noise.impedance);
+    } catch (const blocks::Error& error) {
+        throw Failure(std::string("jitter: ") + error.what());
+    }
+    loop.divider_delay = 0;
+    const double resistance = noise.impedance.front();
+    const double kvco = std::fabs(oscillator.kvco), kvbp = std::fabs(oscillator.kvbp);
+    gains.integral = kvco * noise.pump1 / (ratio * noise.c1);
+    gains.proportional = kvbp * resistance * noise.pump2 / ratio;
+    const double natural = std::sqrt(gains.integral) / (2 * M_PI);
+    const double damping = gains.proportional / (2 * std::sqrt(gains.integral));
+    const OpenLoop open_loop = [&](double f) { return model::open_loop(loop, gains, f); };
+
+    // every group through 1 - H, each at the gain from vctrl since the deck
+    // refers vbp's share to vctrl already
+    auto share = [&](const std::vector<double>& density) {
+        return rms_jitter(phase_variance(noise.frequency, density, kvco, open_loop, band_low, band_high), carrier);
+    };
+    std::fprintf(stderr, "jitter: an estimate from .noise at the operating point, shaped by a linear loop\n");
+    print_figure("bias_share_ps", share(noise.total) * 1e12);
+    for (const std::string& group : noise_groups) print_figure(group + "_ps", share(noise.groups.at(group)) * 1e12);
+    print_figure("other_ps", share(noise.groups.at("other")) * 1e12);
+    print_figure("density_white_nv", density_at(noise.frequency, noise.total, white_at) * 1e9);
+    print_figure("density_10khz_nv", density_at(noise.frequency, noise.total, band_low) * 1e9);
+
+    print_figure("band", oscillator.band);
+    print_figure("vctrl_lock_v", oscillator.vctrl);
+    print_figure("kvco_ghz_per_v", kvco / 1e9);
+    print_figure("kvbp_ghz_per_v", kvbp / 1e9);
+    print_figure("c1_pf", noise.c1 * 1e12);
+    print_figure("pump1_ua", noise.pump1 * 1e6);
+    print_figure("pump2_ua", noise.pump2 * 1e6);
+    print_figure("vbp_resistance_ohm", resistance);
+    print_figure("replica_bw_mhz", loop.replica_bw / 1e6);
+    print_figure("vbp_pole_mhz", loop.vbp_pole / 1e6);
+    print_figure("fn_mhz", natural / 1e6);
+    print_figure("damping", damping);
+    print_figure("bias_power_mw", noise.bias_current * session.corner().vdd * 1e3);
+
+    print_figure("bench_cpu_s", ngspice_cpu_seconds() - cpu_start);
+    print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+    return 0;
+}
+
+}  // namespace kitspan::bench

@@ -1,0 +1,135 @@
+// ----------------------------------------------------------------------------
+// noise.cpp    bias noise shaped by the loop into jitter
+// ----------------------------------------------------------------------------
+#include "noise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+namespace kitspan::bench {
+
+const std::vector<std::string> noise_groups = {"replica", "amplifier", "buffer", "startup", "pump2"};
+
+namespace {
+
+constexpr double two_pi = 6.283185307179586;
+constexpr int fine_points = 200;   // a decade, for the integration
+
+const std::vector<double>& column(const meas::Table& data, const std::string& name) {
+    if (!data.has(name)) throw Failure("jitter: the noise run wrote no " + name);
+    const auto& values = data.column(name);
+    for (double value : values)
+        if (!std::isfinite(value)) throw Failure("jitter: " + name + " holds a point that is not a number");
+    return values;
+}
+
+double scalar(const meas::Table& data, const std::string& name) {
+    const auto& values = column(data, name);
+    for (double value : values)
+        if (value != values.front()) throw Failure("jitter: " + name + " changes along the table");
+    return values.front();
+}
+
+std::vector<double> densities(const meas::Table& data, const std::string& name) {
+    const auto& values = column(data, name);
+    for (double value : values)
+        if (value < 0) throw Failure("jitter: " + name + " has a negative density");
+    return values;
+}
+
+}  // namespace
+
+BiasNoise read_noise(const meas::Table& data) {
+    if (data.columns.empty() || data.rows() < 3) throw Failure("jitter: the noise run wrote fewer than three points");
+    BiasNoise noise;
+    noise.frequency = data.columns.at(0);
+    for (size_t k = 0; k < noise.frequency.size(); ++k)
+        if (!(noise.frequency[k] > 0) || (k > 0 && !(noise.frequency[k] > noise.frequency[k - 1])))
+            throw Failure("jitter: the noise run's frequencies do not rise");
+
+    noise.total = densities(data, "total");
+    std::vector<double> rest(noise.total.size());
+    for (size_t k = 0; k < rest.size(); ++k) rest[k] = noise.total[k] * noise.total[k];
+    for (const std::string& group : noise_groups) {
+        noise.groups[group] = densities(data, group);
+        for (size_t k = 0; k < rest.size(); ++k) rest[k] -= noise.groups[group][k] * noise.groups[group][k];
+    }
+
+    // what the groups leave out, rounding below zero held at zero
+    auto& other = noise.groups["other"];
+    for (size_t k = 0; k < rest.size(); ++k) {
+        if (rest[k] < -1e-6 * noise.total[k] * noise.total[k])
+            throw Failure("jitter: the groups hold more noise than the total");
+        other.push_back(std::sqrt(std::max(0.0, rest[k])));
+    }
+
+    noise.loop_gain = column(data, "loop_gain");
+    noise.impedance = column(data, "impedance");
+    if (std::fabs(noise.loop_gain.front() - 1) > 0.01) {
+        char text[120];
+        std::snprintf(text, sizeof text, "jitter: vctrl reaches the referred output at %.4g, not 1",
+                      noise.loop_gain.front());
+        throw Failure(text);
+    }
+    noise.c1 = scalar(data, "c1");
+    noise.gain_vbn = scalar(data, "gain_vbn");
+    noise.gain_vbp = scalar(data, "gain_vbp");
+    noise.bias_current = scalar(data, "bias_current");
+    const double up1 = scalar(data, "up1"), dn1 = scalar(data, "dn1");
+    const double up2 = scalar(data, "up2"), dn2 = scalar(data, "dn2");
+    if (!(up1 > 0 && dn1 > 0 && up2 > 0 && dn2 > 0)) throw Failure("jitter: a pump gives no current at the lock point");
+    noise.pump1 = 0.5 * (up1 + dn1);
+    noise.pump2 = 0.5 * (up2 + dn2);
+    if (!(noise.c1 > 0 && noise.c1 < 1e-9)) throw Failure("jitter: C1 is not between 0 and 1 nF");
+    if (!(noise.impedance.front() > 0)) throw Failure("jitter: the vbp node shows no impedance");
+    if (!(noise.bias_current > 0)) throw Failure("jitter: the bias generator draws no current");
+    return noise;
+}
+
+double density_at(const std::vector<double>& frequency, const std::vector<double>& density, double at) {
+    if (frequency.size() < 2 || frequency.size() != density.size()) throw Failure("jitter: no density to read");
+    if (!(at >= frequency.front() * (1 - 1e-9) && at <= frequency.back() * (1 + 1e-9)))
+        throw Failure("jitter: the density does not reach " + std::to_string(at) + " Hz");
+    size_t k = std::upper_bound(frequency.begin(), frequency.end(), at) - frequency.begin();
+    k = std::clamp<size_t>(k, 1, frequency.size() - 1);
+    const double low = density[k - 1], high = density[k];
+    const double share = std::log(at / frequency[k - 1]) / std::log(frequency[k] / frequency[k - 1]);
+    if (low <= 0 || high <= 0) return low + share * (high - low);
+    return low * std::pow(high / low, share);
+}
+
+double phase_variance(const std::vector<double>& frequency, const std::vector<double>& density, double gain,
+                      const OpenLoop& open_loop, double low, double high) {
+    if (frequency.size() != density.size() || frequency.size() < 2) throw Failure("jitter: density and frequency differ in length");
+    for (size_t k = 0; k < frequency.size(); ++k) {
+        if (!(frequency[k] > 0) || (k > 0 && !(frequency[k] > frequency[k - 1])))
+            throw Failure("jitter: the density's frequencies do not rise");
+        if (!(density[k] >= 0) || !std::isfinite(density[k])) throw Failure("jitter: a density is negative or not a number");
+    }
+    if (!(low > 0 && high > low)) throw Failure("jitter: no band to integrate");
+    if (!(gain > 0) || !std::isfinite(gain)) throw Failure("jitter: the gain from vctrl is not a positive number");
+
+    // Trapezoids in log frequency on a fine grid. The output phase moves as
+    // gain times the density over f, and the loop leaves 1/(1 + G) of it.
+    const int steps = std::max(2, int(std::ceil(fine_points * std::log10(high / low))));
+    double sum = 0, previous = 0;
+    for (int k = 0; k <= steps; ++k) {
+        const double f = low * std::pow(high / low, double(k) / steps);
+        const double referred = gain * density_at(frequency, density, f) / f;
+        const std::complex<double> g = open_loop(f);
+        const double rejection = std::norm(1.0 / (1.0 + g));
+        if (!std::isfinite(rejection)) throw Failure("jitter: the loop's 1 - H is not a number");
+        const double point = referred * referred * rejection * f;
+        if (k > 0) sum += 0.5 * (point + previous);
+        previous = point;
+    }
+    return sum * std::log(high / low) / steps;
+}
+
+double rms_jitter(double variance, double carrier) {
+    if (!(variance >= 0) || !(carrier > 0)) throw Failure("jitter: no phase variance or carrier");
+    return std::sqrt(variance) / (two_pi * carrier);
+}
+
+}  // namespace kitspan::bench
