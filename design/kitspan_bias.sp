@@ -8,23 +8,30 @@
 * ----------------------------------------------------------------------------
 * Its bias load is gated by vctrl rather than vbp, so that pump 2 moves vbp
 * without reaching vbn through the amplifier.
-Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
-Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=32    $ ring input device, fully on
-Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=10    $ equal to a ring load
-Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=10    $ equal to a ring load
+* It is 19 ring half-buffers in parallel, since its noise reaches vbn at the
+* full gain from vctrl and falls as the square root of its current.
+Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=380   $ 19 ring tails
+Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=608   $ 19 ring input devices, fully on
+Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=190   $ 19 ring loads
+Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=190   $ 19 ring loads
 
 * ----------------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------------
-Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=3     $ 3 of 20 fins, tracks the ring current
-Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=6     $ slvt, inputs sit as low as 0.25 V
-Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=6     $ slvt, inputs sit as low as 0.25 V
-Namp_mirror  amp_mirror  amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=3     $ slvt, vbn reaches 0.6 V at ss
-Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=3     $ slvt, vbn reaches 0.6 V at ss
+* 75 copies of the first 3-fin amplifier. Its input noise acts as vctrl does
+* and costs the least current to lower, so it carries 4 times the replica's
+* scaling; the two together fill the 2 mW of the bias generator at tt.
+Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=225   $ 75 x 3 fins, tracks the ring current
+Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=450   $ slvt, inputs sit as low as 0.25 V
+Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=450   $ slvt, inputs sit as low as 0.25 V
+Namp_mirror  amp_mirror  amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=225   $ slvt, vbn reaches 0.6 V at ss
+Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=225   $ slvt, vbn reaches 0.6 V at ss
 
 * ----------------------------------------------------------------------------
 * vbp buffer
 * ----------------------------------------------------------------------------
+* Left at one ring stage, because its 1/gm is the loop's resistor. Doubling
+* it would halve the jitter it adds but needs pump 2's current doubled.
 Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
 Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32    $ ring input device, fully on
 Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ both ring loads as one diode
@@ -34,12 +41,12 @@ Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nf
 * ----------------------------------------------------------------------------
 * Pulls vbn up while vbp sits near vdd, which happens only with the tails off.
 * In operation vbp is below vbn plus a threshold, so it stays off.
-Nstart       vdd         vbp         vbn         vss         nmos_rvt   l=40n nfin=1     $ weak, rvt for low leakage
+Nstart       vdd         vbp         vbn         vss         nmos_rvt   l=40n nfin=20    $ 20 times, as vbn's decoupling; rvt for low leakage
 
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
-Cdecap_vbn   vbn         vss         {100f*cap_scale}              $ replica loop above 120 MHz at every corner
+Cdecap_vbn   vbn         vss         {2p*cap_scale}                $ replica loop near 1 GHz with the larger amplifier, no peaking
 Cdecap_vbp   vbp         vdd         {150f*cap_scale}              $ to vdd so that the loads follow supply
 
 * ----------------------------------------------------------------------------
