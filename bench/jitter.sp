@@ -51,7 +51,7 @@ evbn   fout   fmid   vbn    0  1
 evbp   fmid   0      vbp    0  {vbp_share}
 
 * ----------------------------------------------------------------------------
-* Pump currents with up held on and with dn held on
+* Pump DC currents with up held on and with dn held on
 * ----------------------------------------------------------------------------
 vcq    vctrlq 0  {vctrl_set}
 xbup   vctrlq vbnup vbpup vdd 0 kitspan_bias
@@ -62,6 +62,17 @@ xbdn   vctrlq vbndn vbpdn vdd 0 kitspan_bias
 xdn    0 vdd vdd 0 vdd band0 band1 band2 vbndn dnc1 dnc2 vdd 0 kitspan_pump
 vdn1   vctrlq dnc1 0
 vdn2   vbpdn  dnc2 0
+
+* the same at vdd/2, where the detector bench measures the charge per cycle
+vcm    vctrlm 0  {vdd/2}
+xbupm  vctrlm vbnupm vbpupm vdd 0 kitspan_bias
+xupm   vdd 0 0 vdd vdd band0 band1 band2 vbnupm upc1m upc2m vdd 0 kitspan_pump
+vup1m  vctrlm upc1m 0
+vup2m  vbpupm upc2m 0
+xbdnm  vctrlm vbndnm vbpdnm vdd 0 kitspan_bias
+xdnm   0 vdd vdd 0 vdd band0 band1 band2 vbndnm dnc1m dnc2m vdd 0 kitspan_pump
+vdn1m  vctrlm dnc1m 0
+vdn2m  vbpdnm dnc2m 0
 
 * A balanced ring sits at its metastable point, as the noise run wants, but
 * the operating point needs a first guess on the bias lines (vco.sp).
@@ -83,6 +94,10 @@ let up1 = i(vup1)
 let up2 = i(vup2)
 let dn1 = -i(vdn1)
 let dn2 = -i(vdn2)
+let up1m = i(vup1m)
+let up2m = i(vup2m)
+let dn1m = -i(vdn1m)
+let dn2m = -i(vdn2m)
 
 * C1 at 1 MHz, and the gains from vctrl at 10 kHz
 ac lin 1 1meg 1meg
@@ -123,6 +138,10 @@ let dn1       = unit*op1.dn1
 let up2       = unit*op1.up2
 let dn2       = unit*op1.dn2
 let bias_current = unit*op1.bias_current
-wrdata out.txt total replica amplifier buffer startup pump2 loop_gain impedance c1 gain_vbn gain_vbp up1 dn1 up2 dn2 bias_current
+let up1m      = unit*op1.up1m
+let dn1m      = unit*op1.dn1m
+let up2m      = unit*op1.up2m
+let dn2m      = unit*op1.dn2m
+wrdata out.txt total replica amplifier buffer startup pump2 loop_gain impedance c1 gain_vbn gain_vbp up1 dn1 up2 dn2 bias_current up1m dn1m up2m dn2m
 .endc
 .end

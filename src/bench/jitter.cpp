@@ -13,6 +13,7 @@
 
 #include "benches.h"
 #include "blocks.h"
+#include "detector.h"
 #include "model/parameters.h"
 #include "model/response.h"
 #include "noise.h"
@@ -35,6 +36,12 @@ constexpr double vbp_step       = 0.02;     // V on the ring's load gates alone
 constexpr double band_low       = 10e3;     // Hz, the specification's jitter band
 constexpr double band_high      = 125e6;
 constexpr double white_at       = 10e6;     // Hz, where the density is read as white
+
+// Charge per cycle as the model bench takes it near zero error
+constexpr double period         = 1 / reference_hz;
+constexpr double charge_slip    = 4e-12;    // s a cycle
+constexpr int    charge_settle  = 2;        // cycles dropped while the replica settles
+constexpr int    charge_near    = 3;        // points either side of zero error
 
 struct Oscillator {
     int band = -1;
@@ -110,6 +117,38 @@ BiasNoise measure_noise(Session& session, const Oscillator& oscillator) {
     }
 }
 
+// Charge per cycle against phase error from 12 ps early to 12 ps late, the
+// real detector driving the real pumps with vctrl at vdd/2 in the top band
+struct ChargeGain {
+    double c1 = 0;    // C/s, both negative: the pumps sink while fb is late
+    double vbp = 0;
+};
+
+ChargeGain measure_charge_gain(Session& session) {
+    const double vdd = session.corner().vdd;
+    const int points = 2 * charge_near + 1;
+    const double stop = 1e-9 + (charge_settle + points) * period + 1e-9;
+    Params params = {{"offset", -(charge_settle + charge_near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
+                     {"tstop", stop}};
+    Run run = session.run("charge", "bench/detector.sp", params, stop);
+    const auto& time = run.data.columns.at(0);
+    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto fb = meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
+    auto errors = meas::phase_errors(ref, fb);
+    std::vector<double> edges, error;
+    for (size_t k = charge_settle; k < errors.size() && ref[k] + period / 2 <= time.back(); ++k) {
+        edges.push_back(ref[k]);
+        error.push_back(errors[k]);
+    }
+    if (int(edges.size()) != points)
+        throw Failure("jitter: " + std::to_string(edges.size()) + " cycles of charge, not " + std::to_string(points));
+    ChargeGain gain;
+    gain.c1 = charge_slope(error, detector::cycle_charges(time, run.data.column("i_c1"), edges, period));
+    gain.vbp = charge_slope(error, detector::cycle_charges(time, run.data.column("i_vbp"), edges, period));
+    if (!(gain.c1 < 0) || !(gain.vbp < 0)) throw Failure("jitter: a pump does not sink while fb is late");
+    return gain;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -120,14 +159,17 @@ int run_jitter(Session& session) {
     const double cpu_start = ngspice_cpu_seconds();
 
     const Oscillator oscillator = measure_oscillator(session);
-    const BiasNoise noise = measure_noise(session, oscillator);
+    BiasNoise noise;
+    ChargeGain charge;
+    side_by_side({[&] { noise = measure_noise(session, oscillator); }, [&] { charge = measure_charge_gain(session); }},
+                 bench_width("KITSPAN_JITTER_JOBS", 2));
 
     // Loop figures, all from this bench's runs: the gains from vctrl and vbp
-    // from the oscillator runs about the lock point, C1, the pumps' DC
-    // currents, the vbp node's 1/gm and both poles from the noise deck. The
-    // detector is taken as ideal, charge per cycle equal to the current times
-    // the phase error, and the divider's delay is left out (about 100 ps
-    // against the half period of sampling delay).
+    // from the oscillator runs about the lock point; the charge per cycle from
+    // the detector run at vdd/2, scaled to the lock point by the pumps' DC
+    // currents as the model does; C1, the vbp node's 1/gm and both poles from
+    // the noise deck. The divider's delay is left out (about 100 ps against
+    // the half period of sampling delay).
     model::Parameters loop;
     model::Gains gains;
     try {
@@ -139,8 +181,10 @@ int run_jitter(Session& session) {
     loop.divider_delay = 0;
     const double resistance = noise.impedance.front();
     const double kvco = std::fabs(oscillator.kvco), kvbp = std::fabs(oscillator.kvbp);
-    gains.integral = kvco * noise.pump1 / (ratio * noise.c1);
-    gains.proportional = kvbp * resistance * noise.pump2 / ratio;
+    const double charge_c1 = -charge.c1 * noise.pump1 / noise.pump1_middle;
+    const double charge_vbp = -charge.vbp * noise.pump2 / noise.pump2_middle;
+    gains.integral = kvco * charge_c1 / (ratio * noise.c1);
+    gains.proportional = kvbp * resistance * charge_vbp / ratio;
     const double natural = std::sqrt(gains.integral) / (2 * M_PI);
     const double damping = gains.proportional / (2 * std::sqrt(gains.integral));
     const OpenLoop open_loop = [&](double f) { return model::open_loop(loop, gains, f); };
@@ -164,6 +208,8 @@ int run_jitter(Session& session) {
     print_figure("c1_pf", noise.c1 * 1e12);
     print_figure("pump1_ua", noise.pump1 * 1e6);
     print_figure("pump2_ua", noise.pump2 * 1e6);
+    print_figure("charge_gain_c1_ua", charge_c1 * 1e6);
+    print_figure("charge_gain_vbp_ua", charge_vbp * 1e6);
     print_figure("vbp_resistance_ohm", resistance);
     print_figure("replica_bw_mhz", loop.replica_bw / 1e6);
     print_figure("vbp_pole_mhz", loop.vbp_pole / 1e6);

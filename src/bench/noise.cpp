@@ -81,6 +81,11 @@ BiasNoise read_noise(const meas::Table& data) {
     if (!(up1 > 0 && dn1 > 0 && up2 > 0 && dn2 > 0)) throw Failure("jitter: a pump gives no current at the lock point");
     noise.pump1 = 0.5 * (up1 + dn1);
     noise.pump2 = 0.5 * (up2 + dn2);
+    const double up1m = scalar(data, "up1m"), dn1m = scalar(data, "dn1m");
+    const double up2m = scalar(data, "up2m"), dn2m = scalar(data, "dn2m");
+    if (!(up1m > 0 && dn1m > 0 && up2m > 0 && dn2m > 0)) throw Failure("jitter: a pump gives no current at vdd/2");
+    noise.pump1_middle = 0.5 * (up1m + dn1m);
+    noise.pump2_middle = 0.5 * (up2m + dn2m);
     if (!(noise.c1 > 0 && noise.c1 < 1e-9)) throw Failure("jitter: C1 is not between 0 and 1 nF");
     if (!(noise.impedance.front() > 0)) throw Failure("jitter: the vbp node shows no impedance");
     if (!(noise.bias_current > 0)) throw Failure("jitter: the bias generator draws no current");
@@ -97,6 +102,22 @@ double density_at(const std::vector<double>& frequency, const std::vector<double
     const double share = std::log(at / frequency[k - 1]) / std::log(frequency[k] / frequency[k - 1]);
     if (low <= 0 || high <= 0) return low + share * (high - low);
     return low * std::pow(high / low, share);
+}
+
+double charge_slope(const std::vector<double>& error, const std::vector<double>& charge) {
+    if (error.size() != charge.size() || error.size() < 3) throw Failure("jitter: fewer than three charges to fit");
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (size_t k = 0; k < error.size(); ++k) {
+        if (!std::isfinite(error[k]) || !std::isfinite(charge[k])) throw Failure("jitter: a charge or error is not a number");
+        n += 1;
+        sx += error[k];
+        sy += charge[k];
+        sxx += error[k] * error[k];
+        sxy += error[k] * charge[k];
+    }
+    const double spread = n * sxx - sx * sx;
+    if (!(spread > 0)) throw Failure("jitter: every charge at one phase error");
+    return (n * sxy - sx * sy) / spread;
 }
 
 double phase_variance(const std::vector<double>& frequency, const std::vector<double>& density, double gain,

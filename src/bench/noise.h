@@ -30,6 +30,8 @@ struct BiasNoise {
     double gain_vbp = 0;               // dvbp/dvctrl
     double pump1 = 0;                  // A, mean of up and down
     double pump2 = 0;                  // A
+    double pump1_middle = 0;           // A, the same with vctrl at vdd/2
+    double pump2_middle = 0;           // A
     double bias_current = 0;           // A from the bias generator's supply
 };
 
@@ -37,6 +39,10 @@ struct BiasNoise {
 // density, a scalar that changes along the table, a pump that gives no
 // current, or a referral whose gain from vctrl is not 1.
 BiasNoise read_noise(const meas::Table& data);
+
+// Slope of charge per cycle against phase error (C/s), a least-squares line
+// through every point. Fewer than three points, or all at one error, fail.
+double charge_slope(const std::vector<double>& error, const std::vector<double>& charge);
 
 // Open-loop gain at a frequency in Hz
 using OpenLoop = std::function<std::complex<double>(double)>;

@@ -124,6 +124,10 @@ meas::Table deck_table() {
     constant("up2", 42e-6);
     constant("dn2", 44e-6);
     constant("bias_current", 200e-6);
+    constant("up1m", 2.0e-6);
+    constant("dn1m", 2.2e-6);
+    constant("up2m", 46e-6);
+    constant("dn2m", 48e-6);
     return table;
 }
 
@@ -138,6 +142,8 @@ TEST(ReadNoise, GroupsOtherAndPumps) {
     EXPECT_NEAR(noise.groups.at("other")[0], 0, 1e-12);
     EXPECT_DOUBLE_EQ(noise.pump1, 1.9e-6);
     EXPECT_DOUBLE_EQ(noise.pump2, 43e-6);
+    EXPECT_DOUBLE_EQ(noise.pump1_middle, 2.1e-6);
+    EXPECT_DOUBLE_EQ(noise.pump2_middle, 47e-6);
     EXPECT_DOUBLE_EQ(noise.c1, 20e-12);
     EXPECT_DOUBLE_EQ(noise.impedance.front(), 1400);
 
@@ -177,6 +183,36 @@ TEST(ReadNoise, WrongReferralOrDeadPumpFails) {
     table = deck_table();
     for (size_t row = 0; row < 3; ++row) set(table, "dn2", row, 0);
     EXPECT_THROW(read_noise(table), Failure);
+
+    table = deck_table();
+    for (size_t row = 0; row < 3; ++row) set(table, "up1m", row, -1e-9);
+    EXPECT_THROW(read_noise(table), Failure);
+}
+
+// ----------------------------------------------------------------------------
+// Charge per cycle
+// ----------------------------------------------------------------------------
+
+TEST(ChargeSlope, LineThroughPoints) {
+    // -2 uA of charge gain about an offset of 0.1 fC, with a 1 fC spread
+    // that cancels in the fit
+    const std::vector<double> error = {-8e-12, -4e-12, 0, 4e-12, 8e-12};
+    std::vector<double> charge;
+    const std::vector<double> spread = {1e-15, -1e-15, 0, -1e-15, 1e-15};
+    for (size_t k = 0; k < error.size(); ++k) charge.push_back(0.1e-15 - 2e-6 * error[k] + spread[k]);
+    EXPECT_NEAR(charge_slope(error, charge), -2e-6, 1e-12);
+
+    // the same points in the other order
+    std::vector<double> backward_error(error.rbegin(), error.rend());
+    std::vector<double> backward_charge(charge.rbegin(), charge.rend());
+    EXPECT_NEAR(charge_slope(backward_error, backward_charge), -2e-6, 1e-12);
+}
+
+TEST(ChargeSlope, TooFewOrGarbledPointsFail) {
+    EXPECT_THROW(charge_slope({0, 1e-12}, {0, 1e-15}), Failure);
+    EXPECT_THROW(charge_slope({1e-12, 1e-12, 1e-12}, {0, 1e-15, 2e-15}), Failure);
+    EXPECT_THROW(charge_slope({0, 1e-12, 2e-12}, {0, std::numeric_limits<double>::quiet_NaN(), 2e-15}), Failure);
+    EXPECT_THROW(charge_slope({0, 1e-12, 2e-12}, {0, 1e-15}), Failure);
 }
 
 }  // namespace
