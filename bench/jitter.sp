@@ -75,8 +75,11 @@ vdn1m  vctrlm dnc1m 0
 vdn2m  vbpdnm dnc2m 0
 
 * A balanced ring sits at its metastable point, as the noise run wants, but
-* the operating point needs a first guess on the bias lines (vco.sp).
+* the operating point needs a first guess on the bias lines (vco.sp). The
+* copies need theirs too, or at ff it falls back on a transient that stalls.
 .nodeset v(vbn)={vbn_guess*vdd} v(vbp)={vctrl_set}
++ v(vbnup)={vbn_guess*vdd} v(vbpup)={vctrl_set} v(vbndn)={vbn_guess*vdd} v(vbpdn)={vctrl_set}
++ v(vbnupm)={vbn_guess*vdd} v(vbpupm)={vdd/2} v(vbndnm)={vbn_guess*vdd} v(vbpdnm)={vdd/2}
 
 * ----------------------------------------------------------------------------
 * Runs

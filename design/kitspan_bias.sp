@@ -31,7 +31,8 @@ Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nf
 * vbp buffer
 * ----------------------------------------------------------------------------
 * Left at one ring stage, because its 1/gm is the loop's resistor. Doubling
-* it would halve the jitter it adds but needs pump 2's current doubled.
+* it would cut its jitter by the square root of 2, but pump 2's current and
+* switches would have to double with it to hold the damping.
 Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
 Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32    $ ring input device, fully on
 Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ both ring loads as one diode
