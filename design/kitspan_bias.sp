@@ -47,7 +47,7 @@ Nstart       vdd         vbp         vbn         vss         nmos_rvt   l=40n nf
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
-Cdecap_vbn   vbn         vss         {2p*cap_scale}                $ replica loop near 1 GHz with the larger amplifier, no peaking
+Cdecap_vbn   vbn         vss         {2p*cap_scale}                $ 20 times for the larger amplifier, keeps vctrl to vbp above 300 MHz
 Cdecap_vbp   vbp         vdd         {150f*cap_scale}              $ to vdd so that the loads follow supply
 
 * ----------------------------------------------------------------------------
