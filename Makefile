@@ -65,6 +65,66 @@ logic: build
 	signoff sim $(CONFIG) logic --corner tt
 
 # ----------------------------------------------------------------------------
+# Settled steps on transistors, outside sign-off
+# ----------------------------------------------------------------------------
+# A phase step runs 80 reference cycles and a frequency step 130, each about
+# an hour of one core, so they are kept out of the loop bench. Every run
+# prints the fitted bandwidth and damping of the transistors and the model
+# and their difference, and writes lock.csv in its own folder.
+# KITSPAN_LOOP_STEP_RECORDED=1 refits the recorded runs against the model
+# without running the loop again (make steps-model).
+STEP_CORNERS ?= tt ss ff
+STEP_KINDS   ?= phase frequency
+STEPS_JOBS   ?= 3
+STEPDIR      := build/steps
+STEP_RUNS     = $(foreach k,$(STEP_KINDS),$(foreach c,$(STEP_CORNERS),step-$(k)-$(c)))
+STEP_MODELS   = $(foreach k,$(STEP_KINDS),$(foreach c,$(STEP_CORNERS),step-model-$(k)-$(c)))
+STEP_FIGURES := transistor_bw_mhz transistor_damping model_bw_mhz model_damping bw_difference_pct damping_difference_pct
+
+.PHONY: steps steps-model steps-table
+steps: build hand
+	-@$(MAKE) -k -j $(STEPS_JOBS) --no-print-directory $(STEP_RUNS)
+	@$(MAKE) --no-print-directory steps-table
+
+steps-model: build hand
+	-@$(MAKE) -k -j $(STEPS_JOBS) --no-print-directory $(STEP_MODELS)
+	@$(MAKE) --no-print-directory steps-table
+
+# one line a run, from each run's log
+steps-table:
+	@{ echo "corner,step,cycles,$(shell echo $(STEP_FIGURES) | tr ' ' ',')"; \
+	for k in $(STEP_KINDS); do for c in $(STEP_CORNERS); do \
+	  logs="$(STEPDIR)/$$c/$$k/step.log $(STEPDIR)/$$c/$$k/step_model.log"; \
+	  printf '%s,%s' $$c $$k; \
+	  for name in step_cycles $(STEP_FIGURES); do \
+	    printf ',%s' "$$(cat $$logs 2> /dev/null | awk -v name=$$name '$$1 == name && $$2 == "=" { value = $$3 } END { print value == "" ? "none" : value }')"; \
+	  done; echo; \
+	done; done; } | tee $(STEPDIR)/steps.csv
+
+step-model-%:
+	@$(MAKE) --no-print-directory $(subst step-model-,step-,$@) RECORDED=1
+
+step-%:
+	@kind=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	dir=$(CURDIR)/$(STEPDIR)/$$corner/$$kind; mkdir -p $$dir; \
+	case $$corner in \
+	  tt) m=TT v=0.700 t=25  c=1.0 ;; \
+	  ss) m=SS v=0.665 t=-20 c=1.2 ;; \
+	  ff) m=FF v=0.735 t=100 c=0.8 ;; \
+	  *) echo "unknown corner $$corner"; exit 1 ;; \
+	esac; \
+	printf '* %s, written by make steps\n.include "%s"\n.option rshunt=1e9\n.temp %s\n.param vdd=%s\n.param cap_scale=%s\n.param wire_scale=1.0\n' \
+	  $$corner $(KIT)/models/ngspice/7nm_$$m.pm $$t $$v $$c > $$dir/../header.spice; \
+	log=$$dir/step$(if $(RECORDED),_model).log; \
+	echo "step $$kind at $$corner: $$log"; \
+	KITSPAN_LOOP_STEP=$$kind KITSPAN_LOOP_STEP_RECORDED=$(RECORDED) \
+	SIGNOFF_HEADER=$$dir/../header.spice SIGNOFF_NETLIST=$(CURDIR)/build/hand/cells.spice \
+	SIGNOFF_DIR=$$dir SIGNOFF_CORNER=$$corner SIGNOFF_VDD=$$v SIGNOFF_TEMP=$$t SIGNOFF_CAP_SCALE=$$c \
+	SIGNOFF_WIRE_SCALE=1.0 SPICE_USERINIT_DIR=$(CURDIR)/build/hand \
+	$(BUILD)/kitspan-bench loop > $$log 2>&1; status=$$?; \
+	grep -E '^(step_cycles|transistor_|model_|bw_|damping_|step_cpu)' $$log | sed "s/^/$$corner $$kind: /"; exit $$status
+
+# ----------------------------------------------------------------------------
 # Plots for the datasheet (tuning curves and lock transient at tt)
 # ----------------------------------------------------------------------------
 plots: build

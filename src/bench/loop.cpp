@@ -422,6 +422,33 @@ double reset_pulse(const Closed& closed, double vdd) {
     return widths[widths.size() / 2];
 }
 
+// The model in a fixed band from the given residual frequency error of the
+// open run and first phase error, per cycle
+struct ModelRun {
+    std::vector<double> errors;     // s
+    std::vector<double> vctrl;      // V at each reference edge
+};
+
+ModelRun run_model(const model::Parameters& parameters, const Band& band, double open_error, double first_error,
+                   int cycles) {
+    model::Start start;
+    start.band = band.index;
+    start.ratio = ratio;
+    start.vctrl = model::vctrl_for(parameters, band.index, target * (1 + open_error));
+    start.phase_error = first_error;
+    model::Loop loop(parameters, start);
+    loop.run(cycles);
+    const auto& history = loop.cycles();
+    if (int(history.size()) < cycles) throw Failure("model: fewer reference cycles than the run it follows");
+    ModelRun run;
+    for (int k = 0; k < cycles; ++k) {
+        if (!std::isfinite(history[k].phase_error)) throw Failure("model: no phase error at cycle " + std::to_string(k));
+        run.errors.push_back(history[k].phase_error);
+        run.vctrl.push_back(history[k].vctrl);
+    }
+    return run;
+}
+
 // The model starts in the closed run's band with the same first phase error,
 // and at the vctrl where its curve gives the trim's residual frequency error.
 // Figures of a run other than the closed one carry its name as a prefix.
@@ -431,24 +458,11 @@ std::vector<double> compare_step(model::Parameters parameters, const Band& band,
     const int cycles = int(closed.errors.size());
     parameters.reset_pulse = reset_pulse(closed, parameters.vdd);
     print_figure(prefix + "reset_pulse_ps", parameters.reset_pulse * 1e12);
-    model::Start start;
-    start.band = band.index;
-    start.ratio = ratio;
-    start.vctrl = model::vctrl_for(parameters, band.index, target * (1 + trim.error));
-    start.phase_error = closed.errors.front();
-    model::Loop loop(parameters, start);
-    loop.run(cycles);
-    const auto& history = loop.cycles();
-    if (int(history.size()) < cycles) throw Failure("model: fewer reference cycles than run " + closed.run.name);
-
-    std::vector<double> predicted(cycles);
+    ModelRun model_run = run_model(parameters, band, trim.error, closed.errors.front(), cycles);
+    const std::vector<double>& predicted = model_run.errors;
     double largest = 0;
-    for (int k = 0; k < cycles; ++k) {
-        predicted[k] = history[k].phase_error;
-        if (!std::isfinite(predicted[k])) throw Failure("model: no phase error at cycle " + std::to_string(k));
-        largest = std::max(largest, std::fabs(predicted[k] - closed.errors[k]));
-    }
-    print_figure(prefix + "model_vctrl_v", start.vctrl);
+    for (int k = 0; k < cycles; ++k) largest = std::max(largest, std::fabs(predicted[k] - closed.errors[k]));
+    print_figure(prefix + "model_vctrl_v", model_run.vctrl.front());
     print_figure(prefix + "step_error_pct", 100 * largest / std::fabs(closed.errors.front()));
 
     // ten cycles do not resolve the slow root, so only a full run is fitted
@@ -672,6 +686,163 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, E
     if (failure) std::rethrow_exception(failure);
 }
 
+// ----------------------------------------------------------------------------
+// Settled steps, outside sign-off
+// ----------------------------------------------------------------------------
+
+// The review's linear estimates give 71 to 80 reference cycles for a phase
+// step to settle to 2% and 113 to 159 for a frequency step. The frequency
+// step presets the ring 0.5% fast, which keeps the error near the size of
+// the phase step and inside the detector's linear range.
+constexpr int phase_step_cycles = 80;
+constexpr int frequency_step_cycles = 130;
+constexpr double frequency_step = 5e-3;
+
+struct StepRecord {
+    std::string kind;
+    int band = -1;
+    double open_error = 0;          // fb frequency over the reference, less 1, open run with the preset
+    double reset_pulse = 0;         // s
+    std::vector<double> errors;     // s per reference cycle
+};
+
+fs::path record_path() {
+    return fs::path(std::getenv("SIGNOFF_DIR")) / "step_record.txt";
+}
+
+void write_record(const StepRecord& record) {
+    std::ofstream file(record_path());
+    char line[128];
+    file << "kind " << record.kind << '\n' << "band " << record.band << '\n';
+    std::snprintf(line, sizeof line, "open_error %.12g\nreset_pulse %.12g\nerrors", record.open_error, record.reset_pulse);
+    file << line;
+    for (double error : record.errors) {
+        std::snprintf(line, sizeof line, " %.12g", error);
+        file << line;
+    }
+    file << '\n';
+    if (!file) throw Failure("cannot write " + record_path().string());
+}
+
+StepRecord read_record(const std::string& kind) {
+    std::istringstream in(read_text(record_path()));
+    StepRecord record;
+    std::set<std::string> seen;
+    for (std::string line; std::getline(in, line);) {
+        std::istringstream words(line);
+        std::string key;
+        words >> key;
+        if (key.empty()) continue;
+        if (!seen.insert(key).second) throw Failure("step record: " + key + " given twice");
+        auto number = [&](double& value) {
+            if (!(words >> value) || !std::isfinite(value)) throw Failure("step record: " + key + " is not a number");
+        };
+        if (key == "kind") words >> record.kind;
+        else if (key == "band") {
+            double band = -1;
+            number(band);
+            record.band = int(band);
+        } else if (key == "open_error") number(record.open_error);
+        else if (key == "reset_pulse") number(record.reset_pulse);
+        else if (key == "errors") {
+            for (std::string word; words >> word;) {
+                char* end = nullptr;
+                const double value = std::strtod(word.c_str(), &end);
+                if (*end || !std::isfinite(value)) throw Failure("step record: error '" + word + "' is not a number");
+                record.errors.push_back(value);
+            }
+        } else {
+            throw Failure("step record: unknown entry " + key);
+        }
+        if (!words.eof() && key != "errors") {
+            std::string rest;
+            if (words >> rest) throw Failure("step record: more than one value for " + key);
+        }
+    }
+    for (const char* key : {"kind", "band", "open_error", "reset_pulse", "errors"})
+        if (!seen.count(key)) throw Failure(std::string("step record: no ") + key);
+    if (record.kind != kind) throw Failure("step record holds a " + record.kind + " step, not a " + kind + " step");
+    if (record.errors.size() < 8) throw Failure("step record: too few cycles");
+    return record;
+}
+
+// Band search, trim and the closed run with the step. The control window is
+// not run, so the trim goes unclamped.
+StepRecord run_step_transistors(Session& session, const Band& band, const std::string& kind) {
+    std::promise<Window> whole;
+    whole.set_value({0, session.corner().vdd, 0});
+    std::vector<Trim> trims = trim_preset(session, whole.get_future().share(), band);
+
+    Trim open = trims.back();
+    double error = initial_error;
+    int cycles = phase_step_cycles;
+    if (kind == "frequency") {
+        open = trim_run(session, band.index, trims.back().vctrl - frequency_step * target / band.gain, "frequency_open");
+        print_figure("frequency_open_error_pct", 100 * open.error);
+        error = 0;
+        cycles = frequency_step_cycles;
+    }
+    Closed closed = close_loop(session, kind, band, open, error, cycles);
+    print_figure("step_cpu_s", closed.run.cpu_seconds);
+
+    StepRecord record;
+    record.kind = kind;
+    record.band = band.index;
+    record.open_error = open.error;
+    record.reset_pulse = reset_pulse(closed, session.corner().vdd);
+    record.errors = closed.errors;
+    write_record(record);
+    return record;
+}
+
+// Both responses fitted as second-order steps, with a frequency term for
+// the frequency step, and the model's run written beside the transistors'
+int run_step(Session& session, const std::string& kind) {
+    if (kind != "phase" && kind != "frequency")
+        throw Failure("KITSPAN_LOOP_STEP must be phase or frequency, not '" + kind + "'");
+    const char* recorded = std::getenv("KITSPAN_LOOP_STEP_RECORDED");
+    const bool from_record = recorded && std::string(recorded) == "1";
+
+    Band band = find_band(session);
+    StepRecord record = from_record ? read_record(kind) : run_step_transistors(session, band, kind);
+    if (record.band != band.index) throw Failure("step record: band " + std::to_string(record.band) + ", not the searched band");
+
+    model::Parameters parameters = measure_gains(session, band);
+    measure_plant(session, band, parameters);
+    measure_third_point(session, band, parameters);
+    parameters.reset_pulse = record.reset_pulse;
+    const int cycles = int(record.errors.size());
+    const ModelRun model_run = run_model(parameters, band, record.open_error, record.errors.front(), cycles);
+
+    auto fit = [&](const std::vector<double>& errors) {
+        return kind == "phase" ? model::fit_step(errors, period) : model::fit_frequency_step(errors, period);
+    };
+    const model::StepFit by_run = fit(record.errors), by_model = fit(model_run.errors);
+    print_figure("step_cycles", cycles);
+    print_figure("transistor_bw_mhz", by_run.bandwidth / 1e6);
+    print_figure("transistor_damping", by_run.damping);
+    print_figure("model_bw_mhz", by_model.bandwidth / 1e6);
+    print_figure("model_damping", by_model.damping);
+    print_figure("bw_difference_pct", 100 * (by_run.bandwidth / by_model.bandwidth - 1));
+    print_figure("damping_difference_pct", 100 * (by_run.damping / by_model.damping - 1));
+    print_figure("transistor_fit_residual_ps", by_run.rms_residual * 1e12);
+    print_figure("model_fit_residual_ps", by_model.rms_residual * 1e12);
+    if (kind == "frequency") {
+        print_figure("transistor_frequency_step_pct", 100 * by_run.frequency_step);
+        print_figure("model_frequency_step_pct", 100 * by_model.frequency_step);
+    }
+    double largest = 0;
+    for (int k = 0; k < cycles; ++k) largest = std::max(largest, std::fabs(model_run.errors[k] - record.errors[k]));
+    print_figure("largest_difference_ps", largest * 1e12);
+
+    std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/lock.csv");
+    table << "cycle,phase_error_ps,model_ps\n";
+    for (int k = 0; k < cycles; ++k) table << k << ',' << record.errors[k] * 1e12 << ',' << model_run.errors[k] * 1e12 << '\n';
+    if (!table) throw Failure("cannot write lock.csv");
+    print_figure("bench_cpu_s", ngspice_cpu_seconds());
+    return 0;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -686,6 +857,7 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, E
 // closed run. Figures are printed as they are measured; every part is waited
 // for before the first failure is reported.
 int run_loop(Session& session) {
+    if (const char* step = std::getenv("KITSPAN_LOOP_STEP")) return run_step(session, step);
     const auto started = std::chrono::steady_clock::now();
     const bool fallback = takes_fallback(session.corner());
     std::exception_ptr failure;

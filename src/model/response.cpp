@@ -157,40 +157,81 @@ double second_order_step(double natural_frequency, double damping, double time) 
     return std::real((r1 * std::exp(r1 * time) - r2 * std::exp(r2 * time)) / (r1 - r2));
 }
 
+// E(s) / frequency share = 1 / (s^2 + 2 z wn s + wn^2)
+double second_order_ramp(double natural_frequency, double damping, double time) {
+    const double wn = two_pi * natural_frequency;
+    if (std::fabs(damping - 1) < 1e-6) return time * std::exp(-wn * time);
+    const std::complex<double> root = std::sqrt(std::complex<double>(damping * damping - 1, 0));
+    const std::complex<double> r1 = wn * (-damping + root), r2 = wn * (-damping - root);
+    return std::real((std::exp(r1 * time) - std::exp(r2 * time)) / (r1 - r2));
+}
+
 // ----------------------------------------------------------------------------
 // Step fit
 // ----------------------------------------------------------------------------
 
-StepFit fit_step(const std::vector<double>& errors, double period) {
+namespace {
+
+// Least squares of the amplitudes for given shapes, by the normal equations
+// (two or three unknowns, solved by Gaussian elimination)
+bool amplitudes(const std::vector<std::vector<double>>& shapes, const std::vector<double>& errors,
+                std::vector<double>& solved) {
+    const std::size_t m = shapes.size();
+    std::vector<std::vector<double>> a(m, std::vector<double>(m + 1, 0.0));
+    for (std::size_t i = 0; i < m; ++i) {
+        for (std::size_t j = 0; j < m; ++j)
+            for (std::size_t k = 0; k < errors.size(); ++k) a[i][j] += shapes[i][k] * shapes[j][k];
+        for (std::size_t k = 0; k < errors.size(); ++k) a[i][m] += shapes[i][k] * errors[k];
+    }
+    double scale = 0;
+    for (std::size_t i = 0; i < m; ++i) scale = std::max(scale, std::fabs(a[i][i]));
+    for (std::size_t col = 0; col < m; ++col) {
+        std::size_t pivot = col;
+        for (std::size_t row = col + 1; row < m; ++row)
+            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col])) pivot = row;
+        if (!(std::fabs(a[pivot][col]) > 1e-12 * scale)) return false;
+        std::swap(a[col], a[pivot]);
+        for (std::size_t row = 0; row < m; ++row) {
+            if (row == col) continue;
+            const double factor = a[row][col] / a[col][col];
+            for (std::size_t j = col; j <= m; ++j) a[row][j] -= factor * a[col][j];
+        }
+    }
+    solved.assign(m, 0.0);
+    for (std::size_t i = 0; i < m; ++i) solved[i] = a[i][m] / a[i][i];
+    return true;
+}
+
+StepFit fit_response(const std::vector<double>& errors, double period, bool with_ramp) {
     if (errors.size() < 8) throw std::invalid_argument("step fit: at least 8 cycles needed");
     if (!(period > 0)) throw std::invalid_argument("step fit: period must be positive");
     for (double e : errors)
         if (!std::isfinite(e)) throw std::invalid_argument("step fit: a phase error is not finite");
 
-    // step and offset by linear least squares for each natural frequency and damping
+    // amplitudes by linear least squares for each natural frequency and damping
     auto solve = [&](double log_wn_t, double log_damping, StepFit* fit) {
         const double fn = std::exp(log_wn_t) / (two_pi * period), damping = std::exp(log_damping);
-        double sh = 0, shh = 0, se = 0, she = 0, n = double(errors.size());
-        std::vector<double> shape(errors.size());
+        std::vector<std::vector<double>> shapes(with_ramp ? 3 : 2, std::vector<double>(errors.size(), 1.0));
         for (std::size_t k = 0; k < errors.size(); ++k) {
-            shape[k] = second_order_step(fn, damping, double(k) * period);
-            sh += shape[k], shh += shape[k] * shape[k], se += errors[k], she += shape[k] * errors[k];
+            shapes[0][k] = second_order_step(fn, damping, double(k) * period);
+            if (with_ramp) shapes[2][k] = second_order_ramp(fn, damping, double(k) * period) / period;
         }
-        const double det = n * shh - sh * sh;
-        if (!(std::fabs(det) > 1e-30)) return std::numeric_limits<double>::infinity();
-        const double step = (n * she - sh * se) / det, offset = (se - step * sh) / n;
+        std::vector<double> solved;
+        if (!amplitudes(shapes, errors, solved)) return std::numeric_limits<double>::infinity();
         double sum = 0;
         for (std::size_t k = 0; k < errors.size(); ++k) {
-            const double miss = errors[k] - step * shape[k] - offset;
+            double miss = errors[k];
+            for (std::size_t i = 0; i < shapes.size(); ++i) miss -= solved[i] * shapes[i][k];
             sum += miss * miss;
         }
         if (fit) {
             fit->natural_frequency = fn;
             fit->damping = damping;
             fit->bandwidth = second_order_bandwidth(fn, damping);
-            fit->step = step;
-            fit->offset = offset;
-            fit->rms_residual = std::sqrt(sum / n);
+            fit->step = solved[0];
+            fit->offset = solved[1];
+            fit->frequency_step = with_ramp ? solved[2] / period : 0;
+            fit->rms_residual = std::sqrt(sum / double(errors.size()));
         }
         return sum;
     };
@@ -248,6 +289,16 @@ StepFit fit_step(const std::vector<double>& errors, double period) {
     StepFit fit;
     solve(simplex[winner][0], simplex[winner][1], &fit);
     return fit;
+}
+
+}  // namespace
+
+StepFit fit_step(const std::vector<double>& errors, double period) {
+    return fit_response(errors, period, false);
+}
+
+StepFit fit_frequency_step(const std::vector<double>& errors, double period) {
+    return fit_response(errors, period, true);
 }
 
 }  // namespace kitspan::model

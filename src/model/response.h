@@ -57,6 +57,10 @@ double second_order_peaking_db(double damping);
 // Phase error left at time after a unit phase step
 double second_order_step(double natural_frequency, double damping, double time);
 
+// Phase error (s) at time after a unit step of the reference's frequency
+// share, which is also the response to a preset offset of the integral path
+double second_order_ramp(double natural_frequency, double damping, double time);
+
 // Least-squares fit of step * second_order_step(k T) + offset to a per-cycle
 // phase error list, the first entry taken at the step
 struct StepFit {
@@ -64,10 +68,15 @@ struct StepFit {
     double damping = 0;
     double bandwidth = 0;           // Hz
     double step = 0;                // s
+    double frequency_step = 0;      // share of the frequency, fb slow positive
     double offset = 0;              // s
     double rms_residual = 0;        // s
 };
 
 StepFit fit_step(const std::vector<double>& errors, double period);
+
+// The same with frequency_step * second_order_ramp(k T) added, for a run
+// that starts with both a phase and a frequency error
+StepFit fit_frequency_step(const std::vector<double>& errors, double period);
 
 }  // namespace kitspan::model
