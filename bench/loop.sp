@@ -20,6 +20,9 @@
 .param ten    = 1
 .param tstep  = 3p
 .param tstop  = 24n
+.param iinj   = 0
+.param tinj   = 4n
+.param winj   = 20p
 
 * supplies and static controls
 vsup  vdd     0  {vdd}
@@ -46,6 +49,11 @@ ven   en      0  pwl(0 0 {ten} 0 {ten+30p} {vdd})
 
 xcore ref hold en band0 band1 band2 ratio0 ratio1 ratio2 ratio3 ratio4 clk_out fb narrow vdd 0 kitspan_core
 cout  clk_out 0  20f
+
+* charge drawn from vbp, for the gain of the proportional path
+.if (iinj > 0)
+iinj  xcore.vbp 0 pulse(0 {iinj} {tinj} 5p 5p {winj} 1)
+.endif
 
 * preset control voltage; one ring stage starts tipped
 .ic v(xcore.vctrl)={vctrl0} v(xcore.outp)={vdd} v(xcore.outn)={vctrl0}

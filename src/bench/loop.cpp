@@ -39,6 +39,7 @@ constexpr int ratio = 16;
 constexpr double target = ratio * reference;
 constexpr double initial_error = 100e-12;     // fb lags the reference
 constexpr int closed_cycles = 60;
+constexpr int lock_cycles_compared = 10;      // cycles over which the proportional gain is read
 constexpr int judged_cycles = 20;
 constexpr double trim_tolerance = 5e-4;       // of the fb frequency
 constexpr int trim_cycles = 5;
@@ -92,6 +93,54 @@ double corner_frequency(const std::vector<double>& frequency, const std::vector<
 }
 
 // ----------------------------------------------------------------------------
+// Proportional path at the lock point
+// ----------------------------------------------------------------------------
+
+// Two open runs of the loop deck, pumps off, at the vctrl that the band
+// search puts the lock at; the second draws about 1 fC from vbp, as pump 2
+// does for a few picoseconds of phase error. The ring's frequency bends with
+// vbp (about 20% more gain 10 mV below the working point than 10 mV above at
+// tt), so a small charge gives the slope that the linear loop sees.
+constexpr double pulse_current = 40e-6;       // A
+constexpr double pulse_width = 20e-12;        // flat top; the two 5 ps edges add one more edge
+constexpr double pulse_charge = pulse_current * (pulse_width + 5e-12);
+constexpr double pulse_at = start_up + 1e-9;
+constexpr double pulse_settle = 1.2e-9;       // about five times vbp's time constant
+constexpr double pulse_stop = pulse_at + 2.3e-9;
+
+struct Pulse {
+    double vctrl = 0;
+    PulseGain gain;
+};
+
+Pulse measure_pulse_gain(Session& session, const Band& band) {
+    const double vdd = session.corner().vdd;
+    Params params = loop_params(band.index);
+    params["vctrl0"] = vdd / 2 + (band.at_middle - target) / band.gain;
+    params["tstop"] = pulse_stop;
+    params["tinj"] = pulse_at;
+    params["winj"] = pulse_width;
+    auto trace = [&](const std::string& name, double current) {
+        params["iinj"] = current;
+        Run run = session.run(name, "bench/loop.sp", params, pulse_stop);
+        RingTrace trace;
+        trace.time = run.data.columns.at(0);
+        trace.ring = run.data.column("v(xcore.tapp)");
+        const auto& tapn = run.data.column("v(xcore.tapn)");
+        for (size_t k = 0; k < trace.ring.size(); ++k) trace.ring[k] -= tapn[k];
+        trace.vbp = run.data.column("v(xcore.vbp)");
+        return trace;
+    };
+    const RingTrace plain = trace("pulse_plain", 0), pulsed = trace("pulse", pulse_current);
+    Pulse pulse;
+    pulse.vctrl = params["vctrl0"];
+    pulse.gain = pulse_gain(plain, pulsed, pulse_charge, pulse_at, start_up, pulse_settle);
+    print_figure("pulse_vctrl_v", pulse.vctrl);
+    print_figure("pulse_advance_ps", pulse.gain.advance / band.at_middle * 1e12);
+    return pulse;
+}
+
+// ----------------------------------------------------------------------------
 // Figures of the N = 16 band for the loop model
 // ----------------------------------------------------------------------------
 
@@ -112,10 +161,12 @@ model::Parameters measure_gains(Session& session, const Band& band) {
     plant.frequency.x = {vdd / 2, vdd / 2 + gain_step};
     plant.frequency.y = {band.at_middle, band.above};
 
-    const double shift = 0.02;
-    const double shifted = tune_running(session, band.index, vdd / 2, "kvbp_band" + std::to_string(band.index), shift).frequency;
-    plant.kvbp = (band.at_middle - shifted) / shift;
+    const Pulse pulse = measure_pulse_gain(session, band);
+    plant.kvbp = pulse.gain.kvbp;
+    parameters.vbp_resistance.x = {pulse.vctrl};
+    parameters.vbp_resistance.y = {pulse.gain.resistance};
     print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
+    print_figure("vbp_ohm", pulse.gain.resistance);
 
     parameters.divider_delay = divider_delay(session, band.index);
     print_figure("divider_delay_ps", parameters.divider_delay * 1e12);
@@ -141,10 +192,9 @@ void measure_plant(Session& session, const Band& band, model::Parameters& parame
     Run bias = session.run("bias", "bench/bias.sp", params, 0);
     const auto& frequency = bias.data.columns.at(0);
     const auto& impedance = bias.data.column("impedance");
-    parameters.vbp_resistance = impedance.front();
     parameters.vbp_pole = corner_frequency(frequency, impedance);
     parameters.replica_bw = corner_frequency(frequency, bias.data.column("replica"));
-    print_figure("vbp_ohm", parameters.vbp_resistance);
+    print_figure("vbp_ac_ohm", impedance.front());
     print_figure("vbp_pole_mhz", parameters.vbp_pole / 1e6);
     print_figure("replica_bw_mhz", parameters.replica_bw / 1e6);
 
@@ -451,29 +501,51 @@ ModelRun run_model(const model::Parameters& parameters, const Band& band, double
 
 // The model starts in the closed run's band with the same first phase error,
 // and at the vctrl where its curve gives the trim's residual frequency error.
-// Figures of a run other than the closed one carry its name as a prefix.
-std::vector<double> compare_step(model::Parameters parameters, const Band& band, const Trim& trim,
-                                 const Closed& closed, const std::string& prefix = "",
-                                 const std::string& run_label = "transistor") {
+// Figures of a run other than the closed one carry its name as a prefix. The
+// largest difference is returned for the caller to print, since in the
+// fallback it joins the comparison of the gains.
+struct Comparison {
+    std::vector<double> predicted;  // s per reference cycle
+    double error_pct = 0;           // largest difference, share of the first error
+};
+
+Comparison compare_step(model::Parameters parameters, const Band& band, const Trim& trim, const Closed& closed,
+                        const std::string& prefix = "", const std::string& run_label = "transistor") {
     const int cycles = int(closed.errors.size());
     parameters.reset_pulse = reset_pulse(closed, parameters.vdd);
     print_figure(prefix + "reset_pulse_ps", parameters.reset_pulse * 1e12);
     ModelRun model_run = run_model(parameters, band, trim.error, closed.errors.front(), cycles);
-    const std::vector<double>& predicted = model_run.errors;
+    Comparison comparison;
+    comparison.predicted = model_run.errors;
     double largest = 0;
-    for (int k = 0; k < cycles; ++k) largest = std::max(largest, std::fabs(predicted[k] - closed.errors[k]));
+    for (int k = 0; k < cycles; ++k) largest = std::max(largest, std::fabs(model_run.errors[k] - closed.errors[k]));
+    comparison.error_pct = 100 * largest / std::fabs(closed.errors.front());
     print_figure(prefix + "model_vctrl_v", model_run.vctrl.front());
-    print_figure(prefix + "step_error_pct", 100 * largest / std::fabs(closed.errors.front()));
 
     // ten cycles do not resolve the slow root, so only a full run is fitted
-    if (cycles < closed_cycles) return predicted;
-    model::StepFit by_model = model::fit_step(predicted, period);
+    if (cycles < closed_cycles) return comparison;
+    model::StepFit by_model = model::fit_step(model_run.errors, period);
     model::StepFit by_run = model::fit_step(closed.errors, period);
     print_figure(prefix + "model_bw_mhz", by_model.bandwidth / 1e6);
     print_figure(prefix + "model_damping", by_model.damping);
     print_figure(run_label + "_bw_mhz", by_run.bandwidth / 1e6);
     print_figure(run_label + "_damping", by_run.damping);
-    return predicted;
+    return comparison;
+}
+
+// Proportional gain from the decay per cycle over the first ten cycles of a
+// run and of the model's run beside it; the difference in percent of the
+// model's
+double compare_proportional(const std::vector<double>& run, const std::vector<double>& predicted,
+                            const std::string& run_label) {
+    const int cycles = std::min<int>(lock_cycles_compared, int(run.size()));
+    const double by_run = model::decay_gain({run.begin(), run.begin() + cycles});
+    const double by_model = model::decay_gain({predicted.begin(), predicted.begin() + cycles});
+    print_figure(run_label + "_proportional_per_cycle", by_run);
+    print_figure("model_proportional_per_cycle", by_model);
+    const double difference = 100 * (by_run / by_model - 1);
+    print_figure("proportional_difference_pct", difference);
+    return difference;
 }
 
 void write_lock_table(const Closed& closed, const std::vector<double>& predicted) {
@@ -614,6 +686,49 @@ double worst_ring_count(const Closed& closed, double vdd) {
     return worst_count(clock, fb, ratio);
 }
 
+// Integral gain from ten cycles with vctrl preset above the trim: C1's step
+// per cycle against the error, times the oscillator's gain between the trim
+// and the preset. The model runs the same ten cycles from the vctrl where its
+// curve gives the open run's frequency, and its oscillator gain is its own
+// curve's over the same two frequencies.
+double compare_integral(model::Parameters parameters, const Band& band, const Trim& trimmed, const Trim& open,
+                        const Closed& preset) {
+    const int cycles = int(preset.errors.size());
+    const auto& time = preset.run.data.columns.at(0);
+    const auto& level = preset.run.data.column("v(xcore.vctrl)");
+    std::vector<double> vctrl;
+    for (int k = 0; k < cycles; ++k) {
+        const double edge = preset.ref.at(k);
+        auto after = std::lower_bound(time.begin(), time.end(), edge) - time.begin();
+        if (after == 0 || after >= long(time.size())) throw Failure(preset.run.name + ": no vctrl at a reference edge");
+        const double share = (edge - time[after - 1]) / (time[after] - time[after - 1]);
+        vctrl.push_back(level[after - 1] + share * (level[after] - level[after - 1]));
+    }
+
+    parameters.reset_pulse = reset_pulse(preset, parameters.vdd);
+    const ModelRun model_run = run_model(parameters, band, open.error, preset.errors.front(), cycles);
+    // df/dvctrl over the same two frequencies, negative
+    const double swing = target * (open.error - trimmed.error);
+    const double run_gain = swing / (open.vctrl - trimmed.vctrl);
+    const double model_gain = swing / (model::vctrl_for(parameters, band.index, target * (1 + open.error)) -
+                                       model::vctrl_for(parameters, band.index, target * (1 + trimmed.error)));
+    const double by_run = model::integral_gain(model::integral_slope(preset.errors, vctrl), run_gain, ratio);
+    const double by_model = model::integral_gain(model::integral_slope(model_run.errors, model_run.vctrl), model_gain, ratio);
+    print_figure("preset10_first_error_ps", preset.errors.front() * 1e12);
+    print_figure("preset10_last_error_ps", preset.errors.back() * 1e12);
+    print_figure("preset10_vctrl_move_mv", 1e3 * (vctrl.back() - vctrl.front()));
+    print_figure("preset10_kvco_ghz_per_v", -run_gain / 1e9);
+    print_figure("model_kvco_ghz_per_v", -model_gain / 1e9);
+    print_figure("preset10_integral_per_us2", by_run * 1e-12);
+    print_figure("model_integral_per_us2", by_model * 1e-12);
+    const double difference = 100 * (by_run / by_model - 1);
+    print_figure("integral_difference_pct", difference);
+    std::fprintf(stderr, "preset10_*, model_kvco_ghz_per_v, model_integral_per_us2 and integral_difference_pct: run "
+                         "preset10, transistors, %d cycles with vctrl %.1f mV above the trim\n",
+                 cycles, 1e3 * (open.vctrl - trimmed.vctrl));
+    return std::fabs(difference);
+}
+
 // Ten cycles on transistors started in lock go beside the fit and the
 // settling run on the fitted stand-ins. Each figure names its run on the
 // error output.
@@ -631,10 +746,26 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, E
         print_figure("lock10_correction_pct", 100 * (lock.errors.front() - lock.errors.back()) / lock.errors.front());
         print_figure("lock10_vctrl_move_mv", 1e3 * vctrl_move(lock));
         print_power(session, lock, lock_cycles / 2);
-        compare_step(model_part.get(), band, trimmed, lock);
-        std::fprintf(stderr, "lock10_*, power_mw, reset_pulse_ps, model_vctrl_v and step_error_pct: run lock10, transistors, "
-                             "%d cycles from %.0f ps\n", lock_cycles, lock_error * 1e12);
+        Comparison comparison = compare_step(model_part.get(), band, trimmed, lock);
+        print_figure("lock10_step_error_pct", comparison.error_pct);
+        const double proportional = compare_proportional(lock.errors, comparison.predicted, "lock10");
+        std::fprintf(stderr, "lock10_*, power_mw, reset_pulse_ps, model_vctrl_v, model_proportional_per_cycle and "
+                             "proportional_difference_pct: run lock10, transistors, %d cycles from %.0f ps\n",
+                     lock_cycles, lock_error * 1e12);
+        return std::max(comparison.error_pct, std::fabs(proportional));
     });
+
+    // The integral run starts from the fit's open run when that lies at the
+    // preset, and from an open run of its own otherwise.
+    std::promise<Trim> preset_open;
+    auto preset_part = std::async(std::launch::async, [&session, &band, &trimmed, &model_part,
+                                                       open_part = preset_open.get_future()]() mutable {
+        const Trim open = open_part.get();
+        const Closed preset = close_loop(session, "preset10", band, open, 0, lock_cycles);
+        print_figure("preset10_cpu_s", preset.run.cpu_seconds);
+        return compare_integral(model_part.get(), band, trimmed, open, preset);
+    });
+    bool preset_given = false;
 
     std::exception_ptr failure;
     try {
@@ -657,6 +788,9 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, E
             }
         }
         if (own_run && !fit_run) fit_run = std::make_unique<Trim>(trim_run(session, band.index, fit_vctrl, "trim_fit"));
+        if (fit_run) preset_open.set_value(*fit_run);
+        else preset_open.set_value(trim_run(session, band.index, fit_vctrl, "preset_open"));
+        preset_given = true;
         if (fit_run) trims.push_back(std::move(*fit_run));
 
         const model::Parameters& gains = gains_part.get();
@@ -671,18 +805,26 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, E
         print_figure("settle_cpu_s", settle.run.cpu_seconds);
         print_settling(settle);
         print_spur(settle, judged_cycles);
-        std::vector<double> predicted = compare_step(model_part.get(), band, open, settle, "settle_", "settle");
+        Comparison comparison = compare_step(model_part.get(), band, open, settle, "settle_", "settle");
+        print_figure("settle_step_error_pct", comparison.error_pct);
         std::fprintf(stderr, "initial_error_ps, lock_pp_ps, phase_error_ps, vctrl_move_mv, spur_dbc and settle_*: "
                              "run settle, behavioural ring, buffers and divider fitted at this corner\n");
-        write_lock_table(settle, predicted);
+        write_lock_table(settle, comparison.predicted);
     } catch (...) {
         failure = std::current_exception();
     }
-    try {
-        lock_part.get();
-    } catch (...) {
-        if (!failure) failure = std::current_exception();
+    if (!preset_given) preset_open.set_exception(std::make_exception_ptr(Failure("preset10: no open run at the preset")));
+    double worst = 0;
+    bool compared = true;
+    for (auto* part : {&lock_part, &preset_part}) {
+        try {
+            worst = std::max(worst, part->get());
+        } catch (...) {
+            compared = false;
+            if (!failure) failure = std::current_exception();
+        }
     }
+    if (compared) print_figure("step_error_pct", worst);
     if (failure) std::rethrow_exception(failure);
 }
 
@@ -923,7 +1065,13 @@ int run_loop(Session& session) {
                 have_model = true;
             });
             std::vector<double> predicted;
-            if (have_closed && have_model) keep([&] { predicted = compare_step(parameters, band, trims.back(), closed); });
+            if (have_closed && have_model) keep([&] {
+                Comparison comparison = compare_step(parameters, band, trims.back(), closed);
+                predicted = comparison.predicted;
+                const double proportional = compare_proportional(closed.errors, predicted, "transistor");
+                print_figure("step_compare_pct", comparison.error_pct);
+                print_figure("step_error_pct", std::max(comparison.error_pct, std::fabs(proportional)));
+            });
             if (have_closed) keep([&] { write_lock_table(closed, predicted); });
         } else if (!trims.empty()) {
             keep([&] { run_fallback(session, band, trims, std::move(early_fit), gains_part, model_part); });

@@ -42,7 +42,7 @@ namespace {
 // ----------------------------------------------------------------------------
 constexpr double reference      = 250e6;
 constexpr double tuning_offset  = 0.05;      // V either side of vdd/2
-constexpr double vbp_step       = 0.02;      // V on the ring's load gates alone
+constexpr double vbp_step       = 0.01;      // V on the ring's load gates alone, either side
 constexpr double bias_offset    = 0.06;      // V either side of vdd/2
 constexpr int    first_ratio    = 10;
 constexpr int    last_ratio     = 16;
@@ -306,12 +306,12 @@ Pumps measure_pumps(Session& session) {
 }
 
 struct Bias {
-    double resistance = 0;
+    model::Curve resistance;    // Ohm against vctrl
     double vbp_pole = 1e30;
     double replica_bw = 1e30;
 };
 
-// vbp's 1/gm at vdd/2, and each pole at its lowest over the three levels
+// vbp's 1/gm at each of the three levels, and each pole at its lowest over them
 Bias measure_bias(Session& session, Slots& slots) {
     const double vdd = session.corner().vdd;
     const std::array<double, 3> levels = {vdd / 2 - bias_offset, vdd / 2, vdd / 2 + bias_offset};
@@ -336,9 +336,10 @@ Bias measure_bias(Session& session, Slots& slots) {
         } catch (const blocks::Error& error) {
             throw Failure(run.name + ": " + error.what());
         }
-        if (k == 1) bias.resistance = impedance.front();
+        if (!(impedance.front() > 10 && impedance.front() < 1e6)) throw Failure(run.name + ": vbp's 1/gm is not plausible");
+        bias.resistance.x.push_back(levels[k]);
+        bias.resistance.y.push_back(impedance.front());
     }
-    if (!(bias.resistance > 10 && bias.resistance < 1e6)) throw Failure("bias: vbp's 1/gm is not plausible");
     return bias;
 }
 
@@ -365,7 +366,7 @@ Tuning measure_tuning(Session& session, Slots& slots, const std::shared_future<M
     const double vdd = session.corner().vdd;
     const std::array<double, 3> levels = {vdd / 2 - tuning_offset, vdd / 2, vdd / 2 + tuning_offset};
     std::vector<std::vector<std::future<TuningPoint>>> points(model::bands);
-    std::vector<std::future<TuningPoint>> shifted(model::bands);
+    std::vector<std::future<TuningPoint>> lowered(model::bands), raised(model::bands);
     auto launch = [&](int band, double level, Rank rank) {
         char label[32];
         std::snprintf(label, sizeof label, "tune_band%d_%03.0fmV", band, 1000 * level);
@@ -420,10 +421,14 @@ Tuning measure_tuning(Session& session, Slots& slots, const std::shared_future<M
         points[band].insert(points[band].begin(), launch(band, levels[0], tuning_point));
         points[band].push_back(launch(band, levels[2], tuning_point));
     }
-    for (int band : band_order)
-        shifted[band] = slots.launch(tuning_point, [&session, band, vdd] {
-            return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band), vbp_step);
+    for (int band : band_order) {
+        lowered[band] = slots.launch(tuning_point, [&session, band, vdd] {
+            return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band) + "_below", -vbp_step);
         });
+        raised[band] = slots.launch(tuning_point, [&session, band, vdd] {
+            return tune(session, band, vdd / 2, "kvbp_band" + std::to_string(band) + "_above", vbp_step);
+        });
+    }
 
     for (int band = 0; band < model::bands; ++band) {
         model::Curve& curve = tuning.band[band].frequency;
@@ -438,9 +443,12 @@ Tuning measure_tuning(Session& session, Slots& slots, const std::shared_future<M
             curve.x.push_back(point.vctrl);
             curve.y.push_back(point.frequency);
         }
-        TuningPoint moved = shifted[band].get();
-        if (!(moved.frequency > 0)) throw Failure("band " + std::to_string(band) + " stops with vbp moved");
-        tuning.band[band].kvbp = (curve.y[1] - moved.frequency) / vbp_step;
+        const TuningPoint below = lowered[band].get(), above = raised[band].get();
+        try {
+            tuning.band[band].kvbp = central_kvbp(below.frequency, above.frequency, vbp_step);
+        } catch (const Failure& failure) {
+            throw Failure("band " + std::to_string(band) + ": " + failure.what());
+        }
     }
     return tuning;
 }
@@ -672,7 +680,7 @@ void print_extreme(const Extreme& extreme) {
     print_figure("startup_settle_ns" + tag, p.startup_time * 1e9);
     print_figure("charge_gain_c1_fc_per_ps" + tag, slope_at_zero(p.charge_c1) * 1e3);
     print_figure("charge_gain_vbp_fc_per_ps" + tag, slope_at_zero(p.charge_vbp) * 1e3);
-    print_figure("vbp_resistance_ohm" + tag, p.vbp_resistance);
+    print_figure("vbp_resistance_ohm" + tag, model::vbp_resistance(p, p.vdd / 2));
     print_figure("vbp_pole_mhz" + tag, p.vbp_pole / 1e6);
     print_figure("replica_bw_mhz" + tag, p.replica_bw / 1e6);
 }

@@ -63,6 +63,14 @@ double pump2_scale(const Parameters& p, double vctrl) {
     return pump_scale(p, p.pump2_up, p.pump2_dn, vctrl);
 }
 
+double vbp_resistance(const Parameters& p, double vctrl) {
+    const Curve& curve = p.vbp_resistance;
+    if (curve.y.empty()) throw std::invalid_argument("vbp resistance: no level measured");
+    const double r = curve.y.size() == 1 ? curve.y.front() : interpolate(curve, vctrl);
+    if (!(r > 0)) throw std::domain_error("vbp resistance: none left at vctrl " + std::to_string(vctrl) + " V");
+    return r;
+}
+
 double charge_c1(const Parameters& p, double error, double vctrl) {
     return interpolate(p.charge_c1, error) * pump1_scale(p, vctrl);
 }
@@ -114,7 +122,7 @@ void Loop::begin(double start_time) {
     for (const Band& band : p.band) largest_c1_ = std::max(largest_c1_, band.c1);
     const double swing = std::max(p.startup_level, p.vdd - p.startup_level);
     pull_time_ = p.startup_time / std::max(1.0, std::log(swing / hold_residue));
-    vbp_capacitance_ = 1 / (two_pi * p.vbp_pole * p.vbp_resistance);
+    vbp_capacitance_ = 1 / (two_pi * p.vbp_pole * vbp_resistance(p, state_.replica));
 
     now_ = start_time;
     first_reference_ = 0;
@@ -183,7 +191,7 @@ Loop::State Loop::advance(const State& from, double span, const Drive& drive) co
     const double lagged = excess == 0 ? 0 : replica_rate * excess / (replica_rate - pull);
     const double own = from.replica - (level - ramp / replica_rate) - lagged;
 
-    const double vbp_rest = drive.vbp * p.vbp_resistance;
+    const double vbp_rest = drive.vbp * vbp_resistance(p, from.replica);
     const double vbp_excess = from.vbp - vbp_rest;
 
     const double f0 = tuning_(from.replica);

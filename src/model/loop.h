@@ -47,6 +47,11 @@ double charge_vbp(const Parameters& parameters, double error, double vctrl);
 double pump1_scale(const Parameters& parameters, double vctrl);
 double pump2_scale(const Parameters& parameters, double vctrl);
 
+// The vbp node's 1/gm at vctrl: straight lines between the measured levels,
+// carried on with the end slopes, constant when one level was measured. It
+// rises as vctrl rises and the bias current falls.
+double vbp_resistance(const Parameters& parameters, double vctrl);
+
 class Loop {
 public:
     // Cold start: the controller's controls from time zero, C1 at vctrl

@@ -73,7 +73,8 @@ std::vector<Key> keys() {
     }
 
     scalar("c1_leak_a",          &Parameters::c1_leak);
-    scalar("vbp_resistance_ohm", &Parameters::vbp_resistance);
+    list("vbp_resistance_vctrl_v", [](Parameters& p) -> Values& { return p.vbp_resistance.x; });
+    list("vbp_resistance_ohm",     [](Parameters& p) -> Values& { return p.vbp_resistance.y; });
     scalar("vbp_pole_hz",        &Parameters::vbp_pole);
     scalar("replica_bw_hz",      &Parameters::replica_bw);
     scalar("reset_pulse_s",      &Parameters::reset_pulse);
@@ -132,7 +133,8 @@ void check(const Parameters& p, const std::string& path) {
     }
 
     if (!std::isfinite(p.c1_leak)) throw Failure(path, "c1_leak_a", "value is not finite");
-    check_positive(path, "vbp_resistance_ohm", p.vbp_resistance);
+    check_curve(path, "vbp_resistance_vctrl_v", "vbp_resistance_ohm", p.vbp_resistance, 1);
+    for (double r : p.vbp_resistance.y) check_positive(path, "vbp_resistance_ohm", r);
     check_positive(path, "vbp_pole_hz", p.vbp_pole);
     check_positive(path, "replica_bw_hz", p.replica_bw);
     check_positive(path, "reset_pulse_s", p.reset_pulse, true);

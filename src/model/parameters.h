@@ -48,7 +48,7 @@ struct Parameters {
     // filter and bias generator
     std::array<Band, bands> band;   // band0_vctrl_v, band0_frequency_hz, band0_kvbp_hz_per_v, band0_c1_f, ...
     double c1_leak = 0;         // c1_leak_a: net current from switched-off segments at vdd/2
-    double vbp_resistance = 0;  // vbp_resistance_ohm: the vbp node's 1/gm
+    Curve vbp_resistance;       // vbp_resistance_vctrl_v, vbp_resistance_ohm: the vbp node's 1/gm against vctrl
     double vbp_pole = 0;        // vbp_pole_hz: pole of the vbp node with its load
     double replica_bw = 0;      // replica_bw_hz: vctrl to vbp through the replica loop
 

@@ -65,7 +65,7 @@ Gains loop_gains(const Parameters& p, int band, int ratio) {
     g.vctrl = vctrl_for(p, band, ratio * reference_frequency);
     for (int pass = 0; pass < 4; ++pass) {
         g.lock_error = lock_error(p, g.vctrl);
-        const double vbp_mean = p.vbp_resistance * charge_vbp(p, g.lock_error, g.vctrl) * reference_frequency;
+        const double vbp_mean = vbp_resistance(p, g.vctrl) * charge_vbp(p, g.lock_error, g.vctrl) * reference_frequency;
         g.vctrl = vctrl_for(p, band, ratio * reference_frequency + g.kvbp * vbp_mean);
     }
     const double before = g.lock_error - charge_span, after = g.lock_error + charge_span;
@@ -74,7 +74,8 @@ Gains loop_gains(const Parameters& p, int band, int ratio) {
     g.tuning_slope = Spline(p.band[band].frequency).derivative(g.vctrl);
     g.c1 = p.band[band].c1;
 
-    g.proportional = -g.kvbp * p.vbp_resistance * g.charge_slope_vbp / ratio;
+    g.resistance = vbp_resistance(p, g.vctrl);
+    g.proportional = -g.kvbp * g.resistance * g.charge_slope_vbp / ratio;
     g.integral = g.tuning_slope * g.charge_slope_c1 / (ratio * g.c1);
     if (!(g.integral > 0) || g.proportional < 0)
         throw std::domain_error("loop gains: the loop's feedback has the wrong sign in band " + std::to_string(band));
@@ -299,6 +300,50 @@ StepFit fit_step(const std::vector<double>& errors, double period) {
 
 StepFit fit_frequency_step(const std::vector<double>& errors, double period) {
     return fit_response(errors, period, true);
+}
+
+
+// ----------------------------------------------------------------------------
+// Gains of a short run
+// ----------------------------------------------------------------------------
+
+namespace {
+
+constexpr std::size_t fewest_cycles = 4;
+
+// slope of the least-squares line through (x, y)
+double line_slope(const std::vector<double>& x, const std::vector<double>& y, const char* what) {
+    const double n = double(x.size());
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        if (!std::isfinite(x[k]) || !std::isfinite(y[k])) throw std::invalid_argument(std::string(what) + ": a value is not finite");
+        sx += x[k], sy += y[k], sxx += x[k] * x[k], sxy += x[k] * y[k];
+    }
+    const double spread = n * sxx - sx * sx;
+    if (!(spread > 1e-12 * n * sxx)) throw std::invalid_argument(std::string(what) + ": the phase error does not change");
+    return (n * sxy - sx * sy) / spread;
+}
+
+}  // namespace
+
+double decay_gain(const std::vector<double>& errors) {
+    if (errors.size() < fewest_cycles) throw std::invalid_argument("decay gain: at least 4 cycles needed");
+    std::vector<double> now(errors.begin(), errors.end() - 1), next(errors.begin() + 1, errors.end());
+    return 1 - line_slope(now, next, "decay gain");
+}
+
+double integral_slope(const std::vector<double>& errors, const std::vector<double>& vctrl) {
+    if (errors.size() != vctrl.size()) throw std::invalid_argument("integral slope: one vctrl for each cycle needed");
+    if (errors.size() < fewest_cycles) throw std::invalid_argument("integral slope: at least 4 cycles needed");
+    std::vector<double> error(errors.begin(), errors.end() - 1), step;
+    for (std::size_t k = 0; k + 1 < vctrl.size(); ++k) step.push_back(vctrl[k + 1] - vctrl[k]);
+    return line_slope(error, step, "integral slope");
+}
+
+double integral_gain(double slope, double oscillator_gain, int ratio) {
+    if (ratio < 2) throw std::invalid_argument("integral gain: ratio " + std::to_string(ratio));
+    if (!std::isfinite(slope) || !std::isfinite(oscillator_gain)) throw std::invalid_argument("integral gain: a gain is not finite");
+    return oscillator_gain * slope / ratio;
 }
 
 }  // namespace kitspan::model

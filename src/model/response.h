@@ -20,8 +20,9 @@ struct Gains {
     double charge_slope_vbp = 0;    // C/s, the same into the vbp node
     double tuning_slope = 0;        // Hz/V, band's curve at vctrl
     double kvbp = 0;                // Hz/V
+    double resistance = 0;          // Ohm, the vbp node's 1/gm at vctrl
     double c1 = 0;                  // F
-    double proportional = 0;        // 1/s, K = -kvbp R dQvbp/de / N
+    double proportional = 0;        // 1/s, K = -kvbp R dQvbp/de / N, R at vctrl
     double integral = 0;            // 1/s^2, Ki = (df/dv) (dQc1/de) / (N C1)
     double natural_frequency = 0;   // Hz, sqrt(Ki) / 2 pi
     double damping = 0;             // K / (2 sqrt(Ki))
@@ -78,5 +79,21 @@ StepFit fit_step(const std::vector<double>& errors, double period);
 // The same with frequency_step * second_order_ramp(k T) added, for a run
 // that starts with both a phase and a frequency error
 StepFit fit_frequency_step(const std::vector<double>& errors, double period);
+
+// ----------------------------------------------------------------------------
+// Gains of a short run, transistors or model alike
+// ----------------------------------------------------------------------------
+
+// Share of the phase error taken out in one reference cycle, 1 - a for the
+// least-squares line e[k+1] = a e[k] + b through the run
+double decay_gain(const std::vector<double>& errors);
+
+// Least-squares slope of C1's step per cycle, vctrl[k+1] - vctrl[k], against
+// the phase error e[k] of the pair in between (V per s of error); vctrl is
+// taken at the reference edges
+double integral_slope(const std::vector<double>& errors, const std::vector<double>& vctrl);
+
+// Integral gain (1/s^2) from that slope and the oscillator's gain (Hz/V)
+double integral_gain(double slope, double oscillator_gain, int ratio);
 
 }  // namespace kitspan::model

@@ -163,11 +163,31 @@ TEST(ModelLoop, LatePulseActsOnItsOwnEdge)
     const double slope = -interpolate(p.charge_vbp, step) / step;
     double expected = step;
     for (int pass = 0; pass < 50; ++pass) {
-        const double shift = p.band[band].kvbp * p.vbp_resistance * slope * expected / (expected + p.reset_pulse);
+        const double shift = p.band[band].kvbp * p.vbp_resistance.y[0] * slope * expected / (expected + p.reset_pulse);
         expected = step * 4e9 / (4e9 + shift);
     }
     EXPECT_NEAR(errors[0], expected, 0.05e-12);
     EXPECT_LT(errors[0], 0.9 * step);
+}
+
+// The vbp node's 1/gm is taken at the ring's bias, so halving it at the
+// lock point takes the first cycle's correction to a little over half (the
+// integral path and the pulse's own edge keep the rest), and a curve that
+// halves it elsewhere leaves the correction alone.
+TEST(ModelLoop, ResistanceAtTheRingsBias)
+{
+    Parameters p = linear_loop();
+    const auto full = step_response(p, 30e-12, 2);
+    p.vbp_resistance.y = {500};
+    const auto half = step_response(p, 30e-12, 2);
+    const double kept = (half[0] - half[1]) / (full[0] - full[1]);
+    EXPECT_GT(kept, 0.5);
+    EXPECT_LT(kept, 0.62);
+
+    p.vbp_resistance.x = {0.35, 0.40};
+    p.vbp_resistance.y = {1000, 500};
+    const auto elsewhere = step_response(p, 30e-12, 2);
+    EXPECT_NEAR((elsewhere[0] - elsewhere[1]) / (full[0] - full[1]), 1.0, 0.02);
 }
 
 // ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <stdexcept>
 #include <string>
 
@@ -45,7 +46,9 @@ TEST(ModelParameters, ReadsTheLinearLoop)
     EXPECT_DOUBLE_EQ(p.band[4].kvbp, 9.3e9);
     EXPECT_DOUBLE_EQ(p.band[4].c1, 24e-12);
     EXPECT_EQ(p.pump2_dn.x, p.pump1_up.x);
-    EXPECT_DOUBLE_EQ(p.vbp_resistance, 1000);
+    ASSERT_EQ(p.vbp_resistance.y.size(), 1u);
+    EXPECT_DOUBLE_EQ(p.vbp_resistance.x[0], 0.35);
+    EXPECT_DOUBLE_EQ(p.vbp_resistance.y[0], 1000);
     EXPECT_DOUBLE_EQ(p.reset_pulse, 60e-12);
     EXPECT_DOUBLE_EQ(p.startup_time, 200e-9);
 }
@@ -119,7 +122,7 @@ TEST(ModelParameters, AbsentFileFails)
 TEST(ModelParameters, WriteRefusesABadSet)
 {
     Parameters p = read_parameters(case_path("model_linear.params"));
-    p.vbp_resistance = 0;
+    p.vbp_resistance.y = {0};
     const auto path = std::filesystem::path(::testing::TempDir()) / "model_refused.params";
     try {
         write_parameters(p, path.string());
@@ -135,6 +138,35 @@ TEST(ModelParameters, WriteRefusesABadSet)
     p = read_parameters(case_path("model_linear.params"));
     p.pump2_up.x.pop_back();
     EXPECT_THROW(write_parameters(p, path.string()), std::runtime_error);
+    p = read_parameters(case_path("model_linear.params"));
+    p.vbp_resistance.x = {0.29, 0.35, 0.41};
+    p.vbp_resistance.y = {900, 1000};
+    EXPECT_THROW(write_parameters(p, path.string()), std::runtime_error);
+    p.vbp_resistance.x.clear();
+    p.vbp_resistance.y.clear();
+    EXPECT_THROW(write_parameters(p, path.string()), std::runtime_error);
+}
+
+// A file of the earlier form, with one resistance and no vctrl for it, is
+// refused rather than read with a level made up.
+TEST(ModelParameters, ResistanceWithoutItsLevelFails)
+{
+    const auto path = std::filesystem::path(::testing::TempDir()) / "model_no_level.params";
+    {
+        std::ifstream in(case_path("model_linear.params"));
+        std::ofstream out(path);
+        for (std::string line; std::getline(in, line);)
+            if (line.rfind("vbp_resistance_vctrl_v", 0) != 0) out << line << '\n';
+    }
+    std::string message;
+    try {
+        read_parameters(path.string());
+    } catch (const std::runtime_error& failure) {
+        message = failure.what();
+    }
+    EXPECT_NE(message.find("vbp_resistance_vctrl_v"), std::string::npos) << message;
+    EXPECT_NE(message.find("missing"), std::string::npos) << message;
+    std::filesystem::remove(path);
 }
 
 }  // namespace

@@ -179,5 +179,128 @@ TEST(ModelResponse, FitRefusesBadInput)
     EXPECT_THROW(fit_step(synthetic(3.5e6, 1.5, 100e-12, 0, 60), 0), std::invalid_argument);
 }
 
+// ----------------------------------------------------------------------------
+// vbp node's resistance against vctrl
+// ----------------------------------------------------------------------------
+
+// With 1/gm measured at three levels the proportional gain takes it at the
+// lock point: at N = 12 the linear loop locks 34.7 mV above vdd/2.
+TEST(ModelResponse, ResistanceTakenAtTheLockPoint)
+{
+    Parameters p = linear_loop();
+    const Gains flat = loop_gains(p, 4, 12);
+    p.vbp_resistance.x = {0.30, 0.35, 0.40};
+    p.vbp_resistance.y = {800, 1000, 1400};
+    const Gains sloped = loop_gains(p, 4, 12);
+    const double lock = 0.35 + 1e9 / 28.8e9;
+    EXPECT_NEAR(sloped.vctrl, lock, 1e-6);
+    EXPECT_NEAR(sloped.resistance, 1000 + 400 * (lock - 0.35) / 0.05, 1e-3);
+    EXPECT_NEAR(sloped.proportional / flat.proportional, sloped.resistance / 1000, 1e-9);
+    EXPECT_NEAR(vbp_resistance(p, 0.45), 1800, 1e-9);
+
+    p.vbp_resistance.y = {400, 500, 700};
+    EXPECT_NEAR(loop_gains(p, 4, 12).proportional / sloped.proportional, 0.5, 1e-9);
+    p.vbp_resistance.y = {-200, 100, 700};
+    EXPECT_THROW(vbp_resistance(p, 0.25), std::domain_error);
+    p.vbp_resistance.x.clear();
+    p.vbp_resistance.y.clear();
+    EXPECT_THROW(vbp_resistance(p, 0.35), std::invalid_argument);
+}
+
+// ----------------------------------------------------------------------------
+// Frequency step
+// ----------------------------------------------------------------------------
+
+TEST(ModelResponse, RampStartsAtTheFrequencyShare)
+{
+    const double dt = 1e-12;
+    EXPECT_NEAR(second_order_ramp(3.5e6, 1.5, dt) / dt, 1.0, 1e-4);
+    EXPECT_NEAR(second_order_ramp(3.5e6, 1.0, dt) / dt, 1.0, 1e-4);
+    EXPECT_NEAR(second_order_ramp(3.5e6, 0.5, dt) / dt, 1.0, 1e-4);
+    EXPECT_NEAR(second_order_ramp(3.5e6, 1.5, 10e-6), 0.0, 1e-15);
+    EXPECT_GT(second_order_ramp(3.5e6, 1.5, 40e-9), 0.0);
+}
+
+std::vector<double> frequency_synthetic(double fn, double damping, double share, double step, int cycles) {
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k)
+        errors.push_back(share * second_order_ramp(fn, damping, k * period) + step * second_order_step(fn, damping, k * period) +
+                         2e-12);
+    return errors;
+}
+
+TEST(ModelResponse, FrequencyFitRecoversKnownLoops)
+{
+    const struct { double fn, damping; } loops[] = {{3.5e6, 1.5}, {2e6, 0.7}, {5e6, 3.0}};
+    for (const auto& loop : loops) {
+        const StepFit fit = fit_frequency_step(frequency_synthetic(loop.fn, loop.damping, 5e-3, 3e-12, 130), period);
+        EXPECT_NEAR(fit.natural_frequency / loop.fn, 1.0, 1e-4) << loop.fn << " " << loop.damping;
+        EXPECT_NEAR(fit.damping / loop.damping, 1.0, 1e-4) << loop.fn << " " << loop.damping;
+        EXPECT_NEAR(fit.frequency_step, 5e-3, 1e-7);
+        EXPECT_NEAR(fit.step, 3e-12, 1e-15);
+        EXPECT_NEAR(fit.offset, 2e-12, 1e-15);
+    }
+}
+
+TEST(ModelResponse, FrequencyFitSeesHalvedGainAndSign)
+{
+    const StepFit full = fit_frequency_step(frequency_synthetic(3.5e6, 1.5, 5e-3, 0, 130), period);
+    const StepFit half = fit_frequency_step(frequency_synthetic(3.5e6 / std::sqrt(2.0), 1.5 / std::sqrt(2.0), 5e-3, 0, 130), period);
+    EXPECT_NEAR(half.natural_frequency / full.natural_frequency, 1 / std::sqrt(2.0), 1e-3);
+    EXPECT_NEAR(half.damping / full.damping, 1 / std::sqrt(2.0), 1e-3);
+    const StepFit fast = fit_frequency_step(frequency_synthetic(3.5e6, 1.5, -5e-3, 0, 130), period);
+    EXPECT_NEAR(fast.frequency_step, -5e-3, 1e-7);
+    EXPECT_NEAR(fast.damping, 1.5, 1e-3);
+    EXPECT_THROW(fit_frequency_step(std::vector<double>(6, 1e-12), period), std::invalid_argument);
+}
+
+// ----------------------------------------------------------------------------
+// Gains of a short run
+// ----------------------------------------------------------------------------
+
+std::vector<double> decaying(double kept, double first, double floor, int cycles) {
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k) errors.push_back(first * std::pow(kept, k) + floor);
+    return errors;
+}
+
+TEST(ModelResponse, DecayGainOfKnownRuns)
+{
+    EXPECT_NEAR(decay_gain(decaying(0.75, 30e-12, 4e-12, 10)), 0.25, 1e-9);
+    EXPECT_NEAR(decay_gain(decaying(0.875, 30e-12, -4e-12, 10)), 0.125, 1e-9);
+    EXPECT_NEAR(decay_gain(decaying(0.75, -30e-12, 0, 10)), 0.25, 1e-9);
+    EXPECT_LT(decay_gain(decaying(1.1, 30e-12, 0, 10)), 0);
+
+    EXPECT_THROW(decay_gain(decaying(0.75, 30e-12, 0, 3)), std::invalid_argument);
+    EXPECT_THROW(decay_gain(std::vector<double>(10, 5e-12)), std::invalid_argument);
+    auto garbled = decaying(0.75, 30e-12, 0, 10);
+    garbled[4] = std::nan("");
+    EXPECT_THROW(decay_gain(garbled), std::invalid_argument);
+}
+
+// C1 takes 2e5 V per second of error each cycle, then half of that
+TEST(ModelResponse, IntegralSlopeOfKnownRuns)
+{
+    std::vector<double> errors = {0, 300e-12, 540e-12, 730e-12, 890e-12, 1020e-12, 1130e-12, 1220e-12, 1290e-12, 1345e-12};
+    auto levels = [&](double slope) {
+        std::vector<double> vctrl = {0.368};
+        for (std::size_t k = 0; k + 1 < errors.size(); ++k) vctrl.push_back(vctrl.back() - slope * errors[k] + 1e-6);
+        return vctrl;
+    };
+    EXPECT_NEAR(integral_slope(errors, levels(2e5)), -2e5, 1e-3);
+    EXPECT_NEAR(integral_slope(errors, levels(1e5)), -1e5, 1e-3);
+    EXPECT_NEAR(integral_gain(-2e5, -30e9, 16), 30e9 * 2e5 / 16, 1);
+
+    auto short_levels = levels(2e5);
+    short_levels.pop_back();
+    EXPECT_THROW(integral_slope(errors, short_levels), std::invalid_argument);
+    EXPECT_THROW(integral_slope(std::vector<double>(10, 1e-12), levels(2e5)), std::invalid_argument);
+    auto garbled = levels(2e5);
+    garbled[3] = std::nan("");
+    EXPECT_THROW(integral_slope(errors, garbled), std::invalid_argument);
+    EXPECT_THROW(integral_gain(-2e5, -30e9, 1), std::invalid_argument);
+    EXPECT_THROW(integral_gain(std::nan(""), -30e9, 16), std::invalid_argument);
+}
+
 }  // namespace
 }  // namespace kitspan::model
