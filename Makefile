@@ -127,11 +127,15 @@ step-%:
 # ----------------------------------------------------------------------------
 # Plots for the datasheet (tuning curves and lock transient at tt)
 # ----------------------------------------------------------------------------
+# The lock transient is the settled phase step at tt, which runs only when
+# its table is missing, because it takes about an hour.
+LOCK_TABLE := $(STEPDIR)/tt/phase/lock.csv
+
 plots: build
 	KITSPAN_TUNING_POINTS=7 signoff sim $(CONFIG) vco --corner tt
-	$(MAKE) loop CORNER=tt
+	test -s $(LOCK_TABLE) || $(MAKE) steps STEP_CORNERS=tt STEP_KINDS=phase
 	gnuplot -e "data='$(SIMDIR).vco/spec/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
-	gnuplot -e "data='$(SIMDIR).loop/spec/loop/tt/lock.csv'" doc/plots/lock.gp > doc/plots/lock.png
+	gnuplot -e "data='$(LOCK_TABLE)'" doc/plots/lock.gp > doc/plots/lock.png
 
 # ----------------------------------------------------------------------------
 # Loop model parameters
