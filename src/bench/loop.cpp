@@ -977,6 +977,13 @@ int run_step(Session& session, const std::string& kind) {
     for (int k = 0; k < cycles; ++k) largest = std::max(largest, std::fabs(model_run.errors[k] - record.errors[k]));
     print_figure("largest_difference_ps", largest * 1e12);
 
+    // the linear loop of the same band at N = 16, as the model bench gives it
+    const model::Response linear = model::closed_loop(parameters, band.index, ratio);
+    print_figure("model_linear_bw_mhz", linear.bandwidth / 1e6);
+    print_figure("model_linear_damping", linear.gains.damping);
+    print_figure("model_ref_over_bw", linear.ref_over_bw);
+    print_figure("model_peaking_db", linear.peaking_db);
+
     std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/lock.csv");
     table << "cycle,phase_error_ps,model_ps\n";
     for (int k = 0; k < cycles; ++k) table << k << ',' << record.errors[k] * 1e12 << ',' << model_run.errors[k] * 1e12 << '\n';
