@@ -66,7 +66,7 @@ double pump2_scale(const Parameters& p, double vctrl) {
 double vbp_resistance(const Parameters& p, double vctrl) {
     const Curve& curve = p.vbp_resistance;
     if (curve.y.empty()) throw std::invalid_argument("vbp resistance: no level measured");
-    const double r = curve.y.size() == 1 ? curve.y.front() : interpolate(curve, vctrl);
+    const double r = curve.y.size() == 1 ? curve.y.front() : interpolate(curve, std::clamp(vctrl, curve.x.front(), curve.x.back()));
     if (!(r > 0)) throw std::domain_error("vbp resistance: none left at vctrl " + std::to_string(vctrl) + " V");
     return r;
 }

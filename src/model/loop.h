@@ -48,8 +48,9 @@ double pump1_scale(const Parameters& parameters, double vctrl);
 double pump2_scale(const Parameters& parameters, double vctrl);
 
 // The vbp node's 1/gm at vctrl: straight lines between the measured levels,
-// carried on with the end slopes, constant when one level was measured. It
-// rises as vctrl rises and the bias current falls.
+// held at the end values outside them (the cold start sweeps vctrl from the
+// rails), constant when one level was measured. It rises as vctrl rises and
+// the bias current falls.
 double vbp_resistance(const Parameters& parameters, double vctrl);
 
 class Loop {

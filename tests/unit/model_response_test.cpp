@@ -196,12 +196,14 @@ TEST(ModelResponse, ResistanceTakenAtTheLockPoint)
     EXPECT_NEAR(sloped.vctrl, lock, 1e-6);
     EXPECT_NEAR(sloped.resistance, 1000 + 400 * (lock - 0.35) / 0.05, 1e-3);
     EXPECT_NEAR(sloped.proportional / flat.proportional, sloped.resistance / 1000, 1e-9);
-    EXPECT_NEAR(vbp_resistance(p, 0.45), 1800, 1e-9);
+    EXPECT_NEAR(vbp_resistance(p, 0.45), 1400, 1e-9);
+    EXPECT_NEAR(vbp_resistance(p, 0.0), 800, 1e-9);
 
     p.vbp_resistance.y = {400, 500, 700};
     EXPECT_NEAR(loop_gains(p, 4, 12).proportional / sloped.proportional, 0.5, 1e-9);
     p.vbp_resistance.y = {-200, 100, 700};
     EXPECT_THROW(vbp_resistance(p, 0.25), std::domain_error);
+    EXPECT_NO_THROW(vbp_resistance(p, 0.36));
     p.vbp_resistance.x.clear();
     p.vbp_resistance.y.clear();
     EXPECT_THROW(vbp_resistance(p, 0.35), std::invalid_argument);
