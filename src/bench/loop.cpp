@@ -756,12 +756,19 @@ void run_fallback(Session& session, const Band& band, std::vector<Trim> trims, E
     });
 
     // The integral run starts from the fit's open run when that lies at the
-    // preset, and from an open run of its own otherwise.
+    // preset, and from an open run of its own otherwise. The ring runs slow
+    // there, so its fb edges drift later by one slip a cycle. The reference
+    // is placed one slip ahead of the open run's fb edge, which puts the
+    // reference edge before it on the fb edge before it, as in lock, and the
+    // detector starts idle. A reference on the fb edge itself leaves up
+    // pending from the edge before and starts the loop a cycle off.
     std::promise<Trim> preset_open;
     auto preset_part = std::async(std::launch::async, [&session, &band, &trimmed, &model_part,
                                                        open_part = preset_open.get_future()]() mutable {
         const Trim open = open_part.get();
-        const Closed preset = close_loop(session, "preset10", band, open, 0, lock_cycles);
+        const double slip = period / (1 + open.error) - period;
+        if (!(slip > 0 && slip < period / 4)) throw Failure("preset10: the open run is not slow by less than a quarter period");
+        const Closed preset = close_loop(session, "preset10", band, open, slip, lock_cycles);
         print_figure("preset10_cpu_s", preset.run.cpu_seconds);
         return compare_integral(model_part.get(), band, trimmed, open, preset);
     });
