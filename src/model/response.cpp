@@ -65,7 +65,7 @@ Gains loop_gains(const Parameters& p, int band, int ratio) {
     g.vctrl = vctrl_for(p, band, ratio * reference_frequency);
     for (int pass = 0; pass < 4; ++pass) {
         g.lock_error = lock_error(p, g.vctrl);
-        const double vbp_mean = p.vbp_resistance * charge_vbp(p, g.lock_error, g.vctrl) * reference_frequency;
+        const double vbp_mean = vbp_resistance(p, g.vctrl) * charge_vbp(p, g.lock_error, g.vctrl) * reference_frequency;
         g.vctrl = vctrl_for(p, band, ratio * reference_frequency + g.kvbp * vbp_mean);
     }
     const double before = g.lock_error - charge_span, after = g.lock_error + charge_span;
@@ -74,7 +74,8 @@ Gains loop_gains(const Parameters& p, int band, int ratio) {
     g.tuning_slope = Spline(p.band[band].frequency).derivative(g.vctrl);
     g.c1 = p.band[band].c1;
 
-    g.proportional = -g.kvbp * p.vbp_resistance * g.charge_slope_vbp / ratio;
+    g.resistance = vbp_resistance(p, g.vctrl);
+    g.proportional = -g.kvbp * g.resistance * g.charge_slope_vbp / ratio;
     g.integral = g.tuning_slope * g.charge_slope_c1 / (ratio * g.c1);
     if (!(g.integral > 0) || g.proportional < 0)
         throw std::domain_error("loop gains: the loop's feedback has the wrong sign in band " + std::to_string(band));
@@ -157,40 +158,81 @@ double second_order_step(double natural_frequency, double damping, double time) 
     return std::real((r1 * std::exp(r1 * time) - r2 * std::exp(r2 * time)) / (r1 - r2));
 }
 
+// E(s) / frequency share = 1 / (s^2 + 2 z wn s + wn^2)
+double second_order_ramp(double natural_frequency, double damping, double time) {
+    const double wn = two_pi * natural_frequency;
+    if (std::fabs(damping - 1) < 1e-6) return time * std::exp(-wn * time);
+    const std::complex<double> root = std::sqrt(std::complex<double>(damping * damping - 1, 0));
+    const std::complex<double> r1 = wn * (-damping + root), r2 = wn * (-damping - root);
+    return std::real((std::exp(r1 * time) - std::exp(r2 * time)) / (r1 - r2));
+}
+
 // ----------------------------------------------------------------------------
 // Step fit
 // ----------------------------------------------------------------------------
 
-StepFit fit_step(const std::vector<double>& errors, double period) {
+namespace {
+
+// Least squares of the amplitudes for given shapes, by the normal equations
+// (two or three unknowns, solved by Gaussian elimination)
+bool amplitudes(const std::vector<std::vector<double>>& shapes, const std::vector<double>& errors,
+                std::vector<double>& solved) {
+    const std::size_t m = shapes.size();
+    std::vector<std::vector<double>> a(m, std::vector<double>(m + 1, 0.0));
+    for (std::size_t i = 0; i < m; ++i) {
+        for (std::size_t j = 0; j < m; ++j)
+            for (std::size_t k = 0; k < errors.size(); ++k) a[i][j] += shapes[i][k] * shapes[j][k];
+        for (std::size_t k = 0; k < errors.size(); ++k) a[i][m] += shapes[i][k] * errors[k];
+    }
+    double scale = 0;
+    for (std::size_t i = 0; i < m; ++i) scale = std::max(scale, std::fabs(a[i][i]));
+    for (std::size_t col = 0; col < m; ++col) {
+        std::size_t pivot = col;
+        for (std::size_t row = col + 1; row < m; ++row)
+            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col])) pivot = row;
+        if (!(std::fabs(a[pivot][col]) > 1e-12 * scale)) return false;
+        std::swap(a[col], a[pivot]);
+        for (std::size_t row = 0; row < m; ++row) {
+            if (row == col) continue;
+            const double factor = a[row][col] / a[col][col];
+            for (std::size_t j = col; j <= m; ++j) a[row][j] -= factor * a[col][j];
+        }
+    }
+    solved.assign(m, 0.0);
+    for (std::size_t i = 0; i < m; ++i) solved[i] = a[i][m] / a[i][i];
+    return true;
+}
+
+StepFit fit_response(const std::vector<double>& errors, double period, bool with_ramp) {
     if (errors.size() < 8) throw std::invalid_argument("step fit: at least 8 cycles needed");
     if (!(period > 0)) throw std::invalid_argument("step fit: period must be positive");
     for (double e : errors)
         if (!std::isfinite(e)) throw std::invalid_argument("step fit: a phase error is not finite");
 
-    // step and offset by linear least squares for each natural frequency and damping
+    // amplitudes by linear least squares for each natural frequency and damping
     auto solve = [&](double log_wn_t, double log_damping, StepFit* fit) {
         const double fn = std::exp(log_wn_t) / (two_pi * period), damping = std::exp(log_damping);
-        double sh = 0, shh = 0, se = 0, she = 0, n = double(errors.size());
-        std::vector<double> shape(errors.size());
+        std::vector<std::vector<double>> shapes(with_ramp ? 3 : 2, std::vector<double>(errors.size(), 1.0));
         for (std::size_t k = 0; k < errors.size(); ++k) {
-            shape[k] = second_order_step(fn, damping, double(k) * period);
-            sh += shape[k], shh += shape[k] * shape[k], se += errors[k], she += shape[k] * errors[k];
+            shapes[0][k] = second_order_step(fn, damping, double(k) * period);
+            if (with_ramp) shapes[2][k] = second_order_ramp(fn, damping, double(k) * period) / period;
         }
-        const double det = n * shh - sh * sh;
-        if (!(std::fabs(det) > 1e-30)) return std::numeric_limits<double>::infinity();
-        const double step = (n * she - sh * se) / det, offset = (se - step * sh) / n;
+        std::vector<double> solved;
+        if (!amplitudes(shapes, errors, solved)) return std::numeric_limits<double>::infinity();
         double sum = 0;
         for (std::size_t k = 0; k < errors.size(); ++k) {
-            const double miss = errors[k] - step * shape[k] - offset;
+            double miss = errors[k];
+            for (std::size_t i = 0; i < shapes.size(); ++i) miss -= solved[i] * shapes[i][k];
             sum += miss * miss;
         }
         if (fit) {
             fit->natural_frequency = fn;
             fit->damping = damping;
             fit->bandwidth = second_order_bandwidth(fn, damping);
-            fit->step = step;
-            fit->offset = offset;
-            fit->rms_residual = std::sqrt(sum / n);
+            fit->step = solved[0];
+            fit->offset = solved[1];
+            fit->frequency_step = with_ramp ? solved[2] / period : 0;
+            fit->rms_residual = std::sqrt(sum / double(errors.size()));
         }
         return sum;
     };
@@ -248,6 +290,60 @@ StepFit fit_step(const std::vector<double>& errors, double period) {
     StepFit fit;
     solve(simplex[winner][0], simplex[winner][1], &fit);
     return fit;
+}
+
+}  // namespace
+
+StepFit fit_step(const std::vector<double>& errors, double period) {
+    return fit_response(errors, period, false);
+}
+
+StepFit fit_frequency_step(const std::vector<double>& errors, double period) {
+    return fit_response(errors, period, true);
+}
+
+
+// ----------------------------------------------------------------------------
+// Gains of a short run
+// ----------------------------------------------------------------------------
+
+namespace {
+
+constexpr std::size_t fewest_cycles = 4;
+
+// slope of the least-squares line through (x, y)
+double line_slope(const std::vector<double>& x, const std::vector<double>& y, const char* what) {
+    const double n = double(x.size());
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        if (!std::isfinite(x[k]) || !std::isfinite(y[k])) throw std::invalid_argument(std::string(what) + ": a value is not finite");
+        sx += x[k], sy += y[k], sxx += x[k] * x[k], sxy += x[k] * y[k];
+    }
+    const double spread = n * sxx - sx * sx;
+    if (!(spread > 1e-12 * n * sxx)) throw std::invalid_argument(std::string(what) + ": the phase error does not change");
+    return (n * sxy - sx * sy) / spread;
+}
+
+}  // namespace
+
+double decay_gain(const std::vector<double>& errors) {
+    if (errors.size() < fewest_cycles) throw std::invalid_argument("decay gain: at least 4 cycles needed");
+    std::vector<double> now(errors.begin(), errors.end() - 1), next(errors.begin() + 1, errors.end());
+    return 1 - line_slope(now, next, "decay gain");
+}
+
+double integral_slope(const std::vector<double>& errors, const std::vector<double>& vctrl) {
+    if (errors.size() != vctrl.size()) throw std::invalid_argument("integral slope: one vctrl for each cycle needed");
+    if (errors.size() < fewest_cycles) throw std::invalid_argument("integral slope: at least 4 cycles needed");
+    std::vector<double> error(errors.begin(), errors.end() - 1), step;
+    for (std::size_t k = 0; k + 1 < vctrl.size(); ++k) step.push_back(vctrl[k + 1] - vctrl[k]);
+    return line_slope(error, step, "integral slope");
+}
+
+double integral_gain(double slope, double oscillator_gain, int ratio) {
+    if (ratio < 2) throw std::invalid_argument("integral gain: ratio " + std::to_string(ratio));
+    if (!std::isfinite(slope) || !std::isfinite(oscillator_gain)) throw std::invalid_argument("integral gain: a gain is not finite");
+    return oscillator_gain * slope / ratio;
 }
 
 }  // namespace kitspan::model
