@@ -460,7 +460,7 @@ Tuning measure_tuning(Session& session, Slots& slots, const std::shared_future<M
 // moves beyond its tolerance and takes the rest from the first: the pumps'
 // DC sweep, which holds no capacitor, the tuning curve and gain from vbp
 // scaled by the ratio of each band's points at vdd/2, and the charge per
-// cycle beyond 12 ps of zero error (design notes, section 11.3).
+// cycle beyond 12 ps of zero error (datasheet, section 12.1).
 
 struct Extreme {
     double cap_scale = 0;
