@@ -64,210 +64,174 @@ Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nf
 * ----------------------------------------------------------------------------
 * Band segments
 * ----------------------------------------------------------------------------
-* Segment k is connected while the code is below k. Each segment is the gate
-* of an slvt device whose channel the switch ties to ground. Its capacitance
-* moves with the kit's gate capacitance, as the stages' own load does, and not
-* with the spread of the ideal capacitors, which kept the ring's speed at
-* vdd/2 from fitting the band search at every corner. The gate sits at vctrl
-* or above, well clear of threshold. Sizes give steps of 1.18 at vdd/2 at tt,
-* trimmed on the oscillator bench for the stages' own delay.
+* Each segment is the gate of an slvt device whose channel the switch ties to
+* ground. Its capacitance moves with the kit's gate capacitance, as the
+* stages' own load does. An off segment leaves its channel node floating, and
+* that node's wire load then sits on the ring node in series with the segment,
+* so every floating node slows the top band, by about 4% with wire loads
+* doubled at ss and -20 C. Four segments on each output, switched in the
+* combinations below, give the eight bands and leave four floating nodes in
+* band 7, where seven unary segments would leave seven. Sizes were fitted to
+* the band frequencies at vdd/2 that the search bench measured at both
+* temperature ends of every corner, with wire_scale 1 and 2.
+*
+*   band   segments on    fins
+*   0      a  b  c  d     135
+*   1      a     c  d     107
+*   2      a  b  c         84
+*   3      a        d      63
+*   4            c         44
+*   5         b            28
+*   6      a               12
+*   7      none             0
 * p1
-Nsw1_p1      p1_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_p1     p1_s1       p1          p1_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_p1      p1_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_p1     p1_s2       p1          p1_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_p1      p1_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_p1     p1_s3       p1          p1_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_p1      p1_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_p1     p1_s4       p1          p1_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_p1      p1_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_p1     p1_s5       p1          p1_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_p1      p1_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_p1     p1_s6       p1          p1_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_p1      p1_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_p1     p1_s7       p1          p1_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_p1      p1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_p1     p1_sa       p1          p1_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_p1      p1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_p1     p1_sb       p1          p1_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_p1      p1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_p1     p1_sc       p1          p1_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_p1      p1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_p1     p1_sd       p1          p1_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * n1
-Nsw1_n1      n1_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_n1     n1_s1       n1          n1_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_n1      n1_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_n1     n1_s2       n1          n1_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_n1      n1_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_n1     n1_s3       n1          n1_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_n1      n1_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_n1     n1_s4       n1          n1_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_n1      n1_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_n1     n1_s5       n1          n1_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_n1      n1_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_n1     n1_s6       n1          n1_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_n1      n1_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_n1     n1_s7       n1          n1_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_n1      n1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_n1     n1_sa       n1          n1_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_n1      n1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_n1     n1_sb       n1          n1_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_n1      n1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_n1     n1_sc       n1          n1_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_n1      n1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_n1     n1_sd       n1          n1_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * p2
-Nsw1_p2      p2_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_p2     p2_s1       p2          p2_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_p2      p2_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_p2     p2_s2       p2          p2_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_p2      p2_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_p2     p2_s3       p2          p2_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_p2      p2_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_p2     p2_s4       p2          p2_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_p2      p2_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_p2     p2_s5       p2          p2_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_p2      p2_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_p2     p2_s6       p2          p2_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_p2      p2_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_p2     p2_s7       p2          p2_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_p2      p2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_p2     p2_sa       p2          p2_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_p2      p2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_p2     p2_sb       p2          p2_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_p2      p2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_p2     p2_sc       p2          p2_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_p2      p2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_p2     p2_sd       p2          p2_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * n2
-Nsw1_n2      n2_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_n2     n2_s1       n2          n2_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_n2      n2_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_n2     n2_s2       n2          n2_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_n2      n2_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_n2     n2_s3       n2          n2_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_n2      n2_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_n2     n2_s4       n2          n2_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_n2      n2_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_n2     n2_s5       n2          n2_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_n2      n2_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_n2     n2_s6       n2          n2_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_n2      n2_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_n2     n2_s7       n2          n2_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_n2      n2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_n2     n2_sa       n2          n2_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_n2      n2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_n2     n2_sb       n2          n2_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_n2      n2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_n2     n2_sc       n2          n2_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_n2      n2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_n2     n2_sd       n2          n2_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * tapp
-Nsw1_tapp    tapp_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_tapp   tapp_s1     tapp        tapp_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_tapp    tapp_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_tapp   tapp_s2     tapp        tapp_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_tapp    tapp_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_tapp   tapp_s3     tapp        tapp_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_tapp    tapp_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_tapp   tapp_s4     tapp        tapp_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_tapp    tapp_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_tapp   tapp_s5     tapp        tapp_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_tapp    tapp_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_tapp   tapp_s6     tapp        tapp_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_tapp    tapp_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_tapp   tapp_s7     tapp        tapp_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_tapp    tapp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_tapp   tapp_sa     tapp        tapp_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_tapp    tapp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_tapp   tapp_sb     tapp        tapp_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_tapp    tapp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_tapp   tapp_sc     tapp        tapp_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_tapp    tapp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_tapp   tapp_sd     tapp        tapp_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * tapn
-Nsw1_tapn    tapn_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_tapn   tapn_s1     tapn        tapn_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_tapn    tapn_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_tapn   tapn_s2     tapn        tapn_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_tapn    tapn_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_tapn   tapn_s3     tapn        tapn_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_tapn    tapn_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_tapn   tapn_s4     tapn        tapn_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_tapn    tapn_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_tapn   tapn_s5     tapn        tapn_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_tapn    tapn_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_tapn   tapn_s6     tapn        tapn_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_tapn    tapn_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_tapn   tapn_s7     tapn        tapn_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_tapn    tapn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_tapn   tapn_sa     tapn        tapn_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_tapn    tapn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_tapn   tapn_sb     tapn        tapn_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_tapn    tapn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_tapn   tapn_sc     tapn        tapn_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_tapn    tapn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_tapn   tapn_sd     tapn        tapn_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * p4
-Nsw1_p4      p4_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_p4     p4_s1       p4          p4_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_p4      p4_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_p4     p4_s2       p4          p4_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_p4      p4_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_p4     p4_s3       p4          p4_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_p4      p4_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_p4     p4_s4       p4          p4_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_p4      p4_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_p4     p4_s5       p4          p4_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_p4      p4_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_p4     p4_s6       p4          p4_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_p4      p4_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_p4     p4_s7       p4          p4_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_p4      p4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_p4     p4_sa       p4          p4_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_p4      p4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_p4     p4_sb       p4          p4_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_p4      p4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_p4     p4_sc       p4          p4_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_p4      p4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_p4     p4_sd       p4          p4_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * n4
-Nsw1_n4      n4_s1       s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_n4     n4_s1       n4          n4_s1       vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_n4      n4_s2       s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_n4     n4_s2       n4          n4_s2       vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_n4      n4_s3       s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_n4     n4_s3       n4          n4_s3       vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_n4      n4_s4       s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_n4     n4_s4       n4          n4_s4       vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_n4      n4_s5       s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_n4     n4_s5       n4          n4_s5       vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_n4      n4_s6       s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_n4     n4_s6       n4          n4_s6       vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_n4      n4_s7       s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_n4     n4_s7       n4          n4_s7       vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_n4      n4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_n4     n4_sa       n4          n4_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_n4      n4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_n4     n4_sb       n4          n4_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_n4      n4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_n4     n4_sc       n4          n4_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_n4      n4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_n4     n4_sd       n4          n4_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * outp
-Nsw1_outp    outp_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_outp   outp_s1     outp        outp_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_outp    outp_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_outp   outp_s2     outp        outp_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_outp    outp_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_outp   outp_s3     outp        outp_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_outp    outp_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_outp   outp_s4     outp        outp_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_outp    outp_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_outp   outp_s5     outp        outp_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_outp    outp_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_outp   outp_s6     outp        outp_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_outp    outp_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_outp   outp_s7     outp        outp_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_outp    outp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_outp   outp_sa     outp        outp_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_outp    outp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_outp   outp_sb     outp        outp_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_outp    outp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_outp   outp_sc     outp        outp_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_outp    outp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_outp   outp_sd     outp        outp_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 * outn
-Nsw1_outn    outn_s1     s1          vss         vss         nmos_lvt   l=20n nfin=11    $ a third of its segment's fins
-Ncap1_outn   outn_s1     outn        outn_s1     vss         nmos_slvt  l=40n nfin=33    $ gate capacitance, no cap_scale spread
-Nsw2_outn    outn_s2     s2          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncap2_outn   outn_s2     outn        outn_s2     vss         nmos_slvt  l=40n nfin=28    $ gate capacitance, no cap_scale spread
-Nsw3_outn    outn_s3     s3          vss         vss         nmos_lvt   l=20n nfin=8     $ a third of its segment's fins
-Ncap3_outn   outn_s3     outn        outn_s3     vss         nmos_slvt  l=40n nfin=24    $ gate capacitance, no cap_scale spread
-Nsw4_outn    outn_s4     s4          vss         vss         nmos_lvt   l=20n nfin=7     $ a third of its segment's fins
-Ncap4_outn   outn_s4     outn        outn_s4     vss         nmos_slvt  l=40n nfin=20    $ gate capacitance, no cap_scale spread
-Nsw5_outn    outn_s5     s5          vss         vss         nmos_lvt   l=20n nfin=6     $ a third of its segment's fins
-Ncap5_outn   outn_s5     outn        outn_s5     vss         nmos_slvt  l=40n nfin=17    $ gate capacitance, no cap_scale spread
-Nsw6_outn    outn_s6     s6          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncap6_outn   outn_s6     outn        outn_s6     vss         nmos_slvt  l=40n nfin=15    $ gate capacitance, no cap_scale spread
-Nsw7_outn    outn_s7     s7          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncap7_outn   outn_s7     outn        outn_s7     vss         nmos_slvt  l=40n nfin=13    $ gate capacitance, no cap_scale spread
+Nswa_outn    outn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
+Ncapa_outn   outn_sa     outn        outn_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswb_outn    outn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
+Ncapb_outn   outn_sb     outn        outn_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
+Nswc_outn    outn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapc_outn   outn_sc     outn        outn_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
+Nswd_outn    outn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
+Ncapd_outn   outn_sd     outn        outn_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
 
 * ----------------------------------------------------------------------------
 * Band decoder
 * ----------------------------------------------------------------------------
-* s1 is built as nor(band0, not s2) to avoid a three-high pmos stack, whose
-* floating inner nodes made the operating point fail at -20 C.
-* s4 = not band2
-Ns4p         s4          band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns4n         s4          band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-* s2 = nor(band1, band2)
-Ns2p1        s2_pu       band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns2p2        s2          band2       s2_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns2n1        s2          band1       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns2n2        s2          band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-* s6 = nand(band1, band2)
-Ns6p1        s6          band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns6p2        s6          band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns6n1        s6          band1       s6_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns6n2        s6_pd       band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-* s1 = nor(band0, not s2)
-Ns2bp        s2_b        s2          vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns2bn        s2_b        s2          vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns1p1        s1_pu       band0       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns1p2        s1          s2_b        s1_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns1n1        s1          band0       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns1n2        s1          s2_b        vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-* s3 = not(band2 or band1 and band0)
-Ns3p1        s3_pu       band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns3p2        s3          band1       s3_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns3p3        s3          band0       s3_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns3n1        s3          band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns3n2        s3          band1       s3_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns3n3        s3_pd       band0       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-* s5 = not(band2 and (band1 or band0))
-Ns5p1        s5          band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns5p2        s5          band1       s5_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns5p3        s5_pu       band0       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns5n1        s5          band2       s5_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns5n2        s5_pd       band1       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns5n3        s5_pd       band0       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-* s7 = nand(band0, band1, band2)
-Ns7p1        s7          band0       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns7p2        s7          band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns7p3        s7          band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns7n1        s7          band0       s7_pd1      vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns7n2        s7_pd1      band1       s7_pd2      vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
-Ns7n3        s7_pd2      band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* band0_b = not band0, band2_b = not band2
+Nb0bp        band0_b     band0       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nb0bn        band0_b     band0       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nb2bp        band2_b     band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nb2bn        band2_b     band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* sx_b = nand(band1, band0_b), sx = not sx_b
+Nsxbp1       sx_b        band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsxbp2       sx_b        band0_b     vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsxbn1       sx_b        band1       sx_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsxbn2       sx_pd       band0_b     vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsxp         sx          sx_b        vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsxn         sx          sx_b        vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* sa = nand(band2, sx_b)
+Nsap1        sa          band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsap2        sa          sx_b        vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsan1        sa          band2       sa_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsan2        sa_pd       sx_b        vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* sd = nor(band2, sx)
+Nsdp1        sd_pu       band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsdp2        sd          sx          sd_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsdn1        sd          band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsdn2        sd          sx          vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* sc = not majority(band0, band1, band2), mirror gate
+Nscp1        sc          band0       sc_pu1      vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscp2        sc_pu1      band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscp3        sc          band2       sc_pu2      vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscp4        sc_pu2      band0       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscp5        sc_pu2      band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscn1        sc          band0       sc_pd1      vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscn2        sc_pd1      band1       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscn3        sc          band2       sc_pd2      vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscn4        sc_pd2      band0       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nscn5        sc_pd2      band1       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* se = xnor(band0, band2), as not(band0 and band2_b or band0_b and band2)
+Nsep1        se_pu       band0       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsep2        se_pu       band2_b     vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsep3        se          band0_b     se_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsep4        se          band2       se_pu       vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsen1        se          band0       se_pd1      vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsen2        se_pd1      band2_b     vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsen3        se          band0_b     se_pd2      vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsen4        se_pd2      band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* sz = nand(band1, band2)
+Nszp1        sz          band1       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nszp2        sz          band2       vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nszn1        sz          band1       sz_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nszn2        sz_pd       band2       vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+* sb = and(se, sz)
+Nsbbp1       sb_b        se          vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsbbp2       sb_b        sz          vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsbbn1       sb_b        se          sb_pd       vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsbbn2       sb_pd       sz          vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsbp         sb          sb_b        vdd         vdd         pmos_rvt   l=20n nfin=1     $ static select, minimum size
+Nsbn         sb          sb_b        vss         vss         nmos_rvt   l=20n nfin=1     $ static select, minimum size
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -287,92 +251,68 @@ Cp4          p4          vss         {0.15f*wire_scale*cap_scale}
 Cn4          n4          vss         {0.15f*wire_scale*cap_scale}
 Coutp        outp        vss         {0.15f*wire_scale*cap_scale}
 Coutn        outn        vss         {0.15f*wire_scale*cap_scale}
-Cp1_s1       p1_s1       vss         {0.15f*wire_scale*cap_scale}
-Cp1_s2       p1_s2       vss         {0.15f*wire_scale*cap_scale}
-Cp1_s3       p1_s3       vss         {0.15f*wire_scale*cap_scale}
-Cp1_s4       p1_s4       vss         {0.15f*wire_scale*cap_scale}
-Cp1_s5       p1_s5       vss         {0.15f*wire_scale*cap_scale}
-Cp1_s6       p1_s6       vss         {0.15f*wire_scale*cap_scale}
-Cp1_s7       p1_s7       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s1       n1_s1       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s2       n1_s2       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s3       n1_s3       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s4       n1_s4       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s5       n1_s5       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s6       n1_s6       vss         {0.15f*wire_scale*cap_scale}
-Cn1_s7       n1_s7       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s1       p2_s1       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s2       p2_s2       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s3       p2_s3       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s4       p2_s4       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s5       p2_s5       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s6       p2_s6       vss         {0.15f*wire_scale*cap_scale}
-Cp2_s7       p2_s7       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s1       n2_s1       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s2       n2_s2       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s3       n2_s3       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s4       n2_s4       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s5       n2_s5       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s6       n2_s6       vss         {0.15f*wire_scale*cap_scale}
-Cn2_s7       n2_s7       vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s1     tapp_s1     vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s2     tapp_s2     vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s3     tapp_s3     vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s4     tapp_s4     vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s5     tapp_s5     vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s6     tapp_s6     vss         {0.15f*wire_scale*cap_scale}
-Ctapp_s7     tapp_s7     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s1     tapn_s1     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s2     tapn_s2     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s3     tapn_s3     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s4     tapn_s4     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s5     tapn_s5     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s6     tapn_s6     vss         {0.15f*wire_scale*cap_scale}
-Ctapn_s7     tapn_s7     vss         {0.15f*wire_scale*cap_scale}
-Cp4_s1       p4_s1       vss         {0.15f*wire_scale*cap_scale}
-Cp4_s2       p4_s2       vss         {0.15f*wire_scale*cap_scale}
-Cp4_s3       p4_s3       vss         {0.15f*wire_scale*cap_scale}
-Cp4_s4       p4_s4       vss         {0.15f*wire_scale*cap_scale}
-Cp4_s5       p4_s5       vss         {0.15f*wire_scale*cap_scale}
-Cp4_s6       p4_s6       vss         {0.15f*wire_scale*cap_scale}
-Cp4_s7       p4_s7       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s1       n4_s1       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s2       n4_s2       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s3       n4_s3       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s4       n4_s4       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s5       n4_s5       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s6       n4_s6       vss         {0.15f*wire_scale*cap_scale}
-Cn4_s7       n4_s7       vss         {0.15f*wire_scale*cap_scale}
-Coutp_s1     outp_s1     vss         {0.15f*wire_scale*cap_scale}
-Coutp_s2     outp_s2     vss         {0.15f*wire_scale*cap_scale}
-Coutp_s3     outp_s3     vss         {0.15f*wire_scale*cap_scale}
-Coutp_s4     outp_s4     vss         {0.15f*wire_scale*cap_scale}
-Coutp_s5     outp_s5     vss         {0.15f*wire_scale*cap_scale}
-Coutp_s6     outp_s6     vss         {0.15f*wire_scale*cap_scale}
-Coutp_s7     outp_s7     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s1     outn_s1     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s2     outn_s2     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s3     outn_s3     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s4     outn_s4     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s5     outn_s5     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s6     outn_s6     vss         {0.15f*wire_scale*cap_scale}
-Coutn_s7     outn_s7     vss         {0.15f*wire_scale*cap_scale}
-Cs4          s4          vss         {0.15f*wire_scale*cap_scale}
-Cs2_pu       s2_pu       vss         {0.15f*wire_scale*cap_scale}
-Cs2          s2          vss         {0.15f*wire_scale*cap_scale}
-Cs6          s6          vss         {0.15f*wire_scale*cap_scale}
-Cs6_pd       s6_pd       vss         {0.15f*wire_scale*cap_scale}
-Cs2_b        s2_b        vss         {0.15f*wire_scale*cap_scale}
-Cs1_pu       s1_pu       vss         {0.15f*wire_scale*cap_scale}
-Cs1          s1          vss         {0.15f*wire_scale*cap_scale}
-Cs3_pu       s3_pu       vss         {0.15f*wire_scale*cap_scale}
-Cs3          s3          vss         {0.15f*wire_scale*cap_scale}
-Cs3_pd       s3_pd       vss         {0.15f*wire_scale*cap_scale}
-Cs5          s5          vss         {0.15f*wire_scale*cap_scale}
-Cs5_pu       s5_pu       vss         {0.15f*wire_scale*cap_scale}
-Cs5_pd       s5_pd       vss         {0.15f*wire_scale*cap_scale}
-Cs7          s7          vss         {0.15f*wire_scale*cap_scale}
-Cs7_pd1      s7_pd1      vss         {0.15f*wire_scale*cap_scale}
-Cs7_pd2      s7_pd2      vss         {0.15f*wire_scale*cap_scale}
+Cp1_sa       p1_sa       vss         {0.15f*wire_scale*cap_scale}
+Cp1_sb       p1_sb       vss         {0.15f*wire_scale*cap_scale}
+Cp1_sc       p1_sc       vss         {0.15f*wire_scale*cap_scale}
+Cp1_sd       p1_sd       vss         {0.15f*wire_scale*cap_scale}
+Cn1_sa       n1_sa       vss         {0.15f*wire_scale*cap_scale}
+Cn1_sb       n1_sb       vss         {0.15f*wire_scale*cap_scale}
+Cn1_sc       n1_sc       vss         {0.15f*wire_scale*cap_scale}
+Cn1_sd       n1_sd       vss         {0.15f*wire_scale*cap_scale}
+Cp2_sa       p2_sa       vss         {0.15f*wire_scale*cap_scale}
+Cp2_sb       p2_sb       vss         {0.15f*wire_scale*cap_scale}
+Cp2_sc       p2_sc       vss         {0.15f*wire_scale*cap_scale}
+Cp2_sd       p2_sd       vss         {0.15f*wire_scale*cap_scale}
+Cn2_sa       n2_sa       vss         {0.15f*wire_scale*cap_scale}
+Cn2_sb       n2_sb       vss         {0.15f*wire_scale*cap_scale}
+Cn2_sc       n2_sc       vss         {0.15f*wire_scale*cap_scale}
+Cn2_sd       n2_sd       vss         {0.15f*wire_scale*cap_scale}
+Ctapp_sa     tapp_sa     vss         {0.15f*wire_scale*cap_scale}
+Ctapp_sb     tapp_sb     vss         {0.15f*wire_scale*cap_scale}
+Ctapp_sc     tapp_sc     vss         {0.15f*wire_scale*cap_scale}
+Ctapp_sd     tapp_sd     vss         {0.15f*wire_scale*cap_scale}
+Ctapn_sa     tapn_sa     vss         {0.15f*wire_scale*cap_scale}
+Ctapn_sb     tapn_sb     vss         {0.15f*wire_scale*cap_scale}
+Ctapn_sc     tapn_sc     vss         {0.15f*wire_scale*cap_scale}
+Ctapn_sd     tapn_sd     vss         {0.15f*wire_scale*cap_scale}
+Cp4_sa       p4_sa       vss         {0.15f*wire_scale*cap_scale}
+Cp4_sb       p4_sb       vss         {0.15f*wire_scale*cap_scale}
+Cp4_sc       p4_sc       vss         {0.15f*wire_scale*cap_scale}
+Cp4_sd       p4_sd       vss         {0.15f*wire_scale*cap_scale}
+Cn4_sa       n4_sa       vss         {0.15f*wire_scale*cap_scale}
+Cn4_sb       n4_sb       vss         {0.15f*wire_scale*cap_scale}
+Cn4_sc       n4_sc       vss         {0.15f*wire_scale*cap_scale}
+Cn4_sd       n4_sd       vss         {0.15f*wire_scale*cap_scale}
+Coutp_sa     outp_sa     vss         {0.15f*wire_scale*cap_scale}
+Coutp_sb     outp_sb     vss         {0.15f*wire_scale*cap_scale}
+Coutp_sc     outp_sc     vss         {0.15f*wire_scale*cap_scale}
+Coutp_sd     outp_sd     vss         {0.15f*wire_scale*cap_scale}
+Coutn_sa     outn_sa     vss         {0.15f*wire_scale*cap_scale}
+Coutn_sb     outn_sb     vss         {0.15f*wire_scale*cap_scale}
+Coutn_sc     outn_sc     vss         {0.15f*wire_scale*cap_scale}
+Coutn_sd     outn_sd     vss         {0.15f*wire_scale*cap_scale}
+Cband2_b     band2_b     vss         {0.15f*wire_scale*cap_scale}
+Cband0_b     band0_b     vss         {0.15f*wire_scale*cap_scale}
+Csx_b        sx_b        vss         {0.15f*wire_scale*cap_scale}
+Csx_pd       sx_pd       vss         {0.15f*wire_scale*cap_scale}
+Csx          sx          vss         {0.15f*wire_scale*cap_scale}
+Csa          sa          vss         {0.15f*wire_scale*cap_scale}
+Csa_pd       sa_pd       vss         {0.15f*wire_scale*cap_scale}
+Csd_pu       sd_pu       vss         {0.15f*wire_scale*cap_scale}
+Csd          sd          vss         {0.15f*wire_scale*cap_scale}
+Csc          sc          vss         {0.15f*wire_scale*cap_scale}
+Csc_pu1      sc_pu1      vss         {0.15f*wire_scale*cap_scale}
+Csc_pu2      sc_pu2      vss         {0.15f*wire_scale*cap_scale}
+Csc_pd1      sc_pd1      vss         {0.15f*wire_scale*cap_scale}
+Csc_pd2      sc_pd2      vss         {0.15f*wire_scale*cap_scale}
+Cse_pu       se_pu       vss         {0.15f*wire_scale*cap_scale}
+Cse          se          vss         {0.15f*wire_scale*cap_scale}
+Cse_pd1      se_pd1      vss         {0.15f*wire_scale*cap_scale}
+Cse_pd2      se_pd2      vss         {0.15f*wire_scale*cap_scale}
+Csz          sz          vss         {0.15f*wire_scale*cap_scale}
+Csz_pd       sz_pd       vss         {0.15f*wire_scale*cap_scale}
+Csb_b        sb_b        vss         {0.15f*wire_scale*cap_scale}
+Csb_pd       sb_pd       vss         {0.15f*wire_scale*cap_scale}
+Csb          sb          vss         {0.15f*wire_scale*cap_scale}
 
 .ends kitspan_ring
