@@ -81,14 +81,14 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at
 * at N = 16 and tt from 1.335 to about 1.37. The plate switches scale with
 * their segments.
 *         top      bottom
-C1fixed   vctrl    vdd      {15.49p*cap_scale}
-Cseg1     vctrl    plate1   {6.160p*cap_scale}
-Cseg2     vctrl    plate2   {5.365p*cap_scale}
-Cseg3     vctrl    plate3   {4.610p*cap_scale}
-Cseg4     vctrl    plate4   {4.335p*cap_scale}
+C1fixed   vctrl    vdd      {15.46p*cap_scale}
+Cseg1     vctrl    plate1   {5.915p*cap_scale}
+Cseg2     vctrl    plate2   {4.874p*cap_scale}
+Cseg3     vctrl    plate3   {4.865p*cap_scale}
+Cseg4     vctrl    plate4   {4.328p*cap_scale}
 Cseg5     vctrl    plate5   {3.977p*cap_scale}
-Cseg6     vctrl    plate6   {3.908p*cap_scale}
-Cseg7     vctrl    plate7   {2.625p*cap_scale}
+Cseg6     vctrl    plate6   {3.154p*cap_scale}
+Cseg7     vctrl    plate7   {3.130p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is

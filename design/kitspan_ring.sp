@@ -73,107 +73,110 @@ Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nf
 * combinations below, give the eight bands and leave four floating nodes in
 * band 7, where seven unary segments would leave seven. Sizes were fitted to
 * the band frequencies at vdd/2 that the search bench measured at both
-* temperature ends of every corner, with wire_scale 1 and 2.
+* temperature ends of every corner, with wire_scale 1 and 2. A second trim
+* moved fins from d to a, so that the step from band 5 (b alone) to band 6 (a
+* alone) stays under 1.18 at ss, where it had reached 1.21 at -20 C and pushed
+* the count for N = 14 to the window's edge.
 *
 *   band   segments on    fins
-*   0      a  b  c  d     135
-*   1      a     c  d     107
+*   0      a  b  c  d     132
+*   1      a     c  d     105
 *   2      a  b  c         84
-*   3      a        d      63
-*   4            c         44
-*   5         b            28
-*   6      a               12
+*   3      a        d      62
+*   4            c         43
+*   5         b            27
+*   6      a               14
 *   7      none             0
 * p1
-Nswa_p1      p1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_p1     p1_sa       p1          p1_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_p1      p1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_p1     p1_sa       p1          p1_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_p1      p1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_p1     p1_sb       p1          p1_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_p1      p1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_p1     p1_sc       p1          p1_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_p1      p1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_p1     p1_sd       p1          p1_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_p1     p1_sb       p1          p1_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_p1      p1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_p1     p1_sc       p1          p1_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_p1      p1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_p1     p1_sd       p1          p1_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * n1
-Nswa_n1      n1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_n1     n1_sa       n1          n1_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_n1      n1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_n1     n1_sa       n1          n1_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_n1      n1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_n1     n1_sb       n1          n1_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_n1      n1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_n1     n1_sc       n1          n1_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_n1      n1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_n1     n1_sd       n1          n1_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_n1     n1_sb       n1          n1_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_n1      n1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_n1     n1_sc       n1          n1_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_n1      n1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_n1     n1_sd       n1          n1_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * p2
-Nswa_p2      p2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_p2     p2_sa       p2          p2_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_p2      p2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_p2     p2_sa       p2          p2_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_p2      p2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_p2     p2_sb       p2          p2_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_p2      p2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_p2     p2_sc       p2          p2_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_p2      p2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_p2     p2_sd       p2          p2_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_p2     p2_sb       p2          p2_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_p2      p2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_p2     p2_sc       p2          p2_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_p2      p2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_p2     p2_sd       p2          p2_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * n2
-Nswa_n2      n2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_n2     n2_sa       n2          n2_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_n2      n2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_n2     n2_sa       n2          n2_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_n2      n2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_n2     n2_sb       n2          n2_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_n2      n2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_n2     n2_sc       n2          n2_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_n2      n2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_n2     n2_sd       n2          n2_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_n2     n2_sb       n2          n2_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_n2      n2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_n2     n2_sc       n2          n2_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_n2      n2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_n2     n2_sd       n2          n2_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * tapp
-Nswa_tapp    tapp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_tapp   tapp_sa     tapp        tapp_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_tapp    tapp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_tapp   tapp_sa     tapp        tapp_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_tapp    tapp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_tapp   tapp_sb     tapp        tapp_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_tapp    tapp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_tapp   tapp_sc     tapp        tapp_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_tapp    tapp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_tapp   tapp_sd     tapp        tapp_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_tapp   tapp_sb     tapp        tapp_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_tapp    tapp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_tapp   tapp_sc     tapp        tapp_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_tapp    tapp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_tapp   tapp_sd     tapp        tapp_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * tapn
-Nswa_tapn    tapn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_tapn   tapn_sa     tapn        tapn_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_tapn    tapn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_tapn   tapn_sa     tapn        tapn_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_tapn    tapn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_tapn   tapn_sb     tapn        tapn_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_tapn    tapn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_tapn   tapn_sc     tapn        tapn_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_tapn    tapn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_tapn   tapn_sd     tapn        tapn_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_tapn   tapn_sb     tapn        tapn_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_tapn    tapn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_tapn   tapn_sc     tapn        tapn_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_tapn    tapn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_tapn   tapn_sd     tapn        tapn_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * p4
-Nswa_p4      p4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_p4     p4_sa       p4          p4_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_p4      p4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_p4     p4_sa       p4          p4_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_p4      p4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_p4     p4_sb       p4          p4_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_p4      p4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_p4     p4_sc       p4          p4_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_p4      p4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_p4     p4_sd       p4          p4_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_p4     p4_sb       p4          p4_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_p4      p4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_p4     p4_sc       p4          p4_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_p4      p4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_p4     p4_sd       p4          p4_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * n4
-Nswa_n4      n4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_n4     n4_sa       n4          n4_sa       vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_n4      n4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_n4     n4_sa       n4          n4_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_n4      n4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_n4     n4_sb       n4          n4_sb       vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_n4      n4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_n4     n4_sc       n4          n4_sc       vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_n4      n4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_n4     n4_sd       n4          n4_sd       vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_n4     n4_sb       n4          n4_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_n4      n4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_n4     n4_sc       n4          n4_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_n4      n4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_n4     n4_sd       n4          n4_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * outp
-Nswa_outp    outp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_outp   outp_sa     outp        outp_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_outp    outp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_outp   outp_sa     outp        outp_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_outp    outp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_outp   outp_sb     outp        outp_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_outp    outp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_outp   outp_sc     outp        outp_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_outp    outp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_outp   outp_sd     outp        outp_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_outp   outp_sb     outp        outp_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_outp    outp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_outp   outp_sc     outp        outp_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_outp    outp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_outp   outp_sd     outp        outp_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 * outn
-Nswa_outn    outn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=4     $ a third of its segment's fins
-Ncapa_outn   outn_sa     outn        outn_sa     vss         nmos_slvt  l=40n nfin=12    $ band 6 alone, one step over band 7
+Nswa_outn    outn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
+Ncapa_outn   outn_sa     outn        outn_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
 Nswb_outn    outn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_outn   outn_sb     outn        outn_sb     vss         nmos_slvt  l=40n nfin=28    $ band 5 alone
-Nswc_outn    outn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
-Ncapc_outn   outn_sc     outn        outn_sc     vss         nmos_slvt  l=40n nfin=44    $ band 4 alone
-Nswd_outn    outn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=17    $ a third of its segment's fins
-Ncapd_outn   outn_sd     outn        outn_sd     vss         nmos_slvt  l=40n nfin=51    $ with a, band 3
+Ncapb_outn   outn_sb     outn        outn_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
+Nswc_outn    outn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
+Ncapc_outn   outn_sc     outn        outn_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
+Nswd_outn    outn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
+Ncapd_outn   outn_sd     outn        outn_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
 
 * ----------------------------------------------------------------------------
 * Band decoder
