@@ -33,39 +33,66 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as 
 * Switches sit on the rail side of the current sources, so vctrl and vbp see
 * only quiet drains. en gates a device in series with each switch, and the
 * replica keeps running while en is low, so the pumps match at once on
-* release. The replica copies pump 2, with one device of half fins for each
-* switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
+* release. The replica copies pump 2's stacks at eight ninths of their
+* fins, with one device of half fins for each switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
 * switches and enables of a 24th.
+*
+* The sigma beside a source or sink is the spread that its own threshold
+* offset gives its pump's up and down mismatch at vdd/2 in lock. The
+* replica's offsets move both pumps' sources together and drop out of the
+* difference between the pumps, which sets the reference spur.
 *         drain    gate     source   bulk  device     l      fins
 Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=24  $ drop of switch and enable in series
 Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 $ keeps pbias above the amplifier floor
-Nrep_snk  replica  vbn      rep_n    vss   nmos_rvt   l=40n  nfin=24  $ pump 2 size, halves its mismatch share
+Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
+Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72  $ 0.7% sigma at tt
+Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72  $ 0.5% sigma at tt
 Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24  $ drop of switch and enable in series
 
 * pump 1 into C1
 * The NMOS switch and enable use l = 40n, which brings their threshold up to
 * that of the PMOS switch, so up and dn pulses of equal width deliver equal
-* charge. Sink and source are stacks, so that I1 stays at one tail fin's
-* current while each side has enough fins for 5 mV of threshold sigma. Each
-* switch sits below the first device of its stack, so that only one inner
-* node on each side draws charge from vctrl while the pump is off.
+* charge. Sink and source are stacks, which keep I1 near one tail fin's
+* current on enough fins for about 4.4% sigma of the two pumps' difference
+* at tt and 5.5% at ss. Each switch sits below the first device of its
+* stack, so that only one inner node on each side draws charge from vctrl
+* while the pump is off. The stacks below the switches collapse while the
+* pump is off and are charged again through the first device in each pulse,
+* which raises the charge per pulse over I1 times its width. Their length
+* is held where that excess leaves pump 1's charge gain within 4% of the
+* earlier 4 x 4 stack's at tt and ss (10% at ff). A 12 x 12 sink alone moved
+* pump 1's charge null by about 47 ps at tt.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
-Nsrc1b    p1_sw    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=20  $ 2 x 20 fins: 10 fins of current, 3.2 mV sigma
+Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43  $ 0.7% sigma at tt
+Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43  $ 0.8% sigma at tt
+Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43  $ 0.9% sigma at tt
+Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43  $ 1.0% sigma at tt
 Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
-Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=20  $ as Nsrc1b
-Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=4   $ 4 x 4 fins: one fin of current, 5 mV sigma
+Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
+Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9   $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
 Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
-Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1a
-Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1a
-Nsnk1d    n1_s3    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=4   $ as Nsnk1a
+Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9   $ 1.0% sigma at tt
+Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9   $ 0.8% sigma at tt
+Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9   $ 0.7% sigma at tt
+Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9   $ 0.6% sigma at tt
+Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9   $ 0.6% sigma at tt
+Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9   $ 0.5% sigma at tt
+Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9   $ 0.5% sigma at tt
+Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9   $ 0.4% sigma at tt
+Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9   $ 0.4% sigma at tt
 Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
 
 * pump 2 into vbp
+* The sink's stack sits above the switch, and its inner nodes float up while
+* the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
+* larger than the replica, which brings its charge gain back to 104 uA at tt.
 Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=240 $ the replica's source
-Nsnk2     vbp      vbn      n2_src   vss   nmos_rvt   l=40n  nfin=24  $ I2 = 24 I1, sets the loop resistor with vbp's 1/gm
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 $ 1.8% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80  $ 3 x 80 fins, 1.2% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80  $ 0.7% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80  $ 0.5% sigma at tt
 Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48  $ 2.9 fF with pump 1's on up
 Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 
@@ -153,17 +180,30 @@ Cw_mirror mirror   vss      {0.15f*wire_scale*cap_scale}
 Cw_rep    replica  vss      {0.15f*wire_scale*cap_scale}
 Cw_rep_p  rep_p    vss      {0.15f*wire_scale*cap_scale}
 Cw_rep_n  rep_n    vss      {0.15f*wire_scale*cap_scale}
+Cw_rep_s2 rep_s2   vss      {0.15f*wire_scale*cap_scale}
+Cw_rep_s3 rep_s3   vss      {0.15f*wire_scale*cap_scale}
 Cw_p1_en  p1_en    vss      {0.15f*wire_scale*cap_scale}
 Cw_p1_sw  p1_sw    vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_s2  p1_s2    vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_s3  p1_s3    vss      {0.15f*wire_scale*cap_scale}
+Cw_p1_s4  p1_s4    vss      {0.15f*wire_scale*cap_scale}
 Cw_p1_top p1_top   vss      {0.15f*wire_scale*cap_scale}
 Cw_n1_top n1_top   vss      {0.15f*wire_scale*cap_scale}
 Cw_n1_sw  n1_sw    vss      {0.15f*wire_scale*cap_scale}
 Cw_n1_s2  n1_s2    vss      {0.15f*wire_scale*cap_scale}
 Cw_n1_s3  n1_s3    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s4  n1_s4    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s5  n1_s5    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s6  n1_s6    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s7  n1_s7    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s8  n1_s8    vss      {0.15f*wire_scale*cap_scale}
+Cw_n1_s9  n1_s9    vss      {0.15f*wire_scale*cap_scale}
 Cw_n1_en  n1_en    vss      {0.15f*wire_scale*cap_scale}
 Cw_p2_en  p2_en    vss      {0.15f*wire_scale*cap_scale}
 Cw_p2_src p2_src   vss      {0.15f*wire_scale*cap_scale}
 Cw_n2_src n2_src   vss      {0.15f*wire_scale*cap_scale}
+Cw_n2_s2  n2_s2    vss      {0.15f*wire_scale*cap_scale}
+Cw_n2_s3  n2_s3    vss      {0.15f*wire_scale*cap_scale}
 Cw_n2_en  n2_en    vss      {0.15f*wire_scale*cap_scale}
 Cw_b2_n   band2_n  vss      {0.15f*wire_scale*cap_scale}
 Cw_b1_n   band1_n  vss      {0.15f*wire_scale*cap_scale}
