@@ -128,7 +128,7 @@ let replica   = sqrt(onoise_n.xbias.nrep_tail^2 + onoise_n.xbias.nrep_in^2 + ono
 let amplifier = sqrt(onoise_n.xbias.namp_tail^2 + onoise_n.xbias.namp_rep^2 + onoise_n.xbias.namp_ctrl^2 + onoise_n.xbias.namp_mirror^2 + onoise_n.xbias.namp_out^2)
 let buffer    = sqrt(onoise_n.xbias.nbuf_tail^2 + onoise_n.xbias.nbuf_in^2 + onoise_n.xbias.nbuf_load^2)
 let startup   = onoise_n.xbias.nstart
-let pump2     = sqrt(onoise_n.xpump.nen2_p^2 + onoise_n.xpump.nsw2_p^2 + onoise_n.xpump.nsrc2^2 + onoise_n.xpump.nsnk2^2 + onoise_n.xpump.nsw2_n^2 + onoise_n.xpump.nen2_n^2)
+let pump2     = sqrt(onoise_n.xpump.nen2_p^2 + onoise_n.xpump.nsw2_p^2 + onoise_n.xpump.nsrc2^2 + onoise_n.xpump.nsnk2a^2 + onoise_n.xpump.nsnk2b^2 + onoise_n.xpump.nsnk2c^2 + onoise_n.xpump.nsw2_n^2 + onoise_n.xpump.nen2_n^2)
 let total     = onoise_spectrum
 let unit      = 0*total + 1
 let loop_gain = ac3.loop_gain
