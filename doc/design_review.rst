@@ -376,9 +376,10 @@ has not been made yet.
        about 1.5 ps. The vbp buffer grows by 2 at most (V3). Each device's
        noise is taken at the gain of the node it moves (V4).
      - ``jitter`` bench, row bias_jitter (the bias generator's share, an
-       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff, then row
-       random_jitter with each block's share once the jitter bench is
-       complete (planned).
+       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.130,
+       1.425 and 0.856 ps on the resized bias generator (design notes,
+       section 3.14). Row random_jitter with each block's share once the
+       jitter bench is complete (planned).
    * - U2
      - serious
      - The model and the transistors disagree on the proportional path. The
@@ -392,10 +393,13 @@ has not been made yet.
        gain from a ten-cycle run with vctrl preset about 10 mV off, each
        held within 20% of the model. step_error_pct is the worst of those
        and the step comparison.
-     - ``loop`` bench, row step_response on the strengthened comparison at
-       every corner. Settled phase and frequency steps of a make target at
-       tt, ss and ff, recorded. ``model`` bench rows bandwidth and peaking
-       measured again (planned).
+     - The model's kvbp and 1/gm taken at the lock point (design notes,
+       section 7.1). ``loop`` bench, row step_response on the strengthened
+       comparison (lock10 and preset10 against the model) at every corner.
+       ``make steps``: the settled phase steps at tt, ss and ff on the
+       design of commit c119aa5 (bandwidth within +1.8%, +12.8% and +6.2%
+       of the model); the settled frequency steps have not finished at any
+       corner. ``model`` bench rows bandwidth and peaking measured again.
    * - U3
      - major
      - The pump sources run in weak inversion, where 3.2 mV of sigma is 6 to
@@ -404,7 +408,8 @@ has not been made yet.
        row (computed).
      - Pump sources and sinks sized out of weak inversion for about 5% sigma
        of the two pumps' difference.
-     - Single-device runs of the pumps' sources and sinks, then the
+     - Single-device offset runs of the pumps' sources and sinks: 4.4%
+       sigma at tt, 5.5% at ss and -20 C (design notes, section 3.11). The
        ``pumps`` bench (20 seeds, both temperature ends) with rows for the
        worst seed's spur and static phase error in the next stage of work
        (planned).
@@ -417,9 +422,11 @@ has not been made yet.
        both temperature ends of every corner (a DC-only hold of the off
        segments' channel nodes, fewer floating nodes, or a plan that
        budgets band 7's drop, but no driven hold, V5).
-     - ``search`` bench at wire_scale 2 at both temperature ends of every
-       corner, recorded and listed while it fails, and rows search_count
-       and range_high (planned).
+     - Four segments on each ring node, so band 7 keeps four floating nodes.
+       ``search`` bench at wire_scale 2 at both temperature ends of every
+       corner, recorded outside CI (worst 59.05 to 67.80, design notes,
+       section 2.10), and rows search_count and range_high at wire_scale 1
+       in CI.
    * - U5
      - major
      - The spec check took 22,300 s of CPU (3259 s on 8 cores), and the
@@ -427,8 +434,11 @@ has not been made yet.
        its 45-minute ceiling further.
      - Every new bench comes with an equal cut elsewhere, and figures that
        no row or report uses are not simulated in CI.
-     - The time that ``.ci/run`` prints and every bench's bench_cpu_s in
-       the next whole run (planned).
+     - The detector's charge run and the divider's delay runs left the CI
+       path, 1807 s of CPU less over the corners and temperature ends
+       (design notes, section 8.7), against the new ``jitter`` bench and the
+       loop bench's preset10 run. The time that ``.ci/run`` prints and every
+       bench's bench_cpu_s (design notes, section 8.6).
    * - U6
      - minor
      - The design notes had grown to 3500 lines, most of them run-time
@@ -463,14 +473,15 @@ carry these findings, and no requirement was eased.
      - Both gains from ten-cycle transistor runs (phase step, vctrl preset
        off), each within 20% of the model, and the settled steps as a
        recorded make target.
-     - As U2: ``loop`` bench row step_response, and the make target's
-       settled steps at tt, ss and ff (planned).
+     - As U2: ``loop`` bench row step_response, and ``make steps`` (phase
+       steps run, frequency steps not finished).
    * - V2
      - major
      - Scaling the bias generator by 10 leaves it at 1.7 ps at tt and at
        least 2.0 ps at ss, over its 1.5 ps share. ss needs about 18 times.
      - Sized from a ``.noise`` run at ss and -20 C.
-     - ``jitter`` bench, row bias_jitter at tt, ss and ff (planned).
+     - ``jitter`` bench, row bias_jitter at tt, ss and ff, with the bias
+       generator sized at ss and -20 C (design notes, section 3.14).
    * - V3
      - serious
      - A vbp buffer ten times larger needs I2 ten times larger and pump 2's
@@ -478,9 +489,9 @@ carry these findings, and no requirement was eased.
        8-fin outputs cannot drive in a 43 ps pulse.
      - The buffer grows by 2 at most, and the replica and the amplifier
        carry the scaling.
-     - ``detector`` bench, row gate_swing at both temperature ends of every
-       corner, and ``model`` bench rows bandwidth and peaking, on the
-       resized bias generator (planned).
+     - The vbp buffer kept at one ring stage. ``detector`` bench, row
+       gate_swing at both temperature ends of every corner, and ``model``
+       bench rows bandwidth and peaking, on the resized bias generator.
    * - V4
      - major
      - The vbp buffer's noise moves vbp alone, whose gain is 0.29 to 0.30 of
@@ -489,7 +500,8 @@ carry these findings, and no requirement was eased.
      - Each device's noise referred to the node it moves, at that node's
        gain.
      - ``jitter`` bench, row bias_jitter at tt, ss and ff, with the share
-       of each group of devices printed (planned).
+       of each group of devices printed, the buffer and pump 2 taken at the
+       gain from vbp.
    * - V5
      - serious
      - Holding an off segment's channel node at a driven level puts 3.4 fF
@@ -497,6 +509,7 @@ carry these findings, and no requirement was eased.
        to about 2.7 GHz at ss and -20 C, a count of 43 for N = 16.
      - U4's driven hold struck. A DC-only hold, fewer floating nodes, or a
        band plan that budgets band 7's drop.
-     - ``search`` bench at wire_scale 2 at both temperature ends of every
-       corner, recorded, and rows search_count and range_high at wire_scale
-       1 (planned).
+     - No driven hold: the off segments' channel nodes float, four on each
+       ring node in band 7. ``search`` bench at wire_scale 2 at both
+       temperature ends of every corner, recorded, and rows search_count and
+       range_high at wire_scale 1.

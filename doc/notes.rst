@@ -229,14 +229,32 @@ with seven points a curve.
 2.10 Band 7 with doubled wire loads
 -----------------------------------
 
-With wire_scale 2 band 7 runs at 3.37 GHz at vdd/2 at ss and -20 C (vco
-bench at ss and wire_scale 2, schematic), so the search would end on 53.9
-for N = 16. Band 7's off segments leave floating channel nodes whose wire load sits in series with
-the segment, so the top of the band plan falls while band 0 hardly moves
-(the review of the logic, the model and the true corners, finding U4). No
-row holds the search at wire_scale 2. Holding those nodes at a driven level
-is no cure, because the segments' overlap capacitance would then load band 7
-(the review of the repairs, finding V5). This failure is open (section 9).
+With wire_scale 2 band 7 ran at 3.377 GHz at vdd/2 at ss and -20 C, and the
+search ended on 54.02 for N = 16 (search bench at ss with wire_scale 2,
+commit c119aa5, schematic). Each of band 7's seven off segments left a
+floating channel node whose wire load sits in series with the segment, and a
+fit of period against fins switched in and floating nodes put one floating
+node at about 1.7 fins of segment at wire_scale 1 and 3.2 fins at
+wire_scale 2 (the review of the logic, the model and the true corners,
+finding U4). Holding those nodes at a driven level is no cure, because the
+segments' overlap capacitance would then load band 7 (the review of the
+repairs, finding V5). The ring now carries four segments on each node,
+switched in decoded combinations, so band 7 keeps four floating nodes
+instead of seven. Band 7 then runs at 4.351 GHz at wire_scale 1 and
+3.854 GHz at wire_scale 2 at ss and -20 C, and every count lies within 58 to
+70 at both wire scales and both temperature ends of every corner (search
+bench, commit de108f8, schematic; datasheet, section 8).
+
+2.11 A band step hidden between the two temperature ends
+--------------------------------------------------------
+
+The first trim of the four segments (12, 28, 44 and 51 fins, commit
+147eab3) met search_count at both temperature ends of every corner, but its
+step from band 5 (segment b alone) to band 6 (segment a alone) was 1.213 at
+ss and -20 C and 1.222 at ss with cap_scale 0.8, over the 1.207 that a count
+between two bands allows. The search at ss at -10 C and with cap_scale 0.8
+gave 58.07 and 58.01 for N = 14. Fins moved from segment d to segment a
+(14, 27, 43 and 48 fins, commit de108f8) bring that step under 1.18.
 
 3. Detector and pumps
 =====================
@@ -329,6 +347,90 @@ replica amplifier tail claimed 10 to 25 uA for one ring tail fin, where
 vbn of 0.37 to 0.55 V gives 2 to 16 uA. Each netlist now states the measured
 figure, among them up to 11 ps between the true and complement crossings. No
 size changed.
+
+3.11 Pump sources in weak inversion
+-----------------------------------
+
+The pumps' sources ran at about 0.4 uA a fin, and the rvt sinks at vbn have
+a gm/Id of 13 to 15 per volt, so the 4 x 4 sink and 2 x 20 source of pump 1
+gave 9.3% sigma of the difference of the two pumps' up/down mismatch at tt
+and 11.8% at ss and -20 C (single-device offset decks with the bias
+generator attached and vctrl at vdd/2, commit c119aa5, not committed). That
+difference sets pump 2's net charge per cycle in lock and with it the
+reference spur (the review of the logic, the model and the true corners,
+finding U3). Pump 1 now has a 10 x 9 sink and a 5 x 43 source, and pump 2
+and the pump's replica 3-high sinks, which gives 4.4% at tt, 5.5% at ss and
+-20 C, 3.8% at ss and 100 C and 3.3% at ff (the same decks, commit
+be96a5d). The replica's offsets move both pumps' sources together and drop
+out of the difference.
+
+3.12 Long stacks below a switch
+-------------------------------
+
+The inner nodes of a stack below its switch collapse while the pump is off
+and are charged again through the top device in every pulse, so each pulse
+delivers more than I1 times its width. A 12 x 12 sink alone moved pump 1's
+charge null by -49 ps, and with a 6 x 60 source it raised pump 1's charge
+gain by 37% (detector bench deck on development sizes, tt, schematic). The
+stacks are held where pump 1's charge gain stays within 4% of the earlier
+stack's at tt and ss and within 10% at ff.
+
+3.13 Stacks above a switch
+--------------------------
+
+The inner nodes of a stack above its switch float up while the pump is off,
+so each pulse starts late. Pump 2's 3 x 72 sink cut its charge gain by 8%,
+and a 2 x 480 source stack took pump 2's net charge at the charge null from
+0.15 to 0.96 fC (detector bench deck, tt, schematic). Pump 2's source stays
+one device, and pump 2 is a ninth larger than the replica, which brings its
+charge gain back to 104.5 uA at tt (105.8 uA before).
+
+3.14 Bias generator noise over the jitter budget
+------------------------------------------------
+
+The bias generator alone gave 7.01 ps rms at ss and 5.59 ps at tt through
+the loop's 1 - H (jitter bench, commit c0b5b9d, schematic, estimate), over
+the specification's 4 ps for the whole loop (the review of the logic, the
+model and the true corners, finding U1). At 3 tail fins the amplifier gave
+5.8 of the 7.0 ps at ss, and a device's noise falls as the square root of
+its current, so cutting the amplifier's share costs the least current. The
+replica is now 19 ring half-buffers and the amplifier 75 copies of its first
+size, with 2 pF on vbn, for 1.94 mW at tt. The vbp buffer stays at one ring
+stage, since its 1/gm is the loop's resistor (the review of the repairs,
+finding V3). The share is 1.425 ps at ss, 1.130 ps at tt and 0.856 ps at ff
+(jitter bench, commits 5844b80 and 4befc49), and the buffer is now its
+largest term. Three sizings were run at ss and -20 C before this one
+(replica 20 and amplifier 80 times with 8 pF, 1.517 ps; replica 24 and
+amplifier 96 times, 1.453 ps at 2.45 mW; the committed sizing with the
+pumps' DC currents as the loop's gains, 1.539 ps).
+
+3.15 Loop gains from DC currents
+--------------------------------
+
+The jitter bench's first loop took the pumps' DC currents as their gains and
+gave fn 2.66 MHz and damping 1.37 at ss, against 2.80 MHz and 1.465 from the
+model bench. The detector's charge per cycle near zero error is 14% (pump 1)
+and 17% (pump 2) above the DC currents, as the model takes it. The bench now
+runs a short detector run for the charge per cycle and scales it to the lock
+point by the pumps' DC currents (commit c24b199), which moved the share at
+ss from 1.539 to 1.425 ps.
+
+3.16 Jitter deck's operating point at ff
+----------------------------------------
+
+At ff and 100 C the jitter deck's operating point fell back on a transient
+that ran past 140 s of CPU, because the deck's copies of the pumps on their
+own bias lines had no first guess. First guesses on every copy's vbn and vbp
+let it converge directly (commit 4befc49, 138 s of CPU for the whole bench).
+
+3.17 A noise group that named a renamed device
+----------------------------------------------
+
+On the merged design the jitter bench stopped at ss with an invalid
+expression, because its pump-2 noise group named the single sink Nsnk2,
+which had become the stack Nsnk2a to Nsnk2c. The group now names the stack
+(commit edc540d), and the bench gave bias_share_ps 1.360 at ss on the merged
+design before that commit's ring trim (run by hand with the group renamed).
 
 4. Divider and start-up pull
 ============================
@@ -460,6 +562,14 @@ The model bench on commit eca9286 stopped when the oscillator deck stalled at
 band 7 and vctrl = 0.30 V at both extremes. An outer tuning point that stalls
 is now taken once more at half the offset.
 
+6.4 Negative 1/gm in the cold start
+-----------------------------------
+
+With 1/gm a curve against vctrl, extrapolating its end slope reached vctrl =
+0 V in the cold start, and the model bench at tt stopped with "vbp
+resistance: none left at vctrl 0 V". The model holds the end values outside
+the measured levels (commit ef5b604).
+
 7. Loop bench
 =============
 
@@ -467,15 +577,24 @@ is now taken once more at half the offset.
 --------------------------------------------------------
 
 The closed run at tt (run T, commit c4a128b, schematic) fits 12.19 MHz with
-damping 2.56 against the model's 8.96 MHz and 1.42, and in run B the model's
-return was larger and slower than the transistors' (-13.6 ps at cycle 24
-against -4.98 ps at cycle 22). step_error_pct compares only ten cycles after
-a 30 ps step in a whole run, where a proportional gain 1.36 times the
-model's moves the error by 10.6% of the step, so the row passes with the
-model 35 to 40% off (computed, the review of the logic, the model and the
-true corners, finding U2). The fallback's stand-ins are fitted to the same
-figures as the model, so the settling run cannot show it. This failure is
-open until both gains are measured on transistors against the model.
+damping 2.56 against the model's 8.96 MHz and 1.42, and step_error_pct,
+which compared only ten cycles after a 30 ps step, passed with the model 35
+to 40% off (the review of the logic, the model and the true corners, finding
+U2). Two of the model's figures were taken where the loop does not run. The
+ring's frequency bends strongly with vbp, so the one-sided +20 mV step gave
+kvbp 9.05 GHz/V against a slope of 11.0 GHz/V at the lock point (central
+differences of 5 and 10 mV agree, and a 1.1 fC charge pulse drawn from vbp
+gives 11.25 GHz/V at any phase of the ring). The vbp node's 1/gm is 951 Ohm
+at vdd/2 but 994 Ohm at the lock point, and runs from 706 to 1414 Ohm over
+0.29 to 0.41 V at tt. Together these make 1.30 to 1.33 times the old model's
+gain (hand runs at tt, band 5, vctrl 0.358 V, schematic, not committed). The
+model bench now takes kvbp from a central 10 mV difference and 1/gm as a
+curve against vctrl, and the loop bench takes both from a 1 fC pulse at the
+lock point (commit e65c8e3). Refitted against 80-cycle phase steps on
+transistors (make steps on commit 0a84ba6, design of c119aa5), the
+bandwidth differs by +1.8% at tt, +12.8% at ss and +6.2% at ff, against +32%,
++45% and +28% before. The loop bench now also compares the proportional
+gain (lock10) and the integral gain (preset10) with the model.
 
 7.2 A half-step check that did not reproduce
 --------------------------------------------
@@ -535,6 +654,17 @@ settling run's figures by up to 5% (runs S and S2, commit c4a128b), and at
 tt a change of a few parts in 10^5 moved lock_pp from 4.48 to 3.45 ps. The
 settling run's figures therefore repeat only to a few picoseconds and tenths
 of a decibel, and lock_pp can hold one step that is not the loop's.
+
+7.8 The integral run started a cycle off
+----------------------------------------
+
+The first integral-gain run placed the reference on the slow ring's fb edge,
+so up was left pending when the pumps were enabled and the loop started a
+cycle off (integral gain -93.5 against the model's 211.4 per us^2,
+step_error_pct 144%, loop bench at tt, commit ef5b604). The reference now
+starts one slip ahead of the fb edge (commit bdb1557), and the run at tt then
+fell steadily from 315 to 881 ps with no slip and vctrl moving 0.88 mV, 2%
+from the model (hand run of the preset10 deck, tt, schematic).
 
 8. Sign-off runs and run time
 =============================
@@ -624,7 +754,23 @@ In the run of 63a0f3e the benches' runs took 22,300 s of CPU (datasheet,
 section 14), and the spec check is bound by the cores, so meeting the
 ceiling needs the benches' work cut by about a fifth more.
 
-8.7 Levers found closed
+8.7 Runs in CI that no row read
+-------------------------------
+
+The detector bench's 30-cycle charge run (122 ns) served its rows only
+through the three cycles within 5 ps of zero error, and the divider bench's
+band probes and delay run gave figures that no row reads, since the model and
+loop benches measure the delay themselves (the review of the logic, the model
+and the true corners, finding U5). A 22 ns gate-swing run from 12 ps early
+now gives the gate swing, and the whole charge run and the divider's delay
+runs run only with KITSPAN_DETECTOR_CHARGE=1 and KITSPAN_DIVIDER_DELAY=1
+(commits f6202e8 and edc7dbb). Over tt, ss and ff at -20 and 100 C the two
+benches took 4172 s of CPU before and 2365 s after, and every figure that
+they still print is unchanged but one, gate_swing at ff and 100 C (99.1079
+to 99.1078%) (detector and divider benches, c119aa5 against edc7dbb,
+schematic, load average 5 to 10).
+
+8.8 Levers found closed
 -----------------------
 
 These were tried and would have moved figures or stopped runs.
@@ -643,10 +789,23 @@ These were tried and would have moved figures or stopped runs.
 9. Open against the plan
 ========================
 
-* Band 7 with doubled wire loads leaves no band for N = 16 at ss and -20 C
-  (section 2.10). The search at wire_scale 2 is not a row.
-* The model and the transistors differ on the proportional path (section
-  7.1).
+* The search at wire_scale 2 is met on the search bench's runs (section
+  2.10) but is not a row. Its margins are thin: 58.53 at tt and ss at -20 C
+  and 69.53 at ff at -20 C, against 58 to 70.
+* The transistors' proportional gain is about 1.3 times what the plan set,
+  so the model now puts N = 16 at a damping near 1.9 and fref/17 at tt
+  (section 7.1). Cutting pump 2's current to about 18 times I1 would bring
+  the loop back to about fref/22 with damping near 1.45 set by C1.
+* The difference of the two pumps' mismatch is 5.5% sigma at ss and -20 C,
+  just over the 5% aimed at (section 3.11). Below that needs a steered pump
+  or pump 2's sink stack below its switch.
+* The bias generator's share of random jitter is 1.425 ps at ss against its
+  1.5 ps, with the vbp buffer the largest term (section 3.14). Doubling the
+  buffer with pump 2's current, switches and loads gave 1.417 ps with the
+  DC-current gains at about 1.7 mW (scratch run, not committed).
+* ``make steps`` has run only the phase steps, on the design of commit
+  c119aa5. The frequency steps have not finished on transistors at any
+  corner.
 * A switched-off C1 segment's bottom plate floats and leaks back towards vdd
   at hot corners (time constant about 2.3 us at ss). There is no DC leakage
   into vctrl, but acquisition gets a slow tail (about 13 ps at 1 us after a
@@ -661,15 +820,13 @@ These were tried and would have moved figures or stopped runs.
   ff.
 * The detector, divider, model and vco benches miss their CPU targets
   (200 s and 250 s a job, 1000 s a corner and 500 s a job). The CI ceiling is not met
-  (section 8.6). The measured levers left are the detector and divider
-  benches (7200 s of CPU in the run of 94e2141, part of it for figures that
-  no row judges), the loop bench's fallback (7400 s there, whose control
-  window, model figures and trims repeat work of the vco and model benches),
-  the oscillator deck's operating point (about 4.6 s of each run, which a
-  node set from the same band's earlier run could shorten), and fewer
-  ngspice at once in a whole run.
-* The pumps bench (20 seeds), the buffer bench and the jitter bench are not
-  built.
+  (section 8.6). The measured levers left are the loop bench's fallback,
+  whose control window, model figures and trims repeat work of the vco and
+  model benches, the oscillator deck's operating point (about 4.6 s of each
+  run, though any change in how it is reached moved the waveform by up to
+  89 uV in a hand run), and fewer ngspice at once in a whole run.
+* The pumps bench (20 seeds) and the buffer bench are not built, and the
+  jitter bench gives only the bias generator's share.
 * Not run: the divider's capacitor extremes against the other process
   extreme, the model bench's fall-back from the short fb late run to the
   whole run, the vco bench at tt after commit 65ccf55, and ``make loop``
