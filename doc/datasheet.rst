@@ -220,22 +220,23 @@ benches on the schematic. The sign-off figures are in the README.
      - Devices
      - Figures (schematic)
    * - kitspan_ring
-     - 215
-     - five stages with 32-fin input pairs and symmetric loads; seven graded
-       band segments of nmos_slvt gate capacitance, 33 to 13 fins (about
-       3.4 to 1.3 fF at tt), band steps 1.17 to 1.19 at tt (search bench)
+     - 167
+     - five stages with 32-fin input pairs and symmetric loads; four band
+       segments of nmos_slvt gate capacitance on each node (14, 27, 43 and
+       48 fins) switched in decoded combinations, band steps under 1.18 at
+       ss (search bench)
    * - kitspan_bias
      - 13
-     - replica and vbp buffer scaled to the 32-fin input pair; vbp node
-       951 Ohm, vbp pole 832 MHz and replica loop 356 MHz at tt (model bench,
-       development run at cap_scale 0.8)
+     - replica of 25 ring half-buffers and amplifier of 98 copies of a
+       3-fin amplifier, sized for noise; vbp buffer of one ring stage, whose
+       1/gm is the loop's resistor (section 11)
    * - kitspan_pump
-     - 59
-     - I1 about 3.7 to 3.9 uA at vdd/2 from a stacked 16-fin sink (5 mV
-       sigma), I2 24 times I1; match window 0.255 to 0.490 V at tt
-       (pump.sp); C1 in proportion to the ring's band load, 16.6 pF
-       fixed and 7.4 to 2.9 pF segments, band 0's C1 3.02 times band 7's
-       at tt and ss and 2.90 times at ff (c1 bench)
+     - 72
+     - I1 about 3.5 uA at vdd/2 from stacked sources and sinks sized for
+       4.4% sigma of the two pumps' mismatch difference at tt (5.5% at ss
+       and -20 C, single-device offset runs), I2 about 24 times I1; C1 in
+       proportion to the ring's band load, 15.46 pF fixed and 5.9 to
+       3.1 pF segments (c1 bench)
    * - kitspan_pfd
      - 68
      - reset pulse 43 to 97 ps and window 170 to 290 ps over the corners and
@@ -258,10 +259,12 @@ benches on the schematic. The sign-off figures are in the README.
 8. Ring and band plan
 =====================
 
-Each ring stage loads its output with seven graded segments, the gates of
-nmos_slvt devices (l = 40 nm) of 33, 28, 24, 20, 17, 15 and 13 fins, whose
-source and drain the band switch (a third of the segment's fins) ties to
-ground. A segment's gate sits at vctrl or above, in inversion, where its
+Each ring stage loads its output with four segments, the gates of
+nmos_slvt devices (l = 40 nm) of 14, 27, 43 and 48 fins (a, b, c and d),
+whose source and drain the band switch (a third of the segment's fins) ties
+to ground. The decoder switches them in combinations, so that band 7 leaves
+four channel nodes floating rather than seven, since each floating node's
+wire load sits on the ring node in series with its segment. A segment's gate sits at vctrl or above, in inversion, where its
 capacitance changes by under 20% over the swing. The kit's gate capacitance
 is largest where the stage is strongest, 0.086 fF a fin at ss and -20 C,
 0.103 fF at tt and 0.129 fF at ff and 100 C (single-device ac runs at 1 GHz,
@@ -275,123 +278,72 @@ taken at the tt figure.
    :header-rows: 1
 
    * - Band
+     - Segments on
      - Segment fins on a node
      - Band capacitance at tt (fF)
    * - 0
-     - 150
-     - 15.5
+     - a, b, c, d
+     - 132
+     - 13.6
    * - 1
-     - 117
-     - 12.1
+     - a, c, d
+     - 105
+     - 10.8
    * - 2
-     - 89
-     - 9.2
+     - a, b, c
+     - 84
+     - 8.7
    * - 3
-     - 65
-     - 6.7
+     - a, d
+     - 62
+     - 6.4
    * - 4
-     - 45
-     - 4.6
+     - c
+     - 43
+     - 4.4
    * - 5
-     - 28
-     - 2.9
+     - b
+     - 27
+     - 2.8
    * - 6
-     - 13
-     - 1.3
+     - a
+     - 14
+     - 1.4
    * - 7
+     - none
      - 0
      - 0
 
-The band frequencies at vdd/2 with the start-up pull holding vctrl and the
-worst search count are listed below (search bench, schematic, ``signoff
-sim`` at each corner, and with ``--at`` for the crossings, each run once).
-The sign-off counts of the README come from a later run and differ from
-these by at most 0.04.
+The worst search count of N = 10 to 16 at vdd/2, with the start-up pull
+holding vctrl, is listed below at both wire scales (search bench, schematic,
+``signoff sim`` at each corner with ``--at wire_scale=2`` for the second
+column, commit de108f8, each run once). The window is 58 to 70.
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition
-     - Temp (C)
-     - Band 0 (GHz)
-     - Band 7 (GHz)
-     - Largest step
-     - Worst count (N)
+   * - Corner
+     - wire_scale 1, -20 / 100 C
+     - wire_scale 2, -20 / 100 C
    * - ss
-     - -20
-     - 1.344
-     - 3.968
-     - 1.177
-     - 68.59 (11)
-   * - ss
-     - 100
-     - 1.852
-     - 5.136
-     - 1.171
-     - 68.61 (11)
+     - 58.53 / 68.17
+     - 67.80 / 60.43
    * - tt
-     - -20
-     - 1.675
-     - 5.465
-     - 1.186
-     - 59.55 (12)
-   * - tt
-     - 100
-     - 2.185
-     - 6.676
-     - 1.180
-     - 59.79 (13)
+     - 58.53 / 59.60
+     - 59.92 / 61.02
    * - ff
-     - -20
-     - 1.976
-     - 7.262
-     - 1.220
-     - 69.56 (15)
-   * - ff
-     - 100
-     - 2.464
-     - 8.465
-     - 1.197
-     - 68.78 (13)
-   * - ff, vdd 0.665 V, cap_scale 0.8
-     - 100
-     - 2.069
-     - 7.203
-     - 1.203
-     - 69.13 (13)
-   * - ss, vdd 0.665 V, cap_scale 0.8
-     - -20
-     - 1.347
-     - 4.246
-     - 1.182
-     - 67.93 (16)
-   * - ss, vdd 0.665 V, cap_scale 0.8
-     - 100
-     - 1.858
-     - 5.480
-     - 1.176
-     - 59.17 (13)
-   * - ff, vdd 0.735 V, cap_scale 1.2
-     - -20
-     - 1.973
-     - 6.873
-     - 1.202
-     - 68.20 (15)
-   * - ff, vdd 0.735 V, cap_scale 1.2
-     - 100
-     - 2.459
-     - 8.024
-     - 1.188
-     - 59.09 (15)
+     - 69.53 / 69.48
+     - 59.05 / 69.17
 
-Band 0 spreads 1.83 times between ss at -20 C and ff at 100 C, against the
-search bound of P/1.37 = 2.16, with P = 2.95 the product of the steps at ss
-and -20 C. At ff and -20 C the two top steps are 1.214 and 1.220, over the
-1.207 that a count between two bands needs, but they lie between 4.90 and
-7.26 GHz, above the highest target. The start-up pull leaves vctrl within
-0.012 mV of vdd/2 in every run. With wire_scale 2 band 7 runs at 3.37 GHz at
-vdd/2 at ss and -20 C, a count of 53.9 for N = 16, which no band plan row
-holds yet.
+Band 7 runs at 4.351 GHz at wire_scale 1 and 3.854 GHz at wire_scale 2 at ss
+and -20 C, and band 0 at 2.714 GHz at ff and 100 C. The same bench gave
+69.07 / 68.20 at ss with cap_scale 0.8, 68.82 / 69.33 at ff with cap_scale
+1.2, and 68.67 and 59.82 at ss at -10 and 0 C. A target swept continuously
+over 2.5 to 4.0 GHz on the measured bands stays within 58.41 to 69.73 at
+every one of these points. The margins at the window's ends are 0.5 to 0.6
+of a count, because eight bands with steps under 1.207 cover little more
+than this corner spread. With the earlier seven-segment ring the search
+ended on 54.02 for N = 16 at ss, -20 C and wire_scale 2 (commit c119aa5).
 
 The control window, where both pumps match and the ring keeps full swing on
 bands 0 and 7, is listed below.
@@ -427,9 +379,47 @@ stage is an 8-fin inverter, and the complements carry loads made of the
 devices of the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
 50 fins of pmos_lvt at 20 nm on dn). Pump 2's switches and enables are 48
 fins, the replica's switch devices 24 fins, and pump 1's switches and
-enables 2 fins. Pump 1's sink is a stack of four 4-fin devices and its
-source a stack of two 20-fin devices, each switch placed below the first
-device of its stack.
+enables 2 fins. Pump 1's sink is a stack of ten 9-fin devices and its
+source a stack of five 43-fin devices, each switch placed below the first
+device of its stack. Pump 2's sink and the replica's are stacks of three
+80-fin and three 72-fin devices above the switch, and pump 2's source is one
+268-fin device, a ninth larger than the replica's, which brings back the
+charge that the stack's late start takes from each pulse.
+
+The sigma of the difference of the two pumps' up/down mismatch, which sets
+pump 2's net charge per cycle in lock and with it the reference spur, is
+listed below (single-device offset runs of 20 mV/sqrt(fins) on each source
+and sink, bias generator attached, vctrl at vdd/2, schematic, development
+decks). The replica's own offsets move both pumps together and drop out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pump 1 (%)
+     - Pump 2 (%)
+     - Difference (%)
+   * - tt
+     - 4.67
+     - 3.29
+     - 4.39
+   * - ss, -20 C
+     - 5.90
+     - 4.23
+     - 5.54
+   * - ss, 100 C
+     - 4.08
+     - 2.67
+     - 3.79
+   * - ff
+     - 3.58
+     - 2.42
+     - 3.34
+
+The detector table below was measured on the earlier pumps (4 x 4 sink and
+2 x 20 source of pump 1). On the stacked pumps the detector bench gave pump
+1's charge gain as 4.72, 2.61 and 8.41 uA and its charge null at -7.2,
+-13.2 and -3.0 ps at tt, ss and ff (detector bench deck, schematic).
 
 The detector bench feeds the reference and fb through 200 Ohm and the kit
 inverter into the detector, loaded with both pumps and the bias generator,

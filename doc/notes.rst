@@ -429,8 +429,21 @@ let it converge directly (commit 4befc49, 138 s of CPU for the whole bench).
 On the merged design the jitter bench stopped at ss with an invalid
 expression, because its pump-2 noise group named the single sink Nsnk2,
 which had become the stack Nsnk2a to Nsnk2c. The group now names the stack
-(commit edc540d), and the bench gave bias_share_ps 1.360 at ss on the merged
-design before that commit's ring trim (run by hand with the group renamed).
+(commit edc540d).
+
+3.18 Bias generator share over its budget on the four-segment ring
+------------------------------------------------------------------
+
+With the four-segment ring the search puts N = 16 at ss in band 7, at vctrl
+0.341 V with a gain from vctrl of 40.5 GHz/V (37.3 GHz/V in band 6 on the
+first four-segment trim), and the bias generator's share rose to 1.515 ps
+against its 1.5 ps (jitter bench at ss, commit edc540d, schematic,
+estimate). The replica and the amplifier were both raised 1.3 times (25 ring
+half-buffers, 98 amplifier copies), with vbn's decoupling and the start-up
+device in proportion so that the replica loop keeps its poles. The share is
+then 1.417 ps at ss, 0.957 ps at tt and 0.814 ps at ff (jitter bench, commit
+c83bf5f). The bias generator draws 2.9 mW at tt at the lock point, over the
+plan's 2 mW for it, well inside the specification's 20 mW for the whole IP.
 
 4. Divider and start-up pull
 ============================
@@ -799,10 +812,12 @@ These were tried and would have moved figures or stopped runs.
 * The difference of the two pumps' mismatch is 5.5% sigma at ss and -20 C,
   just over the 5% aimed at (section 3.11). Below that needs a steered pump
   or pump 2's sink stack below its switch.
-* The bias generator's share of random jitter is 1.425 ps at ss against its
-  1.5 ps, with the vbp buffer the largest term (section 3.14). Doubling the
-  buffer with pump 2's current, switches and loads gave 1.417 ps with the
-  DC-current gains at about 1.7 mW (scratch run, not committed).
+* The bias generator's share of random jitter is 1.417 ps at ss against its
+  1.5 ps, with the vbp buffer the largest term, and it draws 2.9 mW at tt
+  against the plan's 2 mW (sections 3.14 and 3.18). Doubling the buffer with
+  pump 2's current, switches and loads gave 1.417 ps with the DC-current
+  gains on the earlier sizing (scratch run, not committed) and would cut the
+  buffer's term by the square root of 2.
 * ``make steps`` has run only the phase steps, on the design of commit
   c119aa5. The frequency steps have not finished on transistors at any
   corner.
