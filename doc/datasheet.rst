@@ -973,9 +973,13 @@ quarter to a third with the machine's load.
 15. Plots
 =========
 
-The tuning curves of every band at tt come from the ``vco`` bench, and the
-lock transient from the closed run of the ``loop`` bench at tt, both on the
-schematic. ``make plots`` makes both again.
+The tuning curves of every band at tt come from the ``vco`` bench with seven
+points a curve, and the lock transient from the settled phase step of ``make
+steps`` at tt against the loop model, both on the schematic. ``make plots``
+makes both again. The tuning plot was drawn on the seven-segment ring of
+commit c119aa5 and the lock plot on the design of that commit with the loop
+model of commit ef5b604, so neither shows the four-segment ring, the stacked
+pumps or the resized bias generator yet.
 
 .. image:: plots/tuning.png
 

@@ -79,10 +79,15 @@ The tests build everything, run the unit tests and run sign-off whole:
 
     make test
 
-`make BENCH CORNER=ss` runs one bench (vco, search, detector, divider, c1
-or model) at one corner, and `make logic` runs the logic bench. `make plots`
-runs the two benches at tt that the datasheet plots come from and draws them
-again from the folder that the runs write. `make model-params` regenerates
+`make BENCH CORNER=ss` runs one bench (vco, search, detector, divider, c1,
+model or jitter) at one corner, and `make logic` runs the logic bench. The
+detector bench's whole charge run and the divider bench's band probes and
+delay run feed no row and run only with `KITSPAN_DETECTOR_CHARGE=1` and
+`KITSPAN_DIVIDER_DELAY=1`. `make steps` runs the settled phase and frequency
+steps on transistors at tt, ss and ff (80 and 130 reference cycles, about an
+hour of one core each) and tabulates the fitted bandwidth and damping against
+the model's in `build/steps/steps.csv`. `make plots` draws the tuning curves
+from the vco bench at tt and the lock plot from the settled phase step at tt. `make model-params` regenerates
 `tests/cases/model_tt.params`, the plant of the logic bench, from the model
 bench at tt. `make hand CORNER=tt` writes the header and cells that let a
 committed deck run by hand (`SPICE_USERINIT_DIR=build/hand ngspice -b
