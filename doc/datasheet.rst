@@ -227,7 +227,7 @@ benches on the schematic. The sign-off figures are in the README.
        ss (search bench)
    * - kitspan_bias
      - 13
-     - replica of 25 ring half-buffers and amplifier of 98 copies of a
+     - replica of 19 ring half-buffers and amplifier of 75 copies of a
        3-fin amplifier, sized for noise; vbp buffer of one ring stage, whose
        1/gm is the loop's resistor (section 11)
    * - kitspan_pump

@@ -376,10 +376,11 @@ has not been made yet.
        about 1.5 ps. The vbp buffer grows by 2 at most (V3). Each device's
        noise is taken at the gain of the node it moves (V4).
      - ``jitter`` bench, row bias_jitter (the bias generator's share, an
-       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.130,
-       1.425 and 0.856 ps on the resized bias generator (design notes,
-       section 3.14). Row random_jitter with each block's share once the
-       jitter bench is complete (planned).
+       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.425 ps
+       at ss on the seven-segment ring, 1.515 ps at ss on the four-segment
+       ring, open (design notes, sections 3.14 and 3.18). Row random_jitter
+       with each block's share once the jitter bench is complete
+       (planned).
    * - U2
      - serious
      - The model and the transistors disagree on the proportional path. The

@@ -438,12 +438,17 @@ With the four-segment ring the search puts N = 16 at ss in band 7, at vctrl
 0.341 V with a gain from vctrl of 40.5 GHz/V (37.3 GHz/V in band 6 on the
 first four-segment trim), and the bias generator's share rose to 1.515 ps
 against its 1.5 ps (jitter bench at ss, commit edc540d, schematic,
-estimate). The replica and the amplifier were both raised 1.3 times (25 ring
-half-buffers, 98 amplifier copies), with vbn's decoupling and the start-up
-device in proportion so that the replica loop keeps its poles. The share is
-then 1.417 ps at ss, 0.957 ps at tt and 0.814 ps at ff (jitter bench, commit
-c83bf5f). The bias generator draws 2.9 mW at tt at the lock point, over the
-plan's 2 mW for it, well inside the specification's 20 mW for the whole IP.
+estimate). Raising the replica and the amplifier 1.3 times (25 ring
+half-buffers, 98 amplifier copies, vbn's decoupling and the start-up device
+in proportion) gave 1.417 ps at ss, 0.957 ps at tt and 0.814 ps at ff at
+2.9 mW at tt (jitter bench, commit c83bf5f), but the loop deck then found
+no operating point at tt ("timestep too small" at the initial time point, in
+the trim's first run, at 3 ps and 2 ps step limits; the sign-off run on a
+clean clone of c83bf5f, repeated by hand). The same deck with the earlier
+sizes starts. The sizes went back to 19 and 75 (commit 4bb7ffe), and row
+bias_jitter stands open at ss. A first guess on vbn in the loop deck, as the
+oscillator deck has, or doubling the vbp buffer with pump 2, are the next
+attempts.
 
 4. Divider and start-up pull
 ============================
@@ -812,12 +817,11 @@ These were tried and would have moved figures or stopped runs.
 * The difference of the two pumps' mismatch is 5.5% sigma at ss and -20 C,
   just over the 5% aimed at (section 3.11). Below that needs a steered pump
   or pump 2's sink stack below its switch.
-* The bias generator's share of random jitter is 1.417 ps at ss against its
-  1.5 ps, with the vbp buffer the largest term, and it draws 2.9 mW at tt
-  against the plan's 2 mW (sections 3.14 and 3.18). Doubling the buffer with
-  pump 2's current, switches and loads gave 1.417 ps with the DC-current
-  gains on the earlier sizing (scratch run, not committed) and would cut the
-  buffer's term by the square root of 2.
+* The bias generator's share of random jitter is 1.515 ps at ss against its
+  1.5 ps, with the vbp buffer the largest term (sections 3.14 and 3.18).
+  Doubling the buffer with pump 2's current, switches and loads gave
+  1.417 ps with the DC-current gains on the seven-segment ring (scratch run,
+  not committed) and would cut the buffer's term by the square root of 2.
 * ``make steps`` has run only the phase steps, on the design of commit
   c119aa5. The frequency steps have not finished on transistors at any
   corner.
