@@ -620,10 +620,8 @@ README. With hold low, the 40-fin pull leaks 0.24 nA at vdd/2 at ff and
 11. Loop parameters
 ===================
 
-The loop's parameters at each corner are listed below, measured by the
-``model`` bench at the corner's own cap_scale on the schematic, with the
-linear figures of the loop model at N = 16 in the band that the search
-picks.
+The loop's parameters at each corner are listed below, in the band that
+the search picks for N = 16.
 
 .. list-table::
    :header-rows: 1
@@ -632,73 +630,84 @@ picks.
      - tt
      - ss
      - ff
-   * - N = 16 band (search at vdd/2)
-     - 5
+   * - N = 16 band (loop bench)
+     - 4
      - 7
      - 3
    * - band frequency at vdd/2 (GHz)
-     - 4.251
-     - 3.961
-     - 4.161
-   * - gain from vctrl (GHz/V)
-     - 30.1
-     - 36.3
-     - 21.6
-   * - gain from vbp alone (GHz/V)
-     - 9.13
-     - 10.7
-     - 6.28
+     - 3.762
+     - 4.338
+     - 4.319
+   * - gain from vctrl at the lock point (GHz/V)
+     - 26.9
+     - 39.6
+     - 22.4
+   * - gain from vbp alone, 1 fC pulse at the lock point (GHz/V)
+     - 10.31
+     - 15.22
+     - 8.04
    * - pump 1 charge gain, I1 (uA)
-     - 4.56
-     - 2.64
-     - 7.63
+     - 4.89
+     - 2.70
+     - 8.74
    * - pump 2 charge gain, I2 (uA)
-     - 105.8
-     - 62.1
-     - 174.7
+     - 108.8
+     - 63.4
+     - 182.0
    * - C1 in the N = 16 band (pF)
-     - 22.8
-     - 20.0
-     - 25.2
+     - 25.8
+     - 18.6
+     - 24.2
    * - C1 from band 7 to band 0 (pF, at the corner's cap_scale)
-     - 16.6 to 50.3
-     - 20.0 to 60.3
-     - 13.9 to 40.2
-   * - vbp node's 1/gm (Ohm)
-     - 951
-     - 1277
-     - 734
+     - 15.5 to 45.7
+     - 18.6 to 54.9
+     - 13.0 to 36.6
+   * - vbp node's 1/gm at the lock point (Ohm)
+     - 900
+     - 1345
+     - 776
    * - vbp pole (MHz)
-     - 1059
-     - 668
+     - 1000
+     - 631
      - 1585
    * - replica loop bandwidth (MHz)
-     - 422
-     - 266
-     - 596
-   * - natural frequency at N = 16 (MHz)
-     - 2.95
-     - 2.80
-     - 3.15
-   * - damping at N = 16
-     - 1.40
-     - 1.46
-     - 1.21
-   * - fref over bandwidth at N = 16
-     - 23.7
-     - 23.8
-     - 25.1
+     - 891
+     - 562
+     - 1413
+   * - natural frequency at N = 16 (MHz, jitter bench's loop)
+     - 3.02
+     - 2.88
+     - 3.36
+   * - damping at N = 16 (jitter bench's loop)
+     - 1.41
+     - 1.49
+     - 1.22
+   * - bias generator's noise at vctrl, white (nV/sqrt(Hz), estimate)
+     - 1.96
+     - 2.06
+     - 2.10
+   * - bias generator's noise at vctrl, 10 kHz (nV/sqrt(Hz), estimate)
+     - 15.0
+     - 14.0
+     - 13.1
+   * - bias generator's share of random jitter (ps rms, estimate)
+     - 1.021
+     - 1.515
+     - 0.868
+   * - bias generator's supply power at the lock point (mW)
+     - 2.24
+     - 1.06
+     - 3.31
 
-The band, gains, C1, 1/gm and poles come from the loop bench's measurement
-runs in the N = 16 band, and the charge gains from its detector run, in the
-clean-clone sign-off run of commit 94e2141 (schematic, the same figures in the run of 63a0f3e). The natural
-frequency, damping and bandwidth are the loop model's linear figures at the
-corner's own cap_scale, from the model bench in the same run for ss (1.2)
-and ff (0.8) and from ``make model-params`` for tt (1.0), whose plant has
-the same design. C1 from band 7 to band 0 comes from the ``c1`` bench in
-the same run. At ff band 7's C1 is 4% above the tt set scaled by 0.8,
-because the gate loads on vctrl (0.57 pF at ff and 100 C) do not scale with
-cap_scale.
+The band, gains, C1, 1/gm, poles and charge gains come from the loop
+bench's measurement runs in the N = 16 band, C1 from band 7 to band 0 from
+the ``c1`` bench, and the natural frequency, damping and the bias
+generator's noise, share and power from the ``jitter`` bench, whose loop
+takes the detector's charge per cycle scaled to the lock point, all in the
+clean-clone sign-off run of commit a2566e2 on the schematic. The noise
+densities and the share are estimates from ``.noise``, referred to vctrl
+with the buffer's and pump 2's part taken at the gain from vbp, and shaped by
+the loop's 1 - H from 10 kHz to 125 MHz.
 
 C1 seen from vctrl in every band is listed below (c1 bench, schematic,
 ``signoff sim`` at each corner on commit b8a15a4, each corner at its own

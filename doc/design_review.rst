@@ -438,8 +438,9 @@ has not been made yet.
      - The detector's charge run and the divider's delay runs left the CI
        path, 1807 s of CPU less over the corners and temperature ends
        (design notes, section 8.7), against the new ``jitter`` bench and the
-       loop bench's preset10 run. The time that ``.ci/run`` prints and every
-       bench's bench_cpu_s (design notes, section 8.6).
+       loop bench's preset10 run. The clean-clone run of commit a2566e2
+       took 2693 s and 17,887 s of bench CPU, against 3259 s and 22,300 s
+       for commit 63a0f3e (design notes, section 8.6).
    * - U6
      - minor
      - The design notes had grown to 3500 lines, most of them run-time

@@ -746,6 +746,7 @@ not named  5815 s  not recorded  not recorded   passed
 f3dcca8    4387 s  3465 s        860 s          SIGNOFF OPEN
 94e2141    4333 s  3493 s        760 s, 3 of 3  SIGNOFF OPEN
 63a0f3e    3259 s  2911 s        250 s, 3 of 3  SIGNOFF OPEN
+a2566e2    2693 s  2456 s        185 s, 3 of 3  SIGNOFF OPEN
 =========  ======  ============  =============  ============
 
 The cuts between them, each checked against the bench's own figures before
@@ -769,8 +770,11 @@ the change, were the following.
   four wide in a whole run.
 
 In the run of 63a0f3e the benches' runs took 22,300 s of CPU (datasheet,
-section 14), and the spec check is bound by the cores, so meeting the
-ceiling needs the benches' work cut by about a fifth more.
+section 14). In the run of a2566e2 they took 17,887 s (loop 6451, vco 3644,
+model 3628, detector 1717, divider 984, search 888, jitter 540, c1 34), with
+the new jitter bench and the loop bench's preset10 run (about 300 s a
+corner) paid for by the cuts of section 8.7, and the whole run ended 7 s
+inside the ceiling, with one settled-step run of ``make steps`` beside it.
 
 8.7 Runs in CI that no row read
 -------------------------------
@@ -823,8 +827,9 @@ These were tried and would have moved figures or stopped runs.
   1.417 ps with the DC-current gains on the seven-segment ring (scratch run,
   not committed) and would cut the buffer's term by the square root of 2.
 * ``make steps`` has run only the phase steps, on the design of commit
-  c119aa5. The frequency steps have not finished on transistors at any
-  corner.
+  c119aa5. A frequency step at tt on the merged design was started beside
+  the last sign-off run and had not finished when the records were written;
+  ss and ff were not started.
 * A switched-off C1 segment's bottom plate floats and leaks back towards vdd
   at hot corners (time constant about 2.3 us at ss). There is no DC leakage
   into vctrl, but acquisition gets a slow tail (about 13 ps at 1 us after a

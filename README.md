@@ -28,7 +28,7 @@ loop, searches the band, flags lock and holds the registers.
 ## Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit 63a0f3e (3259 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
+of commit a2566e2 (2693 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
 on the loop model where the last column says so. ss runs at 0.665 V and
 -20 C and ff at 0.735 V and 100 C, the ring's own extremes. Rows with two
 figures in a cell were run at -20 C and 100 C of that corner. What is not met
@@ -36,37 +36,40 @@ or not built stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency in the window (GHz) | at most 2.5 | 0.409 | 0.148 | 0.927 | vco, schematic |
-| range_high, highest frequency in the window (GHz) | at least 4.0 | 10.23 | 8.43 | 12.30 | vco, schematic |
-| band_overlap (%) | at least 10 | 96.8 | 99.0 | 91.2 | vco, schematic |
-| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.407, 8.98, 97.5 | 0.147, 7.20, 99.1 | 0.923, 11.14, 92.6 | vco, schematic |
-| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 59.56 / 59.80 | 68.62 / 68.64 | 69.60 / 68.78 | search, schematic |
+| range_low, lowest frequency in the window (GHz) | at most 2.5 | 0.392 | 0.201 | 1.028 | vco, schematic |
+| range_high, highest frequency in the window (GHz) | at least 4.0 | 11.24 | 9.47 | 12.99 | vco, schematic |
+| band_overlap (%) | at least 10 | 96.8 | 98.5 | 89.9 | vco, schematic |
+| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 58.54 / 59.60 | 58.55 / 68.17 | 69.53 / 69.49 | search, schematic |
 | runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider, schematic |
-| startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 82.4 / 71.5 | 195.8 / 137.8 | 39.3 / 38.8 | divider, schematic |
+| startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 74.9 / 65.0 | 178.0 / 125.2 | 35.8 / 35.3 | divider, schematic |
 | narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
 | gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 100.5 / 100.2 | 100.8 / 100.6 | 99.5 / 99.1 | detector, schematic |
-| c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 3.02 | 3.02 | 2.90 | c1, schematic |
-| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 22.75 | 21.93 | 28.31 | model, loop model |
-| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.93 | 0.99 | 0.99 | model, loop model |
-| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.12 | 2.16 | 2.16 | model, loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.45 | 4.44 | 4.72 | loop, fallback settling run |
-| phase_error, static (ps) | at most 60 | 9.69 | 11.66 | 8.51 | loop, fallback settling run |
-| ref_spur at 4.0 GHz (dBc) | at most -32 | -43.4 | -41.8 | -47.8 | loop, fallback settling run |
-| power at 4.0 GHz (mW) | at most 20 (stretch 12) | 0.792 |  |  | loop, ten cycles on transistors |
-| step_response, model against transistors (%) | at most 20 | 8.48 | 11.20 | 9.51 | loop, ten cycles on transistors against the model |
+| c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 2.95 | 2.95 | 2.82 | c1, schematic |
+| bias_jitter, the bias generator's share of random jitter (ps, estimate, own row) | at most 1.5 | 1.021 | 1.515 | 0.868 | jitter, schematic and .noise |
+| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 19.77 | 18.05 | 19.96 | model, loop model |
+| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.71 | 0.66 | 0.82 | model, loop model |
+| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.22 | 2.24 | 2.35 | model, loop model with the Verilated logic |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.00 | 4.58 | 4.25 | loop, fallback settling run |
+| phase_error, static (ps) | at most 60 | 16.34 | 25.11 | 12.04 | loop, fallback settling run |
+| ref_spur at 4.0 GHz (dBc) | at most -32 | -42.9 | -36.2 | -47.1 | loop, fallback settling run |
+| power at 4.0 GHz (mW) | at most 20 (stretch 12) | 2.953 |  |  | loop, ten cycles on transistors |
+| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 10.90 | 18.01 | 5.64 | loop, ten-cycle transistor runs against the model |
+| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.389, 10.24, 97.4 | 0.200, 8.41, 98.8 | 1.024, 12.11, 91.2 | vco, schematic |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
-| random_jitter, duty_cycle | 4 ps, 47 to 53% | open | open | open | jitter and buffer benches not built |
+| random_jitter, duty_cycle | 4 ps, 47 to 53% | open | open | open | jitter bench incomplete, buffer bench not built |
 
 The loop bench's closed transistor run takes more than 30 minutes of one
-core at every corner (2103 s of CPU at tt on a loaded machine), so a whole
-run takes the two-run fallback at all three: lock_pp, phase_error and spur
-come from a settling run of 60 reference cycles with the ring, buffers and
-divider replaced by stand-ins fitted to their transistor runs at that
-corner, and power and step_response from ten reference cycles on
-transistors started in lock. `make loop` runs the closed transistor loop at
-tt; its last run, on the design before the leakage correction of the loop
-model, gave lock_pp 0.223 ps, phase_error 4.38 ps, spur -47.7 dBc, power
-0.792 mW and step_response 11.95% (datasheet, section 13).
+core at every corner, so a whole run takes the two-run fallback at all
+three. lock_pp, phase_error and spur come from a settling run of 60
+reference cycles with the ring, buffers and divider replaced by stand-ins
+fitted to their transistor runs at that corner. Power comes from ten
+reference cycles on transistors started in lock after a 30 ps phase step
+(lock10), and step_response is the worst of three comparisons with the loop
+model: the proportional gain from lock10's decay per cycle, the integral
+gain from ten transistor cycles with vctrl preset 10 mV off the trim
+(preset10), and lock10's per-cycle error. `make loop` runs the closed
+transistor loop at tt, and `make steps` the settled phase and frequency
+steps at every corner (design notes, sections 7.1 and 9).
 
 ## Use
 
