@@ -399,8 +399,9 @@ has not been made yet.
        comparison (lock10 and preset10 against the model) at every corner.
        ``make steps``: the settled phase steps at tt, ss and ff on the
        design of commit c119aa5 (bandwidth within +1.8%, +12.8% and +6.2%
-       of the model); the settled frequency steps have not finished at any
-       corner. ``model`` bench rows bandwidth and peaking measured again.
+       of the model); the settled frequency step at tt on the merged design
+       fits 20.9% below the model's bandwidth (design notes, section 9),
+       and those at ss and ff were not run. ``model`` bench rows bandwidth and peaking measured again.
    * - U3
      - major
      - The pump sources run in weak inversion, where 3.2 mV of sigma is 6 to
@@ -476,7 +477,7 @@ carry these findings, and no requirement was eased.
        off), each within 20% of the model, and the settled steps as a
        recorded make target.
      - As U2: ``loop`` bench row step_response, and ``make steps`` (phase
-       steps run, frequency steps not finished).
+       steps run at three corners, the frequency step at tt only).
    * - V2
      - major
      - Scaling the bias generator by 10 leaves it at 1.7 ps at tt and at

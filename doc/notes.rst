@@ -826,10 +826,13 @@ These were tried and would have moved figures or stopped runs.
   Doubling the buffer with pump 2's current, switches and loads gave
   1.417 ps with the DC-current gains on the seven-segment ring (scratch run,
   not committed) and would cut the buffer's term by the square root of 2.
-* ``make steps`` has run only the phase steps, on the design of commit
-  c119aa5. A frequency step at tt on the merged design was started beside
-  the last sign-off run and had not finished when the records were written;
-  ss and ff were not started.
+* ``make steps`` ran the phase steps at tt, ss and ff on the design of
+  commit c119aa5, and the frequency step at tt alone on the merged design
+  of commit edc540d (130 cycles, 0.51% step, 2815 s of CPU for the closed
+  run, schematic). That frequency step fits 8.45 MHz with damping 1.27 on
+  transistors against the model's 10.68 MHz and 1.76, a bandwidth 20.9%
+  and a damping 27.6% apart, so on the integral path the model is now ahead
+  of the transistors. The frequency steps at ss and ff were not run.
 * A switched-off C1 segment's bottom plate floats and leaks back towards vdd
   at hot corners (time constant about 2.3 us at ss). There is no DC leakage
   into vctrl, but acquisition gets a slow tail (about 13 ps at 1 us after a
