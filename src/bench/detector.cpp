@@ -137,27 +137,36 @@ Charge measure_charge(Session& session) {
     return charge;
 }
 
-double measure_gate_swing(Session& session) {
+NearZeroRun slip_near_zero(Session& session, const std::string& name, int near) {
     const double vdd = session.corner().vdd;
-    const int compared = 2 * swing_near + 1;
+    const int compared = 2 * near + 1;
     const double stop = 1e-9 + (settle_cycles + compared) * period + 1e-9;
-    Params params = {{"offset", -(settle_cycles + swing_near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
+    Params params = {{"offset", -(settle_cycles + near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
                      {"tstop", stop}};
-    Run run = session.run("gate_swing", "bench/detector.sp", params, stop);
-    const auto& time = run.data.columns.at(0);
+    NearZeroRun result;
+    result.run = session.run(name, "bench/detector.sp", params, stop);
+    const auto& time = result.run.data.columns.at(0);
 
-    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
-    auto errors = meas::phase_errors(ref, meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising));
-    std::vector<double> edges, compared_errors;
+    auto ref = meas::crossings(time, result.run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    auto fb = meas::crossings(time, result.run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
+    auto errors = meas::phase_errors(ref, fb);
     for (size_t k = settle_cycles; k < errors.size(); ++k) {
         if (ref[k] + period / 2 > time.back()) break;
-        edges.push_back(ref[k]);
-        compared_errors.push_back(errors[k]);
+        result.edges.push_back(ref[k]);
+        result.phase_error.push_back(errors[k]);
     }
-    if (int(edges.size()) != compared)
-        throw Failure("gate swing: " + std::to_string(edges.size()) + " cycles compared, not " + std::to_string(compared));
-    Gates gates = {run.data.column("v(up)"), run.data.column("v(dn)"), run.data.column("v(upb)"), run.data.column("v(dnb)")};
-    return lowest_swing(time, gates, edges, compared_errors, period, zero_span, vdd);
+    if (int(result.edges.size()) != compared)
+        throw Failure(name + ": " + std::to_string(result.edges.size()) + " cycles compared, not " +
+                      std::to_string(compared));
+    return result;
+}
+
+double measure_gate_swing(Session& session) {
+    const NearZeroRun near = slip_near_zero(session, "gate_swing", swing_near);
+    const auto& data = near.run.data;
+    Gates gates = {data.column("v(up)"), data.column("v(dn)"), data.column("v(upb)"), data.column("v(dnb)")};
+    return lowest_swing(data.columns.at(0), gates, near.edges, near.phase_error, period, zero_span,
+                        session.corner().vdd);
 }
 
 // ----------------------------------------------------------------------------

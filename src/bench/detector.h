@@ -29,6 +29,16 @@ struct Charge {
 // where the bias generator puts it for that vctrl.
 Charge measure_charge(Session& session);
 
+// A run of bench/detector.sp that slips fb across zero error by 4 ps a
+// cycle, as the charge run does: two cycles settle, then `near` cycles
+// either side of zero are compared. Too few compared cycles is a failure.
+struct NearZeroRun {
+    Run run;
+    std::vector<double> edges;         // s, the compared reference edges
+    std::vector<double> phase_error;   // s, one for each compared edge
+};
+NearZeroRun slip_near_zero(Session& session, const std::string& name, int near);
+
 // The charge run's cycles around zero error alone, on the same deck, slip
 // and step limit: fb starts 12 ps early, two cycles settle and the three
 // within 5 ps of zero are compared. Gives the lowest pulse peak at the

@@ -39,8 +39,6 @@ constexpr double white_at       = 10e6;     // Hz, where the density is read as 
 
 // Charge per cycle as the model bench takes it near zero error
 constexpr double period         = 1 / reference_hz;
-constexpr double charge_slip    = 4e-12;    // s a cycle
-constexpr int    charge_settle  = 2;        // cycles dropped while the replica settles
 constexpr int    charge_near    = 3;        // points either side of zero error
 
 struct Oscillator {
@@ -125,26 +123,11 @@ struct ChargeGain {
 };
 
 ChargeGain measure_charge_gain(Session& session) {
-    const double vdd = session.corner().vdd;
-    const int points = 2 * charge_near + 1;
-    const double stop = 1e-9 + (charge_settle + points) * period + 1e-9;
-    Params params = {{"offset", -(charge_settle + charge_near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
-                     {"tstop", stop}};
-    Run run = session.run("charge", "bench/detector.sp", params, stop);
-    const auto& time = run.data.columns.at(0);
-    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
-    auto fb = meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
-    auto errors = meas::phase_errors(ref, fb);
-    std::vector<double> edges, error;
-    for (size_t k = charge_settle; k < errors.size() && ref[k] + period / 2 <= time.back(); ++k) {
-        edges.push_back(ref[k]);
-        error.push_back(errors[k]);
-    }
-    if (int(edges.size()) != points)
-        throw Failure("jitter: " + std::to_string(edges.size()) + " cycles of charge, not " + std::to_string(points));
+    const NearZeroRun near = slip_near_zero(session, "charge", charge_near);
+    const auto& data = near.run.data;
     ChargeGain gain;
-    gain.c1 = charge_slope(error, detector::cycle_charges(time, run.data.column("i_c1"), edges, period));
-    gain.vbp = charge_slope(error, detector::cycle_charges(time, run.data.column("i_vbp"), edges, period));
+    gain.c1 = charge_slope(near.phase_error, detector::cycle_charges(data.columns.at(0), data.column("i_c1"), near.edges, period));
+    gain.vbp = charge_slope(near.phase_error, detector::cycle_charges(data.columns.at(0), data.column("i_vbp"), near.edges, period));
     if (!(gain.c1 < 0) || !(gain.vbp < 0)) throw Failure("jitter: a pump does not sink while fb is late");
     return gain;
 }

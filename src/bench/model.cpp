@@ -50,8 +50,6 @@ constexpr int    lock_limit     = 2500;      // reference cycles of a cold start
 
 // Detector runs at the other capacitor extreme
 constexpr double period         = 1 / reference;
-constexpr double charge_slip    = 4e-12;     // s a cycle, as the detector bench slips
-constexpr int    charge_settle  = 2;         // cycles dropped while the replica settles
 constexpr int    charge_near    = 3;         // own points either side of zero error
 constexpr double slip_step      = 20e-12;    // s a cycle in the fb late run
 constexpr double slip_fine_end  = 360e-12;   // last pulse before the coarse steps
@@ -261,28 +259,12 @@ struct NearZero {
 };
 
 NearZero measure_charge_near_zero(Session& session) {
-    const double vdd = session.corner().vdd;
-    const int points = 2 * charge_near + 1;
-    const double stop = 1e-9 + (charge_settle + points) * period + 1e-9;
-    Params params = {{"offset", -(charge_settle + charge_near) * charge_slip}, {"slip", charge_slip}, {"fb_on", 1.0},
-                     {"tstop", stop}};
-    Run run = session.run("charge_near_zero", "bench/detector.sp", params, stop);
-    const auto& time = run.data.columns.at(0);
-
-    auto ref = meas::crossings(time, run.data.column("v(refin)"), vdd / 2, meas::Edge::rising);
-    auto fb = meas::crossings(time, run.data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
-    auto errors = meas::phase_errors(ref, fb);
-    std::vector<double> edges;
+    const NearZeroRun slip = slip_near_zero(session, "charge_near_zero", charge_near);
+    const auto& data = slip.run.data;
     NearZero near;
-    for (size_t k = charge_settle; k < errors.size(); ++k) {
-        if (ref[k] + period / 2 > time.back()) break;
-        edges.push_back(ref[k]);
-        near.phase_error.push_back(errors[k]);
-    }
-    if (int(edges.size()) != points)
-        throw Failure("charge near zero: " + std::to_string(edges.size()) + " cycles compared, not " + std::to_string(points));
-    near.c1 = detector::cycle_charges(time, run.data.column("i_c1"), edges, period);
-    near.vbp = detector::cycle_charges(time, run.data.column("i_vbp"), edges, period);
+    near.phase_error = slip.phase_error;
+    near.c1 = detector::cycle_charges(data.columns.at(0), data.column("i_c1"), slip.edges, period);
+    near.vbp = detector::cycle_charges(data.columns.at(0), data.column("i_vbp"), slip.edges, period);
     return near;
 }
 
