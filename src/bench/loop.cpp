@@ -697,13 +697,7 @@ double compare_integral(model::Parameters parameters, const Band& band, const Tr
     const auto& time = preset.run.data.columns.at(0);
     const auto& level = preset.run.data.column("v(xcore.vctrl)");
     std::vector<double> vctrl;
-    for (int k = 0; k < cycles; ++k) {
-        const double edge = preset.ref.at(k);
-        auto after = std::lower_bound(time.begin(), time.end(), edge) - time.begin();
-        if (after == 0 || after >= long(time.size())) throw Failure(preset.run.name + ": no vctrl at a reference edge");
-        const double share = (edge - time[after - 1]) / (time[after] - time[after - 1]);
-        vctrl.push_back(level[after - 1] + share * (level[after] - level[after - 1]));
-    }
+    for (int k = 0; k < cycles; ++k) vctrl.push_back(detector::value_at(time, level, preset.ref.at(k)));
 
     parameters.reset_pulse = reset_pulse(preset, parameters.vdd);
     const ModelRun model_run = run_model(parameters, band, open.error, preset.errors.front(), cycles);
