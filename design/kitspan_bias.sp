@@ -20,7 +20,7 @@ Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nf
 * ----------------------------------------------------------------------------
 * 75 copies of the first 3-fin amplifier. Its input noise acts as vctrl does
 * and costs the least current to lower, so it carries 4 times the replica's
-* scaling; the two together fill the 2 mW of the bias generator at tt.
+* scaling; the bias generator draws 2.24 mW at tt at the N = 16 lock point.
 Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=225   $ 75 x 3 fins, tracks the ring current
 Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=450   $ slvt, inputs sit as low as 0.25 V
 Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=450   $ slvt, inputs sit as low as 0.25 V

@@ -450,6 +450,19 @@ bias_jitter stands open at ss. A first guess on vbn in the loop deck, as the
 oscillator deck has, or doubling the vbp buffer with pump 2, are the next
 attempts.
 
+3.19 The jitter bench's gain from vbp taken one-sided
+-----------------------------------------------------
+
+When the model's gain from vbp moved to a central difference (section 7.1),
+the jitter bench kept its one-sided 20 mV step, so its loop and its referral
+of the buffer's noise used 11.2 GHz/V at ss where the slope is 15.0 GHz/V
+(the loop bench's charge pulse gives 15.2 GHz/V there). The bench now takes
+the central difference of 10 mV shifts either side of the lock point, as the
+model bench does. The damping of its loop at ss rose from 1.49 to 2.01 and
+the share from 1.515 to 1.548 ps, the buffer's term growing more than the
+vctrl terms fall (jitter bench at ss, run by hand on that change,
+schematic, estimate).
+
 4. Divider and start-up pull
 ============================
 
@@ -821,8 +834,8 @@ These were tried and would have moved figures or stopped runs.
 * The difference of the two pumps' mismatch is 5.5% sigma at ss and -20 C,
   just over the 5% aimed at (section 3.11). Below that needs a steered pump
   or pump 2's sink stack below its switch.
-* The bias generator's share of random jitter is 1.515 ps at ss against its
-  1.5 ps, with the vbp buffer the largest term (sections 3.14 and 3.18).
+* The bias generator's share of random jitter is 1.548 ps at ss against its
+  1.5 ps (section 3.19), with the vbp buffer the largest term (sections 3.14 and 3.18).
   Doubling the buffer with pump 2's current, switches and loads gave
   1.417 ps with the DC-current gains on the seven-segment ring (scratch run,
   not committed) and would cut the buffer's term by the square root of 2.

@@ -14,6 +14,7 @@
 #include "benches.h"
 #include "blocks.h"
 #include "detector.h"
+#include "filter.h"
 #include "model/parameters.h"
 #include "model/response.h"
 #include "noise.h"
@@ -32,7 +33,7 @@ constexpr double first_step     = 0.03;     // V from vdd/2 towards the carrier
 constexpr double lock_tolerance = 2e-3;     // share of the carrier
 constexpr int    lock_passes    = 5;
 constexpr double slope_step     = 0.01;     // V either side of the lock point
-constexpr double vbp_step       = 0.02;     // V on the ring's load gates alone
+constexpr double vbp_step       = 0.01;     // V on the ring's load gates alone, either side
 constexpr double band_low       = 10e3;     // Hz, the specification's jitter band
 constexpr double band_high      = 125e6;
 constexpr double white_at       = 10e6;     // Hz, where the density is read as white
@@ -45,7 +46,7 @@ struct Oscillator {
     int band = -1;
     double vctrl = 0;     // V where the band runs at the carrier
     double kvco = 0;      // Hz/V from vctrl, signed
-    double kvbp = 0;      // Hz/V from the ring's load gates alone, signed
+    double kvbp = 0;      // Hz/V from the ring's load gates alone, signed, central difference
 };
 
 // The band that the search picks for N = 16 from the bands at vdd/2, then
@@ -81,17 +82,18 @@ Oscillator measure_oscillator(Session& session) {
     }
     result.vctrl = points.back().first;
 
-    // both sides of the lock point and its load gates moved alone
-    const double locked = points.back().second;
-    double above = 0, below = 0, shifted = 0;
+    // both sides of the lock point, and its load gates moved alone to both
+    // sides, as the model bench takes the gain from vbp
+    double above = 0, below = 0, vbp_above = 0, vbp_below = 0;
     std::vector<std::function<void()>> jobs = {
         [&] { above = tune_running(session, result.band, result.vctrl + slope_step, "gain_above").frequency; },
         [&] { below = tune_running(session, result.band, result.vctrl - slope_step, "gain_below").frequency; },
-        [&] { shifted = tune_running(session, result.band, result.vctrl, "gain_vbp", vbp_step).frequency; },
+        [&] { vbp_above = tune_running(session, result.band, result.vctrl, "gain_vbp_above", vbp_step).frequency; },
+        [&] { vbp_below = tune_running(session, result.band, result.vctrl, "gain_vbp_below", -vbp_step).frequency; },
     };
     side_by_side(jobs, width);
     result.kvco = (above - below) / (2 * slope_step);
-    result.kvbp = (shifted - locked) / vbp_step;
+    result.kvbp = -central_kvbp(vbp_below, vbp_above, vbp_step);
     if (!(result.kvco < 0) || !(result.kvbp < 0))
         throw Failure("jitter: the ring does not slow as vctrl and vbp rise at the lock point");
     return result;
