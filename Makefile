@@ -17,7 +17,7 @@ KITCELLS_OUT = for cell in $(KITCELLS); do \
 	    tolower($$1) == ".ends" { keep = 0 }' $(KIT)/netlist/asap7sc7p5t_28_R.sp; \
 	done
 
-.PHONY: all build unit signoff test loop vco search detector divider model c1 jitter logic plots hand dev-loop clean
+.PHONY: all build unit signoff test loop vco search detector divider model c1 jitter buffer pumps logic plots hand dev-loop clean
 
 all: build
 
@@ -61,7 +61,7 @@ loop: build
 	tail --pid=$$sim -n +1 -F $$log 2> /dev/null & \
 	wait $$sim; status=$$?; wait; exit $$status
 
-vco search detector divider model c1 jitter: build
+vco search detector divider model c1 jitter buffer pumps: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: build
