@@ -15,6 +15,7 @@
 #include "blocks.h"
 #include "detector.h"
 #include "filter.h"
+#include "lock_point.h"
 #include "model/parameters.h"
 #include "model/response.h"
 #include "noise.h"
@@ -29,11 +30,6 @@ namespace {
 // ----------------------------------------------------------------------------
 constexpr int    ratio          = 16;
 constexpr double carrier        = ratio * reference_hz;
-constexpr double first_step     = 0.03;     // V from vdd/2 towards the carrier
-constexpr double lock_tolerance = 2e-3;     // share of the carrier
-constexpr int    lock_passes    = 5;
-constexpr double slope_step     = 0.01;     // V either side of the lock point
-constexpr double vbp_step       = 0.01;     // V on the ring's load gates alone, either side
 constexpr double band_low       = 10e3;     // Hz, the specification's jitter band
 constexpr double band_high      = 125e6;
 constexpr double white_at       = 10e6;     // Hz, where the density is read as white
@@ -49,54 +45,10 @@ struct Oscillator {
     double kvbp = 0;      // Hz/V from the ring's load gates alone, signed, central difference
 };
 
-// The band that the search picks for N = 16 from the bands at vdd/2, then
-// vctrl at the carrier by secant steps, then the gains about that point
 Oscillator measure_oscillator(Session& session) {
-    const double vdd = session.corner().vdd;
-    const int width = bench_width("KITSPAN_JITTER_JOBS", 2);
-
-    std::map<int, double> middle;
-    auto frequency_at_middle = [&](int band) {
-        if (!middle.count(band)) {
-            char label[32];
-            std::snprintf(label, sizeof label, "band%d_mid", band);
-            middle[band] = tune_running(session, band, vdd / 2, label).frequency;
-        }
-        return middle[band];
-    };
-    Oscillator result;
-    result.band = search_band(frequency_at_middle, carrier);
-
-    std::vector<std::pair<double, double>> points = {{vdd / 2, middle.at(result.band)}};
-    double level = vdd / 2 + (points.back().second > carrier ? first_step : -first_step);
-    for (int pass = 0; std::fabs(points.back().second - carrier) >= lock_tolerance * carrier; ++pass) {
-        if (pass == lock_passes) throw Failure("jitter: no vctrl within 0.2% of the carrier after the secant steps");
-        if (!(std::fabs(level - vdd / 2) < vdd / 2)) throw Failure("jitter: the secant step left the supply");
-        char label[40];
-        std::snprintf(label, sizeof label, "lock%d_%03.0fmV", pass, 1000 * level);
-        points.emplace_back(level, tune_running(session, result.band, level, label).frequency);
-        const auto& [v0, f0] = points[points.size() - 2];
-        const auto& [v1, f1] = points.back();
-        if (f1 == f0) throw Failure("jitter: two levels of the secant gave one frequency");
-        level = std::round((v1 + (carrier - f1) * (v1 - v0) / (f1 - f0)) * 1e4) / 1e4;
-    }
-    result.vctrl = points.back().first;
-
-    // both sides of the lock point, and its load gates moved alone to both
-    // sides, as the model bench takes the gain from vbp
-    double above = 0, below = 0, vbp_above = 0, vbp_below = 0;
-    std::vector<std::function<void()>> jobs = {
-        [&] { above = tune_running(session, result.band, result.vctrl + slope_step, "gain_above").frequency; },
-        [&] { below = tune_running(session, result.band, result.vctrl - slope_step, "gain_below").frequency; },
-        [&] { vbp_above = tune_running(session, result.band, result.vctrl, "gain_vbp_above", vbp_step).frequency; },
-        [&] { vbp_below = tune_running(session, result.band, result.vctrl, "gain_vbp_below", -vbp_step).frequency; },
-    };
-    side_by_side(jobs, width);
-    result.kvco = (above - below) / (2 * slope_step);
-    result.kvbp = -central_kvbp(vbp_below, vbp_above, vbp_step);
-    if (!(result.kvco < 0) || !(result.kvbp < 0))
-        throw Failure("jitter: the ring does not slow as vctrl and vbp rise at the lock point");
-    return result;
+    const LockPoint point = find_lock_point(session, carrier);
+    const RingGains gains = ring_gains(session, point, bench_width("KITSPAN_JITTER_JOBS", 2));
+    return {point.band, point.vctrl, gains.kvco, gains.kvbp};
 }
 
 // The operating point fails now and then for one guess on vbn, as in the
