@@ -8,33 +8,39 @@
 * Input amplifiers
 * ----------------------------------------------------------------------------
 * Two mirror-loaded pairs with swapped inputs. ampa falls when inp rises and
-* ampb falls when inn rises, so each half cycle is started by the same kind
-* of edge, and the restore stage below averages out the difference between
-* the rising and falling slews of a mirror-loaded output.
+* ampb falls when inn rises. ampa sets both edges of clk_out, and ampb only
+* holds restb through the weak cross-coupled pair, so in single-device offset
+* runs ampa's devices move the duty two to three times as much as ampb's.
+* ampa therefore takes 27 of the 36 input fins on each ring output and ampb
+* 9, which leaves the ring's load (and its dummies) as before.
+* A mirror's duty per millivolt rises with its fins at l=20n (Namd 0.028 to
+* 0.052 %/mV from 6 to 12 fins), so the mirrors are lengthened as well as
+* widened.
 * The tails have their gates at vdd and run in triode (no bias port).
 
-Nain     mirra    inn      taila    vss  nmos_rvt l=20n nfin=18   $ 18 fins: duty mismatch budget
-Naip     ampa     inp      taila    vss  nmos_rvt l=20n nfin=18   $ 18 fins: duty mismatch budget
-Namd     mirra    mirra    vdd      vdd  pmos_rvt l=20n nfin=6    $ 6 fins: mirror at 50 uA, 0.36 V Vsg
-Namo     ampa     mirra    vdd      vdd  pmos_rvt l=20n nfin=6    $ 6 fins: matches the diode
-Nat      taila    vdd      vss      vss  nmos_rvt l=20n nfin=4    $ 4 fins: 50 uA at tt, 40 mV drop
+Nain     mirra    inn      taila    vss  nmos_rvt l=20n nfin=27   $ 27 fins: sets clk_out's edges, 3.8 mV sigma
+Naip     ampa     inp      taila    vss  nmos_rvt l=20n nfin=27   $ 27 fins: as above
+Namd     mirra    mirra    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: 5.8 mV sigma at 0.023 %/mV
+Namo     ampa     mirra    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: largest share, 0.29% sigma
+Nat      taila    vdd      vss      vss  nmos_rvt l=20n nfin=6    $ 6 fins: more current, less duty per mV of Namd
 
-Nbip     mirrb    inp      tailb    vss  nmos_rvt l=20n nfin=18   $ 18 fins: duty mismatch budget
-Nbin     ampb     inn      tailb    vss  nmos_rvt l=20n nfin=18   $ 18 fins: duty mismatch budget
-Nbmd     mirrb    mirrb    vdd      vdd  pmos_rvt l=20n nfin=6    $ 6 fins: copy of amplifier a
-Nbmo     ampb     mirrb    vdd      vdd  pmos_rvt l=20n nfin=6    $ 6 fins: copy of amplifier a
-Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=4    $ 4 fins: copy of amplifier a
+Nbip     mirrb    inp      tailb    vss  nmos_rvt l=20n nfin=9    $ 9 fins: holds restb only, rest of the 36-fin load
+Nbin     ampb     inn      tailb    vss  nmos_rvt l=20n nfin=9    $ 9 fins: as above
+Nbmd     mirrb    mirrb    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: as amplifier a's mirror
+Nbmo     ampb     mirrb    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: as above
+Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=4    $ 4 fins: 50 uA at tt, 40 mV drop
 
 * ----------------------------------------------------------------------------
 * Restore
 * ----------------------------------------------------------------------------
-* The trip point of the first inverters centres the duty. With 3/3 fins it
-* is 0.2 to 0.6% low and with 3/4 fins 0.3 to 0.4% high over the corners.
+* The trip point of the first inverters centres the duty. With the wider
+* ampa, n/p fins of 4/4 gave 50.58% at tt and 4.0 GHz, and 6/4 move it
+* down by about 0.5%.
 * The weak cross-coupled pair holds resta and restb complementary.
 
-Nran     resta    ampa     vss      vss  nmos_rvt l=20n nfin=4    $ 4 fins: trip point sets the duty
+Nran     resta    ampa     vss      vss  nmos_rvt l=20n nfin=6    $ 6 fins: trip point centres the duty at tt
 Nrap     resta    ampa     vdd      vdd  pmos_rvt l=20n nfin=4    $ 4 fins: as above
-Nrbn     restb    ampb     vss      vss  nmos_rvt l=20n nfin=4    $ 4 fins: copy of side a
+Nrbn     restb    ampb     vss      vss  nmos_rvt l=20n nfin=6    $ 6 fins: copy of side a
 Nrbp     restb    ampb     vdd      vdd  pmos_rvt l=20n nfin=4    $ 4 fins: copy of side a
 Nxabn    restb    resta    vss      vss  nmos_rvt l=20n nfin=1    $ 1 fin: a quarter of the restore drive
 Nxabp    restb    resta    vdd      vdd  pmos_rvt l=20n nfin=1    $ 1 fin: as above
