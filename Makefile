@@ -139,7 +139,7 @@ plots: build
 	test -s $(LOCK_TABLE) || $(MAKE) steps STEP_CORNERS=tt STEP_KINDS=phase
 	gnuplot -e "data='$(SIMDIR).vco/spec/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
 	gnuplot -e "data='$(LOCK_TABLE)'" doc/plots/lock.gp > doc/plots/lock.png
-	gnuplot -e "tt='$(SIMDIR).buffer/spec/buffer/tt/duty.csv';ss='$(SIMDIR).buffer/spec/buffer/ss/duty.csv';ff='$(SIMDIR).buffer/spec/buffer/ff/duty.csv'" doc/plots/duty.gp > doc/plots/duty.png
+	for c in tt ss ff; do test -s build/plots/duty_$$c.csv || { signoff sim $(CONFIG) buffer --corner $$c; mkdir -p build/plots && cp $(SIMDIR).buffer/spec/buffer/$$c/duty.csv build/plots/duty_$$c.csv; } || exit 1; done; gnuplot -e "tt='build/plots/duty_tt.csv';ss='build/plots/duty_ss.csv';ff='build/plots/duty_ff.csv'" doc/plots/duty.gp > doc/plots/duty.png
 
 # ----------------------------------------------------------------------------
 # Loop model parameters

@@ -242,7 +242,12 @@ The rows named are signoff rows; those that are not met yet stand in
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
      - Mirror devices sized for mismatch, the buffer bench carrying the
        ring's own mismatch.
-     - Not built yet: ``buffer`` bench, row duty_cycle (pending).
+     - ``buffer`` bench (commit 6246a3b, schematic), row duty_cycle over
+       20 seeds at 4.0 and 2.5 GHz. It is met at tt (47.20 to 52.63%) and
+       missed at ss and -20 C (46.30 to 53.96%, sigma 1.70%), at ff and
+       100 C (48.17 to 53.34%) and at ss and 100 C by hand (47.12 to
+       53.15%), so it stays pending. The ring's own mismatch is the larger
+       share (design notes, section 10.4).
    * - T7
      - major
      - Benches hid loads (1 fF on the detector, ideal switch drive, one

@@ -875,3 +875,82 @@ These were tried and would have moved figures or stopped runs.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
   they finish from the other guess on vbn. Neither cause was looked into.
+
+10. Output buffer
+=================
+
+10.1 Wider mirrors alone did not cut the d2s share
+--------------------------------------------------
+
+Single-device offset runs (10 mV on one device, the d2s driven by one
+recorded ring cycle at tt and 4.0 GHz, 20 fF load) gave the d2s 0.72% of
+duty sigma with 6-fin mirrors. Doubling the mirrors to 12 fins at l=20n left
+it at 0.72%, because the duty per millivolt of the mirror rose with its fins
+(Namd 0.028 to 0.052 %/mV, Namo 0.049 to 0.060 %/mV), and 18 fins did no
+better. The mirrors were therefore lengthened to 40 nm at 12 fins, and
+amplifier a's tail was raised to 6 fins, which lowered Namd's duty per
+millivolt.
+
+10.2 Amplifier b hardly set the duty
+------------------------------------
+
+The same runs showed amplifier a's devices moving the duty two to three
+times as much as amplifier b's (Naip 0.070 %/mV against Nbip 0.018 %/mV).
+The cross-coupled pair at 1 fin is too weak for restb to share resta's
+edges, so amplifier a sets both edges of clk_out. Amplifier a now takes 27
+of the 36 input fins on each ring output and amplifier b 9, so the ring's
+load and its dummy loads stay as they were. A stronger cross-coupled pair
+(2 and 4 fins) spread the sensitivity over both amplifiers without lowering
+the total, so it was not kept. With these changes the d2s share fell to
+0.63%.
+
+10.3 The wider amplifier moved the duty up
+------------------------------------------
+
+After the resize the nominal duty at tt and 4.0 GHz was 50.58% (buffer
+bench on the working copy just before commit 6246a3b, schematic). Restore
+inverters of 6 n-type and 4 p-type
+fins bring it to 50.00% at tt, 50.07% at ss and 50.93% at ff.
+
+10.4 The ring's own mismatch is the larger share
+------------------------------------------------
+
+Single-device offset runs on the ring's stage devices (the whole buffer
+deck, tt, 4.0 GHz) gave 0.95% of duty sigma from the ring alone, mostly from
+the 10-fin loads (0.19 to 0.26% each) and the 32-fin inputs (0.15 to 0.17%
+each). The tails do not matter. A linear sum of these sensitivities and
+those of the d2s of section 10.2 over the 20 seeds' own offsets matches the
+buffer bench at tt within 0.6% on every seed and within 0.3% on 15 of them
+(sigma 1.17% against 1.21% measured), with the ring at 0.99% and the d2s at
+0.61%. The 20 fixed seeds happen to lean low
+(mean 0.73% below nominal in the linear sum, 0.81% measured), so the seeds'
+mean below nominal is a property of the draws and not of the circuit. At ss
+and -20 C the sigma grows to 1.70%, and row duty_cycle is missed at ss and at
+ff (datasheet, section 16). Meeting it at ss needs the ring's load and
+input devices sized for mismatch, which is outside the d2s.
+
+10.5 A warm start needs one cycle to settle
+-------------------------------------------
+
+A cold start needs about 1 ns for the duty to settle, which for 40 seeds
+would have cost about twice the bench's CPU budget. Each seed therefore
+starts from the node voltages of the nominal run a tenth of a period before
+a rising edge of clk_out. In the bench's first run at tt the first whole
+cycle after such a start was up to 0.32% off the later ones (seed 12),
+while the second and third agreed within 0.025% on every seed, so the first
+cycle is dropped and the next two are measured.
+
+10.6 Step limits
+----------------
+
+A warm start with a 5 ps or 4 ps step limit stalls at the bias generator's
+replica tail node at 4.0 GHz, and 4.5 ps stalls at 2.5 GHz, so every run
+keeps the deck's 3 ps (84 time points a cycle at 4.0 GHz).
+
+10.7 CPU over the budget
+------------------------
+
+The bench took 305 s of ngspice CPU at tt, 412 s at ss and 361 s at ff,
+against 300 s. The two lock point searches alone took 100 s at tt and
+181 s at ss. They share no runs, although both start from the bands'
+frequencies at vdd/2.

@@ -8,7 +8,7 @@ set key outside right
 set xlabel "seed"
 set ylabel "clk\\_out duty cycle (%)"
 set xrange [-0.5:20.5]
-set yrange [46:54]
+set yrange [45.5:54.5]
 set grid
 set title "Duty cycle of every seed (schematic, buffer bench)"
 set arrow from graph 0, first 47 to graph 1, first 47 nohead dashtype 2
