@@ -3,9 +3,9 @@
 * buffer.sp    duty cycle of clk_out, nominal or with threshold offsets
 * ----------------------------------------------------------------------------
 * The d2s are placed as their renamed copies (kitspan_d2s_out, kitspan_d2s_tap)
-* so that each draws its own offsets. The bench writes those copies into every
-* run's cells.spice, so a run is repeated from its own folder (ngspice -b
-* deck.sp there), not from build/hand.
+* so that each draws its own offsets. Only the bench writes those copies, into
+* every run's cells.spice, so a run is repeated in its own folder
+* (SPICE_USERINIT_DIR=build/hand ngspice -b deck.sp) and not from build/hand.
 .include ../build/hand/header.spice
 .include ../build/hand/cells.spice
 
@@ -50,7 +50,8 @@ xdiv   clk_div ratio0 ratio1 ratio2 ratio3 ratio4 fb vdd 0 kitspan_div
 * IP output pin
 cout   clk_out 0  20f
 
-* start
+* Cold start. A balanced ring has a metastable operating point, so one stage
+* starts tipped. The seeds' runs take the nominal run's saved state instead.
 .ic v(outp)={vdd} v(outn)={vctrl_set}
 .nodeset v(vbn)={vbn_guess*vdd} v(vbp)={vctrl_set}
 

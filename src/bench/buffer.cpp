@@ -165,6 +165,15 @@ Sample run_seed(Session& session, const Target& target, const Params& params, co
     run_params["tstop"] = stop;
     Run run = seeded.run(name, deck.string(), run_params, stop);
 
+    // A seed whose ring runs a few percent slower than the nominal can end
+    // short of its last measured edge, so it is run once more, a period longer.
+    const size_t needed = seed_settle + seed_cycles + 1;
+    if (meas::crossings(run.data.columns.at(0), run.data.column("v(clk_out)"), vdd / 2, meas::Edge::rising).size() < needed) {
+        run_params["tstop"] = stop + nominal.period;
+        log_line("run " + name + ": too few edges; again a period longer");
+        run = seeded.run(name, deck.string(), run_params, stop + nominal.period);
+    }
+
     const auto& time = run.data.columns.at(0);
     const auto& clock = run.data.column("v(clk_out)");
     Sample sample;
