@@ -1116,7 +1116,8 @@ nom.  50.00    50.20    50.07    50.02    50.93    51.11    50.16    50.57
 
 The bench took 305 s of ngspice CPU at tt, 412 s at ss, 361 s at ff and
 244 s at ss and 100 C (bench_cpu_s), against a budget of 300 s a corner.
-The two lock point searches took 100 s of it at tt and 181 s at ss.
+The two lock point searches took 100 s of it at tt and 181 s at ss. A rerun
+at tt on commit cae9ab1 gave the same figures in 195 s.
 
 16.3 Plot
 ---------

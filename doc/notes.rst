@@ -951,6 +951,7 @@ keeps the deck's 3 ps (84 time points a cycle at 4.0 GHz).
 ------------------------
 
 The bench took 305 s of ngspice CPU at tt, 412 s at ss and 361 s at ff,
-against 300 s. The two lock point searches alone took 100 s at tt and
-181 s at ss. They share no runs, although both start from the bands'
-frequencies at vdd/2.
+against 300 s. A rerun at tt with the same figures (commit cae9ab1) took
+195 s, so the CPU of the same runs moves by a third with the machine's load.
+The two lock point searches alone took 100 s at tt and 181 s at ss. They
+share no runs, although both start from the bands' frequencies at vdd/2.
