@@ -15,5 +15,6 @@ int run_divider(Session& session);
 int run_model(Session& session);
 int run_c1(Session& session);
 int run_jitter(Session& session);
+int run_pumps(Session& session);
 
 }  // namespace kitspan::bench

@@ -14,11 +14,11 @@ int main(int argc, char** argv) {
     static const std::map<std::string, int (*)(Session&)> modes = {
         {"vco", run_vco},           {"loop", run_loop},       {"search", run_search},
         {"detector", run_detector}, {"divider", run_divider}, {"model", run_model},
-        {"c1", run_c1},             {"jitter", run_jitter},
+        {"c1", run_c1},             {"jitter", run_jitter},   {"pumps", run_pumps},
     };
     auto mode = argc == 2 ? modes.find(argv[1]) : modes.end();
     if (mode == modes.end()) {
-        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model|c1|jitter\n");
+        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model|c1|jitter|pumps\n");
         return 2;
     }
     try {

@@ -1,0 +1,222 @@
+// ----------------------------------------------------------------------------
+// pumps.cpp    pumps bench: static phase error and spur over seeds
+// ----------------------------------------------------------------------------
+#include "pumps.h"
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "benches.h"
+#include "detector.h"
+#include "filter.h"
+#include "lock_point.h"
+#include "mismatch.h"
+#include "model/pump_match.h"
+#include "noise.h"
+#include "oscillator.h"
+
+namespace kitspan::bench {
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+constexpr int    ratio        = 16;
+constexpr double carrier      = ratio * reference_hz;
+constexpr double period       = 1 / reference_hz;
+constexpr double first_edge   = 0.3e-9;     // s, first reference edge at the source
+constexpr double stop         = first_edge + 1.25 * period + 0.05e-9;
+constexpr double slope_offset = 10e-12;     // s, fb either side of ref for the nominal gains
+constexpr double idle_from    = 0.75;       // share of the period after the first edge
+constexpr double idle_margin  = 0.1e-9;     // s before the second edge
+constexpr double vbp_shift    = 0.01;       // V on the ring's load gates, either side
+
+// The detector's and the pumps' devices carry the seed's offsets. The bias
+// generator's do not, because they move vbn for both pumps and the replica
+// alike, which scales I1 and I2 together and leaves the up/down difference
+// that sets the charge per cycle. They move vctrl at lock instead, which
+// the loop absorbs.
+const std::vector<MismatchCell> seeded_cells = {{"kitspan_pfd", {}}, {"kitspan_pump", {}}};
+
+struct Plant {
+    LockPoint lock;
+    double kvbp      = 0;   // Hz/V from the ring's load gates alone, magnitude
+    double impedance = 0;   // ohm, the vbp node at fref with the ring as load
+};
+
+struct Seed {
+    int seed = 0;
+    CycleCharge charge;
+    double phase_error = 0;     // s, static
+    double vbp_at_lock = 0;     // C per cycle into vbp at that error
+    double spur_dbc = 0;
+};
+
+Params deck_params(const LockPoint& lock, double vbp_held, double offset) {
+    Params params = band_params(lock.band);
+    params["vctrl_set"] = lock.vctrl;
+    params["vbp_held"] = vbp_held;
+    params["offset"] = offset;
+    params["first"] = first_edge;
+    params["tstop"] = stop;
+    return params;
+}
+
+// ----------------------------------------------------------------------------
+// Ring and vbp node at the lock point
+// ----------------------------------------------------------------------------
+Plant measure_plant(Session& session) {
+    Plant plant;
+    plant.lock = find_lock_point(session, carrier);
+
+    double below = 0, above = 0;
+    side_by_side({[&] { below = tune_running(session, plant.lock.band, plant.lock.vctrl, "gain_vbp_below", -vbp_shift).frequency; },
+                  [&] { above = tune_running(session, plant.lock.band, plant.lock.vctrl, "gain_vbp_above", vbp_shift).frequency; }},
+                 bench_width("KITSPAN_PUMPS_JOBS", 2));
+    plant.kvbp = central_kvbp(below, above, vbp_shift);
+    if (!(plant.kvbp > 0)) throw Failure("pumps: the ring does not slow as vbp rises");
+
+    Params params = band_params(plant.lock.band);
+    params["vctrl_set"] = plant.lock.vctrl;
+    const Run bias = session.run("bias", "bench/bias.sp", params, 0);
+    plant.impedance = density_at(bias.data.columns.at(0), bias.data.column("impedance"), reference_hz);
+    return plant;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// One period of charge
+// ----------------------------------------------------------------------------
+CycleCharge read_cycle(const meas::Table& data, double vdd) {
+    if (data.columns.empty()) throw Failure("pumps: empty record");
+    const auto& time = data.columns.at(0);
+    if (!data.has("v(refin)") || !data.has("v(fbin)") || !data.has("i_c1") || !data.has("i_vbp"))
+        throw Failure("pumps: the record lacks an input or a holding source's current");
+    const auto ref = meas::crossings(time, data.column("v(refin)"), vdd / 2, meas::Edge::rising);
+    const auto fb = meas::crossings(time, data.column("v(fbin)"), vdd / 2, meas::Edge::rising);
+    if (ref.size() != 2 || fb.size() != 2)
+        throw Failure("pumps: " + std::to_string(ref.size()) + " reference and " + std::to_string(fb.size()) +
+                      " feedback edges, not two of each");
+
+    const double from = ref[0] + period / 4;
+    const double middle = from + period / 2;
+    if (ref[1] < from || ref[1] > from + period) throw Failure("pumps: the second reference edge lies outside its period");
+    if (from + period > time.back()) throw Failure("pumps: the record ends inside the measured period");
+
+    CycleCharge cycle;
+    cycle.phase_error = fb[1] - ref[1];
+    cycle.c1 = detector::cycle_charges(time, data.column("i_c1"), {middle}, period).front();
+    cycle.vbp = detector::cycle_charges(time, data.column("i_vbp"), {middle}, period).front();
+
+    const double idle_start = ref[0] + idle_from * period, idle_end = ref[1] - idle_margin;
+    if (!(idle_end > idle_start)) throw Failure("pumps: no idle stretch before the second edge");
+    const double idle = idle_end - idle_start;
+    cycle.leakage = detector::cycle_charges(time, data.column("i_c1"), {idle_start + idle / 2}, idle).front() / idle;
+    for (double value : {cycle.phase_error, cycle.c1, cycle.vbp, cycle.leakage})
+        if (!std::isfinite(value)) throw Failure("pumps: a charge or error is not a number");
+    return cycle;
+}
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+// The nominal deck at fb 10 ps early, on time and 10 ps late gives both
+// pumps' gains, and every seed then runs once on time. The pumps' charge per
+// cycle at the seed's own static error follows from those gains.
+int run_pumps(Session& session) {
+    const auto start = std::chrono::steady_clock::now();
+    const double cpu_start = ngspice_cpu_seconds();
+    const double vdd = session.corner().vdd;
+    const int width = bench_width("KITSPAN_PUMPS_JOBS", 2);
+    const double vt_sigma = corner_vt_sigma();
+    const int samples = corner_mismatch_samples();
+    if (samples < 1) throw Failure("pumps: the corner asks for no mismatch seeds");
+
+    const Plant plant = measure_plant(session);
+
+    // nominal gains, vbp found once by the operating point
+    const Run nominal = session.run("nominal", "bench/pumps.sp", deck_params(plant.lock, -1, 0), stop);
+    const CycleCharge centre = read_cycle(nominal.data, vdd);
+    const double vbp_held = nominal.data.column("v(vbpheld)").front();
+    CycleCharge early, late;
+    side_by_side({[&] { early = read_cycle(session.run("nominal_early", "bench/pumps.sp", deck_params(plant.lock, vbp_held, -slope_offset), stop).data, vdd); },
+                  [&] { late = read_cycle(session.run("nominal_late", "bench/pumps.sp", deck_params(plant.lock, vbp_held, slope_offset), stop).data, vdd); }},
+                 width);
+    const std::vector<double> errors = {early.phase_error, centre.phase_error, late.phase_error};
+    const double gain_c1 = charge_slope(errors, {early.c1, centre.c1, late.c1});
+    const double gain_vbp = charge_slope(errors, {early.vbp, centre.vbp, late.vbp});
+    if (!(gain_c1 < 0) || !(gain_vbp < 0)) throw Failure("pumps: a pump does not sink while fb is late");
+
+    // One seed's figures. The run's own charge at its input error is moved
+    // along the nominal gains, and the leakage is already inside the
+    // period's charge, so it is taken out of the pulses' share and put back
+    // as I_leak T.
+    auto figures = [&](int seed, const CycleCharge& cycle) {
+        Seed result;
+        result.seed = seed;
+        result.charge = cycle;
+        const model::ChargeLine pump1 = {cycle.c1 - cycle.leakage * period - gain_c1 * cycle.phase_error, gain_c1};
+        const model::ChargeLine pump2 = {cycle.vbp - gain_vbp * cycle.phase_error, gain_vbp};
+        result.phase_error = model::static_phase_error(pump1, cycle.leakage, period);
+        result.vbp_at_lock = model::charge_at(pump2, result.phase_error);
+        result.spur_dbc = model::reference_spur_dbc(result.vbp_at_lock, plant.impedance, plant.kvbp);
+        return result;
+    };
+    const Seed nominal_seed = figures(0, centre);
+
+    // seeds
+    std::vector<Seed> seeds(samples);
+    std::vector<std::function<void()>> jobs;
+    for (int k = 0; k < samples; ++k)
+        jobs.push_back([&, k] {
+            char name[16];
+            std::snprintf(name, sizeof name, "seed%02d", k + 1);
+            Session seeded = mismatch_session(session, name, seeded_cells, vt_sigma, k + 1);
+            seeds[k] = figures(k + 1, read_cycle(seeded.run(name, "bench/pumps.sp", deck_params(plant.lock, vbp_held, 0), stop).data, vdd));
+        });
+    side_by_side(jobs, width);
+
+    std::vector<model::SeedFigures> picks;
+    for (const Seed& seed : seeds) picks.push_back({seed.seed, seed.phase_error, seed.spur_dbc});
+    const Seed& worst_error = seeds[model::worst_phase_error(picks)];
+    const Seed& worst_spur = seeds[model::worst_spur(picks)];
+
+    const char* folder = std::getenv("SIGNOFF_DIR");
+    if (!folder) throw Failure("the environment has no SIGNOFF_DIR");
+    std::ofstream table(std::string(folder) + "/pumps.csv");
+    table << "seed,input_error_ps,c1_fc,vbp_fc,leak_na,phase_error_ps,vbp_at_lock_fc,spur_dbc\n";
+    for (const Seed& seed : seeds)
+        table << seed.seed << ',' << seed.charge.phase_error * 1e12 << ',' << seed.charge.c1 * 1e15 << ','
+              << seed.charge.vbp * 1e15 << ',' << seed.charge.leakage * 1e9 << ',' << seed.phase_error * 1e12 << ','
+              << seed.vbp_at_lock * 1e15 << ',' << seed.spur_dbc << '\n';
+    if (!table) throw Failure("cannot write pumps.csv");
+
+    print_figure("band", plant.lock.band);
+    print_figure("vctrl_lock_v", plant.lock.vctrl);
+    print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
+    print_figure("vbp_impedance_ohm", plant.impedance);
+    print_figure("gain_c1_fc_per_ps", gain_c1 * 1e3);
+    print_figure("gain_vbp_fc_per_ps", gain_vbp * 1e3);
+    print_figure("nominal_leak_na", centre.leakage * 1e9);
+    print_figure("nominal_phase_error_ps", nominal_seed.phase_error * 1e12);
+    print_figure("nominal_vbp_fc", nominal_seed.vbp_at_lock * 1e15);
+    print_figure("nominal_spur_dbc", nominal_seed.spur_dbc);
+    print_figure("phase_error_worst_seed", worst_error.seed);
+    print_figure("phase_error_worst_ps", std::fabs(worst_error.phase_error) * 1e12);
+    print_figure("spur_worst_seed", worst_spur.seed);
+    print_figure("spur_worst_dbc", worst_spur.spur_dbc);
+
+    print_figure("bench_cpu_s", ngspice_cpu_seconds() - cpu_start);
+    print_figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+    return 0;
+}
+
+}  // namespace kitspan::bench

@@ -1,0 +1,24 @@
+// ----------------------------------------------------------------------------
+// pumps.h    detector and pumps over mismatch seeds
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include "meas.h"
+#include "session.h"
+
+namespace kitspan::bench {
+
+// One run of bench/pumps.sp, read over the reference period that starts a
+// quarter period after the first reference edge and so holds the second
+struct CycleCharge {
+    double phase_error = 0;     // s, t_fb - t_ref at the detector's inputs, second edge
+    double c1          = 0;     // C into vctrl over the period, leakage included
+    double vbp         = 0;     // C into pump 2's held output over the period
+    double leakage     = 0;     // A into vctrl, mean over the idle stretch before the second edge
+};
+
+// Fails unless the record holds exactly two rising edges of each input,
+// reaches the end of the period, and carries i_c1 and i_vbp.
+CycleCharge read_cycle(const meas::Table& data, double vdd);
+
+}  // namespace kitspan::bench
