@@ -14,7 +14,7 @@ struct CycleCharge {
     double phase_error = 0;     // s, t_fb - t_ref at the detector's inputs, second edge
     double c1          = 0;     // C into vctrl over the period, leakage included
     double vbp         = 0;     // C into pump 2's held output over the period
-    double leakage     = 0;     // A into vctrl, mean over the idle stretch before the second edge
+    double leakage     = 0;     // A into vctrl at the operating point, pumps idle
 };
 
 // Fails unless the record holds exactly two rising edges of each input,

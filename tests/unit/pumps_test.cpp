@@ -123,8 +123,8 @@ namespace {
 
 // Two reference edges at 0.32 and 4.32 ns, fb 10 ps behind, 1 ps samples.
 // C1 takes a 50 ps pulse of 10 uA at each edge (20 uA at the first, which
-// must stay out of the period) on top of -2 nA, and vbp a 20 ps pulse of
-// -100 uA at the second.
+// must stay out of the period) on top of -2 nA, with -3 nA at the operating
+// point, and vbp a 20 ps pulse of -100 uA at the second.
 meas::Table record(double stop = 5.4e-9) {
     const auto t = test::uniform_grid(0, stop, 1e-12);
     test::Clock ref;
@@ -134,7 +134,7 @@ meas::Table record(double stop = 5.4e-9) {
     fb.delay += 10e-12;
     std::vector<double> c1(t.size()), vbp(t.size());
     for (size_t k = 0; k < t.size(); ++k) {
-        c1[k] = -2e-9;
+        c1[k] = k == 0 ? -3e-9 : -2e-9;
         if (std::fabs(t[k] - 0.36e-9) < 25e-12) c1[k] += 20e-6;
         if (std::fabs(t[k] - 4.36e-9) < 25e-12) c1[k] += 10e-6;
         if (std::fabs(t[k] - 4.35e-9) < 10e-12) vbp[k] = -100e-6;
@@ -152,7 +152,7 @@ TEST(ReadCycle, ChargesErrorAndLeakage) {
     EXPECT_NEAR(cycle.phase_error, 10e-12, 0.1e-12);
     EXPECT_NEAR(cycle.c1, 0.5e-15 - 8e-18, 0.02e-15);
     EXPECT_NEAR(cycle.vbp, -2e-15, 0.1e-15);
-    EXPECT_NEAR(cycle.leakage, -2e-9, 1e-12);
+    EXPECT_NEAR(cycle.leakage, -3e-9, 1e-12);
 }
 
 TEST(ReadCycle, FbAheadGivesANegativeError) {
