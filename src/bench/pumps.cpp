@@ -4,6 +4,7 @@
 #include "pumps.h"
 
 #include <chrono>
+#include <complex>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -55,6 +56,7 @@ struct Seed {
     CycleCharge charge;
     double phase_error = 0;     // s, static
     double vbp_at_lock = 0;     // C per cycle into vbp at that error
+    double vbp_reference = 0;   // C, magnitude of its component at fref
     double spur_dbc = 0;
 };
 
@@ -109,6 +111,35 @@ Plant measure_plant(Session& session) {
 // ----------------------------------------------------------------------------
 // One period of charge
 // ----------------------------------------------------------------------------
+namespace {
+
+// Integral of current times exp(-j 2 pi fref (t - edge)) over one period
+// from `from`, trapezoid rule on the record's own points
+std::complex<double> reference_component(const std::vector<double>& time, const std::vector<double>& current,
+                                         double from, double edge) {
+    const double to = from + period;
+    std::complex<double> sum = 0, last = 0;
+    double last_time = 0;
+    bool started = false;
+    auto sample = [&](double when) {
+        return detector::value_at(time, current, when) * std::polar(1.0, -2 * M_PI * reference_hz * (when - edge));
+    };
+    std::vector<double> points = {from};
+    for (double t : time)
+        if (t > from && t < to) points.push_back(t);
+    points.push_back(to);
+    for (double t : points) {
+        const std::complex<double> value = sample(t);
+        if (started) sum += 0.5 * (value + last) * (t - last_time);
+        last = value;
+        last_time = t;
+        started = true;
+    }
+    return sum;
+}
+
+}  // namespace
+
 CycleCharge read_cycle(const meas::Table& data, double vdd) {
     if (data.columns.empty()) throw Failure("pumps: empty record");
     const auto& time = data.columns.at(0);
@@ -129,9 +160,10 @@ CycleCharge read_cycle(const meas::Table& data, double vdd) {
     cycle.phase_error = fb[1] - ref[1];
     cycle.c1 = detector::cycle_charges(time, data.column("i_c1"), {middle}, period).front();
     cycle.vbp = detector::cycle_charges(time, data.column("i_vbp"), {middle}, period).front();
+    cycle.vbp_at_reference = reference_component(time, data.column("i_vbp"), from, ref[1]);
 
     cycle.leakage = data.column("i_c1").front();
-    for (double value : {cycle.phase_error, cycle.c1, cycle.vbp, cycle.leakage})
+    for (double value : {cycle.phase_error, cycle.c1, cycle.vbp, cycle.leakage, std::abs(cycle.vbp_at_reference)})
         if (!std::isfinite(value)) throw Failure("pumps: a charge or error is not a number");
     return cycle;
 }
@@ -166,10 +198,13 @@ int run_pumps(Session& session) {
     const double gain_vbp = charge_slope(errors, {early.vbp, centre.vbp, late.vbp});
     if (!(gain_c1 < 0) || !(gain_vbp < 0)) throw Failure("pumps: a pump does not sink while fb is late");
 
-    // One seed's figures. The run's own charge at its input error is moved
-    // along the nominal gains, and the leakage is already inside the
-    // period's charge, so it is taken out of the pulses' share and put back
-    // as I_leak T.
+    // One seed's figures. The run's own charges at its input error are moved
+    // along the nominal gains. The leakage is already inside the period's
+    // charge, so it is taken out of the pulses' share and put back as I_leak T.
+    // The spur takes pump 2's charge at fref, whose part in phase with the
+    // edge moves with the error as the net charge does. Its quadrature part
+    // comes from the pulses' shape and the stacks' tail, which the net charge
+    // alone would miss near balance.
     auto figures = [&](int seed, const CycleCharge& cycle) {
         Seed result;
         result.seed = seed;
@@ -178,7 +213,10 @@ int run_pumps(Session& session) {
         const model::ChargeLine pump2 = {cycle.vbp - gain_vbp * cycle.phase_error, gain_vbp};
         result.phase_error = model::static_phase_error(pump1, cycle.leakage, period);
         result.vbp_at_lock = model::charge_at(pump2, result.phase_error);
-        result.spur_dbc = model::reference_spur_dbc(result.vbp_at_lock, plant.impedance, plant.kvbp);
+        const std::complex<double> at_reference =
+            cycle.vbp_at_reference + gain_vbp * (result.phase_error - cycle.phase_error);
+        result.vbp_reference = std::abs(at_reference);
+        result.spur_dbc = model::reference_spur_dbc(result.vbp_reference, plant.impedance, plant.kvbp);
         return result;
     };
     const Seed nominal_seed = figures(0, centre);
@@ -203,11 +241,11 @@ int run_pumps(Session& session) {
     const char* folder = std::getenv("SIGNOFF_DIR");
     if (!folder) throw Failure("the environment has no SIGNOFF_DIR");
     std::ofstream table(std::string(folder) + "/pumps.csv");
-    table << "seed,input_error_ps,c1_fc,vbp_fc,leak_na,phase_error_ps,vbp_at_lock_fc,spur_dbc\n";
+    table << "seed,input_error_ps,c1_fc,vbp_fc,leak_na,phase_error_ps,vbp_at_lock_fc,vbp_reference_fc,spur_dbc\n";
     for (const Seed& seed : seeds)
         table << seed.seed << ',' << seed.charge.phase_error * 1e12 << ',' << seed.charge.c1 * 1e15 << ','
               << seed.charge.vbp * 1e15 << ',' << seed.charge.leakage * 1e9 << ',' << seed.phase_error * 1e12 << ','
-              << seed.vbp_at_lock * 1e15 << ',' << seed.spur_dbc << '\n';
+              << seed.vbp_at_lock * 1e15 << ',' << seed.vbp_reference * 1e15 << ',' << seed.spur_dbc << '\n';
     if (!table) throw Failure("cannot write pumps.csv");
 
     print_figure("band", plant.band);
@@ -219,6 +257,7 @@ int run_pumps(Session& session) {
     print_figure("nominal_leak_na", centre.leakage * 1e9);
     print_figure("nominal_phase_error_ps", nominal_seed.phase_error * 1e12);
     print_figure("nominal_vbp_fc", nominal_seed.vbp_at_lock * 1e15);
+    print_figure("nominal_vbp_reference_fc", nominal_seed.vbp_reference * 1e15);
     print_figure("nominal_spur_dbc", nominal_seed.spur_dbc);
     print_figure("phase_error_worst_seed", worst_error.seed);
     print_figure("phase_error_worst_ps", std::fabs(worst_error.phase_error) * 1e12);

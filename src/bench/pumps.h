@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <complex>
+
 #include "meas.h"
 #include "session.h"
 
@@ -14,6 +16,7 @@ struct CycleCharge {
     double phase_error = 0;     // s, t_fb - t_ref at the detector's inputs, second edge
     double c1          = 0;     // C into vctrl over the period, leakage included
     double vbp         = 0;     // C into pump 2's held output over the period
+    std::complex<double> vbp_at_reference;   // C, the same current's component at fref, phase from the second edge
     double leakage     = 0;     // A into vctrl at the operating point, pumps idle
 };
 

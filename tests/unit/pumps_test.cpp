@@ -153,6 +153,17 @@ TEST(ReadCycle, ChargesErrorAndLeakage) {
     EXPECT_NEAR(cycle.c1, 0.5e-15 - 8e-18, 0.02e-15);
     EXPECT_NEAR(cycle.vbp, -2e-15, 0.1e-15);
     EXPECT_NEAR(cycle.leakage, -3e-9, 1e-12);
+    EXPECT_NEAR(std::abs(cycle.vbp_at_reference), 2e-15, 0.1e-15);
+    EXPECT_LT(cycle.vbp_at_reference.real(), -1.9e-15);
+}
+
+// A steady current carries net charge but nothing at fref
+TEST(ReadCycle, SteadyCurrentHasNoReferenceComponent) {
+    meas::Table table = record();
+    for (double& value : table.columns[4]) value = 1e-6;
+    const bench::CycleCharge cycle = bench::read_cycle(table, 0.7);
+    EXPECT_NEAR(cycle.vbp, 4e-15, 0.01e-15);
+    EXPECT_LT(std::abs(cycle.vbp_at_reference), 0.01e-15);
 }
 
 TEST(ReadCycle, FbAheadGivesANegativeError) {
