@@ -875,3 +875,46 @@ These were tried and would have moved figures or stopped runs.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
   they finish from the other guess on vbn. Neither cause was looked into.
+
+11. Pump mismatch
+=================
+
+11.1 Seeds without an operating point
+-------------------------------------
+
+The first pumps deck started its inputs high, as the detector bench does.
+The detector's flip-flops then rest half way at the operating point (up and
+dn at 0.65 V, both pumps half on), and 13 of the 20 seeds at tt found no
+operating point with their offsets ("timestep too small" at the initial
+time point, pumps bench at tt, commit 1e47a32). A nodeset on the outputs
+left the half-way point in place. Both inputs now start low, where the
+detector rests idle with up, dn and rst at 0, and rise at 50 ps to arm it.
+Every seed then starts, and the first time point gives the leakage into
+vctrl with the pumps idle.
+
+11.2 Bench over its CPU budget
+------------------------------
+
+With the lock point found by secant steps and the gain from vbp, one job at
+tt spent about 95 s of CPU in seven oscillator runs of 10 to 17 s, and the
+pump deck took 6 to 9 s a run at a 3 ps step (pumps bench at tt, commit
+1e47a32), so the 23 pump runs alone would have passed the bench's target of
+150 s a job. The bench now takes every figure with vctrl at vdd/2 in the
+band that the search picks, which drops the secant's runs, and runs the
+pump deck at a 4 ps step (charge per cycle within 1.7% of the 2 ps figure,
+nominal deck at tt, by hand). The first pulse after the operating point
+settles the stacks' inner nodes, and the period read right after it lies
+within 0.4% (C1) and 0.7% (vbp) of the periodic state three periods on (the
+same deck, by hand). The first whole run took 187 s at tt, 20 s of it in two
+band runs that the search asked for twice (commit b4fac54), so the bench now
+keeps each band's run.
+
+11.3 Net charge taken for the spur
+----------------------------------
+
+The spur was first taken from pump 2's net charge per cycle. Near balance
+that charge is small, but pump 2's pulses and the stacks' tail of about
+1 ns still carry charge at fref in quadrature. At tt with fb 10 ps early the
+net charge is 0.15 fC and its component at fref 0.39 fC (nominal deck,
+schematic), so the net charge put the nominal spur about 6 dB low against
+the loop bench. The bench now takes the component at fref.

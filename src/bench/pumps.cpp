@@ -34,7 +34,7 @@ constexpr double carrier      = ratio * reference_hz;
 constexpr double period       = 1 / reference_hz;
 constexpr double first_edge   = 0.3e-9;     // s, first reference edge at the source
 constexpr double stop         = first_edge + 1.25 * period + 0.15e-9;
-constexpr double slope_offset = 10e-12;     // s, fb either side of ref for the nominal gains
+constexpr double slope_offset = 10e-12;     // s, fb early for the nominal gains
 constexpr double vbp_shift    = 0.01;       // V on the ring's load gates, either side
 
 // The detector's and the pumps' devices carry the seed's offsets. The bias
@@ -171,9 +171,9 @@ CycleCharge read_cycle(const meas::Table& data, double vdd) {
 // ----------------------------------------------------------------------------
 // Bench
 // ----------------------------------------------------------------------------
-// The nominal deck at fb 10 ps early, on time and 10 ps late gives both
-// pumps' gains, and every seed then runs once on time. The pumps' charge per
-// cycle at the seed's own static error follows from those gains.
+// The nominal deck on time and with fb 10 ps early gives both pumps' gains,
+// and every seed then runs once on time. The loop locks with fb about 10 ps
+// early in the nominal design, so the gains are taken on that side.
 int run_pumps(Session& session) {
     const auto start = std::chrono::steady_clock::now();
     const double cpu_start = ngspice_cpu_seconds();
@@ -189,13 +189,10 @@ int run_pumps(Session& session) {
     const Run nominal = session.run("nominal", "bench/pumps.sp", deck_params(plant, -1, 0), stop);
     const CycleCharge centre = read_cycle(nominal.data, vdd);
     const double vbp_held = nominal.data.column("v(vbpheld)").front();
-    CycleCharge early, late;
-    side_by_side({[&] { early = read_cycle(session.run("nominal_early", "bench/pumps.sp", deck_params(plant, vbp_held, -slope_offset), stop).data, vdd); },
-                  [&] { late = read_cycle(session.run("nominal_late", "bench/pumps.sp", deck_params(plant, vbp_held, slope_offset), stop).data, vdd); }},
-                 width);
-    const std::vector<double> errors = {early.phase_error, centre.phase_error, late.phase_error};
-    const double gain_c1 = charge_slope(errors, {early.c1, centre.c1, late.c1});
-    const double gain_vbp = charge_slope(errors, {early.vbp, centre.vbp, late.vbp});
+    const CycleCharge early =
+        read_cycle(session.run("nominal_early", "bench/pumps.sp", deck_params(plant, vbp_held, -slope_offset), stop).data, vdd);
+    const double gain_c1 = model::charge_line(early.phase_error, early.c1, centre.phase_error, centre.c1).slope;
+    const double gain_vbp = model::charge_line(early.phase_error, early.vbp, centre.phase_error, centre.vbp).slope;
     if (!(gain_c1 < 0) || !(gain_vbp < 0)) throw Failure("pumps: a pump does not sink while fb is late");
 
     // One seed's figures. The run's own charges at its input error are moved

@@ -28,6 +28,15 @@ std::size_t worst(const std::vector<SeedFigures>& seeds, Key key) {
 
 }  // namespace
 
+ChargeLine charge_line(double error_a, double charge_a, double error_b, double charge_b) {
+    for (double value : {error_a, charge_a, error_b, charge_b}) finite(value, "a point of the charge line");
+    if (!(std::fabs(error_b - error_a) >= 1e-12)) throw std::runtime_error("pump match: the two points lie at one error");
+    ChargeLine line;
+    line.slope = (charge_b - charge_a) / (error_b - error_a);
+    line.at_zero = charge_a - line.slope * error_a;
+    return line;
+}
+
 double static_phase_error(const ChargeLine& pump1, double leakage, double period) {
     finite(pump1.at_zero, "pump 1's charge");
     finite(pump1.slope, "pump 1's gain");

@@ -16,6 +16,10 @@ struct ChargeLine {
 
 inline double charge_at(const ChargeLine& line, double error) { return line.at_zero + line.slope * error; }
 
+// The line through two (error, charge) points. Errors less than 1 ps apart,
+// or any input that is not a number, fail.
+ChargeLine charge_line(double error_a, double charge_a, double error_b, double charge_b);
+
 // In lock C1 takes no net charge over a reference cycle, so the loop settles
 // at the error where pump 1's charge and the leakage over one period cancel:
 //
@@ -25,10 +29,12 @@ inline double charge_at(const ChargeLine& line, double error) { return line.at_z
 // or any input that is not a number fails.
 double static_phase_error(const ChargeLine& pump1, double leakage, double period);
 
-// Pump 2's net charge Q2 per reference cycle reaches vbp as a current with a
-// fundamental of 2 Q2 / T. Through the vbp node's impedance Z at fref and the
-// ring's gain from vbp it moves the output by kvbp |Z| 2 Q2 / T, and the FM
-// index over fref has first sidebands at half of it:
+// Pump 2's current reaches vbp with a fundamental of 2 Q2 / T, where Q2 is
+// the current's component at fref over one period (its net charge per cycle
+// when the pulse and its tail are short against T). Through the vbp node's
+// impedance Z at fref and the ring's gain from vbp it moves the output by
+// kvbp |Z| 2 Q2 / T, and the FM index over fref has first sidebands at half
+// of it:
 //
 //     spur = 20 log10(kvbp |Z(fref)| |Q2|)        (fref T = 1)
 //

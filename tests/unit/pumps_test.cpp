@@ -51,6 +51,20 @@ TEST(StaticPhaseError, GarbledInputsFail) {
     EXPECT_THROW(model::static_phase_error({0.05e-15, -5e-6}, 0, 0), std::runtime_error);
 }
 
+TEST(ChargeLine, ThroughTwoPointsInEitherOrder) {
+    const ChargeLine line = model::charge_line(-10e-12, -0.01e-15, 0, -0.06e-15);
+    EXPECT_NEAR(line.slope, -5e-6, 1e-12);
+    EXPECT_NEAR(line.at_zero, -0.06e-15, 1e-21);
+    const ChargeLine swapped = model::charge_line(0, -0.06e-15, -10e-12, -0.01e-15);
+    EXPECT_NEAR(swapped.slope, -5e-6, 1e-12);
+    EXPECT_NEAR(swapped.at_zero, -0.06e-15, 1e-21);
+}
+
+TEST(ChargeLine, OnePointOrGarbledFails) {
+    EXPECT_THROW(model::charge_line(0, 1e-15, 0.5e-12, 2e-15), std::runtime_error);
+    EXPECT_THROW(model::charge_line(0, not_a_number, 10e-12, 2e-15), std::runtime_error);
+}
+
 TEST(ChargeAt, MovesAlongTheGain) {
     EXPECT_NEAR(model::charge_at({-1e-15, -0.1e-3}, -12e-12), 0.2e-15, 1e-21);
     EXPECT_NEAR(model::charge_at({-1e-15, -0.1e-3}, 12e-12), -2.2e-15, 1e-21);
