@@ -907,7 +907,9 @@ settles the stacks' inner nodes, and the period read right after it lies
 within 0.4% (C1) and 0.7% (vbp) of the periodic state three periods on (the
 same deck, by hand). The first whole run took 187 s at tt, 20 s of it in two
 band runs that the search asked for twice (commit b4fac54), so the bench now
-keeps each band's run.
+keeps each band's run. At ss and 100 C it then took 150.2 s (commit
+de64e69), and the nominal gains now come from the on-time and fb-early runs
+alone, without the fb-late run.
 
 11.3 Net charge taken for the spur
 ----------------------------------

@@ -10,13 +10,11 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
-#include <map>
 #include <string>
 #include <vector>
 
 #include "benches.h"
 #include "detector.h"
-#include "filter.h"
 #include "mismatch.h"
 #include "model/pump_match.h"
 #include "noise.h"
@@ -36,6 +34,7 @@ constexpr double first_edge   = 0.3e-9;     // s, first reference edge at the so
 constexpr double stop         = first_edge + 1.25 * period + 0.15e-9;
 constexpr double slope_offset = 10e-12;     // s, fb early for the nominal gains
 constexpr double vbp_shift    = 0.01;       // V on the ring's load gates, either side
+constexpr int    middle_band  = 4;
 
 // The detector's and the pumps' devices carry the seed's offsets. The bias
 // generator's do not, because they move vbn for both pumps and the replica
@@ -71,33 +70,28 @@ Params deck_params(const Plant& plant, double vbp_held, double offset) {
 }
 
 // ----------------------------------------------------------------------------
-// Ring and vbp node where the search leaves vctrl
+// Ring and vbp node at vdd/2
 // ----------------------------------------------------------------------------
-// The sequencer's search picks the band for N = 16 with vctrl held at vdd/2,
-// and the loop then holds vctrl within half a band step of it (0.358 V at tt
-// and 0.331 V at ss in the loop bench's trims). Every figure is taken there,
-// since the secant steps to the exact lock point would cost two oscillator
-// runs more than the bench's CPU allows. The seeds' charges scale with the
-// pumps' currents alone, which that difference moves by a few percent.
+// The search leaves vctrl at vdd/2 and the loop then holds it within half a
+// band step (0.358 V at tt and 0.331 V at ss in the loop bench's trims), so
+// every figure is taken at vdd/2. The seeds' charges scale with the pumps'
+// currents, which that difference moves by a few percent. The gain from vbp
+// is read in the middle band and scaled to the carrier, since it goes with
+// the frequency alone (within 2.3% over bands 3 to 7 in the model bench's
+// figures at tt), which saves the
+// search's runs. The pump cell sits in the same band, and with vctrl held
+// its C1 segments carry no current.
 Plant measure_plant(Session& session) {
     const double vdd = session.corner().vdd;
     Plant plant;
+    plant.band = middle_band;
     plant.vctrl = vdd / 2;
-    std::map<int, double> middle;
-    plant.band = search_band(
-        [&](int band) {
-            if (!middle.count(band))
-                middle[band] = tune_running(session, band, vdd / 2, "band" + std::to_string(band) + "_mid").frequency;
-            return middle[band];
-        },
-        carrier);
 
     double below = 0, above = 0;
     side_by_side({[&] { below = tune_running(session, plant.band, plant.vctrl, "gain_vbp_below", -vbp_shift).frequency; },
                   [&] { above = tune_running(session, plant.band, plant.vctrl, "gain_vbp_above", vbp_shift).frequency; }},
                  bench_width("KITSPAN_PUMPS_JOBS", 2));
-    plant.kvbp = central_kvbp(below, above, vbp_shift);
-    if (!(plant.kvbp > 0)) throw Failure("pumps: the ring does not slow as vbp rises");
+    plant.kvbp = model::kvbp_at(below, above, vbp_shift, carrier);
 
     Params params = band_params(plant.band);
     params["vctrl_set"] = plant.vctrl;
@@ -245,8 +239,6 @@ int run_pumps(Session& session) {
               << seed.vbp_at_lock * 1e15 << ',' << seed.vbp_reference * 1e15 << ',' << seed.spur_dbc << '\n';
     if (!table) throw Failure("cannot write pumps.csv");
 
-    print_figure("band", plant.band);
-    print_figure("vctrl_v", plant.vctrl);
     print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
     print_figure("vbp_impedance_ohm", plant.impedance);
     print_figure("gain_c1_fc_per_ps", gain_c1 * 1e3);

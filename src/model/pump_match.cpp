@@ -37,6 +37,15 @@ ChargeLine charge_line(double error_a, double charge_a, double error_b, double c
     return line;
 }
 
+double kvbp_at(double frequency_below, double frequency_above, double shift, double carrier) {
+    for (double value : {frequency_below, frequency_above, shift, carrier}) finite(value, "a ring figure");
+    if (!(shift > 0) || !(carrier > 0)) throw std::runtime_error("pump match: no shift or carrier for the gain from vbp");
+    if (!(frequency_above > 0) || !(frequency_below > frequency_above))
+        throw std::runtime_error("pump match: the ring does not slow as vbp rises");
+    const double mean = (frequency_below + frequency_above) / 2;
+    return carrier * (frequency_below - frequency_above) / (2 * shift) / mean;
+}
+
 double static_phase_error(const ChargeLine& pump1, double leakage, double period) {
     finite(pump1.at_zero, "pump 1's charge");
     finite(pump1.slope, "pump 1's gain");

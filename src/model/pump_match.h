@@ -43,6 +43,14 @@ double static_phase_error(const ChargeLine& pump1, double leakage, double period
 // input that is not a number, fails.
 double reference_spur_dbc(double charge, double impedance, double kvbp);
 
+// The ring runs at about 1 / (R C), R set by vbp through the loads and C by
+// the band, so the gain from vbp in proportion to the frequency is the same
+// in every band. The gain at the carrier (Hz/V) then follows from any band's
+// frequencies with vbp shifted either side (central difference over their
+// mean). Frequencies that do not fall as vbp rises, or a shift that is not
+// positive, fail.
+double kvbp_at(double frequency_below, double frequency_above, double shift, double carrier);
+
 // One mismatch seed's figures
 struct SeedFigures {
     int seed = 0;

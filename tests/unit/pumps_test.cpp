@@ -105,6 +105,24 @@ TEST(ReferenceSpur, GarbledInputsFail) {
 }
 
 // ----------------------------------------------------------------------------
+// Gain from vbp at the carrier
+// ----------------------------------------------------------------------------
+
+// 3.8 GHz and 3.6 GHz 10 mV either side: 10 GHz/V at 3.7 GHz
+TEST(KvbpAt, ScaledToTheCarrier) {
+    EXPECT_NEAR(model::kvbp_at(3.8e9, 3.6e9, 0.01, 3.7e9), 10e9, 1e3);
+    EXPECT_NEAR(model::kvbp_at(3.8e9, 3.6e9, 0.01, 7.4e9), 20e9, 1e3);
+    EXPECT_NEAR(model::kvbp_at(3.8e9, 3.6e9, 0.02, 3.7e9), 5e9, 1e3);
+}
+
+TEST(KvbpAt, SwappedOrGarbledFails) {
+    EXPECT_THROW(model::kvbp_at(3.6e9, 3.8e9, 0.01, 4e9), std::runtime_error);
+    EXPECT_THROW(model::kvbp_at(3.8e9, 0, 0.01, 4e9), std::runtime_error);
+    EXPECT_THROW(model::kvbp_at(3.8e9, 3.6e9, 0, 4e9), std::runtime_error);
+    EXPECT_THROW(model::kvbp_at(not_a_number, 3.6e9, 0.01, 4e9), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
 // Worst seed
 // ----------------------------------------------------------------------------
 
