@@ -50,8 +50,8 @@ xfin  0 vdd fb fbin INVx2_ASAP7_75t_R
 * it: pump 1, C1's segments of the band, the bias generator's input and the
 * released start-up pull. Pump 2's output is held where the bias generator
 * puts vbp at that vctrl, found by an operating point when vbp_held is
-* negative. The first time point gives the leakage into vctrl with the pumps
-* idle.
+* negative, whose node voltages are written for later runs' first guess. The
+* first time point gives the leakage into vctrl with the pumps idle.
 
 xpfd  refin fbin up upb dn dnb narrow vdd 0 kitspan_pfd
 xpump up upb dn dnb vdd band0 band1 band2 vbn vctrl vbpheld vdd 0 kitspan_pump
@@ -69,6 +69,7 @@ set wr_singlescale
 set wr_vecnames
 if vbp_held < 0
   op
+  wrnodev nodes.txt
   let level = v(vbp)
   alter vvbp dc = $&level
 else

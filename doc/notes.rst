@@ -895,21 +895,21 @@ vctrl with the pumps idle.
 11.2 Bench over its CPU budget
 ------------------------------
 
-With the lock point found by secant steps and the gain from vbp, one job at
-tt spent about 95 s of CPU in seven oscillator runs of 10 to 17 s, and the
-pump deck took 6 to 9 s a run at a 3 ps step (pumps bench at tt, commit
-1e47a32), so the 23 pump runs alone would have passed the bench's target of
-150 s a job. The bench now takes every figure with vctrl at vdd/2 in the
-band that the search picks, which drops the secant's runs, and runs the
-pump deck at a 4 ps step (charge per cycle within 1.7% of the 2 ps figure,
-nominal deck at tt, by hand). The first pulse after the operating point
-settles the stacks' inner nodes, and the period read right after it lies
-within 0.4% (C1) and 0.7% (vbp) of the periodic state three periods on (the
-same deck, by hand). The first whole run took 187 s at tt, 20 s of it in two
-band runs that the search asked for twice (commit b4fac54), so the bench now
-keeps each band's run. At ss and 100 C it then took 150.2 s (commit
-de64e69), and the nominal gains now come from the on-time and fb-early runs
-alone, without the fb-late run.
+With the lock point found by the band search and secant steps and the gain
+from vbp, one job at tt spent about 95 s of CPU in seven oscillator runs of
+10 to 17 s, and the pump deck took 6 to 9 s a run at a 3 ps step (pumps
+bench at tt, commit 1e47a32), so the 23 pump runs alone would have passed
+the bench's target of 150 s a job. The pump deck now runs at a 4 ps step
+(charge per cycle within 1.7% of the 2 ps figure, nominal deck at tt, by
+hand). Its first pulse after the operating point settles the stacks' inner
+nodes, and the period read right after it lies within 0.4% (C1) and 0.7%
+(vbp) of the periodic state three periods on (the same deck, by hand). With
+vctrl at vdd/2 in the band that the search picks, a job still took 187 s at
+tt (commit b4fac54, two band runs repeated by the search), and 150.2 s and
+157.6 s at ss and 100 C (commits de64e69 and 824af0b, the second without
+the fb-late gain run), the same oscillator runs' CPU moving by a quarter
+with the machine's load. The gain from vbp is now read in band 4 and scaled
+to the carrier, which drops the search's three band runs.
 
 11.3 Net charge taken for the spur
 ----------------------------------

@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <sstream>
 #include <functional>
 #include <string>
 #include <vector>
@@ -78,9 +79,8 @@ Params deck_params(const Plant& plant, double vbp_held, double offset) {
 // currents, which that difference moves by a few percent. The gain from vbp
 // is read in the middle band and scaled to the carrier, since it goes with
 // the frequency alone (within 2.3% over bands 3 to 7 in the model bench's
-// figures at tt), which saves the
-// search's runs. The pump cell sits in the same band, and with vctrl held
-// its C1 segments carry no current.
+// figures at tt), which saves the search's runs. The pump cell sits in the
+// same band, and with vctrl held its C1 segments carry no current.
 Plant measure_plant(Session& session) {
     const double vdd = session.corner().vdd;
     Plant plant;
@@ -162,6 +162,18 @@ CycleCharge read_cycle(const meas::Table& data, double vdd) {
     return cycle;
 }
 
+std::string nodeset_from(const std::string& node_voltages) {
+    std::istringstream in(node_voltages);
+    std::string line, nodeset;
+    while (std::getline(in, line)) {
+        if (line.rfind(".ic ", 0) != 0) continue;
+        if (line.find('=') == std::string::npos) throw Failure("pumps: a node voltage without a value: " + line);
+        nodeset += ".nodeset " + line.substr(4) + "\n";
+    }
+    if (nodeset.empty()) throw Failure("pumps: no node voltages to start from");
+    return nodeset;
+}
+
 // ----------------------------------------------------------------------------
 // Bench
 // ----------------------------------------------------------------------------
@@ -183,8 +195,20 @@ int run_pumps(Session& session) {
     const Run nominal = session.run("nominal", "bench/pumps.sp", deck_params(plant, -1, 0), stop);
     const CycleCharge centre = read_cycle(nominal.data, vdd);
     const double vbp_held = nominal.data.column("v(vbpheld)").front();
-    const CycleCharge early =
-        read_cycle(session.run("nominal_early", "bench/pumps.sp", deck_params(plant, vbp_held, -slope_offset), stop).data, vdd);
+
+    // Every later run starts its operating point from the nominal one, which
+    // skips the gmin stepping that the deck otherwise needs (0.9 s of a 5.5 s
+    // run at ff). A nodeset is only a first guess, so each run still finds
+    // its own operating point.
+    const std::string nodeset = nodeset_from(read_text(run_folder("nominal") / "nodes.txt"));
+    const std::string nominal_text = read_text(session.netlist());
+    auto seeded_run = [&](const std::string& name, double vt_sigma_of_run, int seed, double offset) {
+        MismatchNetlist netlist = mismatch_netlist(nominal_text, seeded_cells, vt_sigma_of_run, seed);
+        netlist.text += "\n" + nodeset;
+        Session seeded = mismatch_session(session, name, netlist);
+        return read_cycle(seeded.run(name, "bench/pumps.sp", deck_params(plant, vbp_held, offset), stop).data, vdd);
+    };
+    const CycleCharge early = seeded_run("nominal_early", 0, 0, -slope_offset);
     const double gain_c1 = model::charge_line(early.phase_error, early.c1, centre.phase_error, centre.c1).slope;
     const double gain_vbp = model::charge_line(early.phase_error, early.vbp, centre.phase_error, centre.vbp).slope;
     if (!(gain_c1 < 0) || !(gain_vbp < 0)) throw Failure("pumps: a pump does not sink while fb is late");
@@ -219,8 +243,7 @@ int run_pumps(Session& session) {
         jobs.push_back([&, k] {
             char name[16];
             std::snprintf(name, sizeof name, "seed%02d", k + 1);
-            Session seeded = mismatch_session(session, name, seeded_cells, vt_sigma, k + 1);
-            seeds[k] = figures(k + 1, read_cycle(seeded.run(name, "bench/pumps.sp", deck_params(plant, vbp_held, 0), stop).data, vdd));
+            seeds[k] = figures(k + 1, seeded_run(name, vt_sigma, k + 1, 0));
         });
     side_by_side(jobs, width);
 

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <complex>
+#include <string>
 
 #include "meas.h"
 #include "session.h"
@@ -23,5 +24,9 @@ struct CycleCharge {
 // Fails unless the record holds exactly two rising edges of each input,
 // reaches the end of the period, and carries i_c1 and i_vbp.
 CycleCharge read_cycle(const meas::Table& data, double vdd);
+
+// .nodeset lines from the .ic lines that ngspice's wrnodev writes. Text with
+// no such line fails.
+std::string nodeset_from(const std::string& node_voltages);
 
 }  // namespace kitspan::bench

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <limits>
+#include <string>
 #include <stdexcept>
 #include <vector>
 
@@ -211,4 +212,20 @@ TEST(ReadCycle, MissingOrShortRecordsFail) {
     EXPECT_THROW(bench::read_cycle(record(5.0e-9), 0.7), bench::Failure);
     EXPECT_THROW(bench::read_cycle(record(9.0e-9), 0.7), bench::Failure);
     EXPECT_THROW(bench::read_cycle(meas::Table{}, 0.7), bench::Failure);
+}
+
+// ----------------------------------------------------------------------------
+// First guess from the nominal operating point
+// ----------------------------------------------------------------------------
+
+TEST(NodesetFrom, IcLinesBecomeNodesets) {
+    const std::string written = "* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                                ".ic v(vdd) = 0.735\n.ic v(xpump.pbias) = 0.214\n";
+    EXPECT_EQ(bench::nodeset_from(written), ".nodeset v(vdd) = 0.735\n.nodeset v(xpump.pbias) = 0.214\n");
+}
+
+TEST(NodesetFrom, EmptyOrGarbledFails) {
+    EXPECT_THROW(bench::nodeset_from(""), bench::Failure);
+    EXPECT_THROW(bench::nodeset_from("* only a comment\n"), bench::Failure);
+    EXPECT_THROW(bench::nodeset_from(".ic v(vdd)\n"), bench::Failure);
 }
