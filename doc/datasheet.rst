@@ -993,3 +993,199 @@ pumps or the resized bias generator yet.
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
+
+17. Pump mismatch
+=================
+
+The static phase error and the reference spur of the worst mismatch seed
+come from the pumps bench (``bench/pumps.sp``, schematic). Each of the
+corner's 20 seeds places threshold offsets (delvtrand, 20 mV/sqrt(fins)
+sigma) on every device of the detector and of the pump cell, C1's switches
+included. The bias generator carries none, because its offsets move vbn for
+both pumps and the pump's replica alike, which scales I1 and I2 together and
+leaves their up/down difference alone.
+
+The deck feeds ref and fb through 200 Ohm and the kit inverter into the
+detector, which drives both pumps. vctrl is held at vdd/2 by a source that
+meters pump 1, C1's segments, the bias generator's input and the released
+start-up pull. Pump 2's output is held where the bias generator puts vbp.
+Both inputs start low, so the operating point rests with the pumps idle and
+gives the leakage into vctrl. One settling pulse is followed by one reference
+period, over which the holding sources' currents are integrated. The search
+leaves vctrl at vdd/2 and the loop holds it within half a band step of that
+level (section 13), which moves the pumps' currents, and with them the
+seeds' charges, by a few percent. The gain from vbp is read with the ring's
+load gates 10 mV either side of vbp in band 4 at vdd/2 and scaled to
+4.0 GHz, because it goes with the frequency alone (within 4% between bands,
+design notes, section 11.2). The vbp node's impedance at 250 MHz comes from
+the bias deck with the ring as load.
+
+The nominal netlist on time and with fb 10 ps early gives pump 1's charge
+gain G1 and pump 2's G2. Each seed then runs once on time, at its input
+error e0 (under 0.05 ps in magnitude). The static phase error e is where
+pump 1's pulses (Q1) and the leakage over one period cancel, and the spur is
+the first FM sideband of the ripple that pump 2's charge at fref (Q2)
+leaves on vbp::
+
+    Q1(0) + G1 e + I_leak T = 0
+    Q2(e) = Q2(e0) + G2 (e - e0)
+    spur  = 20 log10(kvbp |Z(fref)| |Q2(e)|)
+
+Q2 is the complex component of pump 2's current at fref over the period,
+taken from the detector's edge. Its part in phase with the edge moves with
+the error as the net charge does, and its quadrature part comes from the
+pulses' shape and the stacks' tail of about 1 ns (design notes, section
+11.3). Phase error is positive for fb late.
+
+The figures at both temperature ends of every corner, and at tt and 25 C,
+are listed below (pumps bench, ``signoff sim`` with ``--at temp``, schematic,
+commit 087fc2c). The worst columns give the seed in brackets. The spread is
+the mean and standard deviation of the 20 seeds' static errors, and the
+range of their spurs. CPU is the bench's own ngspice time for the job
+(bench_cpu_s) on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - kvbp (GHz/V)
+     - \|Z(fref)\| (Ohm)
+     - G1 (fC/ps)
+     - G2 (fC/ps)
+     - I_leak (nA)
+     - Nominal error (ps)
+     - Nominal spur (dBc)
+     - Worst error (ps)
+     - Worst spur (dBc)
+     - Error mean / sigma (ps)
+     - Spur range (dBc)
+     - CPU (s)
+   * - tt
+     - -20
+     - 12.40
+     - 855
+     - -0.00457
+     - -0.0959
+     - -4.66
+     - -13.41
+     - -44.1
+     - 24.56 (13)
+     - -36.94 (13)
+     - -13.6 / 6.0
+     - -55.7 to -36.9
+     - 102
+   * - tt
+     - 100
+     - 7.77
+     - 1010
+     - -0.00550
+     - -0.1203
+     - -1.50
+     - -6.91
+     - -50.6
+     - 18.30 (13)
+     - -41.51 (13)
+     - -7.8 / 6.1
+     - -52.4 to -41.5
+     - 163
+   * - ss
+     - -20
+     - 13.57
+     - 1186
+     - -0.00252
+     - -0.0592
+     - -4.41
+     - -21.68
+     - -37.5
+     - 40.74 (13)
+     - -31.56 (13)
+     - -22.2 / 10.2
+     - -50.6 to -31.6
+     - 126
+   * - ss
+     - 100
+     - 8.66
+     - 1344
+     - -0.00349
+     - -0.0792
+     - -1.97
+     - -9.99
+     - -46.4
+     - 26.58 (13)
+     - -37.17 (13)
+     - -11.0 / 9.0
+     - -50.8 to -37.2
+     - 111
+   * - ff
+     - -20
+     - 11.38
+     - 596
+     - -0.00753
+     - -0.1385
+     - -4.92
+     - -9.71
+     - -51.3
+     - 17.38 (13)
+     - -42.70 (13)
+     - -9.8 / 4.1
+     - -56.9 to -42.7
+     - 143
+   * - ff
+     - 100
+     - 7.04
+     - 723
+     - -0.00830
+     - -0.1784
+     - -0.96
+     - -5.93
+     - -53.1
+     - 14.52 (13)
+     - -43.56 (5)
+     - -6.8 / 4.6
+     - -56.9 to -43.6
+     - 80
+   * - tt
+     - 25
+     - 10.35
+     - 921
+     - -0.00472
+     - -0.1091
+     - -4.84
+     - -12.17
+     - -44.4
+     - 23.67 (13)
+     - -36.78 (13)
+     - -12.6 / 6.1
+     - -52.1 to -36.8
+     - 97
+
+The worst seed is seed 13 in every job but ff at 100 C, where seed 5
+holds the spur. Every job meets the static phase error row, the worst being
+40.74 ps at ss and -20 C. The spur row is met in five jobs and missed at ss
+and -20 C, where seed 13 gives -31.56 dBc against -32 dBc (design notes,
+section 11.4). There the nominal seed alone settles 21.7 ps early with a
+spur of -37.5 dBc, because pump 1 and the leakage balance about 10 ps away
+from pump 2's own balance point. With band 7's gain from vbp in place of
+band 4's scaled figure the spur there would be about 0.3 dB higher (two
+oscillator runs by hand, schematic). CPU passes 150 s a job at tt and 100 C
+(163 s), where the oscillator deck stalled twice on one of the two gain runs
+before it started from another guess on vbn. The pump runs and the bias
+deck alone took 60 to 100 s a job.
+
+The nominal seed settles 12.2 ps early with a spur of -44.4 dBc at tt and
+25 C, 21.7 ps early with -37.5 dBc at ss and -20 C, and 5.9 ps early with
+-53.1 dBc at ff and 100 C. The loop bench gives 16.34 ps and -42.9 dBc,
+25.11 ps and -36.2 dBc, and 12.04 ps and -47.1 dBc at those corners
+(clean-clone run of commit a2566e2, two-run fallback with the behavioural
+ring and divider, section 13), about 3.4 to 6.1 ps more error and 1.3 to
+6 dB more spur. Both carry the same detector and pumps, and the
+differences were not separated by a run. The loop bench's error also holds
+the input path, because in the analog top ref passes the kit inverter while
+fb comes from the divider directly, and this deck passes both through the
+inverter. It holds the residue of the 60-cycle settling run as well, and it
+is taken at the trimmed vctrl (0.358 V) with vctrl and vbp free to move,
+where this bench holds both at vdd/2 and the bias generator's vbp. The loop
+bench reads its spur from clk_out, so it holds every ripple that reaches
+the ring, among them vctrl's ripple and vbp moving under pump 2's pulses,
+where this bench takes pump 2's charge at fref alone.

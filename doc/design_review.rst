@@ -207,8 +207,11 @@ The rows named are signoff rows; those that are not met yet stand in
        and a 3-sigma static error near 60 ps at ss.
      - Pump 1's sink a stack of four 4-fin devices and its source two
        20-fin devices, about 5 mV and 3.2 mV sigma.
-     - Sizing only. The 20-seed pumps bench with rows for the worst seed's
-       static phase error and spur is not built yet (pending).
+     - ``pumps`` bench, rows pump_seed_phase_error and pump_seed_spur for
+       the worst of 20 seeds at both temperature ends of every corner
+       (datasheet, section 17, commit 087fc2c): worst static error 14.5 to
+       40.7 ps and worst spur -43.6 to -31.6 dBc over the six jobs. The
+       spur row misses at ss and -20 C (-31.56 dBc, pending).
    * - T3
      - serious
      - The ring is slowest cold and fastest hot, so band 7 ran 3.19 GHz at
@@ -326,8 +329,10 @@ and the runs that cover them are listed below.
        corners.
      - The detector-into-pumps sweep runs at both temperature ends.
      - ``detector`` bench, rows gate_swing and narrow_verdicts at both
-       temperature ends. The pumps' mismatch run is not built yet
-       (pending).
+       temperature ends. ``pumps`` bench, rows pump_seed_phase_error and
+       pump_seed_spur at both temperature ends of every corner; at ss and
+       100 C, the longest pulse, the worst seed gives 26.6 ps and
+       -37.2 dBc (datasheet, section 17, commit 087fc2c).
    * - P6
      - major
      - A 27 to 40 minute loop bench leaves little of the 45-minute CI
@@ -412,9 +417,12 @@ has not been made yet.
        of the two pumps' difference.
      - Single-device offset runs of the pumps' sources and sinks: 4.4%
        sigma at tt, 5.5% at ss and -20 C (design notes, section 3.11). The
-       ``pumps`` bench (20 seeds, both temperature ends) with rows for the
-       worst seed's spur and static phase error in the next stage of work
-       (planned).
+       ``pumps`` bench gives each of 20 seeds' spur from pump 2's charge at
+       fref at the seed's static error, at both temperature ends of every
+       corner, with rows pump_seed_spur and pump_seed_phase_error. The worst
+       seed's spur is -31.56 dBc at ss and -20 C, over the -32 dBc row
+       (pending, design notes, section 11.4), and -36.8 to -43.6 dBc in
+       the other five jobs (datasheet, section 17, commit 087fc2c).
    * - U4
      - major
      - With wire_scale 2 band 7 runs 3.37 GHz at vdd/2 at ss and -20 C, so

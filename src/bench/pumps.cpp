@@ -78,9 +78,9 @@ Params deck_params(const Plant& plant, double vbp_held, double offset) {
 // every figure is taken at vdd/2. The seeds' charges scale with the pumps'
 // currents, which that difference moves by a few percent. The gain from vbp
 // is read in the middle band and scaled to the carrier, since it goes with
-// the frequency alone (within 2.3% over bands 3 to 7 in the model bench's
-// figures at tt), which saves the search's runs. The pump cell sits in the
-// same band, and with vctrl held its C1 segments carry no current.
+// the frequency alone (within 4% between bands at tt and at ss and -20 C),
+// which saves the search's runs. The pump cell sits in the same band, and
+// with vctrl held its C1 segments carry no current.
 Plant measure_plant(Session& session) {
     const double vdd = session.corner().vdd;
     Plant plant;
