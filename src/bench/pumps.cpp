@@ -178,8 +178,8 @@ std::string nodeset_from(const std::string& node_voltages) {
 // Bench
 // ----------------------------------------------------------------------------
 // The nominal deck on time and with fb 10 ps early gives both pumps' gains,
-// and every seed then runs once on time. The loop locks with fb about 10 ps
-// early in the nominal design, so the gains are taken on that side.
+// and every seed then runs once on time. The nominal design locks with fb
+// 6 to 22 ps early, so the gains are taken on that side.
 int run_pumps(Session& session) {
     const auto start = std::chrono::steady_clock::now();
     const double cpu_start = ngspice_cpu_seconds();
