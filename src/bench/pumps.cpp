@@ -35,7 +35,7 @@ constexpr double first_edge   = 0.3e-9;     // s, first reference edge at the so
 constexpr double stop         = first_edge + 1.25 * period + 0.15e-9;
 constexpr double slope_offset = 10e-12;     // s, fb early for the nominal gains
 constexpr double vbp_shift    = 0.01;       // V on the ring's load gates, either side
-constexpr int    middle_band  = 4;
+constexpr int    gain_band    = 5;          // its oscillator runs start at once at every corner but ff
 
 // The detector's and the pumps' devices carry the seed's offsets. The bias
 // generator's do not, because they move vbn for both pumps and the replica
@@ -77,14 +77,15 @@ Params deck_params(const Plant& plant, double vbp_held, double offset) {
 // band step (0.358 V at tt and 0.331 V at ss in the loop bench's trims), so
 // every figure is taken at vdd/2. The seeds' charges scale with the pumps'
 // currents, which that difference moves by a few percent. The gain from vbp
-// is read in the middle band and scaled to the carrier, since it goes with
-// the frequency alone (within 4% between bands at tt and at ss and -20 C),
-// which saves the search's runs. The pump cell sits in the same band, and
-// with vctrl held its C1 segments carry no current.
+// is read in band 5 and scaled to the carrier, since it goes with the
+// frequency alone (within 4% between bands at tt and at ss and -20 C), which
+// saves the search's runs. Band 4's runs stalled at tt and 100 C and were
+// taken again from another guess on vbn, which cost 35 s. The pump cell sits
+// in the same band, and with vctrl held its C1 segments carry no current.
 Plant measure_plant(Session& session) {
     const double vdd = session.corner().vdd;
     Plant plant;
-    plant.band = middle_band;
+    plant.band = gain_band;
     plant.vctrl = vdd / 2;
 
     double below = 0, above = 0;
