@@ -1015,7 +1015,7 @@ period, over which the holding sources' currents are integrated. The search
 leaves vctrl at vdd/2 and the loop holds it within half a band step of that
 level (section 13), which moves the pumps' currents, and with them the
 seeds' charges, by a few percent. The gain from vbp is read with the ring's
-load gates 10 mV either side of vbp in band 4 at vdd/2 and scaled to
+load gates 10 mV either side of vbp in band 5 at vdd/2 and scaled to
 4.0 GHz, because it goes with the frequency alone (within 4% between bands,
 design notes, section 11.2). The vbp node's impedance at 250 MHz comes from
 the bias deck with the ring as load.
@@ -1039,7 +1039,7 @@ pulses' shape and the stacks' tail of about 1 ns (design notes, section
 
 The figures at both temperature ends of every corner, and at tt and 25 C,
 are listed below (pumps bench, ``signoff sim`` with ``--at temp``, schematic,
-commit 087fc2c). The worst columns give the seed in brackets. The spread is
+commit 3721af9). The worst columns give the seed in brackets. The spread is
 the mean and standard deviation of the 20 seeds' static errors, and the
 range of their spurs. CPU is the bench's own ngspice time for the job
 (bench_cpu_s) on a loaded machine.
@@ -1063,21 +1063,21 @@ range of their spurs. CPU is the bench's own ngspice time for the job
      - CPU (s)
    * - tt
      - -20
-     - 12.40
+     - 12.53
      - 855
      - -0.00457
      - -0.0959
      - -4.66
      - -13.41
-     - -44.1
+     - -44.0
      - 24.56 (13)
-     - -36.94 (13)
+     - -36.85 (13)
      - -13.6 / 6.0
-     - -55.7 to -36.9
-     - 102
+     - -55.6 to -36.9
+     - 72
    * - tt
      - 100
-     - 7.77
+     - 7.76
      - 1010
      - -0.00550
      - -0.1203
@@ -1085,106 +1085,105 @@ range of their spurs. CPU is the bench's own ngspice time for the job
      - -6.91
      - -50.6
      - 18.30 (13)
-     - -41.51 (13)
+     - -41.52 (13)
      - -7.8 / 6.1
      - -52.4 to -41.5
-     - 163
+     - 82
    * - ss
      - -20
-     - 13.57
+     - 13.81
      - 1186
      - -0.00252
      - -0.0592
      - -4.41
      - -21.68
-     - -37.5
+     - -37.4
      - 40.74 (13)
-     - -31.56 (13)
+     - -31.41 (13)
      - -22.2 / 10.2
-     - -50.6 to -31.6
-     - 126
+     - -50.5 to -31.4
+     - 67
    * - ss
      - 100
-     - 8.66
+     - 8.67
      - 1344
      - -0.00349
      - -0.0792
      - -1.97
      - -9.99
      - -46.4
-     - 26.58 (13)
-     - -37.17 (13)
+     - 26.57 (13)
+     - -37.15 (13)
      - -11.0 / 9.0
      - -50.8 to -37.2
-     - 111
+     - 63
    * - ff
      - -20
-     - 11.38
+     - 11.53
      - 596
      - -0.00753
      - -0.1385
      - -4.92
      - -9.71
-     - -51.3
+     - -51.2
      - 17.38 (13)
-     - -42.70 (13)
+     - -42.59 (13)
      - -9.8 / 4.1
-     - -56.9 to -42.7
-     - 143
+     - -56.8 to -42.6
+     - 73
    * - ff
      - 100
-     - 7.04
+     - 6.01
      - 723
      - -0.00830
      - -0.1784
      - -0.96
      - -5.93
-     - -53.1
+     - -54.4
      - 14.52 (13)
-     - -43.56 (5)
+     - -44.93 (5)
      - -6.8 / 4.6
-     - -56.9 to -43.6
-     - 80
+     - -58.3 to -44.9
+     - 97
    * - tt
      - 25
-     - 10.35
+     - 10.48
      - 921
      - -0.00472
      - -0.1091
      - -4.84
      - -12.17
-     - -44.4
+     - -44.3
      - 23.67 (13)
-     - -36.78 (13)
+     - -36.67 (13)
      - -12.6 / 6.1
-     - -52.1 to -36.8
-     - 97
+     - -52.0 to -36.7
+     - 83
 
 The worst seed is seed 13 in every job but ff at 100 C, where seed 5
 holds the spur. Every job meets the static phase error row, the worst being
 40.74 ps at ss and -20 C. The spur row is met in five jobs and missed at ss
-and -20 C, where seed 13 gives -31.56 dBc against -32 dBc (design notes,
+and -20 C, where seed 13 gives -31.41 dBc against -32 dBc (design notes,
 section 11.4). There the nominal seed alone settles 21.7 ps early with a
-spur of -37.5 dBc, because pump 1 and the leakage balance about 10 ps away
+spur of -37.4 dBc, because pump 1 and the leakage balance about 10 ps away
 from pump 2's own balance point. With band 7's gain from vbp in place of
-band 4's scaled figure the spur there would be about 0.3 dB higher (two
-oscillator runs by hand, schematic). CPU passes 150 s a job at tt and 100 C
-(163 s), where the oscillator deck stalled twice on one of the two gain runs
-before it started from another guess on vbn. The pump runs and the bias
-deck alone took 60 to 100 s a job.
+band 5's scaled figure the spur there would be about 0.2 dB higher (two
+oscillator runs by hand, schematic). Every job stays under 150 s of CPU,
+and the oscillator deck's gain runs stalled once at ff and 100 C and twice
+at ff and -20 C before they finished at a 2 ps step.
 
-The nominal seed settles 12.2 ps early with a spur of -44.4 dBc at tt and
-25 C, 21.7 ps early with -37.5 dBc at ss and -20 C, and 5.9 ps early with
--53.1 dBc at ff and 100 C. The loop bench gives 16.34 ps and -42.9 dBc,
+The nominal seed settles 12.2 ps early with a spur of -44.3 dBc at tt and
+25 C, 21.7 ps early with -37.4 dBc at ss and -20 C, and 5.9 ps early with
+-54.4 dBc at ff and 100 C. The loop bench gives 16.34 ps and -42.9 dBc,
 25.11 ps and -36.2 dBc, and 12.04 ps and -47.1 dBc at those corners
 (clean-clone run of commit a2566e2, two-run fallback with the behavioural
-ring and divider, section 13), about 3.4 to 6.1 ps more error and 1.3 to
-6 dB more spur. Both carry the same detector and pumps, and the
+ring and divider, section 13), which is 3.4 to 6.1 ps more error and 1.2
+to 7.3 dB more spur. Both carry the same detector and pumps, and the
 differences were not separated by a run. The loop bench's error also holds
 the input path, because in the analog top ref passes the kit inverter while
 fb comes from the divider directly, and this deck passes both through the
 inverter. It holds the residue of the 60-cycle settling run as well, and it
-is taken at the trimmed vctrl (0.358 V) with vctrl and vbp free to move,
+is taken at the trimmed vctrl (0.358 V at tt) with vctrl and vbp free to move,
 where this bench holds both at vdd/2 and the bias generator's vbp. The loop
 bench reads its spur from clk_out, so it holds every ripple that reaches
 the ring, among them vctrl's ripple and vbp moving under pump 2's pulses,

@@ -908,19 +908,23 @@ vctrl at vdd/2 in the band that the search picks, a job still took 187 s at
 tt (commit b4fac54, two band runs repeated by the search), and 150.2 s and
 157.6 s at ss and 100 C (commits de64e69 and 824af0b, the second without
 the fb-late gain run), the same oscillator runs' CPU moving by a quarter
-with the machine's load. The gain from vbp is now read in band 4 and scaled
-to the carrier, which drops the search's three band runs. In proportion to
-the frequency, the gain differs by 2.3% over bands 3 to 7 in the model
-bench's figures at tt, and band 4's lies 3.9% under band 7's at ss and
--20 C (two oscillator runs by hand on commit 087fc2c, schematic), which puts
-the spur there 0.3 dB low. That left ff at -20 C at 170 s (commit 7918089),
-where every pump run spent about 0.9 s in gmin stepping at its operating
-point. The later runs now take the nominal run's node voltages as a
-nodeset, which gave the same charges at 0.26 s for the operating point
-(seed 1 at ff and -20 C, by hand). The jobs now take 80 to 143 s, except tt
-at 100 C with 163 s, where one gain run of the oscillator deck stalled at
-3 ps and at 2 ps before it started from another guess on vbn (commit
-087fc2c). The pump runs and the bias deck alone take 60 to 100 s a job.
+with the machine's load. The gain from vbp is now read in one band and
+scaled to the carrier, which drops the search's three band runs. In
+proportion to the frequency, the gain differs by 2.3% over bands 3 to 7 in
+the model bench's figures at tt, and at ss and -20 C band 4's lies 3.9%
+and band 5's 2.5% under band 7's (oscillator runs by hand and the bench's
+own, commits 087fc2c and 3721af9, schematic), which puts the spur there
+0.2 dB low. With band 4, ff at -20 C took 170 s (commit 7918089), where
+every pump run spent about 0.9 s in gmin stepping at its operating point.
+The later runs now take the nominal run's node voltages as a nodeset,
+which gave the same charges at 0.26 s for the operating point (seed 1 at ff
+and -20 C, by hand). tt at 100 C then took 163 s (commit 087fc2c), because
+band 4's gain run stalled at 3 ps and at 2 ps before it started from
+another guess on vbn. Band 5's runs start at once there and at every corner
+but ff, where every band stalls at 3 ps (by hand), so the bench reads the
+gain in band 5. The six jobs then took 63 to 97 s of CPU (commit 3721af9),
+and the pump runs' own CPU moved by up to 1.8 times between the runs of
+commits 087fc2c and 3721af9 with the machine's load.
 
 11.3 Net charge taken for the spur
 ----------------------------------
@@ -932,14 +936,14 @@ net charge is 0.15 fC and its component at fref 0.39 fC (nominal deck of
 the first whole run, commit b4fac54, schematic, read by hand). The net
 charge gave -49.3 dBc for the nominal seed at tt against -42.9 dBc from the
 loop bench. The bench now takes the component at fref, which gives
--44.4 dBc (commit 087fc2c).
+-44.3 dBc (commit 3721af9).
 
 11.4 Worst seed's spur at ss and -20 C
 --------------------------------------
 
-At ss and -20 C seed 13 gives -31.56 dBc against the -32 dBc row, and the
+At ss and -20 C seed 13 gives -31.41 dBc against the -32 dBc row, and the
 other 19 seeds and the other five jobs meet it (pumps bench, commit
-087fc2c, schematic). Its static error is -40.7 ps, and pump 2's charge at
+3721af9, schematic). Its static error is -40.7 ps, and pump 2's charge at
 fref at that error 1.64 fC. Pump 2 keeps charge in lock because the loop
 settles where pump 1's charge and the leakage cancel, and pump 2 then
 delivers its gain (-0.059 fC/ps) times the distance from its own balance
@@ -947,6 +951,6 @@ point. The nominal seed settles at -21.7 ps (7 ps of it from the -4.4 nA of
 leakage into vctrl), while pump 2 alone balances at -11.4 ps, so pump 2
 keeps 0.61 fC a cycle without any mismatch. Bringing the two pumps' balance
 points together at ss and -20 C would move every seed's in-phase charge by
--0.61 fC and put seed 13 near -34.6 dBc (computed with the bench's gains,
+-0.61 fC and put seed 13 near -34.4 dBc (computed with the bench's gains,
 its quadrature part taken as it stands). The design was not changed, and
 the row stands open.
