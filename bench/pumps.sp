@@ -61,7 +61,10 @@ xhold 0 vctrl vdd 0 kitspan_startup
 vctl  vctrl   0  {vctrl_set}
 vvbp  vbpheld 0  0.35
 
-.options method=trap
+* Gear, because with trap the held sources' currents ring from sample to
+* sample after each pulse (up to 49 uA on vbp at ff), which moved pump 2's
+* charge per cycle by 13%.
+.options method=gear
 .tran {tstep} {tstop}
 
 .control
