@@ -1039,7 +1039,7 @@ pulses' shape and the stacks' tail of about 1 ns (design notes, section
 
 The figures at both temperature ends of every corner, and at tt and 25 C,
 are listed below (pumps bench, ``signoff sim`` with ``--at temp``, schematic,
-commit 3721af9). The worst columns give the seed in brackets. The spread is
+commit 836b292). The worst columns give the seed in brackets. The spread is
 the mean and standard deviation of the 20 seeds' static errors, and the
 range of their spurs. CPU is the bench's own ngspice time for the job
 (bench_cpu_s) on a loaded machine.
@@ -1065,120 +1065,120 @@ range of their spurs. CPU is the bench's own ngspice time for the job
      - -20
      - 12.53
      - 855
-     - -0.00457
-     - -0.0959
+     - -0.00463
+     - -0.1031
      - -4.66
-     - -13.41
-     - -44.0
-     - 24.56 (13)
-     - -36.85 (13)
-     - -13.6 / 6.0
-     - -55.6 to -36.9
-     - 72
+     - -13.13
+     - -42.8
+     - 24.34 (13)
+     - -35.85 (13)
+     - -13.5 / 6.0
+     - -52.8 to -35.8
+     - 76
    * - tt
      - 100
      - 7.76
      - 1010
-     - -0.00550
-     - -0.1203
+     - -0.00565
+     - -0.1256
      - -1.50
-     - -6.91
+     - -6.70
      - -50.6
-     - 18.30 (13)
-     - -41.52 (13)
-     - -7.8 / 6.1
-     - -52.4 to -41.5
-     - 82
+     - 17.78 (13)
+     - -41.32 (13)
+     - -7.6 / 6.0
+     - -52.4 to -41.3
+     - 75
    * - ss
      - -20
      - 13.81
      - 1186
-     - -0.00252
-     - -0.0592
+     - -0.00253
+     - -0.0605
      - -4.41
-     - -21.68
-     - -37.4
-     - 40.74 (13)
-     - -31.41 (13)
-     - -22.2 / 10.2
-     - -50.5 to -31.4
-     - 67
+     - -21.62
+     - -37.2
+     - 40.58 (13)
+     - -31.18 (13)
+     - -22.1 / 10.2
+     - -51.0 to -31.2
+     - 71
    * - ss
      - 100
      - 8.67
      - 1344
-     - -0.00349
-     - -0.0792
+     - -0.00359
+     - -0.0815
      - -1.97
-     - -9.99
+     - -9.64
      - -46.4
-     - 26.57 (13)
+     - 25.76 (13)
      - -37.15 (13)
-     - -11.0 / 9.0
+     - -10.7 / 8.8
      - -50.8 to -37.2
      - 63
    * - ff
      - -20
      - 11.53
      - 596
-     - -0.00753
-     - -0.1385
+     - -0.00722
+     - -0.1558
      - -4.92
-     - -9.71
-     - -51.2
-     - 17.38 (13)
-     - -42.59 (13)
-     - -9.8 / 4.1
-     - -56.8 to -42.6
-     - 73
+     - -10.38
+     - -48.3
+     - 18.58 (13)
+     - -39.82 (13)
+     - -10.6 / 4.3
+     - -56.0 to -39.8
+     - 76
    * - ff
      - 100
      - 6.01
      - 723
-     - -0.00830
-     - -0.1784
+     - -0.00837
+     - -0.1756
      - -0.96
-     - -5.93
-     - -54.4
-     - 14.52 (13)
-     - -44.93 (5)
-     - -6.8 / 4.6
-     - -58.3 to -44.9
-     - 97
+     - -6.08
+     - -54.5
+     - 14.57 (13)
+     - -45.07 (5)
+     - -6.9 / 4.6
+     - -58.0 to -45.1
+     - 74
    * - tt
      - 25
      - 10.48
      - 921
-     - -0.00472
-     - -0.1091
+     - -0.00496
+     - -0.1134
      - -4.84
-     - -12.17
-     - -44.3
-     - 23.67 (13)
-     - -36.67 (13)
-     - -12.6 / 6.1
-     - -52.0 to -36.7
-     - 83
+     - -11.59
+     - -44.4
+     - 22.55 (13)
+     - -36.81 (13)
+     - -12.1 / 5.8
+     - -51.9 to -36.8
+     - 64
 
 The worst seed is seed 13 in every job but ff at 100 C, where seed 5
 holds the spur. Every job meets the static phase error row, the worst being
-40.74 ps at ss and -20 C. The spur row is met in five jobs and missed at ss
-and -20 C, where seed 13 gives -31.41 dBc against -32 dBc (design notes,
-section 11.4). There the nominal seed alone settles 21.7 ps early with a
-spur of -37.4 dBc, because pump 1 and the leakage balance about 10 ps away
+40.58 ps at ss and -20 C. The spur row is met in five jobs and missed at ss
+and -20 C, where seed 13 gives -31.18 dBc against -32 dBc (design notes,
+section 11.4). There the nominal seed alone settles 21.6 ps early with a
+spur of -37.2 dBc, because pump 1 and the leakage balance about 10 ps away
 from pump 2's own balance point. With band 7's gain from vbp in place of
 band 5's scaled figure the spur there would be about 0.2 dB higher (two
 oscillator runs by hand, schematic). Every job stays under 150 s of CPU,
 and the oscillator deck's gain runs stalled once at ff and 100 C and twice
 at ff and -20 C before they finished at a 2 ps step.
 
-The nominal seed settles 12.2 ps early with a spur of -44.3 dBc at tt and
-25 C, 21.7 ps early with -37.4 dBc at ss and -20 C, and 5.9 ps early with
--54.4 dBc at ff and 100 C. The loop bench gives 16.34 ps and -42.9 dBc,
+The nominal seed settles 11.6 ps early with a spur of -44.4 dBc at tt and
+25 C, 21.6 ps early with -37.2 dBc at ss and -20 C, and 6.1 ps early with
+-54.6 dBc at ff and 100 C. The loop bench gives 16.34 ps and -42.9 dBc,
 25.11 ps and -36.2 dBc, and 12.04 ps and -47.1 dBc at those corners
 (clean-clone run of commit a2566e2, two-run fallback with the behavioural
-ring and divider, section 13), which is 3.4 to 6.1 ps more error and 1.2
-to 7.3 dB more spur. Both carry the same detector and pumps, and the
+ring and divider, section 13), which is 3.5 to 6.0 ps more error and 1.0
+to 7.5 dB more spur. Both carry the same detector and pumps, and the
 differences were not separated by a run. The loop bench's error also holds
 the input path, because in the analog top ref passes the kit inverter while
 fb comes from the divider directly, and this deck passes both through the

@@ -209,9 +209,9 @@ The rows named are signoff rows; those that are not met yet stand in
        20-fin devices, about 5 mV and 3.2 mV sigma.
      - ``pumps`` bench, rows pump_seed_phase_error and pump_seed_spur for
        the worst of 20 seeds at both temperature ends of every corner
-       (datasheet, section 17, commit 3721af9): worst static error 14.5 to
-       40.7 ps and worst spur -44.9 to -31.4 dBc over the six jobs. The
-       spur row misses at ss and -20 C (-31.41 dBc, pending).
+       (datasheet, section 17, commit 836b292): worst static error 14.6 to
+       40.6 ps and worst spur -45.1 to -31.2 dBc over the six jobs. The
+       spur row misses at ss and -20 C (-31.18 dBc, pending).
    * - T3
      - serious
      - The ring is slowest cold and fastest hot, so band 7 ran 3.19 GHz at
@@ -331,8 +331,8 @@ and the runs that cover them are listed below.
      - ``detector`` bench, rows gate_swing and narrow_verdicts at both
        temperature ends. ``pumps`` bench, rows pump_seed_phase_error and
        pump_seed_spur at both temperature ends of every corner; at ss and
-       100 C, the longest pulse, the worst seed gives 26.6 ps and
-       -37.2 dBc (datasheet, section 17, commit 3721af9).
+       100 C, the longest pulse, the worst seed gives 25.8 ps and
+       -37.2 dBc (datasheet, section 17, commit 836b292).
    * - P6
      - major
      - A 27 to 40 minute loop bench leaves little of the 45-minute CI
@@ -420,9 +420,9 @@ has not been made yet.
        ``pumps`` bench gives each of 20 seeds' spur from pump 2's charge at
        fref at the seed's static error, at both temperature ends of every
        corner, with rows pump_seed_spur and pump_seed_phase_error. The worst
-       seed's spur is -31.41 dBc at ss and -20 C, over the -32 dBc row
-       (pending, design notes, section 11.4), and -36.9 to -44.9 dBc in
-       the other five jobs (datasheet, section 17, commit 3721af9).
+       seed's spur is -31.18 dBc at ss and -20 C, over the -32 dBc row
+       (pending, design notes, section 11.4), and -35.9 to -45.1 dBc in
+       the other five jobs (datasheet, section 17, commit 836b292).
    * - U4
      - major
      - With wire_scale 2 band 7 runs 3.37 GHz at vdd/2 at ss and -20 C, so

@@ -900,10 +900,10 @@ from vbp, one job at tt spent about 95 s of CPU in seven oscillator runs of
 10 to 17 s, and the pump deck took 6 to 9 s a run at a 3 ps step (pumps
 bench at tt, commit 1e47a32), so the 23 pump runs alone would have passed
 the bench's target of 150 s a job. The pump deck now runs at a 4 ps step
-(charge per cycle within 1.7% of the 2 ps figure, nominal deck at tt, by
-hand). Its first pulse after the operating point settles the stacks' inner
-nodes, and the period read right after it lies within 0.4% (C1) and 0.7%
-(vbp) of the periodic state three periods on (the same deck, by hand). With
+(charge per cycle within 0.5% of the 2 ps figure, nominal deck at tt by
+gear, by hand). Its first pulse after the operating point settles the
+stacks' inner nodes, and the period read right after it lies within 0.15%
+of the next two periods (the same deck with four edges, by hand). With
 vctrl at vdd/2 in the band that the search picks, a job still took 187 s at
 tt (commit b4fac54, two band runs repeated by the search), and 150.2 s and
 157.6 s at ss and 100 C (commits de64e69 and 824af0b, the second without
@@ -923,8 +923,9 @@ band 4's gain run stalled at 3 ps and at 2 ps before it started from
 another guess on vbn. Band 5's runs start at once there and at every corner
 but ff, where every band stalls at 3 ps (by hand), so the bench reads the
 gain in band 5. The six jobs then took 63 to 97 s of CPU (commit 3721af9),
-and the pump runs' own CPU moved by up to 1.8 times between the runs of
-commits 087fc2c and 3721af9 with the machine's load.
+and 63 to 76 s by gear (commit 836b292). The pump runs' own CPU moved by up
+to 1.8 times between the runs of commits 087fc2c and 3721af9 with the
+machine's load.
 
 11.3 Net charge taken for the spur
 ----------------------------------
@@ -936,21 +937,34 @@ net charge is 0.15 fC and its component at fref 0.39 fC (nominal deck of
 the first whole run, commit b4fac54, schematic, read by hand). The net
 charge gave -49.3 dBc for the nominal seed at tt against -42.9 dBc from the
 loop bench. The bench now takes the component at fref, which gives
--44.3 dBc (commit 3721af9).
+-44.4 dBc (commit 836b292).
 
 11.4 Worst seed's spur at ss and -20 C
 --------------------------------------
 
-At ss and -20 C seed 13 gives -31.41 dBc against the -32 dBc row, and the
+At ss and -20 C seed 13 gives -31.18 dBc against the -32 dBc row, and the
 other 19 seeds and the other five jobs meet it (pumps bench, commit
-3721af9, schematic). Its static error is -40.7 ps, and pump 2's charge at
-fref at that error 1.64 fC. Pump 2 keeps charge in lock because the loop
+836b292, schematic). Its static error is -40.6 ps, and pump 2's charge at
+fref at that error 1.68 fC. Pump 2 keeps charge in lock because the loop
 settles where pump 1's charge and the leakage cancel, and pump 2 then
-delivers its gain (-0.059 fC/ps) times the distance from its own balance
-point. The nominal seed settles at -21.7 ps (7 ps of it from the -4.4 nA of
-leakage into vctrl), while pump 2 alone balances at -11.4 ps, so pump 2
-keeps 0.61 fC a cycle without any mismatch. Bringing the two pumps' balance
+delivers its gain (-0.060 fC/ps) times the distance from its own balance
+point. The nominal seed settles at -21.6 ps (7.0 ps of it from the -4.4 nA
+of leakage into vctrl), while pump 2 alone balances at -11.2 ps, so pump 2
+keeps 0.63 fC a cycle without any mismatch. Bringing the two pumps' balance
 points together at ss and -20 C would move every seed's in-phase charge by
--0.61 fC and put seed 13 near -34.4 dBc (computed with the bench's gains,
+-0.63 fC and put seed 13 near -34.3 dBc (computed with the bench's gains,
 its quadrature part taken as it stands). The design was not changed, and
 the row stands open.
+
+11.5 Ringing of the held sources' currents
+------------------------------------------
+
+With trap integration the currents of the sources that hold vctrl and
+pump 2's output rang from one time point to the next after each pulse, up
+to 1.5 uA on vctrl and 49 uA on vbp at ff and -20 C (commit 3721af9),
+because the capacitance on a held node keeps its companion current and
+flips its sign every step. The integral over a period then depended on
+where the window ended, and pump 2's charge per cycle came out 13% under
+the same deck's with gear (-1.13 against -1.31 fC, nominal deck at ff and
+-20 C, by hand). The deck now integrates by gear. The detector deck holds
+the same nodes with trap and was not checked for it.
