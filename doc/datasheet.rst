@@ -1016,8 +1016,8 @@ leaves vctrl at vdd/2 and the loop holds it within half a band step of that
 level (section 13), which moves the pumps' currents, and with them the
 seeds' charges, by a few percent. The gain from vbp is read with the ring's
 load gates 10 mV either side of vbp in band 5 at vdd/2 and scaled to
-4.0 GHz, because it goes with the frequency alone (within 4% between bands,
-design notes, section 11.2). The vbp node's impedance at 250 MHz comes from
+4.0 GHz, because it goes with the frequency alone (within 2.5% between
+bands, design notes, section 11.2). The vbp node's impedance at 250 MHz comes from
 the bias deck with the ring as load.
 
 The nominal netlist on time and with fb 10 ps early gives pump 1's charge

@@ -895,37 +895,27 @@ vctrl with the pumps idle.
 11.2 Bench over its CPU budget
 ------------------------------
 
-With the lock point found by the band search and secant steps and the gain
-from vbp, one job at tt spent about 95 s of CPU in seven oscillator runs of
-10 to 17 s, and the pump deck took 6 to 9 s a run at a 3 ps step (pumps
-bench at tt, commit 1e47a32), so the 23 pump runs alone would have passed
-the bench's target of 150 s a job. The pump deck now runs at a 4 ps step
-(charge per cycle within 0.5% of the 2 ps figure, nominal deck at tt by
-gear, by hand). Its first pulse after the operating point settles the
-stacks' inner nodes, and the period read right after it lies within 0.15%
-of the next two periods (the same deck with four edges, by hand). With
-vctrl at vdd/2 in the band that the search picks, a job still took 187 s at
-tt (commit b4fac54, two band runs repeated by the search), and 150.2 s and
-157.6 s at ss and 100 C (commits de64e69 and 824af0b, the second without
-the fb-late gain run), the same oscillator runs' CPU moving by a quarter
-with the machine's load. The gain from vbp is now read in one band and
-scaled to the carrier, which drops the search's three band runs. In
-proportion to the frequency, the gain differs by 2.3% over bands 3 to 7 in
-the model bench's figures at tt, and at ss and -20 C band 4's lies 3.9%
-and band 5's 2.5% under band 7's (oscillator runs by hand and the bench's
-own, commits 087fc2c and 3721af9, schematic), which puts the spur there
-0.2 dB low. With band 4, ff at -20 C took 170 s (commit 7918089), where
-every pump run spent about 0.9 s in gmin stepping at its operating point.
-The later runs now take the nominal run's node voltages as a nodeset,
-which gave the same charges at 0.26 s for the operating point (seed 1 at ff
-and -20 C, by hand). tt at 100 C then took 163 s (commit 087fc2c), because
-band 4's gain run stalled at 3 ps and at 2 ps before it started from
-another guess on vbn. Band 5's runs start at once there and at every corner
-but ff, where every band stalls at 3 ps (by hand), so the bench reads the
-gain in band 5. The six jobs then took 63 to 97 s of CPU (commit 3721af9),
-and 63 to 76 s by gear (commit 836b292). The pump runs' own CPU moved by up
-to 1.8 times between the runs of commits 087fc2c and 3721af9 with the
-machine's load.
+The first bench found the lock point by the band search and secant steps
+and ran the pump deck for two periods at a 3 ps step. A job at tt spent
+about 95 s of CPU in seven oscillator runs and 6 to 9 s in each of 23 pump
+runs (commit 1e47a32), against a target of 150 s a job. Three changes
+brought the jobs to 63 to 76 s (commit 836b292):
+
+* The pump deck runs at a 4 ps step (charge per cycle within 0.5% of the
+  2 ps figure) and reads the period right after one settling pulse (within
+  0.15% of the next two periods, nominal deck at tt by gear, by hand).
+* The gain from vbp is read in band 5 at vdd/2 and scaled to the carrier,
+  which drops the search's runs. In proportion to the frequency the gain
+  differs by 2.3% over bands 3 to 7 in the model bench's figures at tt, and
+  band 5's lies 2.5% under band 7's at ss and -20 C (by hand), so the spur
+  there reads 0.2 dB low. Band 4 came first, but its gain run at tt and
+  100 C stalled twice before it started from another guess on vbn (163 s,
+  commit 087fc2c). At ff every band stalls at 3 ps and finishes at 2 ps.
+* Every run after the nominal one takes the nominal operating point as a
+  nodeset, which skips about 0.9 s of gmin stepping a run at ff (same
+  charges for seed 1 at ff and -20 C, by hand).
+
+The CPU of the same runs moved by up to 1.8 times with the machine's load.
 
 11.3 Net charge taken for the spur
 ----------------------------------
