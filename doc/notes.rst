@@ -877,7 +877,8 @@ These were tried and would have moved figures or stopped runs.
   they finish from the other guess on vbn. Neither cause was looked into.
 
 10. Output buffer
-=================
+==========
+
 
 10.1 Wider mirrors alone did not cut the d2s share
 --------------------------------------------------
@@ -955,3 +956,86 @@ against 300 s. A rerun at tt with the same figures (commit cae9ab1) took
 195 s, so the CPU of the same runs moves by a third with the machine's load.
 The two lock point searches alone took 100 s at tt and 181 s at ss. They
 share no runs, although both start from the bands' frequencies at vdd/2.
+=======
+11. Pump mismatch
+=================
+
+11.1 Seeds without an operating point
+-------------------------------------
+
+The first pumps deck started its inputs high, as the detector bench does.
+The detector's flip-flops then rest half way at the operating point (up and
+dn at 0.65 V, both pumps half on), and 13 of the 20 seeds at tt found no
+operating point with their offsets ("timestep too small" at the initial
+time point, pumps bench at tt, commit 1e47a32). A nodeset on the outputs
+left the half-way point in place. Both inputs now start low, where the
+detector rests idle with up, dn and rst at 0, and rise at 50 ps to arm it.
+Every seed then starts, and the first time point gives the leakage into
+vctrl with the pumps idle.
+
+11.2 Bench over its CPU budget
+------------------------------
+
+The first bench found the lock point by the band search and secant steps
+and ran the pump deck for two periods at a 3 ps step. A job at tt spent
+about 95 s of CPU in seven oscillator runs and 6 to 9 s in each of 23 pump
+runs (commit 1e47a32), against a target of 150 s a job. Three changes
+brought the jobs to 63 to 76 s (commit 836b292):
+
+* The pump deck runs at a 4 ps step (charge per cycle within 0.5% of the
+  2 ps figure) and reads the period right after one settling pulse (within
+  0.15% of the next two periods, nominal deck at tt by gear, by hand).
+* The gain from vbp is read in band 5 at vdd/2 and scaled to the carrier,
+  which drops the search's runs. In proportion to the frequency the gain
+  differs by 2.3% over bands 3 to 7 in the model bench's figures at tt, and
+  band 5's lies 2.5% under band 7's at ss and -20 C (by hand), so the spur
+  there reads 0.2 dB low. Band 4 came first, but its gain run at tt and
+  100 C stalled twice before it started from another guess on vbn (163 s,
+  commit 087fc2c). At ff every band stalls at 3 ps and finishes at 2 ps.
+* Every run after the nominal one takes the nominal operating point as a
+  nodeset, which skips about 0.9 s of gmin stepping a run at ff (same
+  charges for seed 1 at ff and -20 C, by hand).
+
+The CPU of the same runs moved by up to 1.8 times with the machine's load.
+
+11.3 Net charge taken for the spur
+----------------------------------
+
+The spur was first taken from pump 2's net charge per cycle. Near balance
+that charge is small, but pump 2's pulses and the stacks' tail of about
+1 ns still carry charge at fref in quadrature. At tt with fb 10 ps early the
+net charge is 0.15 fC and its component at fref 0.39 fC (nominal deck of
+the first whole run, commit b4fac54, schematic, read by hand). The net
+charge gave -49.3 dBc for the nominal seed at tt against -42.9 dBc from the
+loop bench. The bench now takes the component at fref, which gives
+-44.4 dBc (commit 836b292).
+
+11.4 Worst seed's spur at ss and -20 C
+--------------------------------------
+
+At ss and -20 C seed 13 gives -31.18 dBc against the -32 dBc row, and the
+other 19 seeds and the other five jobs meet it (pumps bench, commit
+836b292, schematic). Its static error is -40.6 ps, and pump 2's charge at
+fref at that error 1.68 fC. Pump 2 keeps charge in lock because the loop
+settles where pump 1's charge and the leakage cancel, and pump 2 then
+delivers its gain (-0.060 fC/ps) times the distance from its own balance
+point. The nominal seed settles at -21.6 ps (7.0 ps of it from the -4.4 nA
+of leakage into vctrl), while pump 2 alone balances at -11.2 ps, so pump 2
+keeps 0.63 fC a cycle without any mismatch. Bringing the two pumps' balance
+points together at ss and -20 C would move every seed's in-phase charge by
+-0.63 fC and put seed 13 near -34.3 dBc (computed with the bench's gains,
+its quadrature part taken as it stands). The design was not changed, and
+the row stands open.
+
+11.5 Ringing of the held sources' currents
+------------------------------------------
+
+With trap integration the currents of the sources that hold vctrl and
+pump 2's output rang from one time point to the next after each pulse, up
+to 1.5 uA on vctrl and 49 uA on vbp at ff and -20 C (commit 3721af9),
+because the capacitance on a held node keeps its companion current and
+flips its sign every step. The integral over a period then depended on
+where the window ended, and pump 2's charge per cycle came out 13% under
+the same deck's with gear (-1.13 against -1.31 fC, nominal deck at ff and
+-20 C, by hand). The deck now integrates by gear. The detector deck holds
+the same nodes with trap and was not checked for it.

@@ -16,5 +16,6 @@ int run_model(Session& session);
 int run_c1(Session& session);
 int run_jitter(Session& session);
 int run_buffer(Session& session);
+int run_pumps(Session& session);
 
 }  // namespace kitspan::bench

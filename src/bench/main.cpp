@@ -15,10 +15,11 @@ int main(int argc, char** argv) {
         {"vco", run_vco},           {"loop", run_loop},       {"search", run_search},
         {"detector", run_detector}, {"divider", run_divider}, {"model", run_model},
         {"c1", run_c1},             {"jitter", run_jitter},   {"buffer", run_buffer},
+        {"pumps", run_pumps},
     };
     auto mode = argc == 2 ? modes.find(argv[1]) : modes.end();
     if (mode == modes.end()) {
-        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model|c1|jitter|buffer\n");
+        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model|c1|jitter|buffer|pumps\n");
         return 2;
     }
     try {
