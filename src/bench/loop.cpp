@@ -8,9 +8,11 @@
 #include <cstdlib>
 #include <exception>
 #include <fstream>
+#include <functional>
 #include <future>
 #include <map>
 #include <memory>
+#include <mutex>
 #include <optional>
 #include <regex>
 #include <set>
@@ -212,11 +214,9 @@ void measure_plant(Session& session, const Band& band, model::Parameters& parame
     parameters.pump2_dn = {vctrl, pumps.data.column("dn2")};
 }
 
-// Tuning curve's third point. Its run takes its length from the oscillator
-// deck's points measured so far, so it waits for the control window and
-// sees the same points as when the whole model waited for it. The deck can
-// lose its operating point at one vctrl (a singular matrix at a load device
-// of the ring), so the point moves to the next level then.
+// Tuning curve's third point. The deck can lose its operating point at one
+// vctrl (a singular matrix at a load device of the ring), so the point moves
+// to the next level then.
 void measure_third_point(Session& session, const Band& band, model::Parameters& parameters) {
     const double vdd = session.corner().vdd;
     model::Band& plant = parameters.band[band.index];
@@ -289,17 +289,79 @@ void start_fit(Session& session, const Band& band, EarlyFit& fit, double trimmed
     });
 }
 
+// ----------------------------------------------------------------------------
+// Control window at the trim
+// ----------------------------------------------------------------------------
+
+// The trims need the control window only to keep vctrl inside it, and they
+// land within a few millivolts of vdd/2. Their levels are therefore checked
+// directly: both pumps matched within 10% there, and bands 0 and 7 running
+// with full swing at the lowest and the highest of them. Full swing is lost
+// once on the way out from vdd/2, so this holds exactly when the levels lie
+// inside the window. The edge search runs only when a level fails, and then
+// reuses the checked runs.
+class ControlWindow {
+public:
+    explicit ControlWindow(Session& session, bool unclamped = false) : session_(session), unclamped_(unclamped) {}
+
+    bool holds(const std::vector<double>& levels) {
+        if (unclamped_) return true;
+        const double vdd = session_.corner().vdd;
+        const auto [lowest, highest] = std::minmax_element(levels.begin(), levels.end());
+        const Window pumps = pump_window(session_, 0.10);
+        if (*lowest < pumps.low || *highest > pumps.high) {
+            std::fprintf(stderr, "control window: trim levels %.4f to %.4f V leave the pumps' match window "
+                                 "(%.4f to %.4f V)\n", *lowest, *highest, pumps.low, pumps.high);
+            return false;
+        }
+        std::vector<std::pair<int, double>> points;
+        for (double level : {*lowest, *highest})
+            for (int band : {0, bands - 1}) {
+                const std::pair<int, double> key = {band, std::round(level * 1e4) / 1e4};
+                if (!runs_.count(key) && std::find(points.begin(), points.end(), key) == points.end()) points.push_back(key);
+            }
+        std::mutex lock;
+        std::vector<std::function<void()>> jobs;
+        for (const auto& key : points)
+            jobs.push_back([this, key, &lock] {
+                char label[48];
+                std::snprintf(label, sizeof label, "inside_band%d_%05.1fmV", key.first, 1000 * key.second);
+                const TuningPoint point = tune(session_, key.first, key.second, label);
+                std::lock_guard<std::mutex> hold(lock);
+                runs_[key] = point;
+            });
+        side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
+
+        bool inside = true;
+        for (double level : {*lowest, *highest})
+            for (int band : {0, bands - 1}) inside = inside && runs_.at({band, std::round(level * 1e4) / 1e4}).full_swing;
+        std::fprintf(stderr, "control window: bands 0 and 7 %s with full swing at %.4f and %.4f V (vdd/2 %.4f V)\n",
+                     inside ? "run" : "do not both run", *lowest, *highest, vdd / 2);
+        return inside;
+    }
+
+    const Window& edges() {
+        if (!window_) {
+            window_ = control_window(session_, runs_);
+            print_figure("window_low_v", window_->low);
+            print_figure("window_high_v", window_->high);
+        }
+        return *window_;
+    }
+
+private:
+    Session& session_;
+    bool unclamped_;
+    std::map<std::pair<int, double>, TuningPoint> runs_;
+    std::optional<Window> window_;
+};
+
 // Open loop, secant on vctrl until fb is within the tolerance of the
-// reference, each run clamped to the control window. Every run is returned,
-// the last one trimmed.
-//
-// The runs start as soon as the band is known, because the control window can
-// take several minutes longer than the band search, and go unclamped while
-// the window is still running. Once it is known, runs are kept up to the
-// first whose vctrl lies outside it and the trim goes on from there, so the
-// sequence of runs is the one that waiting for the window gives.
-std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>& window_part, const Band& band,
-                              EarlyFit* fit = nullptr) {
+// reference. Every run is returned, the last one trimmed. The runs go
+// unclamped until a level leaves the control window (above), and from then
+// on are kept up to the first whose vctrl lies outside it and clamped to it,
+// so the sequence of runs is the one that knowing the window first gives.
+std::vector<Trim> trim_preset(Session& session, ControlWindow& control, const Band& band, EarlyFit* fit = nullptr) {
     const double vdd = session.corner().vdd;
     const double guess = vdd / 2 + (band.at_middle - target) / band.gain;
     std::vector<Trim> trims;
@@ -320,7 +382,7 @@ std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>
 
     std::optional<Window> window;
     auto take_window = [&] {
-        window = window_part.get();
+        window = control.edges();
         size_t kept = 0;
         while (kept < trims.size() && trims[kept].vctrl >= window->low && trims[kept].vctrl <= window->high) ++kept;
         if (kept == trims.size()) return;
@@ -328,11 +390,15 @@ std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>
                      kept, trims[kept].vctrl);
         trims.resize(kept);
     };
+    auto levels = [&] {
+        std::vector<double> found;
+        for (const Trim& trim : trims) found.push_back(trim.vctrl);
+        return found;
+    };
 
     for (;;) {
-        if (!window && window_part.wait_for(std::chrono::seconds(0)) == std::future_status::ready) take_window();
         if (finished()) {
-            if (window) break;
+            if (window || control.holds(levels())) break;
             take_window();
             continue;
         }
@@ -349,7 +415,7 @@ std::vector<Trim> trim_preset(Session& session, const std::shared_future<Window>
             trims.push_back(trim_run(session, band.index, vctrl, "trim" + std::to_string(trims.size())));
         } catch (const Failure& failure) {
             if (window) throw;
-            std::fprintf(stderr, "trim: %s; the trim waits for the control window\n", failure.what());
+            std::fprintf(stderr, "trim: %s; the trim takes the control window\n", failure.what());
             take_window();
         }
     }
@@ -912,9 +978,8 @@ StepRecord read_record(const std::string& kind) {
 // Band search, trim and the closed run with the step. The control window is
 // not run, so the trim goes unclamped.
 StepRecord run_step_transistors(Session& session, const Band& band, const std::string& kind) {
-    std::promise<Window> whole;
-    whole.set_value({0, session.corner().vdd, 0});
-    std::vector<Trim> trims = trim_preset(session, whole.get_future().share(), band);
+    ControlWindow unclamped(session, true);
+    std::vector<Trim> trims = trim_preset(session, unclamped, band);
 
     Trim open = trims.back();
     double error = initial_error;
@@ -1000,12 +1065,12 @@ int run_step(Session& session, const std::string& kind) {
 // ----------------------------------------------------------------------------
 
 // Runs that do not wait on each other go side by side, each one ngspice on
-// one thread. The control window runs from the start, and the band search,
-// the trims and the closed run wait on each other on the main thread. The
-// model's figures follow the band search on a thread of their own. A corner
-// named in KITSPAN_LOOP_FALLBACK takes the two-run fallback in place of the
-// closed run. Figures are printed as they are measured; every part is waited
-// for before the first failure is reported.
+// one thread. The band search, the trims and the closed run wait on each
+// other on the main thread, and the model's figures follow the band search
+// on a thread of their own. A corner named in KITSPAN_LOOP_FALLBACK takes the
+// two-run fallback in place of the closed run. Figures are printed as they
+// are measured; every part is waited for before the first failure is
+// reported.
 int run_loop(Session& session) {
     if (const char* step = std::getenv("KITSPAN_LOOP_STEP")) return run_step(session, step);
     const auto started = std::chrono::steady_clock::now();
@@ -1018,14 +1083,7 @@ int run_loop(Session& session) {
             if (!failure) failure = std::current_exception();
         }
     };
-
-    std::shared_future<Window> window_part = std::async(std::launch::async, [&session] {
-        std::map<std::pair<int, double>, TuningPoint> edge_runs;
-        Window window = control_window(session, edge_runs);
-        print_figure("window_low_v", window.low);
-        print_figure("window_high_v", window.high);
-        return window;
-    }).share();
+    ControlWindow control(session);
 
     Band band;
     keep([&] { band = find_band(session); });
@@ -1034,7 +1092,7 @@ int run_loop(Session& session) {
         std::promise<model::Parameters> gains_promise;
         std::shared_future<model::Parameters> gains_part = gains_promise.get_future().share();
         std::shared_future<model::Parameters> model_part =
-            std::async(std::launch::async, [&session, band, window_part, &gains_promise] {
+            std::async(std::launch::async, [&session, band, &gains_promise] {
                 model::Parameters parameters;
                 try {
                     parameters = measure_gains(session, band);
@@ -1044,7 +1102,6 @@ int run_loop(Session& session) {
                 }
                 gains_promise.set_value(parameters);
                 measure_plant(session, band, parameters);
-                window_part.get();
                 measure_third_point(session, band, parameters);
                 return parameters;
             }).share();
@@ -1055,7 +1112,7 @@ int run_loop(Session& session) {
         Closed closed;
         bool have_closed = false;
         keep([&] {
-            trims = trim_preset(session, window_part, band, fallback ? &early_fit : nullptr);
+            trims = trim_preset(session, control, band, fallback ? &early_fit : nullptr);
             if (fallback) return;
             closed = close_loop(session, "closed", band, trims.back(), initial_error, closed_cycles);
             print_figure("closed_cpu_s", closed.run.cpu_seconds);
@@ -1087,7 +1144,6 @@ int run_loop(Session& session) {
         if (early_fit.run.valid()) keep([&] { early_fit.run.get(); });
         keep([&] { model_part.get(); });
     }
-    keep([&] { window_part.get(); });
 
     const std::chrono::duration<double> wall = std::chrono::steady_clock::now() - started;
     print_figure("bench_cpu_s", ngspice_cpu_seconds());
