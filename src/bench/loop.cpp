@@ -30,6 +30,7 @@
 #include "model/parameters.h"
 #include "model/response.h"
 #include "oscillator.h"
+#include "trim_window.h"
 
 namespace kitspan::bench {
 
@@ -294,32 +295,26 @@ void start_fit(Session& session, const Band& band, EarlyFit& fit, double trimmed
 // ----------------------------------------------------------------------------
 
 // The trims need the control window only to keep vctrl inside it, and they
-// land within a few millivolts of vdd/2. Their levels are therefore checked
-// directly: both pumps matched within 10% there, and bands 0 and 7 running
-// with full swing at the lowest and the highest of them. Full swing is lost
-// once on the way out from vdd/2, so this holds exactly when the levels lie
-// inside the window. The edge search runs only when a level fails, and then
-// reuses the checked runs.
+// land within a few millivolts of vdd/2. Their span is therefore checked
+// directly (trim_window.h), and the edge search runs only when the check
+// fails, reusing the check's runs.
 class ControlWindow {
 public:
     explicit ControlWindow(Session& session, bool unclamped = false) : session_(session), unclamped_(unclamped) {}
 
     bool holds(const std::vector<double>& levels) {
         if (unclamped_) return true;
-        const double vdd = session_.corner().vdd;
-        const auto [lowest, highest] = std::minmax_element(levels.begin(), levels.end());
+        const LevelSpan span = level_span(levels);
         const Window pumps = pump_window(session_, 0.10);
-        if (*lowest < pumps.low || *highest > pumps.high) {
-            std::fprintf(stderr, "control window: trim levels %.4f to %.4f V leave the pumps' match window "
-                                 "(%.4f to %.4f V)\n", *lowest, *highest, pumps.low, pumps.high);
-            return false;
-        }
+
+        // both ends side by side, and each run once
         std::vector<std::pair<int, double>> points;
-        for (double level : {*lowest, *highest})
-            for (int band : {0, bands - 1}) {
-                const std::pair<int, double> key = {band, std::round(level * 1e4) / 1e4};
-                if (!runs_.count(key) && std::find(points.begin(), points.end(), key) == points.end()) points.push_back(key);
-            }
+        if (span.lowest >= pumps.low && span.highest <= pumps.high)
+            for (double level : {span.lowest, span.highest})
+                for (int band : edge_bands)
+                    if (!runs_.count({band, level}) &&
+                        std::find(points.begin(), points.end(), std::make_pair(band, level)) == points.end())
+                        points.emplace_back(band, level);
         std::mutex lock;
         std::vector<std::function<void()>> jobs;
         for (const auto& key : points)
@@ -332,11 +327,11 @@ public:
             });
         side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
 
-        bool inside = true;
-        for (double level : {*lowest, *highest})
-            for (int band : {0, bands - 1}) inside = inside && runs_.at({band, std::round(level * 1e4) / 1e4}).full_swing;
-        std::fprintf(stderr, "control window: bands 0 and 7 %s with full swing at %.4f and %.4f V (vdd/2 %.4f V)\n",
-                     inside ? "run" : "do not both run", *lowest, *highest, vdd / 2);
+        const bool inside = span_inside(span, pumps, [this](int band, double level) {
+            return runs_.at({band, level}).full_swing;
+        });
+        std::fprintf(stderr, "control window: trims from %.4f to %.4f V %s (pumps matched from %.4f to %.4f V)\n",
+                     span.lowest, span.highest, inside ? "lie inside it" : "leave it", pumps.low, pumps.high);
         return inside;
     }
 
