@@ -51,8 +51,10 @@ cout   clk_out 0  20f
 * tail node (xbias.rep_tail) without a first guess on the bias lines.
 .nodeset v(vbn)={vbn_guess*vdd} v(vbp)={vctrl_set}
 
-* trap stalls at the replica's tail node within 2 ns, so gear integrates
-.options method=gear
+* trap stalls at the replica's tail node within 2 ns, so gear integrates.
+* The operating point skips the direct Newton solve (noopiter), which failed
+* at every run of this deck and took about 4.6 s before gmin stepping began.
+.options method=gear noopiter
 .tran {tstep} {tstop}
 
 .control
