@@ -297,10 +297,13 @@ void start_fit(Session& session, const Band& band, EarlyFit& fit, double trimmed
 // The trims need the control window only to keep vctrl inside it, and they
 // land within a few millivolts of vdd/2. Their span is therefore checked
 // directly (trim_window.h), and the edge search runs only when the check
-// fails, reusing the check's runs.
+// fails, reusing the check's runs. An unclamped window is 0 to vdd and runs
+// nothing.
 class ControlWindow {
 public:
     explicit ControlWindow(Session& session, bool unclamped = false) : session_(session), unclamped_(unclamped) {}
+
+    bool unclamped() const { return unclamped_; }
 
     bool holds(const std::vector<double>& levels) {
         if (unclamped_) return true;
@@ -336,6 +339,7 @@ public:
     }
 
     const Window& edges() {
+        if (unclamped_) window_ = Window{0, session_.corner().vdd, 0};
         if (!window_) {
             window_ = control_window(session_, runs_);
             print_figure("window_low_v", window_->low);
@@ -376,6 +380,7 @@ std::vector<Trim> trim_preset(Session& session, ControlWindow& control, const Ba
     };
 
     std::optional<Window> window;
+    if (control.unclamped()) window = control.edges();
     auto take_window = [&] {
         window = control.edges();
         size_t kept = 0;
