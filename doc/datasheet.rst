@@ -958,26 +958,35 @@ S3, whose waveforms equal run S4's).
 14. Run time
 ============
 
-The benches' CPU and wall time a job in the whole ``.ci/run`` on a clean
-clone of commit 94e2141 are listed below, as the benches printed them
-(bench_cpu_s) and as the run folders' times give them.
+The CPU of the benches' ngspice runs at tt (bench_cpu_s), measured before
+and after the cuts of the design notes (sections 8.9 and 8.10), is listed
+below. Each bench ran on its own with the corner's sign-off header and
+netlist, at a load average of 8 to 12, schematic. The loop bench took the
+two-run fallback, the vco bench ran its wire_scale 1 job with one ngspice at
+a time, and the others ran two at a time.
 
-==========  ====  ============================  ============================
-Bench       Jobs  CPU a job (s)                 Wall a job (s)
-==========  ====  ============================  ============================
-loop        3     2347 to 2710                  2074 to 2105
-model       3     1511 to 1779                  693 to 1152
-vco         6     558 to 963                    887 to 1982
-search      6     199 to 301                    206 to 379
-detector    6     562 to 639                    502 to 538
-divider     6     540 to 731                    381 to 541
-c1          3     10 to 14                      14 to 24
-==========  ====  ============================  ============================
+==============  ======  =============================  =============================
+Bench           Corner  Before                         After
+==============  ======  =============================  =============================
+loop, fallback  tt      2227.5 s, 42 runs (d7434c9)    1363.1 s, 25 runs (d2e9f0b)
+model           tt      1145.6 s, 63 runs (d7434c9)    829.9 s, 63 runs (d2e9f0b)
+vco             tt      767.8 s, 44 runs (d7434c9)     627.8 s, 44 runs (d2e9f0b)
+vco             ss      314.6 s, 28 runs (d7434c9)     342.3 s, 28 runs (d2e9f0b)
+==============  ======  =============================  =============================
 
-In the whole run of commit 63a0f3e (3259 s) the benches' runs took 22,300 s
-of CPU: loop 6826 s, model 4547 s, vco 4520 s, detector 2809 s, divider
-2301 s, search 1263 s and c1 25 s. CPU times of the same run vary by a
-quarter to a third with the machine's load.
+CPU times of the same run vary by a quarter to a half with the machine's
+load (lock10 took 303.8, 310.7 and 165.0 s of CPU in three runs of the same
+deck), so the cuts are counted from the runs removed and shortened. The
+loop bench's fallback at tt spent its CPU as follows in the run before:
+settling run 417 s, control window 470 s in 23 runs, lock10 304 s, preset10
+255 s, trims and the fit's open run 361 s, charge per cycle 145 s, gain from
+vbp 82 s, divider delay 81 s and the band search 62 s.
+
+In the whole ``.ci/run`` on a clean clone of commit a2566e2 (2693 s) the
+benches' runs took 17,887 s of CPU: loop 6451 s, vco 3644 s, model 3628 s,
+detector 1717 s, divider 984 s, search 888 s, jitter 540 s and c1 34 s. In
+the run of commit 94e2141 the loop bench took 2347 to 2710 s a corner and
+2074 to 2105 s of wall time a corner.
 
 15. Plots
 =========

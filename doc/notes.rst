@@ -821,6 +821,101 @@ These were tried and would have moved figures or stopped runs.
   first extreme's left points 3.6% off their own runs at tt, so the first
   curve is shifted to meet a short run of its own instead.
 
+8.9 Control window searched for the trims alone
+------------------------------------------------
+
+The loop bench searched the control window's edges at every corner, although
+it used them only to clamp its trims, which land within a few millivolts of
+vdd/2. At tt the search took 23 runs and 470 s of CPU, a fifth of the bench,
+much of it band 7 run again with longer settling near the window's upper
+edge. The bench now checks the trims' span directly: both ends must lie
+inside the pumps' match window, and bands 0 and 7 must run with full swing at
+both ends. The edge search runs only when the check fails, and the model's
+third tuning point no longer waits for it (commits 884b339 and fbd3bab). At
+tt the check took 6 runs and 54 s, and every figure that the bench prints
+other than the window's edges and its CPU was unchanged (loop bench with the
+fallback at tt, d7434c9 against 884b339, schematic). bench_cpu_s fell from
+2227.5 s to 1925.8 s, less than the 416 s of runs removed, because the same
+runs took more CPU on the busier machine (settle 417.3 s and then 491.0 s).
+The same edge search took 6 runs and 87 s at ss, where bands 0 and 7 keep
+full swing at the pumps' edges, and 20 runs and 200 s at ff (vco bench,
+d7434c9). The check therefore saves about 50 s at ss and 160 s at ff.
+
+8.10 Operating point of the oscillator deck
+-------------------------------------------
+
+Every run of the oscillator deck at tt failed the direct Newton solve of its
+operating point and went on to dynamic gmin stepping, after about 4.6 s of
+CPU. The deck now starts with gmin stepping (noopiter, commit d2e9f0b). By
+hand, band 0 at 0.35 V took 15.4 s instead of 20.2 s with the same 987 time
+points, the clk_out edges equal to 1 fs and every output within 2.4 uV. The
+deck serves the vco, model, loop and jitter benches. At ss and -20 C the
+same runs took 5 to 8 s before the change, so nothing was gained there.
+
+The operating point that gmin stepping reaches alone differs by less than a
+nanovolt, and that moves which runs stall at the replica's tail node.
+Band 2 at 0.509 V at tt and band 0 at 0.225 V at ss stalled at both step
+limits and ran from vbn guessed at 0.55 vdd (run_guessed), where the runs
+without the change had not stalled. These repeats took 95 s at tt and 21 s
+at ss and are included below.
+
+The benches before and after are listed below (schematic, load average 8 to
+12). The vco bench ran its wire_scale 1 job with one ngspice at a time, and
+the model and loop benches ran two at a time.
+
+==============  ======  =================  =================  ==========================
+Bench           Corner  Before (s of CPU)  After (s of CPU)   Figures that moved
+==============  ======  =================  =================  ==========================
+vco             tt      767.8 (d7434c9)    627.8 (d2e9f0b)    two, by 1e-4 %
+vco             ss      314.6 (d7434c9)    342.3 (d2e9f0b)    one, by 1e-3 %
+model           tt      1145.6 (d7434c9)   829.9 (d2e9f0b)    see below
+loop, fallback  tt      1925.8 (884b339)   1363.1 (d2e9f0b)   settling figures, below
+==============  ======  =================  =================  ==========================
+
+In the model bench, band6_mid_ghz fell by 0.023% at both capacitor
+extremes because its run took other neighbours for its plan (1.68 ns against
+1.59 ns), as the order in which the runs end decides. peaking_db went from
+0.710648 to 0.71064 dB, and ref_over_bw, lock_time_us and analog_area_um2
+did not move. Every other change was below 1e-4 %.
+
+In the loop bench every transistor figure stayed within 1e-5 of its value,
+and step_error_pct and power_mw did not move. The settling run's figures
+moved: lock_pp_ps from 3.002 to 3.392 ps, phase_error_ps from 16.342 to
+16.054 ps, spur_dbc from -42.856 to -42.868 dBc and initial_error_ps from
+97.85 to 101.67 ps. The fitted stand-ins differed by 1e-9 (beh_ring_f0) to
+5e-6 (beh_ring_kvbp), and that moved the first fb edge of the open run on
+the stand-ins by 1.4 ps, because the behavioural divider's input bridge puts
+each edge on an analog time point (up to 3 ps apart). A figure of that run
+therefore carries up to one time step of numerical noise, and the moves
+above lie inside it. The loop bench's total fell mostly with the machine's
+load, since lock10 took 303.8, 310.7 and 165.0 s in three runs of the same
+deck.
+
+Counted from the runs, the operating point saves about 4.6 s for each
+oscillator deck run at tt, less the repeats of stalled runs: 140 s in the
+vco job (measured) and 200 to 316 s in the model bench. At ss it saves
+nothing, and ff was not measured.
+
+8.11 Levers found closed
+------------------------
+
+These were measured by hand on the run folders of the loop bench at tt.
+
+* noopiter on the loop deck took 8.4 s instead of 4.3 s for the operating
+  point and 0.3 ns, since its direct solve fails at once under KLU.
+* noopiter on the search deck took 12.4 s instead of 8.6 s.
+* noopiter on the divider's delay deck took 5.1 s instead of 4.6 s.
+* noopiter on the detector deck took 1.3 s instead of 2.8 s, but the
+  detector's flip-flops started in another state, so one output differed by
+  0.70 V.
+
+The fallback's settling run (417 s at tt) spends 36,000 of its 124,000 time
+points in bursts of steps near 30 fs after each edge that the behavioural
+divider's input bridge sees, eight a nanosecond. A divider stand-in that
+needs no event at every ring edge could save about a quarter of that run,
+but it changes the stand-ins that lock_pp_ps, phase_error_ps and spur_dbc
+come from, and it was not tried.
+
 9. Open against the plan
 ========================
 
