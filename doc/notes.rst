@@ -899,15 +899,20 @@ nothing, and ff was not measured.
 8.11 Levers found closed
 ------------------------
 
-These were measured by hand on the run folders of the loop bench at tt.
+These were measured by hand on the decks of the loop bench's runs at tt,
+with and without noopiter, stopped at 0.3 to 0.5 ns so that the operating
+point took most of the CPU. The CPU of one run varied by up to five times
+with the machine's load, so each pair ran three times where it mattered.
 
-* noopiter on the loop deck took 8.4 s instead of 4.3 s for the operating
-  point and 0.3 ns, since its direct solve fails at once under KLU.
-* noopiter on the search deck took 12.4 s instead of 8.6 s.
-* noopiter on the divider's delay deck took 5.1 s instead of 4.6 s.
-* noopiter on the detector deck took 1.3 s instead of 2.8 s, but the
-  detector's flip-flops started in another state, so one output differed by
-  0.70 V.
+* On the loop deck the direct solve fails at its first iteration under KLU,
+  so noopiter has nothing to save (4.3 s without it and 8.4 s with it).
+* On the search deck noopiter was slower in two pairs of three (medians
+  4.3 s without it and 6.9 s with it).
+* On the divider deck it saved 0.8 to 0.9 s of 3.6 to 5.0 s in each of
+  three pairs. That is a few seconds a bench, too little to carry without a
+  run of the divider bench, which was not made.
+* On the detector deck the detector's flip-flops started in another state
+  with noopiter, so one output differed by 0.70 V.
 
 The fallback's settling run (417 s at tt) spends 36,000 of its 124,000 time
 points in bursts of steps near 30 fs after each edge that the behavioural
