@@ -969,6 +969,7 @@ a time, and the others ran two at a time.
 Bench           Corner  Before                         After
 ==============  ======  =============================  =============================
 loop, fallback  tt      2227.5 s, 42 runs (d7434c9)    1363.1 s, 25 runs (d2e9f0b)
+loop, fallback  ss      1296.4 s, 25 runs (d7434c9)    1238.6 s, 24 runs (d2e9f0b)
 model           tt      1145.6 s, 63 runs (d7434c9)    829.9 s, 63 runs (d2e9f0b)
 vco             tt      767.8 s, 44 runs (d7434c9)     627.8 s, 44 runs (d2e9f0b)
 vco             ss      314.6 s, 28 runs (d7434c9)     342.3 s, 28 runs (d2e9f0b)

@@ -837,9 +837,12 @@ other than the window's edges and its CPU was unchanged (loop bench with the
 fallback at tt, d7434c9 against 884b339, schematic). bench_cpu_s fell from
 2227.5 s to 1925.8 s, less than the 416 s of runs removed, because the same
 runs took more CPU on the busier machine (settle 417.3 s and then 491.0 s).
-The same edge search took 6 runs and 87 s at ss, where bands 0 and 7 keep
-full swing at the pumps' edges, and 20 runs and 200 s at ff (vco bench,
-d7434c9). The check therefore saves about 50 s at ss and 160 s at ff.
+At ss, where bands 0 and 7 keep full swing at the pumps' edges, the loop
+bench's edge search took 6 runs and 120 s and the check 5 runs and 42 s
+(d7434c9 against d2e9f0b, loop bench with the fallback by the bench
+program). At ff the same edge search took 20 runs and 200 s in the vco bench
+(d7434c9), so the check should save about 160 s there. The loop bench was
+not run at ff.
 
 8.10 Operating point of the oscillator deck
 -------------------------------------------
@@ -882,14 +885,19 @@ In the loop bench every transistor figure stayed within 1e-5 of its value,
 and step_error_pct and power_mw did not move. The settling run's figures
 moved: lock_pp_ps from 3.002 to 3.392 ps, phase_error_ps from 16.342 to
 16.054 ps, spur_dbc from -42.856 to -42.868 dBc and initial_error_ps from
-97.85 to 101.67 ps. The fitted stand-ins differed by 1e-9 (beh_ring_f0) to
-5e-6 (beh_ring_kvbp), and that moved the first fb edge of the open run on
-the stand-ins by 1.4 ps, because the behavioural divider's input bridge puts
-each edge on an analog time point (up to 3 ps apart). A figure of that run
-therefore carries up to one time step of numerical noise, and the moves
-above lie inside it. The loop bench's total fell mostly with the machine's
-load, since lock10 took 303.8, 310.7 and 165.0 s in three runs of the same
-deck.
+97.85 to 101.67 ps. At ss the transistor figures again stayed within 1e-5,
+and lock_pp_ps went from 4.576 to 4.105 ps, phase_error_ps from 25.106 to
+24.997 ps and spur_dbc from -36.215 to -35.965 dBc (d7434c9 against
+d2e9f0b, bench_cpu_s 1296.4 and 1238.6 s). At tt the fitted stand-ins
+differed by 1e-9 (beh_ring_f0) to 5e-6 (beh_ring_kvbp), and that moved the
+first fb edge of the open run on the stand-ins by 1.4 ps, because the
+behavioural divider's input bridge puts each edge on an analog time point
+(up to 3 ps apart). Every edge of that run therefore carries up to one time
+step of numerical noise. The moves of lock_pp_ps and phase_error_ps lie
+inside it, and spur_dbc, read from the same edges, moved by 0.01 dB at tt
+and 0.25 dB at ss. The loop bench's total at tt fell mostly with the
+machine's load, since lock10 took 303.8, 310.7 and 165.0 s in three runs of
+the same deck.
 
 Counted from the runs, the operating point saves about 4.6 s for each
 oscillator deck run at tt, less the repeats of stalled runs: 140 s in the
