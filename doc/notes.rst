@@ -902,7 +902,9 @@ the same deck.
 Counted from the runs, the operating point saves about 4.6 s for each
 oscillator deck run at tt, less the repeats of stalled runs: 140 s in the
 vco job (measured) and 200 to 316 s in the model bench. At ss it saves
-nothing, and ff was not measured.
+nothing. At ff it saved 0.1 to 1.6 s a run in three pairs by hand (band 0 at
+0.368 V stopped at 0.2 ns, 3.1 to 3.8 s without it), with the outputs within
+1 nV, and no ff bench was run.
 
 8.11 Levers found closed
 ------------------------
