@@ -859,8 +859,9 @@ The operating point that gmin stepping reaches alone differs by less than a
 nanovolt, and that moves which runs stall at the replica's tail node.
 Band 2 at 0.509 V at tt and band 0 at 0.225 V at ss stalled at both step
 limits and ran from vbn guessed at 0.55 vdd (run_guessed), where the runs
-without the change had not stalled. These repeats took 95 s at tt and 21 s
-at ss and are included below.
+without the change had not stalled. Stalls occur without it as well (band 0
+at 0.280 V at ff, vco bench, d7434c9). These repeats took 95 s at tt and
+21 s at ss and are included below.
 
 The benches before and after are listed below (schematic, load average 8 to
 12). The vco bench ran its wire_scale 1 job with one ngspice at a time, and
