@@ -139,6 +139,7 @@ plots: build
 	test -s $(LOCK_TABLE) || $(MAKE) steps STEP_CORNERS=tt STEP_KINDS=phase
 	gnuplot -e "data='$(SIMDIR).vco/spec/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
 	gnuplot -e "data='$(LOCK_TABLE)'" doc/plots/lock.gp > doc/plots/lock.png
+	test -s $(SIMDIR).jitter/spec/jitter/ss/phase_noise.csv || $(MAKE) jitter CORNER=ss; gnuplot -e "data='$(SIMDIR).jitter/spec/jitter/ss/phase_noise.csv'; corner='ss'" doc/plots/phase_noise.gp > doc/plots/phase_noise.png
 
 # ----------------------------------------------------------------------------
 # Loop model parameters

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// noise.cpp    bias noise shaped by the loop into jitter
+// noise.cpp    block noise shaped by the loop into jitter
 // ----------------------------------------------------------------------------
 #include "noise.h"
 
@@ -10,6 +10,9 @@
 namespace kitspan::bench {
 
 const std::vector<std::string> noise_groups = {"replica", "amplifier", "buffer", "startup", "pump2"};
+
+const std::vector<std::string> edge_stages = {"upbint", "up",     "dnbint", "dnint", "dnb",   "fbn",
+                                              "fb",     "ampa",   "resta",  "drivea", "out"};
 
 namespace {
 
@@ -38,15 +41,31 @@ std::vector<double> densities(const meas::Table& data, const std::string& name) 
     return values;
 }
 
+std::vector<double> rising_frequency(const meas::Table& data) {
+    if (data.columns.empty() || data.rows() < 3) throw Failure("jitter: the noise run wrote fewer than three points");
+    const auto& frequency = data.columns.at(0);
+    for (size_t k = 0; k < frequency.size(); ++k)
+        if (!(frequency[k] > 0) || (k > 0 && !(frequency[k] > frequency[k - 1])))
+            throw Failure("jitter: the noise run's frequencies do not rise");
+    return frequency;
+}
+
+// A density on rising frequencies, checked once where it is shaped
+void check_density(const std::vector<double>& frequency, const std::vector<double>& density) {
+    if (frequency.size() != density.size() || frequency.size() < 2)
+        throw Failure("jitter: density and frequency differ in length");
+    for (size_t k = 0; k < frequency.size(); ++k) {
+        if (!(frequency[k] > 0) || (k > 0 && !(frequency[k] > frequency[k - 1])))
+            throw Failure("jitter: the density's frequencies do not rise");
+        if (!(density[k] >= 0) || !std::isfinite(density[k])) throw Failure("jitter: a density is negative or not a number");
+    }
+}
+
 }  // namespace
 
 BiasNoise read_noise(const meas::Table& data) {
-    if (data.columns.empty() || data.rows() < 3) throw Failure("jitter: the noise run wrote fewer than three points");
     BiasNoise noise;
-    noise.frequency = data.columns.at(0);
-    for (size_t k = 0; k < noise.frequency.size(); ++k)
-        if (!(noise.frequency[k] > 0) || (k > 0 && !(noise.frequency[k] > noise.frequency[k - 1])))
-            throw Failure("jitter: the noise run's frequencies do not rise");
+    noise.frequency = rising_frequency(data);
 
     noise.total = densities(data, "total");
     std::vector<double> rest(noise.total.size());
@@ -122,35 +141,192 @@ double charge_slope(const std::vector<double>& error, const std::vector<double>&
 
 double phase_variance(const std::vector<double>& frequency, const std::vector<double>& density, double gain,
                       const OpenLoop& open_loop, double low, double high) {
-    if (frequency.size() != density.size() || frequency.size() < 2) throw Failure("jitter: density and frequency differ in length");
-    for (size_t k = 0; k < frequency.size(); ++k) {
-        if (!(frequency[k] > 0) || (k > 0 && !(frequency[k] > frequency[k - 1])))
-            throw Failure("jitter: the density's frequencies do not rise");
-        if (!(density[k] >= 0) || !std::isfinite(density[k])) throw Failure("jitter: a density is negative or not a number");
-    }
-    if (!(low > 0 && high > low)) throw Failure("jitter: no band to integrate");
-    if (!(gain > 0) || !std::isfinite(gain)) throw Failure("jitter: the gain from vctrl is not a positive number");
+    return band_variance(vctrl_phase(frequency, density, gain, open_loop), low, high);
+}
 
-    // Trapezoids in log frequency on a fine grid. The output phase moves as
-    // gain times the density over f, and the loop leaves 1/(1 + G) of it.
+double rms_jitter(double variance, double carrier) {
+    if (!(variance >= 0) || !(carrier > 0)) throw Failure("jitter: no phase variance or carrier");
+    return std::sqrt(variance) / (two_pi * carrier);
+}
+
+PumpNoise read_pump_noise(const meas::Table& data) {
+    PumpNoise noise;
+    noise.frequency = rising_frequency(data);
+    noise.pump1 = densities(data, "pump1");
+    noise.pump2 = densities(data, "pump2");
+    return noise;
+}
+
+EdgeNoise read_edge_noise(const meas::Table& data) {
+    EdgeNoise noise;
+    noise.frequency = rising_frequency(data);
+    for (const std::string& stage : edge_stages) {
+        StageNoise& entry = noise.stages[stage];
+        entry.density = densities(data, stage);
+        entry.current = scalar(data, "i_" + stage);
+        if (!(entry.current > 0)) throw Failure("jitter: the " + stage + " stage carries no current at its hold");
+    }
+    return noise;
+}
+
+// ----------------------------------------------------------------------------
+// Output phase noise by source
+// ----------------------------------------------------------------------------
+
+// Trapezoids in log frequency on a fine grid
+double band_variance(const PhaseDensity& density, double low, double high) {
+    if (!(low > 0 && high > low)) throw Failure("jitter: no band to integrate");
     const int steps = std::max(2, int(std::ceil(fine_points * std::log10(high / low))));
     double sum = 0, previous = 0;
     for (int k = 0; k <= steps; ++k) {
         const double f = low * std::pow(high / low, double(k) / steps);
-        const double referred = gain * density_at(frequency, density, f) / f;
-        const std::complex<double> g = open_loop(f);
-        const double rejection = std::norm(1.0 / (1.0 + g));
-        if (!std::isfinite(rejection)) throw Failure("jitter: the loop's 1 - H is not a number");
-        const double point = referred * referred * rejection * f;
+        const double value = density(f);
+        if (!(value >= 0) || !std::isfinite(value)) throw Failure("jitter: a phase density is negative or not a number");
+        const double point = value * f;
         if (k > 0) sum += 0.5 * (point + previous);
         previous = point;
     }
     return sum * std::log(high / low) / steps;
 }
 
-double rms_jitter(double variance, double carrier) {
-    if (!(variance >= 0) || !(carrier > 0)) throw Failure("jitter: no phase variance or carrier");
-    return std::sqrt(variance) / (two_pi * carrier);
+// The output phase moves as gain times the density over f, and the loop
+// leaves 1/(1 + G) of it.
+PhaseDensity vctrl_phase(const std::vector<double>& frequency, const std::vector<double>& density, double gain,
+                         const OpenLoop& open_loop) {
+    check_density(frequency, density);
+    if (!(gain > 0) || !std::isfinite(gain)) throw Failure("jitter: the gain from vctrl is not a positive number");
+    return [=](double f) {
+        const double referred = gain * density_at(frequency, density, f) / f;
+        const double rejection = std::norm(1.0 / (1.0 + open_loop(f)));
+        if (!std::isfinite(rejection)) throw Failure("jitter: the loop's 1 - H is not a number");
+        return referred * referred * rejection;
+    };
+}
+
+PhaseDensity ring_phase(const std::vector<double>& frequency, const std::vector<double>& density,
+                        const OpenLoop& open_loop) {
+    check_density(frequency, density);
+    return [=](double f) {
+        const double rejection = std::norm(1.0 / (1.0 + open_loop(f)));
+        if (!std::isfinite(rejection)) throw Failure("jitter: the loop's 1 - H is not a number");
+        return density_at(frequency, density, f) * rejection;
+    };
+}
+
+PhaseDensity timing_phase(const std::vector<double>& frequency, const std::vector<double>& density,
+                          const Transfer& transfer, double carrier) {
+    check_density(frequency, density);
+    if (!(carrier > 0)) throw Failure("jitter: no carrier");
+    return [=](double f) {
+        const double gain = std::norm(transfer(f));
+        if (!std::isfinite(gain)) throw Failure("jitter: a transfer to the output is not a number");
+        const double omega = two_pi * carrier;
+        return omega * omega * density_at(frequency, density, f) * gain;
+    };
+}
+
+double rms_sum(const std::vector<double>& shares) {
+    if (shares.empty()) throw Failure("jitter: no shares to sum");
+    double sum = 0;
+    for (double share : shares) {
+        if (!(share >= 0) || !std::isfinite(share)) throw Failure("jitter: a share is negative or not a number");
+        sum += share * share;
+    }
+    return std::sqrt(sum);
+}
+
+// ----------------------------------------------------------------------------
+// Pumps and edges
+// ----------------------------------------------------------------------------
+
+double white_level(const std::vector<double>& frequency, const std::vector<double>& density, double from, double to) {
+    check_density(frequency, density);
+    double floor = HUGE_VAL;
+    for (size_t k = 0; k < frequency.size(); ++k)
+        if (frequency[k] >= from && frequency[k] <= to) floor = std::min(floor, density[k]);
+    if (!std::isfinite(floor) || !(floor > 0)) throw Failure("jitter: no white level between the given frequencies");
+    return floor;
+}
+
+std::vector<double> gated_density(const std::vector<double>& density, double white, double share) {
+    if (!(share > 0 && share <= 1)) throw Failure("jitter: a conduction share outside 0 to 1");
+    if (!(white > 0) || !std::isfinite(white)) throw Failure("jitter: no white level");
+    std::vector<double> result;
+    for (double value : density) {
+        if (!(value >= 0) || !std::isfinite(value)) throw Failure("jitter: a density is negative or not a number");
+        const double flicker = std::max(0.0, value * value - white * white);
+        result.push_back(share * white * white + share * share * flicker);
+    }
+    return result;
+}
+
+double time_beyond(const std::vector<double>& time, const std::vector<double>& value, double level, bool above,
+                   double from, double to) {
+    if (time.size() != value.size() || time.size() < 2) throw Failure("jitter: a waveform and its time differ in length");
+    if (!(from >= time.front() && to <= time.back() && to > from))
+        throw Failure("jitter: the interval lies outside the waveform");
+    auto beyond = [&](double v) { return above ? v - level : level - v; };
+    double sum = 0;
+    for (size_t k = 1; k < time.size(); ++k) {
+        const double t0 = std::max(time[k - 1], from), t1 = std::min(time[k], to);
+        if (!(t1 > t0)) continue;
+        if (!std::isfinite(value[k - 1]) || !std::isfinite(value[k])) throw Failure("jitter: a waveform point is not a number");
+
+        // both ends of the piece inside the interval, on the straight line
+        const double span = time[k] - time[k - 1];
+        const double a = beyond(value[k - 1] + (value[k] - value[k - 1]) * (t0 - time[k - 1]) / span);
+        const double b = beyond(value[k - 1] + (value[k] - value[k - 1]) * (t1 - time[k - 1]) / span);
+        if (a >= 0 && b >= 0) sum += t1 - t0;
+        else if (a > 0 || b > 0) sum += (t1 - t0) * std::max(a, b) / std::fabs(b - a);
+    }
+    return sum;
+}
+
+std::vector<double> edge_density(const std::vector<double>& density, double white, double current, double slew,
+                                 double vdd, double period) {
+    if (!(current > 0) || !(slew > 0) || !(vdd > 0) || !(period > 0))
+        throw Failure("jitter: an edge needs a current, a slew, a supply and a period");
+    if (!(white > 0) || !std::isfinite(white)) throw Failure("jitter: no white level");
+    const double ramp = 0.5 * vdd / slew;
+    std::vector<double> result;
+    for (double value : density) {
+        if (!(value >= 0) || !std::isfinite(value)) throw Failure("jitter: a density is negative or not a number");
+        const double flicker = std::max(0.0, value * value - white * white);
+        result.push_back((white * white * ramp * period + flicker * ramp * ramp) / (current * current));
+    }
+    return result;
+}
+
+double edge_slew(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising,
+                 double from) {
+    if (time.size() != value.size() || time.size() < 2) throw Failure("jitter: a waveform and its time differ in length");
+    double sum = 0;
+    int count = 0;
+    for (size_t k = 1; k < time.size(); ++k) {
+        if (time[k] < from) continue;
+        const bool crossed = rising ? value[k - 1] < level && value[k] >= level : value[k - 1] > level && value[k] <= level;
+        if (!crossed) continue;
+        const double slope = (value[k] - value[k - 1]) / (time[k] - time[k - 1]);
+        if (!std::isfinite(slope)) throw Failure("jitter: a waveform point is not a number");
+        sum += std::fabs(slope);
+        ++count;
+    }
+    if (count == 0) throw Failure("jitter: no edge of the expected direction in the run");
+    return sum / count;
+}
+
+// ----------------------------------------------------------------------------
+// Supply ripple
+// ----------------------------------------------------------------------------
+
+double ripple_period_pp(double sensitivity, double amplitude, double offset, const OpenLoop& open_loop,
+                        double carrier) {
+    if (!std::isfinite(sensitivity) || !(amplitude > 0) || !(offset > 0) || !(carrier > 0))
+        throw Failure("jitter: the ripple needs a sensitivity, an amplitude, an offset and a carrier");
+    const double rejection = std::abs(1.0 / (1.0 + open_loop(offset)));
+    if (!std::isfinite(rejection)) throw Failure("jitter: the loop's 1 - H is not a number");
+    const double deviation = std::fabs(sensitivity) * amplitude * rejection;
+    return 2 * deviation / (carrier * carrier);
 }
 
 }  // namespace kitspan::bench

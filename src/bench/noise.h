@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// noise.h    bias noise shaped by the loop into jitter
+// noise.h    block noise shaped by the loop into jitter
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -40,6 +40,33 @@ struct BiasNoise {
 // current, or a referral whose gain from vctrl is not 1.
 BiasNoise read_noise(const meas::Table& data);
 
+// One run of bench/pump_noise.sp: each pump's output current noise with up
+// and dn asserted (A/sqrt(Hz))
+struct PumpNoise {
+    std::vector<double> frequency;     // Hz
+    std::vector<double> pump1;
+    std::vector<double> pump2;
+};
+
+PumpNoise read_pump_noise(const meas::Table& data);
+
+// Stages that bench/edge_noise.sp holds at their switching point, by the
+// name of the node each one drives
+extern const std::vector<std::string> edge_stages;
+
+struct StageNoise {
+    std::vector<double> density;       // A/sqrt(Hz) into the held output
+    double current = 0;                // A at the hold
+};
+
+struct EdgeNoise {
+    std::vector<double> frequency;     // Hz
+    std::map<std::string, StageNoise> stages;
+};
+
+// Fails on a missing stage, a negative density or a stage without current
+EdgeNoise read_edge_noise(const meas::Table& data);
+
 // Slope of charge per cycle against phase error (C/s), a least-squares line
 // through every point. Fewer than three points, or all at one error, fail.
 double charge_slope(const std::vector<double>& error, const std::vector<double>& charge);
@@ -59,5 +86,74 @@ double rms_jitter(double variance, double carrier);
 
 // Density at one frequency, log-log between the points around it
 double density_at(const std::vector<double>& frequency, const std::vector<double>& density, double at);
+
+// ----------------------------------------------------------------------------
+// Output phase noise by source
+// ----------------------------------------------------------------------------
+
+// S_phi (rad^2/Hz, single-sided) that one source puts on clk_out at an
+// offset in Hz
+using PhaseDensity = std::function<double(double)>;
+
+// Transfer from a source to the output, at a frequency in Hz
+using Transfer = std::function<std::complex<double>(double)>;
+
+// Integral of a density from low to high (Hz), trapezoids in log frequency
+double band_variance(const PhaseDensity& density, double low, double high);
+
+// Noise at vctrl (V/sqrt(Hz)) through the gain from vctrl (Hz/V) and 1 - H
+PhaseDensity vctrl_phase(const std::vector<double>& frequency, const std::vector<double>& density, double gain,
+                         const OpenLoop& open_loop);
+
+// The free ring's S_phi (rad^2/Hz) through 1 - H
+PhaseDensity ring_phase(const std::vector<double>& frequency, const std::vector<double>& density,
+                        const OpenLoop& open_loop);
+
+// A timing noise density (s^2/Hz) through a transfer, as phase at the carrier
+PhaseDensity timing_phase(const std::vector<double>& frequency, const std::vector<double>& density,
+                          const Transfer& transfer, double carrier);
+
+// rms sum of the shares, each in s
+double rms_sum(const std::vector<double>& shares);
+
+// ----------------------------------------------------------------------------
+// Pumps and edges
+// ----------------------------------------------------------------------------
+
+// Floor of a noise density between from and to (Hz), taken as its white
+// level: above the flicker and below the nodes' own poles
+double white_level(const std::vector<double>& frequency, const std::vector<double>& density, double from, double to);
+
+// Mean over the cycle of a current noise (A/sqrt(Hz) in, A^2/Hz out) that
+// flows for a share of every cycle. The white part scales with the share and
+// the flicker above it, slow against the cycle, with its square.
+std::vector<double> gated_density(const std::vector<double>& density, double white, double share);
+
+// Time within [from, to] that a waveform spends above a level (or below it),
+// crossings interpolated
+double time_beyond(const std::vector<double>& time, const std::vector<double>& value, double level, bool above,
+                   double from, double to);
+
+// Timing noise (s^2/Hz) of an edge from its stage's current noise (A/sqrt(Hz)
+// at the hold), the stage's current and the edge's slew at vdd/2. The white
+// part is charge gathered over the ramp to vdd/2, once per period; the
+// flicker part moves the stage's delay with its current.
+std::vector<double> edge_density(const std::vector<double>& density, double white, double current, double slew,
+                                 double vdd, double period);
+
+// Mean slew (V/s) of the edges of one direction through a level from `from`
+// on, each from the two points around its crossing
+double edge_slew(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising,
+                 double from);
+
+// ----------------------------------------------------------------------------
+// Supply ripple
+// ----------------------------------------------------------------------------
+
+// Peak-to-peak period jitter (s) at the carrier (Hz) for a sinusoidal supply
+// of the given amplitude (V) at offset (Hz): the free ring's deviation
+// (sensitivity in Hz/V) left by the loop's 1 - H
+double ripple_period_pp(double sensitivity, double amplitude, double offset, const OpenLoop& open_loop,
+                        double carrier);
 
 }  // namespace kitspan::bench
