@@ -25,6 +25,10 @@ vr4   ratio4 0  {vdd}
 * stages sit in two copies of each block (a and b). The holds reach into
 * the blocks by their inner node names.
 
+* reference input inverter: refin rising
+xrefin 0 vdd 0 ri_out INVx2_ASAP7_75t_R
+vsrefin  ri_out       mid 0
+
 * detector, copy a: upbint and dnbint falling, dnb falling
 xpfda  vdd vdd pa_up pa_upb pa_dn pa_dnb pa_narrow vdd 0 kitspan_pfd
 vha1   xpfda.refarm  0  {vdd}
@@ -65,6 +69,7 @@ vsresta  xd2sb.resta  mid 0
 vsout    db_out       mid 0
 
 * sense currents as voltages, 1 V per A
+hrefin  nrefin  0 vsrefin  1
 hupbint nupbint 0 vsupbint 1
 hup     nup     0 vsup_    1
 hdnbint ndnbint 0 vsdnbint 1
@@ -86,6 +91,7 @@ hout    nout    0 vsout    1
 set wr_singlescale
 set wr_vecnames
 op
+let c_refin  = abs(i(vsrefin))
 let c_upbint = abs(i(vsupbint))
 let c_up     = abs(i(vsup_))
 let c_dnbint = abs(i(vsdnbint))
@@ -97,6 +103,9 @@ let c_ampa   = abs(i(vsampa))
 let c_resta  = abs(i(vsresta))
 let c_drivea = abs(i(vsdrivea))
 let c_out    = abs(i(vsout))
+noise v(nrefin) vsup dec 20 10k 10g
+setplot previous
+let s = onoise_spectrum
 noise v(nupbint) vsup dec 20 10k 10g
 setplot previous
 let s = onoise_spectrum
@@ -130,17 +139,19 @@ let s = onoise_spectrum
 noise v(nout) vsup dec 20 10k 10g
 setplot previous
 let unit     = 0*onoise_spectrum + 1
-let upbint   = noise1.s
-let up       = noise3.s
-let dnbint   = noise5.s
-let dnint    = noise7.s
-let dnb      = noise9.s
-let fbn      = noise11.s
-let fb       = noise13.s
-let ampa     = noise15.s
-let resta    = noise17.s
-let drivea   = noise19.s
+let refin    = noise1.s
+let upbint   = noise3.s
+let up       = noise5.s
+let dnbint   = noise7.s
+let dnint    = noise9.s
+let dnb      = noise11.s
+let fbn      = noise13.s
+let fb       = noise15.s
+let ampa     = noise17.s
+let resta    = noise19.s
+let drivea   = noise21.s
 let out      = onoise_spectrum
+let i_refin  = unit*op1.c_refin
 let i_upbint = unit*op1.c_upbint
 let i_up     = unit*op1.c_up
 let i_dnbint = unit*op1.c_dnbint
@@ -152,6 +163,6 @@ let i_ampa   = unit*op1.c_ampa
 let i_resta  = unit*op1.c_resta
 let i_drivea = unit*op1.c_drivea
 let i_out    = unit*op1.c_out
-wrdata out.txt upbint up dnbint dnint dnb fbn fb ampa resta drivea out i_upbint i_up i_dnbint i_dnint i_dnb i_fbn i_fb i_ampa i_resta i_drivea i_out
+wrdata out.txt refin upbint up dnbint dnint dnb fbn fb ampa resta drivea out i_upbint i_up i_dnbint i_dnint i_dnb i_fbn i_fb i_ampa i_resta i_drivea i_out i_refin
 .endc
 .end

@@ -61,6 +61,6 @@ xpumpd up upb dn dnb vdd band0 band1 band2 vbnd vctrl vbpd vdd 0 kitspan_pump
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(clk_out) v(xout.ampa) v(xout.resta) v(xout.drivea) v(clk_div) v(xtap.ampa) v(xtap.resta) v(xtap.drivea) v(xdiv.fbn) v(fb) v(xpfd.upbint) v(up) v(xpfd.dnbint) v(xpfd.dnint) v(dnb)
+wrdata out.txt v(clk_out) v(xout.ampa) v(xout.resta) v(xout.drivea) v(clk_div) v(xtap.ampa) v(xtap.resta) v(xtap.drivea) v(xdiv.fbn) v(fb) v(refin) v(xpfd.upbint) v(up) v(xpfd.dnbint) v(xpfd.dnint) v(dnb)
 .endc
 .end

@@ -144,8 +144,8 @@ struct EdgeNode {
 };
 
 const std::vector<EdgeNode> detector_edges = {
-    {"upbint", "v(xpfd.upbint)", false}, {"up", "v(up)", true},   {"dnbint", "v(xpfd.dnbint)", false},
-    {"dnint", "v(xpfd.dnint)", true},     {"dnb", "v(dnb)", false},
+    {"refin", "v(refin)", true},          {"upbint", "v(xpfd.upbint)", false}, {"up", "v(up)", true},
+    {"dnbint", "v(xpfd.dnbint)", false}, {"dnint", "v(xpfd.dnint)", true},     {"dnb", "v(dnb)", false},
 };
 const std::vector<EdgeNode> divider_edges = {
     {"ampa", "v(xtap.ampa)", false}, {"resta", "v(xtap.resta)", true}, {"drivea", "v(xtap.drivea)", false},

@@ -11,8 +11,8 @@ namespace kitspan::bench {
 
 const std::vector<std::string> noise_groups = {"replica", "amplifier", "buffer", "startup", "pump2"};
 
-const std::vector<std::string> edge_stages = {"upbint", "up",     "dnbint", "dnint", "dnb",   "fbn",
-                                              "fb",     "ampa",   "resta",  "drivea", "out"};
+const std::vector<std::string> edge_stages = {"refin", "upbint", "up",    "dnbint", "dnint",  "dnb",
+                                              "fbn",   "fb",     "ampa",  "resta",  "drivea", "out"};
 
 namespace {
 
