@@ -875,3 +875,46 @@ These were tried and would have moved figures or stopped runs.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
   they finish from the other guess on vbn. Neither cause was looked into.
+
+13. Random jitter and supply ripple
+===================================
+
+13.1 Supply gain with vctrl held to ground
+------------------------------------------
+
+The first supply runs held vctrl on a source to ground while vdd moved
+10 mV either side. The self-biased ring's swing is set by vdd less vctrl, so
+the ring then followed vdd at its full gain from vctrl (27.0 GHz/V at tt),
+and ripple_jitter_pp_ps read 5.13 ps. C1 is returned to vdd and holds vctrl
+to it far below the loop's bandwidth, so the deck now moves vctrl with the
+offset. The gain fell to -1.54 GHz/V and the figure to 0.29 ps at tt
+(jitter bench at tt on the schematic, the first figure from a run before
+commit b8a1167 and the second from that commit).
+
+13.2 White level of the pump and stage densities
+------------------------------------------------
+
+The pumps' current noise with both switches on rises again above 1 GHz
+(pump 1 from 1.08 pA/sqrt(Hz) at 30 MHz to 1.78 pA/sqrt(Hz) at 10 GHz at
+tt), where the stacked devices' inner nodes take over. The highest point of
+a run is therefore not its white level. The bench takes the floor of each
+density between 10 MHz and 1 GHz instead, and counts what lies above it as
+flicker.
+
+13.3 Noise runs without an AC input
+-----------------------------------
+
+ngspice ran no ``.noise`` in the pump and edge decks while their input
+source had no AC value ("ac input not found") and left no output, so the
+bench failed on the missing table. Both decks give vdd's source an AC value
+of 1. The output is the short-circuit current, so the input only names the
+run.
+
+13.4 First reference edge of the supply run
+-------------------------------------------
+
+The detector in the supply run starts from an operating point with up
+already set, so the reference edge at 1.5 ns sets no up pulse and the first
+one comes at 5.5 ns. The run is kept to 6.2 ns, long enough for one rising
+edge of up and two of dn after the 1 ns settling time at every corner, and a
+missing edge fails the bench.
