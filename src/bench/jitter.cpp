@@ -364,17 +364,18 @@ int run_jitter(Session& session) {
     print_figure("supply_gain_ghz_per_v", supply_gain / 1e9);
     print_figure("ripple_rejection_db", 20 * std::log10(std::abs(1.0 / (1.0 + open_loop(ripple_at)))));
     print_figure("ripple_jitter_pp_ps", ripple_pp * 1e12);
-    const double cpu_blocks = ngspice_cpu_seconds() - cpu_start;
-    print_figure("blocks_cpu_s", cpu_blocks);
+    print_figure("blocks_cpu_s", ngspice_cpu_seconds() - cpu_start);
 
     // The ring's free-running phase noise comes last, so that the other
     // shares are printed even when its runs fail.
     const RingPhaseNoise ring = measure_ring_noise(session, oscillator.point, carrier);
+    print_ring_noise(ring);
     const PhaseDensity ring_density = ring_phase(ring.frequency, ring.density, open_loop);
     const double ring_share = share_of(ring_density);
     print_figure("ring_share_ps", ring_share * 1e12);
+    for (const std::string& group : ring_noise_groups)
+        print_figure("ring_" + group + "_ps", share_of(ring_phase(ring.frequency, ring.groups.at(group), open_loop)) * 1e12);
     print_figure("rj_ps", rms_sum({ring_share, bias, pumps_share, detector_divider, buffer}) * 1e12);
-    print_figure("ring_cpu_s", ngspice_cpu_seconds() - cpu_start - cpu_blocks);
 
     write_phase_table(std::string(std::getenv("SIGNOFF_DIR")) + "/phase_noise.csv",
                       {{"ring", ring_density},
