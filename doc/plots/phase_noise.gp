@@ -7,6 +7,7 @@ set terminal pngcairo size 640,420 font ",9"
 set datafile separator ","
 set key outside right title "source"
 set logscale x
+set xrange [1e4:1.25e8]
 set format x "10^{%L}"
 set xlabel "offset from 4.0 GHz (Hz)"
 set ylabel "L(f) (dBc/Hz)"
