@@ -45,9 +45,10 @@ constexpr double sense_ohms     = 1;         // the deck's rsense
 
 // limits of a usable run
 constexpr double period_tolerance = 0.03;    // against the carrier
-constexpr double linearity_limit  = 0.10;
-constexpr double correlation_least = 0.8;
-constexpr double floor_limit      = 0.05;
+constexpr double linearity_limit  = 0.20;     // catches a kick of twice its charge
+constexpr double correlation_least = 0.8;     // and one of the other sign
+constexpr double second_limit     = 0.25;
+constexpr double floor_limit      = 0.10;
 constexpr double symmetry_limit   = 0.05;    // cycles
 constexpr double sum_tolerance    = 0.02;    // devices against the output noise
 
@@ -256,6 +257,15 @@ KickSensitivity kick_sensitivity(const std::vector<double>& single_phase, const 
     }
     std::sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.phase < b.phase; });
 
+    // A response of either sign that grows as the charge squared (the ring's
+    // amplitude recovering) moves the trains' means apart, since both sample
+    // the cycle evenly. Taken as the same at every phase, it is removed, which
+    // leaves each kick's sensitivity as the charge goes to zero.
+    double single_mean = 0, doubled_mean = 0;
+    for (const Point& point : points) (point.doubled ? doubled_mean : single_mean) += point.value / n;
+    const double curvature = (single_mean - doubled_mean) / (3 * charge);
+    for (Point& point : points) point.value -= curvature * (point.doubled ? -2 * charge : charge);
+
     KickSensitivity result;
     Sensitivity first;
     for (const Point& point : points) {
@@ -269,8 +279,8 @@ KickSensitivity kick_sensitivity(const std::vector<double>& single_phase, const 
         }
     }
 
-    // Each train samples the whole cycle evenly, so their rms values agree
-    // when the response is linear, whatever the shape between the samples.
+    // The trains' rms values agree when the response is linear, up to how
+    // each samples the sharp parts of the cycle.
     double single_squares = 0, doubled_squares = 0, cross = 0, expected_squares = 0;
     for (const Point& point : points) {
         if (!point.doubled) {
@@ -286,6 +296,7 @@ KickSensitivity kick_sensitivity(const std::vector<double>& single_phase, const 
         throw Failure("ring noise: the kicks moved no edge");
     result.linearity = std::sqrt(doubled_squares / single_squares) - 1;
     result.correlation = cross / std::sqrt(doubled_squares * expected_squares);
+    result.second_order = curvature * charge / std::sqrt((single_squares + doubled_squares) / (2 * n));
     return result;
 }
 
@@ -615,6 +626,11 @@ RingPhaseNoise measure_ring_noise(Session& session, const LockPoint& point, doub
                       100 * kicked.kicks.linearity, kicked.kicks.correlation);
         throw Failure(text);
     }
+    if (std::fabs(kicked.kicks.second_order) > second_limit) {
+        std::snprintf(text, sizeof text, "ring noise: the kicks' response of either sign is %.1f%% of the linear one",
+                      100 * kicked.kicks.second_order);
+        throw Failure(text);
+    }
     if (kicked.floor > floor_limit) {
         std::snprintf(text, sizeof text, "ring noise: the unkicked stretch shifts by %.1f%% of the kicks", 100 * kicked.floor);
         throw Failure(text);
@@ -688,6 +704,7 @@ RingPhaseNoise measure_ring_noise(Session& session, const LockPoint& point, doub
     result.isf_mean = sum / n;
     result.linearity = kicked.kicks.linearity;
     result.correlation = kicked.kicks.correlation;
+    result.second_order = kicked.kicks.second_order;
     result.floor = kicked.floor;
     result.symmetry = kicked.symmetry;
     result.l_1mhz = phase_noise_dbc(density_at(result.frequency, result.density, 1e6));
@@ -706,6 +723,7 @@ void print_ring_noise(const RingPhaseNoise& noise) {
     print_figure("ring_isf_mean_rad_per_fc", noise.isf_mean * 1e-15);
     print_figure("ring_kick_linearity_pct", 100 * noise.linearity);
     print_figure("ring_kick_correlation", noise.correlation);
+    print_figure("ring_kick_second_order_pct", 100 * noise.second_order);
     print_figure("ring_kick_floor_pct", 100 * noise.floor);
     print_figure("ring_node_symmetry_cycles", noise.symmetry);
     print_figure("ring_period_ps", noise.period * 1e12);

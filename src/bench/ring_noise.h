@@ -27,6 +27,7 @@ struct RingPhaseNoise {
     double isf_mean = 0;                // rad/C, its mean, which upconverts flicker
     double linearity = 0;               // rms sensitivity from -2q kicks over that from q, less 1
     double correlation = 0;             // of the -2q kicks' sensitivity with the q kicks' at the same phases
+    double second_order = 0;            // response of either sign at q, over the rms linear response
     double floor = 0;                   // largest unkicked shift over the rms shift of the q kicks
     double symmetry = 0;                // cycles, worst node offset from its place in the ring
     double l_1mhz = 0;                  // dBc/Hz at 1 MHz offset
@@ -72,13 +73,16 @@ struct Sensitivity {
 double sensitivity_at(const Sensitivity& isf, double phase);
 
 // The sensitivity from two interleaved trains, kicks of q and of -2q, each
-// spread evenly over the cycle. Their rms values give the linearity, and
+// spread evenly over the cycle. A response that grows as the charge squared
+// shows as a difference of the trains' means, and is removed, taken as the
+// same at every phase. The trains' rms values then give the linearity, and
 // the -2q kicks against the q train at the same phases give the
 // correlation, which a swapped sign turns negative.
 struct KickSensitivity {
     Sensitivity isf;                // both trains, each kick over its own charge
     double linearity = 0;
     double correlation = 0;
+    double second_order = 0;        // at q, over the rms sensitivity times q
 };
 
 KickSensitivity kick_sensitivity(const std::vector<double>& single_phase, const std::vector<double>& single,
