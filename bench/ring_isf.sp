@@ -2,6 +2,9 @@
 * ----------------------------------------------------------------------------
 * ring_isf.sp    charge kicks on the free-running ring
 * ----------------------------------------------------------------------------
+* The ring with its inner nodes brought out (kitspan_ring_probe) is written
+* by the bench beside the cells, so a hand run takes the filled deck.sp and
+* ring_probe_cells.spice from the bench's run folder.
 .include ../build/hand/header.spice
 .include ../build/hand/cells.spice
 
@@ -13,17 +16,17 @@
 .param r2         = 0
 .param r3         = 0
 .param r4         = 1
-.param vctrl_set  = 0.341
+.param vctrl_set  = 0.3418
 .param vbn_guess  = 0.63
 .param kick       = 100e-18
 .param kick_edge  = 1e-12
 .param kick_top   = 0.5e-12
 .param kick_start = 3.5e-9
-.param kick_every = 0.50625e-9
-.param kick_later = 0.25313e-9
+.param kick_every = 512.5e-12
+.param kick_later = 256.25e-12
 .param kick_count = 20
 .param tstep      = 1.25p
-.param tstop      = 5e-9
+.param tstop      = 15.06875e-9
 
 * supplies and controls
 vsup  vdd    0  {vdd}

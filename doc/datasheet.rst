@@ -993,3 +993,133 @@ pumps or the resized bias generator yet.
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
+
+18. Ring phase noise
+====================
+
+The free-running ring's phase noise is estimated as in Hajimiri and Lee's "A
+General Theory of Phase Noise in Electrical Oscillators", from the impulse
+sensitivity of the ring's nodes and the noise of its devices at points of
+the cycle. ngspice has no periodic noise analysis, so every figure in this
+section is an estimate. The estimate is made at the N = 16 lock point
+(4.0 GHz), and its spectrum is the ring's share that the ``jitter`` bench
+shapes by the loop's 1 - H.
+
+18.1 Impulse sensitivity
+------------------------
+
+The kicked run (``bench/ring_isf.sp``) places the bias generator, the pumps
+held off, the ring and both d2s with the divider and the 20 fF output load,
+as the oscillator bench does, with vctrl at the lock point. It integrates
+with trap at 200 steps a cycle. After 2 ns of start-up and six quiet cycles,
+two interleaved trains of 20 kicks are driven into p1, trapezoids of 100 aC
+in the first and -200 aC in the second, with 1 ps edges and a 0.5 ps top.
+The kicks are about a cycle apart, and each train steps over the cycle by a
+twentieth of a period. Six quiet cycles follow.
+
+One least-squares fit over every rising and falling clk_out edge takes a
+fifth-order drift of the period, an offset for the falling edges and a step
+in time at each kick. Edges within half a cycle after a kick are left out.
+Each step over the local period is the kick's phase shift, and the kick's
+phase is read from the last rising clk_out edge before it. The shift over
+the kick's charge is p1's sensitivity in rad/C. The kicks' response holds a
+part of either sign that grows as the charge squared, which moves the two
+trains' means apart. It is removed from both sizes, taken as the same at
+every phase, so the sensitivity is the one for a vanishing charge.
+
+The run must pass the checks listed below before its sensitivity is used.
+
+=========================================================  ==================
+Check                                                      Limit
+=========================================================  ==================
+rms sensitivity of the -200 aC train over the 100 aC one   within 20%
+correlation of the two trains at the same phases           at least 0.8
+charge-squared part at 100 aC over the rms linear part     at most 25%
+largest shift of four unkicked instants over rms shift     at most 10%
+every node's place in the cycle off its symmetric place    at most 0.05 cycle
+ring period off the carrier                                at most 3%
+=========================================================  ==================
+
+The unkicked instants lie two in each quiet stretch and are fitted as
+kicks. A node's place is read from its mid-level crossings in the first
+quiet stretch. In a symmetric ring it lags p1 by a tenth of a cycle a stage
+and by half a cycle from p to n. By that symmetry the sensitivity of every
+ring node is p1's, moved by the node's place.
+
+18.2 Device noise
+-----------------
+
+Twenty bias points are spread over the first quiet cycle. At each, a noise
+run (``bench/ring_noise.sp``) holds the ten ring nodes at their voltages in
+the kicked run, each through a noiseless 1 Ohm resistor, and holds vbn and
+vbp at theirs, because the bias generator's noise is counted by the
+``jitter`` bench. The output is the sum of the node currents, each weighted
+by its node's sensitivity at that point, which is the rate of phase in
+rad/s. ``.noise`` gives every device's share of it and the flicker part of
+that share. Three AC runs give the sign of the transfer from the channels of
+stage 1's tail and input devices. A load's channel feeds its own node alone,
+so its sign is that node's sensitivity.
+
+White noise enters through its mean over the cycle, and flicker through the
+square of the mean of its signed root. For flicker, stage 1's tail, input
+and load devices stand for all five stages. The band segments, both d2s and
+the remaining devices carry no sign, so their flicker is taken at one sign
+over the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
+single-sided S_phi of the free-running ring, from 10 kHz to 1 GHz.
+
+The transfer from each device to the held nodes is taken at the offset
+frequency. Paths that act only near the carrier's harmonics, such as a band
+switch through its segment's gate or the tail nodes' capacitance, are
+therefore left out of the white part. The noise of each device follows its
+quasi-static bias at each point.
+
+18.3 Results
+------------
+
+The figures at each corner are listed below. They come from development
+runs of ``measure_ring_noise`` at commit a91afdf on the schematic, at the
+N = 16 lock point that the lock point search of the same build found, with
+one ngspice at a time. The L(1 MHz) of each device group is what that group
+alone would give. The last rows put S_phi through a type-2 loop with the
+natural frequency and damping that section 11 lists for the ``jitter``
+bench's loop (commit a2566e2) and integrate it from 10 kHz to 125 MHz. They
+are a check on the ring's share, not the ``jitter`` bench's figure.
+
+=============================================  ==========  ==========  ==========
+Figure                                         tt, 25 C    ss, -20 C   ff, 100 C
+=============================================  ==========  ==========  ==========
+band                                           4           7           3
+vctrl at the lock point (V)                    0.3418      0.3407      0.3817
+ring period in the kicked run (ps)             249.33      249.16      249.39
+ring power (mW)                                0.384       0.178       0.554
+p1 sensitivity, rms (rad/fC)                   0.0928      0.2073      0.0680
+p1 sensitivity, mean (rad/fC)                  0.0019      0.0382      -0.0046
+-200 aC train's rms over 100 aC train's (%)    -4.9        -1.8        -10.4
+correlation of the two trains                  0.983       0.979       0.981
+charge-squared part at 100 aC (%)              -7.3        -2.6        -11.2
+floor of the unkicked instants (%)             4.1         2.9         6.1
+worst node off its place (cycle)               0.011       0.020       0.009
+L(1 MHz), whole ring (dBc/Hz)                  -78.2       -75.2       -78.4
+figure of merit at 1 MHz (dBc/Hz)              -154.4      -154.7      -153.0
+L(1 MHz), tails (dBc/Hz)                       -83.9       -80.8       -85.6
+L(1 MHz), input pairs (dBc/Hz)                 -84.3       -82.2       -83.3
+L(1 MHz), loads (dBc/Hz)                       -81.2       -77.9       -81.5
+L(1 MHz), band segments (dBc/Hz)               -124.1      -124.9      -131.3
+L(1 MHz), d2s (dBc/Hz)                         -154.2      -149.9      -154.5
+L(1 MHz), other devices (dBc/Hz)               -148.5      -145.3      -147.3
+loop natural frequency, damping (section 11)   3.02, 1.41  2.88, 1.49  3.36, 1.22
+ring's rms jitter through that loop (ps)       2.88        4.06        2.88
+ngspice CPU, kicked run (s)                    146.0       110.2       149.3
+ngspice CPU, kicked run and noise runs (s)     200.9       140.7       187.0
+=============================================  ==========  ==========  ==========
+
+The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
+review assumed. At 1 MHz the loads give about half of the ring's noise at
+every corner, and the tails and the input pairs the rest. At ss the ring
+runs at 0.178 mW in band 7, where the nodes carry no band load, so p1's
+sensitivity is more than twice that at tt and its mean is the largest.
+
+The ring's share misses its 2.5 ps budget at every corner, most at ss
+(4.06 ps). At a constant figure of merit the share falls as the square root
+of the ring's power, so about 2.6 times the ring's current would bring ss to
+2.5 ps (about 1.0 mW at tt). The ring was not resized.

@@ -875,3 +875,87 @@ These were tried and would have moved figures or stopped runs.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
   they finish from the other guess on vbn. Neither cause was looked into.
+
+12. Ring phase noise
+====================
+
+The ring's free-running phase noise is estimated from a kicked transient and
+from ``.noise`` runs at bias points of the cycle (datasheet section 18). The
+failures below were met while the method was brought up at tt on the N = 16
+lock point (band 4, vctrl 0.3418 V), in development runs on the schematic.
+
+12.1 A kick that never ended
+----------------------------
+
+The first kicks were triangles, written as pulses of zero width. ngspice
+reads a pulse width of 0 as the whole run, so the first kick held its
+current, drove p1 to 0.96 V and stopped the ring. The kicks are now
+trapezoids with 1 ps edges and a 0.5 ps top.
+
+12.2 A stop time on a kick's breakpoint
+---------------------------------------
+
+The first whole kicked run at tt stopped with "timestep too small" at exactly
+its stop time, with a last step of 1.6e-24 s. The stop time fell on the
+first breakpoint of the next kick of the pulse train. The session's retry at
+two thirds of the step limit and the retries from the other vbn guesses
+stalled in the same place, so four attempts of about 150 s of CPU each were
+lost. The trains now end after a set number of kicks, and the run stops
+0.3 cycle past a whole number of cycles after the last one.
+
+12.3 Kick pairs that did not agree
+----------------------------------
+
+The first sensitivity came from pairs of kicks two cycles apart, 50 aC and
+then -100 aC at the same nominal phase, and the pairs differed by 53% from
+a linear response. A single 200 aC kick against an unkicked run showed that
+the shift has settled (within 3 fs) by the first clk_out edge after the
+kick, so the disagreement was not a slow tail. The pairs were placed by the
+carrier's period (250 ps), while the ring ran at 249.3 ps, so the second kick
+of each pair landed 1.2 ps later in the cycle. Near p1's transitions the
+sensitivity changes by about 4% of its peak a picosecond, as the first
+run's neighbouring kicks showed. Beside this, the
+cubic drift fitted from 1.5 ns on did not follow the end of the start-up,
+and two unkicked instants read 18% and 44% of the kicks' rms shift.
+
+The kicks now come in two interleaved trains, 100 aC and -200 aC, each
+spread evenly over the cycle. The trains are compared by their rms values
+and by the correlation of the second with the first at the same phases, and
+every kick's phase is read from the clk_out edges. The fit starts at 2 ns,
+takes a fifth-order drift, and has six unkicked cycles before and after the
+kicks, so the floor is read at both ends.
+
+12.4 Transfers missing from the noise table
+-------------------------------------------
+
+The noise deck first read the transfer runs back as ``ac1.transfer`` to
+``ac3.transfer``, which did not exist, because the noise analysis takes AC
+plot numbers of its own. Each transfer is now carried from its run in a
+control variable.
+
+12.5 Divider in the noise deck
+------------------------------
+
+With the divider in the noise deck, each bias point took 12.6 s of CPU, as
+every operating point went through gmin stepping at the divider's floating
+nodes. The held ring nodes cut every path from the divider to the ring, so
+the noise deck leaves it out, and a bias point takes about 3 s. Every
+operating point still reports a singular matrix at the internal drain of
+band segment c on tapp (``ncapc_tapp``) and goes through dynamic gmin
+stepping. The cause was not looked into.
+
+12.6 Trains whose means differed
+--------------------------------
+
+With the interleaved trains, the mean sensitivity of the 100 aC train and of
+the -200 aC train differed at every corner: -0.0049 against 0.0154 rad/fC
+at tt, 0.0328 against 0.0490 at ss and -0.0122 against 0.0106 at ff. Both
+trains sample the cycle evenly, so the kicks' response holds a part of
+either sign that grows as the charge squared, about 7% of the linear part
+at 100 aC at tt and 11% at ff. It matters because flicker noise enters
+through the mean. The two sizes now remove that part, taken as the same at
+every phase, which leaves the sensitivity as the charge goes to zero, and
+the bench reports its size. At ff the trains' rms values still differed by
+10.4% after that, because the negative lobe of the sensitivity is narrow and
+each train of 20 kicks samples it at other points. The check on the rms
+values allows 20%, which still catches a kick of twice or half its charge.

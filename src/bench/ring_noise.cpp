@@ -44,13 +44,13 @@ constexpr int    stage_copies   = 5;
 constexpr double sense_ohms     = 1;         // the deck's rsense
 
 // limits of a usable run
-constexpr double period_tolerance = 0.03;    // against the carrier
-constexpr double linearity_limit  = 0.20;     // catches a kick of twice its charge
+constexpr double period_tolerance  = 0.03;    // against the carrier
+constexpr double linearity_limit   = 0.20;    // catches a kick of twice its charge
 constexpr double correlation_least = 0.8;     // and one of the other sign
-constexpr double second_limit     = 0.25;
-constexpr double floor_limit      = 0.10;
-constexpr double symmetry_limit   = 0.05;    // cycles
-constexpr double sum_tolerance    = 0.02;    // devices against the output noise
+constexpr double second_limit      = 0.25;
+constexpr double floor_limit       = 0.10;
+constexpr double symmetry_limit    = 0.05;    // cycles
+constexpr double sum_tolerance     = 0.02;    // devices against the output noise
 
 struct Node {
     const char* name;
