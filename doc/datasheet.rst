@@ -1123,3 +1123,165 @@ The ring's share misses its 2.5 ps budget at every corner, most at ss
 (4.06 ps). At a constant figure of merit the share falls as the square root
 of the ring's power, so about 2.6 times the ring's current would bring ss to
 2.5 ps (about 1.0 mW at tt). The ring was not resized.
+
+19. Random jitter budget
+========================
+
+The ``jitter`` bench estimates the random jitter of clk_out at N = 16 and
+4.0 GHz, integrated from 10 kHz to 125 MHz, and splits it by block. Every
+figure in this section comes from the bench's own runs at one corner on the
+schematic and is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. The loop that shapes
+each source is the one that the bench measures at that corner: the gains
+from vctrl and vbp about the lock point, the detector's charge per cycle
+into both pumps scaled to the lock point, C1, the vbp node's 1/gm and both
+higher poles, with the detector's sampling delay of half a reference
+period.
+
+19.1 Sources
+------------
+
+Each block's noise is referred to the node that it moves and reaches
+clk_out through its own transfer, as listed below. H is the closed loop
+G/(1 + G).
+
+================================  =============================================  ==================
+Block                             Noise                                          Transfer
+================================  =============================================  ==================
+ring                              free-running S_phi at clk_out (section 18)     1 - H
+bias generator                    ``.noise`` referred to vctrl, vbp's part at    Kvco, then 1 - H
+                                  the gain from vbp
+pump 1 into C1                    output current noise with up and dn            G_C1 / (1 + G)
+                                  asserted, gated, as detector error
+pump 2 into vbp                   the same                                       G_vbp / (1 + G)
+detector and divider              edge timing noise once a reference period      H
+output buffer                     clk_out d2s edge timing noise once a carrier   none
+                                  period
+================================  =============================================  ==================
+
+G_C1 and G_vbp are the integral and proportional paths of G. A pump's
+noise current flows only while it conducts, so its mean over the cycle
+keeps the conduction share d of the white part and d squared of the
+flicker above it. d is the mean time that up is high and dnb is low in the
+detector run's cycles near zero error, over the reference period. The mean
+current is referred to the detector as the phase error that gives the same
+charge, the reference period over the pump's charge gain. C1 is an ideal
+capacitor and adds no noise. The noise that reaches vctrl at all times
+(pump 1 with its switches open and the released start-up pull) is in the
+bias generator's deck and counted in its share.
+
+Each stage of an edge is held in ``bench/edge_noise.sp`` with its pulling
+device on and its output at vdd/2 through a sense source. Its white current
+noise, gathered over the ramp to vdd/2, gives the edge's timing noise, and
+its flicker moves the stage's delay with its current. The white level is
+the density's floor between 10 MHz and 1 GHz. The slews at vdd/2 are the
+mean of the two supply runs. The counted stages are the reference input
+inverter, upbint and up, dnbint, dnint and dnb in the detector, the tap
+d2s's four stages and the output flop's fbn and fb in the divider, and the
+clk_out d2s's four stages in the buffer. The detector's pass gates and the
+divider's counter, whose timing the output flop retimes to clk_div, are
+left out.
+
+19.2 Shares at every corner
+---------------------------
+
+The shares from runs of the ``jitter`` bench at commit 930ff04
+(``signoff sim`` at each corner, schematic, estimates) are listed beside
+the plan's budget below. Every share is rms from 10 kHz to 125 MHz.
+
+===============================  ==========  ========  ========  ========
+Share (ps rms)                   Budget      tt        ss        ff
+===============================  ==========  ========  ========  ========
+ring                             2.5         2.806     3.807     2.848
+bias generator                               1.032     1.548     0.875
+pumps and C1                                 0.213     0.330     0.173
+pumps, bias generator and C1     2.0         1.054     1.583     0.892
+detector and divider             1.0         0.094     0.136     0.087
+output buffer                    0.5         0.020     0.024     0.020
+rj_ps                            3.4 (4.0)   2.999     4.125     2.986
+===============================  ==========  ========  ========  ========
+
+The loop and the figures behind the shares are listed below for the same
+runs.
+
+===========================================  ========  ========  ========
+Figure                                       tt        ss        ff
+===========================================  ========  ========  ========
+band at N = 16                               4         7         3
+vctrl at lock (V)                            0.3418    0.3407    0.3817
+Kvco (GHz/V)                                 28.54     40.49     22.45
+natural frequency (MHz)                      3.02      2.88      3.36
+damping                                      1.72      2.01      1.43
+pumps' conduction share (%)                  1.92      2.47      1.58
+ring power (mW)                              0.384     0.178     0.554
+ring, loads (ps)                             2.000     2.780     2.015
+ring, input pairs (ps)                       1.404     1.720     1.624
+ring, tails (ps)                             1.378     1.950     1.188
+pump 1 (ps)                                  0.145     0.229     0.128
+pump 2 (ps)                                  0.156     0.237     0.117
+detector (ps)                                0.074     0.092     0.069
+divider (ps)                                 0.059     0.101     0.054
+===========================================  ========  ========  ========
+
+19.3 Worst corner
+-----------------
+
+ss is the worst corner, where rj_ps is 4.125 ps against the limit of 4 ps
+and misses it. The ring gives 3.807 ps of it, 1.5 times its budget, at
+0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, detector,
+divider and output buffer together give 0.36 ps. At tt and ff rj_ps lies
+at 3.0 ps, which is the 25% margin and no more.
+
+At a constant figure of merit the ring's share falls as the square root of
+its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
+so the ring needs about 2.24 times its current (0.40 mW at ss, 0.86 mW at
+tt), with its loads and C1 following so that the band plan and the loop
+hold. About 1.08 times its current meets 4 ps with no margin. The ring was
+not resized.
+
+The phase noise by source at ss is shown below. The pumps' flicker sets the
+output below about 200 kHz, where the loop passes it, and the ring sets it
+from there to the end of the band.
+
+.. image:: plots/phase_noise.png
+
+19.4 Supply ripple
+------------------
+
+Two oscillator runs at the lock point with vdd 10 mV above and below the
+corner's supply give the ring's supply gain (``bench/supply.sp``, the
+oscillator's pumps idle). vctrl moves with vdd in these runs, because C1 is returned to vdd
+and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
+1 MHz is taken as the amplitude, the harsher reading, and the ring's
+frequency deviation is left by the loop's 1 - H at 1 MHz. The peak-to-peak
+period jitter is twice the deviation over the carrier squared. The figures
+from the same runs are listed below (schematic, estimates).
+
+===========================================  ========  ========  ========
+Figure                                       tt        ss        ff
+===========================================  ========  ========  ========
+supply gain at lock (GHz/V)                  -1.539    -1.318    -1.454
+1 - H at 1 MHz (dB)                          -22.38    -22.71    -22.99
+ripple_jitter_pp_ps                          0.292     0.241     0.258
+===========================================  ========  ========  ========
+
+The figure counts the ring, the bias generator and both d2s on the
+supply, with vctrl following it. It leaves out the ripple's move of the
+detector's, divider's and d2s's delays, which changes a period by only
+about 0.0016 of the delays' own move (2 pi times 1 MHz times the period),
+and the small part of vctrl that the gate capacitance to ground keeps from
+following vdd.
+
+19.5 Run time
+-------------
+
+The bench's CPU at each corner in the same runs, with one ngspice at a
+time, is listed below.
+
+===========================================  ========  ========  ========
+CPU (s)                                      tt        ss        ff
+===========================================  ========  ========  ========
+supply, pump and edge runs                   64        74        57
+ring's kicked and noise runs                 107       100       127
+every run (bench_cpu_s)                      296       295       283
+===========================================  ========  ========  ========

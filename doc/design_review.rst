@@ -236,7 +236,11 @@ The rows named are signoff rows; those that are not met yet stand in
        computed, against 4 ps.
      - The jitter estimate at the loop's measured bandwidth, with the ring's
        current raised if it misses or leaves under 25% margin.
-     - Not built yet: ``jitter`` bench, row random_jitter (pending).
+     - ``jitter`` bench, row random_jitter (rj_ps with every block's
+       share, estimates, datasheet section 19): 2.999 ps at tt, 4.125 ps at
+       ss and 2.986 ps at ff, runs of commit 930ff04 on the schematic. The
+       ring's share at ss is 3.807 ps, so the limit is missed there and the
+       ring's current is not yet raised (pending).
    * - T6
      - major
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
@@ -311,7 +315,10 @@ and the runs that cover them are listed below.
      - The ring's jitter at the final bandwidth is 1.26 times the figure
        computed at fref/14.5.
      - The estimate is made at the measured bandwidth.
-     - Not built yet: ``jitter`` bench (pending).
+     - ``jitter`` bench: every share is shaped by the loop that the bench
+       measures at its corner (natural frequency 3.02, 2.88 and 3.36 MHz,
+       damping 1.72, 2.01 and 1.43 at tt, ss and ff), runs of commit
+       930ff04 on the schematic, datasheet section 19.
    * - P4
      - major
      - At ss and 100 C the divider must count the top band where gates are
