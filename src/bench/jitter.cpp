@@ -83,8 +83,6 @@ Run run_guessed(Session& session, const std::string& name, const std::string& de
     }
 }
 
-// The operating point fails now and then for one guess on vbn, as in the
-// oscillator decks, so a failed run is tried from two other guesses.
 BiasNoise measure_noise(Session& session, const Oscillator& oscillator) {
     Params params = band_params(oscillator.point.band);
     params["vctrl_set"] = oscillator.point.vctrl;
@@ -367,7 +365,7 @@ int run_jitter(Session& session) {
     print_figure("blocks_cpu_s", ngspice_cpu_seconds() - cpu_start);
 
     // The ring's free-running phase noise comes last, so that the other
-    // shares are printed even when its runs fail.
+    // shares reach the log even when its runs fail.
     const RingPhaseNoise ring = measure_ring_noise(session, oscillator.point, carrier);
     print_ring_noise(ring);
     const PhaseDensity ring_density = ring_phase(ring.frequency, ring.density, open_loop);
