@@ -136,7 +136,7 @@ double time_beyond(const std::vector<double>& time, const std::vector<double>& v
 
 // Timing noise (s^2/Hz) of an edge from its stage's current noise (A/sqrt(Hz)
 // at the hold), the stage's current and the edge's slew at vdd/2. The white
-// part is charge gathered over the ramp to vdd/2, once per period; the
+// part is the charge gathered over the ramp to vdd/2, once per period. The
 // flicker part moves the stage's delay with its current.
 std::vector<double> edge_density(const std::vector<double>& density, double white, double current, double slew,
                                  double vdd, double period);
