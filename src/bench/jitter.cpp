@@ -290,19 +290,28 @@ int run_jitter(Session& session) {
                           carrier);
     };
 
-    // Pumps: the mean current noise over the cycle, as the detector error
-    // that would give the same charge, through the pump's own path
-    auto pump_error = [&](const std::vector<double>& density, double slope) {
+    // Pumps: the conducting noise less the idle, as its mean over the cycle,
+    // referred to the detector error that would give the same charge and
+    // sent through the pump's own path
+    auto pump_error = [&](const std::vector<double>& conducting, const std::vector<double>& idle, double slope) {
+        const auto density = less_density(conducting, idle);
         const double white = white_level(pumps.frequency, density, white_from, white_to);
         auto gated = gated_density(density, white, conduction);
         for (double& value : gated) value *= (period / slope) * (period / slope);
         return gated;
     };
     const PhaseDensity pump1_phase =
-        timing_phase(pumps.frequency, pump_error(pumps.pump1, charge_c1), through_c1, carrier);
+        timing_phase(pumps.frequency, pump_error(pumps.pump1, pumps.idle1, charge_c1), through_c1, carrier);
     const PhaseDensity pump2_phase =
-        timing_phase(pumps.frequency, pump_error(pumps.pump2, charge_vbp), through_vbp, carrier);
-    const PhaseDensity pumps_phase = [&](double f) { return pump1_phase(f) + pump2_phase(f); };
+        timing_phase(pumps.frequency, pump_error(pumps.pump2, pumps.idle2, charge_vbp), through_vbp, carrier);
+
+    // The C1 node takes the idle noise into vctrl at all times, C1's band
+    // switches behind their segments most of all. The idle noise into vbp is
+    // in the bias generator's deck already.
+    std::vector<double> c1_node;
+    for (double value : pumps.idle1) c1_node.push_back(value * value * (period / charge_c1) * (period / charge_c1));
+    const PhaseDensity c1_node_phase = timing_phase(pumps.frequency, c1_node, through_c1, carrier);
+    const PhaseDensity pumps_phase = [&](double f) { return pump1_phase(f) + pump2_phase(f) + c1_node_phase(f); };
 
     // Detector and divider edges once a reference period through the low
     // pass, clk_out's own edges once a carrier period unshaped
@@ -335,6 +344,7 @@ int run_jitter(Session& session) {
     print_figure("pumps_share_ps", pumps_share * 1e12);
     print_figure("pump1_ps", share_of(pump1_phase) * 1e12);
     print_figure("pump2_ps", share_of(pump2_phase) * 1e12);
+    print_figure("c1_node_ps", share_of(c1_node_phase) * 1e12);
     print_figure("detector_divider_share_ps", detector_divider * 1e12);
     print_figure("detector_ps", share_of(detector_phase) * 1e12);
     print_figure("divider_ps", share_of(divider_phase) * 1e12);

@@ -154,6 +154,8 @@ PumpNoise read_pump_noise(const meas::Table& data) {
     noise.frequency = rising_frequency(data);
     noise.pump1 = densities(data, "pump1");
     noise.pump2 = densities(data, "pump2");
+    noise.idle1 = densities(data, "idle1");
+    noise.idle2 = densities(data, "idle2");
     return noise;
 }
 
@@ -246,6 +248,18 @@ double white_level(const std::vector<double>& frequency, const std::vector<doubl
         if (frequency[k] >= from && frequency[k] <= to) floor = std::min(floor, density[k]);
     if (!std::isfinite(floor) || !(floor > 0)) throw Failure("jitter: no white level between the given frequencies");
     return floor;
+}
+
+std::vector<double> less_density(const std::vector<double>& whole, const std::vector<double>& part) {
+    if (whole.size() != part.size() || whole.empty()) throw Failure("jitter: two densities differ in length");
+    std::vector<double> result;
+    for (size_t k = 0; k < whole.size(); ++k) {
+        if (!(whole[k] >= 0 && part[k] >= 0) || !std::isfinite(whole[k]) || !std::isfinite(part[k]))
+            throw Failure("jitter: a density is negative or not a number");
+        if (part[k] > 1.02 * whole[k]) throw Failure("jitter: a part of a noise density exceeds the whole");
+        result.push_back(std::sqrt(std::max(0.0, whole[k] * whole[k] - part[k] * part[k])));
+    }
+    return result;
 }
 
 std::vector<double> gated_density(const std::vector<double>& density, double white, double share) {

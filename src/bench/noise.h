@@ -41,11 +41,13 @@ struct BiasNoise {
 BiasNoise read_noise(const meas::Table& data);
 
 // One run of bench/pump_noise.sp: each pump's output current noise with up
-// and dn asserted (A/sqrt(Hz))
+// and dn asserted, and the same with both idle (A/sqrt(Hz))
 struct PumpNoise {
     std::vector<double> frequency;     // Hz
     std::vector<double> pump1;
     std::vector<double> pump2;
+    std::vector<double> idle1;         // into vctrl, with C1's band switches and the start-up pull
+    std::vector<double> idle2;         // into vbp
 };
 
 PumpNoise read_pump_noise(const meas::Table& data);
@@ -123,6 +125,10 @@ double rms_sum(const std::vector<double>& shares);
 // Floor of a noise density between from and to (Hz), taken as its white
 // level: above the flicker and below the nodes' own poles
 double white_level(const std::vector<double>& frequency, const std::vector<double>& density, double from, double to);
+
+// The part of a noise density (A/sqrt(Hz)) that another, contained in it,
+// leaves. A part over 2% above the whole at any point fails.
+std::vector<double> less_density(const std::vector<double>& whole, const std::vector<double>& part);
 
 // Mean over the cycle of a current noise (A/sqrt(Hz) in, A^2/Hz out) that
 // flows for a share of every cycle. The white part scales with the share and

@@ -290,6 +290,17 @@ TEST(WhiteLevel, FloorInsideTheRange) {
     EXPECT_THROW(white_level(frequency, density, 2e10, 3e10), Failure);
 }
 
+// 5 of 13 leaves 12, and a part above the whole fails
+TEST(LessDensity, PowerDifference) {
+    const auto rest = less_density({13e-12, 5e-12}, {5e-12, 5e-12});
+    EXPECT_NEAR(rest[0], 12e-12, 1e-24);
+    EXPECT_NEAR(rest[1], 0, 1e-24);
+    EXPECT_NEAR(less_density({5e-12}, {5.05e-12})[0], 0, 1e-24);
+    EXPECT_THROW(less_density({5e-12}, {6e-12}), Failure);
+    EXPECT_THROW(less_density({5e-12, 1e-12}, {1e-12}), Failure);
+    EXPECT_THROW(less_density({5e-12}, {-1e-12}), Failure);
+}
+
 // White noise gated to a tenth of the cycle keeps a tenth of its power,
 // flicker a hundredth.
 TEST(GatedDensity, WhiteByShareFlickerBySquare) {
@@ -372,10 +383,12 @@ TEST(RipplePeriod, OpenAndTracked) {
 
 TEST(ReadPumpNoise, ColumnsAndGarbledInput) {
     meas::Table table;
-    table.names = {"frequency", "pump1", "pump2"};
-    table.columns = {{1e4, 1e6, 1e8}, {2e-12, 1.1e-12, 1e-12}, {2e-11, 8e-12, 7e-12}};
+    table.names = {"frequency", "pump1", "pump2", "idle1", "idle2"};
+    table.columns = {{1e4, 1e6, 1e8}, {2e-12, 1.1e-12, 1e-12}, {2e-11, 8e-12, 7e-12}, {5e-14, 6e-14, 3e-12},
+                     {4e-14, 4e-14, 1e-13}};
     const PumpNoise noise = read_pump_noise(table);
     EXPECT_DOUBLE_EQ(noise.pump2[1], 8e-12);
+    EXPECT_DOUBLE_EQ(noise.idle1[2], 3e-12);
 
     meas::Table missing = table;
     missing.names[2] = "pump3";
