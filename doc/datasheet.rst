@@ -1154,21 +1154,28 @@ bias generator                    ``.noise`` referred to vctrl, vbp's part at   
 pump 1 into C1                    output current noise with up and dn            G_C1 / (1 + G)
                                   asserted, gated, as detector error
 pump 2 into vbp                   the same                                       G_vbp / (1 + G)
+C1 node                           idle current noise into vctrl, as detector     G_C1 / (1 + G)
+                                  error
 detector and divider              edge timing noise once a reference period      H
 output buffer                     clk_out d2s edge timing noise once a carrier   none
                                   period
 ================================  =============================================  ==================
 
-G_C1 and G_vbp are the integral and proportional paths of G. A pump's
-noise current flows only while it conducts, so its mean over the cycle
-keeps the conduction share d of the white part and d squared of the
-flicker above it. d is the mean time that up is high and dnb is low in the
-detector run's cycles near zero error, over the reference period. The mean
-current is referred to the detector as the phase error that gives the same
-charge, the reference period over the pump's charge gain. C1 is an ideal
-capacitor and adds no noise. The noise that reaches vctrl at all times
-(pump 1 with its switches open and the released start-up pull) is in the
-bias generator's deck and counted in its share.
+G_C1 and G_vbp are the integral and proportional paths of G. The pumps'
+output current noise is read in ``bench/pump_noise.sp`` from a conducting
+pair and an idle pair, each on a held vctrl and vbp of its own. A pump's
+own noise is what the conducting pair adds to the idle one, and it flows
+only while the pump conducts, so its mean over the cycle keeps the
+conduction share d of the white part and d squared of the flicker above
+it. d is the mean time that up is high and dnb is low in the detector
+run's cycles near zero error, over the reference period. The mean current
+is referred to the detector as the phase error that gives the same charge,
+the reference period over the pump's charge gain. C1 is an ideal capacitor,
+but its band switches sit in series with its segments, and their noise
+reaches vctrl at all times. The idle pair's noise into vctrl, which holds
+them with the open pump switches and the released start-up pull, goes
+through C1's path ungated. The idle noise into vbp is in the bias
+generator's deck already.
 
 Each stage of an edge is held in ``bench/edge_noise.sp`` with its pulling
 device on and its output at vdd/2 through a sense source. Its white current
@@ -1185,7 +1192,7 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from runs of the ``jitter`` bench at commit 930ff04
+The shares from runs of the ``jitter`` bench at commit 630f34f
 (``signoff sim`` at each corner, schematic, estimates) are listed beside
 the plan's budget below. Every share is rms from 10 kHz to 125 MHz.
 
@@ -1194,11 +1201,11 @@ Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
 ring                             2.5         2.806     3.807     2.848
 bias generator                               1.032     1.548     0.875
-pumps and C1                                 0.213     0.330     0.173
-pumps, bias generator and C1     2.0         1.054     1.583     0.892
+pumps and C1 node                            0.236     0.330     0.345
+pumps, bias generator and C1     2.0         1.059     1.583     0.941
 detector and divider             1.0         0.094     0.136     0.087
 output buffer                    0.5         0.020     0.024     0.020
-rj_ps                            3.4 (4.0)   2.999     4.125     2.986
+rj_ps                            3.4 (4.0)   3.000     4.125     3.000
 ===============================  ==========  ========  ========  ========
 
 The loop and the figures behind the shares are listed below for the same
@@ -1217,8 +1224,9 @@ ring power (mW)                              0.384     0.178     0.554
 ring, loads (ps)                             2.000     2.780     2.015
 ring, input pairs (ps)                       1.404     1.720     1.624
 ring, tails (ps)                             1.378     1.950     1.188
-pump 1 (ps)                                  0.145     0.229     0.128
+pump 1 (ps)                                  0.139     0.227     0.118
 pump 2 (ps)                                  0.156     0.237     0.117
+C1 node (ps)                                 0.110     0.028     0.303
 detector (ps)                                0.074     0.092     0.069
 divider (ps)                                 0.059     0.101     0.054
 ===========================================  ========  ========  ========
@@ -1228,9 +1236,9 @@ divider (ps)                                 0.059     0.101     0.054
 
 ss is the worst corner, where rj_ps is 4.125 ps against the limit of 4 ps
 and misses it. The ring gives 3.807 ps of it, 1.5 times its budget, at
-0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, detector,
-divider and output buffer together give 0.36 ps. At tt and ff rj_ps lies
-at 3.0 ps, which is the 25% margin and no more.
+0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, the C1
+node, the detector, the divider and the output buffer together give
+0.36 ps. At tt and ff rj_ps is 3.0004 and 3.0005 ps, on the 25% margin.
 
 At a constant figure of merit the ring's share falls as the square root of
 its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
@@ -1240,7 +1248,7 @@ hold. About 1.08 times its current meets 4 ps with no margin. The ring was
 not resized.
 
 The phase noise by source at ss is shown below. The pumps' flicker sets the
-output below about 200 kHz, where the loop passes it, and the ring sets it
+output below about 180 kHz, where the loop passes it, and the ring sets it
 from there to the end of the band.
 
 .. image:: plots/phase_noise.png
@@ -1281,7 +1289,7 @@ time, is listed below.
 ===========================================  ========  ========  ========
 CPU (s)                                      tt        ss        ff
 ===========================================  ========  ========  ========
-supply, pump and edge runs                   64        74        57
-ring's kicked and noise runs                 107       100       127
-every run (bench_cpu_s)                      296       295       283
+supply, pump and edge runs                   66        65        67
+ring's kicked and noise runs                 119       116       129
+every run (bench_cpu_s)                      292       291       306
 ===========================================  ========  ========  ========

@@ -975,15 +975,21 @@ offset. The gain fell to -1.54 GHz/V and the figure to 0.29 ps at tt
 (jitter bench at tt on the schematic, the first figure from a run before
 commit b8a1167 and the second from that commit).
 
-13.2 White level of the pump and stage densities
-------------------------------------------------
+13.2 C1's band switches in the pump noise
+-----------------------------------------
 
-The pumps' current noise with both switches on rises again above 1 GHz
-(pump 1 from 1.08 pA/sqrt(Hz) at 30 MHz to 1.78 pA/sqrt(Hz) at 10 GHz at
-tt), where the stacked devices' inner nodes take over. The highest point of
-a run is therefore not its white level. The bench takes the floor of each
-density between 10 MHz and 1 GHz instead, and counts what lies above it as
-flicker.
+The first pump noise deck held vctrl under the conducting pumps alone, so
+its current also held the noise of C1's band switches, which reaches vctrl
+through their segments at all times and rises with frequency. At tt in band
+4 pump 1 read 1.1 pA/sqrt(Hz) up to 10 MHz and 3.5 pA/sqrt(Hz) at 100 MHz,
+of which a pair of idle pumps with the start-up pull gives 3.4 pA/sqrt(Hz).
+That part was gated by the pumps' conduction share of about 2% as if it
+flowed only while they conduct, and the vctrl source of the bias
+generator's deck shorts it, so no share counted it in whole. The deck now
+holds an idle pair on its own vctrl and vbp. The idle noise into vctrl goes
+through C1's path ungated as the C1 node's share, and the pumps' conduction
+noise is what the conducting pair adds to it, with its white level taken as
+its floor between 10 MHz and 1 GHz.
 
 13.3 Noise runs without an AC input
 -----------------------------------
