@@ -1172,9 +1172,9 @@ run's cycles near zero error, over the reference period. The mean current
 is referred to the detector as the phase error that gives the same charge,
 the reference period over the pump's charge gain. C1 is an ideal capacitor,
 but its band switches sit in series with its segments, and their noise
-reaches vctrl at all times. The idle pair's noise into vctrl, which holds
-them with the open pump switches and the released start-up pull, goes
-through C1's path ungated. The idle noise into vbp is in the bias
+reaches vctrl at all times. The idle pair's noise into vctrl holds theirs
+with that of the open pump switches and the released start-up pull, and it
+goes through C1's path ungated. The idle noise into vbp is in the bias
 generator's deck already.
 
 Each stage of an edge is held in ``bench/edge_noise.sp`` with its pulling
@@ -1238,7 +1238,8 @@ ss is the worst corner, where rj_ps is 4.125 ps against the limit of 4 ps
 and misses it. The ring gives 3.807 ps of it, 1.5 times its budget, at
 0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, the C1
 node, the detector, the divider and the output buffer together give
-0.36 ps. At tt and ff rj_ps is 3.0004 and 3.0005 ps, on the 25% margin.
+0.36 ps. At tt and ff rj_ps is 3.0004 and 3.0005 ps, so the 25% margin
+(3.0 ps) is missed there by under 0.001 ps.
 
 At a constant figure of merit the ring's share falls as the square root of
 its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
@@ -1258,8 +1259,8 @@ from there to the end of the band.
 
 Two oscillator runs at the lock point with vdd 10 mV above and below the
 corner's supply give the ring's supply gain (``bench/supply.sp``, the
-oscillator's pumps idle). vctrl moves with vdd in these runs, because C1 is returned to vdd
-and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
+oscillator's pumps idle). vctrl moves with vdd in these runs, because C1
+is returned to vdd and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
 1 MHz is taken as the amplitude, the harsher reading, and the ring's
 frequency deviation is left by the loop's 1 - H at 1 MHz. The peak-to-peak
 period jitter is twice the deviation over the carrier squared. The figures
