@@ -3,8 +3,8 @@
 * ring_noise.sp    device noise weighted by the nodes' impulse sensitivity
 * ----------------------------------------------------------------------------
 * The ring with its inner nodes brought out (kitspan_ring_probe) is written
-* by the bench beside the cells, so a hand run takes the filled deck.sp and
-* ring_probe_cells.spice from the bench's run folder.
+* by the bench, not by make hand. A hand run therefore uses the filled
+* deck.sp and ring_probe_cells.spice in the bench's run folder.
 .include ../build/hand/header.spice
 .include ../build/hand/cells.spice
 

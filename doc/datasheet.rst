@@ -1119,6 +1119,15 @@ every corner, and the tails and the input pairs the rest. At ss the ring
 runs at 0.178 mW in band 7, where the nodes carry no band load, so p1's
 sensitivity is more than twice that at tt and its mean is the largest.
 
+A second kicked run at tt drove the same trains into n1 instead of p1 and
+was read by a development script that repeats the bench's fit. Its rms
+sensitivity was 0.0926 rad/fC against p1's 0.0928, and it correlated with
+p1's, moved by half a cycle, by 0.993, which bears out the symmetry that the
+noise runs rest on. Its mean was -0.0174 rad/fC against p1's 0.0019. With
+p1's sensitivity moved to that mean, L(1 MHz) at tt rose by 0.7 dB to
+-77.4 dBc/Hz and the ring's jitter through the loop from 2.88 to 3.07 ps,
+so the flicker part carries about that much uncertainty from the mean.
+
 The ring's share misses its 2.5 ps budget at every corner, most at ss
 (4.06 ps). At a constant figure of merit the share falls as the square root
 of the ring's power, so about 2.6 times the ring's current would bring ss to
