@@ -1053,7 +1053,8 @@ Twenty bias points are spread over the first quiet cycle. At each, a noise
 run (``bench/ring_noise.sp``) holds the ten ring nodes at their voltages in
 the kicked run, each through a noiseless 1 Ohm resistor, and holds vbn and
 vbp at theirs, because the bias generator's noise is counted by the
-``jitter`` bench. The output is the sum of the node currents, each weighted
+``jitter`` bench. The divider is left out, because the held nodes cut its
+path to the ring. The output is the sum of the node currents, each weighted
 by its node's sensitivity at that point, which is the rate of phase in
 rad/s. ``.noise`` gives every device's share of it and the flicker part of
 that share. Three AC runs give the sign of the transfer from the channels of
