@@ -898,10 +898,11 @@ trapezoids with 1 ps edges and a 0.5 ps top.
 The first whole kicked run at tt stopped with "timestep too small" at exactly
 its stop time, with a last step of 1.6e-24 s. The stop time fell on the
 first breakpoint of the next kick of the pulse train. The session's retry at
-two thirds of the step limit and the retries from the other vbn guesses
-stalled in the same place, so four attempts of about 150 s of CPU each were
-lost. The trains now end after a set number of kicks, and the run stops
-0.3 cycle past a whole number of cycles after the last one.
+two thirds of the step limit stalled too, and so did the retry from another
+vbn guess, near the same stop time, so about 150 s of CPU was lost on each
+of three attempts before the run was stopped. The trains now end after a
+set number of kicks, and the run stops 0.3 cycle past a whole number of
+cycles after the last one.
 
 12.3 Kick pairs that did not agree
 ----------------------------------
@@ -914,9 +915,9 @@ kick, so the disagreement was not a slow tail. The pairs were placed by the
 carrier's period (250 ps), while the ring ran at 249.3 ps, so the second kick
 of each pair landed 1.2 ps later in the cycle. Near p1's transitions the
 sensitivity changes by about 4% of its peak a picosecond, as the first
-run's neighbouring kicks showed. Beside this, the
-cubic drift fitted from 1.5 ns on did not follow the end of the start-up,
-and two unkicked instants read 18% and 44% of the kicks' rms shift.
+run's neighbouring kicks showed. Beside this, the cubic drift fitted from
+1.5 ns on did not follow the end of the start-up, and two unkicked instants
+read 18% and 44% of the kicks' rms shift.
 
 The kicks now come in two interleaved trains, 100 aC and -200 aC, each
 spread evenly over the cycle. The trains are compared by their rms values
