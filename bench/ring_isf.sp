@@ -44,7 +44,7 @@ vr4   ratio4 0  {r4*vdd}
 * oscillator as placed in the analog top, pumps held off
 xbias  vctrl vbn vbp vdd 0 kitspan_bias
 xpump  0 vdd 0 vdd 0 band0 band1 band2 vbn vctrl vbp vdd 0 kitspan_pump
-xring  vbn vbp band0 band1 band2 outp outn tapp tapn p1 n1 p2 n2 p4 n4 tail1 vddr 0 kitspan_ring_probe
+xring  vbn vbp band0 band1 band2 outp outn tapp tapn p1 n1 p2 n2 p4 n4 tail1 tail3 vddr 0 kitspan_ring_probe
 xout   outp outn clk_out vdd 0 kitspan_d2s
 xtap   tapp tapn clk_div vdd 0 kitspan_d2s
 xdiv   clk_div ratio0 ratio1 ratio2 ratio3 ratio4 fb vdd 0 kitspan_div

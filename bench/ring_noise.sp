@@ -46,7 +46,7 @@ vb2   band2  0  {b2*vdd}
 vbn   vbn    0  dc {vbn_set} ac 0
 vbp   vbp    0  {vbp_set}
 
-xring  vbn vbp band0 band1 band2 outp outn tapp tapn p1 n1 p2 n2 p4 n4 tail1 vdd 0 kitspan_ring_probe
+xring  vbn vbp band0 band1 band2 outp outn tapp tapn p1 n1 p2 n2 p4 n4 tail1 tail3 vdd 0 kitspan_ring_probe
 xout   outp outn clk_out vdd 0 kitspan_d2s
 xtap   tapp tapn clk_div vdd 0 kitspan_d2s
 cout   clk_out 0  20f
@@ -93,12 +93,16 @@ bphase  phase  0  v = {h_p1/rsense}*(v(p1)-v(hold_p1)) + {h_n1/rsense}*(v(n1)-v(
 + + {h_p4/rsense}*(v(p4)-v(hold_p4)) + {h_n4/rsense}*(v(n4)-v(hold_n4))
 + + {h_outp/rsense}*(v(outp)-v(hold_outp)) + {h_outn/rsense}*(v(outn)-v(hold_outn))
 
-* Stage 1's tail and input channels (drain to source), for the sign of
-* each device's transfer. A load's channel feeds its own held node alone,
-* so its sign is that node's sensitivity.
-itest_tail   tail1  0      dc 0 ac 0
+* Tail and input channels (drain to source) of stage 1, whose outputs carry
+* dummy d2s inputs, and of stage 3, whose outputs drive a d2s, for the sign
+* of each device's transfer. A load's channel feeds its own held node
+* alone, so its sign is that node's sensitivity.
+itest_tail1  tail1  0      dc 0 ac 0
 itest_in1p   n1     tail1  dc 0 ac 0
 itest_in1n   p1     tail1  dc 0 ac 0
+itest_tail3  tail3  0      dc 0 ac 0
+itest_in3p   tapn   tail3  dc 0 ac 0
+itest_in3n   tapp   tail3  dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Runs
@@ -107,11 +111,11 @@ itest_in1n   p1     tail1  dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-alter itest_tail acmag = 1
+alter itest_tail1 acmag = 1
 ac lin 1 10k 10k
 let transfer = real(v(phase))
-set transfer_tail = $&transfer
-alter itest_tail acmag = 0
+set transfer_tail1 = $&transfer
+alter itest_tail1 acmag = 0
 alter itest_in1p acmag = 1
 ac lin 1 10k 10k
 let transfer = real(v(phase))
@@ -122,13 +126,31 @@ ac lin 1 10k 10k
 let transfer = real(v(phase))
 set transfer_in1n = $&transfer
 alter itest_in1n acmag = 0
+alter itest_tail3 acmag = 1
+ac lin 1 10k 10k
+let transfer = real(v(phase))
+set transfer_tail3 = $&transfer
+alter itest_tail3 acmag = 0
+alter itest_in3p acmag = 1
+ac lin 1 10k 10k
+let transfer = real(v(phase))
+set transfer_in3p = $&transfer
+alter itest_in3p acmag = 0
+alter itest_in3n acmag = 1
+ac lin 1 10k 10k
+let transfer = real(v(phase))
+set transfer_in3n = $&transfer
+alter itest_in3n acmag = 0
 alter vbn acmag = 1
 noise v(phase) vbn dec 20 10k 1g 1
 setplot previous
-let unit          = 0*onoise_spectrum + 1
-let transfer_tail = unit*$transfer_tail
+let unit           = 0*onoise_spectrum + 1
+let transfer_tail1 = unit*$transfer_tail1
 let transfer_in1p = unit*$transfer_in1p
 let transfer_in1n = unit*$transfer_in1n
+let transfer_tail3 = unit*$transfer_tail3
+let transfer_in3p = unit*$transfer_in3p
+let transfer_in3n = unit*$transfer_in3n
 wrdata out.txt all
 .endc
 .end

@@ -40,7 +40,8 @@ constexpr double kick_top       = 0.5e-12;   // s
 constexpr double settle_cycles  = 0.5;       // edges left out after a kick
 constexpr int    drift_order    = 5;         // of the period's slow settling
 constexpr int    bias_points    = 20;
-constexpr int    stage_copies   = 5;
+constexpr int    dummy_stages   = 3;         // 1, 2 and 4, whose outputs carry dummy d2s inputs
+constexpr int    buffer_stages  = 2;         // 3 and 5, whose outputs drive a d2s
 constexpr double sense_ohms     = 1;         // the deck's rsense
 
 // limits of a usable run
@@ -388,7 +389,7 @@ NoisePoint read_noise_point(const meas::Table& data) {
             throw Failure("ring noise: the devices' noise does not add up to the output");
     }
 
-    for (const std::string name : {"tail", "in1p", "in1n"}) {
+    for (const std::string name : {"tail1", "in1p", "in1n", "tail3", "in3p", "in3n"}) {
         const auto& values = column_signed(data, "transfer_" + name);
         for (double value : values)
             if (value != values.front()) throw Failure("ring noise: transfer_" + name + " changes along the table");
@@ -413,7 +414,11 @@ DeviceKind device_kind(const std::string& name) {
         }
         kind.stage = std::stoi(found[2]);
         kind.group = type == "tail" ? "tails" : type == "in" ? "input_pairs" : "loads";
-        if (kind.stage == 1) kind.transfer = type == "tail" ? "tail" : type == "in" ? "in1" + side : side + "1";
+        if (kind.stage != 1 && kind.stage != 3) return kind;
+        const std::string stage = found[2];
+        if (type == "tail") kind.transfer = "tail" + stage;
+        else if (type == "in") kind.transfer = "in" + stage + side;
+        else kind.transfer = kind.stage == 1 ? side + "1" : "tap" + side;
         return kind;
     }
     kind.group = std::regex_match(name, band) ? "band_segments" : std::regex_match(name, buffer) ? "d2s" : "other";
@@ -436,8 +441,8 @@ double figure_of_merit(double dbc, double carrier, double offset, double power) 
 
 namespace {
 
-// The ring's cells with its inner stage outputs and stage 1's tail brought
-// out as ports, so that a deck can kick and hold them. The devices are the
+// The ring's cells with its inner stage outputs and the tails of stages 1
+// and 3 brought out as ports, so that a deck can kick and hold them. The devices are the
 // netlist's own.
 fs::path probe_netlist(const Session& session) {
     const std::string text = read_text(session.netlist());
@@ -450,7 +455,7 @@ fs::path probe_netlist(const Session& session) {
         std::smatch match;
         if (!inside && std::regex_match(line, match, head)) {
             inside = found = true;
-            probe << ".subckt kitspan_ring_probe " << match[1] << " p1 n1 p2 n2 p4 n4 tail1 " << match[2] << ' '
+            probe << ".subckt kitspan_ring_probe " << match[1] << " p1 n1 p2 n2 p4 n4 tail1 tail3 " << match[2] << ' '
                   << match[3] << '\n';
             continue;
         }
@@ -668,8 +673,7 @@ RingPhaseNoise measure_ring_noise(Session& session, const LockPoint& point, doub
         const DeviceKind kind = device_kind(name);
         DeviceNoise device;
         device.group = kind.group;
-        if (kind.stage > 1) device.weight = 0;
-        if (kind.stage == 1) device.weight = stage_copies;
+        if (kind.stage > 0) device.weight = kind.stage == 1 ? dummy_stages : kind.stage == 3 ? buffer_stages : 0;
         for (int j = 0; j < bias_points; ++j) {
             const NoisePoint& at = points[j];
             if (at.frequency != points.front().frequency || !at.total.count(name))
@@ -680,10 +684,11 @@ RingPhaseNoise measure_ring_noise(Session& session, const LockPoint& point, doub
             for (size_t f = 0; f < all.size(); ++f) white[f] = all[f] - flicker[f];
             device.white.push_back(white);
             device.flicker.push_back(flicker);
-            if (kind.stage == 1) {
+            if (!kind.transfer.empty()) {
                 double transfer = 0;
-                if (kind.transfer == "p1") transfer = weight[j][0];
-                else if (kind.transfer == "n1") transfer = weight[j][1];
+                auto node = std::find_if(ring_nodes.begin(), ring_nodes.end(),
+                                         [&](const Node& held) { return kind.transfer == held.name; });
+                if (node != ring_nodes.end()) transfer = weight[j][node - ring_nodes.begin()];
                 else transfer = at.transfer.at(kind.transfer);
                 device.sign.push_back(transfer > 0 ? 1 : transfer < 0 ? -1 : 0);
             }

@@ -96,8 +96,9 @@ KickSensitivity kick_sensitivity(const std::vector<double>& single_phase, const 
 // One device's rate-of-phase noise at every bias point, (rad/s)^2/Hz, split
 // into its channel flicker and the rest. sign holds the sign of the
 // channel's transfer at each point. Its flicker counts weight times, since
-// stage 1 stands for all five; devices without a known sign are taken at
-// the same sign over the cycle, which bounds their flicker from above.
+// stage 1 stands for stages 1, 2 and 4 and stage 3 for stages 3 and 5;
+// devices without a known sign are taken at the same sign over the cycle,
+// which bounds their flicker from above.
 struct DeviceNoise {
     std::string group;
     std::vector<std::vector<double>> white;     // [point][frequency]
@@ -113,24 +114,24 @@ RingPhaseNoise phase_noise(const std::vector<double>& frequency, const std::vect
 
 // One noise run of bench/ring_noise.sp: every device's output noise and its
 // flicker part (V^2/Hz, the output being in rad/s), and the channel
-// transfers of stage 1's tail and input devices
+// transfers of the tail and input devices of stages 1 and 3
 struct NoisePoint {
     std::vector<double> frequency;
     std::map<std::string, std::vector<double>> total;     // by device, as ngspice names it
     std::map<std::string, std::vector<double>> flicker;
-    std::map<std::string, double> transfer;               // tail, in1p, in1n
+    std::map<std::string, double> transfer;               // tail1, in1p, in1n, tail3, in3p, in3n
 };
 
 // Fails on a missing column, a point that is not a number, falling
 // frequencies, no devices, or devices that do not add up to the output.
 NoisePoint read_noise_point(const meas::Table& data);
 
-// Group of a device by its ngspice name, and for stage 1's tail, input and
-// load devices the transfer that gives its sign ("", when it has none)
+// Group of a device by its ngspice name, and for the tail, input and load
+// devices of stages 1 and 3 the transfer that gives its sign ("" for others)
 struct DeviceKind {
     std::string group;
     int stage = 0;                  // 1 to 5 for the delay stages' own devices
-    std::string transfer;           // tail, in1p, in1n, p1 or n1
+    std::string transfer;           // a noise run's transfer, or the held node of a load
 };
 
 DeviceKind device_kind(const std::string& name);

@@ -297,9 +297,13 @@ TEST(ReadNoisePoint, DevicesFlickerAndTransfers) {
     EXPECT_NEAR(point.flicker.at("n.xring.ntail1")[0], 4, 1e-9);
     EXPECT_NEAR(point.total.at("n.xring.ndiode1p")[1], 16, 1e-9);
     EXPECT_NEAR(point.flicker.at("n.xring.ndiode1p")[1], 0.25, 1e-9);
-    EXPECT_EQ(point.transfer.at("tail"), -2.5e12);
+    ASSERT_EQ(point.transfer.size(), 6u);
+    EXPECT_EQ(point.transfer.at("tail1"), -2.5e12);
     EXPECT_EQ(point.transfer.at("in1p"), 7.5e11);
     EXPECT_EQ(point.transfer.at("in1n"), -1e11);
+    EXPECT_EQ(point.transfer.at("tail3"), -2.4e12);
+    EXPECT_EQ(point.transfer.at("in3p"), 6e11);
+    EXPECT_EQ(point.transfer.at("in3n"), 2e11);
 }
 
 TEST(ReadNoisePoint, GarbledRunsFail) {
@@ -313,9 +317,14 @@ TEST(ReadNoisePoint, GarbledRunsFail) {
 
 TEST(DeviceKind, GroupsStagesAndTransfers) {
     EXPECT_EQ(device_kind("n.xring.ntail1").group, "tails");
-    EXPECT_EQ(device_kind("n.xring.ntail1").transfer, "tail");
+    EXPECT_EQ(device_kind("n.xring.ntail1").transfer, "tail1");
     EXPECT_EQ(device_kind("n.xring.ntail3").stage, 3);
-    EXPECT_EQ(device_kind("n.xring.ntail3").transfer, "");
+    EXPECT_EQ(device_kind("n.xring.ntail3").transfer, "tail3");
+    EXPECT_EQ(device_kind("n.xring.ntail5").transfer, "");
+    EXPECT_EQ(device_kind("n.xring.nin3p").transfer, "in3p");
+    EXPECT_EQ(device_kind("n.xring.ndiode3p").transfer, "tapp");
+    EXPECT_EQ(device_kind("n.xring.nbias3n").transfer, "tapn");
+    EXPECT_EQ(device_kind("n.xring.nin2p").transfer, "");
     EXPECT_EQ(device_kind("n.xring.nin1p").transfer, "in1p");
     EXPECT_EQ(device_kind("n.xring.nin4n").group, "input_pairs");
     EXPECT_EQ(device_kind("n.xring.ndiode1n").transfer, "n1");
