@@ -1057,13 +1057,16 @@ vbp at theirs, because the bias generator's noise is counted by the
 path to the ring. The output is the sum of the node currents, each weighted
 by its node's sensitivity at that point, which is the rate of phase in
 rad/s. ``.noise`` gives every device's share of it and the flicker part of
-that share. Three AC runs give the sign of the transfer from the channels of
-stage 1's tail and input devices. A load's channel feeds its own node alone,
-so its sign is that node's sensitivity.
+that share. Six AC runs give the sign of the transfer from the tail and
+input channels of stage 1, whose outputs carry the dummy d2s inputs, and of
+stage 3, whose outputs drive a d2s. A load's channel feeds its own node
+alone, so its sign is that node's sensitivity.
 
 White noise enters through its mean over the cycle, and flicker through the
 square of the mean of its signed root. For flicker, stage 1's tail, input
-and load devices stand for all five stages. The band segments, both d2s and
+and load devices stand for stages 1, 2 and 4, and stage 3's for stages 3
+and 5, as the white noise of the two kinds of stage differs (by 26% for the
+input pairs at tt). The band segments, both d2s and
 the remaining devices carry no sign, so their flicker is taken at one sign
 over the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
 single-sided S_phi of the free-running ring, from 10 kHz to 1 GHz.
@@ -1078,7 +1081,7 @@ quasi-static bias at each point.
 ------------
 
 The figures at each corner are listed below. They come from development
-runs of ``measure_ring_noise`` at commit a91afdf on the schematic, at the
+runs of ``measure_ring_noise`` at commit c1d1820 on the schematic, at the
 N = 16 lock point that the lock point search of the same build found, with
 one ngspice at a time. The L(1 MHz) of each device group is what that group
 alone would give. The last rows put S_phi through a type-2 loop with the
@@ -1102,17 +1105,21 @@ floor of the unkicked instants (%)             4.1         2.9         6.1
 worst node off its place (cycle)               0.011       0.020       0.009
 L(1 MHz), whole ring (dBc/Hz)                  -78.2       -75.2       -78.4
 figure of merit at 1 MHz (dBc/Hz)              -154.4      -154.7      -153.0
-L(1 MHz), tails (dBc/Hz)                       -83.9       -80.8       -85.6
+L(1 MHz), tails (dBc/Hz)                       -84.0       -80.8       -85.7
 L(1 MHz), input pairs (dBc/Hz)                 -84.3       -82.2       -83.3
 L(1 MHz), loads (dBc/Hz)                       -81.2       -77.9       -81.5
 L(1 MHz), band segments (dBc/Hz)               -124.1      -124.9      -131.3
 L(1 MHz), d2s (dBc/Hz)                         -154.2      -149.9      -154.5
 L(1 MHz), other devices (dBc/Hz)               -148.5      -145.3      -147.3
 loop natural frequency, damping (section 11)   3.02, 1.41  2.88, 1.49  3.36, 1.22
-ring's rms jitter through that loop (ps)       2.88        4.06        2.88
-ngspice CPU, kicked run (s)                    146.0       110.2       149.3
-ngspice CPU, kicked run and noise runs (s)     200.9       140.7       187.0
+ring's rms jitter through that loop (ps)       2.87        4.06        2.88
+ngspice CPU, kicked run (s)                    82.7        87.2        78.2
+ngspice CPU, kicked run and noise runs (s)     144.4       126.8       126.4
 =============================================  ==========  ==========  ==========
+
+CPU times vary with the machine's load. The runs of commit a91afdf, which
+made three transfer runs a bias point instead of six, took 200.9 s at tt,
+140.7 s at ss and 187.0 s at ff.
 
 The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
 review assumed. At 1 MHz the loads give about half of the ring's noise at
@@ -1125,7 +1132,8 @@ was read by a development script that repeats the bench's fit. Its rms
 sensitivity was 0.0926 rad/fC against p1's 0.0928, and it correlated with
 p1's, moved by half a cycle, by 0.993, which bears out the symmetry that the
 noise runs rest on. Its mean was -0.0174 rad/fC against p1's 0.0019. With
-p1's sensitivity moved to that mean, L(1 MHz) at tt rose by 0.7 dB to
+p1's sensitivity moved to that mean (development run of commit a91afdf, in
+which stage 1 stood for all five stages), L(1 MHz) at tt rose by 0.7 dB to
 -77.4 dBc/Hz and the ring's jitter through the loop from 2.88 to 3.07 ps,
 so the flicker part carries about that much uncertainty from the mean.
 

@@ -960,3 +960,16 @@ the bench reports its size. At ff the trains' rms values still differed by
 10.4% after that, because the negative lobe of the sensitivity is narrow and
 each train of 20 kicks samples it at other points. The check on the rms
 values allows 20%, which still catches a kick of twice or half its charge.
+
+12.7 One stage standing for five
+--------------------------------
+
+The first noise runs took the flicker signs from stage 1 alone and counted
+its flicker five times. At tt the white noise of each stage's devices,
+averaged over the cycle, came out up to 26% higher for the input pairs,
+12% lower for the tails and 6% higher for the loads in stages 3 and 5 than
+in stages 1, 2 and 4. Stages 3 and 5 drive a d2s, and the outputs of the
+other stages carry dummy gates with source and drain grounded, so the two
+kinds of output are loaded differently. Stage 3's tail and input
+channels now get transfer runs of their own, and stage 1 stands for stages
+1, 2 and 4 and stage 3 for stages 3 and 5.
