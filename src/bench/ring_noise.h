@@ -21,7 +21,7 @@ struct RingPhaseNoise {
     std::vector<double> density;        // rad^2/Hz, single-sided phase noise S_phi of the free ring
     std::map<std::string, std::vector<double>> groups;  // the same by device group, summing to density
 
-    double period = 0;                  // s, of the kicked run's quiet stretch
+    double period = 0;                  // s, the kicked run's, at the middle of its edges
     double ring_power = 0;              // W from the ring's own supply
     double isf_rms = 0;                 // rad/C, p1's impulse sensitivity over the cycle
     double isf_mean = 0;                // rad/C, its mean, which upconverts flicker
@@ -48,9 +48,9 @@ extern const std::vector<std::string> ring_noise_groups;
 // ----------------------------------------------------------------------------
 
 // One least-squares fit over every clk_out edge of the kicked run: a
-// polynomial in the cycle count for the slow settling of the period, an offset for the
-// falling edges, and one step in time at each kick. Edges within settle of a
-// kick are left out while the ring's amplitude recovers.
+// polynomial in the cycle count for the slow settling of the period, an
+// offset for the falling edges, and one step in time at each kick. Edges
+// within settle of a kick are left out while the ring's amplitude recovers.
 struct ShiftFit {
     std::vector<double> shift;      // rad at each kick, positive when the edges come early
     double period = 0;              // s, at the middle of the fitted edges
@@ -108,8 +108,8 @@ struct DeviceNoise {
 };
 
 // S_phi (rad^2/Hz) by group from the devices' noise at the bias points: the
-// white part through the mean of its square over the cycle, the flicker
-// through the square of its signed mean
+// white part through its mean over the cycle, the flicker through the square
+// of the mean of its signed root
 RingPhaseNoise phase_noise(const std::vector<double>& frequency, const std::vector<DeviceNoise>& devices);
 
 // One noise run of bench/ring_noise.sp: every device's output noise and its
