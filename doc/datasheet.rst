@@ -1210,20 +1210,20 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from runs of the ``jitter`` bench at commit 630f34f
+The shares from runs of the ``jitter`` bench at commit 8346ab5
 (``signoff sim`` at each corner, schematic, estimates) are listed beside
 the plan's budget below. Every share is rms from 10 kHz to 125 MHz.
 
 ===============================  ==========  ========  ========  ========
 Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
-ring                             2.5         2.806     3.807     2.848
+ring                             2.5         2.805     3.806     2.847
 bias generator                               1.032     1.548     0.875
 pumps and C1 node                            0.236     0.330     0.345
 pumps, bias generator and C1     2.0         1.059     1.583     0.941
 detector and divider             1.0         0.094     0.136     0.087
 output buffer                    0.5         0.020     0.024     0.020
-rj_ps                            3.4 (4.0)   3.000     4.125     3.000
+rj_ps                            3.4 (4.0)   2.999     4.124     3.000
 ===============================  ==========  ========  ========  ========
 
 The loop and the figures behind the shares are listed below for the same
@@ -1239,9 +1239,9 @@ natural frequency (MHz)                      3.02      2.88      3.36
 damping                                      1.72      2.01      1.43
 pumps' conduction share (%)                  1.92      2.47      1.58
 ring power (mW)                              0.384     0.178     0.554
-ring, loads (ps)                             2.000     2.780     2.015
+ring, loads (ps)                             2.001     2.780     2.015
 ring, input pairs (ps)                       1.404     1.720     1.624
-ring, tails (ps)                             1.378     1.950     1.188
+ring, tails (ps)                             1.375     1.948     1.186
 pump 1 (ps)                                  0.139     0.227     0.118
 pump 2 (ps)                                  0.156     0.237     0.117
 C1 node (ps)                                 0.110     0.028     0.303
@@ -1252,12 +1252,12 @@ divider (ps)                                 0.059     0.101     0.054
 19.3 Worst corner
 -----------------
 
-ss is the worst corner, where rj_ps is 4.125 ps against the limit of 4 ps
-and misses it. The ring gives 3.807 ps of it, 1.5 times its budget, at
+ss is the worst corner, where rj_ps is 4.124 ps against the limit of 4 ps
+and misses it. The ring gives 3.806 ps of it, 1.5 times its budget, at
 0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, the C1
 node, the detector, the divider and the output buffer together give
-0.36 ps. At tt and ff rj_ps is 3.0004 and 3.0005 ps, so the 25% margin
-(3.0 ps) is missed there by under 0.001 ps.
+0.36 ps. At tt and ff rj_ps is 2.9994 and 3.0000 ps, on the 25% margin
+(3.0 ps) to within 0.001 ps.
 
 At a constant figure of merit the ring's share falls as the square root of
 its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
@@ -1308,7 +1308,7 @@ time, is listed below.
 ===========================================  ========  ========  ========
 CPU (s)                                      tt        ss        ff
 ===========================================  ========  ========  ========
-supply, pump and edge runs                   66        65        67
-ring's kicked and noise runs                 119       116       129
-every run (bench_cpu_s)                      292       291       306
+supply, pump and edge runs                   77        84        66
+ring's kicked and noise runs                 151       125       145
+every run (bench_cpu_s)                      344       339       321
 ===========================================  ========  ========  ========

@@ -237,9 +237,9 @@ The rows named are signoff rows; those that are not met yet stand in
      - The jitter estimate at the loop's measured bandwidth, with the ring's
        current raised if it misses or leaves under 25% margin.
      - ``jitter`` bench, row random_jitter (rj_ps with every block's
-       share, estimates, datasheet section 19): 3.000 ps at tt, 4.125 ps at
-       ss and 3.000 ps at ff, runs of commit 630f34f on the schematic. The
-       ring's share at ss is 3.807 ps, so the limit is missed there and the
+       share, estimates, datasheet section 19): 2.999 ps at tt, 4.124 ps at
+       ss and 3.000 ps at ff, runs of commit 8346ab5 on the schematic. The
+       ring's share at ss is 3.806 ps, so the limit is missed there and the
        ring's current is not yet raised (pending).
    * - T6
      - major
@@ -318,7 +318,7 @@ and the runs that cover them are listed below.
      - ``jitter`` bench: every share is shaped by the loop that the bench
        measures at its corner (natural frequency 3.02, 2.88 and 3.36 MHz,
        damping 1.72, 2.01 and 1.43 at tt, ss and ff), runs of commit
-       630f34f on the schematic, datasheet section 19.
+       8346ab5 on the schematic, datasheet section 19.
    * - P4
      - major
      - At ss and 100 C the divider must count the top band where gates are
