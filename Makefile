@@ -140,6 +140,7 @@ plots: build
 	gnuplot -e "data='$(SIMDIR).vco/spec/vco/tt/tuning.csv'" doc/plots/tuning.gp > doc/plots/tuning.png
 	gnuplot -e "data='$(LOCK_TABLE)'" doc/plots/lock.gp > doc/plots/lock.png
 	for c in tt ss ff; do test -s build/plots/duty_$$c.csv || { signoff sim $(CONFIG) buffer --corner $$c; mkdir -p build/plots && cp $(SIMDIR).buffer/spec/buffer/$$c/duty.csv build/plots/duty_$$c.csv; } || exit 1; done; gnuplot -e "tt='build/plots/duty_tt.csv';ss='build/plots/duty_ss.csv';ff='build/plots/duty_ff.csv'" doc/plots/duty.gp > doc/plots/duty.png
+	test -s $(SIMDIR).jitter/spec/jitter/ss/phase_noise.csv || $(MAKE) jitter CORNER=ss; gnuplot -e "data='$(SIMDIR).jitter/spec/jitter/ss/phase_noise.csv'; corner='ss'" doc/plots/phase_noise.gp > doc/plots/phase_noise.png
 
 # ----------------------------------------------------------------------------
 # Loop model parameters

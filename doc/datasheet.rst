@@ -1005,7 +1005,8 @@ pumps or the resized bias generator yet.
 .. image:: plots/lock.png
 
 16. Output buffer and duty cycle
-=========================
+==================
+
 
 
 Each ring output pair drives a d2s of two mirror-loaded pairs with swapped
@@ -1332,3 +1333,322 @@ where this bench holds both at vdd/2 and the bias generator's vbp. The loop
 bench reads its spur from clk_out, so it holds every ripple that reaches
 the ring, among them vctrl's ripple and vbp moving under pump 2's pulses,
 where this bench takes pump 2's charge at fref alone.
+=======
+18. Ring phase noise
+====================
+
+The free-running ring's phase noise is estimated as in Hajimiri and Lee's "A
+General Theory of Phase Noise in Electrical Oscillators", from the impulse
+sensitivity of the ring's nodes and the noise of its devices at points of
+the cycle. ngspice has no periodic noise analysis, so every figure in this
+section is an estimate. The estimate is made at the N = 16 lock point
+(4.0 GHz), and its spectrum is the ring's share that the ``jitter`` bench
+shapes by the loop's 1 - H.
+
+18.1 Impulse sensitivity
+------------------------
+
+The kicked run (``bench/ring_isf.sp``) places the bias generator, the pumps
+held off, the ring and both d2s with the divider and the 20 fF output load,
+as the oscillator bench does, with vctrl at the lock point. It integrates
+with trap at 200 steps a cycle. After 2 ns of start-up and six quiet cycles,
+two interleaved trains of 20 kicks are driven into p1, trapezoids of 100 aC
+in the first and -200 aC in the second, with 1 ps edges and a 0.5 ps top.
+The kicks are about a cycle apart, and each train steps over the cycle by a
+twentieth of a period. Six quiet cycles follow.
+
+One least-squares fit over every rising and falling clk_out edge takes a
+fifth-order drift of the period, an offset for the falling edges and a step
+in time at each kick. Edges within half a cycle after a kick are left out.
+Each step over the local period is the kick's phase shift, and the kick's
+phase is read from the last rising clk_out edge before it. The shift over
+the kick's charge is p1's sensitivity in rad/C. The kicks' response holds a
+part of either sign that grows as the charge squared, which moves the two
+trains' means apart. It is removed from both sizes, taken as the same at
+every phase, so the sensitivity is the one for a vanishing charge.
+
+The run must pass the checks listed below before its sensitivity is used.
+
+=========================================================  ==================
+Check                                                      Limit
+=========================================================  ==================
+rms sensitivity of the -200 aC train over the 100 aC one   within 20%
+correlation of the two trains at the same phases           at least 0.8
+charge-squared part at 100 aC over the rms linear part     at most 25%
+largest shift of four unkicked instants over rms shift     at most 10%
+every node's place in the cycle off its symmetric place    at most 0.05 cycle
+ring period off the carrier                                at most 3%
+=========================================================  ==================
+
+The unkicked instants lie two in each quiet stretch and are fitted as
+kicks. A node's place is read from its mid-level crossings in the first
+quiet stretch. In a symmetric ring it lags p1 by a tenth of a cycle a stage
+and by half a cycle from p to n. By that symmetry the sensitivity of every
+ring node is p1's, moved by the node's place.
+
+18.2 Device noise
+-----------------
+
+Twenty bias points are spread over the first quiet cycle. At each, a noise
+run (``bench/ring_noise.sp``) holds the ten ring nodes at their voltages in
+the kicked run, each through a noiseless 1 Ohm resistor, and holds vbn and
+vbp at theirs, because the bias generator's noise is counted by the
+``jitter`` bench. The divider is left out, because the held nodes cut its
+path to the ring. The output is the sum of the node currents, each weighted
+by its node's sensitivity at that point, which is the rate of phase in
+rad/s. ``.noise`` gives every device's share of it and the flicker part of
+that share. Six AC runs give the sign of the transfer from the tail and
+input channels of stage 1, whose outputs carry the dummy d2s inputs, and of
+stage 3, whose outputs drive a d2s. A load's channel feeds its own node
+alone, so its sign is that node's sensitivity.
+
+White noise enters through its mean over the cycle, and flicker through the
+square of the mean of its signed root. For flicker, stage 1's tail, input
+and load devices stand for stages 1, 2 and 4, and stage 3's for stages 3
+and 5, as the white noise of the two kinds of stage differs (by 26% for the
+input pairs at tt). The band segments, both d2s and
+the remaining devices carry no sign, so their flicker is taken at one sign
+over the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
+single-sided S_phi of the free-running ring, from 10 kHz to 1 GHz.
+
+The transfer from each device to the held nodes is taken at the offset
+frequency. Paths that act only near the carrier's harmonics, such as a band
+switch through its segment's gate or the tail nodes' capacitance, are
+therefore left out of the white part. The noise of each device follows its
+quasi-static bias at each point.
+
+18.3 Results
+------------
+
+The figures at each corner are listed below. They come from development
+runs of ``measure_ring_noise`` at commit c1d1820 on the schematic, at the
+N = 16 lock point that the lock point search of the same build found, with
+one ngspice at a time. The L(1 MHz) of each device group is what that group
+alone would give. The last rows put S_phi through a type-2 loop with the
+natural frequency and damping that section 11 lists for the ``jitter``
+bench's loop (commit a2566e2) and integrate it from 10 kHz to 125 MHz. They
+are a check on the ring's share, not the ``jitter`` bench's figure.
+
+=============================================  ==========  ==========  ==========
+Figure                                         tt, 25 C    ss, -20 C   ff, 100 C
+=============================================  ==========  ==========  ==========
+band                                           4           7           3
+vctrl at the lock point (V)                    0.3418      0.3407      0.3817
+ring period in the kicked run (ps)             249.33      249.16      249.39
+ring power (mW)                                0.384       0.178       0.554
+p1 sensitivity, rms (rad/fC)                   0.0928      0.2073      0.0680
+p1 sensitivity, mean (rad/fC)                  0.0019      0.0382      -0.0046
+-200 aC train's rms over 100 aC train's (%)    -4.9        -1.8        -10.4
+correlation of the two trains                  0.983       0.979       0.981
+charge-squared part at 100 aC (%)              -7.3        -2.6        -11.2
+floor of the unkicked instants (%)             4.1         2.9         6.1
+worst node off its place (cycle)               0.011       0.020       0.009
+L(1 MHz), whole ring (dBc/Hz)                  -78.2       -75.2       -78.4
+figure of merit at 1 MHz (dBc/Hz)              -154.4      -154.7      -153.0
+L(1 MHz), tails (dBc/Hz)                       -84.0       -80.8       -85.7
+L(1 MHz), input pairs (dBc/Hz)                 -84.3       -82.2       -83.3
+L(1 MHz), loads (dBc/Hz)                       -81.2       -77.9       -81.5
+L(1 MHz), band segments (dBc/Hz)               -124.1      -124.9      -131.3
+L(1 MHz), d2s (dBc/Hz)                         -154.2      -149.9      -154.5
+L(1 MHz), other devices (dBc/Hz)               -148.5      -145.3      -147.3
+loop natural frequency, damping (section 11)   3.02, 1.41  2.88, 1.49  3.36, 1.22
+ring's rms jitter through that loop (ps)       2.87        4.06        2.88
+ngspice CPU, kicked run (s)                    82.7        87.2        78.2
+ngspice CPU, kicked run and noise runs (s)     144.4       126.8       126.4
+=============================================  ==========  ==========  ==========
+
+CPU times vary with the machine's load. The runs of commit a91afdf, which
+made three transfer runs a bias point instead of six, took 200.9 s at tt,
+140.7 s at ss and 187.0 s at ff.
+
+The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
+review assumed. At 1 MHz the loads give about half of the ring's noise at
+every corner, and the tails and the input pairs the rest. At ss the ring
+runs at 0.178 mW in band 7, where the nodes carry no band load, so p1's
+sensitivity is more than twice that at tt and its mean is the largest.
+
+A second kicked run at tt drove the same trains into n1 instead of p1 and
+was read by a development script that repeats the bench's fit. Its rms
+sensitivity was 0.0926 rad/fC against p1's 0.0928, and it correlated with
+p1's, moved by half a cycle, by 0.993, which bears out the symmetry that the
+noise runs rest on. Its mean was -0.0174 rad/fC against p1's 0.0019. With
+p1's sensitivity moved to that mean (development run of commit a91afdf, in
+which stage 1 stood for all five stages), L(1 MHz) at tt rose by 0.7 dB to
+-77.4 dBc/Hz and the ring's jitter through the loop from 2.88 to 3.07 ps,
+so the flicker part carries about that much uncertainty from the mean.
+
+The ring's share misses its 2.5 ps budget at every corner, most at ss
+(4.06 ps). At a constant figure of merit the share falls as the square root
+of the ring's power, so about 2.6 times the ring's current would bring ss to
+2.5 ps (about 1.0 mW at tt). The ring was not resized.
+
+19. Random jitter budget
+========================
+
+The ``jitter`` bench estimates the random jitter of clk_out at N = 16 and
+4.0 GHz, integrated from 10 kHz to 125 MHz, and splits it by block. Every
+figure in this section comes from the bench's own runs at one corner on the
+schematic and is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. The loop that shapes
+each source is the one that the bench measures at that corner: the gains
+from vctrl and vbp about the lock point, the detector's charge per cycle
+into both pumps scaled to the lock point, C1, the vbp node's 1/gm and both
+higher poles, with the detector's sampling delay of half a reference
+period.
+
+19.1 Sources
+------------
+
+Each block's noise is referred to the node that it moves and reaches
+clk_out through its own transfer, as listed below. H is the closed loop
+G/(1 + G).
+
+================================  =============================================  ==================
+Block                             Noise                                          Transfer
+================================  =============================================  ==================
+ring                              free-running S_phi at clk_out (section 18)     1 - H
+bias generator                    ``.noise`` referred to vctrl, vbp's part at    Kvco, then 1 - H
+                                  the gain from vbp
+pump 1 into C1                    output current noise with up and dn            G_C1 / (1 + G)
+                                  asserted, gated, as detector error
+pump 2 into vbp                   the same                                       G_vbp / (1 + G)
+C1 node                           idle current noise into vctrl, as detector     G_C1 / (1 + G)
+                                  error
+detector and divider              edge timing noise once a reference period      H
+output buffer                     clk_out d2s edge timing noise once a carrier   none
+                                  period
+================================  =============================================  ==================
+
+G_C1 and G_vbp are the integral and proportional paths of G. The pumps'
+output current noise is read in ``bench/pump_noise.sp`` from a conducting
+pair and an idle pair, each on a held vctrl and vbp of its own. A pump's
+own noise is what the conducting pair adds to the idle one, and it flows
+only while the pump conducts, so its mean over the cycle keeps the
+conduction share d of the white part and d squared of the flicker above
+it. d is the mean time that up is high and dnb is low in the detector
+run's cycles near zero error, over the reference period. The mean current
+is referred to the detector as the phase error that gives the same charge,
+the reference period over the pump's charge gain. C1 is an ideal capacitor,
+but its band switches sit in series with its segments, and their noise
+reaches vctrl at all times. The idle pair's noise into vctrl holds theirs
+with that of the open pump switches and the released start-up pull, and it
+goes through C1's path ungated. The idle noise into vbp is in the bias
+generator's deck already.
+
+Each stage of an edge is held in ``bench/edge_noise.sp`` with its pulling
+device on and its output at vdd/2 through a sense source. Its white current
+noise, gathered over the ramp to vdd/2, gives the edge's timing noise, and
+its flicker moves the stage's delay with its current. The white level is
+the density's floor between 10 MHz and 1 GHz. The slews at vdd/2 are the
+mean of the two supply runs. The counted stages are the reference input
+inverter, upbint and up, dnbint, dnint and dnb in the detector, the tap
+d2s's four stages and the output flop's fbn and fb in the divider, and the
+clk_out d2s's four stages in the buffer. The detector's pass gates and the
+divider's counter, whose timing the output flop retimes to clk_div, are
+left out.
+
+19.2 Shares at every corner
+---------------------------
+
+The shares from runs of the ``jitter`` bench at commit 8346ab5
+(``signoff sim`` at each corner, schematic, estimates) are listed beside
+the plan's budget below. Every share is rms from 10 kHz to 125 MHz.
+
+===============================  ==========  ========  ========  ========
+Share (ps rms)                   Budget      tt        ss        ff
+===============================  ==========  ========  ========  ========
+ring                             2.5         2.805     3.806     2.847
+bias generator                               1.032     1.548     0.875
+pumps and C1 node                            0.236     0.330     0.345
+pumps, bias generator and C1     2.0         1.059     1.583     0.941
+detector and divider             1.0         0.094     0.136     0.087
+output buffer                    0.5         0.020     0.024     0.020
+rj_ps                            3.4 (4.0)   2.999     4.124     3.000
+===============================  ==========  ========  ========  ========
+
+The loop and the figures behind the shares are listed below for the same
+runs.
+
+===========================================  ========  ========  ========
+Figure                                       tt        ss        ff
+===========================================  ========  ========  ========
+band at N = 16                               4         7         3
+vctrl at lock (V)                            0.3418    0.3407    0.3817
+Kvco (GHz/V)                                 28.54     40.49     22.45
+natural frequency (MHz)                      3.02      2.88      3.36
+damping                                      1.72      2.01      1.43
+pumps' conduction share (%)                  1.92      2.47      1.58
+ring power (mW)                              0.384     0.178     0.554
+ring, loads (ps)                             2.001     2.780     2.015
+ring, input pairs (ps)                       1.404     1.720     1.624
+ring, tails (ps)                             1.375     1.948     1.186
+pump 1 (ps)                                  0.139     0.227     0.118
+pump 2 (ps)                                  0.156     0.237     0.117
+C1 node (ps)                                 0.110     0.028     0.303
+detector (ps)                                0.074     0.092     0.069
+divider (ps)                                 0.059     0.101     0.054
+===========================================  ========  ========  ========
+
+19.3 Worst corner
+-----------------
+
+ss is the worst corner, where rj_ps is 4.124 ps against the limit of 4 ps
+and misses it. The ring gives 3.806 ps of it, 1.5 times its budget, at
+0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, the C1
+node, the detector, the divider and the output buffer together give
+0.36 ps. At tt and ff rj_ps is 2.9994 and 3.0000 ps, on the 25% margin
+(3.0 ps) to within 0.001 ps.
+
+At a constant figure of merit the ring's share falls as the square root of
+its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
+so the ring needs about 2.24 times its current (0.40 mW at ss, 0.86 mW at
+tt), with its loads and C1 following so that the band plan and the loop
+hold. About 1.08 times its current meets 4 ps with no margin. The ring was
+not resized.
+
+The phase noise by source at ss is shown below. The pumps' flicker sets the
+output below about 180 kHz, where the loop passes it, and the ring sets it
+from there to the end of the band.
+
+.. image:: plots/phase_noise.png
+
+19.4 Supply ripple
+------------------
+
+Two oscillator runs at the lock point with vdd 10 mV above and below the
+corner's supply give the ring's supply gain (``bench/supply.sp``, the
+oscillator's pumps idle). vctrl moves with vdd in these runs, because C1
+is returned to vdd and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
+1 MHz is taken as the amplitude, the harsher reading, and the ring's
+frequency deviation is left by the loop's 1 - H at 1 MHz. The peak-to-peak
+period jitter is twice the deviation over the carrier squared. The figures
+from the same runs are listed below (schematic, estimates).
+
+===========================================  ========  ========  ========
+Figure                                       tt        ss        ff
+===========================================  ========  ========  ========
+supply gain at lock (GHz/V)                  -1.539    -1.318    -1.454
+1 - H at 1 MHz (dB)                          -22.38    -22.71    -22.99
+ripple_jitter_pp_ps                          0.292     0.241     0.258
+===========================================  ========  ========  ========
+
+The figure counts the ring, the bias generator and both d2s on the
+supply, with vctrl following it. It leaves out the ripple's move of the
+detector's, divider's and d2s's delays, which changes a period by only
+about 0.0016 of the delays' own move (2 pi times 1 MHz times the period),
+and the small part of vctrl that the gate capacitance to ground keeps from
+following vdd.
+
+19.5 Run time
+-------------
+
+The bench's CPU at each corner in the same runs, with one ngspice at a
+time, is listed below.
+
+===========================================  ========  ========  ========
+CPU (s)                                      tt        ss        ff
+===========================================  ========  ========  ========
+supply, pump and edge runs                   77        84        66
+ring's kicked and noise runs                 151       125       145
+every run (bench_cpu_s)                      344       339       321
+===========================================  ========  ========  ========
