@@ -204,10 +204,11 @@ WIRE2_RUNS     = $(foreach c,$(WIRE2_CORNERS),$(foreach b,$(WIRE2_BENCHES),wire2
 
 # figures the report reads, by bench (every figure where a bench has no list)
 WIRE2_FIGURES_vco    := fmin_ghz fmax_ghz overlap_pct window_low_v window_high_v
-WIRE2_FIGURES_search := search_count_worst band0_ghz band7_ghz step_largest hold_offset_mv
+WIRE2_FIGURES_search := search_count_worst $(foreach b,0 1 2 3 4 5 6 7,band$(b)_ghz) step_largest hold_offset_mv
 WIRE2_FIGURES_jitter := band vctrl_lock_v kvco_ghz_per_v kvbp_ghz_per_v fn_mhz damping bias_share_ps
 WIRE2_FIGURES_model  := ref_over_bw ref_over_bw_least ref_over_bw_greatest peaking_db lock_time_us lock_failures
-WIRE2_FIGURES_loop   := band kvco_ghz_per_v kvbp_ghz_per_v two_run_fallback lock_pp_ps phase_error_ps spur_dbc power_mw step_error_pct
+WIRE2_FIGURES_loop   := band kvco_ghz_per_v kvbp_ghz_per_v two_run_fallback lock_pp_ps phase_error_ps spur_dbc power_mw \
+                        reset_pulse_ps step_error_pct
 WIRE2_FIGURES_buffer := duty_pct
 
 .PHONY: wire2 wire2-table
@@ -241,6 +242,9 @@ wire2-table:
 	  awk -v corner=$$corner -v bench=$$bench -v commit=$$commit -v out=$$out \
 	    '$$1 == "row" && index($$0, ":") { split(substr($$0, 5), part, ":"); split(part[1], name, ", "); \
 	      gsub(/,/, ";", name[2]); printf "%s,row_%s,%s,%s,%s,%s\n", corner, name[1], name[2], bench, commit, out }' \
+	    $$out/sim.log 2> /dev/null; \
+	  awk -v corner=$$corner -v bench=$$bench -v commit=$$commit -v out=$$out \
+	    '/^SIGNOFF ERROR/ { gsub(/,/, ";"); printf "%s,error,%s,%s,%s,%s\n", corner, $$0, bench, commit, out }' \
 	    $$out/sim.log 2> /dev/null; \
 	  for run in $$(ls -d $$out/spec/$$bench/*/ 2> /dev/null); do \
 	    run=$${run%/}; log=$$run/command.log; \

@@ -993,3 +993,168 @@ pumps or the resized bias generator yet.
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
+
+20. Wire loads doubled
+======================
+
+No analog block of kitspan is drawn, so the wire load on every local net is
+doubled (wire_scale 2) to stand in for extraction, under which a ring of
+this kit runs at 0.45 to 0.8 of its bare schematic. ``make wire2`` runs the
+search, model, jitter and loop benches at tt, ss and ff with ``signoff sim
+... --at wire_scale=2``. The extra condition combines with a row's own
+temperature ends, so the search runs at -20 C and 100 C of every corner.
+``make wire2-table`` then writes the figures, each run's exit status and
+row verdicts, its commit and its run folder to ``doc/wire2.csv``, and a run
+that failed or did not run stays in that table. The buffer and pumps benches
+are named in the target but are not yet configured, so they fail there.
+
+The wire_scale 1 figures come from the clean-clone sign-off run of commit
+a2566e2, with the band and gains from its loop bench (section 11). The
+wire_scale 2 figures come from ``make wire2`` on commits d7434c9 and
+b554271, which differ only in the Makefile, and whose design files equal
+those of a2566e2 but for one comment. The range ends and band overlap at
+wire_scale 2 are the vco bench's stretch rows in the same a2566e2 run,
+because ``make wire2`` does not run the vco bench. Rows marked "own runs"
+take their wire_scale 1 figure from the jitter bench run at wire_scale 1 at
+every corner (``signoff sim``, commit b554271), because that bench's gain
+from vbp and its detector charge changed after a2566e2.
+Every figure is from the schematic. Bandwidth, peaking and lock time come
+from the loop model fed by the block benches at the same wire scale, and
+the bias generator's share of jitter is an estimate from ``.noise``. The
+loop bench takes the two-run fallback at every corner: the peak-to-peak and
+static phase error and the spur come from its settling run, whose ring,
+buffers and divider are stand-ins fitted at that corner, and power comes
+from ten reference cycles on transistors.
+
+Each figure at both wire scales is listed below. The change is the
+wire_scale 2 value less the wire_scale 1 value, and the margin is the
+distance to the nearer limit at wire_scale 2, positive where the limit is
+met. The search count is the worst of N = 10 to 16, whose ratio can differ
+between the two columns.
+
+=========================================  ======  ============  ============  ======  ======
+Figure (limit)                             Corner  wire_scale 1  wire_scale 2  Change  Margin
+=========================================  ======  ============  ============  ======  ======
+range_low (GHz, at most 2.5)               tt      0.392         0.389         -0.003  2.111
+                                           ss      0.201         0.200         -0.001  2.300
+                                           ff      1.028         1.024         -0.004  1.476
+range_high (GHz, at least 4.0)             tt      11.24         10.24         -1.00   6.24
+                                           ss      9.47          8.41          -1.06   4.41
+                                           ff      12.99         12.11         -0.88   8.11
+band_overlap (%, at least 10)              tt      96.8          97.4          +0.6    87.4
+                                           ss      98.5          98.8          +0.3    88.8
+                                           ff      89.9          91.2          +1.3    81.2
+search_count at -20 C (58 to 70)           tt      58.54         59.93         +1.39   1.93
+                                           ss      58.55         67.81         +9.26   2.19
+                                           ff      69.53         59.05         -10.48  1.05
+search_count at 100 C (58 to 70)           tt      59.60         61.02         +1.42   3.02
+                                           ss      68.17         60.43         -7.74   2.43
+                                           ff      69.49         69.17         -0.32   0.83
+N = 16 band, loop bench                    tt      4             5             +1
+                                           ss      7             7             +0
+                                           ff      3             3             +0
+gain from vctrl, loop bench (GHz/V)        tt      26.9          29.9          +3.0
+                                           ss      39.6          35.3          -4.3
+                                           ff      22.4          21.9          -0.5
+gain from vbp, loop bench (GHz/V)          tt      10.31         11.75         +1.44
+                                           ss      15.22         14.01         -1.21
+                                           ff      8.04          7.90          -0.14
+N = 16 band, jitter bench, own runs        tt      4             5             +1
+                                           ss      7             7             +0
+                                           ff      3             3             +0
+gain from vctrl, jitter, own runs (GHz/V)  tt      28.5          30.4          +1.8
+                                           ss      40.5          37.5          -2.9
+                                           ff      22.5          22.1          -0.3
+gain from vbp, jitter, own runs (GHz/V)    tt      9.92          11.02         +1.10
+                                           ss      15.02         13.80         -1.22
+                                           ff      7.61          7.48          -0.14
+bandwidth, fref over bw (15 to 40)         tt      19.77         19.92         +0.15   4.92
+                                           ss      18.05         18.85         +0.80   3.85
+                                           ff      19.96         22.30         +2.34   7.30
+peaking (dB, at most 1.5)                  tt      0.71          0.70          -0.01   0.80
+                                           ss      0.66          0.65          -0.01   0.85
+                                           ff      0.82          0.86          +0.04   0.64
+lock_time (us, at most 4)                  tt      2.22          2.26          +0.04   1.74
+                                           ss      2.24          2.20          -0.04   1.80
+                                           ff      2.35          2.34          -0.01   1.66
+lock_pp (ps, at most 20)                   tt      3.00          3.15          +0.15   16.85
+                                           ss      4.58          4.28          -0.30   15.72
+                                           ff      4.25          4.64          +0.39   15.36
+phase_error (ps, at most 60)               tt      16.34         24.19         +7.85   35.81
+                                           ss      25.11         32.87         +7.76   27.13
+                                           ff      12.04         16.11         +4.07   43.89
+ref_spur (dBc, at most -32)                tt      -42.9         -36.9         +6.0    4.9
+                                           ss      -36.2         -33.7         +2.5    1.7
+                                           ff      -47.1         -45.1         +2.0    13.1
+power (mW, at most 20, tt)                 tt      2.953         2.623         -0.330  17.377
+step_response (%, at most 20)              tt      10.90         13.55         +2.65   6.45
+                                           ss      18.01         20.41         +2.40   -0.41
+                                           ff      5.64          6.14          +0.50   13.86
+bias_jitter (ps, at most 1.5, estimate)    tt      1.021         1.168         +0.147  0.332
+                                           ss      1.515         1.451         -0.064  0.049
+                                           ff      0.868         0.884         +0.016  0.616
+bias_jitter, own runs at wire_scale 1      tt      1.032         1.168         +0.136  0.332
+                                           ss      1.548         1.451         -0.097  0.049
+                                           ff      0.875         0.884         +0.009  0.616
+duty_cycle (%, 47 to 53)                   all     not run yet   not run yet
+random_jitter (ps, at most 4)              all     not run yet   not run yet
+=========================================  ======  ============  ============  ======  ======
+
+The ring keeps its range and its search window at wire_scale 2. range_high
+falls 7 to 11% and range_low under 1%, and every count of N = 10 to 16 lies
+within 58 to 70 at both temperature ends of every corner, so the ring needs
+no change. Band 7 runs at 3.855 GHz at ss and -20 C (a count of 61.67 for
+N = 16), and band 0 at 2.702 GHz at ff and 100 C (69.17 for N = 10, the
+thinnest margin). A target swept from 2.5 to 4.0 GHz over the measured band
+frequencies in ``doc/wire2.csv`` stays within 58.64 to 69.17 (computed). The
+largest step is 1.223, from band 6 to band 7 at ff and -20 C (5.849 to
+7.151 GHz), over the 1.207 at which a count between two bands can leave the
+window. No target lies there, because 4.0 GHz falls between bands 3 and 4
+(3.460 and 4.093 GHz), and every other step is 1.200 or less.
+
+The slower ring moves the N = 16 lock point at tt from band 4 to band 5,
+which raises the gains from vctrl and vbp there by 11 to 14%. At ss the lock
+point stays in band 7 and both gains fall by 8 to 11%, and at ff it stays in
+band 3 and they fall by 2%. Bandwidth, peaking and lock time keep margins of
+at least 3.85, 0.64 dB and 1.66 us, and fref over bandwidth moves most at ff
+(19.96 to 22.30).
+
+The static phase error rises by about 8 ps at tt and ss with wire_scale 2,
+and the spur by 6.0 dB at tt and 2.5 dB at ss, which leaves the spur at ss
+1.7 dB inside its limit. At ff they rise by 4.1 ps and 2.0 dB. At ss the
+detector's reset pulse in lock grows from 96.5 to 130.0 ps (loop bench at ss and wire_scale 1 on commit b554271,
+whose figures repeat those of a2566e2 there), and the phase error and spur
+grow about as the pulse does (1.31 times and 2.5 dB against 1.35 times and
+2.6 dB). The change at tt was not traced, because the loop bench was not
+run at tt and wire_scale 1 on this commit.
+
+step_response is the one binding margin that goes below zero at
+wire_scale 2, at 20.41% against 20% at ss. It is the integral comparison:
+the preset10 run on transistors gives 198.7 per us2 against the model's
+249.6, with the gains from vctrl of the two within 0.7%, and at
+wire_scale 1 the same comparison gives 18.01%. The model extrapolates the
+detector's charge curve, measured from 60 ps early to 56 ps late, to the
+preset run's errors of 390 to 933 ps (design notes, section 14.4). A charge
+curve measured out to those errors is the fix proposed, and it was not run.
+No margin of the ring goes below zero.
+
+bias_jitter at ss is 1.451 ps at wire_scale 2 against 1.548 ps at
+wire_scale 1 on the same commit, where it already misses its 1.5 ps. The
+lower gain from vctrl in band 7 at wire_scale 2 (37.5 against 40.5 GHz/V)
+lowers the share. The 1.515 ps of a2566e2 came before the jitter bench took
+the gain from vbp by central difference. Duty cycle and random jitter are
+not run yet at either wire scale, because the buffer bench and the ring's
+and pumps' noise in the jitter bench are not in place.
+
+The CPU time of each run at wire_scale 2, as the benches printed it
+(bench_cpu_s), is listed below. The search bench's figure is given for
+-20 C and 100 C.
+
+======  =========  =========  =========
+Bench   tt (s)     ss (s)     ff (s)
+======  =========  =========  =========
+search  162 / 149  157 / 132  136 / 131
+jitter  200        202        180
+model   1061       1044       682
+loop    2355       1742       1401
+======  =========  =========  =========

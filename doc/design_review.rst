@@ -425,10 +425,13 @@ has not been made yet.
        segments' channel nodes, fewer floating nodes, or a plan that
        budgets band 7's drop, but no driven hold, V5).
      - Four segments on each ring node, so band 7 keeps four floating nodes.
-       ``search`` bench at wire_scale 2 at both temperature ends of every
-       corner, recorded outside CI (worst 59.05 to 67.80, design notes,
-       section 2.10), and rows search_count and range_high at wire_scale 1
-       in CI.
+       ``make wire2`` runs the ``search``, ``model``, ``jitter`` and ``loop``
+       benches at wire_scale 2 at tt, ss and ff outside CI, the search at
+       both temperature ends of every corner, and records every figure and
+       exit status in ``doc/wire2.csv``. On commit d7434c9 the worst counts
+       were 59.05 to 67.81 (datasheet, section 20). Rows search_count and
+       range_high hold at wire_scale 1 in CI, and the vco bench's stretch
+       rows at wire_scale 2.
    * - U5
      - major
      - The spec check took 22,300 s of CPU (3259 s on 8 cores), and the

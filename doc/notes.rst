@@ -875,3 +875,57 @@ These were tried and would have moved figures or stopped runs.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
   they finish from the other guess on vbn. Neither cause was looked into.
+
+14. Wire loads doubled
+======================
+
+14.1 Loop bench wider than its job width
+----------------------------------------
+
+With KITSPAN_VCO_JOBS=2 the loop bench at tt with wire_scale 2 still ran
+three ngspice at once, because its control window, gains and trims, and the
+fallback's lock10, preset10 and settling runs, go side by side on threads of
+their own, and only the window's edges follow the job width. ``make wire2``
+therefore takes WIRE2_PIN, a command put before every ``signoff sim``
+(``taskset -c 6,7`` for the runs in the datasheet, section 20), so that a
+run never takes more cores than it is given. Its wall time then grows, and
+its CPU time does not.
+
+14.2 Jitter bench runs that exit 1
+----------------------------------
+
+``signoff sim`` of the jitter bench exits 1 at every corner, at both wire
+scales, because rows random_jitter and ripple_jitter get no figure (the bench
+prints neither rj_ps nor ripple_jitter_pp_ps yet). The bench's own figures
+are complete and are used. ``doc/wire2.csv`` keeps the exit status and the
+two rows as not measured, and they stay so until the ring's and the pumps'
+noise enter the bench.
+
+14.3 A band step over 1.207 above the targets
+---------------------------------------------
+
+At ff and -20 C with wire_scale 2, band 7 runs 1.223 times as fast as band 6
+(7.151 against 5.849 GHz, search bench, commit d7434c9, schematic), over the
+1.207 at which a count between two bands can leave 58 to 70. Both bands lie
+above 4.0 GHz, so no target falls between them and the search keeps its
+window. The ring was left as it is, since every other step at every corner
+and temperature end is 1.200 or less.
+
+14.4 Integral gain apart from the model at ss
+---------------------------------------------
+
+At ss with wire_scale 2 the preset10 run on transistors gave an integral
+gain of 198.7 per us2 against the model's 249.6, 20.41% apart, so
+step_response missed its 20% (loop bench at ss, commit b554271, schematic).
+The gains from vctrl of the run and the model agree within 0.7% (37.08 and
+36.85 GHz/V), so the difference lies in pump 1's charge per cycle or in C1,
+not in the ring. The charge curve that the loop bench gives its model comes
+from one detector run whose fb slips from 60 ps early to 56 ps late, while
+the preset run's errors grow from 390 to 933 ps, so over the whole run the
+model extrapolates the curve. At wire_scale 1 the same comparison gives
+188.7 against 230.2 per us2, 18.01% apart (loop bench at ss, commit b554271,
+which repeats the figures of the sign-off run of commit a2566e2 there), so
+the doubled wire loads add 2.4 points to a difference that was already
+present. A charge curve measured out to the errors
+that the preset run reaches is the fix proposed. It was neither made nor
+run.
