@@ -1032,73 +1032,73 @@ distance to the nearer limit at wire_scale 2, positive where the limit is
 met. The search count is the worst of N = 10 to 16, whose ratio can differ
 between the two columns.
 
-=========================================  ======  ============  ============  ======  ======
-Figure (limit)                             Corner  wire_scale 1  wire_scale 2  Change  Margin
-=========================================  ======  ============  ============  ======  ======
-range_low (GHz, at most 2.5)               tt      0.392         0.389         -0.003  2.111
-                                           ss      0.201         0.200         -0.001  2.300
-                                           ff      1.028         1.024         -0.004  1.476
-range_high (GHz, at least 4.0)             tt      11.24         10.24         -1.00   6.24
-                                           ss      9.47          8.41          -1.06   4.41
-                                           ff      12.99         12.11         -0.88   8.11
-band_overlap (%, at least 10)              tt      96.8          97.4          +0.6    87.4
-                                           ss      98.5          98.8          +0.3    88.8
-                                           ff      89.9          91.2          +1.3    81.2
-search_count at -20 C (58 to 70)           tt      58.54         59.93         +1.39   1.93
-                                           ss      58.55         67.81         +9.26   2.19
-                                           ff      69.53         59.05         -10.48  1.05
-search_count at 100 C (58 to 70)           tt      59.60         61.02         +1.42   3.02
-                                           ss      68.17         60.43         -7.74   2.43
-                                           ff      69.49         69.17         -0.32   0.83
-N = 16 band, loop bench                    tt      4             5             +1
-                                           ss      7             7             +0
-                                           ff      3             3             +0
-gain from vctrl, loop bench (GHz/V)        tt      26.9          29.9          +3.0
-                                           ss      39.6          35.3          -4.3
-                                           ff      22.4          21.9          -0.5
-gain from vbp, loop bench (GHz/V)          tt      10.31         11.75         +1.44
-                                           ss      15.22         14.01         -1.21
-                                           ff      8.04          7.90          -0.14
-N = 16 band, jitter bench, own runs        tt      4             5             +1
-                                           ss      7             7             +0
-                                           ff      3             3             +0
-gain from vctrl, jitter, own runs (GHz/V)  tt      28.5          30.4          +1.8
-                                           ss      40.5          37.5          -2.9
-                                           ff      22.5          22.1          -0.3
-gain from vbp, jitter, own runs (GHz/V)    tt      9.92          11.02         +1.10
-                                           ss      15.02         13.80         -1.22
-                                           ff      7.61          7.48          -0.14
-bandwidth, fref over bw (15 to 40)         tt      19.77         19.92         +0.15   4.92
-                                           ss      18.05         18.85         +0.80   3.85
-                                           ff      19.96         22.30         +2.34   7.30
-peaking (dB, at most 1.5)                  tt      0.71          0.70          -0.01   0.80
-                                           ss      0.66          0.65          -0.01   0.85
-                                           ff      0.82          0.86          +0.04   0.64
-lock_time (us, at most 4)                  tt      2.22          2.26          +0.04   1.74
-                                           ss      2.24          2.20          -0.04   1.80
-                                           ff      2.35          2.34          -0.01   1.66
-lock_pp (ps, at most 20)                   tt      3.00          3.15          +0.15   16.85
-                                           ss      4.58          4.28          -0.30   15.72
-                                           ff      4.25          4.64          +0.39   15.36
-phase_error (ps, at most 60)               tt      16.34         24.19         +7.85   35.81
-                                           ss      25.11         32.87         +7.76   27.13
-                                           ff      12.04         16.11         +4.07   43.89
-ref_spur (dBc, at most -32)                tt      -42.9         -36.9         +6.0    4.9
-                                           ss      -36.2         -33.7         +2.5    1.7
-                                           ff      -47.1         -45.1         +2.0    13.1
-power (mW, at most 20, tt)                 tt      2.953         2.623         -0.330  17.377
-step_response (%, at most 20)              tt      10.90         13.55         +2.65   6.45
-                                           ss      18.01         20.41         +2.40   -0.41
-                                           ff      5.64          6.14          +0.50   13.86
-bias_jitter (ps, at most 1.5, estimate)    tt      1.021         1.168         +0.147  0.332
-                                           ss      1.515         1.451         -0.064  0.049
-                                           ff      0.868         0.884         +0.016  0.616
-bias_jitter, own runs at wire_scale 1      tt      1.032         1.168         +0.136  0.332
-                                           ss      1.548         1.451         -0.097  0.049
-                                           ff      0.875         0.884         +0.009  0.616
-duty_cycle (%, 47 to 53)                   all     not run yet   not run yet
-random_jitter (ps, at most 4)              all     not run yet   not run yet
-=========================================  ======  ============  ============  ======  ======
+==============================  ============  ======  ============  ============  ======  ======
+Figure                          Limit         Corner  wire_scale 1  wire_scale 2  Change  Margin
+==============================  ============  ======  ============  ============  ======  ======
+range_low (GHz)                 at most 2.5   tt      0.392         0.389         -0.003  2.111
+range_low (GHz)                               ss      0.201         0.200         -0.001  2.300
+range_low (GHz)                               ff      1.028         1.024         -0.004  1.476
+range_high (GHz)                at least 4.0  tt      11.24         10.24         -1.00   6.24
+range_high (GHz)                              ss      9.47          8.41          -1.06   4.41
+range_high (GHz)                              ff      12.99         12.11         -0.88   8.11
+band_overlap (%)                at least 10   tt      96.8          97.4          +0.6    87.4
+band_overlap (%)                              ss      98.5          98.8          +0.3    88.8
+band_overlap (%)                              ff      89.9          91.2          +1.3    81.2
+search_count, -20 C             58 to 70      tt      58.54         59.93         +1.39   1.93
+search_count, -20 C                           ss      58.55         67.81         +9.26   2.19
+search_count, -20 C                           ff      69.53         59.05         -10.48  1.05
+search_count, 100 C             58 to 70      tt      59.60         61.02         +1.42   3.02
+search_count, 100 C                           ss      68.17         60.43         -7.74   2.43
+search_count, 100 C                           ff      69.49         69.17         -0.32   0.83
+N = 16 band, loop                             tt      4             5             +1
+N = 16 band, loop                             ss      7             7             +0
+N = 16 band, loop                             ff      3             3             +0
+kvco (GHz/V), loop                            tt      26.9          29.9          +3.0
+kvco (GHz/V), loop                            ss      39.6          35.3          -4.3
+kvco (GHz/V), loop                            ff      22.4          21.9          -0.5
+kvbp (GHz/V), loop                            tt      10.31         11.75         +1.44
+kvbp (GHz/V), loop                            ss      15.22         14.01         -1.21
+kvbp (GHz/V), loop                            ff      8.04          7.90          -0.14
+N = 16 band, jitter, own runs                 tt      4             5             +1
+N = 16 band, jitter, own runs                 ss      7             7             +0
+N = 16 band, jitter, own runs                 ff      3             3             +0
+kvco (GHz/V), jitter, own runs                tt      28.5          30.4          +1.8
+kvco (GHz/V), jitter, own runs                ss      40.5          37.5          -2.9
+kvco (GHz/V), jitter, own runs                ff      22.5          22.1          -0.3
+kvbp (GHz/V), jitter, own runs                tt      9.92          11.02         +1.10
+kvbp (GHz/V), jitter, own runs                ss      15.02         13.80         -1.22
+kvbp (GHz/V), jitter, own runs                ff      7.61          7.48          -0.14
+bandwidth (fref / bw)           15 to 40      tt      19.77         19.92         +0.15   4.92
+bandwidth (fref / bw)                         ss      18.05         18.85         +0.80   3.85
+bandwidth (fref / bw)                         ff      19.96         22.30         +2.34   7.30
+peaking (dB)                    at most 1.5   tt      0.71          0.70          -0.01   0.80
+peaking (dB)                                  ss      0.66          0.65          -0.01   0.85
+peaking (dB)                                  ff      0.82          0.86          +0.04   0.64
+lock_time (us)                  at most 4     tt      2.22          2.26          +0.04   1.74
+lock_time (us)                                ss      2.24          2.20          -0.04   1.80
+lock_time (us)                                ff      2.35          2.34          -0.01   1.66
+lock_pp (ps)                    at most 20    tt      3.00          3.15          +0.15   16.85
+lock_pp (ps)                                  ss      4.58          4.28          -0.30   15.72
+lock_pp (ps)                                  ff      4.25          4.64          +0.39   15.36
+phase_error (ps)                at most 60    tt      16.34         24.19         +7.85   35.81
+phase_error (ps)                              ss      25.11         32.87         +7.76   27.13
+phase_error (ps)                              ff      12.04         16.11         +4.07   43.89
+ref_spur (dBc)                  at most -32   tt      -42.9         -36.9         +6.0    4.9
+ref_spur (dBc)                                ss      -36.2         -33.7         +2.5    1.7
+ref_spur (dBc)                                ff      -47.1         -45.1         +2.0    13.1
+power (mW)                      at most 20    tt      2.953         2.623         -0.330  17.377
+step_response (%)               at most 20    tt      10.90         13.55         +2.65   6.45
+step_response (%)                             ss      18.01         20.41         +2.40   -0.41
+step_response (%)                             ff      5.64          6.14          +0.50   13.86
+bias_jitter (ps)                at most 1.5   tt      1.021         1.168         +0.147  0.332
+bias_jitter (ps)                              ss      1.515         1.451         -0.064  0.049
+bias_jitter (ps)                              ff      0.868         0.884         +0.016  0.616
+bias_jitter (ps), own runs      at most 1.5   tt      1.032         1.168         +0.136  0.332
+bias_jitter (ps), own runs                    ss      1.548         1.451         -0.097  0.049
+bias_jitter (ps), own runs                    ff      0.875         0.884         +0.009  0.616
+duty_cycle (%)                  47 to 53      all     not run yet   not run yet
+random_jitter (ps)              at most 4     all     not run yet   not run yet
+==============================  ============  ======  ============  ============  ======  ======
 
 The ring keeps its range and its search window at wire_scale 2. range_high
 falls 7 to 11% and range_low under 1%, and every count of N = 10 to 16 lies

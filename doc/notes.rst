@@ -926,6 +926,5 @@ model extrapolates the curve. At wire_scale 1 the same comparison gives
 188.7 against 230.2 per us2, 18.01% apart (loop bench at ss, commit b554271,
 which repeats the figures of the sign-off run of commit a2566e2 there), so
 the doubled wire loads add 2.4 points to a difference that was already
-present. A charge curve measured out to the errors
-that the preset run reaches is the fix proposed. It was neither made nor
-run.
+present. A charge curve measured out to the errors that the preset run
+reaches is the fix proposed. It was neither made nor run.
