@@ -1017,14 +1017,14 @@ wire_scale 2 are the vco bench's stretch rows in the same a2566e2 run,
 because ``make wire2`` does not run the vco bench. Rows marked "own runs"
 take their wire_scale 1 figure from the jitter bench run at wire_scale 1 at
 every corner (``signoff sim``, commit b554271), because that bench's gain
-from vbp and its detector charge changed after a2566e2.
-Every figure is from the schematic. Bandwidth, peaking and lock time come
-from the loop model fed by the block benches at the same wire scale, and
-the bias generator's share of jitter is an estimate from ``.noise``. The
-loop bench takes the two-run fallback at every corner: the peak-to-peak and
-static phase error and the spur come from its settling run, whose ring,
-buffers and divider are stand-ins fitted at that corner, and power comes
-from ten reference cycles on transistors.
+from vbp and its detector charge changed after a2566e2. Every figure is
+from the schematic. Bandwidth, peaking and lock time come from the loop
+model fed by the block benches at the same wire scale, and the bias
+generator's share of jitter is an estimate from ``.noise``. The loop bench
+takes the two-run fallback at every corner. Its peak-to-peak and static
+phase error and its spur come from the settling run, whose ring, buffers and
+divider are stand-ins fitted at that corner, and power and step_response
+come from ten-cycle runs on transistors.
 
 Each figure at both wire scales is listed below. The change is the
 wire_scale 2 value less the wire_scale 1 value, and the margin is the
@@ -1122,10 +1122,10 @@ at least 3.85, 0.64 dB and 1.66 us, and fref over bandwidth moves most at ff
 The static phase error rises by about 8 ps at tt and ss with wire_scale 2,
 and the spur by 6.0 dB at tt and 2.5 dB at ss, which leaves the spur at ss
 1.7 dB inside its limit. At ff they rise by 4.1 ps and 2.0 dB. At ss the
-detector's reset pulse in lock grows from 96.5 to 130.0 ps (loop bench at ss and wire_scale 1 on commit b554271,
-whose figures repeat those of a2566e2 there), and the phase error and spur
-grow about as the pulse does (1.31 times and 2.5 dB against 1.35 times and
-2.6 dB). The change at tt was not traced, because the loop bench was not
+detector's reset pulse in lock grows from 96.5 to 130.0 ps (loop bench at ss
+and wire_scale 1 on commit b554271, whose figures repeat those of a2566e2
+there), and the phase error and spur grow about as the pulse does (1.31
+times and 2.5 dB against 1.35 times and 2.6 dB). The change at tt was not traced, because the loop bench was not
 run at tt and wire_scale 1 on this commit.
 
 step_response is the one binding margin that goes below zero at
@@ -1140,8 +1140,9 @@ No margin of the ring goes below zero.
 
 bias_jitter at ss is 1.451 ps at wire_scale 2 against 1.548 ps at
 wire_scale 1 on the same commit, where it already misses its 1.5 ps. The
-lower gain from vctrl in band 7 at wire_scale 2 (37.5 against 40.5 GHz/V)
-lowers the share. The 1.515 ps of a2566e2 came before the jitter bench took
+share falls about as the gain from vctrl in band 7 does (37.5 against
+40.5 GHz/V), since the bias generator's noise reaches the ring through that
+gain. The 1.515 ps of a2566e2 came before the jitter bench took
 the gain from vbp by central difference. Duty cycle and random jitter are
 not run yet at either wire scale, because the buffer bench and the ring's
 and pumps' noise in the jitter bench are not in place.
