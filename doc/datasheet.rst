@@ -1125,8 +1125,11 @@ and the spur by 6.0 dB at tt and 2.5 dB at ss, which leaves the spur at ss
 detector's reset pulse in lock grows from 96.5 to 130.0 ps (loop bench at ss
 and wire_scale 1 on commit b554271, whose figures repeat those of a2566e2
 there), and the phase error and spur grow about as the pulse does (1.31
-times and 2.5 dB against 1.35 times and 2.6 dB). The change at tt was not traced, because the loop bench was not
-run at tt and wire_scale 1 on this commit.
+times and 2.5 dB against 1.35 times and 2.6 dB). At tt the pulse grows
+from 69.7 to 94.6 ps (1.36 times) while the phase error grows 1.48 times and
+the spur 6.0 dB (loop bench at tt and wire_scale 1 on commit b554271, whose
+figures also repeat those of a2566e2). The lock point there also moves from
+band 4 to band 5, and the share of each cause in the rest was not traced.
 
 step_response is the one binding margin that goes below zero at
 wire_scale 2, at 20.41% against 20% at ss. It is the integral comparison:
