@@ -81,21 +81,6 @@ void check_steps(const std::vector<double>& time, double from, double to, double
     }
 }
 
-// The operating point fails now and then for one first guess on vbn, so a
-// cold run is tried again from two other guesses, as the oscillator bench does.
-Run run_cold(Session& session, const std::string& name, Params params, double stop) {
-    const double guesses[] = {0.63, 0.55, 0.70};
-    for (size_t k = 0;; ++k) {
-        params["vbn_guess"] = guesses[k];
-        try {
-            return session.run(name, deck_path, params, stop);
-        } catch (const Failure& failure) {
-            if (k + 1 == std::size(guesses)) throw;
-            log_line("run " + name + ": " + failure.what() + "; again with another vbn guess");
-        }
-    }
-}
-
 // ----------------------------------------------------------------------------
 // Nominal run and the state the seeds start from
 // ----------------------------------------------------------------------------
@@ -115,7 +100,7 @@ Nominal run_nominal(Session& session, const Target& target, const Params& params
     Params run_params = params;
     const double stop = nominal_settle + (nominal_cycles + 1.3) / target.frequency;
     run_params["tstop"] = stop;
-    Run run = run_cold(nominal, name, run_params, stop);
+    Run run = run_guessed(nominal, name, deck_path, run_params, stop);
 
     const auto& time = run.data.columns.at(0);
     const auto& clock = run.data.column("v(clk_out)");

@@ -67,22 +67,6 @@ Oscillator measure_oscillator(Session& session) {
     return {point, gains.kvco, gains.kvbp};
 }
 
-// The operating point fails now and then for one guess on vbn, as in the
-// oscillator decks, so a failed run is tried from two other guesses.
-Run run_guessed(Session& session, const std::string& name, const std::string& deck, Params params, double stop) {
-    const double guesses[] = {0.63, 0.55, 0.70};
-    for (size_t k = 0;; ++k) {
-        params["vbn_guess"] = guesses[k];
-        try {
-            return session.run(name, deck, params, stop);
-        } catch (const Failure& failure) {
-            if (k + 1 == std::size(guesses)) throw;
-            std::fprintf(stderr, "run %s: %s; again with vbn guessed at %.2f vdd\n", name.c_str(), failure.what(),
-                         guesses[k + 1]);
-        }
-    }
-}
-
 BiasNoise measure_noise(Session& session, const Oscillator& oscillator) {
     Params params = band_params(oscillator.point.band);
     params["vctrl_set"] = oscillator.point.vctrl;

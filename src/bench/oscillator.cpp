@@ -63,25 +63,6 @@ void log_run(const std::string& label, const std::string& reason) {
     std::fprintf(stderr, "run %s: %s\n", label.c_str(), reason.c_str());
 }
 
-// The operating point of the oscillator decks fails now and then at one bias
-// level for a given first guess on vbn (band 7 at vdd/2 at ff and 100 C with
-// 0.63 vdd), and converges from a guess a few tens of millivolts away, so a
-// failed run is tried again from two other guesses.
-Run run_guessed(Session& session, const std::string& label, const std::string& deck, Params params, double stop) {
-    const double guesses[] = {0.63, 0.55, 0.70};
-    for (size_t k = 0;; ++k) {
-        params["vbn_guess"] = guesses[k];
-        try {
-            return session.run(label, deck, params, stop);
-        } catch (const Failure& failure) {
-            if (k + 1 == std::size(guesses)) throw;
-            char text[200];
-            std::snprintf(text, sizeof text, "run %s: %s; again with vbn guessed at %.2f vdd", label.c_str(),
-                          failure.what(), guesses[k + 1]);
-            std::fprintf(stderr, "%s\n", text);
-        }
-    }
-}
 
 // Step and length come from the estimate, so the normal case is one run. The
 // checks behind it stay: a run with fewer than 50 time points a ring cycle, or
@@ -194,6 +175,26 @@ Clocked run_clocked(Session& session, const std::string& label, const std::strin
 }
 
 }  // namespace
+
+// The operating point of the oscillator decks fails now and then at one bias
+// level for a given first guess on vbn (band 7 at vdd/2 at ff and 100 C with
+// 0.63 vdd), and converges from a guess a few tens of millivolts away, so a
+// failed run is tried again from two other guesses.
+Run run_guessed(Session& session, const std::string& label, const std::string& deck, Params params, double stop) {
+    const double guesses[] = {0.63, 0.55, 0.70};
+    for (size_t k = 0;; ++k) {
+        params["vbn_guess"] = guesses[k];
+        try {
+            return session.run(label, deck, params, stop);
+        } catch (const Failure& failure) {
+            if (k + 1 == std::size(guesses)) throw;
+            char text[200];
+            std::snprintf(text, sizeof text, "run %s: %s; again with vbn guessed at %.2f vdd", label.c_str(),
+                          failure.what(), guesses[k + 1]);
+            std::fprintf(stderr, "%s\n", text);
+        }
+    }
+}
 
 Params band_params(int band) {
     return {{"b0", double(band & 1)}, {"b1", double((band >> 1) & 1)}, {"b2", double((band >> 2) & 1)}};

@@ -32,6 +32,10 @@ struct TuningPoint {
 // band bits as deck parameters
 Params band_params(int band);
 
+// A run of a deck that takes vbn_guess, tried again from two other guesses on
+// vbn when its operating point fails
+Run run_guessed(Session& session, const std::string& label, const std::string& deck, Params params, double stop);
+
 // Window of vctrl around vdd/2 in which both pumps' up and down currents
 // match within the given share
 Window pump_window(Session& session, double tolerance);

@@ -478,22 +478,6 @@ fs::path probe_netlist(const Session& session) {
     return path;
 }
 
-// The operating point fails now and then for one guess on vbn, as in the
-// oscillator decks, so a failed run is tried from two other guesses.
-Run run_guessed(Session& session, const std::string& label, const std::string& deck, Params params, double stop) {
-    const double guesses[] = {0.63, 0.55, 0.70};
-    for (size_t k = 0;; ++k) {
-        params["vbn_guess"] = guesses[k];
-        try {
-            return session.run(label, deck, params, stop);
-        } catch (const Failure& failure) {
-            if (k + 1 == std::size(guesses)) throw;
-            std::fprintf(stderr, "run %s: %s; again with vbn guessed at %.2f vdd\n", label.c_str(), failure.what(),
-                         guesses[k + 1]);
-        }
-    }
-}
-
 struct Kicked {
     KickSensitivity kicks;
     ShiftFit fit;

@@ -11,18 +11,10 @@
 
 #include "buffer.h"
 #include "signals.h"
+#include "failure.h"
 
 namespace kitspan::bench {
 namespace {
-
-void expect_failure(const std::function<void()>& call, const std::string& fragment) {
-    try {
-        call();
-        ADD_FAILURE() << "no failure thrown, expected one naming '" << fragment << "'";
-    } catch (const Failure& failure) {
-        EXPECT_NE(std::string(failure.what()).find(fragment), std::string::npos) << failure.what();
-    }
-}
 
 // Clock rising at a quarter period and every period after, high for
 // first_duty of the first cycle and duty of every later one, with 20 ps

@@ -13,20 +13,12 @@
 #include <vector>
 
 #include "mismatch.h"
+#include "failure.h"
 
 namespace kitspan::bench {
 namespace {
 
 constexpr double sigma = 0.020;
-
-void expect_failure(const std::function<void()>& call, const std::string& fragment) {
-    try {
-        call();
-        ADD_FAILURE() << "no failure thrown, expected one naming '" << fragment << "'";
-    } catch (const Failure& failure) {
-        EXPECT_NE(std::string(failure.what()).find(fragment), std::string::npos) << failure.what();
-    }
-}
 
 std::string cells_text() {
     return read_text(fs::path(KITSPAN_CASES_DIR) / "mismatch_cells.spice");

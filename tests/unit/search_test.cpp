@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "oscillator.h"
+#include "failure.h"
 
 namespace kitspan::bench {
 namespace {
@@ -23,15 +24,6 @@ constexpr double count_margin   = 1e-9;
 // 4.575516, 5.399108 and 6.370948 GHz
 double stepped(int band) {
     return lowest_band_hz * std::pow(band_step, band);
-}
-
-void expect_failure(const std::function<void()>& call, const std::string& fragment) {
-    try {
-        call();
-        ADD_FAILURE() << "no failure thrown, expected one naming '" << fragment << "'";
-    } catch (const Failure& failure) {
-        EXPECT_NE(std::string(failure.what()).find(fragment), std::string::npos) << failure.what();
-    }
 }
 
 SearchCount count_of(int ratio, double count) {
