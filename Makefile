@@ -128,7 +128,7 @@ step-%:
 	grep -E '^(step_cycles|transistor_|model_|bw_|damping_|step_cpu)' $$log | sed "s/^/$$corner $$kind: /"; exit $$status
 
 # ----------------------------------------------------------------------------
-# Plots for the datasheet (tuning curves and lock transient at tt)
+# Plots for the datasheet
 # ----------------------------------------------------------------------------
 # The lock transient is the settled phase step at tt, which runs only when
 # its table is missing, because it takes about an hour.
@@ -209,11 +209,12 @@ WIRE2_RUNS     = $(foreach c,$(WIRE2_CORNERS),$(foreach b,$(WIRE2_BENCHES),wire2
 # figures the report reads, by bench (every figure where a bench has no list)
 WIRE2_FIGURES_vco    := fmin_ghz fmax_ghz overlap_pct window_low_v window_high_v
 WIRE2_FIGURES_search := search_count_worst $(foreach b,0 1 2 3 4 5 6 7,band$(b)_ghz) step_largest hold_offset_mv
-WIRE2_FIGURES_jitter := band vctrl_lock_v kvco_ghz_per_v kvbp_ghz_per_v fn_mhz damping bias_share_ps
+WIRE2_FIGURES_jitter := band vctrl_lock_v kvco_ghz_per_v kvbp_ghz_per_v fn_mhz damping bias_share_ps ring_share_ps rj_ps ripple_jitter_pp_ps
 WIRE2_FIGURES_model  := ref_over_bw ref_over_bw_least ref_over_bw_greatest peaking_db lock_time_us lock_failures
 WIRE2_FIGURES_loop   := band kvco_ghz_per_v kvbp_ghz_per_v two_run_fallback lock_pp_ps phase_error_ps spur_dbc power_mw \
                         reset_pulse_ps step_error_pct
 WIRE2_FIGURES_buffer := duty_pct
+WIRE2_FIGURES_pumps  := phase_error_worst_ps spur_worst_dbc
 
 .PHONY: wire2 wire2-table
 wire2: build

@@ -83,14 +83,20 @@ The tests build everything, run the unit tests and run sign-off whole:
     make test
 
 `make BENCH CORNER=ss` runs one bench (vco, search, detector, divider, c1,
-model or jitter) at one corner, and `make logic` runs the logic bench. The
+model, jitter, buffer or pumps) at one corner, and `make logic` runs the
+logic bench. The
 detector bench's whole charge run and the divider bench's band probes and
 delay run feed no row and run only with `KITSPAN_DETECTOR_CHARGE=1` and
 `KITSPAN_DIVIDER_DELAY=1`. `make steps` runs the settled phase and frequency
 steps on transistors at tt, ss and ff (80 and 130 reference cycles, about an
 hour of one core each) and tabulates the fitted bandwidth and damping against
 the model's in `build/steps/steps.csv`. `make plots` draws the tuning curves
-from the vco bench at tt and the lock plot from the settled phase step at tt. `make model-params` regenerates
+from the vco bench at tt, the lock plot from the settled phase step at tt, the
+duty cycle of every mismatch seed from the buffer bench at tt, ss and ff, and
+the phase noise by source from the jitter bench at ss. `make wire2` runs the
+loop, model, search, jitter, buffer and pumps benches with wire loads doubled
+at every corner and writes `doc/wire2.csv`, the table behind the datasheet's
+wire-load report. `make model-params` regenerates
 `tests/cases/model_tt.params`, the plant of the logic bench, from the model
 bench at tt. `make hand CORNER=tt` writes the header and cells that let a
 committed deck run by hand (`SPICE_USERINIT_DIR=build/hand ngspice -b
@@ -117,7 +123,7 @@ the image is missing.
 | `src/meas/` | measurement library (edges, periods, phase error, duty, power, spur by FFTW) |
 | `src/model/` | the event-driven loop model and its linear analysis |
 | `src/ctrl/` | the Verilated kitspan_ctrl as the loop model's controller |
-| `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, c1, model and loop) |
+| `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, c1, model, loop, jitter, buffer and pumps) |
 | `tests/` | unit tests, the logic bench and reset test (`tests/logic/`), their input cases and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | datasheet, design notes, the review record and the plots |
