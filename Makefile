@@ -213,7 +213,7 @@ WIRE2_FIGURES_jitter := band vctrl_lock_v kvco_ghz_per_v kvbp_ghz_per_v fn_mhz d
 WIRE2_FIGURES_model  := ref_over_bw ref_over_bw_least ref_over_bw_greatest peaking_db lock_time_us lock_failures
 WIRE2_FIGURES_loop   := band kvco_ghz_per_v kvbp_ghz_per_v two_run_fallback lock_pp_ps phase_error_ps spur_dbc power_mw \
                         reset_pulse_ps step_error_pct
-WIRE2_FIGURES_buffer := duty_pct
+WIRE2_FIGURES_buffer := duty_worst_pct
 WIRE2_FIGURES_pumps  := phase_error_worst_ps spur_worst_dbc
 
 .PHONY: wire2 wire2-table
@@ -261,6 +261,7 @@ wire2-table:
 	      vco) names="$(WIRE2_FIGURES_vco)" ;; search) names="$(WIRE2_FIGURES_search)" ;; \
 	      jitter) names="$(WIRE2_FIGURES_jitter)" ;; model) names="$(WIRE2_FIGURES_model)" ;; \
 	      loop) names="$(WIRE2_FIGURES_loop)" ;; buffer) names="$(WIRE2_FIGURES_buffer)" ;; \
+	      pumps) names="$(WIRE2_FIGURES_pumps)" ;; \
 	      *) names=$$(awk '$$2 == "=" && $$1 ~ /^[a-z0-9_]+$$/ { print $$1 }' $$log 2> /dev/null | sort -u) ;; \
 	    esac; \
 	    for name in $$names bench_cpu_s bench_wall_s; do \
