@@ -8,12 +8,14 @@
 * ----------------------------------------------------------------------------
 * Its bias load is gated by vctrl rather than vbp, so that pump 2 moves vbp
 * without reaching vbn through the amplifier.
-* It is 19 ring half-buffers in parallel, since its noise reaches vbn at the
-* full gain from vctrl and falls as the square root of its current.
-Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=380   $ 19 ring tails
-Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=608   $ 19 ring input devices, fully on
-Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=190   $ 19 ring loads
-Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=190   $ 19 ring loads
+* It copies the ring's current density, not its size. Its 380 tail fins
+* carry the current of 6 1/3 ring half-buffers (60-fin tails). It is this
+* large because its noise reaches vbn at the full gain from vctrl and falls
+* as the square root of its current.
+Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=380   $ 6 1/3 ring tails of 60 fins
+Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=608   $ as many ring input devices, fully on
+Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=190   $ as many ring loads
+Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=190   $ as many ring loads
 
 * ----------------------------------------------------------------------------
 * Amplifier
@@ -30,12 +32,13 @@ Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nf
 * ----------------------------------------------------------------------------
 * vbp buffer
 * ----------------------------------------------------------------------------
-* Left at one ring stage, because its 1/gm is the loop's resistor. Doubling
+* Left at a third of a ring stage (its first-cut size), because its 1/gm is
+* the loop's resistor. Doubling
 * it would cut its jitter by the square root of 2, but pump 2's current and
 * switches would have to double with it to hold the damping.
-Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ equal to a ring tail
-Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32    $ ring input device, fully on
-Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ both ring loads as one diode
+Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ a third of a ring tail
+Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32    $ a third of a ring input device, fully on
+Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ a third of both ring loads as one diode
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -18,17 +18,17 @@
 * widened.
 * The tails have their gates at vdd and run in triode (no bias port).
 
-Nain     mirra    inn      taila    vss  nmos_rvt l=20n nfin=27   $ 27 fins: sets clk_out's edges, 3.8 mV sigma
-Naip     ampa     inp      taila    vss  nmos_rvt l=20n nfin=27   $ 27 fins: as above
-Namd     mirra    mirra    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: 5.8 mV sigma at 0.023 %/mV
-Namo     ampa     mirra    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: largest share, 0.29% sigma
-Nat      taila    vdd      vss      vss  nmos_rvt l=20n nfin=6    $ 6 fins: more current, less duty per mV of Namd
+Nain     mirra    inn      taila    vss  nmos_rvt l=20n nfin=81   $ 81 fins: sets clk_out's edges, 2.2 mV sigma
+Naip     ampa     inp      taila    vss  nmos_rvt l=20n nfin=81   $ 81 fins: as above
+Namd     mirra    mirra    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: three times the 12-fin mirror
+Namo     ampa     mirra    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: largest share at 12 fins
+Nat      taila    vdd      vss      vss  nmos_rvt l=20n nfin=18   $ 18 fins: keeps the pair's current density
 
-Nbip     mirrb    inp      tailb    vss  nmos_rvt l=20n nfin=9    $ 9 fins: holds restb only, rest of the 36-fin load
-Nbin     ampb     inn      tailb    vss  nmos_rvt l=20n nfin=9    $ 9 fins: as above
-Nbmd     mirrb    mirrb    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: as amplifier a's mirror
-Nbmo     ampb     mirrb    vdd      vdd  pmos_rvt l=40n nfin=12   $ 12 fins at 40 nm: as above
-Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=4    $ 4 fins: 50 uA at tt, 40 mV drop
+Nbip     mirrb    inp      tailb    vss  nmos_rvt l=20n nfin=27   $ 27 fins: holds restb only, rest of the 108-fin load
+Nbin     ampb     inn      tailb    vss  nmos_rvt l=20n nfin=27   $ 27 fins: as above
+Nbmd     mirrb    mirrb    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: as amplifier a's mirror
+Nbmo     ampb     mirrb    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: as above
+Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=12   $ 12 fins: 150 uA at tt, 40 mV drop
 
 * ----------------------------------------------------------------------------
 * Restore

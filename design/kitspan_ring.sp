@@ -6,60 +6,67 @@
 * ----------------------------------------------------------------------------
 * Delay stages
 * ----------------------------------------------------------------------------
+* Every device of the stages, the dummies and the band segments is three
+* times its first cut (20-fin tails, 32-fin inputs, 10-fin loads). At equal
+* figure of merit the ring's phase noise falls as the square root of its
+* current, and each device's share of the duty sigma as the square root of
+* its fins. The d2s input stages grow by the same factor, so each node keeps
+* its share of fixed load and the bands keep their frequencies, apart from
+* the wire loads, which do not scale.
 * stage 1
-Ntail1       tail1       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin1p        n1          outn        tail1       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Nin1n        p1          outp        tail1       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Ndiode1p     p1          p1          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias1p      p1          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
-Ndiode1n     n1          n1          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias1n      n1          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
+Ntail1       tail1       vbn         vss         vss         nmos_rvt   l=40n nfin=60    $ 60 fins, about 5 uA a fin at vdd/2
+Nin1p        n1          outn        tail1       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Nin1n        p1          outp        tail1       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Ndiode1p     p1          p1          vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias1p      p1          vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
+Ndiode1n     n1          n1          vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias1n      n1          vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
 
 * stage 2
-Ntail2       tail2       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin2p        n2          p1          tail2       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Nin2n        p2          n1          tail2       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Ndiode2p     p2          p2          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias2p      p2          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
-Ndiode2n     n2          n2          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias2n      n2          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
+Ntail2       tail2       vbn         vss         vss         nmos_rvt   l=40n nfin=60    $ 60 fins, about 5 uA a fin at vdd/2
+Nin2p        n2          p1          tail2       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Nin2n        p2          n1          tail2       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Ndiode2p     p2          p2          vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias2p      p2          vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
+Ndiode2n     n2          n2          vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias2n      n2          vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
 
 * stage 3
-Ntail3       tail3       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin3p        tapn        p2          tail3       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Nin3n        tapp        n2          tail3       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Ndiode3p     tapp        tapp        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias3p      tapp        vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
-Ndiode3n     tapn        tapn        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias3n      tapn        vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
+Ntail3       tail3       vbn         vss         vss         nmos_rvt   l=40n nfin=60    $ 60 fins, about 5 uA a fin at vdd/2
+Nin3p        tapn        p2          tail3       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Nin3n        tapp        n2          tail3       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Ndiode3p     tapp        tapp        vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias3p      tapp        vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
+Ndiode3n     tapn        tapn        vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias3n      tapn        vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
 
 * stage 4
-Ntail4       tail4       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin4p        n4          tapp        tail4       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Nin4n        p4          tapn        tail4       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Ndiode4p     p4          p4          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias4p      p4          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
-Ndiode4n     n4          n4          vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias4n      n4          vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
+Ntail4       tail4       vbn         vss         vss         nmos_rvt   l=40n nfin=60    $ 60 fins, about 5 uA a fin at vdd/2
+Nin4p        n4          tapp        tail4       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Nin4n        p4          tapn        tail4       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Ndiode4p     p4          p4          vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias4p      p4          vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
+Ndiode4n     n4          n4          vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias4n      n4          vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
 
 * stage 5
-Ntail5       tail5       vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ 20 fins, about 5 uA a fin at vdd/2
-Nin5p        outn        p4          tail5       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Nin5n        outp        n4          tail5       vss         nmos_slvt  l=40n nfin=32    $ 32 fins: its gate load sets band 7, slvt for headroom
-Ndiode5p     outp        outp        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias5p      outp        vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
-Ndiode5n     outn        outn        vdd         vdd         pmos_slvt  l=40n nfin=10    $ slvt: 0.27 V of gate drive at the slow edge
-Nbias5n      outn        vbp         vdd         vdd         pmos_slvt  l=40n nfin=10    $ symmetric load, equal to the diode
+Ntail5       tail5       vbn         vss         vss         nmos_rvt   l=40n nfin=60    $ 60 fins, about 5 uA a fin at vdd/2
+Nin5p        outn        p4          tail5       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Nin5n        outp        n4          tail5       vss         nmos_slvt  l=40n nfin=96    $ 96 fins: offset under a third of the loads', slvt for headroom
+Ndiode5p     outp        outp        vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias5p      outp        vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
+Ndiode5n     outn        outn        vdd         vdd         pmos_slvt  l=40n nfin=30    $ 30 fins, slvt: 0.27 V of gate drive at the slow edge
+Nbias5n      outn        vbp         vdd         vdd         pmos_slvt  l=40n nfin=30    $ symmetric load, equal to the diode
 
 * ----------------------------------------------------------------------------
 * Dummy d2s inputs
 * ----------------------------------------------------------------------------
-Ndummy_p1    vss         p1          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
-Ndummy_n1    vss         n1          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
-Ndummy_p2    vss         p2          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
-Ndummy_n2    vss         n2          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
-Ndummy_p4    vss         p4          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
-Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nfin=36    $ two d2s input gates
+Ndummy_p1    vss         p1          vss         vss         nmos_rvt   l=20n nfin=108   $ two d2s input gates, 108 fins
+Ndummy_n1    vss         n1          vss         vss         nmos_rvt   l=20n nfin=108   $ two d2s input gates, 108 fins
+Ndummy_p2    vss         p2          vss         vss         nmos_rvt   l=20n nfin=108   $ two d2s input gates, 108 fins
+Ndummy_n2    vss         n2          vss         vss         nmos_rvt   l=20n nfin=108   $ two d2s input gates, 108 fins
+Ndummy_p4    vss         p4          vss         vss         nmos_rvt   l=20n nfin=108   $ two d2s input gates, 108 fins
+Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nfin=108   $ two d2s input gates, 108 fins
 
 * ----------------------------------------------------------------------------
 * Band segments
@@ -79,104 +86,104 @@ Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nf
 * the count for N = 14 to the window's edge.
 *
 *   band   segments on    fins
-*   0      a  b  c  d     132
-*   1      a     c  d     105
-*   2      a  b  c         84
-*   3      a        d      62
-*   4            c         43
-*   5         b            27
-*   6      a               14
+*   0      a  b  c  d     396
+*   1      a     c  d     315
+*   2      a  b  c        252
+*   3      a        d     186
+*   4            c        129
+*   5         b            81
+*   6      a               42
 *   7      none             0
 * p1
-Nswa_p1      p1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_p1     p1_sa       p1          p1_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_p1      p1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_p1     p1_sb       p1          p1_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_p1      p1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_p1     p1_sc       p1          p1_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_p1      p1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_p1     p1_sd       p1          p1_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_p1      p1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_p1     p1_sa       p1          p1_sa       vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_p1      p1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_p1     p1_sb       p1          p1_sb       vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_p1      p1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_p1     p1_sc       p1          p1_sc       vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_p1      p1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_p1     p1_sd       p1          p1_sd       vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * n1
-Nswa_n1      n1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_n1     n1_sa       n1          n1_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_n1      n1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_n1     n1_sb       n1          n1_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_n1      n1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_n1     n1_sc       n1          n1_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_n1      n1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_n1     n1_sd       n1          n1_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_n1      n1_sa       sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_n1     n1_sa       n1          n1_sa       vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_n1      n1_sb       sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_n1     n1_sb       n1          n1_sb       vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_n1      n1_sc       sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_n1     n1_sc       n1          n1_sc       vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_n1      n1_sd       sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_n1     n1_sd       n1          n1_sd       vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * p2
-Nswa_p2      p2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_p2     p2_sa       p2          p2_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_p2      p2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_p2     p2_sb       p2          p2_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_p2      p2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_p2     p2_sc       p2          p2_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_p2      p2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_p2     p2_sd       p2          p2_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_p2      p2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_p2     p2_sa       p2          p2_sa       vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_p2      p2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_p2     p2_sb       p2          p2_sb       vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_p2      p2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_p2     p2_sc       p2          p2_sc       vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_p2      p2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_p2     p2_sd       p2          p2_sd       vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * n2
-Nswa_n2      n2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_n2     n2_sa       n2          n2_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_n2      n2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_n2     n2_sb       n2          n2_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_n2      n2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_n2     n2_sc       n2          n2_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_n2      n2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_n2     n2_sd       n2          n2_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_n2      n2_sa       sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_n2     n2_sa       n2          n2_sa       vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_n2      n2_sb       sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_n2     n2_sb       n2          n2_sb       vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_n2      n2_sc       sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_n2     n2_sc       n2          n2_sc       vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_n2      n2_sd       sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_n2     n2_sd       n2          n2_sd       vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * tapp
-Nswa_tapp    tapp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_tapp   tapp_sa     tapp        tapp_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_tapp    tapp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_tapp   tapp_sb     tapp        tapp_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_tapp    tapp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_tapp   tapp_sc     tapp        tapp_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_tapp    tapp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_tapp   tapp_sd     tapp        tapp_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_tapp    tapp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_tapp   tapp_sa     tapp        tapp_sa     vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_tapp    tapp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_tapp   tapp_sb     tapp        tapp_sb     vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_tapp    tapp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_tapp   tapp_sc     tapp        tapp_sc     vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_tapp    tapp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_tapp   tapp_sd     tapp        tapp_sd     vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * tapn
-Nswa_tapn    tapn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_tapn   tapn_sa     tapn        tapn_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_tapn    tapn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_tapn   tapn_sb     tapn        tapn_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_tapn    tapn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_tapn   tapn_sc     tapn        tapn_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_tapn    tapn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_tapn   tapn_sd     tapn        tapn_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_tapn    tapn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_tapn   tapn_sa     tapn        tapn_sa     vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_tapn    tapn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_tapn   tapn_sb     tapn        tapn_sb     vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_tapn    tapn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_tapn   tapn_sc     tapn        tapn_sc     vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_tapn    tapn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_tapn   tapn_sd     tapn        tapn_sd     vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * p4
-Nswa_p4      p4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_p4     p4_sa       p4          p4_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_p4      p4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_p4     p4_sb       p4          p4_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_p4      p4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_p4     p4_sc       p4          p4_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_p4      p4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_p4     p4_sd       p4          p4_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_p4      p4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_p4     p4_sa       p4          p4_sa       vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_p4      p4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_p4     p4_sb       p4          p4_sb       vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_p4      p4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_p4     p4_sc       p4          p4_sc       vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_p4      p4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_p4     p4_sd       p4          p4_sd       vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * n4
-Nswa_n4      n4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_n4     n4_sa       n4          n4_sa       vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_n4      n4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_n4     n4_sb       n4          n4_sb       vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_n4      n4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_n4     n4_sc       n4          n4_sc       vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_n4      n4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_n4     n4_sd       n4          n4_sd       vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_n4      n4_sa       sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_n4     n4_sa       n4          n4_sa       vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_n4      n4_sb       sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_n4     n4_sb       n4          n4_sb       vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_n4      n4_sc       sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_n4     n4_sc       n4          n4_sc       vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_n4      n4_sd       sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_n4     n4_sd       n4          n4_sd       vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * outp
-Nswa_outp    outp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_outp   outp_sa     outp        outp_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_outp    outp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_outp   outp_sb     outp        outp_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_outp    outp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_outp   outp_sc     outp        outp_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_outp    outp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_outp   outp_sd     outp        outp_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_outp    outp_sa     sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_outp   outp_sa     outp        outp_sa     vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_outp    outp_sb     sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_outp   outp_sb     outp        outp_sb     vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_outp    outp_sc     sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_outp   outp_sc     outp        outp_sc     vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_outp    outp_sd     sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_outp   outp_sd     outp        outp_sd     vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 * outn
-Nswa_outn    outn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=5     $ a third of its segment's fins
-Ncapa_outn   outn_sa     outn        outn_sa     vss         nmos_slvt  l=40n nfin=14    $ band 6 alone, one step over band 7
-Nswb_outn    outn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=9     $ a third of its segment's fins
-Ncapb_outn   outn_sb     outn        outn_sb     vss         nmos_slvt  l=40n nfin=27    $ band 5 alone
-Nswc_outn    outn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=14    $ a third of its segment's fins
-Ncapc_outn   outn_sc     outn        outn_sc     vss         nmos_slvt  l=40n nfin=43    $ band 4 alone
-Nswd_outn    outn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=16    $ a third of its segment's fins
-Ncapd_outn   outn_sd     outn        outn_sd     vss         nmos_slvt  l=40n nfin=48    $ with a, band 3
+Nswa_outn    outn_sa     sa          vss         vss         nmos_lvt   l=20n nfin=15    $ a third of its segment's fins
+Ncapa_outn   outn_sa     outn        outn_sa     vss         nmos_slvt  l=40n nfin=42    $ band 6 alone, one step over band 7
+Nswb_outn    outn_sb     sb          vss         vss         nmos_lvt   l=20n nfin=27    $ a third of its segment's fins
+Ncapb_outn   outn_sb     outn        outn_sb     vss         nmos_slvt  l=40n nfin=81    $ band 5 alone
+Nswc_outn    outn_sc     sc          vss         vss         nmos_lvt   l=20n nfin=42    $ a third of its segment's fins
+Ncapc_outn   outn_sc     outn        outn_sc     vss         nmos_slvt  l=40n nfin=129   $ band 4 alone
+Nswd_outn    outn_sd     sd          vss         vss         nmos_lvt   l=20n nfin=48    $ a third of its segment's fins
+Ncapd_outn   outn_sd     outn        outn_sd     vss         nmos_slvt  l=40n nfin=144   $ with a, band 3
 
 * ----------------------------------------------------------------------------
 * Band decoder
