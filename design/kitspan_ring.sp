@@ -75,15 +75,16 @@ Ndummy_n4    vss         n4          vss         vss         nmos_rvt   l=20n nf
 * ground. Its capacitance moves with the kit's gate capacitance, as the
 * stages' own load does. An off segment leaves its channel node floating, and
 * that node's wire load then sits on the ring node in series with the segment,
-* so every floating node slows the top band, by about 4% with wire loads
+* so every floating node slows the top band, by 5% in all with wire loads
 * doubled at ss and -20 C. Four segments on each output, switched in the
 * combinations below, give the eight bands and leave four floating nodes in
 * band 7, where seven unary segments would leave seven. Sizes were fitted to
 * the band frequencies at vdd/2 that the search bench measured at both
 * temperature ends of every corner, with wire_scale 1 and 2. A second trim
 * moved fins from d to a, so that the step from band 5 (b alone) to band 6 (a
-* alone) stays under 1.18 at ss, where it had reached 1.21 at -20 C and pushed
-* the count for N = 14 to the window's edge.
+* alone) stays near 1.18 at ss, where it had reached 1.21 at -20 C and pushed
+* the count for N = 14 to the window's edge. The threefold ring kept every
+* count inside the window with each segment and switch scaled by three.
 *
 *   band   segments on    fins
 *   0      a  b  c  d     396
