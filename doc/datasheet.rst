@@ -221,15 +221,16 @@ benches on the schematic. The sign-off figures are in the README.
      - Figures (schematic)
    * - kitspan_ring
      - 167
-     - five stages with 32-fin input pairs and symmetric loads; four band
-       segments of nmos_slvt gate capacitance on each node (14, 27, 43 and
-       48 fins) switched in decoded combinations, band steps under 1.18 at
-       ss (search bench)
+     - five stages with 60-fin tails, 96-fin input pairs and 30-fin
+       symmetric loads; four band segments of nmos_slvt gate capacitance on
+       each node (42, 81, 129 and 144 fins) switched in decoded
+       combinations, band steps 1.14 to 1.19 below band 7 at ss (search
+       bench)
    * - kitspan_bias
      - 13
-     - replica of 19 ring half-buffers and amplifier of 75 copies of a
-       3-fin amplifier, sized for noise; vbp buffer of one ring stage, whose
-       1/gm is the loop's resistor (section 11)
+     - replica of 6 1/3 ring half-buffers and amplifier of 75 copies of a
+       3-fin amplifier, sized for noise; vbp buffer of a third of a ring
+       stage, whose 1/gm is the loop's resistor (section 11)
    * - kitspan_pump
      - 72
      - I1 about 3.5 uA at vdd/2 from stacked sources and sinks sized for
@@ -259,8 +260,13 @@ benches on the schematic. The sign-off figures are in the README.
 8. Ring and band plan
 =====================
 
-Each ring stage loads its output with four segments, the gates of
-nmos_slvt devices (l = 40 nm) of 14, 27, 43 and 48 fins (a, b, c and d),
+Each ring stage has a 60-fin tail (nmos_rvt), a 96-fin input pair
+(nmos_slvt) and 30-fin symmetric loads (pmos_slvt), all at l = 40 nm, three
+times the first cut, so the ring draws three times the current for random
+jitter and each device's share of the duty sigma falls by the square root
+of 3. Each node also carries 108 fins of d2s input gate or its dummy. Each
+ring stage loads its output with four segments, the gates of
+nmos_slvt devices (l = 40 nm) of 42, 81, 129 and 144 fins (a, b, c and d),
 whose source and drain the band switch (a third of the segment's fins) ties
 to ground. The decoder switches them in combinations, so that band 7 leaves
 four channel nodes floating rather than seven, since each floating node's
@@ -283,32 +289,32 @@ taken at the tt figure.
      - Band capacitance at tt (fF)
    * - 0
      - a, b, c, d
-     - 132
-     - 13.6
+     - 396
+     - 40.8
    * - 1
      - a, c, d
-     - 105
-     - 10.8
+     - 315
+     - 32.4
    * - 2
      - a, b, c
-     - 84
-     - 8.7
+     - 252
+     - 26.0
    * - 3
      - a, d
-     - 62
-     - 6.4
+     - 186
+     - 19.2
    * - 4
      - c
-     - 43
-     - 4.4
+     - 129
+     - 13.3
    * - 5
      - b
-     - 27
-     - 2.8
+     - 81
+     - 8.3
    * - 6
      - a
-     - 14
-     - 1.4
+     - 42
+     - 4.3
    * - 7
      - none
      - 0
@@ -316,8 +322,9 @@ taken at the tt figure.
 
 The worst search count of N = 10 to 16 at vdd/2, with the start-up pull
 holding vctrl, is listed below at both wire scales (search bench, schematic,
-``signoff sim`` at each corner with ``--at wire_scale=2`` for the second
-column, commit de108f8, each run once). The window is 58 to 70.
+``signoff sim`` at each corner and temperature with ``--at wire_scale=2`` for
+the second column, commit ab2da33, each run once). The window is 58 to 70.
+The wire_scale 2 runs were made where the margins are thinnest.
 
 .. list-table::
    :header-rows: 1
@@ -326,23 +333,27 @@ column, commit de108f8, each run once). The window is 58 to 70.
      - wire_scale 1, -20 / 100 C
      - wire_scale 2, -20 / 100 C
    * - ss
-     - 58.53 / 68.17
-     - 67.80 / 60.43
+     - 59.18 / 59.52
+     - 68.94 / not run
    * - tt
-     - 58.53 / 59.60
-     - 59.92 / 61.02
+     - 58.47 / 58.94
+     - not run
    * - ff
-     - 69.53 / 69.48
-     - 59.05 / 69.17
+     - 58.75 / 69.64
+     - 58.52 / 69.53
 
-Band 7 runs at 4.351 GHz at wire_scale 1 and 3.854 GHz at wire_scale 2 at ss
-and -20 C, and band 0 at 2.714 GHz at ff and 100 C. The same bench gave
+Band 7 runs at 4.791 GHz at wire_scale 1 and 4.551 GHz at wire_scale 2 at ss
+and -20 C, and band 0 at 2.720 GHz at ff and 100 C. Band 7 at ss and -20 C
+ran 10% faster than with the first-cut ring (4.351 GHz), because the fixed
+wire loads on the segments' floating channel nodes are now a smaller share
+of the node. On the first-cut ring (commit de108f8) the same bench gave
 69.07 / 68.20 at ss with cap_scale 0.8, 68.82 / 69.33 at ff with cap_scale
 1.2, and 68.67 and 59.82 at ss at -10 and 0 C. A target swept continuously
-over 2.5 to 4.0 GHz on the measured bands stays within 58.41 to 69.73 at
-every one of these points. The margins at the window's ends are 0.5 to 0.6
-of a count, because eight bands with steps under 1.207 cover little more
-than this corner spread. With the earlier seven-segment ring the search
+over 2.5 to 4.0 GHz on those measured bands stayed within 58.41 to 69.73 at
+every one of these points. These points were not rerun on the scaled ring.
+The least margins to the window's ends are 0.36 of a count at the top (ff
+and 100 C) and 0.47 at the bottom (tt and -20 C), because eight bands with
+steps under 1.207 cover little more than this corner spread. With the earlier seven-segment ring the search
 ended on 54.02 for N = 16 at ss, -20 C and wire_scale 2 (commit c119aa5).
 
 The control window, where both pumps match and the ring keeps full swing on
