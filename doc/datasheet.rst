@@ -1197,16 +1197,20 @@ Twenty bias points are spread over the first quiet cycle. At each, a noise
 run (``bench/ring_noise.sp``) holds the ten ring nodes at their voltages in
 the kicked run, each through a noiseless 1 Ohm resistor, and holds vbn and
 vbp at theirs, because the bias generator's noise is counted by the
-``jitter`` bench. The output is the sum of the node currents, each weighted
+``jitter`` bench. The divider is left out, because the held nodes cut its
+path to the ring. The output is the sum of the node currents, each weighted
 by its node's sensitivity at that point, which is the rate of phase in
 rad/s. ``.noise`` gives every device's share of it and the flicker part of
-that share. Three AC runs give the sign of the transfer from the channels of
-stage 1's tail and input devices. A load's channel feeds its own node alone,
-so its sign is that node's sensitivity.
+that share. Six AC runs give the sign of the transfer from the tail and
+input channels of stage 1, whose outputs carry the dummy d2s inputs, and of
+stage 3, whose outputs drive a d2s. A load's channel feeds its own node
+alone, so its sign is that node's sensitivity.
 
 White noise enters through its mean over the cycle, and flicker through the
 square of the mean of its signed root. For flicker, stage 1's tail, input
-and load devices stand for all five stages. The band segments, both d2s and
+and load devices stand for stages 1, 2 and 4, and stage 3's for stages 3
+and 5, as the white noise of the two kinds of stage differs (by 26% for the
+input pairs at tt). The band segments, both d2s and
 the remaining devices carry no sign, so their flicker is taken at one sign
 over the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
 single-sided S_phi of the free-running ring, from 10 kHz to 1 GHz.
@@ -1221,7 +1225,7 @@ quasi-static bias at each point.
 ------------
 
 The figures at each corner are listed below. They come from development
-runs of ``measure_ring_noise`` at commit a91afdf on the schematic, at the
+runs of ``measure_ring_noise`` at commit c1d1820 on the schematic, at the
 N = 16 lock point that the lock point search of the same build found, with
 one ngspice at a time. The L(1 MHz) of each device group is what that group
 alone would give. The last rows put S_phi through a type-2 loop with the
@@ -1245,23 +1249,37 @@ floor of the unkicked instants (%)             4.1         2.9         6.1
 worst node off its place (cycle)               0.011       0.020       0.009
 L(1 MHz), whole ring (dBc/Hz)                  -78.2       -75.2       -78.4
 figure of merit at 1 MHz (dBc/Hz)              -154.4      -154.7      -153.0
-L(1 MHz), tails (dBc/Hz)                       -83.9       -80.8       -85.6
+L(1 MHz), tails (dBc/Hz)                       -84.0       -80.8       -85.7
 L(1 MHz), input pairs (dBc/Hz)                 -84.3       -82.2       -83.3
 L(1 MHz), loads (dBc/Hz)                       -81.2       -77.9       -81.5
 L(1 MHz), band segments (dBc/Hz)               -124.1      -124.9      -131.3
 L(1 MHz), d2s (dBc/Hz)                         -154.2      -149.9      -154.5
 L(1 MHz), other devices (dBc/Hz)               -148.5      -145.3      -147.3
 loop natural frequency, damping (section 11)   3.02, 1.41  2.88, 1.49  3.36, 1.22
-ring's rms jitter through that loop (ps)       2.88        4.06        2.88
-ngspice CPU, kicked run (s)                    146.0       110.2       149.3
-ngspice CPU, kicked run and noise runs (s)     200.9       140.7       187.0
+ring's rms jitter through that loop (ps)       2.87        4.06        2.88
+ngspice CPU, kicked run (s)                    82.7        87.2        78.2
+ngspice CPU, kicked run and noise runs (s)     144.4       126.8       126.4
 =============================================  ==========  ==========  ==========
+
+CPU times vary with the machine's load. The runs of commit a91afdf, which
+made three transfer runs a bias point instead of six, took 200.9 s at tt,
+140.7 s at ss and 187.0 s at ff.
 
 The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
 review assumed. At 1 MHz the loads give about half of the ring's noise at
 every corner, and the tails and the input pairs the rest. At ss the ring
 runs at 0.178 mW in band 7, where the nodes carry no band load, so p1's
 sensitivity is more than twice that at tt and its mean is the largest.
+
+A second kicked run at tt drove the same trains into n1 instead of p1 and
+was read by a development script that repeats the bench's fit. Its rms
+sensitivity was 0.0926 rad/fC against p1's 0.0928, and it correlated with
+p1's, moved by half a cycle, by 0.993, which bears out the symmetry that the
+noise runs rest on. Its mean was -0.0174 rad/fC against p1's 0.0019. With
+p1's sensitivity moved to that mean (development run of commit a91afdf, in
+which stage 1 stood for all five stages), L(1 MHz) at tt rose by 0.7 dB to
+-77.4 dBc/Hz and the ring's jitter through the loop from 2.88 to 3.07 ps,
+so the flicker part carries about that much uncertainty from the mean.
 
 The ring's share misses its 2.5 ps budget at every corner, most at ss
 (4.06 ps). At a constant figure of merit the share falls as the square root
@@ -1298,21 +1316,28 @@ bias generator                    ``.noise`` referred to vctrl, vbp's part at   
 pump 1 into C1                    output current noise with up and dn            G_C1 / (1 + G)
                                   asserted, gated, as detector error
 pump 2 into vbp                   the same                                       G_vbp / (1 + G)
+C1 node                           idle current noise into vctrl, as detector     G_C1 / (1 + G)
+                                  error
 detector and divider              edge timing noise once a reference period      H
 output buffer                     clk_out d2s edge timing noise once a carrier   none
                                   period
 ================================  =============================================  ==================
 
-G_C1 and G_vbp are the integral and proportional paths of G. A pump's
-noise current flows only while it conducts, so its mean over the cycle
-keeps the conduction share d of the white part and d squared of the
-flicker above it. d is the mean time that up is high and dnb is low in the
-detector run's cycles near zero error, over the reference period. The mean
-current is referred to the detector as the phase error that gives the same
-charge, the reference period over the pump's charge gain. C1 is an ideal
-capacitor and adds no noise. The noise that reaches vctrl at all times
-(pump 1 with its switches open and the released start-up pull) is in the
-bias generator's deck and counted in its share.
+G_C1 and G_vbp are the integral and proportional paths of G. The pumps'
+output current noise is read in ``bench/pump_noise.sp`` from a conducting
+pair and an idle pair, each on a held vctrl and vbp of its own. A pump's
+own noise is what the conducting pair adds to the idle one, and it flows
+only while the pump conducts, so its mean over the cycle keeps the
+conduction share d of the white part and d squared of the flicker above
+it. d is the mean time that up is high and dnb is low in the detector
+run's cycles near zero error, over the reference period. The mean current
+is referred to the detector as the phase error that gives the same charge,
+the reference period over the pump's charge gain. C1 is an ideal capacitor,
+but its band switches sit in series with its segments, and their noise
+reaches vctrl at all times. The idle pair's noise into vctrl holds theirs
+with that of the open pump switches and the released start-up pull, and it
+goes through C1's path ungated. The idle noise into vbp is in the bias
+generator's deck already.
 
 Each stage of an edge is held in ``bench/edge_noise.sp`` with its pulling
 device on and its output at vdd/2 through a sense source. Its white current
@@ -1329,7 +1354,7 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from runs of the ``jitter`` bench at commit 930ff04
+The shares from runs of the ``jitter`` bench at commit 630f34f
 (``signoff sim`` at each corner, schematic, estimates) are listed beside
 the plan's budget below. Every share is rms from 10 kHz to 125 MHz.
 
@@ -1338,11 +1363,11 @@ Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
 ring                             2.5         2.806     3.807     2.848
 bias generator                               1.032     1.548     0.875
-pumps and C1                                 0.213     0.330     0.173
-pumps, bias generator and C1     2.0         1.054     1.583     0.892
+pumps and C1 node                            0.236     0.330     0.345
+pumps, bias generator and C1     2.0         1.059     1.583     0.941
 detector and divider             1.0         0.094     0.136     0.087
 output buffer                    0.5         0.020     0.024     0.020
-rj_ps                            3.4 (4.0)   2.999     4.125     2.986
+rj_ps                            3.4 (4.0)   3.000     4.125     3.000
 ===============================  ==========  ========  ========  ========
 
 The loop and the figures behind the shares are listed below for the same
@@ -1361,8 +1386,9 @@ ring power (mW)                              0.384     0.178     0.554
 ring, loads (ps)                             2.000     2.780     2.015
 ring, input pairs (ps)                       1.404     1.720     1.624
 ring, tails (ps)                             1.378     1.950     1.188
-pump 1 (ps)                                  0.145     0.229     0.128
+pump 1 (ps)                                  0.139     0.227     0.118
 pump 2 (ps)                                  0.156     0.237     0.117
+C1 node (ps)                                 0.110     0.028     0.303
 detector (ps)                                0.074     0.092     0.069
 divider (ps)                                 0.059     0.101     0.054
 ===========================================  ========  ========  ========
@@ -1372,9 +1398,10 @@ divider (ps)                                 0.059     0.101     0.054
 
 ss is the worst corner, where rj_ps is 4.125 ps against the limit of 4 ps
 and misses it. The ring gives 3.807 ps of it, 1.5 times its budget, at
-0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, detector,
-divider and output buffer together give 0.36 ps. At tt and ff rj_ps lies
-at 3.0 ps, which is the 25% margin and no more.
+0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, the C1
+node, the detector, the divider and the output buffer together give
+0.36 ps. At tt and ff rj_ps is 3.0004 and 3.0005 ps, so the 25% margin
+(3.0 ps) is missed there by under 0.001 ps.
 
 At a constant figure of merit the ring's share falls as the square root of
 its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
@@ -1384,7 +1411,7 @@ hold. About 1.08 times its current meets 4 ps with no margin. The ring was
 not resized.
 
 The phase noise by source at ss is shown below. The pumps' flicker sets the
-output below about 200 kHz, where the loop passes it, and the ring sets it
+output below about 180 kHz, where the loop passes it, and the ring sets it
 from there to the end of the band.
 
 .. image:: plots/phase_noise.png
@@ -1394,8 +1421,8 @@ from there to the end of the band.
 
 Two oscillator runs at the lock point with vdd 10 mV above and below the
 corner's supply give the ring's supply gain (``bench/supply.sp``, the
-oscillator's pumps idle). vctrl moves with vdd in these runs, because C1 is returned to vdd
-and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
+oscillator's pumps idle). vctrl moves with vdd in these runs, because C1
+is returned to vdd and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
 1 MHz is taken as the amplitude, the harsher reading, and the ring's
 frequency deviation is left by the loop's 1 - H at 1 MHz. The peak-to-peak
 period jitter is twice the deviation over the carrier squared. The figures
@@ -1425,7 +1452,7 @@ time, is listed below.
 ===========================================  ========  ========  ========
 CPU (s)                                      tt        ss        ff
 ===========================================  ========  ========  ========
-supply, pump and edge runs                   64        74        57
-ring's kicked and noise runs                 107       100       127
-every run (bench_cpu_s)                      296       295       283
+supply, pump and edge runs                   66        65        67
+ring's kicked and noise runs                 119       116       129
+every run (bench_cpu_s)                      292       291       306
 ===========================================  ========  ========  ========

@@ -978,10 +978,11 @@ trapezoids with 1 ps edges and a 0.5 ps top.
 The first whole kicked run at tt stopped with "timestep too small" at exactly
 its stop time, with a last step of 1.6e-24 s. The stop time fell on the
 first breakpoint of the next kick of the pulse train. The session's retry at
-two thirds of the step limit and the retries from the other vbn guesses
-stalled in the same place, so four attempts of about 150 s of CPU each were
-lost. The trains now end after a set number of kicks, and the run stops
-0.3 cycle past a whole number of cycles after the last one.
+two thirds of the step limit stalled too, and so did the retry from another
+vbn guess, near the same stop time, so about 150 s of CPU was lost on each
+of three attempts before the run was stopped. The trains now end after a
+set number of kicks, and the run stops 0.3 cycle past a whole number of
+cycles after the last one.
 
 12.3 Kick pairs that did not agree
 ----------------------------------
@@ -994,9 +995,9 @@ kick, so the disagreement was not a slow tail. The pairs were placed by the
 carrier's period (250 ps), while the ring ran at 249.3 ps, so the second kick
 of each pair landed 1.2 ps later in the cycle. Near p1's transitions the
 sensitivity changes by about 4% of its peak a picosecond, as the first
-run's neighbouring kicks showed. Beside this, the
-cubic drift fitted from 1.5 ns on did not follow the end of the start-up,
-and two unkicked instants read 18% and 44% of the kicks' rms shift.
+run's neighbouring kicks showed. Beside this, the cubic drift fitted from
+1.5 ns on did not follow the end of the start-up, and two unkicked instants
+read 18% and 44% of the kicks' rms shift.
 
 The kicks now come in two interleaved trains, 100 aC and -200 aC, each
 spread evenly over the cycle. The trains are compared by their rms values
@@ -1040,6 +1041,19 @@ the bench reports its size. At ff the trains' rms values still differed by
 each train of 20 kicks samples it at other points. The check on the rms
 values allows 20%, which still catches a kick of twice or half its charge.
 
+12.7 One stage standing for five
+--------------------------------
+
+The first noise runs took the flicker signs from stage 1 alone and counted
+its flicker five times. At tt the white noise of each stage's devices,
+averaged over the cycle, came out up to 26% higher for the input pairs,
+12% lower for the tails and 6% higher for the loads in stages 3 and 5 than
+in stages 1, 2 and 4. Stages 3 and 5 drive a d2s, and the outputs of the
+other stages carry dummy gates with source and drain grounded, so the two
+kinds of output are loaded differently. Stage 3's tail and input
+channels now get transfer runs of their own, and stage 1 stands for stages
+1, 2 and 4 and stage 3 for stages 3 and 5.
+
 13. Random jitter and supply ripple
 ===================================
 
@@ -1055,15 +1069,21 @@ offset. The gain fell to -1.54 GHz/V and the figure to 0.29 ps at tt
 (jitter bench at tt on the schematic, the first figure from a run before
 commit b8a1167 and the second from that commit).
 
-13.2 White level of the pump and stage densities
-------------------------------------------------
+13.2 C1's band switches in the pump noise
+-----------------------------------------
 
-The pumps' current noise with both switches on rises again above 1 GHz
-(pump 1 from 1.08 pA/sqrt(Hz) at 30 MHz to 1.78 pA/sqrt(Hz) at 10 GHz at
-tt), where the stacked devices' inner nodes take over. The highest point of
-a run is therefore not its white level. The bench takes the floor of each
-density between 10 MHz and 1 GHz instead, and counts what lies above it as
-flicker.
+The first pump noise deck held vctrl under the conducting pumps alone, so
+its current also held the noise of C1's band switches, which reaches vctrl
+through their segments at all times and rises with frequency. At tt in band
+4 pump 1 read 1.1 pA/sqrt(Hz) up to 10 MHz and 3.5 pA/sqrt(Hz) at 100 MHz,
+of which a pair of idle pumps with the start-up pull gives 3.4 pA/sqrt(Hz).
+That part was gated by the pumps' conduction share of about 2% as if it
+flowed only while they conduct, and the vctrl source of the bias
+generator's deck shorts it, so no share counted it in whole. The deck now
+holds an idle pair on its own vctrl and vbp. The idle noise into vctrl goes
+through C1's path ungated as the C1 node's share, and the pumps' conduction
+noise is what the conducting pair adds to it, with its white level taken as
+its floor between 10 MHz and 1 GHz.
 
 13.3 Noise runs without an AC input
 -----------------------------------
