@@ -11,8 +11,10 @@
 * ampb falls when inn rises. ampa sets both edges of clk_out, and ampb only
 * holds restb through the weak cross-coupled pair, so in single-device offset
 * runs ampa's devices move the duty two to three times as much as ampb's.
-* ampa therefore takes 27 of the 36 input fins on each ring output and ampb
-* 9, which leaves the ring's load (and its dummies) as before.
+* ampa therefore takes three quarters of the input fins on each ring output
+* and ampb a quarter. The whole input stage is three times its first cut
+* (27 and 9 fins), as the ring is, so each ring node sees 108 fins of input
+* gate and its dummies match.
 * A mirror's duty per millivolt rises with its fins at l=20n (Namd 0.028 to
 * 0.052 %/mV from 6 to 12 fins), so the mirrors are lengthened as well as
 * widened.
@@ -20,15 +22,15 @@
 
 Nain     mirra    inn      taila    vss  nmos_rvt l=20n nfin=81   $ 81 fins: sets clk_out's edges, 2.2 mV sigma
 Naip     ampa     inp      taila    vss  nmos_rvt l=20n nfin=81   $ 81 fins: as above
-Namd     mirra    mirra    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: three times the 12-fin mirror
-Namo     ampa     mirra    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: largest share at 12 fins
+Namd     mirra    mirra    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: 3.3 mV sigma
+Namo     ampa     mirra    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: the largest share at 12 fins
 Nat      taila    vdd      vss      vss  nmos_rvt l=20n nfin=18   $ 18 fins: keeps the pair's current density
 
 Nbip     mirrb    inp      tailb    vss  nmos_rvt l=20n nfin=27   $ 27 fins: holds restb only, rest of the 108-fin load
 Nbin     ampb     inn      tailb    vss  nmos_rvt l=20n nfin=27   $ 27 fins: as above
 Nbmd     mirrb    mirrb    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: as amplifier a's mirror
 Nbmo     ampb     mirrb    vdd      vdd  pmos_rvt l=40n nfin=36   $ 36 fins at 40 nm: as above
-Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=12   $ 12 fins: 150 uA at tt, 40 mV drop
+Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=12   $ 12 fins: the first cut's current density
 
 * ----------------------------------------------------------------------------
 * Restore
