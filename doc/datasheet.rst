@@ -1012,21 +1012,23 @@ Each ring output pair drives a d2s of two mirror-loaded pairs with swapped
 inputs, a restore stage and an output driver. Amplifier a (ampa) sets both
 edges of its output, because the cross-coupled pair that ties restb to
 resta is weak, so amplifier a carries most of the input fins and amplifier b
-only holds restb. Each ring output still sees 36 fins of input gate, as the
-ring's dummy loads assume. The sizes that were set for mismatch are listed
-below with the duty sigma of each device at tt and 4.0 GHz from
-single-device offset runs (design runs outside the benches, one recorded
-ring cycle driving the d2s into 20 fF, vt_sigma 20 mV for one fin).
+only holds restb. The input stage was scaled by three with the ring, so
+each ring output sees 108 fins of input gate, as the ring's dummy loads
+assume. The sizes are listed below with the duty sigma of each device at tt
+and 4.0 GHz from single-device offset runs on the first cut, whose input
+stage was a third of this size (design runs outside the benches, one
+recorded ring cycle driving the d2s into 20 fF, vt_sigma 20 mV for one
+fin). These runs were not repeated on the scaled stage.
 
 =====================  ================  ==========  =====================================
 Devices                Size              Duty sigma  Reason
 =====================  ================  ==========  =====================================
-Naip, Nain             27 fins, 20 nm    0.28, 0.19  set clk_out's edges
-Nbip, Nbin             9 fins, 20 nm     0.17, 0.18  hold restb, rest of the 36-fin load
-Namo, Namd             12 fins, 40 nm    0.29, 0.13  mirror of ampa, was 6 fins at 20 nm
-Nbmo, Nbmd             12 fins, 40 nm    0.16, 0.13  mirror of ampb, as ampa's
-Nat                    6 fins, 20 nm     0.03        more current, less duty per mV of Namd
-Nbt                    4 fins, 20 nm     0.00        tail of ampb, as before
+Naip, Nain             81 fins, 20 nm    0.28, 0.19  set clk_out's edges
+Nbip, Nbin             27 fins, 20 nm    0.17, 0.18  hold restb, rest of the 108-fin load
+Namo, Namd             36 fins, 40 nm    0.29, 0.13  mirror of ampa, was 6 fins at 20 nm
+Nbmo, Nbmd             36 fins, 40 nm    0.16, 0.13  mirror of ampb, as ampa's
+Nat                    18 fins, 20 nm    0.03        more current, less duty per mV of Namd
+Nbt                    12 fins, 20 nm    0.00        tail of ampb
 Nran, Nrbn             6 fins, 20 nm     0.10, 0.04  trip point centres the duty at tt
 Nrap, Nrbp             4 fins, 20 nm     0.16, 0.03  as before
 =====================  ================  ==========  =====================================
@@ -1036,11 +1038,13 @@ from 4 to 6 n-type fins. The whole d2s then came to 0.63% of duty sigma,
 against 0.72% with the former sizes (18-fin inputs on both amplifiers,
 6-fin mirrors at 20 nm, 4-fin tails and restore inverters). The output
 driver (Noutn, Noutp, Ndan, Ndap) adds 0.09 to 0.10% a device and was not
-changed. The ring's own stage devices give 0.95% of duty sigma at tt and
-4.0 GHz in the same kind of runs on the whole buffer deck, more than the
-d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and the 32-fin
-inputs (0.15 to 0.17% each). Both d2s draw 0.27 mW at 4.0 GHz at tt (buffer bench,
-commit 6246a3b), against the plan's 1.0 mW.
+changed. On the first cut the ring's own stage devices gave 0.95% of duty
+sigma at tt and 4.0 GHz in the same kind of runs on the whole buffer deck,
+more than the d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and
+the 32-fin inputs (0.15 to 0.17% each), which is why the ring and the d2s
+input stage were scaled together. Both d2s draw 0.68 mW at 4.0 GHz at tt,
+against the plan's 1.0 mW, and 1.02 mW at ff and 100 C (buffer bench,
+commit ab2da33), where the first cut drew 0.27 and 0.41 mW.
 
 16.1 Buffer bench
 -----------------
@@ -1067,33 +1071,34 @@ frequency, and row duty_cycle (47 to 53%) judges every one of them.
 ------------
 
 The figures of the buffer bench at each corner are listed below (``signoff
-sim`` of the buffer bench on commit 6246a3b, schematic, tt at 25 C, ss at
--20 C, ff at 100 C, and ss at 100 C by hand outside CI).
+sim`` of the buffer bench on commit ab2da33, schematic, tt at 25 C, ss at
+-20 C, ff at 100 C, and ss at 100 C with ``--at temp=100`` outside CI).
 
 =========================  =======  =======  =======  =======  =======  =======  =======  =======
 Figure                     tt       tt       ss       ss       ff       ff       ss 100   ss 100
                            4.0      2.5      4.0      2.5      4.0      2.5      4.0      2.5
 =========================  =======  =======  =======  =======  =======  =======  =======  =======
-band                       4        1        7        4        3        0        5        2
-vctrl (V)                  0.3418   0.3433   0.3408   0.3382   0.3817   0.3820   0.3386   0.3430
-nominal duty (%)           50.00    50.20    50.07    50.02    50.93    51.11    50.16    50.57
-sigma of the seeds (%)     1.21     1.14     1.70     1.54     1.19     1.12     1.33     1.25
-lowest seed (%)            47.20    47.53    46.30    46.52    48.17    48.47    47.12    47.67
-highest seed (%)           52.60    52.63    53.96    53.52    53.33    53.34    52.93    53.15
-seeds outside 47 to 53%    0        0        4        2        1        1        0        1
-both d2s, nominal (mW)     0.268    0.242    0.187    0.163    0.414    0.384    0.198    0.176
+band                       4        1        6        3        2        0        4        1
+vctrl (V)                  0.3462   0.3446   0.3298   0.3260   0.3521   0.3825   0.3196   0.3233
+nominal duty (%)           50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
+sigma of the seeds (%)     0.74     0.68     0.91     0.82     0.62     0.68     0.73     0.67
+lowest seed (%)            48.36    48.63    47.75    48.03    48.90    49.50    48.09    48.64
+highest seed (%)           51.59    51.58    51.77    51.66    51.43    52.36    51.09    51.43
+seeds outside 47 to 53%    0        0        0        0        0        0        0        0
+both d2s, nominal (mW)     0.679    0.646    0.433    0.401    1.021    1.052    0.455    0.434
 =========================  =======  =======  =======  =======  =======  =======  =======  =======
 
-Row duty_cycle is met at tt and missed at ss and -20 C, at ff and 100 C and
-at ss and 100 C. Seed 5 is the highest and seed 6 the lowest at every
-corner, since a seed draws the same offsets everywhere. The spread is
-largest at ss and -20 C. The nominal duty stays within 0.2% of 50% at tt
-and at ss and -20 C, within 0.6% at ss and 100 C, and sits 0.9 to 1.1% high
-at ff and 100 C, inside the plan's 1% for systematic error everywhere but
-ff at 2.5 GHz. The worst seed lies 2.8% from 50% at tt and 4.0% at ss and
--20 C, against the plan's 1.5% for mismatch. clk_out came within a tenth of
-vdd of both rails in every run, and clk_div in every nominal run, which
-includes 4.0 GHz at ss at both temperature ends.
+Row duty_cycle is met at every corner and at ss and 100 C. The first cut
+(commit 6246a3b) gave a sigma of 1.21, 1.70 and 1.19% at 4.0 GHz at tt, ss
+and ff, and its worst seeds at ss and -20 C lay at 46.30 and 53.96%. The
+sigma fell by 1.4 to 1.9 times, near the square root of 3. Seed 5 is still
+the highest and seed 6 the lowest at every corner. The nominal duty stays
+within 0.3% of 50% everywhere but ff at 2.5 GHz, where it sits 1.08% high,
+just over the plan's 1% for systematic error. The worst seed lies 2.25%
+from 50% at ss and -20 C, against the plan's 1.5% for mismatch. clk_out came
+within a tenth of vdd of both rails in every run, and clk_div in every
+nominal run. In the nominal run at tt and 2.5 GHz clk_out spans -0.008 to
+0.709 V and the ring outputs 0.344 to 0.689 V over the last 1.2 ns.
 
 The duty of every seed is listed below in percent, with the nominal run
 first (same runs).
@@ -1102,33 +1107,33 @@ first (same runs).
 Seed  tt       tt       ss       ss       ff       ff       ss 100   ss 100
       4.0      2.5      4.0      2.5      4.0      2.5      4.0      2.5
 ====  =======  =======  =======  =======  =======  =======  =======  =======
-nom.  50.00    50.20    50.07    50.02    50.93    51.11    50.16    50.57
-1     49.33    49.56    49.06    49.07    50.34    50.55    49.65    50.06
-2     49.24    49.57    48.87    49.17    50.20    50.47    49.12    49.73
-3     50.27    50.41    50.63    50.55    51.00    51.12    50.37    50.66
-4     48.41    48.69    47.91    48.04    49.36    49.58    48.48    48.94
-5     52.60    52.63    53.96    53.52    53.33    53.34    52.93    53.15
-6     47.20    47.53    46.30    46.52    48.17    48.47    47.12    47.67
-7     49.92    49.96    49.72    49.46    51.09    51.17    50.47    50.67
-8     49.70    49.78    49.78    49.56    50.65    50.72    50.05    50.27
-9     47.98    48.22    47.48    47.66    48.80    49.03    47.97    48.38
-10    49.38    49.56    49.35    49.29    50.22    50.37    49.51    49.86
-11    49.84    50.04    49.60    49.79    50.71    50.91    49.94    50.34
-12    50.71    51.03    50.44    50.82    51.72    51.96    50.96    51.48
-13    49.05    49.29    48.67    48.80    49.96    50.20    49.04    49.52
-14    48.14    48.51    47.30    47.64    49.19    49.53    48.20    48.81
-15    49.00    49.33    48.59    48.96    49.83    50.12    48.93    49.48
-16    49.60    49.79    49.88    49.81    50.40    50.57    49.71    50.09
-17    48.95    49.12    48.23    48.14    50.30    50.49    49.48    49.81
-18    48.75    48.92    49.02    49.02    49.24    49.40    48.40    48.80
-19    47.95    48.36    46.95    47.45    49.12    49.49    47.97    48.63
-20    47.75    48.09    46.95    47.32    48.52    48.81    47.62    48.12
+nom.  50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
+1     49.70    49.86    49.39    49.42    50.03    50.76    49.53    49.95
+2     49.50    49.77    49.10    49.37    49.88    50.67    49.06    49.67
+3     50.19    50.33    50.15    50.17    50.34    51.11    49.85    50.23
+4     48.99    49.24    48.56    48.76    49.43    50.15    48.74    49.26
+5     51.59    51.58    51.77    51.66    51.43    52.36    51.09    51.43
+6     48.36    48.63    47.75    48.03    48.90    49.50    48.09    48.64
+7     50.11    50.14    49.79    49.66    50.50    51.24    50.03    50.32
+8     49.86    49.94    49.64    49.61    50.14    50.85    49.63    49.99
+9     48.86    49.08    48.56    48.70    49.26    49.89    48.64    49.08
+10    49.92    49.98    49.71    49.71    50.17    50.83    49.67    50.01
+11    49.92    50.12    49.64    49.82    50.24    51.00    49.63    50.11
+12    50.54    50.75    50.22    50.48    50.90    51.67    50.33    50.81
+13    49.44    49.65    49.12    49.25    49.83    50.49    49.16    49.63
+14    48.84    49.15    48.30    48.56    49.40    50.06    48.63    49.20
+15    49.41    49.67    49.04    49.31    49.77    50.48    49.05    49.59
+16    49.86    50.02    49.74    49.77    50.09    50.88    49.52    49.95
+17    49.44    49.56    48.91    48.88    49.97    50.70    49.38    49.75
+18    49.26    49.44    49.21    49.27    49.42    50.08    48.75    49.20
+19    48.76    49.10    48.09    48.47    49.34    50.14    48.44    49.09
+20    48.73    48.97    48.27    48.53    49.14    49.73    48.48    48.96
 ====  =======  =======  =======  =======  =======  =======  =======  =======
 
-The bench took 305 s of ngspice CPU at tt, 412 s at ss, 361 s at ff and
-244 s at ss and 100 C (bench_cpu_s), against a budget of 300 s a corner.
-The two lock point searches took 100 s of it at tt and 181 s at ss. A rerun
-at tt on commit cae9ab1 gave the same figures in 195 s.
+The bench took 202 to 244 s of ngspice CPU at tt, 205 to 243 s at ss,
+308 s at ff and 210 s at ss and 100 C (bench_cpu_s, one ngspice at a time,
+the tt and ss runs made twice with the same figures), against a budget of
+300 s a corner, which ff passes by 8 s.
 
 16.3 Plot
 ---------

@@ -246,12 +246,15 @@ The rows named are signoff rows; those that are not met yet stand in
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
      - Mirror devices sized for mismatch, the buffer bench carrying the
        ring's own mismatch.
-     - ``buffer`` bench (commit 6246a3b, schematic), row duty_cycle over
-       20 seeds at 4.0 and 2.5 GHz. It is met at tt (47.20 to 52.63%) and
-       missed at ss and -20 C (46.30 to 53.96%, sigma 1.70%), at ff and
-       100 C (48.17 to 53.34%) and at ss and 100 C by hand (47.12 to
-       53.15%), so it stays pending. The ring's own mismatch is the larger
-       share (design notes, section 10.4).
+     - ``buffer`` bench, row duty_cycle over 20 seeds at 4.0 and 2.5 GHz
+       (schematic). With the d2s mirrors resized (commit 6246a3b) it was
+       met at tt and missed at ss and ff, because the ring's own mismatch
+       was the larger share (design notes, section 10.4). The ring and the
+       d2s input stage were then scaled by three (commit ab2da33, design
+       notes, section 15), and the row is met at every corner: 48.36 to
+       51.59% at tt, 47.75 to 51.77% at ss and -20 C (sigma 0.91%), 48.90
+       to 52.36% at ff and 100 C, and 48.09 to 51.43% at ss and 100 C
+       outside CI.
    * - T7
      - major
      - Benches hid loads (1 fF on the detector, ideal switch drive, one

@@ -1102,3 +1102,26 @@ already set, so the reference edge at 1.5 ns sets no up pulse and the first
 one comes at 5.5 ns. The run is kept to 6.2 ns, long enough for one rising
 edge of up and two of dn after the 1 ns settling time at every corner, and a
 missing edge fails the bench.
+
+15. Ring current for jitter and duty
+====================================
+
+The ring drew 0.38 mW at tt and 0.18 mW at ss, and two rows missed because
+of it. Its own phase noise gave 3.807 ps of the 4.125 ps of random jitter
+at ss (jitter bench, commit 630f34f, estimate), and its stage devices gave
+0.95% of the 1.21% duty sigma at tt (single-device offset runs on the
+buffer deck). At equal figure of merit the first falls as the square root
+of the ring's current and the second as the square root of the devices'
+fins. Every device of the ring (tails, input pairs, loads, band segments
+and their switches, dummy d2s loads) and of the d2s input stages (input
+pairs, mirrors, tails) was therefore scaled by k = 3, so each ring node
+keeps its share of fixed load and the bands keep their frequencies. The
+d2s restore and output stages, the bias generator, the pumps and C1 were
+not changed, because the replica copies the ring's current density and the
+loop's gains do not depend on the ring's size. The band segments needed no
+retrim.
+
+The rows before and after the change are listed below (schematic, ``signoff
+sim`` of each bench at one corner, the design of commit ab2da33 for every
+run after the change; the later commits change comments only).
+
