@@ -1125,3 +1125,94 @@ The rows before and after the change are listed below (schematic, ``signoff
 sim`` of each bench at one corner, the design of commit ab2da33 for every
 run after the change; the later commits change comments only).
 
+==========================================  =====================  =====================  =======
+Row                                         Before                 After                  Bench
+==========================================  =====================  =====================  =======
+search_count, tt, -20 / 100 C               58.53 / 59.60          58.47 / 58.94          search
+search_count, ss, -20 / 100 C               58.53 / 68.17          59.18 / 59.52          search
+search_count, ff, -20 / 100 C               69.53 / 69.48          58.75 / 69.64          search
+search_count, wire_scale 2, ss -20 C        67.80                  68.94                  search
+search_count, wire_scale 2, ff -20 / 100 C  59.05 / 69.17          58.52 / 69.53          search
+range_low (GHz), tt / ss / ff               0.392 / 0.201 / 1.028  0.393 / 0.202 / 1.031  vco
+range_high (GHz), tt / ss / ff              11.24 / 9.47 / 12.99   12.09 / 10.44 / 13.66  vco
+band_overlap (%), tt / ss / ff              96.8 / 98.5 / 89.9     96.3 / 98.2 / 88.8     vco
+range_low_wire2 (GHz), ss                   0.200                  0.202                  vco
+range_high_wire2 (GHz), ss                  8.41                   9.92                   vco
+band_overlap_wire2 (%), ss                  98.8                   98.4                   vco
+duty_cycle (%), tt                          47.20 to 52.63         48.36 to 51.59         buffer
+duty_cycle (%), ss -20 C                    46.30 to 53.96         47.75 to 51.77         buffer
+duty_cycle (%), ff 100 C                    48.17 to 53.34         48.90 to 52.36         buffer
+duty_cycle (%), ss 100 C                    47.12 to 53.15         48.09 to 51.43         buffer
+random_jitter (ps), tt / ss / ff            3.000 / 4.125 / 3.000  2.050 / 2.570 / 1.738  jitter
+ring share (ps), tt / ss / ff               2.806 / 3.807 / 2.848  1.735 / 2.109 / 1.534  jitter
+bias_jitter (ps), tt / ss / ff              1.032 / 1.548 / 0.875  1.060 / 1.427 / 0.767  jitter
+runaway_count, ss 100 C                     16                     16                     divider
+==========================================  =====================  =====================  =======
+
+The figures before the change come from the search bench on commit de108f8,
+the README's sign-off figures for the vco and divider rows, the buffer bench
+on commit 6246a3b and the jitter bench on commit 630f34f. After it, the
+search bench ran at both temperature ends of every corner at wire_scale 1,
+and at wire_scale 2 at ss and -20 C and at ff at both ends. The vco bench
+ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
+96.6% at tt and 1.029 GHz, 13.30 GHz and 89.3% at ff with wire_scale 2. The
+divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
+figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
+and those at tt from the scratch build of section 15.3 (same design).
+
+At 4.0 GHz the ring now draws 1.10 mW at tt (band 4), 0.61 mW at ss and
+-20 C (band 6) and 2.08 mW at ff and 100 C (band 2). Its share of the
+random jitter fell by 1.62, 1.81 and 1.86 times at tt, ss and ff, near the
+square root of 3, and the ss share includes the move to band 6. The bias
+generator's share at ss fell to 1.427 ps for the same reason, since band 6
+has a gain from vctrl of 38.3 GHz/V against 40.5 GHz/V in band 7. The loop
+bench was not run, so the loop's power at tt was not measured. The bias
+generator (2.16 mW), the ring (1.10 mW) and both d2s (0.68 mW) add up to
+3.94 mW at tt in their own benches, against the 12 mW stretch line. The
+search now picks band 2 for N = 16 at ff, where the jitter bench's loop
+gives a damping of 1.21 against 1.43 in band 3 before. The model bench was
+not run on the scaled ring.
+
+15.1 Band 7 ran 10% faster at ss and -20 C
+------------------------------------------
+
+Only the wire loads do not scale, so the ring was expected to run 1 to 2%
+faster. Band 0 at ff and 100 C did (2.714 to 2.720 GHz), but band 7 at ss
+and -20 C went from 4.351 to 4.791 GHz (search bench, commit ab2da33).
+Band 7 carries no band load, and the wire loads of its four floating
+channel nodes, which sit on each ring node in series with the segments,
+were a large part of its node capacitance. After the change they are a
+third of that part. The search now picks band 6 for N = 16 at ss and
+-20 C. The step from band 6 to band 7 grew to 1.23 there, which is harmless
+because band 6 reaches 4.0 GHz with a count of 62.42. Every count stayed
+inside 58 to 70, so the segments were not retrimmed.
+
+15.2 Window-edge runs that never finished
+-----------------------------------------
+
+In the vco bench at ss, at both wire scales, the runs of band 2 and band 5
+at vctrl = 0.225 V (the window's lower edge) with vbn guessed at 0.63 vdd
+ran for 9 to 18 minutes of CPU each without finishing and without the
+"timestep too small" abort that ends a stalled run. Their ngspice processes
+were ended by hand, and the bench's retry from 0.55 vdd finished each run in
+7 to 14 s. The operating point is the same from both guesses (vbn
+0.542 V, vbp 0.227 V, ring nodes at 0.431 V, by hand at ss), so the
+difference lies in the transient's path. The bench's CPU at ss includes
+the hung runs (1624 s, and 2384 s at wire_scale 2). In a whole run the vco
+bench would wait on such a run until its 90-minute time-out. Until the
+oscillator runs carry a limit on their time points, so that a crawling run
+fails and is retried, the vco bench can hang on the scaled ring.
+
+15.3 Ring kicks too small for the scaled nodes
+----------------------------------------------
+
+The jitter bench at tt stopped in its ring noise part with "the unkicked
+stretch shifts by 15.0% of the kicks", over its 10% limit (commit 7b8fc7c).
+Its kicks are a fixed 100 aC, so on nodes of three times the capacitance
+they move the phase a third as much, while the unkicked stretch drifts as
+before. At ss the same check gave 6.6% and passed. Kicks of 300 aC give
+the scaled nodes the voltage step that 100 aC gave the first cut. The tt
+figures of this section come from a scratch build of commit e7ded3b with
+only the kick charge raised to 300 aC, run with ``signoff sim``, which
+passed every check of the kicks (floor 3.3%, linearity -1.8%). The bench's
+own kick charge was not changed.
