@@ -237,10 +237,14 @@ The rows named are signoff rows; those that are not met yet stand in
      - The jitter estimate at the loop's measured bandwidth, with the ring's
        current raised if it misses or leaves under 25% margin.
      - ``jitter`` bench, row random_jitter (rj_ps with every block's
-       share, estimates, datasheet section 19): 3.000 ps at tt, 4.125 ps at
-       ss and 3.000 ps at ff, runs of commit 630f34f on the schematic. The
-       ring's share at ss is 3.807 ps, so the limit is missed there and the
-       ring's current is not yet raised (pending).
+       share, estimates, datasheet section 19). On commit 630f34f it gave
+       3.000 ps at tt, 4.125 ps at ss and 3.000 ps at ff, with the ring's
+       share at 3.807 ps at ss. The ring and the d2s input stage were then
+       scaled by three (commit ab2da33, design notes, section 15), and rj_ps
+       is 2.570 ps at ss and 1.738 ps at ff (commit 7b8fc7c) and 2.050 ps at
+       tt (scratch build with 300 aC kicks, design notes, section 15.3),
+       all within 25% margin of 4 ps, with the ring's share at 1.53 to
+       2.11 ps.
    * - T6
      - major
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.

@@ -1171,7 +1171,9 @@ generator (2.16 mW), the ring (1.10 mW) and both d2s (0.68 mW) add up to
 3.94 mW at tt in their own benches, against the 12 mW stretch line. The
 search now picks band 2 for N = 16 at ff, where the jitter bench's loop
 gives a damping of 1.21 against 1.43 in band 3 before. The model bench was
-not run on the scaled ring.
+not run on the scaled ring. With the band switch fault applied to a copy,
+the search bench at tt and -20 C found every band at 6.32 to 6.34 GHz and
+counted 161.88 for N = 10, so row search_count failed.
 
 15.1 Band 7 ran 10% faster at ss and -20 C
 ------------------------------------------
