@@ -1216,5 +1216,7 @@ before. At ss the same check gave 6.6% and passed. Kicks of 300 aC give
 the scaled nodes the voltage step that 100 aC gave the first cut. The tt
 figures of this section come from a scratch build of commit e7ded3b with
 only the kick charge raised to 300 aC, run with ``signoff sim``, which
-passed every check of the kicks (floor 3.3%, linearity -1.8%). The bench's
-own kick charge was not changed.
+passed every check of the kicks (floor 3.3%, linearity -1.8%). The same
+build gave 2.524 ps at ss and 1.737 ps at ff (floor 3.1 and 3.8%), against
+2.570 and 1.738 ps with 100 aC kicks, so the larger kick moves the estimate
+by under 2%. The bench's own kick charge was not changed.
