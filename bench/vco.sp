@@ -57,7 +57,12 @@ cout   clk_out 0  20f
 .options method=gear noopiter
 .tran {tstep} {tstop}
 
+* A run that crawls at tiny steps stops at twenty times its planned points,
+* so it fails and is tried again from another guess on vbn.
+.csparam points = {floor(20*tstop/tstep)}
+
 .control
+stop after $&points
 set wr_singlescale
 set wr_vecnames
 run

@@ -240,21 +240,28 @@ The rows named are signoff rows; those that are not met yet stand in
      - The jitter estimate at the loop's measured bandwidth, with the ring's
        current raised if it misses or leaves under 25% margin.
      - ``jitter`` bench, row random_jitter (rj_ps with every block's
-       share, estimates, datasheet section 19): 2.999 ps at tt, 4.124 ps at
-       ss and 3.000 ps at ff, runs of commit 8346ab5 on the schematic. The
-       ring's share at ss is 3.806 ps, so the limit is missed there and the
-       ring's current is not yet raised (pending).
+       share, estimates, datasheet section 19). On commit 630f34f it gave
+       3.000 ps at tt, 4.125 ps at ss and 3.000 ps at ff, with the ring's
+       share at 3.807 ps at ss. The ring and the d2s input stage were then
+       scaled by three (commit ab2da33, design notes, section 15), and rj_ps
+       is 2.570 ps at ss and 1.738 ps at ff (commit 7b8fc7c) and 2.050 ps at
+       tt (scratch build with 300 aC kicks, design notes, section 15.3),
+       all within 25% margin of 4 ps, with the ring's share at 1.53 to
+       2.11 ps.
    * - T6
      - major
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
      - Mirror devices sized for mismatch, the buffer bench carrying the
        ring's own mismatch.
-     - ``buffer`` bench (commit 6246a3b, schematic), row duty_cycle over
-       20 seeds at 4.0 and 2.5 GHz. It is met at tt (47.20 to 52.63%) and
-       missed at ss and -20 C (46.30 to 53.96%, sigma 1.70%), at ff and
-       100 C (48.17 to 53.34%) and at ss and 100 C by hand (47.12 to
-       53.15%), so it stays pending. The ring's own mismatch is the larger
-       share (design notes, section 10.4).
+     - ``buffer`` bench, row duty_cycle over 20 seeds at 4.0 and 2.5 GHz
+       (schematic). With the d2s mirrors resized (commit 6246a3b) it was
+       met at tt and missed at ss and ff, because the ring's own mismatch
+       was the larger share (design notes, section 10.4). The ring and the
+       d2s input stage were then scaled by three (commit ab2da33, design
+       notes, section 15), and the row is met at every corner: 48.36 to
+       51.59% at tt, 47.75 to 51.77% at ss and -20 C (sigma 0.91%), 48.90
+       to 52.36% at ff and 100 C, and 48.09 to 51.43% at ss and 100 C
+       outside CI.
    * - T7
      - major
      - Benches hid loads (1 fF on the detector, ideal switch drive, one
