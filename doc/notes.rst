@@ -945,11 +945,13 @@ come from, and it was not tried.
 * The difference of the two pumps' mismatch is 5.5% sigma at ss and -20 C,
   just over the 5% aimed at (section 3.11). Below that needs a steered pump
   or pump 2's sink stack below its switch.
-* The bias generator's share of random jitter is 1.548 ps at ss against its
-  1.5 ps (section 3.19), with the vbp buffer the largest term (sections 3.14 and 3.18).
-  Doubling the buffer with pump 2's current, switches and loads gave
-  1.417 ps with the DC-current gains on the seven-segment ring (scratch run,
-  not committed) and would cut the buffer's term by the square root of 2.
+* The bias generator's share of random jitter was 1.548 ps at ss against
+  its 1.5 ps (section 3.19). On the scaled ring the search puts N = 16 at
+  ss in band 6, whose gain from vctrl is lower, and the share is 1.427 ps
+  (section 15), a margin of 5% that rests on the band choice. The vbp
+  buffer is still the largest term (sections 3.14 and 3.18).
+* The search at ss and -20 C now picks band 6 for N = 16 and at ff band 2,
+  where the jitter bench's loop gives a damping of 1.21 (section 15).
 * ``make steps`` ran the phase steps at tt, ss and ff on the design of
   commit c119aa5, and the frequency step at tt alone on the merged design
   of commit edc540d (130 cycles, 0.51% step, 2815 s of CPU for the closed
@@ -976,8 +978,6 @@ come from, and it was not tried.
   model benches, the oscillator deck's operating point (about 4.6 s of each
   run, though any change in how it is reached moved the waveform by up to
   89 uV in a hand run), and fewer ngspice at once in a whole run.
-* The pumps bench (20 seeds) and the buffer bench are not built, and the
-  jitter bench gives only the bias generator's share.
 * Not run: the divider's capacitor extremes against the other process
   extreme, the model bench's fall-back from the short fb late run to the
   whole run, the vco bench at tt after commit 65ccf55, and ``make loop``
@@ -1450,9 +1450,11 @@ were ended by hand, and the bench's retry from 0.55 vdd finished each run in
 0.542 V, vbp 0.227 V, ring nodes at 0.431 V, by hand at ss), so the
 difference lies in the transient's path. The bench's CPU at ss includes
 the hung runs (1624 s, and 2384 s at wire_scale 2). In a whole run the vco
-bench would wait on such a run until its 90-minute time-out. Until the
-oscillator runs carry a limit on their time points, so that a crawling run
-fails and is retried, the vco bench can hang on the scaled ring.
+bench would wait on such a run until its 90-minute time-out. The
+oscillator deck now stops a run at twenty times its planned time points
+(``stop after`` in its control section, commit ccd9092), so a crawling run
+fails and is retried from the next guess on vbn. A run that reaches its
+stop time gives the same output as before (hand run at tt, byte for byte).
 
 15.3 Ring kicks too small for the scaled nodes
 ----------------------------------------------
@@ -1468,4 +1470,5 @@ only the kick charge raised to 300 aC, run with ``signoff sim``, which
 passed every check of the kicks (floor 3.3%, linearity -1.8%). The same
 build gave 2.524 ps at ss and 1.737 ps at ff (floor 3.1 and 3.8%), against
 2.570 and 1.738 ps with 100 aC kicks, so the larger kick moves the estimate
-by under 2%. The bench's own kick charge was not changed.
+by under 2%. The bench's kick charge was then raised to 300 aC (commit
+ccd9092).
