@@ -1472,3 +1472,15 @@ build gave 2.524 ps at ss and 1.737 ps at ff (floor 3.1 and 3.8%), against
 2.570 and 1.738 ps with 100 aC kicks, so the larger kick moves the estimate
 by under 2%. The bench's kick charge was then raised to 300 aC (commit
 ccd9092).
+
+15.4 The loop bench's charge pulse stalled at ff
+------------------------------------------------
+
+In the clean-clone sign-off run of commit 89b2049 the loop bench at ff,
+which now locks N = 16 in band 2, lost its gain runs: the charge pulse run
+that gives the gain from vbp stalled with "timestep too small" at 3 ps and
+again at 2 ps, so the bench stopped and rows lock_corners, phase_error,
+ref_spur and step_response got no figure at ff. Its plain twin and the
+trims had stalled once and finished at 2 ps. A stalled transient is now run
+at two thirds of its step limit twice at most (1.33 ps after 2 ps), which
+changes nothing for a run that finishes at its first or second step limit.

@@ -173,19 +173,22 @@ std::string Session::fill(const std::string& deck, const Params& params) const {
     return out.str();
 }
 
-// A transient that stalls with "timestep too small" is run once more with
-// two thirds of its step limit. The stall comes and goes with the step
-// limit, at the bias generator's replica tail node.
+// A transient that stalls with "timestep too small" is run again with two
+// thirds of its step limit, twice at most. The stall comes and goes with the
+// step limit, at the bias generator's replica tail node.
 Run Session::run(const std::string& name, const std::string& deck, const Params& params, double stop_time) {
-    try {
-        return run_once(name, deck, params, stop_time);
-    } catch (const Stalled& stall) {
-        Params finer = params;
-        finer["tstep"] = (params.count("tstep") ? params.at("tstep") : deck_step(root_ / deck)) * 2 / 3;
-        std::ostringstream text;
-        text << "run " << name << ": " << stall.what() << "; again with a step limit of " << finer["tstep"] << " s";
-        log_line(text.str());
-        return run_once(name, deck, finer, stop_time);
+    constexpr int retries = 2;
+    Params finer = params;
+    for (int attempt = 0;; ++attempt) {
+        try {
+            return run_once(name, deck, finer, stop_time);
+        } catch (const Stalled& stall) {
+            if (attempt == retries) throw;
+            finer["tstep"] = (finer.count("tstep") ? finer.at("tstep") : deck_step(root_ / deck)) * 2 / 3;
+            std::ostringstream text;
+            text << "run " << name << ": " << stall.what() << "; again with a step limit of " << finer["tstep"] << " s";
+            log_line(text.str());
+        }
     }
 }
 
