@@ -1481,6 +1481,10 @@ which now locks N = 16 in band 2, lost its gain runs: the charge pulse run
 that gives the gain from vbp stalled with "timestep too small" at 3 ps and
 again at 2 ps, so the bench stopped and rows lock_corners, phase_error,
 ref_spur and step_response got no figure at ff. Its plain twin and the
-trims had stalled once and finished at 2 ps. A stalled transient is now run
-at two thirds of its step limit twice at most (1.33 ps after 2 ps), which
-changes nothing for a run that finishes at its first or second step limit.
+trims had stalled once and finished at 2 ps. A third try at 1.33 ps (two
+thirds again, clean-clone run of commit bedd2ac) stalled on the reference's
+edge at 5 ns, whose breakpoints lie on the grid of 1 ps multiples, while the
+same deck finished at 2.5, 2.4 and 1.8 ps (by hand). A stalled transient is
+now run at two thirds of its step limit and then at nine tenths of that
+(3, 2 and 1.8 ps), which changes nothing for a run that finishes at its
+first or second step limit.

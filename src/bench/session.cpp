@@ -12,6 +12,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <iostream>
 #include <cctype>
 #include <mutex>
@@ -174,17 +175,19 @@ std::string Session::fill(const std::string& deck, const Params& params) const {
 }
 
 // A transient that stalls with "timestep too small" is run again with two
-// thirds of its step limit, twice at most. The stall comes and goes with the
-// step limit, at the bias generator's replica tail node.
+// thirds of its step limit, then with nine tenths of that. The stall comes
+// and goes with the step limit, at the bias generator's replica tail node or
+// on a reference edge, and the second factor keeps the third step limit off
+// the time grid of the first two (3, 2 and 1.8 ps).
 Run Session::run(const std::string& name, const std::string& deck, const Params& params, double stop_time) {
-    constexpr int retries = 2;
+    constexpr double factors[] = {2.0 / 3, 0.9};
     Params finer = params;
-    for (int attempt = 0;; ++attempt) {
+    for (size_t attempt = 0;; ++attempt) {
         try {
             return run_once(name, deck, finer, stop_time);
         } catch (const Stalled& stall) {
-            if (attempt == retries) throw;
-            finer["tstep"] = (finer.count("tstep") ? finer.at("tstep") : deck_step(root_ / deck)) * 2 / 3;
+            if (attempt == std::size(factors)) throw;
+            finer["tstep"] = (finer.count("tstep") ? finer.at("tstep") : deck_step(root_ / deck)) * factors[attempt];
             std::ostringstream text;
             text << "run " << name << ": " << stall.what() << "; again with a step limit of " << finer["tstep"] << " s";
             log_line(text.str());
