@@ -1681,8 +1681,7 @@ search, model, jitter and loop benches at tt, ss and ff with ``signoff sim
 temperature ends, so the search runs at -20 C and 100 C of every corner.
 ``make wire2-table`` then writes the figures, each run's exit status and
 row verdicts, its commit and its run folder to ``doc/wire2.csv``, and a run
-that failed or did not run stays in that table. The buffer and pumps benches
-are named in the target but are not yet configured, so they fail there.
+that failed or did not run stays in that table.
 
 The wire_scale 1 figures come from the clean-clone sign-off run of commit
 a2566e2, with the band and gains from its loop bench (section 11). The
@@ -1772,8 +1771,11 @@ bias_jitter (ps)                              ff      0.868         0.884       
 bias_jitter (ps), own runs      at most 1.5   tt      1.032         1.168         +0.136  0.332
 bias_jitter (ps), own runs                    ss      1.548         1.451         -0.097  0.049
 bias_jitter (ps), own runs                    ff      0.875         0.884         +0.009  0.616
-duty_cycle (%)                  47 to 53      all     not run yet   not run yet
-random_jitter (ps)              at most 4     all     not run yet   not run yet
+duty_cycle, worst seed (%)      47 to 53      tt      48.36         48.13         -0.23   1.13
+duty_cycle, worst seed (%)                    ss      47.75         47.47         -0.28   0.47
+duty_cycle, worst seed (%)                    ff      52.36         52.28         -0.08   0.72
+pump_seed_spur (dBc), -20 C     at most -32   tt      -35.85        -31.90        +3.95   -0.10
+random_jitter (ps)              at most 4     all     see below     not run
 ==============================  ============  ======  ============  ============  ======  ======
 
 The ring keeps its range and its search window at wire_scale 2. range_high
@@ -1822,9 +1824,22 @@ wire_scale 1 on the same commit, where it already misses its 1.5 ps. The
 share falls about as the gain from vctrl in band 7 does (37.5 against
 40.5 GHz/V), since the bias generator's noise reaches the ring through that
 gain. The 1.515 ps of a2566e2 came before the jitter bench took
-the gain from vbp by central difference. Duty cycle and random jitter are
-not run yet at either wire scale, because the buffer bench and the ring's
-and pumps' noise in the jitter bench are not in place.
+the gain from vbp by central difference.
+
+The duty cycle and pump rows were run later, on the ring and d2s input
+stages scaled by three (design notes, section 15). Their wire_scale 1
+figures are the buffer bench's worst seeds in the clean-clone sign-off run
+of commit 89b2049 and the pumps bench on commit 836b292 (datasheet, section
+17), and their wire_scale 2 figures come from ``make wire2`` on commits
+89b2049 (buffer at tt, pumps at tt) and 4ef808c (buffer at ss and ff, the
+same design). Every seed keeps its duty cycle inside 47 to 53% with wire
+loads doubled. The worst pump seed's spur at tt and -20 C moves from -35.85
+to -31.90 dBc and misses -32 dBc, as it already does at ss and -20 C at
+wire_scale 1 (pending), because the detector's reset pulse grows with the
+wire load. The pumps bench at ss and ff and the jitter bench were not run at
+wire_scale 2 on the scaled ring: the jitter run at tt ran beside a whole
+sign-off run at the lowest priority and reached its 30-minute time-out.
+Random jitter at wire_scale 1 on the scaled ring is in section 19.
 
 The CPU time of each run at wire_scale 2, as the benches printed it
 (bench_cpu_s), is listed below. The search bench's figure is given for
