@@ -1487,4 +1487,8 @@ edge at 5 ns, whose breakpoints lie on the grid of 1 ps multiples, while the
 same deck finished at 2.5, 2.4 and 1.8 ps (by hand). A stalled transient is
 now run at two thirds of its step limit and then at nine tenths of that
 (3, 2 and 1.8 ps), which changes nothing for a run that finishes at its
-first or second step limit.
+first or second step limit. In the clean-clone run of commit e495e8c the
+charge pulse then finished at 1.8 ps while its plain twin had finished at
+2 ps, and the two runs differed before the pulse, which the gain's check
+refuses. When that check fails, both runs of the pair now run again at
+1.8 ps.

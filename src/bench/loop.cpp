@@ -110,6 +110,7 @@ constexpr double pulse_charge = pulse_current * (pulse_width + 5e-12);
 constexpr double pulse_at = start_up + 1e-9;
 constexpr double pulse_settle = 1.2e-9;       // about five times vbp's time constant
 constexpr double pulse_stop = pulse_at + 2.3e-9;
+constexpr double matched_step = 1.8e-12;      // s, off the 1 ps grid of the reference's edges
 
 struct Pulse {
     double vctrl = 0;
@@ -134,10 +135,20 @@ Pulse measure_pulse_gain(Session& session, const Band& band) {
         trace.vbp = run.data.column("v(xcore.vbp)");
         return trace;
     };
-    const RingTrace plain = trace("pulse_plain", 0), pulsed = trace("pulse", pulse_current);
     Pulse pulse;
     pulse.vctrl = params["vctrl0"];
-    pulse.gain = pulse_gain(plain, pulsed, pulse_charge, pulse_at, start_up, pulse_settle);
+    try {
+        const RingTrace plain = trace("pulse_plain", 0), pulsed = trace("pulse", pulse_current);
+        pulse.gain = pulse_gain(plain, pulsed, pulse_charge, pulse_at, start_up, pulse_settle);
+    } catch (const Failure& failure) {
+        // A pair that stalled at different step limits differs before the
+        // pulse, so both run again at one finer limit (band 2 at ff).
+        if (std::string(failure.what()).find("differ before the pulse") == std::string::npos) throw;
+        std::fprintf(stderr, "run pulse: %s; both runs again at a step limit of 1.8 ps\n", failure.what());
+        params["tstep"] = matched_step;
+        const RingTrace plain = trace("pulse_plain_matched", 0), pulsed = trace("pulse_matched", pulse_current);
+        pulse.gain = pulse_gain(plain, pulsed, pulse_charge, pulse_at, start_up, pulse_settle);
+    }
     print_figure("pulse_vctrl_v", pulse.vctrl);
     print_figure("pulse_advance_ps", pulse.gain.advance / band.at_middle * 1e12);
     return pulse;

@@ -28,35 +28,47 @@ loop, searches the band, flags lock and holds the registers.
 ## Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit a2566e2 (2693 s on 8 cores, SIGNOFF OPEN, exit 0), on the schematic (no analog layout exists) or
-on the loop model where the last column says so. ss runs at 0.665 V and
--20 C and ff at 0.735 V and 100 C, the ring's own extremes. Rows with two
-figures in a cell were run at -20 C and 100 C of that corner. What is not met
-or not built stands in `signoff/pending`.
+of commit e495e8c (HOME empty, 8 cores), on the schematic (no analog layout
+exists) or on the loop model where the last column says so, except the
+loop bench's figures at ff. In that run the loop bench at ff stopped: its
+charge pulse pair stalled at different step limits and the two runs
+differed before the pulse, so the run ended in SIGNOFF ERROR with rows
+lock_corners, phase_error, ref_spur and step_response unmeasured at ff.
+The pair now runs again at one step limit when that happens (commit LOOPFIX),
+and the loop bench's ff figures below come from `signoff sim` of that bench
+alone at ff on that commit. No whole `.ci/run` was made after the fix. ss
+runs at 0.665 V and -20 C and ff at 0.735 V and 100 C, the ring's own
+extremes. Rows with two figures in a cell were run at -20 C and 100 C of
+that corner. Random jitter and its shares are estimates. What is not met or
+not built stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency in the window (GHz) | at most 2.5 | 0.392 | 0.201 | 1.028 | vco, schematic |
-| range_high, highest frequency in the window (GHz) | at least 4.0 | 11.24 | 9.47 | 12.99 | vco, schematic |
-| band_overlap (%) | at least 10 | 96.8 | 98.5 | 89.9 | vco, schematic |
-| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 58.54 / 59.60 | 58.55 / 68.17 | 69.53 / 69.49 | search, schematic |
+| range_low, lowest frequency in the window (GHz) | at most 2.5 | 0.393 | 0.202 | 1.031 | vco, schematic |
+| range_high, highest frequency in the window (GHz) | at least 4.0 | 12.10 | 10.44 | 13.65 | vco, schematic |
+| band_overlap (%) | at least 10 | 96.3 | 98.2 | 88.8 | vco, schematic |
+| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 58.47 / 58.93 | 59.18 / 59.52 | 58.74 / 69.64 | search, schematic |
 | runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider, schematic |
 | startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 74.9 / 65.0 | 178.0 / 125.2 | 35.8 / 35.3 | divider, schematic |
 | narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
 | gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 100.5 / 100.2 | 100.8 / 100.6 | 99.5 / 99.1 | detector, schematic |
+| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | 24.3 / 17.8 | 40.6 / 25.8 | 18.6 / 14.6 | pumps, schematic and the model's equations |
+| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | -35.9 / -41.4 | -31.3 / -37.3 | -39.8 / -43.8 | pumps, schematic and the model's equations |
 | c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 2.95 | 2.95 | 2.82 | c1, schematic |
-| bias_jitter, the bias generator's share of random jitter (ps, estimate, own row) | at most 1.5 | 1.021 | 1.515 | 0.868 | jitter, schematic and .noise |
-| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 19.77 | 18.05 | 19.96 | model, loop model |
-| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.71 | 0.66 | 0.82 | model, loop model |
-| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.22 | 2.24 | 2.35 | model, loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.00 | 4.58 | 4.25 | loop, fallback settling run |
-| phase_error, static (ps) | at most 60 | 16.34 | 25.11 | 12.04 | loop, fallback settling run |
-| ref_spur at 4.0 GHz (dBc) | at most -32 | -42.9 | -36.2 | -47.1 | loop, fallback settling run |
-| power at 4.0 GHz (mW) | at most 20 (stretch 12) | 2.953 |  |  | loop, ten cycles on transistors |
-| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 10.90 | 18.01 | 5.64 | loop, ten-cycle transistor runs against the model |
-| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.389, 10.24, 97.4 | 0.200, 8.41, 98.8 | 1.024, 12.11, 91.2 | vco, schematic |
+| duty_cycle, every seed at 4.0 and 2.5 GHz (%) | 47 to 53 | 48.36 to 51.59 | 47.75 to 51.77 | 48.91 to 52.36 | buffer, schematic, 20 seeds |
+| random_jitter, 10 kHz to 125 MHz (ps rms, estimate) | at most 4 | 2.050 | 2.524 | 1.723 | jitter, schematic, .noise and charge kicks |
+| bias_jitter, the bias generator's share (ps, estimate, own row) | at most 1.5 | 1.060 | 1.427 | 0.767 | jitter, schematic and .noise |
+| ripple_jitter, 20 mV at 1 MHz (ps peak-to-peak, stretch) | at most 2 | 0.293 | 0.321 | 0.275 | jitter, schematic and the linear loop |
+| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 19.33 | 18.34 | 20.63 | model, loop model |
+| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.69 | 0.62 | 0.90 | model, loop model |
+| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.23 | 2.20 | 2.34 | model, loop model with the Verilated logic |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.87 | 3.29 | none | loop, fallback settling run |
+| phase_error, static (ps) | at most 60 | 16.98 | 24.20 | none | loop, fallback settling run |
+| ref_spur at 4.0 GHz (dBc) | at most -32 | -42.1 | -37.2 | none | loop, fallback settling run |
+| power at 4.0 GHz (mW) | at most 20 (stretch 12) | 4.029 |  |  | loop, ten cycles on transistors |
+| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 10.69 | 16.09 | none | loop, ten-cycle transistor runs against the model |
+| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.392, 11.65, 96.6 | 0.202, 9.92, 98.3 | 1.029, 13.30, 89.3 | vco, schematic |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
-| random_jitter, duty_cycle | 4 ps, 47 to 53% | open | open | open | jitter bench incomplete, buffer bench not built |
 
 The loop bench's closed transistor run takes more than 30 minutes of one
 core at every corner, so a whole run takes the two-run fallback at all
