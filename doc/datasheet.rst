@@ -1567,108 +1567,49 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from runs of the ``jitter`` bench at commit 8346ab5
-(``signoff sim`` at each corner, schematic, estimates) are listed beside
-the plan's budget below. Every share is rms from 10 kHz to 125 MHz.
+The shares from the clean-clone sign-off run of commit e495e8c (``jitter``
+bench at each corner, schematic, estimates), on the ring and d2s input
+stages scaled by three (design notes, section 15), are listed beside the
+plan's budget below. Every share is rms from 10 kHz to 125 MHz.
 
 ===============================  ==========  ========  ========  ========
 Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
-ring                             2.5         2.805     3.806     2.847
-bias generator                               1.032     1.548     0.875
-pumps and C1 node                            0.236     0.330     0.345
-pumps, bias generator and C1     2.0         1.059     1.583     0.941
-detector and divider             1.0         0.094     0.136     0.087
-output buffer                    0.5         0.020     0.024     0.020
-rj_ps                            3.4 (4.0)   2.999     4.124     3.000
+ring                             2.5         1.735     2.053     1.517
+bias generator                               1.060     1.427     0.767
+pumps and C1 node                            0.241     0.318     0.265
+detector and divider             1.0         0.093     0.134     0.081
+output buffer                    0.5         0.017     0.019     0.015
+rj_ps                            3.4 (4.0)   2.050     2.524     1.723
 ===============================  ==========  ========  ========  ========
 
-The loop and the figures behind the shares are listed below for the same
-runs.
+The bias generator, the pumps and the C1 node together take the plan's
+2.0 ps line (1.087, 1.462 and 0.812 ps as rms sums). The loop and the
+figures behind the shares are listed below for the same runs.
 
 ===========================================  ========  ========  ========
 Figure                                       tt        ss        ff
 ===========================================  ========  ========  ========
-band at N = 16                               4         7         3
-vctrl at lock (V)                            0.3418    0.3407    0.3817
-Kvco (GHz/V)                                 28.54     40.49     22.45
-natural frequency (MHz)                      3.02      2.88      3.36
-damping                                      1.72      2.01      1.43
-pumps' conduction share (%)                  1.92      2.47      1.58
-ring power (mW)                              0.384     0.178     0.554
-ring, loads (ps)                             2.001     2.780     2.015
-ring, input pairs (ps)                       1.404     1.720     1.624
-ring, tails (ps)                             1.375     1.948     1.186
-pump 1 (ps)                                  0.139     0.227     0.118
-pump 2 (ps)                                  0.156     0.237     0.117
-C1 node (ps)                                 0.110     0.028     0.303
-detector (ps)                                0.074     0.092     0.069
-divider (ps)                                 0.059     0.101     0.054
+band at N = 16                               4         6         2
+vctrl at lock (V)                            0.3462    0.3298    0.3516
+Kvco (GHz/V)                                 29.14     38.32     20.69
+natural frequency (MHz)                      2.99      2.74      3.36
+damping                                      1.75      2.03      1.29
+ring power (mW)                              1.103     0.614     2.091
+ring L(1 MHz) (dBc/Hz)                       -82.3     -80.7     -84.3
+ring figure of merit (dBc/Hz)                -154.0    -154.8    -153.1
+ripple_jitter_pp_ps (stretch, at most 2)     0.293     0.321     0.275
+bench_cpu_s                                  302       301       375
 ===========================================  ========  ========  ========
 
 19.3 Worst corner
 -----------------
 
-ss is the worst corner, where rj_ps is 4.124 ps against the limit of 4 ps
-and misses it. The ring gives 3.806 ps of it, 1.5 times its budget, at
-0.178 mW in band 7, and the bias generator 1.548 ps. The pumps, the C1
-node, the detector, the divider and the output buffer together give
-0.36 ps. At tt and ff rj_ps is 2.9994 and 3.0000 ps, on the 25% margin
-(3.0 ps) to within 0.001 ps.
-
-At a constant figure of merit the ring's share falls as the square root of
-its power. The other shares at ss leave 2.54 ps for the ring under 3.0 ps,
-so the ring needs about 2.24 times its current (0.40 mW at ss, 0.86 mW at
-tt), with its loads and C1 following so that the band plan and the loop
-hold. About 1.08 times its current meets 4 ps with no margin. The ring was
-not resized.
-
-The phase noise by source at ss is shown below. The pumps' flicker sets the
-output below about 180 kHz, where the loop passes it, and the ring sets it
-from there to the end of the band.
-
-.. image:: plots/phase_noise.png
-
-19.4 Supply ripple
-------------------
-
-Two oscillator runs at the lock point with vdd 10 mV above and below the
-corner's supply give the ring's supply gain (``bench/supply.sp``, the
-oscillator's pumps idle). vctrl moves with vdd in these runs, because C1
-is returned to vdd and holds vctrl to it far below the loop's bandwidth. 20 mV of ripple at
-1 MHz is taken as the amplitude, the harsher reading, and the ring's
-frequency deviation is left by the loop's 1 - H at 1 MHz. The peak-to-peak
-period jitter is twice the deviation over the carrier squared. The figures
-from the same runs are listed below (schematic, estimates).
-
-===========================================  ========  ========  ========
-Figure                                       tt        ss        ff
-===========================================  ========  ========  ========
-supply gain at lock (GHz/V)                  -1.539    -1.318    -1.454
-1 - H at 1 MHz (dB)                          -22.38    -22.71    -22.99
-ripple_jitter_pp_ps                          0.292     0.241     0.258
-===========================================  ========  ========  ========
-
-The figure counts the ring, the bias generator and both d2s on the
-supply, with vctrl following it. It leaves out the ripple's move of the
-detector's, divider's and d2s's delays, which changes a period by only
-about 0.0016 of the delays' own move (2 pi times 1 MHz times the period),
-and the small part of vctrl that the gate capacitance to ground keeps from
-following vdd.
-
-19.5 Run time
--------------
-
-The bench's CPU at each corner in the same runs, with one ngspice at a
-time, is listed below.
-
-===========================================  ========  ========  ========
-CPU (s)                                      tt        ss        ff
-===========================================  ========  ========  ========
-supply, pump and edge runs                   77        84        66
-ring's kicked and noise runs                 151       125       145
-every run (bench_cpu_s)                      344       339       321
-===========================================  ========  ========  ========
+ss is the worst corner, where rj_ps is 2.524 ps against the limit of 4 ps,
+37% under it and inside the 25% margin that the plan asks for. The ring
+gives 2.053 ps of it at 0.614 mW in band 6, and the bias generator 1.427 ps.
+Before the ring was scaled the same bench gave 4.124 ps at ss, with the
+ring at 3.806 ps and 0.178 mW (commit 8346ab5).
 
 20. Wire loads doubled
 ======================

@@ -34,7 +34,7 @@ loop bench's figures at ff. In that run the loop bench at ff stopped: its
 charge pulse pair stalled at different step limits and the two runs
 differed before the pulse, so the run ended in SIGNOFF ERROR with rows
 lock_corners, phase_error, ref_spur and step_response unmeasured at ff.
-The pair now runs again at one step limit when that happens (commit LOOPFIX),
+The pair now runs again at one step limit when that happens (commit 1c40418),
 and the loop bench's ff figures below come from `signoff sim` of that bench
 alone at ff on that commit. No whole `.ci/run` was made after the fix. ss
 runs at 0.665 V and -20 C and ff at 0.735 V and 100 C, the ring's own
