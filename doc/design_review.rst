@@ -471,7 +471,13 @@ has not been made yet.
        (design notes, section 8.7), against the new ``jitter`` bench and the
        loop bench's preset10 run. The clean-clone run of commit a2566e2
        took 2693 s and 17,887 s of bench CPU, against 3259 s and 22,300 s
-       for commit 63a0f3e (design notes, section 8.6).
+       for commit 63a0f3e (design notes, section 8.6). The buffer, pumps
+       and ring-noise runs came with the control window check at the trims
+       and the oscillator deck's noopiter (sections 8.9 and 8.10), about
+       1,300 to 1,450 s of CPU less, short of the new runs. The spec check
+       of the clean-clone run of commit e495e8c took 1507 s on 8 cores,
+       where the loop bench at ff stopped early (design notes, section
+       15.4), so that run does not show the whole check's time.
    * - U6
      - minor
      - The design notes had grown to 3500 lines, most of them run-time
