@@ -1491,4 +1491,6 @@ first or second step limit. In the clean-clone run of commit e495e8c the
 charge pulse then finished at 1.8 ps while its plain twin had finished at
 2 ps, and the two runs differed before the pulse, which the gain's check
 refuses. When that check fails, both runs of the pair now run again at
-1.8 ps.
+1.8 ps. The loop bench alone at ff on commit 1c40418 (``signoff sim``,
+schematic) then met every row there: lock_pp 2.09 ps, phase_error 8.74 ps,
+ref_spur -56.1 dBc, step_response 8.16% and 7.26 mW.

@@ -62,11 +62,11 @@ not built stands in `signoff/pending`.
 | bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 19.33 | 18.34 | 20.63 | model, loop model |
 | peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.69 | 0.62 | 0.90 | model, loop model |
 | lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.23 | 2.20 | 2.34 | model, loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.87 | 3.29 | none | loop, fallback settling run |
-| phase_error, static (ps) | at most 60 | 16.98 | 24.20 | none | loop, fallback settling run |
-| ref_spur at 4.0 GHz (dBc) | at most -32 | -42.1 | -37.2 | none | loop, fallback settling run |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.87 | 3.29 | 2.09 | loop, fallback settling run |
+| phase_error, static (ps) | at most 60 | 16.98 | 24.20 | 8.74 | loop, fallback settling run |
+| ref_spur at 4.0 GHz (dBc) | at most -32 | -42.1 | -37.2 | -56.1 | loop, fallback settling run |
 | power at 4.0 GHz (mW) | at most 20 (stretch 12) | 4.029 |  |  | loop, ten cycles on transistors |
-| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 10.69 | 16.09 | none | loop, ten-cycle transistor runs against the model |
+| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 10.69 | 16.09 | 8.16 | loop, ten-cycle transistor runs against the model |
 | range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.392, 11.65, 96.6 | 0.202, 9.92, 98.3 | 1.029, 13.30, 89.3 | vco, schematic |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
 
