@@ -1794,3 +1794,48 @@ jitter  200        202        180
 model   1061       1044       682
 loop    2355       1742       1401
 ======  =========  =========  =========
+
+
+21. Ring current raised
+=======================
+
+Every device of the ring and of the d2s input stages was scaled by three
+for random jitter and duty mismatch (design notes, section 15).
+The rows before and after the change are listed below (schematic, ``signoff
+sim`` of each bench at one corner, the design of commit ab2da33 for every
+run after the change; the later commits change comments only).
+
+==========================================  =====================  =====================  =======
+Row                                         Before                 After                  Bench
+==========================================  =====================  =====================  =======
+search_count, tt, -20 / 100 C               58.53 / 59.60          58.47 / 58.94          search
+search_count, ss, -20 / 100 C               58.53 / 68.17          59.18 / 59.52          search
+search_count, ff, -20 / 100 C               69.53 / 69.48          58.75 / 69.64          search
+search_count, wire_scale 2, ss -20 C        67.80                  68.94                  search
+search_count, wire_scale 2, ff -20 / 100 C  59.05 / 69.17          58.52 / 69.53          search
+range_low (GHz), tt / ss / ff               0.392 / 0.201 / 1.028  0.393 / 0.202 / 1.031  vco
+range_high (GHz), tt / ss / ff              11.24 / 9.47 / 12.99   12.09 / 10.44 / 13.66  vco
+band_overlap (%), tt / ss / ff              96.8 / 98.5 / 89.9     96.3 / 98.2 / 88.8     vco
+range_low_wire2 (GHz), ss                   0.200                  0.202                  vco
+range_high_wire2 (GHz), ss                  8.41                   9.92                   vco
+band_overlap_wire2 (%), ss                  98.8                   98.4                   vco
+duty_cycle (%), tt                          47.20 to 52.63         48.36 to 51.59         buffer
+duty_cycle (%), ss -20 C                    46.30 to 53.96         47.75 to 51.77         buffer
+duty_cycle (%), ff 100 C                    48.17 to 53.34         48.90 to 52.36         buffer
+duty_cycle (%), ss 100 C                    47.12 to 53.15         48.09 to 51.43         buffer
+random_jitter (ps), tt / ss / ff            3.000 / 4.125 / 3.000  2.050 / 2.570 / 1.738  jitter
+ring share (ps), tt / ss / ff               2.806 / 3.807 / 2.848  1.735 / 2.109 / 1.534  jitter
+bias_jitter (ps), tt / ss / ff              1.032 / 1.548 / 0.875  1.060 / 1.427 / 0.767  jitter
+runaway_count, ss 100 C                     16                     16                     divider
+==========================================  =====================  =====================  =======
+
+The figures before the change come from the search bench on commit de108f8,
+the README's sign-off figures for the vco and divider rows, the buffer bench
+on commit 6246a3b and the jitter bench on commit 630f34f. After it, the
+search bench ran at both temperature ends of every corner at wire_scale 1,
+and at wire_scale 2 at ss and -20 C and at ff at both ends. The vco bench
+ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
+96.6% at tt and 1.029 GHz, 13.30 GHz and 89.3% at ff with wire_scale 2. The
+divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
+figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
+and those at tt from the scratch build of section 15.3 (same design).
