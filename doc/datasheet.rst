@@ -1838,4 +1838,4 @@ ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
 96.6% at tt and 1.029 GHz, 13.30 GHz and 89.3% at ff with wire_scale 2. The
 divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
 figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
-and those at tt from the scratch build of section 15.3 (same design).
+and those at tt from the scratch build of design notes, section 15.3 (same design).
