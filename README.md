@@ -27,20 +27,17 @@ loop, searches the band, flags lock and holds the registers.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit e495e8c (HOME empty, 8 cores), on the schematic (no analog layout
-exists) or on the loop model where the last column says so, except the
-loop bench's figures at ff. In that run the loop bench at ff stopped: its
-charge pulse pair stalled at different step limits and the two runs
-differed before the pulse, so the run ended in SIGNOFF ERROR with rows
-lock_corners, phase_error, ref_spur and step_response unmeasured at ff.
-The pair now runs again at one step limit when that happens (commit 1c40418),
-and the loop bench's ff figures below come from `signoff sim` of that bench
-alone at ff on that commit. No whole `.ci/run` was made after the fix. ss
-runs at 0.665 V and -20 C and ff at 0.735 V and 100 C, the ring's own
-extremes. Rows with two figures in a cell were run at -20 C and 100 C of
-that corner. Random jitter and its shares are estimates. What is not met or
-not built stands in `signoff/pending`.
+The figures below come from one sign-off run, `.ci/run` on a clean clone of
+commit e495e8c on 8 cores, and the last column names each figure's bench and
+source: the schematic (no analog layout exists) or the loop model. The loop
+bench's figures at ff are the exception. That run stopped there on the
+bench's charge pulse pair, so they come from `signoff sim` of the loop bench
+alone at ff on commit 1c40418, which mends the stop, and no whole run has
+been made since. ss runs at 0.665 V and -20 C and ff at 0.735 V and 100 C,
+the ring's own extremes, and a cell with two figures gives -20 C and 100 C
+of its corner. Random jitter and its shares are estimates. Every row that is
+not met and every part that is not built is listed in `signoff/pending`, and
+a run whose failures are all listed there ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -70,18 +67,16 @@ not built stands in `signoff/pending`.
 | range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.392, 11.65, 96.6 | 0.202, 9.92, 98.3 | 1.029, 13.30, 89.3 | vco, schematic |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
 
-The loop bench's closed transistor run takes more than 30 minutes of one
-core at every corner, so a whole run takes the two-run fallback at all
-three. lock_pp, phase_error and spur come from a settling run of 60
-reference cycles with the ring, buffers and divider replaced by stand-ins
-fitted to their transistor runs at that corner. Power comes from ten
-reference cycles on transistors started in lock after a 30 ps phase step
-(lock10), and step_response is the worst of three comparisons with the loop
-model: the proportional gain from lock10's decay per cycle, the integral
-gain from ten transistor cycles with vctrl preset 10 mV off the trim
-(preset10), and lock10's per-cycle error. `make loop` runs the closed
-transistor loop at tt, and `make steps` the settled phase and frequency
-steps at every corner (design notes, sections 7.1 and 9).
+A closed transistor loop takes more than 30 minutes of one core at every
+corner, so a whole run takes the two-run fallback at all three. lock_pp,
+phase_error and ref_spur then come from a settling run of 60 reference
+cycles in which the ring, buffers and divider are stand-ins fitted to their
+transistor runs at that corner. power comes from ten reference cycles on
+transistors started in lock after a 30 ps phase step (lock10). step_response
+is the worst of three comparisons with the loop model: the proportional gain
+from lock10's decay per cycle, the integral gain from ten transistor cycles
+with vctrl preset 10 mV off the trim (preset10), and lock10's error cycle by
+cycle.
 
 ## Use
 
@@ -96,34 +91,28 @@ The tests build everything, run the unit tests and run sign-off whole:
 
 `make BENCH CORNER=ss` runs one bench (vco, search, detector, divider, c1,
 model, jitter, buffer or pumps) at one corner, and `make logic` runs the
-logic bench. The
-detector bench's whole charge run and the divider bench's band probes and
-delay run feed no row and run only with `KITSPAN_DETECTOR_CHARGE=1` and
-`KITSPAN_DIVIDER_DELAY=1`. `make steps` runs the settled phase and frequency
-steps on transistors at tt, ss and ff (80 and 130 reference cycles, about an
-hour of one core each) and tabulates the fitted bandwidth and damping against
-the model's in `build/steps/steps.csv`. `make plots` draws the tuning curves
-from the vco bench at tt, the lock plot from the settled phase step at tt, the
-duty cycle of every mismatch seed from the buffer bench at tt, ss and ff, and
-the phase noise by source from the jitter bench at ss. `make wire2` runs the
-loop, model, search, jitter, buffer and pumps benches with wire loads doubled
-at every corner and writes `doc/wire2.csv`, the table behind the datasheet's
-wire-load report. `make model-params` regenerates
-`tests/cases/model_tt.params`, the plant of the logic bench, from the model
-bench at tt. `make hand CORNER=tt` writes the header and cells that let a
-committed deck run by hand (`SPICE_USERINIT_DIR=build/hand ngspice -b
-bench/vco.sp`).
+logic bench. The detector bench's whole charge run and the divider bench's
+band probes and delay run feed no row, and they run only with
+`KITSPAN_DETECTOR_CHARGE=1` and `KITSPAN_DIVIDER_DELAY=1`. The other
+targets run outside sign-off and are listed below.
+
+| Target | What it runs |
+|---|---|
+| `make steps` | the settled phase and frequency steps on transistors at tt, ss and ff (80 and 130 reference cycles, about an hour of one core each), with the fitted bandwidth and damping against the model's in `build/steps/steps.csv` |
+| `make plots` | the tuning curves (vco bench at tt), the lock plot (settled phase step at tt), the duty cycle of every mismatch seed (buffer bench at tt, ss and ff) and the phase noise by source (jitter bench at ss) |
+| `make wire2` | the loop, model, search, jitter, buffer and pumps benches with wire loads doubled at every corner, into `doc/wire2.csv`, the table behind the datasheet's wire-load report |
+| `make model-params` | `tests/cases/model_tt.params`, the logic bench's plant, from the model bench at tt with nominal capacitors |
+| `make hand CORNER=tt` | the header and cells with which a committed deck runs by hand (`SPICE_USERINIT_DIR=build/hand ngspice -b bench/vco.sp`) |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges
-the benches against the locked limits. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the open list, `signoff/pending`. It also needs ngspice 45 with OSDI, the
-ASAP7 kit under `$PDK_ROOT`, Verilator 5 and Icarus Verilog 13 (both on the
-machine image), CMake, a C++17 compiler, FFTW 3, GoogleTest and gnuplot;
-`.ci/run` installs the Debian packages among them and fails when a tool of
-the image is missing.
+The project needs `signoff`, the sign-off command of this machine, which
+judges the benches against the locked limits. Only a run whose last line
+reads SIGNOFF PASS is signed off. The project also needs ngspice 45 with
+OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5 and Icarus Verilog 13
+(both on the machine image), CMake, a C++17 compiler, FFTW 3, GoogleTest and
+gnuplot. `.ci/run` installs the Debian packages among them and fails when a
+tool of the image is missing.
 
 ## Layout of the sources
 
