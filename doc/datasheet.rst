@@ -211,7 +211,9 @@ exactly, from the narrow samples that the logic was handed.
 =========
 
 The blocks and their device counts are listed below with figures from their
-benches on the schematic. The sign-off figures are in the README.
+benches on the schematic. The sign-off figures are in the README, and the
+ring, its band steps and the d2s are the design of commit ab2da33 and later,
+with the ring and the d2s input stages scaled by three (section 21).
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +247,8 @@ benches on the schematic. The sign-off figures are in the README.
        (detector bench)
    * - kitspan_d2s
      - 24
-     - 50% duty within 1% from 2.5 to 4.0 GHz (d2s.sp)
+     - nominal duty 49.69 to 51.08% at 4.0 and 2.5 GHz over the corners,
+       worst of 20 seeds 47.75 to 52.36% (buffer bench, section 16)
    * - kitspan_div
      - 169
      - counts every N to 23.9 GHz at tt and 17.3 GHz at ss and -20 C
@@ -254,8 +257,9 @@ benches on the schematic. The sign-off figures are in the README.
        only at its terminal count; about 11 uW at 4 GHz
    * - kitspan_startup
      - 9
-     - pulls vctrl within 2 mV of vdd/2 in 39 to 196 ns with band 0's C1
-       over the corners and both temperature ends (divider bench)
+     - pulls vctrl within 2 mV of vdd/2 in 35.3 to 178.0 ns with band 0's
+       C1 over the corners and both temperature ends (divider bench,
+       clean-clone sign-off run of commit e495e8c)
 
 8. Ring and band plan
 =====================
@@ -357,7 +361,11 @@ steps under 1.207 cover little more than this corner spread. With the earlier se
 ended on 54.02 for N = 16 at ss, -20 C and wire_scale 2 (commit c119aa5).
 
 The control window, where both pumps match and the ring keeps full swing on
-bands 0 and 7, is listed below.
+bands 0 and 7, is listed below. Every run was made on the seven-segment
+ring and the first pumps, before the four-segment ring (commit de108f8),
+the stacked pumps and the ring's scaling by three, and the run at ff was
+made on a commit that was not recorded. The window was not measured again
+on the present design outside the sign-off runs.
 
 .. list-table::
    :header-rows: 1
@@ -373,11 +381,13 @@ bands 0 and 7, is listed below.
      - vco bench at ss, commit 65ccf55
    * - ff
      - 0.280 to 0.525
-     - vco bench at ff
+     - vco bench at ff, commit not recorded
 
 At ss and the window's lower edge the ring's tail node swings between 0.155
 and 0.236 V with vbn at 0.535 V, so the tails leave saturation over part of
-each cycle (oscillator deck by hand). Frequencies are read with gear at 50
+each cycle (oscillator deck by hand, seven-segment ring). The ring's supply
+and common-mode rejection are lowest there, and the buffer and jitter
+benches, which run at the lock points, do not reach that edge. Frequencies are read with gear at 50
 to 60 time points a cycle, which reads about 1% low at 10 GHz (band 7 at
 0.255 V at tt, 10.222 GHz at 60 points a cycle, about 10.32 GHz extended to
 a zero step) and less for slower rings.
@@ -594,7 +604,11 @@ generator's range, where pump 1's up current has fallen to a tenth. The
 delay runs from a rising edge of the divider's clock to the fb edge that it
 launches, with vctrl at vdd/2 in the band that the search picks for N = 16.
 The results are listed below (divider bench, schematic, ``signoff sim`` at
-both temperature ends of every corner).
+both temperature ends of every corner). The runs were made on the
+seven-segment ring, before the four-segment ring and its scaling by three,
+on a commit that was not recorded, and they were not repeated. On the
+present design the clean-clone sign-off run of commit e495e8c counted 16 in
+every fb period at both temperature ends of every corner (README).
 
 ======  ========  ==========  ===============  ==========  ==========
 Corner  Temp (C)  Ring (GHz)  Points a period  Delay band  Delay (ps)
@@ -615,7 +629,8 @@ up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
 power-up states of the ratio development bench (N = 16 and 11, tt) all
 counted exactly N from the third output period.
 
-At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once)
+At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once
+on the seven-segment ring)
 the ring ran at 13.87 GHz on the top band, the divider counted 16 in every
 fb period and its delay was 13.8 ps in band 4.
 
@@ -632,7 +647,14 @@ README. With hold low, the 40-fin pull leaks 0.24 nA at vdd/2 at ff and
 ===================
 
 The loop's parameters at each corner are listed below, in the band that
-the search picks for N = 16.
+the search picks for N = 16. Every figure in the table comes from the
+design of commit a2566e2, the four-segment ring and the stacked pumps
+before the ring and the d2s input stages were scaled by three (section
+21), and from the clean-clone sign-off run of that commit, except C1 from
+band 7 to band 0, which comes from the c1 bench on commit b8a15a4. The
+scaling moved the N = 16 band at ss and ff, so the band, the gains and C1
+at the lock point no longer hold there. The present design's natural
+frequency, damping and bias generator share are in section 19.
 
 .. list-table::
    :header-rows: 1
@@ -721,8 +743,8 @@ with the buffer's and pump 2's part taken at the gain from vbp, and shaped by
 the loop's 1 - H from 10 kHz to 125 MHz.
 
 C1 seen from vctrl in every band is listed below (c1 bench, schematic,
-``signoff sim`` at each corner on commit b8a15a4, each corner at its own
-cap_scale). C1 there is the whole node, with the gate loads of the bias
+``signoff sim`` at each corner on the design of commit b8a15a4, the
+seven-segment ring and the first pumps, each corner at its own cap_scale). C1 there is the whole node, with the gate loads of the bias
 generator and the pump's amplifier, which reach 0.57 pF at ff and 100 C and
 do not scale with cap_scale. The leakage is the current into vctrl at vdd/2,
 equal in every band to within 0.001 nA. The loop model takes it less the
@@ -749,13 +771,52 @@ between the end bands sets how far damping moves from band to band. With one
 end band at 1.35 the other stays at or above 1.1 while C1 against the ring's
 load differs between them by at most (1.35/1.1)^2 = 1.51, so row c1_span
 holds C1 in band 0 over C1 in band 7 between 3.6/1.51 = 2.39 and
-3.6 x 1.51 = 5.42. The measured span (3.02, 2.90 at ff) lies below the
-plan's 3.6, because the ring's own stage load is a larger share of band 0's
-load than the plan took.
+3.6 x 1.51 = 5.42. The span in the table (3.02, and 2.90 at ff, 21% above
+2.39) lies below the plan's 3.6, because C1 was fitted to the ring's
+measured load, whose own stage load is a larger share of band 0's load than
+the plan took. The clean-clone sign-off run of commit e495e8c gives 2.95,
+2.95 and 2.82 at tt, ss and ff (README), 18% above 2.39 at ff.
 
 A switched-off segment reaches vdd only through its floating plate, so it
 shows as a conductance rather than a capacitance (42 nS in band 7 at tt
 against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt).
+
+11.1 Bias generator sizing
+--------------------------
+
+The bias generator's replica and amplifier were scaled in current for its
+share of random jitter (row bias_jitter, at most 1.5 ps), while the vbp
+buffer, whose 1/gm is the loop's resistor, stayed one ring stage. The sizes
+that were run are listed below with the share through the jitter bench's
+loop (jitter bench, schematic, estimates). The replica is counted in
+first-cut ring half-buffers and the amplifier in copies of its first 3-fin
+size, and a blank cell was not run.
+
+======================================  ========  ========  ========  ==========  =======
+Sizing and bench                        ss (ps)   tt (ps)   ff (ps)   Power (mW)  Commit
+======================================  ========  ========  ========  ==========  =======
+first cut, amplifier on 3 tail fins     7.01      5.59                            c0b5b9d
+replica 20, amplifier 80, 8 pF on vbn   1.517
+replica 24, amplifier 96                1.453                         2.45
+replica 19, amplifier 75, DC gains      1.539
+replica 19, amplifier 75, 2 pF on vbn   1.425     1.130     0.856     1.94        4befc49
+four-segment ring, band 7 at ss         1.515                                     edc540d
+replica 25, amplifier 98                1.417     0.957     0.814     2.9         c83bf5f
+replica 19, 75, central gain from vbp   1.548                                     by hand
+replica 19, 75, scaled ring             1.427     1.060     0.767     2.16        e495e8c
+======================================  ========  ========  ========  ==========  =======
+
+The first row's amplifier gave 5.8 ps of the 7.01 ps at ss. "DC gains" took
+the pumps' DC currents as the loop's gains (design notes, section 3.15).
+The sizing of 19 and 75 with 2 pF on vbn is the committed one, and its row
+takes the loop's gains from the detector's charge per cycle (commits
+5844b80, c24b199 and 4befc49). On the four-segment ring
+the search put N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in
+band 6 on the first trim). The sizing of commit c83bf5f left the loop deck
+without an operating point and was withdrawn (design notes, section 3.18).
+The last row is the clean-clone sign-off run on the scaled ring, where the
+search puts N = 16 at ss in band 6 (38.3 GHz/V), and its power is the bias
+generator's at the lock point at tt (jitter bench, bias_power_mw).
 
 12. Loop model
 ==============
@@ -834,8 +895,11 @@ The model leaves out the following.
 * The pumps' loss of headroom beyond the band's sampled curve widened by a
   quarter of its span on each side. Every reference edge at which vctrl met
   that limit is counted (``saturated_edges``).
-* The slow drift of a switched-off C1 segment's floating plate. The leakage
-  is the constant net current measured at vdd/2.
+* The slow drift of a switched-off C1 segment's floating plate, which leaks
+  back towards vdd at hot corners (time constant about 2.3 us at ss). It
+  puts no DC leakage into vctrl, but it gives acquisition a slow tail (about
+  13 ps at 1 us after a 1% frequency step, linear estimate). The leakage is
+  the constant net current measured at vdd/2.
 * Charge sharing from C1 segments switched in at a band change.
 * Edges that arrive during the reset pulse.
 * The charge curves past the sweep, which are extended with their end
@@ -863,7 +927,7 @@ vbp_resistance_ohm                  bias.sp      the vbp node's impedance at 100
 vbp_pole_hz, replica_bw_hz          bias.sp      -3 dB points, the lowest of vdd/2 and
                                                  vdd/2 +/- 60 mV
 bandK_vctrl_v, bandK_frequency_hz   vco.sp       clk_out at vdd/2 and vdd/2 +/- 50 mV
-bandK_kvbp_hz_per_v                 vco.sp       the ring's load gates alone moved 20 mV above vbp
+bandK_kvbp_hz_per_v                 vco.sp       the ring's load gates alone 10 mV either side of vbp
 reset_pulse_s, narrow_window_s      detector.sp  fb slipping later by 20 ps a cycle
 divider_delay_s                     divider.sp   at N = 16, in the band that the search picks
 startup_level_v, startup_time_s     divider.sp   from the farther rail to within 2 mV, largest C1
@@ -891,7 +955,8 @@ logic settled on. ``ref_over_bw`` is the case closest to an edge of 15 to 40
 (or farthest outside), measured as the log of its ratio to the nearer edge.
 
 ``analog_area_um2`` (5126.6 um2 at tt, model bench on commits 9afc446 and
-677ccda) is an estimate from the netlists. A fin takes one gate pitch of
+677ccda, the seven-segment ring before its scaling by three, not run
+again) is an estimate from the netlists. A fin takes one gate pitch of
 54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm device two
 pitches a fin, and drawn capacitors an assumed 10 fF/um2, since the kit has
 no capacitor device. Wire loads, the kit cells' parasitics, routing and
@@ -901,10 +966,11 @@ spacing are left out.
 ==============
 
 The loop bench (``bench/loop.sp``) runs the whole transistor loop at
-N = 16. It picks the band with the sequencer's search at vdd/2, finds the
-control window, trims the preset vctrl open loop to within 0.05% of
-250 MHz, and measures in the same band every figure that the loop model
-reads. The closed run then starts from the trimmed vctrl with fb 100 ps
+N = 16. It picks the band with the sequencer's search at vdd/2, trims the
+preset vctrl open loop to within 0.05% of 250 MHz, checks that the trims
+lie inside the pumps' match window with full swing on bands 0 and 7 (and
+searches the window's edges only when they do not), and measures in the
+same band every figure that the loop model reads. The closed run then starts from the trimmed vctrl with fb 100 ps
 late and runs 60 reference cycles, and the model runs the same 60 cycles
 from the closed run's first error. step_error_pct is the largest difference
 of the two per-cycle errors as a share of the first error, and both
@@ -917,11 +983,18 @@ fitted at that corner from two open trim runs, the gain from vbp and the
 divider delay. The settling run closes this loop for 60 cycles and gives
 lock_pp_ps, phase_error_ps and spur_dbc. A second run on transistors alone
 (lock10) starts in lock with fb 30 ps late and runs ten cycles, and gives
-power_mw and step_error_pct against the model over those cycles.
+power_mw, the proportional gain from the error's decay per cycle and the
+per-cycle error against the model. A third run on transistors (preset10)
+starts ten cycles with vctrl preset 10 mV above the trim and gives the
+integral gain from vctrl's step per cycle against the error.
+step_error_pct is the worst of the three comparisons with the model.
 
 The figures of the closed run at tt (run T, commit c4a128b, ``signoff sim``
 of the loop bench, schematic) and of the fallback at ss (run S4, commit
 4dd2f78, ``signoff sim`` with the fallback, schematic) are listed below.
+Both runs were made on the seven-segment ring and the first pumps, before
+the loop bench compared the two gains apart, and neither was repeated on
+the present design, whose loop bench figures are in the README.
 The fallback's settling figures come from the stand-ins and its lock10
 figures from transistors. Run T came before the model took the C1 deck's
 leakage less the part that the charge per cycle already holds, so its model
@@ -965,6 +1038,48 @@ Run T's closed run took 2103 s of CPU on a loaded machine. In lock at ss and
 clk_out swings from -8 mV to 0.674 V, vctrl holds at 0.33129 V within 6 uV,
 101 mV above the window's lower edge, and vbp carries 3.1 mV of ripple (run
 S3, whose waveforms equal run S4's).
+
+13.1 Settled steps
+------------------
+
+``make steps`` runs a phase step of 80 reference cycles and a frequency step
+of 130 on transistors at each corner and fits the bandwidth and damping of
+the transistors and of the model. The runs made are listed below
+(schematic). The phase steps ran on commit 0a84ba6 with the design of
+commit c119aa5, and the frequency step at tt on the design of commit
+edc540d (a 0.51% step, 2815 s of CPU for the closed run). The frequency
+steps at ss and ff were not run.
+
+==========  ======  =======  =================================  ==================
+Step        Corner  Design   Bandwidth, transistors and model   Damping
+==========  ======  =======  =================================  ==================
+phase       tt      c119aa5  model 1.8% above                   not recorded
+phase       ss      c119aa5  model 12.8% above                  not recorded
+phase       ff      c119aa5  model 6.2% above                   not recorded
+frequency   tt      edc540d  8.45 against 10.68 MHz (20.9%)     1.27 against 1.76
+==========  ======  =======  =================================  ==================
+
+Before the model took the gain from vbp and the vbp node's 1/gm at the lock
+point (section 13.2), the phase steps put its bandwidth 32%, 45% and 28%
+above the transistors' at tt, ss and ff. The frequency step's damping is
+27.6% apart, and on the integral path the model is now ahead of the
+transistors.
+
+13.2 Gains at the lock point
+----------------------------
+
+Run T fitted 12.19 MHz and damping 2.56 on transistors against the model's
+8.96 MHz and 1.42. The ring's frequency bends strongly with vbp, so a
+one-sided +20 mV step gave a gain from vbp of 9.05 GHz/V against a slope of
+11.0 GHz/V at the lock point (central differences of 5 and 10 mV agree, and
+a 1.1 fC charge pulse drawn from vbp gives 11.25 GHz/V at any phase of the
+ring). The vbp node's 1/gm is 951 Ohm at vdd/2 but 994 Ohm at the lock
+point, and runs from 706 to 1414 Ohm over 0.29 to 0.41 V at tt. Together
+these give 1.30 to 1.33 times the gain that the model first took (runs by
+hand at tt, band 5, vctrl 0.358 V, schematic). The model bench now takes
+the gain from vbp from a central 10 mV difference and 1/gm as a curve
+against vctrl, and the loop bench takes both from a 1 fC pulse at the lock
+point (commit e65c8e3).
 
 14. Run time
 ============
@@ -1016,10 +1131,7 @@ pumps or the resized bias generator yet.
 .. image:: plots/lock.png
 
 16. Output buffer and duty cycle
-===========
-
-
-
+================================
 
 Each ring output pair drives a d2s of two mirror-loaded pairs with swapped
 inputs, a restore stage and an output driver. Amplifier a (ampa) sets both
@@ -1054,8 +1166,14 @@ driver (Noutn, Noutp, Ndan, Ndap) adds 0.09 to 0.10% a device and was not
 changed. On the first cut the ring's own stage devices gave 0.95% of duty
 sigma at tt and 4.0 GHz in the same kind of runs on the whole buffer deck,
 more than the d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and
-the 32-fin inputs (0.15 to 0.17% each), which is why the ring and the d2s
-input stage were scaled together. Both d2s draw 0.68 mW at 4.0 GHz at tt,
+the 32-fin inputs (0.15 to 0.17% each), and the tails did not matter. A
+linear sum of these sensitivities and those of the d2s over the 20 seeds'
+own offsets matched the first cut's buffer bench at tt within 0.6% on every
+seed and within 0.3% on 15 of them (sigma 1.17% against 1.21% measured),
+with the ring at 0.99% and the d2s at 0.61%. The 20 fixed seeds lean low
+(mean 0.73% below nominal in the linear sum, 0.81% measured), which is a
+property of the draws and not of the circuit. This is why the ring and the
+d2s input stage were scaled together. Both d2s draw 0.68 mW at 4.0 GHz at tt,
 against the plan's 1.0 mW, and 1.02 mW at ff and 100 C (buffer bench,
 commit ab2da33), where the first cut drew 0.27 and 0.41 mW.
 
@@ -1625,7 +1743,8 @@ row verdicts, its commit and its run folder to ``doc/wire2.csv``, and a run
 that failed or did not run stays in that table.
 
 The wire_scale 1 figures come from the clean-clone sign-off run of commit
-a2566e2, with the band and gains from its loop bench (section 11). The
+a2566e2, the four-segment ring before its scaling by three (section 21),
+with the band and gains from its loop bench (section 11). The
 wire_scale 2 figures come from ``make wire2`` on commits d7434c9 and
 b554271, which differ only in the Makefile, and whose design files equal
 those of a2566e2 but for one comment. The range ends and band overlap at
@@ -1838,4 +1957,25 @@ ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
 96.6% at tt and 1.029 GHz, 13.30 GHz and 89.3% at ff with wire_scale 2. The
 divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
 figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
-and those at tt from the scratch build of design notes, section 15.3 (same design).
+with 100 aC kicks, and those at tt from a scratch build of commit e7ded3b
+with only the kick charge raised to 300 aC (``signoff sim``, the same
+design). That build passed every check of the kicks at tt (floor 3.3%,
+linearity -1.8%) and gave 2.524 ps at ss and 1.737 ps at ff (floors 3.1
+and 3.8%), under 2% from the 100 aC figures, and the bench's kicks became
+300 aC in commit ccd9092 (design notes, section 15.3).
+
+At 4.0 GHz the scaled ring draws 1.10 mW at tt (band 4), 0.61 mW at ss and
+-20 C (band 6) and 2.08 mW at ff and 100 C (band 2). Its share of random
+jitter fell by 1.62, 1.81 and 1.86 times at tt, ss and ff, near the square
+root of 3, and the share at ss includes the move from band 7 to band 6 for
+N = 16. The bias generator's share at ss fell to 1.427 ps for the same
+reason, since band 6 has a gain from vctrl of 38.3 GHz/V against 40.5 GHz/V
+in band 7. The bias generator (2.16 mW), the ring (1.10 mW) and both d2s
+(0.68 mW) add up to 3.94 mW at tt in their own benches, against the 12 mW
+stretch line, and the whole loop draws 4.029 mW in the clean-clone sign-off
+run of commit e495e8c (README). At ff the search now picks band 2 for
+N = 16, where the jitter bench's loop gave a damping of 1.21 against 1.43
+in band 3 before (1.29 in the run of e495e8c, section 19). With the band
+switch fault applied to a copy, the search bench at tt and -20 C found every
+band at 6.32 to 6.34 GHz and counted 161.88 for N = 10, so row search_count
+failed.

@@ -38,8 +38,9 @@ part will.
      - serious
      - A binary band bank steps from 1.09 to 1.21, so the top pair overlaps
        by less than 10% at ss.
-     - Seven graded unary segments with steps near 1.18, C1 switched the
-       same way.
+     - Graded segments decoded from the band code with steps near 1.18,
+       C1 switched the same way. The ring carries four segments on each
+       node in decoded combinations (design notes, section 2.10).
      - ``vco`` bench, row band_overlap at every corner.
    * - R3
      - serious
@@ -205,8 +206,9 @@ The rows named are signoff rows; those that are not met yet stand in
      - serious
      - I1 from one sink fin gave about 24% sigma of up and down mismatch
        and a 3-sigma static error near 60 ps at ss.
-     - Pump 1's sink a stack of four 4-fin devices and its source two
-       20-fin devices, about 5 mV and 3.2 mV sigma.
+     - Pump 1's sink a stack of ten 9-fin devices and its source five
+       43-fin devices, after a first 4 x 4 sink and 2 x 20 source left the
+       sources in weak inversion (U3, design notes, sections 3.7 and 3.11).
      - ``pumps`` bench, rows pump_seed_phase_error and pump_seed_spur for
        the worst of 20 seeds at both temperature ends of every corner
        (datasheet, section 17, commit 836b292): worst static error 14.6 to
@@ -219,8 +221,9 @@ The rows named are signoff rows; those that are not met yet stand in
        failed at both ends.
      - Sign-off corners moved to ss at -20 C and ff at 100 C. Band
        segments are gate capacitance, which is largest where the ring is
-       fastest, and the input pair was cut to 32 fins, so band 0 spreads
-       1.83 times against the bound of 2.16.
+       fastest, and the input pair was cut to 32 fins (96 fins since the
+       ring was scaled by three), so band 0 spread 1.83 times against the
+       bound of 2.16 on the seven-segment ring.
      - ``search`` bench: row search_count at both temperature ends of
        every corner, with the start-up pull holding vctrl. lock_time at
        every ratio from the ``model`` bench.
@@ -269,8 +272,10 @@ The rows named are signoff rows; those that are not met yet stand in
      - Every new bench uses its block's real neighbours, the oscillator
        decks rerun any ring with fewer than 50 time points a cycle, and
        the short benches run at both temperature ends.
-     - ``search``, ``detector`` and ``divider`` benches, rows with an at
-       key on temperature. The 1 fF phase detector deck was removed.
+     - ``search``, ``detector``, ``divider`` and ``pumps`` benches, rows
+       with an at key on temperature, the detector bench loaded with the
+       real pumps and bias generator. The development deck
+       ``bench/blocks/pfd.sp`` still drives 1 fF loads and feeds no row.
    * - T8
      - minor
      - Stale records of the shunt's static error, the ss and -20 C band 7
@@ -361,9 +366,10 @@ and the runs that cover them are listed below.
        run took 2103 s of CPU on a loaded machine, so all three corners
        take the fallback in a whole run, and the main job (``make loop``)
        runs the closed loop at tt. The benches were shortened (design
-       notes, section 8.6), and a whole ``.ci/run`` took 3259 s,
-       still over the 45-minute ceiling after the second recorded attempt
-       (open).
+       notes, section 8.6). The clean-clone ``.ci/run`` of commit a2566e2
+       took 2693 s, and that of commit e495e8c 1710 s but stopped in the
+       loop bench at ff (design notes, section 15.4), so the CI time stays
+       open.
      - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
        bench_wall_s, the loop bench closed_cpu_s or the fallback's
        settle_cpu_s and lock10_cpu_s.
@@ -422,10 +428,12 @@ has not been made yet.
        section 7.1). ``loop`` bench, row step_response on the strengthened
        comparison (lock10 and preset10 against the model) at every corner.
        ``make steps``: the settled phase steps at tt, ss and ff on the
-       design of commit c119aa5 (bandwidth within +1.8%, +12.8% and +6.2%
-       of the model); the settled frequency step at tt on the merged design
-       fits 20.9% below the model's bandwidth (design notes, section 9),
-       and those at ss and ff were not run. ``model`` bench rows bandwidth and peaking measured again.
+       design of commit c119aa5 (model bandwidth 1.8%, 12.8% and 6.2%
+       above the transistors'), and the settled frequency step at tt on the
+       design of commit edc540d, which fits 20.9% below the model's
+       bandwidth (datasheet, section 13.1). The frequency steps at ss and ff
+       were not run. ``model`` bench rows bandwidth and peaking measured
+       again in every sign-off run.
    * - U3
      - major
      - The pump sources run in weak inversion, where 3.2 mV of sigma is 6 to
@@ -456,9 +464,11 @@ has not been made yet.
        benches at wire_scale 2 at tt, ss and ff outside CI, the search at
        both temperature ends of every corner, and records every figure and
        exit status in ``doc/wire2.csv``. On commit d7434c9 the worst counts
-       were 59.05 to 67.81 (datasheet, section 20). Rows search_count and
-       range_high hold at wire_scale 1 in CI, and the vco bench's stretch
-       rows at wire_scale 2.
+       were 59.05 to 67.81 (datasheet, section 20), and on the scaled ring
+       of commit ab2da33 the search bench at wire_scale 2 gave 68.94 at ss
+       and -20 C and 58.52 and 69.53 at ff at -20 C and 100 C (datasheet,
+       section 8). Rows search_count and range_high hold at wire_scale 1 in
+       CI, and the vco bench's stretch rows at wire_scale 2.
    * - U5
      - major
      - The spec check took 22,300 s of CPU (3259 s on 8 cores), and the
@@ -485,7 +495,9 @@ has not been made yet.
      - Each failure keeps a short note with its cause, fix and run, grouped
        by block. Measured tables moved to the datasheet, and trials that
        changed nothing were dropped.
-     - Reading of the rewritten design notes.
+     - Reading of the design notes, which hold one short note a failure
+       with its cause, fix and run, their measured tables moved to the
+       datasheet.
 
 6. Review of the repairs
 ========================
