@@ -1124,11 +1124,18 @@ steps`` at tt against the loop model, both on the schematic. ``make plots``
 makes both again. The tuning plot was drawn on the seven-segment ring of
 commit c119aa5 and the lock plot on the design of that commit with the loop
 model of commit ef5b604, so neither shows the four-segment ring, the stacked
-pumps or the resized bias generator yet.
+pumps, the resized bias generator or the ring scaled by three.
 
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
+
+The phase noise at clk_out by source at ss and N = 16 comes from the
+``jitter`` bench at ss on commit dda43f0 (section 18.3, schematic, an
+estimate), through the loop that the bench measures there. The duty plot of
+every mismatch seed is in section 16.3.
+
+.. image:: plots/phase_noise.png
 
 16. Output buffer and duty cycle
 ================================
@@ -1487,8 +1494,10 @@ The kicked run (``bench/ring_isf.sp``) places the bias generator, the pumps
 held off, the ring and both d2s with the divider and the 20 fF output load,
 as the oscillator bench does, with vctrl at the lock point. It integrates
 with trap at 200 steps a cycle. After 2 ns of start-up and six quiet cycles,
-two interleaved trains of 20 kicks are driven into p1, trapezoids of 100 aC
-in the first and -200 aC in the second, with 1 ps edges and a 0.5 ps top.
+two interleaved trains of 20 kicks are driven into p1, trapezoids of 300 aC
+in the first and -600 aC in the second, with 1 ps edges and a 0.5 ps top.
+The charge gives the ring's nodes, scaled by three, the voltage step that
+100 aC gave the first cut.
 The kicks are about a cycle apart, and each train steps over the cycle by a
 twentieth of a period. Six quiet cycles follow.
 
@@ -1507,9 +1516,9 @@ The run must pass the checks listed below before its sensitivity is used.
 =========================================================  ==================
 Check                                                      Limit
 =========================================================  ==================
-rms sensitivity of the -200 aC train over the 100 aC one   within 20%
+rms sensitivity of the -600 aC train over the 300 aC one   within 20%
 correlation of the two trains at the same phases           at least 0.8
-charge-squared part at 100 aC over the rms linear part     at most 25%
+charge-squared part at 300 aC over the rms linear part     at most 25%
 largest shift of four unkicked instants over rms shift     at most 10%
 every node's place in the cycle off its symmetric place    at most 0.05 cycle
 ring period off the carrier                                at most 3%
@@ -1541,9 +1550,9 @@ White noise enters through its mean over the cycle, and flicker through the
 square of the mean of its signed root. For flicker, stage 1's tail, input
 and load devices stand for stages 1, 2 and 4, and stage 3's for stages 3
 and 5, as the white noise of the two kinds of stage differs (by 26% for the
-input pairs at tt). The band segments, both d2s and
-the remaining devices carry no sign, so their flicker is taken at one sign
-over the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
+input pairs at tt on the first cut). The band segments, both d2s and the
+remaining devices carry no sign, so their flicker is taken at one sign over
+the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
 single-sided S_phi of the free-running ring, from 10 kHz to 1 GHz.
 
 The transfer from each device to the held nodes is taken at the offset
@@ -1555,67 +1564,77 @@ quasi-static bias at each point.
 18.3 Results
 ------------
 
-The figures at each corner are listed below. They come from development
-runs of ``measure_ring_noise`` at commit c1d1820 on the schematic, at the
-N = 16 lock point that the lock point search of the same build found, with
-one ngspice at a time. The L(1 MHz) of each device group is what that group
-alone would give. The last rows put S_phi through a type-2 loop with the
-natural frequency and damping that section 11 lists for the ``jitter``
-bench's loop (commit a2566e2) and integrate it from 10 kHz to 125 MHz. They
-are a check on the ring's share, not the ``jitter`` bench's figure.
+The figures at each corner are listed below, from ``signoff sim`` of the
+``jitter`` bench at one corner at a time on commit dda43f0 (schematic, one
+ngspice at a time, estimates). Each comes from the bench's own lock point
+search at N = 16. The L(1 MHz) of each device group is what that group alone
+would give. The last rows give the loop that the bench measures at its
+corner and the ring's share of random jitter through it, from 10 kHz to
+125 MHz (section 19).
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt, 25 C    ss, -20 C   ff, 100 C
 =============================================  ==========  ==========  ==========
-band                                           4           7           3
-vctrl at the lock point (V)                    0.3418      0.3407      0.3817
-ring period in the kicked run (ps)             249.33      249.16      249.39
-ring power (mW)                                0.384       0.178       0.554
-p1 sensitivity, rms (rad/fC)                   0.0928      0.2073      0.0680
-p1 sensitivity, mean (rad/fC)                  0.0019      0.0382      -0.0046
--200 aC train's rms over 100 aC train's (%)    -4.9        -1.8        -10.4
-correlation of the two trains                  0.983       0.979       0.981
-charge-squared part at 100 aC (%)              -7.3        -2.6        -11.2
-floor of the unkicked instants (%)             4.1         2.9         6.1
-worst node off its place (cycle)               0.011       0.020       0.009
-L(1 MHz), whole ring (dBc/Hz)                  -78.2       -75.2       -78.4
-figure of merit at 1 MHz (dBc/Hz)              -154.4      -154.7      -153.0
-L(1 MHz), tails (dBc/Hz)                       -84.0       -80.8       -85.7
-L(1 MHz), input pairs (dBc/Hz)                 -84.3       -82.2       -83.3
-L(1 MHz), loads (dBc/Hz)                       -81.2       -77.9       -81.5
-L(1 MHz), band segments (dBc/Hz)               -124.1      -124.9      -131.3
-L(1 MHz), d2s (dBc/Hz)                         -154.2      -149.9      -154.5
-L(1 MHz), other devices (dBc/Hz)               -148.5      -145.3      -147.3
-loop natural frequency, damping (section 11)   3.02, 1.41  2.88, 1.49  3.36, 1.22
-ring's rms jitter through that loop (ps)       2.87        4.06        2.88
-ngspice CPU, kicked run (s)                    82.7        87.2        78.2
-ngspice CPU, kicked run and noise runs (s)     144.4       126.8       126.4
+band                                           4           6           2
+vctrl at the lock point (V)                    0.3462      0.3298      0.3516
+ring period in the kicked run (ps)             249.22      249.57      249.11
+ring power (mW)                                1.103       0.614       2.091
+p1 sensitivity, rms (rad/fC)                   0.0345      0.0531      0.0195
+p1 sensitivity, mean (rad/fC)                  0.0040      0.0052      0.0015
+-600 aC train's rms over 300 aC train's (%)    -1.8        2.8         -4.9
+correlation of the two trains                  0.990       0.979       0.993
+charge-squared part at 300 aC (%)              -2.9        1.3         -5.3
+floor of the unkicked instants (%)             3.3         3.1         4.1
+worst node off its place (cycle)               0.013       0.019       0.008
+L(1 MHz), whole ring (dBc/Hz)                  -82.3       -80.7       -84.3
+figure of merit at 1 MHz (dBc/Hz)              -154.0      -154.8      -153.1
+L(1 MHz), tails (dBc/Hz)                       -88.8       -86.4       -92.2
+L(1 MHz), input pairs (dBc/Hz)                 -88.1       -87.5       -88.9
+L(1 MHz), loads (dBc/Hz)                       -85.3       -83.5       -87.4
+L(1 MHz), band segments (dBc/Hz)               -127.6      -130.8      -139.1
+L(1 MHz), d2s (dBc/Hz)                         -158.6      -156.0      -161.5
+L(1 MHz), other devices (dBc/Hz)               -152.9      -151.4      -154.6
+loop natural frequency (MHz), damping          2.99, 1.75  2.74, 2.03  3.36, 1.29
+ring's share through that loop (ps rms)        1.735       2.053       1.517
+ngspice CPU, kicked run (s)                    76.4        81.8        75.7
+ngspice CPU, kicked run and noise runs (s)     129.6       120.3       135.5
+bench_cpu_s, whole jitter bench (s)            284.1       285.7       353.6
 =============================================  ==========  ==========  ==========
 
-CPU times vary with the machine's load. The runs of commit a91afdf, which
-made three transfer runs a bias point instead of six, took 200.9 s at tt,
-140.7 s at ss and 187.0 s at ff.
+Every kicked run reached its stop time. Over its last 2 ns clk_out swung
+from -0.009 V to 0.010 to 0.012 V above vdd, and the ring's nodes from
+within 8 mV of vctrl to within 0.03 V of vdd. At ff the bench's oscillator runs for
+the lock point, the gain from vctrl and the supply gain stalled once or
+more and finished at a finer step or from another vbn guess, as the bench
+allows. CPU times vary with the machine's load. The development runs of
+commit a91afdf on the first cut, which made three transfer runs a bias
+point instead of six, took 200.9 s at tt, 140.7 s at ss and 187.0 s at ff.
 
 The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
 review assumed. At 1 MHz the loads give about half of the ring's noise at
 every corner, and the tails and the input pairs the rest. At ss the ring
-runs at 0.178 mW in band 7, where the nodes carry no band load, so p1's
-sensitivity is more than twice that at tt and its mean is the largest.
+runs at 0.614 mW in band 6, the lightest band load of the three lock
+points, and p1's sensitivity there is 1.5 times that at tt.
 
-A second kicked run at tt drove the same trains into n1 instead of p1 and
-was read by a development script that repeats the bench's fit. Its rms
-sensitivity was 0.0926 rad/fC against p1's 0.0928, and it correlated with
-p1's, moved by half a cycle, by 0.993, which bears out the symmetry that the
-noise runs rest on. Its mean was -0.0174 rad/fC against p1's 0.0019. With
-p1's sensitivity moved to that mean (development run of commit a91afdf, in
-which stage 1 stood for all five stages), L(1 MHz) at tt rose by 0.7 dB to
--77.4 dBc/Hz and the ring's jitter through the loop from 2.88 to 3.07 ps,
-so the flicker part carries about that much uncertainty from the mean.
+On the first cut (development runs of commit c1d1820, same method with
+100 aC kicks) the ring drew 0.384, 0.178 and 0.554 mW at tt, ss and ff in
+bands 4, 7 and 3, L(1 MHz) was -78.2, -75.2 and -78.4 dBc/Hz with figures
+of merit of -154.4, -154.7 and -153.0 dBc/Hz, and the ring's jitter through
+the loop of section 11 was 2.87, 4.06 and 2.88 ps, over its 2.5 ps budget
+at every corner. At a constant figure of merit the share falls as the
+square root of the ring's power, so the ring was scaled by three (section
+21), and its share now lies inside the budget at every corner.
 
-The ring's share misses its 2.5 ps budget at every corner, most at ss
-(4.06 ps). At a constant figure of merit the share falls as the square root
-of the ring's power, so about 2.6 times the ring's current would bring ss to
-2.5 ps (about 1.0 mW at tt). The ring was not resized.
+A second kicked run at tt on the first cut drove the same trains into n1
+instead of p1 and was read by a development script that repeats the bench's
+fit. Its rms sensitivity was 0.0926 rad/fC against p1's 0.0928, and it
+correlated with p1's, moved by half a cycle, by 0.993, which bears out the
+symmetry that the noise runs rest on. Its mean was -0.0174 rad/fC against
+p1's 0.0019. With p1's sensitivity moved to that mean (development run of
+commit a91afdf, in which stage 1 stood for all five stages), L(1 MHz) at tt
+rose by 0.7 dB to -77.4 dBc/Hz and the ring's jitter through the loop from
+2.88 to 3.07 ps, so the flicker part carries about that much uncertainty
+from the mean. This run was not repeated on the scaled ring.
 
 19. Random jitter budget
 ========================

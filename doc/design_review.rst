@@ -246,11 +246,12 @@ The rows named are signoff rows; those that are not met yet stand in
        share, estimates, datasheet section 19). On commit 630f34f it gave
        3.000 ps at tt, 4.125 ps at ss and 3.000 ps at ff, with the ring's
        share at 3.807 ps at ss. The ring and the d2s input stage were then
-       scaled by three (commit ab2da33, design notes, section 15), and rj_ps
-       is 2.570 ps at ss and 1.738 ps at ff (commit 7b8fc7c) and 2.050 ps at
-       tt (scratch build with 300 aC kicks, design notes, section 15.3),
-       all within 25% margin of 4 ps, with the ring's share at 1.53 to
-       2.11 ps.
+       scaled by three (commit ab2da33, design notes, section 15). rj_ps
+       is now 2.050, 2.524 and 1.723 ps at tt, ss and ff (``signoff sim``
+       of the jitter bench at each corner on commit dda43f0, as in the
+       clean-clone sign-off run of commit e495e8c), 37% under 4 ps at ss,
+       with the ring's share at 1.517 to 2.053 ps (datasheet, section
+       18.3).
    * - T6
      - major
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
@@ -336,9 +337,10 @@ and the runs that cover them are listed below.
        computed at fref/14.5.
      - The estimate is made at the measured bandwidth.
      - ``jitter`` bench: every share is shaped by the loop that the bench
-       measures at its corner (natural frequency 3.02, 2.88 and 3.36 MHz,
-       damping 1.72, 2.01 and 1.43 at tt, ss and ff), runs of commit
-       8346ab5 on the schematic, datasheet section 19.
+       measures at its corner (natural frequency 2.99, 2.74 and 3.36 MHz,
+       damping 1.75, 2.03 and 1.29 at tt, ss and ff, ``signoff sim`` at
+       each corner on commit dda43f0, schematic, datasheet sections 18.3
+       and 19).
    * - P4
      - major
      - At ss and 100 C the divider must count the top band where gates are
@@ -383,8 +385,7 @@ landed. Its netlists and benches were read, a whole ``.ci/run`` was repeated
 on a clean clone, and one ``.noise`` run of the bias generator was made at
 tt (schematic, development deck). Figures marked computed come from the
 linear loop equations with the measured block figures. The findings, their
-fixes and the runs that cover them are listed below. A run marked planned
-has not been made yet.
+fixes and the runs that cover them are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -406,11 +407,12 @@ has not been made yet.
        about 1.5 ps. The vbp buffer grows by 2 at most (V3). Each device's
        noise is taken at the gain of the node it moves (V4).
      - ``jitter`` bench, row bias_jitter (the bias generator's share, an
-       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.425 ps
-       at ss on the seven-segment ring, 1.515 ps at ss on the four-segment
-       ring, open (design notes, sections 3.14 and 3.18). Row random_jitter
-       with each block's share once the jitter bench is complete
-       (planned).
+       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.060,
+       1.427 and 0.767 ps on the scaled ring (``signoff sim`` at each corner
+       on commit dda43f0), after 1.425 ps at ss on the seven-segment ring and
+       1.515 ps on the four-segment ring (design notes, sections 3.14 and
+       3.18, datasheet section 11.1). The same bench prints row
+       random_jitter with each block's share.
    * - U2
      - serious
      - The model and the transistors disagree on the proportional path. The
@@ -532,7 +534,8 @@ carry these findings, and no requirement was eased.
        least 2.0 ps at ss, over its 1.5 ps share. ss needs about 18 times.
      - Sized from a ``.noise`` run at ss and -20 C.
      - ``jitter`` bench, row bias_jitter at tt, ss and ff, with the bias
-       generator sized at ss and -20 C (design notes, section 3.14).
+       generator sized at ss and -20 C (design notes, section 3.14): 1.427 ps
+       at ss on commit dda43f0.
    * - V3
      - serious
      - A vbp buffer ten times larger needs I2 ten times larger and pump 2's
