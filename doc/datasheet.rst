@@ -224,10 +224,11 @@ with the ring and the d2s input stages scaled by three (section 21).
    * - kitspan_ring
      - 167
      - five stages with 60-fin tails, 96-fin input pairs and 30-fin
-       symmetric loads; four band segments of nmos_slvt gate capacitance on
-       each node (42, 81, 129 and 144 fins) switched in decoded
-       combinations, band steps 1.14 to 1.19 below band 7 at ss (search
-       bench)
+       symmetric loads, and four band segments of nmos_slvt gate
+       capacitance on each node (42, 81, 129 and 144 fins) switched in
+       decoded combinations. Band steps are 1.15 to 1.19 up to band 6 and
+       1.23 from band 6 to band 7 at ss and -20 C (search bench, commit
+       dda43f0)
    * - kitspan_bias
      - 13
      - replica of 6 1/3 ring half-buffers and amplifier of 75 copies of a
@@ -350,15 +351,45 @@ Band 7 runs at 4.791 GHz at wire_scale 1 and 4.551 GHz at wire_scale 2 at ss
 and -20 C, and band 0 at 2.720 GHz at ff and 100 C. Band 7 at ss and -20 C
 ran 10% faster than with the first-cut ring (4.351 GHz), because the fixed
 wire loads on the segments' floating channel nodes are now a smaller share
-of the node. On the first-cut ring (commit de108f8) the same bench gave
-69.07 / 68.20 at ss with cap_scale 0.8, 68.82 / 69.33 at ff with cap_scale
-1.2, and 68.67 and 59.82 at ss at -10 and 0 C. A target swept continuously
-over 2.5 to 4.0 GHz on those measured bands stayed within 58.41 to 69.73 at
-every one of these points. These points were not rerun on the scaled ring.
-The least margins to the window's ends are 0.36 of a count at the top (ff
-and 100 C) and 0.47 at the bottom (tt and -20 C), because eight bands with
-steps under 1.207 cover little more than this corner spread. With the earlier seven-segment ring the search
-ended on 54.02 for N = 16 at ss, -20 C and wire_scale 2 (commit c119aa5).
+of the node. The least margins to the window's ends are 0.36 of a count at
+the top (ff and 100 C) and 0.47 at the bottom (tt and -20 C), because eight
+bands with steps under 1.207 cover little more than this corner spread.
+With the earlier seven-segment ring the search ended on 54.02 for N = 16 at
+ss, -20 C and wire_scale 2 (commit c119aa5).
+
+The search at the crossings that the specification's ranges allow is listed
+below (search bench, ``signoff sim`` at ss or ff with ``--at`` on cap_scale
+or temperature, commit dda43f0, schematic, each run once and one ngspice at
+a time). The swept target is computed from each run's eight band
+frequencies: a target moved continuously over 2.5 to 4.0 GHz is put
+through the sequencer's search, whose band and count this computation
+repeats exactly at the seven ratios of the run. The largest step is that of
+band 6 to band 7 in every run.
+
+==========================  ===========  ==============  =======  ===========
+Condition                   Worst count  Swept target    Largest  bench_cpu_s
+                            (N 10-16)    (computed)      step     (s)
+==========================  ===========  ==============  =======  ===========
+ss, -20 C                   59.18        58.45 to 69.55  1.228    70
+ss, -10 C                   68.35        58.47 to 69.53  1.226    70
+ss, 0 C                     68.61        58.50 to 69.50  1.224    73
+ss, 100 C                   59.52        58.92 to 69.08  1.204    66
+ss, cap_scale 0.8, -20 C    59.67        58.39 to 69.61  1.236    70
+ss, cap_scale 0.8, 100 C    68.60        58.83 to 69.17  1.211    66
+ff, cap_scale 1.2, -20 C    58.63        58.07 to 69.93  1.272    63
+ff, cap_scale 1.2, 100 C    69.58        58.82 to 69.58  1.243    63
+==========================  ===========  ==============  =======  ===========
+
+Every count lies inside 58 to 70. The thinnest point is ff at cap_scale 1.2
+and -20 C, where a target of 3.928 GHz falls between band 3 (3.564 GHz) and
+band 4 (4.292 GHz), a step of 1.204, and counts 58.07 in band 3. There the
+steps from band 4 to band 5 (1.212) and band 6 to band 7 (1.272) exceed
+1.207, but both pairs of bands lie above 4.0 GHz, so no target falls
+between them. At ss the step from band 6 to band 7 exceeds 1.207 as well,
+where band 6 reaches 4.0 GHz with a count of 62.4 or more. On the first-cut
+ring (commit de108f8) the same bench gave 69.07 and 68.20 at ss with
+cap_scale 0.8, 68.82 and 69.33 at ff with cap_scale 1.2, and 68.67 and
+59.82 at ss at -10 and 0 C, with the swept target within 58.41 to 69.73.
 
 The control window, where both pumps match and the ring keeps full swing on
 bands 0 and 7, is listed below. Every run was made on the seven-segment
