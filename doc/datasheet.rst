@@ -1177,43 +1177,55 @@ edges of its output, because the cross-coupled pair that ties restb to
 resta is weak, so amplifier a carries most of the input fins and amplifier b
 only holds restb. The input stage was scaled by three with the ring, so
 each ring output sees 108 fins of input gate, as the ring's dummy loads
-assume. The sizes are listed below with the duty sigma of each device at tt
-and 4.0 GHz from single-device offset runs on the first cut, whose input
-stage was a third of this size (design runs outside the benches, one
-recorded ring cycle driving the d2s into 20 fF, vt_sigma 20 mV for one
-fin). These runs were not repeated on the scaled stage.
+assume. The sizes are listed below with each device's share of the duty
+sigma at tt and 4.0 GHz. The present figures come from single-device offset
+runs on the buffer bench's deck, run by hand from the seeds' warm start at
+the N = 16 lock point of the bench's run at tt (band 4, vctrl 0.3462 V,
+commit dda43f0, schematic): 10 mV either side on one device of the clk_out
+d2s, the duty read as the bench reads it, and the slope taken at
+20 mV/sqrt(fins). The first-cut column comes from the same kind of runs on
+the design of commit 6246a3b before the restore inverters went from 4 to 6
+n-type fins, with one recorded ring cycle driving the d2s into 20 fF.
 
-=====================  ================  ==========  =====================================
-Devices                Size              Duty sigma  Reason
-=====================  ================  ==========  =====================================
-Naip, Nain             81 fins, 20 nm    0.28, 0.19  set clk_out's edges
-Nbip, Nbin             27 fins, 20 nm    0.17, 0.18  hold restb, rest of the 108-fin load
-Namo, Namd             36 fins, 40 nm    0.29, 0.13  mirror of ampa, was 6 fins at 20 nm
-Nbmo, Nbmd             36 fins, 40 nm    0.16, 0.13  mirror of ampb, as ampa's
-Nat                    18 fins, 20 nm    0.03        more current, less duty per mV of Namd
-Nbt                    12 fins, 20 nm    0.00        tail of ampb
-Nran, Nrbn             6 fins, 20 nm     0.10, 0.04  trip point centres the duty at tt
-Nrap, Nrbp             4 fins, 20 nm     0.16, 0.03  as before
-=====================  ================  ==========  =====================================
+============  =====================  ==========  =============  ======================================
+Devices       Size                   Sigma (%)   First cut (%)  Reason
+============  =====================  ==========  =============  ======================================
+Naip, Nain    81 fins, 20 nm         0.17, 0.11  0.28, 0.19     set clk_out's edges
+Nbip, Nbin    27 fins, 20 nm         0.09, 0.08  0.17, 0.18     hold restb, rest of the 108-fin load
+Namo, Namd    36 fins, 40 nm         0.17, 0.07  0.29, 0.13     mirror of ampa, was 6 fins at 20 nm
+Nbmo, Nbmd    36 fins, 40 nm         0.07, 0.06  0.16, 0.13     mirror of ampb, as ampa's
+Nat           18 fins, 20 nm         0.02        0.03           more current, less duty per mV of Namd
+Nbt           12 fins, 20 nm         0.00        0.00           tail of ampb
+Nran, Nrbn    6 fins, 20 nm          0.09, 0.03  0.10, 0.04     trip point centres the duty at tt
+Nrap, Nrbp    4 fins, 20 nm          0.15, 0.02  0.16, 0.03     as before
+Ndan, Ndap    5 and 6 fins, 20 nm    0.10, 0.09  0.09 to 0.10   fan-out 7 into the driver
+Noutn, Noutp  16 and 20 fins, 20 nm  0.10, 0.09  0.09 to 0.10   20 fF at full swing
+============  =====================  ==========  =============  ======================================
 
-The duty sigmas are those of the design before the restore inverters went
-from 4 to 6 n-type fins. The whole d2s then came to 0.63% of duty sigma,
-against 0.72% with the former sizes (18-fin inputs on both amplifiers,
-6-fin mirrors at 20 nm, 4-fin tails and restore inverters). The output
-driver (Noutn, Noutp, Ndan, Ndap) adds 0.09 to 0.10% a device and was not
-changed. On the first cut the ring's own stage devices gave 0.95% of duty
-sigma at tt and 4.0 GHz in the same kind of runs on the whole buffer deck,
-more than the d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and
-the 32-fin inputs (0.15 to 0.17% each), and the tails did not matter. A
-linear sum of these sensitivities and those of the d2s over the 20 seeds'
-own offsets matched the first cut's buffer bench at tt within 0.6% on every
-seed and within 0.3% on 15 of them (sigma 1.17% against 1.21% measured),
-with the ring at 0.99% and the d2s at 0.61%. The 20 fixed seeds lean low
-(mean 0.73% below nominal in the linear sum, 0.81% measured), which is a
-property of the draws and not of the circuit. This is why the ring and the
-d2s input stage were scaled together. Both d2s draw 0.68 mW at 4.0 GHz at tt,
-against the plan's 1.0 mW, and 1.02 mW at ff and 100 C (buffer bench,
-commit ab2da33), where the first cut drew 0.27 and 0.41 mW.
+The 18 devices of the table add up to 0.41% of duty sigma as a root sum of
+squares, against 0.63% for the whole d2s on the first cut and 0.72% with
+the first cut's former sizes (18-fin inputs on both amplifiers, 6-fin
+mirrors at 20 nm, 4-fin tails and restore inverters). The cross-coupled
+pair and the dummy driver were not run. The input pairs and mirrors fell by
+1.7 to 2.2 times, near the square root of 3, and the restore and output
+stages, which were not scaled, moved by 0.015% or less. Every run reached
+its stop time with clk_out from -0.008 to 0.710 V, and the run with no
+offset gave 50.03% against the bench's nominal 50.02%.
+
+On the first cut the ring's own stage devices gave 0.95% of duty sigma at tt
+and 4.0 GHz in single-device runs on the whole buffer deck, more than the
+d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and the 32-fin inputs
+(0.15 to 0.17% each), and the tails did not matter. A linear sum of these
+sensitivities and those of the d2s over the 20 seeds' own offsets matched
+the first cut's buffer bench at tt within 0.6% on every seed and within
+0.3% on 15 of them (sigma 1.17% against 1.21% measured), with the ring at
+0.99% and the d2s at 0.61%. The 20 fixed seeds lean low (mean 0.73% below
+nominal in the linear sum, 0.81% measured), which is a property of the draws
+and not of the circuit. This is why the ring and the d2s input stage were
+scaled together. The ring's devices were not run singly on the scaled ring.
+Both d2s draw 0.68 mW at 4.0 GHz at tt, against the plan's 1.0 mW, and
+1.02 mW at ff and 100 C (buffer bench, commit ab2da33), where the first cut
+drew 0.27 and 0.41 mW.
 
 16.1 Buffer bench
 -----------------
@@ -1302,7 +1314,8 @@ nom.  50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
 The bench took 202 to 244 s of ngspice CPU at tt, 205 to 243 s at ss,
 308 s at ff and 210 s at ss and 100 C (bench_cpu_s, one ngspice at a time,
 the tt and ss runs made twice with the same figures), against a budget of
-300 s a corner, which ff passes by 8 s.
+300 s a corner, which ff passes by 8 s. A run at tt on commit dda43f0 gave
+the same figures to the last digit of the tables with 171 s of CPU.
 
 16.3 Plot
 ---------
