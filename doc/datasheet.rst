@@ -231,16 +231,16 @@ with the ring and the d2s input stages scaled by three (section 21).
        dda43f0)
    * - kitspan_bias
      - 13
-     - replica of 6 1/3 ring half-buffers and amplifier of 75 copies of a
-       3-fin amplifier, sized for noise; vbp buffer of a third of a ring
-       stage, whose 1/gm is the loop's resistor (section 11)
+     - replica of 6 1/3 ring half-buffers and an amplifier of 75 copies of
+       a 3-fin amplifier, sized for noise (section 11.1), and a vbp buffer
+       of a third of a ring stage, whose 1/gm is the loop's resistor
    * - kitspan_pump
      - 72
      - I1 about 3.5 uA at vdd/2 from stacked sources and sinks sized for
        4.4% sigma of the two pumps' mismatch difference at tt (5.5% at ss
-       and -20 C, single-device offset runs), I2 about 24 times I1; C1 in
-       proportion to the ring's band load, 15.46 pF fixed and 5.9 to
-       3.1 pF segments (c1 bench)
+       and -20 C, single-device offset runs) and I2 about 24 times I1. C1
+       follows the ring's band load, 15.46 pF fixed and 5.9 to 3.1 pF
+       segments (c1 bench)
    * - kitspan_pfd
      - 68
      - reset pulse 43 to 97 ps and window 170 to 290 ps over the corners and
@@ -253,9 +253,10 @@ with the ring and the d2s input stages scaled by three (section 21).
    * - kitspan_div
      - 169
      - counts every N to 23.9 GHz at tt and 17.3 GHz at ss and -20 C
-       (div.sp, ideal-edged clock); counts the top band at the bias
-       generator's limit up to 17.0 GHz (divider bench); takes a new ratio
-       only at its terminal count; about 11 uW at 4 GHz
+       (div.sp, ideal-edged clock) and the top band at the bias
+       generator's limit up to 17.0 GHz (divider bench, seven-segment
+       ring), takes a new ratio only at its terminal count, and draws about
+       11 uW at 4 GHz
    * - kitspan_startup
      - 9
      - pulls vctrl within 2 mV of vdd/2 in 35.3 to 178.0 ns with band 0's

@@ -142,10 +142,10 @@ signoff configuration.
    * - S2
      - serious
      - If narrow simply follows the window, the flops see it set in all but
-       one cycle per slip and a loop stuck 1% slow shows lock; if it is a
+       one cycle per slip, and a loop stuck 1% slow shows lock. If it is a
        short pulse, lock never rises.
      - The detector latches one verdict per comparison and holds it through
-       the next rising reference edge; it falls as soon as a pulse outlasts
+       the next rising reference edge. It falls as soon as a pulse outlasts
        the window, so an absent fb clears it.
      - Row narrow_verdicts (``detector`` bench, fb slipping late, slipping
        early and absent, with the real pumps as load) at both temperature
@@ -165,7 +165,7 @@ signoff configuration.
        while pump 2 moves vbp alone. A 1.7 times error in that gain hides in
        a 20% step-response bar.
      - Measure the ring's gain from vbp with vctrl held and use it for pump
-       2; compare fitted bandwidth and damping as well as the step.
+       2, and compare fitted bandwidth and damping as well as the step.
      - The model drives the ring from the vbp node through the gain from
        vbp measured in every band (``model`` bench) and in the N = 16 band
        (``loop`` bench), and the loop bench prints the bandwidth and
@@ -178,7 +178,7 @@ The first transistor loop was reviewed once it had landed: its netlists and
 benches were read against their comments and budgets, its closed run at tt
 was repeated, and single-block runs were made at the temperature ends. The
 findings, their fixes and the runs that now cover them are listed below.
-The rows named are signoff rows; those that are not met yet stand in
+The rows named are signoff rows, and those that are not met yet stand in
 ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -356,7 +356,7 @@ and the runs that cover them are listed below.
      - The detector-into-pumps sweep runs at both temperature ends.
      - ``detector`` bench, rows gate_swing and narrow_verdicts at both
        temperature ends. ``pumps`` bench, rows pump_seed_phase_error and
-       pump_seed_spur at both temperature ends of every corner; at ss and
+       pump_seed_spur at both temperature ends of every corner. At ss and
        100 C, the longest pulse, the worst seed gives 25.8 ps and
        -37.2 dBc (datasheet, section 17, commit 836b292).
    * - P6
@@ -372,7 +372,7 @@ and the runs that cover them are listed below.
        took 2693 s, and that of commit e495e8c 1710 s but stopped in the
        loop bench at ff (design notes, section 15.4), so the CI time stays
        open.
-     - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
+     - ``.ci/run`` prints its time, and every bench prints bench_cpu_s and
        bench_wall_s, the loop bench closed_cpu_s or the fallback's
        settle_cpu_s and lock10_cpu_s.
 

@@ -112,7 +112,8 @@ segment fins.
 ------------------------------------------
 
 A fixed 2.25 fF capacitor on each stage output scaled with cap_scale and
-moved band 7 by 0.77 times at ss and 1.39 times at ff. It was removed.
+moved band 7 by 0.77 times at ss and 1.39 times at ff. It was removed and
+the input pair enlarged.
 
 2.3 vbn without a start-up device
 ---------------------------------

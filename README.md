@@ -120,7 +120,7 @@ tool of the image is missing.
 |---|---|
 | `design/` | one hand-written SPICE subcircuit for each leaf block, and the analog top `kitspan_core.sp` |
 | `rtl/` | the control logic `kitspan_ctrl.sv` in SystemVerilog |
-| `bench/` | the plain ngspice decks that the bench program fills and runs; `bench/blocks/` holds the block development benches, `bench/dev/` the behavioural stand-ins of the loop bench's fallback |
+| `bench/` | the plain ngspice decks that the bench program fills and runs, with the block development benches in `bench/blocks/` and the behavioural stand-ins of the loop bench's fallback in `bench/dev/` |
 | `src/meas/` | measurement library (edges, periods, phase error, duty, power, spur by FFTW) |
 | `src/model/` | the event-driven loop model and its linear analysis |
 | `src/ctrl/` | the Verilated kitspan_ctrl as the loop model's controller |
