@@ -14,7 +14,8 @@ multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz for the
 transmitter of a half-rate serial link. A replica bias generator sets the
 ring's buffer current from vctrl, and both charge pumps mirror that current,
 so damping and the ratio of bandwidth to reference follow process and band.
-Every figure here is from the schematic (no layout exists) and names its run.
+Every figure here comes from the schematic or the loop model (no layout
+exists) and names its run.
 
 2. Conditions
 =============
@@ -182,7 +183,8 @@ the difference of two decoded samples taken 64 reference edges apart, so it
 is exact to one fb edge and the counter may wrap. narrow also crosses through
 two flops.
 
-The checks made on the logic are listed below.
+The checks made on the logic, each run again on commit dda43f0, are listed
+below. The count with the reset of band removed was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +198,9 @@ The checks made on the logic are listed below.
    * - reset test (``tests/logic/reset_test.sv``, Icarus), rst_n low for four
        reference cycles with fb running
      - no output bit x or z after release (6 with the reset of band removed)
-   * - logic bench on the loop model's linear test plant
-       (``tests/cases/model_linear.params``)
-     - 17 cases, no failure
+   * - logic bench on the loop model with the model bench's tt figures
+       (``tests/cases/model_tt.params``, ``signoff sim``)
+     - 17 cases, no failure, no unknown output in the reset test
 
 The logic bench wraps the Verilated RTL as the loop model's controller. Its
 plants for the cases that can't start are made from the parameter file:
