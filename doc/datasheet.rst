@@ -1801,9 +1801,10 @@ ring at 3.806 ps and 0.178 mW (commit 8346ab5).
 No analog block of kitspan is drawn, so the wire load on every local net is
 doubled (wire_scale 2) to stand in for extraction, under which a ring of
 this kit runs at 0.45 to 0.8 of its bare schematic. ``make wire2`` runs the
-search, model, jitter and loop benches at tt, ss and ff with ``signoff sim
-... --at wire_scale=2``. The extra condition combines with a row's own
-temperature ends, so the search runs at -20 C and 100 C of every corner.
+loop, model, search, jitter, buffer and pumps benches at tt, ss and ff with
+``signoff sim ... --at wire_scale=2``. The extra condition combines with a
+row's own temperature ends, so the search runs at -20 C and 100 C of every
+corner.
 ``make wire2-table`` then writes the figures, each run's exit status and
 row verdicts, its commit and its run folder to ``doc/wire2.csv``, and a run
 that failed or did not run stays in that table.

@@ -36,12 +36,12 @@ going backwards is refused.
 
 Transistor runs stopped with "timestep too small" at the replica tail node
 (``xbias.rep_tail``, 0.15 fF between two large devices), whatever option was
-tried. The oscillator and loop decks use gear with a 3 ps limit (4 to 40 ps
-stalled at tt), and a stalled run repeats at two thirds of its limit, since
-the oscillator bench at ff also stopped at 2 ps (band 0, 0.27 V, 34 ps into
-the run). Removing both d2s cured a stall on band 4 at ff, and the root
-cause in the compiled model is not found. The loop deck stalled at 4 ps at
-9.57 ns.
+tried. The oscillator and loop decks use gear with a 3 ps step limit, since
+limits of 4 to 40 ps stalled at tt (the loop deck at 4 ps at 9.57 ns), and a
+stalled run repeats at a finer limit (section 15.4), since the oscillator
+bench at ff also stopped at 2 ps (band 0, 0.27 V, 34 ps into the run).
+Removing both d2s cured a stall on band 4 at ff, and the root cause in the
+compiled model is not found.
 
 1.4 Operating points without gmin
 ---------------------------------
@@ -94,8 +94,8 @@ fitted again whenever the ring's loads change.
 The first closed run at tt fell from 103 to 4.5 ps in ten cycles and drifted
 to 5.8 ps at cycle 59, so lock_pp_ps (0.21 ps) came off an unsettled tail.
 The slow root wn (zeta - sqrt(zeta^2 - 1)) with the resized C1 (1.40,
-2.11e7 rad/s) is 8.9e6 rad/s, 28 cycles, and run B (commit f6c513b) ended
-at -3.55 ps after -4.98 ps at cycle 22, moving 0.011 ps a cycle.
+2.11e7 rad/s) is 8.9e6 rad/s, 28 cycles. Run B (commit f6c513b) undershot
+to -4.98 ps at cycle 22 and ended at -3.55 ps, moving 0.011 ps a cycle.
 
 2. Ring and band plan
 =====================
@@ -191,8 +191,9 @@ combinations leave band 7 four floating nodes, and it then ran at 4.351 and
 
 The first four-segment trim (12, 28, 44 and 51 fins, commit 147eab3) met
 search_count, but its band 5 to 6 step was 1.213 at ss and -20 C and 1.222
-with cap_scale 0.8 (N = 14 at 58.07 at -10 C and 58.01). Segments of 14, 27,
-43 and 48 fins (commit de108f8) bring it under 1.18.
+with cap_scale 0.8, and N = 14 counted 58.07 at ss and -10 C and 58.01 with
+cap_scale 0.8. Segments of 14, 27, 43 and 48 fins (commit de108f8) bring
+that step under 1.18.
 
 3. Detector and pumps
 =====================
@@ -283,8 +284,8 @@ pump 1's 4 x 4 sink and 2 x 20 source gave 9.3% sigma of the difference of
 the two pumps' up/down mismatch at tt and 11.8% at ss and -20 C
 (single-device offset decks, commit c119aa5), which sets pump 2's net charge
 and the spur (finding U3). Pump 1 now has a 10 x 9 sink and a 5 x 43
-source, and pump 2 and the replica 3-high sinks (commit be96a5d, datasheet
-section 9), 5.5% at ss and -20 C, just over the 5% aimed at.
+source, and pump 2 and the replica 3-high sinks, which gives 5.5% at ss and
+-20 C, just over the 5% aimed at (commit be96a5d, datasheet section 9).
 
 3.12 Long stacks below a switch
 -------------------------------
@@ -343,9 +344,9 @@ The four-segment ring put N = 16 at ss in band 7 (vctrl 0.341 V,
 times larger fixed the share (datasheet section 11.1), but the loop deck
 then found no operating point at tt ("timestep too small" at the trim's
 first time point, at 3 and 2 ps, clean-clone run of c83bf5f), so the sizes
-went back (commit 4bb7ffe). The scaled ring's move to band 6 meets the row
-by 5% (section 15), and a first guess on vbn in the loop deck is the next
-attempt.
+went back (commit 4bb7ffe). On the scaled ring N = 16 at ss moved to band 6,
+and the share of 1.427 ps meets the row by 5% (section 15). A first guess on
+vbn in the loop deck is the next attempt.
 
 3.19 The jitter bench's gain from vbp taken one-sided
 -----------------------------------------------------
@@ -948,7 +949,7 @@ the same nodes with trap and was not checked for it.
 ====================
 
 These were met in development runs of the estimate of datasheet section 18
-at tt on the first-cut ring (band 4, vctrl 0.3418 V, schematic).
+mostly at tt on the first-cut ring (band 4, vctrl 0.3418 V, schematic).
 
 12.1 A kick that never ended
 ----------------------------
