@@ -813,7 +813,8 @@ the plan took. The clean-clone sign-off run of commit e495e8c gives 2.95,
 
 A switched-off segment reaches vdd only through its floating plate, so it
 shows as a conductance rather than a capacitance (42 nS in band 7 at tt
-against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt).
+against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt on
+the design of commit 6a16809, the first band plan).
 
 11.1 Bias generator sizing
 --------------------------
