@@ -684,9 +684,8 @@ The loop's parameters at each corner are listed below, in the band that
 the search picks for N = 16. Every figure in the table comes from the
 design of commit a2566e2, the four-segment ring and the stacked pumps
 before the ring and the d2s input stages were scaled by three (section
-21), and from the clean-clone sign-off run of that commit, except C1 from
-band 7 to band 0, which comes from the c1 bench on commit b8a15a4. The
-scaling moved the N = 16 band at ss and ff, so the band, the gains and C1
+21), and from the clean-clone sign-off run of that commit. The scaling
+moved the N = 16 band at ss and ff, so the band, the gains and C1
 at the lock point no longer hold there. The present design's natural
 frequency, damping and bias generator share are in section 19.
 
