@@ -1902,7 +1902,15 @@ duty_cycle, worst seed (%)      47 to 53      tt      48.36         48.13       
 duty_cycle, worst seed (%)                    ss      47.75         47.47         -0.28   0.47
 duty_cycle, worst seed (%)                    ff      52.36         52.28         -0.08   0.72
 pump_seed_spur (dBc), -20 C     at most -32   tt      -35.85        -31.90        +3.95   -0.10
-random_jitter (ps)              at most 4     all     see below     not run
+random_jitter (ps)              at most 4     tt      2.050         2.042         -0.008  1.958
+random_jitter (ps)                            ss      2.524         2.592         +0.068  1.408
+random_jitter (ps)                            ff      1.723         1.725         +0.002  2.275
+bias_jitter (ps), scaled ring   at most 1.5   tt      1.060         1.080         +0.020  0.420
+bias_jitter (ps), scaled ring                 ss      1.427         1.435         +0.008  0.065
+bias_jitter (ps), scaled ring                 ff      0.767         0.788         +0.021  0.712
+ripple_jitter (ps), stretch     at most 2     tt      0.293         0.317         +0.024  1.683
+ripple_jitter (ps), stretch                   ss      0.321         0.346         +0.025  1.654
+ripple_jitter (ps), stretch                   ff      0.275         0.386         +0.111  1.614
 ==============================  ============  ======  ============  ============  ======  ======
 
 The ring keeps its range and its search window at wire_scale 2. range_high
@@ -1963,20 +1971,31 @@ same design). Every seed keeps its duty cycle inside 47 to 53% with wire
 loads doubled. The worst pump seed's spur at tt and -20 C moves from -35.85
 to -31.90 dBc and misses -32 dBc, as it already does at ss and -20 C at
 wire_scale 1 (pending), because the detector's reset pulse grows with the
-wire load. The pumps bench at ss and ff and the jitter bench were not run at
-wire_scale 2 on the scaled ring: the jitter run at tt ran beside a whole
-sign-off run at the lowest priority and reached its 30-minute time-out.
-Random jitter at wire_scale 1 on the scaled ring is in section 19.
+wire load. The pumps bench at ss and ff was not run at wire_scale 2 on the
+scaled ring.
+
+The random_jitter, bias_jitter and ripple_jitter rows of the scaled ring
+come from the jitter bench by ``signoff sim`` at one corner at a time on
+commit dda43f0, at wire_scale 1 (section 18.3) and with ``--at
+wire_scale=2`` (schematic, estimates). The lock point stays in band 4, 6
+and 2 at tt, ss and ff, and the gain from vctrl falls by 2% or less. rj_ps
+moves by under 3% and keeps 1.41 ps of margin at ss, and bias_jitter at ss
+keeps 0.065 ps. The ring's share goes from 1.735, 2.053 and 1.517 ps to
+1.707, 2.121 and 1.503 ps, and the loop's natural frequency falls by 3 to
+4% (2.87, 2.65 and 3.21 MHz). ripple_jitter grows most at ff, by
+0.111 ps, and stays under a fifth of its stretch limit.
 
 The CPU time of each run at wire_scale 2, as the benches printed it
 (bench_cpu_s), is listed below. The search bench's figure is given for
--20 C and 100 C.
+-20 C and 100 C. The second jitter row is the scaled ring on commit
+dda43f0, and the other rows are runs of the first-cut ring.
 
 ======  =========  =========  =========
 Bench   tt (s)     ss (s)     ff (s)
 ======  =========  =========  =========
 search  162 / 149  157 / 132  136 / 131
 jitter  200        202        180
+jitter  278        282        321
 model   1061       1044       682
 loop    2355       1742       1401
 ======  =========  =========  =========
