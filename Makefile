@@ -17,7 +17,7 @@ KITCELLS_OUT = for cell in $(KITCELLS); do \
 	    tolower($$1) == ".ends" { keep = 0 }' $(KIT)/netlist/asap7sc7p5t_28_R.sp; \
 	done
 
-.PHONY: all build unit signoff test loop vco search detector divider model c1 jitter buffer pumps logic plots hand dev-loop clean
+.PHONY: all build unit signoff test loop vco search detector divider model c1 jitter buffer pumps logic flow flow-plot plots hand dev-loop clean
 
 all: build
 
@@ -66,6 +66,10 @@ vco search detector divider model c1 jitter buffer pumps: build
 
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
+
+# The flow takes KITSPAN_FLOW_CORES cores, two unless the caller sets it.
+flow: build
+	signoff sim $(CONFIG) flow --corner tt
 
 # ----------------------------------------------------------------------------
 # Settled steps on transistors, outside sign-off

@@ -18,4 +18,7 @@ int run_jitter(Session& session);
 int run_buffer(Session& session);
 int run_pumps(Session& session);
 
+// the logic's place and route, which no corner of the run bears on
+int run_flow();
+
 }  // namespace kitspan::bench

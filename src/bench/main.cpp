@@ -17,12 +17,14 @@ int main(int argc, char** argv) {
         {"c1", run_c1},             {"jitter", run_jitter},   {"buffer", run_buffer},
         {"pumps", run_pumps},
     };
+    const bool flow = argc == 2 && std::strcmp(argv[1], "flow") == 0;
     auto mode = argc == 2 ? modes.find(argv[1]) : modes.end();
-    if (mode == modes.end()) {
-        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model|c1|jitter|buffer|pumps\n");
+    if (mode == modes.end() && !flow) {
+        std::fprintf(stderr, "usage: kitspan-bench vco|loop|search|detector|divider|model|c1|jitter|buffer|pumps|flow\n");
         return 2;
     }
     try {
+        if (flow) return run_flow();
         Session session;
         return mode->second(session);
     } catch (const std::exception& failure) {
