@@ -68,8 +68,15 @@ logic: build
 	signoff sim $(CONFIG) logic --corner tt
 
 # The flow takes KITSPAN_FLOW_CORES cores, two unless the caller sets it.
+FLOW_GDS := $(SIMDIR).flow/spec/flow/tt/orfs/results/asap7/kitspan_ctrl/base/6_final.gds
+
 flow: build
 	signoff sim $(CONFIG) flow --corner tt
+
+# the routed block from the last make flow, which runs when its GDS is missing
+flow-plot:
+	test -s $(FLOW_GDS) || $(MAKE) flow
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/flow.png
 
 # ----------------------------------------------------------------------------
 # Settled steps on transistors, outside sign-off
