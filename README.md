@@ -137,5 +137,6 @@ the image is missing.
 | `src/ctrl/` | the Verilated kitspan_ctrl as the loop model's controller |
 | `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, c1, model, loop, jitter, buffer and pumps) |
 | `tests/` | unit tests, the logic bench and reset test (`tests/logic/`), their input cases and the planted faults |
+| `flow/` | the ORFS asap7 configuration, SDC, run and STA scripts of kitspan_ctrl's place and route, and the plot of the routed block |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | datasheet, design notes, the review record and the plots |
