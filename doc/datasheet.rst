@@ -1839,3 +1839,145 @@ ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
 divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
 figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
 and those at tt from the scratch build of design notes, section 15.3 (same design).
+
+
+22. Logic place and route
+=========================
+
+kitspan_ctrl is synthesised by Yosys (``read_slang``) and placed and routed
+by the stock OpenROAD flow scripts on the asap7 platform, from the
+configuration, SDC and scripts in ``flow/``. ``make flow`` runs the flow
+bench, which runs ``flow/run.sh`` and then OpenSTA on the routed design with
+one Liberty corner loaded at a time, on the parasitics that OpenRCX extracts
+from the routed layout. No analog layout exists, and this is the layout of
+the logic alone. ``make flow-plot`` draws the routed block from its GDS
+(``doc/plots/flow.png``).
+
+22.1 Clocks and constraints
+---------------------------
+
+The SDC is in ps and fF. Its clocks are listed below.
+
+=====  =======  ==========  ==================================================
+Clock  Port     Period      Reason
+=====  =======  ==========  ==================================================
+ref    ref_clk  4000 ps     the 250 MHz reference
+fb     fb       800 ps      band 7 at vdd/2 runs at up to 9.398 GHz (ff and
+                            100 C), so fb reaches 940 MHz at N = 10 in the
+                            search, and 1.25 GHz is a third faster
+=====  =======  ==========  ==================================================
+
+The band 7 figure comes from the search bench at ff and 100 C with
+wire_scale 1 (``signoff sim --at temp=100``, commit dda43f0, schematic),
+the fastest corner and band. Every clock carries 20 ps of uncertainty, and
+every delay is derated by 0.95 early and 1.05 late.
+
+The register bus (reg_addr, reg_wdata, reg_we) and rst_n have an input
+delay of 1600 ps (40% of the reference period) late and 200 ps early
+against ref, and are driven by a BUFx2_ASAP7_75t_R. Every output (reg_rdata,
+lock, hold, en, band and ratio) has an output delay of 1600 ps late and 0
+early against ref and a load of 4 fF.
+
+The exceptions are listed below. Each carries its reason in the SDC.
+
+==============================  =====================================  ==========================================
+Paths                           Exception                              Reason
+==============================  =====================================  ==========================================
+from narrow                     false path                             asynchronous, sampled by two flops in ref
+from rst_n to the fb domain     false path                             released through fb's own two flops
+from fb to ref                  max delay 800 ps, clock latency        Gray count, so the bits' skew must stay
+                                ignored; no hold check                 within one fb period
+==============================  =====================================  ==========================================
+
+STA's check of the constraints finds narrow without an input delay and the
+first narrow flop's D unconstrained, both from the false path, and nothing
+else.
+
+22.2 Corners and flow settings
+------------------------------
+
+The Liberty corners of the platform are listed below. Synthesis maps to the
+slow corner, and the flow repairs setup and hold at both slow and fast.
+
+========  ========================  ===========  ========  ================
+Corner    Liberty                   Supply (V)   Temp (C)  Used for
+========  ========================  ===========  ========  ================
+slow      asap7sc7p5t RVT SS NLDM   0.63         100       setup and hold
+fast      asap7sc7p5t RVT FF NLDM   0.77         0         setup and hold
+typical   asap7sc7p5t RVT TT NLDM   0.70         25        power
+========  ========================  ===========  ========  ================
+
+The platform's supplies are 10% from nominal against the PLL's 5%, and
+there is no Liberty at -20 C, so the slow and fast corners stand for the
+PLL's ss and ff ends without covering -20 C. The flow runs with a core
+utilisation of 30%, a placement density of 0.45, a hold slack margin of
+20 ps, seed 1, and two cores unless KITSPAN_FLOW_CORES sets another number.
+
+22.3 Results
+------------
+
+The routed block's figures are listed below (flow bench, commit eb33362,
+routed layout with extracted parasitics). The databases that the flow wrote
+from synthesis on carried the same hashes in three runs of this
+configuration on two cores.
+
+==================================  ===============  ==============
+Figure                              slow             fast
+==================================  ===============  ==============
+route violations (detailed router)  0                0
+worst setup slack (ps)              146.70           473.15
+worst hold slack (ps)               61.03            18.44
+==================================  ===============  ==============
+
+The worst paths at each corner are listed below.
+
+=======  =====  ==============================================  ===========
+Corner   Check  Path                                            Slack (ps)
+=======  =====  ==============================================  ===========
+slow     setup  fb_binary[1] to fb_binary[9], the fb counter's  146.7
+                10-bit increment
+slow     hold   rst_n to ref_reset_chain[0] (removal)           61.0
+fast     setup  fb_binary[1] to fb_binary[9]                    473.1
+fast     hold   gray_meta[2] to gray_sync[2], the synchroniser  18.4
+=======  =====  ==============================================  ===========
+
+On the reference domain the worst setup slack is 1754.9 ps at slow
+(reg_wdata[4] to chosen[1]), and the Gray crossing keeps 638.9 ps of its
+800 ps bound there.
+
+The block's size is listed below (same run).
+
+==============================  ===========================================
+Item                            Value
+==============================  ===========================================
+placed cells                    1203, of which 132 flops, 144 taps and 134
+                                ties; 1889 fill cells come on top
+placed cell area                132.38 um2 (fill cells left out)
+core                            382.1 um2, 35% used by the placed cells
+die                             23.752 x 23.752 um
+==============================  ===========================================
+
+The logic's power at 250 MHz, from OpenSTA's report_power with fb at the
+reference frequency (as in lock) and its default activity on the inputs, is
+listed below (same run). It is an estimate.
+
+=========  ==========  ===============  ============  ==============
+Corner     Total (mW)  Sequential (mW)  Clock (mW)    Leakage (uW)
+=========  ==========  ===============  ============  ==============
+typical    0.117       0.038            0.020         0.10
+slow       0.093       0.030            0.016         1.35
+fast       0.153       0.049            0.026         0.07
+=========  ==========  ===============  ============  ==============
+
+The flow bench took 243.5 s of CPU (bench_cpu_s) and 173.4 s of wall time
+(bench_wall_s) on two cores, most of it in detailed routing.
+
+22.4 Checks not run
+-------------------
+
+The detailed router's own DRC report and the flow's antenna check (no net
+or pin violation) are the only layout checks. The flow's ``make lvs`` fails
+as installed, and no LVS or DRC deck beyond the router's own check is run
+on the block.
+
+.. image:: plots/flow.png

@@ -1457,3 +1457,44 @@ refuses. When that check fails, both runs of the pair now run again at
 1.8 ps. The loop bench alone at ff on commit 1c40418 (``signoff sim``,
 schematic) then met every row there: lock_pp 2.09 ps, phase_error 8.74 ps,
 ref_spur -56.1 dBc, step_response 8.16% and 7.26 mW.
+
+
+16. Logic place and route
+=========================
+
+The flow met every row at its first run through the bench, and again at
+commit eb33362, so the notes below are tool traps and choices rather than
+design changes.
+
+16.1 Two Liberty releases in one STA session
+--------------------------------------------
+
+The first STA script read every asap7 Liberty file of a corner by pattern,
+which took both releases of the SIMPLE library (211120 and 250407). OpenSTA
+warned that the library already existed, so the cells' timing depended on
+the reading order rather than on the files that the flow had repaired
+with.
+The script now takes its file lists from the flow's own variables
+(``make print-SLOW_LIB_FILES``, ``FAST_LIB_FILES`` and ``TC_NLDM_LIB_FILES``),
+so STA and the flow read the same files.
+
+16.2 Detailed routing sets the run time
+---------------------------------------
+
+Detailed routing took 69 to 74 s of wall time on two cores in every run,
+against 165 s for the whole flow run by hand and 173 to 181 s for the
+bench, and global routing another 15 to 17 s, most of it pin access.
+The router starts with 181 violations on the placed design and clears them
+in four passes. A denser floorplan (utilisation 50%, placement density
+0.65) raised the start to 278 and the routing time to 84 s, and a sparser
+one (25%, 0.35) gave 213 and 79 s, so the floorplan stays at 30% and 0.45.
+These two runs were made by hand with ``flow/run.sh`` on copies of the
+configuration and were not kept.
+
+16.3 The Gray count's top flop is shared
+----------------------------------------
+
+Yosys merged the top bit of the Gray count with the top bit of the binary
+count, which holds the same value, so gray_meta[9] samples fb_binary[9].
+The crossing still leaves one flop for every bit and the count's value is
+unchanged, so the SDC's bound on the crossing covers it as it stands.
