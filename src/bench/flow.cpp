@@ -214,8 +214,12 @@ int run_flow() {
     if (wait4(child, &status, 0, &usage) != child) throw Failure("lost the flow script");
     const double cpu = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
                        1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    if (WIFSIGNALED(status))
+        throw Failure("the flow script was stopped by signal " + std::to_string(WTERMSIG(status)) + ", logs in " +
+                      work.string());
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw Failure("the flow script failed (status " + std::to_string(status) + "), logs in " + work.string());
+        throw Failure("the flow script failed with exit code " + std::to_string(WEXITSTATUS(status)) + ", logs in " +
+                      work.string());
 
     const fs::path reports = work / "reports/asap7/kitspan_ctrl/base";
     const fs::path logs = work / "logs/asap7/kitspan_ctrl/base";
