@@ -1470,13 +1470,20 @@ design changes.
 --------------------------------------------
 
 The first STA script read every asap7 Liberty file of a corner by pattern,
-which took both releases of the SIMPLE library (211120 and 250407). OpenSTA
-warned that the library already existed, so the cells' timing depended on
-the reading order rather than on the files that the flow had repaired
-with.
-The script now takes its file lists from the flow's own variables
-(``make print-SLOW_LIB_FILES``, ``FAST_LIB_FILES`` and ``TC_NLDM_LIB_FILES``),
-so STA and the flow read the same files.
+which took the fast SIMPLE library twice, from files dated 211120 and
+250407 whose contents are the same (library asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407).
+OpenSTA warned that the library already existed. The timing did not
+change, but a pattern can as easily take two different releases, so the
+script now takes its file lists from the flow's own variables (``make
+print-SLOW_LIB_FILES``, ``FAST_LIB_FILES`` and ``TC_NLDM_LIB_FILES``), and
+STA reads exactly the files that the flow repaired with.
+
+The fast SIMPLE library is the newer release and the slow one the older, and
+their half adder and XOR and XNOR cells differ in some timing arcs. The
+flow loads both corners in one session for repair, and its synthesis log
+warns (STA-1111) that those arcs of the fast cells are not found in the
+slow ones. The bench's STA loads one corner a session, so it is not
+affected.
 
 16.2 Detailed routing sets the run time
 ---------------------------------------
