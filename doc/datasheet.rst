@@ -1870,7 +1870,7 @@ fb     fb       800 ps      band 7 at vdd/2 runs at up to 9.398 GHz (ff and
 The band 7 figure comes from the search bench at ff and 100 C with
 wire_scale 1 (``signoff sim --at temp=100``, commit dda43f0, schematic),
 the fastest corner and band. Every clock carries 20 ps of uncertainty, and
-every delay is derated by 0.95 early and 1.05 late.
+every cell and net delay is derated by 0.95 early and 1.05 late.
 
 The register bus (reg_addr, reg_wdata, reg_we) and rst_n have an input
 delay of 1600 ps (40% of the reference period) late and 200 ps early
@@ -1889,9 +1889,9 @@ from fb to ref                  max delay 800 ps, clock latency        Gray coun
                                 ignored; no hold check                 within one fb period
 ==============================  =====================================  ==========================================
 
-STA's check of the constraints finds narrow without an input delay and the
-first narrow flop's D unconstrained, both from the false path, and nothing
-else.
+OpenSTA's check_setup, run by hand on the routed design at slow, finds
+narrow without an input delay and the first narrow flop's D unconstrained,
+both from the false path, and nothing else.
 
 22.2 Corners and flow settings
 ------------------------------
@@ -1921,13 +1921,15 @@ routed layout with extracted parasitics). The databases that the flow wrote
 from synthesis on carried the same hashes in three runs of this
 configuration on two cores.
 
-==================================  ===============  ==============
-Figure                              slow             fast
-==================================  ===============  ==============
-route violations (detailed router)  0                0
-worst setup slack (ps)              146.70           473.15
-worst hold slack (ps)               61.03            18.44
-==================================  ===============  ==============
+================================  ===============  ==============
+Figure                            slow             fast
+================================  ===============  ==============
+worst setup slack (ps)            146.70           473.15
+worst hold slack (ps)             61.03            18.44
+================================  ===============  ==============
+
+The detailed router's final report lists no violation, after 181, 9, 6 and
+0 in its four passes.
 
 The worst paths at each corner are listed below.
 
@@ -1977,7 +1979,7 @@ The flow bench took 243.5 s of CPU (bench_cpu_s) and 173.4 s of wall time
 
 The detailed router's own DRC report and the flow's antenna check (no net
 or pin violation) are the only layout checks. The flow's ``make lvs`` fails
-as installed, and no LVS or DRC deck beyond the router's own check is run
-on the block.
+as installed on this machine (it was not tried on this block), and no LVS
+or DRC deck beyond the router's own check is run on it.
 
 .. image:: plots/flow.png
