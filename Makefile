@@ -37,9 +37,9 @@ unit: build
 # time, after the other benches have ended. The model bench takes four to
 # end early beside the loop bench. The detector's whole charge run and the
 # divider's delay run are for design work and stay out of a whole run, even
-# where the caller's shell asks for them.
+# where the caller's shell asks for them. The logic's flow keeps to two cores.
 signoff: build
-	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= \
+	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= KITSPAN_FLOW_CORES=2 \
 	  signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
