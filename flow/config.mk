@@ -30,4 +30,7 @@ export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
 export OR_SEED            = 1
+
+# The stage reports are skipped to save run time, since the bench's own STA
+# on the routed design replaces them.
 export SKIP_REPORT_METRICS = 1

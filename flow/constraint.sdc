@@ -6,6 +6,8 @@ current_design kitspan_ctrl
 # ----------------------------------------------------------------------------
 # Clocks
 # ----------------------------------------------------------------------------
+# fb is set a third above the 940 MHz of band 7 at vdd/2, N = 10, ff and
+# 100 C, the fastest count that the band search can make.
 set ref_period 4000
 set fb_period  800
 
