@@ -1917,9 +1917,10 @@ utilisation of 30%, a placement density of 0.45, a hold slack margin of
 ------------
 
 The routed block's figures are listed below (flow bench, commit eb33362,
-routed layout with extracted parasitics). The databases that the flow wrote
-from synthesis on carried the same hashes in three runs of this
-configuration on two cores.
+routed layout with extracted parasitics). The bench gave the same figures
+again at commit 8f99de2, and the databases that the flow wrote from
+synthesis on carried the same hashes in four runs of this configuration on
+two cores.
 
 ================================  ===============  ==============
 Figure                            slow             fast
@@ -1971,8 +1972,9 @@ slow       0.093       0.030            0.016         1.35
 fast       0.153       0.049            0.026         0.07
 =========  ==========  ===============  ============  ==============
 
-The flow bench took 243.5 s of CPU (bench_cpu_s) and 173.4 s of wall time
-(bench_wall_s) on two cores, most of it in detailed routing.
+The flow bench took 243.5 and 251.7 s of CPU (bench_cpu_s) and 173.4 and
+180.9 s of wall time (bench_wall_s) on two cores in those two runs, most of
+it in detailed routing.
 
 22.4 Checks not run
 -------------------
