@@ -1974,7 +1974,9 @@ fast       0.153       0.049            0.026         0.07
 
 The flow bench took 243.5 and 251.7 s of CPU (bench_cpu_s) and 173.4 and
 180.9 s of wall time (bench_wall_s) on two cores in those two runs, most of
-it in detailed routing.
+it in detailed routing. A third run of the bench program alone at commit
+e586eb3, with TERM unset and at a load average of about 6 on eight cores,
+gave the same figures in 279.9 s of CPU and 200.2 s of wall time.
 
 22.4 Checks not run
 -------------------
