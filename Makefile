@@ -17,7 +17,7 @@ KITCELLS_OUT = for cell in $(KITCELLS); do \
 	    tolower($$1) == ".ends" { keep = 0 }' $(KIT)/netlist/asap7sc7p5t_28_R.sp; \
 	done
 
-.PHONY: all build unit signoff test loop vco search detector divider model c1 jitter buffer pumps logic plots hand dev-loop clean
+.PHONY: all build unit signoff test loop vco search detector divider model c1 jitter buffer pumps logic flow flow-plot plots hand dev-loop clean
 
 all: build
 
@@ -37,9 +37,9 @@ unit: build
 # time, after the other benches have ended. The model bench takes four to
 # end early beside the loop bench. The detector's whole charge run and the
 # divider's delay run are for design work and stay out of a whole run, even
-# where the caller's shell asks for them.
+# where the caller's shell asks for them. The logic's flow keeps to two cores.
 signoff: build
-	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= \
+	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= KITSPAN_FLOW_CORES=2 \
 	  signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
@@ -66,6 +66,17 @@ vco search detector divider model c1 jitter buffer pumps: build
 
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
+
+# The flow takes KITSPAN_FLOW_CORES cores, two unless the caller sets it.
+FLOW_GDS := $(SIMDIR).flow/spec/flow/tt/orfs/results/asap7/kitspan_ctrl/base/6_final.gds
+
+flow: build
+	signoff sim $(CONFIG) flow --corner tt
+
+# the routed block from the last make flow, which runs when its GDS is missing
+flow-plot:
+	test -s $(FLOW_GDS) || $(MAKE) flow
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/flow.png
 
 # ----------------------------------------------------------------------------
 # Settled steps on transistors, outside sign-off
