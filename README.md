@@ -90,10 +90,11 @@ The tests build everything, run the unit tests and run sign-off whole:
     make test
 
 `make BENCH CORNER=ss` runs one bench (vco, search, detector, divider, c1,
-model, jitter, buffer or pumps) at one corner, and `make logic` runs the
-logic bench. The detector bench's whole charge run and the divider bench's
-band probes and delay run feed no row, and they run only with
-`KITSPAN_DETECTOR_CHARGE=1` and `KITSPAN_DIVIDER_DELAY=1`. The other
+model, jitter, buffer or pumps) at one corner, `make logic` runs the logic
+bench, and `make flow` runs the logic's place and route with its timing at
+the slow and fast corners. The detector bench's whole charge run and the
+divider bench's band probes and delay run feed no row, and they run only
+with `KITSPAN_DETECTOR_CHARGE=1` and `KITSPAN_DIVIDER_DELAY=1`. The other
 targets run outside sign-off and are listed below.
 
 | Target | What it runs |
@@ -102,6 +103,7 @@ targets run outside sign-off and are listed below.
 | `make plots` | the tuning curves (vco bench at tt), the lock plot (settled phase step at tt), the duty cycle of every mismatch seed (buffer bench at tt, ss and ff) and the phase noise by source (jitter bench at ss) |
 | `make wire2` | the loop, model, search, jitter, buffer and pumps benches with wire loads doubled at every corner, into `doc/wire2.csv`, the table behind the datasheet's wire-load report |
 | `make model-params` | `tests/cases/model_tt.params`, the logic bench's plant, from the model bench at tt with nominal capacitors |
+| `make flow-plot` | `doc/plots/flow.png`, the routed logic, from the last `make flow` |
 | `make hand CORNER=tt` | the header and cells with which a committed deck runs by hand (`SPICE_USERINIT_DIR=build/hand ngspice -b bench/vco.sp`) |
 
 ## Tools
@@ -124,7 +126,7 @@ tool of the image is missing.
 | `src/meas/` | measurement library (edges, periods, phase error, duty, power, spur by FFTW) |
 | `src/model/` | the event-driven loop model and its linear analysis |
 | `src/ctrl/` | the Verilated kitspan_ctrl as the loop model's controller |
-| `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, c1, model, loop, jitter, buffer and pumps) |
+| `src/bench/` | the bench program `kitspan-bench` (modes vco, search, detector, divider, c1, model, loop, jitter, buffer, pumps and flow) |
 | `tests/` | unit tests, the logic bench and reset test (`tests/logic/`), their input cases and the planted faults |
 | `flow/` | the ORFS asap7 configuration, SDC, run and STA scripts of kitspan_ctrl's place and route, and the plot of the routed block |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
