@@ -847,7 +847,7 @@ takes the loop's gains from the detector's charge per cycle (commits
 5844b80, c24b199 and 4befc49). On the four-segment ring
 the search put N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in
 band 6 on the first trim). The sizing of commit c83bf5f left the loop deck
-without an operating point and was withdrawn (design notes, section 3.18).
+without an operating point and was withdrawn (design notes, section 3.17).
 The last row is the clean-clone sign-off run on the scaled ring, where the
 search puts N = 16 at ss in band 6 (38.3 GHz/V), and its power is the bias
 generator's at the lock point at tt (jitter bench, bias_power_mw).
@@ -1950,7 +1950,7 @@ the preset10 run on transistors gives 198.7 per us2 against the model's
 249.6, with the gains from vctrl of the two within 0.7%, and at
 wire_scale 1 the same comparison gives 18.01%. The model extrapolates the
 detector's charge curve, measured from 60 ps early to 56 ps late, to the
-preset run's errors of 390 to 933 ps (design notes, section 14.4). A charge
+preset run's errors of 390 to 933 ps (design notes, section 14.3). A charge
 curve measured out to those errors is the fix proposed, and it was not run.
 No margin of the ring goes below zero.
 

@@ -411,7 +411,7 @@ fixes and the runs that cover them are listed below.
        1.427 and 0.767 ps on the scaled ring (``signoff sim`` at each corner
        on commit dda43f0), after 1.425 ps at ss on the seven-segment ring and
        1.515 ps on the four-segment ring (design notes, sections 3.14 and
-       3.18, datasheet section 11.1). The same bench prints row
+       3.17, datasheet section 11.1). The same bench prints row
        random_jitter with each block's share.
    * - U2
      - serious

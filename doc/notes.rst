@@ -53,22 +53,18 @@ decoders' inner nodes float. Every run carries ``rshunt=1e9``, whose
 0.50 ps at ss and -20 C (2.64 uA), not the 0.1 ps of an earlier record,
 computed against a 10 uA pump 1.
 
-1.5 Doublet in the replica loop
--------------------------------
+1.5 Bias generator's replica loop and range
+-------------------------------------------
 
 A doublet near 20 MHz took the replica loop's -3 dB point below 50 MHz,
 because the pump's filter on its copy of vbn (a PMOS pass device into
-500 fF) hung on vbn. The pump's sources now take vbn directly.
-
-1.6 Bias generator out of range at the window's foot
-----------------------------------------------------
-
-At vctrl = 0.15 V the ring runs but vbn sits at the rail and vbp no longer
-follows vctrl (replica gain 0.09). Full swing now needs the ring's low level
+500 fF) hung on vbn, and the pump's sources now take vbn directly. At vctrl
+= 0.15 V the ring runs but vbn sits at the rail and vbp no longer follows
+vctrl (replica gain 0.09), so full swing now needs the ring's low level
 within 25 mV of vctrl and a swing of 80% of vdd - vctrl, and the window's
 edges are bisected between the pump's limit and vdd/2.
 
-1.7 Underdamped first lock
+1.6 Underdamped first lock
 --------------------------
 
 The first closed run at tt (pump 1 of 2 fins, pump 2 of 8, I2/I1 = 4)
@@ -77,7 +73,7 @@ last 20 cycles), a damping of about 0.24, since the gain from vbp is 0.32 of
 that from vctrl (9.3 against 28.8 GHz/V). Pump 1 went to one tail fin (about
 4.2 uA) and pump 2 to 24 fins (about 100 uA).
 
-1.8 Damping under the plan
+1.7 Damping under the plan
 --------------------------
 
 The measured gains gave a damping near 1.04 at N = 16 and up to 1.75 dB of
@@ -88,7 +84,7 @@ widens the bandwidth. Before commit bd34a99 the model bench gave 1.55 dB and
 1.335 (``make model-params``), and C1 rose by 5% (about 1.37). C1 must be
 fitted again whenever the ring's loads change.
 
-1.9 Figures read off an unsettled tail
+1.8 Figures read off an unsettled tail
 --------------------------------------
 
 The first closed run at tt fell from 103 to 4.5 ps in ten cycles and drifted
@@ -313,30 +309,27 @@ device's noise falls as the square root of its current, so the replica and
 the amplifier were scaled (19 and 75 times, datasheet section 11.1) and the
 vbp buffer, the loop's resistor, stays one stage (finding V3).
 
-3.15 Loop gains from DC currents
---------------------------------
+3.15 The jitter bench's loop gains
+----------------------------------
 
-The jitter bench's loop took the pumps' DC currents as gains (fn 2.66 MHz,
-damping 1.37 at ss against the model's 2.80 MHz and 1.465), while the charge
-per cycle near zero error is 14% (pump 1) and 17% (pump 2) above them. The
-bench now scales a short detector run's charge to the lock point (commit
-c24b199).
+The jitter bench's loop first took the pumps' DC currents as gains (fn
+2.66 MHz, damping 1.37 at ss against the model's 2.80 MHz and 1.465), while
+the charge per cycle near zero error is 14% (pump 1) and 17% (pump 2) above
+them, and it now scales a short detector run's charge to the lock point
+(commit c24b199). Its one-sided 20 mV step then gave 11.2 GHz/V from vbp at
+ss, where the slope is 15.0 GHz/V (15.2 GHz/V from the loop bench's pulse),
+and it now takes 10 mV either side (damping at ss from 1.49 to 2.01).
 
-3.16 Jitter deck's operating point at ff
-----------------------------------------
+3.16 Jitter deck stops at ff and ss
+-----------------------------------
 
 At ff and 100 C the jitter deck's operating point fell back on a transient
-of over 140 s of CPU, its pump copies having no first guess. Guesses on
-every copy's vbn and vbp fixed it (commit 4befc49, 138 s for the bench).
+of over 140 s of CPU, its pump copies having no first guess, and guesses on
+every copy's vbn and vbp fixed it (commit 4befc49, 138 s for the bench). At
+ss it stopped with an invalid expression, because its pump-2 group named
+Nsnk2, which had become the stack Nsnk2a to Nsnk2c (commit edc540d).
 
-3.17 A noise group that named a renamed device
-----------------------------------------------
-
-The jitter bench stopped at ss with an invalid expression, because its
-pump-2 group named Nsnk2, which had become the stack Nsnk2a to Nsnk2c
-(fixed in commit edc540d).
-
-3.18 Bias generator share over its budget on the four-segment ring
+3.17 Bias generator share over its budget on the four-segment ring
 ------------------------------------------------------------------
 
 The four-segment ring put N = 16 at ss in band 7 (vctrl 0.341 V,
@@ -347,13 +340,6 @@ first time point, at 3 and 2 ps, clean-clone run of c83bf5f), so the sizes
 went back (commit 4bb7ffe). On the scaled ring N = 16 at ss moved to band 6,
 and the share of 1.427 ps meets the row by 5% (section 15). A first guess on
 vbn in the loop deck is the next attempt.
-
-3.19 The jitter bench's gain from vbp taken one-sided
------------------------------------------------------
-
-The jitter bench's one-sided 20 mV step gave 11.2 GHz/V from vbp at ss,
-where the slope is 15.0 GHz/V (15.2 GHz/V from the loop bench's pulse). It
-now takes 10 mV either side, and its damping at ss rose from 1.49 to 2.01.
 
 4. Divider and start-up pull
 ============================
@@ -367,12 +353,14 @@ during the 500 ps clock phase. The clock moved to the foot of every second
 stage and swallow above q2, and held nodes stay above 0.667 V and below
 0.04 V at 1 GHz. A 1-fin keeper, tried first, stopped counter bit 1.
 
-4.2 Timestep at the divider's clock node
-----------------------------------------
+4.2 Stalls in the divider's runs
+--------------------------------
 
 ngspice stalled at the divider's clock node with steps of 10 to 20 ps at
-1 GHz, and at ff with plain trap. The divider benches cap the step at 5 ps,
-use ``xmu=0.3`` and give the clock net its wire load.
+1 GHz, and at ff with plain trap, so the divider benches cap the step at
+5 ps, use ``xmu=0.3`` and give the clock net its wire load. The ratio bench
+reported missing fb edges after a change from 16 to 10 where the transient
+had stopped on a time step too small, and a stalled run now repeats at 2 ps.
 
 4.3 Ratio bits taken asynchronously
 -----------------------------------
@@ -383,14 +371,7 @@ every counter clock, and the counters load these copies at the terminal
 count. On ``bench/blocks/div_ratio.sp`` (tt, 4 GHz, eight phases for each
 of four changes) every output period was the old N or the new N, in order.
 
-4.4 A stalled run read as a stopped divider
--------------------------------------------
-
-The ratio bench reported missing fb edges after a change from 16 to 10,
-where the transient had stopped on a time step too small. A stalled run is
-now repeated at a 2 ps step.
-
-4.5 Start-up pull too slow for the larger C1
+4.4 Start-up pull too slow for the larger C1
 --------------------------------------------
 
 With C1 at 47.9 pF in band 0 (57.5 pF at ss) the 24-fin pull settled in
@@ -399,7 +380,7 @@ With C1 at 47.9 pF in band 0 (57.5 pF at ss) the 24-fin pull settled in
 vctrl at ff and 100 C with hold low, and topgate is now parked at vctrl
 instead of vss, so both devices leak alike (0.24 nA at vdd/2).
 
-4.6 Operating point of the analog top at -20 C
+4.5 Operating point of the analog top at -20 C
 ----------------------------------------------
 
 The analog top had no operating point at -20 C in some bands with vctrl at
@@ -407,7 +388,7 @@ vdd/2 (bands 5 and 6 at tt, band 4 at ss), and had one 3 mV to either side.
 The divider bench searches the band on its own deck and repeats a failed
 run 3 mV either side. uic was not used, since it starts vctrl near 1.05 V.
 
-4.7 Stop times printed to twelve digits
+4.6 Stop times printed to twelve digits
 ---------------------------------------
 
 A run stopped at a time printed to twelve digits ended a fraction of a
@@ -453,20 +434,16 @@ each band's leakage less that of a ninth vctrl copy loaded as in the
 detector bench (-4.93 less -2.11 nA at tt, so -2.82 nA, commits 93bf018 and
 0d27e2c).
 
-6.2 Model bench time-out on a loaded machine
---------------------------------------------
+6.2 Model bench runs that stopped
+---------------------------------
 
 On two loaded cores the bench stopped at its 20-minute time-out with 64 of
-84 runs done. The points at vdd/2 now go first, and the time-out is 30
-minutes, because a planted fault reruns the bench on two cores.
+84 runs done, so the points at vdd/2 now go first and the time-out is 30
+minutes, since a planted fault reruns the bench on two cores. On commit
+eca9286 it stopped on a stall at band 7 and 0.30 V at both extremes, and a
+stalled outer tuning point is now taken again at half the offset.
 
-6.3 Outer tuning points that stall
-----------------------------------
-
-The model bench on commit eca9286 stopped on a stall at band 7 and 0.30 V at
-both extremes. A stalled outer point is now taken again at half the offset.
-
-6.4 Negative 1/gm in the cold start
+6.3 Negative 1/gm in the cold start
 -----------------------------------
 
 1/gm extrapolated at its end slope went negative at vctrl = 0 V in the cold
@@ -512,22 +489,17 @@ ff after stalled attempts, and 2103 s at tt with KLU on a loaded machine
 (run T). Every corner therefore takes the two-run fallback in a whole run,
 and ``make loop`` runs the closed loop at tt.
 
-7.5 Two trims with the same vbn
--------------------------------
+7.5 The fallback's fit and its environment
+------------------------------------------
 
 A whole run stopped at ss with "the two open runs give the same vbn", two
-trims a fraction of a millivolt apart giving no slope for the stand-ins.
-The fit takes its own open run 10 mV away when the trims span less than
-5 mV (commit f3dcca8).
+trims a fraction of a millivolt apart giving no slope for the stand-ins, so
+the fit takes its own open run 10 mV away when the trims span less than
+5 mV (commit f3dcca8). The settling run set SIGNOFF_NETLIST with setenv,
+unsafe while another thread starts ngspice, and now runs a copy of the
+session on the fitted netlist (``Session::with_netlist``, commit 4dd2f78).
 
-7.6 The settling run's environment
-----------------------------------
-
-The settling run set SIGNOFF_NETLIST with setenv, unsafe while another
-thread starts ngspice. It now runs a copy of the session on the fitted
-netlist (``Session::with_netlist``, commit 4dd2f78).
-
-7.7 The stand-in divider's 3 ps edges
+7.6 The stand-in divider's 3 ps edges
 -------------------------------------
 
 The stand-in divider's adc_bridge sees a crossing only at an accepted time
@@ -536,7 +508,7 @@ by one part in 10^8 moved the settling figures at ss by up to 5% (runs S and
 S2, commit c4a128b), and a few parts in 10^5 moved lock_pp at tt from 4.48
 to 3.45 ps, so these figures repeat only to a few picoseconds.
 
-7.8 The integral run started a cycle off
+7.7 The integral run started a cycle off
 ----------------------------------------
 
 The first integral-gain run placed the reference on the fb edge, so up was
@@ -784,16 +756,16 @@ come from, and it was not tried.
 9. Open against the plan
 ========================
 
-* On the integral path the model is ahead of the transistors by 20.9% in
-  bandwidth in the settled frequency step at tt (datasheet section 13.1),
-  and the frequency steps at ss and ff were not run.
+* The model is ahead of the transistors on the integral path, by 20.9% in
+  bandwidth in the settled frequency step at tt (datasheet section 13.1).
+  The frequency steps at ss and ff were not run.
 * The detector, divider, model and vco benches miss their CPU targets
   (200 s and 250 s a job, 1000 s a corner and 500 s a job), and the CI
   ceiling is not met (section 8.6). The levers left are the loop bench's
-  fallback, whose window, model figures and trims repeat work of the vco and
-  model benches, the oscillator deck's operating point (about 4.6 s a run,
-  though a change in how it is reached moved the waveform by up to 89 uV by
-  hand), and fewer ngspice at once in a whole run.
+  fallback, which repeats the vco and model benches' window, figures and
+  trims, the oscillator deck's operating point (about 4.6 s a run, though
+  reaching it otherwise moved the waveform by up to 89 uV), and fewer
+  ngspice at once in a whole run.
 * Not run: the divider's capacitor extremes against the other process
   extreme, the model bench's fall-back from the short fb late run to the
   whole run, the vco bench at tt after commit 65ccf55, and ``make loop``
@@ -801,7 +773,7 @@ come from, and it was not tried.
   run of commit 677ccda (within tolerance) and not regenerated.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
-  they finish from the other guess on vbn. Neither cause was looked into.
+  they finish from the other guess on vbn, for causes not looked into.
 
 10. Output buffer
 =================
@@ -841,21 +813,17 @@ Row duty_cycle was still missed at ss and ff (sigma 1.70% at ss and
 more than the d2s (datasheet section 16). The ring and the d2s input stages
 were scaled together (section 15).
 
-10.5 A warm start needs one cycle to settle
--------------------------------------------
+10.5 Warm starts and step limits
+--------------------------------
 
 A cold start needs about 1 ns to settle the duty, twice the bench's budget
 over 40 seeds, so each seed starts from the nominal run's state a tenth of
 a period before a rising edge. Its first cycle was up to 0.32% off (seed 12,
-tt) and the next two agreed within 0.025%, so the first is dropped.
-
-10.6 Step limits
-----------------
-
-A warm start stalls at the replica tail node with a 5 or 4 ps step limit at
+tt) and the next two agreed within 0.025%, so the first is dropped. A warm
+start stalls at the replica tail node with a 5 or 4 ps step limit at
 4.0 GHz and 4.5 ps at 2.5 GHz, so every run keeps 3 ps (84 points a cycle).
 
-10.7 CPU over the budget
+10.6 CPU over the budget
 ------------------------
 
 The bench took 305, 412 and 361 s of CPU at tt, ss and ff against 300 s,
@@ -978,23 +946,18 @@ sensitivity moves by about 4% of its peak a picosecond, and a cubic drift
 from 1.5 ns left two unkicked instants at 18% and 44% of the rms shift. The
 kicks now come in the two trains of datasheet section 18.1.
 
-12.4 Transfers missing from the noise table
--------------------------------------------
+12.4 Noise deck without its transfers, and slow with the divider
+----------------------------------------------------------------
 
 The noise deck read the transfer runs back as ``ac1.transfer`` to
 ``ac3.transfer``, which did not exist, because the noise analysis numbers
-its AC plots itself. Each transfer is now kept in a control variable.
+its AC plots itself, and each transfer is now kept in a control variable.
+With the divider in the deck a bias point took 12.6 s of CPU in gmin
+stepping at its floating nodes, and the held ring nodes cut it off, so it is
+left out (about 3 s a point). Every operating point still reports a singular
+matrix at band segment c's drain on tapp (``ncapc_tapp``), not looked into.
 
-12.5 Divider in the noise deck
-------------------------------
-
-With the divider in the noise deck a bias point took 12.6 s of CPU in gmin
-stepping at its floating nodes. The held ring nodes cut it off, so it is
-left out (about 3 s a point). Every operating point still reports a
-singular matrix at band segment c's drain on tapp (``ncapc_tapp``), and the
-cause was not looked into.
-
-12.6 Trains whose means differed
+12.5 Trains whose means differed
 --------------------------------
 
 The mean sensitivities of the 100 aC and -200 aC trains differed at every
@@ -1005,7 +968,7 @@ and 11% at ff), and flicker enters through the mean. The two sizes now
 remove that part. At ff the trains' rms still differed by 10.4%, so the
 check allows 20%, which still catches a kick of twice or half its charge.
 
-12.7 One stage standing for five
+12.6 One stage standing for five
 --------------------------------
 
 Stage 1 stood for all five stages, but stages 3 and 5 drive a d2s, and
@@ -1035,45 +998,37 @@ the pull give 3.4), gated by the pumps' conduction share of about 2%. An
 idle pair on its own vctrl and vbp now carries that noise through C1's path
 ungated, and the pumps' own noise is what the conducting pair adds.
 
-13.3 Noise runs without an AC input
------------------------------------
+13.3 Pump, edge and supply runs short of their output
+------------------------------------------------------
 
-The pump and edge decks gave no ``.noise`` output while their input had no
-AC value ("ac input not found"). vdd's source now has an AC value of 1,
-which only names the run, since the output is a short-circuit current.
-
-13.4 First reference edge of the supply run
--------------------------------------------
-
-The supply run's detector starts with up set, so the first up pulse comes
-at 5.5 ns, not 1.5 ns. The run lasts 6.2 ns, and a missing edge fails.
+ngspice gave no ``.noise`` output in the pump and edge decks while their
+input had no AC value ("ac input not found"), and vdd's source now has an
+AC value of 1, which only names the run. The supply run's detector starts
+with up set, so its first up pulse comes at 5.5 ns, not 1.5 ns, and the run
+lasts 6.2 ns, with a missing edge failing the bench.
 
 14. Wire loads doubled
 ======================
 
-14.1 Loop bench wider than its job width
-----------------------------------------
+14.1 Runs of make wire2
+-----------------------
 
 With KITSPAN_VCO_JOBS=2 the loop bench at tt and wire_scale 2 ran three
-ngspice at once, since only its window's edges follow the job width.
+ngspice at once, since only its window's edges follow the job width, so
 ``make wire2`` takes WIRE2_PIN, a command put before every ``signoff sim``
-(``taskset -c 6,7`` for the runs of datasheet section 20).
+(``taskset -c 6,7`` for the runs of datasheet section 20). The jitter bench
+exited 1 in those runs, since it did not yet print rj_ps or
+ripple_jitter_pp_ps, and ``doc/wire2.csv`` keeps that status. It has
+printed both since the ring's and the pumps' noise entered it.
 
-14.2 Jitter bench runs that exit 1
-----------------------------------
-
-The jitter bench exited 1 in every run of datasheet section 20, since it
-did not yet print rj_ps or ripple_jitter_pp_ps, and ``doc/wire2.csv`` keeps
-that status. It prints both since the ring's and the pumps' noise entered.
-
-14.3 A band step over 1.207 above the targets
+14.2 A band step over 1.207 above the targets
 ---------------------------------------------
 
 At ff and -20 C with wire_scale 2, band 7 ran 1.223 times as fast as band 6
 (search bench, commit d7434c9, datasheet section 20). Both bands lie above
 4.0 GHz, so no target falls between them, and the ring was left as it is.
 
-14.4 Integral gain apart from the model at ss
+14.3 Integral gain apart from the model at ss
 ---------------------------------------------
 
 At ss and wire_scale 2 the preset10 run's integral gain missed the model's
