@@ -2005,10 +2005,10 @@ loop    2355       1742       1401
 =======================
 
 Every device of the ring and of the d2s input stages was scaled by three
-for random jitter and duty mismatch (design notes, section 15).
-The rows before and after the change are listed below (schematic, ``signoff
-sim`` of each bench at one corner, the design of commit ab2da33 for every
-run after the change; the later commits change comments only).
+for random jitter and duty mismatch (design notes, section 15). The rows
+before and after the change are listed below (schematic, ``signoff sim`` of
+each bench at one corner, on the design of commit ab2da33 after the change,
+whose later commits change comments only).
 
 ==========================================  =====================  =====================  =======
 Row                                         Before                 After                  Bench
