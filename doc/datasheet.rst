@@ -827,7 +827,7 @@ first-cut ring half-buffers and the amplifier in copies of its first 3-fin
 size, and a blank cell was not run.
 
 ======================================  ========  ========  ========  ==========  =======
-Sizing and bench                        ss (ps)   tt (ps)   ff (ps)   Power (mW)  Commit
+Sizing                                  ss (ps)   tt (ps)   ff (ps)   Power (mW)  Commit
 ======================================  ========  ========  ========  ==========  =======
 first cut, amplifier on 3 tail fins     7.01      5.59                            c0b5b9d
 replica 20, amplifier 80, 8 pF on vbn   1.517
@@ -844,13 +844,14 @@ The first row's amplifier gave 5.8 ps of the 7.01 ps at ss. "DC gains" took
 the pumps' DC currents as the loop's gains (design notes, section 3.15).
 The sizing of 19 and 75 with 2 pF on vbn is the committed one, and its row
 takes the loop's gains from the detector's charge per cycle (commits
-5844b80, c24b199 and 4befc49). On the four-segment ring
-the search put N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in
-band 6 on the first trim). The sizing of commit c83bf5f left the loop deck
+5844b80, c24b199 and 4befc49). On the four-segment ring the search put
+N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in band 6 on the
+first trim). The sizing of commit c83bf5f left the loop deck
 without an operating point and was withdrawn (design notes, section 3.17).
-The last row is the clean-clone sign-off run on the scaled ring, where the
-search puts N = 16 at ss in band 6 (38.3 GHz/V), and its power is the bias
-generator's at the lock point at tt (jitter bench, bias_power_mw).
+The last row is the clean-clone sign-off run on the scaled ring, whose
+figures the jitter bench repeats on commit dda43f0 (section 18.3). There the
+search puts N = 16 at ss in band 6 (38.3 GHz/V), and the power is the bias
+generator's at the lock point at tt (bias_power_mw of the run on dda43f0).
 
 12. Loop model
 ==============
