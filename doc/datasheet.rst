@@ -1085,18 +1085,18 @@ commit c119aa5, and the frequency step at tt on the design of commit
 edc540d (a 0.51% step, 2815 s of CPU for the closed run). The frequency
 steps at ss and ff were not run.
 
-==========  ======  =======  =================================  ==================
-Step        Corner  Design   Bandwidth, transistors and model   Damping
-==========  ======  =======  =================================  ==================
-phase       tt      c119aa5  model 1.8% above                   not recorded
-phase       ss      c119aa5  model 12.8% above                  not recorded
-phase       ff      c119aa5  model 6.2% above                   not recorded
-frequency   tt      edc540d  8.45 against 10.68 MHz (20.9%)     1.27 against 1.76
-==========  ======  =======  =================================  ==================
+==========  ======  =======  =====================================  ==================
+Step        Corner  Design   Bandwidth, transistors against model   Damping
+==========  ======  =======  =====================================  ==================
+phase       tt      c119aa5  1.8% above                             not recorded
+phase       ss      c119aa5  12.8% above                            not recorded
+phase       ff      c119aa5  6.2% above                             not recorded
+frequency   tt      edc540d  8.45 against 10.68 MHz, 20.9% below    1.27 against 1.76
+==========  ======  =======  =====================================  ==================
 
 Before the model took the gain from vbp and the vbp node's 1/gm at the lock
-point (section 13.2), the phase steps put its bandwidth 32%, 45% and 28%
-above the transistors' at tt, ss and ff. The frequency step's damping is
+point (section 13.2), the phase steps put the transistors' bandwidth 32%,
+45% and 28% above the model's at tt, ss and ff. The frequency step's damping is
 27.6% apart, and on the integral path the model is now ahead of the
 transistors.
 

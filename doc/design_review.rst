@@ -430,9 +430,9 @@ fixes and the runs that cover them are listed below.
        section 7.1). ``loop`` bench, row step_response on the strengthened
        comparison (lock10 and preset10 against the model) at every corner.
        ``make steps``: the settled phase steps at tt, ss and ff on the
-       design of commit c119aa5 (model bandwidth 1.8%, 12.8% and 6.2%
-       above the transistors'), and the settled frequency step at tt on the
-       design of commit edc540d, which fits 20.9% below the model's
+       design of commit c119aa5 (the transistors' bandwidth 1.8%, 12.8%
+       and 6.2% above the model's), and the settled frequency step at tt
+       on the design of commit edc540d, which fits 20.9% below the model's
        bandwidth (datasheet, section 13.1). The frequency steps at ss and ff
        were not run. ``model`` bench rows bandwidth and peaking measured
        again in every sign-off run.
