@@ -293,7 +293,10 @@ The rows named are signoff rows, and those that are not met yet stand in
        per cycle (T4). The closed run at tt now ends settled.
      - ``loop`` bench: row step_response and the fitted bandwidth and
        damping of model and transistors. The half-step and preset-off runs
-       were made once outside CI (design notes, sections 7.2 and 7.3).
+       were made once outside CI (design notes, sections 7.2 and 7.3). The
+       half-step run started from a preset trimmed at the coarser step and
+       did not reproduce the closed run, and it was not repeated with a
+       trim of its own, so the half-step check is still open.
    * - T10
      - minor
      - ``make loop`` showed no progress and ended in an error, and
@@ -301,7 +304,8 @@ The rows named are signoff rows, and those that are not met yet stand in
      - The loop target shows the bench's log and ends with the verdict on
        the loop rows, and the plot target reads the folder of
        ``signoff sim``.
-     - ``make loop`` and ``make plots``.
+     - ``make loop`` and ``make plots``. ``make loop`` was last run before
+       commit 4dd2f78 (design notes, section 9).
 
 4. Review of the changed plan
 =============================
