@@ -364,9 +364,9 @@ The search at the crossings that the specification's ranges allow is listed
 below (search bench, ``signoff sim`` at ss or ff with ``--at`` on cap_scale
 or temperature, commit dda43f0, schematic, each run once and one ngspice at
 a time). The swept target is computed from each run's eight band
-frequencies: a target moved continuously over 2.5 to 4.0 GHz is put
-through the sequencer's search, whose band and count this computation
-repeats exactly at the seven ratios of the run. The largest step is that of
+frequencies by putting a target moved continuously over 2.5 to 4.0 GHz
+through the sequencer's search, and the computation gives exactly the run's
+band and count at each of its seven ratios. The largest step is that of
 band 6 to band 7 in every run.
 
 ==========================  ===========  ==============  =======  ===========
