@@ -395,11 +395,13 @@ cap_scale 0.8, 68.82 and 69.33 at ff with cap_scale 1.2, and 68.67 and
 59.82 at ss at -10 and 0 C, with the swept target within 58.41 to 69.73.
 
 The control window, where both pumps match and the ring keeps full swing on
-bands 0 and 7, is listed below. Every run was made on the seven-segment
-ring and the first pumps, before the four-segment ring (commit de108f8),
-the stacked pumps and the ring's scaling by three, and the run at ff was
-made on a commit that was not recorded. The window was not measured again
-on the present design outside the sign-off runs.
+bands 0 and 7, is listed below. The tt row comes from the present design
+(``signoff sim`` of the vco bench, schematic), where the loop bench on
+commit c4a128b had given 0.255 to 0.490 V. The ss and ff rows were run on
+the seven-segment ring and the first pumps, before the four-segment ring
+(commit de108f8), the stacked pumps and the ring's scaling by three, and
+the run at ff was made on a commit that was not recorded. They were not
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -408,8 +410,8 @@ on the present design outside the sign-off runs.
      - Control window (V)
      - Run
    * - tt
-     - 0.255 to 0.490
-     - loop bench at tt, commit c4a128b
+     - 0.250 to 0.509
+     - vco bench at tt, commit dda43f0
    * - ss
      - 0.230 to 0.465
      - vco bench at ss, commit 65ccf55
@@ -1154,12 +1156,14 @@ the run of commit 94e2141 the loop bench took 2347 to 2710 s a corner and
 =========
 
 The tuning curves of every band at tt come from the ``vco`` bench with seven
-points a curve, and the lock transient from the settled phase step of ``make
-steps`` at tt against the loop model, both on the schematic. ``make plots``
-makes both again. The tuning plot was drawn on the seven-segment ring of
-commit c119aa5 and the lock plot on the design of that commit with the loop
-model of commit ef5b604, so neither shows the four-segment ring, the stacked
-pumps, the resized bias generator or the ring scaled by three.
+points a curve (``signoff sim`` at tt with ``KITSPAN_TUNING_POINTS=7`` on
+commit dda43f0, schematic, bench_cpu_s 638 s at wire_scale 1 and 680 s for
+the stretch rows at wire_scale 2). The lock transient comes from the
+settled phase step of ``make steps`` at tt against the loop model, drawn on
+the seven-segment ring of commit c119aa5 with the loop model of commit
+ef5b604, so it does not show the four-segment ring, the stacked pumps, the
+resized bias generator or the ring scaled by three. ``make plots`` makes
+both again.
 
 .. image:: plots/tuning.png
 
