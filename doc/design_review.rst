@@ -59,7 +59,10 @@ part will.
        ``search`` bench (band switch of the wrong type, row search_count)
        and the ``c1`` bench (C1's fixed part unconnected, row c1_span,
        a slip that also fails the peaking row at every corner, design
-       notes, section 8.3), and the logic fault at the ``logic`` bench.
+       notes, section 8.3), the logic fault at the ``logic`` bench, and
+       the place-and-route fault at the ``flow`` bench (fb's period
+       written in ns in the SDC, row setup_slack, design notes, section
+       16.4).
    * - R5
      - serious
      - An overdamped loop with a slow tail turns a small preset error into

@@ -1505,3 +1505,41 @@ Yosys merged the top bit of the Gray count with the top bit of the binary
 count, which holds the same value, so gray_meta[9] samples fb_binary[9].
 The crossing still leaves one flop for every bit and the count's value is
 unchanged, so the SDC's bound on the crossing covers it as it stands.
+
+16.4 Slips tried for the planted flow fault
+-------------------------------------------
+
+The bench's STA reads the same SDC and the same Liberty lists as the flow,
+so a slip that loosens the SDC (a dropped exception, a smaller uncertainty
+or derate) or names the wrong Liberty for a corner moves the judge with it.
+Only a slip that the flow cannot repair, or that the STA sees differently
+from repair, can fail a row. The slips below were run through the flow bench
+on copies of commit 7292278 (``signoff sim``, routed layout with extracted
+parasitics) and were not kept.
+
+=====================================  ==========================================
+Slip                                   Result
+=====================================  ==========================================
+CORNERS left out, so repair sees       every flow row met, hold slack 3.41 ps
+the slow corner alone                  at fast and 28.54 ps at slow, 220.8 s of
+                                       CPU
+MAX_ROUTING_LAYER set to M4 or M3      the floorplan stopped with ODB-0137 on
+                                       the clock's layer range, which the
+                                       platform starts at M4, so no figure
+                                       was given
+both clock periods written in ns       setup slack -1556.6 ps, hold slack
+(4 and 0.8)                            -161.6 ps, 446.4 s of CPU
+fb's period alone written in ns (0.8)  setup slack -620.81 ps, hold slack
+                                       6.84 ps, 256.0 s of CPU
+=====================================  ==========================================
+
+The clean run took 249.7 s of CPU. The design's worst hold slack before
+any repair is small but positive (3.4 ps at the first repair after the
+clock tree, both corners, estimated parasitics), and the dropped fast
+corner still met hold_slack. A dropped hold margin was not run. With
+both periods in ns the bus inputs' early delay falls to 0.2 ps as well, and
+the routed block kept -161.6 ps of hold slack on the removal check of
+rst_n's first flop. Repair added about 300 cells there, and detailed
+routing took 136 s of wall time against 71 s clean. The planted fault is
+therefore fb's period alone in ns, which fails setup_slack in about the
+clean run's time.
