@@ -207,7 +207,9 @@ plants for the cases that can't start are made from the parameter file:
 every band slowed until band 7 counts 52 at N = 16, every band sped up until
 band 0 counts 73 at N = 10, pumps off with the chosen band 5% slow, fb cut
 off, and narrow held low for 8 cycles. Every lock and loss edge is checked
-exactly, from the narrow samples that the logic was handed.
+exactly, from the narrow samples that the logic was handed. The parameter
+file was compared with a model bench run of commit 677ccda (within
+tolerance) and was not regenerated on the present design.
 
 7. Blocks
 =========
@@ -663,7 +665,8 @@ its lowest high level 0.70 V (ss, 100 C) and its highest low level
 clock period, 10 ps clock edges) the divider counted every N from 10 to 16
 up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
 power-up states of the ratio development bench (N = 16 and 11, tt) all
-counted exactly N from the third output period.
+counted exactly N from the third output period. The divider was not run at
+the capacitor extremes against the other process extreme.
 
 At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once
 on the seven-segment ring)
@@ -843,13 +846,13 @@ replica 19, 75, scaled ring             1.427     1.060     0.767     2.16      
 ======================================  ========  ========  ========  ==========  =======
 
 The first row's amplifier gave 5.8 ps of the 7.01 ps at ss. "DC gains" took
-the pumps' DC currents as the loop's gains (design notes, section 3.15).
+the pumps' DC currents as the loop's gains (design notes, section 3.14).
 The sizing of 19 and 75 with 2 pF on vbn is the committed one, and its row
 takes the loop's gains from the detector's charge per cycle (commits
 5844b80, c24b199 and 4befc49). On the four-segment ring the search put
 N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in band 6 on the
 first trim). The sizing of commit c83bf5f left the loop deck
-without an operating point and was withdrawn (design notes, section 3.17).
+without an operating point and was withdrawn (design notes, section 3.16).
 The last row is the clean-clone sign-off run on the scaled ring, whose
 figures the jitter bench repeats on commit dda43f0 (section 18.3). There the
 search puts N = 16 at ss in band 6 (38.3 GHz/V), and the power is the bias
@@ -981,7 +984,8 @@ number through those three. The points at vdd/2 +/- 50 mV and the gains from
 vbp are the first extreme's, scaled by each band's change at vdd/2, the
 pumps' DC sweep is shared, and the rest of the charge curve is the first
 extreme's shifted to meet the short run. Each stays within its tolerance of
-a whole run (frequencies 0.3%, gains, charges and times 2%).
+a whole run (frequencies 0.3%, gains, charges and times 2%). The bench's
+fall-back from the short fb late run to the whole run has not been run.
 
 Each parameter file is run at every ratio from 10 to 16 from a cold start,
 with C1 discharged. The lock time runs from the edge at which the enable
@@ -1070,7 +1074,8 @@ bench_cpu_s                  3258         3159
 bench_wall_s                 2627         1392
 ===========================  ===========  ===========
 
-Run T's closed run took 2103 s of CPU on a loaded machine. In lock at ss and
+Run T's closed run took 2103 s of CPU on a loaded machine, and the closed
+run of ``make loop`` was not run after commit 4dd2f78. In lock at ss and
 -20 C, up and dn peak at 0.671 and 0.672 V from about -8 mV (vdd 0.665 V),
 clk_out swings from -8 mV to 0.674 V, vctrl holds at 0.33129 V within 6 uV,
 101 mV above the window's lower edge, and vbp carries 3.1 mV of ripple (run

@@ -40,7 +40,7 @@ part will.
        by less than 10% at ss.
      - Graded segments decoded from the band code with steps near 1.18,
        C1 switched the same way. The ring carries four segments on each
-       node in decoded combinations (design notes, section 2.10).
+       node in decoded combinations (design notes, section 2.8).
      - ``vco`` bench, row band_overlap at every corner.
    * - R3
      - serious
@@ -263,7 +263,7 @@ The rows named are signoff rows, and those that are not met yet stand in
      - ``buffer`` bench, row duty_cycle over 20 seeds at 4.0 and 2.5 GHz
        (schematic). With the d2s mirrors resized (commit 6246a3b) it was
        met at tt and missed at ss and ff, because the ring's own mismatch
-       was the larger share (design notes, section 10.4). The ring and the
+       was the larger share (design notes, section 10.3). The ring and the
        d2s input stage were then scaled by three (commit ab2da33, design
        notes, section 15), and the row is met at every corner: 48.36 to
        51.59% at tt, 47.75 to 51.77% at ss and -20 C (sigma 0.91%), 48.90
@@ -296,7 +296,7 @@ The rows named are signoff rows, and those that are not met yet stand in
        per cycle (T4). The closed run at tt now ends settled.
      - ``loop`` bench: row step_response and the fitted bandwidth and
        damping of model and transistors. The half-step and preset-off runs
-       were made once outside CI (design notes, sections 7.2 and 7.3). The
+       were made once outside CI (design notes, section 7.2). The
        half-step run started from a preset trimmed at the coarser step and
        did not reproduce the closed run, and it was not repeated with a
        trim of its own, so the half-step check is still open.
@@ -308,7 +308,7 @@ The rows named are signoff rows, and those that are not met yet stand in
        the loop rows, and the plot target reads the folder of
        ``signoff sim``.
      - ``make loop`` and ``make plots``. ``make loop`` was last run before
-       commit 4dd2f78 (design notes, section 9).
+       commit 4dd2f78 (datasheet, section 13).
 
 4. Review of the changed plan
 =============================
@@ -417,8 +417,8 @@ fixes and the runs that cover them are listed below.
        estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.060,
        1.427 and 0.767 ps on the scaled ring (``signoff sim`` at each corner
        on commit dda43f0), after 1.425 ps at ss on the seven-segment ring and
-       1.515 ps on the four-segment ring (design notes, sections 3.14 and
-       3.17, datasheet section 11.1). The same bench prints row
+       1.515 ps on the four-segment ring (design notes, sections 3.13 and
+       3.16, datasheet section 11.1). The same bench prints row
        random_jitter with each block's share.
    * - U2
      - serious
@@ -541,7 +541,7 @@ carry these findings, and no requirement was eased.
        least 2.0 ps at ss, over its 1.5 ps share. ss needs about 18 times.
      - Sized from a ``.noise`` run at ss and -20 C.
      - ``jitter`` bench, row bias_jitter at tt, ss and ff, with the bias
-       generator sized at ss and -20 C (design notes, section 3.14): 1.427 ps
+       generator sized at ss and -20 C (design notes, section 3.13): 1.427 ps
        at ss on commit dda43f0.
    * - V3
      - serious

@@ -130,24 +130,19 @@ where the ring is fastest, and the input pair went from 60 to 32 fins when
 band 7 still ran at 3.23 GHz. The search bench then gave band 0 a spread of
 1.83 against the bound P/1.37 = 2.16, and every count inside 58 to 70.
 
-2.5 Slow rings taken as stopped
--------------------------------
+2.5 Slow and settling rings near the window's upper edge
+--------------------------------------------------------
 
 A ring with fewer than three edges in its run was read as stopped, so the
 window's upper edge at ss came out at 0.374 V, then 0.432 V, instead of
 0.465 V (band 0 at 0.148 GHz). Runs are now planned from the ring's period
-and repeated until a third edge. A drifting ring repeated with too short a
-stop then bisected the edge to 0.4568 V (vco bench at ss, commit 5ed6ba1),
-and is now read again from the same run (commit 65ccf55, 0.465 V).
+and repeated until a third edge, and a drifting ring, which bisected the
+edge to 0.4568 V (vco bench at ss, commit 5ed6ba1), is read again from the
+same run (commit 65ccf55, 0.465 V). Band 7 at 0.49 V at tt ran periods from
+684 to 697 ps over 6 ns and read 0.5% fast from 1.5 ns, so a ring whose last
+period is 0.2% off its first runs again with 1.5 ns more, at most twice.
 
-2.6 Rings still settling near the window's upper edge
------------------------------------------------------
-
-Band 7 at 0.49 V at tt ran periods from 684 to 697 ps over 6 ns, and a bench
-that measured from 1.5 ns read it 0.5% fast. A ring whose last period is
-0.2% off its first runs again with 1.5 ns more settling, at most twice.
-
-2.7 Operating point of the oscillator deck
+2.6 Operating point of the oscillator deck
 ------------------------------------------
 
 The vco bench at ff stopped on band 7 at vdd/2, because the operating point
@@ -155,23 +150,19 @@ failed at ``xbias.rep_tail`` from vbn guessed at 0.63 of vdd (0.55, 0.60
 and 0.70 converged), and at ``xpump.pbias`` at cap_scale 1.2. A failed run
 is now tried again from 0.55 and then 0.70 of vdd.
 
-2.8 Frequencies that move with the step
----------------------------------------
+2.7 Frequencies and curves read from too few points
+---------------------------------------------------
 
 Band 7 at 0.255 V at tt ran at 10.222, 10.267 and 10.308 GHz with steps of
 1.66, 1.22 and 0.6 ps (by hand), about 1% low at 60 points a cycle. A step
 of about 80 points a cycle moved range_high by 0.46%, beyond its tolerance,
 so the step rule (the deck's limit while that gives 50 points a cycle, a
-sixtieth of the period otherwise) is kept exact.
+sixtieth of the period otherwise) is kept exact. The tuning plot drew each
+band from three points as two lines, and ``make plots`` now runs the vco
+bench with seven points a curve.
 
-2.9 Tuning plot drawn from three points
----------------------------------------
-
-The tuning plot drew each band from three points as two lines. ``make
-plots`` now runs the vco bench with seven points a curve.
-
-2.10 Band 7 with doubled wire loads
------------------------------------
+2.8 Band 7 with doubled wire loads
+----------------------------------
 
 With wire_scale 2 band 7 ran at 3.377 GHz at ss and -20 C, and the search
 ended on 54.02 for N = 16 (search bench, commit c119aa5). Each of its seven
@@ -182,8 +173,8 @@ segments' overlap (finding V5). Four segments a node in decoded
 combinations leave band 7 four floating nodes, and it then ran at 4.351 and
 3.854 GHz at the two wire scales (search bench, commit de108f8).
 
-2.11 A band step hidden between the two temperature ends
---------------------------------------------------------
+2.9 A band step hidden between the two temperature ends
+-------------------------------------------------------
 
 The first four-segment trim (12, 28, 44 and 51 fins, commit 147eab3) met
 search_count, but its band 5 to 6 step was 1.213 at ss and -20 C and 1.222
@@ -283,24 +274,19 @@ and the spur (finding U3). Pump 1 now has a 10 x 9 sink and a 5 x 43
 source, and pump 2 and the replica 3-high sinks, which gives 5.5% at ss and
 -20 C, just over the 5% aimed at (commit be96a5d, datasheet section 9).
 
-3.12 Long stacks below a switch
--------------------------------
+3.12 Stacks below and above a switch
+------------------------------------
 
 A stack below its switch collapses while off and recharges in every pulse.
 A 12 x 12 sink moved pump 1's null by -49 ps, and with a 6 x 60 source
-raised its charge gain by 37% (detector bench deck, tt). The stacks keep
-that gain within 4% of the earlier stack's at tt and ss and 10% at ff.
-
-3.13 Stacks above a switch
---------------------------
-
-A stack above its switch floats up while off, so each pulse starts late.
+raised its charge gain by 37% (detector bench deck, tt), so the stacks keep
+that gain within 4% of the earlier stack's at tt and ss and 10% at ff. A
+stack above its switch floats up while off and starts each pulse late.
 Pump 2's 3 x 72 sink cut its gain by 8%, and a 2 x 480 source moved its net
-charge at the null from 0.15 to 0.96 fC (detector bench deck, tt). Its
-source stays one device, a ninth larger than the replica's, for 104.5 uA at
-tt (105.8 uA before).
+charge at the null from 0.15 to 0.96 fC, so its source stays one device, a
+ninth larger than the replica's, for 104.5 uA at tt (105.8 uA before).
 
-3.14 Bias generator noise over the jitter budget
+3.13 Bias generator noise over the jitter budget
 ------------------------------------------------
 
 The bias generator alone gave 7.01 ps at ss (jitter bench, commit c0b5b9d,
@@ -309,7 +295,7 @@ device's noise falls as the square root of its current, so the replica and
 the amplifier were scaled (19 and 75 times, datasheet section 11.1) and the
 vbp buffer, the loop's resistor, stays one stage (finding V3).
 
-3.15 The jitter bench's loop gains
+3.14 The jitter bench's loop gains
 ----------------------------------
 
 The jitter bench's loop first took the pumps' DC currents as gains (fn
@@ -320,7 +306,7 @@ them, and it now scales a short detector run's charge to the lock point
 ss, where the slope is 15.0 GHz/V (15.2 GHz/V from the loop bench's pulse),
 and it now takes 10 mV either side (damping at ss from 1.49 to 2.01).
 
-3.16 Jitter deck stops at ff and ss
+3.15 Jitter deck stops at ff and ss
 -----------------------------------
 
 At ff and 100 C the jitter deck's operating point fell back on a transient
@@ -329,7 +315,7 @@ every copy's vbn and vbp fixed it (commit 4befc49, 138 s for the bench). At
 ss it stopped with an invalid expression, because its pump-2 group named
 Nsnk2, which had become the stack Nsnk2a to Nsnk2c (commit edc540d).
 
-3.17 Bias generator share over its budget on the four-segment ring
+3.16 Bias generator share over its budget on the four-segment ring
 ------------------------------------------------------------------
 
 The four-segment ring put N = 16 at ss in band 7 (vctrl 0.341 V,
@@ -465,23 +451,18 @@ model. The gain stays about 1.3 times the plan's, a damping near 1.9 and
 fref/17 at tt, and pump 2 at about 18 times I1 would give about fref/22 and
 1.45.
 
-7.2 A half-step check that did not reproduce
---------------------------------------------
+7.2 Half-step and preset-off runs
+---------------------------------
 
 Run B at half the step (1.5 ps, 30 cycles, by hand) started at 54.8 ps
 against 107.2 ps and fell to -56.6 ps at cycle 14, because the ring runs
-about 0.4% faster at the finer step than at the trim's 3 ps. A half-step
-check needs its own trim.
+about 0.4% faster at the finer step than at the trim's 3 ps, so a half-step
+check needs its own trim. With vctrl preset 15 mV high the first fb edge
+came 1478 ps late, and in 60 cycles the loop pulled vctrl down 8.88 mV,
+about 60% of the move, to 655 ps without a slip, so an integral-gain run
+must read vctrl's step per cycle against the error.
 
-7.3 Preset 15 mV off
---------------------
-
-With vctrl preset 15 mV high (by hand) the first fb edge came 1478 ps late,
-and in 60 cycles the loop pulled vctrl down 8.88 mV, about 60% of the move,
-to 655 ps without a slip. An integral-gain run must therefore read vctrl's
-step per cycle against the error.
-
-7.4 Closed run over a corner's 30 minutes
+7.3 Closed run over a corner's 30 minutes
 -----------------------------------------
 
 The closed run took 1203 s of one core at tt (clean-clone run), 1580 s at
@@ -489,7 +470,7 @@ ff after stalled attempts, and 2103 s at tt with KLU on a loaded machine
 (run T). Every corner therefore takes the two-run fallback in a whole run,
 and ``make loop`` runs the closed loop at tt.
 
-7.5 The fallback's fit and its environment
+7.4 The fallback's fit and its environment
 ------------------------------------------
 
 A whole run stopped at ss with "the two open runs give the same vbn", two
@@ -499,7 +480,7 @@ the fit takes its own open run 10 mV away when the trims span less than
 unsafe while another thread starts ngspice, and now runs a copy of the
 session on the fitted netlist (``Session::with_netlist``, commit 4dd2f78).
 
-7.6 The stand-in divider's 3 ps edges
+7.5 The stand-in divider's 3 ps edges
 -------------------------------------
 
 The stand-in divider's adc_bridge sees a crossing only at an accepted time
@@ -508,7 +489,7 @@ by one part in 10^8 moved the settling figures at ss by up to 5% (runs S and
 S2, commit c4a128b), and a few parts in 10^5 moved lock_pp at tt from 4.48
 to 3.45 ps, so these figures repeat only to a few picoseconds.
 
-7.7 The integral run started a cycle off
+7.6 The integral run started a cycle off
 ----------------------------------------
 
 The first integral-gain run placed the reference on the fb edge, so up was
@@ -756,21 +737,12 @@ come from, and it was not tried.
 9. Open against the plan
 ========================
 
-* The model is ahead of the transistors on the integral path, by 20.9% in
-  bandwidth in the settled frequency step at tt (datasheet section 13.1).
-  The frequency steps at ss and ff were not run.
 * The detector, divider, model and vco benches miss their CPU targets
-  (200 s and 250 s a job, 1000 s a corner and 500 s a job), and the CI
-  ceiling is not met (section 8.6). The levers left are the loop bench's
-  fallback, which repeats the vco and model benches' window, figures and
-  trims, the oscillator deck's operating point (about 4.6 s a run, though
-  reaching it otherwise moved the waveform by up to 89 uV), and fewer
-  ngspice at once in a whole run.
-* Not run: the divider's capacitor extremes against the other process
-  extreme, the model bench's fall-back from the short fb late run to the
-  whole run, the vco bench at tt after commit 65ccf55, and ``make loop``
-  after commit 4dd2f78. ``tests/cases/model_tt.params`` was compared with a
-  run of commit 677ccda (within tolerance) and not regenerated.
+  (200 s and 250 s a job, 1000 s a corner and 500 s a job), and CI its
+  ceiling (section 8.6). The levers left are the loop bench's fallback,
+  which repeats the vco and model benches' work, the oscillator deck's
+  operating point (4.6 s a run, and reaching it otherwise moved the
+  waveform by up to 89 uV), and fewer ngspice at once.
 * The C1 deck's operating point needs dynamic gmin stepping at tt and ss,
   and band 2 at 0.23 V at ss and band 7 at vdd/2 at ff stall twice before
   they finish from the other guess on vbn, for causes not looked into.
@@ -778,34 +750,28 @@ come from, and it was not tried.
 10. Output buffer
 =================
 
-10.1 Wider mirrors alone did not cut the d2s share
---------------------------------------------------
+10.1 The d2s share of duty sigma
+--------------------------------
 
 Single-device offset runs (10 mV on one device, the d2s driven by one
 recorded ring cycle at tt and 4.0 GHz into 20 fF) gave the d2s 0.72% of duty
 sigma with 6-fin mirrors, and 12 or 18 fins at 20 nm did no better, as the
 mirror's duty per millivolt rose with its fins (Namd 0.028 to 0.052 %/mV,
-Namo 0.049 to 0.060 %/mV). The mirrors went to 40 nm and amplifier a's tail
-to 6 fins.
-
-10.2 Amplifier b hardly set the duty
-------------------------------------
-
-Amplifier a's devices moved the duty two to three times as much as b's
+Namo 0.049 to 0.060 %/mV), so the mirrors went to 40 nm and amplifier a's
+tail to 6 fins. Amplifier a moved the duty two to three times as much as b
 (Naip 0.070 against Nbip 0.018 %/mV), the 1-fin cross-coupled pair being too
-weak for restb to share resta's edges. Amplifier a now takes three quarters
-of the input fins, and the d2s share fell to 0.63%. A stronger
-cross-coupled pair (2 and 4 fins) spread the sensitivity without lowering
-it.
+weak for restb to share resta's edges, so it now takes three quarters of
+the input fins (a stronger pair of 2 and 4 fins did not help), and the d2s
+share fell to 0.63%.
 
-10.3 The wider amplifier moved the duty up
+10.2 The wider amplifier moved the duty up
 ------------------------------------------
 
 The nominal duty at tt and 4.0 GHz rose to 50.58% (buffer bench just before
 commit 6246a3b). Restore inverters of 6 n-type and 4 p-type fins bring it to
 50.00% at tt, 50.07% at ss and 50.93% at ff.
 
-10.4 The ring's own mismatch is the larger share
+10.3 The ring's own mismatch is the larger share
 ------------------------------------------------
 
 Row duty_cycle was still missed at ss and ff (sigma 1.70% at ss and
@@ -813,7 +779,7 @@ Row duty_cycle was still missed at ss and ff (sigma 1.70% at ss and
 more than the d2s (datasheet section 16). The ring and the d2s input stages
 were scaled together (section 15).
 
-10.5 Warm starts and step limits
+10.4 Warm starts and step limits
 --------------------------------
 
 A cold start needs about 1 ns to settle the duty, twice the bench's budget
@@ -823,7 +789,7 @@ tt) and the next two agreed within 0.025%, so the first is dropped. A warm
 start stalls at the replica tail node with a 5 or 4 ps step limit at
 4.0 GHz and 4.5 ps at 2.5 GHz, so every run keeps 3 ps (84 points a cycle).
 
-10.6 CPU over the budget
+10.5 CPU over the budget
 ------------------------
 
 The bench took 305, 412 and 361 s of CPU at tt, ss and ff against 300 s,
@@ -919,23 +885,19 @@ the same nodes with trap and was not checked for it.
 These were met in development runs of the estimate of datasheet section 18
 mostly at tt on the first-cut ring (band 4, vctrl 0.3418 V, schematic).
 
-12.1 A kick that never ended
-----------------------------
+12.1 Kicks that never ended or ended on a breakpoint
+----------------------------------------------------
 
 The first kicks were pulses of zero width, which ngspice reads as the whole
-run, so a kick drove p1 to 0.96 V and stopped the ring. The kicks are now
-trapezoids with 1 ps edges and a 0.5 ps top.
+run, so a kick drove p1 to 0.96 V and stopped the ring, and the kicks are
+now trapezoids with 1 ps edges and a 0.5 ps top. The first kicked run then
+stopped with "timestep too small" at its stop time (a last step of
+1.6e-24 s), which fell on the next kick's first breakpoint, and both
+retries stalled there too, at about 150 s of CPU each. The trains now end
+after a set number of kicks, and the run stops 0.3 cycle past a whole
+cycle after the last one.
 
-12.2 A stop time on a kick's breakpoint
----------------------------------------
-
-The first kicked run stopped with "timestep too small" at its stop time (a
-last step of 1.6e-24 s), which fell on the next kick's first breakpoint,
-and both retries stalled there too, at about 150 s of CPU each. The trains
-now end after a set number of kicks, and the run stops 0.3 cycle past a
-whole cycle after the last one.
-
-12.3 Kick pairs that did not agree
+12.2 Kick pairs that did not agree
 ----------------------------------
 
 Pairs of kicks two cycles apart (50 aC, then -100 aC) differed by 53% from a
@@ -946,7 +908,7 @@ sensitivity moves by about 4% of its peak a picosecond, and a cubic drift
 from 1.5 ns left two unkicked instants at 18% and 44% of the rms shift. The
 kicks now come in the two trains of datasheet section 18.1.
 
-12.4 Noise deck without its transfers, and slow with the divider
+12.3 Noise deck without its transfers, and slow with the divider
 ----------------------------------------------------------------
 
 The noise deck read the transfer runs back as ``ac1.transfer`` to
@@ -957,7 +919,7 @@ stepping at its floating nodes, and the held ring nodes cut it off, so it is
 left out (about 3 s a point). Every operating point still reports a singular
 matrix at band segment c's drain on tapp (``ncapc_tapp``), not looked into.
 
-12.5 Trains whose means differed
+12.4 Trains whose means differed
 --------------------------------
 
 The mean sensitivities of the 100 aC and -200 aC trains differed at every
@@ -968,7 +930,7 @@ and 11% at ff), and flicker enters through the mean. The two sizes now
 remove that part. At ff the trains' rms still differed by 10.4%, so the
 check allows 20%, which still catches a kick of twice or half its charge.
 
-12.6 One stage standing for five
+12.5 One stage standing for five
 --------------------------------
 
 Stage 1 stood for all five stages, but stages 3 and 5 drive a d2s, and
@@ -999,7 +961,7 @@ idle pair on its own vctrl and vbp now carries that noise through C1's path
 ungated, and the pumps' own noise is what the conducting pair adds.
 
 13.3 Pump, edge and supply runs short of their output
-------------------------------------------------------
+-----------------------------------------------------
 
 ngspice gave no ``.noise`` output in the pump and edge decks while their
 input had no AC value ("ac input not found"), and vdd's source now has an
@@ -1044,7 +1006,7 @@ charge curve measured out to those errors is the fix proposed, not made.
 The ring drew 0.38 mW at tt and 0.18 mW at ss, and two rows missed because
 of it. Its phase noise gave 3.807 ps of the 4.125 ps of random jitter at ss
 (jitter bench, commit 630f34f, estimate), and its stage devices 0.95% of
-the 1.21% duty sigma at tt (section 10.4). At an equal figure of merit the
+the 1.21% duty sigma at tt (section 10.3). At an equal figure of merit the
 first falls as the square root of the ring's current and the second as that
 of the devices' fins, so every device of the ring and of the d2s input
 stages was scaled by three (commit ab2da33). Each ring node keeps its share
