@@ -14,8 +14,8 @@ multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz for the
 transmitter of a half-rate serial link. A replica bias generator sets the
 ring's buffer current from vctrl, and both charge pumps mirror that current,
 so damping and the ratio of bandwidth to reference follow process and band.
-Every figure here comes from the schematic or the loop model (no layout
-exists) and names its run.
+Every figure here names its run and comes from the schematic, the loop
+model or, for the logic, the routed block (no analog layout exists).
 
 2. Conditions
 =============
