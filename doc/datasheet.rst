@@ -14,7 +14,8 @@ multiplies a 250 MHz reference by N = 10 to 16 to give 2.5 to 4.0 GHz for the
 transmitter of a half-rate serial link. A replica bias generator sets the
 ring's buffer current from vctrl, and both charge pumps mirror that current,
 so damping and the ratio of bandwidth to reference follow process and band.
-Every figure here is from the schematic (no layout exists) and names its run.
+Every figure here names its run and comes from the schematic, the loop
+model or, for the logic, the routed block (no analog layout exists).
 
 2. Conditions
 =============
@@ -182,7 +183,8 @@ the difference of two decoded samples taken 64 reference edges apart, so it
 is exact to one fb edge and the counter may wrap. narrow also crosses through
 two flops.
 
-The checks made on the logic are listed below.
+The checks made on the logic, each run again on commit dda43f0, are listed
+below. The count with the reset of band removed was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -196,22 +198,26 @@ The checks made on the logic are listed below.
    * - reset test (``tests/logic/reset_test.sv``, Icarus), rst_n low for four
        reference cycles with fb running
      - no output bit x or z after release (6 with the reset of band removed)
-   * - logic bench on the loop model's linear test plant
-       (``tests/cases/model_linear.params``)
-     - 17 cases, no failure
+   * - logic bench on the loop model with the model bench's tt figures
+       (``tests/cases/model_tt.params``, ``signoff sim``)
+     - 17 cases, no failure, no unknown output in the reset test
 
 The logic bench wraps the Verilated RTL as the loop model's controller. Its
 plants for the cases that can't start are made from the parameter file:
 every band slowed until band 7 counts 52 at N = 16, every band sped up until
 band 0 counts 73 at N = 10, pumps off with the chosen band 5% slow, fb cut
 off, and narrow held low for 8 cycles. Every lock and loss edge is checked
-exactly, from the narrow samples that the logic was handed.
+exactly, from the narrow samples that the logic was handed. The parameter
+file was compared with a model bench run of commit 677ccda (within
+tolerance) and was not regenerated on the present design.
 
 7. Blocks
 =========
 
 The blocks and their device counts are listed below with figures from their
-benches on the schematic. The sign-off figures are in the README.
+benches on the schematic. The sign-off figures are in the README, and the
+ring, its band steps and the d2s are the design of commit ab2da33 and later,
+with the ring and the d2s input stages scaled by three (section 21).
 
 .. list-table::
    :header-rows: 1
@@ -222,22 +228,23 @@ benches on the schematic. The sign-off figures are in the README.
    * - kitspan_ring
      - 167
      - five stages with 60-fin tails, 96-fin input pairs and 30-fin
-       symmetric loads; four band segments of nmos_slvt gate capacitance on
-       each node (42, 81, 129 and 144 fins) switched in decoded
-       combinations, band steps 1.14 to 1.19 below band 7 at ss (search
-       bench)
+       symmetric loads, and four band segments of nmos_slvt gate
+       capacitance on each node (42, 81, 129 and 144 fins) switched in
+       decoded combinations. Band steps are 1.15 to 1.19 up to band 6 and
+       1.23 from band 6 to band 7 at ss and -20 C (search bench, commit
+       dda43f0)
    * - kitspan_bias
      - 13
-     - replica of 6 1/3 ring half-buffers and amplifier of 75 copies of a
-       3-fin amplifier, sized for noise; vbp buffer of a third of a ring
-       stage, whose 1/gm is the loop's resistor (section 11)
+     - replica of 6 1/3 ring half-buffers and an amplifier of 75 copies of
+       a 3-fin amplifier, sized for noise (section 11.1), and a vbp buffer
+       of a third of a ring stage, whose 1/gm is the loop's resistor
    * - kitspan_pump
      - 72
      - I1 about 3.5 uA at vdd/2 from stacked sources and sinks sized for
        4.4% sigma of the two pumps' mismatch difference at tt (5.5% at ss
-       and -20 C, single-device offset runs), I2 about 24 times I1; C1 in
-       proportion to the ring's band load, 15.46 pF fixed and 5.9 to
-       3.1 pF segments (c1 bench)
+       and -20 C, single-device offset runs) and I2 about 24 times I1. C1
+       follows the ring's band load, 15.46 pF fixed and 5.9 to 3.1 pF
+       segments (c1 bench)
    * - kitspan_pfd
      - 68
      - reset pulse 43 to 97 ps and window 170 to 290 ps over the corners and
@@ -245,17 +252,20 @@ benches on the schematic. The sign-off figures are in the README.
        (detector bench)
    * - kitspan_d2s
      - 24
-     - 50% duty within 1% from 2.5 to 4.0 GHz (d2s.sp)
+     - nominal duty 49.69 to 51.08% at 4.0 and 2.5 GHz over the corners,
+       worst of 20 seeds 47.75 to 52.36% (buffer bench, section 16)
    * - kitspan_div
      - 169
      - counts every N to 23.9 GHz at tt and 17.3 GHz at ss and -20 C
-       (div.sp, ideal-edged clock); counts the top band at the bias
-       generator's limit up to 17.0 GHz (divider bench); takes a new ratio
-       only at its terminal count; about 11 uW at 4 GHz
+       (div.sp, ideal-edged clock) and the top band at the bias
+       generator's limit up to 17.0 GHz (divider bench, seven-segment
+       ring), takes a new ratio only at its terminal count, and draws about
+       11 uW at 4 GHz
    * - kitspan_startup
      - 9
-     - pulls vctrl within 2 mV of vdd/2 in 39 to 196 ns with band 0's C1
-       over the corners and both temperature ends (divider bench)
+     - pulls vctrl within 2 mV of vdd/2 in 35.3 to 178.0 ns with band 0's
+       C1 over the corners and both temperature ends (divider bench,
+       clean-clone sign-off run of commit e495e8c)
 
 8. Ring and band plan
 =====================
@@ -346,18 +356,54 @@ Band 7 runs at 4.791 GHz at wire_scale 1 and 4.551 GHz at wire_scale 2 at ss
 and -20 C, and band 0 at 2.720 GHz at ff and 100 C. Band 7 at ss and -20 C
 ran 10% faster than with the first-cut ring (4.351 GHz), because the fixed
 wire loads on the segments' floating channel nodes are now a smaller share
-of the node. On the first-cut ring (commit de108f8) the same bench gave
-69.07 / 68.20 at ss with cap_scale 0.8, 68.82 / 69.33 at ff with cap_scale
-1.2, and 68.67 and 59.82 at ss at -10 and 0 C. A target swept continuously
-over 2.5 to 4.0 GHz on those measured bands stayed within 58.41 to 69.73 at
-every one of these points. These points were not rerun on the scaled ring.
-The least margins to the window's ends are 0.36 of a count at the top (ff
-and 100 C) and 0.47 at the bottom (tt and -20 C), because eight bands with
-steps under 1.207 cover little more than this corner spread. With the earlier seven-segment ring the search
-ended on 54.02 for N = 16 at ss, -20 C and wire_scale 2 (commit c119aa5).
+of the node. The least margins to the window's ends are 0.36 of a count at
+the top (ff and 100 C) and 0.47 at the bottom (tt and -20 C), because eight
+bands with steps under 1.207 cover little more than this corner spread.
+With the earlier seven-segment ring the search ended on 54.02 for N = 16 at
+ss, -20 C and wire_scale 2 (commit c119aa5).
+
+The search at the crossings that the specification's ranges allow is listed
+below (search bench, ``signoff sim`` at ss or ff with ``--at`` on cap_scale
+or temperature, commit dda43f0, schematic, each run once and one ngspice at
+a time). The swept target is computed from each run's eight band
+frequencies by putting a target moved continuously over 2.5 to 4.0 GHz
+through the sequencer's search, and the computation gives exactly the run's
+band and count at each of its seven ratios. The largest step is that of
+band 6 to band 7 in every run.
+
+==========================  ===========  ==============  =======  ===========
+Condition                   Worst count  Swept target    Largest  bench_cpu_s
+                            (N 10-16)    (computed)      step     (s)
+==========================  ===========  ==============  =======  ===========
+ss, -20 C                   59.18        58.45 to 69.55  1.228    70
+ss, -10 C                   68.35        58.47 to 69.53  1.226    70
+ss, 0 C                     68.61        58.50 to 69.50  1.224    73
+ss, 100 C                   59.52        58.92 to 69.08  1.204    66
+ss, cap_scale 0.8, -20 C    59.67        58.39 to 69.61  1.236    70
+ss, cap_scale 0.8, 100 C    68.60        58.83 to 69.17  1.211    66
+ff, cap_scale 1.2, -20 C    58.63        58.07 to 69.93  1.272    63
+ff, cap_scale 1.2, 100 C    69.58        58.82 to 69.58  1.243    63
+==========================  ===========  ==============  =======  ===========
+
+Every count lies inside 58 to 70. The thinnest point is ff at cap_scale 1.2
+and -20 C, where a target of 3.928 GHz falls between band 3 (3.564 GHz) and
+band 4 (4.292 GHz), a step of 1.204, and counts 58.07 in band 3. There the
+steps from band 4 to band 5 (1.212) and band 6 to band 7 (1.272) exceed
+1.207, but both pairs of bands lie above 4.0 GHz, so no target falls
+between them. At ss the step from band 6 to band 7 exceeds 1.207 as well,
+where band 6 reaches 4.0 GHz with a count of 62.4 or more. On the first-cut
+ring (commit de108f8) the same bench gave 69.07 and 68.20 at ss with
+cap_scale 0.8, 68.82 and 69.33 at ff with cap_scale 1.2, and 68.67 and
+59.82 at ss at -10 and 0 C, with the swept target within 58.41 to 69.73.
 
 The control window, where both pumps match and the ring keeps full swing on
-bands 0 and 7, is listed below.
+bands 0 and 7, is listed below. The tt row comes from the present design
+(``signoff sim`` of the vco bench, schematic), where the loop bench on
+commit c4a128b had given 0.255 to 0.490 V. The ss and ff rows were run on
+the seven-segment ring and the first pumps, before the four-segment ring
+(commit de108f8), the stacked pumps and the ring's scaling by three, and
+the run at ff was made on a commit that was not recorded. They were not
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -366,18 +412,20 @@ bands 0 and 7, is listed below.
      - Control window (V)
      - Run
    * - tt
-     - 0.255 to 0.490
-     - loop bench at tt, commit c4a128b
+     - 0.250 to 0.509
+     - vco bench at tt, commit dda43f0
    * - ss
      - 0.230 to 0.465
      - vco bench at ss, commit 65ccf55
    * - ff
      - 0.280 to 0.525
-     - vco bench at ff
+     - vco bench at ff, commit not recorded
 
 At ss and the window's lower edge the ring's tail node swings between 0.155
 and 0.236 V with vbn at 0.535 V, so the tails leave saturation over part of
-each cycle (oscillator deck by hand). Frequencies are read with gear at 50
+each cycle (oscillator deck by hand, seven-segment ring). The ring's supply
+and common-mode rejection are lowest there, and the buffer and jitter
+benches, which run at the lock points, do not reach that edge. Frequencies are read with gear at 50
 to 60 time points a cycle, which reads about 1% low at 10 GHz (band 7 at
 0.255 V at tt, 10.222 GHz at 60 points a cycle, about 10.32 GHz extended to
 a zero step) and less for slower rings.
@@ -594,7 +642,11 @@ generator's range, where pump 1's up current has fallen to a tenth. The
 delay runs from a rising edge of the divider's clock to the fb edge that it
 launches, with vctrl at vdd/2 in the band that the search picks for N = 16.
 The results are listed below (divider bench, schematic, ``signoff sim`` at
-both temperature ends of every corner).
+both temperature ends of every corner). The runs were made on the
+seven-segment ring, before the four-segment ring and its scaling by three,
+on a commit that was not recorded, and they were not repeated. On the
+present design the clean-clone sign-off run of commit e495e8c counted 16 in
+every fb period at both temperature ends of every corner (README).
 
 ======  ========  ==========  ===============  ==========  ==========
 Corner  Temp (C)  Ring (GHz)  Points a period  Delay band  Delay (ps)
@@ -613,9 +665,11 @@ its lowest high level 0.70 V (ss, 100 C) and its highest low level
 clock period, 10 ps clock edges) the divider counted every N from 10 to 16
 up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
 power-up states of the ratio development bench (N = 16 and 11, tt) all
-counted exactly N from the third output period.
+counted exactly N from the third output period. The divider was not run at
+the capacitor extremes against the other process extreme.
 
-At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once)
+At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once
+on the seven-segment ring)
 the ring ran at 13.87 GHz on the top band, the divider counted 16 in every
 fb period and its delay was 13.8 ps in band 4.
 
@@ -632,7 +686,13 @@ README. With hold low, the 40-fin pull leaks 0.24 nA at vdd/2 at ff and
 ===================
 
 The loop's parameters at each corner are listed below, in the band that
-the search picks for N = 16.
+the search picks for N = 16. Every figure in the table comes from the
+design of commit a2566e2, the four-segment ring and the stacked pumps
+before the ring and the d2s input stages were scaled by three (section
+21), and from the clean-clone sign-off run of that commit. The scaling
+moved the N = 16 band at ss and ff, so the band, the gains and C1
+at the lock point no longer hold there. The present design's natural
+frequency, damping and bias generator share are in section 19.
 
 .. list-table::
    :header-rows: 1
@@ -721,8 +781,8 @@ with the buffer's and pump 2's part taken at the gain from vbp, and shaped by
 the loop's 1 - H from 10 kHz to 125 MHz.
 
 C1 seen from vctrl in every band is listed below (c1 bench, schematic,
-``signoff sim`` at each corner on commit b8a15a4, each corner at its own
-cap_scale). C1 there is the whole node, with the gate loads of the bias
+``signoff sim`` at each corner on the design of commit b8a15a4, the
+seven-segment ring and the first pumps, each corner at its own cap_scale). C1 there is the whole node, with the gate loads of the bias
 generator and the pump's amplifier, which reach 0.57 pF at ff and 100 C and
 do not scale with cap_scale. The leakage is the current into vctrl at vdd/2,
 equal in every band to within 0.001 nA. The loop model takes it less the
@@ -749,13 +809,54 @@ between the end bands sets how far damping moves from band to band. With one
 end band at 1.35 the other stays at or above 1.1 while C1 against the ring's
 load differs between them by at most (1.35/1.1)^2 = 1.51, so row c1_span
 holds C1 in band 0 over C1 in band 7 between 3.6/1.51 = 2.39 and
-3.6 x 1.51 = 5.42. The measured span (3.02, 2.90 at ff) lies below the
-plan's 3.6, because the ring's own stage load is a larger share of band 0's
-load than the plan took.
+3.6 x 1.51 = 5.42. The span in the table (3.02, and 2.90 at ff, 21% above
+2.39) lies below the plan's 3.6, because C1 was fitted to the ring's
+measured load, whose own stage load is a larger share of band 0's load than
+the plan took. The clean-clone sign-off run of commit e495e8c gives 2.95,
+2.95 and 2.82 at tt, ss and ff (README), 18% above 2.39 at ff.
 
 A switched-off segment reaches vdd only through its floating plate, so it
 shows as a conductance rather than a capacitance (42 nS in band 7 at tt
-against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt).
+against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt on
+the design of commit 6a16809, the first band plan).
+
+11.1 Bias generator sizing
+--------------------------
+
+The bias generator's replica and amplifier were scaled in current for its
+share of random jitter (row bias_jitter, at most 1.5 ps), while the vbp
+buffer, whose 1/gm is the loop's resistor, stayed one ring stage. The sizes
+that were run are listed below with the share through the jitter bench's
+loop (jitter bench, schematic, estimates). The replica is counted in
+first-cut ring half-buffers and the amplifier in copies of its first 3-fin
+size, and a blank cell was not run.
+
+======================================  ========  ========  ========  ==========  =======
+Sizing                                  ss (ps)   tt (ps)   ff (ps)   Power (mW)  Commit
+======================================  ========  ========  ========  ==========  =======
+first cut, amplifier on 3 tail fins     7.01      5.59                            c0b5b9d
+replica 20, amplifier 80, 8 pF on vbn   1.517
+replica 24, amplifier 96                1.453                         2.45
+replica 19, amplifier 75, DC gains      1.539
+replica 19, amplifier 75, 2 pF on vbn   1.425     1.130     0.856     1.94        4befc49
+four-segment ring, band 7 at ss         1.515                                     edc540d
+replica 25, amplifier 98                1.417     0.957     0.814     2.9         c83bf5f
+replica 19, 75, central gain from vbp   1.548                                     by hand
+replica 19, 75, scaled ring             1.427     1.060     0.767     2.16        e495e8c
+======================================  ========  ========  ========  ==========  =======
+
+The first row's amplifier gave 5.8 ps of the 7.01 ps at ss. "DC gains" took
+the pumps' DC currents as the loop's gains (design notes, section 3.14).
+The sizing of 19 and 75 with 2 pF on vbn is the committed one, and its row
+takes the loop's gains from the detector's charge per cycle (commits
+5844b80, c24b199 and 4befc49). On the four-segment ring the search put
+N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in band 6 on the
+first trim). The sizing of commit c83bf5f left the loop deck
+without an operating point and was withdrawn (design notes, section 3.16).
+The last row is the clean-clone sign-off run on the scaled ring, whose
+figures the jitter bench repeats on commit dda43f0 (section 18.3). There the
+search puts N = 16 at ss in band 6 (38.3 GHz/V), and the power is the bias
+generator's at the lock point at tt (bias_power_mw of the run on dda43f0).
 
 12. Loop model
 ==============
@@ -834,8 +935,11 @@ The model leaves out the following.
 * The pumps' loss of headroom beyond the band's sampled curve widened by a
   quarter of its span on each side. Every reference edge at which vctrl met
   that limit is counted (``saturated_edges``).
-* The slow drift of a switched-off C1 segment's floating plate. The leakage
-  is the constant net current measured at vdd/2.
+* The slow drift of a switched-off C1 segment's floating plate, which leaks
+  back towards vdd at hot corners (time constant about 2.3 us at ss). It
+  puts no DC leakage into vctrl, but it gives acquisition a slow tail (about
+  13 ps at 1 us after a 1% frequency step, linear estimate). The leakage is
+  the constant net current measured at vdd/2.
 * Charge sharing from C1 segments switched in at a band change.
 * Edges that arrive during the reset pulse.
 * The charge curves past the sweep, which are extended with their end
@@ -863,7 +967,7 @@ vbp_resistance_ohm                  bias.sp      the vbp node's impedance at 100
 vbp_pole_hz, replica_bw_hz          bias.sp      -3 dB points, the lowest of vdd/2 and
                                                  vdd/2 +/- 60 mV
 bandK_vctrl_v, bandK_frequency_hz   vco.sp       clk_out at vdd/2 and vdd/2 +/- 50 mV
-bandK_kvbp_hz_per_v                 vco.sp       the ring's load gates alone moved 20 mV above vbp
+bandK_kvbp_hz_per_v                 vco.sp       the ring's load gates alone 10 mV either side of vbp
 reset_pulse_s, narrow_window_s      detector.sp  fb slipping later by 20 ps a cycle
 divider_delay_s                     divider.sp   at N = 16, in the band that the search picks
 startup_level_v, startup_time_s     divider.sp   from the farther rail to within 2 mV, largest C1
@@ -880,7 +984,8 @@ number through those three. The points at vdd/2 +/- 50 mV and the gains from
 vbp are the first extreme's, scaled by each band's change at vdd/2, the
 pumps' DC sweep is shared, and the rest of the charge curve is the first
 extreme's shifted to meet the short run. Each stays within its tolerance of
-a whole run (frequencies 0.3%, gains, charges and times 2%).
+a whole run (frequencies 0.3%, gains, charges and times 2%). The bench's
+fall-back from the short fb late run to the whole run has not been run.
 
 Each parameter file is run at every ratio from 10 to 16 from a cold start,
 with C1 discharged. The lock time runs from the edge at which the enable
@@ -891,7 +996,8 @@ logic settled on. ``ref_over_bw`` is the case closest to an edge of 15 to 40
 (or farthest outside), measured as the log of its ratio to the nearer edge.
 
 ``analog_area_um2`` (5126.6 um2 at tt, model bench on commits 9afc446 and
-677ccda) is an estimate from the netlists. A fin takes one gate pitch of
+677ccda, the seven-segment ring before its scaling by three, not run
+again) is an estimate from the netlists. A fin takes one gate pitch of
 54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm device two
 pitches a fin, and drawn capacitors an assumed 10 fF/um2, since the kit has
 no capacitor device. Wire loads, the kit cells' parasitics, routing and
@@ -901,10 +1007,11 @@ spacing are left out.
 ==============
 
 The loop bench (``bench/loop.sp``) runs the whole transistor loop at
-N = 16. It picks the band with the sequencer's search at vdd/2, finds the
-control window, trims the preset vctrl open loop to within 0.05% of
-250 MHz, and measures in the same band every figure that the loop model
-reads. The closed run then starts from the trimmed vctrl with fb 100 ps
+N = 16. It picks the band with the sequencer's search at vdd/2, trims the
+preset vctrl open loop to within 0.05% of 250 MHz, checks that the trims
+lie inside the pumps' match window with full swing on bands 0 and 7 (and
+searches the window's edges only when they do not), and measures in the
+same band every figure that the loop model reads. The closed run then starts from the trimmed vctrl with fb 100 ps
 late and runs 60 reference cycles, and the model runs the same 60 cycles
 from the closed run's first error. step_error_pct is the largest difference
 of the two per-cycle errors as a share of the first error, and both
@@ -917,11 +1024,18 @@ fitted at that corner from two open trim runs, the gain from vbp and the
 divider delay. The settling run closes this loop for 60 cycles and gives
 lock_pp_ps, phase_error_ps and spur_dbc. A second run on transistors alone
 (lock10) starts in lock with fb 30 ps late and runs ten cycles, and gives
-power_mw and step_error_pct against the model over those cycles.
+power_mw, the proportional gain from the error's decay per cycle and the
+per-cycle error against the model. A third run on transistors (preset10)
+starts ten cycles with vctrl preset 10 mV above the trim and gives the
+integral gain from vctrl's step per cycle against the error.
+step_error_pct is the worst of the three comparisons with the model.
 
 The figures of the closed run at tt (run T, commit c4a128b, ``signoff sim``
 of the loop bench, schematic) and of the fallback at ss (run S4, commit
 4dd2f78, ``signoff sim`` with the fallback, schematic) are listed below.
+Both runs were made on the seven-segment ring and the first pumps, before
+the loop bench compared the two gains apart, and neither was repeated on
+the present design, whose loop bench figures are in the README.
 The fallback's settling figures come from the stand-ins and its lock10
 figures from transistors. Run T came before the model took the C1 deck's
 leakage less the part that the charge per cycle already holds, so its model
@@ -960,11 +1074,54 @@ bench_cpu_s                  3258         3159
 bench_wall_s                 2627         1392
 ===========================  ===========  ===========
 
-Run T's closed run took 2103 s of CPU on a loaded machine. In lock at ss and
+Run T's closed run took 2103 s of CPU on a loaded machine, and the closed
+run of ``make loop`` was not run after commit 4dd2f78. In lock at ss and
 -20 C, up and dn peak at 0.671 and 0.672 V from about -8 mV (vdd 0.665 V),
 clk_out swings from -8 mV to 0.674 V, vctrl holds at 0.33129 V within 6 uV,
 101 mV above the window's lower edge, and vbp carries 3.1 mV of ripple (run
 S3, whose waveforms equal run S4's).
+
+13.1 Settled steps
+------------------
+
+``make steps`` runs a phase step of 80 reference cycles and a frequency step
+of 130 on transistors at each corner and fits the bandwidth and damping of
+the transistors and of the model. The runs made are listed below
+(schematic). The phase steps ran on commit 0a84ba6 with the design of
+commit c119aa5, and the frequency step at tt on the design of commit
+edc540d (a 0.51% step, 2815 s of CPU for the closed run). The frequency
+steps at ss and ff were not run.
+
+==========  ======  =======  =====================================  ==================
+Step        Corner  Design   Bandwidth, transistors against model   Damping
+==========  ======  =======  =====================================  ==================
+phase       tt      c119aa5  1.8% above                             not recorded
+phase       ss      c119aa5  12.8% above                            not recorded
+phase       ff      c119aa5  6.2% above                             not recorded
+frequency   tt      edc540d  8.45 against 10.68 MHz, 20.9% below    1.27 against 1.76
+==========  ======  =======  =====================================  ==================
+
+Before the model took the gain from vbp and the vbp node's 1/gm at the lock
+point (section 13.2), the phase steps put the transistors' bandwidth 32%,
+45% and 28% above the model's at tt, ss and ff. The frequency step's damping is
+27.6% apart, and on the integral path the model is now ahead of the
+transistors.
+
+13.2 Gains at the lock point
+----------------------------
+
+Run T fitted 12.19 MHz and damping 2.56 on transistors against the model's
+8.96 MHz and 1.42. The ring's frequency bends strongly with vbp, so a
+one-sided +20 mV step gave a gain from vbp of 9.05 GHz/V against a slope of
+11.0 GHz/V at the lock point (central differences of 5 and 10 mV agree, and
+a 1.1 fC charge pulse drawn from vbp gives 11.25 GHz/V at any phase of the
+ring). The vbp node's 1/gm is 951 Ohm at vdd/2 but 994 Ohm at the lock
+point, and runs from 706 to 1414 Ohm over 0.29 to 0.41 V at tt. Together
+these give 1.30 to 1.33 times the gain that the model first took (runs by
+hand at tt, band 5, vctrl 0.358 V, schematic). The model bench now takes
+the gain from vbp from a central 10 mV difference and 1/gm as a curve
+against vctrl, and the loop bench takes both from a 1 fC pulse at the lock
+point (commit e65c8e3).
 
 14. Run time
 ============
@@ -1004,22 +1161,28 @@ the run of commit 94e2141 the loop bench took 2347 to 2710 s a corner and
 =========
 
 The tuning curves of every band at tt come from the ``vco`` bench with seven
-points a curve, and the lock transient from the settled phase step of ``make
-steps`` at tt against the loop model, both on the schematic. ``make plots``
-makes both again. The tuning plot was drawn on the seven-segment ring of
-commit c119aa5 and the lock plot on the design of that commit with the loop
-model of commit ef5b604, so neither shows the four-segment ring, the stacked
-pumps or the resized bias generator yet.
+points a curve (``signoff sim`` at tt with ``KITSPAN_TUNING_POINTS=7`` on
+commit dda43f0, schematic, bench_cpu_s 638 s at wire_scale 1 and 680 s for
+the stretch rows at wire_scale 2). The lock transient comes from the
+settled phase step of ``make steps`` at tt against the loop model, drawn on
+the seven-segment ring of commit c119aa5 with the loop model of commit
+ef5b604, so it does not show the four-segment ring, the stacked pumps, the
+resized bias generator or the ring scaled by three. ``make plots`` makes
+both again.
 
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
 
+The phase noise at clk_out by source at ss and N = 16 comes from the
+``jitter`` bench at ss on commit dda43f0 (section 18.3, schematic, an
+estimate), through the loop that the bench measures there. The duty plot of
+every mismatch seed is in section 16.3.
+
+.. image:: plots/phase_noise.png
+
 16. Output buffer and duty cycle
-===========
-
-
-
+================================
 
 Each ring output pair drives a d2s of two mirror-loaded pairs with swapped
 inputs, a restore stage and an output driver. Amplifier a (ampa) sets both
@@ -1027,37 +1190,55 @@ edges of its output, because the cross-coupled pair that ties restb to
 resta is weak, so amplifier a carries most of the input fins and amplifier b
 only holds restb. The input stage was scaled by three with the ring, so
 each ring output sees 108 fins of input gate, as the ring's dummy loads
-assume. The sizes are listed below with the duty sigma of each device at tt
-and 4.0 GHz from single-device offset runs on the first cut, whose input
-stage was a third of this size (design runs outside the benches, one
-recorded ring cycle driving the d2s into 20 fF, vt_sigma 20 mV for one
-fin). These runs were not repeated on the scaled stage.
+assume. The sizes are listed below with each device's share of the duty
+sigma at tt and 4.0 GHz. The present figures come from single-device offset
+runs on the buffer bench's deck, run by hand from the seeds' warm start at
+the N = 16 lock point of the bench's run at tt (band 4, vctrl 0.3462 V,
+commit dda43f0, schematic): 10 mV either side on one device of the clk_out
+d2s, the duty read as the bench reads it, and the slope taken at
+20 mV/sqrt(fins). The first-cut column comes from the same kind of runs on
+the design of commit 6246a3b before the restore inverters went from 4 to 6
+n-type fins, with one recorded ring cycle driving the d2s into 20 fF.
 
-=====================  ================  ==========  =====================================
-Devices                Size              Duty sigma  Reason
-=====================  ================  ==========  =====================================
-Naip, Nain             81 fins, 20 nm    0.28, 0.19  set clk_out's edges
-Nbip, Nbin             27 fins, 20 nm    0.17, 0.18  hold restb, rest of the 108-fin load
-Namo, Namd             36 fins, 40 nm    0.29, 0.13  mirror of ampa, was 6 fins at 20 nm
-Nbmo, Nbmd             36 fins, 40 nm    0.16, 0.13  mirror of ampb, as ampa's
-Nat                    18 fins, 20 nm    0.03        more current, less duty per mV of Namd
-Nbt                    12 fins, 20 nm    0.00        tail of ampb
-Nran, Nrbn             6 fins, 20 nm     0.10, 0.04  trip point centres the duty at tt
-Nrap, Nrbp             4 fins, 20 nm     0.16, 0.03  as before
-=====================  ================  ==========  =====================================
+============  =====================  ==========  =============  ======================================
+Devices       Size                   Sigma (%)   First cut (%)  Reason
+============  =====================  ==========  =============  ======================================
+Naip, Nain    81 fins, 20 nm         0.17, 0.11  0.28, 0.19     set clk_out's edges
+Nbip, Nbin    27 fins, 20 nm         0.09, 0.08  0.17, 0.18     hold restb, rest of the 108-fin load
+Namo, Namd    36 fins, 40 nm         0.17, 0.07  0.29, 0.13     mirror of ampa, was 6 fins at 20 nm
+Nbmo, Nbmd    36 fins, 40 nm         0.07, 0.06  0.16, 0.13     mirror of ampb, as ampa's
+Nat           18 fins, 20 nm         0.02        0.03           more current, less duty per mV of Namd
+Nbt           12 fins, 20 nm         0.00        0.00           tail of ampb
+Nran, Nrbn    6 fins, 20 nm          0.09, 0.03  0.10, 0.04     trip point centres the duty at tt
+Nrap, Nrbp    4 fins, 20 nm          0.15, 0.02  0.16, 0.03     as before
+Ndan, Ndap    5 and 6 fins, 20 nm    0.10, 0.09  0.09 to 0.10   fan-out 7 into the driver
+Noutn, Noutp  16 and 20 fins, 20 nm  0.10, 0.09  0.09 to 0.10   20 fF at full swing
+============  =====================  ==========  =============  ======================================
 
-The duty sigmas are those of the design before the restore inverters went
-from 4 to 6 n-type fins. The whole d2s then came to 0.63% of duty sigma,
-against 0.72% with the former sizes (18-fin inputs on both amplifiers,
-6-fin mirrors at 20 nm, 4-fin tails and restore inverters). The output
-driver (Noutn, Noutp, Ndan, Ndap) adds 0.09 to 0.10% a device and was not
-changed. On the first cut the ring's own stage devices gave 0.95% of duty
-sigma at tt and 4.0 GHz in the same kind of runs on the whole buffer deck,
-more than the d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and
-the 32-fin inputs (0.15 to 0.17% each), which is why the ring and the d2s
-input stage were scaled together. Both d2s draw 0.68 mW at 4.0 GHz at tt,
-against the plan's 1.0 mW, and 1.02 mW at ff and 100 C (buffer bench,
-commit ab2da33), where the first cut drew 0.27 and 0.41 mW.
+The 18 devices of the table add up to 0.41% of duty sigma as a root sum of
+squares, against 0.63% for the whole d2s on the first cut and 0.72% with
+the first cut's former sizes (18-fin inputs on both amplifiers, 6-fin
+mirrors at 20 nm, 4-fin tails and restore inverters). The cross-coupled
+pair and the dummy driver were not run. The input pairs and mirrors fell by
+1.7 to 2.2 times, near the square root of 3, and the restore and output
+stages, which were not scaled, moved by 0.015% or less. Every run reached
+its stop time with clk_out from -0.008 to 0.710 V, and the run with no
+offset gave 50.03% against the bench's nominal 50.02%.
+
+On the first cut the ring's own stage devices gave 0.95% of duty sigma at tt
+and 4.0 GHz in single-device runs on the whole buffer deck, more than the
+d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and the 32-fin inputs
+(0.15 to 0.17% each), and the tails did not matter. A linear sum of these
+sensitivities and those of the d2s over the 20 seeds' own offsets matched
+the first cut's buffer bench at tt within 0.6% on every seed and within
+0.3% on 15 of them (sigma 1.17% against 1.21% measured), with the ring at
+0.99% and the d2s at 0.61%. The 20 fixed seeds lean low (mean 0.73% below
+nominal in the linear sum, 0.81% measured), which is a property of the draws
+and not of the circuit. This is why the ring and the d2s input stage were
+scaled together. The ring's devices were not run singly on the scaled ring.
+Both d2s draw 0.68 mW at 4.0 GHz at tt, against the plan's 1.0 mW, and
+1.02 mW at ff and 100 C (buffer bench, commit ab2da33), where the first cut
+drew 0.27 and 0.41 mW.
 
 16.1 Buffer bench
 -----------------
@@ -1146,7 +1327,8 @@ nom.  50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
 The bench took 202 to 244 s of ngspice CPU at tt, 205 to 243 s at ss,
 308 s at ff and 210 s at ss and 100 C (bench_cpu_s, one ngspice at a time,
 the tt and ss runs made twice with the same figures), against a budget of
-300 s a corner, which ff passes by 8 s.
+300 s a corner, which ff passes by 8 s. A run at tt on commit dda43f0 gave
+the same figures to the last digit of the tables with 171 s of CPU.
 
 16.3 Plot
 ---------
@@ -1369,8 +1551,10 @@ The kicked run (``bench/ring_isf.sp``) places the bias generator, the pumps
 held off, the ring and both d2s with the divider and the 20 fF output load,
 as the oscillator bench does, with vctrl at the lock point. It integrates
 with trap at 200 steps a cycle. After 2 ns of start-up and six quiet cycles,
-two interleaved trains of 20 kicks are driven into p1, trapezoids of 100 aC
-in the first and -200 aC in the second, with 1 ps edges and a 0.5 ps top.
+two interleaved trains of 20 kicks are driven into p1, trapezoids of 300 aC
+in the first and -600 aC in the second, with 1 ps edges and a 0.5 ps top.
+The charge gives the ring's nodes, scaled by three, the voltage step that
+100 aC gave the first cut.
 The kicks are about a cycle apart, and each train steps over the cycle by a
 twentieth of a period. Six quiet cycles follow.
 
@@ -1389,9 +1573,9 @@ The run must pass the checks listed below before its sensitivity is used.
 =========================================================  ==================
 Check                                                      Limit
 =========================================================  ==================
-rms sensitivity of the -200 aC train over the 100 aC one   within 20%
+rms sensitivity of the -600 aC train over the 300 aC one   within 20%
 correlation of the two trains at the same phases           at least 0.8
-charge-squared part at 100 aC over the rms linear part     at most 25%
+charge-squared part at 300 aC over the rms linear part     at most 25%
 largest shift of four unkicked instants over rms shift     at most 10%
 every node's place in the cycle off its symmetric place    at most 0.05 cycle
 ring period off the carrier                                at most 3%
@@ -1423,9 +1607,9 @@ White noise enters through its mean over the cycle, and flicker through the
 square of the mean of its signed root. For flicker, stage 1's tail, input
 and load devices stand for stages 1, 2 and 4, and stage 3's for stages 3
 and 5, as the white noise of the two kinds of stage differs (by 26% for the
-input pairs at tt). The band segments, both d2s and
-the remaining devices carry no sign, so their flicker is taken at one sign
-over the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
+input pairs at tt on the first cut). The band segments, both d2s and the
+remaining devices carry no sign, so their flicker is taken at one sign over
+the cycle, which bounds it from above. The sum over (2 pi f)^2 is the
 single-sided S_phi of the free-running ring, from 10 kHz to 1 GHz.
 
 The transfer from each device to the held nodes is taken at the offset
@@ -1437,67 +1621,77 @@ quasi-static bias at each point.
 18.3 Results
 ------------
 
-The figures at each corner are listed below. They come from development
-runs of ``measure_ring_noise`` at commit c1d1820 on the schematic, at the
-N = 16 lock point that the lock point search of the same build found, with
-one ngspice at a time. The L(1 MHz) of each device group is what that group
-alone would give. The last rows put S_phi through a type-2 loop with the
-natural frequency and damping that section 11 lists for the ``jitter``
-bench's loop (commit a2566e2) and integrate it from 10 kHz to 125 MHz. They
-are a check on the ring's share, not the ``jitter`` bench's figure.
+The figures at each corner are listed below, from ``signoff sim`` of the
+``jitter`` bench at one corner at a time on commit dda43f0 (schematic, one
+ngspice at a time, estimates). Each comes from the bench's own lock point
+search at N = 16. The L(1 MHz) of each device group is what that group alone
+would give. The last rows give the loop that the bench measures at its
+corner and the ring's share of random jitter through it, from 10 kHz to
+125 MHz (section 19).
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt, 25 C    ss, -20 C   ff, 100 C
 =============================================  ==========  ==========  ==========
-band                                           4           7           3
-vctrl at the lock point (V)                    0.3418      0.3407      0.3817
-ring period in the kicked run (ps)             249.33      249.16      249.39
-ring power (mW)                                0.384       0.178       0.554
-p1 sensitivity, rms (rad/fC)                   0.0928      0.2073      0.0680
-p1 sensitivity, mean (rad/fC)                  0.0019      0.0382      -0.0046
--200 aC train's rms over 100 aC train's (%)    -4.9        -1.8        -10.4
-correlation of the two trains                  0.983       0.979       0.981
-charge-squared part at 100 aC (%)              -7.3        -2.6        -11.2
-floor of the unkicked instants (%)             4.1         2.9         6.1
-worst node off its place (cycle)               0.011       0.020       0.009
-L(1 MHz), whole ring (dBc/Hz)                  -78.2       -75.2       -78.4
-figure of merit at 1 MHz (dBc/Hz)              -154.4      -154.7      -153.0
-L(1 MHz), tails (dBc/Hz)                       -84.0       -80.8       -85.7
-L(1 MHz), input pairs (dBc/Hz)                 -84.3       -82.2       -83.3
-L(1 MHz), loads (dBc/Hz)                       -81.2       -77.9       -81.5
-L(1 MHz), band segments (dBc/Hz)               -124.1      -124.9      -131.3
-L(1 MHz), d2s (dBc/Hz)                         -154.2      -149.9      -154.5
-L(1 MHz), other devices (dBc/Hz)               -148.5      -145.3      -147.3
-loop natural frequency, damping (section 11)   3.02, 1.41  2.88, 1.49  3.36, 1.22
-ring's rms jitter through that loop (ps)       2.87        4.06        2.88
-ngspice CPU, kicked run (s)                    82.7        87.2        78.2
-ngspice CPU, kicked run and noise runs (s)     144.4       126.8       126.4
+band                                           4           6           2
+vctrl at the lock point (V)                    0.3462      0.3298      0.3516
+ring period in the kicked run (ps)             249.22      249.57      249.11
+ring power (mW)                                1.103       0.614       2.091
+p1 sensitivity, rms (rad/fC)                   0.0345      0.0531      0.0195
+p1 sensitivity, mean (rad/fC)                  0.0040      0.0052      0.0015
+-600 aC train's rms over 300 aC train's (%)    -1.8        2.8         -4.9
+correlation of the two trains                  0.990       0.979       0.993
+charge-squared part at 300 aC (%)              -2.9        1.3         -5.3
+floor of the unkicked instants (%)             3.3         3.1         4.1
+worst node off its place (cycle)               0.013       0.019       0.008
+L(1 MHz), whole ring (dBc/Hz)                  -82.3       -80.7       -84.3
+figure of merit at 1 MHz (dBc/Hz)              -154.0      -154.8      -153.1
+L(1 MHz), tails (dBc/Hz)                       -88.8       -86.4       -92.2
+L(1 MHz), input pairs (dBc/Hz)                 -88.1       -87.5       -88.9
+L(1 MHz), loads (dBc/Hz)                       -85.3       -83.5       -87.4
+L(1 MHz), band segments (dBc/Hz)               -127.6      -130.8      -139.1
+L(1 MHz), d2s (dBc/Hz)                         -158.6      -156.0      -161.5
+L(1 MHz), other devices (dBc/Hz)               -152.9      -151.4      -154.6
+loop natural frequency (MHz), damping          2.99, 1.75  2.74, 2.03  3.36, 1.29
+ring's share through that loop (ps rms)        1.735       2.053       1.517
+ngspice CPU, kicked run (s)                    76.4        81.8        75.7
+ngspice CPU, kicked run and noise runs (s)     129.6       120.3       135.5
+bench_cpu_s, whole jitter bench (s)            284.1       285.7       353.6
 =============================================  ==========  ==========  ==========
 
-CPU times vary with the machine's load. The runs of commit a91afdf, which
-made three transfer runs a bias point instead of six, took 200.9 s at tt,
-140.7 s at ss and 187.0 s at ff.
+Every kicked run reached its stop time. Over its last 2 ns clk_out swung
+from -0.009 V to 0.010 to 0.012 V above vdd, and the ring's nodes from
+within 8 mV of vctrl to within 0.03 V of vdd. At ff the bench's oscillator runs for
+the lock point, the gain from vctrl and the supply gain stalled once or
+more and finished at a finer step or from another vbn guess, as the bench
+allows. CPU times vary with the machine's load. The development runs of
+commit a91afdf on the first cut, which made three transfer runs a bias
+point instead of six, took 200.9 s at tt, 140.7 s at ss and 187.0 s at ff.
 
 The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
 review assumed. At 1 MHz the loads give about half of the ring's noise at
 every corner, and the tails and the input pairs the rest. At ss the ring
-runs at 0.178 mW in band 7, where the nodes carry no band load, so p1's
-sensitivity is more than twice that at tt and its mean is the largest.
+runs at 0.614 mW in band 6, the lightest band load of the three lock
+points, and p1's sensitivity there is 1.5 times that at tt.
 
-A second kicked run at tt drove the same trains into n1 instead of p1 and
-was read by a development script that repeats the bench's fit. Its rms
-sensitivity was 0.0926 rad/fC against p1's 0.0928, and it correlated with
-p1's, moved by half a cycle, by 0.993, which bears out the symmetry that the
-noise runs rest on. Its mean was -0.0174 rad/fC against p1's 0.0019. With
-p1's sensitivity moved to that mean (development run of commit a91afdf, in
-which stage 1 stood for all five stages), L(1 MHz) at tt rose by 0.7 dB to
--77.4 dBc/Hz and the ring's jitter through the loop from 2.88 to 3.07 ps,
-so the flicker part carries about that much uncertainty from the mean.
+On the first cut (development runs of commit c1d1820, same method with
+100 aC kicks) the ring drew 0.384, 0.178 and 0.554 mW at tt, ss and ff in
+bands 4, 7 and 3, L(1 MHz) was -78.2, -75.2 and -78.4 dBc/Hz with figures
+of merit of -154.4, -154.7 and -153.0 dBc/Hz, and the ring's jitter through
+the loop of section 11 was 2.87, 4.06 and 2.88 ps, over its 2.5 ps budget
+at every corner. At a constant figure of merit the share falls as the
+square root of the ring's power, so the ring was scaled by three (section
+21), and its share now lies inside the budget at every corner.
 
-The ring's share misses its 2.5 ps budget at every corner, most at ss
-(4.06 ps). At a constant figure of merit the share falls as the square root
-of the ring's power, so about 2.6 times the ring's current would bring ss to
-2.5 ps (about 1.0 mW at tt). The ring was not resized.
+A second kicked run at tt on the first cut drove the same trains into n1
+instead of p1 and was read by a development script that repeats the bench's
+fit. Its rms sensitivity was 0.0926 rad/fC against p1's 0.0928, and it
+correlated with p1's, moved by half a cycle, by 0.993, which bears out the
+symmetry that the noise runs rest on. Its mean was -0.0174 rad/fC against
+p1's 0.0019. With p1's sensitivity moved to that mean (development run of
+commit a91afdf, in which stage 1 stood for all five stages), L(1 MHz) at tt
+rose by 0.7 dB to -77.4 dBc/Hz and the ring's jitter through the loop from
+2.88 to 3.07 ps, so the flicker part carries about that much uncertainty
+from the mean. This run was not repeated on the scaled ring.
 
 19. Random jitter budget
 ========================
@@ -1617,15 +1811,17 @@ ring at 3.806 ps and 0.178 mW (commit 8346ab5).
 No analog block of kitspan is drawn, so the wire load on every local net is
 doubled (wire_scale 2) to stand in for extraction, under which a ring of
 this kit runs at 0.45 to 0.8 of its bare schematic. ``make wire2`` runs the
-search, model, jitter and loop benches at tt, ss and ff with ``signoff sim
-... --at wire_scale=2``. The extra condition combines with a row's own
-temperature ends, so the search runs at -20 C and 100 C of every corner.
+loop, model, search, jitter, buffer and pumps benches at tt, ss and ff with
+``signoff sim ... --at wire_scale=2``. The extra condition combines with a
+row's own temperature ends, so the search runs at -20 C and 100 C of every
+corner.
 ``make wire2-table`` then writes the figures, each run's exit status and
 row verdicts, its commit and its run folder to ``doc/wire2.csv``, and a run
 that failed or did not run stays in that table.
 
 The wire_scale 1 figures come from the clean-clone sign-off run of commit
-a2566e2, with the band and gains from its loop bench (section 11). The
+a2566e2, the four-segment ring before its scaling by three (section 21),
+with the band and gains from its loop bench (section 11). The
 wire_scale 2 figures come from ``make wire2`` on commits d7434c9 and
 b554271, which differ only in the Makefile, and whose design files equal
 those of a2566e2 but for one comment. The range ends and band overlap at
@@ -1716,7 +1912,15 @@ duty_cycle, worst seed (%)      47 to 53      tt      48.36         48.13       
 duty_cycle, worst seed (%)                    ss      47.75         47.47         -0.28   0.47
 duty_cycle, worst seed (%)                    ff      52.36         52.28         -0.08   0.72
 pump_seed_spur (dBc), -20 C     at most -32   tt      -35.85        -31.90        +3.95   -0.10
-random_jitter (ps)              at most 4     all     see below     not run
+random_jitter (ps)              at most 4     tt      2.050         2.042         -0.008  1.958
+random_jitter (ps)                            ss      2.524         2.592         +0.068  1.408
+random_jitter (ps)                            ff      1.723         1.725         +0.002  2.275
+bias_jitter (ps), scaled ring   at most 1.5   tt      1.060         1.080         +0.020  0.420
+bias_jitter (ps), scaled ring                 ss      1.427         1.435         +0.008  0.065
+bias_jitter (ps), scaled ring                 ff      0.767         0.788         +0.021  0.712
+ripple_jitter (ps), stretch     at most 2     tt      0.293         0.317         +0.024  1.683
+ripple_jitter (ps), stretch                   ss      0.321         0.346         +0.025  1.654
+ripple_jitter (ps), stretch                   ff      0.275         0.386         +0.111  1.614
 ==============================  ============  ======  ============  ============  ======  ======
 
 The ring keeps its range and its search window at wire_scale 2. range_high
@@ -1756,7 +1960,7 @@ the preset10 run on transistors gives 198.7 per us2 against the model's
 249.6, with the gains from vctrl of the two within 0.7%, and at
 wire_scale 1 the same comparison gives 18.01%. The model extrapolates the
 detector's charge curve, measured from 60 ps early to 56 ps late, to the
-preset run's errors of 390 to 933 ps (design notes, section 14.4). A charge
+preset run's errors of 390 to 933 ps (design notes, section 14.3). A charge
 curve measured out to those errors is the fix proposed, and it was not run.
 No margin of the ring goes below zero.
 
@@ -1777,20 +1981,31 @@ same design). Every seed keeps its duty cycle inside 47 to 53% with wire
 loads doubled. The worst pump seed's spur at tt and -20 C moves from -35.85
 to -31.90 dBc and misses -32 dBc, as it already does at ss and -20 C at
 wire_scale 1 (pending), because the detector's reset pulse grows with the
-wire load. The pumps bench at ss and ff and the jitter bench were not run at
-wire_scale 2 on the scaled ring: the jitter run at tt ran beside a whole
-sign-off run at the lowest priority and reached its 30-minute time-out.
-Random jitter at wire_scale 1 on the scaled ring is in section 19.
+wire load. The pumps bench at ss and ff was not run at wire_scale 2 on the
+scaled ring.
+
+The random_jitter, bias_jitter and ripple_jitter rows of the scaled ring
+come from the jitter bench by ``signoff sim`` at one corner at a time on
+commit dda43f0, at wire_scale 1 (section 18.3) and with ``--at
+wire_scale=2`` (schematic, estimates). The lock point stays in band 4, 6
+and 2 at tt, ss and ff, and the gain from vctrl falls by 2% or less. rj_ps
+moves by under 3% and keeps 1.41 ps of margin at ss, and bias_jitter at ss
+keeps 0.065 ps. The ring's share goes from 1.735, 2.053 and 1.517 ps to
+1.707, 2.121 and 1.503 ps, and the loop's natural frequency falls by 3 to
+4% (2.87, 2.65 and 3.21 MHz). ripple_jitter grows most at ff, by
+0.111 ps, and stays under a fifth of its stretch limit.
 
 The CPU time of each run at wire_scale 2, as the benches printed it
 (bench_cpu_s), is listed below. The search bench's figure is given for
--20 C and 100 C.
+-20 C and 100 C. The second jitter row is the scaled ring on commit
+dda43f0, and the other rows are runs of the first-cut ring.
 
 ======  =========  =========  =========
 Bench   tt (s)     ss (s)     ff (s)
 ======  =========  =========  =========
 search  162 / 149  157 / 132  136 / 131
 jitter  200        202        180
+jitter  278        282        321
 model   1061       1044       682
 loop    2355       1742       1401
 ======  =========  =========  =========
@@ -1800,10 +2015,10 @@ loop    2355       1742       1401
 =======================
 
 Every device of the ring and of the d2s input stages was scaled by three
-for random jitter and duty mismatch (design notes, section 15).
-The rows before and after the change are listed below (schematic, ``signoff
-sim`` of each bench at one corner, the design of commit ab2da33 for every
-run after the change; the later commits change comments only).
+for random jitter and duty mismatch (design notes, section 15). The rows
+before and after the change are listed below (schematic, ``signoff sim`` of
+each bench at one corner, on the design of commit ab2da33 after the change,
+whose later commits change comments only).
 
 ==========================================  =====================  =====================  =======
 Row                                         Before                 After                  Bench
@@ -1838,7 +2053,28 @@ ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
 96.6% at tt and 1.029 GHz, 13.30 GHz and 89.3% at ff with wire_scale 2. The
 divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
 figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
-and those at tt from the scratch build of design notes, section 15.3 (same design).
+with 100 aC kicks, and those at tt from a scratch build of commit e7ded3b
+with only the kick charge raised to 300 aC (``signoff sim``, the same
+design). That build passed every check of the kicks at tt (floor 3.3%,
+linearity -1.8%) and gave 2.524 ps at ss and 1.737 ps at ff (floors 3.1
+and 3.8%), under 2% from the 100 aC figures, and the bench's kicks became
+300 aC in commit ccd9092 (design notes, section 15.3).
+
+At 4.0 GHz the scaled ring draws 1.10 mW at tt (band 4), 0.61 mW at ss and
+-20 C (band 6) and 2.08 mW at ff and 100 C (band 2). Its share of random
+jitter fell by 1.62, 1.81 and 1.86 times at tt, ss and ff, near the square
+root of 3, and the share at ss includes the move from band 7 to band 6 for
+N = 16. The bias generator's share at ss fell to 1.427 ps for the same
+reason, since band 6 has a gain from vctrl of 38.3 GHz/V against 40.5 GHz/V
+in band 7. The bias generator (2.16 mW), the ring (1.10 mW) and both d2s
+(0.68 mW) add up to 3.94 mW at tt in their own benches, against the 12 mW
+stretch line, and the whole loop draws 4.029 mW in the clean-clone sign-off
+run of commit e495e8c (README). At ff the search now picks band 2 for
+N = 16, where the jitter bench's loop gave a damping of 1.21 against 1.43
+in band 3 before (1.29 in the run of e495e8c, section 19). With the band
+switch fault applied to a copy, the search bench at tt and -20 C found every
+band at 6.32 to 6.34 GHz and counted 161.88 for N = 10, so row search_count
+failed.
 
 
 22. Logic place and route

@@ -38,8 +38,9 @@ part will.
      - serious
      - A binary band bank steps from 1.09 to 1.21, so the top pair overlaps
        by less than 10% at ss.
-     - Seven graded unary segments with steps near 1.18, C1 switched the
-       same way.
+     - Graded segments decoded from the band code with steps near 1.18,
+       C1 switched the same way. The ring carries four segments on each
+       node in decoded combinations (design notes, section 2.8).
      - ``vco`` bench, row band_overlap at every corner.
    * - R3
      - serious
@@ -144,10 +145,10 @@ signoff configuration.
    * - S2
      - serious
      - If narrow simply follows the window, the flops see it set in all but
-       one cycle per slip and a loop stuck 1% slow shows lock; if it is a
+       one cycle per slip, and a loop stuck 1% slow shows lock. If it is a
        short pulse, lock never rises.
      - The detector latches one verdict per comparison and holds it through
-       the next rising reference edge; it falls as soon as a pulse outlasts
+       the next rising reference edge. It falls as soon as a pulse outlasts
        the window, so an absent fb clears it.
      - Row narrow_verdicts (``detector`` bench, fb slipping late, slipping
        early and absent, with the real pumps as load) at both temperature
@@ -167,7 +168,7 @@ signoff configuration.
        while pump 2 moves vbp alone. A 1.7 times error in that gain hides in
        a 20% step-response bar.
      - Measure the ring's gain from vbp with vctrl held and use it for pump
-       2; compare fitted bandwidth and damping as well as the step.
+       2, and compare fitted bandwidth and damping as well as the step.
      - The model drives the ring from the vbp node through the gain from
        vbp measured in every band (``model`` bench) and in the N = 16 band
        (``loop`` bench), and the loop bench prints the bandwidth and
@@ -180,7 +181,7 @@ The first transistor loop was reviewed once it had landed: its netlists and
 benches were read against their comments and budgets, its closed run at tt
 was repeated, and single-block runs were made at the temperature ends. The
 findings, their fixes and the runs that now cover them are listed below.
-The rows named are signoff rows; those that are not met yet stand in
+The rows named are signoff rows, and those that are not met yet stand in
 ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -208,8 +209,9 @@ The rows named are signoff rows; those that are not met yet stand in
      - serious
      - I1 from one sink fin gave about 24% sigma of up and down mismatch
        and a 3-sigma static error near 60 ps at ss.
-     - Pump 1's sink a stack of four 4-fin devices and its source two
-       20-fin devices, about 5 mV and 3.2 mV sigma.
+     - Pump 1's sink a stack of ten 9-fin devices and its source five
+       43-fin devices, after a first 4 x 4 sink and 2 x 20 source left the
+       sources in weak inversion (U3, design notes, sections 3.7 and 3.11).
      - ``pumps`` bench, rows pump_seed_phase_error and pump_seed_spur for
        the worst of 20 seeds at both temperature ends of every corner
        (datasheet, section 17, commit 836b292): worst static error 14.6 to
@@ -222,8 +224,9 @@ The rows named are signoff rows; those that are not met yet stand in
        failed at both ends.
      - Sign-off corners moved to ss at -20 C and ff at 100 C. Band
        segments are gate capacitance, which is largest where the ring is
-       fastest, and the input pair was cut to 32 fins, so band 0 spreads
-       1.83 times against the bound of 2.16.
+       fastest, and the input pair was cut to 32 fins (96 fins since the
+       ring was scaled by three), so band 0 spread 1.83 times against the
+       bound of 2.16 on the seven-segment ring.
      - ``search`` bench: row search_count at both temperature ends of
        every corner, with the start-up pull holding vctrl. lock_time at
        every ratio from the ``model`` bench.
@@ -246,11 +249,12 @@ The rows named are signoff rows; those that are not met yet stand in
        share, estimates, datasheet section 19). On commit 630f34f it gave
        3.000 ps at tt, 4.125 ps at ss and 3.000 ps at ff, with the ring's
        share at 3.807 ps at ss. The ring and the d2s input stage were then
-       scaled by three (commit ab2da33, design notes, section 15), and rj_ps
-       is 2.570 ps at ss and 1.738 ps at ff (commit 7b8fc7c) and 2.050 ps at
-       tt (scratch build with 300 aC kicks, design notes, section 15.3),
-       all within 25% margin of 4 ps, with the ring's share at 1.53 to
-       2.11 ps.
+       scaled by three (commit ab2da33, design notes, section 15). rj_ps
+       is now 2.050, 2.524 and 1.723 ps at tt, ss and ff (``signoff sim``
+       of the jitter bench at each corner on commit dda43f0, as in the
+       clean-clone sign-off run of commit e495e8c), 37% under 4 ps at ss,
+       with the ring's share at 1.517 to 2.053 ps (datasheet, section
+       18.3).
    * - T6
      - major
      - The d2s mirrors dominate its duty-cycle mismatch, about 1.2% sigma.
@@ -259,7 +263,7 @@ The rows named are signoff rows; those that are not met yet stand in
      - ``buffer`` bench, row duty_cycle over 20 seeds at 4.0 and 2.5 GHz
        (schematic). With the d2s mirrors resized (commit 6246a3b) it was
        met at tt and missed at ss and ff, because the ring's own mismatch
-       was the larger share (design notes, section 10.4). The ring and the
+       was the larger share (design notes, section 10.3). The ring and the
        d2s input stage were then scaled by three (commit ab2da33, design
        notes, section 15), and the row is met at every corner: 48.36 to
        51.59% at tt, 47.75 to 51.77% at ss and -20 C (sigma 0.91%), 48.90
@@ -272,8 +276,10 @@ The rows named are signoff rows; those that are not met yet stand in
      - Every new bench uses its block's real neighbours, the oscillator
        decks rerun any ring with fewer than 50 time points a cycle, and
        the short benches run at both temperature ends.
-     - ``search``, ``detector`` and ``divider`` benches, rows with an at
-       key on temperature. The 1 fF phase detector deck was removed.
+     - ``search``, ``detector``, ``divider`` and ``pumps`` benches, rows
+       with an at key on temperature, the detector bench loaded with the
+       real pumps and bias generator. The development deck
+       ``bench/blocks/pfd.sp`` still drives 1 fF loads and feeds no row.
    * - T8
      - minor
      - Stale records of the shunt's static error, the ss and -20 C band 7
@@ -290,7 +296,10 @@ The rows named are signoff rows; those that are not met yet stand in
        per cycle (T4). The closed run at tt now ends settled.
      - ``loop`` bench: row step_response and the fitted bandwidth and
        damping of model and transistors. The half-step and preset-off runs
-       were made once outside CI (design notes, sections 7.2 and 7.3).
+       were made once outside CI (design notes, section 7.2). The
+       half-step run started from a preset trimmed at the coarser step and
+       did not reproduce the closed run, and it was not repeated with a
+       trim of its own, so the half-step check is still open.
    * - T10
      - minor
      - ``make loop`` showed no progress and ended in an error, and
@@ -298,7 +307,8 @@ The rows named are signoff rows; those that are not met yet stand in
      - The loop target shows the bench's log and ends with the verdict on
        the loop rows, and the plot target reads the folder of
        ``signoff sim``.
-     - ``make loop`` and ``make plots``.
+     - ``make loop`` and ``make plots``. ``make loop`` was last run before
+       commit 4dd2f78 (datasheet, section 13).
 
 4. Review of the changed plan
 =============================
@@ -334,9 +344,10 @@ and the runs that cover them are listed below.
        computed at fref/14.5.
      - The estimate is made at the measured bandwidth.
      - ``jitter`` bench: every share is shaped by the loop that the bench
-       measures at its corner (natural frequency 3.02, 2.88 and 3.36 MHz,
-       damping 1.72, 2.01 and 1.43 at tt, ss and ff), runs of commit
-       8346ab5 on the schematic, datasheet section 19.
+       measures at its corner (natural frequency 2.99, 2.74 and 3.36 MHz,
+       damping 1.75, 2.03 and 1.29 at tt, ss and ff, ``signoff sim`` at
+       each corner on commit dda43f0, schematic, datasheet sections 18.3
+       and 19).
    * - P4
      - major
      - At ss and 100 C the divider must count the top band where gates are
@@ -352,7 +363,7 @@ and the runs that cover them are listed below.
      - The detector-into-pumps sweep runs at both temperature ends.
      - ``detector`` bench, rows gate_swing and narrow_verdicts at both
        temperature ends. ``pumps`` bench, rows pump_seed_phase_error and
-       pump_seed_spur at both temperature ends of every corner; at ss and
+       pump_seed_spur at both temperature ends of every corner. At ss and
        100 C, the longest pulse, the worst seed gives 25.8 ps and
        -37.2 dBc (datasheet, section 17, commit 836b292).
    * - P6
@@ -364,10 +375,11 @@ and the runs that cover them are listed below.
        run took 2103 s of CPU on a loaded machine, so all three corners
        take the fallback in a whole run, and the main job (``make loop``)
        runs the closed loop at tt. The benches were shortened (design
-       notes, section 8.6), and a whole ``.ci/run`` took 3259 s,
-       still over the 45-minute ceiling after the second recorded attempt
-       (open).
-     - ``.ci/run`` prints its time; every bench prints bench_cpu_s and
+       notes, section 8.6). The clean-clone ``.ci/run`` of commit a2566e2
+       took 2693 s, and that of commit e495e8c 1710 s but stopped in the
+       loop bench at ff (design notes, section 15.4), so the CI time stays
+       open.
+     - ``.ci/run`` prints its time, and every bench prints bench_cpu_s and
        bench_wall_s, the loop bench closed_cpu_s or the fallback's
        settle_cpu_s and lock10_cpu_s.
 
@@ -380,8 +392,7 @@ landed. Its netlists and benches were read, a whole ``.ci/run`` was repeated
 on a clean clone, and one ``.noise`` run of the bias generator was made at
 tt (schematic, development deck). Figures marked computed come from the
 linear loop equations with the measured block figures. The findings, their
-fixes and the runs that cover them are listed below. A run marked planned
-has not been made yet.
+fixes and the runs that cover them are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +414,12 @@ has not been made yet.
        about 1.5 ps. The vbp buffer grows by 2 at most (V3). Each device's
        noise is taken at the gain of the node it moves (V4).
      - ``jitter`` bench, row bias_jitter (the bias generator's share, an
-       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.425 ps
-       at ss on the seven-segment ring, 1.515 ps at ss on the four-segment
-       ring, open (design notes, sections 3.14 and 3.18). Row random_jitter
-       with each block's share once the jitter bench is complete
-       (planned).
+       estimate from ``.noise``, at most 1.5 ps) at tt, ss and ff: 1.060,
+       1.427 and 0.767 ps on the scaled ring (``signoff sim`` at each corner
+       on commit dda43f0), after 1.425 ps at ss on the seven-segment ring and
+       1.515 ps on the four-segment ring (design notes, sections 3.13 and
+       3.16, datasheet section 11.1). The same bench prints row
+       random_jitter with each block's share.
    * - U2
      - serious
      - The model and the transistors disagree on the proportional path. The
@@ -425,10 +437,12 @@ has not been made yet.
        section 7.1). ``loop`` bench, row step_response on the strengthened
        comparison (lock10 and preset10 against the model) at every corner.
        ``make steps``: the settled phase steps at tt, ss and ff on the
-       design of commit c119aa5 (bandwidth within +1.8%, +12.8% and +6.2%
-       of the model); the settled frequency step at tt on the merged design
-       fits 20.9% below the model's bandwidth (design notes, section 9),
-       and those at ss and ff were not run. ``model`` bench rows bandwidth and peaking measured again.
+       design of commit c119aa5 (the transistors' bandwidth 1.8%, 12.8%
+       and 6.2% above the model's), and the settled frequency step at tt
+       on the design of commit edc540d, which fits 20.9% below the model's
+       bandwidth (datasheet, section 13.1). The frequency steps at ss and ff
+       were not run. ``model`` bench rows bandwidth and peaking measured
+       again in every sign-off run.
    * - U3
      - major
      - The pump sources run in weak inversion, where 3.2 mV of sigma is 6 to
@@ -459,9 +473,11 @@ has not been made yet.
        benches at wire_scale 2 at tt, ss and ff outside CI, the search at
        both temperature ends of every corner, and records every figure and
        exit status in ``doc/wire2.csv``. On commit d7434c9 the worst counts
-       were 59.05 to 67.81 (datasheet, section 20). Rows search_count and
-       range_high hold at wire_scale 1 in CI, and the vco bench's stretch
-       rows at wire_scale 2.
+       were 59.05 to 67.81 (datasheet, section 20), and on the scaled ring
+       of commit ab2da33 the search bench at wire_scale 2 gave 68.94 at ss
+       and -20 C and 58.52 and 69.53 at ff at -20 C and 100 C (datasheet,
+       section 8). Rows search_count and range_high hold at wire_scale 1 in
+       CI, and the vco bench's stretch rows at wire_scale 2.
    * - U5
      - major
      - The spec check took 22,300 s of CPU (3259 s on 8 cores), and the
@@ -488,7 +504,9 @@ has not been made yet.
      - Each failure keeps a short note with its cause, fix and run, grouped
        by block. Measured tables moved to the datasheet, and trials that
        changed nothing were dropped.
-     - Reading of the rewritten design notes.
+     - Reading of the design notes, which hold one short note a failure
+       with its cause, fix and run, their measured tables moved to the
+       datasheet.
 
 6. Review of the repairs
 ========================
@@ -523,7 +541,8 @@ carry these findings, and no requirement was eased.
        least 2.0 ps at ss, over its 1.5 ps share. ss needs about 18 times.
      - Sized from a ``.noise`` run at ss and -20 C.
      - ``jitter`` bench, row bias_jitter at tt, ss and ff, with the bias
-       generator sized at ss and -20 C (design notes, section 3.14).
+       generator sized at ss and -20 C (design notes, section 3.13): 1.427 ps
+       at ss on commit dda43f0.
    * - V3
      - serious
      - A vbp buffer ten times larger needs I2 ten times larger and pump 2's
