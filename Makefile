@@ -35,11 +35,13 @@ unit: build
 # ngspice at a time. The search bench takes four, because the band-switch
 # fault reruns it at both temperature ends of every corner, two jobs at a
 # time, after the other benches have ended. The model bench takes four to
-# end early beside the loop bench. The detector's whole charge run and the
-# divider's delay run are for design work and stay out of a whole run, even
-# where the caller's shell asks for them.
+# end early beside the loop bench. The detector's whole charge run, the
+# divider's delay run and the oscillator's points at vdd/2 are for design
+# work and stay out of a whole run, even where the caller's shell asks for
+# them.
 signoff: build
 	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= \
+	KITSPAN_TUNING_POINTS= \
 	  signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff

@@ -496,6 +496,18 @@ Window control_window(Session& session, std::map<std::pair<int, double>, TuningP
     return window;
 }
 
+std::vector<double> tuning_levels(const Window& window, double vdd, int points) {
+    if (!(window.low < vdd / 2) || !(window.high > vdd / 2)) throw Failure("tuning levels: vdd/2 lies outside the window");
+    if (points == 2) return {window.low, window.high};
+    if (points < 3 || points % 2 == 0) throw Failure("tuning levels: two points, or an odd count of at least three");
+    std::vector<double> levels;
+    const int half = points / 2;
+    for (int k = 0; k < half; ++k) levels.push_back(window.low + (vdd / 2 - window.low) * k / half);
+    levels.push_back(vdd / 2);
+    for (int k = half - 1; k >= 0; --k) levels.push_back(window.high - (window.high - vdd / 2) * k / half);
+    return levels;
+}
+
 int search_band(const std::function<double(int)>& frequency, double target) {
     int band = 0;
     for (int bit = 2; bit >= 0; --bit)

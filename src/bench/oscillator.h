@@ -51,6 +51,10 @@ TuningPoint tune_running(Session& session, int band, double vctrl, const std::st
 // run with full swing at both edges. The edge runs are returned for reuse.
 Window control_window(Session& session, std::map<std::pair<int, double>, TuningPoint>& runs);
 
+// Levels of a tuning curve: the window's edges alone for two points, or
+// vdd/2 and an odd count spread evenly over both halves of the window
+std::vector<double> tuning_levels(const Window& window, double vdd, int points);
+
 // ----------------------------------------------------------------------------
 // Edge search of the control window
 // ----------------------------------------------------------------------------

@@ -24,12 +24,16 @@ struct Range {
     double width() const { return high - low; }
 };
 
-// points per tuning curve: the window edges and vdd/2 always, more for plots
+// Points per tuning curve. The rows read only the window's edges, so a
+// whole run takes those alone; the plots ask for vdd/2 and more.
 int curve_points() {
     const char* text = std::getenv("KITSPAN_TUNING_POINTS");
-    int points = text ? std::atoi(text) : 3;
-    if (points < 3 || points % 2 == 0) throw Failure("KITSPAN_TUNING_POINTS must be odd and at least 3");
-    return points;
+    if (!text || !*text) return 2;
+    char* end = nullptr;
+    const long points = std::strtol(text, &end, 10);
+    if (*end || !(points == 2 || (points >= 3 && points <= 63 && points % 2 == 1)))
+        throw Failure("KITSPAN_TUNING_POINTS must be 2, or odd from 3 to 63");
+    return int(points);
 }
 
 }  // namespace
@@ -44,10 +48,8 @@ int run_vco(Session& session) {
     print_figure("window_high_v", window.high);
 
     const int points = curve_points();
-    std::vector<double> levels;
-    for (int k = 0; k < points / 2; ++k) levels.push_back(window.low + (vdd / 2 - window.low) * k / (points / 2));
-    levels.push_back(vdd / 2);
-    for (int k = points / 2 - 1; k >= 0; --k) levels.push_back(window.high - (window.high - vdd / 2) * k / (points / 2));
+    const std::vector<double> levels = tuning_levels(window, vdd, points);
+    const bool middle_run = points > 2;
 
     std::ofstream table(std::string(std::getenv("SIGNOFF_DIR")) + "/tuning.csv");
     table << "band,vctrl_v,frequency_ghz,swing_v\n";
@@ -92,11 +94,12 @@ int run_vco(Session& session) {
             [](const TuningPoint& a, const TuningPoint& b) { return a.frequency < b.frequency; });
         ranges[band] = {slowest->frequency, fastest->frequency};
 
+        const double gain = (curve.front().frequency - curve.back().frequency) / (window.high - window.low);
+        print_figure("band" + std::to_string(band) + "_kvco_ghz_per_v", gain / 1e9);
+        if (!middle_run) continue;
         const TuningPoint& middle = curve[points / 2];
         middles[band] = middle.frequency;
-        const double gain = (curve.front().frequency - curve.back().frequency) / (window.high - window.low);
         print_figure("band" + std::to_string(band) + "_mid_ghz", middle.frequency / 1e9);
-        print_figure("band" + std::to_string(band) + "_kvco_ghz_per_v", gain / 1e9);
         print_figure("band" + std::to_string(band) + "_down_pct", 100 * (1 - ranges[band].low / middle.frequency));
         print_figure("band" + std::to_string(band) + "_up_pct", 100 * (ranges[band].high / middle.frequency - 1));
     }
@@ -110,10 +113,12 @@ int run_vco(Session& session) {
     }
 
     // the count that the search would end on with vctrl held at vdd/2 by a source
-    std::vector<SearchCount> counts;
-    for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio)
-        counts.push_back(search_count([&middles](int band) { return middles.at(band); }, ratio));
-    print_figure("search_count_worst", worst_count(counts).count);
+    if (middle_run) {
+        std::vector<SearchCount> counts;
+        for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio)
+            counts.push_back(search_count([&middles](int band) { return middles.at(band); }, ratio));
+        print_figure("search_count_worst", worst_count(counts).count);
+    }
 
     print_figure("swing_least_pct", 100 * least_swing);
     print_figure("fmin_ghz", ranges.front().low / 1e9);

@@ -404,6 +404,40 @@ TEST(SwingMargin, BothTestsAndStoppedRings) {
     EXPECT_TRUE(std::isnan(swing_margin(point, vdd)));
 }
 
+// ----------------------------------------------------------------------------
+// Tuning curve levels
+// ----------------------------------------------------------------------------
+
+TEST(TuningLevels, TwoPointsAreTheEdges) {
+    const std::vector<double> levels = tuning_levels(Window{0.255, 0.49, 0}, 0.7, 2);
+    ASSERT_EQ(levels.size(), 2u);
+    EXPECT_DOUBLE_EQ(levels[0], 0.255);
+    EXPECT_DOUBLE_EQ(levels[1], 0.49);
+}
+
+TEST(TuningLevels, ThreePointsAddTheMiddle) {
+    const std::vector<double> levels = tuning_levels(Window{0.23, 0.465, 0}, 0.665, 3);
+    ASSERT_EQ(levels.size(), 3u);
+    EXPECT_DOUBLE_EQ(levels[0], 0.23);
+    EXPECT_DOUBLE_EQ(levels[1], 0.3325);
+    EXPECT_DOUBLE_EQ(levels[2], 0.465);
+}
+
+// unequal halves: 0.25 to 0.35 and 0.35 to 0.50, a third of each apart
+TEST(TuningLevels, SevenPointsSplitEachHalfEvenly) {
+    const std::vector<double> levels = tuning_levels(Window{0.25, 0.5, 0}, 0.7, 7);
+    const double expected[] = {0.25, 0.25 + 0.1 / 3, 0.25 + 0.2 / 3, 0.35, 0.4, 0.45, 0.5};
+    ASSERT_EQ(levels.size(), 7u);
+    for (size_t k = 0; k < levels.size(); ++k) EXPECT_NEAR(levels[k], expected[k], 1e-12) << "point " << k;
+}
+
+TEST(TuningLevels, OtherCountsOrAWindowBesideTheMiddleThrow) {
+    for (int points : {0, 1, 4, 6})
+        expect_failure([points] { tuning_levels(Window{0.25, 0.5, 0}, 0.7, points); }, "odd count");
+    expect_failure([] { tuning_levels(Window{0.36, 0.5, 0}, 0.7, 3); }, "outside the window");
+    expect_failure([] { tuning_levels(Window{0.25, 0.34, 0}, 0.7, 2); }, "outside the window");
+}
+
 // A child that spins for a while counts, and the count never falls.
 TEST(NgspiceCpu, EndedChildrenCount) {
     const double before = ngspice_cpu_seconds();
