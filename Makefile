@@ -36,12 +36,12 @@ unit: build
 # fault reruns it at both temperature ends of every corner, two jobs at a
 # time, after the other benches have ended. The model bench takes four to
 # end early beside the loop bench. The detector's whole charge run, the
-# divider's delay run and the oscillator's points at vdd/2 are for design
-# work and stay out of a whole run, even where the caller's shell asks for
-# them.
+# divider's delay run, the search's bands that no ratio reads and the
+# oscillator's points at vdd/2 are for design work and stay out of a whole
+# run, even where the caller's shell asks for them.
 signoff: build
 	KITSPAN_VCO_JOBS=1 KITSPAN_SEARCH_JOBS=4 KITSPAN_MODEL_JOBS=4 KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= \
-	KITSPAN_TUNING_POINTS= \
+	KITSPAN_SEARCH_ALL_BANDS= KITSPAN_TUNING_POINTS= \
 	  signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
@@ -208,7 +208,10 @@ WIRE2_DIR     := build/wire2
 WIRE2_TABLE   := doc/wire2.csv
 WIRE2_RUNS     = $(foreach c,$(WIRE2_CORNERS),$(foreach b,$(WIRE2_BENCHES),wire2-$(b)-$(c)))
 
-# figures the report reads, by bench (every figure where a bench has no list)
+# Figures the report reads, by bench (every figure where a bench has no list).
+# The search bench runs every band here, for the band frequencies, the
+# largest step and the hold offset, where a whole run takes only the bands
+# that the search reads.
 WIRE2_FIGURES_vco    := fmin_ghz fmax_ghz overlap_pct window_low_v window_high_v
 WIRE2_FIGURES_search := search_count_worst $(foreach b,0 1 2 3 4 5 6 7,band$(b)_ghz) step_largest hold_offset_mv
 WIRE2_FIGURES_jitter := band vctrl_lock_v kvco_ghz_per_v kvbp_ghz_per_v fn_mhz damping bias_share_ps ring_share_ps rj_ps ripple_jitter_pp_ps
@@ -232,7 +235,7 @@ wire2-%:
 	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain design bench src signoff)" || echo +changes)" > $$out/commit; \
 	echo "wire2: $$bench at $$corner, wire_scale 2, log $$out/sim.log"; \
 	KITSPAN_VCO_JOBS=$(WIRE2_JOBS) KITSPAN_SEARCH_JOBS=$(WIRE2_JOBS) KITSPAN_MODEL_JOBS=$(WIRE2_JOBS) \
-	KITSPAN_JITTER_JOBS=$(WIRE2_JOBS) KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= \
+	KITSPAN_JITTER_JOBS=$(WIRE2_JOBS) KITSPAN_DETECTOR_CHARGE= KITSPAN_DIVIDER_DELAY= KITSPAN_SEARCH_ALL_BANDS=1 \
 	  $(WIRE2_PIN) signoff sim $(CONFIG) $$bench --corner $$corner --at wire_scale=2 > $$out/sim.log 2>&1; \
 	status=$$?; echo $$status > $$out/status; \
 	if [ -d $(SIMDIR).$$bench/spec ]; then cp -r $(SIMDIR).$$bench/spec $$out/; fi; \

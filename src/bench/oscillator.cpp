@@ -516,6 +516,67 @@ int search_band(const std::function<double(int)>& frequency, double target) {
     return band;
 }
 
+std::set<int> bands_to_run(const std::map<int, double>& known, double margin) {
+    if (known.empty()) throw Failure("bands to run: no band is known to guess the others from");
+    for (const auto& [band, frequency] : known)
+        if (band < 0 || band >= bands || !(frequency >= 0) || !std::isfinite(frequency))
+            throw Failure("bands to run: band " + std::to_string(band) + " holds no frequency");
+    if (!(margin >= 0)) throw Failure("bands to run: the margin is not a share");
+
+    // Known bands as they are, the others geometric between their nearest
+    // running neighbours or stepped by the plan's ratio beyond them. A
+    // stopped band (0 Hz) is no neighbour, and with none running every
+    // guess is 0 Hz.
+    const double band_ratio = 1.18;
+    std::map<int, double> running;
+    for (const auto& [band, frequency] : known)
+        if (frequency > 0) running[band] = frequency;
+    std::array<double, bands> guess{};
+    for (int band = 0; band < bands; ++band) {
+        auto above = running.lower_bound(band);
+        if (known.count(band)) {
+            guess[band] = known.at(band);
+        } else if (running.empty()) {
+            guess[band] = 0;
+        } else if (above == running.begin()) {
+            guess[band] = above->second * std::pow(band_ratio, band - above->first);
+        } else {
+            auto below = std::prev(above);
+            if (above == running.end()) {
+                guess[band] = below->second * std::pow(band_ratio, band - below->first);
+            } else {
+                const double share = double(band - below->first) / (above->first - below->first);
+                guess[band] = below->second * std::pow(above->second / below->second, share);
+            }
+        }
+    }
+
+    std::set<int> wanted;
+    std::function<void(int, int, double)> follow = [&](int band, int bit, double target) {
+        if (bit < 0) {
+            wanted.insert(band);
+            if (band < bands - 1) wanted.insert(band + 1);
+            return;
+        }
+        const int tried = band | (1 << bit);
+        wanted.insert(tried);
+        const double value = guess[tried];
+        const bool slow = value < target;
+        if (!known.count(tried) && std::fabs(value / target - 1) < margin) {
+            follow(band, bit - 1, target);
+            follow(tried, bit - 1, target);
+            return;
+        }
+        follow(slow ? tried : band, bit - 1, target);
+    };
+    for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) follow(0, 2, ratio * reference_hz);
+
+    std::set<int> unknown;
+    for (int band : wanted)
+        if (!known.count(band)) unknown.insert(band);
+    return unknown;
+}
+
 SearchCount search_count(const std::function<double(int)>& frequency, int ratio) {
     const double target = ratio * reference_hz;
     SearchCount result;

@@ -6,6 +6,7 @@
 #include <array>
 #include <functional>
 #include <map>
+#include <set>
 #include <utility>
 #include <vector>
 
@@ -138,6 +139,13 @@ SearchCount search_count(const std::function<double(int)>& frequency, int ratio)
 
 // The count farthest from 64, the first of equals
 const SearchCount& worst_count(const std::vector<SearchCount>& counts);
+
+// Bands that the search of some ratio from 10 to 16 reads and that are not
+// known yet. An unknown band is guessed from its known neighbours by their
+// own step, or by the band plan's step beyond them, and a guess within
+// `margin` (a share) of the target at a comparison asks for the bands of
+// both outcomes. Empty once every ratio's search reads known bands alone.
+std::set<int> bands_to_run(const std::map<int, double>& known, double margin);
 
 // One band with hold high: vctrl is left to the start-up pull and C1
 struct HoldPoint {

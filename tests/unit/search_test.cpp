@@ -7,6 +7,8 @@
 #include <cstdlib>
 #include <functional>
 #include <limits>
+#include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -402,6 +404,83 @@ TEST(SwingMargin, BothTestsAndStoppedRings) {
     EXPECT_NEAR(swing_margin(point, vdd), -0.08, 1e-12);
     point.frequency = 0;
     EXPECT_TRUE(std::isnan(swing_margin(point, vdd)));
+}
+
+// ----------------------------------------------------------------------------
+// Bands that the search reads
+// ----------------------------------------------------------------------------
+
+std::map<int, double> stepped_bands(const std::vector<int>& list, double scale = 1) {
+    std::map<int, double> known;
+    for (int band : list) known[band] = scale * stepped(band);
+    return known;
+}
+
+TEST(BandsToRun, EveryBandKnownNeedsNone) {
+    EXPECT_TRUE(bands_to_run(stepped_bands({0, 1, 2, 3, 4, 5, 6, 7}), 0.05).empty());
+}
+
+// Worked by hand on the stepped bands: N = 10 and 11 read bands 4, 2, 1 and
+// 2, N = 12 and 13 bands 4, 2, 3 and 2, N = 14 and 15 bands 4, 2, 3 and 4,
+// and N = 16 bands 4, 6, 5 and 4. Bands 0 and 7 are never read.
+TEST(BandsToRun, SteppedBandsAfterTheFirstRound) {
+    EXPECT_EQ(bands_to_run(stepped_bands({2, 4, 6}), 0.0), (std::set<int>{1, 3, 5}));
+    EXPECT_EQ(bands_to_run(stepped_bands({2, 4, 6}), 0.05), (std::set<int>{1, 3, 5}));
+    EXPECT_EQ(bands_to_run(stepped_bands({4}), 0.0), (std::set<int>{1, 2, 3, 5, 6}));
+    EXPECT_TRUE(bands_to_run(stepped_bands({1, 2, 3, 4, 5, 6}), 0.05).empty());
+    EXPECT_EQ(bands_to_run(stepped_bands({1, 2, 3, 4, 5}), 0.05), (std::set<int>{6}));
+}
+
+// Band 2 is guessed at 2.4 GHz between 1.8 and 3.2 GHz, 4% below N = 10's
+// 2.5 GHz: within a 5% margin the search may keep or drop it, so band 1
+// runs as well as band 3.
+TEST(BandsToRun, CloseGuessRunsBothWays) {
+    const std::map<int, double> known = {{0, 1.8e9}, {4, 3.2e9}, {6, 4.5e9}};
+    EXPECT_EQ(bands_to_run(known, 0.01), (std::set<int>{2, 3, 5}));
+    EXPECT_EQ(bands_to_run(known, 0.05), (std::set<int>{1, 2, 3, 5}));
+}
+
+// Rounds from bands 2, 4 and 6 end only when every ratio's search reads run
+// bands alone, and give the counts of the search over every band, for rings
+// from 0.6 to 1.7 times the stepped bands and a plan with uneven steps.
+TEST(BandsToRun, RoundsEndOnTheWholeSearch) {
+    const std::vector<double> uneven = {1.48e9, 1.73e9, 1.99e9, 2.34e9, 2.77e9, 3.30e9, 3.89e9, 4.77e9};
+    std::vector<std::function<double(int)>> rings = {[](int band) { return 2.72e9 * std::pow(1.17, band); },
+                                                     [&uneven](int band) { return uneven[band]; }};
+    for (double scale : {0.6, 0.8, 1.0, 1.3, 1.7}) rings.push_back([scale](int band) { return scale * stepped(band); });
+    for (const auto& ring : rings) {
+        std::map<int, double> known;
+        std::set<int> next = {2, 4, 6};
+        int rounds = 0;
+        while (!next.empty()) {
+            ASSERT_LT(++rounds, 9);
+            for (int band : next) known[band] = ring(band);
+            next = bands_to_run(known, 0.05);
+        }
+        for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) {
+            const SearchCount run = search_count([&known](int band) { return known.at(band); }, ratio);
+            const SearchCount whole = search_count(ring, ratio);
+            EXPECT_EQ(run.band, whole.band) << "N = " << ratio;
+            EXPECT_DOUBLE_EQ(run.count, whole.count) << "N = " << ratio;
+        }
+        EXPECT_LT(known.size(), 8u);
+    }
+}
+
+// A stopped band is read as 0 Hz and is no neighbour for the guesses.
+TEST(BandsToRun, StoppedBandIsNoNeighbour) {
+    std::map<int, double> known = stepped_bands({2, 4, 6});
+    known[3] = 0;
+    EXPECT_EQ(bands_to_run(known, 0.0), (std::set<int>{1, 5}));
+    EXPECT_EQ(bands_to_run({{4, 0.0}}, 0.05), (std::set<int>{6, 7}));
+}
+
+TEST(BandsToRun, GarbledInputThrows) {
+    expect_failure([] { bands_to_run({}, 0.05); }, "no band is known");
+    expect_failure([] { bands_to_run({{4, std::nan("")}}, 0.05); }, "holds no frequency");
+    expect_failure([] { bands_to_run({{4, -1e9}}, 0.05); }, "holds no frequency");
+    expect_failure([] { bands_to_run({{8, 3e9}}, 0.05); }, "holds no frequency");
+    expect_failure([] { bands_to_run({{4, 3e9}}, -0.05); }, "margin");
 }
 
 // ----------------------------------------------------------------------------
