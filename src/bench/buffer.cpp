@@ -313,11 +313,12 @@ int run_buffer(Session& session) {
     const int width = bench_width("KITSPAN_BUFFER_JOBS", 2);
     const size_t count = std::size(targets);
 
-    // lock points
+    // lock points, each band at vdd/2 run once for both
     std::vector<LockPoint> points(count);
     std::vector<std::function<void()>> jobs;
+    BandMiddles middles;
     for (size_t k = 0; k < count; ++k)
-        jobs.push_back([&, k] { points[k] = find_lock_point(session, targets[k].frequency, targets[k].prefix); });
+        jobs.push_back([&, k] { points[k] = find_lock_point(session, targets[k].frequency, targets[k].prefix, &middles); });
     side_by_side(jobs, width);
 
     std::vector<Params> params(count);

@@ -25,7 +25,31 @@ constexpr double vbp_step       = 0.01;     // V on the ring's load gates alone,
 
 }  // namespace
 
-LockPoint find_lock_point(Session& session, double target, const std::string& prefix) {
+double BandMiddles::frequency(int band, const std::function<double()>& measure) {
+    std::promise<double> promise;
+    std::shared_future<double> run;
+    bool first = false;
+    {
+        std::lock_guard<std::mutex> hold(lock_);
+        auto found = runs_.find(band);
+        if (found == runs_.end()) {
+            run = runs_[band] = promise.get_future().share();
+            first = true;
+        } else {
+            run = found->second;
+        }
+    }
+    if (first) {
+        try {
+            promise.set_value(measure());
+        } catch (...) {
+            promise.set_exception(std::current_exception());
+        }
+    }
+    return run.get();
+}
+
+LockPoint find_lock_point(Session& session, double target, const std::string& prefix, BandMiddles* middles) {
     const double vdd = session.corner().vdd;
 
     std::map<int, double> middle;
@@ -33,7 +57,9 @@ LockPoint find_lock_point(Session& session, double target, const std::string& pr
         if (!middle.count(band)) {
             char label[32];
             std::snprintf(label, sizeof label, "band%d_mid", band);
-            middle[band] = tune_running(session, band, vdd / 2, prefix + label).frequency;
+            const std::string name = middles ? std::string(label) : prefix + label;
+            auto measure = [&session, band, vdd, &name] { return tune_running(session, band, vdd / 2, name).frequency; };
+            middle[band] = middles ? middles->frequency(band, measure) : measure();
         }
         return middle[band];
     };

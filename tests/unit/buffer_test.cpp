@@ -4,12 +4,16 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <atomic>
+#include <chrono>
 #include <cmath>
 #include <functional>
+#include <future>
 #include <string>
 #include <vector>
 
 #include "buffer.h"
+#include "lock_point.h"
 #include "signals.h"
 #include "failure.h"
 
@@ -168,6 +172,59 @@ TEST(BufferDuty, WorstIsFarthestFromHalf) {
     EXPECT_EQ(worst_duty({47.0, 53.0}), 47.0);
     expect_failure([] { worst_duty({}); }, "no duty");
     expect_failure([] { worst_duty({50.0, NAN}); }, "not a number");
+}
+
+// ----------------------------------------------------------------------------
+// Bands at vdd/2 shared by the lock points
+// ----------------------------------------------------------------------------
+
+TEST(BandMiddles, EachBandMeasuredOnce) {
+    BandMiddles middles;
+    int measured = 0;
+    auto band4 = [&measured] {
+        ++measured;
+        return 3.5e9;
+    };
+    EXPECT_DOUBLE_EQ(middles.frequency(4, band4), 3.5e9);
+    EXPECT_DOUBLE_EQ(middles.frequency(4, [] { return 9.9e9; }), 3.5e9);
+    EXPECT_DOUBLE_EQ(middles.frequency(2, [] { return 2.5e9; }), 2.5e9);
+    EXPECT_DOUBLE_EQ(middles.frequency(4, band4), 3.5e9);
+    EXPECT_EQ(measured, 1);
+}
+
+// A caller that asks while the first still measures waits for its figure.
+TEST(BandMiddles, SecondThreadWaitsForTheFirst) {
+    BandMiddles middles;
+    std::promise<void> started, release;
+    std::atomic<int> measured{0};
+    auto slow = [&] {
+        ++measured;
+        started.set_value();
+        release.get_future().wait();
+        return 4.0e9;
+    };
+    auto first = std::async(std::launch::async, [&] { return middles.frequency(6, slow); });
+    started.get_future().wait();
+    auto second = std::async(std::launch::async, [&] { return middles.frequency(6, [&] { ++measured; return 1.0; }); });
+    EXPECT_EQ(second.wait_for(std::chrono::milliseconds(50)), std::future_status::timeout);
+    release.set_value();
+    EXPECT_DOUBLE_EQ(first.get(), 4.0e9);
+    EXPECT_DOUBLE_EQ(second.get(), 4.0e9);
+    EXPECT_EQ(measured.load(), 1);
+}
+
+// A failed run fails every caller of its band, and is not run again.
+TEST(BandMiddles, FailureReachesEveryCaller) {
+    BandMiddles middles;
+    int measured = 0;
+    auto failing = [&measured]() -> double {
+        ++measured;
+        throw Failure("band 7 at vctrl 0.350 V: the ring does not run with full swing");
+    };
+    expect_failure([&] { middles.frequency(7, failing); }, "full swing");
+    expect_failure([&] { middles.frequency(7, [] { return 5e9; }); }, "full swing");
+    EXPECT_EQ(measured, 1);
+    EXPECT_DOUBLE_EQ(middles.frequency(0, [] { return 1.9e9; }), 1.9e9);
 }
 
 }  // namespace
