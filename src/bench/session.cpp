@@ -14,6 +14,7 @@
 #include <fstream>
 #include <iterator>
 #include <iostream>
+#include <memory>
 #include <cctype>
 #include <mutex>
 #include <regex>
@@ -108,6 +109,37 @@ double deck_step(const fs::path& deck) {
 }
 
 }  // namespace
+
+RunLimit::RunLimit(int count) : left_(count) {
+    if (count < 1) throw Failure("a run limit needs a count of at least 1");
+}
+
+void RunLimit::acquire() {
+    std::unique_lock<std::mutex> hold(lock_);
+    free_.wait(hold, [this] { return left_ > 0; });
+    --left_;
+}
+
+void RunLimit::release() {
+    {
+        std::lock_guard<std::mutex> hold(lock_);
+        ++left_;
+    }
+    free_.notify_one();
+}
+
+RunLimit* ngspice_limit() {
+    static const std::unique_ptr<RunLimit> limit = [] {
+        const char* text = std::getenv("KITSPAN_NGSPICE_AT_ONCE");
+        if (!text || !*text) return std::unique_ptr<RunLimit>();
+        char* end = nullptr;
+        const long count = std::strtol(text, &end, 10);
+        if (*end || count < 1 || count > 64)
+            throw Failure(std::string("KITSPAN_NGSPICE_AT_ONCE must be a count of runs from 1 to 64, not '") + text + "'");
+        return std::make_unique<RunLimit>(int(count));
+    }();
+    return limit.get();
+}
 
 std::string read_text(const fs::path& path) {
     std::ifstream in(path);
@@ -210,6 +242,20 @@ Run Session::run_once(const std::string& name, const std::string& deck, const Pa
     static const std::string program = ngspice_path();
     const std::string log = (folder / "ngspice.log").string();
     const char* argv[] = {"ngspice", "-b", "deck.sp", nullptr};
+
+    // The place is held from the fork until the run is reaped, so a bench
+    // whose parts start runs on threads of their own keeps to the bound.
+    struct Place {
+        RunLimit* limit;
+        explicit Place(RunLimit* given) : limit(given) {
+            if (limit) limit->acquire();
+        }
+        void leave() {
+            if (limit) limit->release();
+            limit = nullptr;
+        }
+        ~Place() { leave(); }
+    } place(ngspice_limit());
     pid_t child = fork();
     if (child < 0) throw Failure("cannot start ngspice");
     if (child == 0) {
@@ -222,6 +268,7 @@ Run Session::run_once(const std::string& name, const std::string& deck, const Pa
     int status = 0;
     rusage usage{};
     if (wait4(child, &status, 0, &usage) != child) throw Failure("lost the ngspice run in " + folder.string());
+    place.leave();
     Run result;
     result.name = name;
     result.cpu_seconds = cpu_seconds(usage);

@@ -3,8 +3,10 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <condition_variable>
 #include <filesystem>
 #include <map>
+#include <mutex>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -63,6 +65,24 @@ private:
     fs::path netlist_;
     Corner corner_;
 };
+
+// At most `count` holders at once; acquire waits for a free place
+class RunLimit {
+public:
+    explicit RunLimit(int count);
+    void acquire();
+    void release();
+
+private:
+    std::mutex lock_;
+    std::condition_variable free_;
+    int left_;
+};
+
+// The bound on ngspice runs at once for the whole bench, from
+// KITSPAN_NGSPICE_AT_ONCE (a count from 1 to 64), or none when it is unset
+// or empty
+RunLimit* ngspice_limit();
 
 // whole text of a file, failing when it cannot be read
 std::string read_text(const fs::path& path);

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <atomic>
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <functional>
@@ -10,6 +12,7 @@
 #include <map>
 #include <set>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include "oscillator.h"
@@ -515,6 +518,37 @@ TEST(TuningLevels, OtherCountsOrAWindowBesideTheMiddleThrow) {
         expect_failure([points] { tuning_levels(Window{0.25, 0.5, 0}, 0.7, points); }, "odd count");
     expect_failure([] { tuning_levels(Window{0.36, 0.5, 0}, 0.7, 3); }, "outside the window");
     expect_failure([] { tuning_levels(Window{0.25, 0.34, 0}, 0.7, 2); }, "outside the window");
+}
+
+// ----------------------------------------------------------------------------
+// Bound on runs at once
+// ----------------------------------------------------------------------------
+
+// Six holders that each stay 20 ms: never more than the bound at once, and
+// the bound is reached, for bounds of one and two
+TEST(RunLimit, NeverMoreThanTheCount) {
+    for (int count : {1, 2}) {
+        RunLimit limit(count);
+        std::atomic<int> inside{0}, most{0};
+        std::vector<std::thread> holders;
+        for (int k = 0; k < 6; ++k)
+            holders.emplace_back([&] {
+                limit.acquire();
+                const int now = ++inside;
+                int seen = most.load();
+                while (now > seen && !most.compare_exchange_weak(seen, now)) {
+                }
+                std::this_thread::sleep_for(std::chrono::milliseconds(20));
+                --inside;
+                limit.release();
+            });
+        for (auto& holder : holders) holder.join();
+        EXPECT_EQ(most.load(), count) << "bound " << count;
+    }
+}
+
+TEST(RunLimit, NoPlaceThrows) {
+    expect_failure([] { RunLimit limit(0); }, "at least 1");
 }
 
 // A child that spins for a while counts, and the count never falls.
