@@ -117,29 +117,50 @@ struct Pulse {
     PulseGain gain;
 };
 
-Pulse measure_pulse_gain(Session& session, const Band& band) {
+// vctrl of the first trim, and of the pulse pair, from the band search
+double first_guess(const Band& band, double vdd) {
+    return vdd / 2 + (band.at_middle - target) / band.gain;
+}
+
+RingTrace ring_trace(const Run& run) {
+    RingTrace trace;
+    trace.time = run.data.columns.at(0);
+    trace.ring = run.data.column("v(xcore.tapp)");
+    const auto& tapn = run.data.column("v(xcore.tapn)");
+    for (size_t k = 0; k < trace.ring.size(); ++k) trace.ring[k] -= tapn[k];
+    trace.vbp = run.data.column("v(xcore.vbp)");
+    return trace;
+}
+
+// The plain run of the pair is the first trim's deck stopped earlier, and
+// ngspice takes the same time points on both up to the earlier stop (loop
+// bench at tt, 2126 equal points to 6.3 ns), so the first trim stands in
+// for it when one is given. Without the trim the plain run is made here.
+Pulse measure_pulse_gain(Session& session, const Band& band, const std::shared_future<RingTrace>* first_trim) {
     const double vdd = session.corner().vdd;
     Params params = loop_params(band.index);
-    params["vctrl0"] = vdd / 2 + (band.at_middle - target) / band.gain;
+    params["vctrl0"] = first_guess(band, vdd);
     params["tstop"] = pulse_stop;
     params["tinj"] = pulse_at;
     params["winj"] = pulse_width;
     auto trace = [&](const std::string& name, double current) {
         params["iinj"] = current;
-        Run run = session.run(name, "bench/loop.sp", params, pulse_stop);
-        RingTrace trace;
-        trace.time = run.data.columns.at(0);
-        trace.ring = run.data.column("v(xcore.tapp)");
-        const auto& tapn = run.data.column("v(xcore.tapn)");
-        for (size_t k = 0; k < trace.ring.size(); ++k) trace.ring[k] -= tapn[k];
-        trace.vbp = run.data.column("v(xcore.vbp)");
-        return trace;
+        return ring_trace(session.run(name, "bench/loop.sp", params, pulse_stop));
     };
     Pulse pulse;
     pulse.vctrl = params["vctrl0"];
     try {
-        const RingTrace plain = trace("pulse_plain", 0), pulsed = trace("pulse", pulse_current);
-        pulse.gain = pulse_gain(plain, pulsed, pulse_charge, pulse_at, start_up, pulse_settle);
+        const RingTrace pulsed = trace("pulse", pulse_current);
+        std::optional<RingTrace> plain;
+        if (first_trim) {
+            try {
+                plain = first_trim->get();
+            } catch (const Failure& failure) {
+                std::fprintf(stderr, "run pulse_plain: %s, so the plain run is made\n", failure.what());
+            }
+        }
+        if (!plain) plain = trace("pulse_plain", 0);
+        pulse.gain = pulse_gain(*plain, pulsed, pulse_charge, pulse_at, start_up, pulse_settle);
     } catch (const Failure& failure) {
         // A pair that stalled at different step limits differs before the
         // pulse, so both run again at one finer limit (band 2 at ff).
@@ -164,7 +185,8 @@ Pulse measure_pulse_gain(Session& session, const Band& band) {
 // controls stay fixed. The figures need the band alone, except the tuning
 // curve's third point (below), so they start as soon as the band is known.
 // kvbp and the divider delay go first, because the fallback's fit needs them.
-model::Parameters measure_gains(Session& session, const Band& band) {
+model::Parameters measure_gains(Session& session, const Band& band,
+                                const std::shared_future<RingTrace>* first_trim = nullptr) {
     const Corner& corner = session.corner();
     const double vdd = corner.vdd;
     model::Parameters parameters;
@@ -175,15 +197,16 @@ model::Parameters measure_gains(Session& session, const Band& band) {
     plant.frequency.x = {vdd / 2, vdd / 2 + gain_step};
     plant.frequency.y = {band.at_middle, band.above};
 
-    const Pulse pulse = measure_pulse_gain(session, band);
+    // the delay first, since the pulse gain may wait for the first trim
+    parameters.divider_delay = divider_delay(session, band.index);
+    print_figure("divider_delay_ps", parameters.divider_delay * 1e12);
+
+    const Pulse pulse = measure_pulse_gain(session, band, first_trim);
     plant.kvbp = pulse.gain.kvbp;
     parameters.vbp_resistance.x = {pulse.vctrl};
     parameters.vbp_resistance.y = {pulse.gain.resistance};
     print_figure("kvbp_ghz_per_v", plant.kvbp / 1e9);
     print_figure("vbp_ohm", pulse.gain.resistance);
-
-    parameters.divider_delay = divider_delay(session, band.index);
-    print_figure("divider_delay_ps", parameters.divider_delay * 1e12);
     return parameters;
 }
 
@@ -321,10 +344,11 @@ public:
         const LevelSpan span = level_span(levels);
         const Window pumps = pump_window(session_, 0.10);
 
-        // both ends side by side, and each run once
+        // the checked levels side by side, and each run once
+        const double middle = session_.corner().vdd / 2;
         std::vector<std::pair<int, double>> points;
         if (span.lowest >= pumps.low && span.highest <= pumps.high)
-            for (double level : {span.lowest, span.highest})
+            for (double level : checked_levels(span, middle))
                 for (int band : edge_bands)
                     if (!runs_.count({band, level}) &&
                         std::find(points.begin(), points.end(), std::make_pair(band, level)) == points.end())
@@ -341,7 +365,7 @@ public:
             });
         side_by_side(jobs, bench_width("KITSPAN_VCO_JOBS", 4));
 
-        const bool inside = span_inside(span, pumps, [this](int band, double level) {
+        const bool inside = span_inside(span, middle, pumps, [this](int band, double level) {
             return runs_.at({band, level}).full_swing;
         });
         std::fprintf(stderr, "control window: trims from %.4f to %.4f V %s (pumps matched from %.4f to %.4f V)\n",
@@ -371,9 +395,11 @@ private:
 // unclamped until a level leaves the control window (above), and from then
 // on are kept up to the first whose vctrl lies outside it and clamped to it,
 // so the sequence of runs is the one that knowing the window first gives.
-std::vector<Trim> trim_preset(Session& session, ControlWindow& control, const Band& band, EarlyFit* fit = nullptr) {
+// The first trim's trace goes to first_trim when it runs at the guess.
+std::vector<Trim> trim_preset(Session& session, ControlWindow& control, const Band& band, EarlyFit* fit = nullptr,
+                              std::promise<RingTrace>* first_trim = nullptr) {
     const double vdd = session.corner().vdd;
-    const double guess = vdd / 2 + (band.at_middle - target) / band.gain;
+    const double guess = first_guess(band, vdd);
     std::vector<Trim> trims;
     auto next = [&] {
         if (trims.empty()) return guess;
@@ -424,6 +450,10 @@ std::vector<Trim> trim_preset(Session& session, ControlWindow& control, const Ba
             start_fit(session, band, *fit, vctrl);
         try {
             trims.push_back(trim_run(session, band.index, vctrl, "trim" + std::to_string(trims.size())));
+            if (first_trim && trims.size() == 1 && vctrl == guess) {
+                first_trim->set_value(ring_trace(trims.front().run));
+                first_trim = nullptr;
+            }
         } catch (const Failure& failure) {
             if (window) throw;
             std::fprintf(stderr, "trim: %s; the trim takes the control window\n", failure.what());
@@ -1100,13 +1130,15 @@ int run_loop(Session& session) {
     keep([&] { band = find_band(session); });
 
     if (band.index >= 0) {
+        std::promise<RingTrace> first_trim;
+        const std::shared_future<RingTrace> first_trace = first_trim.get_future().share();
         std::promise<model::Parameters> gains_promise;
         std::shared_future<model::Parameters> gains_part = gains_promise.get_future().share();
         std::shared_future<model::Parameters> model_part =
-            std::async(std::launch::async, [&session, band, &gains_promise] {
+            std::async(std::launch::async, [&session, band, &gains_promise, &first_trace] {
                 model::Parameters parameters;
                 try {
-                    parameters = measure_gains(session, band);
+                    parameters = measure_gains(session, band, &first_trace);
                 } catch (...) {
                     gains_promise.set_exception(std::current_exception());
                     throw;
@@ -1123,7 +1155,19 @@ int run_loop(Session& session) {
         Closed closed;
         bool have_closed = false;
         keep([&] {
-            trims = trim_preset(session, control, band, fallback ? &early_fit : nullptr);
+            {
+                // the pulse pair makes its own plain run when no trim gave one
+                struct Unanswered {
+                    std::promise<RingTrace>& promise;
+                    ~Unanswered() {
+                        try {
+                            promise.set_exception(std::make_exception_ptr(Failure("no first trim at the pulse's vctrl")));
+                        } catch (const std::future_error&) {
+                        }
+                    }
+                } unanswered{first_trim};
+                trims = trim_preset(session, control, band, fallback ? &early_fit : nullptr, &first_trim);
+            }
             if (fallback) return;
             closed = close_loop(session, "closed", band, trims.back(), initial_error, closed_cycles);
             print_figure("closed_cpu_s", closed.run.cpu_seconds);
