@@ -1000,6 +1000,39 @@ detector 1717 s, divider 984 s, search 888 s, jitter 540 s and c1 34 s. In
 the run of commit 94e2141 the loop bench took 2347 to 2710 s a corner and
 2074 to 2105 s of wall time a corner.
 
+The cuts of the design notes (sections 8.12 to 8.15) were each measured on
+the bench alone at one corner, at a load average of 5 to 7, schematic, and
+are listed below with the decks that finished and the bench's CPU
+(bench_cpu_s). The vco bench ran both of its jobs at tt with one ngspice
+each, the search bench one deck at a time at -20 C, the buffer bench one
+deck at a time, and the loop bench the two-run fallback with no more than
+two decks at once (``KITSPAN_NGSPICE_AT_ONCE=2``).
+
+=========================  ======  ===========================  ===========================
+Bench                      Corner  Before                       After
+=========================  ======  ===========================  ===========================
+vco, wire_scale 1          tt      390.2 s, 42 runs (dda43f0)   366.5 s, 36 runs (70b9f6a)
+vco, wire_scale 2          tt      433.9 s, 45 runs (dda43f0)   407.6 s, 39 runs (70b9f6a)
+search, -20 C              tt      67.7 s, 8 runs (dda43f0)     42.1 s, 5 runs (974b8cb)
+search, -20 C, band fault  tt      62.2 s, 8 runs (dda43f0)     40.8 s, 5 runs (974b8cb)
+buffer                     ff      203.9 s, 54 runs (dda43f0)   193.0 s, 52 runs (974b8cb)
+loop, fallback             ff      1534.3 s, 27 runs (6eb9dc8)  1466.7 s, 24 runs (abb6c7f)
+=========================  ======  ===========================  ===========================
+
+Every figure that the benches printed in both runs was unchanged but two
+band frequencies and one count of the search bench, which moved by 0.014%
+at most with search_count_worst unchanged (design notes, sections 8.12 to
+8.15). Counted from the runs removed, a
+whole run saves about 630 s of CPU at the load of these runs, and more on
+the loaded machine of a whole run:
+
+* Six points at vdd/2 in each of the six vco jobs, about 240 s.
+* Two or three bands in each of the six search jobs, about 135 s, and three
+  in each of the six reruns of the faults phase, about 130 s.
+* One band run in the buffer job at tt and ss and two at ff, about 26 s.
+* The plain pulse run in each loop job, and two runs of the trim check at
+  tt and ff, about 100 s over the three corners.
+
 15. Plots
 =========
 

@@ -1457,3 +1457,136 @@ refuses. When that check fails, both runs of the pair now run again at
 1.8 ps. The loop bench alone at ff on commit 1c40418 (``signoff sim``,
 schematic) then met every row there: lock_pp 2.09 ps, phase_error 8.74 ps,
 ref_spur -56.1 dBc, step_response 8.16% and 7.26 mW.
+
+8.12 Points at vdd/2 in the vco bench
+-------------------------------------
+
+The vco bench ran every band at the control window's edges and at vdd/2,
+although the range and overlap rows read only the edges and no row or
+report read the points at vdd/2 (band*_mid_ghz, band*_down_pct,
+band*_up_pct and the bench's own search_count_worst, which the search bench
+measures with the start-up pull for its row). A whole run now takes the
+edges alone, and ``KITSPAN_TUNING_POINTS`` (2 by default, or an odd count of
+3 or more, 7 for ``make plots``) brings the points back. Bands 0 and 7 still
+run at vdd/2 where the window's edge search needs them. Each job of the vco
+bench runs six oscillator decks fewer: 32.9 s of CPU in the wire_scale 1
+job at tt and 32.6 s in the wire_scale 2 job (vco bench at tt,
+``KITSPAN_VCO_JOBS=1``, dda43f0 against 70b9f6a, schematic). fmin_ghz,
+fmax_ghz, overlap_pct, both window edges, every band's gain and
+swing_least_pct printed the same values in both runs, since the runs at the
+edges took the same plans from the same neighbours. In a clean-clone
+sign-off run of 2c81b2b that did not finish, the six points took 45.4 s at
+ss and 40.0 s at ff, so a whole run saves about 200 to 270 s over its six
+vco jobs.
+
+8.13 Search bands that no ratio reads
+-------------------------------------
+
+The search bench ran all eight bands at the hold level, while the search
+for N = 10 to 16 reads five or six of them at a corner (bands 2 to 6 at tt
+and -20 C). Bands 2, 4 and 6 now run first side by side, since band 4 is
+always read and band 2 or 6 next, and each later round runs the bands that
+the searches may read next. An unknown band is guessed from its run
+neighbours, and where a guess lies within 5% of a target both outcomes of
+that comparison are run. The rounds end only when every ratio's search
+reads run bands alone, so the counts are those of the search over all
+eight. The band frequencies, the largest step and the hold offset, which
+only the wire-load report reads, come from every band with
+``KITSPAN_SEARCH_ALL_BANDS=1``, which ``make wire2`` sets.
+
+At tt and -20 C the bench ran five decks instead of eight and took 42.1 s
+of CPU instead of 67.7 s (search bench with ``--at temp=-20``,
+``KITSPAN_SEARCH_JOBS=1``, dda43f0 against 974b8cb, schematic).
+search_count_worst stayed at 58.4701, and count_n10 moved from 63.9653 to
+63.9565 (0.014%), because band 2, run first, took a longer plan (3.15 ns)
+and read 2.4983 instead of 2.4986 GHz. Band 6 moved by 0.013% for the same
+reason, and every other figure was unchanged. With the band-switch fault
+applied to a copy, the same bench at the same point ran bands 2, 4, 6, 0
+and 1 and ended on 161.872 against 161.876 over all eight bands, so row
+search_count still fails, and it took 40.8 s of CPU instead of 62.2 s
+(dda43f0 against 974b8cb). The faults phase reruns this bench at all six
+jobs, so the cut counts in both phases, about 20 to 25 s a job in each.
+
+8.14 Band searches repeated in the buffer bench
+-----------------------------------------------
+
+The buffer bench searched the lock points of 4.0 and 2.5 GHz side by side,
+each with its own band runs at vdd/2, so band 4 ran twice at every corner
+and band 2 a second time at ff, with the same deck and settings. The two
+searches now share their runs at vdd/2. At ff the bench ran 52 decks
+instead of 54 and took 193.0 s of CPU instead of 203.9 s, and every figure
+was unchanged, all 40 duty_pct values included (buffer bench at ff,
+``KITSPAN_BUFFER_JOBS=1``, dda43f0 against 974b8cb, schematic).
+
+The secant of the lock point ran two levels under one label at ss
+(n10_lock1_326mV and n10_lock2_326mV) and at ff (n16_lock1_352mV and
+n16_lock2_352mV). These were not one level run twice: the decks hold
+0.3263 and 0.3260 V, and 0.3521 and 0.3516 V, and the first of each pair
+missed the 0.2% tolerance, so neither run can go (the unfinished
+clean-clone run of 2c81b2b).
+
+8.15 The pulse pair's plain run and the trim check
+--------------------------------------------------
+
+The pulse pair that gives the gain from vbp ran a plain run of the loop
+deck to 6.3 ns at the same vctrl as the first trim, whose deck differs only
+in its stop. ngspice took the same 2126 time points to 6.3 ns on both, with
+equal values on every vector (loop bench at tt, the unfinished clean-clone
+run of 2c81b2b), so the pulse gain now reads the first trim up to the
+pulsed run's end, and makes its own plain run only when the first trim did
+not run at the guess. The divider delay now runs before the pulse, so that
+the gain waits on the first trim no longer than the fit already did.
+
+The trim check ran bands 0 and 7 at both ends of the trims' span, 0.1 mV
+apart at tt and 1.2 mV apart at ff. Full swing is lost once on the way out
+from vdd/2, so a span on one side of vdd/2 is now checked at its end
+farther out alone, and a span across vdd/2 at both ends.
+
+At ff the loop bench ran 24 decks instead of 27: pulse_plain (26.0 s of CPU
+and a stalled attempt at 3 ps) and bands 0 and 7 at 0.3520 V (14.2 s) are
+gone, and bench_cpu_s fell from 1534.3 to 1466.7 s, of which about 45 s are
+the runs removed and the rest the machine's load (the settling run took
+272.2 and 265.7 s). Every other figure that the bench printed was
+unchanged, kvbp_ghz_per_v, vbp_ohm, lock_pp_ps, phase_error_ps, spur_dbc,
+power_mw and step_error_pct included, because at ff the first trim and the
+pulsed run stall at different step limits and the pair runs again at
+1.8 ps, as before (loop bench with the fallback at ff,
+``KITSPAN_NGSPICE_AT_ONCE=2``, 6eb9dc8 against abb6c7f, schematic). At tt
+and ss, where neither run of the pair stalled in the runs read, the gain
+comes from the first trim itself. The bench was not run at tt or ss after
+the change. From the runs of the unfinished clean-clone run of 2c81b2b the
+cut is about 34 s at tt (pulse_plain 20.9 s, bands 0 and 7 at the second
+level 12.9 s) and 21 s at ss, where the single trim needs one level
+anyway.
+
+8.16 Runs at once
+-----------------
+
+The loop bench runs three or four ngspice at once whatever its job widths
+(section 14.1). ``KITSPAN_NGSPICE_AT_ONCE`` now bounds the runs of any
+bench. Every run takes a place before it forks and gives it back once it
+has been reaped, so parts that wait on each other never hold a place while
+they wait. Unset, as in a whole run, nothing is bounded, since the loop bench's
+settling run would otherwise wait behind lock10 and preset10 on the
+longest path of the run.
+
+8.17 Leads measured and not taken
+---------------------------------
+
+* The loop bench at ff spends about 13% of its CPU in transients that stall
+  at 3 ps and are run again at 2 ps (1534.3 s of bench_cpu_s against
+  1327.1 s in the runs that finished, the run before of section 8.15, and
+  1566.5 s against 1344.8 s on commit 1c40418, section 15.4). Starting its
+  loop decks at 2 ps would also move the trim_fit and settling runs, which
+  finish at 3 ps, and with them every settling figure, so it was not tried.
+* Running band 4 alone first in the search bench, and then only the bands
+  that the searches read, would also save band 6 where no ratio reads it
+  (ff), but it puts three or four rounds on each job of the faults phase
+  instead of two, so it was not taken.
+* The model bench runs the tuning points 50 mV either side of vdd/2 and the
+  gain from vbp in all eight bands, four runs of about 8 s a band, although
+  the cold starts of N = 10 to 16 at tt lock in bands 1 to 4 alone at both
+  capacitor extremes (the unfinished clean-clone run of 2c81b2b). Its
+  parameter files hold every band, and the logic bench's committed file
+  comes from this bench, so the bands that no cold start uses were not
+  left out and no run was made.
