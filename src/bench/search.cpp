@@ -46,10 +46,9 @@ int run_search(Session& session) {
     // Only the bands that the search reads for N = 10 to 16 run, in rounds.
     // Band 4 is always read and band 2 or 6 next, so the three go first side
     // by side, and each later round takes every band that the searches may
-    // read next on guesses from the bands run. The plots and the wire-load
-    // report ask for every band (KITSPAN_SEARCH_ALL_BANDS=1), band 7 first,
-    // then band 0, so that the bands between take their step and length from
-    // both.
+    // read next on guesses from the bands run. The wire-load report asks for
+    // every band (KITSPAN_SEARCH_ALL_BANDS=1), band 7 first, then band 0, so
+    // that the bands between take their step and length from both.
     if (all_bands) {
         std::vector<int> order = {bands - 1, 0};
         for (int band = 1; band < bands - 1; ++band) order.push_back(band);

@@ -25,7 +25,7 @@ struct Range {
 };
 
 // Points per tuning curve. The rows read only the window's edges, so a
-// whole run takes those alone; the plots ask for vdd/2 and more.
+// whole run takes those alone, and the plots ask for vdd/2 and more.
 int curve_points() {
     const char* text = std::getenv("KITSPAN_TUNING_POINTS");
     if (!text || !*text) return 2;
