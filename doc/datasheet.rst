@@ -1016,13 +1016,17 @@ vco, wire_scale 2          tt      433.9 s, 45 runs (dda43f0)   407.6 s, 39 runs
 search, -20 C              tt      67.7 s, 8 runs (dda43f0)     42.1 s, 5 runs (974b8cb)
 search, -20 C, band fault  tt      62.2 s, 8 runs (dda43f0)     40.8 s, 5 runs (974b8cb)
 buffer                     ff      203.9 s, 54 runs (dda43f0)   193.0 s, 52 runs (974b8cb)
+loop, fallback             tt      1056.2 s, 25 runs (6eb9dc8)  1003.5 s, 22 runs (abb6c7f)
 loop, fallback             ff      1534.3 s, 27 runs (6eb9dc8)  1466.7 s, 24 runs (abb6c7f)
 =========================  ======  ===========================  ===========================
 
 Every figure that the benches printed in both runs was unchanged but two
 band frequencies and one count of the search bench, which moved by 0.014%
-at most with search_count_worst unchanged (design notes, sections 8.12 to
-8.15). Counted from the runs removed, a
+at most with search_count_worst unchanged, and the loop bench's settling
+figures at tt, which moved within the numerical noise of the stand-ins'
+run (lock_pp_ps from 3.870 to 4.081 ps, phase_error_ps from 16.984 to
+17.094 ps, spur_dbc from -42.062 to -42.133 dBc, design notes, sections
+8.12 to 8.15). Counted from the runs removed, a
 whole run saves about 630 s of CPU at the load of these runs, and more on
 the loaded machine of a whole run:
 
@@ -1031,7 +1035,9 @@ the loaded machine of a whole run:
   in each of the six reruns of the faults phase, about 130 s.
 * One band run in the buffer job at tt and ss and two at ff, about 26 s.
 * The plain pulse run in each loop job, and two runs of the trim check at
-  tt and ff, about 100 s over the three corners.
+  tt and ff, about 99 s over the three corners (32.8 s at tt and 40.2 s
+  with a stalled attempt of about 5 s at ff, measured, and about 21 s at
+  ss).
 
 15. Plots
 =========

@@ -1551,13 +1551,26 @@ unchanged, kvbp_ghz_per_v, vbp_ohm, lock_pp_ps, phase_error_ps, spur_dbc,
 power_mw and step_error_pct included, because at ff the first trim and the
 pulsed run stall at different step limits and the pair runs again at
 1.8 ps, as before (loop bench with the fallback at ff,
-``KITSPAN_NGSPICE_AT_ONCE=2``, 6eb9dc8 against abb6c7f, schematic). At tt
-and ss, where neither run of the pair stalled in the runs read, the gain
-comes from the first trim itself. The bench was not run at tt or ss after
-the change. From the runs of the unfinished clean-clone run of 2c81b2b the
-cut is about 34 s at tt (pulse_plain 20.9 s, bands 0 and 7 at the second
-level 12.9 s) and 21 s at ss, where the single trim needs one level
-anyway.
+``KITSPAN_NGSPICE_AT_ONCE=2``, 6eb9dc8 against abb6c7f, schematic).
+
+At tt, where neither run of the pair stalls, the gain now comes from the
+first trim itself. The bench ran 22 decks instead of 25, without
+pulse_plain (20.5 s) and bands 0 and 7 at 0.3460 V (12.3 s), and
+bench_cpu_s fell from 1056.2 to 1003.5 s (same runs and commits as at ff).
+pulse_advance_ps and kvbp_ghz_per_v were unchanged, and vbp_ohm moved from
+923.420 to 923.426 Ohm (6e-4 %), since the vbp area now ends on the first
+trim's time points instead of the plain run's last steps before its stop.
+That moved the fitted stand-ins by a few parts in a million, and the
+settling run's figures moved as section 8.10 describes for such changes,
+because every edge of that run carries up to one time step (3 ps) of
+numerical noise: lock_pp_ps from 3.870 to 4.081 ps, phase_error_ps from
+16.984 to 17.094 ps and spur_dbc from -42.062 to -42.133 dBc. The
+tolerance taken for these figures is that noise (0.5 ps for lock_pp_ps
+and phase_error_ps, 0.3 dB for spur_dbc), and every row kept its margin.
+power_mw, step_error_pct and every lock10 and preset10 figure were
+unchanged. ss was not run, and there the cut is the plain run alone
+(about 21 s in the unfinished clean-clone run of 2c81b2b), since its
+single trim needs one level anyway.
 
 8.16 Runs at once
 -----------------
