@@ -1025,19 +1025,18 @@ band frequencies and one count of the search bench, which moved by 0.014%
 at most with search_count_worst unchanged, and the loop bench's settling
 figures at tt, which moved within the numerical noise of the stand-ins'
 run (lock_pp_ps from 3.870 to 4.081 ps, phase_error_ps from 16.984 to
-17.094 ps, spur_dbc from -42.062 to -42.133 dBc, design notes, sections
-8.12 to 8.15). Counted from the runs removed, a
-whole run saves about 630 s of CPU at the load of these runs, and more on
-the loaded machine of a whole run:
+17.094 ps and spur_dbc from -42.062 to -42.133 dBc). Each pair of runs is
+compared in the design notes, sections 8.12 to 8.15. Counted from the runs
+removed, a whole run saves about 630 s of CPU at the load of these runs,
+and more on the loaded machine of a whole run:
 
 * Six points at vdd/2 in each of the six vco jobs, about 240 s.
 * Two or three bands in each of the six search jobs, about 135 s, and three
   in each of the six reruns of the faults phase, about 130 s.
 * One band run in the buffer job at tt and ss and two at ff, about 26 s.
 * The plain pulse run in each loop job, and two runs of the trim check at
-  tt and ff, about 99 s over the three corners (32.8 s at tt and 40.2 s
-  with a stalled attempt of about 5 s at ff, measured, and about 21 s at
-  ss).
+  tt and ff, about 99 s over the three corners (32.8 s at tt and 45 s at
+  ff with a stalled attempt of about 5 s, measured, and about 21 s at ss).
 
 15. Plots
 =========
