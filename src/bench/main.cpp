@@ -17,6 +17,11 @@ int main(int argc, char** argv) {
         {"c1", run_c1},             {"jitter", run_jitter},   {"buffer", run_buffer},
         {"pumps", run_pumps},
     };
+    // Line-buffered, so that every line leaves in one write and the figures
+    // on stdout never splice into a message from another thread on stderr.
+    std::setvbuf(stdout, nullptr, _IOLBF, 1 << 16);
+    std::setvbuf(stderr, nullptr, _IOLBF, 1 << 16);
+
     const bool flow = argc == 2 && std::strcmp(argv[1], "flow") == 0;
     auto mode = argc == 2 ? modes.find(argv[1]) : modes.end();
     if (mode == modes.end() && !flow) {
