@@ -33,8 +33,9 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as 
 * Switches sit on the rail side of the current sources, so vctrl and vbp see
 * only quiet drains. en gates a device in series with each switch, and the
 * replica keeps running while en is low, so the pumps match at once on
-* release. The replica copies pump 2's stacks at eight ninths of their
-* fins, with one device of half fins for each switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
+* release. The replica has pump 2's form (one source device over a stack of
+* three sink devices) on fewer fins, with one device of half fins for each
+* switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
 * switches and enables of a 24th.
 *
 * The sigma beside a source or sink is the spread that its own threshold
@@ -85,14 +86,19 @@ Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th o
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
-* the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
-* larger than the replica, which brings its charge gain back to 104 uA at tt.
+* the pump is off, so each pulse starts late.
+* The sink is 15% stronger than the source at DC. The loop settles where
+* pump 1's charge and the leakage into vctrl cancel, about 10 ps earlier
+* than pump 2 balances with equal currents at ss and -20 C, and pump 2 then
+* fed vbp a net charge every cycle. The stronger sink moves pump 2's
+* balance about 11 ps earlier at every corner, and the sum of both sides
+* holds its charge gain (104 uA at tt).
 Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 $ 1.8% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80  $ 3 x 80 fins, 1.2% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80  $ 0.7% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80  $ 0.5% sigma at tt
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=252 $ 1.05 x the replica's, 1.9% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=89  $ 3 x 89 fins, 1.24 x the replica's, 1.1% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=89  $ 0.7% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=89  $ 0.5% sigma at tt
 Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48  $ 2.9 fF with pump 1's on up
 Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 
