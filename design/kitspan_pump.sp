@@ -86,13 +86,11 @@ Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th o
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
-* the pump is off, so each pulse starts late.
-* The sink is 15% stronger than the source at DC. The loop settles where
-* pump 1's charge and the leakage into vctrl cancel, about 10 ps earlier
-* than pump 2 balances with equal currents at ss and -20 C, and pump 2 then
-* fed vbp a net charge every cycle. The stronger sink moves pump 2's
-* balance about 11 ps earlier at every corner, and the sum of both sides
-* holds its charge gain (104 uA at tt).
+* the pump is off, so each pulse starts late. The sink is 15% stronger than
+* the source at DC, which moves pump 2's balance 11 ps earlier at ss, to
+* where the loop settles on pump 1's charge and the leakage into vctrl, so
+* pump 2 leaves little net charge on vbp in lock. Both sides together keep
+* the charge gain of equal currents.
 Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
 Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=252 $ 1.05 x the replica's, 1.9% sigma at tt
