@@ -393,15 +393,19 @@ fins, the replica's switch devices 24 fins, and pump 1's switches and
 enables 2 fins. Pump 1's sink is a stack of ten 9-fin devices and its
 source a stack of five 43-fin devices, each switch placed below the first
 device of its stack. Pump 2's sink and the replica's are stacks of three
-80-fin and three 72-fin devices above the switch, and pump 2's source is one
-268-fin device, a ninth larger than the replica's, which brings back the
-charge that the stack's late start takes from each pulse.
+89-fin and three 72-fin devices above the switch, and pump 2's source is one
+252-fin device against the replica's 240. Pump 2's sink is therefore 15%
+stronger than its source at DC, which moves its balance point to where the
+loop settles on pump 1 and the leakage (design notes, section 11.6).
 
 The sigma of the difference of the two pumps' up/down mismatch, which sets
 pump 2's net charge per cycle in lock and with it the reference spur, is
 listed below (single-device offset runs of 20 mV/sqrt(fins) on each source
 and sink, bias generator attached, vctrl at vdd/2, schematic, development
 decks). The replica's own offsets move both pumps together and drop out.
+These runs were made with pump 2's earlier 268-fin source and 80-fin sink
+devices and were not repeated. Scaled by the square root of the fins, pump
+2's source and sink terms change by 3% and -5% of themselves.
 
 .. list-table::
    :header-rows: 1

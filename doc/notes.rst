@@ -1152,6 +1152,87 @@ the same deck's with gear (-1.13 against -1.31 fC, nominal deck at ff and
 -20 C, by hand). The deck now integrates by gear. The detector deck holds
 the same nodes with trap and was not checked for it.
 
+11.6 Pump 2 balanced at the loop's settling point
+-------------------------------------------------
+
+The loop settles where pump 1's charge and the leakage into vctrl cancel,
+and at ss and -20 C that point lay 10.4 ps earlier than pump 2's own
+balance (section 11.4). Pump 2's sink is now 15% stronger than its source
+at DC: the source went from 268 to 252 fins and the sink stack from three
+80-fin to three 89-fin devices. The difference moves pump 2's balance
+earlier in proportion to the reset pulse, by 11.1 ps at ss, 7.2 and 7.6 ps
+at tt and 5.4 and 6.0 ps at ff (-20 and 100 C), and the sum of both sides
+holds the charge gain G2 within 1.3% at every job, so the loop's
+proportional gain stays where it was. Pump 1, the detector and C1 are
+unchanged.
+
+The size was chosen by hand runs of the nominal pumps deck with eight
+source and sink pairs at ss and -20 C, six of them also at ss and 100 C and
+two at tt and ff. Each pair's change of pump 2's charge at fref was added to
+the 20 seeds' charges of the run before the change (pumps bench, commit
+dda43f0, schematic). A shift of about -11 ps at ss gave the lowest worst
+spur over the six jobs. The nominal seed's in-phase charge vanishes with a
+shift of 13 ps at ss and -20 C but of 2.2 ps at ss and 100 C, because the
+leakage there is smaller against pump 1's gain, so no single shift serves
+both ends. A weaker source alone cut G2 by 4 to 6%.
+
+The pumps bench then meets the row in every job (commit 366903d, schematic,
+datasheet section 17). The worst seed gives -34.98 dBc at ss and -20 C
+(seed 13, was -31.34 dBc in the run of commit dda43f0) and -34.84 dBc at ss
+and 100 C (seed 5, was -37.35 dBc from seed 13). The other jobs give -39.28
+and -36.53 dBc at tt and -41.23 and -40.18 dBc at ff (-20 and 100 C). The
+static phase errors moved by under 0.05 ps.
+
+The stronger sink has two costs. Its charge arrives later in the cycle,
+which raises the quadrature part of the nominal seed's charge at fref from
+0.28 to 0.41 fC at ss and -20 C and from 0.37 to 0.57 fC at ss and 100 C.
+And at 100 C the loop now settles past pump 2's balance, so the nominal
+seed's spur rises there (ss -46.6 to -40.1 dBc, tt -50.8 to -41.7 dBc, ff
+-53.3 to -45.3 dBc) while it falls at -20 C (ss -37.3 to -42.8 dBc). The
+alignment also rests on the leakage, which at -20 C is almost all the
+simulator's node shunts (section 11.7).
+
+11.7 Leakage into vctrl from the node shunts
+--------------------------------------------
+
+The leakage that the pumps bench reads into vctrl with the pumps idle
+(-4.41 nA at ss and -20 C) is almost all the current of the 1 GOhm shunts
+of the sign-off options, not device leakage. A shunt sits on every node,
+the compiled devices' internal drain and source nodes included, so about
+thirteen of them hang near vctrl's level: vctrl itself, the internal nodes
+of every device with a terminal on vctrl, the start-up pull's topgate and
+pump 1's floating inner nodes. The nominal deck's operating point at ss and
+-20 C, with vctrl split into three metered branches (three shunts more),
+gave -5.41, -1.77 and -0.49 nA with rshunt at 1e9, 3e9 and 1e10. These fit
+0.06 nA of device leakage and -5.47 nA of shunt current within 0.02 nA
+(schematic, by hand). Of the 21.6 ps static error there, the shunts give
+about 7 ps. Section 1.4 gives the shunt as 0.35 nA, which is the vctrl
+node's own.
+
+At 100 C the devices leak more and the floating nodes' levels move with the
+shunt, and the operating point fails at 1e10, so the split is uncertain
+there. Two points (1e9 and 3e9) give +3.75 nA of device leakage into vctrl
+at ss and 100 C, and a split by device at 1e9 gives -0.7 nA.
+
+Without the shunts the loop would settle about 7 ps later at ss and -20 C,
+where pump 2's balance would then lie 7.7 ps early, against 3.4 ps late
+before the change of section 11.6. The shunt is part of every sign-off run,
+and the operating points need it (section 1.4), so the options were not
+changed.
+
+11.8 Gain from vbp taken at two step limits
+-------------------------------------------
+
+At ff and 100 C the two oscillator runs that give the gain from vbp stall
+at 3 ps and are taken again at 2 ps, each on its own. In the run of commit
+366903d only one of them stalled, and the gain came out 5.93 GHz/V against
+7.01 GHz/V in the run of commit dda43f0, where both ran at 2 ps. At ss and
+tt the two runs' gains agree within 0.01%. The two frequencies differ by about 1%,
+so a step error of a few parts in ten thousand in one of them moves the
+gain by 15%, and the spur at ff and 100 C then reads 1.4 dB low. The fix is
+to run both at the step of the one that stalled. It was not made, because
+the oscillator runs are shared with the other benches.
+
 12. Ring phase noise
 ====================
 
