@@ -33,9 +33,8 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as 
 * Switches sit on the rail side of the current sources, so vctrl and vbp see
 * only quiet drains. en gates a device in series with each switch, and the
 * replica keeps running while en is low, so the pumps match at once on
-* release. The replica has pump 2's form (one source device over a stack of
-* three sink devices) on fewer fins, with one device of half fins for each
-* switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
+* release. The replica copies pump 2's stacks at eight ninths of their
+* fins, with one device of half fins for each switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
 * switches and enables of a 24th.
 *
 * The sigma beside a source or sink is the spread that its own threshold
@@ -51,18 +50,22 @@ Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72  $ 0.5% sig
 Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24  $ drop of switch and enable in series
 
 * pump 1 into C1
-* The NMOS switch and enable use l = 40n, which brings their threshold up to
-* that of the PMOS switch, so up and dn pulses of equal width deliver equal
-* charge. Sink and source are stacks, which keep I1 near one tail fin's
-* current on enough fins for about 4.4% sigma of the two pumps' difference
-* at tt and 5.5% at ss. Each switch sits below the first device of its
-* stack, so that only one inner node on each side draws charge from vctrl
-* while the pump is off. The stacks below the switches collapse while the
-* pump is off and are charged again through the first device in each pulse,
-* which raises the charge per pulse over I1 times its width. Their length
-* is held where that excess leaves pump 1's charge gain within 4% of the
-* earlier 4 x 4 stack's at tt and ss (10% at ff). A 12 x 12 sink alone moved
-* pump 1's charge null by about 47 ps at tt.
+* The NMOS switch is rvt at l = 40n, with a threshold above the PMOS switch's,
+* so the sink opens later and closes sooner than the source in each pulse.
+* That moves pump 1's balance, and the loop's settling point with it, 9 ps
+* later at ss and -20 C, near pump 2's own balance, so pump 2 leaves little
+* net charge on vbp in lock. It costs about 1% of the sink's DC current at
+* vdd/2. The NMOS enable is lvt at l = 40n, near the PMOS switch's threshold.
+* Sink and source are stacks, which keep I1 near one tail fin's current on
+* enough fins for about 4.4% sigma of the two pumps' difference at tt and 5.5%
+* at ss. Each switch sits below the first device of its stack, so that only
+* one inner node on each side draws charge from vctrl while the pump is off.
+* The stacks below the switches collapse while the pump is off and are charged
+* again through the first device in each pulse, which raises the charge per
+* pulse over I1 times its width. Their length is held where that excess leaves
+* pump 1's charge gain within 4% of the earlier 4 x 4 stack's at tt and ss
+* (10% at ff). A 12 x 12 sink alone moved pump 1's charge null by about 47 ps
+* at tt.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
 Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43  $ 0.7% sigma at tt
@@ -72,7 +75,7 @@ Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43  $ 1.0% sig
 Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
 Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9   $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2   $ a 24th of pump 2, rvt opens late
 Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9   $ 1.0% sigma at tt
 Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9   $ 0.8% sigma at tt
 Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9   $ 0.7% sigma at tt
@@ -86,17 +89,14 @@ Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th o
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
-* the pump is off, so each pulse starts late. The sink is 15% stronger than
-* the source at DC, which moves pump 2's balance 11 ps earlier at ss, to
-* where the loop settles on pump 1's charge and the leakage into vctrl, so
-* pump 2 leaves little net charge on vbp in lock. Both sides together keep
-* the charge gain of equal currents.
+* the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
+* larger than the replica, which brings its charge gain back to 104 uA at tt.
 Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=252 $ 1.05 x the replica's, 1.9% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=89  $ 3 x 89 fins, 1.24 x the replica's, 1.1% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=89  $ 0.7% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=89  $ 0.5% sigma at tt
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 $ 1.8% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80  $ 3 x 80 fins, 1.2% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80  $ 0.7% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80  $ 0.5% sigma at tt
 Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48  $ 2.9 fF with pump 1's on up
 Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at I2, vdd/2 and tt
 
