@@ -392,20 +392,20 @@ devices of the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
 fins, the replica's switch devices 24 fins, and pump 1's switches and
 enables 2 fins. Pump 1's sink is a stack of ten 9-fin devices and its
 source a stack of five 43-fin devices, each switch placed below the first
-device of its stack. Pump 2's sink and the replica's are stacks of three
-89-fin and three 72-fin devices above the switch, and pump 2's source is one
-252-fin device against the replica's 240. Pump 2's sink is therefore 15%
-stronger than its source at DC, which moves its balance point to where the
-loop settles on pump 1 and the leakage (design notes, section 11.6).
+device of its stack. Pump 1's NMOS switch is rvt, with a threshold above
+that of its PMOS switch, so its sink opens later and closes sooner than its
+source in each pulse. That moves pump 1's balance and the loop's settling
+point about 9 ps later at ss and -20 C, near pump 2's own balance (design
+notes, section 11.7). Pump 2's sink and the replica's are stacks of three
+80-fin and three 72-fin devices above the switch, and pump 2's source is one
+268-fin device, a ninth larger than the replica's, which brings back the
+charge that the stack's late start takes from each pulse.
 
 The sigma of the difference of the two pumps' up/down mismatch, which sets
 pump 2's net charge per cycle in lock and with it the reference spur, is
 listed below (single-device offset runs of 20 mV/sqrt(fins) on each source
 and sink, bias generator attached, vctrl at vdd/2, schematic, development
 decks). The replica's own offsets move both pumps together and drop out.
-These runs were made with pump 2's earlier 268-fin source and 80-fin sink
-devices and were not repeated. Scaled by the square root of the fins, pump
-2's source and sink terms change by 3% and -5% of themselves.
 
 .. list-table::
    :header-rows: 1
@@ -515,7 +515,9 @@ read to the 20 ps step of the slipping runs.
      - +0.060
 
 Between pulses the pumps leak a few nA into vctrl (5.2 nA at ss and 100 C),
-and that leak is part of pump 1's charge per cycle and of its null.
+and that leak is part of pump 1's charge per cycle and of its null. At
+-20 C almost all of what the benches read there is the current of the
+simulator's 1 GOhm node shunts (design notes, section 11.8).
 
 The match window and pump 1's DC currents at vdd/2 are listed below (pump
 bench ``bench/pump.sp``, by hand, schematic).
@@ -571,6 +573,12 @@ bench ``bench/pump.sp``, by hand, schematic).
      - 6.17
      - 6.30
      - -2.1
+
+This table was measured with pump 1's earlier lvt sink switch. With the rvt
+switch the sink's current at vdd/2 is 0.7 to 1.3% lower at both temperature
+ends of every corner, and pump 1's own window starts at 0.205 to 0.245 V,
+still below pump 2's, which sets the match window (``bench/pump.sp`` by hand
+with the sign-off header of each job, schematic, commit 9c43a36).
 
 The loop's gains were set at tt, 25 C, N = 16 in band 6 with nominal
 capacitors, from the detector bench and from ``bench/vco.sp`` and
@@ -1204,11 +1212,12 @@ pulses' shape and the stacks' tail of about 1 ns (design notes, section
 11.3). Phase error is positive for fb late.
 
 The figures at both temperature ends of every corner, and at tt and 25 C,
-are listed below (pumps bench, ``signoff sim`` with ``--at temp``, schematic,
-commit 836b292). The worst columns give the seed in brackets. The spread is
-the mean and standard deviation of the 20 seeds' static errors, and the
-range of their spurs. CPU is the bench's own ngspice time for the job
-(bench_cpu_s) on a loaded machine.
+are listed below (pumps bench, ``signoff sim`` at each corner and with
+``--at temp=25`` at tt, schematic, commit 9c43a36). The worst columns give
+the seed in brackets. The spread is the mean and
+standard deviation of the 20 seeds' static errors, and the range of their
+spurs. CPU is the bench's own ngspice time for the job (bench_cpu_s) on a
+loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -1230,121 +1239,159 @@ range of their spurs. CPU is the bench's own ngspice time for the job
    * - tt
      - -20
      - 12.53
-     - 855
-     - -0.00463
-     - -0.1031
-     - -4.66
-     - -13.13
-     - -42.8
-     - 24.34 (13)
-     - -35.85 (13)
-     - -13.5 / 6.0
-     - -52.8 to -35.8
-     - 76
+     - 849
+     - -0.00468
+     - -0.1030
+     - -4.65
+     - -7.16
+     - -50.3
+     - 18.28 (13)
+     - -40.30 (13)
+     - -7.6 / 5.6
+     - -53.1 to -40.3
+     - 67
    * - tt
      - 100
-     - 7.76
-     - 1010
-     - -0.00565
+     - 7.72
+     - 1000
+     - -0.00570
      - -0.1256
-     - -1.50
-     - -6.70
-     - -50.6
-     - 17.78 (13)
-     - -41.32 (13)
-     - -7.6 / 6.0
-     - -52.4 to -41.3
-     - 75
+     - -0.41
+     - 1.34
+     - -41.6
+     - 14.23 (5)
+     - -36.52 (5)
+     - 0.5 / 5.6
+     - -48.8 to -36.5
+     - 64
    * - ss
      - -20
-     - 13.81
-     - 1186
-     - -0.00253
+     - 13.76
+     - 1168
+     - -0.00255
      - -0.0605
      - -4.41
-     - -21.62
-     - -37.2
-     - 40.58 (13)
-     - -31.18 (13)
-     - -22.1 / 10.2
-     - -51.0 to -31.2
-     - 71
+     - -12.45
+     - -44.5
+     - 31.39 (13)
+     - -34.68 (13)
+     - -13.2 / 9.6
+     - -52.4 to -34.7
+     - 64
    * - ss
      - 100
-     - 8.67
-     - 1344
-     - -0.00359
+     - 8.62
+     - 1323
+     - -0.00362
      - -0.0815
-     - -1.97
-     - -9.64
-     - -46.4
-     - 25.76 (13)
-     - -37.15 (13)
-     - -10.7 / 8.8
-     - -50.8 to -37.2
-     - 63
+     - -1.29
+     - 1.35
+     - -40.8
+     - 20.51 (5)
+     - -35.08 (5)
+     - 0.3 / 8.3
+     - -47.2 to -35.1
+     - 66
    * - ff
      - -20
-     - 11.53
-     - 596
-     - -0.00722
-     - -0.1558
-     - -4.92
-     - -10.38
-     - -48.3
-     - 18.58 (13)
-     - -39.82 (13)
-     - -10.6 / 4.3
-     - -56.0 to -39.8
-     - 76
+     - 11.54
+     - 594
+     - -0.00734
+     - -0.1554
+     - -4.91
+     - -5.48
+     - -50.6
+     - 13.38 (13)
+     - -41.71 (5)
+     - -5.7 / 4.0
+     - -55.8 to -41.7
+     - 86
    * - ff
      - 100
-     - 6.01
-     - 723
-     - -0.00837
-     - -0.1756
-     - -0.96
-     - -6.08
-     - -54.5
-     - 14.57 (13)
-     - -45.07 (5)
-     - -6.9 / 4.6
-     - -58.0 to -45.1
-     - 74
+     - 7.01
+     - 719
+     - -0.00846
+     - -0.1757
+     - 0.64
+     - 0.51
+     - -43.2
+     - 10.04 (5)
+     - -38.57 (5)
+     - -0.2 / 4.2
+     - -50.5 to -38.6
+     - 82
    * - tt
      - 25
-     - 10.48
-     - 921
-     - -0.00496
-     - -0.1134
-     - -4.84
-     - -11.59
-     - -44.4
-     - 22.55 (13)
-     - -36.81 (13)
-     - -12.1 / 5.8
-     - -51.9 to -36.8
-     - 64
+     - 10.41
+     - 914
+     - -0.00502
+     - -0.1135
+     - -4.78
+     - -4.94
+     - -48.8
+     - 15.79 (13)
+     - -40.27 (5)
+     - -5.6 / 5.5
+     - -54.5 to -40.3
+     - 61
 
-The worst seed is seed 13 in every job but ff at 100 C, where seed 5
-holds the spur. Every job meets the static phase error row, the worst being
-40.58 ps at ss and -20 C. The spur row is met in five jobs and missed at ss
-and -20 C, where seed 13 gives -31.18 dBc against -32 dBc (design notes,
-section 11.4). There the nominal seed alone settles 21.6 ps early with a
-spur of -37.2 dBc, because pump 1 and the leakage balance about 10 ps away
-from pump 2's own balance point. With band 7's gain from vbp in place of
-band 5's scaled figure the spur there would be about 0.2 dB higher (two
-oscillator runs by hand, schematic). Every job stays under 150 s of CPU,
-and the oscillator deck's gain runs stalled once at ff and 100 C and twice
-at ff and -20 C before they finished at a 2 ps step.
+Every job meets both rows. The worst spur is -34.68 dBc at ss and -20 C
+(seed 13), and the worst static phase error is 31.39 ps at the same job.
+Pump 1's NMOS switch is rvt, so pump 1 balances, and the loop settles,
+about 9 ps later at ss and -20 C than with an lvt switch, near pump 2's own
+balance (design notes, section 11.7). The worst seed's spur with the lvt
+switch (pumps bench, commit dda43f0, schematic) and with the present one is
+listed below.
 
-The nominal seed settles 11.6 ps early with a spur of -44.4 dBc at tt and
-25 C, 21.6 ps early with -37.2 dBc at ss and -20 C, and 6.1 ps early with
--54.6 dBc at ff and 100 C. The loop bench gives 16.34 ps and -42.9 dBc,
-25.11 ps and -36.2 dBc, and 12.04 ps and -47.1 dBc at those corners
-(clean-clone run of commit a2566e2, two-run fallback with the behavioural
-ring and divider, section 13), which is 3.5 to 6.0 ps more error and 1.0
-to 7.5 dB more spur. Both carry the same detector and pumps, and the
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Worst spur, lvt switch (dBc)
+     - Worst spur, rvt switch (dBc)
+   * - tt
+     - -20
+     - -35.91 (13)
+     - -40.30 (13)
+   * - tt
+     - 100
+     - -41.44 (13)
+     - -36.52 (5)
+   * - ss
+     - -20
+     - -31.34 (13)
+     - -34.68 (13)
+   * - ss
+     - 100
+     - -37.35 (13)
+     - -35.08 (5)
+   * - ff
+     - -20
+     - -39.85 (13)
+     - -41.71 (5)
+   * - ff
+     - 100
+     - -43.78 (5)
+     - -38.57 (5)
+
+At 100 C the loop now settles after pump 2's balance point, so the nominal
+seed's spur there is 6 to 10 dB higher than with the lvt switch, while the
+worst seed there stays at least 3.0 dB inside the row. At -20 C most of the
+leakage into vctrl is the current of the simulator's node shunts (design
+notes, section 11.8). The gain from vbp at ff and 100 C depends on whether
+both of its oscillator runs stall (design notes, section 11.9). With band
+7's gain from vbp in place of band 5's scaled figure the spur at ss and
+-20 C would be about 0.2 dB higher (two oscillator runs by hand, schematic,
+before the change). Every job stays under 150 s of CPU.
+
+The nominal seed settles 4.9 ps early with a spur of -48.8 dBc at tt and
+25 C, 12.4 ps early with -44.5 dBc at ss and -20 C, and 0.5 ps late with
+-43.2 dBc at ff and 100 C. The loop bench's fallback gives 19.01 ps and
+-41.49 dBc at ss and 3.27 ps and -45.85 dBc at ff (commit 9c43a36,
+schematic, two-run fallback with the behavioural ring and divider, section
+13), and gave 24.20 ps and -37.25 dBc at ss on commit dda43f0. It was not
+run at tt. Both benches carry the same detector and pumps, and the
 differences were not separated by a run. The loop bench's error also holds
 the input path, because in the analog top ref passes the kit inverter while
 fb comes from the divider directly, and this deck passes both through the

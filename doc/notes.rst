@@ -1152,19 +1152,17 @@ the same deck's with gear (-1.13 against -1.31 fC, nominal deck at ff and
 -20 C, by hand). The deck now integrates by gear. The detector deck holds
 the same nodes with trap and was not checked for it.
 
-11.6 Pump 2 balanced at the loop's settling point
--------------------------------------------------
+11.6 Pump 2 with unequal sides
+------------------------------
 
 The loop settles where pump 1's charge and the leakage into vctrl cancel,
 and at ss and -20 C that point lay 10.4 ps earlier than pump 2's own
-balance (section 11.4). Pump 2's sink is now 15% stronger than its source
-at DC: the source went from 268 to 252 fins and the sink stack from three
-80-fin to three 89-fin devices. The difference moves pump 2's balance
+balance (section 11.4). Pump 2's sink was first made 15% stronger than its
+source at DC: the source went from 268 to 252 fins and the sink stack from
+three 80-fin to three 89-fin devices. The difference moved pump 2's balance
 earlier in proportion to the reset pulse, by 11.1 ps at ss, 7.2 and 7.6 ps
 at tt and 5.4 and 6.0 ps at ff (-20 and 100 C), and the sum of both sides
-holds the charge gain G2 within 1.3% at every job, so the loop's
-proportional gain stays where it was. Pump 1, the detector and C1 are
-unchanged.
+held the charge gain G2 within 1.3% at every job.
 
 The size was chosen by hand runs of the nominal pumps deck with eight
 source and sink pairs at ss and -20 C, six of them also at ss and 100 C and
@@ -1176,23 +1174,87 @@ shift of 13 ps at ss and -20 C but of 2.2 ps at ss and 100 C, because the
 leakage there is smaller against pump 1's gain, so no single shift serves
 both ends. A weaker source alone cut G2 by 4 to 6%.
 
-The pumps bench then meets the row in every job (commit 366903d, schematic,
-datasheet section 17). The worst seed gives -34.98 dBc at ss and -20 C
-(seed 13, was -31.34 dBc in the run of commit dda43f0) and -34.84 dBc at ss
-and 100 C (seed 5, was -37.35 dBc from seed 13). The other jobs give -39.28
-and -36.53 dBc at tt and -41.23 and -40.18 dBc at ff (-20 and 100 C). The
-static phase errors moved by under 0.05 ps.
+The pumps bench then met the row in every job (commit 366903d, schematic).
+The worst seed gave -34.98 dBc at ss and -20 C (seed 13, was -31.34 dBc in
+the run of commit dda43f0) and -34.84 dBc at ss and 100 C (seed 5, was
+-37.35 dBc from seed 13). The other jobs gave -39.28 and -36.53 dBc at tt
+and -41.23 and -40.18 dBc at ff (-20 and 100 C). The static phase errors
+moved by under 0.05 ps.
 
-The stronger sink has two costs. Its charge arrives later in the cycle,
-which raises the quadrature part of the nominal seed's charge at fref from
+The stronger sink had two costs. Its charge arrives later in the cycle,
+which raised the quadrature part of the nominal seed's charge at fref from
 0.28 to 0.41 fC at ss and -20 C and from 0.37 to 0.57 fC at ss and 100 C.
-And at 100 C the loop now settles past pump 2's balance, so the nominal
-seed's spur rises there (ss -46.6 to -40.1 dBc, tt -50.8 to -41.7 dBc, ff
--53.3 to -45.3 dBc) while it falls at -20 C (ss -37.3 to -42.8 dBc). The
-alignment also rests on the leakage, which at -20 C is almost all the
-simulator's node shunts (section 11.7).
+And at 100 C the loop then settled past pump 2's balance, so the nominal
+seed's spur rose there (ss -46.6 to -40.1 dBc, tt -50.8 to -41.7 dBc, ff
+-53.3 to -45.3 dBc) while it fell at -20 C (ss -37.3 to -42.8 dBc). The
+alignment also rested on the leakage, which at -20 C is almost all the
+simulator's node shunts (section 11.8).
 
-11.7 Leakage into vctrl from the node shunts
+The change was withdrawn, because it broke the plan's up and down match of
+both pumps within 10% over the control window. The loop bench at ss stopped
+before its first run with "the pumps do not match within 10% at vdd/2"
+(commit 366903d). The message gives pump 1's currents (2.15 and 2.17 uA),
+although pump 2 failed. The divider bench takes the same window and was not
+run. Any pump 2 imbalance large enough to move its balance 11 ps would take
+the whole 10%, and the plan asks for that match at 3 sigma of mismatch too.
+
+11.7 Pump 1's sink switch opened late
+-------------------------------------
+
+Pump 1's NMOS switch is now nmos_rvt in place of nmos_lvt (l = 40 nm, two
+fins). Its threshold lies above the PMOS switch's, so in each pulse the sink
+opens later and closes sooner than the source, and pump 1 balances later.
+The loop's settling point moves with it, by 9.2 ps at ss and -20 C (-21.6
+to -12.4 ps for the nominal seed, against pump 2's own balance at -11.2 ps)
+and by 11.0 ps at ss and 100 C. Pump 1's DC sink current at vdd/2 falls by
+0.7 to 1.3% at both ends of every corner, and the lower edge of its match
+window rises to 0.205 to 0.245 V, which still lies under pump 2's, so pump 2
+keeps setting the window (pump match deck by hand, schematic). Pump 2, the
+detector and C1 are unchanged.
+
+This approach was taken because the hand runs of section 11.6 showed that
+the worst seed needs a move of about 10 ps between the two balance points,
+the same at every job, and pump 1's switch gives it without a DC mismatch.
+Switch thresholds in pump 2 were tried first by hand. A slvt sink switch
+moved pump 2's balance 5.2 ps at ss and -20 C but 10.5 ps at 100 C, and an
+rvt source switch 5.0 and 8.3 ps, the wrong way round for the leakage, which
+needs the larger move cold. Pump 1's switch gives 9.2 and 11.0 ps, nearer
+even, and left a computed worst spur of -34.7 dBc.
+
+The pumps bench then meets the row in every job (commit 9c43a36,
+schematic, datasheet section 17). The worst seed gives -34.68 dBc at ss
+and -20 C (seed 13) and -35.08 dBc at ss and 100 C (seed 5), -40.30 and
+-36.52 dBc at tt, -41.71 and -38.57 dBc at ff (-20 and 100 C), and
+-40.27 dBc at tt and 25 C. The worst static phase error falls from 40.58 to
+31.39 ps at ss and -20 C. Pump 2's quadrature charge is unchanged (0.28 fC
+for the nominal seed at ss and -20 C). At 100 C the loop now settles 0.5 to
+1.4 ps late, past pump 2's balance, so the nominal seed's spur there rises
+by 6 to 10 dB and seed 5 holds the worst spur. Every pulse at the switch
+gates reaches the rail (0.671 and 0.672 V at ss and -20 C) and every run
+reaches its stop time.
+
+The loop settles nearer zero error, where both pumps' charge curves are
+steeper, which raises both loop gains by about 10% at ss. The rows at ss
+are compared below with the same benches on commit dda43f0 (schematic).
+The loop bench's fallback gives phase_error 19.01 ps (was
+24.20), ref_spur -41.49 dBc (was -37.25), lock_pp 4.95 ps (was 3.29) and
+step_response 17.00% (was 16.09%). That figure is now the integral gain's
+difference from the model (17.0%, was 16.0%), while the proportional gain's
+fell from 16.1 to 15.1%. The settling run's bandwidth rose from 11.29 to
+12.38 MHz. The model bench gives bandwidth at fref/16.09 (was fref/18.34, at
+least fref/15 allowed), peaking 0.59 dB (was 0.62) and lock_time 2.204 us
+(was 2.196), with the worst case at N = 15 and cap_scale 0.8 in both. The
+detector bench's gate_swing (100.82 and 100.61%) and narrow_verdicts (0) and
+the jitter bench's rows (random_jitter 2.524 ps, pumps and C1 node 0.317 ps,
+bias_jitter 1.427 ps) agree within 0.001 ps and 0.01% with the clean-clone
+run of commit e495e8c. At ff the loop bench gives phase_error 3.27 ps,
+ref_spur -45.85 dBc, lock_pp 2.97 ps and step_response 7.18%, against 8.74
+ps, -56.1 dBc, 2.09 ps and 8.16% in that run. Pump 2's in-phase charge for
+the nominal seed at ff and 100 C went from -0.15 to -1.31 fC in the pumps
+bench, which would account for the spur's rise, but the two were not
+separated by a run.
+
+11.8 Leakage into vctrl from the node shunts
 --------------------------------------------
 
 The leakage that the pumps bench reads into vctrl with the pumps idle
@@ -1214,22 +1276,23 @@ shunt, and the operating point fails at 1e10, so the split is uncertain
 there. Two points (1e9 and 3e9) give +3.75 nA of device leakage into vctrl
 at ss and 100 C, and a split by device at 1e9 gives -0.7 nA.
 
-Without the shunts the loop would settle about 7 ps later at ss and -20 C,
-where pump 2's balance would then lie 7.7 ps early, against 3.4 ps late
-before the change of section 11.6. The shunt is part of every sign-off run,
-and the operating points need it (section 1.4), so the options were not
-changed.
+Without the shunts the loop would settle near pump 1's own balance, at
+-5.5 ps at ss and -20 C with the rvt switch of section 11.7, which is 5.7 ps
+after pump 2's balance, against 3.4 ps before it with the lvt switch. The
+shunt is part of every sign-off run, and the operating points need it
+(section 1.4), so the options were not changed.
 
-11.8 Gain from vbp taken at two step limits
+11.9 Gain from vbp taken at two step limits
 -------------------------------------------
 
 At ff and 100 C the two oscillator runs that give the gain from vbp stall
 at 3 ps and are taken again at 2 ps, each on its own. In the run of commit
 366903d only one of them stalled, and the gain came out 5.93 GHz/V against
 7.01 GHz/V in the run of commit dda43f0, where both ran at 2 ps. At ss and
-tt the two runs' gains agree within 0.01%. The two frequencies differ by about 1%,
-so a step error of a few parts in ten thousand in one of them moves the
-gain by 15%, and the spur at ff and 100 C then reads 1.4 dB low. The fix is
+tt the two runs' gains agree within 0.01%. The two frequencies differ by
+about 1%, so a step error of a few parts in ten thousand in one of them
+moves the gain by 15%, and the spur at ff and 100 C then read 1.4 dB low.
+In the run of commit 9c43a36 both ran at 2 ps again (7.01 GHz/V). The fix is
 to run both at the step of the one that stalled. It was not made, because
 the oscillator runs are shared with the other benches.
 
