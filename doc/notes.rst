@@ -1234,25 +1234,28 @@ gates reaches the rail (0.671 and 0.672 V at ss and -20 C) and every run
 reaches its stop time.
 
 The loop settles nearer zero error, where both pumps' charge curves are
-steeper, which raises both loop gains by about 10% at ss. The rows at ss
-are compared below with the same benches on commit dda43f0 (schematic).
-The loop bench's fallback gives phase_error 19.01 ps (was
-24.20), ref_spur -41.49 dBc (was -37.25), lock_pp 4.95 ps (was 3.29) and
-step_response 17.00% (was 16.09%). That figure is now the integral gain's
-difference from the model (17.0%, was 16.0%), while the proportional gain's
-fell from 16.1 to 15.1%. The settling run's bandwidth rose from 11.29 to
-12.38 MHz. The model bench gives bandwidth at fref/16.09 (was fref/18.34, at
-least fref/15 allowed), peaking 0.59 dB (was 0.62) and lock_time 2.204 us
-(was 2.196), with the worst case at N = 15 and cap_scale 0.8 in both. The
-detector bench's gate_swing (100.82 and 100.61%) and narrow_verdicts (0) and
-the jitter bench's rows (random_jitter 2.524 ps, pumps and C1 node 0.317 ps,
-bias_jitter 1.427 ps) agree within 0.001 ps and 0.01% with the clean-clone
-run of commit e495e8c. At ff the loop bench gives phase_error 3.27 ps,
-ref_spur -45.85 dBc, lock_pp 2.97 ps and step_response 7.18%, against 8.74
-ps, -56.1 dBc, 2.09 ps and 8.16% in that run. Pump 2's in-phase charge for
-the nominal seed at ff and 100 C went from -0.15 to -1.31 fC in the pumps
-bench, which would account for the spur's rise, but the two were not
-separated by a run.
+steeper, which raises both loop gains by about 10% at ss. The rows at ss are
+compared below with the same benches on commit dda43f0 (schematic). The loop
+bench's fallback gives phase_error 19.01 ps (was 24.20), ref_spur -41.49 dBc
+(was -37.25), lock_pp 4.95 ps (was 3.29) and step_response 17.00% (was
+16.09%). That figure is now the integral gain's difference from the model
+(17.0%, was 16.0%), while the proportional gain's fell from 16.1 to 15.1%.
+The settling run's bandwidth rose from 11.29 to 12.38 MHz. The model bench
+gives bandwidth at fref/16.09 (was fref/18.34, at least fref/15 allowed),
+peaking 0.59 dB (was 0.62) and lock_time 2.204 us (was 2.196), with the
+worst case at N = 15 and cap_scale 0.8 in both. At tt and ff the model bench
+gives fref/17.37 and fref/20.20, peaking 0.66 and 0.90 dB and lock_time 2.24
+and 2.32 us, against fref/19.33 and fref/20.63, 0.69 and 0.90 dB and 2.23
+and 2.34 us in the clean-clone run of commit e495e8c, whose figures at ss
+equal those of commit dda43f0. The detector bench's gate_swing (100.82 and
+100.61%) and narrow_verdicts (0) and the jitter bench's rows (random_jitter
+2.524 ps, pumps and C1 node 0.317 ps, bias_jitter 1.427 ps) agree within
+0.001 ps and 0.01% with the clean-clone run of commit e495e8c. At ff the
+loop bench gives phase_error 3.27 ps, ref_spur -45.85 dBc, lock_pp 2.97 ps
+and step_response 7.18%, against 8.74 ps, -56.1 dBc, 2.09 ps and 8.16% in
+that run. Pump 2's in-phase charge for the nominal seed at ff and 100 C went
+from -0.15 to -1.31 fC in the pumps bench, which would account for the
+spur's rise, but the two were not separated by a run.
 
 11.8 Leakage into vctrl from the node shunts
 --------------------------------------------
