@@ -1212,8 +1212,8 @@ window rises to 0.205 to 0.245 V, which still lies under pump 2's, so pump 2
 keeps setting the window (pump match deck by hand, schematic). Pump 2, the
 detector and C1 are unchanged.
 
-This approach was taken because the hand runs of section 11.6 showed that
-the worst seed needs a move of about 10 ps between the two balance points,
+This approach was taken because the hand runs of section 11.6 gave the
+lowest worst spur for a move of about 10 ps between the two balance points,
 the same at every job, and pump 1's switch gives it without a DC mismatch.
 Switch thresholds in pump 2 were tried first by hand. A slvt sink switch
 moved pump 2's balance 5.2 ps at ss and -20 C but 10.5 ps at 100 C, and an
@@ -1250,7 +1250,7 @@ and 2.34 us in the clean-clone run of commit e495e8c, whose figures at ss
 equal those of commit dda43f0. The detector bench's gate_swing (100.82 and
 100.61%) and narrow_verdicts (0) and the jitter bench's rows (random_jitter
 2.524 ps, pumps and C1 node 0.317 ps, bias_jitter 1.427 ps) agree within
-0.001 ps and 0.01% with the clean-clone run of commit e495e8c. At ff the
+0.002 ps and 0.02% with the clean-clone run of commit e495e8c. At ff the
 loop bench gives phase_error 3.27 ps, ref_spur -45.85 dBc, lock_pp 2.97 ps
 and step_response 7.18%, against 8.74 ps, -56.1 dBc, 2.09 ps and 8.16% in
 that run. Pump 2's in-phase charge for the nominal seed at ff and 100 C went
