@@ -1214,10 +1214,9 @@ pulses' shape and the stacks' tail of about 1 ns (design notes, section
 The figures at both temperature ends of every corner, and at tt and 25 C,
 are listed below (pumps bench, ``signoff sim`` at each corner and with
 ``--at temp=25`` at tt, schematic, commit 9c43a36). The worst columns give
-the seed in brackets. The spread is the mean and
-standard deviation of the 20 seeds' static errors, and the range of their
-spurs. CPU is the bench's own ngspice time for the job (bench_cpu_s) on a
-loaded machine.
+the seed in brackets. The spread is the mean and standard deviation of the
+20 seeds' static errors, and the range of their spurs. CPU is the bench's
+own ngspice time for the job (bench_cpu_s) on a loaded machine.
 
 .. list-table::
    :header-rows: 1
