@@ -1250,12 +1250,14 @@ and 2.34 us in the clean-clone run of commit e495e8c, whose figures at ss
 equal those of commit dda43f0. The detector bench's gate_swing (100.82 and
 100.61%) and narrow_verdicts (0) and the jitter bench's rows (random_jitter
 2.524 ps, pumps and C1 node 0.317 ps, bias_jitter 1.427 ps) agree within
-0.002 ps and 0.02% with the clean-clone run of commit e495e8c. At ff the
-loop bench gives phase_error 3.27 ps, ref_spur -45.85 dBc, lock_pp 2.97 ps
-and step_response 7.18%, against 8.74 ps, -56.1 dBc, 2.09 ps and 8.16% in
-that run. Pump 2's in-phase charge for the nominal seed at ff and 100 C went
-from -0.15 to -1.31 fC in the pumps bench, which would account for the
-spur's rise, but the two were not separated by a run.
+0.002 ps and 0.02% with the clean-clone run of commit e495e8c. At tt and ff
+the loop bench gives phase_error 11.86 and 3.27 ps, ref_spur -50.22 and
+-45.85 dBc, lock_pp 4.52 and 2.97 ps and step_response 11.42 and 7.18%,
+against 16.98 and 8.74 ps, -42.1 and -56.1 dBc, 3.87 and 2.09 ps and 10.69
+and 8.16% in that run. Power at tt stays at 4.029 mW. Pump 2's in-phase
+charge for the nominal seed at ff and 100 C went from -0.15 to -1.31 fC in
+the pumps bench, which would account for the spur's rise, but the two were
+not separated by a run.
 
 11.8 Leakage into vctrl from the node shunts
 --------------------------------------------
