@@ -1259,6 +1259,14 @@ charge for the nominal seed at ff and 100 C went from -0.15 to -1.31 fC in
 the pumps bench, which would account for the spur's rise, but the two were
 not separated by a run.
 
+With wire loads doubled (``--at wire_scale=2``, same commit) the worst
+seed's spur is -35.01 and -37.86 dBc at tt and -30.21 and -37.17 dBc at ss
+(-20 and 100 C), against -31.90 dBc at tt and -20 C on commit 836b292
+(datasheet section 20, ss not run there). At ss and -20 C the nominal seed
+then settles 24.1 ps early, 11.6 ps earlier than at wire_scale 1, because
+pump 1's charge gain falls and its balance moves with the slower edges, so
+the doubled wire load still misses -32 dBc there.
+
 11.8 Leakage into vctrl from the node shunts
 --------------------------------------------
 
