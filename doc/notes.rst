@@ -1263,9 +1263,10 @@ With wire loads doubled (``--at wire_scale=2``, same commit) the worst
 seed's spur is -35.01 and -37.86 dBc at tt and -30.21 and -37.17 dBc at ss
 (-20 and 100 C), against -31.90 dBc at tt and -20 C on commit 836b292
 (datasheet section 20, ss not run there). At ss and -20 C the nominal seed
-then settles 24.1 ps early, 11.6 ps earlier than at wire_scale 1, because
-pump 1's charge gain falls and its balance moves with the slower edges, so
-the doubled wire load still misses -32 dBc there.
+then settles 24.1 ps early, 11.6 ps earlier than at wire_scale 1, almost
+all of it from pump 1's own balance (its gain falls by 5.5%), so the
+doubled wire load still misses -32 dBc there. The cause of that move was
+not separated by a run.
 
 11.8 Leakage into vctrl from the node shunts
 --------------------------------------------
