@@ -435,6 +435,8 @@ The detector table below was measured on the earlier pumps (4 x 4 sink and
 2 x 20 source of pump 1). On the stacked pumps the detector bench gave pump
 1's charge gain as 4.72, 2.61 and 8.41 uA and its charge null at -7.2,
 -13.2 and -3.0 ps at tt, ss and ff (detector bench deck, schematic).
+These figures came before pump 1's sink switch became rvt, which moves its
+null about 9 ps later at ss and -20 C (pumps bench, section 17).
 
 The detector bench feeds the reference and fb through 200 Ohm and the kit
 inverter into the detector, loaded with both pumps and the bias generator,
