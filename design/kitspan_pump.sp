@@ -50,18 +50,22 @@ Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72  $ 0.5% sig
 Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24  $ drop of switch and enable in series
 
 * pump 1 into C1
-* The NMOS switch and enable use l = 40n, which brings their threshold up to
-* that of the PMOS switch, so up and dn pulses of equal width deliver equal
-* charge. Sink and source are stacks, which keep I1 near one tail fin's
-* current on enough fins for about 4.4% sigma of the two pumps' difference
-* at tt and 5.5% at ss. Each switch sits below the first device of its
-* stack, so that only one inner node on each side draws charge from vctrl
-* while the pump is off. The stacks below the switches collapse while the
-* pump is off and are charged again through the first device in each pulse,
-* which raises the charge per pulse over I1 times its width. Their length
-* is held where that excess leaves pump 1's charge gain within 4% of the
-* earlier 4 x 4 stack's at tt and ss (10% at ff). A 12 x 12 sink alone moved
-* pump 1's charge null by about 47 ps at tt.
+* The NMOS switch is rvt at l = 40n, with a threshold above the PMOS switch's,
+* so the sink opens later and closes sooner than the source in each pulse.
+* That moves pump 1's balance, and the loop's settling point with it, 9 ps
+* later at ss and -20 C, near pump 2's own balance, so pump 2 leaves little
+* net charge on vbp in lock. It costs about 1% of the sink's DC current at
+* vdd/2. The NMOS enable is lvt at l = 40n, near the PMOS switch's threshold.
+* Sink and source are stacks, which keep I1 near one tail fin's current on
+* enough fins for about 4.4% sigma of the two pumps' difference at tt and 5.5%
+* at ss. Each switch sits below the first device of its stack, so that only
+* one inner node on each side draws charge from vctrl while the pump is off.
+* The stacks below the switches collapse while the pump is off and are charged
+* again through the first device in each pulse, which raises the charge per
+* pulse over I1 times its width. Their length is held where that excess leaves
+* pump 1's charge gain within 4% of the earlier 4 x 4 stack's at tt and ss
+* (10% at ff). A 12 x 12 sink alone moved pump 1's charge null by about 47 ps
+* at tt.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
 Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43  $ 0.7% sigma at tt
@@ -71,7 +75,7 @@ Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43  $ 1.0% sig
 Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
 Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9   $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2   $ a 24th of pump 2, rvt opens late
 Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9   $ 1.0% sigma at tt
 Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9   $ 0.8% sigma at tt
 Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9   $ 0.7% sigma at tt
