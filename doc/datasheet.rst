@@ -1862,14 +1862,15 @@ Share (ps rms)                   Budget      tt        ss        ff
 ring                             2.5         1.735     2.053     1.517
 bias generator                               1.060     1.427     0.767
 pumps and C1 node                            0.241     0.318     0.265
+bias, pumps and C1, rms sum      2.0         1.087     1.462     0.812
 detector and divider             1.0         0.093     0.134     0.081
 output buffer                    0.5         0.017     0.019     0.015
 rj_ps                            3.4 (4.0)   2.050     2.524     1.723
 ===============================  ==========  ========  ========  ========
 
-The bias generator, the pumps and the C1 node together take the plan's
-2.0 ps line (1.087, 1.462 and 0.812 ps as rms sums). The loop and the
-figures behind the shares are listed below for the same runs.
+The bias generator, the pumps and the C1 node share the plan's 2.0 ps line,
+and their rms sum is given on its own line. The loop and the figures behind
+the shares are listed below for the same runs.
 
 ===========================================  ========  ========  ========
 Figure                                       tt        ss        ff
@@ -1890,10 +1891,32 @@ bench_cpu_s                                  302       301       375
 -----------------
 
 ss is the worst corner, where rj_ps is 2.524 ps against the limit of 4 ps,
-37% under it and inside the 25% margin that the plan asks for. The ring
+37% under it, more than the 25% margin that the plan asks for. The ring
 gives 2.053 ps of it at 0.614 mW in band 6, and the bias generator 1.427 ps.
 Before the ring was scaled the same bench gave 4.124 ps at ss, with the
 ring at 3.806 ps and 0.178 mW (commit 8346ab5).
+
+19.4 Area
+---------
+
+Area is reported beside the budget and binds nothing. The analog figure is
+the model bench's estimate from the netlists (section 12.1): every fin at
+one gate pitch by a sixth of the cell row, and C1 and the other drawn
+capacitors at an assumed 10 fF/um2, since the kit has no capacitor device.
+Wire, spacing and guard rings are left out. The logic's figure is the
+placed area of the routed kitspan_ctrl from the ``flow`` bench (section 22).
+
+==============================  ===========  ===========================================
+Part                            Area (um2)   Run
+==============================  ===========  ===========================================
+analog devices                  64.5         model bench at ss, commit 9c43a36, netlists
+analog capacitors (48.4 pF)     4835.3       same run
+analog_area_um2                 4899.8       same run
+logic, placed cells             132.4        flow bench, commit eb33362, routed layout
+logic core (30% utilisation)    382.1        same run
+==============================  ===========  ===========================================
+
+C1 and the other capacitors take 99% of the analog estimate.
 
 20. Wire loads doubled
 ======================
@@ -2070,9 +2093,15 @@ of commit 89b2049 and the pumps bench on commit 836b292 (datasheet, section
 same design). Every seed keeps its duty cycle inside 47 to 53% with wire
 loads doubled. The worst pump seed's spur at tt and -20 C moves from -35.85
 to -31.90 dBc and misses -32 dBc, as it already does at ss and -20 C at
-wire_scale 1 (pending), because the detector's reset pulse grows with the
-wire load. The pumps bench at ss and ff was not run at wire_scale 2 on the
-scaled ring.
+wire_scale 1, because the detector's reset pulse grows with the
+wire load. With pump 1's sink switch made rvt (design notes, section 11.7)
+the pumps bench at wire_scale 2 (``signoff sim --at wire_scale=2``, commit
+9c43a36, schematic) gives a worst seed of -35.01 and -37.86 dBc at tt and
+-20 and 100 C, which meets the row, and -30.21 and -37.17 dBc at ss, which
+still misses it at -20 C by 1.8 dB with wire loads doubled. The nominal
+seed there settles 11.6 ps earlier than at wire_scale 1, almost all of it
+from pump 1's own balance, and the cause was not found. The pumps bench at
+ff was not run at wire_scale 2.
 
 The random_jitter, bias_jitter and ripple_jitter rows of the scaled ring
 come from the jitter bench by ``signoff sim`` at one corner at a time on
