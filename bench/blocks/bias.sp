@@ -1,4 +1,4 @@
-* kitspan bias generator, replica accuracy, vbp pole and replica loop
+* kitspan bias generator, replica accuracy, vbp pole and replica loop, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * bias.sp    bias generator bench with the ring as its load
 * ----------------------------------------------------------------------------
@@ -6,14 +6,8 @@
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* Typical as written. For another corner change the model file, the .temp line
-* and the .param line together (ss: 0.665 V, 100 C, cap_scale 1.2; ff: 0.735 V,
-* -20 C, cap_scale 0.8).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/design/kitspan_bias.sp
-.include /work/main/design/kitspan_ring.sp
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.temp 25
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 
 .param offset=0 vc={vdd/2+offset}
 .param startup=0
@@ -47,10 +41,11 @@ Xring        vbn vbp 0 0 0 outp outn tapp tapn vdd 0 kitspan_ring
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+shell mkdir -p build/blocks
 set noaskquit
 
 set offsets = ( -0.08 -0.04 0 0.04 0.08 )
-echo "vctrl rep_minus_vctrl_mv vbn vbp tail_ua ua_per_fin r_vbp_ohm gm_inverse_ohm vbp_pole_mhz loop_3db_mhz loop_peak_db step_10_90_ps step_bw_mhz step_over_pct bias_uw" > bias.txt
+echo "vctrl rep_minus_vctrl_mv vbn vbp tail_ua ua_per_fin r_vbp_ohm gm_inverse_ohm vbp_pole_mhz loop_3db_mhz loop_peak_db step_10_90_ps step_bw_mhz step_over_pct bias_uw" > build/blocks/bias.txt
 
 foreach offset $offsets
   alterparam offset = $offset
@@ -118,7 +113,7 @@ foreach offset $offsets
   if tend < 8n * 0.999
     echo "step run stopped short at $&tend"
   end
-  echo "$line $&rise_ps $&step_mhz $&over $power" >> bias.txt
+  echo "$line $&rise_ps $&step_mhz $&over $power" >> build/blocks/bias.txt
 end
 
 * start-up from a dead supply with vctrl at vdd/2
@@ -129,7 +124,7 @@ tran 5p 20n 0 uic
 meas tran vbn_up when v(vbn)=0.2 rise=1
 meas tran vbn_end find v(vbn) at=20n
 let vbn_up_ns = vbn_up * 1e9
-echo "start-up: vbn crosses 0.2 V at $&vbn_up_ns ns, vbn at 20 ns $&vbn_end" >> bias.txt
+echo "start-up: vbn crosses 0.2 V at $&vbn_up_ns ns, vbn at 20 ns $&vbn_end" >> build/blocks/bias.txt
 quit
 .endc
 

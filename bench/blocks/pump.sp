@@ -1,4 +1,4 @@
-kitspan_pump development bench
+kitspan_pump development bench, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * pump.sp    pump currents, pulse charge, leakage, power and C1
 * ----------------------------------------------------------------------------
@@ -6,10 +6,8 @@ kitspan_pump development bench
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/design/kitspan_pump.sp
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 .options method=trap
 
 * pulse, leakage and C1 runs are made with vctrl at vlevel
@@ -76,6 +74,7 @@ Xpump     up upb dn dnb en band0 band1 band2 vbn vctrl vbp vdd 0 kitspan_pump
 
 .control
 set num_threads=1
+shell mkdir -p build/blocks
 set width=200
 let half = supply / 2
 let high = supply
@@ -110,7 +109,7 @@ foreach ib 100u 150u 200u
   let iup2 = {$upplot}.iup2
   let mis1 = 100 * (idn1 - iup1) / iup1
   let mis2 = 100 * (idn2 - iup2) / iup2
-  print v(vctrl) iup1 idn1 mis1 iup2 idn2 mis2 > pump_dc_{$ib}.txt
+  print v(vctrl) iup1 idn1 mis1 iup2 idn2 mis2 > build/blocks/pump_dc_{$ib}.txt
 
   let ok = (abs(mis1) le 10) * (abs(mis2) le 10)
   let lo = center

@@ -1,4 +1,4 @@
-* kitspan ring and bias, frequency against vctrl for each band
+* kitspan ring and bias, frequency against vctrl for each band, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * ring.sp    oscillator bench, frequency against vctrl and vbp
 * ----------------------------------------------------------------------------
@@ -6,14 +6,8 @@
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* Typical as written. For another corner change the model file, the .temp line
-* and the .param line together (ss: 0.665 V, 100 C, cap_scale 1.2; ff: 0.735 V,
-* -20 C, cap_scale 0.8).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/design/kitspan_bias.sp
-.include /work/main/design/kitspan_ring.sp
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.temp 25
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 
 .param code=0 offset=0 dvbp=0
 .param vc={vdd/2+offset}
@@ -58,6 +52,7 @@ Nload_tapnp  vdd tapn vdd vdd pmos_rvt  l=20n nfin=18
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+shell mkdir -p build/blocks
 set noaskquit
 
 * Lower speed at slow corners so that the first run is long enough (about
@@ -66,7 +61,7 @@ set speed = 1
 set codes = ( 0 1 2 3 4 5 6 7 )
 set offsets = ( -0.08 -0.01 0 0.01 0.08 0 0 )
 set vbpsteps = ( 0 0 0 0 0 -0.01 0.01 )
-echo "code offset dvbp f_ghz supply_ua vlow vhigh vbn vbp tail_ua status" > ring.txt
+echo "code offset dvbp f_ghz supply_ua vlow vhigh vbn vbp tail_ua status" > build/blocks/ring.txt
 
 foreach code $codes
   foreach run 1 2 3 4 5 6 7
@@ -116,7 +111,7 @@ foreach code $codes
     meas tran tail avg @n.xring.ntail1[ids] from=t1 to=t2
     let supply_ua = -supply * 1e6
     let tail_ua = tail * 1e6
-    echo "$code $offset $dvbp $&f $&supply_ua $&vlow $&vhigh $&vbnavg $&vbpavg $&tail_ua $&status" >> ring.txt
+    echo "$code $offset $dvbp $&f $&supply_ua $&vlow $&vhigh $&vbnavg $&vbpavg $&tail_ua $&status" >> build/blocks/ring.txt
   end
 end
 quit

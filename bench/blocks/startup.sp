@@ -1,15 +1,10 @@
-kitspan_startup development testbench
+kitspan_startup development testbench, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * startup.sp    settling of vctrl under hold, and leakage without it
 * ----------------------------------------------------------------------------
-* Runs from a folder that holds kit_inv_x2.sp, the kit INVx2 cell with its
-* device lines renamed to N and their widths dropped.
 
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/design/kitspan_startup.sp
-.include kit_inv_x2.sp
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 .options method=trap
 
 * ----------------------------------------------------------------------------
