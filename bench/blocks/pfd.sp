@@ -1,15 +1,10 @@
-kitspan_pfd development testbench
+kitspan_pfd development testbench, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * pfd.sp    PFD pulses, reset, window and narrow flag
 * ----------------------------------------------------------------------------
-* Runs from a folder that holds kit_inv_x2.sp, the kit INVx2 cell with its
-* device lines renamed to N and their widths dropped.
 
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/design/kitspan_pfd.sp
-.include kit_inv_x2.sp
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 .options method=trap
 
 * ----------------------------------------------------------------------------
@@ -21,6 +16,7 @@ kitspan_pfd development testbench
 
 .param tref=4n  tedge=30p  tstart=2n
 .param phase=0  slip=0  fbcount=0
+.param vbp_held=0.35
 
 Vvdd  vdd   0  {vdd}
 Vpfd  vddp  0  {vdd}
@@ -31,25 +27,41 @@ Xfb   0 vdd fbs  fb   INVx2_ASAP7_75t_R
 
 Xpfd  ref fb up upb dn dnb narrow vddp 0 kitspan_pfd
 
-* Every run starts from power-up (uic) with the PFD idle and narrow high, so
-* the first edge of either input opens a pulse. The reset loop has no unique
-* operating point, and the cold corners do not converge without it.
+* Every run starts with the PFD idle and narrow high, so the first edge of
+* either input opens a pulse. The reset loop has no unique operating point,
+* so its nodes are held for the operating point, which also settles the
+* pumps and the bias generator before the first edge.
 .ic v(xpfd.upbint)={vdd} v(xpfd.dnbint)={vdd} v(xpfd.narrowb)=0
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
+* up, upb, dn and dnb drive the switch gates and complement loads of both
+* pumps, as in the analog top. The pumps are enabled in the top band, vctrl
+* sits at vdd/2 on a source, and vbp is held where the bias generator puts
+* it at that vctrl. The pumps and bias have their own supply, so the power
+* below is the PFD's, with the charging of the switch gates. narrow drives
+* one logic input.
 
-Cup   up     0  {1f*cap_scale}
-Cupb  upb    0  {1f*cap_scale}
-Cdn   dn     0  {1f*cap_scale}
-Cdnb  dnb    0  {1f*cap_scale}
+Vpump vdd_pump 0  {vdd}
+Vctl  vctrl    0  {vdd/2}
+Vvbp  vbpheld  0  {vbp_held}
+Xbias vctrl vbn vbp vdd_pump 0 kitspan_bias
+Xpump up upb dn dnb vdd_pump vdd_pump vdd_pump vdd_pump vbn vctrl vbpheld vdd_pump 0 kitspan_pump
+
 Cnar  narrow 0  {0.5f*cap_scale}
 
 .control
 set num_threads=1
 let half = 0.5*@vpfd[dc]
 let period = 4n
+
+* vbp held at the bias generator's own level
+op
+let vbp_op = v(vbp)
+alterparam vbp_held = $&vbp_op
+echo "RESULT vbp"
+print vbp_op
 
 * A run that stops early (a step at a source breakpoint of the idle PFD
 * fails to converge for a few phase values) is repeated with a finer step.
@@ -58,15 +70,16 @@ let period = 4n
 * Late, locked and early
 * ----------------------------------------------------------------------------
 * The third comparison is measured. The reset pulse is the overlap of up and
-* dn at zero phase error. Power is averaged over the cycle around the fourth
-* comparison and includes the 1 fF loads.
+* dn at zero phase error, and the peaks show whether each pulse reaches the
+* rail. Power is averaged over the cycle around the fourth
+* comparison.
 
 foreach ph 100p 0 -100p
   alterparam phase = $ph
   reset
-  tran 1p 18.3n uic
+  tran 1p 18.3n
   if time[length(time)-1] < 18.3n - 1p
-    tran 0.7p 18.3n uic
+    tran 0.7p 18.3n
   end
   meas tran tref  when v(ref)=half  rise=3 td=1n
   meas tran tfb   when v(fb)=half   rise=3 td=1n
@@ -81,6 +94,11 @@ foreach ph 100p 0 -100p
   meas tran dnbr  when v(dnb)=half  rise=1 from=$&tlo
   let tend = tref + period - 50p
   meas tran nar   find v(narrow) at=$&tend
+  let thi = tref + 1n
+  meas tran upmax  max v(up)  from=$&tlo to=$&thi
+  meas tran dnmax  max v(dn)  from=$&tlo to=$&thi
+  meas tran upbmin min v(upb) from=$&tlo to=$&thi
+  meas tran dnbmin min v(dnb) from=$&tlo to=$&thi
   let tp1 = tref + period - 1n
   let tp2 = tp1 + period
   meas tran ivdd  avg i(vpfd) from=$&tp1 to=$&tp2
@@ -93,6 +111,7 @@ foreach ph 100p 0 -100p
   let skew_dn_ps = ((dnbf - dnr) + (dnbr - dnf))*0.5e12
   echo "RESULT steady phase=$ph"
   print error_ps up_ps dn_ps overlap_ps nar power_uw skew_up_ps skew_dn_ps
+  print upmax dnmax upbmin dnbmin
 end
 
 * ----------------------------------------------------------------------------
@@ -104,9 +123,9 @@ end
 foreach ph 1n -1n
   alterparam phase = $ph
   reset
-  tran 1p 18.3n uic
+  tran 1p 18.3n
   if time[length(time)-1] < 18.3n - 1p
-    tran 0.7p 18.3n uic
+    tran 0.7p 18.3n
   end
   meas tran tref1 when v(ref)=half  rise=1 td=1n
   meas tran tfb1  when v(fb)=half   rise=1 td=1n
@@ -131,9 +150,9 @@ end
 alterparam phase = 0
 alterparam fbcount = 3
 reset
-tran 1p 40.3n uic
+tran 1p 40.3n
 if time[length(time)-1] < 40.3n - 1p
-  tran 0.7p 40.3n uic
+  tran 0.7p 40.3n
 end
 meas tran tref4   when v(ref)=half rise=4 td=1n
 let tlock = tref4 - 50p
@@ -155,9 +174,9 @@ alterparam fbcount = 0
 foreach ph -200p -150p -100p -60p -40p -20p -10p -5p -2p 0 2p 5p 10p 20p 40p 60p 100p 150p 200p
   alterparam phase = $ph
   reset
-  tran 1p 14.3n uic
+  tran 1p 14.3n
   if time[length(time)-1] < 14.3n - 1p
-    tran 0.7p 14.3n uic
+    tran 0.7p 14.3n
   end
   meas tran tref  when v(ref)=half  rise=3 td=1n
   meas tran tfb   when v(fb)=half   rise=3 td=1n
@@ -184,9 +203,9 @@ repeat 9
   set wmid = "$&mid"
   alterparam phase = $wmid
   reset
-  tran 1p 10.3n uic
+  tran 1p 10.3n
   if time[length(time)-1] < 10.3n - 1p
-    tran 0.7p 10.3n uic
+    tran 0.7p 10.3n
   end
   meas tran tref  when v(ref)=half  rise=2 td=1n
   let tend = tref + period - 50p
@@ -199,9 +218,9 @@ repeat 9
 end
 alterparam phase = $wlo
 reset
-tran 1p 10.3n uic
+tran 1p 10.3n
 if time[length(time)-1] < 10.3n - 1p
-  tran 0.7p 10.3n uic
+  tran 0.7p 10.3n
 end
 meas tran tref  when v(ref)=half  rise=2 td=1n
 let tlo = tref - 100p
@@ -221,9 +240,9 @@ print window_ps resolution_ps
 alterparam phase = 0
 alterparam slip = 0.01
 reset
-tran 5p 610n uic
+tran 5p 610n
 if time[length(time)-1] < 610n - 1p
-  tran 0.7p 610n uic
+  tran 0.7p 610n
 end
 let tlast = time[length(time)-1]
 echo "RESULT slip"
