@@ -104,7 +104,7 @@ targets run outside sign-off and are listed below.
 | `make wire2` | the loop, model, search, jitter, buffer and pumps benches with wire loads doubled at every corner, into `doc/wire2.csv`, the table behind the datasheet's wire-load report |
 | `make model-params` | `tests/cases/model_tt.params`, the logic bench's plant, from the model bench at tt with nominal capacitors |
 | `make flow-plot` | `doc/plots/flow.png`, the routed logic, from the last `make flow` |
-| `make hand CORNER=tt` | the header and cells with which a committed deck runs by hand (`SPICE_USERINIT_DIR=build/hand ngspice -b bench/vco.sp`) |
+| `make hand CORNER=tt` | the header and cells with which a committed deck runs by hand from the project root (`SPICE_USERINIT_DIR=build/hand ngspice -b bench/vco.sp`), the block development decks in `bench/blocks/` too, whose tables go to `build/blocks/` |
 
 ## Tools
 
