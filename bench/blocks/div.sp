@@ -1,4 +1,4 @@
-kitspan_div bench: count, top frequency, delay and power
+kitspan_div bench: count, top frequency, delay and power, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * div.sp    divider count, frequency sweep, delay and power
 * ----------------------------------------------------------------------------
@@ -7,11 +7,9 @@ kitspan_div bench: count, top frequency, delay and power
 * Corner
 * ----------------------------------------------------------------------------
 
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 
-.include /work/main/design/kitspan_div.sp
 
 * Trap is damped a little (xmu 0.3): with plain trap the ff corner stalls on
 * the clk node a few periods in, with a time step too small. A run that still
@@ -54,11 +52,19 @@ Nb3n    ratio3 bit3_src 0       0       nmos_rvt l=20n nfin=1
 Nb4p    ratio4 bit4_src vdd_drv vdd_drv pmos_rvt l=20n nfin=1
 Nb4n    ratio4 bit4_src 0       0       nmos_rvt l=20n nfin=1
 
-* PFD input, and the wire of the d2s output net
-Cpfd    fb 0 1f
+* wire of the d2s output net
 Cwire   clk 0 {0.15f*wire_scale*cap_scale}
 
 Xdiv    clk ratio0 ratio1 ratio2 ratio3 ratio4 fb vdd_div 0 kitspan_div
+
+* fb drives the detector as in the analog top. Its ref input is held low
+* through the kit inverter, because no reference runs at the divided
+* frequency here, so dn stays set after the first fb edge. The detector has
+* its own supply and its outputs are unloaded.
+Vdet    vdd_det 0 {vdd}
+Vrefs   refs 0 {vdd}
+Xrefin  0 vdd_det refs refin INVx2_ASAP7_75t_R
+Xpfd    refin fb up upb dn dnb narrow vdd_det 0 kitspan_pfd
 
 * ----------------------------------------------------------------------------
 * Checks
