@@ -34,15 +34,16 @@ Vlink        vbp_ring    vbp         {dvbp}
 Xbias        vctrl vbn vbp vdd 0 kitspan_bias
 Xring        vbn vbp_ring band0 band1 band2 outp outn tapp tapn vdd 0 kitspan_ring
 
-* Stand-in d2s inputs on the two stages that drive the analog top
-Nload_outpn  0   outp 0   0   nmos_rvt  l=20n nfin=18
-Nload_outpp  vdd outp vdd vdd pmos_rvt  l=20n nfin=18
-Nload_outnn  0   outn 0   0   nmos_rvt  l=20n nfin=18
-Nload_outnp  vdd outn vdd vdd pmos_rvt  l=20n nfin=18
-Nload_tappn  0   tapp 0   0   nmos_rvt  l=20n nfin=18
-Nload_tappp  vdd tapp vdd vdd pmos_rvt  l=20n nfin=18
-Nload_tapnn  0   tapn 0   0   nmos_rvt  l=20n nfin=18
-Nload_tapnp  vdd tapn vdd vdd pmos_rvt  l=20n nfin=18
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* Both buffers of the analog top on their own supply, the clock output into
+* 20 fF and the tap into the divider at N = 16.
+Vbuf         vdd_buf     0           {vdd}
+Xout         outp outn clk_out vdd_buf 0 kitspan_d2s
+Xtap         tapp tapn clk_div vdd_buf 0 kitspan_d2s
+Cclk         clk_out     0           20f
+Xdiv         clk_div 0 0 0 0 vdd_buf fb vdd_buf 0 kitspan_div
 
 * Kick
 .ic v(outp)={vdd} v(outn)={vc}
@@ -77,9 +78,20 @@ foreach code $codes
     let guess = $speed * 5.2e9 * 1.18^($code - 7) * (1 - 6.5 * $offset)
     let stop = 14 / guess
     set tstop = "$&stop"
+
+    * With the buffers in place a free step stalls at vbp_ring (time step too
+    * small), so the step is held to 2 ps at most, and a run that stops short
+    * is repeated once at two thirds of its step.
     foreach try 1 2 3
       let step = $tstop / 1400
-      tran $&step $tstop 0
+      if step > 2e-12
+        let step = 2e-12
+      end
+      tran $&step $tstop 0 $&step
+      if time[length(time) - 1] < $tstop * 0.999
+        let step = step * 2 / 3
+        tran $&step $tstop 0 $&step
+      end
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(outp)=v(outn) rise=4
