@@ -16,17 +16,17 @@ kitspan_d2s development testbench, run from the project root after make hand
 .param freq=4g  vlow=0.35  rsource=2k
 .param period={1/freq}  edge={period/4}
 
-Vvdd  vdd   0  {vdd}
-Vsup_out vdd_out 0 {vdd}
-Vinp  sp    0  PULSE({vlow} {vdd} 0 {edge} {edge} {period/2-edge} {period})
-Vinn  sn    0  PULSE({vdd} {vlow} 0 {edge} {edge} {period/2-edge} {period})
-Rinp  sp    inp  {rsource}
-Rinn  sn    inn  {rsource}
-Rtapp sp    tapp {rsource}
-Rtapn sn    tapn {rsource}
+Vvdd     vdd     0    {vdd}
+Vsup_out vdd_out 0    {vdd}
+Vinp     sp      0    PULSE({vlow} {vdd} 0 {edge} {edge} {period/2-edge} {period})
+Vinn     sn      0    PULSE({vdd} {vlow} 0 {edge} {edge} {period/2-edge} {period})
+Rinp     sp      inp  {rsource}
+Rinn     sn      inn  {rsource}
+Rtapp    sp      tapp {rsource}
+Rtapn    sn      tapn {rsource}
 
-Xd2s  inp  inn  out vdd_out 0 kitspan_d2s
-Xtap  tapp tapn tap vdd_tap 0 kitspan_d2s
+Xd2s     inp   inn   out   vdd_out 0 kitspan_d2s
+Xtap     tapp  tapn  tap   vdd_tap 0 kitspan_d2s
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -37,17 +37,17 @@ Xtap  tapp tapn tap vdd_tap 0 kitspan_d2s
 * 16. Each buffer has its own supply, and the divider's fb is unloaded.
 
 .param cload=20f
-Cout  out   0  {cload*cap_scale}
+Cout     out     0    {cload*cap_scale}
 
 .param ratio={max(10, min(16, floor(freq/250e6+0.5)))}
-Vsup_tap vdd_tap 0 {vdd}
-Vdiv  vddd  0  {vdd}
-Vr0   ratio0 0 {vdd*(ratio-2*floor(ratio/2))}
-Vr1   ratio1 0 {vdd*(floor(ratio/2)-2*floor(ratio/4))}
-Vr2   ratio2 0 {vdd*(floor(ratio/4)-2*floor(ratio/8))}
-Vr3   ratio3 0 {vdd*(floor(ratio/8)-2*floor(ratio/16))}
-Vr4   ratio4 0 {vdd*(floor(ratio/16)-2*floor(ratio/32))}
-Xdiv  tap ratio0 ratio1 ratio2 ratio3 ratio4 fb vddd 0 kitspan_div
+Vsup_tap vdd_tap 0    {vdd}
+Vdiv     vddd    0    {vdd}
+Vr0      ratio0  0    {vdd*(ratio-2*floor(ratio/2))}
+Vr1      ratio1  0    {vdd*(floor(ratio/2)-2*floor(ratio/4))}
+Vr2      ratio2  0    {vdd*(floor(ratio/4)-2*floor(ratio/8))}
+Vr3      ratio3  0    {vdd*(floor(ratio/8)-2*floor(ratio/16))}
+Vr4      ratio4  0    {vdd*(floor(ratio/16)-2*floor(ratio/32))}
+Xdiv     tap   ratio0 ratio1 ratio2 ratio3 ratio4 fb    vddd  0 kitspan_div
 
 .control
 set num_threads=1
