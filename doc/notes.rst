@@ -1146,3 +1146,108 @@ rst_n's first flop. Repair added about 300 cells there, and detailed
 routing took 136 s of wall time against 71 s clean. The planted fault is
 therefore fb's period alone in ns, which fails setup_slack in about the
 clean run's time.
+
+
+
+17. Block development decks
+===========================
+
+The decks in ``bench/blocks/`` run by hand from the project root after
+``make hand``, which writes the corner's header and the cells into
+``build/hand/``, and they write their tables to ``build/blocks/``. Each was
+run once at tt with ``SPICE_USERINIT_DIR=build/hand ngspice -b
+bench/blocks/NAME.sp`` (schematic). The earlier figures below come from the
+same decks with their old loads, run by hand at tt on the same cells. No
+deck feeds a row.
+
+17.1 Decks that ran on one machine alone
+----------------------------------------
+
+The decks included the kit's typical models and the design files by absolute
+paths, and the PFD and start-up decks a copy of the kit inverter from their
+working folder, so they did not run from another clone, and another corner
+meant editing three lines. They now include the header and cells that ``make
+hand`` writes, as the committed benches do, and the corner is chosen with
+``make hand CORNER=ss``.
+
+17.2 Detector outputs into 1 fF
+-------------------------------
+
+The PFD deck loaded up, upb, dn and dnb with 1 fF each, where the analog top
+has the two pumps' switch gates and complement loads. With both pumps and
+the bias generator in place (``pfd.sp``, commit a26be7f) every pulse still
+reaches the rail, but up and dn are no longer alike. The figures at zero
+phase error are listed below, the earlier ones from the deck's first section
+alone.
+
+=============================  ==============  ===================
+Figure                         1 fF loads      pumps and bias
+=============================  ==============  ===================
+up pulse width                 70.8 ps         78.4 ps
+dn pulse width                 70.8 ps         66.9 ps
+up peak                        0.707 V         0.704 V
+dn peak                        0.707 V         0.707 V
+up against upb skew            4.0 ps          1.8 ps
+PFD supply power               2.35 uW         3.29 uW
+=============================  ==============  ===================
+
+up and upb drive the 40 nm n-type switch gates and their copies, which are
+heavier than the 20 nm p-type gates on dn and dnb, so up ends later. The net
+width (area of up less that of dn, over vdd) is 5.8 ps at zero error, and
+the widest pulse that leaves narrow high is 296 ps, first up edge to reset.
+The charge that these pulses deliver is the detector bench's measure, so the
+deck's figures describe the PFD alone.
+
+17.3 Divider output into 1 fF
+-----------------------------
+
+The divider decks loaded fb with 1 fF, where the analog top has the
+detector's fb input of four gate fins, which now takes its place (``div.sp``
+and ``div_ratio.sp``, commit 982300e). The detector's ref input is held
+idle, because no reference runs at the divided frequency there. At 4.0 GHz
+the delay from clk to fb fell from 22.7 to 16.3 ps for every N from 10 to
+16, and the divider's power at N = 16 from 13.2 to 13.1 uW, so 1 fF was the
+heavier load. The divider counted every N up to 23.61 GHz, the last pass of
+the 4% steps, and missed N = 16 at 24.56 GHz. The ratio deck counted the old
+and then the new N in every one of its 32 ratio changes and exactly N from
+the third output period in all 16 power-up states.
+
+17.4 The tap buffer into 1 fF
+-----------------------------
+
+The d2s deck's 1 fF case stood for the tap buffer, whose real load is the
+divider's clock input. Every case now runs a second d2s on its own source
+resistors into the divider, with the ratio nearest the frequency over 250
+MHz (``d2s.sp``, commit 87cd23b). At 4.0 GHz with the input swinging down to
+0.35 V the tap's duty cycle was 49.94% (49.95% into 1 fF), its power 321.9
+uW (322.8 uW) and its swing 111.4% of vdd (110.9%). Its output overshoots
+both rails by about 40 mV, as it did into 1 fF.
+
+17.5 Ring into gate stand-ins
+-----------------------------
+
+The ring deck loaded the two output pairs with 18-fin gate pairs in place of
+the buffers, where each d2s input drives 108 n-type fins. With both d2s, the 20 fF clock load and the divider at N = 16 in
+their place, the transient stalled at vbp_ring with a time step too small
+whenever ngspice chose the step, in each run tried. The step is now held to
+2 ps, and a run that stops short is repeated once at two thirds of it
+(``ring.sp``, commit dadd241). Every one of the 56 runs then reached its
+stop time. The frequency at vctrl = vdd/2 is listed below for each band,
+against the deck with the stand-ins.
+
+====  ===============  ==================  ==========
+Band  Stand-ins (GHz)  Real loads (GHz)    Change
+====  ===============  ==================  ==========
+0     2.138            2.055               -3.9%
+1     2.513            2.400               -4.5%
+2     2.918            2.766               -5.2%
+3     3.494            3.280               -6.1%
+4     4.209            3.902               -7.3%
+5     5.108            4.667               -8.6%
+6     6.172            5.548               -10.1%
+7     7.856            6.899               -12.2%
+====  ===============  ==================  ==========
+
+The ring's supply current did not change (4.49 to 4.50 mA). The tuning
+curves of the datasheet come from the vco and search benches, which carry
+the real buffers and divider, so they were not affected.
