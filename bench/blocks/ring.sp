@@ -1,4 +1,4 @@
-* kitspan ring and bias, frequency against vctrl for each band
+* kitspan ring and bias, frequency against vctrl for each band, run from the project root after make hand
 * ----------------------------------------------------------------------------
 * ring.sp    oscillator bench, frequency against vctrl and vbp
 * ----------------------------------------------------------------------------
@@ -6,14 +6,8 @@
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* Typical as written. For another corner change the model file, the .temp line
-* and the .param line together (ss: 0.665 V, 100 C, cap_scale 1.2; ff: 0.735 V,
-* -20 C, cap_scale 0.8).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/design/kitspan_bias.sp
-.include /work/main/design/kitspan_ring.sp
-.param vdd=0.7 cap_scale=1 wire_scale=1
-.temp 25
+.include ../../build/hand/header.spice
+.include ../../build/hand/cells.spice
 
 .param code=0 offset=0 dvbp=0
 .param vc={vdd/2+offset}
@@ -40,15 +34,16 @@ Vlink        vbp_ring    vbp         {dvbp}
 Xbias        vctrl vbn vbp vdd 0 kitspan_bias
 Xring        vbn vbp_ring band0 band1 band2 outp outn tapp tapn vdd 0 kitspan_ring
 
-* Stand-in d2s inputs on the two stages that drive the analog top
-Nload_outpn  0   outp 0   0   nmos_rvt  l=20n nfin=18
-Nload_outpp  vdd outp vdd vdd pmos_rvt  l=20n nfin=18
-Nload_outnn  0   outn 0   0   nmos_rvt  l=20n nfin=18
-Nload_outnp  vdd outn vdd vdd pmos_rvt  l=20n nfin=18
-Nload_tappn  0   tapp 0   0   nmos_rvt  l=20n nfin=18
-Nload_tappp  vdd tapp vdd vdd pmos_rvt  l=20n nfin=18
-Nload_tapnn  0   tapn 0   0   nmos_rvt  l=20n nfin=18
-Nload_tapnp  vdd tapn vdd vdd pmos_rvt  l=20n nfin=18
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* Both buffers of the analog top on their own supply, the clock output into
+* 20 fF and the tap into the divider at N = 16.
+Vbuf         vdd_buf     0           {vdd}
+Xout         outp outn clk_out vdd_buf 0 kitspan_d2s
+Xtap         tapp tapn clk_div vdd_buf 0 kitspan_d2s
+Cclk         clk_out     0           20f
+Xdiv         clk_div 0 0 0 0 vdd_buf fb vdd_buf 0 kitspan_div
 
 * Kick
 .ic v(outp)={vdd} v(outn)={vc}
@@ -58,6 +53,7 @@ Nload_tapnp  vdd tapn vdd vdd pmos_rvt  l=20n nfin=18
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+shell mkdir -p build/blocks
 set noaskquit
 
 * Lower speed at slow corners so that the first run is long enough (about
@@ -66,7 +62,7 @@ set speed = 1
 set codes = ( 0 1 2 3 4 5 6 7 )
 set offsets = ( -0.08 -0.01 0 0.01 0.08 0 0 )
 set vbpsteps = ( 0 0 0 0 0 -0.01 0.01 )
-echo "code offset dvbp f_ghz supply_ua vlow vhigh vbn vbp tail_ua status" > ring.txt
+echo "code offset dvbp f_ghz supply_ua vlow vhigh vbn vbp tail_ua status" > build/blocks/ring.txt
 
 foreach code $codes
   foreach run 1 2 3 4 5 6 7
@@ -82,9 +78,20 @@ foreach code $codes
     let guess = $speed * 5.2e9 * 1.18^($code - 7) * (1 - 6.5 * $offset)
     let stop = 14 / guess
     set tstop = "$&stop"
+
+    * With the buffers in place a free step stalls at vbp_ring (time step too
+    * small), so the step is held to 2 ps at most, and a run that stops short
+    * is repeated once at two thirds of its step.
     foreach try 1 2 3
       let step = $tstop / 1400
-      tran $&step $tstop 0
+      if step > 2e-12
+        let step = 2e-12
+      end
+      tran $&step $tstop 0 $&step
+      if time[length(time) - 1] < $tstop * 0.999
+        let step = step * 2 / 3
+        tran $&step $tstop 0 $&step
+      end
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(outp)=v(outn) rise=4
@@ -116,7 +123,7 @@ foreach code $codes
     meas tran tail avg @n.xring.ntail1[ids] from=t1 to=t2
     let supply_ua = -supply * 1e6
     let tail_ua = tail * 1e6
-    echo "$code $offset $dvbp $&f $&supply_ua $&vlow $&vhigh $&vbnavg $&vbpavg $&tail_ua $&status" >> ring.txt
+    echo "$code $offset $dvbp $&f $&supply_ua $&vlow $&vhigh $&vbnavg $&vbpavg $&tail_ua $&status" >> build/blocks/ring.txt
   end
 end
 quit
