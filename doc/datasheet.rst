@@ -256,7 +256,7 @@ with the ring and the d2s input stages scaled by three (section 21).
        worst of 20 seeds 47.75 to 52.36% (buffer bench, section 16)
    * - kitspan_div
      - 169
-     - counts every N to 23.9 GHz at tt and 17.3 GHz at ss and -20 C
+     - counts every N to 23.6 GHz at tt and 17.3 GHz at ss and -20 C
        (div.sp, ideal-edged clock) and the top band at the bias
        generator's limit up to 17.0 GHz (divider bench, seven-segment
        ring), takes a new ratio only at its terminal count, and draws about
@@ -677,7 +677,9 @@ The divider's clock reaches both rails in every ring period of these runs,
 its lowest high level 0.70 V (ss, 100 C) and its highest low level
 -0.03 V. On its development bench (``bench/blocks/div.sp``, 30 points a
 clock period, 10 ps clock edges) the divider counted every N from 10 to 16
-up to 23.9 GHz at tt and 25 C and up to 17.25 GHz at ss and -20 C. The 16
+up to 23.61 GHz at tt and 25 C with the detector's fb input as its load
+(commit 982300e, schematic), and up to 17.25 GHz at ss and -20 C with
+1 fF in its place (an earlier run, not repeated). The 16
 power-up states of the ratio development bench (N = 16 and 11, tt) all
 counted exactly N from the third output period. The divider was not run at
 the capacitor extremes against the other process extreme.

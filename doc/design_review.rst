@@ -278,8 +278,9 @@ The rows named are signoff rows, and those that are not met yet stand in
        the short benches run at both temperature ends.
      - ``search``, ``detector``, ``divider`` and ``pumps`` benches, rows
        with an at key on temperature, the detector bench loaded with the
-       real pumps and bias generator. The development deck
-       ``bench/blocks/pfd.sp`` still drives 1 fF loads and feeds no row.
+       real pumps and bias generator. The development decks under
+       ``bench/blocks/`` drive the real neighbouring cells (design notes,
+       section 17) and feed no row.
    * - T8
      - minor
      - Stale records of the shunt's static error, the ss and -20 C band 7

@@ -8,8 +8,7 @@ kitspan design notes
 
 Each note is a failure met while the design was built, with its cause, its
 fix and the run that showed it, named by bench, corner and commit where
-known. Development decks run by hand were not committed. The measured
-tables are in the datasheet.
+known. The measured tables are in the datasheet.
 
 1. Closing the loop
 ===================
