@@ -32,17 +32,6 @@ double number(const std::string& text, const std::string& what) {
     throw Failure(what + ": '" + text + "' is not a finite number");
 }
 
-std::vector<std::string> lines_of(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line)) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
-}
-
 std::vector<std::string> tokens_of(const std::string& line) {
     std::vector<std::string> tokens;
     std::istringstream in(line);
@@ -77,7 +66,7 @@ int route_violations(const std::string& report, const std::string& log) {
 
     // each violation opens with its type, and its other lines are indented
     int listed = 0;
-    for (const std::string& line : lines_of(report)) {
+    for (const std::string& line : split_lines(report)) {
         if (trimmed(line).empty()) continue;
         if (line.rfind("violation type:", 0) == 0) {
             ++listed;
@@ -99,7 +88,7 @@ int route_violations(const std::string& report, const std::string& log) {
 Slack corner_slack(const std::string& sta_log) {
     int setups = 0, holds = 0;
     Slack slack;
-    for (const std::string& line : lines_of(sta_log)) {
+    for (const std::string& line : split_lines(sta_log)) {
         auto tokens = tokens_of(line);
         if (tokens.size() < 3 || tokens[0] != "worst" || tokens[1] != "slack") continue;
         if (tokens.size() != 4 || (tokens[2] != "max" && tokens[2] != "min"))
@@ -124,7 +113,7 @@ Slack worst_slack(const Slack& first, const Slack& second) {
 }
 
 CellUsage placed_cells(const std::string& sta_log) {
-    auto lines = lines_of(sta_log);
+    auto lines = split_lines(sta_log);
     auto header = std::find_if(lines.begin(), lines.end(),
                                [](const std::string& line) { return line.rfind("Cell type report:", 0) == 0; });
     if (header == lines.end()) throw Failure("the STA log has no cell type report");
@@ -166,7 +155,7 @@ CellUsage placed_cells(const std::string& sta_log) {
 }
 
 double total_power(const std::string& sta_log) {
-    auto lines = lines_of(sta_log);
+    auto lines = split_lines(sta_log);
     auto header = std::find_if(lines.begin(), lines.end(), [](const std::string& line) {
         auto tokens = tokens_of(line);
         return tokens.size() >= 5 && tokens[0] == "Group" && tokens[1] == "Internal" && tokens.back() == "Total";

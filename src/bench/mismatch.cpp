@@ -41,17 +41,6 @@ std::mt19937_64 seeded_engine(std::uint64_t seed, std::uint64_t stream) {
     return std::mt19937_64(sequence);
 }
 
-std::vector<std::string> split_lines(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line)) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
-}
-
 std::string first_token(const std::string& line) {
     std::istringstream in(line);
     std::string token;

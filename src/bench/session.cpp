@@ -149,6 +149,17 @@ std::string read_text(const fs::path& path) {
     return text.str();
 }
 
+std::vector<std::string> split_lines(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        lines.push_back(line);
+    }
+    return lines;
+}
+
 Session::Session() {
     root_ = fs::current_path();
     dir_ = environment("SIGNOFF_DIR");

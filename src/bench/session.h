@@ -87,6 +87,9 @@ RunLimit* ngspice_limit();
 // whole text of a file, failing when it cannot be read
 std::string read_text(const fs::path& path);
 
+// lines of a text, without their line ends
+std::vector<std::string> split_lines(const std::string& text);
+
 // figures, printed as signoff reads them
 void print_figure(const std::string& name, double value);
 
