@@ -880,6 +880,23 @@ longest path of the run.
   left out and no run was made.
 
 
+8.18 A crawl that outlasted the jitter bench
+-------------------------------------------
+
+In the clean-clone sign-off run of commit c7430c2 the jitter bench at ff
+ran its gain-from-vbp run 10 mV below (gain_vbp_below, band 2, vbn guessed
+at 0.63 vdd) for over 25 minutes of CPU, and the bench ran into its
+30-minute limit. The same deck by hand crawled at about 8 time points a
+second (1200 points in 148 s), and with a step limit of 2 or 1.8 ps it
+crawled as well, while vbn guessed at 0.58 or 0.68 vdd, or the direct
+Newton solve left in, finished in 5 to 6.5 s. The deck's guard of twenty
+times the planned points would have stopped the crawl only after about
+25 minutes. Every run of the oscillator deck in that sign-off run took at
+most 1.51 times its planned points (346 runs), so the guard is now three
+times, which stops such a crawl in about four minutes and hands it to the
+next guess on vbn.
+
+
 9. Open against the plan
 ========================
 
