@@ -885,7 +885,7 @@ longest path of the run.
 
 In the clean-clone sign-off run of commit c7430c2 the jitter bench at ff
 ran its gain-from-vbp run 10 mV below (gain_vbp_below, band 2, vbn guessed
-at 0.63 vdd) for over 25 minutes of CPU, and the bench ran into its
+at 0.63 vdd) for over 25 minutes, and the bench ran into its
 30-minute limit. The same deck by hand crawled at about 8 time points a
 second (1200 points in 148 s), and with a step limit of 2 or 1.8 ps it
 crawled as well, while vbn guessed at 0.58 or 0.68 vdd, or the direct
