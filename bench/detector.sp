@@ -56,6 +56,10 @@ xbias vctrl vbn vbp vdd 0 kitspan_bias
 xpump up upb dn dnb vdd vdd vdd vdd vbn vctrl vbpheld vdd 0 kitspan_pump
 vvbp  vbpheld 0  0.35
 
+* At tt and 100 C, with pump 1's rvt sink switch, the operating point failed
+* in gmin and source stepping without a first guess on the bias lines.
+.nodeset v(vbn)={0.63*vdd} v(vbp)={vdd/2}
+
 .options method=trap
 .tran {tstep} {tstop}
 
