@@ -894,7 +894,10 @@ times the planned points would have stopped the crawl only after about
 25 minutes. Every run of the oscillator deck in that sign-off run took at
 most 1.51 times its planned points (346 runs), so the guard is now three
 times, which stops such a crawl in about four minutes and hands it to the
-next guess on vbn.
+next guess on vbn. The jitter bench alone at ff on commit b66e00d (``signoff
+sim``, schematic) stopped the crawl, finished the run from 0.55 vdd in
+5.6 s and met its rows (rj_ps 1.722 ps, bias_jitter 0.767 ps), in 552 s of
+CPU against 354 s in a run without the crawl.
 
 
 9. Open against the plan
