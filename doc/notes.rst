@@ -1203,6 +1203,22 @@ In the run of commit 9c43a36 both ran at 2 ps again (7.01 GHz/V). The fix is
 to run both at the step of the one that stalled. It was not made, because
 the oscillator runs are shared with the other benches.
 
+11.10 Detector deck without an operating point at tt and 100 C
+---------------------------------------------------------------
+
+In the clean-clone sign-off run of commit c7430c2, the first with pump 1's
+rvt sink switch at tt, the detector bench at tt and 100 C stopped: the
+deck's operating point failed in gmin and source stepping (singular nodes in
+the detector's flip-flops and pump 1's stack, nan on pump 1's sources), and
+the failed step's "timestep too small" was taken for a stalled transient,
+so the finer step limits were tried in vain. The detector bench had been
+run at ss alone after the change. The deck now gives vbn and vbp a first
+guess (0.63 vdd and vdd/2), as the oscillator deck does, and the operating
+point converges at vbn 0.444 V (by hand, 3 ns of the same deck). The bench
+at tt and 100 C on commit a138b73 then met both rows (gate_swing 100.19%,
+narrow_verdicts 0, ``signoff sim``, schematic, 164 s of CPU).
+
+
 12. Ring phase noise
 ====================
 
