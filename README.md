@@ -111,9 +111,9 @@ targets run outside sign-off and are listed below.
 The project needs `signoff`, the sign-off command of this machine, which
 judges the benches against the locked limits. Only a run whose last line
 reads SIGNOFF PASS is signed off. The project also needs ngspice 45 with
-OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5 and Icarus Verilog 13
-(both on the machine image), CMake, a C++17 compiler, FFTW 3, GoogleTest and
-gnuplot. `.ci/run` installs the Debian packages among them and fails when a
+OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13,
+Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME` (all on
+the machine image), CMake, a C++17 compiler, FFTW 3, GoogleTest and gnuplot. `.ci/run` installs the Debian packages among them and fails when a
 tool of the image is missing.
 
 ## Layout of the sources
