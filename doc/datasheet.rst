@@ -1853,7 +1853,7 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from the clean-clone sign-off run of commit e495e8c (``jitter``
+The shares from the clean-clone sign-off run of commit afd1db1 (``jitter``
 bench at each corner, schematic, estimates), on the ring and d2s input
 stages scaled by three (design notes, section 15), are listed beside the
 plan's budget below. Every share is rms from 10 kHz to 125 MHz.
@@ -1863,11 +1863,11 @@ Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
 ring                             2.5         1.735     2.053     1.517
 bias generator                               1.060     1.427     0.767
-pumps and C1 node                            0.241     0.318     0.265
-bias, pumps and C1, rms sum      2.0         1.087     1.462     0.812
+pumps and C1 node                            0.240     0.317     0.264
+bias, pumps and C1, rms sum      2.0         1.087     1.462     0.811
 detector and divider             1.0         0.093     0.134     0.081
 output buffer                    0.5         0.017     0.019     0.015
-rj_ps                            3.4 (4.0)   2.050     2.524     1.723
+rj_ps                            3.4 (4.0)   2.050     2.524     1.722
 ===============================  ==========  ========  ========  ========
 
 The bias generator, the pumps and the C1 node share the plan's 2.0 ps line,
@@ -1880,14 +1880,18 @@ Figure                                       tt        ss        ff
 band at N = 16                               4         6         2
 vctrl at lock (V)                            0.3462    0.3298    0.3516
 Kvco (GHz/V)                                 29.14     38.32     20.69
-natural frequency (MHz)                      2.99      2.74      3.36
-damping                                      1.75      2.03      1.29
+natural frequency (MHz)                      3.01      2.75      3.38
+damping                                      1.74      2.02      1.28
 ring power (mW)                              1.103     0.614     2.091
 ring L(1 MHz) (dBc/Hz)                       -82.3     -80.7     -84.3
 ring figure of merit (dBc/Hz)                -154.0    -154.8    -153.1
-ripple_jitter_pp_ps (stretch, at most 2)     0.293     0.321     0.275
-bench_cpu_s                                  302       301       375
+ripple_jitter_pp_ps (stretch, at most 2)     0.292     0.320     0.272
+bench_cpu_s                                  287       358       571
 ===========================================  ========  ========  ========
+
+The bench's CPU at ff holds a crawling run of about 200 s that the
+oscillator deck stopped at three times its planned points before the next
+guess on vbn finished it (design notes, section 8.18).
 
 19.3 Worst corner
 -----------------

@@ -497,7 +497,13 @@ fixes and the runs that cover them are listed below.
        1,300 to 1,450 s of CPU less, short of the new runs. The spec check
        of the clean-clone run of commit e495e8c took 1507 s on 8 cores,
        where the loop bench at ff stopped early (design notes, section
-       15.4), so that run does not show the whole check's time.
+       15.4), so that run does not show the whole check's time. The
+       ``flow`` bench (about 250 s of CPU, and its planted fault as much
+       again) came with cuts in the vco, search, buffer and loop benches of
+       about 630 s (design notes, sections 8.12 to 8.17). The clean-clone
+       run of commit afd1db1, with the flow and four faults, took 1689 s on
+       8 cores (spec 1464 s, faults 184 s) and ended SIGNOFF PASS, inside
+       the 30-minute target.
    * - U6
      - minor
      - The design notes had grown to 3500 lines, most of them run-time

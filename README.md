@@ -28,43 +28,44 @@ loop, searches the band, flags lock and holds the registers.
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` on a clean clone of
-commit e495e8c on 8 cores, and the last column names each figure's bench and
-source: the schematic (no analog layout exists) or the loop model. The loop
-bench's figures at ff are the exception. That run stopped there on the
-bench's charge pulse pair, so they come from `signoff sim` of the loop bench
-alone at ff on commit 1c40418, which mends the stop, and no whole run has
-been made since. ss runs at 0.665 V and -20 C and ff at 0.735 V and 100 C,
-the ring's own extremes, and a cell with two figures gives -20 C and 100 C
-of its corner. Random jitter and its shares are estimates. Every row that is
-not met and every part that is not built is listed in `signoff/pending`, and
-a run whose failures are all listed there ends SIGNOFF OPEN, not SIGNOFF PASS.
+commit afd1db1 on 8 cores, which ended SIGNOFF PASS in 1689 s. The last
+column names each figure's bench and source: the schematic (no analog layout
+exists), the loop model, or the routed layout of the logic. ss runs at
+0.665 V and -20 C and ff at 0.735 V and 100 C, the ring's own extremes, and
+a cell with two figures gives -20 C and 100 C of its corner. Random jitter
+and its shares are estimates. Every row that is not met and every part that
+is not built would be listed in `signoff/pending`, which is empty.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
 | range_low, lowest frequency in the window (GHz) | at most 2.5 | 0.393 | 0.202 | 1.031 | vco, schematic |
 | range_high, highest frequency in the window (GHz) | at least 4.0 | 12.10 | 10.44 | 13.65 | vco, schematic |
 | band_overlap (%) | at least 10 | 96.3 | 98.2 | 88.8 | vco, schematic |
-| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 58.47 / 58.93 | 59.18 / 59.52 | 58.74 / 69.64 | search, schematic |
+| search_count, worst count of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 58.47 / 58.93 | 59.17 / 59.50 | 58.74 / 69.64 | search, schematic |
 | runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider, schematic |
 | startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 74.9 / 65.0 | 178.0 / 125.2 | 35.8 / 35.3 | divider, schematic |
 | narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
 | gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 100.5 / 100.2 | 100.8 / 100.6 | 99.5 / 99.1 | detector, schematic |
-| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | 24.3 / 17.8 | 40.6 / 25.8 | 18.6 / 14.6 | pumps, schematic and the model's equations |
-| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | -35.9 / -41.4 | -31.3 / -37.3 | -39.8 / -43.8 | pumps, schematic and the model's equations |
+| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | 18.3 / 14.2 | 31.4 / 20.5 | 13.4 / 10.0 | pumps, schematic and the model's equations |
+| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | -40.3 / -36.5 | -34.7 / -35.1 | -41.7 / -38.6 | pumps, schematic and the model's equations |
 | c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 2.95 | 2.95 | 2.82 | c1, schematic |
 | duty_cycle, every seed at 4.0 and 2.5 GHz (%) | 47 to 53 | 48.36 to 51.59 | 47.75 to 51.77 | 48.91 to 52.36 | buffer, schematic, 20 seeds |
-| random_jitter, 10 kHz to 125 MHz (ps rms, estimate) | at most 4 | 2.050 | 2.524 | 1.723 | jitter, schematic, .noise and charge kicks |
+| random_jitter, 10 kHz to 125 MHz (ps rms, estimate) | at most 4 | 2.050 | 2.524 | 1.722 | jitter, schematic, .noise and charge kicks |
 | bias_jitter, the bias generator's share (ps, estimate, own row) | at most 1.5 | 1.060 | 1.427 | 0.767 | jitter, schematic and .noise |
-| ripple_jitter, 20 mV at 1 MHz (ps peak-to-peak, stretch) | at most 2 | 0.293 | 0.321 | 0.275 | jitter, schematic and the linear loop |
-| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 19.33 | 18.34 | 20.63 | model, loop model |
-| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.69 | 0.62 | 0.90 | model, loop model |
-| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.23 | 2.20 | 2.34 | model, loop model with the Verilated logic |
-| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.87 | 3.29 | 2.09 | loop, fallback settling run |
-| phase_error, static (ps) | at most 60 | 16.98 | 24.20 | 8.74 | loop, fallback settling run |
-| ref_spur at 4.0 GHz (dBc) | at most -32 | -42.1 | -37.2 | -56.1 | loop, fallback settling run |
+| ripple_jitter, 20 mV at 1 MHz (ps peak-to-peak, stretch) | at most 2 | 0.292 | 0.320 | 0.272 | jitter, schematic and the linear loop |
+| bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 17.37 | 16.09 | 20.20 | model, loop model |
+| peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.66 | 0.59 | 0.90 | model, loop model |
+| lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.24 | 2.20 | 2.32 | model, loop model with the Verilated logic |
+| lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.63 | 4.12 | 2.97 | loop, fallback settling run |
+| phase_error, static (ps) | at most 60 | 11.82 | 19.12 | 3.27 | loop, fallback settling run |
+| ref_spur at 4.0 GHz (dBc) | at most -32 | -50.1 | -41.3 | -45.9 | loop, fallback settling run |
 | power at 4.0 GHz (mW) | at most 20 (stretch 12) | 4.029 |  |  | loop, ten cycles on transistors |
-| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 10.69 | 16.09 | 8.16 | loop, ten-cycle transistor runs against the model |
+| step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 11.43 | 17.00 | 7.18 | loop, ten-cycle transistor runs against the model |
 | range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.392, 11.65, 96.6 | 0.202, 9.92, 98.3 | 1.029, 13.30, 89.3 | vco, schematic |
+| route_violations of the routed logic | 0 | 0 |  |  | flow, routed layout of kitspan_ctrl |
+| setup_slack and hold_slack, worst of slow and fast with a 5% derate (ps) | at least 0 | 146.70 / 18.44 |  |  | flow, routed layout, STA one corner at a time |
+| logic_area, placed cells (um2, stretch) | reported | 132.4 |  |  | flow, routed layout |
+| analog_area, estimate from the netlists (um2, stretch) | reported | 4900 | 4900 | 4900 | model, netlists |
 | logic_bench, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 17, 0 |  |  | logic, RTL with the loop model |
 
 A closed transistor loop takes more than 30 minutes of one core at every
