@@ -215,8 +215,11 @@ The rows named are signoff rows, and those that are not met yet stand in
      - ``pumps`` bench, rows pump_seed_phase_error and pump_seed_spur for
        the worst of 20 seeds at both temperature ends of every corner
        (datasheet, section 17, commit 836b292): worst static error 14.6 to
-       40.6 ps and worst spur -45.1 to -31.2 dBc over the six jobs. The
-       spur row misses at ss and -20 C (-31.18 dBc, pending).
+       40.6 ps and worst spur -45.1 to -31.2 dBc over the six jobs, the
+       spur row missed at ss and -20 C. With pump 1's rvt sink switch
+       (design notes, section 11.7) the clean-clone run of commit afd1db1
+       met both rows at every job: worst static error 10.0 to 31.4 ps and
+       worst spur -41.7 to -34.7 dBc.
    * - T3
      - serious
      - The ring is slowest cold and fastest hot, so band 7 ran 3.19 GHz at
@@ -457,9 +460,11 @@ fixes and the runs that cover them are listed below.
        ``pumps`` bench gives each of 20 seeds' spur from pump 2's charge at
        fref at the seed's static error, at both temperature ends of every
        corner, with rows pump_seed_spur and pump_seed_phase_error. The worst
-       seed's spur is -31.18 dBc at ss and -20 C, over the -32 dBc row
-       (pending, design notes, section 11.4), and -35.9 to -45.1 dBc in
-       the other five jobs (datasheet, section 17, commit 836b292).
+       seed's spur was -31.18 dBc at ss and -20 C, over the -32 dBc row
+       (design notes, section 11.4), and -35.9 to -45.1 dBc in the other
+       five jobs (datasheet, section 17, commit 836b292). Pump 1's rvt sink
+       switch (section 11.7) brought it to -34.7 dBc there, and every job
+       meets the row in the clean-clone run of commit afd1db1.
    * - U4
      - major
      - With wire_scale 2 band 7 runs 3.37 GHz at vdd/2 at ss and -20 C, so

@@ -1029,8 +1029,8 @@ of leakage into vctrl), while pump 2 alone balances at -11.2 ps, so pump 2
 keeps 0.63 fC a cycle without any mismatch. Bringing the two pumps' balance
 points together at ss and -20 C would move every seed's in-phase charge by
 -0.63 fC and put seed 13 near -34.3 dBc (computed with the bench's gains,
-its quadrature part taken as it stands). The design was not changed, and
-the row stands open.
+its quadrature part taken as it stands). This was the first attempt,
+the design as it stood; sections 11.6 and 11.7 give the second and third.
 
 11.5 Ringing of the held sources' currents
 ------------------------------------------
