@@ -2084,7 +2084,8 @@ curve measured out to those errors is the fix proposed, and it was not run.
 No margin of the ring goes below zero.
 
 bias_jitter at ss is 1.451 ps at wire_scale 2 against 1.548 ps at
-wire_scale 1 on the same commit, where it already misses its 1.5 ps. The
+wire_scale 1 on the same commit (a design before the ring's scaling, which
+missed its 1.5 ps there). The
 share falls about as the gain from vctrl in band 7 does (37.5 against
 40.5 GHz/V), since the bias generator's noise reaches the ring through that
 gain. The 1.515 ps of a2566e2 came before the jitter bench took
@@ -2098,9 +2099,9 @@ of commit 89b2049 and the pumps bench on commit 836b292 (datasheet, section
 89b2049 (buffer at tt, pumps at tt) and 4ef808c (buffer at ss and ff, the
 same design). Every seed keeps its duty cycle inside 47 to 53% with wire
 loads doubled. The worst pump seed's spur at tt and -20 C moves from -35.85
-to -31.90 dBc and misses -32 dBc, as it already does at ss and -20 C at
-wire_scale 1, because the detector's reset pulse grows with the
-wire load. With pump 1's sink switch made rvt (design notes, section 11.7)
+to -31.90 dBc and misses -32 dBc on that design, which missed it at ss and
+-20 C at wire_scale 1 as well, because the detector's reset pulse grows
+with the wire load. With pump 1's sink switch made rvt (design notes, section 11.7)
 the pumps bench at wire_scale 2 (``signoff sim --at wire_scale=2``, commit
 9c43a36, schematic) gives a worst seed of -35.01 and -37.86 dBc at tt and
 -20 and 100 C, which meets the row, and -30.21 and -37.17 dBc at ss, which
