@@ -2349,3 +2349,103 @@ as installed on this machine (it was not tried on this block), and no LVS
 or DRC deck beyond the router's own check is run on it.
 
 .. image:: plots/flow.png
+
+
+23. Development and run records
+===============================
+
+The tables of this section come from the design notes, each beside the note
+that gives its cause, fix and run.
+
+23.1 Whole runs before the 30-minute target
+-------------------------------------------
+
+The whole clean-clone runs of design notes section 8.6, up to commit
+a2566e2, are listed below, with the planted faults caught where the run
+counted them.
+
+=========  ======  ============  =============  ============
+Commit     Time    Spec check    Faults         Result
+=========  ======  ============  =============  ============
+not named  5815 s  not recorded  not recorded   passed
+f3dcca8    4387 s  3465 s        860 s          SIGNOFF OPEN
+94e2141    4333 s  3493 s        760 s, 3 of 3  SIGNOFF OPEN
+63a0f3e    3259 s  2911 s        250 s, 3 of 3  SIGNOFF OPEN
+a2566e2    2693 s  2456 s        185 s, 3 of 3  SIGNOFF OPEN
+=========  ======  ============  =============  ============
+
+23.2 CPU of the oscillator deck's cuts
+--------------------------------------
+
+The benches before and after the cuts of design notes section 8.10 are
+listed below (schematic, load average 8 to 12).
+
+==============  ======  =================  =================  ==========================
+Bench           Corner  Before (s of CPU)  After (s of CPU)   Figures that moved
+==============  ======  =================  =================  ==========================
+vco             tt      767.8 (d7434c9)    627.8 (d2e9f0b)    two, by 1e-4 %
+vco             ss      314.6 (d7434c9)    342.3 (d2e9f0b)    one, by 1e-3 %
+model           tt      1145.6 (d7434c9)   829.9 (d2e9f0b)    see below
+loop, fallback  tt      1925.8 (884b339)   1363.1 (d2e9f0b)   settling figures, below
+==============  ======  =================  =================  ==========================
+
+23.3 Slips tried for the planted flow fault
+-------------------------------------------
+
+The slips of the flow's script tried for the planted fault (design notes,
+section 16.4) are listed below, each run through the flow bench on a copy of
+commit 7292278.
+
+=====================================  ==========================================
+Slip                                   Result
+=====================================  ==========================================
+CORNERS left out, so repair sees       every flow row met, hold slack 3.41 ps
+the slow corner alone                  at fast and 28.54 ps at slow, 220.8 s of
+                                       CPU
+MAX_ROUTING_LAYER set to M4 or M3      the floorplan stopped with ODB-0137 on
+                                       the clock's layer range, which the
+                                       platform starts at M4, so no figure
+                                       was given
+both clock periods written in ns       setup slack -1556.6 ps, hold slack
+(4 and 0.8)                            -161.6 ps, 446.4 s of CPU
+fb's period alone written in ns (0.8)  setup slack -620.81 ps, hold slack
+                                       6.84 ps, 256.0 s of CPU
+=====================================  ==========================================
+
+23.4 Detector outputs into the real pumps
+-----------------------------------------
+
+The detector's pulses at zero phase error with 1 fF loads and with the pumps
+and bias generator in place (design notes, section 17.2, pfd.sp, commit
+a26be7f) are listed below.
+
+=============================  ==============  ===================
+Figure                         1 fF loads      pumps and bias
+=============================  ==============  ===================
+up pulse width                 70.8 ps         78.4 ps
+dn pulse width                 70.8 ps         66.9 ps
+up peak                        0.707 V         0.704 V
+dn peak                        0.707 V         0.707 V
+up against upb skew            4.0 ps          1.8 ps
+PFD supply power               2.35 uW         3.29 uW
+=============================  ==============  ===================
+
+23.5 Ring frequencies with real loads
+-------------------------------------
+
+The ring's frequency with vctrl at vdd/2 in each band with gate stand-ins
+and with its real loads (design notes, section 17.5, ring.sp, commit
+dadd241) is listed below.
+
+====  ===============  ==================  ==========
+Band  Stand-ins (GHz)  Real loads (GHz)    Change
+====  ===============  ==================  ==========
+0     2.138            2.055               -3.9%
+1     2.513            2.400               -4.5%
+2     2.918            2.766               -5.2%
+3     3.494            3.280               -6.1%
+4     4.209            3.902               -7.3%
+5     5.108            4.667               -8.6%
+6     6.172            5.548               -10.1%
+7     7.856            6.899               -12.2%
+====  ===============  ==================  ==========

@@ -549,19 +549,10 @@ run is now set in the configuration.
 8.6 Whole run over the 45-minute ceiling
 ----------------------------------------
 
-Every whole ``.ci/run`` on a clean clone has taken longer than the
-45-minute ceiling. The runs are listed below, with the planted faults caught
-where the run counted them.
+The whole ``.ci/run`` on a clean clone took longer than the 30-minute target
+up to commit a2566e2. The runs are listed in datasheet section 23.1, with
+the planted faults caught where the run counted them.
 
-=========  ======  ============  =============  ============
-Commit     Time    Spec check    Faults         Result
-=========  ======  ============  =============  ============
-not named  5815 s  not recorded  not recorded   passed
-f3dcca8    4387 s  3465 s        860 s          SIGNOFF OPEN
-94e2141    4333 s  3493 s        760 s, 3 of 3  SIGNOFF OPEN
-63a0f3e    3259 s  2911 s        250 s, 3 of 3  SIGNOFF OPEN
-a2566e2    2693 s  2456 s        185 s, 3 of 3  SIGNOFF OPEN
-=========  ======  ============  =============  ============
 
 The cuts between them, each checked against the bench's own figures before
 the change, were the following.
@@ -664,18 +655,11 @@ without the change had not stalled. Stalls occur without it as well (band 0
 at 0.280 V at ff, vco bench, d7434c9). These repeats took 95 s at tt and
 21 s at ss and are included below.
 
-The benches before and after are listed below (schematic, load average 8 to
-12). The vco bench ran its wire_scale 1 job with one ngspice at a time, and
-the model and loop benches ran two at a time.
+The benches before and after are listed in datasheet section 23.2
+(schematic, load average 8 to 12). The vco bench ran its wire_scale 1 job
+with one ngspice at a time, and the model and loop benches ran two at a
+time.
 
-==============  ======  =================  =================  ==========================
-Bench           Corner  Before (s of CPU)  After (s of CPU)   Figures that moved
-==============  ======  =================  =================  ==========================
-vco             tt      767.8 (d7434c9)    627.8 (d2e9f0b)    two, by 1e-4 %
-vco             ss      314.6 (d7434c9)    342.3 (d2e9f0b)    one, by 1e-3 %
-model           tt      1145.6 (d7434c9)   829.9 (d2e9f0b)    see below
-loop, fallback  tt      1925.8 (884b339)   1363.1 (d2e9f0b)   settling figures, below
-==============  ======  =================  =================  ==========================
 
 In the model bench, band6_mid_ghz fell by 0.023% at both capacitor
 extremes because its run took other neighbours for its plan (1.68 ns against
@@ -1456,25 +1440,10 @@ The bench's STA reads the same SDC and the same Liberty lists as the flow,
 so a slip that loosens the SDC (a dropped exception, a smaller uncertainty
 or derate) or names the wrong Liberty for a corner moves the judge with it.
 Only a slip that the flow cannot repair, or that the STA sees differently
-from repair, can fail a row. The slips below were run through the flow bench
-on copies of commit 7292278 (``signoff sim``, routed layout with extracted
-parasitics) and were not kept.
+from repair, can fail a row. The slips of datasheet section 23.3 were run
+through the flow bench on copies of commit 7292278 (``signoff sim``, routed
+layout with extracted parasitics) and were not kept.
 
-=====================================  ==========================================
-Slip                                   Result
-=====================================  ==========================================
-CORNERS left out, so repair sees       every flow row met, hold slack 3.41 ps
-the slow corner alone                  at fast and 28.54 ps at slow, 220.8 s of
-                                       CPU
-MAX_ROUTING_LAYER set to M4 or M3      the floorplan stopped with ODB-0137 on
-                                       the clock's layer range, which the
-                                       platform starts at M4, so no figure
-                                       was given
-both clock periods written in ns       setup slack -1556.6 ps, hold slack
-(4 and 0.8)                            -161.6 ps, 446.4 s of CPU
-fb's period alone written in ns (0.8)  setup slack -620.81 ps, hold slack
-                                       6.84 ps, 256.0 s of CPU
-=====================================  ==========================================
 
 The clean run took 249.7 s of CPU. The design's worst hold slack before
 any repair is small but positive (3.4 ps at the first repair after the
@@ -1486,7 +1455,6 @@ rst_n's first flop. Repair added about 300 cells there, and detailed
 routing took 136 s of wall time against 71 s clean. The planted fault is
 therefore fb's period alone in ns, which fails setup_slack in about the
 clean run's time.
-
 
 
 17. Block development decks
@@ -1517,19 +1485,9 @@ The PFD deck loaded up, upb, dn and dnb with 1 fF each, where the analog top
 has the two pumps' switch gates and complement loads. With both pumps and
 the bias generator in place (``pfd.sp``, commit a26be7f) every pulse still
 reaches the rail, but up and dn are no longer alike. The figures at zero
-phase error are listed below, the earlier ones from the deck's first section
-alone.
+phase error are listed in datasheet section 23.4, the earlier ones from the
+deck's first section alone.
 
-=============================  ==============  ===================
-Figure                         1 fF loads      pumps and bias
-=============================  ==============  ===================
-up pulse width                 70.8 ps         78.4 ps
-dn pulse width                 70.8 ps         66.9 ps
-up peak                        0.707 V         0.704 V
-dn peak                        0.707 V         0.707 V
-up against upb skew            4.0 ps          1.8 ps
-PFD supply power               2.35 uW         3.29 uW
-=============================  ==============  ===================
 
 up and upb drive the 40 nm n-type switch gates and their copies, which are
 heavier than the 20 nm p-type gates on dn and dnb, so up ends later. The net
@@ -1567,26 +1525,15 @@ both rails by about 40 mV, as it did into 1 fF.
 -----------------------------
 
 The ring deck loaded the two output pairs with 18-fin gate pairs in place of
-the buffers, where each d2s input drives 108 n-type fins. With both d2s, the 20 fF clock load and the divider at N = 16 in
-their place, the transient stalled at vbp_ring with a time step too small
-whenever ngspice chose the step, in each run tried. The step is now held to
-2 ps, and a run that stops short is repeated once at two thirds of it
-(``ring.sp``, commit dadd241). Every one of the 56 runs then reached its
-stop time. The frequency at vctrl = vdd/2 is listed below for each band,
-against the deck with the stand-ins.
+the buffers, where each d2s input drives 108 n-type fins. With both d2s, the
+20 fF clock load and the divider at N = 16 in their place, the transient
+stalled at vbp_ring with a time step too small whenever ngspice chose the
+step, in each run tried. The step is now held to 2 ps, and a run that stops
+short is repeated once at two thirds of it (``ring.sp``, commit dadd241).
+Every one of the 56 runs then reached its stop time. The frequency of each
+band with vctrl at vdd/2 is listed in datasheet section 23.5, against the
+deck with the stand-ins.
 
-====  ===============  ==================  ==========
-Band  Stand-ins (GHz)  Real loads (GHz)    Change
-====  ===============  ==================  ==========
-0     2.138            2.055               -3.9%
-1     2.513            2.400               -4.5%
-2     2.918            2.766               -5.2%
-3     3.494            3.280               -6.1%
-4     4.209            3.902               -7.3%
-5     5.108            4.667               -8.6%
-6     6.172            5.548               -10.1%
-7     7.856            6.899               -12.2%
-====  ===============  ==================  ==========
 
 The ring's supply current did not change (4.49 to 4.50 mA). The tuning
 curves of the datasheet come from the vco and search benches, which carry
