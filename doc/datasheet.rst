@@ -2385,7 +2385,7 @@ Bench           Corner  Before (s of CPU)  After (s of CPU)   Figures that moved
 ==============  ======  =================  =================  ==========================
 vco             tt      767.8 (d7434c9)    627.8 (d2e9f0b)    two, by 1e-4 %
 vco             ss      314.6 (d7434c9)    342.3 (d2e9f0b)    one, by 1e-3 %
-model           tt      1145.6 (d7434c9)   829.9 (d2e9f0b)    see below
+model           tt      1145.6 (d7434c9)   829.9 (d2e9f0b)    given in the note
 loop, fallback  tt      1925.8 (884b339)   1363.1 (d2e9f0b)   settling figures, in note
 ==============  ======  =================  =================  ==========================
 
