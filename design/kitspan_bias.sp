@@ -3,6 +3,10 @@
 * ----------------------------------------------------------------------------
 .subckt kitspan_bias vctrl vbn vbp vdd vss
 
+* one fin's source or drain region, 7 nm by the 34 nm between gates
+.param ja = 238e-18
+.param jp = 82n
+
 * ----------------------------------------------------------------------------
 * Replica half-buffer
 * ----------------------------------------------------------------------------
@@ -12,10 +16,10 @@
 * carry the current of 6 1/3 ring half-buffers (60-fin tails). It is this
 * large because its noise reaches vbn at the full gain from vctrl and falls
 * as the square root of its current.
-Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=380   $ 6 1/3 ring tails of 60 fins
-Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=608   $ as many ring input devices, fully on
-Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=190   $ as many ring loads
-Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=190   $ as many ring loads
+Nrep_tail    rep_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=380 asej={380*ja} adej={380*ja} psej={380*jp} pdej={380*jp}  $ 6 1/3 ring tails of 60 fins
+Nrep_in      rep         vdd         rep_tail    vss         nmos_slvt  l=40n nfin=608 asej={608*ja} adej={608*ja} psej={608*jp} pdej={608*jp}  $ as many ring input devices, fully on
+Nrep_diode   rep         rep         vdd         vdd         pmos_slvt  l=40n nfin=190 asej={190*ja} adej={190*ja} psej={190*jp} pdej={190*jp}  $ as many ring loads
+Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nfin=190 asej={190*ja} adej={190*ja} psej={190*jp} pdej={190*jp}  $ as many ring loads
 
 * ----------------------------------------------------------------------------
 * Amplifier
@@ -23,11 +27,11 @@ Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nf
 * 75 copies of the first 3-fin amplifier. Its input noise acts as vctrl does
 * and costs the least current to lower, so it carries 4 times the replica's
 * scaling; the bias generator draws 2.24 mW at tt at the N = 16 lock point.
-Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=225   $ 75 x 3 fins, tracks the ring current
-Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=450   $ slvt, inputs sit as low as 0.25 V
-Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=450   $ slvt, inputs sit as low as 0.25 V
-Namp_mirror  amp_mirror  amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=225   $ slvt, vbn reaches 0.6 V at ss
-Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=225   $ slvt, vbn reaches 0.6 V at ss
+Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=225 asej={225*ja} adej={225*ja} psej={225*jp} pdej={225*jp}  $ 75 x 3 fins, tracks the ring current
+Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=450 asej={450*ja} adej={450*ja} psej={450*jp} pdej={450*jp}  $ slvt, inputs sit as low as 0.25 V
+Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=450 asej={450*ja} adej={450*ja} psej={450*jp} pdej={450*jp}  $ slvt, inputs sit as low as 0.25 V
+Namp_mirror  amp_mirror  amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=225 asej={225*ja} adej={225*ja} psej={225*jp} pdej={225*jp}  $ slvt, vbn reaches 0.6 V at ss
+Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nfin=225 asej={225*ja} adej={225*ja} psej={225*jp} pdej={225*jp}  $ slvt, vbn reaches 0.6 V at ss
 
 * ----------------------------------------------------------------------------
 * vbp buffer
@@ -36,16 +40,16 @@ Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nf
 * the loop's resistor. Doubling
 * it would cut its jitter by the square root of 2, but pump 2's current and
 * switches would have to double with it to hold the damping.
-Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20    $ a third of a ring tail
-Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32    $ a third of a ring input device, fully on
-Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20    $ a third of both ring loads as one diode
+Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  $ a third of a ring tail
+Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp}  $ a third of a ring input device, fully on
+Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  $ a third of both ring loads as one diode
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
 * Pulls vbn up while vbp sits near vdd, which happens only with the tails off.
 * In operation vbp is below vbn plus a threshold, so it stays off.
-Nstart       vdd         vbp         vbn         vss         nmos_rvt   l=40n nfin=20    $ 20 times, as vbn's decoupling; rvt for low leakage
+Nstart       vdd         vbp         vbn         vss         nmos_rvt   l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  $ 20 times, as vbn's decoupling; rvt for low leakage
 
 * ----------------------------------------------------------------------------
 * Decoupling

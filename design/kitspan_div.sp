@@ -4,6 +4,10 @@
 
 .subckt kitspan_div clk ratio0 ratio1 ratio2 ratio3 ratio4 fb vdd vss
 
+* one fin's source or drain region, 7 nm by the 34 nm between gates
+.param ja = 238e-18
+.param jp = 82n
+
 * ----------------------------------------------------------------------------
 * Prescaler
 * ----------------------------------------------------------------------------
@@ -13,36 +17,36 @@
 * held node, which then leaks away within a 500 ps clock phase (1 GHz).
 
 * q1 flop, q1 <= not(q1 or (q2 and swallow))
-Nq1p1  q1_p1     q1        vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: three in series, toggle loop sets fmax
-Nq1p2  q1_p2     q2        q1_p1   vdd  pmos_rvt l=20n  nfin=2
-Nq1p3  q1_p2     swallow   q1_p1   vdd  pmos_rvt l=20n  nfin=2
-Nq1p4  q1_a      clk       q1_p2   vdd  pmos_rvt l=20n  nfin=2
-Nq1n1  q1_a      q1        vss     vss  nmos_rvt l=20n  nfin=1     $ 1 fin: pull-down has the whole high phase
-Nq1n2  q1_a      swallow   q1_n1   vss  nmos_rvt l=20n  nfin=1
-Nq1n3  q1_n1     q2        vss     vss  nmos_rvt l=20n  nfin=1
-Nq1p5  q1_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: precharge has the whole low phase
-Nq1n4  q1_b      q1_a      q1_n2   vss  nmos_rvt l=20n  nfin=2     $ 2 fins: evaluate early in the high phase
-Nq1n5  q1_n2     clk       vss     vss  nmos_rvt l=20n  nfin=2
-Nq1p6  q1        q1_b      vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: q1 feeds its own stage 1 and q1b
-Nq1n6  q1        clk       q1_n3   vss  nmos_rvt l=20n  nfin=2
-Nq1n7  q1_n3     q1_b      vss     vss  nmos_rvt l=20n  nfin=2
+Nq1p1  q1_p1     q1        vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: three in series, toggle loop sets fmax
+Nq1p2  q1_p2     q2        q1_p1   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1p3  q1_p2     swallow   q1_p1   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1p4  q1_a      clk       q1_p2   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1n1  q1_a      q1        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: pull-down has the whole high phase
+Nq1n2  q1_a      swallow   q1_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq1n3  q1_n1     q2        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq1p5  q1_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: precharge has the whole low phase
+Nq1n4  q1_b      q1_a      q1_n2   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: evaluate early in the high phase
+Nq1n5  q1_n2     clk       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1p6  q1        q1_b      vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: q1 feeds its own stage 1 and q1b
+Nq1n6  q1        clk       q1_n3   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1n7  q1_n3     q1_b      vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
 
 * q1 inverted and buffered as counter clock
-Nq1bp  q1b       q1        vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: light load, keeps q1 fast
-Nq1bn  q1b       q1        vss     vss  nmos_rvt l=20n  nfin=1
-Npckp  pclk      q1b       vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: clocks four counter flops
-Npckn  pclk      q1b       vss     vss  nmos_rvt l=20n  nfin=2
+Nq1bp  q1b       q1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: light load, keeps q1 fast
+Nq1bn  q1b       q1        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Npckp  pclk      q1b       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: clocks four counter flops
+Npckn  pclk      q1b       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
 
 * q2 flop, q2 <= q1
-Nq2p1  q2_p1     q1b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: plain flop, short path, margin to spare
-Nq2p2  q2_a      clk       q2_p1   vdd  pmos_rvt l=20n  nfin=1
-Nq2n1  q2_a      q1b       vss     vss  nmos_rvt l=20n  nfin=1
-Nq2p3  q2_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nq2n2  q2_b      q2_a      q2_n1   vss  nmos_rvt l=20n  nfin=1
-Nq2n3  q2_n1     clk       vss     vss  nmos_rvt l=20n  nfin=1
-Nq2p4  q2        q2_b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nq2n4  q2        clk       q2_n2   vss  nmos_rvt l=20n  nfin=1
-Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=1
+Nq2p1  q2_p1     q1b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: plain flop, short path, margin to spare
+Nq2p2  q2_a      clk       q2_p1   vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2n1  q2_a      q1b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2p3  q2_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2n2  q2_b      q2_a      q2_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2n3  q2_n1     clk       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2p4  q2        q2_b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2n4  q2        clk       q2_n2   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * ----------------------------------------------------------------------------
 * Ratio register
@@ -56,177 +60,177 @@ Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=1
 * resolve. Each flop inverts, and the inverter after it restores the bit.
 
 * own clock buffer, so that pclk carries one more gate pair, not four flops
-Nrc1p  rclkb     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: light load on pclk
-Nrc1n  rclkb     pclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nrc2p  rclk      rclkb     vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: clocks four flops, as pclk
-Nrc2n  rclk      rclkb     vss     vss  nmos_rvt l=20n  nfin=2
+Nrc1p  rclkb     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: light load on pclk
+Nrc1n  rclkb     pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nrc2p  rclk      rclkb     vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: clocks four flops, as pclk
+Nrc2n  rclk      rclkb     vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
 
 * bit 0, sized as the q2 flop
-Nl0p1  ld0_p1    ratio0    vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: samples a static input
-Nl0p2  ld0_a     rclk      ld0_p1  vdd  pmos_rvt l=20n  nfin=1
-Nl0n1  ld0_a     ratio0    vss     vss  nmos_rvt l=20n  nfin=1
-Nl0p3  ld0_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl0n2  ld0_b     ld0_a     ld0_n1  vss  nmos_rvt l=20n  nfin=1
-Nl0n3  ld0_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nl0p4  ld0b      ld0_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl0n4  ld0b      rclk      ld0_n2  vss  nmos_rvt l=20n  nfin=1
-Nl0n5  ld0_n2    ld0_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nl0ip  ld0       ld0b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl0in  ld0       ld0b      vss     vss  nmos_rvt l=20n  nfin=1
+Nl0p1  ld0_p1    ratio0    vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: samples a static input
+Nl0p2  ld0_a     rclk      ld0_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0n1  ld0_a     ratio0    vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0p3  ld0_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0n2  ld0_b     ld0_a     ld0_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0n3  ld0_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0p4  ld0b      ld0_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0n4  ld0b      rclk      ld0_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0n5  ld0_n2    ld0_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0ip  ld0       ld0b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl0in  ld0       ld0b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * bit 1
-Nl1p1  ld1_p1    ratio1    vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl1p2  ld1_a     rclk      ld1_p1  vdd  pmos_rvt l=20n  nfin=1
-Nl1n1  ld1_a     ratio1    vss     vss  nmos_rvt l=20n  nfin=1
-Nl1p3  ld1_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl1n2  ld1_b     ld1_a     ld1_n1  vss  nmos_rvt l=20n  nfin=1
-Nl1n3  ld1_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nl1p4  ld1b      ld1_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl1n4  ld1b      rclk      ld1_n2  vss  nmos_rvt l=20n  nfin=1
-Nl1n5  ld1_n2    ld1_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nl1ip  ld1       ld1b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl1in  ld1       ld1b      vss     vss  nmos_rvt l=20n  nfin=1
+Nl1p1  ld1_p1    ratio1    vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1p2  ld1_a     rclk      ld1_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1n1  ld1_a     ratio1    vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1p3  ld1_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1n2  ld1_b     ld1_a     ld1_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1n3  ld1_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1p4  ld1b      ld1_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1n4  ld1b      rclk      ld1_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1n5  ld1_n2    ld1_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1ip  ld1       ld1b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl1in  ld1       ld1b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * bit 2
-Nl2p1  ld2_p1    ratio2    vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl2p2  ld2_a     rclk      ld2_p1  vdd  pmos_rvt l=20n  nfin=1
-Nl2n1  ld2_a     ratio2    vss     vss  nmos_rvt l=20n  nfin=1
-Nl2p3  ld2_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl2n2  ld2_b     ld2_a     ld2_n1  vss  nmos_rvt l=20n  nfin=1
-Nl2n3  ld2_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nl2p4  ld2b      ld2_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl2n4  ld2b      rclk      ld2_n2  vss  nmos_rvt l=20n  nfin=1
-Nl2n5  ld2_n2    ld2_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nl2ip  ld2       ld2b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl2in  ld2       ld2b      vss     vss  nmos_rvt l=20n  nfin=1
+Nl2p1  ld2_p1    ratio2    vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2p2  ld2_a     rclk      ld2_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2n1  ld2_a     ratio2    vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2p3  ld2_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2n2  ld2_b     ld2_a     ld2_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2n3  ld2_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2p4  ld2b      ld2_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2n4  ld2b      rclk      ld2_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2n5  ld2_n2    ld2_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2ip  ld2       ld2b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl2in  ld2       ld2b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * bit 3
-Nl3p1  ld3_p1    ratio3    vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl3p2  ld3_a     rclk      ld3_p1  vdd  pmos_rvt l=20n  nfin=1
-Nl3n1  ld3_a     ratio3    vss     vss  nmos_rvt l=20n  nfin=1
-Nl3p3  ld3_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl3n2  ld3_b     ld3_a     ld3_n1  vss  nmos_rvt l=20n  nfin=1
-Nl3n3  ld3_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nl3p4  ld3b      ld3_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl3n4  ld3b      rclk      ld3_n2  vss  nmos_rvt l=20n  nfin=1
-Nl3n5  ld3_n2    ld3_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nl3ip  ld3       ld3b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nl3in  ld3       ld3b      vss     vss  nmos_rvt l=20n  nfin=1
+Nl3p1  ld3_p1    ratio3    vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3p2  ld3_a     rclk      ld3_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3n1  ld3_a     ratio3    vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3p3  ld3_b     rclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3n2  ld3_b     ld3_a     ld3_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3n3  ld3_n1    rclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3p4  ld3b      ld3_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3n4  ld3b      rclk      ld3_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3n5  ld3_n2    ld3_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3ip  ld3       ld3b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nl3in  ld3       ld3b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * ----------------------------------------------------------------------------
 * Program counter, counts down to 1 and loads ld3..1
 * ----------------------------------------------------------------------------
 
 * bit 0
-Nc0p1  c0b_p1    c0b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: counter runs at clk/2 or slower
-Nc0p2  c0b_p2    c2b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc0p3  c0b_p2    c1b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc0p4  c0b_p2    ld1       c0b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc0p5  c0b_a     pclk      c0b_p2  vdd  pmos_rvt l=20n  nfin=1
-Nc0n1  c0b_a     c0b       vss     vss  nmos_rvt l=20n  nfin=1
-Nc0n2  c0b_a     c2b       c0b_n1  vss  nmos_rvt l=20n  nfin=1
-Nc0n3  c0b_n1    c1b       c0b_n2  vss  nmos_rvt l=20n  nfin=1
-Nc0n4  c0b_n2    ld1       vss     vss  nmos_rvt l=20n  nfin=1
-Nc0p6  c0b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc0n5  c0b_b     c0b_a     c0b_n3  vss  nmos_rvt l=20n  nfin=1
-Nc0n6  c0b_n3    pclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nc0p7  c0b       c0b_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc0n7  c0b       pclk      c0b_n4  vss  nmos_rvt l=20n  nfin=1
-Nc0n8  c0b_n4    c0b_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nc0ip  c0        c0b       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc0in  c0        c0b       vss     vss  nmos_rvt l=20n  nfin=1
+Nc0p1  c0b_p1    c0b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: counter runs at clk/2 or slower
+Nc0p2  c0b_p2    c2b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0p3  c0b_p2    c1b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0p4  c0b_p2    ld1       c0b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0p5  c0b_a     pclk      c0b_p2  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n1  c0b_a     c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n2  c0b_a     c2b       c0b_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n3  c0b_n1    c1b       c0b_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n4  c0b_n2    ld1       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0p6  c0b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n5  c0b_b     c0b_a     c0b_n3  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n6  c0b_n3    pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0p7  c0b       c0b_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n7  c0b       pclk      c0b_n4  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0n8  c0b_n4    c0b_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0ip  c0        c0b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0in  c0        c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * bit 1, sized as bit 0
-Nc1p1  c1b_p1    c1        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc1p2  c1b_p1    c0        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc1p3  c1b_p2    c1b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc1p4  c1b_p3    c0b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc1p5  c1b_p2    c2b       c1b_p3  vdd  pmos_rvt l=20n  nfin=1
-Nc1p6  c1b_p2    ld2       c1b_p3  vdd  pmos_rvt l=20n  nfin=1
-Nc1p7  c1b_a     pclk      c1b_p2  vdd  pmos_rvt l=20n  nfin=1
-Nc1n1  c1b_a     c1        c1b_n1  vss  nmos_rvt l=20n  nfin=1
-Nc1n2  c1b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1
-Nc1n3  c1b_a     c1b       c1b_n2  vss  nmos_rvt l=20n  nfin=1
-Nc1n4  c1b_n2    c0b       vss     vss  nmos_rvt l=20n  nfin=1
-Nc1n5  c1b_n2    c2b       c1b_n3  vss  nmos_rvt l=20n  nfin=1
-Nc1n6  c1b_n3    ld2       vss     vss  nmos_rvt l=20n  nfin=1
-Nc1p8  c1b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc1n7  c1b_b     c1b_a     c1b_n4  vss  nmos_rvt l=20n  nfin=1
-Nc1n8  c1b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nc1p9  c1b       c1b_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc1n9  c1b       pclk      c1b_n5  vss  nmos_rvt l=20n  nfin=1
-Nc1n10 c1b_n5    c1b_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nc1ip  c1        c1b       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc1in  c1        c1b       vss     vss  nmos_rvt l=20n  nfin=1
+Nc1p1  c1b_p1    c1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p2  c1b_p1    c0        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p3  c1b_p2    c1b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p4  c1b_p3    c0b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p5  c1b_p2    c2b       c1b_p3  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p6  c1b_p2    ld2       c1b_p3  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p7  c1b_a     pclk      c1b_p2  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n1  c1b_a     c1        c1b_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n2  c1b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n3  c1b_a     c1b       c1b_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n4  c1b_n2    c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n5  c1b_n2    c2b       c1b_n3  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n6  c1b_n3    ld2       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p8  c1b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n7  c1b_b     c1b_a     c1b_n4  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n8  c1b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p9  c1b       c1b_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n9  c1b       pclk      c1b_n5  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1n10 c1b_n5    c1b_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1ip  c1        c1b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1in  c1        c1b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * bit 2, sized as bit 0
-Nc2p1  c2b_p1    c2        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc2p2  c2b_p3    c1        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc2p3  c2b_p1    c0        c2b_p3  vdd  pmos_rvt l=20n  nfin=1
-Nc2p4  c2b_p2    c2b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc2p5  c2b_p2    c1b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc2p6  c2b_p4    c0b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1
-Nc2p7  c2b_p2    ld3       c2b_p4  vdd  pmos_rvt l=20n  nfin=1
-Nc2p8  c2b_a     pclk      c2b_p2  vdd  pmos_rvt l=20n  nfin=1
-Nc2n1  c2b_a     c2        c2b_n1  vss  nmos_rvt l=20n  nfin=1
-Nc2n2  c2b_n1    c1        vss     vss  nmos_rvt l=20n  nfin=1
-Nc2n3  c2b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1
-Nc2n4  c2b_a     c2b       c2b_n2  vss  nmos_rvt l=20n  nfin=1
-Nc2n5  c2b_n2    c1b       c2b_n3  vss  nmos_rvt l=20n  nfin=1
-Nc2n6  c2b_n3    c0b       vss     vss  nmos_rvt l=20n  nfin=1
-Nc2n7  c2b_n3    ld3       vss     vss  nmos_rvt l=20n  nfin=1
-Nc2p9  c2b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc2n8  c2b_b     c2b_a     c2b_n4  vss  nmos_rvt l=20n  nfin=1
-Nc2n9  c2b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nc2p10 c2b       c2b_b     vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc2n10 c2b       pclk      c2b_n5  vss  nmos_rvt l=20n  nfin=1
-Nc2n11 c2b_n5    c2b_b     vss     vss  nmos_rvt l=20n  nfin=1
-Nc2ip  c2        c2b       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nc2in  c2        c2b       vss     vss  nmos_rvt l=20n  nfin=1
+Nc2p1  c2b_p1    c2        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p2  c2b_p3    c1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p3  c2b_p1    c0        c2b_p3  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p4  c2b_p2    c2b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p5  c2b_p2    c1b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p6  c2b_p4    c0b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p7  c2b_p2    ld3       c2b_p4  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p8  c2b_a     pclk      c2b_p2  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n1  c2b_a     c2        c2b_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n2  c2b_n1    c1        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n3  c2b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n4  c2b_a     c2b       c2b_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n5  c2b_n2    c1b       c2b_n3  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n6  c2b_n3    c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n7  c2b_n3    ld3       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p9  c2b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n8  c2b_b     c2b_a     c2b_n4  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n9  c2b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p10 c2b       c2b_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n10 c2b       pclk      c2b_n5  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2n11 c2b_n5    c2b_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2ip  c2        c2b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2in  c2        c2b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * ----------------------------------------------------------------------------
 * Swallow register, high for the first cycle after a load with ld0 set
 * ----------------------------------------------------------------------------
 
-Nswp1  sw_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: two clk periods to reach the prescaler
-Nswp2  sw_p1     c1b       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswp3  sw_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswp4  sw_p1     ld0       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswp5  sw_a      pclk      sw_p1   vdd  pmos_rvt l=20n  nfin=1
-Nswn1  sw_a      c0        sw_n1   vss  nmos_rvt l=20n  nfin=1
-Nswn2  sw_n1     c1b       sw_n2   vss  nmos_rvt l=20n  nfin=1
-Nswn3  sw_n2     c2b       sw_n3   vss  nmos_rvt l=20n  nfin=1
-Nswn4  sw_n3     ld0       vss     vss  nmos_rvt l=20n  nfin=1
-Nswp6  sw_b      pclk      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswn5  sw_b      sw_a      sw_n4   vss  nmos_rvt l=20n  nfin=1
-Nswn6  sw_n4     pclk      vss     vss  nmos_rvt l=20n  nfin=1
-Nswp7  swallow_b sw_b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswn7  swallow_b pclk      sw_n5   vss  nmos_rvt l=20n  nfin=1
-Nswn8  sw_n5     sw_b      vss     vss  nmos_rvt l=20n  nfin=1
-Nswip  swallow   swallow_b vdd     vdd  pmos_rvt l=20n  nfin=1
-Nswin  swallow   swallow_b vss     vss  nmos_rvt l=20n  nfin=1
+Nswp1  sw_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: two clk periods to reach the prescaler
+Nswp2  sw_p1     c1b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswp3  sw_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswp4  sw_p1     ld0       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswp5  sw_a      pclk      sw_p1   vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn1  sw_a      c0        sw_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn2  sw_n1     c1b       sw_n2   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn3  sw_n2     c2b       sw_n3   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn4  sw_n3     ld0       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswp6  sw_b      pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn5  sw_b      sw_a      sw_n4   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn6  sw_n4     pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswp7  swallow_b sw_b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn7  swallow_b pclk      sw_n5   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswn8  sw_n5     sw_b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswip  swallow   swallow_b vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswin  swallow   swallow_b vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
 
 * ----------------------------------------------------------------------------
 * Output flop on clk, fires in count 3 while q2 is high
 * ----------------------------------------------------------------------------
 
-Nfbp1  fb_p1     q2        vdd     vdd  pmos_rvt l=20n  nfin=1     $ 1 fin: count settles a cycle ahead, q2 is early
-Nfbp2  fb_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nfbp3  fb_p1     c1        vdd     vdd  pmos_rvt l=20n  nfin=1
-Nfbp4  fb_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nfbp5  fb_a      clk       fb_p1   vdd  pmos_rvt l=20n  nfin=1
-Nfbn1  fb_a      q2        fb_n1   vss  nmos_rvt l=20n  nfin=1
-Nfbn2  fb_n1     c0        fb_n2   vss  nmos_rvt l=20n  nfin=1
-Nfbn3  fb_n2     c1        fb_n3   vss  nmos_rvt l=20n  nfin=1
-Nfbn4  fb_n3     c2b       vss     vss  nmos_rvt l=20n  nfin=1
-Nfbp6  fb_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1
-Nfbn5  fb_b      fb_a      fb_n4   vss  nmos_rvt l=20n  nfin=1
-Nfbn6  fb_n4     clk       vss     vss  nmos_rvt l=20n  nfin=1
-Nfbp7  fbn       fb_b      vdd     vdd  pmos_rvt l=20n  nfin=1
-Nfbn7  fbn       clk       fb_n5   vss  nmos_rvt l=20n  nfin=1
-Nfbn8  fb_n5     fb_b      vss     vss  nmos_rvt l=20n  nfin=1
-Nfbip  fb        fbn       vdd     vdd  pmos_rvt l=20n  nfin=2     $ 2 fins: drives the PFD input
-Nfbin  fb        fbn       vss     vss  nmos_rvt l=20n  nfin=2
+Nfbp1  fb_p1     q2        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: count settles a cycle ahead, q2 is early
+Nfbp2  fb_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbp3  fb_p1     c1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbp4  fb_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbp5  fb_a      clk       fb_p1   vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn1  fb_a      q2        fb_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn2  fb_n1     c0        fb_n2   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn3  fb_n2     c1        fb_n3   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn4  fb_n3     c2b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbp6  fb_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn5  fb_b      fb_a      fb_n4   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn6  fb_n4     clk       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbp7  fbn       fb_b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn7  fbn       clk       fb_n5   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbn8  fb_n5     fb_b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nfbip  fb        fbn       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: drives the PFD input
+Nfbin  fb        fbn       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -4,28 +4,32 @@
 
 .subckt kitspan_pump up upb dn dnb en band0 band1 band2 vbn vctrl vbp vdd vss
 
+* one fin's source or drain region, 7 nm by the 34 nm between gates
+.param ja = 238e-18
+.param jp = 82n
+
 * ----------------------------------------------------------------------------
 * Bias and enable
 * ----------------------------------------------------------------------------
 *         drain    gate     source   bulk  device     l      fins
 Cpbias    pbias    vdd      {500f*cap_scale}                     $ dominant pole of the replica loop
 
-Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1   $ static
+Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * complement loads, the same devices as the switch gates on up and dnb
-Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=50  $ 2 + 48 fins at 40 nm, as on up
-Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=50  $ 2 + 48 fins at 20 nm, as on dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=50 asej={50*ja} adej={50*ja} psej={50*jp} pdej={50*jp}  $ 2 + 48 fins at 40 nm, as on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=50 asej={50*ja} adej={50*ja} psej={50*jp} pdej={50*jp}  $ 2 + 48 fins at 20 nm, as on dnb
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
 * ----------------------------------------------------------------------------
 * pbias rises with the replica node, which holds the replica at vctrl.
-Ntail     tail     vbn      vss      vss   nmos_rvt   l=40n  nfin=1   $ one ring tail fin, 2 to 16 uA over window and corners
-Nin_rep   mirror   replica  tail     vss   nmos_slvt  l=40n  nfin=4   $ weak inversion, works down to 0.15 V
-Nin_ctl   pbias    vctrl    tail     vss   nmos_slvt  l=40n  nfin=4   $ weak inversion, works down to 0.15 V
-Nmirror   mirror   mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ low Vsg keeps the pair saturated to 0.55 V
-Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as the diode
+Ntail     tail     vbn      vss      vss   nmos_rvt   l=40n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ one ring tail fin, 2 to 16 uA over window and corners
+Nin_rep   mirror   replica  tail     vss   nmos_slvt  l=40n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ weak inversion, works down to 0.15 V
+Nin_ctl   pbias    vctrl    tail     vss   nmos_slvt  l=40n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ weak inversion, works down to 0.15 V
+Nmirror   mirror   mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ low Vsg keeps the pair saturated to 0.55 V
+Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ same as the diode
 
 * ----------------------------------------------------------------------------
 * Replica and pumps
@@ -42,12 +46,12 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4   $ same as 
 * replica's offsets move both pumps' sources together and drop out of the
 * difference between the pumps, which sets the reference spur.
 *         drain    gate     source   bulk  device     l      fins
-Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=24  $ drop of switch and enable in series
-Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 $ keeps pbias above the amplifier floor
-Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
-Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72  $ 0.7% sigma at tt
-Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72  $ 0.5% sigma at tt
-Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24  $ drop of switch and enable in series
+Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  $ drop of switch and enable in series
+Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 asej={240*ja} adej={240*ja} psej={240*jp} pdej={240*jp}  $ keeps pbias above the amplifier floor
+Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
+Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 0.7% sigma at tt
+Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 0.5% sigma at tt
+Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  $ drop of switch and enable in series
 
 * pump 1 into C1
 * The NMOS switch is rvt at l = 40n, with a threshold above the PMOS switch's,
@@ -67,38 +71,38 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24  $ drop of 
 * (10% at ff). A 12 x 12 sink alone moved pump 1's charge null by about 47 ps
 * at tt.
 *         drain    gate     source   bulk  device     l      fins
-Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
-Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43  $ 0.7% sigma at tt
-Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43  $ 0.8% sigma at tt
-Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43  $ 0.9% sigma at tt
-Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43  $ 1.0% sigma at tt
-Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2   $ a 24th of pump 2
-Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
-Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9   $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2   $ a 24th of pump 2, rvt opens late
-Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9   $ 1.0% sigma at tt
-Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9   $ 0.8% sigma at tt
-Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9   $ 0.7% sigma at tt
-Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9   $ 0.6% sigma at tt
-Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9   $ 0.6% sigma at tt
-Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9   $ 0.5% sigma at tt
-Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9   $ 0.5% sigma at tt
-Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9   $ 0.4% sigma at tt
-Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9   $ 0.4% sigma at tt
-Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2   $ a 24th of pump 2
+Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.7% sigma at tt
+Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.8% sigma at tt
+Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.9% sigma at tt
+Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 1.0% sigma at tt
+Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
+Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2, rvt opens late
+Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 1.0% sigma at tt
+Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.8% sigma at tt
+Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.7% sigma at tt
+Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.6% sigma at tt
+Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.6% sigma at tt
+Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.5% sigma at tt
+Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.5% sigma at tt
+Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.4% sigma at tt
+Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.4% sigma at tt
+Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
 * the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
 * larger than the replica, which brings its charge gain back to 104 uA at tt.
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48  $ 12 mV at I2, vdd/2 and tt
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48  $ 2.9 fF with pump 1's on dnb
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 $ 1.8% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80  $ 3 x 80 fins, 1.2% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80  $ 0.7% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80  $ 0.5% sigma at tt
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48  $ 2.9 fF with pump 1's on up
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48  $ 12 mV at I2, vdd/2 and tt
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 12 mV at I2, vdd/2 and tt
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on dnb
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 asej={268*ja} adej={268*ja} psej={268*jp} pdej={268*jp}  $ 1.8% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 3 x 80 fins, 1.2% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 0.7% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 0.5% sigma at tt
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on up
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 12 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
@@ -126,51 +130,51 @@ Cseg7     vctrl    plate7   {3.130p*cap_scale}
 * driven at every code. Stack nodes left floating between two off devices
 * stopped the operating point at ss and -20 C.
 *         drain    gate     source   bulk  device     l      fins
-Nb2_p     band2_n  band2    vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Nb2_n     band2_n  band2    vss      vss   nmos_rvt   l=20n  nfin=1   $ static
-Nb1_p     band1_n  band1    vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Nb1_n     band1_n  band1    vss      vss   nmos_rvt   l=20n  nfin=1   $ static
+Nb2_p     band2_n  band2    vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nb2_n     band2_n  band2    vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nb1_p     band1_n  band1    vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nb1_n     band1_n  band1    vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * or10 = band1 ? 1 : band0
-Nor_h     or10     band1_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Nor_n     or10     band1_n  band0    vss   nmos_rvt   l=20n  nfin=1   $ static
-Nor_p     or10     band1    band0    vdd   pmos_rvt   l=20n  nfin=1   $ static
+Nor_h     or10     band1_n  vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nor_n     or10     band1_n  band0    vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nor_p     or10     band1    band0    vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * and10 = band1 ? band0 : 0
-Nand_l    and10    band1_n  vss      vss   nmos_rvt   l=20n  nfin=1   $ static
-Nand_n    and10    band1    band0    vss   nmos_rvt   l=20n  nfin=1   $ static
-Nand_p    and10    band1_n  band0    vdd   pmos_rvt   l=20n  nfin=1   $ static
+Nand_l    and10    band1_n  vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nand_n    and10    band1    band0    vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Nand_p    and10    band1_n  band0    vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * seg1_off = band2 ? 1 : or10
-Noff1_h   seg1_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Noff1_n   seg1_off band2_n  or10     vss   nmos_rvt   l=20n  nfin=1   $ static
-Noff1_p   seg1_off band2    or10     vdd   pmos_rvt   l=20n  nfin=1   $ static
+Noff1_h   seg1_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Noff1_n   seg1_off band2_n  or10     vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Noff1_p   seg1_off band2    or10     vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * seg2_off = band2 ? 1 : band1
-Noff2_h   seg2_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Noff2_n   seg2_off band2_n  band1    vss   nmos_rvt   l=20n  nfin=1   $ static
-Noff2_p   seg2_off band2    band1    vdd   pmos_rvt   l=20n  nfin=1   $ static
+Noff2_h   seg2_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Noff2_n   seg2_off band2_n  band1    vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Noff2_p   seg2_off band2    band1    vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * seg3_off = band2 ? 1 : and10
-Noff3_h   seg3_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1   $ static
-Noff3_n   seg3_off band2_n  and10    vss   nmos_rvt   l=20n  nfin=1   $ static
-Noff3_p   seg3_off band2    and10    vdd   pmos_rvt   l=20n  nfin=1   $ static
+Noff3_h   seg3_off band2_n  vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Noff3_n   seg3_off band2_n  and10    vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
+Noff3_p   seg3_off band2    and10    vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * plate switches, 0.2 ns with the segment at 8 kOhm fin (tt)
 * Each plate has one pull-up or a parallel set with no series stack. An off
 * plate floats near vdd and draws no dc current from vctrl.
 *         drain    gate     source   bulk  device     l      fins
-Nplate1   plate1   seg1_off vdd      vdd   pmos_rvt   l=20n  nfin=282 $ 7.01 pF
-Nplate2   plate2   seg2_off vdd      vdd   pmos_rvt   l=20n  nfin=240 $ 5.97 pF
-Nplate3   plate3   seg3_off vdd      vdd   pmos_rvt   l=20n  nfin=205 $ 5.10 pF
-Nplate4   plate4   band2    vdd      vdd   pmos_rvt   l=20n  nfin=175 $ 4.35 pF
-Nplate5a  plate5   band2    vdd      vdd   pmos_rvt   l=20n  nfin=149 $ 3.71 pF, each alone
-Nplate5b  plate5   or10     vdd      vdd   pmos_rvt   l=20n  nfin=149 $ 3.71 pF, each alone
-Nplate6a  plate6   band2    vdd      vdd   pmos_rvt   l=20n  nfin=128 $ 3.19 pF, each alone
-Nplate6b  plate6   band1    vdd      vdd   pmos_rvt   l=20n  nfin=128 $ 3.19 pF, each alone
-Nplate7a  plate7   band2    vdd      vdd   pmos_rvt   l=20n  nfin=110 $ 2.73 pF, each alone
-Nplate7b  plate7   band1    vdd      vdd   pmos_rvt   l=20n  nfin=110 $ 2.73 pF, each alone
-Nplate7c  plate7   band0    vdd      vdd   pmos_rvt   l=20n  nfin=110 $ 2.73 pF, each alone
+Nplate1   plate1   seg1_off vdd      vdd   pmos_rvt   l=20n  nfin=282 asej={282*ja} adej={282*ja} psej={282*jp} pdej={282*jp}  $ 7.01 pF
+Nplate2   plate2   seg2_off vdd      vdd   pmos_rvt   l=20n  nfin=240 asej={240*ja} adej={240*ja} psej={240*jp} pdej={240*jp}  $ 5.97 pF
+Nplate3   plate3   seg3_off vdd      vdd   pmos_rvt   l=20n  nfin=205 asej={205*ja} adej={205*ja} psej={205*jp} pdej={205*jp}  $ 5.10 pF
+Nplate4   plate4   band2    vdd      vdd   pmos_rvt   l=20n  nfin=175 asej={175*ja} adej={175*ja} psej={175*jp} pdej={175*jp}  $ 4.35 pF
+Nplate5a  plate5   band2    vdd      vdd   pmos_rvt   l=20n  nfin=149 asej={149*ja} adej={149*ja} psej={149*jp} pdej={149*jp}  $ 3.71 pF, each alone
+Nplate5b  plate5   or10     vdd      vdd   pmos_rvt   l=20n  nfin=149 asej={149*ja} adej={149*ja} psej={149*jp} pdej={149*jp}  $ 3.71 pF, each alone
+Nplate6a  plate6   band2    vdd      vdd   pmos_rvt   l=20n  nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  $ 3.19 pF, each alone
+Nplate6b  plate6   band1    vdd      vdd   pmos_rvt   l=20n  nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  $ 3.19 pF, each alone
+Nplate7a  plate7   band2    vdd      vdd   pmos_rvt   l=20n  nfin=110 asej={110*ja} adej={110*ja} psej={110*jp} pdej={110*jp}  $ 2.73 pF, each alone
+Nplate7b  plate7   band1    vdd      vdd   pmos_rvt   l=20n  nfin=110 asej={110*ja} adej={110*ja} psej={110*jp} pdej={110*jp}  $ 2.73 pF, each alone
+Nplate7c  plate7   band0    vdd      vdd   pmos_rvt   l=20n  nfin=110 asej={110*ja} adej={110*ja} psej={110*jp} pdej={110*jp}  $ 2.73 pF, each alone
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -154,6 +154,8 @@ void write_block(const std::vector<std::string>& lines, const Block& block, cons
         device.nfin = positive_number(fins, "nfin of " + where);
         std::string multiplier = instance_value(joined, "m");
         if (!multiplier.empty()) device.nfin *= positive_number(multiplier, "m of " + where);
+        std::string fingers = instance_value(joined, "nf");
+        if (!fingers.empty()) device.nfin *= positive_number(fingers, "nf of " + where);
         // kept as written, so the record and the netlist agree
         device.offset = vt_sigma == 0 ? 0 : std::stod(offset_text(vt_sigma / std::sqrt(device.nfin) * draws.next()));
 

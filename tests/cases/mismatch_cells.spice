@@ -34,3 +34,7 @@ Ngarbled a        b        a        a    nmos_rvt l=20n nfin=four
 .subckt kitspan_already a b
 Nset     a        b        a        a    nmos_rvt l=20n nfin=2 delvtrand=0.01
 .ends kitspan_already
+
+.subckt kitspan_fingers a b vdd vss
+Nfolded  a        b        vss      vss  nmos_rvt l=20n nfin=8 nf=2 asej={16*ja} adej={8*ja} psej={16*jp} pdej={8*jp}
+.ends kitspan_fingers

@@ -125,6 +125,15 @@ TEST(MismatchNetlist, EveryDeviceOfTheCellCarriesItsDraw) {
     EXPECT_DOUBLE_EQ(std::stod(lines[2].substr(12)), devices.at("kitspan_pair.Nleft").offset);
 }
 
+TEST(MismatchNetlist, FingersCountInTheSigma) {
+    MismatchNetlist netlist = mismatch_netlist(cells_text(), {{"kitspan_fingers", {}}}, sigma, 5);
+    ASSERT_EQ(netlist.offsets.size(), 1u);
+    auto devices = by_device(netlist);
+    NormalDraws draws(5, "kitspan_fingers");
+    EXPECT_DOUBLE_EQ(devices.at("kitspan_fingers.Nfolded").nfin, 16);
+    EXPECT_NEAR(devices.at("kitspan_fingers.Nfolded").offset, sigma / 4 * draws.next(), 1e-8);
+}
+
 TEST(MismatchNetlist, OtherCellsAreLeftAlone) {
     std::string text = cells_text();
     MismatchNetlist netlist = mismatch_netlist(text, {{"kitspan_pair", {}}}, sigma, 5);
