@@ -181,6 +181,22 @@ with cap_scale 0.8, and N = 14 counted 58.07 at ss and -10 C and 58.01 with
 cap_scale 0.8. Segments of 14, 27, 43 and 48 fins (commit de108f8) bring
 that step under 1.18.
 
+2.10 No junction capacitance on any device
+------------------------------------------
+
+No device line carried ASEJ, ADEJ, PSEJ or PDEJ, which the kit's BSIM-CMG
+cards leave at 0, so every run up to commit 75ecaea had no junction
+capacitance at all, and every row was met on that schematic. With one
+source and one drain region of 7 by 34 nm a fin on every device (commit
+c805a2a, about 0.037 fF a fin and terminal at vdd/2), the search bench at ss
+put every ratio in band 7 with counts of 50.8 (N = 10) down to 31.7 (N = 16)
+at -20 C and a worst of 41.6 at 100 C. Band 7 at vdd/2 ran 1.983 GHz at
+-20 C against 4.8 GHz before, and band 0 1.376 GHz, because each ring node
+carries the drains of 156 fins of its own stage and every off segment's
+floating channel node ties the segment's gate to ground through its
+junctions. A unit test now fails on any design device without junction
+geometry.
+
 3. Detector and pumps
 =====================
 
