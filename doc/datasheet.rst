@@ -54,6 +54,57 @@ ss and 100 C and fastest at ff and -20 C. The band search, the detector and
 the divider are therefore also run at the other temperature end of each
 corner.
 
+Every device of the schematic carries its junction geometry, because the
+kit's model cards leave the junction capacitances at their BSIM-CMG
+defaults (CJS 5e-4 F/m2, CJSWS 5e-10 F/m) and a device line without ASEJ,
+ADEJ, PSEJ and PDEJ has none. The geometry comes from one rule, taken from
+the ASAP7 PDK Design Rule Manual (PDK Release 1p7), sections 3.3 and 3.4.
+A fin is 7 nm wide (FIN.W.1), and a source or drain region of one fin runs
+the 34 nm between two gates (GATE.S.1 pitch of 54 nm less the GATE.W.1 gate
+of 20 nm), so each region has the area and perimeter given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - area of one fin's region (ja)
+     - 238e-18 m2 (7 nm by 34 nm)
+   * - perimeter of one fin's region (jp)
+     - 82 nm
+   * - regions of a device of nfin fins and nf fingers
+     - nfin times (nf + 1), alternating source and drain from a source
+   * - a region shared by two device lines
+     - counted once, half to each line
+
+ASEJ and ADEJ are the device's source and drain regions times ja, and PSEJ
+and PDEJ the same counts times jp, written on every device line as
+{K*ja} and {K*jp}. A unit test fails on any design device without them.
+The junction capacitance per fin and terminal, from the single-device
+development deck bench/blocks/junction.sp (drain at vdd/2, ac at 1 GHz,
+schematic, commit e39afaa), is given below beside a device's own drain
+capacitance without junctions. The perimeter term carries nearly all of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Junction, per fin and terminal (fF)
+     - Drain without junctions, per fin (fF)
+   * - tt, 25 C
+     - 0.0372
+     - 0.0113
+   * - ss, -20 C
+     - 0.0374
+     - 0.0106
+   * - ff, 100 C
+     - 0.0371
+     - 0.0120
+
+The kit's own cell at the IP's edge, the reference inverter
+INVx2_ASAP7_75t_R, is simulated as the kit's netlist gives it, without
+junction geometry.
+
 3. Ports
 ========
 
