@@ -212,7 +212,7 @@ build/hand/.spiceinit:
 # WIRE2_PIN (for example "taskset -c 6,7") holds every run to the cores that
 # it is given. A run's commit is marked +changes where the design, benches,
 # bench sources or configuration differ from it.
-WIRE2_BENCHES ?= loop model search jitter buffer pumps
+WIRE2_BENCHES ?= vco loop model search jitter buffer pumps
 WIRE2_CORNERS ?= tt ss ff
 WIRE2_JOBS    ?= 2
 WIRE2_PIN     ?=

@@ -59,9 +59,9 @@ is not built would be listed in `signoff/pending`, which is empty.
 | lock_typical and lock_corners, peak-to-peak phase error, last 20 cycles (ps) | at most 20 | 3.63 | 4.12 | 2.97 | loop, fallback settling run |
 | phase_error, static (ps) | at most 60 | 11.82 | 19.12 | 3.27 | loop, fallback settling run |
 | ref_spur at 4.0 GHz (dBc) | at most -32 | -50.1 | -41.3 | -45.9 | loop, fallback settling run |
+| lock10_count, ring periods per fb period over ten transistor cycles started in lock | 15.95 to 16.05 |  |  |  | loop, ten cycles on transistors |
 | power at 4.0 GHz (mW) | at most 20 (stretch 12) | 4.029 |  |  | loop, ten cycles on transistors |
 | step_response, worst of the proportional gain, the integral gain and the ten-cycle step against the model (%) | at most 20 | 11.43 | 17.00 | 7.18 | loop, ten-cycle transistor runs against the model |
-| range_low, range_high and band_overlap at wire_scale 2 (stretch) | as above | 0.392, 11.65, 96.6 | 0.202, 9.92, 98.3 | 1.029, 13.30, 89.3 | vco, schematic |
 | route_violations of the routed logic | 0 | 0 |  |  | flow, routed layout of kitspan_ctrl |
 | setup_slack and hold_slack, worst of slow and fast with a 5% derate (ps) | at least 0 | 146.70 / 18.44 |  |  | flow, routed layout, STA one corner at a time |
 | logic_area, placed cells (um2, stretch) | reported | 132.4 |  |  | flow, routed layout |
@@ -102,7 +102,7 @@ targets run outside sign-off and are listed below.
 |---|---|
 | `make steps` | the settled phase and frequency steps on transistors at tt, ss and ff (80 and 130 reference cycles, about an hour of one core each), with the fitted bandwidth and damping against the model's in `build/steps/steps.csv` |
 | `make plots` | the tuning curves (vco bench at tt), the lock plot (settled phase step at tt), the duty cycle of every mismatch seed (buffer bench at tt, ss and ff) and the phase noise by source (jitter bench at ss) |
-| `make wire2` | the loop, model, search, jitter, buffer and pumps benches with wire loads doubled at every corner, into `doc/wire2.csv`, the table behind the datasheet's wire-load report |
+| `make wire2` | the vco, loop, model, search, jitter, buffer and pumps benches with wire loads doubled at every corner, into `doc/wire2.csv`, the table behind the datasheet's wire-load report |
 | `make model-params` | `tests/cases/model_tt.params`, the logic bench's plant, from the model bench at tt with nominal capacitors |
 | `make flow-plot` | `doc/plots/flow.png`, the routed logic, from the last `make flow` |
 | `make hand CORNER=tt` | the header and cells with which a committed deck runs by hand from the project root (`SPICE_USERINIT_DIR=build/hand ngspice -b bench/vco.sp`), the block development decks in `bench/blocks/` too, whose tables go to `build/blocks/` |
