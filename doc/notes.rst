@@ -195,7 +195,36 @@ at -20 C and a worst of 41.6 at 100 C. Band 7 at vdd/2 ran 1.983 GHz at
 carries the drains of 156 fins of its own stage and every off segment's
 floating channel node ties the segment's gate to ground through its
 junctions. A unit test now fails on any design device without junction
-geometry.
+geometry. The fix shares every drain region on a ring node (each input
+device drawn as two fingers around its drain, each diode abutting its bias
+load) and puts every band segment behind a ring-side p-type switch, so an
+off segment leaves only the switch's small drain on the node. Band 7 at ss,
+-20 C and vdd/2 then ran 3.816 GHz and every count fell within 60.06 to
+68.14 at both temperature ends of every corner (search bench, commit
+72dd888).
+
+2.11 Operating point of seventy switches in band 0
+--------------------------------------------------
+
+The first bank with p-type switches had seven unary segments. In band 0 at
+tt with vctrl at 0.65 V the oscillator deck found no operating point
+("timestep too small", a singular matrix in the segment devices), so the vco
+bench gave no range at tt (commit 393b76c), while ss and ff passed. The
+failure needed all seventy switches on, and it stayed with other switch
+sizes, thresholds and lengths, without junctions and with a 1 MOhm path to
+vdd on each segment node. Four segments switched in combinations, as in the
+bank before, converge there, and the vco bench then met its rows at tt
+(commit 72dd888).
+
+2.12 Band 0's spread with n-type segments
+-----------------------------------------
+
+Behind p-type switches, n-type gate segments left band 0's spread between
+ss at -20 C and ff at 100 C at 1.92 to 1.95, too wide for band steps of
+1.15. A p-type gate returned to vdd sits near the loads' own threshold, so
+it loses capacitance at the slow corner as the loads lose current, and the
+spread fell to 1.69 to 1.71 (development deck at vdd/2). The gain from vbp
+rose with it, from 15.2 to 18.0 GHz/V at ss (jitter bench, commit 3b1a26f).
 
 3. Detector and pumps
 =====================
@@ -342,6 +371,28 @@ went back (commit 4bb7ffe). On the scaled ring N = 16 at ss moved to band 6,
 and the share of 1.427 ps meets the row by 5% (section 15). A first guess on
 vbn in the loop deck is the next attempt.
 
+3.17 Reset pulse a third longer with junctions
+----------------------------------------------
+
+With junctions on every device the detector's reset pulse grew from 84.5 to
+112.2 ps at ss and -20 C (detector bench, commit c805a2a), and pump 2's
+charge in it moved the worst seed's spur toward the limit. Both reset delay
+inverters at 20 nm in place of 40 nm bring it to 91.5 ps there and 44.35 ps
+at ff and -20 C, 4 ps over the 40 ps floor (commit 8264d7f).
+
+3.18 Pump 1's null moved with temperature
+-----------------------------------------
+
+Pump 1's charge null sat at -22 ps at ss and -20 C and +26 ps at ss and
+100 C against pump 2's -5 and -2 ps, and the worst seed's spur reached
+-29.87 and -28.36 dBc (pumps bench, commit c805a2a). The 45 fin regions on
+p1_top charge in each pulse and drain into vctrl through the top source
+device until the next one, more slowly when cold. Sharing the stacks'
+inner regions on pump 1 alone moved the null further, to -22 ps from
+-15 ps. Drawing the top source as two fingers around p1_top, with pump 1's
+switches at 40 nm and the n-type one rvt, brings the null to -5.1 and
++4.5 ps and the worst spur to -34.17 dBc at ss and -20 C (commit 8264d7f).
+
 4. Divider and start-up pull
 ============================
 
@@ -395,6 +446,28 @@ run 3 mV either side. uic was not used, since it starts vctrl near 1.05 V.
 A run stopped at a time printed to twelve digits ended a fraction of a
 femtosecond short, and the mean of vctrl failed at ss and 100 C. Stop times
 are now whole picoseconds.
+
+4.7 Divider speed with junctions
+--------------------------------
+
+With junctions the divider stopped counting between 11 and 12 GHz at
+N = 15 and 16 at ss and 100 C, while the prescaler still toggled to 20 GHz
+(development deck with the real tap d2s, commit c805a2a). The one-fin
+counter flops were too slow, so the count after the terminal state reached
+the fb flop's decode after q2's next high phase had begun, and fb fired
+never or twice. Sizing one stage at a time moved the failure to the next.
+The counters, q2 and the fb flop at 3 fins, the pclk buffer at 6 and the q1
+flop doubled count to 16 GHz there (commit e84260f), against a top band
+that runs away at 8.5 GHz at ss and 100 C and 13.7 GHz at ff and -20 C.
+
+4.8 Operating point of the resized divider
+------------------------------------------
+
+With the resized divider the runaway pilot's operating point failed at ff
+and 100 C for every vctrl nudge ("timestep too small" at the first time
+point), because its dynamic nodes gave the solve no consistent state. The
+divider deck now sets one power-up state on the divider's storage nodes,
+and the count is 16 there (divider bench, commit 288d175).
 
 5. Control logic
 ================
