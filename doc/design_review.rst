@@ -586,3 +586,25 @@ carry these findings, and no requirement was eased.
        ring node in band 7. ``search`` bench at wire_scale 2 at both
        temperature ends of every corner, recorded, and rows search_count and
        range_high at wire_scale 1.
+
+7. Review of the signed-off design
+==================================
+
+The signed-off design was reviewed once it had landed. Its finding on
+junction capacitance is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - No device had junction geometry. With it, every ratio at ss fell in
+       band 7, counting 31.7 to 50.8.
+     - One rule on every device; shared drains, p-type band switches.
+     - Unit test; search_count at every corner.
