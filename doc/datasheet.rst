@@ -265,10 +265,12 @@ tolerance) and was not regenerated on the present design.
 7. Blocks
 =========
 
-The blocks and their device counts are listed below with figures from their
-benches on the schematic. The sign-off figures are in the README, and the
-ring, its band steps and the d2s are the design of commit ab2da33 and later,
-with the ring and the d2s input stages scaled by three (section 21).
+The blocks and their device counts are listed below, with figures from their
+benches on the schematic. Every device carries its junction geometry
+(section 2). The ring, the band bank and C1 are those of the ring refit
+(commits 72dd888 and 3b1a26f), with C1 scaled by 1.25 and pump 2 cut to
+0.475 of its size in commit edcffe0. The detector and pumps are those of
+commit 8264d7f and the divider that of commit e84260f.
 
 .. list-table::
    :header-rows: 1
@@ -277,13 +279,13 @@ with the ring and the d2s input stages scaled by three (section 21).
      - Devices
      - Figures (schematic)
    * - kitspan_ring
-     - 167
-     - five stages with 60-fin tails, 96-fin input pairs and 30-fin
-       symmetric loads, and four band segments of nmos_slvt gate
-       capacitance on each node (42, 81, 129 and 144 fins) switched in
-       decoded combinations. Band steps are 1.15 to 1.19 up to band 6 and
-       1.23 from band 6 to band 7 at ss and -20 C (search bench, commit
-       dda43f0)
+     - 177
+     - five stages with 60-fin tails, 96-fin input pairs drawn as two
+       48-fin fingers and 30-fin symmetric loads, a fixed 48-fin segment of
+       pmos_slvt gate on each node and four switched segments (44, 94, 152
+       and 174 fins) in decoded combinations. Largest band step 1.142 to
+       1.161 over the corners and both temperature ends (search bench,
+       commit 72dd888)
    * - kitspan_bias
      - 13
      - replica of 6 1/3 ring half-buffers and an amplifier of 75 copies of
@@ -291,195 +293,258 @@ with the ring and the d2s input stages scaled by three (section 21).
        of a third of a ring stage, whose 1/gm is the loop's resistor
    * - kitspan_pump
      - 72
-     - I1 about 3.5 uA at vdd/2 from stacked sources and sinks sized for
-       4.4% sigma of the two pumps' mismatch difference at tt (5.5% at ss
-       and -20 C, single-device offset runs) and I2 about 24 times I1. C1
-       follows the ring's band load, 15.46 pF fixed and 5.9 to 3.1 pF
-       segments (c1 bench)
+     - pump 1 from a stack of ten 9-fin sinks and a stack of five sources,
+       pump 2 at about 11 times pump 1's current, both slaved to the
+       replica. C1 is 22.03 pF fixed and 7.841 to 3.310 pF in its
+       segments (section 8.4)
    * - kitspan_pfd
      - 68
-     - reset pulse 43 to 97 ps and window 170 to 290 ps over the corners and
-       both temperature ends, full-swing pulses at the pump switch gates
-       (detector bench)
+     - reset pulse 44.35 to 108.0 ps and window 170 to 290 ps over the
+       corners and both temperature ends, 96.93 to 100.46% of the rail at
+       the pump switch gates (detector bench, commit 8264d7f)
    * - kitspan_d2s
      - 24
-     - nominal duty 49.69 to 51.08% at 4.0 and 2.5 GHz over the corners,
-       worst of 20 seeds 47.75 to 52.36% (buffer bench, section 16)
+     - differential to single-ended buffers for clk_out and for the
+       divider's tap (section 16)
    * - kitspan_div
      - 169
-     - counts every N to 23.6 GHz at tt and 17.3 GHz at ss and -20 C
-       (div.sp, ideal-edged clock) and the top band at the bias
-       generator's limit up to 17.0 GHz (divider bench, seven-segment
-       ring), takes a new ratio only at its terminal count, and draws about
-       11 uW at 4 GHz
+     - counts every edge at N = 15 and 16 up to 16 GHz at ss and 100 C
+       (development deck, commit e84260f), takes a new ratio only at its
+       terminal count, and draws 22.7 uW at 2.5 GHz, N = 16, ff and 100 C
    * - kitspan_startup
      - 9
-     - pulls vctrl within 2 mV of vdd/2 in 35.3 to 178.0 ns with band 0's
-       C1 over the corners and both temperature ends (divider bench,
-       clean-clone sign-off run of commit e495e8c)
+     - pulls vctrl within 2 mV of vdd/2 in 35.33 to 178.03 ns with band
+       0's C1 over the corners and both temperature ends (divider bench,
+       commit 288d175)
 
 8. Ring and band plan
 =====================
 
-Each ring stage has a 60-fin tail (nmos_rvt), a 96-fin input pair
-(nmos_slvt) and 30-fin symmetric loads (pmos_slvt), all at l = 40 nm, three
-times the first cut, so the ring draws three times the current for random
-jitter and each device's share of the duty sigma falls by the square root
-of 3. Each node also carries 108 fins of d2s input gate or its dummy. Each
-ring stage loads its output with four segments, the gates of
-nmos_slvt devices (l = 40 nm) of 42, 81, 129 and 144 fins (a, b, c and d),
-whose source and drain the band switch (a third of the segment's fins) ties
-to ground. The decoder switches them in combinations, so that band 7 leaves
-four channel nodes floating rather than seven, since each floating node's
-wire load sits on the ring node in series with its segment. A segment's gate sits at vctrl or above, in inversion, where its
-capacitance changes by under 20% over the swing. The kit's gate capacitance
-is largest where the stage is strongest, 0.086 fF a fin at ss and -20 C,
-0.103 fF at tt and 0.129 fF at ff and 100 C (single-device ac runs at 1 GHz,
-gate at 0.5 V, schematic), so the band load partly cancels the ring's
-spread. cap_scale reaches the ring only through its 0.15 fF wire loads.
+8.1 Stage
+---------
 
-The band load on each stage output is listed below, counted in fins and
-taken at the tt figure.
+Each ring stage has a 60-fin tail (nmos_rvt), a 96-fin input pair
+(nmos_slvt) and 30-fin symmetric loads (pmos_slvt), all at l = 40 nm. The
+ring's own drains are most of the top band's load, so every drain region on
+a ring node is shared. Each input device is drawn as two fingers of 48 fins
+around one drain (nf = 2), and each diode load abuts its bias load drain to
+drain. Each node also carries 108 fins of d2s input gate or its dummy. The
+stage's currents and sizes and the bias generator's replica are those of
+the ring before the junction geometry.
+
+The load on one ring node, measured at ss, -20 C and vdd/2 on a development
+deck (schematic, during the ring refit, commit not recorded), is listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the node
+     - Capacitance (fF)
+   * - input pair drains, two fingers around one drain
+     - 4.5
+   * - next stage's input gates
+     - 4.0
+   * - d2s input gates or dummy
+     - 5.4
+   * - diode and bias loads, drains shared
+     - about 3.7
+
+On the same deck band 7 ran at 5.05 GHz with no bank on the nodes and at
+4.63 GHz with the bank's switches all off. The fixed segment brings band 7
+to about 3.8 GHz.
+
+8.2 Band bank
+-------------
+
+Each segment is the gate of a pmos_slvt device (l = 40 nm) with source,
+drain and bulk returned to vdd, placed behind a pmos_slvt switch (l = 20 nm)
+of a fifth of its fins, drawn as two fingers around the ring-side drain. An
+off switch leaves only its shared drain on the ring node. A select is high
+to turn its segment off, so the decoder's outputs are inverted. The ring
+node swings from vctrl up to vdd, so the segment sits near the loads' own
+threshold and its capacitance falls at the slow corner as their current
+does. Band 0 runs at 1.551 GHz at ss and -20 C and at 2.628 GHz at ff and
+100 C, a spread of 1.69 (search bench, section 8.3). A fixed 48-fin segment is always on and
+sets band 7. The four switched segments, a, b, c and d, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Gate fins
+     - Switch fins (two fingers)
+   * - fixed
+     - 48
+     - none
+   * - a
+     - 44
+     - 2 x 4
+   * - b
+     - 94
+     - 2 x 9
+   * - c
+     - 152
+     - 2 x 15
+   * - d
+     - 174
+     - 2 x 17
+
+The decoder switches the segments in combinations. The segments on in each
+band and the gate fins on a node are listed below, as in the ring netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Band
      - Segments on
-     - Segment fins on a node
-     - Band capacitance at tt (fF)
+     - Switched fins
+     - Gate fins with the fixed segment
    * - 0
      - a, b, c, d
-     - 396
-     - 40.8
+     - 464
+     - 512
    * - 1
      - a, c, d
-     - 315
-     - 32.4
+     - 370
+     - 418
    * - 2
      - a, b, c
-     - 252
-     - 26.0
+     - 290
+     - 338
    * - 3
      - a, d
-     - 186
-     - 19.2
+     - 218
+     - 266
    * - 4
      - c
-     - 129
-     - 13.3
+     - 152
+     - 200
    * - 5
      - b
-     - 81
-     - 8.3
+     - 94
+     - 142
    * - 6
      - a
-     - 42
-     - 4.3
+     - 44
+     - 92
    * - 7
      - none
      - 0
-     - 0
+     - 48
 
-The worst search count of N = 10 to 16 at vdd/2, with the start-up pull
-holding vctrl, is listed below at both wire scales (search bench, schematic,
-``signoff sim`` at each corner and temperature with ``--at wire_scale=2`` for
-the second column, commit ab2da33, each run once). The window is 58 to 70.
-The wire_scale 2 runs were made where the margins are thinnest.
+8.3 Band frequencies and search
+-------------------------------
+
+The search bench was run with every band measured
+(``KITSPAN_SEARCH_ALL_BANDS=1``) at both temperature ends of every corner
+(``signoff sim``, schematic, commit 72dd888). Band 0 and band 7 at vdd/2,
+the search counts of N = 10 to 16 and the largest step between adjacent
+bands are listed below. The window is 58 to 70.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - wire_scale 1, -20 / 100 C
-     - wire_scale 2, -20 / 100 C
-   * - ss
-     - 59.18 / 59.52
-     - 68.94 / not run
+     - Temp (C)
+     - Band 0 (GHz)
+     - Band 7 (GHz)
+     - Counts, N = 10 to 16
+     - Largest step
    * - tt
-     - 58.47 / 58.94
-     - not run
+     - -20
+     - 2.028
+     - 5.051
+     - 61.11 to 67.32
+     - 1.142
+   * - tt
+     - 100
+     - 2.188
+     - 5.792
+     - 60.23 to 66.75
+     - 1.155
+   * - ss
+     - -20
+     - 1.551
+     - 3.816
+     - 60.63 to 66.69
+     - 1.142
+   * - ss
+     - 100
+     - 1.771
+     - 4.620
+     - 60.06 to 67.97
+     - 1.151
    * - ff
-     - 58.75 / 69.64
-     - 58.52 / 69.53
+     - -20
+     - 2.553
+     - 6.467
+     - 60.52 to 67.87
+     - 1.147
+   * - ff
+     - 100
+     - 2.628
+     - 7.098
+     - 61.15 to 68.14
+     - 1.161
 
-Band 7 runs at 4.791 GHz at wire_scale 1 and 4.551 GHz at wire_scale 2 at ss
-and -20 C, and band 0 at 2.720 GHz at ff and 100 C. Band 7 at ss and -20 C
-ran 10% faster than with the first-cut ring (4.351 GHz), because the fixed
-wire loads on the segments' floating channel nodes are now a smaller share
-of the node. The least margins to the window's ends are 0.36 of a count at
-the top (ff and 100 C) and 0.47 at the bottom (tt and -20 C), because eight
-bands with steps under 1.207 cover little more than this corner spread.
-With the earlier seven-segment ring the search ended on 54.02 for N = 16 at
-ss, -20 C and wire_scale 2 (commit c119aa5).
+Every count lies within 60.06 to 68.14, which leaves 2.06 counts to the
+window's lower end (ss, 100 C) and 1.86 to its upper end (ff, 100 C). The
+step of 1.161 at ff and 100 C lies between bands 4 and 5, above 4.0 GHz,
+where no target falls.
 
-The search at the crossings that the specification's ranges allow is listed
-below (search bench, ``signoff sim`` at ss or ff with ``--at`` on cap_scale
-or temperature, commit dda43f0, schematic, each run once and one ngspice at
-a time). The swept target is computed from each run's eight band
-frequencies by putting a target moved continuously over 2.5 to 4.0 GHz
-through the sequencer's search, and the computation gives exactly the run's
-band and count at each of its seven ratios. The largest step is that of
-band 6 to band 7 in every run.
+The tuning range and band overlap are listed below (vco bench, ``signoff
+sim`` at each corner, schematic, commit 72dd888).
 
-==========================  ===========  ==============  =======  ===========
-Condition                   Worst count  Swept target    Largest  bench_cpu_s
-                            (N 10-16)    (computed)      step     (s)
-==========================  ===========  ==============  =======  ===========
-ss, -20 C                   59.18        58.45 to 69.55  1.228    70
-ss, -10 C                   68.35        58.47 to 69.53  1.226    70
-ss, 0 C                     68.61        58.50 to 69.50  1.224    73
-ss, 100 C                   59.52        58.92 to 69.08  1.204    66
-ss, cap_scale 0.8, -20 C    59.67        58.39 to 69.61  1.236    70
-ss, cap_scale 0.8, 100 C    68.60        58.83 to 69.17  1.211    66
-ff, cap_scale 1.2, -20 C    58.63        58.07 to 69.93  1.272    63
-ff, cap_scale 1.2, 100 C    69.58        58.82 to 69.58  1.243    63
-==========================  ===========  ==============  =======  ===========
+.. list-table::
+   :header-rows: 1
 
-Every count lies inside 58 to 70. The thinnest point is ff at cap_scale 1.2
-and -20 C, where a target of 3.928 GHz falls between band 3 (3.564 GHz) and
-band 4 (4.292 GHz), a step of 1.204, and counts 58.07 in band 3. There the
-steps from band 4 to band 5 (1.212) and band 6 to band 7 (1.272) exceed
-1.207, but both pairs of bands lie above 4.0 GHz, so no target falls
-between them. At ss the step from band 6 to band 7 exceeds 1.207 as well,
-where band 6 reaches 4.0 GHz with a count of 62.4 or more. On the first-cut
-ring (commit de108f8) the same bench gave 69.07 and 68.20 at ss with
-cap_scale 0.8, 68.82 and 69.33 at ff with cap_scale 1.2, and 68.67 and
-59.82 at ss at -10 and 0 C, with the swept target within 58.41 to 69.73.
+   * - Corner
+     - range_low (GHz)
+     - range_high (GHz)
+     - band_overlap (%)
+   * - tt
+     - 0.516
+     - 8.95
+     - 97.6
+   * - ss
+     - 0.262
+     - 7.75
+     - 98.7
+   * - ff
+     - 1.190
+     - 9.97
+     - 93.1
 
 The control window, where both pumps match and the ring keeps full swing on
-bands 0 and 7, is listed below. The tt row comes from the present design
-(``signoff sim`` of the vco bench, schematic), where the loop bench on
-commit c4a128b had given 0.255 to 0.490 V. The ss and ff rows were run on
-the seven-segment ring and the first pumps, before the four-segment ring
-(commit de108f8), the stacked pumps and the ring's scaling by three, and
-the run at ff was made on a commit that was not recorded. They were not
-run again.
+bands 0 and 7, has not been measured on the design with junctions.
+
+8.4 C1
+------
+
+C1 is returned to vdd and follows the ring's load in each band, taken as the
+inverse of the band's frequency at vdd/2 and tt, to the power 1.05. The
+power of 1.05 keeps the span clear of its lower limit at ff, where the rest
+of vctrl's load weighs most. Segment k is connected while the band code is
+below k. C1 is 22.03 pF fixed and 7.841, 6.538, 5.920, 5.252, 4.575, 3.829
+and 3.310 pF in its seven segments. That is 1.25 times the fit of commit
+3b1a26f, which holds the loop's damping with pump 2 cut to 0.475 of its
+size (commit edcffe0).
+
+c1_span on the fit of commit 3b1a26f, before the scaling by 1.25, is listed
+below (c1 bench, ``signoff sim`` at each corner, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Control window (V)
-     - Run
+     - c1_span
    * - tt
-     - 0.250 to 0.509
-     - vco bench at tt, commit dda43f0
+     - 2.675
    * - ss
-     - 0.230 to 0.465
-     - vco bench at ss, commit 65ccf55
+     - 2.680
    * - ff
-     - 0.280 to 0.525
-     - vco bench at ff, commit not recorded
-
-At ss and the window's lower edge the ring's tail node swings between 0.155
-and 0.236 V with vbn at 0.535 V, so the tails leave saturation over part of
-each cycle (oscillator deck by hand, seven-segment ring). The ring's supply
-and common-mode rejection are lowest there, and the buffer and jitter
-benches, which run at the lock points, do not reach that edge. Frequencies are read with gear at 50
-to 60 time points a cycle, which reads about 1% low at 10 GHz (band 7 at
-0.255 V at tt, 10.222 GHz at 60 points a cycle, about 10.32 GHz extended to
-a zero step) and less for slower rings.
+     - 2.563
 
 9. Detector and pumps
 =====================
@@ -487,65 +552,36 @@ a zero step) and less for slower rings.
 The detector's outputs drive the pump switch gates directly. Each output
 stage is an 8-fin inverter, and the complements carry loads made of the
 devices of the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
-50 fins of pmos_lvt at 20 nm on dn). Pump 2's switches and enables are 48
-fins, the replica's switch devices 24 fins, and pump 1's switches and
-enables 2 fins. Pump 1's sink is a stack of ten 9-fin devices and its
-source a stack of five 43-fin devices, each switch placed below the first
-device of its stack. Pump 1's NMOS switch is rvt, with a threshold above
-that of its PMOS switch, so its sink opens later and closes sooner than its
-source in each pulse. That moves pump 1's balance and the loop's settling
-point about 9 ps later at ss and -20 C, near pump 2's own balance (design
-notes, section 11.7). Pump 2's sink and the replica's are stacks of three
-80-fin and three 72-fin devices above the switch, and pump 2's source is one
-268-fin device, a ninth larger than the replica's, which brings back the
-charge that the stack's late start takes from each pulse.
+50 fins of pmos_lvt at 20 nm on dn). The two inverters of the reset delay
+are 20 nm long and set the reset pulse.
 
-The sigma of the difference of the two pumps' up/down mismatch, which sets
-pump 2's net charge per cycle in lock and with it the reference spur, is
-listed below (single-device offset runs of 20 mV/sqrt(fins) on each source
-and sink, bias generator attached, vctrl at vdd/2, schematic, development
-decks). The replica's own offsets move both pumps together and drop out.
+Every series stack of equal fins shares its inner junctions, half to each
+device line: the detector's arm, keeper and latch stacks, both reset NORs
+with their drains abutting, pump 1's stacks below the switches, pump 2's
+sink and its switch and enable pairs, and the replica's sink.
 
-.. list-table::
-   :header-rows: 1
+Pump 1's sink is a stack of ten 9-fin nmos_rvt devices and its source a
+stack of five pmos_lvt devices. The first source device, Nsrc1a, is drawn as
+two fingers of 22 fins around p1_top, which halves that node's junction and
+with it the move of pump 1's charge null with temperature. The other four
+source devices have 43 fins. Each switch is 2 fins at l = 40 nm, placed
+below the first device of its stack. The NMOS switch is rvt, with a
+threshold above that of the PMOS switch, so pump 1's sink opens later and
+closes sooner than its source in each pulse.
 
-   * - Corner
-     - Pump 1 (%)
-     - Pump 2 (%)
-     - Difference (%)
-   * - tt
-     - 4.67
-     - 3.29
-     - 4.39
-   * - ss, -20 C
-     - 5.90
-     - 4.23
-     - 5.54
-   * - ss, 100 C
-     - 4.08
-     - 2.67
-     - 3.79
-   * - ff
-     - 3.58
-     - 2.42
-     - 3.34
-
-The detector table below was measured on the earlier pumps (4 x 4 sink and
-2 x 20 source of pump 1). On the stacked pumps the detector bench gave pump
-1's charge gain as 4.72, 2.61 and 8.41 uA and its charge null at -7.2,
--13.2 and -3.0 ps at tt, ss and ff (detector bench deck, schematic).
-These figures came before pump 1's sink switch became rvt, which moves its
-null about 9 ps later at ss and -20 C (pumps bench, section 17).
+Pump 2's source is one 127-fin pmos_lvt device, its sink a stack of three
+38-fin nmos_rvt devices above the switch, and its switches and enables
+23 fins. The replica's source has 240 fins, its sink three 72-fin devices,
+and its switch devices 24 fins.
 
 The detector bench feeds the reference and fb through 200 Ohm and the kit
 inverter into the detector, loaded with both pumps and the bias generator,
 enabled. The charge per reference cycle is the integral of the holding
 sources' current over one period, fb slipping from 60 ps early by 4 ps a
-cycle. The gain is the least-squares slope within 12 ps of zero error. Phase
-error is positive for fb late, and both pumps then draw charge, so the gains
-are negative. The results are listed below (detector bench, schematic,
-``signoff sim`` at each corner and both temperature ends). The window is
-read to the 20 ps step of the slipping runs.
+cycle. The window is read to the 20 ps step of the slipping runs. The
+results are listed below (detector bench, ``signoff sim`` at both
+temperature ends of every corner, schematic, commit 8264d7f). The gate
+swing is the pulse height at the pump switch gates as a share of the rail.
 
 .. list-table::
    :header-rows: 1
@@ -554,148 +590,48 @@ read to the 20 ps step of the slipping runs.
      - Temp (C)
      - Reset pulse (ps)
      - Window (ps)
-     - Pump 1 gain (fC/ps)
-     - Pump 2 gain (fC/ps)
-     - Pump 1 null (ps)
-     - Pump 2 charge at zero (fC)
+     - Gate swing (%)
+     - Wrong verdicts
    * - tt
      - -20
-     - 59.6
-     - 190
-     - -0.00426
-     - -0.0991
-     - -2.30
-     - -0.144
-   * - tt
-     - 25
-     - 63.6
+     - 62.8
      - 210
-     - -0.00456
-     - -0.1058
-     - -2.03
-     - -0.124
+     - 99.82
+     - 0
    * - tt
      - 100
-     - 68.8
-     - 230
-     - -0.00504
-     - -0.1156
-     - +0.56
-     - +0.151
+     - 70.1
+     - 250
+     - 99.06
+     - 0
    * - ss
      - -20
-     - 84.5
-     - 230
-     - -0.00264
-     - -0.0621
-     - -2.42
-     - -0.062
+     - 91.5
+     - 250
+     - 100.46
+     - 0
    * - ss
      - 100
-     - 96.5
+     - 108.0
      - 290
-     - -0.00336
-     - -0.0773
-     - +1.36
-     - +0.173
+     - 100.05
+     - 0
    * - ff
      - -20
-     - 43.3
+     - 44.35
      - 170
-     - -0.00656
-     - -0.1521
-     - -2.41
-     - -0.307
+     - 98.01
+     - 0
    * - ff
      - 100
-     - 50.2
+     - 49.8
      - 210
-     - -0.00763
-     - -0.1747
-     - -0.26
-     - +0.060
+     - 96.93
+     - 0
 
-Between pulses the pumps leak a few nA into vctrl (5.2 nA at ss and 100 C),
-and that leak is part of pump 1's charge per cycle and of its null. At
--20 C almost all of what the benches read there is the current of the
-simulator's 1 GOhm node shunts (design notes, section 11.8).
-
-The match window and pump 1's DC currents at vdd/2 are listed below (pump
-bench ``bench/pump.sp``, by hand, schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Temp (C)
-     - Match window (V)
-     - Pump 1 sink (uA)
-     - Pump 1 source (uA)
-     - Pump 1 mismatch (%)
-   * - tt
-     - -20
-     - 0.245 to 0.475
-     - 3.48
-     - 3.64
-     - -4.4
-   * - tt
-     - 25
-     - 0.255 to 0.490
-     - 3.73
-     - 3.87
-     - -3.5
-   * - tt
-     - 100
-     - 0.265 to 0.510
-     - 4.16
-     - 4.25
-     - -2.3
-   * - ss
-     - -20
-     - 0.230 to 0.465
-     - 2.32
-     - 2.42
-     - -4.4
-   * - ss
-     - 100
-     - 0.250 to 0.500
-     - 2.90
-     - 2.97
-     - -2.4
-   * - ff
-     - -20
-     - 0.265 to 0.500
-     - 5.45
-     - 5.68
-     - -4.2
-   * - ff
-     - 100
-     - 0.280 to 0.530
-     - 6.17
-     - 6.30
-     - -2.1
-
-This table was measured with pump 1's earlier lvt sink switch. With the rvt
-switch the sink's current at vdd/2 is 0.7 to 1.3% lower at both temperature
-ends of every corner, and pump 1's own window starts at 0.205 to 0.245 V,
-still below pump 2's, which sets the match window (``bench/pump.sp`` by hand
-with the sign-off header of each job, schematic, commit 9c43a36).
-
-The loop's gains were set at tt, 25 C, N = 16 in band 6 with nominal
-capacitors, from the detector bench and from ``bench/vco.sp`` and
-``bench/bias.sp`` by hand on the ring of commit 96a21af (29.0 GHz/V from
-vctrl, 9.39 GHz/V from vbp alone, vbp node 951 Ohm). The proportional gain
-is::
-
-    K = G2 R Kvbp / N = 105.8 uA x 951 Ohm x 9.39 GHz/V / 16 = 5.90e7 rad/s
-
-which is an I1 Reff of 32.5 mV, inside the plan's 43 mV. Damping is set by
-C1 alone. A fit of the eight band frequencies to f = A / (Cd0 + segments)
-gives a stage load Cd0 of 8.70 fF, and C1 is sized at 1.82 pF for each fF of
-a stage's load, for a damping of 1.40. Every part was raised by 5% once the
-model bench gave a damping of 1.335 at tt and N = 16 with the gate-load
-segments. C1 is 16.62 pF fixed and 7.357 to 2.867 pF in its segments (steps
-of 1.17 to 1.19, as the ring's bands).
+The pumps' nulls, worst seeds, spur and match are given in section 17. The
+match window of both pumps and the sigma of the two pumps' mismatch
+difference have not been measured on the design with junctions.
 
 10. Divider and start-up pull
 =============================
@@ -704,50 +640,124 @@ The divider bench places the analog top with the pumps off and hold low,
 and counts ring periods between fb edges at N = 16, clocked by the tap
 buffer. The runaway case is band 7 with vctrl at 0.10 V, below the bias
 generator's range, where pump 1's up current has fallen to a tenth. The
-delay runs from a rising edge of the divider's clock to the fb edge that it
-launches, with vctrl at vdd/2 in the band that the search picks for N = 16.
-The results are listed below (divider bench, schematic, ``signoff sim`` at
-both temperature ends of every corner). The runs were made on the
-seven-segment ring, before the four-segment ring and its scaling by three,
-on a commit that was not recorded, and they were not repeated. On the
-present design the clean-clone sign-off run of commit e495e8c counted 16 in
-every fb period at both temperature ends of every corner (README).
+bench starts the divider from one consistent power-up state on its storage
+nodes.
 
-======  ========  ==========  ===============  ==========  ==========
-Corner  Temp (C)  Ring (GHz)  Points a period  Delay band  Delay (ps)
-======  ========  ==========  ===============  ==========  ==========
-tt      -20       14.01       71.6             5           14.7
-tt      100       12.65       79.3             4           15.8
-ss      -20       11.12       90.2             7           20.2
-ss      100       10.13       99.0             5           21.6
-ff      -20       16.95       59.2             4           11.1
-ff      100       15.24       65.8             3           12.2
-======  ========  ==========  ===============  ==========  ==========
+The divider is sized for the junction load as listed below.
 
-The divider's clock reaches both rails in every ring period of these runs,
-its lowest high level 0.70 V (ss, 100 C) and its highest low level
--0.03 V. On its development bench (``bench/blocks/div.sp``, 30 points a
-clock period, 10 ps clock edges) the divider counted every N from 10 to 16
-up to 23.61 GHz at tt and 25 C with the detector's fb input as its load
-(commit 982300e, schematic), and up to 17.25 GHz at ss and -20 C with
-1 fF in its place (an earlier run, not repeated). The 16
-power-up states of the ratio development bench (N = 16 and 11, tt) all
-counted exactly N from the third output period. The divider was not run at
-the capacitor extremes against the other process extreme.
+.. list-table::
+   :header-rows: 1
 
-At ff, 0.665 V and 100 C (``signoff sim`` with ``--at vdd=0.665``, run once
-on the seven-segment ring)
-the ring ran at 13.87 GHz on the top band, the divider counted 16 in every
-fb period and its delay was 13.8 ps in band 4.
+   * - Stage
+     - Fins
+   * - prescaler q1 flop
+     - 4 and 2
+   * - q1b inverter
+     - 2
+   * - pclk buffer
+     - 6
+   * - q2 flop
+     - 3
+   * - counter bits, all three
+     - 3
+   * - swallow flop
+     - 2
+   * - fb output flop
+     - 3
+   * - fb inverter
+     - 4
 
-The start-up pull's settling runs from the rise of hold to the last entry
-of vctrl into vdd/2 +/- 2 mV, from vctrl at 0 and at vdd with band 0's C1,
-and its level is vctrl at the end of a 600 ns run. The level lies within
-0.01 mV of vdd/2 at every corner, and the sign-off settling times are in the
-README. With hold low, the 40-fin pull leaks 0.24 nA at vdd/2 at ff and
-100 C, 4.4 nA into vctrl at 0.15 V and 3.2 nA out of it at 0.55 V, and under
-0.25 nA at every vctrl at ss and -20 C, tt and 25 C, and ff and -20 C
-(operating point of the block alone).
+The ratio register is unchanged.
+
+The runaway count, the ring's frequency in the runaway case and the
+start-up pull's settling are listed below (divider bench, ``signoff sim``
+at both temperature ends of every corner, schematic, commit 288d175). The
+divider branch carried the ring of commit c805a2a, before the ring refit of
+section 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Runaway count
+     - Ring, runaway (GHz)
+     - startup_settle (ns)
+   * - tt
+     - -20
+     - 16
+     - 6.9676
+     - 74.93
+   * - tt
+     - 100
+     - 16
+     - 6.4353
+     - 65.00
+   * - ss
+     - -20
+     - 16
+     - 5.5575
+     - 178.03
+   * - ss
+     - 100
+     - 16
+     - 5.1902
+     - 125.25
+   * - ff
+     - -20
+     - 16
+     - 8.4816
+     - 35.78
+   * - ff
+     - 100
+     - 16
+     - 7.7641
+     - 35.33
+
+The start-up level in the same runs is 0.33251 V at ss, 0.35 V at tt and
+0.3675 V at ff, which is vdd/2 at each corner.
+
+The divider's top counting frequency was measured on a development deck
+(schematic, commit e84260f). A sine pair at the ring tap's swing drives the
+real tap d2s through 100 Ohm at 60 points a cycle, and a frequency passes
+when every fb period after a skip of 3N counts N. The results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - N
+     - Passes (GHz)
+     - Fails (GHz)
+   * - ss
+     - 100
+     - 16
+     - 16
+     - 17
+   * - ss
+     - 100
+     - 15
+     - 16
+     - not run
+   * - ff
+     - 100
+     - 15 and 16
+     - 16 and 20
+     - not run
+   * - ff
+     - -20
+     - 16
+     - 8 and 18
+     - not run
+
+The divider's clock reaches full swing up to 20 GHz at every corner of
+these runs. On the refitted ring the runaway case runs at 8.51 GHz at ss and
+100 C, where the divider's 16 GHz is 1.88 times that, and at 13.72 GHz at
+ff and -20 C, where the divider counts to at least 18 GHz (hand estimate,
+schematic, commit 7a65a5a). The divider draws 22.7 uW at ff, 100 C, 2.5 GHz
+and N = 16 (development deck, schematic, commit e84260f).
 
 11. Loop parameters
 ===================
@@ -1486,195 +1496,93 @@ the error as the net charge does, and its quadrature part comes from the
 pulses' shape and the stacks' tail of about 1 ns (design notes, section
 11.3). Phase error is positive for fb late.
 
-The figures at both temperature ends of every corner, and at tt and 25 C,
-are listed below (pumps bench, ``signoff sim`` at each corner and with
-``--at temp=25`` at tt, schematic, commit 9c43a36). The worst columns give
-the seed in brackets. The spread is the mean and standard deviation of the
-20 seeds' static errors, and the range of their spurs. CPU is the bench's
-own ngspice time for the job (bench_cpu_s) on a loaded machine.
+The figures at both temperature ends of every corner are listed below
+(pumps bench, ``signoff sim`` at each corner, schematic, commit 8264d7f).
+The nominal error is where the nominal seed settles, pump 1's null with the
+leakage counted, and the worst columns give the seed in brackets. The
+pumps were refitted on a branch that carried the ring of commit c805a2a, so
+the spur figures take that ring's gain from vbp (14.5 GHz/V at ss and
+-20 C).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Temp (C)
-     - kvbp (GHz/V)
-     - \|Z(fref)\| (Ohm)
      - G1 (fC/ps)
      - G2 (fC/ps)
-     - I_leak (nA)
      - Nominal error (ps)
-     - Nominal spur (dBc)
      - Worst error (ps)
      - Worst spur (dBc)
-     - Error mean / sigma (ps)
-     - Spur range (dBc)
-     - CPU (s)
    * - tt
      - -20
-     - 12.53
-     - 849
-     - -0.00468
-     - -0.1030
-     - -4.65
-     - -7.16
-     - -50.3
-     - 18.28 (13)
-     - -40.30 (13)
-     - -7.6 / 5.6
-     - -53.1 to -40.3
-     - 67
+     - -0.00568
+     - -0.1161
+     - -2.78
+     - 15.04 (13)
+     - -38.77 (5)
    * - tt
      - 100
-     - 7.72
-     - 1000
-     - -0.00570
-     - -0.1256
-     - -0.41
-     - 1.34
-     - -41.6
-     - 14.23 (5)
-     - -36.52 (5)
-     - 0.5 / 5.6
-     - -48.8 to -36.5
-     - 64
+     - -0.00709
+     - -0.1405
+     - 2.63
+     - 15.20 (5)
+     - -37.21 (5)
    * - ss
      - -20
-     - 13.76
-     - 1168
-     - -0.00255
-     - -0.0605
-     - -4.41
-     - -12.45
-     - -44.5
-     - 31.39 (13)
-     - -34.68 (13)
-     - -13.2 / 9.6
-     - -52.4 to -34.7
-     - 64
+     - -0.00337
+     - -0.0692
+     - -5.11
+     - 24.95 (13)
+     - -34.17 (13)
    * - ss
      - 100
-     - 8.62
-     - 1323
-     - -0.00362
-     - -0.0815
-     - -1.29
-     - 1.35
-     - -40.8
-     - 20.51 (5)
-     - -35.08 (5)
-     - 0.3 / 8.3
-     - -47.2 to -35.1
-     - 66
+     - -0.00453
+     - -0.0929
+     - 4.50
+     - 24.06 (5)
+     - -34.85 (5)
    * - ff
      - -20
-     - 11.54
-     - 594
-     - -0.00734
-     - -0.1554
-     - -4.91
-     - -5.48
-     - -50.6
-     - 13.38 (13)
-     - -41.71 (5)
-     - -5.7 / 4.0
-     - -55.8 to -41.7
-     - 86
+     - -0.00909
+     - -0.1769
+     - -2.55
+     - 10.83 (13)
+     - -40.49 (5)
    * - ff
      - 100
-     - 7.01
-     - 719
-     - -0.00846
-     - -0.1757
-     - 0.64
-     - 0.51
-     - -43.2
-     - 10.04 (5)
-     - -38.57 (5)
-     - -0.2 / 4.2
-     - -50.5 to -38.6
-     - 82
-   * - tt
-     - 25
-     - 10.41
-     - 914
-     - -0.00502
-     - -0.1135
-     - -4.78
-     - -4.94
-     - -48.8
-     - 15.79 (13)
-     - -40.27 (5)
-     - -5.6 / 5.5
-     - -54.5 to -40.3
-     - 61
+     - -0.01050
+     - -0.1998
+     - 1.32
+     - 10.12 (5)
+     - -39.42 (5)
 
-Every job meets both rows. The worst spur is -34.68 dBc at ss and -20 C
-(seed 13), and the worst static phase error is 31.39 ps at the same job.
-Pump 1's NMOS switch is rvt, so pump 1 balances, and the loop settles,
-about 9 ps later at ss and -20 C than with an lvt switch, near pump 2's own
-balance (design notes, section 11.7). The worst seed's spur with the lvt
-switch (pumps bench, commit dda43f0, schematic) and with the present one is
-listed below.
+The worst spur is -34.17 dBc at ss and -20 C (seed 13), and the worst
+static phase error is 24.95 ps at the same job. The leakage into vctrl is
+-4.41 nA at ss and -20 C and -3.38 nA at ss and 100 C in the same runs.
+Pump 2 was cut to 0.475 of its size in commit edcffe0, after these runs,
+so the G2 column and the spur figures predate that change. Their rows are
+refreshed from the sign-off run.
+
+Pump 1's up and down mismatch at vdd/2 is listed below (``bench/pump.sp`` by
+hand, schematic, commit 8264d7f). Pump 2's was +2.9 to +3.7% in the same
+runs, before its scaling.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Temp (C)
-     - Worst spur, lvt switch (dBc)
-     - Worst spur, rvt switch (dBc)
+     - Pump 1 mismatch, -20 C (%)
+     - Pump 1 mismatch, 100 C (%)
    * - tt
-     - -20
-     - -35.91 (13)
-     - -40.30 (13)
-   * - tt
-     - 100
-     - -41.44 (13)
-     - -36.52 (5)
+     - -0.3
+     - +0.6
    * - ss
-     - -20
-     - -31.34 (13)
-     - -34.68 (13)
-   * - ss
-     - 100
-     - -37.35 (13)
-     - -35.08 (5)
+     - +0.3
+     - +0.6
    * - ff
-     - -20
-     - -39.85 (13)
-     - -41.71 (5)
-   * - ff
-     - 100
-     - -43.78 (5)
-     - -38.57 (5)
-
-At 100 C the loop now settles after pump 2's balance point, so the nominal
-seed's spur there is 6 to 10 dB higher than with the lvt switch, while the
-worst seed there stays at least 3.0 dB inside the row. At -20 C most of the
-leakage into vctrl is the current of the simulator's node shunts (design
-notes, section 11.8). The gain from vbp at ff and 100 C depends on whether
-both of its oscillator runs stall (design notes, section 11.9). With band
-7's gain from vbp in place of band 5's scaled figure the spur at ss and
--20 C would be about 0.2 dB higher (two oscillator runs by hand, schematic,
-before the change). Every job stays under 150 s of CPU.
-
-The nominal seed settles 4.9 ps early with a spur of -48.8 dBc at tt and
-25 C, 12.4 ps early with -44.5 dBc at ss and -20 C, and 0.5 ps late with
--43.2 dBc at ff and 100 C. The loop bench's fallback gives 19.01 ps and
--41.49 dBc at ss and 3.27 ps and -45.85 dBc at ff (commit 9c43a36,
-schematic, two-run fallback with the behavioural ring and divider, section
-13), and gave 24.20 ps and -37.25 dBc at ss on commit dda43f0. It was not
-run at tt. Both benches carry the same detector and pumps, and the
-differences were not separated by a run. The loop bench's error also holds
-the input path, because in the analog top ref passes the kit inverter while
-fb comes from the divider directly, and this deck passes both through the
-inverter. It holds the residue of the 60-cycle settling run as well, and it
-is taken at the trimmed vctrl (0.358 V at tt) with vctrl and vbp free to move,
-where this bench holds both at vdd/2 and the bias generator's vbp. The loop
-bench reads its spur from clk_out, so it holds every ripple that reaches
-the ring, among them vctrl's ripple and vbp moving under pump 2's pulses,
-where this bench takes pump 2's charge at fref alone.
+     - -1.2
+     - +0.1
 
 18. Ring phase noise
 ====================
@@ -1981,277 +1889,24 @@ C1 and the other capacitors take 99% of the analog estimate.
 No analog block of kitspan is drawn, so the wire load on every local net is
 doubled (wire_scale 2) to stand in for extraction, under which a ring of
 this kit runs at 0.45 to 0.8 of its bare schematic. ``make wire2`` runs the
-loop, model, search, jitter, buffer and pumps benches at tt, ss and ff with
-``signoff sim ... --at wire_scale=2``. The extra condition combines with a
-row's own temperature ends, so the search runs at -20 C and 100 C of every
-corner.
-``make wire2-table`` then writes the figures, each run's exit status and
-row verdicts, its commit and its run folder to ``doc/wire2.csv``, and a run
-that failed or did not run stays in that table.
+vco, loop, model, search, jitter, buffer and pumps benches at tt, ss and ff
+with ``signoff sim ... --at wire_scale=2``. The extra condition combines
+with a row's own temperature ends, so the search runs at -20 C and 100 C of
+every corner. ``make wire2-table`` then writes the figures, each run's exit
+status and row verdicts, its commit and its run folder to
+``doc/wire2.csv``, and a run that failed or did not run stays in that
+table.
 
-The wire_scale 1 figures come from the clean-clone sign-off run of commit
-a2566e2, the four-segment ring before its scaling by three (section 21),
-with the band and gains from its loop bench (section 11). The
-wire_scale 2 figures come from ``make wire2`` on commits d7434c9 and
-b554271, which differ only in the Makefile, and whose design files equal
-those of a2566e2 but for one comment. The range ends and band overlap at
-wire_scale 2 are the vco bench's stretch rows in the same a2566e2 run,
-because ``make wire2`` does not run the vco bench. Rows marked "own runs"
-take their wire_scale 1 figure from the jitter bench run at wire_scale 1 at
-every corner (``signoff sim``, commit b554271), because that bench's gain
-from vbp and its detector charge changed after a2566e2. Every figure is
-from the schematic. Bandwidth, peaking and lock time come from the loop
-model fed by the block benches at the same wire scale, and the bias
-generator's share of jitter is an estimate from ``.noise``. The loop bench
-takes the two-run fallback at every corner. Its peak-to-peak and static
-phase error and its spur come from the settling run, whose ring, buffers and
-divider are stand-ins fitted at that corner, and power and step_response
-come from ten-cycle runs on transistors.
-
-Each figure at both wire scales is listed below. The change is the
-wire_scale 2 value less the wire_scale 1 value, and the margin is the
-distance to the nearer limit at wire_scale 2, positive where the limit is
-met. The search count is the worst of N = 10 to 16, whose ratio can differ
-between the two columns.
-
-==============================  ============  ======  ============  ============  ======  ======
-Figure                          Limit         Corner  wire_scale 1  wire_scale 2  Change  Margin
-==============================  ============  ======  ============  ============  ======  ======
-range_low (GHz)                 at most 2.5   tt      0.392         0.389         -0.003  2.111
-range_low (GHz)                               ss      0.201         0.200         -0.001  2.300
-range_low (GHz)                               ff      1.028         1.024         -0.004  1.476
-range_high (GHz)                at least 4.0  tt      11.24         10.24         -1.00   6.24
-range_high (GHz)                              ss      9.47          8.41          -1.06   4.41
-range_high (GHz)                              ff      12.99         12.11         -0.88   8.11
-band_overlap (%)                at least 10   tt      96.8          97.4          +0.6    87.4
-band_overlap (%)                              ss      98.5          98.8          +0.3    88.8
-band_overlap (%)                              ff      89.9          91.2          +1.3    81.2
-search_count, -20 C             58 to 70      tt      58.54         59.93         +1.39   1.93
-search_count, -20 C                           ss      58.55         67.81         +9.26   2.19
-search_count, -20 C                           ff      69.53         59.05         -10.48  1.05
-search_count, 100 C             58 to 70      tt      59.60         61.02         +1.42   3.02
-search_count, 100 C                           ss      68.17         60.43         -7.74   2.43
-search_count, 100 C                           ff      69.49         69.17         -0.32   0.83
-N = 16 band, loop                             tt      4             5             +1
-N = 16 band, loop                             ss      7             7             +0
-N = 16 band, loop                             ff      3             3             +0
-kvco (GHz/V), loop                            tt      26.9          29.9          +3.0
-kvco (GHz/V), loop                            ss      39.6          35.3          -4.3
-kvco (GHz/V), loop                            ff      22.4          21.9          -0.5
-kvbp (GHz/V), loop                            tt      10.31         11.75         +1.44
-kvbp (GHz/V), loop                            ss      15.22         14.01         -1.21
-kvbp (GHz/V), loop                            ff      8.04          7.90          -0.14
-N = 16 band, jitter, own runs                 tt      4             5             +1
-N = 16 band, jitter, own runs                 ss      7             7             +0
-N = 16 band, jitter, own runs                 ff      3             3             +0
-kvco (GHz/V), jitter, own runs                tt      28.5          30.4          +1.8
-kvco (GHz/V), jitter, own runs                ss      40.5          37.5          -2.9
-kvco (GHz/V), jitter, own runs                ff      22.5          22.1          -0.3
-kvbp (GHz/V), jitter, own runs                tt      9.92          11.02         +1.10
-kvbp (GHz/V), jitter, own runs                ss      15.02         13.80         -1.22
-kvbp (GHz/V), jitter, own runs                ff      7.61          7.48          -0.14
-bandwidth (fref / bw)           15 to 40      tt      19.77         19.92         +0.15   4.92
-bandwidth (fref / bw)                         ss      18.05         18.85         +0.80   3.85
-bandwidth (fref / bw)                         ff      19.96         22.30         +2.34   7.30
-peaking (dB)                    at most 1.5   tt      0.71          0.70          -0.01   0.80
-peaking (dB)                                  ss      0.66          0.65          -0.01   0.85
-peaking (dB)                                  ff      0.82          0.86          +0.04   0.64
-lock_time (us)                  at most 4     tt      2.22          2.26          +0.04   1.74
-lock_time (us)                                ss      2.24          2.20          -0.04   1.80
-lock_time (us)                                ff      2.35          2.34          -0.01   1.66
-lock_pp (ps)                    at most 20    tt      3.00          3.15          +0.15   16.85
-lock_pp (ps)                                  ss      4.58          4.28          -0.30   15.72
-lock_pp (ps)                                  ff      4.25          4.64          +0.39   15.36
-phase_error (ps)                at most 60    tt      16.34         24.19         +7.85   35.81
-phase_error (ps)                              ss      25.11         32.87         +7.76   27.13
-phase_error (ps)                              ff      12.04         16.11         +4.07   43.89
-ref_spur (dBc)                  at most -32   tt      -42.9         -36.9         +6.0    4.9
-ref_spur (dBc)                                ss      -36.2         -33.7         +2.5    1.7
-ref_spur (dBc)                                ff      -47.1         -45.1         +2.0    13.1
-power (mW)                      at most 20    tt      2.953         2.623         -0.330  17.377
-step_response (%)               at most 20    tt      10.90         13.55         +2.65   6.45
-step_response (%)                             ss      18.01         20.41         +2.40   -0.41
-step_response (%)                             ff      5.64          6.14          +0.50   13.86
-bias_jitter (ps)                at most 1.5   tt      1.021         1.168         +0.147  0.332
-bias_jitter (ps)                              ss      1.515         1.451         -0.064  0.049
-bias_jitter (ps)                              ff      0.868         0.884         +0.016  0.616
-bias_jitter (ps), own runs      at most 1.5   tt      1.032         1.168         +0.136  0.332
-bias_jitter (ps), own runs                    ss      1.548         1.451         -0.097  0.049
-bias_jitter (ps), own runs                    ff      0.875         0.884         +0.009  0.616
-duty_cycle, worst seed (%)      47 to 53      tt      48.36         48.13         -0.23   1.13
-duty_cycle, worst seed (%)                    ss      47.75         47.47         -0.28   0.47
-duty_cycle, worst seed (%)                    ff      52.36         52.28         -0.08   0.72
-pump_seed_spur (dBc), -20 C     at most -32   tt      -35.85        -31.90        +3.95   -0.10
-random_jitter (ps)              at most 4     tt      2.050         2.042         -0.008  1.958
-random_jitter (ps)                            ss      2.524         2.592         +0.068  1.408
-random_jitter (ps)                            ff      1.723         1.725         +0.002  2.275
-bias_jitter (ps), scaled ring   at most 1.5   tt      1.060         1.080         +0.020  0.420
-bias_jitter (ps), scaled ring                 ss      1.427         1.435         +0.008  0.065
-bias_jitter (ps), scaled ring                 ff      0.767         0.788         +0.021  0.712
-ripple_jitter (ps), stretch     at most 2     tt      0.293         0.317         +0.024  1.683
-ripple_jitter (ps), stretch                   ss      0.321         0.346         +0.025  1.654
-ripple_jitter (ps), stretch                   ff      0.275         0.386         +0.111  1.614
-==============================  ============  ======  ============  ============  ======  ======
-
-The ring keeps its range and its search window at wire_scale 2. range_high
-falls 7 to 11% and range_low under 1%, and every count of N = 10 to 16 lies
-within 58 to 70 at both temperature ends of every corner, so the ring needs
-no change. Band 7 runs at 3.855 GHz at ss and -20 C (a count of 61.67 for
-N = 16), and band 0 at 2.702 GHz at ff and 100 C (69.17 for N = 10, the
-thinnest margin). A target swept from 2.5 to 4.0 GHz over the measured band
-frequencies in ``doc/wire2.csv`` stays within 58.64 to 69.17 (computed). The
-largest step is 1.223, from band 6 to band 7 at ff and -20 C (5.849 to
-7.151 GHz), over the 1.207 at which a count between two bands can leave the
-window. No target lies there, because 4.0 GHz falls between bands 3 and 4
-(3.460 and 4.093 GHz), and every other step is 1.200 or less.
-
-The slower ring moves the N = 16 lock point at tt from band 4 to band 5,
-which raises the gains from vctrl and vbp there by 11 to 14%. At ss the lock
-point stays in band 7 and both gains fall by 8 to 11%, and at ff it stays in
-band 3 and they fall by 2%. Bandwidth, peaking and lock time keep margins of
-at least 3.85, 0.64 dB and 1.66 us, and fref over bandwidth moves most at ff
-(19.96 to 22.30).
-
-The static phase error rises by about 8 ps at tt and ss with wire_scale 2,
-and the spur by 6.0 dB at tt and 2.5 dB at ss, which leaves the spur at ss
-1.7 dB inside its limit. At ff they rise by 4.1 ps and 2.0 dB. At ss the
-detector's reset pulse in lock grows from 96.5 to 130.0 ps (loop bench at ss
-and wire_scale 1 on commit b554271, whose figures repeat those of a2566e2
-there), and the phase error and spur grow about as the pulse does (1.31
-times and 2.5 dB against 1.35 times and 2.6 dB). At tt the pulse grows
-from 69.7 to 94.6 ps (1.36 times) while the phase error grows 1.48 times and
-the spur 6.0 dB (loop bench at tt and wire_scale 1 on commit b554271, whose
-figures also repeat those of a2566e2). The lock point there also moves from
-band 4 to band 5, and the share of each cause in the rest was not traced.
-
-step_response is the one binding margin that goes below zero at
-wire_scale 2, at 20.41% against 20% at ss. It is the integral comparison:
-the preset10 run on transistors gives 198.7 per us2 against the model's
-249.6, with the gains from vctrl of the two within 0.7%, and at
-wire_scale 1 the same comparison gives 18.01%. The model extrapolates the
-detector's charge curve, measured from 60 ps early to 56 ps late, to the
-preset run's errors of 390 to 933 ps (design notes, section 14.3). A charge
-curve measured out to those errors is the fix proposed, and it was not run.
-No margin of the ring goes below zero.
-
-bias_jitter at ss is 1.451 ps at wire_scale 2 against 1.548 ps at
-wire_scale 1 on the same commit (a design before the ring's scaling, which
-missed its 1.5 ps there). The
-share falls about as the gain from vctrl in band 7 does (37.5 against
-40.5 GHz/V), since the bias generator's noise reaches the ring through that
-gain. The 1.515 ps of a2566e2 came before the jitter bench took
-the gain from vbp by central difference.
-
-The duty cycle and pump rows were run later, on the ring and d2s input
-stages scaled by three (design notes, section 15). Their wire_scale 1
-figures are the buffer bench's worst seeds in the clean-clone sign-off run
-of commit 89b2049 and the pumps bench on commit 836b292 (datasheet, section
-17), and their wire_scale 2 figures come from ``make wire2`` on commits
-89b2049 (buffer at tt, pumps at tt) and 4ef808c (buffer at ss and ff, the
-same design). Every seed keeps its duty cycle inside 47 to 53% with wire
-loads doubled. The worst pump seed's spur at tt and -20 C moves from -35.85
-to -31.90 dBc and misses -32 dBc on that design, which missed it at ss and
--20 C at wire_scale 1 as well, because the detector's reset pulse grows
-with the wire load. With pump 1's sink switch made rvt (design notes, section 11.7)
-the pumps bench at wire_scale 2 (``signoff sim --at wire_scale=2``, commit
-9c43a36, schematic) gives a worst seed of -35.01 and -37.86 dBc at tt and
--20 and 100 C, which meets the row, and -30.21 and -37.17 dBc at ss, which
-still misses it at -20 C by 1.8 dB with wire loads doubled. The nominal
-seed there settles 11.6 ps earlier than at wire_scale 1, almost all of it
-from pump 1's own balance, and the cause was not found. The pumps bench at
-ff was not run at wire_scale 2.
-
-The random_jitter, bias_jitter and ripple_jitter rows of the scaled ring
-come from the jitter bench by ``signoff sim`` at one corner at a time on
-commit dda43f0, at wire_scale 1 (section 18.3) and with ``--at
-wire_scale=2`` (schematic, estimates). The lock point stays in band 4, 6
-and 2 at tt, ss and ff, and the gain from vctrl falls by 2% or less. rj_ps
-moves by under 3% and keeps 1.41 ps of margin at ss, and bias_jitter at ss
-keeps 0.065 ps. The ring's share goes from 1.735, 2.053 and 1.517 ps to
-1.707, 2.121 and 1.503 ps, and the loop's natural frequency falls by 3 to
-4% (2.87, 2.65 and 3.21 MHz). ripple_jitter grows most at ff, by
-0.111 ps, and stays under a fifth of its stretch limit.
-
-The CPU time of each run at wire_scale 2, as the benches printed it
-(bench_cpu_s), is listed below. The search bench's figure is given for
--20 C and 100 C. The second jitter row is the scaled ring on commit
-dda43f0, and the other rows are runs of the first-cut ring.
-
-======  =========  =========  =========
-Bench   tt (s)     ss (s)     ff (s)
-======  =========  =========  =========
-search  162 / 149  157 / 132  136 / 131
-jitter  200        202        180
-jitter  278        282        321
-model   1061       1044       682
-loop    2355       1742       1401
-======  =========  =========  =========
+``make wire2`` has not been run on the design with junctions.
 
 
 21. Ring current raised
 =======================
 
-Every device of the ring and of the d2s input stages was scaled by three
-for random jitter and duty mismatch (design notes, section 15). The rows
-before and after the change are listed below (schematic, ``signoff sim`` of
-each bench at one corner, on the design of commit ab2da33 after the change,
-whose later commits change comments only).
-
-==========================================  =====================  =====================  =======
-Row                                         Before                 After                  Bench
-==========================================  =====================  =====================  =======
-search_count, tt, -20 / 100 C               58.53 / 59.60          58.47 / 58.94          search
-search_count, ss, -20 / 100 C               58.53 / 68.17          59.18 / 59.52          search
-search_count, ff, -20 / 100 C               69.53 / 69.48          58.75 / 69.64          search
-search_count, wire_scale 2, ss -20 C        67.80                  68.94                  search
-search_count, wire_scale 2, ff -20 / 100 C  59.05 / 69.17          58.52 / 69.53          search
-range_low (GHz), tt / ss / ff               0.392 / 0.201 / 1.028  0.393 / 0.202 / 1.031  vco
-range_high (GHz), tt / ss / ff              11.24 / 9.47 / 12.99   12.09 / 10.44 / 13.66  vco
-band_overlap (%), tt / ss / ff              96.8 / 98.5 / 89.9     96.3 / 98.2 / 88.8     vco
-range_low_wire2 (GHz), ss                   0.200                  0.202                  vco
-range_high_wire2 (GHz), ss                  8.41                   9.92                   vco
-band_overlap_wire2 (%), ss                  98.8                   98.4                   vco
-duty_cycle (%), tt                          47.20 to 52.63         48.36 to 51.59         buffer
-duty_cycle (%), ss -20 C                    46.30 to 53.96         47.75 to 51.77         buffer
-duty_cycle (%), ff 100 C                    48.17 to 53.34         48.90 to 52.36         buffer
-duty_cycle (%), ss 100 C                    47.12 to 53.15         48.09 to 51.43         buffer
-random_jitter (ps), tt / ss / ff            3.000 / 4.125 / 3.000  2.050 / 2.570 / 1.738  jitter
-ring share (ps), tt / ss / ff               2.806 / 3.807 / 2.848  1.735 / 2.109 / 1.534  jitter
-bias_jitter (ps), tt / ss / ff              1.032 / 1.548 / 0.875  1.060 / 1.427 / 0.767  jitter
-runaway_count, ss 100 C                     16                     16                     divider
-==========================================  =====================  =====================  =======
-
-The figures before the change come from the search bench on commit de108f8,
-the README's sign-off figures for the vco and divider rows, the buffer bench
-on commit 6246a3b and the jitter bench on commit 630f34f. After it, the
-search bench ran at both temperature ends of every corner at wire_scale 1,
-and at wire_scale 2 at ss and -20 C and at ff at both ends. The vco bench
-ran at tt, ss and ff at both wire scales, and gave 0.392 GHz, 11.65 GHz and
-96.6% at tt and 1.029 GHz, 13.30 GHz and 89.3% at ff with wire_scale 2. The
-divider bench ran at ss and 100 C only. Random jitter is an estimate. Its
-figures at ss and ff come from the jitter bench as merged (commit 7b8fc7c),
-with 100 aC kicks, and those at tt from a scratch build of commit e7ded3b
-with only the kick charge raised to 300 aC (``signoff sim``, the same
-design). That build passed every check of the kicks at tt (floor 3.3%,
-linearity -1.8%) and gave 2.524 ps at ss and 1.737 ps at ff (floors 3.1
-and 3.8%), under 2% from the 100 aC figures, and the bench's kicks became
-300 aC in commit ccd9092 (design notes, section 15.3).
-
-At 4.0 GHz the scaled ring draws 1.10 mW at tt (band 4), 0.61 mW at ss and
--20 C (band 6) and 2.08 mW at ff and 100 C (band 2). Its share of random
-jitter fell by 1.62, 1.81 and 1.86 times at tt, ss and ff, near the square
-root of 3, and the share at ss includes the move from band 7 to band 6 for
-N = 16. The bias generator's share at ss fell to 1.427 ps for the same
-reason, since band 6 has a gain from vctrl of 38.3 GHz/V against 40.5 GHz/V
-in band 7. The bias generator (2.16 mW), the ring (1.10 mW) and both d2s
-(0.68 mW) add up to 3.94 mW at tt in their own benches, against the 12 mW
-stretch line, and the whole loop draws 4.029 mW in the clean-clone sign-off
-run of commit e495e8c (README). At ff the search now picks band 2 for
-N = 16, where the jitter bench's loop gave a damping of 1.21 against 1.43
-in band 3 before (1.29 in the run of e495e8c, section 19). With the band
-switch fault applied to a copy, the search bench at tt and -20 C found every
-band at 6.32 to 6.34 GHz and counted 161.88 for N = 10, so row search_count
-failed.
+Every device of the ring and of the d2s input stages is three times its
+first-cut size, for random jitter and duty mismatch (design notes, section
+15). The rows before and after that change have not been measured on the
+design with junctions.
 
 
 22. Logic place and route
