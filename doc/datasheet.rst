@@ -328,9 +328,7 @@ Each ring stage has a 60-fin tail (nmos_rvt), a 96-fin input pair
 ring's own drains are most of the top band's load, so every drain region on
 a ring node is shared. Each input device is drawn as two fingers of 48 fins
 around one drain (nf = 2), and each diode load abuts its bias load drain to
-drain. Each node also carries 108 fins of d2s input gate or its dummy. The
-stage's currents and sizes and the bias generator's replica are those of
-the ring before the junction geometry.
+drain. Each node also carries 108 fins of d2s input gate or its dummy.
 
 The load on one ring node, measured at ss, -20 C and vdd/2 on a development
 deck (schematic, during the ring refit, commit not recorded), is listed
@@ -764,12 +762,9 @@ and N = 16 (development deck, schematic, commit e84260f).
 
 The loop's parameters at each corner are listed below, in the band that
 the search picks for N = 16. Every figure in the table comes from the
-design of commit a2566e2, the four-segment ring and the stacked pumps
-before the ring and the d2s input stages were scaled by three (section
-21), and from the clean-clone sign-off run of that commit. The scaling
-moved the N = 16 band at ss and ff, so the band, the gains and C1
-at the lock point no longer hold there. The present design's natural
-frequency, damping and bias generator share are in section 19.
+clean-clone sign-off run of commit a2566e2, a design before the junction
+geometry and before the ring and the d2s input stages were scaled by three
+(section 21).
 
 .. list-table::
    :header-rows: 1
@@ -857,45 +852,15 @@ densities and the share are estimates from ``.noise``, referred to vctrl
 with the buffer's and pump 2's part taken at the gain from vbp, and shaped by
 the loop's 1 - H from 10 kHz to 125 MHz.
 
-C1 seen from vctrl in every band is listed below (c1 bench, schematic,
-``signoff sim`` at each corner on the design of commit b8a15a4, the
-seven-segment ring and the first pumps, each corner at its own cap_scale). C1 there is the whole node, with the gate loads of the bias
-generator and the pump's amplifier, which reach 0.57 pF at ff and 100 C and
-do not scale with cap_scale. The leakage is the current into vctrl at vdd/2,
-equal in every band to within 0.001 nA. The loop model takes it less the
-part that the detector bench's charge per cycle already holds.
-
-==========================  ========  ========  ========
-Figure                      tt        ss        ff
-==========================  ========  ========  ========
-band0_c1_pf                 50.277    60.332    40.223
-band1_c1_pf                 42.923    51.507    34.395
-band2_c1_pf                 36.657    43.987    29.428
-band3_c1_pf                 31.309    37.568    25.189
-band4_c1_pf                 26.743    32.088    21.570
-band5_c1_pf                 22.848    27.413    18.564
-band6_c1_pf                 19.507    23.403    15.985
-band7_c1_pf                 16.643    19.966    13.869
-bandK_leak_na (every band)  -4.929    -4.459    -1.457
-c1_leak_counted_na          -2.111    -1.786    1.249
-c1_leak_na                  -2.819    -2.673    -2.707
-==========================  ========  ========  ========
+C1 seen from vctrl in every band and its leakage into vctrl have not been
+measured on the design with junctions. c1_span is given in section 8.4.
 
 Damping goes as the square root of C1 over a stage's load, so the span of C1
 between the end bands sets how far damping moves from band to band. With one
 end band at 1.35 the other stays at or above 1.1 while C1 against the ring's
 load differs between them by at most (1.35/1.1)^2 = 1.51, so row c1_span
 holds C1 in band 0 over C1 in band 7 between 3.6/1.51 = 2.39 and
-3.6 x 1.51 = 5.42. The span in the table (3.02, and 2.90 at ff, 21% above
-2.39) lies below the plan's 3.6, because C1 was fitted to the ring's
-measured load, whose own stage load is a larger share of band 0's load than
-the plan took. The clean-clone sign-off run of commit e495e8c gives 2.95,
-2.95 and 2.82 at tt, ss and ff (README), 18% above 2.39 at ff.
-
-A switched-off segment reaches vdd only through its floating plate, so it
-shows as a conductance rather than a capacitance (42 nS in band 7 at tt
-against 57 uS of susceptance at 1 MHz, the model bench's C1 deck at tt on
-the design of commit 6a16809, the first band plan).
+3.6 x 1.51 = 5.42.
 
 11.1 Bias generator sizing
 --------------------------
@@ -1303,57 +1268,27 @@ Each ring output pair drives a d2s of two mirror-loaded pairs with swapped
 inputs, a restore stage and an output driver. Amplifier a (ampa) sets both
 edges of its output, because the cross-coupled pair that ties restb to
 resta is weak, so amplifier a carries most of the input fins and amplifier b
-only holds restb. The input stage was scaled by three with the ring, so
-each ring output sees 108 fins of input gate, as the ring's dummy loads
-assume. The sizes are listed below with each device's share of the duty
-sigma at tt and 4.0 GHz. The present figures come from single-device offset
-runs on the buffer bench's deck, run by hand from the seeds' warm start at
-the N = 16 lock point of the bench's run at tt (band 4, vctrl 0.3462 V,
-commit dda43f0, schematic): 10 mV either side on one device of the clk_out
-d2s, the duty read as the bench reads it, and the slope taken at
-20 mV/sqrt(fins). The first-cut column comes from the same kind of runs on
-the design of commit 6246a3b before the restore inverters went from 4 to 6
-n-type fins, with one recorded ring cycle driving the d2s into 20 fF.
+only holds restb. The input stage is scaled by three with the ring, so each
+ring output sees 108 fins of input gate, as the ring's dummy loads assume.
+The sizes are listed below.
 
-============  =====================  ==========  =============  ======================================
-Devices       Size                   Sigma (%)   First cut (%)  Reason
-============  =====================  ==========  =============  ======================================
-Naip, Nain    81 fins, 20 nm         0.17, 0.11  0.28, 0.19     set clk_out's edges
-Nbip, Nbin    27 fins, 20 nm         0.09, 0.08  0.17, 0.18     hold restb, rest of the 108-fin load
-Namo, Namd    36 fins, 40 nm         0.17, 0.07  0.29, 0.13     mirror of ampa, was 6 fins at 20 nm
-Nbmo, Nbmd    36 fins, 40 nm         0.07, 0.06  0.16, 0.13     mirror of ampb, as ampa's
-Nat           18 fins, 20 nm         0.02        0.03           more current, less duty per mV of Namd
-Nbt           12 fins, 20 nm         0.00        0.00           tail of ampb
-Nran, Nrbn    6 fins, 20 nm          0.09, 0.03  0.10, 0.04     trip point centres the duty at tt
-Nrap, Nrbp    4 fins, 20 nm          0.15, 0.02  0.16, 0.03     as before
-Ndan, Ndap    5 and 6 fins, 20 nm    0.10, 0.09  0.09 to 0.10   fan-out 7 into the driver
-Noutn, Noutp  16 and 20 fins, 20 nm  0.10, 0.09  0.09 to 0.10   20 fF at full swing
-============  =====================  ==========  =============  ======================================
+============  =====================  ======================================
+Devices       Size                   Reason
+============  =====================  ======================================
+Naip, Nain    81 fins, 20 nm         set clk_out's edges
+Nbip, Nbin    27 fins, 20 nm         hold restb, rest of the 108-fin load
+Namo, Namd    36 fins, 40 nm         mirror of ampa
+Nbmo, Nbmd    36 fins, 40 nm         mirror of ampb, as ampa's
+Nat           18 fins, 20 nm         more current, less duty per mV of Namd
+Nbt           12 fins, 20 nm         tail of ampb
+Nran, Nrbn    6 fins, 20 nm          trip point centres the duty at tt
+Nrap, Nrbp    4 fins, 20 nm          as Nran and Nrbn
+Ndan, Ndap    5 and 6 fins, 20 nm    fan-out 7 into the driver
+Noutn, Noutp  16 and 20 fins, 20 nm  20 fF at full swing
+============  =====================  ======================================
 
-The 18 devices of the table add up to 0.41% of duty sigma as a root sum of
-squares, against 0.63% for the whole d2s on the first cut and 0.72% with
-the first cut's former sizes (18-fin inputs on both amplifiers, 6-fin
-mirrors at 20 nm, 4-fin tails and restore inverters). The cross-coupled
-pair and the dummy driver were not run. The input pairs and mirrors fell by
-1.7 to 2.2 times, near the square root of 3, and the restore and output
-stages, which were not scaled, moved by 0.015% or less. Every run reached
-its stop time with clk_out from -0.008 to 0.710 V, and the run with no
-offset gave 50.03% against the bench's nominal 50.02%.
-
-On the first cut the ring's own stage devices gave 0.95% of duty sigma at tt
-and 4.0 GHz in single-device runs on the whole buffer deck, more than the
-d2s, mostly from the 10-fin loads (0.19 to 0.26% each) and the 32-fin inputs
-(0.15 to 0.17% each), and the tails did not matter. A linear sum of these
-sensitivities and those of the d2s over the 20 seeds' own offsets matched
-the first cut's buffer bench at tt within 0.6% on every seed and within
-0.3% on 15 of them (sigma 1.17% against 1.21% measured), with the ring at
-0.99% and the d2s at 0.61%. The 20 fixed seeds lean low (mean 0.73% below
-nominal in the linear sum, 0.81% measured), which is a property of the draws
-and not of the circuit. This is why the ring and the d2s input stage were
-scaled together. The ring's devices were not run singly on the scaled ring.
-Both d2s draw 0.68 mW at 4.0 GHz at tt, against the plan's 1.0 mW, and
-1.02 mW at ff and 100 C (buffer bench, commit ab2da33), where the first cut
-drew 0.27 and 0.41 mW.
+Each device's share of the duty sigma, from single-device offset runs, has
+not been measured on the design with junctions.
 
 16.1 Buffer bench
 -----------------
@@ -1672,77 +1607,27 @@ quasi-static bias at each point.
 18.3 Results
 ------------
 
-The figures at each corner are listed below, from ``signoff sim`` of the
-``jitter`` bench at one corner at a time on commit dda43f0 (schematic, one
-ngspice at a time, estimates). Each comes from the bench's own lock point
-search at N = 16. The L(1 MHz) of each device group is what that group alone
-would give. The last rows give the loop that the bench measures at its
-corner and the ring's share of random jitter through it, from 10 kHz to
-125 MHz (section 19).
+The ring's impulse sensitivity, device noise and L(1 MHz) have not been
+measured on the design with junctions.
 
-=============================================  ==========  ==========  ==========
-Figure                                         tt, 25 C    ss, -20 C   ff, 100 C
-=============================================  ==========  ==========  ==========
-band                                           4           6           2
-vctrl at the lock point (V)                    0.3462      0.3298      0.3516
-ring period in the kicked run (ps)             249.22      249.57      249.11
-ring power (mW)                                1.103       0.614       2.091
-p1 sensitivity, rms (rad/fC)                   0.0345      0.0531      0.0195
-p1 sensitivity, mean (rad/fC)                  0.0040      0.0052      0.0015
--600 aC train's rms over 300 aC train's (%)    -1.8        2.8         -4.9
-correlation of the two trains                  0.990       0.979       0.993
-charge-squared part at 300 aC (%)              -2.9        1.3         -5.3
-floor of the unkicked instants (%)             3.3         3.1         4.1
-worst node off its place (cycle)               0.013       0.019       0.008
-L(1 MHz), whole ring (dBc/Hz)                  -82.3       -80.7       -84.3
-figure of merit at 1 MHz (dBc/Hz)              -154.0      -154.8      -153.1
-L(1 MHz), tails (dBc/Hz)                       -88.8       -86.4       -92.2
-L(1 MHz), input pairs (dBc/Hz)                 -88.1       -87.5       -88.9
-L(1 MHz), loads (dBc/Hz)                       -85.3       -83.5       -87.4
-L(1 MHz), band segments (dBc/Hz)               -127.6      -130.8      -139.1
-L(1 MHz), d2s (dBc/Hz)                         -158.6      -156.0      -161.5
-L(1 MHz), other devices (dBc/Hz)               -152.9      -151.4      -154.6
-loop natural frequency (MHz), damping          2.99, 1.75  2.74, 2.03  3.36, 1.29
-ring's share through that loop (ps rms)        1.735       2.053       1.517
-ngspice CPU, kicked run (s)                    76.4        81.8        75.7
-ngspice CPU, kicked run and noise runs (s)     129.6       120.3       135.5
-bench_cpu_s, whole jitter bench (s)            284.1       285.7       353.6
-=============================================  ==========  ==========  ==========
+The jitter bench at ss and -20 C on commit 3b1a26f, the refitted ring and
+C1 before C1 was scaled by 1.25 and pump 2 cut to 0.475 of its size
+(``signoff sim``, schematic, estimates), put N = 16 in band 7 at a vctrl of
+0.327 V with C1 at 21.2 pF, and measured a gain from vbp of 18.0 GHz/V and a
+loop of 2.91 MHz natural frequency and 2.46 damping. Its figures are listed
+below.
 
-Every kicked run reached its stop time. Over its last 2 ns clk_out swung
-from -0.009 V to 0.010 to 0.012 V above vdd, and the ring's nodes from
-within 8 mV of vctrl to within 0.03 V of vdd. At ff the bench's oscillator runs for
-the lock point, the gain from vctrl and the supply gain stalled once or
-more and finished at a finer step or from another vbn guess, as the bench
-allows. CPU times vary with the machine's load. The development runs of
-commit a91afdf on the first cut, which made three transfer runs a bias
-point instead of six, took 200.9 s at tt, 140.7 s at ss and 187.0 s at ff.
+.. list-table::
+   :header-rows: 1
 
-The figure of merit lies within the -150 to -158 dBc/Hz that the plan's
-review assumed. At 1 MHz the loads give about half of the ring's noise at
-every corner, and the tails and the input pairs the rest. At ss the ring
-runs at 0.614 mW in band 6, the lightest band load of the three lock
-points, and p1's sensitivity there is 1.5 times that at tt.
-
-On the first cut (development runs of commit c1d1820, same method with
-100 aC kicks) the ring drew 0.384, 0.178 and 0.554 mW at tt, ss and ff in
-bands 4, 7 and 3, L(1 MHz) was -78.2, -75.2 and -78.4 dBc/Hz with figures
-of merit of -154.4, -154.7 and -153.0 dBc/Hz, and the ring's jitter through
-the loop of section 11 was 2.87, 4.06 and 2.88 ps, over its 2.5 ps budget
-at every corner. At a constant figure of merit the share falls as the
-square root of the ring's power, so the ring was scaled by three (section
-21), and its share now lies inside the budget at every corner.
-
-A second kicked run at tt on the first cut drove the same trains into n1
-instead of p1 and was read by a development script that repeats the bench's
-fit. Its rms sensitivity was 0.0926 rad/fC against p1's 0.0928, and it
-correlated with p1's, moved by half a cycle, by 0.993, which bears out the
-symmetry that the noise runs rest on. Its mean was -0.0174 rad/fC against
-p1's 0.0019. With p1's sensitivity moved to that mean (development run of
-commit a91afdf, in which stage 1 stood for all five stages), L(1 MHz) at tt
-rose by 0.7 dB to -77.4 dBc/Hz and the ring's jitter through the loop from
-2.88 to 3.07 ps, so the flicker part carries about that much uncertainty
-from the mean. This run was not repeated on the scaled ring.
+   * - Figure
+     - ss, -20 C (ps)
+   * - random_jitter
+     - 2.315
+   * - ripple_jitter
+     - 0.197
+   * - bias_jitter
+     - 1.477
 
 19. Random jitter budget
 ========================
@@ -2118,40 +2003,9 @@ fb's period alone written in ns (0.8)  setup slack -620.81 ps, hold slack
                                        6.84 ps, 256.0 s of CPU
 =====================================  ==========================================
 
-23.4 Detector outputs into the real pumps
------------------------------------------
+23.4 Detector and ring records
+------------------------------
 
-The detector's pulses at zero phase error with 1 fF loads and with the pumps
-and bias generator in place (design notes, section 17.2, pfd.sp, commit
-a26be7f) are listed below.
-
-=============================  ==============  ===================
-Figure                         1 fF loads      pumps and bias
-=============================  ==============  ===================
-up pulse width                 70.8 ps         78.4 ps
-dn pulse width                 70.8 ps         66.9 ps
-up peak                        0.707 V         0.704 V
-dn peak                        0.707 V         0.707 V
-up against upb skew            4.0 ps          1.8 ps
-PFD supply power               2.35 uW         3.29 uW
-=============================  ==============  ===================
-
-23.5 Ring frequencies with real loads
--------------------------------------
-
-The ring's frequency with vctrl at vdd/2 in each band with gate stand-ins
-and with its real loads (design notes, section 17.5, ring.sp, commit
-dadd241) is listed below.
-
-====  ===============  ==================  ==========
-Band  Stand-ins (GHz)  Real loads (GHz)    Change
-====  ===============  ==================  ==========
-0     2.138            2.055               -3.9%
-1     2.513            2.400               -4.5%
-2     2.918            2.766               -5.2%
-3     3.494            3.280               -6.1%
-4     4.209            3.902               -7.3%
-5     5.108            4.667               -8.6%
-6     6.172            5.548               -10.1%
-7     7.856            6.899               -12.2%
-====  ===============  ==================  ==========
+The detector's pulses with 1 fF loads against the real pumps, and the
+ring's band frequencies with gate stand-ins against its real loads, have
+not been measured on the design with junctions.
