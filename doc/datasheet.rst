@@ -300,8 +300,8 @@ commit 8264d7f and the divider that of commit e84260f.
    * - kitspan_pfd
      - 68
      - reset pulse 44.35 to 108.0 ps and window 170 to 290 ps over the
-       corners and both temperature ends, 96.93 to 100.46% of the rail at
-       the pump switch gates (detector bench, commit 8264d7f)
+       corners and both temperature ends, pulse peaks of 96.93 to 100.46%
+       of vdd at the pump switch gates (detector bench, commit 8264d7f)
    * - kitspan_d2s
      - 24
      - differential to single-ended buffers for clk_out and for the
@@ -315,7 +315,7 @@ commit 8264d7f and the divider that of commit e84260f.
      - 9
      - pulls vctrl within 2 mV of vdd/2 in 35.33 to 178.03 ns with band
        0's C1 over the corners and both temperature ends (divider bench,
-       commit 288d175)
+       commit 288d175, on the ring and C1 of commit c805a2a)
 
 8. Ring and band plan
 =====================
@@ -363,8 +363,8 @@ to turn its segment off, so the decoder's outputs are inverted. The ring
 node swings from vctrl up to vdd, so the segment sits near the loads' own
 threshold and its capacitance falls at the slow corner as their current
 does. Band 0 runs at 1.551 GHz at ss and -20 C and at 2.628 GHz at ff and
-100 C, a spread of 1.69 (search bench, section 8.3). A fixed 48-fin segment is always on and
-sets band 7. The four switched segments, a, b, c and d, are listed below.
+100 C, a spread of 1.69 (search bench, section 8.3). A fixed 48-fin segment
+is always on and sets band 7. The segments are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -560,8 +560,9 @@ sink and its switch and enable pairs, and the replica's sink.
 
 Pump 1's sink is a stack of ten 9-fin nmos_rvt devices and its source a
 stack of five pmos_lvt devices. The first source device, Nsrc1a, is drawn as
-two fingers of 22 fins around p1_top, which halves that node's junction and
-with it the move of pump 1's charge null with temperature. The other four
+two fingers of 22 fins around p1_top, which halves the junction on that
+node, whose charge sets how far pump 1's charge null moves with
+temperature. The other four
 source devices have 43 fins. Each switch is 2 fins at l = 40 nm, placed
 below the first device of its stack. The NMOS switch is rvt, with a
 threshold above that of the PMOS switch, so pump 1's sink opens later and
@@ -579,7 +580,10 @@ sources' current over one period, fb slipping from 60 ps early by 4 ps a
 cycle. The window is read to the 20 ps step of the slipping runs. The
 results are listed below (detector bench, ``signoff sim`` at both
 temperature ends of every corner, schematic, commit 8264d7f). The gate
-swing is the pulse height at the pump switch gates as a share of the rail.
+swing is the lowest pulse peak at the pump switch gates at zero phase
+error, as a share of vdd. The wrong verdicts count the narrow samples at
+rising reference edges that contradict the pulse, with fb late, early and
+absent.
 
 .. list-table::
    :header-rows: 1
@@ -665,13 +669,11 @@ The divider is sized for the junction load as listed below.
    * - fb inverter
      - 4
 
-The ratio register is unchanged.
-
 The runaway count, the ring's frequency in the runaway case and the
 start-up pull's settling are listed below (divider bench, ``signoff sim``
 at both temperature ends of every corner, schematic, commit 288d175). The
-divider branch carried the ring of commit c805a2a, before the ring refit of
-section 8.
+divider branch carried the ring and C1 of commit c805a2a, before the refit
+of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -738,17 +740,17 @@ below.
      - 100
      - 15
      - 16
-     - not run
+     - not tried
    * - ff
      - 100
      - 15 and 16
      - 16 and 20
-     - not run
+     - not tried
    * - ff
      - -20
      - 16
      - 8 and 18
-     - not run
+     - not tried
 
 The divider's clock reaches full swing up to 20 GHz at every corner of
 these runs. On the refitted ring the runaway case runs at 8.51 GHz at ss and
