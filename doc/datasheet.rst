@@ -898,7 +898,7 @@ N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in band 6 on the
 first trim). The sizing of commit c83bf5f left the loop deck
 without an operating point and was withdrawn (design notes, section 3.16).
 The last row is the clean-clone sign-off run on the scaled ring, whose
-figures the jitter bench repeats on commit dda43f0 (section 18.3). There the
+figures the jitter bench repeats on commit dda43f0. There the
 search puts N = 16 at ss in band 6 (38.3 GHz/V), and the power is the bias
 generator's at the lock point at tt (bias_power_mw of the run on dda43f0).
 
