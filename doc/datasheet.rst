@@ -492,7 +492,7 @@ step of 1.161 at ff and 100 C lies between bands 4 and 5, above 4.0 GHz,
 where no target falls.
 
 The tuning range and band overlap are listed below (vco bench, ``signoff
-sim`` at each corner, schematic, commit 72dd888).
+sim`` at each corner and its own temperature, schematic, commit 72dd888).
 
 .. list-table::
    :header-rows: 1
