@@ -520,9 +520,9 @@ bands 0 and 7, has not been measured on the design with junctions.
 8.4 C1
 ------
 
-C1 is returned to vdd and follows the ring's load in each band, taken as the
-inverse of the band's frequency at vdd/2 and tt, to the power 1.05. The
-power of 1.05 keeps the span clear of its lower limit at ff, where the rest
+C1 is returned to vdd and goes as the ring's load in each band to the power
+1.05, the load taken as the inverse of the band's frequency at vdd/2 and
+tt. The power of 1.05 keeps the span clear of its lower limit at ff, where the rest
 of vctrl's load weighs most. Segment k is connected while the band code is
 below k. C1 is 22.03 pF fixed and 7.841, 6.538, 5.920, 5.252, 4.575, 3.829
 and 3.310 pF in its seven segments. That is 1.25 times the fit of commit
