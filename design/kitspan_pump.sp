@@ -108,22 +108,22 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja
 * C1
 * ----------------------------------------------------------------------------
 * C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
-* Segment k is connected while the band code is below k. The parts follow
-* the ring's stage load and band segments in proportion, 1.91 pF for each fF
-* of the earlier ring's load (its own 8.70 fF and ideal segments). The
-* present ring's gate-capacitance segments are 0.88 of those in every band,
-* so the proportion holds, and the 5% over the first fit brings the damping
-* at N = 16 and tt from 1.335 to about 1.37. The plate switches scale with
-* their segments.
+* Segment k is connected while the band code is below k, as the ring's band
+* segments are. C1 in each band follows the ring's load in that band, taken
+* as the inverse of the band's frequency at vdd/2 and tt, so damping holds
+* from band to band. It goes as that load to the power 1.05, which keeps the
+* span clear of its lower limit at ff, where the rest of vctrl's load weighs
+* most. C1 stays at 25.8 pF for a band at 3.76 GHz, where the loop's damping
+* at N = 16 and tt was set.
 *         top      bottom
-C1fixed   vctrl    vdd      {15.46p*cap_scale}
-Cseg1     vctrl    plate1   {5.915p*cap_scale}
-Cseg2     vctrl    plate2   {4.874p*cap_scale}
-Cseg3     vctrl    plate3   {4.865p*cap_scale}
-Cseg4     vctrl    plate4   {4.328p*cap_scale}
-Cseg5     vctrl    plate5   {3.977p*cap_scale}
-Cseg6     vctrl    plate6   {3.154p*cap_scale}
-Cseg7     vctrl    plate7   {3.130p*cap_scale}
+C1fixed   vctrl    vdd      {17.67p*cap_scale}
+Cseg1     vctrl    plate1   {6.560p*cap_scale}
+Cseg2     vctrl    plate2   {5.551p*cap_scale}
+Cseg3     vctrl    plate3   {4.785p*cap_scale}
+Cseg4     vctrl    plate4   {4.075p*cap_scale}
+Cseg5     vctrl    plate5   {3.745p*cap_scale}
+Cseg6     vctrl    plate6   {3.180p*cap_scale}
+Cseg7     vctrl    plate7   {2.688p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
