@@ -15,14 +15,14 @@
 * ref edge while armed and rises when rst clears refarm. refarm is dynamic
 * for at most half a reference period. The fb side is an exact copy.
 
-Nrefpa   refarmp  ref      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: arms within half a period
-Nrefpr   refarm   rst      refarmp  vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: opens so rst never fights the arm
+Nrefpa   refarmp  ref      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: arms within half a period
+Nrefpr   refarm   rst      refarmp  vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={1*ja} psej={0.5*jp} pdej={1*jp}  $ 1 fin: opens so rst never fights the arm
 Nrefnr   refarm   rst      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: clears refarm in one stage
-Nrefns   upbint   ref      refs     vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: fast set, overrides the keeper
-Nrefna   refs     refarm   vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: matches the stacked ref device
-Nrefpd   upbint   refarm   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: reset pull-up, sets the reset width
-Nrefkp1  refkp    ref      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: keeper, off while ref is high
-Nrefkp2  upbint   upint    refkp    vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: keeper
+Nrefns   upbint   ref      refs     vss  nmos_rvt l=20n nfin=2 asej={1*ja} adej={2*ja} psej={1*jp} pdej={2*jp}  $ 2 fins: fast set, overrides the keeper
+Nrefna   refs     refarm   vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={1*ja} psej={2*jp} pdej={1*jp}  $ 2 fins: matches the stacked ref device
+Nrefpd   upbint   refarm   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: reset pull-up, sets the reset width
+Nrefkp1  refkp    ref      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: keeper, off while ref is high
+Nrefkp2  upbint   upint    refkp    vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={0.5*ja} psej={0.5*jp} pdej={0.5*jp}  $ 1 fin: keeper
 Nrefkn   upbint   upint    refs     vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: keeper, off while disarmed
 Nrefin   upint    upbint   vss      vss  nmos_rvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: drives upb stage, reset and window
 Nrefip   upint    upbint   vdd      vdd  pmos_rvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: as above
@@ -31,14 +31,14 @@ Nrefip   upint    upbint   vdd      vdd  pmos_rvt l=20n nfin=3 asej={3*ja} adej=
 * Edge-triggered state, fb side
 * ----------------------------------------------------------------------------
 
-Nfbpa    fbarmp   fb       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
-Nfbpr    fbarm    rst      fbarmp   vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
+Nfbpa    fbarmp   fb       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: copy of ref side
+Nfbpr    fbarm    rst      fbarmp   vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={1*ja} psej={0.5*jp} pdej={1*jp}  $ 1 fin: copy of ref side
 Nfbnr    fbarm    rst      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
-Nfbns    dnbint   fb       fbs      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: copy of ref side
-Nfbna    fbs      fbarm    vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: copy of ref side
-Nfbpd    dnbint   fbarm    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
-Nfbkp1   fbkp     fb       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
-Nfbkp2   dnbint   dnint    fbkp     vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
+Nfbns    dnbint   fb       fbs      vss  nmos_rvt l=20n nfin=2 asej={1*ja} adej={2*ja} psej={1*jp} pdej={2*jp}  $ 2 fins: copy of ref side
+Nfbna    fbs      fbarm    vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={1*ja} psej={2*jp} pdej={1*jp}  $ 2 fins: copy of ref side
+Nfbpd    dnbint   fbarm    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: copy of ref side
+Nfbkp1   fbkp     fb       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: copy of ref side
+Nfbkp2   dnbint   dnint    fbkp     vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={0.5*ja} psej={0.5*jp} pdej={0.5*jp}  $ 1 fin: copy of ref side
 Nfbkn    dnbint   dnint    fbs      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: copy of ref side
 Nfbin    dnint    dnbint   vss      vss  nmos_rvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: copy of ref side
 Nfbip    dnint    dnbint   vdd      vdd  pmos_rvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: copy of ref side
@@ -68,18 +68,20 @@ Ndnbp    dnb      dnint    vdd      vdd  pmos_rvt l=20n nfin=8 asej={8*ja} adej=
 * Reset
 * ----------------------------------------------------------------------------
 * Both series orders are used in each NOR so that up and dn see the same
-* load. The two long inverters set the reset pulse (43 ps at ff, -20 C).
+* load. The two inverters set the reset pulse (44 ps at ff and -20 C, 93 ps at
+* ss and -20 C). They were 40 nm long until the junctions lengthened the
+* pulse by a third.
 
-Nrsp1    rsts1    upbint   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: half of a symmetric NOR
-Nrsp2    rstnor   dnbint   rsts1    vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
-Nrsp3    rsts2    dnbint   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: other half
-Nrsp4    rstnor   upbint   rsts2    vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
-Nrsn1    rstnor   upbint   vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: fall only ends the reset
-Nrsn2    rstnor   dnbint   vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
-Nrsd1n   rstd1    rstnor   vss      vss  nmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm: reset delay
-Nrsd1p   rstd1    rstnor   vdd      vdd  pmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm: reset delay
-Nrsd2n   rst      rstd1    vss      vss  nmos_rvt l=40n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 40 nm, 2 fins: reset delay, drives 5 gates
-Nrsd2p   rst      rstd1    vdd      vdd  pmos_rvt l=40n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 40 nm, 2 fins: as above
+Nrsp1    rsts1    upbint   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: half of a symmetric NOR
+Nrsp2    rstnor   dnbint   rsts1    vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={0.5*ja} psej={0.5*jp} pdej={0.5*jp}  $ 1 fin: as above
+Nrsp3    rsts2    dnbint   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: other half
+Nrsp4    rstnor   upbint   rsts2    vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={0.5*ja} psej={0.5*jp} pdej={0.5*jp}  $ 1 fin: as above
+Nrsn1    rstnor   upbint   vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: fall only ends the reset
+Nrsn2    rstnor   dnbint   vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: as above
+Nrsd1n   rstd1    rstnor   vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ reset delay
+Nrsd1p   rstd1    rstnor   vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ reset delay
+Nrsd2n   rst      rstd1    vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: reset delay, drives 5 gates
+Nrsd2p   rst      rstd1    vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: as above
 
 * ----------------------------------------------------------------------------
 * Pulse window
@@ -90,12 +92,12 @@ Nrsd2p   rst      rstd1    vdd      vdd  pmos_rvt l=40n nfin=2 asej={2*ja} adej=
 * The delay must be about equal in both directions: idled must stay low
 * until rst has fallen after a wide pulse, or the latch below would be set.
 
-Nwp1     wides1   upint    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: half of a symmetric NOR
-Nwp2     idle     dnint    wides1   vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
-Nwp3     wides2   dnint    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: other half
-Nwp4     idle     upint    wides2   vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
-Nwn1     idle     upint    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: window starts at this edge
-Nwn2     idle     dnint    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
+Nwp1     wides1   upint    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: half of a symmetric NOR
+Nwp2     idle     dnint    wides1   vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={0.5*ja} psej={0.5*jp} pdej={0.5*jp}  $ 1 fin: as above
+Nwp3     wides2   dnint    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: other half
+Nwp4     idle     upint    wides2   vdd  pmos_rvt l=20n nfin=1 asej={0.5*ja} adej={0.5*ja} psej={0.5*jp} pdej={0.5*jp}  $ 1 fin: as above
+Nwn1     idle     upint    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: window starts at this edge
+Nwn2     idle     dnint    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 1 fin: as above
 
 Nwd1n    busyd    idle     vss      vss  nmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm, 1 fin: slow stage
 Nwd1p    busyd    idle     vdd      vdd  pmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm, 1 fin: slow stage
@@ -112,16 +114,16 @@ Nwd2cp   vdd      idled    vdd      vdd  pmos_rvt l=40n nfin=22 asej={22*ja} ade
 * narrowb is pulled low (narrow set) by rst while idled is still high, and
 * pulled high (narrow cleared) while a pulse outlasts the window.
 
-Nlsn1    narrowb  rst      lsets    vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: overrides the keeper
-Nlsn2    lsets    idled    vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: as above
-Nlcp1    lclrs    idle     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: overrides the keeper
-Nlcp2    narrowb  idled    lclrs    vdd  pmos_rvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: as above
+Nlsn1    narrowb  rst      lsets    vss  nmos_rvt l=20n nfin=2 asej={1*ja} adej={2*ja} psej={1*jp} pdej={2*jp}  $ 2 fins: overrides the keeper
+Nlsn2    lsets    idled    vss      vss  nmos_rvt l=20n nfin=2 asej={2*ja} adej={1*ja} psej={2*jp} pdej={1*jp}  $ 2 fins: as above
+Nlcp1    lclrs    idle     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ja} adej={1*ja} psej={2*jp} pdej={1*jp}  $ 2 fins: overrides the keeper
+Nlcp2    narrowb  idled    lclrs    vdd  pmos_rvt l=20n nfin=2 asej={1*ja} adej={2*ja} psej={1*jp} pdej={2*jp}  $ 2 fins: as above
 Nlon     narrow   narrowb  vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: drives one logic input
 Nlop     narrow   narrowb  vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above
-Nlkn1    narrowb  narrow   lkns     vss  nmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm stack: weak keeper
-Nlkn2    lkns     narrow   vss      vss  nmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm stack: weak keeper
-Nlkp1    narrowb  narrow   lkps     vdd  pmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm stack: weak keeper
-Nlkp2    lkps     narrow   vdd      vdd  pmos_rvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 40 nm stack: weak keeper
+Nlkn1    narrowb  narrow   lkns     vss  nmos_rvt l=40n nfin=1 asej={0.5*ja} adej={1*ja} psej={0.5*jp} pdej={1*jp}  $ 40 nm stack: weak keeper
+Nlkn2    lkns     narrow   vss      vss  nmos_rvt l=40n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 40 nm stack: weak keeper
+Nlkp1    narrowb  narrow   lkps     vdd  pmos_rvt l=40n nfin=1 asej={0.5*ja} adej={1*ja} psej={0.5*jp} pdej={1*jp}  $ 40 nm stack: weak keeper
+Nlkp2    lkps     narrow   vdd      vdd  pmos_rvt l=40n nfin=1 asej={1*ja} adej={0.5*ja} psej={1*jp} pdej={0.5*jp}  $ 40 nm stack: weak keeper
 
 * ----------------------------------------------------------------------------
 * Wire loads

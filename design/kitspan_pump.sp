@@ -48,18 +48,12 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4 asej={4*ja} 
 *         drain    gate     source   bulk  device     l      fins
 Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  $ drop of switch and enable in series
 Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 asej={240*ja} adej={240*ja} psej={240*jp} pdej={240*jp}  $ keeps pbias above the amplifier floor
-Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
-Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 0.7% sigma at tt
-Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 0.5% sigma at tt
+Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72 asej={36*ja} adej={72*ja} psej={36*jp} pdej={72*jp}  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
+Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72 asej={36*ja} adej={36*ja} psej={36*jp} pdej={36*jp}  $ 0.7% sigma at tt
+Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={36*ja} psej={72*jp} pdej={36*jp}  $ 0.5% sigma at tt
 Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  $ drop of switch and enable in series
 
 * pump 1 into C1
-* The NMOS switch is rvt at l = 40n, with a threshold above the PMOS switch's,
-* so the sink opens later and closes sooner than the source in each pulse.
-* That moves pump 1's balance, and the loop's settling point with it, 9 ps
-* later at ss and -20 C, near pump 2's own balance, so pump 2 leaves little
-* net charge on vbp in lock. It costs about 1% of the sink's DC current at
-* vdd/2. The NMOS enable is lvt at l = 40n, near the PMOS switch's threshold.
 * Sink and source are stacks, which keep I1 near one tail fin's current on
 * enough fins for about 4.4% sigma of the two pumps' difference at tt and 5.5%
 * at ss. Each switch sits below the first device of its stack, so that only
@@ -70,39 +64,47 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja
 * pump 1's charge gain within 4% of the earlier 4 x 4 stack's at tt and ss
 * (10% at ff). A 12 x 12 sink alone moved pump 1's charge null by about 47 ps
 * at tt.
+* p1_top charges in each pulse and drains into vctrl through Nsrc1a until the
+* next one, more slowly when cold, so its junction sets how far pump 1's
+* charge null moves with temperature. Nsrc1a is drawn as two fingers around
+* p1_top, which halves that junction and cut the null's spread from -20 to
+* 100 C at ss from 48 to 14 ps. Written with p1_top as its drain, it is still
+* the source in operation. The NMOS switch is lvt like the PMOS one, which
+* then puts pump 1's null within 7 ps of pump 2's own at both temperature
+* ends of ss.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
-Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.7% sigma at tt
-Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.8% sigma at tt
-Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.9% sigma at tt
-Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 1.0% sigma at tt
+Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={21.5*ja} psej={43*jp} pdej={21.5*jp}  $ 0.7% sigma at tt
+Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.8% sigma at tt
+Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.9% sigma at tt
+Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={43*ja} psej={21.5*jp} pdej={43*jp}  $ 1.0% sigma at tt
 Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
-Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
+Nsrc1a    p1_top   pbias    vctrl    vdd   pmos_lvt   l=40n  nfin=22 nf=2 asej={44*ja} adej={22*ja} psej={44*jp} pdej={22*jp}  $ two fingers, p1_top shared, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2, rvt opens late
-Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 1.0% sigma at tt
-Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.8% sigma at tt
-Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.7% sigma at tt
-Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.6% sigma at tt
-Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.6% sigma at tt
-Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.5% sigma at tt
-Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.5% sigma at tt
-Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.4% sigma at tt
-Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.4% sigma at tt
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={9*ja} psej={4.5*jp} pdej={9*jp}  $ 1.0% sigma at tt
+Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.8% sigma at tt
+Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.7% sigma at tt
+Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.6% sigma at tt
+Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.6% sigma at tt
+Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.5% sigma at tt
+Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.5% sigma at tt
+Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.4% sigma at tt
+Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={4.5*ja} psej={9*jp} pdej={4.5*jp}  $ 0.4% sigma at tt
 Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
 * the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
 * larger than the replica, which brings its charge gain back to 104 uA at tt.
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 12 mV at I2, vdd/2 and tt
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on dnb
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={24*ja} psej={48*jp} pdej={24*jp}  $ 12 mV at I2, vdd/2 and tt
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48 asej={24*ja} adej={48*ja} psej={24*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on dnb
 Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 asej={268*ja} adej={268*ja} psej={268*jp} pdej={268*jp}  $ 1.8% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 3 x 80 fins, 1.2% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 0.7% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 0.5% sigma at tt
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on up
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 12 mV at I2, vdd/2 and tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80 asej={40*ja} adej={80*ja} psej={40*jp} pdej={80*jp}  $ 3 x 80 fins, 1.2% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80 asej={40*ja} adej={40*ja} psej={40*jp} pdej={40*jp}  $ 0.7% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={40*ja} psej={80*jp} pdej={40*jp}  $ 0.5% sigma at tt
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48 asej={24*ja} adej={48*ja} psej={24*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on up
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={24*ja} psej={48*jp} pdej={24*jp}  $ 12 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
