@@ -116,14 +116,14 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja
 * most. C1 stays at 25.8 pF for a band at 3.76 GHz, where the loop's damping
 * at N = 16 and tt was set.
 *         top      bottom
-C1fixed   vctrl    vdd      {17.67p*cap_scale}
-Cseg1     vctrl    plate1   {6.560p*cap_scale}
-Cseg2     vctrl    plate2   {5.551p*cap_scale}
-Cseg3     vctrl    plate3   {4.785p*cap_scale}
-Cseg4     vctrl    plate4   {4.075p*cap_scale}
-Cseg5     vctrl    plate5   {3.745p*cap_scale}
-Cseg6     vctrl    plate6   {3.180p*cap_scale}
-Cseg7     vctrl    plate7   {2.688p*cap_scale}
+C1fixed   vctrl    vdd      {17.62p*cap_scale}
+Cseg1     vctrl    plate1   {6.273p*cap_scale}
+Cseg2     vctrl    plate2   {5.230p*cap_scale}
+Cseg3     vctrl    plate3   {4.736p*cap_scale}
+Cseg4     vctrl    plate4   {4.202p*cap_scale}
+Cseg5     vctrl    plate5   {3.660p*cap_scale}
+Cseg6     vctrl    plate6   {3.063p*cap_scale}
+Cseg7     vctrl    plate7   {2.648p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
