@@ -69,19 +69,19 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja
 * charge null moves with temperature. Nsrc1a is drawn as two fingers around
 * p1_top, which halves that junction and cut the null's spread from -20 to
 * 100 C at ss from 48 to 14 ps. Written with p1_top as its drain, it is still
-* the source in operation. The NMOS switch is lvt like the PMOS one, which
-* then puts pump 1's null within 7 ps of pump 2's own at both temperature
-* ends of ss.
+* the source in operation. Both switches are 40 nm long and the NMOS one is
+* rvt, which puts pump 1's null within 6 ps of pump 2's own at both
+* temperature ends of ss.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={21.5*ja} psej={43*jp} pdej={21.5*jp}  $ 0.7% sigma at tt
 Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.8% sigma at tt
 Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.9% sigma at tt
 Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={43*ja} psej={21.5*jp} pdej={43*jp}  $ 1.0% sigma at tt
-Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsrc1a    p1_top   pbias    vctrl    vdd   pmos_lvt   l=40n  nfin=22 nf=2 asej={44*ja} adej={22*ja} psej={44*jp} pdej={22*jp}  $ two fingers, p1_top shared, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={9*ja} psej={4.5*jp} pdej={9*jp}  $ 1.0% sigma at tt
 Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.8% sigma at tt
 Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.7% sigma at tt
