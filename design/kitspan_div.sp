@@ -16,37 +16,42 @@
 * swallow above q2. With the other order a stack node shares charge onto a
 * held node, which then leaks away within a 500 ps clock phase (1 GHz).
 
+* The sizes count every edge to 16 GHz at ss and 100 C through the tap d2s,
+* at N = 15 and 16. With one-fin counters and junction capacitance the
+* divider stopped above 11 GHz there, because the count that follows the
+* terminal state reached the fb decode after q2's next high cycle had begun.
+
 * q1 flop, q1 <= not(q1 or (q2 and swallow))
-Nq1p1  q1_p1     q1        vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: three in series, toggle loop sets fmax
-Nq1p2  q1_p2     q2        q1_p1   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
-Nq1p3  q1_p2     swallow   q1_p1   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
-Nq1p4  q1_a      clk       q1_p2   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
-Nq1n1  q1_a      q1        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: pull-down has the whole high phase
-Nq1n2  q1_a      swallow   q1_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq1n3  q1_n1     q2        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq1p5  q1_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: precharge has the whole low phase
-Nq1n4  q1_b      q1_a      q1_n2   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: evaluate early in the high phase
-Nq1n5  q1_n2     clk       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
-Nq1p6  q1        q1_b      vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: q1 feeds its own stage 1 and q1b
-Nq1n6  q1        clk       q1_n3   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
-Nq1n7  q1_n3     q1_b      vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1p1  q1_p1     q1        vdd     vdd  pmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: three in series, toggle loop at clk rate
+Nq1p2  q1_p2     q2        q1_p1   vdd  pmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
+Nq1p3  q1_p2     swallow   q1_p1   vdd  pmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
+Nq1p4  q1_a      clk       q1_p2   vdd  pmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
+Nq1n1  q1_a      q1        vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: pull-down has the whole high phase
+Nq1n2  q1_a      swallow   q1_n1   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1n3  q1_n1     q2        vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1p5  q1_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: precharge has the whole low phase
+Nq1n4  q1_b      q1_a      q1_n2   vss  nmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: evaluate early in the high phase
+Nq1n5  q1_n2     clk       vss     vss  nmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
+Nq1p6  q1        q1_b      vdd     vdd  pmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: q1 feeds its own stage 1 and q1b
+Nq1n6  q1        clk       q1_n3   vss  nmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
+Nq1n7  q1_n3     q1_b      vss     vss  nmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
 
 * q1 inverted and buffered as counter clock
-Nq1bp  q1b       q1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: light load, keeps q1 fast
-Nq1bn  q1b       q1        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Npckp  pclk      q1b       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: clocks four counter flops
-Npckn  pclk      q1b       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nq1bp  q1b       q1        vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: drives the pclk buffer and q2, light on q1
+Nq1bn  q1b       q1        vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Npckp  pclk      q1b       vdd     vdd  pmos_rvt l=20n  nfin=6 asej={6*ja} adej={6*ja} psej={6*jp} pdej={6*jp}  $ 6 fins: clocks four 3-fin counter flops, sets their launch
+Npckn  pclk      q1b       vss     vss  nmos_rvt l=20n  nfin=6 asej={6*ja} adej={6*ja} psej={6*jp} pdej={6*jp}
 
 * q2 flop, q2 <= q1
-Nq2p1  q2_p1     q1b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: plain flop, short path, margin to spare
-Nq2p2  q2_a      clk       q2_p1   vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2n1  q2_a      q1b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2p3  q2_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2n2  q2_b      q2_a      q2_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2n3  q2_n1     clk       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2p4  q2        q2_b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2n4  q2        clk       q2_n2   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nq2p1  q2_p1     q1b       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: q2 gates the fb decode, full swing at 16 GHz
+Nq2p2  q2_a      clk       q2_p1   vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2n1  q2_a      q1b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2p3  q2_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2n2  q2_b      q2_a      q2_n1   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2n3  q2_n1     clk       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2p4  q2        q2_b      vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2n4  q2        clk       q2_n2   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nq2n5  q2_n2     q2_b      vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
 
 * ----------------------------------------------------------------------------
 * Ratio register
@@ -122,115 +127,115 @@ Nl3in  ld3       ld3b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej=
 * ----------------------------------------------------------------------------
 
 * bit 0
-Nc0p1  c0b_p1    c0b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: counter runs at clk/2 or slower
-Nc0p2  c0b_p2    c2b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0p3  c0b_p2    c1b       c0b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0p4  c0b_p2    ld1       c0b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0p5  c0b_a     pclk      c0b_p2  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n1  c0b_a     c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n2  c0b_a     c2b       c0b_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n3  c0b_n1    c1b       c0b_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n4  c0b_n2    ld1       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0p6  c0b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n5  c0b_b     c0b_a     c0b_n3  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n6  c0b_n3    pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0p7  c0b       c0b_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n7  c0b       pclk      c0b_n4  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0n8  c0b_n4    c0b_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0ip  c0        c0b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc0in  c0        c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc0p1  c0b_p1    c0b       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: next count settles before q2 rises again
+Nc0p2  c0b_p2    c2b       c0b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0p3  c0b_p2    c1b       c0b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0p4  c0b_p2    ld1       c0b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0p5  c0b_a     pclk      c0b_p2  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n1  c0b_a     c0b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n2  c0b_a     c2b       c0b_n1  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n3  c0b_n1    c1b       c0b_n2  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n4  c0b_n2    ld1       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0p6  c0b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n5  c0b_b     c0b_a     c0b_n3  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n6  c0b_n3    pclk      vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0p7  c0b       c0b_b     vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n7  c0b       pclk      c0b_n4  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0n8  c0b_n4    c0b_b     vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0ip  c0        c0b       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc0in  c0        c0b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
 
 * bit 1, sized as bit 0
-Nc1p1  c1b_p1    c1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p2  c1b_p1    c0        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p3  c1b_p2    c1b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p4  c1b_p3    c0b       c1b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p5  c1b_p2    c2b       c1b_p3  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p6  c1b_p2    ld2       c1b_p3  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p7  c1b_a     pclk      c1b_p2  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n1  c1b_a     c1        c1b_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n2  c1b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n3  c1b_a     c1b       c1b_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n4  c1b_n2    c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n5  c1b_n2    c2b       c1b_n3  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n6  c1b_n3    ld2       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p8  c1b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n7  c1b_b     c1b_a     c1b_n4  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n8  c1b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1p9  c1b       c1b_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n9  c1b       pclk      c1b_n5  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1n10 c1b_n5    c1b_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1ip  c1        c1b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc1in  c1        c1b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc1p1  c1b_p1    c1        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p2  c1b_p1    c0        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p3  c1b_p2    c1b       c1b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p4  c1b_p3    c0b       c1b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p5  c1b_p2    c2b       c1b_p3  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p6  c1b_p2    ld2       c1b_p3  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p7  c1b_a     pclk      c1b_p2  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n1  c1b_a     c1        c1b_n1  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n2  c1b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n3  c1b_a     c1b       c1b_n2  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n4  c1b_n2    c0b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n5  c1b_n2    c2b       c1b_n3  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n6  c1b_n3    ld2       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p8  c1b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n7  c1b_b     c1b_a     c1b_n4  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n8  c1b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1p9  c1b       c1b_b     vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n9  c1b       pclk      c1b_n5  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1n10 c1b_n5    c1b_b     vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1ip  c1        c1b       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc1in  c1        c1b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
 
 * bit 2, sized as bit 0
-Nc2p1  c2b_p1    c2        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p2  c2b_p3    c1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p3  c2b_p1    c0        c2b_p3  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p4  c2b_p2    c2b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p5  c2b_p2    c1b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p6  c2b_p4    c0b       c2b_p1  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p7  c2b_p2    ld3       c2b_p4  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p8  c2b_a     pclk      c2b_p2  vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n1  c2b_a     c2        c2b_n1  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n2  c2b_n1    c1        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n3  c2b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n4  c2b_a     c2b       c2b_n2  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n5  c2b_n2    c1b       c2b_n3  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n6  c2b_n3    c0b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n7  c2b_n3    ld3       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p9  c2b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n8  c2b_b     c2b_a     c2b_n4  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n9  c2b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2p10 c2b       c2b_b     vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n10 c2b       pclk      c2b_n5  vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2n11 c2b_n5    c2b_b     vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2ip  c2        c2b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nc2in  c2        c2b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nc2p1  c2b_p1    c2        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p2  c2b_p3    c1        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p3  c2b_p1    c0        c2b_p3  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p4  c2b_p2    c2b       c2b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p5  c2b_p2    c1b       c2b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p6  c2b_p4    c0b       c2b_p1  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p7  c2b_p2    ld3       c2b_p4  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p8  c2b_a     pclk      c2b_p2  vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n1  c2b_a     c2        c2b_n1  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n2  c2b_n1    c1        vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n3  c2b_n1    c0        vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n4  c2b_a     c2b       c2b_n2  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n5  c2b_n2    c1b       c2b_n3  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n6  c2b_n3    c0b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n7  c2b_n3    ld3       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p9  c2b_b     pclk      vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n8  c2b_b     c2b_a     c2b_n4  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n9  c2b_n4    pclk      vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2p10 c2b       c2b_b     vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n10 c2b       pclk      c2b_n5  vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2n11 c2b_n5    c2b_b     vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2ip  c2        c2b       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nc2in  c2        c2b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
 
 * ----------------------------------------------------------------------------
 * Swallow register, high for the first cycle after a load with ld0 set
 * ----------------------------------------------------------------------------
 
-Nswp1  sw_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: two clk periods to reach the prescaler
-Nswp2  sw_p1     c1b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswp3  sw_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswp4  sw_p1     ld0       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswp5  sw_a      pclk      sw_p1   vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn1  sw_a      c0        sw_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn2  sw_n1     c1b       sw_n2   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn3  sw_n2     c2b       sw_n3   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn4  sw_n3     ld0       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswp6  sw_b      pclk      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn5  sw_b      sw_a      sw_n4   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn6  sw_n4     pclk      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswp7  swallow_b sw_b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn7  swallow_b pclk      sw_n5   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswn8  sw_n5     sw_b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswip  swallow   swallow_b vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nswin  swallow   swallow_b vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
+Nswp1  sw_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: two clk periods to reach the prescaler
+Nswp2  sw_p1     c1b       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswp3  sw_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswp4  sw_p1     ld0       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswp5  sw_a      pclk      sw_p1   vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn1  sw_a      c0        sw_n1   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn2  sw_n1     c1b       sw_n2   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn3  sw_n2     c2b       sw_n3   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn4  sw_n3     ld0       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswp6  sw_b      pclk      vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn5  sw_b      sw_a      sw_n4   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn6  sw_n4     pclk      vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswp7  swallow_b sw_b      vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn7  swallow_b pclk      sw_n5   vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswn8  sw_n5     sw_b      vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswip  swallow   swallow_b vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nswin  swallow   swallow_b vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
 
 * ----------------------------------------------------------------------------
 * Output flop on clk, fires in count 3 while q2 is high
 * ----------------------------------------------------------------------------
 
-Nfbp1  fb_p1     q2        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: count settles a cycle ahead, q2 is early
-Nfbp2  fb_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbp3  fb_p1     c1        vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbp4  fb_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbp5  fb_a      clk       fb_p1   vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn1  fb_a      q2        fb_n1   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn2  fb_n1     c0        fb_n2   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn3  fb_n2     c1        fb_n3   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn4  fb_n3     c2b       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbp6  fb_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn5  fb_b      fb_a      fb_n4   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn6  fb_n4     clk       vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbp7  fbn       fb_b      vdd     vdd  pmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn7  fbn       clk       fb_n5   vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbn8  fb_n5     fb_b      vss     vss  nmos_rvt l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}
-Nfbip  fb        fbn       vdd     vdd  pmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ 2 fins: drives the PFD input
-Nfbin  fb        fbn       vss     vss  nmos_rvt l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}
+Nfbp1  fb_p1     q2        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  $ 3 fins: four in series, fb_a falls within q2's high cycle
+Nfbp2  fb_p1     c0        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbp3  fb_p1     c1        vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbp4  fb_p1     c2b       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbp5  fb_a      clk       fb_p1   vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn1  fb_a      q2        fb_n1   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn2  fb_n1     c0        fb_n2   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn3  fb_n2     c1        fb_n3   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn4  fb_n3     c2b       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbp6  fb_b      clk       vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn5  fb_b      fb_a      fb_n4   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn6  fb_n4     clk       vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbp7  fbn       fb_b      vdd     vdd  pmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn7  fbn       clk       fb_n5   vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbn8  fb_n5     fb_b      vss     vss  nmos_rvt l=20n  nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}
+Nfbip  fb        fbn       vdd     vdd  pmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: drives the PFD input, 3-fin flop ahead
+Nfbin  fb        fbn       vss     vss  nmos_rvt l=20n  nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}
 
 * ----------------------------------------------------------------------------
 * Wire loads
