@@ -69,19 +69,19 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja
 * charge null moves with temperature. Nsrc1a is drawn as two fingers around
 * p1_top, which halves that junction and cut the null's spread from -20 to
 * 100 C at ss from 48 to 14 ps. Written with p1_top as its drain, it is still
-* the source in operation. The NMOS switch is lvt like the PMOS one, which
-* then puts pump 1's null within 7 ps of pump 2's own at both temperature
-* ends of ss.
+* the source in operation. Both switches are 40 nm long and the NMOS one is
+* rvt, which puts pump 1's null within 6 ps of pump 2's own at both
+* temperature ends of ss.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={21.5*ja} psej={43*jp} pdej={21.5*jp}  $ 0.7% sigma at tt
 Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.8% sigma at tt
 Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.9% sigma at tt
 Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={43*ja} psej={21.5*jp} pdej={43*jp}  $ 1.0% sigma at tt
-Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsrc1a    p1_top   pbias    vctrl    vdd   pmos_lvt   l=40n  nfin=22 nf=2 asej={44*ja} adej={22*ja} psej={44*jp} pdej={22*jp}  $ two fingers, p1_top shared, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={9*ja} psej={4.5*jp} pdej={9*jp}  $ 1.0% sigma at tt
 Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.8% sigma at tt
 Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.7% sigma at tt
@@ -118,14 +118,14 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja
 * most. C1 stays at 25.8 pF for a band at 3.76 GHz, where the loop's damping
 * at N = 16 and tt was set.
 *         top      bottom
-C1fixed   vctrl    vdd      {17.67p*cap_scale}
-Cseg1     vctrl    plate1   {6.560p*cap_scale}
-Cseg2     vctrl    plate2   {5.551p*cap_scale}
-Cseg3     vctrl    plate3   {4.785p*cap_scale}
-Cseg4     vctrl    plate4   {4.075p*cap_scale}
-Cseg5     vctrl    plate5   {3.745p*cap_scale}
-Cseg6     vctrl    plate6   {3.180p*cap_scale}
-Cseg7     vctrl    plate7   {2.688p*cap_scale}
+C1fixed   vctrl    vdd      {17.62p*cap_scale}
+Cseg1     vctrl    plate1   {6.273p*cap_scale}
+Cseg2     vctrl    plate2   {5.230p*cap_scale}
+Cseg3     vctrl    plate3   {4.736p*cap_scale}
+Cseg4     vctrl    plate4   {4.202p*cap_scale}
+Cseg5     vctrl    plate5   {3.660p*cap_scale}
+Cseg6     vctrl    plate6   {3.063p*cap_scale}
+Cseg7     vctrl    plate7   {2.648p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
