@@ -37,9 +37,9 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4 asej={4*ja} 
 * Switches sit on the rail side of the current sources, so vctrl and vbp see
 * only quiet drains. en gates a device in series with each switch, and the
 * replica keeps running while en is low, so the pumps match at once on
-* release. The replica copies pump 2's stacks at eight ninths of their
-* fins, with one device of half fins for each switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
-* switches and enables of a 24th.
+* release. The replica's stacks hold about 1.9 times pump 2's fins at the
+* same current density, with one device of half fins for each switch and
+* enable pair. Pump 1 carries about an 11th of pump 2's current.
 *
 * The sigma beside a source or sink is the spread that its own threshold
 * offset gives its pump's up and down mismatch at vdd/2 in lock. The
@@ -73,15 +73,15 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja
 * rvt, which puts pump 1's null within 6 ps of pump 2's own at both
 * temperature ends of ss.
 *         drain    gate     source   bulk  device     l      fins
-Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
 Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={21.5*ja} psej={43*jp} pdej={21.5*jp}  $ 0.7% sigma at tt
 Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.8% sigma at tt
 Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.9% sigma at tt
 Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={43*ja} psej={21.5*jp} pdej={43*jp}  $ 1.0% sigma at tt
-Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
 Nsrc1a    p1_top   pbias    vctrl    vdd   pmos_lvt   l=40n  nfin=22 nf=2 asej={44*ja} adej={22*ja} psej={44*jp} pdej={22*jp}  $ two fingers, p1_top shared, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
 Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={9*ja} psej={4.5*jp} pdej={9*jp}  $ 1.0% sigma at tt
 Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.8% sigma at tt
 Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.7% sigma at tt
@@ -91,20 +91,22 @@ Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja
 Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.5% sigma at tt
 Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.4% sigma at tt
 Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={4.5*ja} psej={9*jp} pdej={4.5*jp}  $ 0.4% sigma at tt
-Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
-* the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
-* larger than the replica, which brings its charge gain back to 104 uA at tt.
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={24*ja} psej={48*jp} pdej={24*jp}  $ 12 mV at I2, vdd/2 and tt
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48 asej={24*ja} adej={48*ja} psej={24*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on dnb
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 asej={268*ja} adej={268*ja} psej={268*jp} pdej={268*jp}  $ 1.8% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80 asej={40*ja} adej={80*ja} psej={40*jp} pdej={80*jp}  $ 3 x 80 fins, 1.2% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80 asej={40*ja} adej={40*ja} psej={40*jp} pdej={40*jp}  $ 0.7% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={40*ja} psej={80*jp} pdej={40*jp}  $ 0.5% sigma at tt
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48 asej={24*ja} adej={48*ja} psej={24*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on up
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={24*ja} psej={48*jp} pdej={24*jp}  $ 12 mV at I2, vdd/2 and tt
+* the pump is off, so each pulse starts late. The ring's gain from vbp is
+* 0.55 of its gain from vctrl with its junctions drawn, against 0.3 before,
+* so pump 2 was cut to 0.475 of its earlier size to hold the proportional
+* gain near fref/20 at tt.
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=23 asej={23*ja} adej={11.5*ja} psej={23*jp} pdej={11.5*jp}  $ 12 mV at I2, vdd/2 and tt
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=23 asej={11.5*ja} adej={23*ja} psej={11.5*jp} pdej={23*jp}  $ p2_en shared with the enable
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=127 asej={127*ja} adej={127*ja} psej={127*jp} pdej={127*jp}  $ 2.6% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=38 asej={19*ja} adej={38*ja} psej={19*jp} pdej={38*jp}  $ 3 x 38 fins, 1.7% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=38 asej={19*ja} adej={19*ja} psej={19*jp} pdej={19*jp}  $ 1.0% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=38 asej={38*ja} adej={19*ja} psej={38*jp} pdej={19*jp}  $ 0.7% sigma at tt
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=23 asej={11.5*ja} adej={23*ja} psej={11.5*jp} pdej={23*jp}  $ n2_en shared with the enable
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=23 asej={23*ja} adej={11.5*ja} psej={23*jp} pdej={11.5*jp}  $ 12 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
@@ -115,17 +117,18 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja
 * as the inverse of the band's frequency at vdd/2 and tt, so damping holds
 * from band to band. It goes as that load to the power 1.05, which keeps the
 * span clear of its lower limit at ff, where the rest of vctrl's load weighs
-* most. C1 stays at 25.8 pF for a band at 3.76 GHz, where the loop's damping
-* at N = 16 and tt was set.
+* most. C1 stays at 32.3 pF for a band at 3.76 GHz, where the loop's damping
+* at N = 16 and tt was set. It is 1.25 times its earlier size, which brings
+* that damping back above 1.35 with the smaller pump 2.
 *         top      bottom
-C1fixed   vctrl    vdd      {17.62p*cap_scale}
-Cseg1     vctrl    plate1   {6.273p*cap_scale}
-Cseg2     vctrl    plate2   {5.230p*cap_scale}
-Cseg3     vctrl    plate3   {4.736p*cap_scale}
-Cseg4     vctrl    plate4   {4.202p*cap_scale}
-Cseg5     vctrl    plate5   {3.660p*cap_scale}
-Cseg6     vctrl    plate6   {3.063p*cap_scale}
-Cseg7     vctrl    plate7   {2.648p*cap_scale}
+C1fixed   vctrl    vdd      {22.03p*cap_scale}
+Cseg1     vctrl    plate1   {7.841p*cap_scale}
+Cseg2     vctrl    plate2   {6.538p*cap_scale}
+Cseg3     vctrl    plate3   {5.920p*cap_scale}
+Cseg4     vctrl    plate4   {5.252p*cap_scale}
+Cseg5     vctrl    plate5   {4.575p*cap_scale}
+Cseg6     vctrl    plate6   {3.829p*cap_scale}
+Cseg7     vctrl    plate7   {3.310p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
