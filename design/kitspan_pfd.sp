@@ -68,7 +68,7 @@ Ndnbp    dnb      dnint    vdd      vdd  pmos_rvt l=20n nfin=8 asej={8*ja} adej=
 * Reset
 * ----------------------------------------------------------------------------
 * Both series orders are used in each NOR so that up and dn see the same
-* load. The two inverters set the reset pulse (44 ps at ff and -20 C, 93 ps at
+* load. The two inverters set the reset pulse (44 ps at ff and -20 C, 91.5 ps at
 * ss and -20 C). They were 40 nm long until the junctions lengthened the
 * pulse by a third.
 

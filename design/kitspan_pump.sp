@@ -67,11 +67,11 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja
 * p1_top charges in each pulse and drains into vctrl through Nsrc1a until the
 * next one, more slowly when cold, so its junction sets how far pump 1's
 * charge null moves with temperature. Nsrc1a is drawn as two fingers around
-* p1_top, which halves that junction and cut the null's spread from -20 to
-* 100 C at ss from 48 to 14 ps. Written with p1_top as its drain, it is still
-* the source in operation. Both switches are 40 nm long and the NMOS one is
-* rvt, which puts pump 1's null within 6 ps of pump 2's own at both
-* temperature ends of ss.
+* p1_top, which halves that junction. Written with p1_top as its drain, it
+* is still the source in operation. Both switches are 40 nm long and the
+* NMOS one is rvt. With both changes the null moves 9.6 ps from -20 to
+* 100 C at ss (48 ps before), and it lies within 6 ps of pump 2's own at
+* both temperature ends.
 *         drain    gate     source   bulk  device     l      fins
 Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
 Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={21.5*ja} psej={43*jp} pdej={21.5*jp}  $ 0.7% sigma at tt
