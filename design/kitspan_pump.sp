@@ -110,10 +110,10 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja
 * C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
 * Segment k is connected while the band code is below k. C1 in each band
 * follows the ring's load in that band, taken as the inverse of the band's
-* frequency at vdd/2 and tt, so damping holds from band to band. It goes as that load to the power 1.05, which keeps the
-* span clear of its lower limit at ff, where the rest of vctrl's load weighs
-* most. C1 stays at 25.8 pF for a band at 3.76 GHz, where the loop's damping
-* at N = 16 and tt was set.
+* frequency at vdd/2 and tt, so damping holds from band to band. It goes as
+* that load to the power 1.05, which keeps the span clear of its lower limit
+* at ff, where the rest of vctrl's load weighs most. C1 stays at 25.8 pF for
+* a band at 3.76 GHz, where the loop's damping at N = 16 and tt was set.
 *         top      bottom
 C1fixed   vctrl    vdd      {17.62p*cap_scale}
 Cseg1     vctrl    plate1   {6.273p*cap_scale}
