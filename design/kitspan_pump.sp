@@ -112,14 +112,14 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=23 asej={23*ja
 * C1
 * ----------------------------------------------------------------------------
 * C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
-* Segment k is connected while the band code is below k, as the ring's band
-* segments are. C1 in each band follows the ring's load in that band, taken
-* as the inverse of the band's frequency at vdd/2 and tt, so damping holds
-* from band to band. It goes as that load to the power 1.05, which keeps the
-* span clear of its lower limit at ff, where the rest of vctrl's load weighs
-* most. C1 stays at 32.3 pF for a band at 3.76 GHz, where the loop's damping
-* at N = 16 and tt was set. It is 1.25 times its earlier size, which brings
-* that damping back above 1.35 with the smaller pump 2.
+* Segment k is connected while the band code is below k. C1 in each band
+* follows the ring's load in that band, taken as the inverse of the band's
+* frequency at vdd/2 and tt, so damping holds from band to band. It goes as
+* that load to the power 1.05, which keeps the span clear of its lower limit
+* at ff, where the rest of vctrl's load weighs most. C1 stays at 32.3 pF for
+* a band at 3.76 GHz, where the loop's damping at N = 16 and tt was set. It
+* is 1.25 times its first refit, which brings that damping back above 1.35
+* with the smaller pump 2.
 *         top      bottom
 C1fixed   vctrl    vdd      {22.03p*cap_scale}
 Cseg1     vctrl    plate1   {7.841p*cap_scale}
