@@ -18,8 +18,8 @@ Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} 
 Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * complement loads, the same devices as the switch gates on up and dnb
-Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=50 asej={50*ja} adej={50*ja} psej={50*jp} pdej={50*jp}  $ 2 + 48 fins at 40 nm, as on up
-Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=50 asej={50*ja} adej={50*ja} psej={50*jp} pdej={50*jp}  $ 2 + 48 fins at 20 nm, as on dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=25 asej={25*ja} adej={25*ja} psej={25*jp} pdej={25*jp}  $ 2 + 23 fins at 40 nm, as on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=27 asej={27*ja} adej={27*ja} psej={27*jp} pdej={27*jp}  $ 23 fins at 20 nm and 2 at 40 nm, as on dnb
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
