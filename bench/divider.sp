@@ -49,20 +49,6 @@ cout  clk_out 0  20f
 
 .ic v(xcore.vctrl)={vctrl0} v(xcore.outp)={vdd} v(xcore.outn)={vctrl0}
 
-* The divider starts in one consistent state, every flop's first stage and
-* output low and the nodes after them to match. Without it the operating
-* point of the resized divider fails at ff and 100 C.
-.ic v(xcore.xdiv.q1)=0        v(xcore.xdiv.q2)=0        v(xcore.xdiv.q1_a)=0
-.ic v(xcore.xdiv.q2_a)=0      v(xcore.xdiv.q1_b)=0      v(xcore.xdiv.pclk)=0
-.ic v(xcore.xdiv.q1b)={vdd}
-.ic v(xcore.xdiv.c0b)=0       v(xcore.xdiv.c1b)=0       v(xcore.xdiv.c2b)=0
-.ic v(xcore.xdiv.c0b_a)=0     v(xcore.xdiv.c1b_a)=0     v(xcore.xdiv.c2b_a)=0
-.ic v(xcore.xdiv.c0b_b)={vdd} v(xcore.xdiv.c1b_b)={vdd} v(xcore.xdiv.c2b_b)={vdd}
-.ic v(xcore.xdiv.c0)={vdd}    v(xcore.xdiv.c1)={vdd}    v(xcore.xdiv.c2)={vdd}
-.ic v(xcore.xdiv.sw_a)=0      v(xcore.xdiv.sw_b)=0      v(xcore.xdiv.swallow_b)=0
-.ic v(xcore.xdiv.swallow)={vdd}
-.ic v(xcore.xdiv.fb_a)=0      v(xcore.xdiv.fbn)=0
-
 .else
 
 * ----------------------------------------------------------------------------

@@ -349,4 +349,20 @@ Cfbn3  fb_n3     vss  {0.15f*wire_scale*cap_scale}
 Cfbn4  fb_n4     vss  {0.15f*wire_scale*cap_scale}
 Cfbn5  fb_n5     vss  {0.15f*wire_scale*cap_scale}
 
+* ----------------------------------------------------------------------------
+* Power-up state
+* ----------------------------------------------------------------------------
+* Every flop's first stage and output start low and the nodes after them to
+* match. Without one consistent state the operating point of any deck that
+* holds the divider fails at ff and 100 C, since its dynamic nodes leave the
+* solve free.
+.ic v(q1)=0        v(q2)=0        v(q1_a)=0      v(q2_a)=0      v(q1_b)=0
+.ic v(pclk)=0      v(q1b)={vdd}
+.ic v(c0b)=0       v(c1b)=0       v(c2b)=0
+.ic v(c0b_a)=0     v(c1b_a)=0     v(c2b_a)=0
+.ic v(c0b_b)={vdd} v(c1b_b)={vdd} v(c2b_b)={vdd}
+.ic v(c0)={vdd}    v(c1)={vdd}    v(c2)={vdd}
+.ic v(sw_a)=0      v(sw_b)=0      v(swallow_b)=0 v(swallow)={vdd}
+.ic v(fb_a)=0      v(fbn)=0
+
 .ends kitspan_div
