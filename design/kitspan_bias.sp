@@ -36,13 +36,14 @@ Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nf
 * ----------------------------------------------------------------------------
 * vbp buffer
 * ----------------------------------------------------------------------------
-* Left at a third of a ring stage (its first-cut size), because its 1/gm is
-* the loop's resistor. Doubling
-* it would cut its jitter by the square root of 2, but pump 2's current and
-* switches would have to double with it to hold the damping.
-Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  $ a third of a ring tail
-Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp}  $ a third of a ring input device, fully on
-Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  $ a third of both ring loads as one diode
+* Its 1/gm is the loop's resistor and its noise moves vbp alone. The ring's
+* gain from vbp is 0.55 of its gain from vctrl with junctions drawn, so the
+* buffer is a whole ring stage, three times its first cut, and pump 2 grows
+* with it to hold the proportional gain. It also carries over twice pump 2's
+* current, so a pulse of either sign leaves the diode most of its own.
+Nbuf_tail    buf_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  $ one ring tail
+Nbuf_in      vbp         vdd         buf_tail    vss         nmos_slvt  l=40n nfin=96 asej={96*ja} adej={96*ja} psej={96*jp} pdej={96*jp}  $ one ring input device, fully on
+Nbuf_load    vbp         vbp         vdd         vdd         pmos_slvt  l=40n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  $ both ring loads as one diode
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -18,8 +18,8 @@ Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} 
 Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * complement loads, the same devices as the switch gates on up and dnb
-Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=25 asej={25*ja} adej={25*ja} psej={25*jp} pdej={25*jp}  $ 2 + 23 fins at 40 nm, as on up
-Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=27 asej={27*ja} adej={27*ja} psej={27*jp} pdej={27*jp}  $ 23 fins at 20 nm and 2 at 40 nm, as on dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=71 asej={71*ja} adej={71*ja} psej={71*jp} pdej={71*jp}  $ 2 + 69 fins at 40 nm, as on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=73 asej={73*ja} adej={73*ja} psej={73*jp} pdej={73*jp}  $ 69 fins at 20 nm and 2 at 40 nm, as on dnb
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
@@ -97,16 +97,17 @@ Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} 
 * The sink's stack sits above the switch, and its inner nodes float up while
 * the pump is off, so each pulse starts late. The ring's gain from vbp is
 * 0.55 of its gain from vctrl with its junctions drawn, against 0.3 before,
-* so pump 2 was cut to 0.475 of its earlier size to hold the proportional
-* gain near fref/20 at tt.
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=23 asej={23*ja} adej={11.5*ja} psej={23*jp} pdej={11.5*jp}  $ 12 mV at I2, vdd/2 and tt
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=23 asej={11.5*ja} adej={23*ja} psej={11.5*jp} pdej={23*jp}  $ p2_en shared with the enable
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=127 asej={127*ja} adej={127*ja} psej={127*jp} pdej={127*jp}  $ 2.6% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=38 asej={19*ja} adej={38*ja} psej={19*jp} pdej={38*jp}  $ 3 x 38 fins, 1.7% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=38 asej={19*ja} adej={19*ja} psej={19*jp} pdej={19*jp}  $ 1.0% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=38 asej={38*ja} adej={19*ja} psej={38*jp} pdej={19*jp}  $ 0.7% sigma at tt
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=23 asej={11.5*ja} adej={23*ja} psej={11.5*jp} pdej={23*jp}  $ n2_en shared with the enable
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=23 asej={23*ja} adej={11.5*ja} psej={23*jp} pdej={11.5*jp}  $ 12 mV at I2, vdd/2 and tt
+* so the vbp buffer's noise weighs almost twice as much. The buffer is
+* therefore a whole ring stage, and pump 2 follows it at 1.425 times its
+* earlier size, which holds the proportional gain near fref/20 at tt.
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=69 asej={69*ja} adej={34.5*ja} psej={69*jp} pdej={34.5*jp}  $ 12 mV at I2, vdd/2 and tt
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=69 asej={34.5*ja} adej={69*ja} psej={34.5*jp} pdej={69*jp}  $ p2_en shared with the enable
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=381 asej={381*ja} adej={381*ja} psej={381*jp} pdej={381*jp}  $ 1.5% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=114 asej={57*ja} adej={114*ja} psej={57*jp} pdej={114*jp}  $ 3 x 114 fins, 1.0% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=114 asej={57*ja} adej={57*ja} psej={57*jp} pdej={57*jp}  $ 0.6% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=114 asej={114*ja} adej={57*ja} psej={114*jp} pdej={57*jp}  $ 0.4% sigma at tt
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=69 asej={34.5*ja} adej={69*ja} psej={34.5*jp} pdej={69*jp}  $ n2_en shared with the enable
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=69 asej={69*ja} adej={34.5*ja} psej={69*jp} pdej={34.5*jp}  $ 12 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
