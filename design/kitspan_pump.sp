@@ -18,8 +18,8 @@ Nen_p     en_n     en       vdd      vdd   pmos_rvt   l=20n  nfin=1 asej={1*ja} 
 Nen_n     en_n     en       vss      vss   nmos_rvt   l=20n  nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ static
 
 * complement loads, the same devices as the switch gates on up and dnb
-Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=50 asej={50*ja} adej={50*ja} psej={50*jp} pdej={50*jp}  $ 2 + 48 fins at 40 nm, as on up
-Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=50 asej={50*ja} adej={50*ja} psej={50*jp} pdej={50*jp}  $ 2 + 48 fins at 20 nm, as on dnb
+Nload_up  vss      upb      vss      vss   nmos_lvt   l=40n  nfin=71 asej={71*ja} adej={71*ja} psej={71*jp} pdej={71*jp}  $ 2 + 69 fins at 40 nm, as on up
+Nload_dn  vdd      dn       vdd      vdd   pmos_lvt   l=20n  nfin=73 asej={73*ja} adej={73*ja} psej={73*jp} pdej={73*jp}  $ 69 fins at 20 nm and 2 at 40 nm, as on dnb
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
@@ -37,9 +37,9 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4 asej={4*ja} 
 * Switches sit on the rail side of the current sources, so vctrl and vbp see
 * only quiet drains. en gates a device in series with each switch, and the
 * replica keeps running while en is low, so the pumps match at once on
-* release. The replica copies pump 2's stacks at eight ninths of their
-* fins, with one device of half fins for each switch and enable pair. Pump 1 carries a 24th of pump 2's current, with
-* switches and enables of a 24th.
+* release. The replica's stacks hold about 1.9 times pump 2's fins at the
+* same current density, with one device of half fins for each switch and
+* enable pair. Pump 1 carries about an 11th of pump 2's current.
 *
 * The sigma beside a source or sink is the spread that its own threshold
 * offset gives its pump's up and down mismatch at vdd/2 in lock. The
@@ -48,18 +48,12 @@ Nout      pbias    mirror   vdd      vdd   pmos_slvt  l=40n  nfin=4 asej={4*ja} 
 *         drain    gate     source   bulk  device     l      fins
 Nrep_psw  rep_p    vss      vdd      vdd   pmos_lvt   l=20n  nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  $ drop of switch and enable in series
 Nrep_src  replica  pbias    rep_p    vdd   pmos_lvt   l=40n  nfin=240 asej={240*ja} adej={240*ja} psej={240*jp} pdej={240*jp}  $ keeps pbias above the amplifier floor
-Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
-Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 0.7% sigma at tt
-Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={72*ja} psej={72*jp} pdej={72*jp}  $ 0.5% sigma at tt
+Nrep_snka replica  vbn      rep_s2   vss   nmos_rvt   l=40n  nfin=72 asej={36*ja} adej={72*ja} psej={36*jp} pdej={72*jp}  $ 3 x 72 fins as pump 2's sink, 1.1% sigma at tt
+Nrep_snkb rep_s2   vbn      rep_s3   vss   nmos_rvt   l=40n  nfin=72 asej={36*ja} adej={36*ja} psej={36*jp} pdej={36*jp}  $ 0.7% sigma at tt
+Nrep_snkc rep_s3   vbn      rep_n    vss   nmos_rvt   l=40n  nfin=72 asej={72*ja} adej={36*ja} psej={72*jp} pdej={36*jp}  $ 0.5% sigma at tt
 Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  $ drop of switch and enable in series
 
 * pump 1 into C1
-* The NMOS switch is rvt at l = 40n, with a threshold above the PMOS switch's,
-* so the sink opens later and closes sooner than the source in each pulse.
-* That moves pump 1's balance, and the loop's settling point with it, 9 ps
-* later at ss and -20 C, near pump 2's own balance, so pump 2 leaves little
-* net charge on vbp in lock. It costs about 1% of the sink's DC current at
-* vdd/2. The NMOS enable is lvt at l = 40n, near the PMOS switch's threshold.
 * Sink and source are stacks, which keep I1 near one tail fin's current on
 * enough fins for about 4.4% sigma of the two pumps' difference at tt and 5.5%
 * at ss. Each switch sits below the first device of its stack, so that only
@@ -70,60 +64,72 @@ Nrep_nsw  rep_n    vdd      vss      vss   nmos_lvt   l=40n  nfin=24 asej={24*ja
 * pump 1's charge gain within 4% of the earlier 4 x 4 stack's at tt and ss
 * (10% at ff). A 12 x 12 sink alone moved pump 1's charge null by about 47 ps
 * at tt.
+* p1_top charges in each pulse and drains into vctrl through Nsrc1a until the
+* next one, more slowly when cold, so its junction sets how far pump 1's
+* charge null moves with temperature. Nsrc1a is drawn as two fingers around
+* p1_top, which halves that junction. Written with p1_top as its drain, it
+* is still the source in operation. Both switches are 40 nm long and the
+* NMOS one is rvt. With both changes the null moves 9.6 ps from -20 to
+* 100 C at ss (48 ps before), and it lies within 6 ps of pump 2's own at
+* both temperature ends.
 *         drain    gate     source   bulk  device     l      fins
-Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
-Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.7% sigma at tt
-Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.8% sigma at tt
-Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 0.9% sigma at tt
-Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 1.0% sigma at tt
-Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
-Nsrc1a    vctrl    pbias    p1_top   vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={43*ja} psej={43*jp} pdej={43*jp}  $ 5 x 43 fins, a 28th of the replica, 1.8% sigma at tt
+Nen1_p    p1_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
+Nsrc1e    p1_s4    pbias    p1_en    vdd   pmos_lvt   l=40n  nfin=43 asej={43*ja} adej={21.5*ja} psej={43*jp} pdej={21.5*jp}  $ 0.7% sigma at tt
+Nsrc1d    p1_s3    pbias    p1_s4    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.8% sigma at tt
+Nsrc1c    p1_s2    pbias    p1_s3    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={21.5*ja} psej={21.5*jp} pdej={21.5*jp}  $ 0.9% sigma at tt
+Nsrc1b    p1_sw    pbias    p1_s2    vdd   pmos_lvt   l=40n  nfin=43 asej={21.5*ja} adej={43*ja} psej={21.5*jp} pdej={43*jp}  $ 1.0% sigma at tt
+Nsw1_p    p1_top   dnb      p1_sw    vdd   pmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
+Nsrc1a    p1_top   pbias    vctrl    vdd   pmos_lvt   l=40n  nfin=22 nf=2 asej={44*ja} adej={22*ja} psej={44*jp} pdej={22*jp}  $ two fingers, p1_top shared, 1.8% sigma at tt
 Nsnk1a    vctrl    vbn      n1_top   vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 10 x 9 fins, 0.9 fin of current, 2.0% sigma at tt
-Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2, rvt opens late
-Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 1.0% sigma at tt
-Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.8% sigma at tt
-Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.7% sigma at tt
-Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.6% sigma at tt
-Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.6% sigma at tt
-Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.5% sigma at tt
-Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.5% sigma at tt
-Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.4% sigma at tt
-Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={9*ja} psej={9*jp} pdej={9*jp}  $ 0.4% sigma at tt
-Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ a 24th of pump 2
+Nsw1_n    n1_top   up       n1_sw    vss   nmos_rvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
+Nsnk1b    n1_sw    vbn      n1_s2    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={9*ja} psej={4.5*jp} pdej={9*jp}  $ 1.0% sigma at tt
+Nsnk1c    n1_s2    vbn      n1_s3    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.8% sigma at tt
+Nsnk1d    n1_s3    vbn      n1_s4    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.7% sigma at tt
+Nsnk1e    n1_s4    vbn      n1_s5    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.6% sigma at tt
+Nsnk1f    n1_s5    vbn      n1_s6    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.6% sigma at tt
+Nsnk1g    n1_s6    vbn      n1_s7    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.5% sigma at tt
+Nsnk1h    n1_s7    vbn      n1_s8    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.5% sigma at tt
+Nsnk1i    n1_s8    vbn      n1_s9    vss   nmos_rvt   l=40n  nfin=9 asej={4.5*ja} adej={4.5*ja} psej={4.5*jp} pdej={4.5*jp}  $ 0.4% sigma at tt
+Nsnk1j    n1_s9    vbn      n1_en    vss   nmos_rvt   l=40n  nfin=9 asej={9*ja} adej={4.5*ja} psej={9*jp} pdej={4.5*jp}  $ 0.4% sigma at tt
+Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  $ scaled to I1
 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
-* the pump is off, so each pulse starts late. Pump 2 is therefore a ninth
-* larger than the replica, which brings its charge gain back to 104 uA at tt.
-Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 12 mV at I2, vdd/2 and tt
-Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on dnb
-Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=268 asej={268*ja} adej={268*ja} psej={268*jp} pdej={268*jp}  $ 1.8% sigma at tt
-Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 3 x 80 fins, 1.2% sigma at tt
-Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 0.7% sigma at tt
-Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  $ 0.5% sigma at tt
-Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 2.9 fF with pump 1's on up
-Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  $ 12 mV at I2, vdd/2 and tt
+* the pump is off, so each pulse starts late. The ring's gain from vbp is
+* 0.55 of its gain from vctrl with its junctions drawn, against 0.3 before,
+* so the vbp buffer's noise weighs almost twice as much. The buffer is
+* therefore a whole ring stage, and pump 2 follows it at 1.425 times its
+* earlier size, which holds the proportional gain near fref/20 at tt.
+Nen2_p    p2_en    en_n     vdd      vdd   pmos_lvt   l=20n  nfin=69 asej={69*ja} adej={34.5*ja} psej={69*jp} pdej={34.5*jp}  $ 12 mV at I2, vdd/2 and tt
+Nsw2_p    p2_src   dnb      p2_en    vdd   pmos_lvt   l=20n  nfin=69 asej={34.5*ja} adej={69*ja} psej={34.5*jp} pdej={69*jp}  $ p2_en shared with the enable
+Nsrc2     vbp      pbias    p2_src   vdd   pmos_lvt   l=40n  nfin=381 asej={381*ja} adej={381*ja} psej={381*jp} pdej={381*jp}  $ 1.5% sigma at tt
+Nsnk2a    vbp      vbn      n2_s2    vss   nmos_rvt   l=40n  nfin=114 asej={57*ja} adej={114*ja} psej={57*jp} pdej={114*jp}  $ 3 x 114 fins, 1.0% sigma at tt
+Nsnk2b    n2_s2    vbn      n2_s3    vss   nmos_rvt   l=40n  nfin=114 asej={57*ja} adej={57*ja} psej={57*jp} pdej={57*jp}  $ 0.6% sigma at tt
+Nsnk2c    n2_s3    vbn      n2_src   vss   nmos_rvt   l=40n  nfin=114 asej={114*ja} adej={57*ja} psej={114*jp} pdej={57*jp}  $ 0.4% sigma at tt
+Nsw2_n    n2_src   up       n2_en    vss   nmos_lvt   l=40n  nfin=69 asej={34.5*ja} adej={69*ja} psej={34.5*jp} pdej={69*jp}  $ n2_en shared with the enable
+Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=69 asej={69*ja} adej={34.5*ja} psej={69*jp} pdej={34.5*jp}  $ 12 mV at I2, vdd/2 and tt
 
 * ----------------------------------------------------------------------------
 * C1
 * ----------------------------------------------------------------------------
 * C1 is returned to vdd, so vctrl follows supply steps as the ring loads do.
-* Segment k is connected while the band code is below k. The parts follow
-* the ring's stage load and band segments in proportion, 1.91 pF for each fF
-* of the earlier ring's load (its own 8.70 fF and ideal segments). The
-* present ring's gate-capacitance segments are 0.88 of those in every band,
-* so the proportion holds, and the 5% over the first fit brings the damping
-* at N = 16 and tt from 1.335 to about 1.37. The plate switches scale with
-* their segments.
+* Segment k is connected while the band code is below k. C1 in each band
+* follows the ring's load in that band, taken as the inverse of the band's
+* frequency at vdd/2 and tt, so damping holds from band to band. It goes as
+* that load to the power 1.05, which keeps the span clear of its lower limit
+* at ff, where the rest of vctrl's load weighs most. C1 stays at 32.3 pF for
+* a band at 3.76 GHz, where the loop's damping at N = 16 and tt was set. It
+* is 1.25 times its first refit, which brings that damping back above 1.35
+* with the smaller pump 2.
 *         top      bottom
-C1fixed   vctrl    vdd      {15.46p*cap_scale}
-Cseg1     vctrl    plate1   {5.915p*cap_scale}
-Cseg2     vctrl    plate2   {4.874p*cap_scale}
-Cseg3     vctrl    plate3   {4.865p*cap_scale}
-Cseg4     vctrl    plate4   {4.328p*cap_scale}
-Cseg5     vctrl    plate5   {3.977p*cap_scale}
-Cseg6     vctrl    plate6   {3.154p*cap_scale}
-Cseg7     vctrl    plate7   {3.130p*cap_scale}
+C1fixed   vctrl    vdd      {22.03p*cap_scale}
+Cseg1     vctrl    plate1   {7.841p*cap_scale}
+Cseg2     vctrl    plate2   {6.538p*cap_scale}
+Cseg3     vctrl    plate3   {5.920p*cap_scale}
+Cseg4     vctrl    plate4   {5.252p*cap_scale}
+Cseg5     vctrl    plate5   {4.575p*cap_scale}
+Cseg6     vctrl    plate6   {3.829p*cap_scale}
+Cseg7     vctrl    plate7   {3.310p*cap_scale}
 
 * band decode
 * Pass-gate multiplexers stand in for NAND and NOR stacks, so every node is
