@@ -119,8 +119,8 @@ Nen2_n    n2_en    en       vss      vss   nmos_lvt   l=40n  nfin=69 asej={69*ja
 * that load to the power 1.05, which keeps the span clear of its lower limit
 * at ff, where the rest of vctrl's load weighs most. C1 stays at 32.3 pF for
 * a band at 3.76 GHz, where the loop's damping at N = 16 and tt was set. It
-* is 1.25 times its first refit, which brings that damping back above 1.35
-* with the smaller pump 2.
+* is 1.25 times its first refit, which holds that damping above 1.35 with
+* the gain from vbp that the junctions raised.
 *         top      bottom
 C1fixed   vctrl    vdd      {22.03p*cap_scale}
 Cseg1     vctrl    plate1   {7.841p*cap_scale}
