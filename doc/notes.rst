@@ -467,7 +467,12 @@ With the resized divider the runaway pilot's operating point failed at ff
 and 100 C for every vctrl nudge ("timestep too small" at the first time
 point), because its dynamic nodes gave the solve no consistent state. The
 divider deck now sets one power-up state on the divider's storage nodes,
-and the count is 16 there (divider bench, commit 288d175).
+and the count is 16 there (divider bench, commit 288d175). Every other deck
+that holds the divider then failed the same way at ff and 100 C (the buffer
+bench in band 4 and the model bench's tuning run in band 7, with trouble
+reported at xbias.rep_tail), so the power-up state moved into the divider's
+netlist as initial conditions, and the buffer bench met its row at ff
+(commit e8a02f7).
 
 5. Control logic
 ================
@@ -586,6 +591,39 @@ against 211.4 per us^2, step_error_pct 144%, loop bench at tt, commit
 ef5b604). The reference now starts one slip ahead (commit bdb1557), and the
 run fell steadily from 315 to 881 ps with vctrl moving 0.88 mV, 2% from the
 model (by hand).
+
+7.7 Loop gain doubled by the refitted ring
+------------------------------------------
+
+With junctions and the p-type band segments, the ring's gain from vbp rose
+to 0.55 of its gain from vctrl (18.5 against 33.6 GHz/V in band 7 at ss),
+against about 0.3 before, so the proportional gain doubled. The model bench
+at tt gave a worst fref/bw of 7.94 against its limit of 15, with damping
+2.52 at N = 16 (commit bce8df7). Pump 2 at 0.475 of its size and C1 1.25
+times larger gave a worst fref/bw of 20.43 at tt and 20.28 at ss, and
+peaking of 0.84 and 1.03 dB (model bench, commit edcffe0).
+
+7.8 vbp buffer noise over the bias generator's share
+----------------------------------------------------
+
+The narrower loop passed more of the vbp buffer's noise, which reaches the
+ring at the raised gain from vbp, and bias_jitter at ss rose to 1.997 ps
+against 1.5 ps, the buffer alone giving 1.737 ps (jitter bench, commit
+180dde3). The buffer is now a whole ring
+stage, three times its first cut, and pump 2 follows it at 1.425 times its
+first size, which keeps the proportional gain and leaves the diode over
+twice pump 2's current. bias_jitter at ss is then 1.380 ps, with the buffer
+at 0.984 ps (jitter bench, commit b8d0329).
+
+7.9 Pump 1's current through a long pulse
+-----------------------------------------
+
+In the ten-cycle run with vctrl preset 10 mV off, pump 1's sink gives
+2.66 uA as a pulse starts and settles at 1.96 uA after about 300 ps, because
+the stack below its switch recharges first. The model's charge curve ends
+at 56 ps and is extended with its end slope of 2.33 uA, so the 375 to
+1640 ps pulses of that run integrated 18.8% less than the model (loop bench
+at ss, commit edcffe0).
 
 8. Sign-off runs and run time
 =============================
