@@ -39,14 +39,14 @@ Nbt      tailb    vdd      vss      vss  nmos_rvt l=20n nfin=12 asej={12*ja} ade
 * ----------------------------------------------------------------------------
 * Restore
 * ----------------------------------------------------------------------------
-* The trip point of the first inverters centres the duty. With the wider
-* ampa, n/p fins of 4/4 gave 50.58% at tt and 4.0 GHz, and 6/4 move it
-* down by about 0.5%.
+* The trip point of the first inverters centres the duty. With junctions
+* drawn, n/p fins of 4/4 give a nominal 49.99% at ss and 4.0 GHz (50.26% at
+* tt, 50.64% at ff), and 6/4 move it down by about 1.1%.
 * The weak cross-coupled pair holds resta and restb complementary.
 
-Nran     resta    ampa     vss      vss  nmos_rvt l=20n nfin=6 asej={6*ja} adej={6*ja} psej={6*jp} pdej={6*jp}  $ 6 fins: trip point centres the duty at tt
+Nran     resta    ampa     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: trip point centres the duty
 Nrap     resta    ampa     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: as above
-Nrbn     restb    ampb     vss      vss  nmos_rvt l=20n nfin=6 asej={6*ja} adej={6*ja} psej={6*jp} pdej={6*jp}  $ 6 fins: copy of side a
+Nrbn     restb    ampb     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: copy of side a
 Nrbp     restb    ampb     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  $ 4 fins: copy of side a
 Nxabn    restb    resta    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: a quarter of the restore drive
 Nxabp    restb    resta    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  $ 1 fin: as above

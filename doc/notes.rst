@@ -625,6 +625,17 @@ at 56 ps and is extended with its end slope of 2.33 uA, so the 375 to
 1640 ps pulses of that run integrated 18.8% less than the model (loop bench
 at ss, commit edcffe0).
 
+7.10 Duty cycle low at ss with junctions
+----------------------------------------
+
+With junctions the d2s's nominal duty fell to 48.92% at ss and 4.0 GHz, and
+the worst seed reached 46.81% against the 47% limit (buffer bench, commit
+b8d0329), while tt gave 47.52 to 51.34% and ff 48.25 to 51.85%. Restore
+inverters of 4/5 fins overshot to 52.94% at ss. Restore inverters of 4/4
+fins in place of 6/4 centre it at 49.99%, and every seed lies within 47.88
+to 52.47% at ss, 48.40 to 52.21% at tt and 49.04 to 52.38% at ff (buffer
+bench on b8d0329 with that change).
+
 8. Sign-off runs and run time
 =============================
 
