@@ -45,13 +45,13 @@ integral comparison is the worst of the three (design notes, section 7.9).
 | range_high, highest frequency in the window (GHz) | at least 4.0 | 10.61 | 9.30 | 10.86 | vco, schematic |
 | band_overlap (%) | at least 10 | 98.0 | 99.3 | 93.8 | vco, schematic |
 | search_count, counts of N = 10 to 16 at vdd/2, -20 / 100 C | 58 to 70 | 61.10 to 67.31 / 60.23 to 66.74 | 60.62 to 66.68 / 60.05 to 67.96 | 60.51 to 67.86 / 61.15 to 68.13 | search, schematic |
-| runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | ? / ? | ? / ? | ? / ? | divider, schematic |
-| startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | ? / ? | ? / ? | ? / ? | divider, schematic |
-| narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / ? | detector, schematic |
-| gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 97.9 / 96.7 | 99.8 / 98.9 | 94.0 / ? | detector, schematic |
-| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | ? / ? | ? / ? | ? / ? | pumps, schematic and the model's equations |
-| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | ? / ? | ? / ? | ? / ? | pumps, schematic and the model's equations |
-| c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | ? | ? | ? | c1, schematic |
+| runaway_count, ring periods per fb period, -20 / 100 C | 15.95 to 16.05 | 16 / 16 | 16 / 16 | 16 / 16 | divider, schematic |
+| startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 97.2 / 84.3 | 230.9 / 162.4 | 46.4 / 45.8 | divider, schematic |
+| narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
+| gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 97.9 / 96.7 | 99.8 / 98.9 | 94.0 / 92.8 | detector, schematic |
+| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | 15.1 / 15.1 | 25.2 / 24.0 | ? / 10.2 | pumps, schematic and the model's equations |
+| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | -41.1 / -39.6 | -37.6 / -37.1 | ? / -41.6 | pumps, schematic and the model's equations |
+| c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 2.68 | 2.68 | 2.60 | c1, schematic |
 | duty_cycle, every seed at 4.0 and 2.5 GHz (%) | 47 to 53 | 48.40 to 52.21 | 47.88 to 52.47 | 49.04 to 52.38 | buffer, schematic, 20 seeds |
 | random_jitter, 10 kHz to 125 MHz (ps rms, estimate) | at most 4 | 2.153 | 2.619 | ? | jitter, schematic, .noise and charge kicks |
 | bias_jitter, the bias generator's share (ps, estimate, own row) | at most 1.5 | 1.055 | 1.379 | ? | jitter, schematic and .noise |
