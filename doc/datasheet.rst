@@ -1283,7 +1283,7 @@ Namo, Namd    36 fins, 40 nm         mirror of ampa
 Nbmo, Nbmd    36 fins, 40 nm         mirror of ampb, as ampa's
 Nat           18 fins, 20 nm         more current, less duty per mV of Namd
 Nbt           12 fins, 20 nm         tail of ampb
-Nran, Nrbn    6 fins, 20 nm          trip point centres the duty at tt
+Nran, Nrbn    4 fins, 20 nm          trip point centres the duty
 Nrap, Nrbp    4 fins, 20 nm          as Nran and Nrbn
 Ndan, Ndap    5 and 6 fins, 20 nm    fan-out 7 into the driver
 Noutn, Noutp  16 and 20 fins, 20 nm  20 fF at full swing
@@ -1307,86 +1307,78 @@ renamed copies, so the clk_out and tap buffers draw their own offsets, and
 a seed draws the same offsets at every corner and frequency. The nominal
 run starts cold, settles 1 ns and measures three cycles. Each seed starts
 from the nominal run's node voltages a tenth of a period before a rising
-edge of clk_out, drops one cycle and measures the next two, which agree
-within 0.025%. Every run has a 3 ps step limit (84 time points a cycle at
-4.0 GHz), and every run is checked for clk_out at both rails (and clk_div
-in the nominal runs). The bench prints duty_pct once for each seed and
+edge of clk_out, drops one cycle and measures the next two. Every run has a
+3 ps step limit (84 time points a cycle at 4.0 GHz). A run fails unless
+clk_out comes within a tenth of vdd of both rails, and in the nominal runs
+clk_div as well. The bench prints duty_pct once for each seed and
 frequency, and row duty_cycle (47 to 53%) judges every one of them.
 
 16.2 Results
 ------------
 
-The figures of the buffer bench at each corner are listed below (``signoff
-sim`` of the buffer bench on commit ab2da33, schematic, tt at 25 C, ss at
--20 C, ff at 100 C, and ss at 100 C with ``--at temp=100`` outside CI).
+The figures of the buffer bench at each corner are listed below, from the
+clean-clone sign-off run of commit 02c28ed (schematic, tt at 25 C, ss at
+-20 C, ff at 100 C). The power is that of both d2s in the nominal run.
 
-=========================  =======  =======  =======  =======  =======  =======  =======  =======
-Figure                     tt       tt       ss       ss       ff       ff       ss 100   ss 100
-                           4.0      2.5      4.0      2.5      4.0      2.5      4.0      2.5
-=========================  =======  =======  =======  =======  =======  =======  =======  =======
-band                       4        1        6        3        2        0        4        1
-vctrl (V)                  0.3462   0.3446   0.3298   0.3260   0.3521   0.3825   0.3196   0.3233
-nominal duty (%)           50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
-sigma of the seeds (%)     0.74     0.68     0.91     0.82     0.62     0.68     0.73     0.67
-lowest seed (%)            48.36    48.63    47.75    48.03    48.90    49.50    48.09    48.64
-highest seed (%)           51.59    51.58    51.77    51.66    51.43    52.36    51.09    51.43
-seeds outside 47 to 53%    0        0        0        0        0        0        0        0
-both d2s, nominal (mW)     0.679    0.646    0.433    0.401    1.021    1.052    0.455    0.434
-=========================  =======  =======  =======  =======  =======  =======  =======  =======
+=========================  =======  =======  =======  =======  =======  =======
+Figure                     tt       tt       ss       ss       ff       ff
+                           4.0      2.5      4.0      2.5      4.0      2.5
+=========================  =======  =======  =======  =======  =======  =======
+band                       5        1        7        4        3        0
+vctrl (V)                  0.3531   0.3424   0.3272   0.3371   0.3661   0.3789
+nominal duty (%)           50.26    50.14    49.99    50.05    50.64    50.87
+sigma of the seeds (%)     0.90     0.81     1.06     1.06     0.76     0.75
+lowest seed (%)            48.40    48.48    47.88    47.93    49.04    49.27
+highest seed (%)           52.21    51.91    52.27    52.47    52.13    52.38
+seeds outside 47 to 53%    0        0        0        0        0        0
+both d2s, nominal (mW)     0.703    0.643    0.447    0.416    1.066    1.049
+=========================  =======  =======  =======  =======  =======  =======
 
-Row duty_cycle is met at every corner and at ss and 100 C. The first cut
-(commit 6246a3b) gave a sigma of 1.21, 1.70 and 1.19% at 4.0 GHz at tt, ss
-and ff, and its worst seeds at ss and -20 C lay at 46.30 and 53.96%. The
-sigma fell by 1.4 to 1.9 times, near the square root of 3. Seed 5 is still
-the highest and seed 6 the lowest at every corner. The nominal duty stays
-within 0.3% of 50% everywhere but ff at 2.5 GHz, where it sits 1.08% high,
-just over the plan's 1% for systematic error. The worst seed lies 2.25%
-from 50% at ss and -20 C, against the plan's 1.5% for mismatch. clk_out came
-within a tenth of vdd of both rails in every run, and clk_div in every
-nominal run. In the nominal run at tt and 2.5 GHz clk_out spans -0.008 to
-0.709 V and the ring outputs 0.344 to 0.689 V over the last 1.2 ns.
+Every seed lies within 47.88 to 52.47%, so row duty_cycle is met at every
+corner with 0.88% to its lower limit (ss, 4.0 GHz, seed 6) and 0.53% to its
+upper limit (ss, 2.5 GHz, seed 5). Seed 5 is the highest and seed 6 the
+lowest at every corner and frequency. The nominal duty lies within 0.26% of
+50% at tt and ss, and 0.64 and 0.87% high at ff (4.0 and 2.5 GHz). The ss
+corner at 100 C has not been run on the design with junctions.
 
 The duty of every seed is listed below in percent, with the nominal run
 first (same runs).
 
-====  =======  =======  =======  =======  =======  =======  =======  =======
-Seed  tt       tt       ss       ss       ff       ff       ss 100   ss 100
-      4.0      2.5      4.0      2.5      4.0      2.5      4.0      2.5
-====  =======  =======  =======  =======  =======  =======  =======  =======
-nom.  50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
-1     49.70    49.86    49.39    49.42    50.03    50.76    49.53    49.95
-2     49.50    49.77    49.10    49.37    49.88    50.67    49.06    49.67
-3     50.19    50.33    50.15    50.17    50.34    51.11    49.85    50.23
-4     48.99    49.24    48.56    48.76    49.43    50.15    48.74    49.26
-5     51.59    51.58    51.77    51.66    51.43    52.36    51.09    51.43
-6     48.36    48.63    47.75    48.03    48.90    49.50    48.09    48.64
-7     50.11    50.14    49.79    49.66    50.50    51.24    50.03    50.32
-8     49.86    49.94    49.64    49.61    50.14    50.85    49.63    49.99
-9     48.86    49.08    48.56    48.70    49.26    49.89    48.64    49.08
-10    49.92    49.98    49.71    49.71    50.17    50.83    49.67    50.01
-11    49.92    50.12    49.64    49.82    50.24    51.00    49.63    50.11
-12    50.54    50.75    50.22    50.48    50.90    51.67    50.33    50.81
-13    49.44    49.65    49.12    49.25    49.83    50.49    49.16    49.63
-14    48.84    49.15    48.30    48.56    49.40    50.06    48.63    49.20
-15    49.41    49.67    49.04    49.31    49.77    50.48    49.05    49.59
-16    49.86    50.02    49.74    49.77    50.09    50.88    49.52    49.95
-17    49.44    49.56    48.91    48.88    49.97    50.70    49.38    49.75
-18    49.26    49.44    49.21    49.27    49.42    50.08    48.75    49.20
-19    48.76    49.10    48.09    48.47    49.34    50.14    48.44    49.09
-20    48.73    48.97    48.27    48.53    49.14    49.73    48.48    48.96
-====  =======  =======  =======  =======  =======  =======  =======  =======
+====  =======  =======  =======  =======  =======  =======
+Seed  tt       tt       ss       ss       ff       ff
+      4.0      2.5      4.0      2.5      4.0      2.5
+====  =======  =======  =======  =======  =======  =======
+nom.  50.26    50.14    49.99    50.05    50.64    50.87
+1     49.64    49.54    49.24    49.18    50.18    50.40
+2     49.54    49.56    49.07    49.28    50.07    50.36
+3     50.65    50.42    50.72    50.65    50.78    50.97
+4     49.26    49.28    48.85    48.94    49.78    50.02
+5     52.21    51.91    52.27    52.47    52.13    52.38
+6     48.40    48.48    47.88    47.93    49.04    49.27
+7     50.39    50.03    50.16    49.82    50.86    50.93
+8     50.24    50.00    50.13    50.01    50.58    50.71
+9     49.04    48.95    48.84    48.78    49.45    49.64
+10    50.02    49.87    49.74    49.67    50.44    50.61
+11    50.26    50.18    50.05    50.07    50.69    50.88
+12    51.03    51.00    50.72    50.92    51.46    51.69
+13    49.52    49.50    49.13    49.21    50.03    50.25
+14    48.70    48.87    48.03    48.27    49.40    49.72
+15    49.64    49.65    49.32    49.49    50.07    50.31
+16    50.35    50.18    50.19    50.25    50.62    50.81
+17    49.52    49.28    49.12    48.81    50.16    50.30
+18    49.55    49.45    49.41    49.58    49.70    49.91
+19    48.76    48.82    48.12    48.28    49.48    49.76
+20    48.87    48.90    48.57    48.54    49.38    49.56
+====  =======  =======  =======  =======  =======  =======
 
-The bench took 202 to 244 s of ngspice CPU at tt, 205 to 243 s at ss,
-308 s at ff and 210 s at ss and 100 C (bench_cpu_s, one ngspice at a time,
-the tt and ss runs made twice with the same figures), against a budget of
-300 s a corner, which ff passes by 8 s. A run at tt on commit dda43f0 gave
-the same figures to the last digit of the tables with 171 s of CPU.
+The bench's CPU and wall time in the same run are given in section 14.
 
 16.3 Plot
 ---------
 
-The duty of every seed at tt, ss and ff comes from the same runs, drawn by
-``make plots`` from each corner's duty table.
+The committed duty plot (``plots/duty.png``, drawn by ``make plots`` from
+each corner's duty table) was made on a design before junctions and has not
+been regenerated on the design with junctions.
 
 .. image:: plots/duty.png
 
