@@ -1242,24 +1242,41 @@ and more on the loaded machine of a whole run:
 15. Plots
 =========
 
-The tuning curves of every band at tt come from the ``vco`` bench with seven
-points a curve (``signoff sim`` at tt with ``KITSPAN_TUNING_POINTS=7`` on
-commit dda43f0, schematic, bench_cpu_s 638 s at wire_scale 1 and 680 s for
-the stretch rows at wire_scale 2). The lock transient comes from the
-settled phase step of ``make steps`` at tt against the loop model, drawn on
-the seven-segment ring of commit c119aa5 with the loop model of commit
-ef5b604, so it does not show the four-segment ring, the stacked pumps, the
-resized bias generator or the ring scaled by three. ``make plots`` makes
-both again.
+The committed plots and the runs they were drawn from are listed below.
+``make plots`` draws the first four again and ``make flow-plot`` the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Drawn from
+     - On the design with junctions
+   * - ``plots/tuning.png``
+     - tuning curves of every band at tt, vco bench with seven points a
+       curve (``KITSPAN_TUNING_POINTS=7``), commit dda43f0, schematic
+     - not regenerated
+   * - ``plots/lock.png``
+     - settled phase step of ``make steps`` at tt against the loop model,
+       design of commit c119aa5, schematic and model
+     - not regenerated
+   * - ``plots/duty.png``
+     - duty of every mismatch seed at tt, ss and ff, buffer bench, commit
+       ab2da33, schematic
+     - not regenerated (the figures are in section 16.2)
+   * - ``plots/phase_noise.png``
+     - phase noise at clk_out by source at ss and N = 16, jitter bench,
+       commit dda43f0, schematic, estimate
+     - not regenerated
+   * - ``plots/flow.png``
+     - routed kitspan_ctrl from its GDS (section 22)
+     - current, since the logic did not change
+
+The tuning curves, the lock transient and the phase noise by source are
+drawn below as committed, on designs before junctions.
 
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
-
-The phase noise at clk_out by source at ss and N = 16 comes from the
-``jitter`` bench at ss on commit dda43f0 (section 18.3, schematic, an
-estimate), through the loop that the bench measures there. The duty plot of
-every mismatch seed is in section 16.3.
 
 .. image:: plots/phase_noise.png
 
