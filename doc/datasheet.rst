@@ -966,9 +966,9 @@ loop (``tests/cases/model_linear.params``, damping 1.5, fn 3.5 MHz at
 N = 16) the event model's fitted bandwidth after a 2 ps step either way was
 13.44 and 13.55 MHz against 13.54 MHz from H, where the plain second-order
 loop gives 11.66 MHz. On a parameter set that a development run of the model
-bench measured at tt with cap_scale 0.8, a 2 ps step gave 11.74 MHz against
-12.01 MHz from H, with damping 0.92 against 0.93. These are runs of the
-model alone.
+bench measured at tt with cap_scale 0.8 on a design before junctions, a 2 ps
+step gave 11.74 MHz against 12.01 MHz from H, with damping 0.92 against
+0.93. These are runs of the model alone.
 
 Step responses are fitted with e_k = A h(kT) + c, where h is the error left
 by a unit phase step in the loop s^2 + 2 zeta wn s + wn^2, and the bandwidth
@@ -980,10 +980,10 @@ The model leaves out the following.
   quarter of its span on each side. Every reference edge at which vctrl met
   that limit is counted (``saturated_edges``).
 * The slow drift of a switched-off C1 segment's floating plate, which leaks
-  back towards vdd at hot corners (time constant about 2.3 us at ss). It
-  puts no DC leakage into vctrl, but it gives acquisition a slow tail (about
-  13 ps at 1 us after a 1% frequency step, linear estimate). The leakage is
-  the constant net current measured at vdd/2.
+  back towards vdd at hot corners. It puts no DC leakage into vctrl, but it
+  gives acquisition a slow tail. Its time constant and the tail have not
+  been measured on the design with junctions. The leakage is the constant
+  net current measured at vdd/2.
 * Charge sharing from C1 segments switched in at a band change.
 * Edges that arrive during the reset pulse.
 * The charge curves past the sweep, which are extended with their end
@@ -1027,9 +1027,11 @@ the first extreme's period plus a change that is quadratic in the band
 number through those three. The points at vdd/2 +/- 50 mV and the gains from
 vbp are the first extreme's, scaled by each band's change at vdd/2, the
 pumps' DC sweep is shared, and the rest of the charge curve is the first
-extreme's shifted to meet the short run. Each stays within its tolerance of
-a whole run (frequencies 0.3%, gains, charges and times 2%). The bench's
-fall-back from the short fb late run to the whole run has not been run.
+extreme's shifted to meet the short run. Each was held within its tolerance
+of a whole run (frequencies 0.3%, gains, charges and times 2%) on a design
+before junctions, and that comparison has not been repeated on the design
+with junctions. The bench's fall-back from the short fb late run to the
+whole run has not been run.
 
 Each parameter file is run at every ratio from 10 to 16 from a cold start,
 with C1 discharged. The lock time runs from the edge at which the enable
@@ -1039,13 +1041,13 @@ Bandwidth and peaking come from the linear analysis in the band that the
 logic settled on. ``ref_over_bw`` is the case closest to an edge of 15 to 40
 (or farthest outside), measured as the log of its ratio to the nearer edge.
 
-``analog_area_um2`` (5126.6 um2 at tt, model bench on commits 9afc446 and
-677ccda, the seven-segment ring before its scaling by three, not run
-again) is an estimate from the netlists. A fin takes one gate pitch of
-54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm device two
-pitches a fin, and drawn capacitors an assumed 10 fF/um2, since the kit has
-no capacitor device. Wire loads, the kit cells' parasitics, routing and
-spacing are left out.
+@@MODELRESULTS@@
+
+``analog_area_um2`` is an estimate from the netlists. A fin takes one gate
+pitch of 54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm
+device two pitches a fin, and drawn capacitors an assumed 10 fF/um2, since
+the kit has no capacitor device. Wire loads, the kit cells' parasitics,
+routing and spacing are left out. The figure is given in section 19.4.
 
 13. Loop bench
 ==============
@@ -1055,11 +1057,12 @@ N = 16. It picks the band with the sequencer's search at vdd/2, trims the
 preset vctrl open loop to within 0.05% of 250 MHz, checks that the trims
 lie inside the pumps' match window with full swing on bands 0 and 7 (and
 searches the window's edges only when they do not), and measures in the
-same band every figure that the loop model reads. The closed run then starts from the trimmed vctrl with fb 100 ps
-late and runs 60 reference cycles, and the model runs the same 60 cycles
-from the closed run's first error. step_error_pct is the largest difference
-of the two per-cycle errors as a share of the first error, and both
-responses are fitted for bandwidth and damping.
+same band every figure that the loop model reads. The closed run then
+starts from the trimmed vctrl with fb 100 ps late and runs 60 reference
+cycles, and the model runs the same 60 cycles from the closed run's first
+error. step_error_pct is the largest difference of the two per-cycle
+errors as a share of the first error, and both responses are fitted for
+bandwidth and damping.
 
 A corner named in ``KITSPAN_LOOP_FALLBACK`` takes the two-run fallback
 instead, as every corner does in a whole run. The ring, both d2s and the
@@ -1074,98 +1077,28 @@ starts ten cycles with vctrl preset 10 mV above the trim and gives the
 integral gain from vctrl's step per cycle against the error.
 step_error_pct is the worst of the three comparisons with the model.
 
-The figures of the closed run at tt (run T, commit c4a128b, ``signoff sim``
-of the loop bench, schematic) and of the fallback at ss (run S4, commit
-4dd2f78, ``signoff sim`` with the fallback, schematic) are listed below.
-Both runs were made on the seven-segment ring and the first pumps, before
-the loop bench compared the two gains apart, and neither was repeated on
-the present design, whose loop bench figures are in the README.
-The fallback's settling figures come from the stand-ins and its lock10
-figures from transistors. Run T came before the model took the C1 deck's
-leakage less the part that the charge per cycle already holds, so its model
-figures count that part twice.
+@@LOOPRESULTS@@
 
-===========================  ===========  ===========
-Figure                       Run T, tt    Run S4, ss
-===========================  ===========  ===========
-band                         5            7
-band_mid_ghz                 4.247        3.96083
-kvco_ghz_per_v               30.071       36.3271
-kvbp_ghz_per_v               9.0408       10.6731
-c1_pf                        22.848       19.9662
-c1_leak_na                   -4.930       -2.67299
-vbp_ohm                      950.85       1277.34
-charge_gain_c1_fc_per_ps     -0.004557    -0.0026445
-divider_delay_ps             15.215       20.2412
-trim_runs                    2            2
-trim_vctrl_v                 0.357939     0.331326
-trim_residual_pct            0.00506      0.00152607
-initial_error_ps             107.22       107.38
-lock_pp_ps                   0.223        4.44114
-phase_error_ps               4.379        11.6606
-vctrl_move_mv                -0.076       -0.0595493
-spur_dbc                     -47.69       -41.7633
-power_mw                     0.7917       0.505961
-reset_pulse_ps               70.55        87.1243
-step_error_pct               11.95        11.2048
-model_bw_mhz                 8.956
-model_damping                1.421
-transistor_bw_mhz            12.19
-transistor_damping           2.56
-settle_bw_mhz                             8.62384
-settle_damping                            1.69547
-bench_cpu_s                  3258         3159
-bench_wall_s                 2627         1392
-===========================  ===========  ===========
-
-Run T's closed run took 2103 s of CPU on a loaded machine, and the closed
-run of ``make loop`` was not run after commit 4dd2f78. In lock at ss and
--20 C, up and dn peak at 0.671 and 0.672 V from about -8 mV (vdd 0.665 V),
-clk_out swings from -8 mV to 0.674 V, vctrl holds at 0.33129 V within 6 uV,
-101 mV above the window's lower edge, and vbp carries 3.1 mV of ripple (run
-S3, whose waveforms equal run S4's).
+The closed run of ``make loop`` has not been run on the design with
+junctions.
 
 13.1 Settled steps
 ------------------
 
 ``make steps`` runs a phase step of 80 reference cycles and a frequency step
 of 130 on transistors at each corner and fits the bandwidth and damping of
-the transistors and of the model. The runs made are listed below
-(schematic). The phase steps ran on commit 0a84ba6 with the design of
-commit c119aa5, and the frequency step at tt on the design of commit
-edc540d (a 0.51% step, 2815 s of CPU for the closed run). The frequency
-steps at ss and ff were not run.
-
-==========  ======  =======  =====================================  ==================
-Step        Corner  Design   Bandwidth, transistors against model   Damping
-==========  ======  =======  =====================================  ==================
-phase       tt      c119aa5  1.8% above                             not recorded
-phase       ss      c119aa5  12.8% above                            not recorded
-phase       ff      c119aa5  6.2% above                             not recorded
-frequency   tt      edc540d  8.45 against 10.68 MHz, 20.9% below    1.27 against 1.76
-==========  ======  =======  =====================================  ==================
-
-Before the model took the gain from vbp and the vbp node's 1/gm at the lock
-point (section 13.2), the phase steps put the transistors' bandwidth 32%,
-45% and 28% above the model's at tt, ss and ff. The frequency step's damping is
-27.6% apart, and on the integral path the model is now ahead of the
-transistors.
+the transistors and of the model. It has not been run on the design with
+junctions.
 
 13.2 Gains at the lock point
 ----------------------------
 
-Run T fitted 12.19 MHz and damping 2.56 on transistors against the model's
-8.96 MHz and 1.42. The ring's frequency bends strongly with vbp, so a
-one-sided +20 mV step gave a gain from vbp of 9.05 GHz/V against a slope of
-11.0 GHz/V at the lock point (central differences of 5 and 10 mV agree, and
-a 1.1 fC charge pulse drawn from vbp gives 11.25 GHz/V at any phase of the
-ring). The vbp node's 1/gm is 951 Ohm at vdd/2 but 994 Ohm at the lock
-point, and runs from 706 to 1414 Ohm over 0.29 to 0.41 V at tt. Together
-these give 1.30 to 1.33 times the gain that the model first took (runs by
-hand at tt, band 5, vctrl 0.358 V, schematic). The model bench now takes
-the gain from vbp from a central 10 mV difference and 1/gm as a curve
-against vctrl, and the loop bench takes both from a 1 fC pulse at the lock
-point (commit e65c8e3).
+The ring's frequency bends strongly with vbp, and the vbp node's 1/gm moves
+with vctrl, so both gains are taken at the lock point rather than at vdd/2.
+The model bench takes the gain from vbp from a central 10 mV difference and
+1/gm as a curve against vctrl. The loop bench takes both from a 1 fC charge
+pulse drawn from vbp at the lock point, which moves the ring's phase by the
+same amount at any phase of its cycle. The figures are in section 11.
 
 14. Run time
 ============
