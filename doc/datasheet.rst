@@ -763,10 +763,9 @@ and N = 16 (development deck, schematic, commit e84260f).
 ===================
 
 The loop's parameters at each corner are listed below, in the band that
-the search picks for N = 16. Every figure in the table comes from the
-clean-clone sign-off run of commit a2566e2, a design before the junction
-geometry and before the ring and the d2s input stages were scaled by three
-(section 21).
+the search picks for N = 16 (loop bench, clean-clone sign-off run of commit
+02c28ed, schematic, each corner at its own temperature). They come from the
+bench's measurement runs in that band, before the loop is closed.
 
 .. list-table::
    :header-rows: 1
@@ -775,87 +774,120 @@ geometry and before the ring and the d2s input stages were scaled by three
      - tt
      - ss
      - ff
-   * - N = 16 band (loop bench)
-     - 4
+   * - band at N = 16
+     - 5
      - 7
      - 3
    * - band frequency at vdd/2 (GHz)
-     - 3.762
-     - 4.338
-     - 4.319
-   * - gain from vctrl at the lock point (GHz/V)
-     - 26.9
-     - 39.6
-     - 22.4
-   * - gain from vbp alone, 1 fC pulse at the lock point (GHz/V)
-     - 10.31
-     - 15.22
-     - 8.04
-   * - pump 1 charge gain, I1 (uA)
-     - 4.89
-     - 2.70
-     - 8.74
-   * - pump 2 charge gain, I2 (uA)
-     - 108.8
-     - 63.4
-     - 182.0
+     - 4.080
+     - 3.808
+     - 3.975
+   * - trimmed vctrl, 4.0 GHz (V)
+     - 0.3531
+     - 0.3271
+     - 0.3661
+   * - gain from vctrl (GHz/V)
+     - 25.88
+     - 33.60
+     - 17.25
+   * - gain from vbp, 1 fC pulse at the lock point (GHz/V)
+     - 16.80
+     - 19.69
+     - 13.32
    * - C1 in the N = 16 band (pF)
-     - 25.8
-     - 18.6
-     - 24.2
-   * - C1 from band 7 to band 0 (pF, at the corner's cap_scale)
-     - 15.5 to 45.7
-     - 18.6 to 54.9
-     - 13.0 to 36.6
+     - 29.26
+     - 26.54
+     - 31.40
+   * - leakage into vctrl (nA)
+     - -2.82
+     - -2.67
+     - -2.71
    * - vbp node's 1/gm at the lock point (Ohm)
-     - 900
-     - 1345
-     - 776
+     - 320.6
+     - 406.9
+     - 242.0
    * - vbp pole (MHz)
-     - 1000
-     - 631
-     - 1585
+     - 2239
+     - 1496
+     - 3162
    * - replica loop bandwidth (MHz)
-     - 891
-     - 562
-     - 1413
-   * - natural frequency at N = 16 (MHz, jitter bench's loop)
-     - 3.02
-     - 2.88
-     - 3.36
-   * - damping at N = 16 (jitter bench's loop)
-     - 1.41
-     - 1.49
-     - 1.22
-   * - bias generator's noise at vctrl, white (nV/sqrt(Hz), estimate)
-     - 1.96
-     - 2.06
-     - 2.10
-   * - bias generator's noise at vctrl, 10 kHz (nV/sqrt(Hz), estimate)
-     - 15.0
-     - 14.0
-     - 13.1
-   * - bias generator's share of random jitter (ps rms, estimate)
-     - 1.021
-     - 1.515
-     - 0.868
-   * - bias generator's supply power at the lock point (mW)
-     - 2.24
-     - 1.06
-     - 3.31
+     - 1496
+     - 944
+     - 2371
+   * - charge gain into C1 (fC/ps)
+     - -0.00629
+     - -0.00340
+     - -0.01163
+   * - charge gain into vbp (fC/ps)
+     - -0.1778
+     - -0.1016
+     - -0.3053
+   * - divider delay (ps)
+     - 14.01
+     - 18.19
+     - 11.35
 
-The band, gains, C1, 1/gm, poles and charge gains come from the loop
-bench's measurement runs in the N = 16 band, C1 from band 7 to band 0 from
-the ``c1`` bench, and the natural frequency, damping and the bias
-generator's noise, share and power from the ``jitter`` bench, whose loop
-takes the detector's charge per cycle scaled to the lock point, all in the
-clean-clone sign-off run of commit a2566e2 on the schematic. The noise
-densities and the share are estimates from ``.noise``, referred to vctrl
-with the buffer's and pump 2's part taken at the gain from vbp, and shaped by
-the loop's 1 - H from 10 kHz to 125 MHz.
+The loop that the jitter bench measures at its own lock point, with the
+detector's charge per cycle scaled to that point, and the bias generator's
+noise and power there are listed below (jitter bench, same run, schematic).
+The noise densities are estimates from ``.noise``, referred to vctrl with
+the vbp buffer's and pump 2's part taken at the gain from vbp.
 
-C1 seen from vctrl in every band and its leakage into vctrl have not been
-measured on the design with junctions. c1_span is given in section 8.4.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - gain from vctrl at the lock point (GHz/V)
+     - not run
+     - not run
+     - not run
+   * - gain from vbp at the lock point (GHz/V)
+     - not run
+     - not run
+     - not run
+   * - pump 1 current (uA)
+     - not run
+     - not run
+     - not run
+   * - pump 2 current (uA)
+     - not run
+     - not run
+     - not run
+   * - charge gain into C1 (uA)
+     - not run
+     - not run
+     - not run
+   * - charge gain into vbp (uA)
+     - not run
+     - not run
+     - not run
+   * - natural frequency at N = 16 (MHz)
+     - not run
+     - not run
+     - not run
+   * - damping at N = 16
+     - not run
+     - not run
+     - not run
+   * - bias generator noise at vctrl, white (nV/sqrt(Hz))
+     - not run
+     - not run
+     - not run
+   * - bias generator noise at vctrl, 10 kHz (nV/sqrt(Hz))
+     - not run
+     - not run
+     - not run
+   * - bias generator power at the lock point (mW)
+     - not run
+     - not run
+     - not run
+
+C1 seen from vctrl runs from 17.74 pF in band 7 to 47.46 pF in band 0 at
+tt and cap_scale 0.8, and from 26.55 to 71.18 pF at cap_scale 1.2 (model
+bench at tt, same run, schematic). c1_span is given in section 8.4.
 
 Damping goes as the square root of C1 over a stage's load, so the span of C1
 between the end bands sets how far damping moves from band to band. With one
@@ -867,40 +899,30 @@ holds C1 in band 0 over C1 in band 7 between 3.6/1.51 = 2.39 and
 11.1 Bias generator sizing
 --------------------------
 
-The bias generator's replica and amplifier were scaled in current for its
-share of random jitter (row bias_jitter, at most 1.5 ps), while the vbp
-buffer, whose 1/gm is the loop's resistor, stayed one ring stage. The sizes
-that were run are listed below with the share through the jitter bench's
-loop (jitter bench, schematic, estimates). The replica is counted in
-first-cut ring half-buffers and the amplifier in copies of its first 3-fin
-size, and a blank cell was not run.
+The replica carries the current of 6 1/3 ring half-buffers (380 tail fins)
+and the amplifier is 75 copies of its first 3-fin size. Both are scaled in
+current for the bias generator's share of random jitter (row bias_jitter,
+at most 1.5 ps), because their noise reaches vbn at the full gain from
+vctrl and falls as the square root of their current. vbn carries 2 pF. The
+vbp buffer, whose 1/gm is the loop's resistor, is a whole ring stage (60-fin
+tail, 96-fin input device, 60-fin diode load), and pump 2 is sized with it
+(381-fin source, sinks of three 114-fin devices) to hold the proportional
+gain. The buffer carries over twice pump 2's current, so a pulse of either
+sign leaves its diode most of its own current.
 
-======================================  ========  ========  ========  ==========  =======
-Sizing                                  ss (ps)   tt (ps)   ff (ps)   Power (mW)  Commit
-======================================  ========  ========  ========  ==========  =======
-first cut, amplifier on 3 tail fins     7.01      5.59                            c0b5b9d
-replica 20, amplifier 80, 8 pF on vbn   1.517
-replica 24, amplifier 96                1.453                         2.45
-replica 19, amplifier 75, DC gains      1.539
-replica 19, amplifier 75, 2 pF on vbn   1.425     1.130     0.856     1.94        4befc49
-four-segment ring, band 7 at ss         1.515                                     edc540d
-replica 25, amplifier 98                1.417     0.957     0.814     2.9         c83bf5f
-replica 19, 75, central gain from vbp   1.548                                     by hand
-replica 19, 75, scaled ring             1.427     1.060     0.767     2.16        e495e8c
-======================================  ========  ========  ========  ==========  =======
+The bias generator's share of random jitter by part is listed below (jitter
+bench, clean-clone sign-off run of commit 02c28ed, schematic, estimates).
+The whole share is the bias generator's line in section 19.2.
 
-The first row's amplifier gave 5.8 ps of the 7.01 ps at ss. "DC gains" took
-the pumps' DC currents as the loop's gains (design notes, section 3.14).
-The sizing of 19 and 75 with 2 pF on vbn is the committed one, and its row
-takes the loop's gains from the detector's charge per cycle (commits
-5844b80, c24b199 and 4befc49). On the four-segment ring the search put
-N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in band 6 on the
-first trim). The sizing of commit c83bf5f left the loop deck
-without an operating point and was withdrawn (design notes, section 3.16).
-The last row is the clean-clone sign-off run on the scaled ring, whose
-figures the jitter bench repeats on commit dda43f0. There the
-search puts N = 16 at ss in band 6 (38.3 GHz/V), and the power is the bias
-generator's at the lock point at tt (bias_power_mw of the run on dda43f0).
+====================  ========  ========  ========
+Part (ps rms)         tt        ss        ff
+====================  ========  ========  ========
+replica
+amplifier
+vbp buffer
+start-up device
+pump 2 at vbp
+====================  ========  ========  ========
 
 12. Loop model
 ==============
@@ -1041,7 +1063,22 @@ Bandwidth and peaking come from the linear analysis in the band that the
 logic settled on. ``ref_over_bw`` is the case closest to an edge of 15 to 40
 (or farthest outside), measured as the log of its ratio to the nearer edge.
 
-@@MODELRESULTS@@
+The model bench's figures at each corner are listed below (clean-clone
+sign-off run of commit 02c28ed, the loop model on parameters measured on the
+schematic). The natural frequency and damping span every ratio and both
+capacitor extremes.
+
+=====================================  ===============  ===============  ========
+Figure                                 tt               ss               ff
+=====================================  ===============  ===============  ========
+ref_over_bw, least (N, cap_scale)      20.02 (12, 0.8)  20.28 (10, 0.8)  not run
+ref_over_bw, greatest (N, cap_scale)   23.31 (16, 1.2)  25.41 (16, 1.2)  not run
+peaking, dB (N, cap_scale)             0.83 (16, 0.8)   1.02 (16, 0.8)   not run
+natural frequency (MHz)                1.99 to 3.34     2.09 to 3.47     not run
+damping                                1.353 to 2.388   1.195 to 2.207   not run
+lock_time, us (N, cap_scale)           2.348 (10, 1.2)  2.188 (11, 1.2)  not run
+lock failures                          0                0                not run
+=====================================  ===============  ===============  ========
 
 ``analog_area_um2`` is an estimate from the netlists. A fin takes one gate
 pitch of 54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm
@@ -1077,7 +1114,39 @@ starts ten cycles with vctrl preset 10 mV above the trim and gives the
 integral gain from vctrl's step per cycle against the error.
 step_error_pct is the worst of the three comparisons with the model.
 
-@@LOOPRESULTS@@
+The loop bench's figures at each corner are listed below (clean-clone
+sign-off run of commit 02c28ed, the two-run fallback at every corner). The
+trim, lock10 and preset10 figures come from transistors (schematic) and the
+settling figures from the stand-ins, each against the loop model on the
+bench's own measurements.
+
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+trim runs
+trim residual (%)
+lock10_count_worst
+power_mw
+reset pulse, lock10 (ps)
+lock10_proportional_per_cycle
+model_proportional_per_cycle
+proportional_difference_pct
+lock10_step_error_pct
+preset10_integral_per_us2
+model_integral_per_us2
+integral_difference_pct
+initial_error_ps
+lock_pp_ps
+phase_error_ps
+vctrl_move_mv
+spur_dbc
+settle_bw_mhz
+settle_model_bw_mhz
+settle_damping
+settle_model_damping
+settle_step_error_pct
+step_error_pct
+==============================  ========  ========  ========
 
 The closed run of ``make loop`` has not been run on the design with
 junctions.
@@ -1103,74 +1172,27 @@ same amount at any phase of its cycle. The figures are in section 11.
 14. Run time
 ============
 
-The CPU of the benches' ngspice runs at tt (bench_cpu_s), measured before
-and after the cuts of the design notes (sections 8.9 and 8.10), is listed
-below. Each bench ran on its own with the corner's sign-off header and
-netlist, at a load average of 8 to 12, schematic. The loop bench took the
-two-run fallback, the vco bench ran its wire_scale 1 job with one ngspice at
-a time, and the others ran two at a time.
+The CPU of each bench's ngspice runs (bench_cpu_s) and the bench's wall time
+(bench_wall_s) in the clean-clone sign-off run of commit 02c28ed are listed
+below (``signoff run`` with 8 jobs, schematic). Every bench of that run
+shared the machine's 8 cores with the others, so its wall time holds waits
+for a core and its CPU time varies with the load. The loop bench ran the
+two-run fallback at every corner, and the logic bench runs no ngspice.
 
-==============  ======  =============================  =============================
-Bench           Corner  Before                         After
-==============  ======  =============================  =============================
-loop, fallback  tt      2227.5 s, 42 runs (d7434c9)    1363.1 s, 25 runs (d2e9f0b)
-loop, fallback  ss      1296.4 s, 25 runs (d7434c9)    1238.6 s, 24 runs (d2e9f0b)
-model           tt      1145.6 s, 63 runs (d7434c9)    829.9 s, 63 runs (d2e9f0b)
-vco             tt      767.8 s, 44 runs (d7434c9)     627.8 s, 44 runs (d2e9f0b)
-vco             ss      314.6 s, 28 runs (d7434c9)     342.3 s, 28 runs (d2e9f0b)
-==============  ======  =============================  =============================
+========  ========  ===============  ================
+Bench     Corner    bench_cpu_s (s)  bench_wall_s (s)
+========  ========  ===============  ================
+vco       tt        849              1774
+vco       ss        899              1845
+vco       ff        689              1400
+model     tt        1571             949
+model     ss        1770             995
+buffer    tt        444              391
+buffer    ss        430              370
+buffer    ff        453              616
+logic     tt        none             0.4
+========  ========  ===============  ================
 
-CPU times of the same run vary by a quarter to a half with the machine's
-load (lock10 took 303.8, 310.7 and 165.0 s of CPU in three runs of the same
-deck), so the cuts are counted from the runs removed and shortened. The
-loop bench's fallback at tt spent its CPU as follows in the run before:
-settling run 417 s, control window 470 s in 23 runs, lock10 304 s, preset10
-255 s, trims and the fit's open run 361 s, charge per cycle 145 s, gain from
-vbp 82 s, divider delay 81 s and the band search 62 s.
-
-In the whole ``.ci/run`` on a clean clone of commit a2566e2 (2693 s) the
-benches' runs took 17,887 s of CPU: loop 6451 s, vco 3644 s, model 3628 s,
-detector 1717 s, divider 984 s, search 888 s, jitter 540 s and c1 34 s. In
-the run of commit 94e2141 the loop bench took 2347 to 2710 s a corner and
-2074 to 2105 s of wall time a corner.
-
-The cuts of the design notes (sections 8.12 to 8.15) were each measured on
-the bench alone at one corner, at a load average of 5 to 7, schematic, and
-are listed below with the decks that finished and the bench's CPU
-(bench_cpu_s). The vco bench ran both of its jobs at tt with one ngspice
-each, the search bench one deck at a time at -20 C, the buffer bench one
-deck at a time, and the loop bench the two-run fallback with no more than
-two decks at once (``KITSPAN_NGSPICE_AT_ONCE=2``).
-
-=========================  ======  ===========================  ===========================
-Bench                      Corner  Before                       After
-=========================  ======  ===========================  ===========================
-vco, wire_scale 1          tt      390.2 s, 42 runs (dda43f0)   366.5 s, 36 runs (70b9f6a)
-vco, wire_scale 2          tt      433.9 s, 45 runs (dda43f0)   407.6 s, 39 runs (70b9f6a)
-search, -20 C              tt      67.7 s, 8 runs (dda43f0)     42.1 s, 5 runs (974b8cb)
-search, -20 C, band fault  tt      62.2 s, 8 runs (dda43f0)     40.8 s, 5 runs (974b8cb)
-buffer                     ff      203.9 s, 54 runs (dda43f0)   193.0 s, 52 runs (974b8cb)
-loop, fallback             tt      1056.2 s, 25 runs (6eb9dc8)  1003.5 s, 22 runs (abb6c7f)
-loop, fallback             ff      1534.3 s, 27 runs (6eb9dc8)  1466.7 s, 24 runs (abb6c7f)
-=========================  ======  ===========================  ===========================
-
-Every figure that the benches printed in both runs was unchanged but two
-band frequencies and one count of the search bench, which moved by 0.014%
-at most with search_count_worst unchanged, and the loop bench's settling
-figures at tt, which moved within the numerical noise of the stand-ins'
-run (lock_pp_ps from 3.870 to 4.081 ps, phase_error_ps from 16.984 to
-17.094 ps and spur_dbc from -42.062 to -42.133 dBc). Each pair of runs is
-compared in the design notes, sections 8.12 to 8.15. Counted from the runs
-removed, a whole run saves about 630 s of CPU at the load of these runs,
-and more on the loaded machine of a whole run:
-
-* Six points at vdd/2 in each of the six vco jobs, about 240 s.
-* Two or three bands in each of the six search jobs, about 135 s, and three
-  in each of the six reruns of the faults phase, about 130 s.
-* One band run in the buffer job at tt and ss and two at ff, about 26 s.
-* The plain pulse run in each loop job, and two runs of the trim check at
-  tt and ff, about 99 s over the three corners (32.8 s at tt and 45 s at
-  ff with a stalled attempt of about 5 s, measured, and about 21 s at ss).
 
 15. Plots
 =========
@@ -1641,54 +1663,41 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from the clean-clone sign-off run of commit afd1db1 (``jitter``
-bench at each corner, schematic, estimates), on the ring and d2s input
-stages scaled by three (design notes, section 15), are listed beside the
-plan's budget below. Every share is rms from 10 kHz to 125 MHz.
+The shares from the clean-clone sign-off run of commit 02c28ed (``jitter``
+bench at each corner, schematic, estimates) are listed beside the plan's
+budget below. Every share is rms from 10 kHz to 125 MHz, and the loop that
+shapes them is given in section 11.
 
 ===============================  ==========  ========  ========  ========
 Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
-ring                             2.5         1.735     2.053     1.517
-bias generator                               1.060     1.427     0.767
-pumps and C1 node                            0.240     0.317     0.264
-bias, pumps and C1, rms sum      2.0         1.087     1.462     0.811
-detector and divider             1.0         0.093     0.134     0.081
-output buffer                    0.5         0.017     0.019     0.015
-rj_ps                            3.4 (4.0)   2.050     2.524     1.722
+ring                             2.5
+bias generator
+pumps and C1 node
+bias, pumps and C1, rms sum      2.0
+detector and divider             1.0
+output buffer                    0.5
+rj_ps                            3.4 (4.0)
 ===============================  ==========  ========  ========  ========
 
 The bias generator, the pumps and the C1 node share the plan's 2.0 ps line,
-and their rms sum is given on its own line. The loop and the figures behind
-the shares are listed below for the same runs.
+and their rms sum is given on its own line. The ring's figures and the
+supply ripple's jitter from the same runs are listed below.
 
 ===========================================  ========  ========  ========
 Figure                                       tt        ss        ff
 ===========================================  ========  ========  ========
-band at N = 16                               4         6         2
-vctrl at lock (V)                            0.3462    0.3298    0.3516
-Kvco (GHz/V)                                 29.14     38.32     20.69
-natural frequency (MHz)                      3.01      2.75      3.38
-damping                                      1.74      2.02      1.28
-ring power (mW)                              1.103     0.614     2.091
-ring L(1 MHz) (dBc/Hz)                       -82.3     -80.7     -84.3
-ring figure of merit (dBc/Hz)                -154.0    -154.8    -153.1
-ripple_jitter_pp_ps (stretch, at most 2)     0.292     0.320     0.272
-bench_cpu_s                                  287       358       571
+ring power (mW)
+ring L(1 MHz) (dBc/Hz)
+ring figure of merit (dBc/Hz)
+ripple_jitter_pp_ps (stretch, at most 2)
+ripple rejection at 1 MHz (dB)
 ===========================================  ========  ========  ========
-
-The bench's CPU at ff holds a crawling run of about 200 s that the
-oscillator deck stopped at three times its planned points before the next
-guess on vbn finished it (design notes, section 8.18).
 
 19.3 Worst corner
 -----------------
 
-ss is the worst corner, where rj_ps is 2.524 ps against the limit of 4 ps,
-37% under it, more than the 25% margin that the plan asks for. The ring
-gives 2.053 ps of it at 0.614 mW in band 6, and the bias generator 1.427 ps.
-Before the ring was scaled the same bench gave 4.124 ps at ss, with the
-ring at 3.806 ps and 0.178 mW (commit 8346ab5).
+The worst corner is given once every corner of the jitter bench has run.
 
 19.4 Area
 ---------
@@ -1699,18 +1708,21 @@ one gate pitch by a sixth of the cell row, and C1 and the other drawn
 capacitors at an assumed 10 fF/um2, since the kit has no capacitor device.
 Wire, spacing and guard rings are left out. The logic's figure is the
 placed area of the routed kitspan_ctrl from the ``flow`` bench (section 22).
+The parts are listed below.
 
-==============================  ===========  ===========================================
+==============================  ===========  ==================================================
 Part                            Area (um2)   Run
-==============================  ===========  ===========================================
-analog devices                  64.5         model bench at ss, commit 9c43a36, netlists
-analog capacitors (48.4 pF)     4835.3       same run
-analog_area_um2                 4899.8       same run
+==============================  ===========  ==================================================
+analog devices                  68.4         model bench at tt, clean-clone sign-off run of
+                                             commit 02c28ed, netlists
+analog capacitors (61.9 pF)     6194.5       same run
+analog_area_um2                 6262.9       same run
 logic, placed cells             132.4        flow bench, commit eb33362, routed layout
 logic core (30% utilisation)    382.1        same run
-==============================  ===========  ===========================================
+==============================  ===========  ==================================================
 
 C1 and the other capacitors take 99% of the analog estimate.
+
 
 20. Wire loads doubled
 ======================
