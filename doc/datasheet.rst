@@ -1068,17 +1068,17 @@ sign-off run of commit 02c28ed, the loop model on parameters measured on the
 schematic). The natural frequency and damping span every ratio and both
 capacitor extremes.
 
-=====================================  ===============  ===============  ========
+=====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
-=====================================  ===============  ===============  ========
-ref_over_bw, least (N, cap_scale)      20.02 (12, 0.8)  20.28 (10, 0.8)  not run
-ref_over_bw, greatest (N, cap_scale)   23.31 (16, 1.2)  25.41 (16, 1.2)  not run
-peaking, dB (N, cap_scale)             0.83 (16, 0.8)   1.02 (16, 0.8)   not run
-natural frequency (MHz)                1.99 to 3.34     2.09 to 3.47     not run
-damping                                1.353 to 2.388   1.195 to 2.207   not run
-lock_time, us (N, cap_scale)           2.348 (10, 1.2)  2.188 (11, 1.2)  not run
-lock failures                          0                0                not run
-=====================================  ===============  ===============  ========
+=====================================  ===============  ===============  ===============
+ref_over_bw, least (N, cap_scale)      20.02 (12, 0.8)  20.28 (10, 0.8)  20.02 (10, 0.8)
+ref_over_bw, greatest (N, cap_scale)   23.31 (16, 1.2)  25.41 (16, 1.2)  23.79 (16, 1.2)
+peaking, dB (N, cap_scale)             0.83 (16, 0.8)   1.02 (16, 0.8)   0.80 (16, 0.8)
+natural frequency (MHz)                1.99 to 3.34     2.09 to 3.47     1.98 to 3.23
+damping                                1.353 to 2.388   1.195 to 2.207   1.384 to 2.432
+lock_time, us (N, cap_scale)           2.348 (10, 1.2)  2.188 (11, 1.2)  2.356 (11, 1.2)
+lock failures                          0                0                0
+=====================================  ===============  ===============  ===============
 
 ``analog_area_um2`` is an estimate from the netlists. A fin takes one gate
 pitch of 54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm
@@ -1123,30 +1123,36 @@ bench's own measurements.
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
-trim runs
-trim residual (%)
-lock10_count_worst
-power_mw
-reset pulse, lock10 (ps)
-lock10_proportional_per_cycle
-model_proportional_per_cycle
-proportional_difference_pct
-lock10_step_error_pct
-preset10_integral_per_us2
-model_integral_per_us2
-integral_difference_pct
-initial_error_ps
-lock_pp_ps
-phase_error_ps
-vctrl_move_mv
-spur_dbc
-settle_bw_mhz
-settle_model_bw_mhz
-settle_damping
-settle_model_damping
-settle_step_error_pct
-step_error_pct
+trim runs                       1         2         1
+trim residual (%)               -0.0304   -0.0148   -0.0021
+lock10_count_worst              16        16        16
+power_mw                        4.000     2.471     7.027
+reset pulse, lock10 (ps)        68.3      96.3      53.3
+lock10_proportional_per_cycle   0.1814    0.2153    0.1928
+model_proportional_per_cycle    0.1915    0.1881    0.2063
+proportional_difference_pct     -5.30     14.46     -6.54
+lock10_step_error_pct           1.39      7.16      3.05
+preset10_integral_per_us2       158.1     147.2     183.7
+model_integral_per_us2          195.9     183.1     215.2
+integral_difference_pct         -19.28    -19.62    -14.64
+initial_error_ps                100.33    99.88     99.17
+lock_pp_ps                      2.10      4.76      3.48
+phase_error_ps                  7.15      11.89     5.31
+vctrl_move_mv                   -0.036    -0.017    0.023
+spur_dbc                        -53.13    -45.14    -54.93
+settle_bw_mhz                   9.56      9.70      10.53
+settle_model_bw_mhz             9.55      9.56      10.20
+settle_damping                  1.386     1.375     1.211
+settle_model_damping            1.392     1.350     1.255
+settle_step_error_pct           4.22      5.53      5.77
+step_error_pct                  19.28     19.62     14.64
 ==============================  ========  ========  ========
+
+lock10 counts 16 ring periods in every fb period at every corner.
+step_error_pct, which row step_response holds to at most 20%, is set at
+every corner by the integral comparison, where the transistors' integral
+gain lies 14.6 to 19.6% below the model's. The settling run's bandwidth and
+damping lie within 3.3% and 3.6% of the model's.
 
 The closed run of ``make loop`` has not been run on the design with
 junctions.
@@ -1179,19 +1185,27 @@ shared the machine's 8 cores with the others, so its wall time holds waits
 for a core and its CPU time varies with the load. The loop bench ran the
 two-run fallback at every corner, and the logic bench runs no ngspice.
 
-========  ========  ===============  ================
-Bench     Corner    bench_cpu_s (s)  bench_wall_s (s)
-========  ========  ===============  ================
-vco       tt        849              1774
-vco       ss        899              1845
-vco       ff        689              1400
-model     tt        1571             949
-model     ss        1770             995
-buffer    tt        444              391
-buffer    ss        430              370
-buffer    ff        453              616
-logic     tt        none             0.4
-========  ========  ===============  ================
+========  =========  ===============  ================
+Bench     Corner     bench_cpu_s (s)  bench_wall_s (s)
+========  =========  ===============  ================
+vco       tt         849              1774
+vco       ss         899              1845
+vco       ff         689              1400
+search    tt, -20 C  136              71
+search    tt, 100 C  201              143
+search    ss, -20 C  148              96
+search    ss, 100 C  118              101
+model     tt         1571             949
+model     ss         1770             995
+model     ff         1631             823
+loop      tt         2384             2298
+loop      ss         2482             2292
+loop      ff         2370             2267
+buffer    tt         444              391
+buffer    ss         430              370
+buffer    ff         453              616
+logic     tt         none             0.4
+========  =========  ===============  ================
 
 
 15. Plots
