@@ -841,47 +841,47 @@ the vbp buffer's and pump 2's part taken at the gain from vbp.
      - ss
      - ff
    * - gain from vctrl at the lock point (GHz/V)
-     - not run
+     - 26.30
      - not run
      - not run
    * - gain from vbp at the lock point (GHz/V)
+     - 15.73
      - not run
      - not run
+   * - pump 1 DC current at the lock point (uA)
+     - 3.36
      - not run
-   * - pump 1 current (uA)
      - not run
-     - not run
-     - not run
-   * - pump 2 current (uA)
-     - not run
+   * - pump 2 DC current at the lock point (uA)
+     - 124.5
      - not run
      - not run
    * - charge gain into C1 (uA)
-     - not run
+     - 5.99
      - not run
      - not run
    * - charge gain into vbp (uA)
-     - not run
+     - 170.5
      - not run
      - not run
    * - natural frequency at N = 16 (MHz)
-     - not run
+     - 2.92
      - not run
      - not run
    * - damping at N = 16
-     - not run
+     - 1.47
      - not run
      - not run
    * - bias generator noise at vctrl, white (nV/sqrt(Hz))
-     - not run
+     - 2.21
      - not run
      - not run
    * - bias generator noise at vctrl, 10 kHz (nV/sqrt(Hz))
-     - not run
+     - 16.2
      - not run
      - not run
    * - bias generator power at the lock point (mW)
-     - not run
+     - 2.17
      - not run
      - not run
 
@@ -907,8 +907,7 @@ vctrl and falls as the square root of their current. vbn carries 2 pF. The
 vbp buffer, whose 1/gm is the loop's resistor, is a whole ring stage (60-fin
 tail, 96-fin input device, 60-fin diode load), and pump 2 is sized with it
 (381-fin source, sinks of three 114-fin devices) to hold the proportional
-gain. The buffer carries over twice pump 2's current, so a pulse of either
-sign leaves its diode most of its own current.
+gain.
 
 The bias generator's share of random jitter by part is listed below (jitter
 bench, clean-clone sign-off run of commit 02c28ed, schematic, estimates).
@@ -917,11 +916,11 @@ The whole share is the bias generator's line in section 19.2.
 ====================  ========  ========  ========
 Part (ps rms)         tt        ss        ff
 ====================  ========  ========  ========
-replica
-amplifier
-vbp buffer
-start-up device
-pump 2 at vbp
+replica               0.536
+amplifier             0.412
+vbp buffer            0.810
+start-up device       0.000
+pump 2 at vbp         0.008
 ====================  ========  ========  ========
 
 12. Loop model
@@ -1172,8 +1171,7 @@ The ring's frequency bends strongly with vbp, and the vbp node's 1/gm moves
 with vctrl, so both gains are taken at the lock point rather than at vdd/2.
 The model bench takes the gain from vbp from a central 10 mV difference and
 1/gm as a curve against vctrl. The loop bench takes both from a 1 fC charge
-pulse drawn from vbp at the lock point, which moves the ring's phase by the
-same amount at any phase of its cycle. The figures are in section 11.
+pulse drawn from vbp at the lock point. The figures are in section 11.
 
 14. Run time
 ============
@@ -1195,17 +1193,22 @@ search    tt, -20 C  136              71
 search    tt, 100 C  201              143
 search    ss, -20 C  148              96
 search    ss, 100 C  118              101
+search    ff, -20 C  190              173
+search    ff, 100 C  144              95
 model     tt         1571             949
 model     ss         1770             995
 model     ff         1631             823
 loop      tt         2384             2298
 loop      ss         2482             2292
 loop      ff         2370             2267
+jitter    tt         846              1089
 buffer    tt         444              391
 buffer    ss         430              370
 buffer    ff         453              616
 logic     tt         none             0.4
 ========  =========  ===============  ================
+
+The times of the detector, divider, c1, pumps and flow benches and the jitter bench at ss and ff in that run are not given.
 
 
 15. Plots
@@ -1685,13 +1688,13 @@ shapes them is given in section 11.
 ===============================  ==========  ========  ========  ========
 Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
-ring                             2.5
-bias generator
-pumps and C1 node
-bias, pumps and C1, rms sum      2.0
-detector and divider             1.0
-output buffer                    0.5
-rj_ps                            3.4 (4.0)
+ring                             2.5         1.866
+bias generator                               1.055
+pumps and C1 node                            0.183
+bias, pumps and C1, rms sum      2.0         1.071
+detector and divider             1.0         0.085
+output buffer                    0.5         0.018
+rj_ps                            3.4 (4.0)   2.153
 ===============================  ==========  ========  ========  ========
 
 The bias generator, the pumps and the C1 node share the plan's 2.0 ps line,
@@ -1701,11 +1704,11 @@ supply ripple's jitter from the same runs are listed below.
 ===========================================  ========  ========  ========
 Figure                                       tt        ss        ff
 ===========================================  ========  ========  ========
-ring power (mW)
-ring L(1 MHz) (dBc/Hz)
-ring figure of merit (dBc/Hz)
-ripple_jitter_pp_ps (stretch, at most 2)
-ripple rejection at 1 MHz (dB)
+ring power (mW)                              1.029
+ring L(1 MHz) (dBc/Hz)                       -82.5
+ring figure of merit (dBc/Hz)                -154.4
+ripple_jitter_pp_ps (stretch, at most 2)     0.158
+ripple rejection at 1 MHz (dB)               -21.1
 ===========================================  ========  ========  ========
 
 19.3 Worst corner
