@@ -842,48 +842,48 @@ the vbp buffer's and pump 2's part taken at the gain from vbp.
      - ff
    * - gain from vctrl at the lock point (GHz/V)
      - 26.30
-     - not run
-     - not run
+     - 35.36
+     - not measured
    * - gain from vbp at the lock point (GHz/V)
      - 15.73
-     - not run
-     - not run
-   * - pump 1 DC current at the lock point (uA)
+     - 18.00
+     - not measured
+   * - pump 1 current at the lock point, mean of up and down (uA)
      - 3.36
-     - not run
-     - not run
-   * - pump 2 DC current at the lock point (uA)
+     - 2.20
+     - not measured
+   * - pump 2 current at the lock point, mean of up and down (uA)
      - 124.5
-     - not run
-     - not run
+     - 82.7
+     - not measured
    * - charge gain into C1 (uA)
      - 5.99
-     - not run
-     - not run
+     - 3.58
+     - not measured
    * - charge gain into vbp (uA)
      - 170.5
-     - not run
-     - not run
+     - 106.9
+     - not measured
    * - natural frequency at N = 16 (MHz)
      - 2.92
-     - not run
-     - not run
+     - 2.75
+     - not measured
    * - damping at N = 16
      - 1.47
-     - not run
-     - not run
+     - 1.43
+     - not measured
    * - bias generator noise at vctrl, white (nV/sqrt(Hz))
      - 2.21
-     - not run
-     - not run
+     - 2.05
+     - not measured
    * - bias generator noise at vctrl, 10 kHz (nV/sqrt(Hz))
      - 16.2
-     - not run
-     - not run
+     - 15.4
+     - not measured
    * - bias generator power at the lock point (mW)
      - 2.17
-     - not run
-     - not run
+     - 1.32
+     - not measured
 
 C1 seen from vctrl runs from 17.74 pF in band 7 to 47.46 pF in band 0 at
 tt and cap_scale 0.8, and from 26.55 to 71.18 pF at cap_scale 1.2 (model
@@ -913,15 +913,15 @@ The bias generator's share of random jitter by part is listed below (jitter
 bench, clean-clone sign-off run of commit 02c28ed, schematic, estimates).
 The whole share is the bias generator's line in section 19.2.
 
-====================  ========  ========  ========
-Part (ps rms)         tt        ss        ff
-====================  ========  ========  ========
-replica               0.536
-amplifier             0.412
-vbp buffer            0.810
-start-up device       0.000
-pump 2 at vbp         0.008
-====================  ========  ========  ========
+====================  ===========  ===========  ============
+Part (ps rms)         tt           ss           ff
+====================  ===========  ===========  ============
+replica               0.536        0.765        not measured
+amplifier             0.412        0.590        not measured
+vbp buffer            0.810        0.984        not measured
+start-up device       below 0.001  below 0.001  not measured
+pump 2 at vbp         0.008        0.006        not measured
+====================  ===========  ===========  ============
 
 12. Loop model
 ==============
@@ -1195,6 +1195,11 @@ search    ss, -20 C  148              96
 search    ss, 100 C  118              101
 search    ff, -20 C  190              173
 search    ff, 100 C  144              95
+detector  tt, -20 C  416              371
+detector  tt, 100 C  416              377
+detector  ss, -20 C  408              366
+detector  ss, 100 C  409              349
+detector  ff, -20 C  407              349
 model     tt         1571             949
 model     ss         1770             995
 model     ff         1631             823
@@ -1202,13 +1207,16 @@ loop      tt         2384             2298
 loop      ss         2482             2292
 loop      ff         2370             2267
 jitter    tt         846              1089
+jitter    ss         859              1029
 buffer    tt         444              391
 buffer    ss         430              370
 buffer    ff         453              616
+pumps     tt, -20 C  144              135
+flow      tt         670              789
 logic     tt         none             0.4
 ========  =========  ===============  ================
 
-The times of the detector, divider, c1, pumps and flow benches and the jitter bench at ss and ff in that run are not given.
+The times of the divider and c1 benches, the detector bench at ff, the jitter bench at ff, and the pumps bench at tt and ss and ff in that run are not given.
 
 
 15. Plots
@@ -1684,17 +1692,18 @@ The shares from the clean-clone sign-off run of commit 02c28ed (``jitter``
 bench at each corner, schematic, estimates) are listed beside the plan's
 budget below. Every share is rms from 10 kHz to 125 MHz, and the loop that
 shapes them is given in section 11.
+The jitter bench at ff has not been measured on the design with junctions.
 
 ===============================  ==========  ========  ========  ========
 Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
-ring                             2.5         1.866
-bias generator                               1.055
-pumps and C1 node                            0.183
-bias, pumps and C1, rms sum      2.0         1.071
-detector and divider             1.0         0.085
-output buffer                    0.5         0.018
-rj_ps                            3.4 (4.0)   2.153
+ring                             2.5         1.866     2.213
+bias generator                               1.055     1.379
+pumps and C1 node                            0.183     0.228
+bias, pumps and C1, rms sum      2.0         1.071     1.398
+detector and divider             1.0         0.085     0.098
+output buffer                    0.5         0.018     0.022
+rj_ps                            3.4 (4.0)   2.153     2.619
 ===============================  ==========  ========  ========  ========
 
 The bias generator, the pumps and the C1 node share the plan's 2.0 ps line,
@@ -1704,17 +1713,20 @@ supply ripple's jitter from the same runs are listed below.
 ===========================================  ========  ========  ========
 Figure                                       tt        ss        ff
 ===========================================  ========  ========  ========
-ring power (mW)                              1.029
-ring L(1 MHz) (dBc/Hz)                       -82.5
-ring figure of merit (dBc/Hz)                -154.4
-ripple_jitter_pp_ps (stretch, at most 2)     0.158
-ripple rejection at 1 MHz (dB)               -21.1
+ring power (mW)                              1.029     0.634
+ring L(1 MHz) (dBc/Hz)                       -82.5     -81.4
+ring figure of merit (dBc/Hz)                -154.4    -155.4
+ripple_jitter_pp_ps (stretch, at most 2)     0.158     0.312
+ripple rejection at 1 MHz (dB)               -21.1     -20.2
 ===========================================  ========  ========  ========
 
 19.3 Worst corner
 -----------------
 
-The worst corner is given once every corner of the jitter bench has run.
+ss is the worse of the two corners measured, where rj_ps is 2.619 ps against
+the limit of 4 ps, 35% under it, and 0.78 ps under the plan's budget of
+3.4 ps. The ring gives 2.213 ps of it at 0.634 mW in band 7, and the bias
+generator 1.379 ps against its own row's 1.5 ps.
 
 19.4 Area
 ---------
