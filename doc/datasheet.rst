@@ -885,9 +885,32 @@ the vbp buffer's and pump 2's part taken at the gain from vbp.
      - 1.32
      - not measured
 
-C1 seen from vctrl runs from 17.74 pF in band 7 to 47.46 pF in band 0 at
-tt and cap_scale 0.8, and from 26.55 to 71.18 pF at cap_scale 1.2 (model
-bench at tt, same run, schematic). c1_span is given in section 8.4.
+C1 seen from vctrl in the end bands at both capacitor extremes is listed
+below (model bench, same run, schematic). c1_span is given in section 8.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 7, cap_scale 0.8 (pF)
+     - Band 0, cap_scale 0.8 (pF)
+     - Band 7, cap_scale 1.2 (pF)
+     - Band 0, cap_scale 1.2 (pF)
+   * - tt
+     - 17.74
+     - 47.46
+     - 26.55
+     - 71.18
+   * - ss
+     - 17.73
+     - 47.46
+     - 26.54
+     - 71.18
+   * - ff
+     - 18.23
+     - 47.47
+     - 26.89
+     - 71.18
 
 Damping goes as the square root of C1 over a stage's load, so the span of C1
 between the end bands sets how far damping moves from band to band. With one
