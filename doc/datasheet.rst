@@ -1235,12 +1235,14 @@ buffer    tt         444              391
 buffer    ss         430              370
 buffer    ff         453              616
 pumps     tt, -20 C  144              135
+pumps     tt, 100 C  140              134
 flow      tt         670              789
 logic     tt         none             0.4
 ========  =========  ===============  ================
 
-The times of the divider and c1 benches, the detector bench at ff, the jitter bench at ff, and the pumps bench at tt and ss and ff in that run are not given.
-
+The times of the divider and c1 benches, the detector bench at ff, the
+jitter bench at ff, and the pumps bench at ss and ff in that run are not
+given.
 
 15. Plots
 =========
