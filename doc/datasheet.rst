@@ -1223,6 +1223,16 @@ detector  tt, 100 C  416              377
 detector  ss, -20 C  408              366
 detector  ss, 100 C  409              349
 detector  ff, -20 C  407              349
+detector  ff, 100 C  341              259
+divider   tt, -20 C  187              202
+divider   tt, 100 C  178              193
+divider   ss, -20 C  183              187
+divider   ss, 100 C  184              185
+divider   ff, -20 C  201              191
+divider   ff, 100 C  205              186
+c1        tt         14               14
+c1        ss         14               15
+c1        ff         12               12
 model     tt         1571             949
 model     ss         1770             995
 model     ff         1631             823
@@ -1236,13 +1246,15 @@ buffer    ss         430              370
 buffer    ff         453              616
 pumps     tt, -20 C  144              135
 pumps     tt, 100 C  140              134
+pumps     ss, -20 C  134              129
+pumps     ss, 100 C  134              128
+pumps     ff, 100 C  138              131
 flow      tt         670              789
 logic     tt         none             0.4
 ========  =========  ===============  ================
 
-The times of the divider and c1 benches, the detector bench at ff, the
-jitter bench at ff, and the pumps bench at ss and ff in that run are not
-given.
+The times of the jitter bench at ff and the pumps bench at -20 C of ff in
+that run are not given.
 
 15. Plots
 =========
