@@ -763,10 +763,9 @@ and N = 16 (development deck, schematic, commit e84260f).
 ===================
 
 The loop's parameters at each corner are listed below, in the band that
-the search picks for N = 16. Every figure in the table comes from the
-clean-clone sign-off run of commit a2566e2, a design before the junction
-geometry and before the ring and the d2s input stages were scaled by three
-(section 21).
+the search picks for N = 16 (loop bench, clean-clone sign-off run of commit
+02c28ed, schematic, each corner at its own temperature). They come from the
+bench's measurement runs in that band, before the loop is closed.
 
 .. list-table::
    :header-rows: 1
@@ -775,87 +774,143 @@ geometry and before the ring and the d2s input stages were scaled by three
      - tt
      - ss
      - ff
-   * - N = 16 band (loop bench)
-     - 4
+   * - band at N = 16
+     - 5
      - 7
      - 3
    * - band frequency at vdd/2 (GHz)
-     - 3.762
-     - 4.338
-     - 4.319
-   * - gain from vctrl at the lock point (GHz/V)
-     - 26.9
-     - 39.6
-     - 22.4
-   * - gain from vbp alone, 1 fC pulse at the lock point (GHz/V)
-     - 10.31
-     - 15.22
-     - 8.04
-   * - pump 1 charge gain, I1 (uA)
-     - 4.89
-     - 2.70
-     - 8.74
-   * - pump 2 charge gain, I2 (uA)
-     - 108.8
-     - 63.4
-     - 182.0
+     - 4.080
+     - 3.808
+     - 3.975
+   * - trimmed vctrl, 4.0 GHz (V)
+     - 0.3531
+     - 0.3271
+     - 0.3661
+   * - gain from vctrl (GHz/V)
+     - 25.88
+     - 33.60
+     - 17.25
+   * - gain from vbp, 1 fC pulse at the lock point (GHz/V)
+     - 16.80
+     - 19.69
+     - 13.32
    * - C1 in the N = 16 band (pF)
-     - 25.8
-     - 18.6
-     - 24.2
-   * - C1 from band 7 to band 0 (pF, at the corner's cap_scale)
-     - 15.5 to 45.7
-     - 18.6 to 54.9
-     - 13.0 to 36.6
+     - 29.26
+     - 26.54
+     - 31.40
+   * - leakage into vctrl (nA)
+     - -2.82
+     - -2.67
+     - -2.71
    * - vbp node's 1/gm at the lock point (Ohm)
-     - 900
-     - 1345
-     - 776
+     - 320.6
+     - 406.9
+     - 242.0
    * - vbp pole (MHz)
-     - 1000
-     - 631
-     - 1585
+     - 2239
+     - 1496
+     - 3162
    * - replica loop bandwidth (MHz)
-     - 891
-     - 562
-     - 1413
-   * - natural frequency at N = 16 (MHz, jitter bench's loop)
-     - 3.02
-     - 2.88
+     - 1496
+     - 944
+     - 2371
+   * - charge gain into C1 (fC/ps)
+     - -0.00629
+     - -0.00340
+     - -0.01163
+   * - charge gain into vbp (fC/ps)
+     - -0.1778
+     - -0.1016
+     - -0.3053
+   * - divider delay (ps)
+     - 14.01
+     - 18.19
+     - 11.35
+
+The loop that the jitter bench measures at its own lock point, with the
+detector's charge per cycle scaled to that point, and the bias generator's
+noise and power there are listed below (jitter bench, same run, schematic).
+The noise densities are estimates from ``.noise``, referred to vctrl with
+the vbp buffer's and pump 2's part taken at the gain from vbp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - gain from vctrl at the lock point (GHz/V)
+     - 26.30
+     - 35.36
+     - not measured
+   * - gain from vbp at the lock point (GHz/V)
+     - 15.73
+     - 18.00
+     - not measured
+   * - pump 1 current at the lock point, mean of up and down (uA)
      - 3.36
-   * - damping at N = 16 (jitter bench's loop)
-     - 1.41
-     - 1.49
-     - 1.22
-   * - bias generator's noise at vctrl, white (nV/sqrt(Hz), estimate)
-     - 1.96
-     - 2.06
-     - 2.10
-   * - bias generator's noise at vctrl, 10 kHz (nV/sqrt(Hz), estimate)
-     - 15.0
-     - 14.0
-     - 13.1
-   * - bias generator's share of random jitter (ps rms, estimate)
-     - 1.021
-     - 1.515
-     - 0.868
-   * - bias generator's supply power at the lock point (mW)
-     - 2.24
-     - 1.06
-     - 3.31
+     - 2.20
+     - not measured
+   * - pump 2 current at the lock point, mean of up and down (uA)
+     - 124.5
+     - 82.7
+     - not measured
+   * - charge gain into C1 (uA)
+     - 5.99
+     - 3.58
+     - not measured
+   * - charge gain into vbp (uA)
+     - 170.5
+     - 106.9
+     - not measured
+   * - natural frequency at N = 16 (MHz)
+     - 2.92
+     - 2.75
+     - not measured
+   * - damping at N = 16
+     - 1.47
+     - 1.43
+     - not measured
+   * - bias generator noise at vctrl, white (nV/sqrt(Hz))
+     - 2.21
+     - 2.05
+     - not measured
+   * - bias generator noise at vctrl, 10 kHz (nV/sqrt(Hz))
+     - 16.2
+     - 15.4
+     - not measured
+   * - bias generator power at the lock point (mW)
+     - 2.17
+     - 1.32
+     - not measured
 
-The band, gains, C1, 1/gm, poles and charge gains come from the loop
-bench's measurement runs in the N = 16 band, C1 from band 7 to band 0 from
-the ``c1`` bench, and the natural frequency, damping and the bias
-generator's noise, share and power from the ``jitter`` bench, whose loop
-takes the detector's charge per cycle scaled to the lock point, all in the
-clean-clone sign-off run of commit a2566e2 on the schematic. The noise
-densities and the share are estimates from ``.noise``, referred to vctrl
-with the buffer's and pump 2's part taken at the gain from vbp, and shaped by
-the loop's 1 - H from 10 kHz to 125 MHz.
+C1 seen from vctrl in the end bands at both capacitor extremes is listed
+below (model bench, same run, schematic). c1_span is given in section 8.4.
 
-C1 seen from vctrl in every band and its leakage into vctrl have not been
-measured on the design with junctions. c1_span is given in section 8.4.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 7, cap_scale 0.8 (pF)
+     - Band 0, cap_scale 0.8 (pF)
+     - Band 7, cap_scale 1.2 (pF)
+     - Band 0, cap_scale 1.2 (pF)
+   * - tt
+     - 17.74
+     - 47.46
+     - 26.55
+     - 71.18
+   * - ss
+     - 17.73
+     - 47.46
+     - 26.54
+     - 71.18
+   * - ff
+     - 18.23
+     - 47.47
+     - 26.89
+     - 71.18
 
 Damping goes as the square root of C1 over a stage's load, so the span of C1
 between the end bands sets how far damping moves from band to band. With one
@@ -867,40 +922,29 @@ holds C1 in band 0 over C1 in band 7 between 3.6/1.51 = 2.39 and
 11.1 Bias generator sizing
 --------------------------
 
-The bias generator's replica and amplifier were scaled in current for its
-share of random jitter (row bias_jitter, at most 1.5 ps), while the vbp
-buffer, whose 1/gm is the loop's resistor, stayed one ring stage. The sizes
-that were run are listed below with the share through the jitter bench's
-loop (jitter bench, schematic, estimates). The replica is counted in
-first-cut ring half-buffers and the amplifier in copies of its first 3-fin
-size, and a blank cell was not run.
+The replica carries the current of 6 1/3 ring half-buffers (380 tail fins)
+and the amplifier is 75 copies of its first 3-fin size. Both are scaled in
+current for the bias generator's share of random jitter (row bias_jitter,
+at most 1.5 ps), because their noise reaches vbn at the full gain from
+vctrl and falls as the square root of their current. vbn carries 2 pF. The
+vbp buffer, whose 1/gm is the loop's resistor, is a whole ring stage (60-fin
+tail, 96-fin input device, 60-fin diode load), and pump 2 is sized with it
+(381-fin source, sinks of three 114-fin devices) to hold the proportional
+gain.
 
-======================================  ========  ========  ========  ==========  =======
-Sizing                                  ss (ps)   tt (ps)   ff (ps)   Power (mW)  Commit
-======================================  ========  ========  ========  ==========  =======
-first cut, amplifier on 3 tail fins     7.01      5.59                            c0b5b9d
-replica 20, amplifier 80, 8 pF on vbn   1.517
-replica 24, amplifier 96                1.453                         2.45
-replica 19, amplifier 75, DC gains      1.539
-replica 19, amplifier 75, 2 pF on vbn   1.425     1.130     0.856     1.94        4befc49
-four-segment ring, band 7 at ss         1.515                                     edc540d
-replica 25, amplifier 98                1.417     0.957     0.814     2.9         c83bf5f
-replica 19, 75, central gain from vbp   1.548                                     by hand
-replica 19, 75, scaled ring             1.427     1.060     0.767     2.16        e495e8c
-======================================  ========  ========  ========  ==========  =======
+The bias generator's share of random jitter by part is listed below (jitter
+bench, clean-clone sign-off run of commit 02c28ed, schematic, estimates).
+The whole share is the bias generator's line in section 19.2.
 
-The first row's amplifier gave 5.8 ps of the 7.01 ps at ss. "DC gains" took
-the pumps' DC currents as the loop's gains (design notes, section 3.14).
-The sizing of 19 and 75 with 2 pF on vbn is the committed one, and its row
-takes the loop's gains from the detector's charge per cycle (commits
-5844b80, c24b199 and 4befc49). On the four-segment ring the search put
-N = 16 at ss in band 7 (40.5 GHz/V against 37.3 GHz/V in band 6 on the
-first trim). The sizing of commit c83bf5f left the loop deck
-without an operating point and was withdrawn (design notes, section 3.16).
-The last row is the clean-clone sign-off run on the scaled ring, whose
-figures the jitter bench repeats on commit dda43f0. There the
-search puts N = 16 at ss in band 6 (38.3 GHz/V), and the power is the bias
-generator's at the lock point at tt (bias_power_mw of the run on dda43f0).
+====================  ===========  ===========  ============
+Part (ps rms)         tt           ss           ff
+====================  ===========  ===========  ============
+replica               0.536        0.765        not measured
+amplifier             0.412        0.590        not measured
+vbp buffer            0.810        0.984        not measured
+start-up device       below 0.001  below 0.001  not measured
+pump 2 at vbp         0.008        0.006        not measured
+====================  ===========  ===========  ============
 
 12. Loop model
 ==============
@@ -966,9 +1010,9 @@ loop (``tests/cases/model_linear.params``, damping 1.5, fn 3.5 MHz at
 N = 16) the event model's fitted bandwidth after a 2 ps step either way was
 13.44 and 13.55 MHz against 13.54 MHz from H, where the plain second-order
 loop gives 11.66 MHz. On a parameter set that a development run of the model
-bench measured at tt with cap_scale 0.8, a 2 ps step gave 11.74 MHz against
-12.01 MHz from H, with damping 0.92 against 0.93. These are runs of the
-model alone.
+bench measured at tt with cap_scale 0.8 on a design before junctions, a 2 ps
+step gave 11.74 MHz against 12.01 MHz from H, with damping 0.92 against
+0.93. These are runs of the model alone.
 
 Step responses are fitted with e_k = A h(kT) + c, where h is the error left
 by a unit phase step in the loop s^2 + 2 zeta wn s + wn^2, and the bandwidth
@@ -980,10 +1024,10 @@ The model leaves out the following.
   quarter of its span on each side. Every reference edge at which vctrl met
   that limit is counted (``saturated_edges``).
 * The slow drift of a switched-off C1 segment's floating plate, which leaks
-  back towards vdd at hot corners (time constant about 2.3 us at ss). It
-  puts no DC leakage into vctrl, but it gives acquisition a slow tail (about
-  13 ps at 1 us after a 1% frequency step, linear estimate). The leakage is
-  the constant net current measured at vdd/2.
+  back towards vdd at hot corners. It puts no DC leakage into vctrl, but it
+  gives acquisition a slow tail. Its time constant and the tail have not
+  been measured on the design with junctions. The leakage is the constant
+  net current measured at vdd/2.
 * Charge sharing from C1 segments switched in at a band change.
 * Edges that arrive during the reset pulse.
 * The charge curves past the sweep, which are extended with their end
@@ -1027,9 +1071,11 @@ the first extreme's period plus a change that is quadratic in the band
 number through those three. The points at vdd/2 +/- 50 mV and the gains from
 vbp are the first extreme's, scaled by each band's change at vdd/2, the
 pumps' DC sweep is shared, and the rest of the charge curve is the first
-extreme's shifted to meet the short run. Each stays within its tolerance of
-a whole run (frequencies 0.3%, gains, charges and times 2%). The bench's
-fall-back from the short fb late run to the whole run has not been run.
+extreme's shifted to meet the short run. Each was held within its tolerance
+of a whole run (frequencies 0.3%, gains, charges and times 2%) on a design
+before junctions, and that comparison has not been repeated on the design
+with junctions. The bench's fall-back from the short fb late run to the
+whole run has not been run.
 
 Each parameter file is run at every ratio from 10 to 16 from a cold start,
 with C1 discharged. The lock time runs from the edge at which the enable
@@ -1039,13 +1085,28 @@ Bandwidth and peaking come from the linear analysis in the band that the
 logic settled on. ``ref_over_bw`` is the case closest to an edge of 15 to 40
 (or farthest outside), measured as the log of its ratio to the nearer edge.
 
-``analog_area_um2`` (5126.6 um2 at tt, model bench on commits 9afc446 and
-677ccda, the seven-segment ring before its scaling by three, not run
-again) is an estimate from the netlists. A fin takes one gate pitch of
-54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm device two
-pitches a fin, and drawn capacitors an assumed 10 fF/um2, since the kit has
-no capacitor device. Wire loads, the kit cells' parasitics, routing and
-spacing are left out.
+The model bench's figures at each corner are listed below (clean-clone
+sign-off run of commit 02c28ed, the loop model on parameters measured on the
+schematic). The natural frequency and damping span every ratio and both
+capacitor extremes.
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               ss               ff
+=====================================  ===============  ===============  ===============
+ref_over_bw, least (N, cap_scale)      20.02 (12, 0.8)  20.28 (10, 0.8)  20.02 (10, 0.8)
+ref_over_bw, greatest (N, cap_scale)   23.31 (16, 1.2)  25.41 (16, 1.2)  23.79 (16, 1.2)
+peaking, dB (N, cap_scale)             0.83 (16, 0.8)   1.02 (16, 0.8)   0.80 (16, 0.8)
+natural frequency (MHz)                1.99 to 3.34     2.09 to 3.47     1.98 to 3.23
+damping                                1.353 to 2.388   1.195 to 2.207   1.384 to 2.432
+lock_time, us (N, cap_scale)           2.348 (10, 1.2)  2.188 (11, 1.2)  2.356 (11, 1.2)
+lock failures                          0                0                0
+=====================================  ===============  ===============  ===============
+
+``analog_area_um2`` is an estimate from the netlists. A fin takes one gate
+pitch of 54 nm by a sixth of the 270 nm cell row (0.00243 um2), a 40 nm
+device two pitches a fin, and drawn capacitors an assumed 10 fF/um2, since
+the kit has no capacitor device. Wire loads, the kit cells' parasitics,
+routing and spacing are left out. The figure is given in section 19.4.
 
 13. Loop bench
 ==============
@@ -1055,11 +1116,12 @@ N = 16. It picks the band with the sequencer's search at vdd/2, trims the
 preset vctrl open loop to within 0.05% of 250 MHz, checks that the trims
 lie inside the pumps' match window with full swing on bands 0 and 7 (and
 searches the window's edges only when they do not), and measures in the
-same band every figure that the loop model reads. The closed run then starts from the trimmed vctrl with fb 100 ps
-late and runs 60 reference cycles, and the model runs the same 60 cycles
-from the closed run's first error. step_error_pct is the largest difference
-of the two per-cycle errors as a share of the first error, and both
-responses are fitted for bandwidth and damping.
+same band every figure that the loop model reads. The closed run then
+starts from the trimmed vctrl with fb 100 ps late and runs 60 reference
+cycles, and the model runs the same 60 cycles from the closed run's first
+error. step_error_pct is the largest difference of the two per-cycle
+errors as a share of the first error, and both responses are fitted for
+bandwidth and damping.
 
 A corner named in ``KITSPAN_LOOP_FALLBACK`` takes the two-run fallback
 instead, as every corner does in a whole run. The ring, both d2s and the
@@ -1074,192 +1136,164 @@ starts ten cycles with vctrl preset 10 mV above the trim and gives the
 integral gain from vctrl's step per cycle against the error.
 step_error_pct is the worst of the three comparisons with the model.
 
-The figures of the closed run at tt (run T, commit c4a128b, ``signoff sim``
-of the loop bench, schematic) and of the fallback at ss (run S4, commit
-4dd2f78, ``signoff sim`` with the fallback, schematic) are listed below.
-Both runs were made on the seven-segment ring and the first pumps, before
-the loop bench compared the two gains apart, and neither was repeated on
-the present design, whose loop bench figures are in the README.
-The fallback's settling figures come from the stand-ins and its lock10
-figures from transistors. Run T came before the model took the C1 deck's
-leakage less the part that the charge per cycle already holds, so its model
-figures count that part twice.
+The loop bench's figures at each corner are listed below (clean-clone
+sign-off run of commit 02c28ed, the two-run fallback at every corner). The
+trim, lock10 and preset10 figures come from transistors (schematic) and the
+settling figures from the stand-ins, each against the loop model on the
+bench's own measurements.
 
-===========================  ===========  ===========
-Figure                       Run T, tt    Run S4, ss
-===========================  ===========  ===========
-band                         5            7
-band_mid_ghz                 4.247        3.96083
-kvco_ghz_per_v               30.071       36.3271
-kvbp_ghz_per_v               9.0408       10.6731
-c1_pf                        22.848       19.9662
-c1_leak_na                   -4.930       -2.67299
-vbp_ohm                      950.85       1277.34
-charge_gain_c1_fc_per_ps     -0.004557    -0.0026445
-divider_delay_ps             15.215       20.2412
-trim_runs                    2            2
-trim_vctrl_v                 0.357939     0.331326
-trim_residual_pct            0.00506      0.00152607
-initial_error_ps             107.22       107.38
-lock_pp_ps                   0.223        4.44114
-phase_error_ps               4.379        11.6606
-vctrl_move_mv                -0.076       -0.0595493
-spur_dbc                     -47.69       -41.7633
-power_mw                     0.7917       0.505961
-reset_pulse_ps               70.55        87.1243
-step_error_pct               11.95        11.2048
-model_bw_mhz                 8.956
-model_damping                1.421
-transistor_bw_mhz            12.19
-transistor_damping           2.56
-settle_bw_mhz                             8.62384
-settle_damping                            1.69547
-bench_cpu_s                  3258         3159
-bench_wall_s                 2627         1392
-===========================  ===========  ===========
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+trim runs                       1         2         1
+trim residual (%)               -0.0304   -0.0148   -0.0021
+lock10_count_worst              16        16        16
+power_mw                        4.000     2.471     7.027
+reset pulse, lock10 (ps)        68.3      96.3      53.3
+lock10_proportional_per_cycle   0.1814    0.2153    0.1928
+model_proportional_per_cycle    0.1915    0.1881    0.2063
+proportional_difference_pct     -5.30     14.46     -6.54
+lock10_step_error_pct           1.39      7.16      3.05
+preset10_integral_per_us2       158.1     147.2     183.7
+model_integral_per_us2          195.9     183.1     215.2
+integral_difference_pct         -19.28    -19.62    -14.64
+initial_error_ps                100.33    99.88     99.17
+lock_pp_ps                      2.10      4.76      3.48
+phase_error_ps                  7.15      11.89     5.31
+vctrl_move_mv                   -0.036    -0.017    0.023
+spur_dbc                        -53.13    -45.14    -54.93
+settle_bw_mhz                   9.56      9.70      10.53
+settle_model_bw_mhz             9.55      9.56      10.20
+settle_damping                  1.386     1.375     1.211
+settle_model_damping            1.392     1.350     1.255
+settle_step_error_pct           4.22      5.53      5.77
+step_error_pct                  19.28     19.62     14.64
+==============================  ========  ========  ========
 
-Run T's closed run took 2103 s of CPU on a loaded machine, and the closed
-run of ``make loop`` was not run after commit 4dd2f78. In lock at ss and
--20 C, up and dn peak at 0.671 and 0.672 V from about -8 mV (vdd 0.665 V),
-clk_out swings from -8 mV to 0.674 V, vctrl holds at 0.33129 V within 6 uV,
-101 mV above the window's lower edge, and vbp carries 3.1 mV of ripple (run
-S3, whose waveforms equal run S4's).
+lock10 counts 16 ring periods in every fb period at every corner.
+step_error_pct, which row step_response holds to at most 20%, is set at
+every corner by the integral comparison, where the transistors' integral
+gain lies 14.6 to 19.6% below the model's. The settling run's bandwidth and
+damping lie within 3.3% and 3.6% of the model's.
+
+The closed run of ``make loop`` has not been run on the design with
+junctions.
 
 13.1 Settled steps
 ------------------
 
 ``make steps`` runs a phase step of 80 reference cycles and a frequency step
 of 130 on transistors at each corner and fits the bandwidth and damping of
-the transistors and of the model. The runs made are listed below
-(schematic). The phase steps ran on commit 0a84ba6 with the design of
-commit c119aa5, and the frequency step at tt on the design of commit
-edc540d (a 0.51% step, 2815 s of CPU for the closed run). The frequency
-steps at ss and ff were not run.
-
-==========  ======  =======  =====================================  ==================
-Step        Corner  Design   Bandwidth, transistors against model   Damping
-==========  ======  =======  =====================================  ==================
-phase       tt      c119aa5  1.8% above                             not recorded
-phase       ss      c119aa5  12.8% above                            not recorded
-phase       ff      c119aa5  6.2% above                             not recorded
-frequency   tt      edc540d  8.45 against 10.68 MHz, 20.9% below    1.27 against 1.76
-==========  ======  =======  =====================================  ==================
-
-Before the model took the gain from vbp and the vbp node's 1/gm at the lock
-point (section 13.2), the phase steps put the transistors' bandwidth 32%,
-45% and 28% above the model's at tt, ss and ff. The frequency step's damping is
-27.6% apart, and on the integral path the model is now ahead of the
-transistors.
+the transistors and of the model. It has not been run on the design with
+junctions.
 
 13.2 Gains at the lock point
 ----------------------------
 
-Run T fitted 12.19 MHz and damping 2.56 on transistors against the model's
-8.96 MHz and 1.42. The ring's frequency bends strongly with vbp, so a
-one-sided +20 mV step gave a gain from vbp of 9.05 GHz/V against a slope of
-11.0 GHz/V at the lock point (central differences of 5 and 10 mV agree, and
-a 1.1 fC charge pulse drawn from vbp gives 11.25 GHz/V at any phase of the
-ring). The vbp node's 1/gm is 951 Ohm at vdd/2 but 994 Ohm at the lock
-point, and runs from 706 to 1414 Ohm over 0.29 to 0.41 V at tt. Together
-these give 1.30 to 1.33 times the gain that the model first took (runs by
-hand at tt, band 5, vctrl 0.358 V, schematic). The model bench now takes
-the gain from vbp from a central 10 mV difference and 1/gm as a curve
-against vctrl, and the loop bench takes both from a 1 fC pulse at the lock
-point (commit e65c8e3).
+The ring's frequency bends strongly with vbp, and the vbp node's 1/gm moves
+with vctrl, so both gains are taken at the lock point rather than at vdd/2.
+The model bench takes the gain from vbp from a central 10 mV difference and
+1/gm as a curve against vctrl. The loop bench takes both from a 1 fC charge
+pulse drawn from vbp at the lock point. The figures are in section 11.
 
 14. Run time
 ============
 
-The CPU of the benches' ngspice runs at tt (bench_cpu_s), measured before
-and after the cuts of the design notes (sections 8.9 and 8.10), is listed
-below. Each bench ran on its own with the corner's sign-off header and
-netlist, at a load average of 8 to 12, schematic. The loop bench took the
-two-run fallback, the vco bench ran its wire_scale 1 job with one ngspice at
-a time, and the others ran two at a time.
+The CPU of each bench's ngspice runs (bench_cpu_s) and the bench's wall time
+(bench_wall_s) in the clean-clone sign-off run of commit 02c28ed are listed
+below (``signoff run`` with 8 jobs, schematic). Every bench of that run
+shared the machine's 8 cores with the others, so its wall time holds waits
+for a core and its CPU time varies with the load. The loop bench ran the
+two-run fallback at every corner, and the logic bench runs no ngspice.
 
-==============  ======  =============================  =============================
-Bench           Corner  Before                         After
-==============  ======  =============================  =============================
-loop, fallback  tt      2227.5 s, 42 runs (d7434c9)    1363.1 s, 25 runs (d2e9f0b)
-loop, fallback  ss      1296.4 s, 25 runs (d7434c9)    1238.6 s, 24 runs (d2e9f0b)
-model           tt      1145.6 s, 63 runs (d7434c9)    829.9 s, 63 runs (d2e9f0b)
-vco             tt      767.8 s, 44 runs (d7434c9)     627.8 s, 44 runs (d2e9f0b)
-vco             ss      314.6 s, 28 runs (d7434c9)     342.3 s, 28 runs (d2e9f0b)
-==============  ======  =============================  =============================
+========  =========  ===============  ================
+Bench     Corner     bench_cpu_s (s)  bench_wall_s (s)
+========  =========  ===============  ================
+vco       tt         849              1774
+vco       ss         899              1845
+vco       ff         689              1400
+search    tt, -20 C  136              71
+search    tt, 100 C  201              143
+search    ss, -20 C  148              96
+search    ss, 100 C  118              101
+search    ff, -20 C  190              173
+search    ff, 100 C  144              95
+detector  tt, -20 C  416              371
+detector  tt, 100 C  416              377
+detector  ss, -20 C  408              366
+detector  ss, 100 C  409              349
+detector  ff, -20 C  407              349
+detector  ff, 100 C  341              259
+divider   tt, -20 C  187              202
+divider   tt, 100 C  178              193
+divider   ss, -20 C  183              187
+divider   ss, 100 C  184              185
+divider   ff, -20 C  201              191
+divider   ff, 100 C  205              186
+c1        tt         14               14
+c1        ss         14               15
+c1        ff         12               12
+model     tt         1571             949
+model     ss         1770             995
+model     ff         1631             823
+loop      tt         2384             2298
+loop      ss         2482             2292
+loop      ff         2370             2267
+jitter    tt         846              1089
+jitter    ss         859              1029
+buffer    tt         444              391
+buffer    ss         430              370
+buffer    ff         453              616
+pumps     tt, -20 C  144              135
+pumps     tt, 100 C  140              134
+pumps     ss, -20 C  134              129
+pumps     ss, 100 C  134              128
+pumps     ff, 100 C  138              131
+flow      tt         670              789
+logic     tt         none             0.4
+========  =========  ===============  ================
 
-CPU times of the same run vary by a quarter to a half with the machine's
-load (lock10 took 303.8, 310.7 and 165.0 s of CPU in three runs of the same
-deck), so the cuts are counted from the runs removed and shortened. The
-loop bench's fallback at tt spent its CPU as follows in the run before:
-settling run 417 s, control window 470 s in 23 runs, lock10 304 s, preset10
-255 s, trims and the fit's open run 361 s, charge per cycle 145 s, gain from
-vbp 82 s, divider delay 81 s and the band search 62 s.
-
-In the whole ``.ci/run`` on a clean clone of commit a2566e2 (2693 s) the
-benches' runs took 17,887 s of CPU: loop 6451 s, vco 3644 s, model 3628 s,
-detector 1717 s, divider 984 s, search 888 s, jitter 540 s and c1 34 s. In
-the run of commit 94e2141 the loop bench took 2347 to 2710 s a corner and
-2074 to 2105 s of wall time a corner.
-
-The cuts of the design notes (sections 8.12 to 8.15) were each measured on
-the bench alone at one corner, at a load average of 5 to 7, schematic, and
-are listed below with the decks that finished and the bench's CPU
-(bench_cpu_s). The vco bench ran both of its jobs at tt with one ngspice
-each, the search bench one deck at a time at -20 C, the buffer bench one
-deck at a time, and the loop bench the two-run fallback with no more than
-two decks at once (``KITSPAN_NGSPICE_AT_ONCE=2``).
-
-=========================  ======  ===========================  ===========================
-Bench                      Corner  Before                       After
-=========================  ======  ===========================  ===========================
-vco, wire_scale 1          tt      390.2 s, 42 runs (dda43f0)   366.5 s, 36 runs (70b9f6a)
-vco, wire_scale 2          tt      433.9 s, 45 runs (dda43f0)   407.6 s, 39 runs (70b9f6a)
-search, -20 C              tt      67.7 s, 8 runs (dda43f0)     42.1 s, 5 runs (974b8cb)
-search, -20 C, band fault  tt      62.2 s, 8 runs (dda43f0)     40.8 s, 5 runs (974b8cb)
-buffer                     ff      203.9 s, 54 runs (dda43f0)   193.0 s, 52 runs (974b8cb)
-loop, fallback             tt      1056.2 s, 25 runs (6eb9dc8)  1003.5 s, 22 runs (abb6c7f)
-loop, fallback             ff      1534.3 s, 27 runs (6eb9dc8)  1466.7 s, 24 runs (abb6c7f)
-=========================  ======  ===========================  ===========================
-
-Every figure that the benches printed in both runs was unchanged but two
-band frequencies and one count of the search bench, which moved by 0.014%
-at most with search_count_worst unchanged, and the loop bench's settling
-figures at tt, which moved within the numerical noise of the stand-ins'
-run (lock_pp_ps from 3.870 to 4.081 ps, phase_error_ps from 16.984 to
-17.094 ps and spur_dbc from -42.062 to -42.133 dBc). Each pair of runs is
-compared in the design notes, sections 8.12 to 8.15. Counted from the runs
-removed, a whole run saves about 630 s of CPU at the load of these runs,
-and more on the loaded machine of a whole run:
-
-* Six points at vdd/2 in each of the six vco jobs, about 240 s.
-* Two or three bands in each of the six search jobs, about 135 s, and three
-  in each of the six reruns of the faults phase, about 130 s.
-* One band run in the buffer job at tt and ss and two at ff, about 26 s.
-* The plain pulse run in each loop job, and two runs of the trim check at
-  tt and ff, about 99 s over the three corners (32.8 s at tt and 45 s at
-  ff with a stalled attempt of about 5 s, measured, and about 21 s at ss).
+The times of the jitter bench at ff and the pumps bench at -20 C of ff in
+that run are not given.
 
 15. Plots
 =========
 
-The tuning curves of every band at tt come from the ``vco`` bench with seven
-points a curve (``signoff sim`` at tt with ``KITSPAN_TUNING_POINTS=7`` on
-commit dda43f0, schematic, bench_cpu_s 638 s at wire_scale 1 and 680 s for
-the stretch rows at wire_scale 2). The lock transient comes from the
-settled phase step of ``make steps`` at tt against the loop model, drawn on
-the seven-segment ring of commit c119aa5 with the loop model of commit
-ef5b604, so it does not show the four-segment ring, the stacked pumps, the
-resized bias generator or the ring scaled by three. ``make plots`` makes
-both again.
+The committed plots and the runs they were drawn from are listed below.
+``make plots`` draws the first four again and ``make flow-plot`` the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Drawn from
+     - On the design with junctions
+   * - ``plots/tuning.png``
+     - tuning curves of every band at tt, vco bench with seven points a
+       curve (``KITSPAN_TUNING_POINTS=7``), commit dda43f0, schematic
+     - not regenerated
+   * - ``plots/lock.png``
+     - settled phase step of ``make steps`` at tt against the loop model,
+       design of commit c119aa5, schematic and model
+     - not regenerated
+   * - ``plots/duty.png``
+     - duty of every mismatch seed at tt, ss and ff, buffer bench, commit
+       ab2da33, schematic
+     - not regenerated (the figures are in section 16.2)
+   * - ``plots/phase_noise.png``
+     - phase noise at clk_out by source at ss and N = 16, jitter bench,
+       commit dda43f0, schematic, estimate
+     - not regenerated
+   * - ``plots/flow.png``
+     - routed kitspan_ctrl from its GDS (section 22)
+     - current, since the logic did not change
+
+The tuning curves, the lock transient and the phase noise by source are
+drawn below as committed, on designs before junctions.
 
 .. image:: plots/tuning.png
 
 .. image:: plots/lock.png
-
-The phase noise at clk_out by source at ss and N = 16 comes from the
-``jitter`` bench at ss on commit dda43f0 (section 18.3, schematic, an
-estimate), through the loop that the bench measures there. The duty plot of
-every mismatch seed is in section 16.3.
 
 .. image:: plots/phase_noise.png
 
@@ -1283,7 +1317,7 @@ Namo, Namd    36 fins, 40 nm         mirror of ampa
 Nbmo, Nbmd    36 fins, 40 nm         mirror of ampb, as ampa's
 Nat           18 fins, 20 nm         more current, less duty per mV of Namd
 Nbt           12 fins, 20 nm         tail of ampb
-Nran, Nrbn    6 fins, 20 nm          trip point centres the duty at tt
+Nran, Nrbn    4 fins, 20 nm          trip point centres the duty
 Nrap, Nrbp    4 fins, 20 nm          as Nran and Nrbn
 Ndan, Ndap    5 and 6 fins, 20 nm    fan-out 7 into the driver
 Noutn, Noutp  16 and 20 fins, 20 nm  20 fF at full swing
@@ -1307,86 +1341,78 @@ renamed copies, so the clk_out and tap buffers draw their own offsets, and
 a seed draws the same offsets at every corner and frequency. The nominal
 run starts cold, settles 1 ns and measures three cycles. Each seed starts
 from the nominal run's node voltages a tenth of a period before a rising
-edge of clk_out, drops one cycle and measures the next two, which agree
-within 0.025%. Every run has a 3 ps step limit (84 time points a cycle at
-4.0 GHz), and every run is checked for clk_out at both rails (and clk_div
-in the nominal runs). The bench prints duty_pct once for each seed and
+edge of clk_out, drops one cycle and measures the next two. Every run has a
+3 ps step limit (84 time points a cycle at 4.0 GHz). A run fails unless
+clk_out comes within a tenth of vdd of both rails, and in the nominal runs
+clk_div as well. The bench prints duty_pct once for each seed and
 frequency, and row duty_cycle (47 to 53%) judges every one of them.
 
 16.2 Results
 ------------
 
-The figures of the buffer bench at each corner are listed below (``signoff
-sim`` of the buffer bench on commit ab2da33, schematic, tt at 25 C, ss at
--20 C, ff at 100 C, and ss at 100 C with ``--at temp=100`` outside CI).
+The figures of the buffer bench at each corner are listed below, from the
+clean-clone sign-off run of commit 02c28ed (schematic, tt at 25 C, ss at
+-20 C, ff at 100 C). The power is that of both d2s in the nominal run.
 
-=========================  =======  =======  =======  =======  =======  =======  =======  =======
-Figure                     tt       tt       ss       ss       ff       ff       ss 100   ss 100
-                           4.0      2.5      4.0      2.5      4.0      2.5      4.0      2.5
-=========================  =======  =======  =======  =======  =======  =======  =======  =======
-band                       4        1        6        3        2        0        4        1
-vctrl (V)                  0.3462   0.3446   0.3298   0.3260   0.3521   0.3825   0.3196   0.3233
-nominal duty (%)           50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
-sigma of the seeds (%)     0.74     0.68     0.91     0.82     0.62     0.68     0.73     0.67
-lowest seed (%)            48.36    48.63    47.75    48.03    48.90    49.50    48.09    48.64
-highest seed (%)           51.59    51.58    51.77    51.66    51.43    52.36    51.09    51.43
-seeds outside 47 to 53%    0        0        0        0        0        0        0        0
-both d2s, nominal (mW)     0.679    0.646    0.433    0.401    1.021    1.052    0.455    0.434
-=========================  =======  =======  =======  =======  =======  =======  =======  =======
+=========================  =======  =======  =======  =======  =======  =======
+Figure                     tt       tt       ss       ss       ff       ff
+                           4.0      2.5      4.0      2.5      4.0      2.5
+=========================  =======  =======  =======  =======  =======  =======
+band                       5        1        7        4        3        0
+vctrl (V)                  0.3531   0.3424   0.3272   0.3371   0.3661   0.3789
+nominal duty (%)           50.26    50.14    49.99    50.05    50.64    50.87
+sigma of the seeds (%)     0.90     0.81     1.06     1.06     0.76     0.75
+lowest seed (%)            48.40    48.48    47.88    47.93    49.04    49.27
+highest seed (%)           52.21    51.91    52.27    52.47    52.13    52.38
+seeds outside 47 to 53%    0        0        0        0        0        0
+both d2s, nominal (mW)     0.703    0.643    0.447    0.416    1.066    1.049
+=========================  =======  =======  =======  =======  =======  =======
 
-Row duty_cycle is met at every corner and at ss and 100 C. The first cut
-(commit 6246a3b) gave a sigma of 1.21, 1.70 and 1.19% at 4.0 GHz at tt, ss
-and ff, and its worst seeds at ss and -20 C lay at 46.30 and 53.96%. The
-sigma fell by 1.4 to 1.9 times, near the square root of 3. Seed 5 is still
-the highest and seed 6 the lowest at every corner. The nominal duty stays
-within 0.3% of 50% everywhere but ff at 2.5 GHz, where it sits 1.08% high,
-just over the plan's 1% for systematic error. The worst seed lies 2.25%
-from 50% at ss and -20 C, against the plan's 1.5% for mismatch. clk_out came
-within a tenth of vdd of both rails in every run, and clk_div in every
-nominal run. In the nominal run at tt and 2.5 GHz clk_out spans -0.008 to
-0.709 V and the ring outputs 0.344 to 0.689 V over the last 1.2 ns.
+Every seed lies within 47.88 to 52.47%, so row duty_cycle is met at every
+corner with 0.88% to its lower limit (ss, 4.0 GHz, seed 6) and 0.53% to its
+upper limit (ss, 2.5 GHz, seed 5). Seed 5 is the highest and seed 6 the
+lowest at every corner and frequency. The nominal duty lies within 0.26% of
+50% at tt and ss, and 0.64 and 0.87% high at ff (4.0 and 2.5 GHz). The ss
+corner at 100 C has not been run on the design with junctions.
 
 The duty of every seed is listed below in percent, with the nominal run
 first (same runs).
 
-====  =======  =======  =======  =======  =======  =======  =======  =======
-Seed  tt       tt       ss       ss       ff       ff       ss 100   ss 100
-      4.0      2.5      4.0      2.5      4.0      2.5      4.0      2.5
-====  =======  =======  =======  =======  =======  =======  =======  =======
-nom.  50.02    50.19    49.80    49.86    50.30    51.08    49.69    50.16
-1     49.70    49.86    49.39    49.42    50.03    50.76    49.53    49.95
-2     49.50    49.77    49.10    49.37    49.88    50.67    49.06    49.67
-3     50.19    50.33    50.15    50.17    50.34    51.11    49.85    50.23
-4     48.99    49.24    48.56    48.76    49.43    50.15    48.74    49.26
-5     51.59    51.58    51.77    51.66    51.43    52.36    51.09    51.43
-6     48.36    48.63    47.75    48.03    48.90    49.50    48.09    48.64
-7     50.11    50.14    49.79    49.66    50.50    51.24    50.03    50.32
-8     49.86    49.94    49.64    49.61    50.14    50.85    49.63    49.99
-9     48.86    49.08    48.56    48.70    49.26    49.89    48.64    49.08
-10    49.92    49.98    49.71    49.71    50.17    50.83    49.67    50.01
-11    49.92    50.12    49.64    49.82    50.24    51.00    49.63    50.11
-12    50.54    50.75    50.22    50.48    50.90    51.67    50.33    50.81
-13    49.44    49.65    49.12    49.25    49.83    50.49    49.16    49.63
-14    48.84    49.15    48.30    48.56    49.40    50.06    48.63    49.20
-15    49.41    49.67    49.04    49.31    49.77    50.48    49.05    49.59
-16    49.86    50.02    49.74    49.77    50.09    50.88    49.52    49.95
-17    49.44    49.56    48.91    48.88    49.97    50.70    49.38    49.75
-18    49.26    49.44    49.21    49.27    49.42    50.08    48.75    49.20
-19    48.76    49.10    48.09    48.47    49.34    50.14    48.44    49.09
-20    48.73    48.97    48.27    48.53    49.14    49.73    48.48    48.96
-====  =======  =======  =======  =======  =======  =======  =======  =======
+====  =======  =======  =======  =======  =======  =======
+Seed  tt       tt       ss       ss       ff       ff
+      4.0      2.5      4.0      2.5      4.0      2.5
+====  =======  =======  =======  =======  =======  =======
+nom.  50.26    50.14    49.99    50.05    50.64    50.87
+1     49.64    49.54    49.24    49.18    50.18    50.40
+2     49.54    49.56    49.07    49.28    50.07    50.36
+3     50.65    50.42    50.72    50.65    50.78    50.97
+4     49.26    49.28    48.85    48.94    49.78    50.02
+5     52.21    51.91    52.27    52.47    52.13    52.38
+6     48.40    48.48    47.88    47.93    49.04    49.27
+7     50.39    50.03    50.16    49.82    50.86    50.93
+8     50.24    50.00    50.13    50.01    50.58    50.71
+9     49.04    48.95    48.84    48.78    49.45    49.64
+10    50.02    49.87    49.74    49.67    50.44    50.61
+11    50.26    50.18    50.05    50.07    50.69    50.88
+12    51.03    51.00    50.72    50.92    51.46    51.69
+13    49.52    49.50    49.13    49.21    50.03    50.25
+14    48.70    48.87    48.03    48.27    49.40    49.72
+15    49.64    49.65    49.32    49.49    50.07    50.31
+16    50.35    50.18    50.19    50.25    50.62    50.81
+17    49.52    49.28    49.12    48.81    50.16    50.30
+18    49.55    49.45    49.41    49.58    49.70    49.91
+19    48.76    48.82    48.12    48.28    49.48    49.76
+20    48.87    48.90    48.57    48.54    49.38    49.56
+====  =======  =======  =======  =======  =======  =======
 
-The bench took 202 to 244 s of ngspice CPU at tt, 205 to 243 s at ss,
-308 s at ff and 210 s at ss and 100 C (bench_cpu_s, one ngspice at a time,
-the tt and ss runs made twice with the same figures), against a budget of
-300 s a corner, which ff passes by 8 s. A run at tt on commit dda43f0 gave
-the same figures to the last digit of the tables with 171 s of CPU.
+The bench's CPU and wall time in the same run are given in section 14.
 
 16.3 Plot
 ---------
 
-The duty of every seed at tt, ss and ff comes from the same runs, drawn by
-``make plots`` from each corner's duty table.
+The committed duty plot (``plots/duty.png``, drawn by ``make plots`` from
+each corner's duty table) was made on a design before junctions and has not
+been regenerated on the design with junctions.
 
 .. image:: plots/duty.png
 
@@ -1699,54 +1725,45 @@ left out.
 19.2 Shares at every corner
 ---------------------------
 
-The shares from the clean-clone sign-off run of commit afd1db1 (``jitter``
-bench at each corner, schematic, estimates), on the ring and d2s input
-stages scaled by three (design notes, section 15), are listed beside the
-plan's budget below. Every share is rms from 10 kHz to 125 MHz.
+The shares from the clean-clone sign-off run of commit 02c28ed (``jitter``
+bench at each corner, schematic, estimates) are listed beside the plan's
+budget below. Every share is rms from 10 kHz to 125 MHz, and the loop that
+shapes them is given in section 11.
+The jitter bench at ff has not been measured on the design with junctions.
 
 ===============================  ==========  ========  ========  ========
 Share (ps rms)                   Budget      tt        ss        ff
 ===============================  ==========  ========  ========  ========
-ring                             2.5         1.735     2.053     1.517
-bias generator                               1.060     1.427     0.767
-pumps and C1 node                            0.240     0.317     0.264
-bias, pumps and C1, rms sum      2.0         1.087     1.462     0.811
-detector and divider             1.0         0.093     0.134     0.081
-output buffer                    0.5         0.017     0.019     0.015
-rj_ps                            3.4 (4.0)   2.050     2.524     1.722
+ring                             2.5         1.866     2.213
+bias generator                               1.055     1.379
+pumps and C1 node                            0.183     0.228
+bias, pumps and C1, rms sum      2.0         1.071     1.398
+detector and divider             1.0         0.085     0.098
+output buffer                    0.5         0.018     0.022
+rj_ps                            3.4 (4.0)   2.153     2.619
 ===============================  ==========  ========  ========  ========
 
 The bias generator, the pumps and the C1 node share the plan's 2.0 ps line,
-and their rms sum is given on its own line. The loop and the figures behind
-the shares are listed below for the same runs.
+and their rms sum is given on its own line. The ring's figures and the
+supply ripple's jitter from the same runs are listed below.
 
 ===========================================  ========  ========  ========
 Figure                                       tt        ss        ff
 ===========================================  ========  ========  ========
-band at N = 16                               4         6         2
-vctrl at lock (V)                            0.3462    0.3298    0.3516
-Kvco (GHz/V)                                 29.14     38.32     20.69
-natural frequency (MHz)                      3.01      2.75      3.38
-damping                                      1.74      2.02      1.28
-ring power (mW)                              1.103     0.614     2.091
-ring L(1 MHz) (dBc/Hz)                       -82.3     -80.7     -84.3
-ring figure of merit (dBc/Hz)                -154.0    -154.8    -153.1
-ripple_jitter_pp_ps (stretch, at most 2)     0.292     0.320     0.272
-bench_cpu_s                                  287       358       571
+ring power (mW)                              1.029     0.634
+ring L(1 MHz) (dBc/Hz)                       -82.5     -81.4
+ring figure of merit (dBc/Hz)                -154.4    -155.4
+ripple_jitter_pp_ps (stretch, at most 2)     0.158     0.312
+ripple rejection at 1 MHz (dB)               -21.1     -20.2
 ===========================================  ========  ========  ========
-
-The bench's CPU at ff holds a crawling run of about 200 s that the
-oscillator deck stopped at three times its planned points before the next
-guess on vbn finished it (design notes, section 8.18).
 
 19.3 Worst corner
 -----------------
 
-ss is the worst corner, where rj_ps is 2.524 ps against the limit of 4 ps,
-37% under it, more than the 25% margin that the plan asks for. The ring
-gives 2.053 ps of it at 0.614 mW in band 6, and the bias generator 1.427 ps.
-Before the ring was scaled the same bench gave 4.124 ps at ss, with the
-ring at 3.806 ps and 0.178 mW (commit 8346ab5).
+ss is the worse of the two corners measured, where rj_ps is 2.619 ps against
+the limit of 4 ps, 35% under it, and 0.78 ps under the plan's budget of
+3.4 ps. The ring gives 2.213 ps of it at 0.634 mW in band 7, and the bias
+generator 1.379 ps against its own row's 1.5 ps.
 
 19.4 Area
 ---------
@@ -1757,18 +1774,21 @@ one gate pitch by a sixth of the cell row, and C1 and the other drawn
 capacitors at an assumed 10 fF/um2, since the kit has no capacitor device.
 Wire, spacing and guard rings are left out. The logic's figure is the
 placed area of the routed kitspan_ctrl from the ``flow`` bench (section 22).
+The parts are listed below.
 
-==============================  ===========  ===========================================
+==============================  ===========  ==================================================
 Part                            Area (um2)   Run
-==============================  ===========  ===========================================
-analog devices                  64.5         model bench at ss, commit 9c43a36, netlists
-analog capacitors (48.4 pF)     4835.3       same run
-analog_area_um2                 4899.8       same run
+==============================  ===========  ==================================================
+analog devices                  68.4         model bench at tt, clean-clone sign-off run of
+                                             commit 02c28ed, netlists
+analog capacitors (61.9 pF)     6194.5       same run
+analog_area_um2                 6262.9       same run
 logic, placed cells             132.4        flow bench, commit eb33362, routed layout
 logic core (30% utilisation)    382.1        same run
-==============================  ===========  ===========================================
+==============================  ===========  ==================================================
 
 C1 and the other capacitors take 99% of the analog estimate.
+
 
 20. Wire loads doubled
 ======================
