@@ -268,9 +268,10 @@ tolerance) and was not regenerated on the present design.
 The blocks and their device counts are listed below, with figures from their
 benches on the schematic. Every device carries its junction geometry
 (section 2). The ring, the band bank and C1 are those of the ring refit
-(commits 72dd888 and 3b1a26f), with C1 scaled by 1.25 and pump 2 cut to
-0.475 of its size in commit edcffe0. The detector and pumps are those of
-commit 8264d7f and the divider that of commit e84260f.
+(commits 72dd888 and 3b1a26f), with C1 scaled by 1.25 (commit edcffe0).
+The detector and pumps are those of commit 8264d7f, with pump 2 at 1.425
+times its first size and the vbp buffer a whole ring stage (commit
+b8d0329), and the divider that of commit e84260f.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +291,7 @@ commit 8264d7f and the divider that of commit e84260f.
      - 13
      - replica of 6 1/3 ring half-buffers and an amplifier of 75 copies of
        a 3-fin amplifier, sized for noise (section 11.1), and a vbp buffer
-       of a third of a ring stage, whose 1/gm is the loop's resistor
+       of a whole ring stage, whose 1/gm is the loop's resistor
    * - kitspan_pump
      - 72
      - pump 1 from a stack of ten 9-fin sinks and a stack of five sources,
@@ -526,8 +527,8 @@ tt. The power of 1.05 keeps the span clear of its lower limit at ff, where the r
 of vctrl's load weighs most. Segment k is connected while the band code is
 below k. C1 is 22.03 pF fixed and 7.841, 6.538, 5.920, 5.252, 4.575, 3.829
 and 3.310 pF in its seven segments. That is 1.25 times the fit of commit
-3b1a26f, which holds the loop's damping with pump 2 cut to 0.475 of its
-size (commit edcffe0).
+3b1a26f, which holds the loop's damping at the gain from vbp that the
+junctions raised (commit edcffe0).
 
 c1_span on the fit of commit 3b1a26f, before the scaling by 1.25, is listed
 below (c1 bench, ``signoff sim`` at each corner, schematic).
@@ -549,8 +550,8 @@ below (c1 bench, ``signoff sim`` at each corner, schematic).
 
 The detector's outputs drive the pump switch gates directly. Each output
 stage is an 8-fin inverter, and the complements carry loads made of the
-devices of the switch gates they copy (50 fins of nmos_lvt at 40 nm on upb,
-50 fins of pmos_lvt at 20 nm on dn). The two inverters of the reset delay
+devices of the switch gates they copy (71 fins of nmos_lvt at 40 nm on upb,
+73 fins of pmos_lvt at 20 nm on dn). The two inverters of the reset delay
 are 20 nm long and set the reset pulse.
 
 Every series stack of equal fins shares its inner junctions, half to each
@@ -568,9 +569,9 @@ below the first device of its stack. The NMOS switch is rvt, with a
 threshold above that of the PMOS switch, so pump 1's sink opens later and
 closes sooner than its source in each pulse.
 
-Pump 2's source is one 127-fin pmos_lvt device, its sink a stack of three
-38-fin nmos_rvt devices above the switch, and its switches and enables
-23 fins. The replica's source has 240 fins, its sink three 72-fin devices,
+Pump 2's source is one 381-fin pmos_lvt device, its sink a stack of three
+114-fin nmos_rvt devices above the switch, and its switches and enables
+69 fins. The replica's source has 240 fins, its sink three 72-fin devices,
 and its switch devices 24 fins.
 
 The detector bench feeds the reference and fb through 200 Ohm and the kit
@@ -1523,9 +1524,10 @@ the spur figures take that ring's gain from vbp (14.5 GHz/V at ss and
 The worst spur is -34.17 dBc at ss and -20 C (seed 13), and the worst
 static phase error is 24.95 ps at the same job. The leakage into vctrl is
 -4.41 nA at ss and -20 C and -3.38 nA at ss and 100 C in the same runs.
-Pump 2 was cut to 0.475 of its size in commit edcffe0, after these runs,
-so the G2 column and the spur figures predate that change. Their rows are
-refreshed from the sign-off run.
+Pump 2 and the vbp buffer were resized after these runs (commit b8d0329),
+so the G2 column and the spur figures predate that change. The sign-off
+run of commit 02c28ed gave a worst spur of -37.6 dBc at ss and -20 C
+(README).
 
 Pump 1's up and down mismatch at vdd/2 is listed below (``bench/pump.sp`` by
 hand, schematic, commit 8264d7f). Pump 2's was +2.9 to +3.7% in the same
