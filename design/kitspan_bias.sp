@@ -26,7 +26,7 @@ Nrep_bias    rep         vctrl       vdd         vdd         pmos_slvt  l=40n nf
 * ----------------------------------------------------------------------------
 * 75 copies of the first 3-fin amplifier. Its input noise acts as vctrl does
 * and costs the least current to lower, so it carries 4 times the replica's
-* scaling; the bias generator draws 2.24 mW at tt at the N = 16 lock point.
+* scaling; the bias generator draws 2.17 mW at tt at the N = 16 lock point.
 Namp_tail    amp_tail    vbn         vss         vss         nmos_rvt   l=40n nfin=225 asej={225*ja} adej={225*ja} psej={225*jp} pdej={225*jp}  $ 75 x 3 fins, tracks the ring current
 Namp_rep     amp_mirror  rep         amp_tail    vss         nmos_slvt  l=40n nfin=450 asej={450*ja} adej={450*ja} psej={450*jp} pdej={450*jp}  $ slvt, inputs sit as low as 0.25 V
 Namp_ctrl    vbn         vctrl       amp_tail    vss         nmos_slvt  l=40n nfin=450 asej={450*ja} adej={450*ja} psej={450*jp} pdej={450*jp}  $ slvt, inputs sit as low as 0.25 V
@@ -37,7 +37,7 @@ Namp_out     vbn         amp_mirror  vdd         vdd         pmos_slvt  l=40n nf
 * vbp buffer
 * ----------------------------------------------------------------------------
 * Its 1/gm is the loop's resistor and its noise moves vbp alone. The ring's
-* gain from vbp is 0.55 of its gain from vctrl with junctions drawn, so the
+* gain from vbp is 0.59 of its gain from vctrl with junctions drawn, so the
 * buffer is a whole ring stage, three times its first cut, and pump 2 grows
 * with it to hold the proportional gain. It also carries over twice pump 2's
 * current, so a pulse of either sign leaves the diode most of its own.

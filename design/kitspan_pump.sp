@@ -96,7 +96,7 @@ Nen1_n    n1_en    en       vss      vss   nmos_lvt   l=40n  nfin=2 asej={2*ja} 
 * pump 2 into vbp
 * The sink's stack sits above the switch, and its inner nodes float up while
 * the pump is off, so each pulse starts late. The ring's gain from vbp is
-* 0.55 of its gain from vctrl with its junctions drawn, against 0.3 before,
+* 0.59 of its gain from vctrl at ss with junctions drawn, against 0.3 before,
 * so the vbp buffer's noise weighs almost twice as much. The buffer is
 * therefore a whole ring stage, and pump 2 follows it at 1.425 times its
 * earlier size, which holds the proportional gain near fref/20 at tt.
