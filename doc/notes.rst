@@ -610,8 +610,8 @@ The narrower loop passed more of the vbp buffer's noise, which reaches the
 ring at the raised gain from vbp, and bias_jitter at ss rose to 1.997 ps
 against 1.5 ps, the buffer alone giving 1.737 ps (jitter bench, commit
 180dde3). The buffer is now a whole ring stage, three times its first cut,
-and pump 2 follows it at 1.425 times its first size, which keeps the proportional gain and leaves the diode over
-twice pump 2's current. bias_jitter at ss is then 1.380 ps, with the buffer
+and pump 2 follows it at 1.425 times its first size, which keeps the
+proportional gain and leaves the diode over twice pump 2's current. bias_jitter at ss is then 1.380 ps, with the buffer
 at 0.984 ps (jitter bench, commit b8d0329).
 
 7.9 Pump 1's current through a long pulse
