@@ -474,6 +474,18 @@ reported at xbias.rep_tail), so the power-up state moved into the divider's
 netlist as initial conditions, and the buffer bench met its row at ff
 (commit e8a02f7).
 
+4.9 Edge-noise operating point at ff with the resized divider
+-------------------------------------------------------------
+
+The jitter bench's edge-noise deck holds two dividers with their outputs
+forced, and at ff and 100 C its operating point on the resized divider fell
+to dynamic gmin stepping on xdivb's counter nodes, aborted a noise run and
+did not end within the bench's 30 minutes, so random_jitter and bias_jitter
+gave no figure at ff in the clean-clone run of 02c28ed. The divider's
+power-up state in its netlist reaches transients only. The rows stand in
+the open list until the deck's operating point is mended, for example with
+a first guess on the divider's storage nodes.
+
 5. Control logic
 ================
 
