@@ -35,8 +35,11 @@ loop model, or the routed layout of the logic. ss runs at 0.665 V and -20 C
 and ff at 0.735 V and 100 C, the ring's own extremes, and a cell with two
 figures gives -20 C and 100 C of its corner. Random jitter and its shares
 are estimates. Every row that is not met and every part that is not built
-would be listed in `signoff/pending`, which is empty. step_response is met
-with little margin at tt and ss (19.28 and 19.62% against 20%), where the
+is listed in `signoff/pending`. Those are random_jitter and bias_jitter at
+ff, which the jitter bench did not measure in that run, because its
+edge-noise run lost its operating point on the resized divider and passed
+the bench's time-out (design notes, section 4.9). step_response is met with
+little margin at tt and ss (19.28 and 19.62% against 20%), where the
 integral comparison is the worst of the three (design notes, section 7.9).
 
 | Row | Limit | tt | ss | ff | Bench and source |
@@ -49,13 +52,13 @@ integral comparison is the worst of the three (design notes, section 7.9).
 | startup_settle, hold to within 2 mV with band 0's C1, -20 / 100 C (ns) | at most 256 | 97.2 / 84.3 | 230.9 / 162.4 | 46.4 / 45.8 | divider, schematic |
 | narrow_verdicts, wrong samples, -20 / 100 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | detector, schematic |
 | gate_swing, lowest pulse peak at the switch gates, -20 / 100 C (%) | at least 90 | 97.9 / 96.7 | 99.8 / 98.9 | 94.0 / 92.8 | detector, schematic |
-| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | 15.1 / 15.1 | 25.2 / 24.0 | ? / 10.2 | pumps, schematic and the model's equations |
-| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | -41.1 / -39.6 | -37.6 / -37.1 | ? / -41.6 | pumps, schematic and the model's equations |
+| pump_seed_phase_error, worst of 20 seeds, -20 / 100 C (ps, own row) | at most 60 | 15.1 / 15.1 | 25.2 / 24.0 | 10.7 / 10.2 | pumps, schematic and the model's equations |
+| pump_seed_spur, worst of 20 seeds, -20 / 100 C (dBc, own row) | at most -32 | -41.1 / -39.6 | -37.6 / -37.1 | -42.6 / -41.6 | pumps, schematic and the model's equations |
 | c1_span, C1 in band 0 over C1 in band 7 (own row) | 2.39 to 5.42 | 2.68 | 2.68 | 2.60 | c1, schematic |
 | duty_cycle, every seed at 4.0 and 2.5 GHz (%) | 47 to 53 | 48.40 to 52.21 | 47.88 to 52.47 | 49.04 to 52.38 | buffer, schematic, 20 seeds |
-| random_jitter, 10 kHz to 125 MHz (ps rms, estimate) | at most 4 | 2.153 | 2.619 | ? | jitter, schematic, .noise and charge kicks |
-| bias_jitter, the bias generator's share (ps, estimate, own row) | at most 1.5 | 1.055 | 1.379 | ? | jitter, schematic and .noise |
-| ripple_jitter, 20 mV at 1 MHz (ps peak-to-peak, stretch) | at most 2 | 0.158 | 0.312 | ? | jitter, schematic and the linear loop |
+| random_jitter, 10 kHz to 125 MHz (ps rms, estimate) | at most 4 | 2.153 | 2.619 | not measured | jitter, schematic, .noise and charge kicks |
+| bias_jitter, the bias generator's share (ps, estimate, own row) | at most 1.5 | 1.055 | 1.379 | not measured | jitter, schematic and .noise |
+| ripple_jitter, 20 mV at 1 MHz (ps peak-to-peak, stretch) | at most 2 | 0.158 | 0.312 | not measured | jitter, schematic and the linear loop |
 | bandwidth, fref over bandwidth, worst of N and capacitor extreme | 15 to 40 | 20.02 | 20.28 | 20.02 | model, loop model |
 | peaking, worst of N and capacitor extreme (dB) | at most 1.5 | 0.83 | 1.02 | 0.80 | model, loop model |
 | lock_time, cold start, worst of N = 10 to 16 (us) | at most 4 | 2.35 | 2.19 | 2.36 | model, loop model with the Verilated logic |
